@@ -1,0 +1,71 @@
+# ============================================================================
+# Makefile  USTIX build, tests, benches and plots
+# ============================================================================
+
+PYTHON_VERSION ?= python3
+VENV           := build/venv
+PY             := $(VENV)/bin/python
+XSCHEM         := xschem --rcfile xschem/xschemrc -n -s -q -x -o build/xschem
+
+SCHEMATICS := $(wildcard xschem/*.sch)
+NETLISTS   := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
+
+.PHONY: all venv netlists test signoff clean
+
+all: venv netlists
+
+# ----------------------------------------------------------------------------
+# Python environment
+# ----------------------------------------------------------------------------
+
+venv: $(VENV)/.done
+
+$(VENV)/.done: requirements.txt
+	$(PYTHON_VERSION) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# ----------------------------------------------------------------------------
+# Leaf-cell netlists
+# ----------------------------------------------------------------------------
+
+netlists: $(NETLISTS)
+
+# xschem needs its own folder under HOME, and runs one at a time
+build/xschem/%.spice: xschem/%.sch xschem/xschemrc
+	@mkdir -p build/xschem $${HOME:-/tmp}/.xschem
+	$(XSCHEM) $<
+
+# ----------------------------------------------------------------------------
+# Logic library for d_cosim
+# ----------------------------------------------------------------------------
+
+COSIM_DIR := build/cosim
+COSIM_LIB := $(COSIM_DIR)/ustix_cosim.so
+RTL       := $(wildcard rtl/*.sv)
+
+.PHONY: cosim
+
+cosim: $(COSIM_LIB)
+
+# vlnggen names the library after a .v source and, given only .sv sources,
+# writes it as ".so", so it is renamed here
+$(COSIM_LIB): $(RTL)
+	rm -rf $(COSIM_DIR)
+	mkdir -p $(COSIM_DIR)
+	cd $(COSIM_DIR) && ngspice -b -- vlnggen --top-module ustix_cosim \
+		$(addprefix ../../,$(RTL)) > vlnggen.log 2>&1 || { cat vlnggen.log; false; }
+	mv $(COSIM_DIR)/.so $@
+
+# ----------------------------------------------------------------------------
+# Tests and sign-off
+# ----------------------------------------------------------------------------
+
+test: all
+	$(PY) -m pytest -q tests
+
+signoff: all
+	signoff run signoff/ustix.toml
+
+clean:
+	rm -rf build

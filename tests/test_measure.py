@@ -1,0 +1,212 @@
+# ============================================================================
+# test_measure.py  Known answers for the shared waveform measurements
+# ============================================================================
+
+import math
+
+import numpy as np
+import pytest
+
+from ustix import measure
+from ustix.measure import MeasureError
+
+
+def square(frequency, duration, delay=0.0, points=20000, high=1.8):
+    time = np.linspace(0.0, duration, points)
+    phase = (time - delay) * frequency
+    values = np.where((phase % 1.0) < 0.5, high, 0.0)
+    values[time < delay] = 0.0
+    return time, values
+
+
+def sine(frequency, duration, delay=0.0, points=40000):
+    time = np.linspace(0.0, duration, points)
+    return time, 0.9 + 0.9 * np.sin(2 * math.pi * frequency * (time - delay))
+
+
+# ----------------------------------------------------------------------------
+# Edges and frequency
+# ----------------------------------------------------------------------------
+
+def test_crossings_of_a_sine_fall_where_expected():
+    time, values = sine(100e6, 50e-9)
+    rising = measure.crossings(time, values, 0.9, "rise")
+    falling = measure.crossings(time, values, 0.9, "fall")
+    assert rising[0] == pytest.approx(10e-9, abs=2e-12)
+    assert rising[1] == pytest.approx(20e-9, abs=2e-12)
+    assert falling[0] == pytest.approx(5e-9, abs=2e-12)
+
+
+def test_rising_and_falling_edges_are_not_swapped():
+    time, values = square(100e6, 40e-9, delay=1e-9)
+    rising = measure.crossings(time, values, 0.9, "rise")
+    falling = measure.crossings(time, values, 0.9, "fall")
+    assert rising[0] == pytest.approx(1e-9, abs=5e-12)
+    assert falling[0] == pytest.approx(6e-9, abs=5e-12)
+
+
+def test_frequency_of_a_known_clock():
+    time, values = sine(730e6, 40e-9)
+    assert measure.frequency(time, values, 0.9) == pytest.approx(730e6, rel=1e-4)
+
+
+def test_frequency_tells_a_factor_of_two():
+    time, values = sine(365e6, 40e-9)
+    assert measure.frequency(time, values, 0.9) == pytest.approx(365e6, rel=1e-4)
+
+
+def test_frequency_needs_edges():
+    time = np.linspace(0, 1e-9, 100)
+    with pytest.raises(MeasureError):
+        measure.frequency(time, np.zeros_like(time), 0.9)
+
+
+def test_garbled_waveforms_fail():
+    time = np.linspace(0, 1e-9, 100)
+    with pytest.raises(MeasureError):
+        measure.crossings(time, np.zeros(99), 0.9)
+    values = np.zeros_like(time)
+    values[5] = np.nan
+    with pytest.raises(MeasureError):
+        measure.crossings(time, values, 0.9)
+    with pytest.raises(MeasureError):
+        measure.crossings(time[::-1], np.zeros_like(time), 0.9)
+    with pytest.raises(MeasureError):
+        measure.crossings(time, np.zeros_like(time), 0.9, edge="both")
+
+
+def test_periods_follow_the_clock():
+    time, values = sine(500e6, 20e-9)
+    assert np.allclose(measure.periods(time, values, 0.9), 2e-9, atol=2e-12)
+
+
+# ----------------------------------------------------------------------------
+# Phase between edge trains
+# ----------------------------------------------------------------------------
+
+def test_late_feedback_is_positive_and_early_negative():
+    reference = np.arange(10) * 10e-9
+    late = measure.phase_error(reference, reference[1:-1] + 200e-12)
+    early = measure.phase_error(reference, reference[1:-1] - 150e-12)
+    assert np.allclose(late, 200e-12)
+    assert np.allclose(early, -150e-12)
+
+
+def test_phase_error_pairs_the_nearest_edge():
+    reference = np.arange(10) * 10e-9
+    feedback = reference[2:5] + np.array([4e-9, -4e-9, 6e-9])
+    error = measure.phase_error(reference, feedback)
+    assert np.allclose(error, [4e-9, -4e-9, -4e-9])
+
+
+def test_phase_error_needs_edges_in_order():
+    with pytest.raises(MeasureError):
+        measure.phase_error([1e-9], [1e-9])
+    with pytest.raises(MeasureError):
+        measure.phase_error([2e-9, 1e-9, 3e-9], [2e-9])
+    with pytest.raises(MeasureError):
+        measure.phase_error([1e-9, 2e-9], [5e-9])
+
+
+def test_spacing_error_finds_a_late_phase_in_either_place():
+    period = 1.6e-9
+    ideal = [np.array([k * period / 8]) for k in range(8)]
+    for late_phase in (2, 6):
+        edges = [edge.copy() for edge in ideal]
+        edges[late_phase] += 12e-12
+        assert measure.edge_spacing_error(edges, period) == pytest.approx(12e-12)
+    edges = [edge.copy() for edge in ideal]
+    edges[3] -= 5e-12
+    edges[5] += 9e-12
+    assert measure.edge_spacing_error(edges, period) == pytest.approx(9e-12)
+    edges[3] -= 10e-12
+    assert measure.edge_spacing_error(edges, period) == pytest.approx(-15e-12)
+
+
+# ----------------------------------------------------------------------------
+# Tuning tables
+# ----------------------------------------------------------------------------
+
+def test_overlap_of_known_bands():
+    bands = [(400.0, 500.0), (450.0, 560.0), (540.0, 640.0)]
+    # 50 of 100, then 20 of 100
+    assert measure.band_overlap_pct(bands) == pytest.approx(20.0)
+    assert measure.band_overlap_pct(bands[:2]) == pytest.approx(50.0)
+
+
+def test_overlap_picks_the_worst_pair_in_either_order():
+    narrow_first = [(400.0, 500.0), (490.0, 600.0), (520.0, 640.0)]
+    narrow_last = [(400.0, 500.0), (420.0, 520.0), (510.0, 620.0)]
+    assert measure.band_overlap_pct(narrow_first) == pytest.approx(10.0)
+    assert measure.band_overlap_pct(narrow_last) == pytest.approx(10.0)
+
+
+def test_a_gap_between_bands_is_negative():
+    assert measure.band_overlap_pct([(400.0, 500.0), (510.0, 610.0)]) == pytest.approx(-10.0)
+
+
+def test_overlap_refuses_bad_tables():
+    with pytest.raises(MeasureError):
+        measure.band_overlap_pct([(400.0, 500.0)])
+    with pytest.raises(MeasureError):
+        measure.band_overlap_pct([(500.0, 600.0), (400.0, 550.0)])
+    with pytest.raises(MeasureError):
+        measure.band_overlap_pct([(400.0, 400.0), (390.0, 600.0)])
+
+
+def test_fitted_gain_and_its_sign():
+    codes = np.arange(0, 1024, 64)
+    assert measure.fitted_gain(codes, 600e6 + 150e3 * codes) == pytest.approx(150e3)
+    assert measure.fitted_gain(codes, 600e6 - 75e3 * codes) == pytest.approx(-75e3)
+    with pytest.raises(MeasureError):
+        measure.fitted_gain([5, 5], [1.0, 2.0])
+    with pytest.raises(MeasureError):
+        measure.fitted_gain([1, 2, 3], [1.0, 2.0])
+
+
+def test_largest_step_finds_a_carry_in_either_order():
+    codes = np.arange(8)
+    values = codes * 100.0
+    values[4:] += 80.0
+    assert measure.largest_step(codes, values) == pytest.approx(180.0)
+    assert measure.largest_step(codes[::-1], values[::-1]) == pytest.approx(180.0)
+    assert measure.largest_step([0, 2], [0.0, 300.0]) == pytest.approx(150.0)
+    with pytest.raises(MeasureError):
+        measure.largest_step([1, 1], [0.0, 1.0])
+
+
+def test_inl_of_a_bowed_line():
+    codes = np.arange(9)
+    values = codes * 2.0
+    values[4] += 1.0
+    assert measure.inl(codes, values)[4] == pytest.approx(0.5)
+    assert measure.inl(codes, -values)[4] == pytest.approx(0.5)
+
+
+# ----------------------------------------------------------------------------
+# Simulator output
+# ----------------------------------------------------------------------------
+
+def test_wrdata_is_read_by_name(tmp_path):
+    path = tmp_path / "run.dat"
+    path.write_text(" time v(a) v(b)\n 0 0.1 1.7\n 1e-9 1.7 0.1\n")
+    data = measure.read_wrdata(path)
+    assert list(data) == ["time", "v(a)", "v(b)"]
+    assert data["v(b)"][1] == pytest.approx(0.1)
+
+
+def test_missing_or_garbled_wrdata_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        measure.read_wrdata(tmp_path / "absent.dat")
+    short = tmp_path / "short.dat"
+    short.write_text(" time v(a)\n 0 0.1\n 1e-9\n")
+    with pytest.raises(MeasureError):
+        measure.read_wrdata(short)
+    words = tmp_path / "words.dat"
+    words.write_text(" time v(a)\n 0 nan\n")
+    with pytest.raises(MeasureError):
+        measure.read_wrdata(words)
+    empty = tmp_path / "empty.dat"
+    empty.write_text("")
+    with pytest.raises(MeasureError):
+        measure.read_wrdata(empty)

@@ -1,0 +1,197 @@
+# ============================================================================
+# measure.py  Waveform measurements shared by the benches
+# ============================================================================
+
+import math
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    """A waveform or table that cannot give the figure asked for."""
+
+
+# ----------------------------------------------------------------------------
+# Reading simulator output
+# ----------------------------------------------------------------------------
+
+def read_wrdata(path):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    try:
+        with open(path) as handle:
+            header = handle.readline().split()
+            rows = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    if not header or not rows:
+        raise MeasureError(f"{path} holds no data")
+    if any(len(row) != len(header) for row in rows):
+        raise MeasureError(f"{path} has rows that do not match its {len(header)} columns")
+    try:
+        table = np.array(rows, dtype=float)
+    except ValueError as error:
+        raise MeasureError(f"{path} holds a value that is not a number") from error
+    if not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path} holds a value that is not finite")
+    return {name: table[:, column] for column, name in enumerate(header)}
+
+
+def _checked(time, values):
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.ndim != 1 or time.shape != values.shape:
+        raise MeasureError("time and values differ in shape")
+    if time.size < 2:
+        raise MeasureError("fewer than two samples")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
+        raise MeasureError("a sample is not finite")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time does not increase")
+    return time, values
+
+
+# ----------------------------------------------------------------------------
+# Edges and frequency
+# ----------------------------------------------------------------------------
+
+def crossings(time, values, level, edge="rise"):
+    """Times at which the waveform crosses level, interpolated linearly."""
+    if edge not in ("rise", "fall"):
+        raise MeasureError(f"edge must be rise or fall, not {edge!r}")
+    time, values = _checked(time, values)
+    above = values >= level
+    if edge == "rise":
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    v0, v1 = values[index], values[index + 1]
+    t0, t1 = time[index], time[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def frequency(time, values, level, skip=1, edge="rise"):
+    """Mean frequency over whole cycles, after the first skip edges."""
+    edges = crossings(time, values, level, edge)[skip:]
+    if edges.size < 3:
+        raise MeasureError(f"only {edges.size} edges after skipping {skip}")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def periods(time, values, level, edge="rise"):
+    """Each period between successive edges."""
+    return np.diff(crossings(time, values, level, edge))
+
+
+# ----------------------------------------------------------------------------
+# Phase between two edge trains
+# ----------------------------------------------------------------------------
+
+def phase_error(reference_edges, feedback_edges):
+    """Feedback edge less the nearest reference edge, one value a feedback edge.
+
+    Positive means the feedback edge is late.
+    """
+    reference = np.asarray(reference_edges, dtype=float)
+    feedback = np.asarray(feedback_edges, dtype=float)
+    if reference.size < 2 or feedback.size < 1:
+        raise MeasureError("too few edges to pair")
+    if np.any(np.diff(reference) <= 0):
+        raise MeasureError("reference edges are not in order")
+    inside = (feedback >= reference[0]) & (feedback <= reference[-1])
+    feedback = feedback[inside]
+    if feedback.size == 0:
+        raise MeasureError("no feedback edge lies among the reference edges")
+    upper = np.clip(np.searchsorted(reference, feedback), 1, reference.size - 1)
+    lower = upper - 1
+    late = feedback - reference[lower]
+    early = feedback - reference[upper]
+    return np.where(np.abs(late) <= np.abs(early), late, early)
+
+
+def edge_spacing_error(phase_edges, period):
+    """Worst deviation of successive phase edges from period/len, for one cycle each.
+
+    phase_edges is a list of edge arrays ordered P0, P1, ...; edge k of each
+    phase belongs to the same cycle.
+    """
+    count = len(phase_edges)
+    if count < 2:
+        raise MeasureError("need at least two phases")
+    cycles = min(len(edges) for edges in phase_edges)
+    if cycles < 1:
+        raise MeasureError("a phase has no edge")
+    ideal = period / count
+    worst = 0.0
+    for cycle in range(cycles):
+        start = phase_edges[0][cycle]
+        for position in range(1, count):
+            step = phase_edges[position][cycle] - start
+            error = step - position * ideal
+            if abs(error) > abs(worst):
+                worst = error
+    return worst
+
+
+# ----------------------------------------------------------------------------
+# Tuning tables
+# ----------------------------------------------------------------------------
+
+def band_overlap_pct(bands):
+    """Least overlap of adjacent bands, as a percentage of the narrower one.
+
+    bands holds (low, high) for band codes in order of rising frequency.
+    A gap gives a negative figure.
+    """
+    if len(bands) < 2:
+        raise MeasureError("need at least two bands")
+    worst = math.inf
+    for (low_a, high_a), (low_b, high_b) in zip(bands[:-1], bands[1:]):
+        if not (high_a > low_a and high_b > low_b):
+            raise MeasureError("a band has no width")
+        if low_b < low_a:
+            raise MeasureError("bands are not in order of rising frequency")
+        overlap = min(high_a, high_b) - low_b
+        worst = min(worst, 100.0 * overlap / min(high_a - low_a, high_b - low_b))
+    return worst
+
+
+def fitted_gain(codes, values):
+    """Least-squares slope of values against codes."""
+    codes = np.asarray(codes, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if codes.size < 2 or codes.shape != values.shape:
+        raise MeasureError("need two or more matching points")
+    if not (np.all(np.isfinite(codes)) and np.all(np.isfinite(values))):
+        raise MeasureError("a point is not finite")
+    if np.ptp(codes) == 0:
+        raise MeasureError("all codes are equal")
+    slope, _ = np.polyfit(codes, values, 1)
+    return float(slope)
+
+
+def largest_step(codes, values):
+    """Largest change of value between successive codes, per code."""
+    codes = np.asarray(codes, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if codes.size < 2 or codes.shape != values.shape:
+        raise MeasureError("need two or more matching points")
+    order = np.argsort(codes)
+    codes, values = codes[order], values[order]
+    if np.any(np.diff(codes) <= 0):
+        raise MeasureError("a code repeats")
+    return float(np.max(np.abs(np.diff(values)) / np.diff(codes)))
+
+
+def inl(codes, values):
+    """Integral nonlinearity against the end-point line, in steps of that line."""
+    codes = np.asarray(codes, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if codes.size < 3 or codes.shape != values.shape:
+        raise MeasureError("need three or more matching points")
+    order = np.argsort(codes)
+    codes, values = codes[order], values[order]
+    step = (values[-1] - values[0]) / (codes[-1] - codes[0])
+    if step == 0:
+        raise MeasureError("end points are equal")
+    line = values[0] + step * (codes - codes[0])
+    return (values - line) / step
