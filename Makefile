@@ -12,7 +12,7 @@ NETLISTS   := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
 .PHONY: all venv netlists test signoff clean
 
-all: venv netlists
+all: venv netlists cosim
 
 # ----------------------------------------------------------------------------
 # Python environment

@@ -1,0 +1,133 @@
+=====================
+USTIX design review
+=====================
+
+1. Findings on the plan
+=======================
+
+The plan was reviewed before design work by reviewers who were given only the
+requirements and the plan. The table below keeps each finding with its failing
+case, its severity, the fix now in the design, and the test or run that covers
+it. "Now" marks a test or run that exists and passes in the current build.
+"Waits" names the later part that brings the covering test.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - FINE cannot be updated at the edge of the TDC sample it uses, so the
+       loop has z^-2, and the first gains gave 8.7 MHz against 6.5 MHz.
+     - high
+     - Pipeline fixed edge by edge with z^-2. Normalised gains 0.17 and
+       0.008 give 4.8 MHz and 1.7 dB.
+     - Now: the behavioural loop bench checks that FINE moves exactly two
+       CKFB edges after the TDC sample. Waits: rows ``bandwidth`` and
+       ``peaking`` on the model.
+   * - DR-2
+     - Counting divider cycles at modulus 10 leaves K uncertain by 20%.
+     - high
+     - K is measured in closed loop from the integral path's mean.
+     - Now: the loop bench prints the DCO gain fitted at the corner
+       (``k_khz``). Waits: calibration and row ``bandwidth``.
+   * - DR-3
+     - The TDC-step calibration overran a 22 ps TDC and was biased by the
+       loop.
+     - high
+     - TDC step 28 to 35 ps typical and at least 17 ps fast. Open-loop
+       dither correlation with FINE frozen.
+     - Now: the TDC bench prints ``step_ps`` at three corners. Waits:
+       calibration, and row ``lock_time`` on the model.
+   * - DR-4
+     - The DCO wanders far less than a TDC bin, so TDC quantization is not
+       white inside the loop's dead zone.
+     - medium
+     - A one-step pseudo-random dither through FSEL, subtracted before the
+       PI filter.
+     - Now: ``residue_split`` carries the dither (off in the first loop).
+       Waits: rows ``jitter`` and ``jitter_stretch`` on the model.
+   * - DR-5
+     - A 3-bit integer part cannot hold 8.0.
+     - medium
+     - 4-bit integer part. The register block refuses words outside 6.0 to
+       8.0.
+     - Now: the behavioural loop locks at 8.0. Waits: register block and its
+       out-of-range case.
+   * - DR-6
+     - Sign-sign LMS runs the wrong way for residues inside the loop
+       bandwidth.
+     - high
+     - The regressor is filtered by the loop's error transfer.
+     - Waits: ``lms`` and rows ``spur`` and ``spur_mismatch``.
+   * - DR-7
+     - LMS paired a TDC code with the next edge's residue.
+     - high
+     - The residue is delayed by exactly the TDC code's latency.
+     - Waits: ``lms`` and its logic-bench case at a fraction of 0.3.
+   * - DR-8
+     - The modulus row of the pipeline was one cycle off, so cancellation
+       used the previous cycle's residue.
+     - medium
+     - M registered at CKFB edge k governs DIV k+1 to DIV k+2.
+     - Now: the behavioural loop at a fraction of 0.3, and row
+       ``lock_typical`` on transistors.
+   * - DR-9
+     - Band search can keep a band that does not reach the channel.
+     - high
+     - One band step when the FINE preset falls outside 10 to 90%.
+     - Waits: ``calibration`` and row ``lock_time``.
+   * - DR-10
+     - A frozen integral stops pull-in after a word change.
+     - high
+     - The integral keeps running, clamped, while the TDC saturates. An FCW
+       write preloads it.
+     - Now: the clamped integral in ``loop_filter``. Waits: the preload and
+       its logic-bench case.
+   * - DR-11
+     - The reference-loss flag could not be read without the reference.
+     - medium
+     - Register port on HCLK, sticky flags.
+     - Waits: ``regs``, ``monitor`` and their logic-bench case.
+   * - DR-12
+     - Start-up deadlocked on the logic's own clock.
+     - medium
+     - Bias, DCO, MMD and DTC start from power. Reset outputs are the
+       presets and the modulus is 10. SYNC is a one-shot restart released by
+       the reference.
+     - Now: the bias bench starts from a supply ramp at three corners, and
+       the transistor loop starts from reset. Waits: the Icarus reset test
+       (row ``logic_reset``).
+   * - DR-13
+     - A band set from 480 MHz left 1% margin at the fast corner.
+     - medium
+     - The typical band set spans 440 to 1100 MHz.
+     - Now: rows ``dco_low_end`` and ``dco_high_end`` at three corners.
+   * - DR-14
+     - CI time was undercounted.
+     - medium
+     - A separate spur bench, and a transistor loop of about 1.2 us.
+     - Now: CI prints its wall time and the loop bench its CPU time.
+   * - DR-15
+     - Unequal phase loads skew the coarse steps.
+     - medium
+     - Dummy loads equalise all eight phases.
+     - Now: the DCO bench prints the phase-spacing error. Waits: the spur
+       bench that uses it.
+   * - DR-16
+     - The TDC code races the logic's clock.
+     - medium
+     - A second rank in the TDC retimes Q between the logic's edges.
+     - Now: the TDC bench prints the retiming delay at three corners, and
+       the transistor loop runs with the logic in d_cosim. Waits: the flow's
+       slack rows.
+   * - DR-17
+     - LOCK could wait on LMS.
+     - medium
+     - LMS runs from loop closure, and LOCK needs no saturation and a
+       running mean within one step.
+     - Waits: the full lock detector and row ``lock_time``.

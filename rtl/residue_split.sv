@@ -1,0 +1,69 @@
+// ============================================================================
+// residue_split.sv  Phase residue to coarse and fine DTC codes
+// ============================================================================
+
+module residue_split (
+    input  logic        CKFB,
+    input  logic        RESETB,
+    input  logic        enable,
+    input  logic [15:0] rho,
+    input  logic [9:0]  gain,
+    input  logic        dither_en,
+    input  logic [5:0]  dither_amp,
+    output logic [3:0]  csel,
+    output logic [7:0]  fsel
+);
+
+  localparam logic [15:0] LfsrTaps = 16'hB400;
+  localparam logic [15:0] LfsrSeed = 16'hACE1;
+
+  logic [11:0] remainder;
+  logic [22:0] product;
+  logic [8:0]  fine;
+  logic [15:0] lfsr;
+  logic        dither_on;
+  logic [5:0]  dither;
+  logic [9:0]  fine_dithered;
+
+  // ------------------------------------------------------------------
+  // Fine code
+  // ------------------------------------------------------------------
+
+  // Remainder below one coarse step (T/8), 12 bits, times the gain in
+  // FSEL LSB per T/8 with 2 fractional bits, rounded to the nearest LSB
+  assign remainder = rho[11:0];
+  assign product   = remainder * gain;
+  assign fine      = 9'((product + 23'd8192) >> 14);
+
+  // ------------------------------------------------------------------
+  // Dither
+  // ------------------------------------------------------------------
+
+  // Uniform in 0 .. DITHER_AMP - 1 FSEL LSB
+  assign dither_on = dither_en && enable;
+  assign dither    = dither_on ? 6'((12'(lfsr[5:0]) * 12'(dither_amp)) >> 6) : 6'd0;
+
+  always_ff @(posedge CKFB or negedge RESETB) begin
+    if (!RESETB)
+      lfsr <= LfsrSeed;
+    else if (dither_on)
+      lfsr <= {1'b0, lfsr[15:1]} ^ (lfsr[0] ? LfsrTaps : 16'd0);
+  end
+
+  // ------------------------------------------------------------------
+  // Output registers
+  // ------------------------------------------------------------------
+
+  assign fine_dithered = {1'b0, fine} + {4'b0, dither};
+
+  always_ff @(posedge CKFB or negedge RESETB) begin
+    if (!RESETB) begin
+      csel <= 4'd8;
+      fsel <= 8'd0;
+    end else begin
+      csel <= rho[15:12];
+      fsel <= (fine_dithered > 10'd255) ? 8'd255 : fine_dithered[7:0];
+    end
+  end
+
+endmodule

@@ -1,0 +1,198 @@
+# ============================================================================
+# test_cosim.py  Loop logic in d_cosim, smoke deck in ngspice
+# ============================================================================
+
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from ustix.cosim import IN_BITS, OUT_BITS, OUTPUTS, logic_lines
+from ustix.measure import read_wrdata
+
+ROOT = Path(__file__).resolve().parent.parent
+
+VDD = 1.8
+PERIOD = 10e-9
+FIRST_EDGE = 5e-9
+RELEASE = 52e-9
+STOP = 600e-9
+
+ALPHA = round(0.3 * 2**20)
+N = 7
+BAND_PRESET = 0b1001
+FINE_PRESET = 0b1010011001
+FINE_GAIN = 685
+KP = 40
+KI = 30
+ONES = 8
+
+PRESETS = {
+    "Q":           (1 << ONES) - 1,
+    "FCW":         N << 20 | ALPHA,
+    "BAND_PRESET": BAND_PRESET,
+    "FINE_PRESET": FINE_PRESET,
+    "FINE_GAIN":   FINE_GAIN,
+    "KP":          KP,
+    "KI":          KI,
+    "DITHER_EN":   0,
+    "DITHER_AMP":  0,
+}
+
+
+# ----------------------------------------------------------------------------
+# Reference models
+# ----------------------------------------------------------------------------
+
+def mash_codes(steps):
+    """M, CSEL and FSEL after each CKFB edge from the first MASH step on."""
+    mask = (1 << 20) - 1
+    stage1 = stage2 = carry2 = 0
+    codes = []
+    for _ in range(steps):
+        rho = (1 - carry2) << 15 | stage1 >> 5
+        remainder = rho & 0xFFF
+        fsel = min((remainder * FINE_GAIN + 8192) >> 14, 255)
+
+        sum1 = stage1 + ALPHA
+        sum2 = stage2 + (sum1 & mask)
+        y = (sum1 >> 20) + (sum2 >> 20) - carry2
+        stage1, stage2, carry2 = sum1 & mask, sum2 & mask, sum2 >> 20
+
+        codes.append((N + y, rho >> 12, fsel))
+    return codes
+
+
+def filter_codes(steps):
+    """FINE after each CKFB edge with a constant TDC count."""
+    integral, residue = FINE_PRESET << 12, 0
+    fine = []
+    for _ in range(steps):
+        error = (ONES - 7) * 16
+        integral = min(max(integral + KI * error, 0), (1 << 22) - 1)
+        shaped = ((integral + KP * error * 16) >> 6) + residue
+        residue = shaped & 63
+        fine.append(min(max(shaped >> 6, 0), 1023))
+    return fine
+
+
+# ----------------------------------------------------------------------------
+# Smoke deck
+# ----------------------------------------------------------------------------
+
+def output_nodes():
+    return {signal: signal.lower() for signal, _ in OUTPUTS}
+
+
+def deck_text():
+    nodes = {"CKFB": "ckfb", "RESETB": "resetb", **PRESETS, **output_nodes()}
+    probes = ["ckfb", "resetb"]
+    for signal, width in OUTPUTS:
+        probes += [signal.lower()] if width == 1 else \
+            [f"{signal.lower()}{bit}" for bit in reversed(range(width))]
+    lines = [
+        "* ustix_logic smoke deck",
+        f".param vdd={VDD}",
+        f"Vck ckfb 0 PULSE(0 {{vdd}} {FIRST_EDGE:g} 100p 100p 4.9n {PERIOD:g})",
+        f"Vrst resetb 0 PWL(0 0 {RELEASE:g} 0 {RELEASE + 100e-12:g} {{vdd}})",
+        *logic_lines(nodes),
+        ".options method=trap",
+        ".control",
+        "set num_threads=1",
+        f"tran 20p {STOP:g}",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata smoke.dat " + " ".join(probes),
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+@pytest.fixture(scope="module")
+def smoke(tmp_path_factory):
+    subprocess.run(["make", "cosim"], cwd=ROOT, check=True, capture_output=True,
+                   timeout=600)
+    folder = tmp_path_factory.mktemp("smoke")
+    (folder / "smoke.sp").write_text(deck_text())
+    run = subprocess.run(["ngspice", "-b", "smoke.sp"], cwd=folder,
+                         capture_output=True, text=True, timeout=120)
+    assert run.returncode == 0, run.stdout + run.stderr
+    assert "d_cosim failed" not in run.stdout + run.stderr
+    data = read_wrdata(folder / "smoke.dat")
+
+    def sample(when):
+        values = {}
+        for signal, width in OUTPUTS:
+            value = 0
+            for bit in reversed(range(width)):
+                node = signal.lower() if width == 1 else f"{signal.lower()}{bit}"
+                level = np.interp(when, data["time"], data[node])
+                assert level < 0.1 * VDD or level > 0.9 * VDD, f"{node} is not settled"
+                value = value << 1 | int(level > VDD / 2)
+            values[signal] = value
+        return values
+
+    # One sample half a period after every clock edge
+    edges = np.arange(FIRST_EDGE, STOP - PERIOD / 2, PERIOD)
+    return {"edges": edges, "after": [sample(edge + PERIOD / 2) for edge in edges],
+            "reset": sample(30e-9)}
+
+
+# ----------------------------------------------------------------------------
+# Tests
+# ----------------------------------------------------------------------------
+
+def test_vector_order():
+    assert IN_BITS[0] == ("CKFB", 0) and IN_BITS[1] == ("RESETB", 0)
+    assert IN_BITS[15] == ("Q", 13) and IN_BITS[86] == ("DITHER_AMP", 5)
+    assert OUT_BITS[4] == ("FINE", 0) and OUT_BITS[35] == ("CODE", 3)
+
+
+def test_lines_refuse_bad_nodes():
+    nodes = {"CKFB": "ckfb", "RESETB": "resetb", **PRESETS}
+    with pytest.raises(ValueError):
+        logic_lines({**nodes, "FINE_PRESET": 1024})
+    with pytest.raises(ValueError):
+        logic_lines({key: value for key, value in nodes.items() if key != "KI"})
+    with pytest.raises(ValueError):
+        logic_lines({**nodes, "GAIN": 3})
+    with pytest.raises(ValueError):
+        logic_lines({**nodes, "Q": ["q1", "q0"]})
+
+
+def test_presets_at_reset(smoke):
+    assert smoke["reset"] == {"BAND": BAND_PRESET, "FINE": FINE_PRESET, "M": 10,
+                              "CSEL": 8, "FSEL": 0, "SYNC": 0, "LOCK": 0, "CODE": 7}
+
+
+def test_modulus_follows_mash(smoke):
+    edges, after = smoke["edges"], smoke["after"]
+    # Release is synchronised by two edges, and the MASH steps at the third
+    first = int(np.searchsorted(edges, RELEASE)) + 2
+    assert all(state["M"] == 10 for state in after[:first])
+    expected = mash_codes(len(after) - first)
+    seen = [(state["M"], state["CSEL"], state["FSEL"]) for state in after[first:]]
+    assert seen == expected
+    assert {m for m, _, _ in expected} == {6, 7, 8}
+
+
+def test_fine_follows_filter(smoke):
+    edges, after = smoke["edges"], smoke["after"]
+    start = int(np.searchsorted(edges, RELEASE)) + 4
+    assert all(state["FINE"] == FINE_PRESET for state in after[:start])
+    seen = [state["FINE"] for state in after[start:]]
+    assert seen == filter_codes(len(seen))
+    assert seen[-1] > FINE_PRESET
+    assert all(state["BAND"] == BAND_PRESET and state["SYNC"] == 0 for state in after)
+    assert all(state["CODE"] == ONES for state in after[start:])
+
+
+def test_lock_after_32_cycles(smoke):
+    edges, after = smoke["edges"], smoke["after"]
+    start = int(np.searchsorted(edges, RELEASE)) + 4
+    lock = [state["LOCK"] for state in after]
+    # The count is constant, so the 32nd good code is seen at start + 31
+    assert lock.index(1) == start + 31
+    assert all(lock[start + 31:])
