@@ -1,0 +1,225 @@
+DCO bench: band edges, FINE steps, phase spacing and power
+
+* ============================================================================
+* dco.sp  DCO tuning, DAC steps, phases and power
+* ============================================================================
+
+* ----------------------------------------------------------------------------
+* Supplies and bias
+* ----------------------------------------------------------------------------
+
+vdd  vdd  0 {vdd}
+vdig vdig 0 {vdd}
+vld  vld  0 {vdd}
+
+vbias vbias 0 {vdd}
+xbias vbias 0 ibias idac bias
+
+* ----------------------------------------------------------------------------
+* Codes through kit buffers
+* ----------------------------------------------------------------------------
+
+* vband and vfine carry the code as a number, the B sources split it into
+* bits, so one DC sweep of vfine walks every FINE code.
+vband band 0 15
+vfine fine 0 0
+bb3 b3 0 v = {vdd}*(floor((v(band)+0.5)/8)   - 2*floor((v(band)+0.5)/16))
+bb2 b2 0 v = {vdd}*(floor((v(band)+0.5)/4)   - 2*floor((v(band)+0.5)/8))
+bb1 b1 0 v = {vdd}*(floor((v(band)+0.5)/2)   - 2*floor((v(band)+0.5)/4))
+bb0 b0 0 v = {vdd}*(floor((v(band)+0.5)/1)   - 2*floor((v(band)+0.5)/2))
+bf9 f9 0 v = {vdd}*(floor((v(fine)+0.5)/512) - 2*floor((v(fine)+0.5)/1024))
+bf8 f8 0 v = {vdd}*(floor((v(fine)+0.5)/256) - 2*floor((v(fine)+0.5)/512))
+bf7 f7 0 v = {vdd}*(floor((v(fine)+0.5)/128) - 2*floor((v(fine)+0.5)/256))
+bf6 f6 0 v = {vdd}*(floor((v(fine)+0.5)/64)  - 2*floor((v(fine)+0.5)/128))
+bf5 f5 0 v = {vdd}*(floor((v(fine)+0.5)/32)  - 2*floor((v(fine)+0.5)/64))
+bf4 f4 0 v = {vdd}*(floor((v(fine)+0.5)/16)  - 2*floor((v(fine)+0.5)/32))
+bf3 f3 0 v = {vdd}*(floor((v(fine)+0.5)/8)   - 2*floor((v(fine)+0.5)/16))
+bf2 f2 0 v = {vdd}*(floor((v(fine)+0.5)/4)   - 2*floor((v(fine)+0.5)/8))
+bf1 f1 0 v = {vdd}*(floor((v(fine)+0.5)/2)   - 2*floor((v(fine)+0.5)/4))
+bf0 f0 0 v = {vdd}*(floor((v(fine)+0.5)/1)   - 2*floor((v(fine)+0.5)/2))
+
+xbb3 b3 0 0 vdig vdig band3 sky130_fd_sc_hd__buf_2
+xbb2 b2 0 0 vdig vdig band2 sky130_fd_sc_hd__buf_2
+xbb1 b1 0 0 vdig vdig band1 sky130_fd_sc_hd__buf_2
+xbb0 b0 0 0 vdig vdig band0 sky130_fd_sc_hd__buf_2
+xbf9 f9 0 0 vdig vdig fine9 sky130_fd_sc_hd__buf_2
+xbf8 f8 0 0 vdig vdig fine8 sky130_fd_sc_hd__buf_2
+xbf7 f7 0 0 vdig vdig fine7 sky130_fd_sc_hd__buf_2
+xbf6 f6 0 0 vdig vdig fine6 sky130_fd_sc_hd__buf_2
+xbf5 f5 0 0 vdig vdig fine5 sky130_fd_sc_hd__buf_2
+xbf4 f4 0 0 vdig vdig fine4 sky130_fd_sc_hd__buf_2
+xbf3 f3 0 0 vdig vdig fine3 sky130_fd_sc_hd__buf_2
+xbf2 f2 0 0 vdig vdig fine2 sky130_fd_sc_hd__buf_2
+xbf1 f1 0 0 vdig vdig fine1 sky130_fd_sc_hd__buf_2
+xbf0 f0 0 0 vdig vdig fine0 sky130_fd_sc_hd__buf_2
+
+* ----------------------------------------------------------------------------
+* DCO and its loads in the loop
+* ----------------------------------------------------------------------------
+
+xdut vdd 0 ibias idac band3 band2 band1 band0 fine9 fine8 fine7 fine6 fine5
++ fine4 fine3 fine2 fine1 fine0 p7 p6 p5 p4 p3 p2 p1 p0 dco
+
+* DTC selector, one a phase
+xdtc0 vld 0 p0 dtc0 phase_rx
+xdtc1 vld 0 p1 dtc1 phase_rx
+xdtc2 vld 0 p2 dtc2 phase_rx
+xdtc3 vld 0 p3 dtc3 phase_rx
+xdtc4 vld 0 p4 dtc4 phase_rx
+xdtc5 vld 0 p5 dtc5 phase_rx
+xdtc6 vld 0 p6 dtc6 phase_rx
+xdtc7 vld 0 p7 dtc7 phase_rx
+* divider clock and output buffer
+xmmd  vld 0 p0 mmdck phase_rx
+xobp  vld 0 p0 obp   phase_rx
+xobn  vld 0 p4 obn   phase_rx
+
+* Start state of a running ring: the phases that rose in the last half period are high.
+.ic v(p0)={vdd} v(p5)={vdd} v(p6)={vdd} v(p7)={vdd} v(p1)=0 v(p2)=0 v(p3)=0 v(p4)=0
+
+.options method=trap
+
+* ----------------------------------------------------------------------------
+* Runs
+* ----------------------------------------------------------------------------
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* DAC at DC
+* The ring frequency depends on FINE only through the master bias VBP, so a DC
+* sweep of every code records VBP, and the post script turns it into frequency
+* with each band's fit of f against VBP from the transients below. One LSB
+* moves VBP by about 50 uV, hence the tight tolerances.
+option reltol=1e-4 vntol=1e-8 abstol=1e-14
+dc vfine 0 1023 1
+wrdata dac.dat v(xdut.vbp)
+destroy all
+option reltol=1e-3 vntol=1e-6 abstol=1e-12
+
+* Band edges
+* Each run lasts 9.3 cycles of the frequency expected from the runs before it,
+* at 50 steps a cycle. The ring and its bias settle to 0.2% in about four
+* cycles from the initial condition, so the post script skips four edges.
+* freq holds FINE 0 and 1023 of each band in slots 0 and 2 of three.
+let freq = vector(48)*0
+let expected = 350e6
+let band_number = 0
+while band_number < 16
+  let first = 3*band_number
+  let last = 3*band_number + 2
+  if band_number > 0
+    let previous = 3*band_number - 3
+    let expected = 1.04*freq[previous]
+  end
+  alter vband dc = $&band_number
+  foreach point 0 2
+    let slot = $point
+    let code = floor(511.5*slot + 0.5)
+    if slot = 2
+      let expected = 1.12*freq[first]
+      if band_number > 0
+        let previous = 3*band_number - 3
+        let previous_top = 3*band_number - 1
+        let expected = freq[first]*freq[previous_top]/freq[previous]
+      end
+    end
+    let tstop = 9.3/expected
+    let tmax = 1/(50*expected)
+    alter vfine dc = $&code
+    tran $&tmax $&tstop 0 $&tmax
+    set band_label = $&band_number
+    set code_label = $&code
+    wrdata tran_{$band_label}_{$code_label}.dat v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7) v(vdd) i(vdd)
+    let half = v(vdd)[0]/2
+    meas tran dco_edge_a when v(p0)=$&half rise=5
+    meas tran dco_edge_b when v(p0)=$&half rise=8
+    let index = 3*band_number + slot
+    if dco_edge_a > 0 & dco_edge_b > dco_edge_a
+      let freq[index] = 3/(dco_edge_b - dco_edge_a)
+    end
+    destroy all
+  end
+  let band_number = band_number + 1
+end
+
+* Band midpoints
+* FINE 512 runs in the lowest and highest band that reach 600 to 800 MHz, with
+* 5 MHz to spare against the post script's own edges. The post script
+* interpolates its share of the band range for the bands between.
+let lowest = -1
+let highest = -1
+let band_number = 0
+while band_number < 16
+  let first = 3*band_number
+  let last = 3*band_number + 2
+  if freq[first] <= 805e6 & freq[last] >= 595e6
+    if lowest < 0
+      let lowest = band_number
+    end
+    let highest = band_number
+  end
+  let band_number = band_number + 1
+end
+let ends = vector(2)
+let ends[0] = lowest
+let ends[1] = highest
+let code = 512
+alter vfine dc = $&code
+foreach side 0 1
+  let end_index = $side
+  let band_number = ends[end_index]
+  let done = 0
+  if end_index = 1 & highest = lowest
+    let done = 1
+  end
+  if band_number >= 0 & done = 0
+    let first = 3*band_number
+    let last = 3*band_number + 2
+    let expected = 0.5*(freq[first] + freq[last])
+    let tstop = 9.3/expected
+    let tmax = 1/(50*expected)
+    alter vband dc = $&band_number
+    tran $&tmax $&tstop 0 $&tmax
+    set band_label = $&band_number
+    wrdata tran_{$band_label}_512.dat v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7) v(vdd) i(vdd)
+    destroy all
+  end
+end
+
+* Point near 800 MHz
+* The highest band that reaches 800 MHz, FINE interpolated between its edges,
+* at 160 steps a cycle for the phase spacing. The post script checks the
+* frequency that the run gave.
+let target = 800e6
+let best = -1
+let band_number = 0
+while band_number < 16
+  let first = 3*band_number
+  let last = 3*band_number + 2
+  if freq[first] > 0 & freq[first] <= target & freq[last] >= target
+    let best = band_number
+  end
+  let band_number = band_number + 1
+end
+if best >= 0
+  let first = 3*best
+  let last = 3*best + 2
+  let low = freq[first]
+  let high = freq[last]
+  let code = floor(1023*(target - low)/(high - low) + 0.5)
+  let tstop = 9/target
+  let tmax = 1/(160*target)
+  alter vband dc = $&best
+  alter vfine dc = $&code
+  tran $&tmax $&tstop 0 $&tmax
+  set band_label = $&best
+  set code_label = $&code
+  wrdata near800_{$band_label}_{$code_label}.dat v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7) v(vdd) i(vdd)
+end
+rusage time
+.endc
+
+.end

@@ -1,0 +1,311 @@
+# ============================================================================
+# dco_post.py  DCO band edges, FINE steps, phases and power
+# ============================================================================
+
+import csv
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from ustix.measure import (  # noqa: E402
+    MeasureError,
+    band_overlap_pct,
+    crossings,
+    edge_spacing_error,
+    fitted_gain,
+    largest_step,
+    read_wrdata,
+)
+
+BANDS        = 16
+CODES        = 1024
+FINE_MID     = 512
+FINE_TOP     = 1023
+STEP_LOW     = 600e6
+STEP_HIGH    = 800e6
+K_TARGET     = 700e6
+P_TARGET     = 800e6
+P_TOLERANCE  = 0.03
+SETTLE_EDGES = 4
+PHASES       = 8
+
+TRAN_NAME = re.compile(r"^tran_(\d+)_(\d+)\.dat$")
+NEAR_NAME = re.compile(r"^near800_(\d+)_(\d+)\.dat$")
+
+
+# ----------------------------------------------------------------------------
+# Waveforms
+# ----------------------------------------------------------------------------
+
+def supply_level(table):
+    """Supply voltage of a run, which must be one steady value."""
+    vdd = table.get("v(vdd)")
+    if vdd is None:
+        raise MeasureError("run holds no v(vdd)")
+    if np.ptp(vdd) > 1e-3 * abs(np.mean(vdd)) or np.mean(vdd) <= 0:
+        raise MeasureError("v(vdd) is not a steady positive supply")
+    return float(np.mean(vdd))
+
+
+def rising_edges(table, phase, level):
+    name = f"v(p{phase})"
+    if name not in table:
+        raise MeasureError(f"run holds no {name}")
+    return crossings(table["time"], table[name], level, "rise")
+
+
+def ring_frequency(table):
+    """Mean P0 frequency over the whole cycles after the settling edges."""
+    level = supply_level(table) / 2
+    edges = rising_edges(table, 0, level)[SETTLE_EDGES:]
+    if edges.size < 4:
+        raise MeasureError(f"only {edges.size} P0 edges after settling")
+    periods = np.diff(edges)
+    if np.ptp(periods) > 0.01 * np.mean(periods):
+        raise MeasureError("P0 periods differ by more than 1%, the ring has not settled")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def aligned_phase_edges(table):
+    """Rising edges of P0..P7, one row a cycle, each P[k] the first edge after P0."""
+    level = supply_level(table) / 2
+    starts = rising_edges(table, 0, level)[SETTLE_EDGES:]
+    if starts.size < 3:
+        raise MeasureError("too few P0 edges for the phase spacing")
+    period = float(np.mean(np.diff(starts)))
+    rows = [starts[:-1]]
+    for phase in range(1, PHASES):
+        edges = rising_edges(table, phase, level)
+        picked = []
+        for start in starts[:-1]:
+            later = edges[(edges > start) & (edges < start + period)]
+            if later.size == 0:
+                raise MeasureError(f"P{phase} has no edge within a period of P0")
+            picked.append(later[0])
+        rows.append(np.array(picked))
+    return rows, period
+
+
+def phase_spacing_error(table):
+    """Worst deviation of P[k] from k*T/8 after P0, in seconds."""
+    rows, period = aligned_phase_edges(table)
+    return edge_spacing_error(rows, period)
+
+
+def supply_power(table):
+    """Mean power drawn from VDD over the whole cycles after settling."""
+    vdd = supply_level(table)
+    if "i(vdd)" not in table:
+        raise MeasureError("run holds no i(vdd)")
+    edges = rising_edges(table, 0, vdd / 2)[SETTLE_EDGES:]
+    if edges.size < 2:
+        raise MeasureError("too few P0 edges for the power")
+    time = table["time"]
+    inside = (time >= edges[0]) & (time <= edges[-1])
+    if np.count_nonzero(inside) < 10:
+        raise MeasureError("too few samples for the power")
+    current = -table["i(vdd)"][inside]
+    charge = float(np.sum(0.5 * (current[1:] + current[:-1]) * np.diff(time[inside])))
+    return vdd * charge / (edges[-1] - edges[0])
+
+
+# ----------------------------------------------------------------------------
+# Tuning
+# ----------------------------------------------------------------------------
+
+def read_dac(path):
+    """Master bias VBP for every FINE code from the DC sweep."""
+    table = read_wrdata(path)
+    if "v-sweep" not in table or "v(xdut.vbp)" not in table:
+        raise MeasureError(f"{path} lacks v-sweep or v(xdut.vbp)")
+    codes = np.rint(table["v-sweep"]).astype(int)
+    if not np.array_equal(codes, np.arange(CODES)):
+        raise MeasureError(f"{path} does not hold codes 0 to {CODES - 1} in order")
+    return table["v(xdut.vbp)"]
+
+
+def band_table(points):
+    """(low, high) for each band in order, from {band: {code: frequency}}."""
+    bands = []
+    for band in range(BANDS):
+        codes = points.get(band, {})
+        if 0 not in codes or FINE_TOP not in codes:
+            raise MeasureError(f"band {band} lacks FINE 0 or {FINE_TOP}")
+        low, high = codes[0], codes[FINE_TOP]
+        if not high > low:
+            raise MeasureError(f"band {band} does not rise with FINE")
+        bands.append((low, high))
+    return bands
+
+
+def reaches_step_range(low, high):
+    return high >= STEP_LOW and low <= STEP_HIGH
+
+
+def mapped_curve(vbp, codes, frequencies):
+    """Frequency for every code, from f against VBP through the measured points.
+
+    Three points give a parabola in VBP, which follows the square-law bend of
+    the starve devices. Two give a line.
+    """
+    codes = np.asarray(codes, dtype=int)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if codes.size < 2 or codes.size != frequencies.size:
+        raise MeasureError("need two or more measured codes")
+    if np.any(codes < 0) or np.any(codes >= vbp.size):
+        raise MeasureError("a measured code lies outside the DAC sweep")
+    order = min(2, codes.size - 1)
+    fit = np.polyfit(vbp[codes], frequencies, order)
+    return np.polyval(fit, vbp)
+
+
+def mid_shape(points, bands):
+    """FINE 512's share of each band's range, for the bands that reach 600 to 800 MHz.
+
+    The testbench runs FINE 512 only in the lowest and highest of those bands.
+    The share changes by well under 1% from band to band, so the bands between
+    take it by linear interpolation over the band number.
+    """
+    reaching = [band for band, (low, high) in enumerate(bands) if reaches_step_range(low, high)]
+    if not reaching:
+        raise MeasureError("no band reaches 600 to 800 MHz")
+    measured = [band for band in range(len(bands)) if FINE_MID in points[band]]
+    if not measured or measured[0] > reaching[0] or measured[-1] < reaching[-1]:
+        raise MeasureError("FINE 512 must run in the lowest and highest band that reach 600 to 800 MHz")
+    shares = [(points[band][FINE_MID] - bands[band][0]) / (bands[band][1] - bands[band][0])
+              for band in measured]
+    if not all(0 < share < 1 for share in shares):
+        raise MeasureError("FINE 512 lies outside its band's range")
+    return {band: float(np.interp(band, measured, shares)) for band in reaching}
+
+
+def band_curve(vbp, points, bands, shape, band):
+    """Frequency of every FINE code in one band, with FINE 512 measured or interpolated."""
+    low, high = bands[band]
+    measured = dict(points[band])
+    if FINE_MID not in measured:
+        measured[FINE_MID] = low + shape[band] * (high - low)
+    codes = sorted(measured)
+    return mapped_curve(vbp, codes, [measured[code] for code in codes])
+
+
+def fine_step_max(vbp, points, bands):
+    """Largest FINE step over the bands that reach 600 to 800 MHz, in Hz."""
+    shape = mid_shape(points, bands)
+    return max(largest_step(np.arange(vbp.size), band_curve(vbp, points, bands, shape, band))
+               for band in shape)
+
+
+def gain_near(vbp, points, bands, target, span=64):
+    """Local Hz per FINE LSB where the band centred nearest target crosses it.
+
+    The slope is fitted over FINE codes within span of the crossing, because
+    the gain falls by about half from FINE 0 to FINE 1023.
+    """
+    shape = mid_shape(points, bands)
+    band = min(shape, key=lambda b: abs(0.5 * sum(bands[b]) - target))
+    curve = band_curve(vbp, points, bands, shape, band)
+    code = int(np.argmin(np.abs(curve - target)))
+    window = np.arange(max(0, code - span), min(curve.size, code + span + 1))
+    return band, code, fitted_gain(window, curve[window])
+
+
+# ----------------------------------------------------------------------------
+# Report
+# ----------------------------------------------------------------------------
+
+def collect_runs(folder):
+    points = {}
+    near = None
+    for path in sorted(folder.iterdir()):
+        match = TRAN_NAME.match(path.name)
+        if match:
+            band, code = int(match.group(1)), int(match.group(2))
+            points.setdefault(band, {})[code] = ring_frequency(read_wrdata(path))
+            continue
+        match = NEAR_NAME.match(path.name)
+        if match:
+            if near is not None:
+                raise MeasureError("more than one run near 800 MHz")
+            near = (int(match.group(1)), int(match.group(2)), read_wrdata(path))
+    if near is None:
+        raise MeasureError("no run near 800 MHz")
+    return points, near
+
+
+def write_curves(path, vbp, points, bands):
+    shape = mid_shape(points, bands)
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["band", "fine", "frequency_mhz", "measured"])
+        for band in range(len(bands)):
+            measured = points[band]
+            if band in shape:
+                curve = band_curve(vbp, points, bands, shape, band)
+                for code in range(vbp.size):
+                    if code not in measured:
+                        writer.writerow([band, code, f"{curve[code] / 1e6:.4f}", 0])
+            for code in sorted(measured):
+                writer.writerow([band, code, f"{measured[code] / 1e6:.4f}", 1])
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasureError("SIGNOFF_DIR is not set")
+    folder = Path(folder)
+
+    vbp = read_dac(folder / "dac.dat")
+    points, (near_band, near_code, near_table) = collect_runs(folder)
+    bands = band_table(points)
+
+    lows = [low for low, _ in bands]
+    if any(b <= a for a, b in zip(lows[:-1], lows[1:])):
+        raise MeasureError("band edges do not rise with BAND")
+    tune = [100 * (high - low) / (0.5 * (high + low)) for low, high in bands]
+
+    step = fine_step_max(vbp, points, bands)
+    k_band, k_code, gain = gain_near(vbp, points, bands, K_TARGET)
+
+    near_frequency = ring_frequency(near_table)
+    if abs(near_frequency / P_TARGET - 1) > P_TOLERANCE:
+        raise MeasureError(f"the run near 800 MHz ran at {near_frequency / 1e6:.1f} MHz")
+    spacing = phase_spacing_error(near_table)
+    power = supply_power(near_table)
+
+    write_curves(folder / "dco_tuning.csv", vbp, points, bands)
+
+    figures = [
+        ("f_lowest_mhz",            min(lows) / 1e6),
+        ("f_highest_mhz",           max(high for _, high in bands) / 1e6),
+        ("overlap_min_pct",         band_overlap_pct(bands)),
+        ("fine_step_max_khz",       step / 1e3),
+        ("tune_min_pct",            min(tune)),
+        ("k_700_khz",               gain / 1e3),
+        ("k_700_band",              k_band),
+        ("k_700_fine",              k_code),
+        ("phase_spacing_error_ps",  spacing * 1e12),
+        ("power_800_mw",            power * 1e3),
+        ("current_800_ma",          power / supply_level(near_table) * 1e3),
+        ("freq_800_mhz",            near_frequency / 1e6),
+        ("band_800",                near_band),
+        ("fine_800",                near_code),
+    ]
+    for name, value in figures:
+        if not math.isfinite(value):
+            raise MeasureError(f"{name} is not finite")
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasureError as error:
+        print(f"dco_post: {error}", file=sys.stderr)
+        sys.exit(1)

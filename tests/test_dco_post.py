@@ -1,0 +1,235 @@
+# ============================================================================
+# test_dco_post.py  Checks of the DCO bench measurements
+# ============================================================================
+
+import importlib.util
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+SCRIPT = ROOT / "benches" / "dco_post.py"
+
+spec = importlib.util.spec_from_file_location("dco_post", SCRIPT)
+dco_post = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(dco_post)
+
+from ustix.measure import MeasureError  # noqa: E402
+
+VDD = 1.8
+
+
+# ----------------------------------------------------------------------------
+# Synthetic runs
+# ----------------------------------------------------------------------------
+
+def ring_run(frequency, cycles=10, steps=400, skew=None, current=-1e-3, vdd=VDD):
+    """Eight phases of a ring at frequency, P[k] k*T/8 after P0 plus skew[k]."""
+    skew = skew or {}
+    period = 1 / frequency
+    time = np.arange(cycles * steps + 1) * period / steps
+    table = {"time": time}
+    for phase in range(8):
+        delay = phase * period / 8 + skew.get(phase, 0.0)
+        argument = 2 * np.pi * frequency * (time - delay - 0.3 * period)
+        table[f"v(p{phase})"] = vdd / 2 * (1 + np.tanh(4 * np.sin(argument)))
+    table["v(vdd)"] = np.full_like(time, vdd)
+    table["i(vdd)"] = np.full_like(time, current)
+    return table
+
+
+def write_table(path, table):
+    names = list(table)
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in zip(*(table[name] for name in names)):
+            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+
+
+# ----------------------------------------------------------------------------
+# Waveforms
+# ----------------------------------------------------------------------------
+
+def test_frequency_of_a_known_ring():
+    assert dco_post.ring_frequency(ring_run(750e6)) == pytest.approx(750e6, rel=1e-4)
+    assert dco_post.ring_frequency(ring_run(450e6, steps=50)) == pytest.approx(450e6, rel=1e-3)
+
+
+def test_frequency_refuses_a_drifting_ring():
+    table = ring_run(700e6)
+    time = table["time"]
+    chirp = np.sin(2 * np.pi * (700e6 * time + 0.5 * 3e16 * time ** 2))
+    table["v(p0)"] = VDD / 2 * (1 + np.tanh(4 * chirp))
+    with pytest.raises(MeasureError):
+        dco_post.ring_frequency(table)
+
+
+def test_frequency_needs_the_supply_and_edges():
+    table = ring_run(700e6)
+    del table["v(vdd)"]
+    with pytest.raises(MeasureError):
+        dco_post.ring_frequency(table)
+    with pytest.raises(MeasureError):
+        dco_post.ring_frequency(ring_run(700e6, cycles=4))
+
+
+def test_phase_spacing_gives_size_and_sign():
+    late = dco_post.phase_spacing_error(ring_run(800e6, skew={3: 4e-12}))
+    assert late == pytest.approx(4e-12, abs=0.05e-12)
+    early = dco_post.phase_spacing_error(ring_run(800e6, skew={5: -6e-12}))
+    assert early == pytest.approx(-6e-12, abs=0.05e-12)
+
+
+def test_phase_spacing_picks_the_worst_in_either_order():
+    first = dco_post.phase_spacing_error(ring_run(800e6, skew={2: 3e-12, 6: -7e-12}))
+    second = dco_post.phase_spacing_error(ring_run(800e6, skew={2: -7e-12, 6: 3e-12}))
+    assert first == pytest.approx(-7e-12, abs=0.05e-12)
+    assert second == pytest.approx(-7e-12, abs=0.05e-12)
+    assert abs(dco_post.phase_spacing_error(ring_run(800e6))) < 0.05e-12
+
+
+def test_phase_spacing_refuses_a_missing_phase():
+    table = ring_run(800e6)
+    del table["v(p6)"]
+    with pytest.raises(MeasureError):
+        dco_post.phase_spacing_error(table)
+
+
+def test_power_of_a_known_current():
+    assert dco_post.supply_power(ring_run(800e6, current=-1.5e-3)) == pytest.approx(2.7e-3, rel=1e-6)
+    assert dco_post.supply_power(ring_run(800e6, current=1.5e-3)) == pytest.approx(-2.7e-3, rel=1e-6)
+
+
+def test_power_refuses_an_unsteady_supply():
+    table = ring_run(800e6)
+    table["v(vdd)"] = table["v(vdd)"] * (1 + 0.05 * np.sin(table["time"] * 1e9))
+    with pytest.raises(MeasureError):
+        dco_post.supply_power(table)
+
+
+# ----------------------------------------------------------------------------
+# Tuning
+# ----------------------------------------------------------------------------
+
+def linear_bias(extra=None):
+    vbp = 0.70 - 50e-6 * np.arange(1024)
+    if extra is not None:
+        code, volts = extra
+        vbp[code:] -= volts
+    return vbp
+
+
+def test_fine_step_of_a_straight_dac():
+    vbp = linear_bias()
+    codes = [0, 512, 1023]
+    hertz_per_volt = 120e6 / (vbp[0] - vbp[1023])
+    points = {0: {code: 600e6 + hertz_per_volt * (vbp[0] - vbp[code]) for code in codes}}
+    step = dco_post.fine_step_max(vbp, points, [(points[0][0], points[0][1023])])
+    assert step == pytest.approx(120e6 / 1023, rel=1e-6)
+
+
+def test_fine_step_finds_a_bad_carry():
+    vbp = linear_bias(extra=(512, 100e-6))
+    codes = [0, 512, 1023]
+    hertz_per_volt = 2.2e6 / 1e-3
+    points = {0: {code: 700e6 - hertz_per_volt * (vbp[code] - vbp[0]) for code in codes}}
+    step = dco_post.fine_step_max(vbp, points, [(points[0][0], points[0][1023])])
+    assert step == pytest.approx(3 * 50e-6 * hertz_per_volt, rel=1e-3)
+
+
+def test_fine_step_skips_bands_outside_600_to_800_mhz():
+    vbp = linear_bias()
+    steep = {0: 300e6, 1023: 500e6}
+    gentle = {0: 700e6, 512: 700e6 + 100e6 * 512 / 1023, 1023: 800e6}
+    bands = [(300e6, 500e6), (700e6, 800e6)]
+    step = dco_post.fine_step_max(vbp, {0: steep, 1: gentle}, bands)
+    assert step == pytest.approx(100e6 / 1023, rel=1e-3)
+
+
+def test_fine_step_needs_midpoints_at_both_ends():
+    vbp = linear_bias()
+    with pytest.raises(MeasureError):
+        dco_post.fine_step_max(vbp, {0: {0: 650e6, 1023: 750e6}}, [(650e6, 750e6)])
+    points = {0: {0: 600e6, 512: 650e6, 1023: 700e6}, 1: {0: 650e6, 1023: 760e6}}
+    bands = [(600e6, 700e6), (650e6, 760e6)]
+    with pytest.raises(MeasureError):
+        dco_post.fine_step_max(vbp, points, bands)
+
+
+def test_fine_step_interpolates_the_midpoint_between_bands():
+    vbp = linear_bias()
+    # Straight bands put FINE 512 at 512/1023 of the range. The outer bands say
+    # so, and the middle band, the steepest, must come out straight as well.
+    share = 512 / 1023
+    bands = [(600e6, 680e6), (640e6, 790e6), (700e6, 800e6)]
+    points = {0: {0: 600e6, 512: 600e6 + share * 80e6, 1023: 680e6},
+              1: {0: 640e6, 1023: 790e6},
+              2: {0: 700e6, 512: 700e6 + share * 100e6, 1023: 800e6}}
+    step = dco_post.fine_step_max(vbp, points, bands)
+    assert step == pytest.approx(150e6 / 1023, rel=1e-6)
+    bent = dict(points)
+    bent[0] = {**points[0], 512: 600e6 + 0.6 * 80e6}
+    bent[2] = {**points[2], 512: 700e6 + 0.6 * 100e6}
+    assert dco_post.fine_step_max(vbp, bent, bands) > 1.3 * step
+
+
+def test_gain_near_700_mhz():
+    vbp = linear_bias()
+    share = 512 / 1023
+    bands = [(500e6, 620e6), (650e6, 750e6), (720e6, 900e6)]
+    points = {0: {0: 500e6, 512: 500e6 + share * 120e6, 1023: 620e6},
+              1: {0: 650e6, 1023: 750e6},
+              2: {0: 720e6, 512: 720e6 + share * 180e6, 1023: 900e6}}
+    band, code, gain = dco_post.gain_near(vbp, points, bands, 700e6)
+    assert band == 1
+    assert code == pytest.approx(511.5, abs=1)
+    assert gain == pytest.approx(100e6 / 1023, rel=1e-6)
+
+
+def test_gain_near_700_mhz_is_local():
+    vbp = linear_bias()
+    bands = [(600e6, 800e6)]
+    curve = {code: 600e6 + 200e6 * np.sqrt(code / 1023) for code in (0, 256, 512, 1023)}
+    points = {0: {code: curve[code] for code in (0, 512, 1023)}}
+    # The parabola through FINE 0, 512 and 1023 of a square-root curve crosses
+    # 700 MHz at FINE 327 with a slope of 254 kHz, against 196 kHz on average.
+    _, code, gain = dco_post.gain_near(vbp, points, bands, 700e6)
+    assert code == pytest.approx(327, abs=1)
+    assert gain == pytest.approx(254e3, rel=0.01)
+
+
+def test_band_table_refuses_a_gap_or_a_falling_band():
+    with pytest.raises(MeasureError):
+        dco_post.band_table({band: {0: 1e8, 1023: 2e8} for band in range(15)})
+    points = {band: {0: 1e8 * (band + 1), 1023: 1.1e8 * (band + 1)} for band in range(16)}
+    points[4] = {0: 5e8, 1023: 4e8}
+    with pytest.raises(MeasureError):
+        dco_post.band_table(points)
+
+
+def test_read_dac_refuses_missing_or_garbled_files(tmp_path):
+    with pytest.raises(MeasureError):
+        dco_post.read_dac(tmp_path / "absent.dat")
+    garbled = tmp_path / "garbled.dat"
+    garbled.write_text("v-sweep v(xdut.vbp)\n0 0.7\n1 abc\n")
+    with pytest.raises(MeasureError):
+        dco_post.read_dac(garbled)
+    short = tmp_path / "short.dat"
+    write_table(short, {"v-sweep": np.arange(10.0), "v(xdut.vbp)": linear_bias()[:10]})
+    with pytest.raises(MeasureError):
+        dco_post.read_dac(short)
+    good = tmp_path / "good.dat"
+    write_table(good, {"v-sweep": np.arange(1024.0), "v(xdut.vbp)": linear_bias()})
+    assert dco_post.read_dac(good)[1023] == pytest.approx(0.70 - 50e-6 * 1023)
+
+
+def test_script_fails_on_an_empty_run_folder(tmp_path):
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+    result = subprocess.run([sys.executable, str(SCRIPT)], env=environment, cwd=ROOT,
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "f_lowest_mhz" not in result.stdout
