@@ -1,7 +1,7 @@
 DCO bench: band edges, FINE steps, phase spacing and power
 
 * ============================================================================
-* dco.sp  DCO tuning, DAC steps, phases and power
+* dco.sp  DCO tuning, DAC steps, step response, phases and power
 * ============================================================================
 
 * ----------------------------------------------------------------------------
@@ -23,20 +23,36 @@ xbias vbias 0 ibias idac bias
 * bits, so one DC sweep of vfine walks every FINE code.
 vband band 0 15
 vfine fine 0 0
+
+* FINE steps for the step response, one source a bit with 50 ps edges, used
+* when vstep is 1. The codes run 511 512 513 449 705 704 703, a step every
+* 4.5 ns from 3 ns: carries of +1 and -1, plain steps of +1 and -1, -64 and +256.
+vstep step 0 0
+vs9 s9 0 pwl(0n 0 2.975n 0 3.025n 1 11.975n 1 12.025n 0 16.475n 0 16.525n 1)
+vs8 s8 0 pwl(0n 1 2.975n 1 3.025n 0 11.975n 0 12.025n 1 16.475n 1 16.525n 0)
+vs7 s7 0 pwl(0n 1 2.975n 1 3.025n 0 11.975n 0 12.025n 1)
+vs6 s6 0 pwl(0n 1 2.975n 1 3.025n 0 11.975n 0 12.025n 1 25.475n 1 25.525n 0)
+vs5 s5 0 pwl(0n 1 2.975n 1 3.025n 0 25.475n 0 25.525n 1)
+vs4 s4 0 pwl(0n 1 2.975n 1 3.025n 0 25.475n 0 25.525n 1)
+vs3 s3 0 pwl(0n 1 2.975n 1 3.025n 0 25.475n 0 25.525n 1)
+vs2 s2 0 pwl(0n 1 2.975n 1 3.025n 0 25.475n 0 25.525n 1)
+vs1 s1 0 pwl(0n 1 2.975n 1 3.025n 0 25.475n 0 25.525n 1)
+vs0 s0 0 pwl(0n 1 2.975n 1 3.025n 0 7.475n 0 7.525n 1 20.975n 1 21.025n 0 25.475n 0 25.525n 1)
+
 bb3 b3 0 v = {vdd}*(floor((v(band)+0.5)/8)   - 2*floor((v(band)+0.5)/16))
 bb2 b2 0 v = {vdd}*(floor((v(band)+0.5)/4)   - 2*floor((v(band)+0.5)/8))
 bb1 b1 0 v = {vdd}*(floor((v(band)+0.5)/2)   - 2*floor((v(band)+0.5)/4))
 bb0 b0 0 v = {vdd}*(floor((v(band)+0.5)/1)   - 2*floor((v(band)+0.5)/2))
-bf9 f9 0 v = {vdd}*(floor((v(fine)+0.5)/512) - 2*floor((v(fine)+0.5)/1024))
-bf8 f8 0 v = {vdd}*(floor((v(fine)+0.5)/256) - 2*floor((v(fine)+0.5)/512))
-bf7 f7 0 v = {vdd}*(floor((v(fine)+0.5)/128) - 2*floor((v(fine)+0.5)/256))
-bf6 f6 0 v = {vdd}*(floor((v(fine)+0.5)/64)  - 2*floor((v(fine)+0.5)/128))
-bf5 f5 0 v = {vdd}*(floor((v(fine)+0.5)/32)  - 2*floor((v(fine)+0.5)/64))
-bf4 f4 0 v = {vdd}*(floor((v(fine)+0.5)/16)  - 2*floor((v(fine)+0.5)/32))
-bf3 f3 0 v = {vdd}*(floor((v(fine)+0.5)/8)   - 2*floor((v(fine)+0.5)/16))
-bf2 f2 0 v = {vdd}*(floor((v(fine)+0.5)/4)   - 2*floor((v(fine)+0.5)/8))
-bf1 f1 0 v = {vdd}*(floor((v(fine)+0.5)/2)   - 2*floor((v(fine)+0.5)/4))
-bf0 f0 0 v = {vdd}*(floor((v(fine)+0.5)/1)   - 2*floor((v(fine)+0.5)/2))
+bf9 f9 0 v = {vdd}*((1-v(step))*(floor((v(fine)+0.5)/512) - 2*floor((v(fine)+0.5)/1024)) + v(step)*v(s9))
+bf8 f8 0 v = {vdd}*((1-v(step))*(floor((v(fine)+0.5)/256) - 2*floor((v(fine)+0.5)/512)) + v(step)*v(s8))
+bf7 f7 0 v = {vdd}*((1-v(step))*(floor((v(fine)+0.5)/128) - 2*floor((v(fine)+0.5)/256)) + v(step)*v(s7))
+bf6 f6 0 v = {vdd}*((1-v(step))*(floor((v(fine)+0.5)/64)  - 2*floor((v(fine)+0.5)/128)) + v(step)*v(s6))
+bf5 f5 0 v = {vdd}*((1-v(step))*(floor((v(fine)+0.5)/32)  - 2*floor((v(fine)+0.5)/64)) + v(step)*v(s5))
+bf4 f4 0 v = {vdd}*((1-v(step))*(floor((v(fine)+0.5)/16)  - 2*floor((v(fine)+0.5)/32)) + v(step)*v(s4))
+bf3 f3 0 v = {vdd}*((1-v(step))*(floor((v(fine)+0.5)/8)   - 2*floor((v(fine)+0.5)/16)) + v(step)*v(s3))
+bf2 f2 0 v = {vdd}*((1-v(step))*(floor((v(fine)+0.5)/4)   - 2*floor((v(fine)+0.5)/8)) + v(step)*v(s2))
+bf1 f1 0 v = {vdd}*((1-v(step))*(floor((v(fine)+0.5)/2)   - 2*floor((v(fine)+0.5)/4)) + v(step)*v(s1))
+bf0 f0 0 v = {vdd}*((1-v(step))*(floor((v(fine)+0.5)/1)   - 2*floor((v(fine)+0.5)/2)) + v(step)*v(s0))
 
 xbb3 b3 0 0 vdig vdig band3 sky130_fd_sc_hd__buf_2
 xbb2 b2 0 0 vdig vdig band2 sky130_fd_sc_hd__buf_2
@@ -218,6 +234,43 @@ if best >= 0
   set band_label = $&best
   set code_label = $&code
   wrdata near800_{$band_label}_{$code_label}.dat v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7) v(vdd) i(vdd)
+end
+* Step response
+* The band whose FINE midpoint lies nearest 700 MHz runs twice from the same
+* start, once held at FINE 511 and once with the FINE steps. The post script
+* takes the frequency change from the difference of the two, which cancels
+* the start-up drift and the phase skews, at 200 steps a cycle.
+let target = 700e6
+let best = -1
+let distance = 1e12
+let band_number = 0
+while band_number < 16
+  let first = 3*band_number
+  let last = 3*band_number + 2
+  let middle = 0.5*(freq[first] + freq[last])
+  if freq[first] > 0 & abs(middle - target) < distance
+    let best = band_number
+    let distance = abs(middle - target)
+  end
+  let band_number = band_number + 1
+end
+if best >= 0
+  let first = 3*best
+  let last = 3*best + 2
+  let expected = 0.5*(freq[first] + freq[last])
+  let tmax = 1/(200*expected)
+  let code = 511
+  alter vband dc = $&best
+  alter vfine dc = $&code
+  set band_label = $&best
+  alter vstep dc = 0
+  tran $&tmax 30n 0 $&tmax
+  wrdata step_hold_{$band_label}.dat v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7) v(vdd)
+  destroy all
+  alter vstep dc = 1
+  tran $&tmax 30n 0 $&tmax
+  wrdata step_move_{$band_label}.dat v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7) v(vdd) v(s9) v(s8) v(s7) v(s6) v(s5) v(s4) v(s3) v(s2) v(s1) v(s0)
+  destroy all
 end
 rusage time
 .endc

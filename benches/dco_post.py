@@ -1,5 +1,5 @@
 # ============================================================================
-# dco_post.py  DCO band edges, FINE steps, phases and power
+# dco_post.py  DCO band edges, FINE steps, step response, phases and power
 # ============================================================================
 
 import csv
@@ -34,9 +34,15 @@ P_TARGET     = 800e6
 P_TOLERANCE  = 0.03
 SETTLE_EDGES = 4
 PHASES       = 8
+FINE_BITS    = 10
+STEP_SIZES   = (1, 64, 256)
+STEP_BAND    = 0.02
+STEP_BEFORE  = 1.5e-9
+STEP_FINAL   = 0.7e-9
 
 TRAN_NAME = re.compile(r"^tran_(\d+)_(\d+)\.dat$")
 NEAR_NAME = re.compile(r"^near800_(\d+)_(\d+)\.dat$")
+HOLD_NAME = re.compile(r"^step_hold_(\d+)\.dat$")
 
 
 # ----------------------------------------------------------------------------
@@ -217,12 +223,114 @@ def gain_near(vbp, points, bands, target, span=64):
 
 
 # ----------------------------------------------------------------------------
+# Step response
+# ----------------------------------------------------------------------------
+
+def code_steps(table):
+    """(time, old code, new code) for every FINE change in the stepped run."""
+    names = [f"v(s{bit})" for bit in range(FINE_BITS)]
+    if any(name not in table for name in names):
+        raise MeasureError("stepped run lacks the FINE bit sources")
+    code = np.zeros(table["time"].size, dtype=int)
+    for bit, name in enumerate(names):
+        code += (table[name] > 0.5).astype(int) << bit
+    changes = np.nonzero(np.diff(code))[0]
+    return [(float(table["time"][index + 1]), int(code[index]), int(code[index + 1]))
+            for index in changes]
+
+
+def frequency_shift(hold, move):
+    """Frequency of the stepped run less the held one, one value a period window.
+
+    Every rising and every falling edge of every phase starts a window that
+    ends one period later on the same phase and edge, and the window is
+    compared with the held run's window of the same index. Each value is
+    placed at the middle of its window in the stepped run.
+    """
+    level = supply_level(hold) / 2
+    if abs(supply_level(move) / 2 - level) > 1e-3:
+        raise MeasureError("the two step runs have different supplies")
+    held = ring_frequency(hold)
+    times, shifts = [], []
+    for phase in range(PHASES):
+        name = f"v(p{phase})"
+        if name not in hold or name not in move:
+            raise MeasureError(f"step runs lack {name}")
+        for edge in ("rise", "fall"):
+            a = crossings(hold["time"], hold[name], level, edge)
+            b = crossings(move["time"], move[name], level, edge)
+            count = min(a.size, b.size)
+            if count < 8:
+                raise MeasureError(f"too few {edge} edges on {name} in the step runs")
+            a, b = a[:count], b[:count]
+            if abs(a[0] - b[0]) > 1e-12:
+                raise MeasureError("the step runs do not share their start")
+            times.append(0.5 * (b[1:] + b[:-1]))
+            shifts.append(held * (np.diff(a) / np.diff(b) - 1))
+    times = np.concatenate(times)
+    shifts = np.concatenate(shifts)
+    order = np.argsort(times)
+    return times[order], shifts[order], 1 / held
+
+
+def step_response(times, shifts, start, end, period):
+    """Settling time, opposite excursion in % and change of one FINE step.
+
+    The change runs from the mean of the windows that end before the step to
+    the mean of those in the last STEP_FINAL before the next one. The settling
+    time is where the last window outside STEP_BAND of the change lies.
+    """
+    before = (times >= start - STEP_BEFORE) & (times < start - period / 2)
+    final = (times >= end - STEP_FINAL - period / 2) & (times < end - period / 2)
+    if np.count_nonzero(before) < 4 or np.count_nonzero(final) < 4:
+        raise MeasureError(f"too few windows around the step at {start * 1e9:.2f} ns")
+    baseline = float(np.mean(shifts[before]))
+    target = float(np.mean(shifts[final]))
+    change = target - baseline
+    if change == 0:
+        raise MeasureError(f"the step at {start * 1e9:.2f} ns changed nothing")
+    after = (times >= start) & (times < end - STEP_FINAL - period / 2)
+    outside = after & (np.abs(shifts - target) > STEP_BAND * abs(change))
+    settle = float(times[outside][-1] - start) if np.any(outside) else 0.0
+    opposite = -np.sign(change) * (shifts[after] - baseline)
+    kick = max(0.0, float(np.max(opposite, initial=0.0))) / abs(change) * 100
+    return settle, kick, change
+
+
+def step_table(hold, move):
+    """One row per FINE step: (old, new, settling in s, kick in %, change in Hz)."""
+    steps = code_steps(move)
+    if not steps:
+        raise MeasureError("the stepped run holds no FINE step")
+    sizes = {abs(new - old) for _, old, new in steps}
+    if not set(STEP_SIZES) <= sizes:
+        raise MeasureError(f"the stepped run lacks a step of {sorted(set(STEP_SIZES) - sizes)} codes")
+    times, shifts, period = frequency_shift(hold, move)
+    ends = [time for time, _, _ in steps[1:]] + [float(move["time"][-1])]
+    rows = []
+    for (start, old, new), end in zip(steps, ends):
+        settle, kick, change = step_response(times, shifts, start, end, period)
+        if np.sign(change) != np.sign(new - old):
+            raise MeasureError(f"FINE {old} to {new} moved the frequency the wrong way")
+        rows.append((old, new, settle, kick, change))
+    return rows
+
+
+def step_worst(rows):
+    """Longest settling time and largest opposite excursion over the steps."""
+    if not rows:
+        raise MeasureError("no FINE steps")
+    return max(row[2] for row in rows), max(row[3] for row in rows)
+
+
+# ----------------------------------------------------------------------------
 # Report
 # ----------------------------------------------------------------------------
 
 def collect_runs(folder):
     points = {}
     near = None
+    hold = None
     for path in sorted(folder.iterdir()):
         match = TRAN_NAME.match(path.name)
         if match:
@@ -234,9 +342,18 @@ def collect_runs(folder):
             if near is not None:
                 raise MeasureError("more than one run near 800 MHz")
             near = (int(match.group(1)), int(match.group(2)), read_wrdata(path))
+            continue
+        match = HOLD_NAME.match(path.name)
+        if match:
+            if hold is not None:
+                raise MeasureError("more than one step run")
+            band = int(match.group(1))
+            hold = (band, read_wrdata(path), read_wrdata(folder / f"step_move_{band}.dat"))
     if near is None:
         raise MeasureError("no run near 800 MHz")
-    return points, near
+    if hold is None:
+        raise MeasureError("no step run")
+    return points, near, hold
 
 
 def write_curves(path, vbp, points, bands):
@@ -262,7 +379,7 @@ def main():
     folder = Path(folder)
 
     vbp = read_dac(folder / "dac.dat")
-    points, (near_band, near_code, near_table) = collect_runs(folder)
+    points, (near_band, near_code, near_table), (step_band, hold, move) = collect_runs(folder)
     bands = band_table(points)
 
     lows = [low for low, _ in bands]
@@ -278,6 +395,10 @@ def main():
         raise MeasureError(f"the run near 800 MHz ran at {near_frequency / 1e6:.1f} MHz")
     spacing = phase_spacing_error(near_table)
     power = supply_power(near_table)
+
+    steps = step_table(hold, move)
+    settle, kick = step_worst(steps)
+    step_frequency = ring_frequency(hold)
 
     write_curves(folder / "dco_tuning.csv", vbp, points, bands)
 
@@ -296,7 +417,17 @@ def main():
         ("freq_800_mhz",            near_frequency / 1e6),
         ("band_800",                near_band),
         ("fine_800",                near_code),
+        ("fine_settle_ns",          settle * 1e9),
+        ("fine_kick_pct",           kick),
+        ("step_band",               step_band),
+        ("step_mhz",                step_frequency / 1e6),
     ]
+    for old, new, settle, kick, change in steps:
+        figures += [
+            (f"step_{old}_{new}_settle_ns",  settle * 1e9),
+            (f"step_{old}_{new}_kick_pct",   kick),
+            (f"step_{old}_{new}_khz",        change / 1e3),
+        ]
     for name, value in figures:
         if not math.isfinite(value):
             raise MeasureError(f"{name} is not finite")

@@ -15,8 +15,8 @@
 
 * 4 x 2/1 diode, 10 uA a finger at 40 uA in
 XMNB   IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=2 m=4
-* 8 fingers: 80 uA base into the master diode
-XMBASE VBP   IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=2 m=8
+* 20 fingers: 200 uA base, 2.5x the first cut, so VBP settles in about 0.4 ns
+XMBASE VBP   IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=2 m=20
 
 * ----------------------------------------------------------------------------
 * DAC reference
@@ -30,8 +30,8 @@ XMDIV1 VPR  IDAC VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=2 m=1
 XMPR   VPR  VPR  VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=2 m=8
 * 8 fingers: 5 uA, so VNR settles in tens of ns despite the 5 pF of DAC gates
 XMDIV2 VNR  VPR  VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=2 m=8
-* 200 units of 0.5/1: one DAC LSB is 25 nA, full scale 26 uA
-XMNR   VNR  VNR  VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.5 m=200
+* 80 units of 0.5/1: one DAC LSB is 62.5 nA, full scale 64 uA, 2.5x with the base
+XMNR   VNR  VNR  VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.5 m=80
 
 * ----------------------------------------------------------------------------
 * Thermometer decoder, FINE9..FINE6 to T15..T1
@@ -57,64 +57,158 @@ XT14 U3 FINE7          VSS VSS VDD VDD T14 sky130_fd_sc_hd__and2_1
 XT15 U3 L3             VSS VSS VDD VDD T15 sky130_fd_sc_hd__and2_1
 
 * ----------------------------------------------------------------------------
-* DAC cells into the master diode
+* DAC cells, steered between the master diode and VDD
 * ----------------------------------------------------------------------------
 
-* Every cell is made of the XMNR unit and its switch of 0.42/0.3 units in the
-* same count, so the switch drop is equal in every cell and the carries match.
-XDT1  DT1  VNR VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.5 m=64
-XST1  VBP  T1  DT1 VSS sky130_fd_pr__nfet_01v8 L=0.3 W=0.42 m=64
-XDT2  DT2  VNR VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.5 m=64
-XST2  VBP  T2  DT2 VSS sky130_fd_pr__nfet_01v8 L=0.3 W=0.42 m=64
-XDT3  DT3  VNR VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.5 m=64
-XST3  VBP  T3  DT3 VSS sky130_fd_pr__nfet_01v8 L=0.3 W=0.42 m=64
-XDT4  DT4  VNR VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.5 m=64
-XST4  VBP  U1  DT4 VSS sky130_fd_pr__nfet_01v8 L=0.3 W=0.42 m=64
-XDT5  DT5  VNR VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.5 m=64
-XST5  VBP  T5  DT5 VSS sky130_fd_pr__nfet_01v8 L=0.3 W=0.42 m=64
-XDT6  DT6  VNR VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.5 m=64
-XST6  VBP  T6  DT6 VSS sky130_fd_pr__nfet_01v8 L=0.3 W=0.42 m=64
-XDT7  DT7  VNR VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.5 m=64
-XST7  VBP  T7  DT7 VSS sky130_fd_pr__nfet_01v8 L=0.3 W=0.42 m=64
-XDT8  DT8  VNR VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.5 m=64
-XST8  VBP  FINE9 DT8 VSS sky130_fd_pr__nfet_01v8 L=0.3 W=0.42 m=64
-XDT9  DT9  VNR VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.5 m=64
-XST9  VBP  T9  DT9 VSS sky130_fd_pr__nfet_01v8 L=0.3 W=0.42 m=64
-XDT10 DT10 VNR VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.5 m=64
-XST10 VBP  T10 DT10 VSS sky130_fd_pr__nfet_01v8 L=0.3 W=0.42 m=64
-XDT11 DT11 VNR VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.5 m=64
-XST11 VBP  T11 DT11 VSS sky130_fd_pr__nfet_01v8 L=0.3 W=0.42 m=64
-XDT12 DT12 VNR VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.5 m=64
-XST12 VBP  U3  DT12 VSS sky130_fd_pr__nfet_01v8 L=0.3 W=0.42 m=64
-XDT13 DT13 VNR VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.5 m=64
-XST13 VBP  T13 DT13 VSS sky130_fd_pr__nfet_01v8 L=0.3 W=0.42 m=64
-XDT14 DT14 VNR VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.5 m=64
-XST14 VBP  T14 DT14 VSS sky130_fd_pr__nfet_01v8 L=0.3 W=0.42 m=64
-XDT15 DT15 VNR VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.5 m=64
-XST15 VBP  T15 DT15 VSS sky130_fd_pr__nfet_01v8 L=0.3 W=0.42 m=64
-XDB5  DB5  VNR VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.5 m=32
-XSB5  VBP  FINE5 DB5 VSS sky130_fd_pr__nfet_01v8 L=0.3 W=0.42 m=32
-XDB4  DB4  VNR VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.5 m=16
-XSB4  VBP  FINE4 DB4 VSS sky130_fd_pr__nfet_01v8 L=0.3 W=0.42 m=16
-XDB3  DB3  VNR VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.5 m=8
-XSB3  VBP  FINE3 DB3 VSS sky130_fd_pr__nfet_01v8 L=0.3 W=0.42 m=8
-XDB2  DB2  VNR VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.5 m=4
-XSB2  VBP  FINE2 DB2 VSS sky130_fd_pr__nfet_01v8 L=0.3 W=0.42 m=4
-XDB1  DB1  VNR VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.5 m=2
-XSB1  VBP  FINE1 DB1 VSS sky130_fd_pr__nfet_01v8 L=0.3 W=0.42 m=2
-XDB0  DB0  VNR VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.5 m=1
-XSB0  VBP  FINE0 DB0 VSS sky130_fd_pr__nfet_01v8 L=0.3 W=0.42 m=1
+* Every cell current flows at all times and a switch pair steers it, so no
+* node is discharged and recharged when a bit changes. The cascode keeps the
+* source's drain and VNR still while the switch node moves by about 0.2 V.
+* The dummy on VBP has its drain and source shorted and is gated by the
+* complement, so it returns the gate charge that the VBP switch takes.
+
+* complements, size 1: each drives two 0.42/0.15 gates and one dummy
+XNT1   T1    VSS VSS VDD VDD N1   sky130_fd_sc_hd__inv_1
+XNT2   T2    VSS VSS VDD VDD N2   sky130_fd_sc_hd__inv_1
+XNT3   T3    VSS VSS VDD VDD N3   sky130_fd_sc_hd__inv_1
+XNT4   U1    VSS VSS VDD VDD N4   sky130_fd_sc_hd__inv_1
+XNT5   T5    VSS VSS VDD VDD N5   sky130_fd_sc_hd__inv_1
+XNT6   T6    VSS VSS VDD VDD N6   sky130_fd_sc_hd__inv_1
+XNT7   T7    VSS VSS VDD VDD N7   sky130_fd_sc_hd__inv_1
+XNT8   FINE9 VSS VSS VDD VDD N8   sky130_fd_sc_hd__inv_1
+XNT9   T9    VSS VSS VDD VDD N9   sky130_fd_sc_hd__inv_1
+XNT10  T10   VSS VSS VDD VDD N10  sky130_fd_sc_hd__inv_1
+XNT11  T11   VSS VSS VDD VDD N11  sky130_fd_sc_hd__inv_1
+XNT12  U3    VSS VSS VDD VDD N12  sky130_fd_sc_hd__inv_1
+XNT13  T13   VSS VSS VDD VDD N13  sky130_fd_sc_hd__inv_1
+XNT14  T14   VSS VSS VDD VDD N14  sky130_fd_sc_hd__inv_1
+XNT15  T15   VSS VSS VDD VDD N15  sky130_fd_sc_hd__inv_1
+XNB5   FINE5 VSS VSS VDD VDD NB5  sky130_fd_sc_hd__inv_1
+XNB4   FINE4 VSS VSS VDD VDD NB4  sky130_fd_sc_hd__inv_1
+XNB3   FINE3 VSS VSS VDD VDD NB3  sky130_fd_sc_hd__inv_1
+XNB2   FINE2 VSS VSS VDD VDD NB2  sky130_fd_sc_hd__inv_1
+XNB1   FINE1 VSS VSS VDD VDD NB1  sky130_fd_sc_hd__inv_1
+XNB0   FINE0 VSS VSS VDD VDD NB0  sky130_fd_sc_hd__inv_1
+
+* sources: the XMNR unit in the cell's count
+* cascodes: 0.42/0.15 a 8 units, gate on VBN, about 0.3 V across the source
+* switches: 2 x 0.42/0.15, enough for 4 uA with 10 mV of drop
+* dummies: 1 x 0.42/0.15, half the switch, both ends on VBP
+XCT1   DS1 VNR VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.5 m=64
+XKT1   DT1  VBN DS1   VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=8
+XPT1   VBP  T1    DT1  VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=2
+XQT1   VDD  N1    DT1  VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=2
+XWT1   VBP  N1    VBP  VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=1
+XCT2   DS2 VNR VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.5 m=64
+XKT2   DT2  VBN DS2   VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=8
+XPT2   VBP  T2    DT2  VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=2
+XQT2   VDD  N2    DT2  VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=2
+XWT2   VBP  N2    VBP  VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=1
+XCT3   DS3 VNR VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.5 m=64
+XKT3   DT3  VBN DS3   VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=8
+XPT3   VBP  T3    DT3  VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=2
+XQT3   VDD  N3    DT3  VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=2
+XWT3   VBP  N3    VBP  VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=1
+XCT4   DS4 VNR VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.5 m=64
+XKT4   DT4  VBN DS4   VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=8
+XPT4   VBP  U1    DT4  VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=2
+XQT4   VDD  N4    DT4  VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=2
+XWT4   VBP  N4    VBP  VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=1
+XCT5   DS5 VNR VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.5 m=64
+XKT5   DT5  VBN DS5   VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=8
+XPT5   VBP  T5    DT5  VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=2
+XQT5   VDD  N5    DT5  VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=2
+XWT5   VBP  N5    VBP  VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=1
+XCT6   DS6 VNR VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.5 m=64
+XKT6   DT6  VBN DS6   VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=8
+XPT6   VBP  T6    DT6  VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=2
+XQT6   VDD  N6    DT6  VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=2
+XWT6   VBP  N6    VBP  VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=1
+XCT7   DS7 VNR VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.5 m=64
+XKT7   DT7  VBN DS7   VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=8
+XPT7   VBP  T7    DT7  VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=2
+XQT7   VDD  N7    DT7  VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=2
+XWT7   VBP  N7    VBP  VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=1
+XCT8   DS8 VNR VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.5 m=64
+XKT8   DT8  VBN DS8   VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=8
+XPT8   VBP  FINE9 DT8  VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=2
+XQT8   VDD  N8    DT8  VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=2
+XWT8   VBP  N8    VBP  VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=1
+XCT9   DS9 VNR VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.5 m=64
+XKT9   DT9  VBN DS9   VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=8
+XPT9   VBP  T9    DT9  VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=2
+XQT9   VDD  N9    DT9  VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=2
+XWT9   VBP  N9    VBP  VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=1
+XCT10  DS10 VNR VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.5 m=64
+XKT10  DT10 VBN DS10  VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=8
+XPT10  VBP  T10   DT10 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=2
+XQT10  VDD  N10   DT10 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=2
+XWT10  VBP  N10   VBP  VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=1
+XCT11  DS11 VNR VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.5 m=64
+XKT11  DT11 VBN DS11  VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=8
+XPT11  VBP  T11   DT11 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=2
+XQT11  VDD  N11   DT11 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=2
+XWT11  VBP  N11   VBP  VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=1
+XCT12  DS12 VNR VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.5 m=64
+XKT12  DT12 VBN DS12  VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=8
+XPT12  VBP  U3    DT12 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=2
+XQT12  VDD  N12   DT12 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=2
+XWT12  VBP  N12   VBP  VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=1
+XCT13  DS13 VNR VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.5 m=64
+XKT13  DT13 VBN DS13  VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=8
+XPT13  VBP  T13   DT13 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=2
+XQT13  VDD  N13   DT13 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=2
+XWT13  VBP  N13   VBP  VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=1
+XCT14  DS14 VNR VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.5 m=64
+XKT14  DT14 VBN DS14  VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=8
+XPT14  VBP  T14   DT14 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=2
+XQT14  VDD  N14   DT14 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=2
+XWT14  VBP  N14   VBP  VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=1
+XCT15  DS15 VNR VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.5 m=64
+XKT15  DT15 VBN DS15  VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=8
+XPT15  VBP  T15   DT15 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=2
+XQT15  VDD  N15   DT15 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=2
+XWT15  VBP  N15   VBP  VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=1
+XCB5   DSB5 VNR VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.5 m=32
+XKB5   DB5  VBN DSB5  VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=4
+XPB5   VBP  FINE5 DB5  VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=2
+XQB5   VDD  NB5   DB5  VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=2
+XWB5   VBP  NB5   VBP  VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=1
+XCB4   DSB4 VNR VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.5 m=16
+XKB4   DB4  VBN DSB4  VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=2
+XPB4   VBP  FINE4 DB4  VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=2
+XQB4   VDD  NB4   DB4  VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=2
+XWB4   VBP  NB4   VBP  VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=1
+XCB3   DSB3 VNR VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.5 m=8
+XKB3   DB3  VBN DSB3  VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=1
+XPB3   VBP  FINE3 DB3  VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=2
+XQB3   VDD  NB3   DB3  VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=2
+XWB3   VBP  NB3   VBP  VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=1
+XCB2   DSB2 VNR VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.5 m=4
+XKB2   DB2  VBN DSB2  VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=1
+XPB2   VBP  FINE2 DB2  VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=2
+XQB2   VDD  NB2   DB2  VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=2
+XWB2   VBP  NB2   VBP  VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=1
+XCB1   DSB1 VNR VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.5 m=2
+XKB1   DB1  VBN DSB1  VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=1
+XPB1   VBP  FINE1 DB1  VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=2
+XQB1   VDD  NB1   DB1  VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=2
+XWB1   VBP  NB1   VBP  VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=1
+XCB0   DSB0 VNR VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.5 m=1
+XKB0   DB0  VBN DSB0  VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=1
+XPB0   VBP  FINE0 DB0  VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=2
+XQB0   VDD  NB0   DB0  VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=2
+XWB0   VBP  NB0   VBP  VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=1
 
 * ----------------------------------------------------------------------------
 * Master bias for the starve devices
 * ----------------------------------------------------------------------------
 
-* 8 x 2/0.3 diode, 80 to 106 uA over FINE
-XMPM  VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 L=0.3 W=2 m=8
-* full copy of the master current, so VBN recovers from ring kickback in about 1 ns
-XMCPY VBN VBP VDD VDD sky130_fd_pr__pfet_01v8 L=0.3 W=2 m=8
-* 8 x 1/0.3, the NMOS starve unit, so MNS mirrors 6.5x like MPS
-XMNM  VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 L=0.3 W=1 m=8
+* 20 x 1.34/0.2 diode, 200 to 264 uA over FINE: short L for a fast VBP
+XMPM  VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 L=0.2 W=1.34 m=20
+* full copy of the master current, so VBN follows VBP within about 0.2 ns
+XMCPY VBN VBP VDD VDD sky130_fd_pr__pfet_01v8 L=0.2 W=1.34 m=20
+* 20 x 0.67/0.2, the NMOS starve unit, so MNS mirrors 2.6x like MPS
+XMNM  VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 L=0.2 W=0.67 m=20
 
 * ----------------------------------------------------------------------------
 * Ring, P[k] rises k*T/8 after P0

@@ -233,3 +233,132 @@ def test_script_fails_on_an_empty_run_folder(tmp_path):
                             capture_output=True, text=True)
     assert result.returncode != 0
     assert "f_lowest_mhz" not in result.stdout
+
+
+# ----------------------------------------------------------------------------
+# Step response
+# ----------------------------------------------------------------------------
+
+STEP_F0 = 700e6
+STEP_PERIOD = 1 / STEP_F0
+
+
+def clean(delta):
+    return lambda age: np.full_like(age, delta)
+
+
+def kicked(delta, share, length=2 * STEP_PERIOD):
+    """Moves by share*delta for length, then jumps to delta."""
+    return lambda age: np.where(age < length, share * delta, delta)
+
+
+def settling(delta, tau):
+    return lambda age: delta * (1 - np.exp(-age / tau))
+
+
+def stepped_pair(steps, first=3e-9, spacing=8e-9, stop=None, step=2e-12):
+    """Held and stepped ring runs; steps holds (old, new, response) in order."""
+    stop = stop or first + spacing * len(steps)
+    time = np.arange(0, stop, step)
+    moved = np.zeros_like(time)
+    code = np.full(time.size, steps[0][0])
+    level = 0.0
+    for index, (_, new, response) in enumerate(steps):
+        start = first + index * spacing
+        later = time >= start
+        moved[later] = level + response(time[later] - start)
+        level = float(response(np.array([1.0]))[0]) + level
+        code[later] = new
+    runs = []
+    for shift in (np.zeros_like(time), moved):
+        frequency = STEP_F0 + shift
+        phase = 2 * np.pi * np.concatenate(([0.0], np.cumsum(0.5 * (frequency[1:] + frequency[:-1]) * step)))
+        table = {"time": time}
+        for k in range(8):
+            table[f"v(p{k})"] = VDD / 2 * (1 + np.tanh(4 * np.sin(phase - 2 * np.pi * (k / 8 + 0.3))))
+        table["v(vdd)"] = np.full_like(time, VDD)
+        runs.append(table)
+    for bit in range(10):
+        runs[1][f"v(s{bit})"] = ((code >> bit) & 1).astype(float)
+    return runs
+
+
+def test_step_of_known_settling():
+    hold, move = stepped_pair([(511, 512, clean(5e6)), (512, 448, settling(-5e6, 0.5e-9)),
+                               (448, 704, clean(10e6))])
+    rows = dco_post.step_table(hold, move)
+    assert [row[:2] for row in rows] == [(511, 512), (512, 448), (448, 704)]
+    # A period window of an exponential reaches 2% where exp(-t/tau) times
+    # sinh(x)/x, x = T/(2 tau), falls to 0.02. Windows lie T/8 apart, because
+    # P[k] rising and P[k+4] falling share their middle.
+    x = STEP_PERIOD / 1e-9
+    expected = 0.5e-9 * np.log(50 * np.sinh(x) / x)
+    assert within_last_window(rows[1][2], expected)
+    assert rows[1][4] == pytest.approx(-5e6, rel=0.01)
+    assert rows[1][3] == pytest.approx(0, abs=0.5)
+    assert rows[2][4] == pytest.approx(10e6, rel=0.01)
+    assert rows[0][2] < 0.55 * STEP_PERIOD
+
+
+def within_last_window(settle, expected):
+    return expected - STEP_PERIOD / 8 - 5e-12 <= settle <= expected + 5e-12
+
+
+def test_step_kick_has_size_and_sign():
+    hold, move = stepped_pair([(511, 512, kicked(5e6, -0.3)), (512, 448, kicked(-5e6, 1.3)),
+                               (448, 704, clean(10e6))])
+    rows = dco_post.step_table(hold, move)
+    assert rows[0][3] == pytest.approx(30, abs=1)
+    # The last window outside 2% still holds 0.02/1.3 of a period of the kick.
+    assert within_last_window(rows[0][2], (2.5 - 0.02 / 1.3) * STEP_PERIOD)
+    # An overshoot is no opposite excursion, but it delays the settling.
+    assert rows[1][3] == pytest.approx(0, abs=0.5)
+    assert within_last_window(rows[1][2], (2.5 - 0.02 / 0.3) * STEP_PERIOD)
+
+
+def test_step_worst_in_either_order():
+    # The slow step has the longest settling and the kicked one the largest
+    # opposite excursion, so the worst pair comes from two different steps.
+    x = STEP_PERIOD / 2e-9
+    slow_settle = 1e-9 * np.log(50 * np.sinh(x) / x)
+    orders = (
+        [(511, 512, clean(5e6)), (512, 448, settling(-5e6, 1e-9)), (448, 704, kicked(10e6, -0.2))],
+        [(511, 512, clean(5e6)), (512, 768, kicked(10e6, -0.2)), (768, 704, settling(-5e6, 1e-9))],
+    )
+    for steps in orders:
+        settle, kick = dco_post.step_worst(dco_post.step_table(*stepped_pair(steps)))
+        assert within_last_window(settle, slow_settle)
+        assert kick == pytest.approx(20, abs=0.5)
+    assert dco_post.step_worst([(0, 1, 1e-9, 5.0, 1.0), (1, 2, 2e-9, 3.0, 1.0)]) == (2e-9, 5.0)
+    assert dco_post.step_worst([(1, 2, 2e-9, 3.0, 1.0), (0, 1, 1e-9, 5.0, 1.0)]) == (2e-9, 5.0)
+    with pytest.raises(MeasureError):
+        dco_post.step_worst([])
+
+
+def test_step_refuses_bad_runs():
+    hold, move = stepped_pair([(511, 512, clean(5e6)), (512, 448, clean(-5e6)), (448, 704, clean(10e6))])
+    bare = dict(move)
+    del bare["v(s3)"]
+    with pytest.raises(MeasureError):
+        dco_post.step_table(hold, bare)
+    late = dict(move)
+    late["time"] = move["time"] + 20e-12
+    with pytest.raises(MeasureError):
+        dco_post.step_table(hold, late)
+    wrong = stepped_pair([(511, 512, clean(-5e6)), (512, 448, clean(-5e6)), (448, 704, clean(10e6))])
+    with pytest.raises(MeasureError):
+        dco_post.step_table(*wrong)
+    short = stepped_pair([(511, 512, clean(5e6)), (512, 448, clean(-5e6))])
+    with pytest.raises(MeasureError):
+        dco_post.step_table(*short)
+
+
+def test_collect_runs_needs_both_step_runs(tmp_path):
+    hold, move = stepped_pair([(511, 512, clean(5e6)), (512, 448, clean(-5e6)), (448, 704, clean(10e6))])
+    write_table(tmp_path / "near800_12_320.dat", ring_run(800e6))
+    write_table(tmp_path / "step_hold_9.dat", hold)
+    with pytest.raises(MeasureError):
+        dco_post.collect_runs(tmp_path)
+    (tmp_path / "step_move_9.dat").write_text("time v(p0)\n0 0.1\n1e-9 x\n")
+    with pytest.raises(MeasureError):
+        dco_post.collect_runs(tmp_path)

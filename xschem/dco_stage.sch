@@ -13,18 +13,18 @@ C {devices/ipin.sym} 0 -120 0 0 {name=p5 lab=INX}
 C {devices/ipin.sym} 0 -100 0 0 {name=p6 lab=INY}
 C {devices/opin.sym} 0 -80 0 0 {name=p7 lab=OUTX}
 C {devices/opin.sym} 0 -60 0 0 {name=p8 lab=OUTY}
-C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=MPS L=0.3 W=2 mult=52 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=MPS L=0.2 W=1.34 mult=52 nf=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 -30 0 0 {name=l1 lab=VDD}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l2 lab=VBP}
 C {devices/lab_pin.sym} 320 30 0 0 {name=l3 lab=VP}
 C {devices/lab_pin.sym} 320 0 0 0 {name=l4 lab=VDD}
-T {starve 52 x 2/0.3: 6.5x the master diode, 2x min L for flicker} 340 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 560 0 0 0 {name=MNS L=0.3 W=1 mult=52 nf=1 model=nfet_01v8 spiceprefix=X}
+T {starve 52 x 1.34/0.2: 2.6x the master diode, L=0.2 for a fast VBP against some flicker} 340 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 560 0 0 0 {name=MNS L=0.2 W=0.67 mult=52 nf=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 580 -30 0 0 {name=l5 lab=VN}
 C {devices/lab_pin.sym} 540 0 0 0 {name=l6 lab=VBN}
 C {devices/lab_pin.sym} 580 30 0 0 {name=l7 lab=VSS}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l8 lab=VSS}
-T {starve 52 x 1/0.3: same current as MPS, 2x min L} 600 40 0 0 0.2 0.2 {}
+T {starve 52 x 0.67/0.2: same current as MPS, same L} 600 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 820 0 0 0 {name=MPX L=0.15 W=3 mult=3 nf=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 840 -30 0 0 {name=l9 lab=VP}
 C {devices/lab_pin.sym} 800 0 0 0 {name=l10 lab=INX}

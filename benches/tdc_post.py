@@ -1,0 +1,189 @@
+#!/usr/bin/env python3
+# ============================================================================
+# tdc_post.py  TDC transfer, offset and timing from the skew sweep
+# ============================================================================
+
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+
+from ustix.measure import MeasureError, crossings, phase_error, read_wrdata  # noqa: E402
+
+TAPS = 14
+MID_CODE = 7
+
+# Q is read this long after each FB edge, after the retiming rank and well
+# before the next FB edge.
+READ_DELAY = 8e-9
+
+
+# ----------------------------------------------------------------------------
+# Codes
+# ----------------------------------------------------------------------------
+
+def thermometer(word):
+    """Count of ones of a thermometer word (Q0 first), or None for a bubble."""
+    word = int(round(word))
+    if word < 0 or word >= 1 << TAPS:
+        raise MeasureError(f"word {word} does not fit {TAPS} bits")
+    count = bin(word).count("1")
+    return count if word == (1 << count) - 1 else None
+
+
+def value_at(time, values, instants):
+    """Value of a piecewise-constant trace just before each instant."""
+    index = np.searchsorted(time, instants, side="right") - 1
+    if np.any(index < 0) or np.any(instants > time[-1]):
+        raise MeasureError("an instant lies outside the trace")
+    return values[index]
+
+
+def levels(skews, codes):
+    """Distinct codes along the longest non-decreasing run of valid codes, in skew order.
+
+    Bubbles (None) count as no level, so a swapped pair of taps loses levels.
+    """
+    order = np.argsort(skews, kind="stable")
+    sequence = [codes[i] for i in order if codes[i] is not None]
+    if not sequence:
+        raise MeasureError("no valid thermometer code in the sweep")
+    # longest non-decreasing subsequence, patience sorting
+    tails, links, ends = [], [None] * len(sequence), []
+    for position, code in enumerate(sequence):
+        slot = int(np.searchsorted(tails, code, side="right"))
+        links[position] = ends[slot - 1] if slot else None
+        if slot == len(tails):
+            tails.append(code)
+            ends.append(position)
+        else:
+            tails[slot] = code
+            ends[slot] = position
+    chain, position = [], ends[-1]
+    while position is not None:
+        chain.append(sequence[position])
+        position = links[position]
+    return len(set(chain))
+
+
+def thresholds(skews, codes):
+    """Skew at which the code first reaches k, for k = 1 .. TAPS.
+
+    Each threshold lies midway between the latest skew read below k and the
+    earliest read at or above it.
+    """
+    skews = np.asarray(skews, dtype=float)
+    valid = np.array([code is not None for code in codes])
+    if valid.sum() < 2:
+        raise MeasureError("fewer than two valid codes")
+    skews = skews[valid]
+    values = np.array([code for code in codes if code is not None])
+    result = {}
+    for k in range(1, TAPS + 1):
+        below = skews[values < k]
+        above = skews[values >= k]
+        if below.size == 0 or above.size == 0:
+            raise MeasureError(f"the sweep does not cross code {k}")
+        result[k] = 0.5 * (below.max() + above.min())
+    return result
+
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+
+def figures(data):
+    """Figures of the sweep from the columns that the deck writes."""
+    data = {name.lower(): column for name, column in data.items()}
+    for name in ("time", "supply", "v(ref)", "v(fb)", "v(ckr)", "v(xdut.p)", "word", "idd"):
+        if name not in data:
+            raise MeasureError(f"column {name} is missing")
+    time = data["time"]
+    half = 0.5 * float(np.median(data["supply"]))
+    if not 0.7 < half < 1.1:
+        raise MeasureError(f"supply {2 * half:.3f} V is not a 1.8 V supply")
+
+    reference = crossings(time, data["v(ref)"], half, "rise")
+    feedback = crossings(time, data["v(fb)"], half, "rise")
+    retime = crossings(time, data["v(xdut.p)"], half, "rise")
+    received = crossings(time, data["v(ckr)"], half, "rise")
+
+    # whole cycles only, the first one settles the bench
+    feedback = feedback[1:]
+    feedback = feedback[(feedback > reference[0]) & (feedback + 10e-9 < time[-1])]
+    if feedback.size < 2 * TAPS:
+        raise MeasureError(f"only {feedback.size} whole FB cycles")
+    skews = phase_error(reference, feedback)
+    if skews.size != feedback.size:
+        raise MeasureError("an FB edge has no reference edge beside it")
+
+    words = value_at(time, data["word"], feedback + READ_DELAY)
+    codes = [thermometer(word) for word in words]
+    edges = thresholds(skews, codes)
+    widths = np.diff([edges[k] for k in range(1, TAPS + 1)])
+
+    # when Q moves inside each cycle
+    moves = time[1:][np.diff(data["word"]) != 0]
+    first, last = [], []
+    for start in feedback:
+        inside = moves[(moves > start) & (moves < start + 10e-9)]
+        if inside.size:
+            first.append(inside[0] - start)
+            last.append(inside[-1] - start)
+    if not first:
+        raise MeasureError("Q never moves after FB")
+
+    delays = []
+    for start in feedback:
+        after = retime[(retime > start) & (retime < start + 8e-9)]
+        if after.size != 1:
+            raise MeasureError("the retiming clock does not fire once a cycle")
+        delays.append(after[0] - start)
+
+    ckr = []
+    for start in reference:
+        after = received[(received > start) & (received < start + 2e-9)]
+        if after.size:
+            ckr.append(after[0] - start)
+    if not ckr:
+        raise MeasureError("CKR never follows REF")
+
+    span = (time >= feedback[0]) & (time <= feedback[-1])
+    current = np.trapezoid(data["idd"][span], time[span]) / (time[span][-1] - time[span][0])
+
+    return {
+        "levels": levels(skews, codes),
+        "offset_ps": 0.5 * (edges[MID_CODE] + edges[MID_CODE + 1]) * 1e12,
+        "step_ps": (edges[TAPS] - edges[1]) / (TAPS - 1) * 1e12,
+        "step_min_ps": widths.min() * 1e12,
+        "step_max_ps": widths.max() * 1e12,
+        "bubbles": sum(code is None for code in codes),
+        "retime_ns": float(np.median(delays)) * 1e9,
+        "q_first_ns": min(first) * 1e9,
+        "q_settle_ns": max(last) * 1e9,
+        "ckr_delay_ps": float(np.median(ckr)) * 1e12,
+        "idd_ua": current * 1e6,
+        "power_uw": current * 2 * half * 1e6,
+    }
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    try:
+        result = figures(read_wrdata(pathlib.Path(folder) / "tdc.dat"))
+    except MeasureError as error:
+        print(f"tdc_post: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
