@@ -10,7 +10,7 @@ XSCHEM         := xschem --rcfile xschem/xschemrc -n -s -q -x -o build/xschem
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS   := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all venv netlists test signoff clean
+.PHONY: all venv netlists test signoff loop plots clean
 
 all: venv netlists cosim
 
@@ -66,6 +66,21 @@ test: all
 
 signoff: all
 	signoff run signoff/ustix.toml
+
+# ----------------------------------------------------------------------------
+# Closed loop at the typical corner and plots
+# ----------------------------------------------------------------------------
+
+LOOP_RUN := build/signoff/ustix.sim.loop/spec/loop/typical
+DCO_RUN  := build/signoff/ustix.sim.dco/spec/dco/typical
+
+loop: all
+	signoff sim signoff/ustix.toml loop --corner typical
+	$(PY) benches/loop_plot.py $(LOOP_RUN) doc/plots/lock_transient.png
+
+plots: all
+	signoff sim signoff/ustix.toml dco --corner typical
+	$(PY) benches/dco_plot.py $(DCO_RUN)/dco_tuning.csv doc/plots/dco_tuning.png
 
 clean:
 	rm -rf build

@@ -4,6 +4,7 @@
 # ============================================================================
 
 import os
+import re
 import resource
 import subprocess
 import sys
@@ -18,7 +19,6 @@ sys.path.insert(0, str(ROOT))
 from ustix import cosim, measure  # noqa: E402
 from ustix.loop import (  # noqa: E402
     ChannelError,
-    dco_start_lines,
     kp_ki_codes,
     lock_verdict,
     pick_band,
@@ -26,7 +26,7 @@ from ustix.loop import (  # noqa: E402
 )
 
 # ----------------------------------------------------------------------------
-# Channel and run lengths
+# Channel, run lengths and steps
 # ----------------------------------------------------------------------------
 
 F_REF          = 100e6
@@ -34,14 +34,25 @@ FCW_INTEGER    = 7
 FCW_FRACTION   = round(0.3 * 2**20)
 FCW            = FCW_INTEGER + FCW_FRACTION / 2**20
 START_ERROR    = 200e-12          # feedback late by this at the first free cycle
-RELEASE        = 30e-9            # RESETB rises here
-LOOP_CYCLES    = 150              # reference cycles after release
+RELEASE        = 15e-9            # RESETB rises here
+PROBE_CYCLES   = 6                # reference cycles after release in the probe run
+LOOP_CYCLES    = 120              # reference cycles after release
 WINDOW         = 100              # last cycles judged
 BOUND_STEPS    = 3                # phase error bound, TDC steps
 STEPS_PER_DCO  = 50               # trap steps a DCO cycle
-CHAR_SEGMENT   = 12e-9            # one code setting in the tuning runs
+BAND_SEGMENT   = 10e-9            # one band in the band sweep
+FINE_SEGMENT   = 20e-9            # one FINE code in the fine run
+SETTLE         = 10e-9            # skipped at the start of a FINE segment
+DTC_SEGMENT    = 14e-9            # one FSEL code in the fine run
+FSEL_STEP      = 128              # FSEL codes between the two DTC segments
 EDGE           = 50e-12           # code source edges before the kit buffers
 REF_EDGE       = 150e-12          # reference source rise and fall
+MIDDLE_BAND    = 8
+MIDDLE_FINE    = 512
+
+# Unknown until the logic's calibration exists: the TDC step used for the
+# gains and the lock bound is the TDC bench's typical figure.
+TDC_STEP       = 30e-12
 
 
 class BenchError(RuntimeError):
@@ -49,7 +60,7 @@ class BenchError(RuntimeError):
 
 
 # ----------------------------------------------------------------------------
-# Environment
+# Environment and simulator
 # ----------------------------------------------------------------------------
 
 def environment():
@@ -66,27 +77,57 @@ def environment():
     return env
 
 
-def ngspice(env, name, deck):
+# The kit's ngspice settings, for runs that signoff does not start itself
+SPICEINIT = ["set ngbehavior=hsa", "set ng_nomodcheck"]
+
+
+def fatal(line):
+    """A log line that voids a run.
+
+    The kit's poly resistors overflow a power in their body-effect source
+    on the first Newton step of an operating point, which ngspice reports
+    as an error and then recovers from, so that message alone is let pass.
+    """
+    text = line.strip().lower()
+    if text.startswith("error") and "out of range for ^" in text:
+        return False
+    return (text.startswith(("error", "fatal")) or "simulation interrupted" in text
+            or "timestep too small" in text or "could not find" in text)
+
+
+def ngspice(env, name, lines):
+    init = env["dir"] / ".spiceinit"
+    if not init.exists():
+        init.write_text("\n".join(SPICEINIT) + "\n")
     path = env["dir"] / f"{name}.sp"
     log = env["dir"] / f"{name}.log"
-    path.write_text(deck)
+    path.write_text("\n".join(lines) + "\n")
     result = subprocess.run(
         ["ngspice", "-b", path.name, "-o", log.name],
         cwd=env["dir"], stdin=subprocess.DEVNULL, capture_output=True, text=True,
     )
     text = log.read_text(errors="replace") if log.exists() else ""
-    failed = result.returncode != 0 or any(
-        line.lower().startswith(("error", "fatal")) or "simulation interrupted" in line.lower()
-        for line in text.splitlines()
-    )
+    failed = result.returncode != 0 or any(fatal(line) for line in text.splitlines())
     if failed:
         tail = "\n".join(text.splitlines()[-20:])
         raise BenchError(f"ngspice failed on {name} (exit {result.returncode}):\n{tail}\n{result.stderr[-2000:]}")
-    return env["dir"]
+    return text
+
+
+def control(commands, xspice=False):
+    lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    if xspice:
+        # XSPICE devices otherwise cut trtol to 1 and double the time points
+        lines.append("set xtrtol=7")
+    return lines + commands + [".endc", ".end"]
+
+
+def transient(stop, step):
+    return [".options method=trap klu", f".tran {step:.4e} {stop:.6e} 0 {step:.4e}"]
 
 
 # ----------------------------------------------------------------------------
-# Top level
+# Buses and code sources
 # ----------------------------------------------------------------------------
 
 BUSES = {
@@ -97,19 +138,115 @@ BUSES = {
     "fsel": 8,
     "sync": 1,
 }
+DEFAULTS = {"band": MIDDLE_BAND, "fine": MIDDLE_FINE, "m": 10, "csel": 0, "fsel": 0, "sync": 0}
 
 
-def bus(name, width=None):
-    width = BUSES[name] if width is None else width
+def bus(name):
+    width = BUSES[name]
     if width == 1:
         return [name]
     return [f"{name}{bit}" for bit in range(width - 1, -1, -1)]
 
 
-def top_level(env, ref_delay):
-    """The analog top level, with the reference through 50 ohm and loads on the outputs."""
+def code_sources(schedule, vdd, suffix="_d"):
+    """PWL sources on every code net from a list of (start, {bus: value})."""
+    lines = []
+    for name, width in BUSES.items():
+        for position, net in enumerate(bus(name)):
+            bit = width - 1 - position
+            points = []
+            level_before = None
+            for start, codes in schedule:
+                level = vdd * ((dict(DEFAULTS, **codes)[name] >> bit) & 1)
+                if level_before is None:
+                    points.append((0.0, level))
+                elif level != level_before:
+                    points += [(start, level_before), (start + EDGE, level)]
+                level_before = level
+            text = " ".join(f"{t:.6e} {v:.4f}" for t, v in points)
+            lines.append(f"V_{net} {net}{suffix} 0 PWL({text})")
+    return lines
+
+
+# ----------------------------------------------------------------------------
+# Start state: bias and DCO from their operating point, ring on one side
+# ----------------------------------------------------------------------------
+
+def ring_ic(env):
+    """The ring held on one side, so that it starts at once."""
+    return [f".ic v(xtop.p{k})={env['vdd'] if k in (0, 5, 6, 7) else 0.0:.3f}" for k in range(8)]
+
+
+def operating_point(env, name, lines):
+    """Node voltages from an operating point, read from ngspice's print."""
+    text = ngspice(env, name, lines + [".options klu", ".op"] + control(["run", "print all"]))
+    values = {}
+    for line in text.splitlines():
+        match = re.match(r"^(xtop\.[\w.]+) = ([-+0-9.eE]+)$", line.strip())
+        if match:
+            values[match.group(1)] = float(match.group(2))
+    if "xtop.ibias" not in values or "xtop.xdco.vbp" not in values:
+        raise BenchError(f"the operating point {name} printed no bias node")
+    return values
+
+
+def dco_state(env, band, fine):
+    """.ic lines for the bias and DCO alone, under the names of the loop.
+
+    The ring's operating point is its balanced state, so the ring nodes are
+    replaced by one side of the oscillation.
+    """
+    codes = dict(DEFAULTS, band=band, fine=fine)
+    sources = [
+        f"V_{net} {net} 0 {env['vdd'] * ((codes[name] >> (BUSES[name] - 1 - position)) & 1):.4f}"
+        for name in ("band", "fine") for position, net in enumerate(bus(name))
+    ]
+    lines = [
+        "* start state of bias and DCO",
+        f".include {env['SIGNOFF_HEADER']}",
+        f".include {env['SIGNOFF_NETLIST']}",
+        ".subckt start VDD VSS",
+        "Xbias VDD VSS IBIAS IDAC bias",
+        "Xdco  VDD VSS IBIAS IDAC " + " ".join(bus("band") + bus("fine"))
+        + " " + " ".join(f"P{k}" for k in range(7, -1, -1)) + " dco",
+        *sources,
+        ".ends",
+        "Vdd VDD 0 {vdd}",
+        "Xtop VDD 0 start",
+    ]
+    skip = {f"xtop.{net}" for name in ("band", "fine") for net in bus(name)}
+    skip |= {f"xtop.p{k}" for k in range(8)}
+    values = operating_point(env, "start_dco", lines)
+    return [f".ic v({node})={value:.5f}" for node, value in sorted(values.items()) if node not in skip] + ring_ic(env)
+
+
+def loop_state(env, band, fine):
+    """.nodeset lines for the whole top level with the ring held on one side.
+
+    The latches of the divider, DTC and TDC leave ngspice with a long gmin
+    stepping for this operating point, so it is solved once and every later
+    run starts its own from these voltages.
+    """
+    codes = dict(DEFAULTS, band=band, fine=fine)
+    lines = ["* start state of the top level"] + loop_top(env, 0.0)
+    lines += [
+        f"V_{net} {net}_d 0 {env['vdd'] * ((codes[name] >> (BUSES[name] - 1 - position)) & 1):.4f}"
+        for name in BUSES for position, net in enumerate(bus(name))
+    ]
+    lines += ring_ic(env)
+    values = operating_point(env, "start_loop", lines)
+    ring = {f"xtop.p{k}" for k in range(8)}
+    return [f".nodeset v({node})={value:.5f}" for node, value in sorted(values.items()) if node not in ring] + ring_ic(env)
+
+
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
+
+def loop_top(env, ref_delay):
+    """The analog top level, the reference through 50 ohm, loads on the outputs."""
     codes = [f"{net}_d" for name in BUSES for net in bus(name)]
-    q = [f"Q{bit}_d" for bit in range(13, -1, -1)]
+    q = [f"q{bit}_d" for bit in range(13, -1, -1)]
     return [
         f".include {env['SIGNOFF_HEADER']}",
         f".include {env['SIGNOFF_NETLIST']}",
@@ -119,7 +256,7 @@ def top_level(env, ref_delay):
         "Vdd  VDD  0 {vdd}",
         "Vddl VDDL 0 {vdd}",
         "",
-        "Xtop VDD VDDL 0 REF OUTP OUTN CKFB_d " + " ".join(codes + q) + " ustix_top",
+        "Xtop VDD VDDL 0 REF OUTP OUTN ckfb_d " + " ".join(codes + q) + " ustix_top",
         "Cload_p OUTP 0 100f",
         "Cload_n OUTN 0 100f",
         "",
@@ -131,124 +268,109 @@ def top_level(env, ref_delay):
     ]
 
 
-def code_sources(schedule, vdd):
-    """PWL sources on every NET_d from a list of (start, {bus: value})."""
-    lines = []
-    for name, width in BUSES.items():
-        for position, net in enumerate(bus(name)):
-            bit = width - 1 - position
-            points = []
-            level_before = None
-            for start, codes in schedule:
-                level = vdd * ((codes.get(name, 0) >> bit) & 1)
-                if level_before is None:
-                    points.append((0.0, level))
-                elif level != level_before:
-                    points.append((start, level_before))
-                    points.append((start + EDGE, level))
-                level_before = level
-            text = " ".join(f"{t:.6e} {v:.4f}" for t, v in points)
-            lines.append(f"V_{net} {net}_d 0 PWL({text})")
-    return lines
-
-
-# ----------------------------------------------------------------------------
-# Tuning runs: DCO frequency and DTC fine step at the corner
-# ----------------------------------------------------------------------------
-
-def tuning_run(env, name, segments, with_fsel=False):
-    """Frequency of P0 and mean DIV-to-FB delay in each code segment."""
-    schedule = [(index * CHAR_SEGMENT, codes) for index, codes in enumerate(segments)]
-    stop = len(segments) * CHAR_SEGMENT
-    step = 1 / (1.2e9 * STEPS_PER_DCO)
-    deck = [f"* {name} tuning run"] + top_level(env, 0.0)
-    deck += code_sources(schedule, env["vdd"])
-    deck += dco_start_lines() + [
-        ".options method=trap",
-        f".tran {step:.3e} {stop:.6e} 0 {step:.3e}",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "run",
-        f"wrdata {name}.dat v(xtop.P0) v(xtop.DIV) v(xtop.FB)",
-        ".endc",
-        ".end",
+def dco_top(env):
+    """Bias and DCO with the phase loads that the loop puts on them."""
+    return [
+        f".include {env['SIGNOFF_HEADER']}",
+        f".include {env['SIGNOFF_NETLIST']}",
+        "Vdd  VDD  0 {vdd}",
+        "Vddl VDDL 0 {vdd}",
+        ".subckt start VDD VDDL VSS " + " ".join(f"{net}_d" for name in ("band", "fine") for net in bus(name)),
+        "Xbias VDD VSS IBIAS IDAC bias",
+        "Xdco  VDD VSS IBIAS IDAC " + " ".join(bus("band") + bus("fine"))
+        + " " + " ".join(f"P{k}" for k in range(7, -1, -1)) + " dco",
+        *[f"Xb_{net} {net}_d VSS VSS VDDL VDDL {net} sky130_fd_sc_hd__buf_2"
+          for name in ("band", "fine") for net in bus(name)],
+        "* the divider, DTC and output buffer inputs",
+        *[f"Xrx{k} VDD VSS P{k} rx{k} phase_rx" for k in range(8)],
+        "Xrx_mmd VDD VSS P0 rx_mmd phase_rx",
+        "Xrx_outp VDD VSS P0 rx_outp phase_rx",
+        "Xrx_outn VDD VSS P4 rx_outn phase_rx",
+        *[f"Cw_p{k} P{k} VSS 5f" for k in range(8)],
+        ".ends",
+        "Xtop VDD VDDL 0 " + " ".join(f"{net}_d" for name in ("band", "fine") for net in bus(name)) + " start",
     ]
-    ngspice(env, name, "\n".join(deck) + "\n")
-    data = measure.read_wrdata(env["dir"] / f"{name}.dat")
-    time_axis = data["time"]
+
+
+def segment_frequencies(data, starts, length, vdd, settle):
+    """Mean frequency of P0 over each segment after it has settled."""
+    edges = measure.crossings(data["time"], data["v(xtop.p0)"], vdd / 2)
+    frequencies = []
+    for start in starts:
+        inside = edges[(edges >= start + settle) & (edges < start + length)]
+        if inside.size < 3:
+            raise BenchError(f"a tuning segment at {start * 1e9:.0f} ns has {inside.size} DCO edges")
+        frequencies.append((inside.size - 1) / (inside[-1] - inside[0]))
+    return frequencies
+
+
+def band_sweep(env, ic):
+    starts = [band * BAND_SEGMENT for band in range(16)]
+    schedule = [(start, {"band": band}) for band, start in enumerate(starts)]
+    stop = 16 * BAND_SEGMENT
+    lines = ["* band sweep"] + dco_top(env)
+    lines += [line for line in code_sources(schedule, env["vdd"]) if line.split()[1][:4] in ("band", "fine")]
+    lines += ic
+    lines += transient(stop, 1 / (1.2e9 * STEPS_PER_DCO))
+    lines += control(["run", "wrdata bands.dat v(xtop.p0)"])
+    ngspice(env, "bands", lines)
+    data = measure.read_wrdata(env["dir"] / "bands.dat")
+    return segment_frequencies(data, starts, BAND_SEGMENT, env["vdd"], 1.5e-9)
+
+
+def fine_run(env, ic, band, fine_codes):
+    """P0 frequency at each FINE code, then the DTC delay at two FSEL codes."""
+    schedule, starts = [], []
+    time_now = 0.0
+    for fine in fine_codes:
+        schedule.append((time_now, {"band": band, "fine": fine}))
+        starts.append(time_now)
+        time_now += FINE_SEGMENT
+    dtc_starts = []
+    for fsel in (0, FSEL_STEP):
+        schedule.append((time_now, {"band": band, "fine": MIDDLE_FINE, "m": 5, "fsel": fsel}))
+        dtc_starts.append(time_now)
+        time_now += DTC_SEGMENT
+    lines = ["* FINE and DTC run"] + loop_top(env, 0.0) + code_sources(schedule, env["vdd"]) + ic
+    lines += transient(time_now, 1 / (1.0e9 * STEPS_PER_DCO))
+    lines += control(["run", "wrdata fine.dat v(xtop.p0) v(xtop.div) v(xtop.fb)"])
+    ngspice(env, "fine", lines)
+    data = measure.read_wrdata(env["dir"] / "fine.dat")
+    frequencies = segment_frequencies(data, starts, FINE_SEGMENT, env["vdd"], SETTLE)
+
     level = env["vdd"] / 2
-    p0 = measure.crossings(time_axis, data["v(xtop.p0)"], level)
-    div = measure.crossings(time_axis, data["v(xtop.div)"], level)
-    fb = measure.crossings(time_axis, data["v(xtop.fb)"], level)
-    results = []
-    for index in range(len(segments)):
-        begin = index * CHAR_SEGMENT + 0.3 * CHAR_SEGMENT
-        end = (index + 1) * CHAR_SEGMENT
-        edges = p0[(p0 >= begin) & (p0 < end)]
-        if edges.size < 4:
-            raise BenchError(f"{name}: segment {index} has {edges.size} DCO edges")
-        frequency = (edges.size - 1) / (edges[-1] - edges[0])
-        delays = []
-        for launch in div[(div >= begin) & (div < end)]:
+    div = measure.crossings(data["time"], data["v(xtop.div)"], level)
+    fb = measure.crossings(data["time"], data["v(xtop.fb)"], level)
+    delays = []
+    for start in dtc_starts:
+        pairs = []
+        # the DTC latches its codes at a DIV edge, so skip the first two cycles
+        for launch in div[(div >= start + 0.3 * DTC_SEGMENT) & (div < start + DTC_SEGMENT)]:
             later = fb[fb > launch]
-            if later.size and later[0] < end:
-                delays.append(later[0] - launch)
-        results.append((frequency, float(np.mean(delays)) if delays else float("nan")))
-    return results
+            if later.size and later[0] < start + DTC_SEGMENT:
+                pairs.append(later[0] - launch)
+        if not pairs:
+            raise BenchError(f"no DIV-to-FB pair in the DTC segment at {start * 1e9:.0f} ns")
+        delays.append(float(np.mean(pairs)))
+    return frequencies, delays
 
 
-def tune(env):
-    target = FCW * F_REF
-    middle = {"band": 0, "fine": 512, "m": 10, "csel": 0, "fsel": 0}
-    band_codes = list(range(16))
-    sweep = tuning_run(env, "bands", [dict(middle, band=band) for band in band_codes])
-    band = pick_band([f for f, _ in sweep], target)
-
-    fine_codes = [256, 512, 768]
-    segments = [dict(middle, band=band, fine=fine) for fine in fine_codes]
-    segments += [dict(middle, band=band, fine=512, m=5, fsel=fsel) for fsel in (0, 200)]
-    result = tuning_run(env, "fine", segments)
-    frequencies = [f for f, _ in result[:3]]
-    gain = measure.fitted_gain(fine_codes, frequencies)
-    fine = preset_fine(fine_codes, frequencies, target)
-    delay_0, delay_200 = result[3][1], result[4][1]
-    if not (np.isfinite(delay_0) and np.isfinite(delay_200)):
-        raise BenchError("the DTC gave no feedback edge in the fine-step run")
-    dtc_step = (delay_200 - delay_0) / 200
-    if dtc_step <= 0:
-        raise BenchError(f"the DTC fine step is not positive ({dtc_step:.3e} s)")
-    return {
-        "band": band,
-        "fine": fine,
-        "gain_hz": gain,
-        "dtc_step": dtc_step,
-        "band_frequencies": [f for f, _ in sweep],
-    }
-
-
-# ----------------------------------------------------------------------------
-# Closed loop
-# ----------------------------------------------------------------------------
-
-def loop_deck(env, name, presets, ref_delay, stop):
+def loop_deck(env, name, presets, ic, ref_delay, stop):
     period = 1 / (FCW * F_REF)
-    step = period / STEPS_PER_DCO
-    deck = [f"* {name}: closed loop at FCW {FCW:.6f}"] + top_level(env, ref_delay)
-    deck += cosim.logic_lines(
+    lines = [f"* {name}: closed loop at FCW {FCW:.6f}"] + loop_top(env, ref_delay)
+    lines += cosim.logic_lines(
         {
-            "CKFB":        "CKFB_d",
-            "RESETB":      "RESETB_a",
-            "Q":           [f"Q{bit}_d" for bit in range(13, -1, -1)],
+            "CKFB":        "ckfb_d",
+            "RESETB":      "resetb_a",
+            "Q":           [f"q{bit}_d" for bit in range(13, -1, -1)],
             "FCW":         presets["fcw"],
             "BAND_PRESET": presets["band"],
             "FINE_PRESET": presets["fine"],
             "FINE_GAIN":   presets["gain"],
             "KP":          presets["kp"],
             "KI":          presets["ki"],
-            "DITHER_EN":   presets["dither_en"],
-            "DITHER_AMP":  presets["dither_amp"],
+            "DITHER_EN":   0,
+            "DITHER_AMP":  0,
             "BAND":        [f"{net}_d" for net in bus("band")],
             "FINE":        [f"{net}_d" for net in bus("fine")],
             "M":           [f"{net}_d" for net in bus("m")],
@@ -258,57 +380,42 @@ def loop_deck(env, name, presets, ref_delay, stop):
             "LOCK":        "lock_a",
             "CODE":        [f"code{bit}_a" for bit in range(3, -1, -1)],
         },
-        library=str(ROOT / "build" / "cosim" / "ustix_cosim.so"),
+        library=str(Path("build") / "cosim" / "ustix_cosim.so"),
         root=str(ROOT),
     )
-    deck += [
-        f"Vrst RESETB_a 0 PWL(0 0 {RELEASE:.6e} 0 {RELEASE + 100e-12:.6e} {{vdd}})",
-    ]
-    deck += dco_start_lines() + [
-        ".options method=trap",
-        f".tran {step:.3e} {stop:.6e} 0 {step:.3e}",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "run",
-        f"wrdata {name}.dat v(REF) v(xtop.FB) v(lock_a) v(code3_a) v(code2_a) v(code1_a) v(code0_a) i(Vdd)",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(deck) + "\n"
+    lines.append(f"Vrst resetb_a 0 PWL(0 0 {RELEASE:.6e} 0 {RELEASE + 100e-12:.6e} {{vdd}})")
+    lines += ic + transient(stop, period / STEPS_PER_DCO)
+    lines += control(
+        ["run", f"wrdata {name}.dat v(ref) v(xtop.fb) v(lock_a) v(code3_a) v(code2_a) v(code1_a) v(code0_a) i(vdd)"],
+        xspice=True,
+    )
+    return lines
 
 
-def run_loop(env, name, presets, ref_delay, stop):
-    ngspice(env, name, loop_deck(env, name, presets, ref_delay, stop))
-    return measure.read_wrdata(env["dir"] / f"{name}.dat")
-
-
-def main():
-    started = time.time()
-    env = environment()
-    tuning = tune(env)
-    period = 1 / (FCW * F_REF)
-    tdc_step = float(os.environ.get("USTIX_TDC_STEP", "30e-12"))
-    gain_code = round(4 * (period / 8) / tuning["dtc_step"])
-    kp, ki = kp_ki_codes(period, tdc_step, tuning["gain_hz"], 1 / F_REF)
-    presets = {
-        "fcw": (FCW_INTEGER << 20) | FCW_FRACTION,
-        "band": tuning["band"],
-        "fine": tuning["fine"],
-        "gain": gain_code,
-        "kp": kp,
-        "ki": ki,
-        "dither_en": 0,
-        "dither_amp": 0,
+def run_loop(env, name, presets, ic, ref_delay, stop):
+    ngspice(env, name, loop_deck(env, name, presets, ic, ref_delay, stop))
+    data = measure.read_wrdata(env["dir"] / f"{name}.dat")
+    names = {
+        "time": "time", "v(REF)": "v(ref)", "v(FB)": "v(xtop.fb)", "v(lock_a)": "v(lock_a)",
+        "i(Vdd)": "i(vdd)",
+        **{f"v(code{bit}_a)": f"v(code{bit}_a)" for bit in range(4)},
     }
+    missing = [column for column in names.values() if column not in data]
+    if missing:
+        raise BenchError(f"{name}.dat lacks {', '.join(missing)}")
+    return {key: data[column] for key, column in names.items()}
 
-    # Probe run: feedback edges before the loop can answer, to place the reference
-    probe = run_loop(env, "probe", presets, 0.0, RELEASE + 80e-9)
+
+# ----------------------------------------------------------------------------
+# Bench
+# ----------------------------------------------------------------------------
+
+def reference_delay(env, probe):
+    """Reference source delay that puts the first steady feedback edge START_ERROR late."""
     level = env["vdd"] / 2
-    fb = measure.crossings(probe["time"], probe["v(xtop.fb)"], level)
-    ref = measure.crossings(probe["time"], probe["v(REF)"], level)
-    after = fb[fb > RELEASE]
+    feedback = measure.crossings(probe["time"], probe["v(FB)"], level)
+    reference = measure.crossings(probe["time"], probe["v(REF)"], level)
+    after = feedback[feedback > RELEASE]
     steady = [
         index for index in range(1, after.size - 1)
         if abs(after[index] - after[index - 1] - 1 / F_REF) < 0.3e-9
@@ -316,14 +423,39 @@ def main():
     ]
     if not steady:
         raise BenchError("no steady feedback cycle after release in the probe run")
-    first = after[steady[0]]
-    source_to_pin = ref[0] - REF_EDGE / 2
-    target = first - START_ERROR - source_to_pin
-    ref_delay = target - np.floor(target * F_REF) / F_REF
+    source_to_pin = reference[0] - REF_EDGE / 2
+    target = after[steady[0]] - START_ERROR - source_to_pin
+    return target - np.floor(target * F_REF) / F_REF
+
+
+def main():
+    started = time.time()
+    env = environment()
+    target = FCW * F_REF
+    period = 1 / target
+
+    band = pick_band(band_sweep(env, dco_state(env, MIDDLE_BAND, MIDDLE_FINE)), target)
+    ic = loop_state(env, band, MIDDLE_FINE)
+    fine_codes = [256, 512, 768]
+    frequencies, delays = fine_run(env, ic, band, fine_codes)
+    gain_hz = measure.fitted_gain(fine_codes, frequencies)
+    fine = preset_fine(fine_codes, frequencies, target)
+    dtc_step = (delays[1] - delays[0]) / FSEL_STEP
+    if dtc_step <= 0:
+        raise BenchError(f"the DTC fine step is not positive ({dtc_step:.3e} s)")
+    gain_code = round(4 * (period / 8) / dtc_step)
+    kp, ki = kp_ki_codes(period, TDC_STEP, gain_hz, 1 / F_REF)
+    presets = {
+        "fcw": (FCW_INTEGER << 20) | FCW_FRACTION,
+        "band": band, "fine": fine, "gain": gain_code, "kp": kp, "ki": ki,
+    }
+
+    probe = run_loop(env, "probe", presets, ic, 0.0, RELEASE + PROBE_CYCLES / F_REF)
+    ref_delay = reference_delay(env, probe)
 
     stop = RELEASE + LOOP_CYCLES / F_REF
-    data = run_loop(env, "loop", presets, ref_delay, stop)
-    verdict = lock_verdict(data, level, RELEASE, tdc_step, WINDOW, BOUND_STEPS, F_REF)
+    data = run_loop(env, "loop", presets, ic, ref_delay, stop)
+    verdict = lock_verdict(data, env["vdd"] / 2, RELEASE, TDC_STEP, WINDOW, BOUND_STEPS, F_REF)
     np.savetxt(
         env["dir"] / "lock_transient.csv",
         np.column_stack([verdict["edge_times"], verdict["errors"]]),
@@ -338,14 +470,14 @@ def main():
         "final_phase_error_ps": verdict["final_error"] * 1e12,
         "peak_code_last100": verdict["peak_code"],
         "lock_rise_us": verdict["lock_rise"] * 1e6,
-        "preset_band": tuning["band"],
-        "preset_fine": tuning["fine"],
-        "k_khz": tuning["gain_hz"] / 1e3,
-        "dtc_step_ps": tuning["dtc_step"] * 1e12,
+        "preset_band": band,
+        "preset_fine": fine,
+        "k_khz": gain_hz / 1e3,
+        "dtc_step_ps": dtc_step * 1e12,
         "fine_gain_lsb": gain_code / 4,
         "kp_code": kp,
         "ki_code": ki,
-        "power_loop_mw": verdict["supply_current"] * env["vdd"] * 1e3,
+        "power_730_mw": verdict["supply_current"] * env["vdd"] * 1e3,
         "cpu_s": usage.ru_utime + usage.ru_stime,
         "wall_s": time.time() - started,
     }
@@ -356,6 +488,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, ChannelError, measure.MeasureError) as error:
+    except (BenchError, ChannelError, measure.MeasureError, ValueError, FileNotFoundError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)
