@@ -23,6 +23,8 @@ from ustix.loop import (  # noqa: E402
     lock_verdict,
     pick_band,
     preset_fine,
+    reference_delay,
+    segment_frequencies,
 )
 
 # ----------------------------------------------------------------------------
@@ -34,8 +36,8 @@ FCW_INTEGER    = 7
 FCW_FRACTION   = round(0.3 * 2**20)
 FCW            = FCW_INTEGER + FCW_FRACTION / 2**20
 START_ERROR    = 200e-12          # feedback late by this at the first free cycle
-RELEASE        = 15e-9            # RESETB rises here
-PROBE_CYCLES   = 6                # reference cycles after release in the probe run
+RELEASE        = 5e-9             # RESETB rises here
+PROBE_CYCLES   = 8                # reference cycles after release in the probe run
 LOOP_CYCLES    = 120              # reference cycles after release
 WINDOW         = 100              # last cycles judged
 BOUND_STEPS    = 3                # phase error bound, TDC steps
@@ -292,18 +294,6 @@ def dco_top(env):
     ]
 
 
-def segment_frequencies(data, starts, length, vdd, settle):
-    """Mean frequency of P0 over each segment after it has settled."""
-    edges = measure.crossings(data["time"], data["v(xtop.p0)"], vdd / 2)
-    frequencies = []
-    for start in starts:
-        inside = edges[(edges >= start + settle) & (edges < start + length)]
-        if inside.size < 3:
-            raise BenchError(f"a tuning segment at {start * 1e9:.0f} ns has {inside.size} DCO edges")
-        frequencies.append((inside.size - 1) / (inside[-1] - inside[0]))
-    return frequencies
-
-
 def band_sweep(env, ic):
     starts = [band * BAND_SEGMENT for band in range(16)]
     schedule = [(start, {"band": band}) for band, start in enumerate(starts)]
@@ -315,7 +305,7 @@ def band_sweep(env, ic):
     lines += control(["run", "wrdata bands.dat v(xtop.p0)"])
     ngspice(env, "bands", lines)
     data = measure.read_wrdata(env["dir"] / "bands.dat")
-    return segment_frequencies(data, starts, BAND_SEGMENT, env["vdd"], 1.5e-9)
+    return segment_frequencies(data["time"], data["v(xtop.p0)"], env["vdd"] / 2, starts, BAND_SEGMENT, 1.5e-9)
 
 
 def fine_run(env, ic, band, fine_codes):
@@ -336,7 +326,7 @@ def fine_run(env, ic, band, fine_codes):
     lines += control(["run", "wrdata fine.dat v(xtop.p0) v(xtop.div) v(xtop.fb)"])
     ngspice(env, "fine", lines)
     data = measure.read_wrdata(env["dir"] / "fine.dat")
-    frequencies = segment_frequencies(data, starts, FINE_SEGMENT, env["vdd"], SETTLE)
+    frequencies = segment_frequencies(data["time"], data["v(xtop.p0)"], env["vdd"] / 2, starts, FINE_SEGMENT, SETTLE)
 
     level = env["vdd"] / 2
     div = measure.crossings(data["time"], data["v(xtop.div)"], level)
@@ -410,24 +400,6 @@ def run_loop(env, name, presets, ic, ref_delay, stop):
 # Bench
 # ----------------------------------------------------------------------------
 
-def reference_delay(env, probe):
-    """Reference source delay that puts the first steady feedback edge START_ERROR late."""
-    level = env["vdd"] / 2
-    feedback = measure.crossings(probe["time"], probe["v(FB)"], level)
-    reference = measure.crossings(probe["time"], probe["v(REF)"], level)
-    after = feedback[feedback > RELEASE]
-    steady = [
-        index for index in range(1, after.size - 1)
-        if abs(after[index] - after[index - 1] - 1 / F_REF) < 0.3e-9
-        and abs(after[index + 1] - after[index] - 1 / F_REF) < 0.3e-9
-    ]
-    if not steady:
-        raise BenchError("no steady feedback cycle after release in the probe run")
-    source_to_pin = reference[0] - REF_EDGE / 2
-    target = after[steady[0]] - START_ERROR - source_to_pin
-    return target - np.floor(target * F_REF) / F_REF
-
-
 def main():
     started = time.time()
     env = environment()
@@ -451,7 +423,12 @@ def main():
     }
 
     probe = run_loop(env, "probe", presets, ic, 0.0, RELEASE + PROBE_CYCLES / F_REF)
-    ref_delay = reference_delay(env, probe)
+    level = env["vdd"] / 2
+    ref_delay = reference_delay(
+        measure.crossings(probe["time"], probe["v(FB)"], level),
+        measure.crossings(probe["time"], probe["v(REF)"], level),
+        RELEASE, 1 / F_REF, START_ERROR,
+    )
 
     stop = RELEASE + LOOP_CYCLES / F_REF
     data = run_loop(env, "loop", presets, ic, ref_delay, stop)

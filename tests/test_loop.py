@@ -172,3 +172,52 @@ def test_a_short_or_incomplete_run_fails():
     del data["v(code2_a)"]
     with pytest.raises(MeasureError):
         verdict(data)
+
+
+# ----------------------------------------------------------------------------
+# Tuning segments and the reference's placement
+# ----------------------------------------------------------------------------
+
+def segments_of(frequencies, length=10e-9):
+    time = np.linspace(0, length * len(frequencies), 200000)
+    frequency = np.asarray(frequencies)[np.minimum((time // length).astype(int), len(frequencies) - 1)]
+    phase = np.concatenate([[0.0], np.cumsum(frequency[1:] * np.diff(time))])
+    return time, np.sin(2 * np.pi * phase + 0.3)
+
+
+def test_segment_frequencies_follow_each_segment():
+    time, values = segments_of([600e6, 900e6, 450e6])
+    found = loop.segment_frequencies(time, values, 0.0, [0.0, 10e-9, 20e-9], 10e-9, 1.5e-9)
+    assert found == pytest.approx([600e6, 900e6, 450e6], rel=2e-3)
+
+
+def test_a_short_segment_fails():
+    time, values = segments_of([100e6])
+    with pytest.raises(MeasureError):
+        loop.segment_frequencies(time, values, 0.0, [0.0], 10e-9, 1.5e-9)
+
+
+def test_reference_lands_the_given_error_before_the_first_steady_edge():
+    # two reset cycles of 13.7 ns, then steady 10 ns cycles
+    feedback = np.array([8.8, 22.5, 36.2, 50.0, 60.05, 70.1, 80.12]) * 1e-9
+    reference = np.array([0.1, 10.1, 20.1]) * 1e-9
+    delay = loop.reference_delay(feedback, reference, 5e-9, 10e-9, 200e-12)
+    # pin crossing = delay + 0.1 ns, lands 200 ps before the edge at 60.05 ns
+    assert delay == pytest.approx(9.75e-9, abs=1e-13)
+    early = loop.reference_delay(feedback, reference, 5e-9, 10e-9, -300e-12)
+    assert early == pytest.approx(0.25e-9, abs=1e-13)
+
+
+def test_reference_placement_counts_the_probe_delay():
+    feedback = np.array([8.8, 22.5, 36.2, 50.0, 60.05, 70.1, 80.12]) * 1e-9
+    reference = np.array([2.1, 12.1]) * 1e-9
+    delay = loop.reference_delay(feedback, reference, 5e-9, 10e-9, 200e-12, probe_delay=2e-9)
+    assert delay == pytest.approx(9.75e-9, abs=1e-13)
+
+
+def test_no_steady_cycle_fails():
+    feedback = np.array([8.8, 22.5, 36.2, 50.0]) * 1e-9
+    with pytest.raises(MeasureError):
+        loop.reference_delay(feedback, [0.1e-9], 5e-9, 10e-9, 200e-12)
+    with pytest.raises(MeasureError):
+        loop.reference_delay(np.array([60.05, 70.1, 80.12]) * 1e-9, [], 5e-9, 10e-9, 200e-12)

@@ -77,6 +77,45 @@ def code_bits(value, width):
 
 
 # ----------------------------------------------------------------------------
+# Tuning runs and the reference's placement
+# ----------------------------------------------------------------------------
+
+def segment_frequencies(time, values, level, starts, length, settle):
+    """Mean frequency of a clock over each segment, after settle into it."""
+    edges = measure.crossings(time, values, level)
+    frequencies = []
+    for start in starts:
+        inside = edges[(edges >= start + settle) & (edges < start + length)]
+        if inside.size < 3:
+            raise measure.MeasureError(f"the segment at {start * 1e9:.1f} ns has {inside.size} edges")
+        frequencies.append((inside.size - 1) / (inside[-1] - inside[0]))
+    return frequencies
+
+
+def reference_delay(feedback, reference, release, period, start_error, probe_delay=0.0,
+                    tolerance=0.03):
+    """Reference source delay that puts the first steady feedback edge start_error late.
+
+    feedback and reference are the edges at the TDC pins in a probe run whose
+    reference source had the delay probe_delay. A steady edge ends and starts
+    a cycle within tolerance of the reference period.
+    """
+    feedback = np.asarray(feedback, dtype=float)
+    reference = np.asarray(reference, dtype=float)
+    if reference.size < 1:
+        raise measure.MeasureError("the probe run has no reference edge")
+    after = feedback[feedback > release]
+    for index in range(1, after.size - 1):
+        before_ok = abs(after[index] - after[index - 1] - period) < tolerance * period
+        after_ok = abs(after[index + 1] - after[index] - period) < tolerance * period
+        if before_ok and after_ok:
+            source_to_pin = reference[0] - probe_delay
+            target = after[index] - start_error - source_to_pin
+            return float(target - np.floor(target / period) * period)
+    raise measure.MeasureError("no steady feedback cycle after release")
+
+
+# ----------------------------------------------------------------------------
 # Lock verdict from the waveforms
 # ----------------------------------------------------------------------------
 
@@ -143,5 +182,11 @@ def lock_verdict(data, level, release, tdc_step, window, bound, reference_freque
         "supply_current": supply,
     }
 
-def dco_start_lines():
-    return []
+
+# ----------------------------------------------------------------------------
+# Start-up
+# ----------------------------------------------------------------------------
+
+def dco_start_lines(vdd, instance="xtop"):
+    """Initial condition that starts the ring from one side of its P0/P4 pair."""
+    return [f".ic v({instance}.p0)=0 v({instance}.p4)={vdd:.3f}"]

@@ -1,0 +1,155 @@
+# ============================================================================
+# dtc_post.py  DTC coarse steps, fine range, INL and supply current
+# ============================================================================
+
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+
+from ustix.measure import MeasureError, crossings, inl, read_wrdata  # noqa: E402
+
+CSEL_BITS = ["v(csel3)", "v(csel2)", "v(csel1)", "v(csel0)"]
+FSEL_BITS = ["v(fsel7)", "v(fsel6)", "v(fsel5)", "v(fsel4)",
+             "v(fsel3)", "v(fsel2)", "v(fsel1)", "v(fsel0)"]
+CARRIES = [0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 63, 64, 127, 128, 255]
+FINE_CSEL = 0
+
+
+def code_at(table, names, time, high):
+    """Binary code of the named pins at time, MSB first."""
+    value = 0
+    for name in names:
+        level = np.interp(time, table["time"], table[name])
+        if 0.2 * high < level < 0.8 * high:
+            raise MeasureError(f"{name} is between levels at {time:.4e} s")
+        value = 2 * value + int(level > 0.5 * high)
+    return value
+
+
+def cycles(table):
+    """One record a DIV cycle: launching P0 edge, DIV edge, FB edge and codes."""
+    time = table["time"]
+    # the supply from P0's settled high level, clear of its overshoot
+    high = float(np.percentile(table["v(p0)"], 75))
+    if high < 1.0:
+        raise MeasureError("P0 never reaches a logic high")
+    half = high / 2
+    p0 = crossings(time, table["v(p0)"], half)
+    div = crossings(time, table["v(div)"], half)
+    fb = crossings(time, table["v(fb)"], half)
+    if p0.size < 8 or div.size < 2:
+        raise MeasureError("too few P0 or DIV edges")
+    period = float(np.median(np.diff(p0)))
+    records = []
+    for index, edge in enumerate(div):
+        launch = p0[p0 < edge]
+        if launch.size == 0:
+            continue
+        launch = launch[-1]
+        end = div[index + 1] if index + 1 < div.size else time[-1]
+        after = fb[(fb > edge) & (fb < end)]
+        if after.size != 1:
+            raise MeasureError(f"DIV cycle at {edge:.4e} s has {after.size} FB edges")
+        records.append({
+            "launch": launch, "div": edge, "fb": after[0],
+            "csel": code_at(table, CSEL_BITS, edge, high),
+            "fsel": code_at(table, FSEL_BITS, edge, high),
+        })
+    return records, period, high
+
+
+def rise_time(table, edge, high, low_fraction=0.2, high_fraction=0.8):
+    """20 to 80 % rise time of FB at the edge nearest the given time."""
+    time, values = table["time"], table["v(fb)"]
+    lower = crossings(time, values, low_fraction * high)
+    upper = crossings(time, values, high_fraction * high)
+    start = lower[np.argmin(np.abs(lower - edge))]
+    stop = upper[np.argmin(np.abs(upper - edge))]
+    if not start < edge < stop:
+        raise MeasureError("FB edge levels out of order")
+    return stop - start
+
+
+def figures(table):
+    records, period, high = cycles(table)
+
+    # coarse steps at FSEL 0
+    coarse = {}
+    for record in records[1:]:
+        if record["fsel"] == 0 and record["csel"] not in coarse:
+            coarse[record["csel"]] = record["fb"] - record["launch"]
+    if sorted(coarse) != list(range(16)):
+        raise MeasureError(f"CSEL codes seen at FSEL 0: {sorted(coarse)}")
+    delay = np.array([coarse[code] for code in range(16)])
+    steps = np.diff(delay)
+    step_error = steps - period / 8
+
+    # fine delay at one CSEL, first cycle of each code
+    fine = {}
+    for record in records[1:]:
+        if record["csel"] == FINE_CSEL and record["fsel"] not in fine:
+            fine[record["fsel"]] = record["fb"] - record["launch"]
+    missing = [code for code in CARRIES if code not in fine]
+    if missing:
+        raise MeasureError(f"fine codes missing: {missing}")
+    codes = np.array(sorted(fine))
+    values = np.array([fine[code] for code in codes])
+    fine_range = fine[255] - fine[0]
+    if fine_range <= 0:
+        raise MeasureError("FSEL 255 is not later than FSEL 0")
+
+    # offset and edge at CSEL 0, FSEL 0
+    first = next(r for r in records[1:] if r["csel"] == 0 and r["fsel"] == 0)
+    repeats = [r["fb"] - r["launch"] for r in records[1:] if r["csel"] == 0 and r["fsel"] == 0]
+
+    # supply current over whole DIV cycles
+    start, stop = records[1]["launch"], records[-1]["launch"]
+    time = table["time"]
+    inside = (time >= start) & (time <= stop)
+    span = time[inside]
+    if span.size < 2:
+        raise MeasureError("no samples for the supply current")
+    current = -np.trapezoid(table["i(vdtc)"][inside], span) / (span[-1] - span[0])
+
+    return {
+        "period_ps": period * 1e12,
+        "coarse_step_mean_ps": float(np.mean(steps)) * 1e12,
+        "coarse_step_error_ps": float(np.max(np.abs(step_error))) * 1e12,
+        "coarse_span_ps": (delay[-1] - delay[0]) * 1e12,
+        "fine_range_ps": fine_range * 1e12,
+        "fine_step_ps": fine_range / 255 * 1e12,
+        "fine_inl_lsb": float(np.max(np.abs(inl(codes, values)))),
+        "d0_ps": (first["fb"] - first["div"]) * 1e12,
+        "d0_phase_ps": (first["fb"] - first["launch"] - period / 2) * 1e12,
+        "repeat_error_ps": (max(repeats) - min(repeats)) * 1e12,
+        "fb_rise_ps": rise_time(table, first["fb"], high) * 1e12,
+        "supply_ua": current * 1e6,
+        "power_uw": current * high * 1e6,
+    }
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    try:
+        table = read_wrdata(os.path.join(folder, "dtc.dat"))
+        needed = ["time", "v(p0)", "v(div)", "v(fb)", "i(vdtc)"] + CSEL_BITS + FSEL_BITS
+        absent = [name for name in needed if name not in table]
+        if absent:
+            raise MeasureError(f"dtc.dat lacks {absent}")
+        results = figures(table)
+    except MeasureError as error:
+        print(f"dtc_post: {error}", file=sys.stderr)
+        return 1
+    for name, value in results.items():
+        print(f"{name} = {value:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
