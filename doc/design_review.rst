@@ -131,3 +131,69 @@ it. "Now" marks a test or run that exists and passes in the current build.
      - LMS runs from loop closure, and LOCK needs no saturation and a
        running mean within one step.
      - Waits: the full lock detector and row ``lock_time``.
+
+2. Second review of the plan
+============================
+
+A second review worked five cases by hand on the plan and the specification,
+with no simulation. Each case is kept below with the shortest run made for it
+here, where one could show it, and its state. The rules named in the last
+column are bound into the descriptions of the parts in the datasheet, section
+5, and the parts stand on the pending list until they are built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or rule
+     - State
+   * - R2-1
+     - A DCO-gain measurement at FCW - 2^-4 for a word just above 6.0 runs
+       the loop below 6.0, where the MASH can ask for modulus 4, outside the
+       divider's 5 to 10.
+     - high
+     - For words below 6.0625, measure K between FCW and FCW + 2^-3, so N
+       never falls below 6. Assert that M stays within 5 to 10.
+     - Not built yet (calibration). The behavioural loop bench already checks
+       that M stays within 5 to 10 at 6.0, 7.3 and 8.0.
+   * - R2-2
+     - A monitor window that spans a band search or a word change reads far
+       off, raises LOL and restarts the search, so lock is never kept.
+     - high
+     - Start a new window at LOCK and at each word change and discard the
+       partial one. Check that LOL stays low for two full windows after both.
+     - Not built yet (monitor, lock detector, sequencer).
+   * - R2-3
+     - The band check leaves as little as 1.2% of tuning on one side, which
+       temperature drift after lock uses up, so FINE rails and LOL restarts
+       the band search.
+     - high
+     - Leave the simulated drift over temperature and supply on both sides
+       of the FINE range, and add a row that locks at one temperature extreme
+       and drifts to the other.
+     - Still open. A DCO run at the typical process, band 13, FINE 0, 512
+       and 1023 (bias and DCO schematics, scratch deck, not a bench) gave
+       498, 549 and 597 MHz at -40 C, 660, 720 and 775 MHz at 27 C, and 871,
+       926 and 971 MHz at 125 C. The drift over the specified range is about
+       3.4 times a band's FINE range, so FINE alone cannot hold lock from one
+       extreme to the other. The bias or the DCO needs a temperature
+       coefficient far below the present one before the rule can be met.
+   * - R2-4
+     - With FINE frozen for the TDC-step measurement, DCO phase noise and
+       the frozen integral's frequency error drift the phase enough to clip
+       the codes, so the step reads 33% high.
+     - medium
+     - Keep the loop closed during the measurement and subtract the
+       estimated dither before the loop filter. Run the bandwidth row with
+       noise and several seeds.
+     - Not built yet (calibration, model).
+   * - R2-5
+     - On an integer word the residue is constant, so sign-sign LMS walks G
+       to its clamp in about a second and sets a false failure flag.
+     - medium
+     - Hold G while the filtered residue is below a small threshold. Add a
+       logic case at 7.0 that starts G near its clamp.
+     - Not built yet (LMS).
