@@ -13,6 +13,10 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 
+BOUND_PS = 90.0                   # 3 steps of the 30 ps TDC step used by the bench
+SCALE_PS = 400.0
+
+
 def main(run_folder, output):
     table = np.loadtxt(Path(run_folder) / "lock_transient.csv", delimiter=",", skiprows=1, ndmin=2)
     if table.shape[0] < 2 or table.shape[1] != 2:
@@ -23,6 +27,13 @@ def main(run_folder, output):
     figure, axis = plt.subplots(figsize=(6.0, 3.2), dpi=110)
     axis.plot(time_us, error_ps, marker=".", markersize=3, linewidth=0.8)
     axis.axhline(0.0, color="grey", linewidth=0.5)
+
+    # The edges of the reset cycles, at modulus 10, lie far off this scale
+    for bound in (-BOUND_PS, BOUND_PS):
+        axis.axhline(bound, color="grey", linewidth=0.5, linestyle="--")
+    axis.set_ylim(-SCALE_PS, SCALE_PS)
+    axis.text(0.99, 0.04, "dashed: lock bound, 3 TDC steps; reset cycles off scale",
+              transform=axis.transAxes, ha="right", fontsize=7)
     axis.set_xlabel("time after the first feedback edge (us)")
     axis.set_ylabel("FB - REF at the TDC pins (ps)")
     axis.set_title("Lock transient, transistor loop, typical corner, FCW 7.3")
