@@ -54,12 +54,63 @@ Q*_D         out       TDC thermometer code, 14 bits, retimed
 3. Blocks
 =========
 
-BLOCK_RESULTS
+Each block is one SPICE subcircuit in ``blocks/`` above xschem leaf cells in
+``xschem/``. The figures of every block at the three corners are given once,
+in the README's results, with the run that made them. The list below gives
+what each block is.
+
+``dco``
+   Four pseudo-differential current-starved stages with cross-coupled
+   latches, so that P[k] rises k*T/8 after P0. A binary bank of MIM
+   capacitors on every stage node sets 16 bands. A 10-bit current-steering
+   DAC (15 thermometer cells for the four MSBs, six binary cells) adds to a
+   200 uA base current in the master bias of the starve devices. Every
+   cell's current always flows and is steered to the master or to VDD,
+   which keeps the master node free of the kicks that on-off cells gave.
+   Dummy receivers load every phase equally.
+
+``tdc``
+   Identical receivers for REF and FB. Two complementary inverter lines of
+   14 taps with weak cross-coupled inverters at each tap, sampled by 14
+   StrongARM flops clocked by FB through the receiver and a clock driver,
+   and a second rank of pulsed latches retimed about 2.6 ns after FB.
+
+``dtc``
+   Four window flops on P4 and P0 retime DIV, and 16 static paths select
+   phase edge 4 + CSEL through a precharged node. A chain of inverters with
+   255 switched MOS-capacitor loads on its rising nodes adds about 1.2 ps a
+   step. Code latches close at the DIV edge that starts each retiming.
+
+``mmd``
+   A TSPC 2/3 prescaler and a half-rate counter count M CK periods, with M
+   and SYNC latched at DIV's rising edge and DIV high for exactly 3 CK. A
+   SYNC seen at a DIV edge halts the divider, which restarts on the second
+   CK edge after SYNC falls.
+
+``bias``
+   A beta multiplier with a poly resistor, a start-up that pulls both the
+   mirror and cascode gates, and two cascoded 40 uA outputs.
+
+``outbuf``
+   Two tapered chains from P0 and P4 into 100 fF each, with cross-coupled
+   pairs at the midpoints and at the outputs.
 
 4. Closed loop
 ==============
 
-LOOP_RESULTS
+The transistor loop runs the analog top level with the logic in d_cosim
+(``benches/loop.py``, bench ``loop``). At the corner it first measures the DCO
+in every band and at three FINE codes, and the DTC fine step, then sets the
+preset band, FINE, the fine gain G and the gains KP and KI from the
+normalisation Kp*(T/step)*K*Tr = 0.17 and Ki*(T/step)*K*Tr = 0.008. A short
+probe run places the reference so that the first free feedback edge trails it
+by 200 ps, and the closed loop then runs 120 reference cycles after RESETB.
+Its figures at the typical corner are in the README's results.
+
+The bench takes about an hour of CPU at the typical corner, against the 30
+minutes that CI aims at, because the loop holds about 2,600 kit transistors
+against the 1,100 that the plan estimated. Every block in it is a transistor
+schematic.
 
 5. Parts not yet built
 ======================

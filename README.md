@@ -28,7 +28,53 @@ The diagram below shows the signal flow. Codes from the logic reach each block t
 
 ## 2. Results
 
-RESULTS_TABLE
+Every figure below comes from the schematics, with junction areas and estimated wire loads; nothing is drawn or extracted yet. Block figures come from the whole sign-off run (`signoff run signoff/ustix.toml`, the run that CI makes) at the corner named, and the loop figures from `signoff sim signoff/ustix.toml loop --corner typical`. The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.71 V, 125 C) and fast (ff, 1.89 V, -40 C).
+
+The closed loop on transistors locks at the typical corner. It runs every analog block as transistors, the logic in d_cosim through Verilator, the reference through 50 ohm with 150 ps edges, and 100 fF on each output, at FCW = 7 + round(0.3 * 2^20) / 2^20 (730 MHz).
+
+| Loop figure (schematic, bench `loop`, typical) | Value |
+|---|---|
+| `locked` (lock flag rose and stayed, error within 3 TDC steps over the last 100 cycles) | 1 |
+| Settling to within 3 TDC steps (90 ps) after RESETB | 0.185 us |
+| Lock flag rises after RESETB | 0.545 us |
+| Mean phase error over the last 100 cycles, at the TDC pins | -6.7 ps |
+| Largest TDC code over the last 100 cycles | 3 steps |
+| Preset band, FINE, fine gain G, KP, KI (measured at the corner) | 13, 559, 139.75, 52, 39 |
+| DCO gain fitted in band 13 | 114.3 kHz per FINE step |
+| DTC fine step measured in the loop | 1.22 ps |
+| Analog power at 730 MHz (VDD, every block) | 5.72 mW |
+| CPU time of the bench (all its ngspice runs) | 3,710 s |
+
+The lock transient is in `doc/plots/lock_transient.png` and the DCO tuning curves in `doc/plots/dco_tuning.png`.
+
+The table below gives the block rows at the three corners. Every row shown is met.
+
+| Row (limit) | Bench figure | Typical | Slow | Fast |
+|---|---|---|---|---|
+| `dco_low_end` (at most 600 MHz) | `dco.f_lowest_mhz` | 412.4 | 383.7 | 456.3 |
+| `dco_high_end` (at least 800 MHz) | `dco.f_highest_mhz` | 935.6 | 898.6 | 959.4 |
+| `dco_band_overlap` (at least 10%) | `dco.overlap_min_pct` | 62.5 | 40.6 | 73.7 |
+| `dco_fine_step` (at most 200 kHz) | `dco.fine_step_max_khz` | 142.8 | 110.8 | 161.4 |
+| `tdc_levels` (at least 15) | `tdc.levels` | 15 | 15 | 15 |
+| `static_phase_error` (within 60 ps, mean and 3 sigma of 20 samples) | `tdc.offset_ps` | -19.4 to 27.9 | -40.7 to 23.8 | -2.4 to 13.8 |
+| `dtc_fine_range` (at least 250 ps) | `dtc.fine_range_ps` | 315.2 | 344.1 | 272.2 |
+| `mmd_moduli` (no wrong cycle) | `mmd.count_errors` | 0 | 0 | 0 |
+
+Further figures of the same run, for the design, are given below.
+
+| Figure | Typical | Slow | Fast |
+|---|---|---|---|
+| TDC step (`tdc.step_ps`) | 32.4 ps | 42.8 ps | 25.5 ps |
+| TDC retiming after FB (`tdc.retime_ns`) | 2.59 ns | 3.06 ns | 2.08 ns |
+| DCO phase-spacing error (`dco.phase_spacing_error_ps`) | -1.06 ps | -1.01 ps | -0.97 ps |
+| DCO power near 800 MHz (`dco.power_800_mw`) | 2.60 mW | 2.63 mW | 2.73 mW |
+| DTC worst coarse-step error against T/8 (`dtc.coarse_step_error_ps`) | 0.82 ps | 2.53 ps | 0.37 ps |
+| DTC fine INL (`dtc.fine_inl_lsb`) | 1.31 LSB | 1.38 LSB | 0.85 LSB |
+| Divider clock-to-output over T (`mmd.clk_to_div_frac`) | 0.22 | 0.26 | 0.18 |
+
+The rows that are not met or not built yet, with their reasons, are listed in `signoff/pending`, which CI prints. Among them are every model row (bandwidth, peaking, jitter, spurs, lock time, monitor, model agreement), the logic bench and flow rows, the analog power at 800 MHz with an extracted DTC, and the transistor loop at the slow and fast corners.
+
+CI_TIME
 
 ## 3. Running it
 
