@@ -28,22 +28,23 @@ The diagram below shows the signal flow. Codes from the logic reach each block t
 
 ## 2. Results
 
-Every figure below comes from the schematics, with junction areas and estimated wire loads; nothing is drawn or extracted yet. Block figures come from the whole sign-off run (`signoff run signoff/ustix.toml`, the run that CI makes) at the corner named, and the loop figures from `signoff sim signoff/ustix.toml loop --corner typical`. The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.71 V, 125 C) and fast (ff, 1.89 V, -40 C).
+Every figure below comes from the schematics, with junction areas and estimated wire loads; nothing is drawn or extracted yet. Every figure comes from one whole sign-off run (`signoff run signoff/ustix.toml`, as CI makes it, in a clean clone) at the corner named. The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.71 V, 125 C) and fast (ff, 1.89 V, -40 C).
 
 The closed loop on transistors locks at the typical corner. It runs every analog block as transistors, the logic in d_cosim through Verilator, the reference through 50 ohm with 150 ps edges, and 100 fF on each output, at FCW = 7 + round(0.3 * 2^20) / 2^20 (730 MHz).
 
 | Loop figure (schematic, bench `loop`, typical) | Value |
 |---|---|
 | `locked` (lock flag rose and stayed, error within 3 TDC steps over the last 100 cycles) | 1 |
-| Settling to within 3 TDC steps (90 ps) after RESETB | 0.185 us |
-| Lock flag rises after RESETB | 0.545 us |
-| Mean phase error over the last 100 cycles, at the TDC pins | -6.7 ps |
-| Largest TDC code over the last 100 cycles | 3 steps |
+| Phase error at the first cycle after the reset cycles | 184 ps |
+| Settling to within 3 TDC steps (90 ps) after RESETB | 0.165 us |
+| Lock flag rises after RESETB | 0.515 us |
+| Mean phase error over the last 100 cycles, at the TDC pins | -10.0 ps |
+| Largest TDC code over the last 100 cycles | 2 steps |
 | Preset band, FINE, fine gain G, KP, KI (measured at the corner) | 13, 559, 139.75, 52, 39 |
 | DCO gain fitted in band 13 | 114.3 kHz per FINE step |
 | DTC fine step measured in the loop | 1.22 ps |
 | Analog power at 730 MHz (VDD, every block) | 5.72 mW |
-| CPU time of the bench (all its ngspice runs) | 3,710 s |
+| CPU time of the bench (all its ngspice runs) | 3,625 s |
 
 The lock transient is in `doc/plots/lock_transient.png` and the DCO tuning curves in `doc/plots/dco_tuning.png`.
 
