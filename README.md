@@ -75,7 +75,7 @@ Further figures of the same run, for the design, are given below.
 
 The rows that are not met or not built yet, with their reasons, are listed in `signoff/pending`, which CI prints. Among them are every model row (bandwidth, peaking, jitter, spurs, lock time, monitor, model agreement), the logic bench and flow rows, the analog power at 800 MHz with an extracted DTC, and the transistor loop at the slow and fast corners.
 
-CI_TIME
+The whole CI run (`bash .ci/run` in a clean clone, 8 cores) took 6,337 s, most of it in the transistor loop: the typical corner alone takes about an hour of CPU, and the fast corner runs until the bench's 75-minute limit (see `signoff/pending`).
 
 ## 3. Running it
 
