@@ -57,7 +57,9 @@ Q*_D         out       TDC thermometer code, 14 bits, retimed
 Each block is one SPICE subcircuit in ``blocks/`` above xschem leaf cells in
 ``xschem/``. The figures of every block at the three corners are given once,
 in the README's results, with the run that made them. The list below gives
-what each block is.
+what each block is. Its two measured figures (the TDC retiming and the DTC
+step) come from the schematics in the whole sign-off run, benches ``tdc`` and
+``dtc`` at the typical corner.
 
 ``dco``
    Four pseudo-differential current-starved stages with cross-coupled
@@ -107,9 +109,10 @@ probe run places the reference so that the first free feedback edge trails it
 by 200 ps, and the closed loop then runs 120 reference cycles after RESETB.
 Its figures at the typical corner are in the README's results.
 
-The bench takes about an hour of CPU at the typical corner, against the 30
-minutes that CI aims at, because the loop holds about 2,600 kit transistors
-against the 1,100 that the plan estimated. Every block in it is a transistor
+The bench took 3,625 s of CPU at the typical corner in the whole sign-off run
+(schematics, bench ``loop``), against the 30 minutes that CI aims at, because
+the loop holds about 2,600 kit transistors (counted from the cell netlist that
+the bench reads) against the 1,100 that the plan estimated. Every block in it is a transistor
 schematic.
 
 5. Parts not yet built

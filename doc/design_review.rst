@@ -106,7 +106,10 @@ it. "Now" marks a test or run that exists and passes in the current build.
      - A band set from 480 MHz left 1% margin at the fast corner.
      - medium
      - The typical band set spans 440 to 1100 MHz.
-     - Now: rows ``dco_low_end`` and ``dco_high_end`` at three corners.
+     - Now: rows ``dco_low_end`` and ``dco_high_end`` at three corners, met
+       (412 to 936 MHz at typical in the whole sign-off run, schematic, short
+       of the planned 440 to 1100 MHz but inside both rows). Waits: the
+       crossings run.
    * - DR-14
      - CI time was undercounted.
      - medium
