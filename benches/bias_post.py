@@ -3,7 +3,6 @@
 # bias_post.py  Figures of the bias bench
 # ============================================================================
 
-import os
 import sys
 from pathlib import Path
 
@@ -12,6 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from ustix import post  # noqa: E402
 from ustix.measure import MeasureError, crossings, read_wrdata  # noqa: E402
 
 SETTLE_WINDOW = 0.5e-6
@@ -122,25 +122,18 @@ def load_figures(table):
     return {"load_span_pct": max(spans)}
 
 
+def bias_figures(folder):
+    tran = read_wrdata(folder / "bias_tran.dat")
+    figures = startup_figures(tran)
+    top = column(tran, "v(vdd)")[-1]
+    figures.update(quick_figures(read_wrdata(folder / "bias_quick.dat")))
+    figures.update(ramp_figures(read_wrdata(folder / "bias_ramp.dat"), top))
+    figures.update(load_figures(read_wrdata(folder / "bias_load.dat")))
+    return figures
+
+
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("SIGNOFF_DIR is not set", file=sys.stderr)
-        return 2
-    folder = Path(folder)
-    try:
-        tran = read_wrdata(folder / "bias_tran.dat")
-        figures = startup_figures(tran)
-        top = column(tran, "v(vdd)")[-1]
-        figures.update(quick_figures(read_wrdata(folder / "bias_quick.dat")))
-        figures.update(ramp_figures(read_wrdata(folder / "bias_ramp.dat"), top))
-        figures.update(load_figures(read_wrdata(folder / "bias_load.dat")))
-    except MeasureError as error:
-        print(f"bias_post: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post.run("bias_post", bias_figures)
 
 
 if __name__ == "__main__":

@@ -9,6 +9,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
+from ustix import post  # noqa: E402
 from ustix.measure import MeasureError, crossings, inl, read_wrdata  # noqa: E402
 
 CSEL_BITS = ["v(csel3)", "v(csel2)", "v(csel1)", "v(csel0)"]
@@ -131,25 +132,17 @@ def figures(table):
     }
 
 
-def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("SIGNOFF_DIR is not set", file=sys.stderr)
-        return 2
-    try:
-        table = read_wrdata(os.path.join(folder, "dtc.dat"))
-        needed = ["time", "v(p0)", "v(div)", "v(fb)", "i(vdtc)"] + CSEL_BITS + FSEL_BITS
-        absent = [name for name in needed if name not in table]
-        if absent:
-            raise MeasureError(f"dtc.dat lacks {absent}")
-        results = figures(table)
-    except MeasureError as error:
-        print(f"dtc_post: {error}", file=sys.stderr)
-        return 1
-    for name, value in results.items():
-        print(f"{name} = {value:.4g}")
-    return 0
+def dtc_figures(folder):
+    table = read_wrdata(folder / "dtc.dat")
+    needed = ["time", "v(p0)", "v(div)", "v(fb)", "i(vdtc)"] + CSEL_BITS + FSEL_BITS
+    absent = [name for name in needed if name not in table]
+    if absent:
+        raise MeasureError(f"dtc.dat lacks {absent}")
+    return figures(table)
 
+
+def main():
+    return post.run("dtc_post", dtc_figures, digits=4)
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -3,7 +3,6 @@
 # mmd_post.py  Divider bench figures from the run's waveforms
 # ============================================================================
 
-import os
 import sys
 from pathlib import Path
 
@@ -11,6 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
+from ustix import post  # noqa: E402
 from ustix.measure import MeasureError, crossings, read_wrdata  # noqa: E402
 
 SETTINGS       = ("low", "high")
@@ -161,19 +161,7 @@ def figures(folder):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("SIGNOFF_DIR is not set", file=sys.stderr)
-        return 2
-    try:
-        values = figures(folder)
-    except MeasureError as error:
-        print(f"mmd_post: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    return 0
-
+    return post.run("mmd_post", figures)
 
 if __name__ == "__main__":
     sys.exit(main())

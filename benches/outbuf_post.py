@@ -9,6 +9,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
+from ustix import post  # noqa: E402
 from ustix.measure import MeasureError, crossings, phase_error, read_wrdata  # noqa: E402
 
 SETTLE = 5e-9
@@ -114,19 +115,7 @@ def figures(data, settle=SETTLE, period=PERIOD):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("outbuf_post: SIGNOFF_DIR is not set", file=sys.stderr)
-        return 1
-    try:
-        results = figures(read_wrdata(os.path.join(folder, "outbuf.dat")))
-    except MeasureError as error:
-        print(f"outbuf_post: {error}", file=sys.stderr)
-        return 1
-    for name, value in results.items():
-        print(f"{name} = {value:.3f}")
-    return 0
-
+    return post.run("outbuf_post", lambda folder: figures(read_wrdata(folder / "outbuf.dat")), digits=4)
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -3,7 +3,6 @@
 # tdc_post.py  TDC transfer, offset and timing from the skew sweep
 # ============================================================================
 
-import os
 import pathlib
 import sys
 
@@ -11,6 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
+from ustix import post  # noqa: E402
 from ustix.measure import MeasureError, crossings, phase_error, read_wrdata  # noqa: E402
 
 TAPS = 14
@@ -171,19 +171,7 @@ def figures(data):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("SIGNOFF_DIR is not set", file=sys.stderr)
-        return 2
-    try:
-        result = figures(read_wrdata(pathlib.Path(folder) / "tdc.dat"))
-    except MeasureError as error:
-        print(f"tdc_post: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
-
+    return post.run("tdc_post", lambda folder: figures(read_wrdata(folder / "tdc.dat")))
 
 if __name__ == "__main__":
     sys.exit(main())
