@@ -50,6 +50,8 @@ FSEL_STEP      = 128              # FSEL codes between the two DTC segments
 EDGE           = 50e-12           # code source edges before the kit buffers
 REF_EDGE       = 150e-12          # reference source rise and fall
 MIDDLE_BAND    = 8
+POWER_RAMP     = 2e-9             # supply rise of the power-up run
+POWER_RUN      = 10e-9            # power-up run that gives the latches' state
 MIDDLE_FINE    = 512
 
 # Unknown until the logic's calibration exists: the TDC step used for the
@@ -124,8 +126,15 @@ def control(commands, xspice=False):
     return lines + commands + [".endc", ".end"]
 
 
-def transient(stop, step):
-    return [".options method=trap klu", f".tran {step:.4e} {stop:.6e} 0 {step:.4e}"]
+def transient(stop, step, start=0.0, uic=False):
+    """Trapezoidal run to a little past stop, with step as the largest step.
+
+    A stop time on a whole number of largest steps left ngspice a last step
+    of about 1e-23 s at the slow corner, which failed as "timestep too small"
+    after the whole run; stopping 0.37 of a step later avoids that step.
+    """
+    return [".options method=trap klu",
+            f".tran {step:.4e} {stop + 0.37 * step:.6e} {start:.6e} {step:.4e}" + (" uic" if uic else "")]
 
 
 # ----------------------------------------------------------------------------
@@ -165,6 +174,10 @@ def code_sources(schedule, vdd, suffix="_d"):
                 elif level != level_before:
                     points += [(start, level_before), (start + EDGE, level)]
                 level_before = level
+            if len(points) == 1:
+                # a one-point PWL upset the time step at the end of a run
+                lines.append(f"V_{net} {net}{suffix} 0 {points[0][1]:.4f}")
+                continue
             text = " ".join(f"{t:.6e} {v:.4f}" for t, v in points)
             lines.append(f"V_{net} {net}{suffix} 0 PWL({text})")
     return lines
@@ -222,31 +235,65 @@ def dco_state(env, band, fine):
     return [f".ic v({node})={value:.5f}" for node, value in sorted(values.items()) if node not in skip] + ring_ic(env)
 
 
-def loop_state(env, band, fine):
-    """.nodeset lines for the whole top level with the ring held on one side.
+def power_state(env, band, fine):
+    """Node voltages of the whole top level shortly after its supplies rise.
 
-    The latches of the divider, DTC and TDC leave ngspice with a long gmin
-    stepping for this operating point, so it is solved once and every later
-    run starts its own from these voltages.
+    The latches of the divider, DTC and TDC leave ngspice without a direct
+    operating point of the whole top level at some corners, so their state
+    comes from a power-up instead: supplies and codes ramp from zero in
+    POWER_RAMP and every node is saved after POWER_RUN. The bias is still
+    far from settled by then; its nodes and the DCO's come from their own
+    operating point instead (dco_state).
     """
     codes = dict(DEFAULTS, band=band, fine=fine)
-    lines = ["* start state of the top level"] + loop_top(env, 0.0)
+    lines = ["* power-up of the top level"] + loop_top(env, 0.0, ramp=POWER_RAMP)
     lines += [
-        f"V_{net} {net}_d 0 {env['vdd'] * ((codes[name] >> (BUSES[name] - 1 - position)) & 1):.4f}"
+        f"V_{net} {net}_d 0 PWL(0 0 {POWER_RAMP:.4e} "
+        f"{env['vdd'] * ((codes[name] >> (BUSES[name] - 1 - position)) & 1):.4f})"
         for name in BUSES for position, net in enumerate(bus(name))
     ]
-    lines += ring_ic(env)
-    values = operating_point(env, "start_loop", lines)
-    ring = {f"xtop.p{k}" for k in range(8)}
-    return [f".nodeset v({node})={value:.5f}" for node, value in sorted(values.items()) if node not in ring] + ring_ic(env)
+    step = 1 / (1.0e9 * STEPS_PER_DCO)
+    lines += transient(POWER_RUN, step, start=POWER_RUN - 10 * step, uic=True)
+    lines += control(["run", "set filetype=ascii", "write power.raw"])
+    ngspice(env, "power", lines)
+    state = measure.read_raw_last(env["dir"] / "power.raw")
+    # kit cells' own internal nodes carry a '#' and are left to the solver
+    return {node: value for node, value in state.items() if node.startswith("xtop.") and "#" not in node}
+
+
+def loop_state(env, band, fine):
+    """.ic lines for every node of the top level that later runs start from.
+
+    Bias and DCO (with the ring on one side) from their own operating point,
+    every other node from the power-up. Without uic, ngspice holds each of
+    these nodes during the operating point and releases them at the first
+    time point, so the operating point only solves the kit cells' internal
+    nodes and converges at once at every corner.
+    """
+    held = {}
+    for line in dco_state(env, band, fine):
+        match = re.match(r"^\.ic v\(([\w.]+)\)=([-+0-9.eE]+)$", line)
+        if not match:
+            raise BenchError(f"unreadable start line {line!r}")
+        held[match.group(1)] = float(match.group(2))
+    powered = power_state(env, band, fine)
+    for node in ("xtop.xmmd", "xtop.xdtc", "xtop.xtdc"):
+        if not any(name.startswith(node + ".") for name in powered):
+            raise BenchError(f"the power-up state holds no node of {node}")
+    state = dict(powered, **held)
+    return [f".ic v({node})={value:.5f}" for node, value in sorted(state.items())]
 
 
 # ----------------------------------------------------------------------------
 # Decks
 # ----------------------------------------------------------------------------
 
-def loop_top(env, ref_delay):
-    """The analog top level, the reference through 50 ohm, loads on the outputs."""
+def loop_top(env, ref_delay, ramp=None):
+    """The analog top level, the reference through 50 ohm, loads on the outputs.
+
+    With ramp, both supplies rise from zero over that time.
+    """
+    supply = "{vdd}" if ramp is None else f"PWL(0 0 {ramp:.4e} {{vdd}})"
     codes = [f"{net}_d" for name in BUSES for net in bus(name)]
     q = [f"q{bit}_d" for bit in range(13, -1, -1)]
     return [
@@ -255,8 +302,8 @@ def loop_top(env, ref_delay):
         f".include {ROOT / 'blocks' / 'ustix_top.spice'}",
         "",
         "* supplies: analog blocks on VDD, kit buffers on VDDL",
-        "Vdd  VDD  0 {vdd}",
-        "Vddl VDDL 0 {vdd}",
+        f"Vdd  VDD  0 {supply}",
+        f"Vddl VDDL 0 {supply}",
         "",
         "Xtop VDD VDDL 0 REF OUTP OUTN ckfb_d " + " ".join(codes + q) + " ustix_top",
         "Cload_p OUTP 0 100f",

@@ -210,3 +210,50 @@ def test_missing_or_garbled_wrdata_fails(tmp_path):
     empty.write_text("")
     with pytest.raises(MeasureError):
         measure.read_wrdata(empty)
+
+
+RAW = """Title: * t
+Plotname: Transient Analysis
+Flags: real
+No. Variables: 4
+No. Points: 2
+Variables:
+\t0\ttime\ttime
+\t1\tv(xtop.a)\tvoltage
+\t2\tv(xtop.b)\tvoltage
+\t3\ti(v1)\tcurrent
+Values:
+ 0\t1.0e-09
+\t0.2
+\t1.6
+\t-1e-3
+
+ 1\t2.0e-09
+\t1.7
+\t0.1
+\t-2e-3
+"""
+
+
+def test_raw_last_point_is_read_by_node(tmp_path):
+    path = tmp_path / "state.raw"
+    path.write_text(RAW)
+    state = measure.read_raw_last(path)
+    assert state == {"xtop.a": pytest.approx(1.7), "xtop.b": pytest.approx(0.1)}
+
+
+def test_missing_or_garbled_raw_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        measure.read_raw_last(tmp_path / "absent.raw")
+    short = tmp_path / "short.raw"
+    short.write_text(RAW.rsplit("\n", 3)[0] + "\n")
+    with pytest.raises(MeasureError):
+        measure.read_raw_last(short)
+    words = tmp_path / "words.raw"
+    words.write_text(RAW.replace("\t0.1\n", "\tnan\n"))
+    with pytest.raises(MeasureError):
+        measure.read_raw_last(words)
+    headless = tmp_path / "headless.raw"
+    headless.write_text(RAW.replace("Values:\n", ""))
+    with pytest.raises(MeasureError):
+        measure.read_raw_last(headless)

@@ -3,6 +3,7 @@
 # ============================================================================
 
 import math
+from pathlib import Path
 
 import numpy as np
 
@@ -34,6 +35,44 @@ def read_wrdata(path):
     if not np.all(np.isfinite(table)):
         raise MeasureError(f"{path} holds a value that is not finite")
     return {name: table[:, column] for column, name in enumerate(header)}
+
+
+def read_raw_last(path):
+    """Node voltages at the last point of an ngspice ASCII raw file.
+
+    Returns {node: volts} with the node named as in the file without its
+    v( ), for every variable of type voltage.
+    """
+    try:
+        lines = Path(path).read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        first = lines.index("Variables:") + 1
+        values_at = lines.index("Values:")
+    except (StopIteration, ValueError) as error:
+        raise MeasureError(f"{path} is not an ASCII raw file") from error
+    names = [line.split() for line in lines[first:values_at]]
+    if count < 1 or points < 1 or len(names) != count or any(len(name) != 3 for name in names):
+        raise MeasureError(f"{path} lists its variables wrongly")
+    fields = " ".join(lines[values_at + 1:]).split()
+    if len(fields) != points * (count + 1):
+        raise MeasureError(f"{path} holds {len(fields)} fields, not {points} points of {count} variables")
+    try:
+        last = [float(field) for field in fields[-count:]]
+    except ValueError as error:
+        raise MeasureError(f"{path} holds a value that is not a number") from error
+    if not all(math.isfinite(value) for value in last):
+        raise MeasureError(f"{path} holds a value that is not finite")
+    result = {}
+    for (_, name, kind), value in zip(names, last):
+        if kind == "voltage":
+            result[name[2:-1] if name.startswith("v(") and name.endswith(")") else name] = value
+    if not result:
+        raise MeasureError(f"{path} holds no node voltage")
+    return result
 
 
 def _checked(time, values):

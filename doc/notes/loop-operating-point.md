@@ -4,14 +4,14 @@
 
 The whole analog top level has no operating point that ngspice finds by direct Newton iteration. At the typical corner dynamic gmin stepping failed and true gmin stepping took several minutes. With `uic` and initial conditions on the bias and DCO nodes alone the ring started slowly and its frequency crept for 60 ns, and a supply ramp from zero took 40 ns before the ring started and longer for the bias to settle.
 
+A first fix solved the whole top level once (gmin stepping, ring held on one side) and started every later run from those voltages with `.nodeset`. It held at the typical corner only: at the slow corner the first tuning run diverged at its first time point (timestep too small), and at the fast corner the whole-top operating point fell through gmin and source stepping to ngspice's transient operating point, which outlasted the bench's 75 minutes.
+
+Two further tries failed. Starting from a saved transient state with `uic` kicked the first time point far off (the DCO phase to 2.4 V, a code net to 2.9 V), because the kit cells' internal nodes (names with `#`) cannot be given initial conditions and start at zero; the bias then sat 0.2 V low and the ring crawled. Holding the bias and DCO nodes alone during the operating point still needed gmin stepping for the latches at all three corners.
+
 ## 2. Cause
 
 The latches of the divider, DTC, TDC and output buffer, and the balanced state of the ring, leave the Newton iteration many nearly equal solutions. Without an operating point, every node that has no initial condition starts at zero, including the kit devices' own internal nodes.
 
 ## 3. Fix
 
-The bench solves the bias and DCO alone first (a quick operating point), then the whole top level once with constant codes and the ring held on one side, and starts every later run from those voltages with `.nodeset` and the same ring `.ic`. At the typical corner each later operating point then converges in seconds.
-
-## 4. Still open
-
-At the slow corner the first tuning run, started from the saved voltages, diverged at its first time point (timestep too small). At the fast corner the whole-top operating point fell back from gmin and source stepping to a transient operating point. The loop row at those corners stays on the pending list.
+The latches' state comes from a power-up, not from Newton: a 10 ns run of the whole top level with `uic`, supplies and codes rising from zero over 2 ns, saves every node at its end. The bias and DCO nodes come from their own operating point (solved alone, quickly), with the ring on one side. Every later run starts with `.ic` on all those nodes and without `uic`: ngspice holds each of them during the operating point, so Newton only solves the kit cells' internal nodes, and releases them at the first time point. The operating point of each later run then converged in about 17 s at the typical, slow and fast corners (runs `signoff sim signoff/ustix.toml loop --corner C`, start and tuning runs).
