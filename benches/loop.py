@@ -490,7 +490,7 @@ def main():
     figures = {
         "locked": verdict["locked"],
         "settle_us": verdict["settle"] * 1e6,
-        "initial_phase_error_ps": verdict["errors"][0] * 1e12,
+        "initial_phase_error_ps": verdict["start_error"] * 1e12,
         "final_phase_error_ps": verdict["final_error"] * 1e12,
         "peak_code_last100": verdict["peak_code"],
         "lock_rise_us": verdict["lock_rise"] * 1e6,
@@ -506,7 +506,10 @@ def main():
         "wall_s": time.time() - started,
     }
     for key, value in figures.items():
-        print(f"{key} = {value:.6g}")
+        if np.isfinite(value):
+            print(f"{key} = {value:.6g}")
+        else:
+            print(f"loop bench: no value for {key}", file=sys.stderr)
 
 
 if __name__ == "__main__":

@@ -133,6 +133,23 @@ def test_a_settling_loop_is_locked():
     assert result["supply_current"] == pytest.approx(2e-3)
 
 
+def test_the_start_error_is_read_at_the_first_steady_cycle():
+    # two reset cycles off the reference period, then the loop's own; the
+    # edge after the reset cycles still starts a long cycle, so the first
+    # edge with a steady cycle on both sides is the one after it
+    errors = np.concatenate([[2.5e-9, -0.5e-9], settling(start=150e-12)])
+    result = verdict(run_data(errors, lock_rise=500e-9))
+    assert result["start_error"] == pytest.approx(150e-12 * np.exp(-0.1), abs=1e-13)
+    assert verdict(run_data(-errors, lock_rise=500e-9))["start_error"] == pytest.approx(
+        -150e-12 * np.exp(-0.1), abs=1e-13)
+    # a run with no steady cycle has no start error, but still a verdict
+    wild = verdict(run_data(np.tile([1.5e-9, -1.5e-9], 75), lock_rise=500e-9))
+    assert np.isnan(wild["start_error"]) and wild["locked"] == 0
+    # without reset cycles the first steady edge is the second one
+    assert verdict(run_data(settling(), lock_rise=500e-9))["start_error"] == pytest.approx(
+        200e-12 * np.exp(-0.1), abs=1e-13)
+
+
 def test_an_early_feedback_edge_reads_negative():
     result = verdict(run_data(-settling(), lock_rise=500e-9))
     assert result["errors"][0] == pytest.approx(-200e-12, abs=1e-13)

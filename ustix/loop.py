@@ -105,13 +105,25 @@ def reference_delay(feedback, reference, release, period, start_error, probe_del
     if reference.size < 1:
         raise measure.MeasureError("the probe run has no reference edge")
     after = feedback[feedback > release]
-    for index in range(1, after.size - 1):
-        before_ok = abs(after[index] - after[index - 1] - period) < tolerance * period
-        after_ok = abs(after[index + 1] - after[index] - period) < tolerance * period
+    index = first_steady(after, period, tolerance)
+    source_to_pin = reference[0] - probe_delay
+    target = after[index] - start_error - source_to_pin
+    return float(target - np.floor(target / period) * period)
+
+
+def first_steady(edges, period, tolerance=0.03):
+    """Index of the first edge that ends and starts a cycle within tolerance of period.
+
+    The divider's cycles while the logic leaves reset are longer or shorter
+    than a reference period; the first steady edge is where the loop's own
+    cycles begin.
+    """
+    edges = np.asarray(edges, dtype=float)
+    for index in range(1, edges.size - 1):
+        before_ok = abs(edges[index] - edges[index - 1] - period) < tolerance * period
+        after_ok = abs(edges[index + 1] - edges[index] - period) < tolerance * period
         if before_ok and after_ok:
-            source_to_pin = reference[0] - probe_delay
-            target = after[index] - start_error - source_to_pin
-            return float(target - np.floor(target / period) * period)
+            return index
     raise measure.MeasureError("no steady feedback cycle after release")
 
 
@@ -171,8 +183,14 @@ def lock_verdict(data, level, release, tdc_step, window, bound, reference_freque
     last = time >= edge_times[-window]
     supply = -np.trapezoid(data["i(Vdd)"][last], time[last]) / (time[last][-1] - time[last][0])
 
+    try:
+        start_error = float(errors[first_steady(edge_times, 1 / reference_frequency)])
+    except measure.MeasureError:
+        start_error = math.nan
+
     return {
         "locked": int(bool(within and stayed)),
+        "start_error": start_error,
         "settle": settle,
         "lock_rise": lock_rise if rose else time[-1] - release,
         "errors": errors,
