@@ -104,8 +104,10 @@ The transistor loop runs the analog top level with the logic in d_cosim
 (``benches/loop.py``, bench ``loop``). At the corner it first measures the DCO
 in every band and at three FINE codes, and the DTC fine step, then sets the
 preset band, FINE, the fine gain G and the gains KP and KI from the
-normalisation Kp*(T/step)*K*Tr = 0.17 and Ki*(T/step)*K*Tr = 0.008. A short
-probe run places the reference so that the first free feedback edge trails it
+normalisation Kp*(T/step)*K*Tr = 0.17 and Ki*(T/step)*K*Tr = 0.008. Each
+run of the top level starts from one saved state, held during its operating
+point: the latches as a 10 ns power-up left them, the bias and DCO from their
+own operating point with the ring on one side. A short probe run places the reference so that the first free feedback edge trails it
 by 200 ps, and the closed loop then runs 120 reference cycles after RESETB.
 Its figures at the typical corner are in the README's results.
 
