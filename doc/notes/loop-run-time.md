@@ -14,4 +14,4 @@ The configuration gives every run the kit's settings (`ngbehavior=hsa`, `ng_nomo
 
 ## 4. Still open
 
-The bench still took 3,710 s of CPU at the typical corner (run `signoff sim signoff/ustix.toml loop --corner typical`, on a machine shared with other runs), against the 30 minutes that CI aims at. The settle window is already short (120 reference cycles, of which the last 100 are judged), so the remaining cure is fewer devices, above all in the DTC and TDC.
+Runs `signoff sim signoff/ustix.toml loop --corner C` with the start state of the note on the loop operating point took 4,107 s of CPU at the typical corner and 3,475 s at the slow one, against the 30 minutes that CI aims at. At the typical corner the closed-loop run itself took 58 minutes for 49,160 time points (about 71 ms a point, nearly every step at its largest, 1/50 of a DCO cycle); band sweep, start state, tuning and probe runs took about 11 minutes together. At the fast corner a time point costs about 45% more (probe run 6.0 against 4.2 minutes), so the bench needs about 100 minutes and did not finish within its limit. The settle window is already short (120 reference cycles, of which the last 100 are judged, with settling after 15 to 18), so the remaining cure is fewer devices, above all in the DTC (808 transistors) and TDC (532).
