@@ -109,13 +109,15 @@ run of the top level starts from one saved state, held during its operating
 point: the latches as a 10 ns power-up left them, the bias and DCO from their
 own operating point with the ring on one side. A short probe run places the reference so that the first free feedback edge trails it
 by 200 ps, and the closed loop then runs 120 reference cycles after RESETB.
-Its figures at the typical corner are in the README's results.
+Its figures at the three corners are in the README's results.
 
-The bench took 3,625 s of CPU at the typical corner in the whole sign-off run
-(schematics, bench ``loop``), against the 30 minutes that CI aims at, because
-the loop holds about 2,600 kit transistors (counted from the cell netlist that
-the bench reads) against the 1,100 that the plan estimated. Every block in it is a transistor
-schematic.
+In the whole sign-off run (schematics, bench ``loop``) the loop locked at the
+typical, slow and fast corners, and the bench took 3,652 s of CPU at the
+typical corner, 3,103 s at the slow one and 4,750 s at the fast one, where a
+time point costs most, against the 30 minutes that CI aims at. The cause is
+that the loop holds about 2,600 kit transistors (counted from the cell netlist
+that the bench reads) against the 1,100 that the plan estimated. Every block
+in it is a transistor schematic.
 
 5. Parts not yet built
 ======================

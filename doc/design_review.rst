@@ -100,8 +100,10 @@ it. "Now" marks a test or run that exists and passes in the current build.
        presets and the modulus is 10. SYNC is a one-shot restart released by
        the reference.
      - Now: the bias bench starts from a supply ramp at three corners, and
-       the transistor loop starts from reset. Waits: the Icarus reset test
-       (row ``logic_reset``).
+       the transistor loop starts from reset; its latches take their state
+       from a 10 ns power-up of the whole top level, and it locks from there
+       at the three corners (row ``lock_corners``, whole sign-off run,
+       schematic). Waits: the Icarus reset test (row ``logic_reset``).
    * - DR-13
      - A band set from 480 MHz left 1% margin at the fast corner.
      - medium
@@ -114,7 +116,10 @@ it. "Now" marks a test or run that exists and passes in the current build.
      - CI time was undercounted.
      - medium
      - A separate spur bench, and a transistor loop of about 1.2 us.
-     - Now: CI prints its wall time and the loop bench its CPU time.
+     - Now: CI prints its wall time and the loop bench its CPU time. The
+       last whole CI run took 6,780 s, of which the loop bench took 61
+       minutes at typical and 79 at fast, over the 30 minutes CI aims at
+       (design note on the loop bench run time).
    * - DR-15
      - Unequal phase loads skew the coarse steps.
      - medium

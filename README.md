@@ -30,21 +30,21 @@ The diagram below shows the signal flow. Codes from the logic reach each block t
 
 Every figure below comes from the schematics, with junction areas and estimated wire loads; nothing is drawn or extracted yet. Every figure comes from one whole sign-off run (`signoff run signoff/ustix.toml`, as CI makes it, in a clean clone) at the corner named. The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.71 V, 125 C) and fast (ff, 1.89 V, -40 C).
 
-The closed loop on transistors locks at the typical corner. It runs every analog block as transistors, the logic in d_cosim through Verilator, the reference through 50 ohm with 150 ps edges, and 100 fF on each output, at FCW = 7 + round(0.3 * 2^20) / 2^20 (730 MHz).
+The closed loop on transistors locks at the typical, slow and fast corners (rows `lock_typical` and `lock_corners`). It runs every analog block as transistors, the logic in d_cosim through Verilator, the reference through 50 ohm with 150 ps edges, and 100 fF on each output, at FCW = 7 + round(0.3 * 2^20) / 2^20 (730 MHz).
 
-| Loop figure (schematic, bench `loop`, typical) | Value |
-|---|---|
-| `locked` (lock flag rose and stayed, error within 3 TDC steps over the last 100 cycles) | 1 |
-| Phase error at the first cycle after the reset cycles | 184 ps |
-| Settling to within 3 TDC steps (90 ps) after RESETB | 0.165 us |
-| Lock flag rises after RESETB | 0.515 us |
-| Mean phase error over the last 100 cycles, at the TDC pins | -10.0 ps |
-| Largest TDC code over the last 100 cycles | 2 steps |
-| Preset band, FINE, fine gain G, KP, KI (measured at the corner) | 13, 559, 139.75, 52, 39 |
-| DCO gain fitted in band 13 | 114.3 kHz per FINE step |
-| DTC fine step measured in the loop | 1.22 ps |
-| Analog power at 730 MHz (VDD, every block) | 5.72 mW |
-| CPU time of the bench (all its ngspice runs) | 3,625 s |
+| Loop figure (schematic, bench `loop`) | Typical | Slow | Fast |
+|---|---|---|---|
+| `locked` (lock flag rose and stayed, error within 3 TDC steps over the last 100 cycles) | 1 | 1 | 1 |
+| Phase error at the first steady feedback cycle after the reset cycles | 186 ps | 197 ps | 208 ps |
+| Settling to within 3 TDC steps (90 ps) after RESETB | 0.165 us | 0.147 us | 0.105 us |
+| Lock flag rises after RESETB | 0.525 us | 0.477 us | 0.455 us |
+| Mean phase error over the last 100 cycles, at the TDC pins | -8.5 ps | -33.1 ps | -4.1 ps |
+| Largest TDC code over the last 100 cycles | 2 steps | 1 step | 1 step |
+| Preset band, FINE, fine gain G, KP, KI (measured at the corner) | 13, 560, 138.75, 52, 39 | 14, 301, 129.25, 70, 53 | 13, 398, 158, 45, 34 |
+| DCO gain fitted in the preset band | 114.4 kHz per FINE step | 85.4 kHz per FINE step | 132.0 kHz per FINE step |
+| DTC fine step measured in the loop | 1.23 ps | 1.32 ps | 1.08 ps |
+| Analog power at 730 MHz (VDD, every block) | 5.72 mW | 5.42 mW | 6.13 mW |
+| CPU time of the bench (all its ngspice runs) | 3,652 s | 3,103 s | 4,750 s |
 
 The lock transient is in `doc/plots/lock_transient.png` and the DCO tuning curves in `doc/plots/dco_tuning.png`.
 
@@ -73,9 +73,9 @@ Further figures of the same run, for the design, are given below.
 | DTC fine INL (`dtc.fine_inl_lsb`) | 1.31 LSB | 1.38 LSB | 0.85 LSB |
 | Divider clock-to-output over T (`mmd.clk_to_div_frac`) | 0.22 | 0.26 | 0.18 |
 
-The rows that are not met or not built yet, with their reasons, are listed in `signoff/pending`, which CI prints. Among them are every model row (bandwidth, peaking, jitter, spurs, lock time, monitor, model agreement), the logic bench and flow rows, the analog power at 800 MHz with an extracted DTC, and the transistor loop at the slow and fast corners.
+The rows that are not met or not built yet, with their reasons, are listed in `signoff/pending`, which CI prints. Among them are every model row (bandwidth, peaking, jitter, spurs, lock time, monitor, model agreement), the logic bench and flow rows, and the analog power at 800 MHz with an extracted DTC.
 
-The whole CI run (`bash .ci/run` in a clean clone, 8 cores) took 6,337 s, most of it in the transistor loop: the typical corner alone takes about an hour of CPU, and the fast corner runs until the bench's 75-minute limit (see `signoff/pending`).
+The last whole CI run (`bash .ci/run` in a clean clone, 8 cores, empty HOME) took 6,780 s, most of it in the transistor loop, which starts about 30 minutes in, once the block benches have their workers, and then takes 61 minutes at the typical corner and 79 at the fast one. That run is the source of every figure above. It ended `SIGNOFF FAIL` on one item only: `lock_corners` was met at every corner while the pending list still held it. The row was then removed and the bench's limit raised from 80 to 100 minutes; no circuit, bench, test or other setting changed, and no whole run has been made since.
 
 ## 3. Running it
 
