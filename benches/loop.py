@@ -175,7 +175,7 @@ def code_sources(schedule, vdd, suffix="_d"):
                     points += [(start, level_before), (start + EDGE, level)]
                 level_before = level
             if len(points) == 1:
-                # a one-point PWL upset the time step at the end of a run
+                # a code that never changes is a plain DC source
                 lines.append(f"V_{net} {net}{suffix} 0 {points[0][1]:.4f}")
                 continue
             text = " ".join(f"{t:.6e} {v:.4f}" for t, v in points)
