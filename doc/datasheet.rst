@@ -58,8 +58,9 @@ Each block is one SPICE subcircuit in ``blocks/`` above xschem leaf cells in
 ``xschem/``. The figures of every block at the three corners are given once,
 in the README's results, with the run that made them. The list below gives
 what each block is. Its two measured figures (the TDC retiming and the DTC
-step) come from the schematics in the whole sign-off run, benches ``tdc`` and
-``dtc`` at the typical corner.
+step) come from the schematics in the whole sign-off run of commit 71177c2
+(``bash .ci/run`` in a clean clone), benches ``tdc`` and ``dtc`` at the
+typical corner.
 
 ``dco``
    Four pseudo-differential current-starved stages with cross-coupled
@@ -111,7 +112,8 @@ own operating point with the ring on one side. A short probe run places the refe
 by 200 ps, and the closed loop then runs 120 reference cycles after RESETB.
 Its figures at the three corners are in the README's results.
 
-In the whole sign-off run (schematics, bench ``loop``) the loop locked at the
+In the whole sign-off run of commit 71177c2 (``bash .ci/run`` in a clean
+clone; schematics, bench ``loop``) the loop locked at the
 typical, slow and fast corners, and the bench took 3,652 s of CPU at the
 typical corner, 3,103 s at the slow one and 4,750 s at the fast one, where a
 time point costs most, against the 30 minutes that CI aims at. The cause is
@@ -155,5 +157,7 @@ into it.
 Temperature drift
    The FINE range must keep the drift over temperature and supply on both
    sides of the preset. With the present bias and DCO the drift over -40 to
-   125 C is about 3.4 FINE ranges (design review, case R2-3), so this rule is
-   not met yet.
+   125 C is about 3.4 FINE ranges (design review, case R2-3; schematic, bias
+   and DCO alone at the typical process, band 13, from a scratch deck built
+   from the loop bench's functions, not a bench that CI runs; design note on
+   DCO temperature drift), so this rule is not met yet.

@@ -102,14 +102,15 @@ it. "Now" marks a test or run that exists and passes in the current build.
      - Now: the bias bench starts from a supply ramp at three corners, and
        the transistor loop starts from reset; its latches take their state
        from a 10 ns power-up of the whole top level, and it locks from there
-       at the three corners (row ``lock_corners``, whole sign-off run,
-       schematic). Waits: the Icarus reset test (row ``logic_reset``).
+       at the three corners (row ``lock_corners``, whole sign-off run of
+       commit 71177c2, schematic). Waits: the Icarus reset test (row ``logic_reset``).
    * - DR-13
      - A band set from 480 MHz left 1% margin at the fast corner.
      - medium
      - The typical band set spans 440 to 1100 MHz.
      - Now: rows ``dco_low_end`` and ``dco_high_end`` at three corners, met
-       (412 to 936 MHz at typical in the whole sign-off run, schematic, short
+       (412 to 936 MHz at typical in the whole sign-off run of commit
+       71177c2, schematic, short
        of the planned 440 to 1100 MHz but inside both rows). Waits: the
        crossings run.
    * - DR-14
@@ -117,7 +118,7 @@ it. "Now" marks a test or run that exists and passes in the current build.
      - medium
      - A separate spur bench, and a transistor loop of about 1.2 us.
      - Now: CI prints its wall time and the loop bench its CPU time. The
-       last whole CI run took 6,780 s, of which the loop bench took 61
+       whole CI run of commit 71177c2 took 6,780 s, of which the loop bench took 61
        minutes at typical and 79 at fast, over the 30 minutes CI aims at
        (design note on the loop bench run time).
    * - DR-15

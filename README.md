@@ -28,7 +28,7 @@ The diagram below shows the signal flow. Codes from the logic reach each block t
 
 ## 2. Results
 
-Every figure below comes from the schematics, with junction areas and estimated wire loads; nothing is drawn or extracted yet. Every figure comes from one whole sign-off run (`signoff run signoff/ustix.toml`, as CI makes it, in a clean clone) at the corner named. The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.71 V, 125 C) and fast (ff, 1.89 V, -40 C).
+Every figure below comes from the schematics, with junction areas and estimated wire loads; nothing is drawn or extracted yet. Every figure comes from one whole sign-off run (`signoff run signoff/ustix.toml` under `bash .ci/run`, in a clean clone of commit 71177c2) at the corner named. The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.71 V, 125 C) and fast (ff, 1.89 V, -40 C).
 
 The closed loop on transistors locks at the typical, slow and fast corners (rows `lock_typical` and `lock_corners`). It runs every analog block as transistors, the logic in d_cosim through Verilator, the reference through 50 ohm with 150 ps edges, and 100 fF on each output, at FCW = 7 + round(0.3 * 2^20) / 2^20 (730 MHz).
 
@@ -75,7 +75,7 @@ Further figures of the same run, for the design, are given below.
 
 The rows that are not met or not built yet, with their reasons, are listed in `signoff/pending`, which CI prints. Among them are every model row (bandwidth, peaking, jitter, spurs, lock time, monitor, model agreement), the logic bench and flow rows, and the analog power at 800 MHz with an extracted DTC.
 
-The last whole CI run (`bash .ci/run` in a clean clone, 8 cores, empty HOME) took 6,780 s, most of it in the transistor loop, which starts about 30 minutes in, once the block benches have their workers, and then takes 61 minutes at the typical corner and 79 at the fast one. That run is the source of every figure above. It ended `SIGNOFF FAIL` on one item only: `lock_corners` was met at every corner while the pending list still held it. The row was then removed and the bench's limit raised from 80 to 100 minutes; no circuit, bench, test or other setting changed, and no whole run has been made since.
+The last whole CI run (`bash .ci/run` in a clean clone, 8 cores, empty HOME) took 6,780 s, most of it in the transistor loop, which starts about 30 minutes in, once the block benches have their workers, and then takes 61 minutes at the typical corner and 79 at the fast one. That run (commit 71177c2) is the source of every figure above; its block figures equal those of the whole run before it, figure for figure. It ended `SIGNOFF FAIL` on one item only: `lock_corners` was met at every corner while the pending list still held it. The row was then removed and the bench's limit raised from 80 to 100 minutes; no circuit, bench, test or other setting changed, and no whole run has been made since.
 
 ## 3. Running it
 
