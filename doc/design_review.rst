@@ -25,7 +25,8 @@ it. "Now" marks a test or run that exists and passes in the current build.
        loop has z^-2, and the first gains gave 8.7 MHz against 6.5 MHz.
      - high
      - Pipeline fixed edge by edge with z^-2. Normalised gains 0.17 and
-       0.008 give 4.8 MHz and 1.7 dB.
+       0.008 give 4.8 MHz and 1.7 dB by the review's own analysis; no model
+       of this project has measured them yet.
      - Now: the behavioural loop bench checks that FINE moves exactly two
        CKFB edges after the TDC sample. Waits: rows ``bandwidth`` and
        ``peaking`` on the model.
