@@ -162,7 +162,7 @@ Cw_fb fb vss 5f
 * ----------------------------------------------------------------------------
 * Run
 * ----------------------------------------------------------------------------
-.options method=trap reltol=1e-4 klu
+.options method=trap reltol=1e-4 klu bypass=1
 .control
 set num_threads=1
 tran 10p 257.71n 0 20p

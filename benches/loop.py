@@ -347,7 +347,7 @@ def band_sweep(env, ic):
     stop = 16 * BAND_SEGMENT
     lines = ["* band sweep"] + dco_top(env)
     lines += [line for line in code_sources(schedule, env["vdd"]) if line.split()[1][:4] in ("band", "fine")]
-    lines += ic
+    lines += ic + [".save v(xtop.p0)"]
     lines += transient(stop, 1 / (1.2e9 * STEPS_PER_DCO))
     lines += control(["run", "wrdata bands.dat v(xtop.p0)"])
     ngspice(env, "bands", lines)
@@ -369,6 +369,7 @@ def fine_run(env, ic, band, fine_codes):
         dtc_starts.append(time_now)
         time_now += DTC_SEGMENT
     lines = ["* FINE and DTC run"] + loop_top(env, 0.0) + code_sources(schedule, env["vdd"]) + ic
+    lines += [".save v(xtop.p0) v(xtop.div) v(xtop.fb)"]
     lines += transient(time_now, 1 / (1.0e9 * STEPS_PER_DCO))
     lines += control(["run", "wrdata fine.dat v(xtop.p0) v(xtop.div) v(xtop.fb)"])
     ngspice(env, "fine", lines)
@@ -421,11 +422,9 @@ def loop_deck(env, name, presets, ic, ref_delay, stop):
         root=str(ROOT),
     )
     lines.append(f"Vrst resetb_a 0 PWL(0 0 {RELEASE:.6e} 0 {RELEASE + 100e-12:.6e} {{vdd}})")
-    lines += ic + transient(stop, period / STEPS_PER_DCO)
-    lines += control(
-        ["run", f"wrdata {name}.dat v(ref) v(xtop.fb) v(lock_a) v(code3_a) v(code2_a) v(code1_a) v(code0_a) i(vdd)"],
-        xspice=True,
-    )
+    saved = "v(ref) v(xtop.fb) v(lock_a) v(code3_a) v(code2_a) v(code1_a) v(code0_a) i(vdd)"
+    lines += ic + [f".save {saved}"] + transient(stop, period / STEPS_PER_DCO)
+    lines += control(["run", f"wrdata {name}.dat {saved}"], xspice=True)
     return lines
 
 

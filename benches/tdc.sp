@@ -211,7 +211,11 @@ Cw_ckr  CKR  0 20f
 * ----------------------------------------------------------------------------
 * Run
 * ----------------------------------------------------------------------------
-.options method=trap
+* Device bypass takes about a third off the run. The decks that run the DCO
+* keep it off, because it blurs the ring's response to a single FINE step.
+.options method=trap bypass=1
+.save v(VDDT) v(REF) v(FB) v(CKR) v(xdut.P) i(Vdut)
++ v(Q0) v(Q1) v(Q2) v(Q3) v(Q4) v(Q5) v(Q6) v(Q7) v(Q8) v(Q9) v(Q10) v(Q11) v(Q12) v(Q13)
 .tran 50p {tref + cycles*period} 0 500p
 
 .control

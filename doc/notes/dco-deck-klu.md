@@ -10,4 +10,4 @@ Not found. The DCO deck's operating point holds the ring balanced and the bias a
 
 ## 3. Fix
 
-Both decks stay on the sparse solver: the DCO deck because its operating point fails with KLU, the TDC deck because 12% at one corner did not justify an unchecked change at the slow and fast corners before a whole run. The TDC deck with KLU remains a lead for a shorter CI.
+Both decks stay on the sparse solver: the DCO deck because its operating point fails with KLU, the TDC deck because 12% at one corner did not justify an unchecked change at the slow and fast corners before a whole run. A later try with KLU and device bypass (note on CI run time and device bypass) failed the operating point in 3 of the 20 mismatch samples at the fast corner, so the TDC deck stays on the sparse solver.

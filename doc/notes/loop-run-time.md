@@ -15,3 +15,5 @@ The configuration gives every run the kit's settings (`ngbehavior=hsa`, `ng_nomo
 ## 4. Still open
 
 With the start state of the note on the loop operating point, the whole sign-off run (`bash .ci/run`, clean clone) gave the bench 3,652 s of CPU at the typical corner, 3,103 s at the slow one and 4,750 s at the fast one, against the 30 minutes that CI aims at; the loop locked at all three. At the typical corner the closed-loop run itself took about 50 minutes for 49,160 time points (nearly every step at its largest, 1/50 of a DCO cycle); band sweep, start state, tuning and probe runs took about 11 minutes together. At the fast corner a time point costs about a third more (probe run 5.8 against 4.4 minutes in that run). An earlier run of the fast corner alone on a busier machine (`signoff sim signoff/ustix.toml loop --corner fast`) did not finish within 75 minutes, so the bench's limit is 100 minutes, well clear of the fast corner's time. The settle window is already short (120 reference cycles, of which the last 100 are judged, with settling after 11 to 17), so the remaining cure is fewer devices, above all in the DTC (808 transistors) and TDC (532).
+
+Later tries are in the note on CI run time and device bypass: 25 steps a DCO cycle ran the ring about 0.4% fast, device bypass changed the closed loop's swing at the slow corner enough to fail the lock bound, and Gear integration and a looser `abstol` did not help. The bench now saves only the vectors that it reads, which leaves its output unchanged and takes about 3% off.

@@ -10,4 +10,4 @@ The block holds about 530 kit transistors, and every reference cycle moves two l
 
 ## 3. Fix
 
-The deck keeps the default tolerances and steps the skew by 10 ps within 260 ps of zero and by 20 ps out to 440 ps, 71 read cycles in all. A first grid with 28 ps steps beyond 200 ps lost code 1 in 3 of 14 mismatch samples at the typical corner, because that bin lay between two coarse steps. The bench loads Q with kit inverters rather than buffers. While designing, single corners are run with `--samples 0`, and mismatch samples are run two at a time from the deck that `signoff sim` writes. The run time is still about eight times the plan's, which the CI estimate must carry (60 runs of the deck for the mismatch row at three corners).
+The deck keeps the default tolerances and steps the skew by 10 ps within 260 ps of zero and by 20 ps out to 440 ps, 71 read cycles in all. A first grid with 28 ps steps beyond 200 ps lost code 1 in 3 of 14 mismatch samples at the typical corner, because that bin lay between two coarse steps. The bench loads Q with kit inverters rather than buffers. While designing, single corners are run with `--samples 0`, and mismatch samples are run two at a time from the deck that `signoff sim` writes. The run time is still about eight times the plan's, which the CI estimate must carry (60 runs of the deck for the mismatch row at three corners). The deck now runs with device bypass and saves only the vectors that it reads, about 109 s against 171 s for a typical mismatch sample run side by side (note on CI run time and device bypass).

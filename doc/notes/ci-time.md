@@ -1,0 +1,37 @@
+# CI run time and device bypass
+
+## 1. Seen
+
+A whole CI run on a clean clone of commit 71177c2 took 6,780 s on this machine, and CI on commit 273a0d7, which changed no bench, did not finish within its limit of 7,200 s. The sign-off run starts its benches in the order of the specification rows on eight workers: the DCO deck at three corners, the TDC deck at three corners and its 60 mismatch samples, the DTC and divider decks, and only then the loop bench. In that run the loop started 29 to 33 minutes in, because the TDC runs took 150 to 270 s each, and its fast corner then took 79 minutes.
+
+## 2. Cause
+
+The loop bench itself cannot be shortened much without changing what it simulates (note on the loop run time). The time before it is set by the TDC runs, 63 of them at about three minutes each, and the DTC and divider runs, queued just ahead of the loop, still hold workers when its fast corner is due to start.
+
+## 3. Tries
+
+The loop and TDC rows are scratch runs of the decks that the whole run of commit 71177c2 wrote, changed only in the setting named; the DTC, divider, DCO and whole-loop rows are `signoff sim signoff/ustix.toml BENCH --corner CORNER` runs of the changed decks. Times are seconds of one ngspice run (its own analysis time for the scratch runs, wall time for the others) with four to eight runs side by side; the DTC and divider times are set against the whole run's, which had eight. All are schematic.
+
+| Deck, run | Setting | Time | Result |
+|---|---|---|---|
+| Loop, first 100 ns, typical | KLU (as committed) | 278 s, 22,778 iterations | reference |
+| | 25 steps a DCO cycle in place of 50 | 259 s | FB edges moved by up to 358 ps in nine cycles, so the ring ran about 0.4% fast |
+| | Gear integration | 306 s | slower, more rejected steps |
+| | `abstol` 1e-10 or 1e-9 | 327 to 330 s | same iteration count, no gain |
+| | device bypass | 237 s | faster, but see below |
+| | `.save` of the eight vectors read | 250 s against 258 s side by side | output identical to the byte |
+| TDC, typical, mismatch sample 1 | sparse solver (as committed) | 171 s | levels 15, offset 4.41274 ps |
+| | KLU | 147 s | same figures |
+| | KLU and bypass | 95 s | offset 4.41207 ps; at the fast corner 3 of 20 samples failed their operating point with KLU (`out of range for ^` in a poly resistor) |
+| | bypass | 113 s | offset 4.41207 ps |
+| | bypass and `.save` | 109 s | identical output to bypass alone |
+| DTC, three corners | KLU and bypass | 429, 424, 585 s against 744, 606, 948 s | fine range 315.2, 344.1, 272.3 ps against 315.2, 344.1, 272.2 ps |
+| Divider, typical | KLU and bypass | 213 s against 331 s | no count errors, but the DCO's highest frequency moved from 934.7 to 932.8 MHz |
+| DCO, typical | bypass in its transients | failed | its own check stopped the run ("FINE 511 to 512 moved the frequency the wrong way") |
+| Loop, slow corner, whole bench | bypass | 2,522 s of CPU | `locked` 0: the error swung to -97 ps near cycle 30, where the run without bypass reached -53 ps |
+
+Device bypass skips the evaluation of a device whose terminal voltages moved less than the tolerances. In the TDC and DTC decks that leaves every judged figure within the numerical error already known for these benches, apart from one TDC mismatch sample at the fast corner whose offset moved by 5 ps (one code at one 10 ps skew step flipped). With the ring oscillator it is wrong for this work: one FINE step moves the ring's frequency by about 0.016%, below what bypass resolves, so the DCO deck's monotonicity check failed and the closed loop at the slow corner followed a different, larger swing.
+
+## 4. Fix
+
+The TDC deck runs with device bypass and saves only the vectors that it reads; the DTC deck runs with bypass. The loop bench saves only the vectors that it reads in its band sweep, tuning, probe and closed-loop runs, which leaves its output unchanged. The DCO and divider decks and the loop bench run without bypass. The loop keeps 50 steps a DCO cycle.
