@@ -75,7 +75,9 @@ Further figures of the same run, for the design, are given below.
 
 The rows that are not met or not built yet, with their reasons, are listed in `signoff/pending`, which CI prints. Among them are every model row (bandwidth, peaking, jitter, spurs, lock time, monitor, model agreement), the logic bench and flow rows, and the analog power at 800 MHz with an extracted DTC.
 
-The last whole CI run (`bash .ci/run` in a clean clone, 8 cores, empty HOME) took 6,780 s, most of it in the transistor loop, which starts about 30 minutes in, once the block benches have their workers, and then takes 61 minutes at the typical corner and 79 at the fast one. That run (commit 71177c2) is the source of every figure above; its block figures equal those of the whole run before it, figure for figure. It ended `SIGNOFF FAIL` on one item only: `lock_corners` was met at every corner while the pending list still held it. The row was then removed and the bench's limit raised from 80 to 100 minutes; no circuit, bench, test or other setting changed, and no whole run has been made since.
+The whole CI run that gave these figures (`bash .ci/run` in a clean clone of commit 71177c2, 8 cores, empty HOME) took 6,780 s, most of it in the transistor loop, which started about 30 minutes in, once the block benches had their workers, and then took 61 minutes at the typical corner and 79 at the fast one. It ended `SIGNOFF FAIL` on one item only: `lock_corners` was met at every corner while the pending list still held it, so the row was removed. CI on the next commit (273a0d7), which changed no bench, did not finish within its limit of 7,200 s.
+
+Since then the TDC and DTC decks run with device bypass, and the TDC deck and the loop bench save only the vectors that they read (commit f93687a). The loop bench's ngspice output is unchanged by this: its band sweep, tuning and probe runs at the typical corner gave byte-identical data files to the whole run's. `signoff sim signoff/ustix.toml tdc --corner C` at each corner with the changed deck gave the same `tdc_levels` (15) and `static_phase_error` ranges within 0.4 ps of the table (-19.3 to 27.9, -40.7 to 23.8 and -2.3 to 14.2 ps), with all 60 mismatch samples run, and `signoff sim ... dtc --corner C` gave `dtc_fine_range` 315.2, 344.1 and 272.3 ps. The note on CI run time and device bypass gives the tries and why the DCO and divider decks and the loop keep bypass off.
 
 ## 3. Running it
 
