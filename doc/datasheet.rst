@@ -58,7 +58,7 @@ Each block is one SPICE subcircuit in ``blocks/`` above xschem leaf cells in
 ``xschem/``. The figures of every block at the three corners are given once,
 in the README's results, with the run that made them. The list below gives
 what each block is. Its two measured figures (the TDC retiming and the DTC
-step) come from the schematics in the whole sign-off run of commit 71177c2
+step) come from the schematics in the whole sign-off run of commit d9b8830
 (``bash .ci/run`` in a clean clone), benches ``tdc`` and ``dtc`` at the
 typical corner.
 
@@ -112,10 +112,10 @@ own operating point with the ring on one side. A short probe run places the refe
 by 200 ps, and the closed loop then runs 120 reference cycles after RESETB.
 Its figures at the three corners are in the README's results.
 
-In the whole sign-off run of commit 71177c2 (``bash .ci/run`` in a clean
+In the whole sign-off run of commit d9b8830 (``bash .ci/run`` in a clean
 clone; schematics, bench ``loop``) the loop locked at the
-typical, slow and fast corners, and the bench took 3,652 s of CPU at the
-typical corner, 3,103 s at the slow one and 4,750 s at the fast one, where a
+typical, slow and fast corners, and the bench took 3,167 s of CPU at the
+typical corner, 2,736 s at the slow one and 4,158 s at the fast one, where a
 time point costs most, against the 30 minutes that CI aims at. The cause is
 that the loop holds about 2,600 kit transistors (counted from the cell netlist
 that the bench reads) against the 1,100 that the plan estimated. Every block

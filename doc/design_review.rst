@@ -104,14 +104,14 @@ it. "Now" marks a test or run that exists and passes in the current build.
        the transistor loop starts from reset; its latches take their state
        from a 10 ns power-up of the whole top level, and it locks from there
        at the three corners (row ``lock_corners``, whole sign-off run of
-       commit 71177c2, schematic). Waits: the Icarus reset test (row ``logic_reset``).
+       commit d9b8830, schematic). Waits: the Icarus reset test (row ``logic_reset``).
    * - DR-13
      - A band set from 480 MHz left 1% margin at the fast corner.
      - medium
      - The typical band set spans 440 to 1100 MHz.
      - Now: rows ``dco_low_end`` and ``dco_high_end`` at three corners, met
        (412 to 936 MHz at typical in the whole sign-off run of commit
-       71177c2, schematic, short
+       d9b8830, schematic, short
        of the planned 440 to 1100 MHz but inside both rows). Waits: the
        crossings run.
    * - DR-14
@@ -119,9 +119,10 @@ it. "Now" marks a test or run that exists and passes in the current build.
      - medium
      - A separate spur bench, and a transistor loop of about 1.2 us.
      - Now: CI prints its wall time and the loop bench its CPU time. The
-       whole CI run of commit 71177c2 took 6,780 s, of which the loop bench took 61
-       minutes at typical and 79 at fast, over the 30 minutes CI aims at
-       (design note on the loop bench run time).
+       whole CI run of commit d9b8830 took 5,224 s, of which the loop bench
+       took 53 minutes at typical and 69 at fast, over the 30 minutes CI aims
+       at (design notes on the loop bench run time and on CI run time and
+       device bypass). CI on commit 273a0d7 did not finish within 7,200 s.
    * - DR-15
      - Unequal phase loads skew the coarse steps.
      - medium

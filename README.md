@@ -28,7 +28,7 @@ The diagram below shows the signal flow. Codes from the logic reach each block t
 
 ## 2. Results
 
-Every figure below comes from the schematics, with junction areas and estimated wire loads; nothing is drawn or extracted yet. Every figure comes from one whole sign-off run (`signoff run signoff/ustix.toml` under `bash .ci/run`, in a clean clone of commit 71177c2) at the corner named. The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.71 V, 125 C) and fast (ff, 1.89 V, -40 C).
+Every figure below comes from the schematics, with junction areas and estimated wire loads; nothing is drawn or extracted yet. Every figure comes from one whole sign-off run (`signoff run signoff/ustix.toml` under `bash .ci/run`, in a clean clone of commit d9b8830) at the corner named. The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.71 V, 125 C) and fast (ff, 1.89 V, -40 C).
 
 The closed loop on transistors locks at the typical, slow and fast corners (rows `lock_typical` and `lock_corners`). It runs every analog block as transistors, the logic in d_cosim through Verilator, the reference through 50 ohm with 150 ps edges, and 100 fF on each output, at FCW = 7 + round(0.3 * 2^20) / 2^20 (730 MHz).
 
@@ -44,7 +44,7 @@ The closed loop on transistors locks at the typical, slow and fast corners (rows
 | DCO gain fitted in the preset band | 114.4 kHz per FINE step | 85.4 kHz per FINE step | 132.0 kHz per FINE step |
 | DTC fine step measured in the loop | 1.23 ps | 1.32 ps | 1.08 ps |
 | Analog power at 730 MHz (VDD, every block) | 5.72 mW | 5.42 mW | 6.13 mW |
-| CPU time of the bench (all its ngspice runs) | 3,652 s | 3,103 s | 4,750 s |
+| CPU time of the bench (all its ngspice runs) | 3,167 s | 2,736 s | 4,158 s |
 
 The lock transient is in `doc/plots/lock_transient.png` and the DCO tuning curves in `doc/plots/dco_tuning.png`.
 
@@ -57,8 +57,8 @@ The table below gives the block rows at the three corners. Every row shown is me
 | `dco_band_overlap` (at least 10%) | `dco.overlap_min_pct` | 62.5 | 40.6 | 73.7 |
 | `dco_fine_step` (at most 200 kHz) | `dco.fine_step_max_khz` | 142.8 | 110.8 | 161.4 |
 | `tdc_levels` (at least 15) | `tdc.levels` | 15 | 15 | 15 |
-| `static_phase_error` (within 60 ps, mean and 3 sigma of 20 samples) | `tdc.offset_ps` | -19.4 to 27.9 | -40.7 to 23.8 | -2.4 to 13.8 |
-| `dtc_fine_range` (at least 250 ps) | `dtc.fine_range_ps` | 315.2 | 344.1 | 272.2 |
+| `static_phase_error` (within 60 ps, mean and 3 sigma of 20 samples) | `tdc.offset_ps` | -19.3 to 27.9 | -40.7 to 23.8 | -2.3 to 14.2 |
+| `dtc_fine_range` (at least 250 ps) | `dtc.fine_range_ps` | 315.2 | 344.1 | 272.3 |
 | `mmd_moduli` (no wrong cycle) | `mmd.count_errors` | 0 | 0 | 0 |
 
 Further figures of the same run, for the design, are given below.
@@ -66,18 +66,16 @@ Further figures of the same run, for the design, are given below.
 | Figure | Typical | Slow | Fast |
 |---|---|---|---|
 | TDC step (`tdc.step_ps`) | 32.4 ps | 42.8 ps | 25.5 ps |
-| TDC retiming after FB (`tdc.retime_ns`) | 2.59 ns | 3.06 ns | 2.08 ns |
+| TDC retiming after FB (`tdc.retime_ns`) | 2.58 ns | 3.06 ns | 2.08 ns |
 | DCO phase-spacing error (`dco.phase_spacing_error_ps`) | -1.06 ps | -1.01 ps | -0.97 ps |
 | DCO power near 800 MHz (`dco.power_800_mw`) | 2.60 mW | 2.63 mW | 2.73 mW |
-| DTC worst coarse-step error against T/8 (`dtc.coarse_step_error_ps`) | 0.82 ps | 2.53 ps | 0.37 ps |
-| DTC fine INL (`dtc.fine_inl_lsb`) | 1.31 LSB | 1.38 LSB | 0.85 LSB |
+| DTC worst coarse-step error against T/8 (`dtc.coarse_step_error_ps`) | 0.78 ps | 2.41 ps | 0.40 ps |
+| DTC fine INL (`dtc.fine_inl_lsb`) | 1.31 LSB | 1.34 LSB | 0.83 LSB |
 | Divider clock-to-output over T (`mmd.clk_to_div_frac`) | 0.22 | 0.26 | 0.18 |
 
 The rows that are not met or not built yet, with their reasons, are listed in `signoff/pending`, which CI prints. Among them are every model row (bandwidth, peaking, jitter, spurs, lock time, monitor, model agreement), the logic bench and flow rows, and the analog power at 800 MHz with an extracted DTC.
 
-The whole CI run that gave these figures (`bash .ci/run` in a clean clone of commit 71177c2, 8 cores, empty HOME) took 6,780 s, most of it in the transistor loop, which started about 30 minutes in, once the block benches had their workers, and then took 61 minutes at the typical corner and 79 at the fast one. It ended `SIGNOFF FAIL` on one item only: `lock_corners` was met at every corner while the pending list still held it, so the row was removed. CI on the next commit (273a0d7), which changed no bench, did not finish within its limit of 7,200 s.
-
-Since then the TDC and DTC decks run with device bypass, and the TDC deck and the loop bench save only the vectors that they read (commit f93687a). The loop bench's ngspice output is unchanged by this: its band sweep, tuning and probe runs at the typical corner gave byte-identical data files to the whole run's. `signoff sim signoff/ustix.toml tdc --corner C` at each corner with the changed deck gave the same `tdc_levels` (15) and `static_phase_error` ranges within 0.4 ps of the table (-19.3 to 27.9, -40.7 to 23.8 and -2.3 to 14.2 ps), with all 60 mismatch samples run, and `signoff sim ... dtc --corner C` gave `dtc_fine_range` 315.2, 344.1 and 272.3 ps. The note on CI run time and device bypass gives the tries and why the DCO and divider decks and the loop keep bypass off.
+The whole CI run that gave these figures (`bash .ci/run` in a clean clone of commit d9b8830, 8 cores, empty HOME) took 5,224 s and ended `SIGNOFF OPEN` with every failing item on the pending list. Most of it is the transistor loop, which started about 16 minutes in, once the block benches ahead of it in the order of the specification rows had their workers, and ran 53 minutes at the typical corner and 69 at the fast one. The whole run before it (commit 71177c2) took 6,780 s, and CI on commit 273a0d7, which changed no bench, did not finish within its limit of 7,200 s. Between the two whole runs the TDC and DTC decks took device bypass and the TDC deck and the loop bench save only the vectors that they read (note on CI run time and device bypass); the loop's figures came out identical, and the TDC and DTC figures in the tables above moved by at most 0.4 ps (0.04 LSB for the DTC's INL).
 
 ## 3. Running it
 

@@ -35,3 +35,5 @@ Device bypass skips the evaluation of a device whose terminal voltages moved les
 ## 4. Fix
 
 The TDC deck runs with device bypass and saves only the vectors that it reads; the DTC deck runs with bypass. The loop bench saves only the vectors that it reads in its band sweep, tuning, probe and closed-loop runs, which leaves its output unchanged. The DCO and divider decks and the loop bench run without bypass. The loop keeps 50 steps a DCO cycle.
+
+The whole CI run on a clean clone of commit d9b8830, which carries these changes, took 5,224 s against the 6,780 s of commit 71177c2. The loop started about 16 minutes in, took 53, 46 and 69 minutes at the typical, slow and fast corners, and gave the same figures as before at all three. The loop's fast corner is still most of the run, so a machine that takes about 38% longer than this one would still reach CI's limit of 7,200 s.
