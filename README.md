@@ -1,6 +1,6 @@
 # USTIX
 
-USTIX is a fractional-N digital PLL with a ring DCO on SKY130 at 1.8 V. It makes the 600 to 800 MHz sampling clock for data converters from a 100 MHz reference and a frequency word from 6.0 to 8.0. A second-order MASH sets the divider's modulus, and a digital-to-time converter (DTC) retimes the divider edge onto one of the ring's eight phases and adds a fine delay, so that the TDC sees only what the cancellation leaves. The logic closes a type-II loop with a bandwidth near 5 MHz.
+USTIX is a fractional-N digital PLL with a ring DCO on SKY130 at 1.8 V. It makes the 600 to 800 MHz sampling clock for data converters from a 100 MHz reference and a frequency word from 6.0 to 8.0. A second-order MASH sets the divider's modulus, and a digital-to-time converter (DTC) retimes the divider edge onto one of the ring's eight phases and adds a fine delay, so that the TDC sees only what the cancellation leaves. The logic closes a type-II loop designed for a bandwidth near 5 MHz; the model that would measure it is not built yet.
 
 Every analog block is designed at transistor level on the kit: xschem schematics for leaf cells (`xschem/`) and one SPICE subcircuit for each block above them (`blocks/`). The loop logic is synthesisable SystemVerilog (`rtl/`), co-simulated in ngspice through d_cosim and Verilator.
 
@@ -23,7 +23,7 @@ The diagram below shows the signal flow. Codes from the logic reach each block t
 | `tdc`    | Receiver, 14-tap complementary delay line, sense-amplifier flops, second rank retimed after FB |
 | `dtc`    | Coarse retiming onto phase edge 4 + CSEL, 8-bit switched-load fine stage |
 | `mmd`    | TSPC divider, moduli 5 to 10, modulus latched at its own output edge    |
-| `bias`   | Constant-gm reference with start-up, two 40 uA outputs                   |
+| `bias`   | Constant-gm reference with start-up, two outputs of 40 uA by design      |
 | `outbuf` | Tapered differential buffer with cross-coupled pairs, 100 fF per side    |
 
 ## 2. Results
@@ -46,7 +46,7 @@ The closed loop on transistors locks at the typical, slow and fast corners (rows
 | Analog power at 730 MHz (VDD, every block) | 5.72 mW | 5.42 mW | 6.13 mW |
 | CPU time of the bench (all its ngspice runs) | 3,167 s | 2,736 s | 4,158 s |
 
-The lock transient is in `doc/plots/lock_transient.png` and the DCO tuning curves in `doc/plots/dco_tuning.png`.
+The lock transient (`doc/plots/lock_transient.png`, bench `loop`) and the DCO tuning curves (`doc/plots/dco_tuning.png`, bench `dco`) are drawn from the typical-corner run folders of that whole run, schematic; `benches/loop_plot.py` and `benches/dco_plot.py` redraw them byte for byte from it.
 
 The table below gives the block rows at the three corners. Every row shown is met.
 
