@@ -9,9 +9,10 @@ module residue_split (
     input  logic [15:0] rho,
     input  logic [9:0]  gain,
     input  logic        dither_en,
-    input  logic [5:0]  dither_amp,
+    input  logic [9:0]  tdc_step,
     output logic [3:0]  csel,
-    output logic [7:0]  fsel
+    output logic [7:0]  fsel,
+    output logic [3:0]  dither
 );
 
   localparam logic [15:0] LfsrTaps = 16'hB400;
@@ -22,7 +23,8 @@ module residue_split (
   logic [8:0]  fine;
   logic [15:0] lfsr;
   logic        dither_on;
-  logic [5:0]  dither;
+  logic [3:0]  dither_next;
+  logic [7:0]  dither_fine;
   logic [9:0]  fine_dithered;
 
   // ------------------------------------------------------------------
@@ -39,9 +41,11 @@ module residue_split (
   // Dither
   // ------------------------------------------------------------------
 
-  // Uniform in 0 .. DITHER_AMP - 1 FSEL LSB
-  assign dither_on = dither_en && enable;
-  assign dither    = dither_on ? 6'((12'(lfsr[5:0]) * 12'(dither_amp)) >> 6) : 6'd0;
+  // u/16 of a TDC step, u uniform in 0 .. 15, and the TDC step in FSEL LSB
+  // with 2 fractional bits. The filter subtracts u itself.
+  assign dither_on   = dither_en && enable;
+  assign dither_next = dither_on ? lfsr[3:0] : 4'd0;
+  assign dither_fine = 8'((14'(dither_next) * 14'(tdc_step) + 14'd32) >> 6);
 
   always_ff @(posedge CKFB or negedge RESETB) begin
     if (!RESETB)
@@ -54,15 +58,17 @@ module residue_split (
   // Output registers
   // ------------------------------------------------------------------
 
-  assign fine_dithered = {1'b0, fine} + {4'b0, dither};
+  assign fine_dithered = {1'b0, fine} + {2'b0, dither_fine};
 
   always_ff @(posedge CKFB or negedge RESETB) begin
     if (!RESETB) begin
-      csel <= 4'd8;
-      fsel <= 8'd0;
+      csel   <= 4'd8;
+      fsel   <= 8'd0;
+      dither <= 4'd0;
     end else begin
-      csel <= rho[15:12];
-      fsel <= (fine_dithered > 10'd255) ? 8'd255 : fine_dithered[7:0];
+      csel   <= rho[15:12];
+      fsel   <= (fine_dithered > 10'd255) ? 8'd255 : fine_dithered[7:0];
+      dither <= dither_next;
     end
   end
 

@@ -22,6 +22,7 @@ module loop_tb;
   localparam real PropTarget   = 0.17;
   localparam real IntTarget    = 0.008;
   localparam int  PresetOffset = 10;       // FINE preset above the ideal code
+  localparam real HostPeriod   = 5.0;      // ns
   localparam int  Cycles       = 300;
   localparam int  Settled      = 100;
   localparam int  MaxSettled   = 2;
@@ -31,6 +32,12 @@ module loop_tb;
   // ------------------------------------------------------------------
 
   logic        resetb;
+  logic        hresetb     = 1'b0;
+  logic        hclk        = 1'b0;
+  logic        ckr         = 1'b0;
+  logic        hwrite      = 1'b0;
+  logic [4:0]  haddr       = 5'd0;
+  logic [15:0] hwdata      = 16'd0;
   logic [13:0] q           = 14'h007f;
   logic [23:0] fcw         = 24'h700000;
   logic [3:0]  band_preset = 4'd8;
@@ -45,33 +52,59 @@ module loop_tb;
   logic [7:0]  fsel;
   logic        sync;
   logic        lock;
-  logic [3:0]  code;
+  logic        lol;
+  logic [15:0] hrdata;
   logic        fb = 1'b0;
   wire         ckfb;
 
   assign #(ClockDelay) ckfb = fb;
 
+  always #(HostPeriod / 2.0) hclk = ~hclk;
+  always #(RefPeriod / 2.0) ckr = ~ckr;
+
   ustix_logic dut (
-      .CKFB        (ckfb),
-      .RESETB      (resetb),
-      .Q           (q),
-      .FCW         (fcw),
-      .BAND_PRESET (band_preset),
-      .FINE_PRESET (fine_preset),
-      .FINE_GAIN   (fine_gain),
-      .KP          (kp),
-      .KI          (ki),
-      .DITHER_EN   (1'b0),
-      .DITHER_AMP  (6'd0),
-      .BAND        (band),
-      .FINE        (fine),
-      .M           (modulus),
-      .CSEL        (csel),
-      .FSEL        (fsel),
-      .SYNC        (sync),
-      .LOCK        (lock),
-      .CODE        (code)
+      .CKFB    (ckfb),
+      .CKR     (ckr),
+      .HCLK    (hclk),
+      .RESETB  (resetb),
+      .HRESETB (hresetb),
+      .Q       (q),
+      .HWRITE  (hwrite),
+      .HADDR   (haddr),
+      .HWDATA  (hwdata),
+      .BAND    (band),
+      .FINE    (fine),
+      .M       (modulus),
+      .CSEL    (csel),
+      .FSEL    (fsel),
+      .SYNC    (sync),
+      .LOCK    (lock),
+      .LOL     (lol),
+      .HRDATA  (hrdata)
   );
+
+  // ------------------------------------------------------------------
+  // Host writes
+  // ------------------------------------------------------------------
+
+  task automatic write_register(input logic [4:0] address, input logic [15:0] data);
+    @(negedge hclk);
+    hwrite = 1'b1;
+    haddr  = address;
+    hwdata = data;
+    @(negedge hclk);
+    hwrite = 1'b0;
+  endtask
+
+  // CTRL takes CLOSE alone, so the loop closes on the presets at release
+  task automatic write_presets();
+    write_register(5'h00, fcw[15:0]);
+    write_register(5'h01, {8'd0, fcw[23:16]});
+    write_register(5'h03, {2'd0, fine_preset, band_preset});
+    write_register(5'h04, {6'd0, fine_gain});
+    write_register(5'h05, {ki, kp});
+    write_register(5'h02, 16'h0001);
+  endtask
 
   // ------------------------------------------------------------------
   // DCO
@@ -259,12 +292,15 @@ module loop_tb;
     model_residue  = 0;
     model_faults   = 0;
 
-    #(95.3);
+    #(12.3);
+    hresetb = 1'b1;
+    write_presets();
+    #(13.1);
     check("reset: FINE at preset", fine == fine_preset);
     check("reset: BAND at preset", band == band_preset);
     check("reset: M is 10", modulus == 4'd10);
     check("reset: no unknown output",
-          (^{band, fine, modulus, csel, fsel, sync, lock, code}) !== 1'bx);
+          (^{band, fine, modulus, csel, fsel, sync, lock, lol, hrdata}) !== 1'bx);
     resetb = 1'b1;
 
     @(posedge dut.run);

@@ -8,7 +8,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ustix.cosim import IN_BITS, OUT_BITS, OUTPUTS, logic_lines
+from ustix.cosim import (IN_BITS, OUT_BITS, OUTPUTS, REGISTERS, logic_lines,
+                         preset_writes, register_sources)
 from ustix.measure import read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -18,27 +19,47 @@ PERIOD = 10e-9
 FIRST_EDGE = 5e-9
 RELEASE = 52e-9
 STOP = 600e-9
+HOST_PERIOD = 4e-9
 
 ALPHA = round(0.3 * 2**20)
 N = 7
+FCW = N << 20 | ALPHA
 BAND_PRESET = 0b1001
 FINE_PRESET = 0b1010011001
 FINE_GAIN = 685
 KP = 40
 KI = 30
+TDC = 97
 ONES = 8
 
-PRESETS = {
-    "Q":           (1 << ONES) - 1,
-    "FCW":         N << 20 | ALPHA,
-    "BAND_PRESET": BAND_PRESET,
-    "FINE_PRESET": FINE_PRESET,
-    "FINE_GAIN":   FINE_GAIN,
-    "KP":          KP,
-    "KI":          KI,
-    "DITHER_EN":   0,
-    "DITHER_AMP":  0,
-}
+# Reset values of the preset registers
+RESET_BAND = 13
+RESET_FINE = 560
+
+# Presets written while RESETB is low, a word of 9.0 that must be refused
+# after the release, then reads to the end of the run
+WRITES = preset_writes(FCW, BAND_PRESET, FINE_PRESET, FINE_GAIN, KP, KI, TDC)
+REFUSED = 240e-9
+STATUS_READ = 400e-9
+STATUS = REGISTERS["STATUS"]
+FCW_HI = REGISTERS["FCW_HI"]
+
+
+def accesses():
+    """Every HCLK access of the smoke deck, one a host period."""
+    access = list(WRITES)
+    while len(access) < round(REFUSED / HOST_PERIOD):
+        access.append((FCW_HI, None))
+    access += [(REGISTERS["FCW_LO"], 0), (FCW_HI, 0x90)]
+    while len(access) < round(STATUS_READ / HOST_PERIOD):
+        access.append((FCW_HI, None))
+    while len(access) < round(STOP / HOST_PERIOD) - 2:
+        access.append((STATUS, None))
+    return access
+
+
+def access_edge(index):
+    return (index + 1.5) * HOST_PERIOD
 
 
 # ----------------------------------------------------------------------------
@@ -85,17 +106,26 @@ def output_nodes():
     return {signal: signal.lower() for signal, _ in OUTPUTS}
 
 
+def input_nodes():
+    return {"CKFB": "ckfb", "CKR": "ckr", "HCLK": "hclk", "RESETB": "resetb",
+            "HRESETB": "hresetb", "Q": (1 << ONES) - 1, "HWRITE": "hwrite",
+            "HADDR": "haddr", "HWDATA": "hwdata"}
+
+
 def deck_text():
-    nodes = {"CKFB": "ckfb", "RESETB": "resetb", **PRESETS, **output_nodes()}
-    probes = ["ckfb", "resetb"]
+    nodes = {**input_nodes(), **output_nodes()}
+    probes = ["ckfb", "resetb", "hclk"]
     for signal, width in OUTPUTS:
         probes += [signal.lower()] if width == 1 else \
             [f"{signal.lower()}{bit}" for bit in reversed(range(width))]
+    host, _ = register_sources(accesses(), HOST_PERIOD, 0.0, vdd="vdd")
     lines = [
         "* ustix_logic smoke deck",
         f".param vdd={VDD}",
         f"Vck ckfb 0 PULSE(0 {{vdd}} {FIRST_EDGE:g} 100p 100p 4.9n {PERIOD:g})",
+        f"Vref ckr 0 PULSE(0 {{vdd}} 2n 100p 100p 4.9n {PERIOD:g})",
         f"Vrst resetb 0 PWL(0 0 {RELEASE:g} 0 {RELEASE + 100e-12:g} {{vdd}})",
+        *host,
         *logic_lines(nodes),
         ".options method=trap",
         ".control",
@@ -136,8 +166,11 @@ def smoke(tmp_path_factory):
 
     # One sample half a period after every clock edge
     edges = np.arange(FIRST_EDGE, STOP - PERIOD / 2, PERIOD)
+    host = [sample(access_edge(index) + HOST_PERIOD / 2)["HRDATA"]
+            for index in range(len(accesses()))]
     return {"edges": edges, "after": [sample(edge + PERIOD / 2) for edge in edges],
-            "reset": sample(30e-9)}
+            "reset_values": sample(1.25 * HOST_PERIOD), "reset": sample(45e-9),
+            "host": host}
 
 
 # ----------------------------------------------------------------------------
@@ -145,26 +178,63 @@ def smoke(tmp_path_factory):
 # ----------------------------------------------------------------------------
 
 def test_vector_order():
-    assert IN_BITS[0] == ("CKFB", 0) and IN_BITS[1] == ("RESETB", 0)
-    assert IN_BITS[15] == ("Q", 13) and IN_BITS[86] == ("DITHER_AMP", 5)
-    assert OUT_BITS[4] == ("FINE", 0) and OUT_BITS[35] == ("CODE", 3)
+    assert IN_BITS[0] == ("CKFB", 0) and IN_BITS[3] == ("RESETB", 0)
+    assert IN_BITS[18] == ("Q", 13) and IN_BITS[40] == ("HWDATA", 15)
+    assert OUT_BITS[4] == ("FINE", 0) and OUT_BITS[32] == ("LOL", 0)
+    assert OUT_BITS[48] == ("HRDATA", 15)
 
 
 def test_lines_refuse_bad_nodes():
-    nodes = {"CKFB": "ckfb", "RESETB": "resetb", **PRESETS}
+    nodes = input_nodes()
     with pytest.raises(ValueError):
-        logic_lines({**nodes, "FINE_PRESET": 1024})
+        logic_lines({**nodes, "HADDR": 32})
     with pytest.raises(ValueError):
-        logic_lines({key: value for key, value in nodes.items() if key != "KI"})
+        logic_lines({key: value for key, value in nodes.items() if key != "HCLK"})
     with pytest.raises(ValueError):
         logic_lines({**nodes, "GAIN": 3})
     with pytest.raises(ValueError):
         logic_lines({**nodes, "Q": ["q1", "q0"]})
 
 
+def test_writes_refuse_bad_fields():
+    with pytest.raises(ValueError):
+        preset_writes(FCW, 16, FINE_PRESET, FINE_GAIN, KP, KI, TDC)
+    with pytest.raises(ValueError):
+        preset_writes(1 << 24, BAND_PRESET, FINE_PRESET, FINE_GAIN, KP, KI, TDC)
+    with pytest.raises(ValueError):
+        register_sources([(32, 0)], HOST_PERIOD, 0.0)
+    with pytest.raises(ValueError):
+        register_sources([(0, 1 << 16)], HOST_PERIOD, 0.0)
+
+
+def test_sources_time_each_access():
+    lines, last = register_sources([(3, 0x5A5A), (8, None)], 10e-9, 20e-9)
+    assert last == pytest.approx(45e-9)
+    text = "\n".join(lines)
+    # HWRITE rises half a period before the first access and falls after it
+    assert "Vhost_hwrite hwrite 0 PWL(\n+ 0 0 3e-08 0 3.01e-08 {vdd} 4e-08 {vdd} 4.01e-08 0" in text
+    assert "Vhost_hwdata1 hwdata1 0 PWL(\n+ 0 0 3e-08 0 3.01e-08 {vdd}\n" in text
+    assert "Vhost_hwdata0 hwdata0 0 PWL(\n+ 0 0\n" in text
+    assert "Vhost_hresetb hresetb 0 PWL(\n+ 0 0 3e-08 0 3.01e-08 {vdd}\n" in text
+
+
 def test_presets_at_reset(smoke):
+    assert smoke["reset_values"]["BAND"] == RESET_BAND
+    assert smoke["reset_values"]["FINE"] == RESET_FINE
     assert smoke["reset"] == {"BAND": BAND_PRESET, "FINE": FINE_PRESET, "M": 10,
-                              "CSEL": 8, "FSEL": 0, "SYNC": 0, "LOCK": 0, "CODE": 7}
+                              "CSEL": 8, "FSEL": 0, "SYNC": 0, "LOCK": 0, "LOL": 0,
+                              "HRDATA": smoke["reset"]["HRDATA"]}
+
+
+def test_word_refused(smoke):
+    host = smoke["host"]
+    before = round(REFUSED / HOST_PERIOD) - 1
+    assert host[before] == FCW >> 16
+    assert all(word == FCW >> 16 for word in host[before + 3:round(STATUS_READ / HOST_PERIOD)])
+    status = host[round(STATUS_READ / HOST_PERIOD):]
+    # FCW_ERROR (bit 4) is sticky, and the loop reports LOCK (bit 0)
+    assert all(word & 0x10 for word in status)
+    assert status[-1] & 0x1 and not status[-1] & 0x6
 
 
 def test_modulus_follows_mash(smoke):
@@ -181,12 +251,11 @@ def test_modulus_follows_mash(smoke):
 def test_fine_follows_filter(smoke):
     edges, after = smoke["edges"], smoke["after"]
     start = int(np.searchsorted(edges, RELEASE)) + 4
-    assert all(state["FINE"] == FINE_PRESET for state in after[:start])
+    assert all(state["FINE"] == FINE_PRESET for state in after[1:start])
     seen = [state["FINE"] for state in after[start:]]
     assert seen == filter_codes(len(seen))
     assert seen[-1] > FINE_PRESET
-    assert all(state["BAND"] == BAND_PRESET and state["SYNC"] == 0 for state in after)
-    assert all(state["CODE"] == ONES for state in after[start:])
+    assert all(state["BAND"] == BAND_PRESET and state["SYNC"] == 0 for state in after[1:])
 
 
 def test_lock_after_32_cycles(smoke):

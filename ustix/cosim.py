@@ -9,28 +9,42 @@ LIBRARY = "build/cosim/ustix_cosim.so"
 
 # Fields of the packed vectors of ustix_cosim, from bit 0 up
 INPUTS = (
-    ("CKFB",         1),
-    ("RESETB",       1),
-    ("Q",           14),
-    ("FCW",         24),
-    ("BAND_PRESET",  4),
-    ("FINE_PRESET", 10),
-    ("FINE_GAIN",   10),
-    ("KP",           8),
-    ("KI",           8),
-    ("DITHER_EN",    1),
-    ("DITHER_AMP",   6),
+    ("CKFB",     1),
+    ("CKR",      1),
+    ("HCLK",     1),
+    ("RESETB",   1),
+    ("HRESETB",  1),
+    ("Q",       14),
+    ("HWRITE",   1),
+    ("HADDR",    5),
+    ("HWDATA",  16),
 )
 OUTPUTS = (
-    ("BAND",  4),
-    ("FINE", 10),
-    ("M",     4),
-    ("CSEL",  4),
-    ("FSEL",  8),
-    ("SYNC",  1),
-    ("LOCK",  1),
-    ("CODE",  4),
+    ("BAND",    4),
+    ("FINE",   10),
+    ("M",       4),
+    ("CSEL",    4),
+    ("FSEL",    8),
+    ("SYNC",    1),
+    ("LOCK",    1),
+    ("LOL",     1),
+    ("HRDATA", 16),
 )
+
+# Register map of the host port
+REGISTERS = {
+    "FCW_LO":           0x00,
+    "FCW_HI":           0x01,
+    "CTRL":             0x02,
+    "PRESET_BAND_FINE": 0x03,
+    "PRESET_GAIN":      0x04,
+    "PRESET_KPKI":      0x05,
+    "PRESET_TDC":       0x06,
+    "STATUS":           0x08,
+}
+CLOSE     = 1 << 0
+DITHER_EN = 1 << 1
+LMS_EN    = 1 << 2
 
 # Default timing, in seconds
 LOGIC_DELAY  = 300e-12   # clock to output of a kit flop, typical
@@ -51,7 +65,7 @@ def _bits(fields):
 
 IN_BITS = _bits(INPUTS)
 OUT_BITS = _bits(OUTPUTS)
-assert len(IN_BITS) == 87 and len(OUT_BITS) == 36
+assert len(IN_BITS) == 41 and len(OUT_BITS) == 49
 
 
 def _analog_nodes(name, width, spec):
@@ -175,3 +189,106 @@ def logic_lines(nodes, library=LIBRARY, root=None, name="logic", vdd="vdd",
         lines.append(f"a{name}_zero {zero} {name}_pulldown")
         lines.append(f".model {name}_pulldown d_pulldown(load=0)")
     return lines
+
+
+# ----------------------------------------------------------------------------
+# Host writes
+# ----------------------------------------------------------------------------
+
+def preset_writes(fcw, band, fine, gain, kp, ki, tdc, control=CLOSE):
+    """Register writes that set the word, the presets and CTRL.
+
+    fcw is the 24-bit code (N << 20 | fraction), gain and tdc are in FSEL
+    LSB times 4, and control is the CTRL word (CLOSE by default, so the
+    loop closes on the presets at RESETB's release).
+    """
+    fields = {"fcw": (fcw, 24), "band": (band, 4), "fine": (fine, 10),
+              "gain": (gain, 10), "kp": (kp, 8), "ki": (ki, 8), "tdc": (tdc, 10),
+              "control": (control, 3)}
+    for field, (value, width) in fields.items():
+        if not isinstance(value, int) or not 0 <= value < 1 << width:
+            raise ValueError(f"{field} = {value!r} does not fit {width} bits")
+    return [
+        (REGISTERS["FCW_LO"],           fcw & 0xFFFF),
+        (REGISTERS["FCW_HI"],           fcw >> 16),
+        (REGISTERS["PRESET_BAND_FINE"], fine << 4 | band),
+        (REGISTERS["PRESET_GAIN"],      gain),
+        (REGISTERS["PRESET_KPKI"],      ki << 8 | kp),
+        (REGISTERS["PRESET_TDC"],       tdc),
+        (REGISTERS["CTRL"],             control),
+    ]
+
+
+def _level(bit, vdd):
+    return f"{{{vdd}}}" if bit else "0"
+
+
+def _pwl(node, points, vdd, edge_time, name):
+    """A PWL source from (time, bit) changes, the first at time zero."""
+    level = points[0][1]
+    values = [f"0 {_level(level, vdd)}"]
+    for when, new in points[1:]:
+        if new != level:
+            values.append(f"{when:.6g} {_level(level, vdd)} "
+                          f"{when + edge_time:.6g} {_level(new, vdd)}")
+            level = new
+    lines = [f"V{name}_{node} {node} 0 PWL("]
+    for first in range(0, len(values), 4):
+        lines.append("+ " + " ".join(values[first:first + 4]))
+    return lines + ["+ )"]
+
+
+def register_sources(accesses, period, start, nodes=None, vdd="vdd",
+                     edge_time=EDGE_TIME, name="host"):
+    """PWL sources of HCLK, HRESETB, HWRITE, HADDR and HWDATA for a deck.
+
+    accesses is a list of (address, data) pairs: a write of data, or a read
+    where data is None (HRDATA holds the word after that HCLK edge). HCLK
+    rises at start + period/2 with HRESETB low, so the registers take their
+    reset values even in a two-state simulator, HRESETB rises at start +
+    period, and access i is taken at the rising edge start + (i + 1.5) *
+    period. HCLK stays low after the last access. nodes maps HCLK, HRESETB,
+    HWRITE, HADDR and HWDATA to a node or a bit prefix, and a missing
+    HRESETB leaves it to the deck. Returns the lines and the time of the
+    last edge.
+    """
+    if period <= 4 * edge_time or start < 0:
+        raise ValueError("period must exceed four edge times, start must be >= 0")
+    nodes = {"HCLK": "hclk", "HRESETB": "hresetb", "HWRITE": "hwrite",
+             "HADDR": "haddr", "HWDATA": "hwdata", **(nodes or {})}
+    for address, data in accesses:
+        if not isinstance(address, int) or not 0 <= address < 32:
+            raise ValueError(f"address {address!r} is not a 5-bit integer")
+        if data is not None and (not isinstance(data, int) or not 0 <= data < 1 << 16):
+            raise ValueError(f"data {data!r} is not a 16-bit integer")
+
+    edges = [start + (index + 0.5) * period for index in range(len(accesses) + 1)]
+    clock = [(0.0, 0)]
+    for edge in edges:
+        clock += [(edge, 1), (edge + period / 2, 0)]
+
+    # Address, data and HWRITE change half a period before their edge
+    write = [(0.0, 0)]
+    address_bits = {bit: [(0.0, 0)] for bit in range(5)}
+    data_bits = {bit: [(0.0, 0)] for bit in range(16)}
+    for index, (address, data) in enumerate(accesses):
+        when = edges[index + 1] - period / 2
+        write.append((when, int(data is not None)))
+        for bit in range(5):
+            address_bits[bit].append((when, address >> bit & 1))
+        if data is not None:
+            for bit in range(16):
+                data_bits[bit].append((when, data >> bit & 1))
+    write.append((edges[-1] + period / 2, 0))
+
+    lines = [f"* {name}: register accesses on HCLK"]
+    lines += _pwl(nodes["HCLK"], clock, vdd, edge_time, name)
+    if nodes.get("HRESETB"):
+        lines += _pwl(nodes["HRESETB"], [(0.0, 0), (start + period, 1)], vdd,
+                      edge_time, name)
+    lines += _pwl(nodes["HWRITE"], write, vdd, edge_time, name)
+    for signal, bits in (("HADDR", address_bits), ("HWDATA", data_bits)):
+        for bit, node in zip(reversed(range(len(bits))),
+                             _analog_nodes(signal, len(bits), nodes[signal])):
+            lines += _pwl(node, bits[bit], vdd, edge_time, name)
+    return lines, edges[-1]

@@ -14,16 +14,15 @@ The shim shipped with ngspice handles ports of at most 32 bits. It also takes th
 
 ## 4. Fix
 
-The wrapper carries the same 87 and 36 bits in ports of 17 to 32 bits, all of one storage size and declared from the top word down, as given in the table below.
+The wrapper carries the 41 input and 49 output bits of `ustix_logic` in ports of 17 to 32 bits, all of one storage size and declared from the top word down, as given in the table below.
 
 | Port | Bits |
 |---|---|
-| `din_hi` | din[86:58] |
-| `din_mid` | din[57:29] |
-| `din_lo` | din[28:0] |
-| `dout_hi` | dout[35:18] |
-| `dout_lo` | dout[17:0] |
+| `din_hi` | din[40:21] |
+| `din_lo` | din[20:0] |
+| `dout_hi` | dout[48:25] |
+| `dout_lo` | dout[24:0] |
 
-The d_cosim instance line therefore lists din[86] down to din[0], then dout[35] down to dout[0], and `ustix/cosim.py` writes it in that order. The smoke deck in `tests/test_cosim.py` checks every output field against reference models, so a change in the order fails it.
+The d_cosim instance line therefore lists din[40] down to din[0], then dout[48] down to dout[0], and `ustix/cosim.py` writes it in that order. The smoke deck in `tests/test_cosim.py` checks every output field against reference models, so a change in the order fails it.
 
 vlnggen also names its library after the first `.v` source, and with only `.sv` sources it writes `.so`. The `cosim` target renames that file.

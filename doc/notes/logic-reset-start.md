@@ -15,3 +15,5 @@ Verilator is a two-state simulator that starts every flop at zero, and it sees n
 ## 4. Fix
 
 M, CSEL, FSEL and FINE leave `ustix_logic` through a multiplexer selected by the synchronised reset release (`run`), which gives the preset by level while reset is asserted, whatever state the registers hold. The select changes only once, two CKFB edges after RESETB rises, so it adds no glitch during operation. The smoke deck checks the presets at reset, and the behavioural loop bench checks that no output is unknown at reset in Icarus.
+
+The host registers meet the same limit. In a two-state simulator they take their reset values only at an HCLK edge while HRESETB is low, and before that edge they read zero. `register_sources` in `ustix/cosim.py` therefore gives HCLK one rising edge with HRESETB low before the first access, and a deck that drives HRESETB itself must do the same.
