@@ -1,37 +1,90 @@
 // ============================================================================
-// lock_detect.sv  Lock flag from the registered TDC code
+// lock_detect.sv  Lock and loss-of-lock flags from the TDC error
 // ============================================================================
 
 module lock_detect (
-    input  logic       CKFB,
-    input  logic       RESETB,
-    input  logic       enable,
-    input  logic [3:0] code,
-    output logic       LOCK
+    input  logic               CKFB,
+    input  logic               RESETB,
+    input  logic               enable,
+    input  logic signed [10:0] error,
+    input  logic               saturated,
+    input  logic               monitor_error,
+    input  logic               reference_lost,
+    output logic               LOCK,
+    output logic               LOL
 );
 
-  localparam logic [5:0] RunToLock = 6'd32;
+  localparam logic [7:0]         RunToLock  = 8'd128;
+  localparam logic signed [15:0] MeanLimit  = 16'sd256;   // one TDC step
+  localparam logic [4:0]         LossCount  = 5'd8;
 
-  logic       saturated;
-  logic       in_window;
-  logic [5:0] run_length;
+  logic [7:0]         run_length;
+  logic signed [15:0] mean;
+  logic [15:0]        history;
+  logic [4:0]         saturations;
+  logic               loss;
 
-  // |e| <= 2 is a count of 5 to 9 ones
-  assign saturated = (code == 4'd0) || (code == 4'd14);
-  assign in_window = (code >= 4'd5) && (code <= 4'd9);
+  // ------------------------------------------------------------------
+  // Running mean
+  // ------------------------------------------------------------------
 
+  // Mean of the error with 8 fractional bits of a TDC step, weight 1/16
+  always_ff @(posedge CKFB or negedge RESETB) begin
+    if (!RESETB)
+      mean <= '0;
+    else if (!enable)
+      mean <= '0;
+    else
+      mean <= mean + (($signed({error, 4'd0}) - mean) >>> 4);
+  end
+
+  // ------------------------------------------------------------------
+  // Saturation in 8 of 16 edges
+  // ------------------------------------------------------------------
+
+  always_comb begin
+    saturations = '0;
+    for (int i = 0; i < 16; i++)
+      saturations = saturations + {4'd0, history[i]};
+  end
+
+  always_ff @(posedge CKFB or negedge RESETB) begin
+    if (!RESETB)
+      history <= '0;
+    else if (!enable)
+      history <= '0;
+    else
+      history <= {history[14:0], saturated};
+  end
+
+  assign loss = reference_lost || (LOCK && (monitor_error || saturations >= LossCount));
+
+  // ------------------------------------------------------------------
+  // Flags
+  // ------------------------------------------------------------------
+
+  // LOL rises with a loss and stays until LOCK is won again
   always_ff @(posedge CKFB or negedge RESETB) begin
     if (!RESETB) begin
       run_length <= '0;
       LOCK       <= 1'b0;
-    end else if (!enable || saturated) begin
-      run_length <= '0;
-      LOCK       <= 1'b0;
-    end else if (!in_window) begin
-      run_length <= '0;
-    end else if (run_length < RunToLock) begin
-      run_length <= run_length + 6'd1;
-      LOCK       <= (run_length == RunToLock - 6'd1) || LOCK;
+      LOL        <= 1'b0;
+    end else begin
+      if (loss)
+        LOL <= 1'b1;
+      else if (LOCK)
+        LOL <= 1'b0;
+
+      if (!enable || loss) begin
+        run_length <= '0;
+        LOCK       <= 1'b0;
+      end else if (saturated) begin
+        run_length <= '0;
+      end else if (run_length != RunToLock) begin
+        run_length <= run_length + 8'd1;
+      end else if (mean <= MeanLimit && mean >= -MeanLimit) begin
+        LOCK <= 1'b1;
+      end
     end
   end
 

@@ -27,7 +27,20 @@ module regs (
     input  logic        reference_lost,
     input  logic        lms_failed,
     input  logic        calibration_failed,
-    input  logic [3:0]  state
+    input  logic [3:0]  state,
+
+    input  logic [15:0] monitor_count,
+    input  logic [7:0]  monitor_windows,
+    input  logic [15:0] monitor_mean,
+    input  logic [15:0] monitor_square,
+    input  logic [9:0]  gain,
+    input  logic [7:0]  coarse_step,
+    input  logic [9:0]  tdc_step,
+    input  logic [15:0] gain_span,
+    input  logic [7:0]  kp,
+    input  logic [7:0]  ki,
+    input  logic [3:0]  band,
+    input  logic [9:0]  fine
 );
 
   // ------------------------------------------------------------------
@@ -42,6 +55,16 @@ module regs (
   localparam logic [4:0] AddrKpKi       = 5'h05;
   localparam logic [4:0] AddrTdc        = 5'h06;
   localparam logic [4:0] AddrStatus     = 5'h08;
+  localparam logic [4:0] AddrCount      = 5'h09;
+  localparam logic [4:0] AddrWindows    = 5'h0A;
+  localparam logic [4:0] AddrMean       = 5'h0B;
+  localparam logic [4:0] AddrSquare     = 5'h0C;
+  localparam logic [4:0] AddrGainLive   = 5'h0D;
+  localparam logic [4:0] AddrCoarse     = 5'h0E;
+  localparam logic [4:0] AddrTdcLive    = 5'h0F;
+  localparam logic [4:0] AddrSpan       = 5'h10;
+  localparam logic [4:0] AddrKpKiLive   = 5'h11;
+  localparam logic [4:0] AddrBandLive   = 5'h12;
 
   // Typical presets of the first transistor loop at 730 MHz
   localparam logic [23:0] ResetFcw      = 24'h74CCCD;
@@ -174,6 +197,16 @@ module regs (
         AddrKpKi:     HRDATA <= {ki_preset, kp_preset};
         AddrTdc:      HRDATA <= {6'd0, tdc_preset};
         AddrStatus:   HRDATA <= status;
+        AddrCount:    HRDATA <= monitor_count;
+        AddrWindows:  HRDATA <= {8'd0, monitor_windows};
+        AddrMean:     HRDATA <= monitor_mean;
+        AddrSquare:   HRDATA <= monitor_square;
+        AddrGainLive: HRDATA <= {6'd0, gain};
+        AddrCoarse:   HRDATA <= {8'd0, coarse_step};
+        AddrTdcLive:  HRDATA <= {6'd0, tdc_step};
+        AddrSpan:     HRDATA <= gain_span;
+        AddrKpKiLive: HRDATA <= {ki, kp};
+        AddrBandLive: HRDATA <= {2'd0, fine, band};
         default:      HRDATA <= '0;
       endcase
   end

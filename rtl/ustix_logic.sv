@@ -9,8 +9,9 @@
 //   M            N + y of MASH step n+1               MMD at DIV k+1, cycle DIV k+1 to DIV k+2
 //   CSEL, FSEL   rho = 1 - e after MASH step n        DTC at DIV k+1, edge FB k+1
 //   dither       LFSR, with FSEL                      filter at edge k+2, with the code of FB k+1
+//   residue      rho with FSEL                        LMS at edge k+2, with the code of FB k+1
 //   FINE         TDC code of FB k-1 (Q at edge k)     DCO from edge k, first seen at FB k+1
-//   CODE         TDC code of FB k-1 (Q at edge k)     LOCK at edge k+1
+//   G            TDC code of FB k-1 (Q at edge k)     FSEL from edge k+1
 //
 // e after step n is the excess of DIV k0+1+n over the ideal edge, so the
 // residue starts from zero at DIV k0+1. The filter takes codes from edge
@@ -37,13 +38,14 @@ module ustix_logic (
     output logic [15:0] HRDATA
 );
 
-  localparam logic [3:0] ResetModulus = 4'd10;
-  localparam logic [3:0] ResetCoarse  = 4'd8;
-  localparam logic [7:0] ResetFine    = 8'd0;
-  localparam logic [3:0] MidCode      = 4'd7;
-  localparam logic [3:0] StateClosed  = 4'd8;
-  localparam logic [3:0] LossCycles   = 4'd8;
-  localparam int         StatusWidth  = 9;
+  localparam logic [3:0]  ResetModulus = 4'd10;
+  localparam logic [3:0]  ResetCoarse  = 4'd8;
+  localparam logic [7:0]  ResetFine    = 8'd0;
+  localparam logic [3:0]  LossCycles   = 4'd8;
+  localparam logic [15:0] SquareLimit  = 16'd1024;   // 4 TDC steps squared
+  localparam logic [24:0] Sixteenth    = 25'h010000;
+  localparam logic [24:0] Eighth       = 25'h020000;
+  localparam logic [23:0] UpwardBelow  = 24'h610000;
 
   typedef struct packed {
     logic [23:0] fcw;
@@ -58,50 +60,119 @@ module ustix_logic (
     logic [9:0]  tdc;
   } config_t;
 
+  typedef struct packed {
+    logic [3:0]  state;
+    logic        calibration_failed;
+    logic        lms_failed;
+    logic        reference_lost;
+    logic        lol;
+    logic        lock;
+    logic [15:0] count;
+    logic [7:0]  windows;
+    logic [15:0] mean;
+    logic [15:0] square;
+    logic [9:0]  gain;
+    logic [7:0]  coarse_step;
+    logic [9:0]  tdc_step;
+    logic [15:0] gain_span;
+    logic [7:0]  kp;
+    logic [7:0]  ki;
+    logic [3:0]  band;
+    logic [9:0]  fine;
+  } status_t;
+
   localparam int ConfigWidth = $bits(config_t);
+  localparam int StatusWidth = $bits(status_t);
 
-  config_t           host_config;
-  config_t           config_held;
-  // The loop closes at release whatever CLOSE holds until the sequencer
-  // reads it, and LMS_EN waits for the LMS
-  /* verilator lint_off UNUSEDSIGNAL */
-  config_t           loop_config;
-  /* verilator lint_on UNUSEDSIGNAL */
-  logic              host_changed;
-  logic              config_pending;
-  logic              config_busy;
-  logic              config_capture;
+  config_t            host_config;
+  config_t            config_held;
+  config_t            loop_config;
+  logic               host_changed;
+  logic               config_pending;
+  logic               config_busy;
+  logic               config_capture;
+  logic               word_change;
+  logic signed [24:0] word_step;
 
-  logic [StatusWidth-1:0] loop_status;
-  logic [StatusWidth-1:0] status_held;
-  logic [StatusWidth-1:0] host_status;
-  // The status is sent at every chance, so its busy flag is not needed
-  /* verilator lint_off UNUSEDSIGNAL */
-  logic              status_busy;
-  /* verilator lint_on UNUSEDSIGNAL */
-  logic              status_capture;
+  status_t            loop_status;
+  status_t            status_held;
+  status_t            host_status;
+  logic               status_capture;
 
-  logic [1:0]        reference_phase;
-  logic [1:0]        reference_phase_sync;
-  logic [1:0]        reference_phase_last;
-  logic [3:0]        reference_idle;
-  logic              reference_lost;
+  logic [1:0]         reference_phase;
+  logic [12:0]        reference_count;
+  logic [1:0]         reference_phase_sync;
+  logic [1:0]         reference_phase_last;
+  logic [1:0]         reference_edges;
+  logic [3:0]         reference_idle;
+  logic               reference_lost;
+  logic               window_short;
+  logic               window_long;
 
-  logic [3:0]        start;
-  logic              run;
-  logic              track;
-  logic signed [2:0] y;
-  logic [15:0]       rho;
-  logic [3:0]        modulus;
-  logic [3:0]        modulus_q;
-  logic [3:0]        csel;
-  logic [7:0]        fsel;
-  logic [3:0]        dither;
-  logic [3:0]        dither_q;
-  logic [3:0]        count;
-  logic [3:0]        code;
-  logic [9:0]        fine;
-  logic              lock;
+  logic [3:0]         start;
+  logic               run;
+  logic               track;
+  logic [23:0]        fcw;
+  logic signed [2:0]  y;
+  logic [15:0]        rho;
+  logic [3:0]         modulus;
+  logic [3:0]         modulus_q;
+  logic [3:0]         csel;
+  logic [7:0]         fsel;
+  logic [3:0]         dither;
+  logic [3:0]         dither_q;
+  logic               coarse_dither;
+  logic               coarse_dither_q;
+  logic               coarse_on_r;
+  logic               coarse_on_q;
+  logic [7:0]         residue;
+  logic [3:0]         count;
+
+  logic [3:0]         state;
+  logic [3:0]         band;
+  logic               divide_by_ten;
+  logic               filter_enable;
+  logic               filter_hold;
+  logic               filter_load;
+  logic [21:0]        load_value;
+  logic               calibration_start;
+  logic [1:0]         calibration_task;
+  logic               calibrated;
+  logic               lms_enable;
+  logic               lms_load;
+  logic               lock_enable;
+  logic               monitor_restart;
+  logic               sequence_failed;
+
+  logic               calibration_done;
+  logic               calibration_failed;
+  logic [3:0]         band_trial;
+  logic [1:0]         offset;
+  logic               coarse_on;
+  logic [7:0]         coarse_step;
+  logic [9:0]         tdc_calibrated;
+  logic [7:0]         kp_calibrated;
+  logic [7:0]         ki_calibrated;
+  logic [15:0]        gain_span;
+  logic [21:0]        centre;
+
+  logic [7:0]         kp;
+  logic [7:0]         ki;
+  logic [9:0]         tdc_step;
+  logic signed [10:0] error;
+  logic               saturated;
+  logic               slipped;
+  logic [21:0]        integral;
+  logic [9:0]         fine;
+  logic [9:0]         gain;
+  logic               lms_clamped;
+  logic               lock;
+  logic               lol;
+  logic [15:0]        monitor_count;
+  logic [7:0]         monitor_windows;
+  logic               monitor_error;
+  logic signed [15:0] monitor_mean;
+  logic [15:0]        monitor_square;
 
   // ------------------------------------------------------------------
   // Register port (HCLK)
@@ -125,12 +196,24 @@ module ustix_logic (
       .ki_preset          (host_config.ki),
       .tdc_preset         (host_config.tdc),
       .changed            (host_changed),
-      .lock               (host_status[0]),
-      .lol                (host_status[1]),
-      .reference_lost     (host_status[2]),
-      .lms_failed         (host_status[3]),
-      .calibration_failed (host_status[4]),
-      .state              (host_status[8:5])
+      .lock               (host_status.lock),
+      .lol                (host_status.lol),
+      .reference_lost     (host_status.reference_lost),
+      .lms_failed         (host_status.lms_failed),
+      .calibration_failed (host_status.calibration_failed),
+      .state              (host_status.state),
+      .monitor_count      (host_status.count),
+      .monitor_windows    (host_status.windows),
+      .monitor_mean       (host_status.mean),
+      .monitor_square     (host_status.square),
+      .gain               (host_status.gain),
+      .coarse_step        (host_status.coarse_step),
+      .tdc_step           (host_status.tdc_step),
+      .gain_span          (host_status.gain_span),
+      .kp                 (host_status.kp),
+      .ki                 (host_status.ki),
+      .band               (host_status.band),
+      .fine               (host_status.fine)
   );
 
   // ------------------------------------------------------------------
@@ -165,32 +248,63 @@ module ustix_logic (
   // Those were written while RESETB was low and are static here, so the
   // path is a false path and the words are in force at the release.
   always_ff @(posedge CKFB or negedge RESETB) begin
-    if (!RESETB)
+    if (!RESETB) begin
       loop_config <= '0;
-    else if (!track)
-      loop_config <= host_config;
-    else if (config_capture)
-      loop_config <= config_held;
+      word_change <= 1'b0;
+      word_step   <= '0;
+    end else begin
+      word_change <= 1'b0;
+      if (!track) begin
+        loop_config <= host_config;
+      end else if (config_capture) begin
+        loop_config <= config_held;
+        word_change <= (config_held.fcw != loop_config.fcw);
+        word_step   <= $signed({1'b0, config_held.fcw}) - $signed({1'b0, loop_config.fcw});
+      end
+    end
   end
 
   // ------------------------------------------------------------------
   // Status to the host (CKFB to HCLK)
   // ------------------------------------------------------------------
 
-  assign loop_status = {StateClosed, 2'b00, reference_lost, LOL, LOCK};
+  // Concatenated in the field order of status_t
+  assign loop_status = {
+      state,
+      sequence_failed,
+      lms_clamped || (lock && monitor_square > SquareLimit),
+      reference_lost,
+      lol,
+      lock,
+      monitor_count,
+      monitor_windows,
+      monitor_mean,
+      monitor_square,
+      gain,
+      coarse_step,
+      tdc_step,
+      gain_span,
+      kp,
+      ki,
+      BAND,
+      FINE
+  };
 
+  // The status is sent at every chance, so its busy flag is not needed
+  /* verilator lint_off PINCONNECTEMPTY */
   handshake #(.Width(StatusWidth)) u_status (
       .source_clock       (CKFB),
       .source_resetb      (RESETB),
       .send               (1'b1),
       .source_data        (loop_status),
-      .busy               (status_busy),
+      .busy               (),
       .held               (status_held),
       .destination_clock  (HCLK),
       .destination_resetb (HRESETB),
       .destination_enable (1'b1),
       .capture            (status_capture)
   );
+  /* verilator lint_on PINCONNECTEMPTY */
 
   always_ff @(posedge HCLK or negedge HRESETB) begin
     if (!HRESETB)
@@ -200,24 +314,37 @@ module ustix_logic (
   end
 
   // ------------------------------------------------------------------
-  // Reference activity (CKR to CKFB)
+  // Reference counts (CKR to CKFB)
   // ------------------------------------------------------------------
 
-  // A two-bit Gray count on CKR changes at every CKFB sample unless CKFB
-  // runs at exactly four reference periods, which it never does
-  always_ff @(posedge CKR or negedge RESETB) begin
-    if (!RESETB)
+  // CKR's falling edges are counted, which at lock fall half a reference
+  // period from CKFB, so the samples never race the count. The Gray pair
+  // gives the edges between CKFB edges, and bits 6 and 12 of the binary
+  // count time the 64- and 4,096-cycle windows.
+  always_ff @(negedge CKR or negedge RESETB) begin
+    if (!RESETB) begin
       reference_phase <= 2'b00;
-    else
+      reference_count <= '0;
+    end else begin
       reference_phase <= {reference_phase[0], ~reference_phase[1]};
+      reference_count <= reference_count + 13'd1;
+    end
   end
 
-  sync2 #(.Width(2)) u_reference (
+  sync2 #(.Width(4)) u_reference (
       .clock  (CKFB),
       .resetb (RESETB),
-      .in     (reference_phase),
-      .out    (reference_phase_sync)
+      .in     ({reference_count[12], reference_count[6], reference_phase}),
+      .out    ({window_long, window_short, reference_phase_sync})
   );
+
+  always_comb begin
+    logic [1:0] now;
+    logic [1:0] last;
+    now             = {reference_phase_sync[1], ^reference_phase_sync};
+    last            = {reference_phase_last[1], ^reference_phase_last};
+    reference_edges = now - last;
+  end
 
   always_ff @(posedge CKFB or negedge RESETB) begin
     if (!RESETB) begin
@@ -252,24 +379,112 @@ module ustix_logic (
   assign track = start[3];
 
   // ------------------------------------------------------------------
+  // Sequencer and calibration
+  // ------------------------------------------------------------------
+
+  sequencer u_sequencer (
+      .CKFB               (CKFB),
+      .RESETB             (RESETB),
+      .track              (start[2]),
+      .close              (loop_config.close),
+      .lms_on             (loop_config.lms_enable),
+      .band_preset        (loop_config.band),
+      .fine_preset        (loop_config.fine),
+      .integral           (integral),
+      .saturated          (saturated),
+      .slipped            (slipped),
+      .reference_lost     (reference_lost),
+      .lock               (lock),
+      .lol                (lol),
+      .word_change        (word_change),
+      .word_step          (word_step),
+      .calibration_done   (calibration_done),
+      .calibration_failed (calibration_failed),
+      .band_trial         (band_trial),
+      .centre             (centre),
+      .gain_span          (gain_span),
+      .state              (state),
+      .band               (band),
+      .divide_by_ten      (divide_by_ten),
+      .filter_enable      (filter_enable),
+      .filter_hold        (filter_hold),
+      .filter_load        (filter_load),
+      .load_value         (load_value),
+      .calibration_start  (calibration_start),
+      .calibration_task   (calibration_task),
+      .calibrated         (calibrated),
+      .lms_enable         (lms_enable),
+      .lms_load           (lms_load),
+      .lock_enable        (lock_enable),
+      .monitor_restart    (monitor_restart),
+      .failed             (sequence_failed)
+  );
+
+  /* verilator lint_off PINCONNECTEMPTY */
+  calibration u_calibration (
+      .CKFB          (CKFB),
+      .RESETB        (RESETB),
+      .start         (calibration_start),
+      .task_code     (calibration_task),
+      .window        (window_short),
+      .fcw           (loop_config.fcw),
+      .integral      (integral[21:6]),
+      .saturated     (saturated),
+      .slipped       (slipped),
+      .error         (error),
+      .coarse_dither (coarse_dither_q),
+      .gain          (gain),
+      .tdc_preset    (loop_config.tdc),
+      .busy          (),
+      .done          (calibration_done),
+      .failed        (calibration_failed),
+      .band_trial    (band_trial),
+      .offset        (offset),
+      .coarse_on     (coarse_on),
+      .coarse_step   (coarse_step),
+      .tdc_step      (tdc_calibrated),
+      .kp            (kp_calibrated),
+      .ki            (ki_calibrated),
+      .gain_span     (gain_span),
+      .centre        (centre)
+  );
+  /* verilator lint_on PINCONNECTEMPTY */
+
+  assign kp       = calibrated ? kp_calibrated  : loop_config.kp;
+  assign ki       = calibrated ? ki_calibrated  : loop_config.ki;
+  assign tdc_step = calibrated ? tdc_calibrated : loop_config.tdc;
+
+  // ------------------------------------------------------------------
   // Modulus
   // ------------------------------------------------------------------
+
+  // The gain measurement moves the word by 2^-4 either way, or to 2^-3
+  // above it below 6.0625, so that M stays within 5 to 10
+  always_comb begin
+    case (offset)
+      2'd1:    fcw = (loop_config.fcw < UpwardBelow) ? loop_config.fcw
+                                                     : loop_config.fcw - Sixteenth[23:0];
+      2'd2:    fcw = (loop_config.fcw < UpwardBelow) ? loop_config.fcw + Eighth[23:0]
+                                                     : loop_config.fcw + Sixteenth[23:0];
+      default: fcw = loop_config.fcw;
+    endcase
+  end
 
   mash2 u_mash (
       .CKFB   (CKFB),
       .RESETB (RESETB),
-      .enable (run),
-      .alpha  (loop_config.fcw[19:0]),
+      .enable (run && !divide_by_ten),
+      .alpha  (fcw[19:0]),
       .y      (y),
       .rho    (rho)
   );
 
-  assign modulus = loop_config.fcw[23:20] + 4'(y);
+  assign modulus = fcw[23:20] + 4'(y);
 
   always_ff @(posedge CKFB or negedge RESETB) begin
     if (!RESETB)
       modulus_q <= ResetModulus;
-    else if (!run)
+    else if (!run || divide_by_ten)
       modulus_q <= ResetModulus;
     else
       modulus_q <= modulus;
@@ -280,27 +495,39 @@ module ustix_logic (
   // ------------------------------------------------------------------
 
   residue_split u_split (
-      .CKFB      (CKFB),
-      .RESETB    (RESETB),
-      .enable    (run),
-      .rho       (rho),
-      .gain      (loop_config.gain),
-      .dither_en (loop_config.dither_enable),
-      .tdc_step  (loop_config.tdc),
-      .csel      (csel),
-      .fsel      (fsel),
-      .dither    (dither)
+      .CKFB          (CKFB),
+      .RESETB        (RESETB),
+      .enable        (run && !divide_by_ten),
+      .rho           (rho),
+      .gain          (gain),
+      .dither_en     (loop_config.dither_enable || coarse_on),
+      .tdc_step      (tdc_step),
+      .coarse_en     (coarse_on),
+      .csel          (csel),
+      .fsel          (fsel),
+      .dither        (dither),
+      .coarse_dither (coarse_dither),
+      .residue       (residue)
   );
 
+  // The dithers written with FSEL at edge k reach the filter with the
+  // code of FB k+1 at edge k+2
   always_ff @(posedge CKFB or negedge RESETB) begin
-    if (!RESETB)
-      dither_q <= '0;
-    else
-      dither_q <= dither;
+    if (!RESETB) begin
+      dither_q        <= '0;
+      coarse_dither_q <= 1'b0;
+      coarse_on_r     <= 1'b0;
+      coarse_on_q     <= 1'b0;
+    end else begin
+      dither_q        <= dither;
+      coarse_dither_q <= coarse_dither;
+      coarse_on_r     <= coarse_on;
+      coarse_on_q     <= coarse_on_r;
+    end
   end
 
   // ------------------------------------------------------------------
-  // TDC code
+  // Loop filter and LMS
   // ------------------------------------------------------------------
 
   always_comb begin
@@ -309,35 +536,70 @@ module ustix_logic (
       count = count + {3'b000, Q[i]};
   end
 
-  always_ff @(posedge CKFB or negedge RESETB) begin
-    if (!RESETB)
-      code <= MidCode;
-    else
-      code <= count;
-  end
-
-  // ------------------------------------------------------------------
-  // Loop filter and lock
-  // ------------------------------------------------------------------
-
   loop_filter u_filter (
-      .CKFB        (CKFB),
-      .RESETB      (RESETB),
-      .enable      (track),
-      .count       (count),
-      .dither      (dither_q),
-      .kp          (loop_config.kp),
-      .ki          (loop_config.ki),
-      .fine_preset (loop_config.fine),
-      .fine        (fine)
+      .CKFB            (CKFB),
+      .RESETB          (RESETB),
+      .enable          (filter_enable),
+      .hold            (filter_hold),
+      .load            (filter_load),
+      .load_value      (load_value),
+      .count           (count),
+      .reference_edges (reference_edges),
+      .dither          (dither_q),
+      .coarse_on       (coarse_on_q),
+      .coarse_dither   (coarse_dither_q),
+      .coarse_step     (coarse_step),
+      .kp              (kp),
+      .ki              (ki),
+      .error           (error),
+      .saturated       (saturated),
+      .slipped         (slipped),
+      .integral        (integral),
+      .fine            (fine)
   );
 
+  lms u_lms (
+      .CKFB        (CKFB),
+      .RESETB      (RESETB),
+      .enable      (lms_enable),
+      .load        (lms_load),
+      .gain_preset (loop_config.gain),
+      .residue     (residue),
+      .error       (error),
+      .gain        (gain),
+      .failed      (lms_clamped)
+  );
+
+  // ------------------------------------------------------------------
+  // Lock and monitor
+  // ------------------------------------------------------------------
+
   lock_detect u_lock (
-      .CKFB   (CKFB),
-      .RESETB (RESETB),
-      .enable (track && !reference_lost),
-      .code   (code),
-      .LOCK   (lock)
+      .CKFB           (CKFB),
+      .RESETB         (RESETB),
+      .enable         (lock_enable),
+      .error          (error),
+      .saturated      (saturated),
+      .monitor_error  (monitor_error),
+      .reference_lost (reference_lost && track),
+      .LOCK           (lock),
+      .LOL            (lol)
+  );
+
+  monitor u_monitor (
+      .CKFB        (CKFB),
+      .RESETB      (RESETB),
+      .enable      (run),
+      .window      (window_long),
+      .restart     (monitor_restart),
+      .modulus     (M),
+      .expected    (fcw[23:8]),
+      .error       (error),
+      .count       (monitor_count),
+      .windows     (monitor_windows),
+      .count_error (monitor_error),
+      .mean        (monitor_mean),
+      .square      (monitor_square)
   );
 
   // ------------------------------------------------------------------
@@ -351,9 +613,9 @@ module ustix_logic (
   assign CSEL = run ? csel : ResetCoarse;
   assign FSEL = run ? fsel : ResetFine;
   assign FINE = run ? fine : host_config.fine;
-  assign BAND = run ? loop_config.band : host_config.band;
+  assign BAND = run ? band : host_config.band;
   assign SYNC = 1'b0;
   assign LOCK = lock;
-  assign LOL  = reference_lost;
+  assign LOL  = lol;
 
 endmodule

@@ -18,7 +18,7 @@ module loop_tb;
   localparam real DcoCentre    = 730.0;    // MHz at BAND 8, FINE 512
   localparam real BandStep     = 50.0;     // MHz per BAND LSB
   localparam real DcoGain      = 0.150;    // MHz per FINE LSB
-  localparam real StartSkew    = 0.200;    // FB after REF at the first MASH edge, ns
+  localparam real StartSkew    = 0.150;    // FB after REF at the first MASH edge, ns
   localparam real PropTarget   = 0.17;
   localparam real IntTarget    = 0.008;
   localparam int  PresetOffset = 10;       // FINE preset above the ideal code
@@ -60,7 +60,6 @@ module loop_tb;
   assign #(ClockDelay) ckfb = fb;
 
   always #(HostPeriod / 2.0) hclk = ~hclk;
-  always #(RefPeriod / 2.0) ckr = ~ckr;
 
   ustix_logic dut (
       .CKFB    (ckfb),
@@ -153,6 +152,17 @@ module loop_tb;
   // sequence, which stands in for the SYNC restart on a reference edge.
   real ref_phase = 0.0;
   bit  rephase   = 1'b0;
+
+  // CKR rises on the reference edges, so its falling edges sit half a
+  // period from them as in the receiver
+  initial begin
+    real next;
+    forever begin
+      next = ref_phase + RefPeriod * $ceil(($realtime - ref_phase) / RefPeriod + 1.0e-6);
+      #(next - $realtime) ckr = 1'b1;
+      #(RefPeriod / 2.0) ckr = 1'b0;
+    end
+  end
   bit  recording = 1'b0;
   int  cycle     = 0;
   int  errors[Cycles];

@@ -18,7 +18,7 @@ VDD = 1.8
 PERIOD = 10e-9
 FIRST_EDGE = 5e-9
 RELEASE = 52e-9
-STOP = 600e-9
+STOP = 1500e-9
 HOST_PERIOD = 4e-9
 
 ALPHA = round(0.3 * 2**20)
@@ -40,21 +40,21 @@ RESET_FINE = 560
 # after the release, then reads to the end of the run
 WRITES = preset_writes(FCW, BAND_PRESET, FINE_PRESET, FINE_GAIN, KP, KI, TDC)
 REFUSED = 240e-9
-STATUS_READ = 400e-9
+STATUS_READ = 1440e-9
 STATUS = REGISTERS["STATUS"]
 FCW_HI = REGISTERS["FCW_HI"]
 
 
 def accesses():
-    """Every HCLK access of the smoke deck, one a host period."""
-    access = list(WRITES)
-    while len(access) < round(REFUSED / HOST_PERIOD):
-        access.append((FCW_HI, None))
-    access += [(REGISTERS["FCW_LO"], 0), (FCW_HI, 0x90)]
+    """HCLK accesses of the smoke deck, one a host period, None for a gap."""
+    access = list(WRITES) + [(FCW_HI, None)]
+    while len(access) < round(REFUSED / HOST_PERIOD) - 1:
+        access.append(None)
+    access += [(FCW_HI, None), (REGISTERS["FCW_LO"], 0), (FCW_HI, 0x90)]
+    access += [(FCW_HI, None)] * 3
     while len(access) < round(STATUS_READ / HOST_PERIOD):
-        access.append((FCW_HI, None))
-    while len(access) < round(STOP / HOST_PERIOD) - 2:
-        access.append((STATUS, None))
+        access.append(None)
+    access += [(STATUS, None)] * 12
     return access
 
 
@@ -130,7 +130,7 @@ def deck_text():
         ".options method=trap",
         ".control",
         "set num_threads=1",
-        f"tran 20p {STOP:g}",
+        f"tran 50p {STOP:g}",
         "set wr_singlescale",
         "set wr_vecnames",
         "wrdata smoke.dat " + " ".join(probes),
@@ -166,8 +166,8 @@ def smoke(tmp_path_factory):
 
     # One sample half a period after every clock edge
     edges = np.arange(FIRST_EDGE, STOP - PERIOD / 2, PERIOD)
-    host = [sample(access_edge(index) + HOST_PERIOD / 2)["HRDATA"]
-            for index in range(len(accesses()))]
+    host = [None if access is None else sample(access_edge(index) + HOST_PERIOD / 2)["HRDATA"]
+            for index, access in enumerate(accesses())]
     return {"edges": edges, "after": [sample(edge + PERIOD / 2) for edge in edges],
             "reset_values": sample(1.25 * HOST_PERIOD), "reset": sample(45e-9),
             "host": host}
@@ -230,11 +230,13 @@ def test_word_refused(smoke):
     host = smoke["host"]
     before = round(REFUSED / HOST_PERIOD) - 1
     assert host[before] == FCW >> 16
-    assert all(word == FCW >> 16 for word in host[before + 3:round(STATUS_READ / HOST_PERIOD)])
+    assert host[before + 2:before + 6] == [FCW >> 16] * 4
     status = host[round(STATUS_READ / HOST_PERIOD):]
-    # FCW_ERROR (bit 4) is sticky, and the loop reports LOCK (bit 0)
+    # FCW_ERROR (bit 4) is sticky, and the loop reports LOCK (bit 0) in
+    # state 9 with the loop closed at release
     assert all(word & 0x10 for word in status)
     assert status[-1] & 0x1 and not status[-1] & 0x6
+    assert status[-1] >> 8 == 9
 
 
 def test_modulus_follows_mash(smoke):
@@ -258,10 +260,12 @@ def test_fine_follows_filter(smoke):
     assert all(state["BAND"] == BAND_PRESET and state["SYNC"] == 0 for state in after[1:])
 
 
-def test_lock_after_32_cycles(smoke):
+def test_lock_after_128_cycles(smoke):
     edges, after = smoke["edges"], smoke["after"]
     start = int(np.searchsorted(edges, RELEASE)) + 4
     lock = [state["LOCK"] for state in after]
-    # The count is constant, so the 32nd good code is seen at start + 31
-    assert lock.index(1) == start + 31
-    assert all(lock[start + 31:])
+    # The count is constant and one step above mid code, so the running
+    # mean sits at the limit and LOCK follows the 128th good code
+    assert lock.index(1) == start + 128
+    assert all(lock[start + 128:])
+    assert not any(state["LOL"] for state in after)

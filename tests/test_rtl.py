@@ -27,7 +27,8 @@ def run(command, timeout=120, cwd=ROOT):
 def test_rtl_present():
     names = {path.stem for path in RTL}
     assert {"mash2", "residue_split", "loop_filter", "lock_detect", "regs",
-            "handshake", "sync2", "ustix_logic", "ustix_cosim"} <= names
+            "handshake", "sync2", "sequencer", "calibration", "divider", "lms",
+            "monitor", "ustix_logic", "ustix_cosim"} <= names
 
 
 @pytest.mark.parametrize("path", RTL, ids=lambda path: path.name)

@@ -243,7 +243,8 @@ def register_sources(accesses, period, start, nodes=None, vdd="vdd",
     """PWL sources of HCLK, HRESETB, HWRITE, HADDR and HWDATA for a deck.
 
     accesses is a list of (address, data) pairs: a write of data, or a read
-    where data is None (HRDATA holds the word after that HCLK edge). HCLK
+    where data is None (HRDATA holds the word after that HCLK edge). An
+    access of None is one period without an HCLK edge. HCLK
     rises at start + period/2 with HRESETB low, so the registers take their
     reset values even in a two-state simulator, HRESETB rises at start +
     period, and access i is taken at the rising edge start + (i + 1.5) *
@@ -256,7 +257,10 @@ def register_sources(accesses, period, start, nodes=None, vdd="vdd",
         raise ValueError("period must exceed four edge times, start must be >= 0")
     nodes = {"HCLK": "hclk", "HRESETB": "hresetb", "HWRITE": "hwrite",
              "HADDR": "haddr", "HWDATA": "hwdata", **(nodes or {})}
-    for address, data in accesses:
+    for access in accesses:
+        if access is None:
+            continue
+        address, data = access
         if not isinstance(address, int) or not 0 <= address < 32:
             raise ValueError(f"address {address!r} is not a 5-bit integer")
         if data is not None and (not isinstance(data, int) or not 0 <= data < 1 << 16):
@@ -264,15 +268,20 @@ def register_sources(accesses, period, start, nodes=None, vdd="vdd",
 
     edges = [start + (index + 0.5) * period for index in range(len(accesses) + 1)]
     clock = [(0.0, 0)]
-    for edge in edges:
-        clock += [(edge, 1), (edge + period / 2, 0)]
+    for index, edge in enumerate(edges):
+        if index == 0 or accesses[index - 1] is not None:
+            clock += [(edge, 1), (edge + period / 2, 0)]
 
     # Address, data and HWRITE change half a period before their edge
     write = [(0.0, 0)]
     address_bits = {bit: [(0.0, 0)] for bit in range(5)}
     data_bits = {bit: [(0.0, 0)] for bit in range(16)}
-    for index, (address, data) in enumerate(accesses):
+    for index, access in enumerate(accesses):
         when = edges[index + 1] - period / 2
+        if access is None:
+            write.append((when, 0))
+            continue
+        address, data = access
         write.append((when, int(data is not None)))
         for bit in range(5):
             address_bits[bit].append((when, address >> bit & 1))

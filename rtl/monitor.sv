@@ -1,0 +1,93 @@
+// ============================================================================
+// monitor.sv  DCO cycle count and TDC error statistics
+// ============================================================================
+
+module monitor (
+    input  logic               CKFB,
+    input  logic               RESETB,
+    input  logic               enable,
+    input  logic               window,
+    input  logic               restart,
+    input  logic [3:0]         modulus,
+    input  logic [15:0]        expected,
+    input  logic signed [10:0] error,
+    output logic [15:0]        count,
+    output logic [7:0]         windows,
+    output logic               count_error,
+    output logic signed [15:0] mean,
+    output logic [15:0]        square
+);
+
+  logic               window_last;
+  logic               boundary;
+  logic               partial;
+  logic [15:0]        sum;
+  logic [16:0]        deviation;
+  logic signed [23:0] mean_state;
+  logic [25:0]        square_state;
+  logic [16:0]        error_square;
+
+  // ------------------------------------------------------------------
+  // Moduli over 4,096 reference cycles
+  // ------------------------------------------------------------------
+
+  // The window flag toggles every 4,096 CKR cycles, and expected is FCW
+  // times 4,096. A restart throws away the window in progress, so the
+  // next count starts at a boundary.
+  always_ff @(posedge CKFB or negedge RESETB) begin
+    if (!RESETB)
+      window_last <= 1'b0;
+    else
+      window_last <= window;
+  end
+
+  assign boundary  = (window != window_last);
+  assign deviation = (sum > expected) ? {1'b0, sum - expected} : {1'b0, expected - sum};
+
+  always_ff @(posedge CKFB or negedge RESETB) begin
+    if (!RESETB) begin
+      partial     <= 1'b1;
+      sum         <= '0;
+      count       <= '0;
+      windows     <= '0;
+      count_error <= 1'b0;
+    end else begin
+      count_error <= 1'b0;
+      if (!enable || restart) begin
+        partial <= 1'b1;
+        sum     <= '0;
+      end else if (boundary) begin
+        if (!partial) begin
+          count       <= sum;
+          windows     <= windows + 8'd1;
+          count_error <= (deviation > {9'd0, expected[15:8]});
+        end
+        partial <= 1'b0;
+        sum     <= {12'd0, modulus};
+      end else begin
+        sum <= sum + {12'd0, modulus};
+      end
+    end
+  end
+
+  // ------------------------------------------------------------------
+  // Running mean and mean square
+  // ------------------------------------------------------------------
+
+  // Weight 1/256, outputs with 8 fractional bits of a TDC step (squared)
+  assign error_square = 17'(error * error);
+
+  always_ff @(posedge CKFB or negedge RESETB) begin
+    if (!RESETB) begin
+      mean_state   <= '0;
+      square_state <= '0;
+    end else if (enable) begin
+      mean_state   <= mean_state + 24'($signed({error, 4'd0})) - (mean_state >>> 8);
+      square_state <= square_state + {9'd0, error_square} - (square_state >> 8);
+    end
+  end
+
+  assign mean   = mean_state[23:8];
+  assign square = (square_state[25:24] != 2'd0) ? 16'hFFFF : square_state[23:8];
+
+endmodule

@@ -1,0 +1,293 @@
+// ============================================================================
+// sequencer.sv  Start-up, calibration order, lock and recovery
+// ============================================================================
+
+module sequencer (
+    input  logic               CKFB,
+    input  logic               RESETB,
+    input  logic               track,
+    input  logic               close,
+    input  logic               lms_on,
+    input  logic [3:0]         band_preset,
+    input  logic [9:0]         fine_preset,
+    input  logic [21:0]        integral,
+    input  logic               saturated,
+    input  logic               slipped,
+    input  logic               reference_lost,
+    input  logic               lock,
+    input  logic               lol,
+    input  logic               word_change,
+    input  logic signed [24:0] word_step,
+    input  logic               calibration_done,
+    input  logic               calibration_failed,
+    input  logic [3:0]         band_trial,
+    input  logic [21:0]        centre,
+    input  logic [15:0]        gain_span,
+    output logic [3:0]         state,
+    output logic [3:0]         band,
+    output logic               divide_by_ten,
+    output logic               filter_enable,
+    output logic               filter_hold,
+    output logic               filter_load,
+    output logic [21:0]        load_value,
+    output logic               calibration_start,
+    output logic [1:0]         calibration_task,
+    output logic               calibrated,
+    output logic               lms_enable,
+    output logic               lms_load,
+    output logic               lock_enable,
+    output logic               monitor_restart,
+    output logic               failed
+);
+
+  localparam logic [3:0] StateReset     = 4'd0;
+  localparam logic [3:0] StateBiasWait  = 4'd1;
+  localparam logic [3:0] StateSearch    = 4'd2;
+  localparam logic [3:0] StatePullIn    = 4'd3;
+  localparam logic [3:0] StateBandCheck = 4'd4;
+  localparam logic [3:0] StateGain      = 4'd5;
+  localparam logic [3:0] StateTdc       = 4'd6;
+  localparam logic [3:0] StateRescale   = 4'd7;
+  localparam logic [3:0] StateLocking   = 4'd8;
+  localparam logic [3:0] StateLocked    = 4'd9;
+  localparam logic [3:0] StateHold      = 4'd10;
+  localparam logic [3:0] StateRetune    = 4'd11;
+
+  localparam logic [1:0] TaskSearch  = 2'd0;
+  localparam logic [1:0] TaskGain    = 2'd1;
+  localparam logic [1:0] TaskTdc     = 2'd2;
+  localparam logic [1:0] TaskRescale = 2'd3;
+
+  localparam logic [6:0]  BiasCycles = 7'd100;
+  localparam logic [11:0] SettleRun  = 12'd64;
+  localparam logic [11:0] PullLimit  = 12'd4095;
+  localparam logic [9:0]  FineLow    = 10'd307;   // 30% of the FINE range
+  localparam logic [9:0]  FineHigh   = 10'd716;   // 70%
+  localparam logic [9:0]  FineFloor  = 10'd51;    // 5%
+  localparam logic [9:0]  FineCeil   = 10'd972;   // 95%
+  localparam logic [21:0] MidScale   = {10'd512, 12'd0};
+
+  logic [6:0]         bias_count;
+  logic [11:0]        run_length;
+  logic [11:0]        pull_length;
+  logic               stepped;
+  logic               pending;
+  logic [9:0]         fine;
+  logic signed [34:0] preload;
+  logic signed [35:0] retuned;
+  logic [21:0]        retuned_clamped;
+  logic [9:0]         retuned_fine;
+  logic               lock_last;
+  logic               load_pulse;
+  logic [21:0]        load_register;
+
+  assign fine = integral[21:12];
+
+  // ------------------------------------------------------------------
+  // Word change preload
+  // ------------------------------------------------------------------
+
+  // The integral moves by the word step times 100 MHz / K, where the span
+  // is 32 times the integral's move for a step of 2^-3
+  assign preload         = (35'(word_step >>> 6) * $signed({19'd0, gain_span})) >>> 4;
+  assign retuned         = $signed({14'd0, integral}) + 36'(preload);
+  assign retuned_clamped = (retuned < 0)                           ? 22'd0
+                         : (retuned > $signed({14'd0, 22'h3FFFFF})) ? 22'h3FFFFF
+                         :                                            retuned[21:0];
+  assign retuned_fine    = retuned_clamped[21:12];
+
+  // ------------------------------------------------------------------
+  // Controls by state
+  // ------------------------------------------------------------------
+
+  assign divide_by_ten = (state == StateBiasWait) || (state == StateSearch);
+  assign filter_enable = !divide_by_ten && (state != StateReset);
+  assign filter_hold   = (state == StateHold);
+  assign lock_enable   = (state == StateLocking) || (state == StateLocked);
+  assign lms_enable    = lms_on && lock_enable;
+  assign lms_load      = (state == StateReset) || !lms_on;
+
+  // While in reset the filter holds the preset FINE
+  assign filter_load = (state == StateReset) || load_pulse;
+  assign load_value  = (state == StateReset) ? {fine_preset, 12'd0} : load_register;
+
+  // ------------------------------------------------------------------
+  // States
+  // ------------------------------------------------------------------
+
+  always_ff @(posedge CKFB or negedge RESETB) begin
+    if (!RESETB) begin
+      state             <= StateReset;
+      band              <= 4'd0;
+      load_pulse        <= 1'b0;
+      load_register     <= MidScale;
+      calibration_start <= 1'b0;
+      calibration_task  <= TaskSearch;
+      calibrated        <= 1'b0;
+      bias_count        <= '0;
+      run_length        <= '0;
+      pull_length       <= '0;
+      stepped           <= 1'b0;
+      pending           <= 1'b0;
+      failed            <= 1'b0;
+      monitor_restart   <= 1'b0;
+      lock_last         <= 1'b0;
+    end else begin
+      load_pulse        <= 1'b0;
+      calibration_start <= 1'b0;
+      lock_last         <= lock;
+      monitor_restart   <= word_change || (lock && !lock_last);
+      if (word_change)
+        pending <= 1'b1;
+
+      case (state)
+
+        StateReset: begin
+          band        <= band_preset;
+          calibrated  <= 1'b0;
+          failed      <= 1'b0;
+          pending     <= 1'b0;
+          bias_count  <= '0;
+          if (track)
+            state <= close ? StateLocking : StateBiasWait;
+        end
+
+        StateBiasWait: begin
+          bias_count <= bias_count + 7'd1;
+          if (bias_count == BiasCycles) begin
+            load_pulse        <= 1'b1;
+            load_register     <= MidScale;
+            calibration_start <= 1'b1;
+            calibration_task  <= TaskSearch;
+            state             <= StateSearch;
+          end
+        end
+
+        StateSearch: begin
+          band <= band_trial;
+          if (calibration_done) begin
+            stepped     <= 1'b0;
+            run_length  <= '0;
+            pull_length <= '0;
+            state       <= StatePullIn;
+          end
+        end
+
+        // Pull-in ends after a run of codes inside the TDC range
+        StatePullIn: begin
+          pull_length <= pull_length + 12'd1;
+          run_length  <= (saturated || slipped) ? 12'd0 : run_length + 12'd1;
+          if (run_length == SettleRun || pull_length == PullLimit)
+            state <= StateBandCheck;
+        end
+
+        // The settled FINE picks the band, with one step towards mid-scale
+        StateBandCheck: begin
+          run_length  <= '0;
+          pull_length <= '0;
+          if (fine >= FineLow && fine <= FineHigh) begin
+            calibration_start <= 1'b1;
+            calibration_task  <= TaskGain;
+            state             <= StateGain;
+          end else if (!stepped && fine > FineHigh && band != 4'd15) begin
+            band        <= band + 4'd1;
+            stepped     <= 1'b1;
+            load_pulse <= 1'b1;
+            load_register <= MidScale;
+            state       <= StatePullIn;
+          end else if (!stepped && fine < FineLow && band != 4'd0) begin
+            band        <= band - 4'd1;
+            stepped     <= 1'b1;
+            load_pulse <= 1'b1;
+            load_register <= MidScale;
+            state       <= StatePullIn;
+          end else if (fine >= FineFloor && fine <= FineCeil) begin
+            calibration_start <= 1'b1;
+            calibration_task  <= TaskGain;
+            state             <= StateGain;
+          end else begin
+            failed <= 1'b1;
+            state  <= StateLocking;
+          end
+        end
+
+        StateGain: if (calibration_done) begin
+          if (calibration_failed) begin
+            failed <= 1'b1;
+            state  <= StateLocking;
+          end else begin
+            load_pulse        <= 1'b1;
+            load_register     <= centre;
+            calibration_start <= 1'b1;
+            calibration_task  <= TaskTdc;
+            state             <= StateTdc;
+          end
+        end
+
+        StateTdc: if (calibration_done) begin
+          if (calibration_failed) begin
+            failed <= 1'b1;
+            state  <= StateLocking;
+          end else begin
+            calibration_start <= 1'b1;
+            calibration_task  <= TaskRescale;
+            state             <= StateRescale;
+          end
+        end
+
+        StateRescale: if (calibration_done) begin
+          if (calibration_failed)
+            failed <= 1'b1;
+          else
+            calibrated <= 1'b1;
+          state <= StateLocking;
+        end
+
+        StateLocking, StateLocked: begin
+          if (reference_lost) begin
+            state <= StateHold;
+          end else if (pending || word_change) begin
+            pending <= 1'b0;
+            state   <= StateRetune;
+          end else if (state == StateLocked && lol) begin
+            load_pulse        <= 1'b1;
+            load_register     <= MidScale;
+            calibrated        <= 1'b0;
+            calibration_start <= 1'b1;
+            calibration_task  <= TaskSearch;
+            state             <= StateSearch;
+          end else if (lock) begin
+            state <= StateLocked;
+          end
+        end
+
+        // FINE is frozen until the reference returns
+        StateHold: if (!reference_lost)
+          state <= StateLocking;
+
+        // The preloaded integral must leave FINE inside 30 to 70% of its
+        // range, otherwise the band steps towards mid-scale
+        StateRetune: begin
+          load_pulse <= 1'b1;
+          state       <= StateLocking;
+          if (retuned_fine > FineHigh && band != 4'd15) begin
+            band       <= band + 4'd1;
+            load_register <= MidScale;
+          end else if (retuned_fine < FineLow && band != 4'd0) begin
+            band       <= band - 4'd1;
+            load_register <= MidScale;
+          end else begin
+            load_register <= retuned_clamped;
+          end
+        end
+
+        default: state <= StateReset;
+
+      endcase
+
+      if (!track)
+        state <= StateReset;
+    end
+  end
+
+endmodule
