@@ -1,0 +1,75 @@
+# ============================================================================
+# test_model_params.py  Parameter schema and its validator
+# ============================================================================
+
+import json
+
+import pytest
+
+from model import params as schema
+from model.params import ParamsError
+
+
+@pytest.mark.parametrize("corner", ["typical", "slow", "fast"])
+def test_defaults_pass(corner):
+    params = schema.default_params(corner)
+    assert params["corner"] == corner
+    assert len(params["dtc"]["fine_ps"]) == 256
+    assert len(params["tdc"]["thresholds_ps"]) == 14
+
+
+def test_unknown_corner_fails():
+    with pytest.raises(ParamsError):
+        schema.default_params("nokit")
+
+
+def test_defaults_reach_the_output_range():
+    params = schema.default_params("typical")
+    lowest = min(table["mhz"][0] for table in params["dco"]["bands"].values())
+    highest = max(table["mhz"][-1] for table in params["dco"]["bands"].values())
+    assert lowest < 600.0 and highest > 800.0
+
+
+@pytest.mark.parametrize("path", [
+    ("tdc", "noise_ps"), ("dco", "realised_gain"), ("dtc", "fine_ps"), ("noise",), ("corner",),
+])
+def test_missing_key_fails(path):
+    params = schema.default_params("typical")
+    holder = params
+    for key in path[:-1]:
+        holder = holder[key]
+    del holder[path[-1]]
+    with pytest.raises(ParamsError):
+        schema.validate(params)
+
+
+@pytest.mark.parametrize("change", [
+    lambda p: p["tdc"].__setitem__("noise_ps", "1.0"),
+    lambda p: p["tdc"].__setitem__("noise_ps", float("nan")),
+    lambda p: p["tdc"]["thresholds_ps"].reverse(),
+    lambda p: p["dtc"]["fine_ps"].pop(),
+    lambda p: p["dco"]["bands"]["13"]["mhz"].reverse(),
+    lambda p: p["dco"]["bands"].__setitem__("16", p["dco"]["bands"]["15"]),
+    lambda p: p["dco"]["temperature"]["ratio"].pop(),
+    lambda p: p["mmd"].__setitem__("clock_to_output_ps", True),
+    lambda p: p.__setitem__("extra", 1),
+])
+def test_garbled_key_fails(change):
+    params = schema.default_params("typical")
+    change(params)
+    with pytest.raises(ParamsError):
+        schema.validate(params)
+
+
+def test_round_trip(tmp_path):
+    params = schema.default_params("slow")
+    path = tmp_path / "params.json"
+    schema.save(params, path)
+    assert schema.load(path) == json.loads(json.dumps(params))
+
+
+def test_garbled_file_fails(tmp_path):
+    path = tmp_path / "params.json"
+    path.write_text('{"corner": "typical",')
+    with pytest.raises(ParamsError):
+        schema.load(path)
