@@ -1,0 +1,113 @@
+# ============================================================================
+# test_model_run.py  Block models and runner around the logic
+# ============================================================================
+
+import numpy as np
+import pytest
+
+from model import params as schema
+from model import run
+from model.params import ParamsError
+from model.run import ScenarioError
+
+
+@pytest.fixture(scope="module")
+def workdir(tmp_path_factory):
+    return tmp_path_factory.mktemp("model")
+
+
+@pytest.fixture(scope="module")
+def settled(workdir):
+    params = schema.default_params("typical")
+    scenario = {"fcw": 7.3, "start": "closure", "start_error_ps": 200.0, "cycles": 300}
+    return run.simulate(params, scenario, 1, workdir)
+
+
+def first_steady(result):
+    return int(np.argmax(np.abs(result["error"]) < 5e-9))
+
+
+def test_closure_starts_at_the_error(settled):
+    start = settled["error"][first_steady(settled)]
+    assert 150e-12 < start < 250e-12
+
+
+def test_closure_settles_and_locks(settled):
+    assert settled["summary"]["failures"] == 0
+    assert settled["summary"]["lock_ns"] > 0
+    assert settled["summary"]["lock_drops"] == 0
+    assert abs(np.mean(settled["error"][-100:])) < 10e-12
+    assert np.all(np.abs(settled["code"][-100:] - 7) <= 2)
+
+
+def test_modulus_stays_in_range(settled):
+    steady = settled["m"][first_steady(settled):]
+    assert steady.min() >= 5 and steady.max() <= 10
+    assert abs(np.mean(steady[-200:]) - 7.3) < 0.05
+
+
+def test_feedback_runs_at_the_reference_rate(settled):
+    intervals = np.diff(settled["fb"][-100:])
+    assert abs(np.mean(intervals) - 10e-9) < 5e-12
+
+
+def test_reference_step_moves_feedback_the_right_way(workdir):
+    params = schema.default_params("typical")
+    scenario = {"fcw": 7.3, "start": "closure", "cycles": 400,
+                "reference_step": {"cycle": 250, "ps": 150.0}}
+    result = run.simulate(params, scenario, 2, workdir)
+    start = first_steady(result)
+    after = result["fb"][start + 252:start + 400] - result["ref"][start + 252:start + 400]
+    shift = np.diff(result["fb"][start + 240:start + 400])
+    # the error jumps negative (REF late) and the loop then delays FB
+    assert result["error"][start + 249] > -30e-12
+    assert result["error"][start + 250] < -100e-12
+    assert abs(np.mean(after[-50:])) < 25e-12
+    assert np.sum(shift - 10e-9) > 100e-12
+
+
+def test_same_seed_same_run(workdir):
+    params = schema.default_params("typical")
+    scenario = {"fcw": 6.7, "start": "closure", "cycles": 150, "noise": True, "dither": True}
+    first = run.simulate(params, scenario, 5, workdir)
+    second = run.simulate(params, scenario, 5, workdir)
+    other = run.simulate(params, scenario, 6, workdir)
+    assert np.array_equal(first["fb"], second["fb"])
+    assert not np.array_equal(first["fb"], other["fb"])
+
+
+@pytest.mark.parametrize("scenario", [
+    {"start": "closure", "cycles": 10},
+    {"fcw": 8.5, "cycles": 10},
+    {"fcw": 7.0, "cycles": 10, "stop_us": 1.0},
+    {"fcw": 7.0, "cycles": 10, "start": "warm"},
+    {"fcw": 7.0, "cycles": 10, "sweep": True},
+])
+def test_garbled_scenario_fails(scenario, workdir):
+    with pytest.raises(ScenarioError):
+        run.simulate(schema.default_params("typical"), scenario, 1, workdir)
+
+
+def test_garbled_params_fail(workdir):
+    params = schema.default_params("typical")
+    del params["tdc"]["thresholds_ps"]
+    with pytest.raises(ParamsError):
+        run.simulate(params, {"fcw": 7.0, "cycles": 10}, 1, workdir)
+
+
+def test_word_covers_the_range():
+    assert run.fcw_word(8.0) == 8 << 20
+    assert run.fcw_word(6.0) == 6 << 20
+    assert run.word_value(run.fcw_word(7.3)) == pytest.approx(7.3, abs=1e-6)
+
+
+def test_shaped_sequence_has_its_psd():
+    generator = np.random.default_rng(3)
+    rate, count = 1e9, 1 << 16
+    level = 4e-30
+    sequence = shaped_sequence_mean(lambda f: np.full_like(f, level), count, rate, generator)
+    assert sequence == pytest.approx(level * rate / 2, rel=0.05)
+
+
+def shaped_sequence_mean(psd, count, rate, generator):
+    return float(np.var(run.shaped_sequence(psd, count, rate, generator)))
