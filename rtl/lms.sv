@@ -36,6 +36,8 @@ module lms (
   logic signed [23:0] control_delayed;
   logic signed [23:0] control_next;
   logic signed [23:0] filtered;
+  logic signed [33:0] integral_product;
+  logic signed [33:0] proportional_product;
   logic [13:0]        gain_state;
   logic [8:0]         settled;
   logic               agree;
@@ -55,12 +57,16 @@ module lms (
       residue_delayed <= residue;
   end
 
-  // rho - 1/2 through 1/(1 + L) of the normalised loop, with the same z^-2
+  // rho - 1/2 through 1/(1 + L) of the normalised loop, with the same z^-2.
+  // The shadow loop starts settled on the residue in hand, so a constant
+  // residue gives no output at all.
   assign regressor     = $signed({6'd0, residue_delayed, 10'd0}) - 24'sd131072;
   assign phase_next    = phase + control_delayed;
   assign filtered      = regressor - phase_next;
-  assign integral_next = integral + ((filtered * Integral) >>> 10);
-  assign control_next  = integral_next + ((filtered * Proportional) >>> 10);
+  assign integral_product     = 34'(filtered) * 34'(Integral);
+  assign proportional_product = 34'(filtered) * 34'(Proportional);
+  assign integral_next        = integral + 24'(integral_product >>> 10);
+  assign control_next         = integral_next + 24'(proportional_product >>> 10);
 
   always_ff @(posedge CKFB or negedge RESETB) begin
     if (!RESETB) begin
@@ -69,7 +75,7 @@ module lms (
       control         <= '0;
       control_delayed <= '0;
     end else if (load || !enable) begin
-      phase           <= '0;
+      phase           <= regressor;
       integral        <= '0;
       control         <= '0;
       control_delayed <= '0;
@@ -86,8 +92,8 @@ module lms (
   // ------------------------------------------------------------------
 
   // A short gain makes FB early by a share of the residue, so a negative
-  // code goes with a positive regressor and G must rise. The shadow loop
-  // settles for WarmUp edges before the first update.
+  // code goes with a positive regressor and G must rise. Updates wait
+  // WarmUp edges after the LMS starts, while the loop settles.
   assign agree  = (error > 0) == (filtered > 0);
   assign update = enable && (settled == WarmUp) && (error != 0)
                && (filtered > DeadZone || filtered < -DeadZone);

@@ -89,8 +89,12 @@ module loop_filter (
   // Proportional and integral paths
   // ------------------------------------------------------------------
 
-  assign proportional = $signed({1'b0, kp}) * error;
-  assign step         = $signed({1'b0, ki}) * error;
+  // While a slip is outstanding the loop is out of phase lock, and the
+  // integral takes four times its step so that pull-in is quick
+  assign proportional = saturated ? ($signed({1'b0, kp}) * error) <<< 1
+                      :             $signed({1'b0, kp}) * error;
+  assign step         = slipped ? ($signed({1'b0, ki}) * error) <<< 1
+                      :           $signed({1'b0, ki}) * error;
 
   assign integral_sum  = $signed({2'b00, integral}) + 24'(step);
   assign integral_next = (integral_sum < 0)           ? 22'd0

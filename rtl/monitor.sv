@@ -14,6 +14,7 @@ module monitor (
     output logic [15:0]        count,
     output logic [7:0]         windows,
     output logic               count_error,
+    output logic               finished,
     output logic signed [15:0] mean,
     output logic [15:0]        square
 );
@@ -51,8 +52,10 @@ module monitor (
       count       <= '0;
       windows     <= '0;
       count_error <= 1'b0;
+      finished    <= 1'b0;
     end else begin
       count_error <= 1'b0;
+      finished    <= 1'b0;
       if (!enable || restart) begin
         partial <= 1'b1;
         sum     <= '0;
@@ -60,6 +63,7 @@ module monitor (
         if (!partial) begin
           count       <= sum;
           windows     <= windows + 8'd1;
+          finished    <= 1'b1;
           count_error <= (deviation > {9'd0, expected[15:8]});
         end
         partial <= 1'b0;

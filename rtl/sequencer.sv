@@ -59,8 +59,9 @@ module sequencer (
   localparam logic [1:0] TaskRescale = 2'd3;
 
   localparam logic [6:0]  BiasCycles = 7'd100;
+  localparam logic [4:0]  LossRun    = 5'd16;
   localparam logic [11:0] SettleRun  = 12'd64;
-  localparam logic [11:0] PullLimit  = 12'd4095;
+  localparam logic [11:0] PullLimit  = 12'd1023;
   localparam logic [9:0]  FineLow    = 10'd307;   // 30% of the FINE range
   localparam logic [9:0]  FineHigh   = 10'd716;   // 70%
   localparam logic [9:0]  FineFloor  = 10'd51;    // 5%
@@ -78,6 +79,7 @@ module sequencer (
   logic [21:0]        retuned_clamped;
   logic [9:0]         retuned_fine;
   logic               lock_last;
+  logic [4:0]         loss_length;
   logic               load_pulse;
   logic [21:0]        load_register;
 
@@ -132,12 +134,21 @@ module sequencer (
       failed            <= 1'b0;
       monitor_restart   <= 1'b0;
       lock_last         <= 1'b0;
+      loss_length       <= '0;
     end else begin
       load_pulse        <= 1'b0;
       calibration_start <= 1'b0;
       lock_last         <= lock;
       monitor_restart   <= word_change || (lock && !lock_last);
-      if (word_change)
+
+      // A lost reference also saturates the TDC, so LOL restarts the
+      // search only once it has stood for LossRun edges without one
+      if (!lol || reference_lost)
+        loss_length <= '0;
+      else if (loss_length != LossRun)
+        loss_length <= loss_length + 5'd1;
+      if (word_change && (state == StateLocking || state == StateLocked
+                          || state == StateHold))
         pending <= 1'b1;
 
       case (state)
@@ -211,7 +222,12 @@ module sequencer (
           end
         end
 
-        StateGain: if (calibration_done) begin
+        // A move of the word by the gain measurement is preloaded with the
+        // span in hand, which is the reset value before the first run
+        StateGain: if (word_change) begin
+          load_pulse    <= 1'b1;
+          load_register <= retuned_clamped;
+        end else if (calibration_done) begin
           if (calibration_failed) begin
             failed <= 1'b1;
             state  <= StateLocking;
@@ -249,7 +265,7 @@ module sequencer (
           end else if (pending || word_change) begin
             pending <= 1'b0;
             state   <= StateRetune;
-          end else if (state == StateLocked && lol) begin
+          end else if (state == StateLocked && loss_length == LossRun) begin
             load_pulse        <= 1'b1;
             load_register     <= MidScale;
             calibrated        <= 1'b0;

@@ -41,7 +41,7 @@ module ustix_logic (
   localparam logic [3:0]  ResetModulus = 4'd10;
   localparam logic [3:0]  ResetCoarse  = 4'd8;
   localparam logic [7:0]  ResetFine    = 8'd0;
-  localparam logic [3:0]  LossCycles   = 4'd8;
+  localparam logic [3:0]  LossCycles   = 4'd4;
   localparam logic [15:0] SquareLimit  = 16'd1024;   // 4 TDC steps squared
   localparam logic [24:0] Sixteenth    = 25'h010000;
   localparam logic [24:0] Eighth       = 25'h020000;
@@ -113,6 +113,7 @@ module ustix_logic (
   logic               run;
   logic               track;
   logic [23:0]        fcw;
+  logic [23:0]        fcw_last;
   logic signed [2:0]  y;
   logic [15:0]        rho;
   logic [3:0]         modulus;
@@ -171,6 +172,8 @@ module ustix_logic (
   logic [15:0]        monitor_count;
   logic [7:0]         monitor_windows;
   logic               monitor_error;
+  logic               monitor_finished;
+  logic               lms_failed;
   logic signed [15:0] monitor_mean;
   logic [15:0]        monitor_square;
 
@@ -248,20 +251,12 @@ module ustix_logic (
   // Those were written while RESETB was low and are static here, so the
   // path is a false path and the words are in force at the release.
   always_ff @(posedge CKFB or negedge RESETB) begin
-    if (!RESETB) begin
+    if (!RESETB)
       loop_config <= '0;
-      word_change <= 1'b0;
-      word_step   <= '0;
-    end else begin
-      word_change <= 1'b0;
-      if (!track) begin
-        loop_config <= host_config;
-      end else if (config_capture) begin
-        loop_config <= config_held;
-        word_change <= (config_held.fcw != loop_config.fcw);
-        word_step   <= $signed({1'b0, config_held.fcw}) - $signed({1'b0, loop_config.fcw});
-      end
-    end
+    else if (!track)
+      loop_config <= host_config;
+    else if (config_capture)
+      loop_config <= config_held;
   end
 
   // ------------------------------------------------------------------
@@ -272,7 +267,7 @@ module ustix_logic (
   assign loop_status = {
       state,
       sequence_failed,
-      lms_clamped || (lock && monitor_square > SquareLimit),
+      lms_failed,
       reference_lost,
       lol,
       lock,
@@ -481,6 +476,20 @@ module ustix_logic (
 
   assign modulus = fcw[23:20] + 4'(y);
 
+  // Every move of the word in use, by the host or by the gain measurement,
+  // is passed to the sequencer for its preload
+  always_ff @(posedge CKFB or negedge RESETB) begin
+    if (!RESETB) begin
+      fcw_last    <= '0;
+      word_change <= 1'b0;
+      word_step   <= '0;
+    end else begin
+      fcw_last    <= fcw;
+      word_change <= track && (fcw != fcw_last);
+      word_step   <= $signed({1'b0, fcw}) - $signed({1'b0, fcw_last});
+    end
+  end
+
   always_ff @(posedge CKFB or negedge RESETB) begin
     if (!RESETB)
       modulus_q <= ResetModulus;
@@ -598,9 +607,21 @@ module ustix_logic (
       .count       (monitor_count),
       .windows     (monitor_windows),
       .count_error (monitor_error),
+      .finished    (monitor_finished),
       .mean        (monitor_mean),
       .square      (monitor_square)
   );
+
+  // The LMS has failed when G reaches a clamp, or when a whole window in
+  // lock leaves the mean square of the code above four steps squared
+  always_ff @(posedge CKFB or negedge RESETB) begin
+    if (!RESETB)
+      lms_failed <= 1'b0;
+    else
+      lms_failed <= lms_clamped
+                 || (lms_failed && lock)
+                 || (monitor_finished && lock && monitor_square > SquareLimit);
+  end
 
   // ------------------------------------------------------------------
   // Outputs
