@@ -1,0 +1,47 @@
+# Logic bench around the block models
+
+## 1. Design
+
+The logic bench (`benches/logic.py`, bench `logic`) closes the loop around the real `ustix_logic` with the model's real-number reference, DCO, divider, DTC and TDC models in Icarus, and drives the host port as firmware would. Each case is one run at the model's default parameters for its corner, noise off and seed 7, and checks its own outcome. The bench first runs the reset test (`tb/reset_tb.sv`), in which both resets fall from unknown with every clock still, the clocks then run with reset held, and the logic is released. It prints `cases`, `failures` and `reset_unknowns`, and every failed check as a `miss:` line. A case that fails is kept and counted, never dropped.
+
+## 2. Cases
+
+The cases and their checks are given in the table below. A cold start writes the word with DITHER_EN and LMS_EN and releases RESETB, and a start at closure also sets CLOSE on the presets that the model computes for the channel.
+
+| Case | Corner | Start and stimulus | Checks |
+|---|---|---|---|
+| cold_6p0, cold_8p0 | typical | Cold start at 6.0 and 8.0 | LOCK within 25 µs of release, no CAL_FAIL, LOCK held 5 µs, M within 5 to 10 |
+| cold_6p01 | typical | Cold start at 6.01 | As above, M asserted within 5 to 10 at every change |
+| lms_0p3, lms_2m10 | typical | Closure at 7.3 and 7 + 2^-10, G preset 8% low | G within 3% of the model's after 60 µs, no LMS_FAIL, LOCK held |
+| lms_integer | typical | Closure at 7.0, G preset 330 (clamp at 320) | G unchanged after 60 µs, no LMS_FAIL |
+| cal_fail | typical | Cold start at 8.0 with every band at 0.6 of its frequency | CAL_FAIL set, no LOCK |
+| ref_loss | typical | Closure at 7.3, reference stopped for 3 µs | LOL without LOCK, FINE held, relock within 10 µs of return, LOL cleared, REF_LOSS sticky |
+| ref_flag | typical | Closure at 7.3, reference stopped | REF_LOSS and LOL read over HCLK with the reference stopped, and set again after a clear |
+| word_change | typical | Closure at 7.3, word 7.35 while locked | Relock within 10 µs, no LOL, word taken |
+| word_refused | typical | Closure at 7.3, word 8.5 written | Old word kept, FCW_ERROR set with LOCK held, cleared by a one |
+| lol_quiet | typical | Closure at 7.3, then word 7.31 | No LOL over two full monitor windows after LOCK and after the word change, monitor reading within 0.1% |
+| fine_latency | typical | Closure at 7.0, dither and LMS off, reference step of 90 ps | FINE moves at the second CKFB edge after the FB edge whose code first shows the step |
+| close_bit | typical | CLOSE set | No band search (state 8 or 9), LOCK within 5 µs on the preset band |
+| tdc_fast | fast | Cold start at 6.0, die from -40 to -37 °C over 30 µs | Coarse step in TDC steps within 5% of the model's, no LOL |
+| word_temp | typical | Closure at 7.3, word 7.38, die from 27 to 42 °C over 52 µs | Relock, no LOL through the ramp, FINE off its rails |
+| fast_retune | fast | Closure at 7.00, word 7.10 | Relock within 10 µs, no LOL |
+| band_0, band_1, band_2 | typical | Cold start half-way between the mid-scale frequencies of adjacent bands | LOCK within 25 µs, FINE within 20 to 80% |
+
+The model's default DCO moves by 28.6% from 27 to 125 °C at fixed codes, far more than the 5% that the architecture allows the DCO, so the two cases with a temperature ramp use drifts of about 1% and 4.4%. The ramps must be widened once the model carries the temperature coefficient of the DCO bench.
+
+## 3. Results
+
+The run `signoff sim signoff/ustix.toml logic --corner typical` of the logic bench's commit gave the figures in the table below (RTL with the block models at their default parameters, no schematic or layout). It took 47 s of CPU time.
+
+| Figure | Result | Limit |
+|---|---|---|
+| cases | 20 | at least 8 |
+| failures | 0 | 0 |
+| reset_unknowns | 0 | 0 |
+| Cold start to LOCK at 6.0, 6.01 and 8.0 | 19.6, 18.8 and 15.4 µs | 25 µs |
+| G after LMS at 7.3 and 7 + 2^-10 | 0.984 and 0.990 of the model's | 0.97 to 1.03 |
+| Coarse step at the fast corner | 8.25 TDC steps against 8.17 | within 5% |
+| Monitor reading at 7.3 | 0.024% high | 0.1% |
+| Relock after a stopped reference returns | 2.3 µs | 10 µs |
+
+The planted fault `tests/faults/lms_sign.patch` inverts the sign of the LMS update. With it, G runs to its lower clamp at 7.3 and 7 + 2^-10, LMS_FAIL is set and the bench reports 4 failures.

@@ -1,0 +1,70 @@
+# Logic registers and host port
+
+## 1. Design
+
+The host reaches the loop logic through a 16-bit register port on HCLK, so status and monitor words stay readable while the reference is lost. A write happens at the HCLK rising edge where HWRITE is high, and HRDATA holds the word at HADDR one HCLK edge later. HRESETB resets the port and its registers only, and RESETB resets the loop logic.
+
+Configuration words cross to the CKFB domain as one image through a toggle handshake. A write during a transfer leaves the image pending, and the whole image is sent again once the transfer is acknowledged. Until two CKFB edges after the release of RESETB the loop logic takes the image straight from the registers, so words written while RESETB is low are in force at the release. Status, monitor and calibration words cross back the same way as one snapshot, which is taken again at every acknowledgement. A status read therefore lags the loop by a few HCLK and CKFB periods.
+
+## 2. Register map
+
+Every register is 16 bits wide. The map is given in the table below, with reset values of the preset registers set to the typical presets of the first transistor loop at 730 MHz. Addresses that are not listed read 0 and ignore writes.
+
+| Address | Name | Access | Reset | Fields |
+|---|---|---|---|---|
+| 0x00 | FCW_LO | RW | 0xCCCD | Fraction bits 15:0. A write is staged until the next FCW_HI write, and a read returns the word in force |
+| 0x01 | FCW_HI | RW | 0x0074 | [3:0] fraction bits 19:16, [7:4] integer part N. A write commits the whole word |
+| 0x02 | CTRL | RW | 0x0006 | bit 0 CLOSE, bit 1 DITHER_EN, bit 2 LMS_EN |
+| 0x03 | PRESET_BAND_FINE | RW | 0x230D | [3:0] band (13), [13:4] FINE (560) |
+| 0x04 | PRESET_GAIN | RW | 0x022B | [9:0] fine gain G in FSEL LSB per T/8, times 4 (555) |
+| 0x05 | PRESET_KPKI | RW | 0x2734 | [7:0] KP with 4 fractional bits (52), [15:8] KI with 8 fractional bits (39) |
+| 0x06 | PRESET_TDC | RW | 0x0062 | [9:0] TDC step in FSEL LSB, times 4 (98) |
+| 0x08 | STATUS | R, W1C | 0x0000 | bit 0 LOCK, bit 1 LOL, bit 2 REF_LOSS, bit 3 LMS_FAIL, bit 4 FCW_ERROR, bit 5 CAL_FAIL, [11:8] sequencer state |
+| 0x09 | MON_COUNT | R | 0x0000 | Moduli summed over the last full window of 4,096 reference cycles |
+| 0x0A | MON_WINDOWS | R | 0x0000 | [7:0] windows completed, modulo 256 |
+| 0x0B | MON_MEAN | R | 0x0000 | Running mean of the TDC error, two's complement, 8 fractional bits of a TDC step |
+| 0x0C | MON_SQUARE | R | 0x0000 | Running mean square of the TDC error, 8 fractional bits, held at 0xFFFF on overflow |
+| 0x0D | GAIN | R | 0x0000 | [9:0] fine gain G in use |
+| 0x0E | CAL_STEP | R | 0x0000 | [7:0] coarse step T/8 in TDC steps, 4 fractional bits |
+| 0x0F | CAL_TDC | R | 0x0000 | [9:0] TDC step in use, FSEL LSB times 4 |
+| 0x10 | CAL_SPAN | R | 0x0000 | Move of the integral for a word step of 2^-3, in FINE LSB times 32 |
+| 0x11 | LOOP_KPKI | R | 0x0000 | [7:0] KP and [15:8] KI in use |
+| 0x12 | LOOP_BAND_FINE | R | 0x0000 | [3:0] BAND and [13:4] FINE at the DCO |
+
+The registers from 0x08 on read 0 after HRESETB until the first status snapshot arrives. Before calibration CAL_STEP and CAL_SPAN hold the typical values 0x5A and 0x0DAA, which a word change in a loop closed with CLOSE uses for its preload.
+
+A word outside 6.0 to 8.0 (N below 6, N above 8, or N = 8 with a nonzero fraction) is refused at the FCW_HI write. The old word is kept and FCW_ERROR is set. The DCO gain follows from CAL_SPAN as K = 400 MHz / CAL_SPAN per FINE LSB, and the DCO frequency from the monitor as MON_COUNT × 100 MHz / 4,096.
+
+## 3. Status flags
+
+LOCK and LOL are live. REF_LOSS, LMS_FAIL, FCW_ERROR and CAL_FAIL are sticky in the register port, and a one written to a flag's bit of STATUS clears it unless its cause is still present at that edge. Their causes are given in the table below.
+
+| Flag | Set when |
+|---|---|
+| REF_LOSS | No falling edge of CKR for 4 CKFB periods |
+| LMS_FAIL | G reaches its clamp (80 or 250 FSEL LSB per T/8), or a whole monitor window in lock leaves the mean square above 4 TDC steps squared |
+| FCW_ERROR | A word outside 6.0 to 8.0 is written |
+| CAL_FAIL | The band check leaves FINE outside 5 to 95% of its range, the loop does not settle within 2,047 edges at a gain-measurement word, the TDC saturates on more than 8 of the 128 correlation edges, or the DCO gain, coarse step, KP or KI falls outside its code range |
+
+## 4. Sequencer states
+
+The state field of STATUS takes the values given in the table below. With CLOSE set the sequencer goes from state 0 straight to state 8 on the preset band, FINE, G, KP, KI and TDC step.
+
+| State | Name | Action |
+|---|---|---|
+| 0 | Reset | Outputs at their presets, image taken from the registers |
+| 1 | Bias wait | 100 CKFB periods at the preset band and FINE, modulus 10 |
+| 2 | Band search | Binary search from band 8 with FINE at 512, one band bit a 64-cycle window |
+| 3 | Pull-in | Loop closed with the preset gains until 64 codes in a row are inside the TDC range |
+| 4 | Band check | FINE outside 30 to 70% steps the band once towards mid-scale and returns to pull-in |
+| 5 | DCO gain | Integral means over 128 edges at two words 2^-3 apart |
+| 6 | TDC step | Coarse dither of 0 or +1 correlated over 128 edges, estimate subtracted |
+| 7 | Rescale | KP and KI from the span and the coarse step |
+| 8 | Locking | Lock detector running, LMS running if LMS_EN is set |
+| 9 | Locked | LOL that stands for 16 edges without reference loss restarts at band search |
+| 10 | Hold | Reference lost, FINE frozen until the reference returns |
+| 11 | Retune | New word, integral preloaded, band stepped if the preload leaves FINE outside 30 to 70% |
+
+## 5. Decks with the logic in d_cosim
+
+`ustix/cosim.py` gives `preset_writes`, which turns the word, presets and CTRL into register writes, and `register_sources`, which turns a list of writes and reads into PWL sources for HCLK, HRESETB, HWRITE, HADDR and HWDATA. HCLK may run fast (1 ns, for example) so that the presets are written within the first reference cycle while RESETB is low. The registers take their reset values only at an HCLK edge while HRESETB is low, because Verilator is a two-state simulator, so the sources give that edge before the first access.
