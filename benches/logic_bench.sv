@@ -24,6 +24,7 @@ module logic_bench;
   localparam logic [4:0] Windows    = 5'h0A;
   localparam logic [4:0] GainLive   = 5'h0D;
   localparam logic [4:0] Coarse     = 5'h0E;
+  localparam logic [4:0] Span       = 5'h10;
   localparam logic [4:0] KpKiLive   = 5'h11;
   localparam logic [4:0] BandLive   = 5'h12;
 
@@ -377,12 +378,20 @@ module logic_bench;
   task automatic cold_start(input string label);
     bit          locked;
     logic [15:0] status;
+    logic [15:0] gains;
+    logic [15:0] span;
+    logic [15:0] coarse;
     start(DitherOn | LmsOn);
     wait_lock(LockLimit, locked);
     check({label, ": locks within 25 us"}, locked,
           $sformatf("lock %.2f us after release", ($realtime - release_time) * 1.0e-3));
     read_settled(Status, status);
-    check({label, ": no calibration failure"}, !status[5], $sformatf("STATUS %h", status));
+    read_register(KpKiLive, gains);
+    read_register(Span, span);
+    read_register(Coarse, coarse);
+    check({label, ": no calibration failure"}, !status[5],
+          $sformatf("STATUS %h, KP %0d, KI %0d, CAL_SPAN %0d, CAL_STEP %0d (presets KP %0d, KI %0d)",
+                    status, gains[7:0], gains[15:8], span, coarse, kp_preset, ki_preset));
     run_for(5000.0);
     check({label, ": LOCK holds"}, lock === 1'b1 && lol === 1'b0 && lock_rises == 1);
     check({label, ": M within 5 to 10"}, modulus_faults == 0 && csel_faults == 0);

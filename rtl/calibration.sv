@@ -63,7 +63,9 @@ module calibration (
     TdcSettle,
     TdcSum,
     TdcDivide,
+    KpMultiply,
     KpDivide,
+    KiMultiply,
     KiDivide,
     Finish
   } step_t;
@@ -90,8 +92,10 @@ module calibration (
   logic [15:0]        divisor;
   logic               divide_busy;
   logic [31:0]        quotient;
-  logic [36:0]        kp_product;
-  logic [36:0]        ki_product;
+  logic               multiply_start;
+  logic [15:0]        scale;
+  logic               multiply_busy;
+  logic signed [34:0] product;
   logic [23:0]        quotient_rounded;
 
   // ------------------------------------------------------------------
@@ -115,11 +119,21 @@ module calibration (
   // Products and divider
   // ------------------------------------------------------------------
 
-  assign kp_product       = {13'd0, span[23:0]} * {24'd0, KpScale};
-  assign ki_product       = {13'd0, span[23:0]} * {24'd0, KiScale};
   assign quotient_rounded = quotient[31:8] + {23'd0, quotient[7]};
   assign signed_error     = coarse_dither ? error : -error;
   assign step_estimate    = $signed({2'b00, coarse_step}) + 10'(correlation >>> 6);
+
+  // The span loses its 5 lowest bits, 0.004% of a typical span, to fit the
+  // multiplier, and the product is then 2^7 below the numerator's scale
+  multiplier u_multiplier (
+      .CKFB         (CKFB),
+      .RESETB       (RESETB),
+      .start        (multiply_start),
+      .multiplicand (19'(span >>> 5)),
+      .scale        (scale),
+      .busy         (multiply_busy),
+      .product      (product)
+  );
 
   divider u_divider (
       .CKFB      (CKFB),
@@ -139,35 +153,38 @@ module calibration (
 
   always_ff @(posedge CKFB or negedge RESETB) begin
     if (!RESETB) begin
-      step         <= Idle;
-      done         <= 1'b0;
-      failed       <= 1'b0;
-      band_trial   <= 4'd8;
-      bit_index    <= 2'd3;
-      window_count <= '0;
-      offset       <= OffsetNone;
-      coarse_on    <= 1'b0;
-      coarse_step  <= 8'd90;
-      tdc_step     <= 10'd98;
-      kp           <= 8'd52;
-      ki           <= 8'd39;
-      gain_span    <= 16'd3498;
-      centre       <= {10'd512, 12'd0};
-      run_length   <= '0;
-      wait_length  <= '0;
-      cycles       <= '0;
-      upward       <= 1'b0;
-      sum_low      <= '0;
-      sum_high     <= '0;
-      span         <= '0;
-      correlation  <= '0;
-      slips        <= '0;
-      divide_start <= 1'b0;
-      numerator    <= '0;
-      divisor      <= '0;
+      step           <= Idle;
+      done           <= 1'b0;
+      failed         <= 1'b0;
+      band_trial     <= 4'd8;
+      bit_index      <= 2'd3;
+      window_count   <= '0;
+      offset         <= OffsetNone;
+      coarse_on      <= 1'b0;
+      coarse_step    <= 8'd90;
+      tdc_step       <= 10'd98;
+      kp             <= 8'd52;
+      ki             <= 8'd39;
+      gain_span      <= 16'd3498;
+      centre         <= {10'd512, 12'd0};
+      run_length     <= '0;
+      wait_length    <= '0;
+      cycles         <= '0;
+      upward         <= 1'b0;
+      sum_low        <= '0;
+      sum_high       <= '0;
+      span           <= '0;
+      correlation    <= '0;
+      slips          <= '0;
+      divide_start   <= 1'b0;
+      numerator      <= '0;
+      divisor        <= '0;
+      multiply_start <= 1'b0;
+      scale          <= '0;
     end else begin
-      done         <= 1'b0;
-      divide_start <= 1'b0;
+      done           <= 1'b0;
+      divide_start   <= 1'b0;
+      multiply_start <= 1'b0;
       case (step)
 
         Idle: if (start) begin
@@ -192,10 +209,9 @@ module calibration (
               step         <= TdcStart;
             end
             TaskRescale: begin
-              numerator    <= 32'(kp_product >> 12);
-              divisor      <= {8'd0, coarse_step};
-              divide_start <= 1'b1;
-              step         <= KpDivide;
+              scale          <= {3'd0, KpScale};
+              multiply_start <= 1'b1;
+              step           <= KpMultiply;
             end
             default: ;
           endcase
@@ -319,16 +335,29 @@ module calibration (
         end
 
         // Kp and Ki from the measured span and coarse step
+        KpMultiply: if (!multiply_start && !multiply_busy) begin
+          numerator    <= 32'(product >>> 7);
+          divisor      <= {8'd0, coarse_step};
+          divide_start <= 1'b1;
+          step         <= KpDivide;
+        end
+
         KpDivide: if (!divide_start && !divide_busy) begin
           if (quotient_rounded == 24'd0 || quotient_rounded > 24'd255) begin
             failed <= 1'b1;
             step   <= Finish;
           end else begin
-            kp           <= quotient_rounded[7:0];
-            numerator    <= 32'(ki_product >> 12);
-            divide_start <= 1'b1;
-            step         <= KiDivide;
+            kp             <= quotient_rounded[7:0];
+            scale          <= {3'd0, KiScale};
+            multiply_start <= 1'b1;
+            step           <= KiMultiply;
           end
+        end
+
+        KiMultiply: if (!multiply_start && !multiply_busy) begin
+          numerator    <= 32'(product >>> 7);
+          divide_start <= 1'b1;
+          step         <= KiDivide;
         end
 
         KiDivide: if (!divide_start && !divide_busy) begin

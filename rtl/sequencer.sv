@@ -73,8 +73,11 @@ module sequencer (
   logic [11:0]        pull_length;
   logic               stepped;
   logic               pending;
+  logic               gain_pending;
   logic [9:0]         fine;
   logic signed [34:0] preload;
+  logic               product_busy;
+  logic               product_ready;
   logic signed [35:0] retuned;
   logic [21:0]        retuned_clamped;
   logic [9:0]         retuned_fine;
@@ -90,9 +93,20 @@ module sequencer (
   // ------------------------------------------------------------------
 
   // The integral moves by the word step times 100 MHz / K, where the span
-  // is 32 times the integral's move for a step of 2^-3
-  assign preload         = (35'(word_step >>> 6) * $signed({19'd0, gain_span})) >>> 4;
-  assign retuned         = $signed({14'd0, integral}) + 36'(preload);
+  // is 32 times the integral's move for a step of 2^-3. The product takes
+  // 16 edges, and the integral is read when it is applied.
+  multiplier u_preload (
+      .CKFB         (CKFB),
+      .RESETB       (RESETB),
+      .start        (word_change),
+      .multiplicand (19'(word_step >>> 6)),
+      .scale        (gain_span),
+      .busy         (product_busy),
+      .product      (preload)
+  );
+
+  assign product_ready   = !word_change && !product_busy;
+  assign retuned         = $signed({14'd0, integral}) + 36'(preload >>> 4);
   assign retuned_clamped = (retuned < 0)                           ? 22'd0
                          : (retuned > $signed({14'd0, 22'h3FFFFF})) ? 22'h3FFFFF
                          :                                            retuned[21:0];
@@ -131,6 +145,7 @@ module sequencer (
       pull_length       <= '0;
       stepped           <= 1'b0;
       pending           <= 1'b0;
+      gain_pending      <= 1'b0;
       failed            <= 1'b0;
       monitor_restart   <= 1'b0;
       lock_last         <= 1'b0;
@@ -148,8 +163,10 @@ module sequencer (
       else if (loss_length != LossRun)
         loss_length <= loss_length + 5'd1;
       if (word_change && (state == StateLocking || state == StateLocked
-                          || state == StateHold))
+                          || state == StateHold || state == StateRetune))
         pending <= 1'b1;
+      if (word_change && state == StateGain)
+        gain_pending <= 1'b1;
 
       case (state)
 
@@ -224,10 +241,12 @@ module sequencer (
 
         // A move of the word by the gain measurement is preloaded with the
         // span in hand, which is the reset value before the first run
-        StateGain: if (word_change) begin
+        StateGain: if (gain_pending && product_ready) begin
+          gain_pending  <= 1'b0;
           load_pulse    <= 1'b1;
           load_register <= retuned_clamped;
         end else if (calibration_done) begin
+          gain_pending <= 1'b0;
           if (calibration_failed) begin
             failed <= 1'b1;
             state  <= StateLocking;
@@ -263,8 +282,7 @@ module sequencer (
           if (reference_lost) begin
             state <= StateHold;
           end else if (pending || word_change) begin
-            pending <= 1'b0;
-            state   <= StateRetune;
+            state <= StateRetune;
           end else if (state == StateLocked && loss_length == LossRun) begin
             load_pulse        <= 1'b1;
             load_register     <= MidScale;
@@ -283,14 +301,15 @@ module sequencer (
 
         // The preloaded integral must leave FINE inside 30 to 70% of its
         // range, otherwise the band steps towards mid-scale
-        StateRetune: begin
+        StateRetune: if (product_ready) begin
+          pending    <= 1'b0;
           load_pulse <= 1'b1;
-          state       <= StateLocking;
+          state      <= StateLocking;
           if (retuned_fine > FineHigh && band != 4'd15) begin
-            band       <= band + 4'd1;
+            band          <= band + 4'd1;
             load_register <= MidScale;
           end else if (retuned_fine < FineLow && band != 4'd0) begin
-            band       <= band - 4'd1;
+            band          <= band - 4'd1;
             load_register <= MidScale;
           end else begin
             load_register <= retuned_clamped;

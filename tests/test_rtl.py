@@ -27,7 +27,7 @@ def run(command, timeout=120, cwd=ROOT):
 def test_rtl_present():
     names = {path.stem for path in RTL}
     assert {"mash2", "residue_split", "loop_filter", "lock_detect", "regs",
-            "handshake", "sync2", "sequencer", "calibration", "divider", "lms",
+            "handshake", "sync2", "sequencer", "calibration", "divider", "multiplier", "lms",
             "monitor", "ustix_logic", "ustix_cosim"} <= names
 
 

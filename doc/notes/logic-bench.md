@@ -31,17 +31,20 @@ The model's default DCO moves by 28.6% from 27 to 125 °C at fixed codes, far mo
 
 ## 3. Results
 
-The run `signoff sim signoff/ustix.toml logic --corner typical` of the logic bench's commit gave the figures in the table below (RTL with the block models at their default parameters, no schematic or layout). It took 47 s of CPU time.
+The run `signoff sim signoff/ustix.toml logic --corner typical` of the logic bench's commit gave the figures in the table below (RTL with the block models at their default parameters, no schematic or layout). It took 42 s of CPU time.
 
 | Figure | Result | Limit |
 |---|---|---|
 | cases | 20 | at least 8 |
 | failures | 0 | 0 |
 | reset_unknowns | 0 | 0 |
-| Cold start to LOCK at 6.0, 6.01 and 8.0 | 19.6, 18.8 and 15.4 µs | 25 µs |
+| Cold start to LOCK at 6.0, 6.01 and 8.0 | 20.4, 19.6 and 16.5 µs | 25 µs |
 | G after LMS at 7.3 and 7 + 2^-10 | 0.984 and 0.990 of the model's | 0.97 to 1.03 |
 | Coarse step at the fast corner | 8.25 TDC steps against 8.17 | within 5% |
 | Monitor reading at 7.3 | 0.024% high | 0.1% |
 | Relock after a stopped reference returns | 2.3 µs | 10 µs |
+| KP and KI after rescaling at 6.0 and 8.0 | 76, 57 and 75, 57 | none |
+
+The rescaled gains lie 37 to 43% above the presets that the model computes from the static DCO gain. The model's DCO realises 0.73 of its static gain for codes that move at the reference rate, and the closed-loop measurement sees that gain, which would call for 1.37 times the presets.
 
 The planted fault `tests/faults/lms_sign.patch` inverts the sign of the LMS update. With it, G runs to its lower clamp at 7.3 and 7 + 2^-10, LMS_FAIL is set and the bench reports 4 failures.

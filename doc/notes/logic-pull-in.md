@@ -10,4 +10,4 @@ The TDC reads ±7 steps, about ±210 ps, and skew beyond that up to half a refer
 
 ## 3. Fix
 
-The integral takes twice its step while a cycle slip is outstanding, and the proportional path twice its gain while the TDC is saturated. Inside the TDC range both keep the normalised gains, so the loop's bandwidth and peaking are unchanged. The fast corner then locked from closure in 4.7 µs, and cold starts at 6.0, 6.01 and 8.0 locked in 19.6, 18.8 and 15.4 µs.
+The integral takes twice its step while a cycle slip is outstanding, and the proportional path twice its gain while the TDC is saturated. Inside the TDC range both keep the normalised gains, so the loop's bandwidth and peaking are unchanged. The fast corner then locked from closure in 4.7 µs, and cold starts at 6.0, 6.01 and 8.0 locked in 20.4, 19.6 and 16.5 µs.
