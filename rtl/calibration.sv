@@ -16,7 +16,6 @@ module calibration (
     input  logic               coarse_dither,
     input  logic [9:0]         gain,
     input  logic [9:0]         tdc_preset,
-    output logic               busy,
     output logic               done,
     output logic               failed,
     output logic [3:0]         band_trial,
@@ -149,7 +148,6 @@ module calibration (
   // Steps
   // ------------------------------------------------------------------
 
-  assign busy = (step != Idle);
 
   always_ff @(posedge CKFB or negedge RESETB) begin
     if (!RESETB) begin

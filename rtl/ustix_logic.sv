@@ -415,7 +415,6 @@ module ustix_logic (
       .failed             (sequence_failed)
   );
 
-  /* verilator lint_off PINCONNECTEMPTY */
   calibration u_calibration (
       .CKFB          (CKFB),
       .RESETB        (RESETB),
@@ -430,7 +429,6 @@ module ustix_logic (
       .coarse_dither (coarse_dither_q),
       .gain          (gain),
       .tdc_preset    (loop_config.tdc),
-      .busy          (),
       .done          (calibration_done),
       .failed        (calibration_failed),
       .band_trial    (band_trial),
@@ -443,7 +441,6 @@ module ustix_logic (
       .gain_span     (gain_span),
       .centre        (centre)
   );
-  /* verilator lint_on PINCONNECTEMPTY */
 
   assign kp       = calibrated ? kp_calibrated  : loop_config.kp;
   assign ki       = calibrated ? ki_calibrated  : loop_config.ki;
