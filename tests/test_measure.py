@@ -257,3 +257,116 @@ def test_missing_or_garbled_raw_fails(tmp_path):
     headless.write_text(RAW.replace("Values:\n", ""))
     with pytest.raises(MeasureError):
         measure.read_raw_last(headless)
+
+
+# ----------------------------------------------------------------------------
+# Interval frequency and lagged gain
+# ----------------------------------------------------------------------------
+
+def test_cycle_phase_interpolates_between_edges():
+    edges = np.array([1.0, 2.0, 4.0, 5.0])
+    assert measure.cycle_phase(edges, [1.0, 1.5, 3.0, 5.0]) == pytest.approx([0.0, 0.5, 1.5, 3.0])
+    with pytest.raises(MeasureError):
+        measure.cycle_phase(edges, [0.5])
+    with pytest.raises(MeasureError):
+        measure.cycle_phase(edges[::-1], [2.0])
+
+
+def test_interval_frequencies_follow_a_stepped_clock():
+    # 700 MHz for 10 ns, then 710 MHz for 10 ns
+    rate = np.where(np.arange(0, 20e-9, 1e-13) < 10e-9, 700e6, 710e6)
+    phase = np.cumsum(rate) * 1e-13
+    time = np.arange(0, 20e-9, 1e-13)
+    edges = np.interp(np.arange(1, int(phase[-1])), phase, time)
+    found = measure.interval_frequencies(edges, [2e-9, 10e-9, 18e-9])
+    assert found == pytest.approx([700e6, 710e6], rel=1e-4)
+    with pytest.raises(MeasureError):
+        measure.interval_frequencies(edges, [10e-9, 2e-9])
+    with pytest.raises(MeasureError):
+        measure.interval_frequencies(edges, [2e-9])
+
+
+def test_lagged_gain_separates_the_cycles():
+    generator = np.random.default_rng(3)
+    codes = generator.choice([-8.0, 8.0], 40)
+    previous = np.concatenate([[0.0], codes[:-1]])
+    values = 730e6 + 80e3 * codes + 30e3 * previous
+    same, later = measure.lagged_gain(codes, values, lags=2)
+    assert same == pytest.approx(80e3, rel=1e-6)
+    assert later == pytest.approx(30e3, rel=1e-6)
+    # the lags swapped give the gains swapped
+    swapped = 730e6 + 30e3 * codes + 80e3 * previous
+    assert measure.lagged_gain(codes, swapped)[0] == pytest.approx(30e3, rel=1e-6)
+    # a falling response reads negative
+    assert measure.lagged_gain(codes, 730e6 - 80e3 * codes)[0] == pytest.approx(-80e3, rel=1e-6)
+
+
+def test_lagged_gain_refuses_flat_or_garbled_codes():
+    with pytest.raises(MeasureError):
+        measure.lagged_gain(np.full(20, 5.0), np.arange(20.0))
+    with pytest.raises(MeasureError):
+        measure.lagged_gain([1.0, -1.0, 1.0], [1.0, 2.0, 3.0])
+    codes = np.tile([1.0, -1.0, -1.0, 1.0], 5)
+    values = codes.copy()
+    values[3] = np.nan
+    with pytest.raises(MeasureError):
+        measure.lagged_gain(codes, values)
+
+
+# ----------------------------------------------------------------------------
+# Divider cycles
+# ----------------------------------------------------------------------------
+
+def test_divider_cycles_count_clock_edges_and_delay():
+    clock = np.arange(60) * 1.4e-9
+    launch = [3, 10, 15, 23, 29]
+    divider = clock[launch] + 0.3e-9
+    counts, delays = measure.divider_cycles(clock, divider)
+    assert list(counts) == [7, 5, 8, 6]
+    assert delays == pytest.approx(np.full(5, 0.3e-9))
+    # a divider edge on the clock edge itself belongs to the edge before
+    counts, _ = measure.divider_cycles(clock, clock[launch])
+    assert list(counts) == [7, 5, 8, 6]
+
+
+def test_divider_cycles_refuse_short_or_disordered_trains():
+    clock = np.arange(20) * 1.4e-9
+    with pytest.raises(MeasureError):
+        measure.divider_cycles(clock, [3e-9])
+    with pytest.raises(MeasureError):
+        measure.divider_cycles(clock, [9e-9, 3e-9])
+
+
+# ----------------------------------------------------------------------------
+# TDC thresholds and delay tables
+# ----------------------------------------------------------------------------
+
+def test_skew_thresholds_of_a_known_transfer():
+    skews = np.arange(-200e-12, 201e-12, 10e-12)
+    counts = np.clip(np.floor((skews + 105e-12) / 30e-12) + 0, 0, 7)
+    thresholds = measure.skew_thresholds(skews, counts, 7)
+    assert thresholds[0] == pytest.approx(-75e-12, abs=1e-15)
+    assert np.diff(thresholds) == pytest.approx(np.full(6, 30e-12), abs=10e-12)
+    # the sweep in the other order gives the same thresholds
+    assert measure.skew_thresholds(skews[::-1], counts[::-1], 7) == pytest.approx(thresholds)
+
+
+def test_skew_thresholds_refuse_a_sweep_that_misses_a_level():
+    skews = np.arange(-50e-12, 51e-12, 10e-12)
+    with pytest.raises(MeasureError):
+        measure.skew_thresholds(skews, np.clip(np.round(skews / 30e-12) + 2, 0, 7), 7)
+    with pytest.raises(MeasureError):
+        measure.skew_thresholds(skews, np.full(skews.size, 2.5), 7)
+
+
+def test_superposed_table_adds_bit_weights():
+    weights = [1.0, 2.1, 3.9, 8.0]
+    delays = {0: 100.0}
+    delays.update({1 << bit: 100.0 + weight for bit, weight in enumerate(weights)})
+    table = measure.superposed_table(delays, 4)
+    assert table[0] == 100.0
+    assert table[5] == pytest.approx(100.0 + 1.0 + 3.9)
+    assert table[15] == pytest.approx(100.0 + sum(weights))
+    del delays[4]
+    with pytest.raises(MeasureError):
+        measure.superposed_table(delays, 4)

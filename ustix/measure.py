@@ -234,3 +234,134 @@ def inl(codes, values):
         raise MeasureError("end points are equal")
     line = values[0] + step * (codes - codes[0])
     return (values - line) / step
+
+
+# ----------------------------------------------------------------------------
+# Frequency over fixed intervals and its response to a code
+# ----------------------------------------------------------------------------
+
+def cycle_phase(edges, instants):
+    """Cycles of a clock elapsed at each instant, counted from its first edge.
+
+    Between two edges the phase is interpolated linearly, so an instant
+    outside the edges cannot be placed.
+    """
+    edges = np.asarray(edges, dtype=float)
+    instants = np.asarray(instants, dtype=float)
+    if edges.ndim != 1 or edges.size < 2:
+        raise MeasureError("need two edges or more")
+    if not (np.all(np.isfinite(edges)) and np.all(np.isfinite(instants))):
+        raise MeasureError("an edge or instant is not finite")
+    if np.any(np.diff(edges) <= 0):
+        raise MeasureError("edges are not in order")
+    if np.any(instants < edges[0]) or np.any(instants > edges[-1]):
+        raise MeasureError("an instant lies outside the edges")
+    index = np.clip(np.searchsorted(edges, instants, side="right") - 1, 0, edges.size - 2)
+    return index + (instants - edges[index]) / (edges[index + 1] - edges[index])
+
+
+def interval_frequencies(edges, bounds):
+    """Mean frequency of a clock over each interval between successive bounds."""
+    bounds = np.asarray(bounds, dtype=float)
+    if bounds.ndim != 1 or bounds.size < 2 or np.any(np.diff(bounds) <= 0):
+        raise MeasureError("interval bounds must rise, two or more")
+    phase = cycle_phase(edges, bounds)
+    return np.diff(phase) / np.diff(bounds)
+
+
+def lagged_gain(codes, values, lags=2):
+    """Least-squares gains of values[k] on codes[k], codes[k-1], ... codes[k-lags+1].
+
+    Returns one gain a lag, same cycle first. The first lags-1 values have no
+    full history and are not used.
+    """
+    codes = np.asarray(codes, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if codes.ndim != 1 or codes.shape != values.shape:
+        raise MeasureError("codes and values differ in shape")
+    if not (np.all(np.isfinite(codes)) and np.all(np.isfinite(values))):
+        raise MeasureError("a code or value is not finite")
+    if lags < 1 or codes.size < lags + 4:
+        raise MeasureError(f"{codes.size} points are too few for {lags} lags")
+    rows = codes.size - lags + 1
+    columns = [codes[lags - 1 - lag:lags - 1 - lag + rows] for lag in range(lags)]
+    matrix = np.column_stack(columns + [np.ones(rows)])
+    if np.linalg.matrix_rank(matrix) < lags + 1:
+        raise MeasureError("the codes do not vary enough to tell the lags apart")
+    solution, *_ = np.linalg.lstsq(matrix, values[lags - 1:], rcond=None)
+    return solution[:lags]
+
+
+# ----------------------------------------------------------------------------
+# Divider cycles
+# ----------------------------------------------------------------------------
+
+def divider_cycles(clock_edges, divider_edges):
+    """Clock edges in each divider cycle, and each divider edge's delay from its clock edge.
+
+    The launching clock edge of a divider edge is the last one before it, so
+    the clock-to-output delay must stay below one clock period.
+    """
+    clock = np.asarray(clock_edges, dtype=float)
+    divider = np.asarray(divider_edges, dtype=float)
+    if clock.size < 2 or divider.size < 2:
+        raise MeasureError("need two clock edges and two divider edges or more")
+    if np.any(np.diff(clock) <= 0) or np.any(np.diff(divider) <= 0):
+        raise MeasureError("edges are not in order")
+    divider = divider[divider > clock[0]]
+    if divider.size < 2:
+        raise MeasureError("fewer than two divider edges after the first clock edge")
+    launch = np.searchsorted(clock, divider, side="left") - 1
+    return np.diff(launch), divider - clock[launch]
+
+
+# ----------------------------------------------------------------------------
+# TDC transfer
+# ----------------------------------------------------------------------------
+
+def skew_thresholds(skews, counts, levels):
+    """Skew at which the count first reaches k, for k = 1 .. levels.
+
+    Each threshold lies midway between the largest skew read below k and the
+    smallest read at or above it, so the sweep must cross every level.
+    """
+    skews = np.asarray(skews, dtype=float)
+    counts = np.asarray(counts, dtype=float)
+    if skews.ndim != 1 or skews.shape != counts.shape or skews.size < 2:
+        raise MeasureError("skews and counts differ in shape or are too few")
+    if not (np.all(np.isfinite(skews)) and np.all(np.isfinite(counts))):
+        raise MeasureError("a skew or count is not finite")
+    if np.any(counts != np.round(counts)) or np.any(counts < 0) or np.any(counts > levels):
+        raise MeasureError(f"a count is not a whole number within 0 to {levels}")
+    result = []
+    for level in range(1, levels + 1):
+        below = skews[counts < level]
+        above = skews[counts >= level]
+        if below.size == 0 or above.size == 0:
+            raise MeasureError(f"the sweep does not cross count {level}")
+        result.append(0.5 * (below.max() + above.min()))
+    return np.array(result)
+
+
+# ----------------------------------------------------------------------------
+# Binary-weighted delay tables
+# ----------------------------------------------------------------------------
+
+def superposed_table(delays, bits):
+    """Delay of every code from the zero code and the codes with one bit set.
+
+    delays maps codes to measured delays and must hold 0 and every 2**bit.
+    Each bit adds its own measured weight, which is how a cascade of
+    switched loads behaves to first order.
+    """
+    needed = [0] + [1 << bit for bit in range(bits)]
+    missing = [code for code in needed if code not in delays]
+    if missing:
+        raise MeasureError(f"no delay for codes {missing}")
+    values = [delays[code] for code in needed]
+    if not all(np.isfinite(value) for value in values):
+        raise MeasureError("a delay is not finite")
+    weights = np.array([delays[1 << bit] - delays[0] for bit in range(bits)])
+    codes = np.arange(1 << bits)
+    ones = (codes[:, None] >> np.arange(bits)[None, :]) & 1
+    return delays[0] + ones @ weights

@@ -1,0 +1,172 @@
+# ============================================================================
+# test_blocks.py  Known answers for the trimmed pass's measurements
+# ============================================================================
+
+import numpy as np
+import pytest
+
+from model import params as model_params
+from ustix import blocks
+from ustix.measure import MeasureError
+
+
+def band_tables(centres, slope=110e3):
+    return {band: {code: centre + slope * (code - 512) for code in blocks.DCO_CODES}
+            for band, centre in enumerate(centres)}
+
+
+CENTRES = [420e6 * 1.056**band for band in range(16)]
+
+
+# ----------------------------------------------------------------------------
+# Bands and FINE
+# ----------------------------------------------------------------------------
+
+def test_the_band_nearest_the_target_is_picked_from_either_side():
+    tables = band_tables(CENTRES)
+    assert blocks.pick_band(tables, CENTRES[9] + 1e6) == 9
+    assert blocks.pick_band(tables, CENTRES[9] - 1e6) == 9
+    assert blocks.pick_band(tables, 0.5 * (CENTRES[9] + CENTRES[10]) + 1e6) == 10
+    with pytest.raises(blocks.BenchError):
+        blocks.pick_band(tables, 3e9)
+
+
+def test_reach_bands_cover_600_to_800_mhz_only():
+    tables = band_tables(CENTRES)
+    bands = blocks.reach_bands(tables)
+    assert bands == sorted(bands)
+    for band in bands:
+        assert tables[band][blocks.FINE_TOP] >= blocks.BAND_LOW
+        assert tables[band][0] <= blocks.BAND_HIGH
+    assert 0 not in bands and 15 not in bands
+    with pytest.raises(blocks.BenchError):
+        blocks.reach_bands(band_tables([100e6] * 16))
+
+
+def test_fine_code_on_a_known_line_and_out_of_reach():
+    table = {0: 700e6, 512: 756.32e6, 1023: 812.53e6}
+    assert blocks.fine_at(table, 730e6) == pytest.approx(273, abs=1)
+    with pytest.raises(blocks.BenchError):
+        blocks.fine_at(table, 850e6)
+    with pytest.raises(blocks.BenchError):
+        blocks.fine_at({0: 800e6, 512: 760e6, 1023: 700e6}, 750e6)
+
+
+def test_gain_codes_swing_either_side_and_repeat_by_seed():
+    codes = blocks.gain_codes(560, cycles=40)
+    assert set(codes) == {552, 568}
+    assert codes == blocks.gain_codes(560, cycles=40)
+    assert codes != blocks.gain_codes(560, cycles=40, seed=8)
+
+
+def test_segment_frequencies_and_a_short_segment():
+    # phase-continuous clock: 700 MHz to 5 ns, then 720 MHz
+    cycles = np.arange(8)
+    first = cycles[cycles / 700e6 <= 5e-9] / 700e6
+    later = 5e-9 + (np.arange(1, 9) - (5e-9 * 700e6 % 1)) / 720e6
+    edges = np.concatenate([first, later])
+    found = blocks.segment_frequencies(edges, [0.0, 5e-9], 4e-9, 1e-9)
+    assert found == pytest.approx([700e6, 720e6], rel=1e-9)
+    with pytest.raises(MeasureError):
+        blocks.segment_frequencies(edges, [5e-9], 20e-9, 0.5e-9)
+
+
+def test_phase_spacing_reads_each_phase_error():
+    period = 1 / 730e6
+    p0 = np.arange(20) * period
+    offsets = np.array([0.0, 1e-12, -2e-12, 0.0, 3e-12, 0.0, -1e-12, 0.5e-12])
+    edges = [p0 + k * period / 8 + offsets[k] for k in range(8)]
+    assert blocks.phase_spacing(edges, 0.0, 20 * period) == pytest.approx(offsets, abs=1e-16)
+    with pytest.raises(MeasureError):
+        blocks.phase_spacing([p0[:2]] + edges[1:], 0.0, 20 * period)
+
+
+# ----------------------------------------------------------------------------
+# DTC tables
+# ----------------------------------------------------------------------------
+
+def dtc_delays(period=1 / 730e6, coarse_error=0.0, weights=None):
+    weights = weights or [1.2e-12 * 2**bit for bit in range(8)]
+    codes = blocks.dtc_codes()[blocks.DTC_SETTLE:]
+    delays = []
+    for csel, fsel in codes:
+        fine = sum(weight for bit, weight in enumerate(weights) if fsel >> bit & 1)
+        error = coarse_error if csel == 5 else 0.0
+        delays.append(520e-12 + csel * period / 8 + fine + error)
+    return codes, delays
+
+
+def test_dtc_tables_from_a_known_stage():
+    period = 1 / 730e6
+    codes, delays = dtc_delays(period, coarse_error=3e-12)
+    tables = blocks.dtc_tables(codes, delays, period)
+    assert tables["offset"] == pytest.approx(520e-12)
+    assert tables["step"] == pytest.approx(1.2e-12)
+    assert tables["fine"][200] == pytest.approx(240e-12)
+    assert tables["coarse_errors"][5] == pytest.approx(3e-12)
+    assert tables["coarse_errors"][6] == pytest.approx(0.0, abs=1e-18)
+    assert tables["superposition_error"] == pytest.approx(0.0, abs=1e-18)
+
+
+def test_a_short_fine_bit_shows_in_the_table():
+    weights = [1.2e-12 * 2**bit for bit in range(8)]
+    weights[7] *= 0.5
+    codes, delays = dtc_delays(weights=weights)
+    tables = blocks.dtc_tables(codes, delays, 1 / 730e6)
+    assert tables["fine"][128] == pytest.approx(76.8e-12)
+    assert tables["fine"][127] > tables["fine"][128]
+
+
+def test_dtc_tables_refuse_a_missing_code():
+    codes, delays = dtc_delays()
+    with pytest.raises(MeasureError):
+        blocks.dtc_tables(codes[:5] + codes[6:], delays[:5] + delays[6:], 1 / 730e6)
+    with pytest.raises(MeasureError):
+        blocks.dtc_tables(codes[:-3], delays[:-3], 1 / 730e6)
+
+
+# ----------------------------------------------------------------------------
+# Parameters
+# ----------------------------------------------------------------------------
+
+def pass_result():
+    period = 1 / 730e6
+    codes, delays = dtc_delays(period)
+    tables = band_tables(CENTRES)
+    return {
+        "tables": tables,
+        "band": 9,
+        "spacing": {band: np.zeros(8) for band in range(16)},
+        "realised_gain": 0.92,
+        "top": {"clock_to_output": 190e-12},
+        "dtc": blocks.dtc_tables(codes, delays, period),
+        "tdc": {"thresholds": (np.arange(14) - 6.5) * 32e-12},
+    }
+
+
+def test_parameters_carry_the_measured_keys():
+    params = blocks.parameters("typical", pass_result())
+    assert params["dco"]["realised_gain"] == pytest.approx(0.92)
+    assert params["mmd"]["clock_to_output_ps"] == pytest.approx(190.0)
+    assert params["dtc"]["fine_ps"][255] == pytest.approx(306.0)
+    assert blocks.tdc_step(params) == pytest.approx(32e-12)
+    assert set(params["dco"]["bands"]) == {str(band) for band in blocks.reach_bands(pass_result()["tables"])}
+
+
+def test_garbled_measurements_fail_the_parameters():
+    result = pass_result()
+    result["tdc"]["thresholds"] = result["tdc"]["thresholds"][::-1]
+    with pytest.raises(model_params.ParamsError):
+        blocks.parameters("typical", result)
+    result = pass_result()
+    result["realised_gain"] = float("nan")
+    with pytest.raises(model_params.ParamsError):
+        blocks.parameters("typical", result)
+
+
+def test_unknown_or_unordered_parts_fail_before_any_run():
+    env = {"corner": "typical"}
+    with pytest.raises(blocks.BenchError):
+        blocks.run_pass(env, 730e6, parts=("dco", "pll"))
+    with pytest.raises(blocks.BenchError):
+        blocks.run_pass(env, 730e6, parts=("top",))

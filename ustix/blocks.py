@@ -1,0 +1,784 @@
+# ============================================================================
+# blocks.py  Trimmed pass over the blocks at one corner
+# ============================================================================
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from ustix import measure
+
+ROOT = Path(__file__).resolve().parent.parent
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from model import params as model_params  # noqa: E402
+
+PARTS = ("dco", "top", "dtc", "tdc")
+
+# ----------------------------------------------------------------------------
+# Run settings
+# ----------------------------------------------------------------------------
+
+F_REF          = 100e6
+STEPS_PER_DCO  = 50               # trap steps a DCO cycle
+EDGE           = 50e-12           # code source edges before the kit buffers
+REF_EDGE       = 150e-12          # reference source rise and fall
+POWER_RAMP     = 2e-9             # supply rise of the power-up run
+POWER_RUN      = 10e-9            # power-up run that gives the latches' state
+FINE_TOP       = 1023
+MIDDLE_BAND    = 8
+MIDDLE_FINE    = 512
+
+# DCO runs: every band at FINE 512, then the reach bands at three codes
+DCO_SEGMENT    = 5e-9
+DCO_SETTLE     = 1.5e-9
+DCO_CODES      = (0, MIDDLE_FINE, FINE_TOP)
+BAND_HOLD      = 1                # segments a band is held before it is read
+BAND_LOW       = 555e6            # FINE 512 of the bands that may reach 600 to 800 MHz
+BAND_HIGH      = 870e6
+
+# Top-level run: FINE stepped at the reference rate around the preset
+GAIN_CYCLES    = 14
+GAIN_SWING     = 8                # FINE codes either side of the centre
+GAIN_SEED      = 7
+MODULI         = (7, 5, 10, 6, 9, 8, 7)
+MODULUS_HOLD   = 2                # reference cycles a modulus is held
+
+# DTC run: ideal phases and DIV at the target frequency
+DTC_MODULUS    = 5
+DTC_DIV_DELAY  = 0.25             # DIV after its launching P0 edge, in DCO periods
+DTC_PHASE_EDGE = 40e-12
+DTC_SETTLE     = 2                # DIV cycles before the first one read
+FSEL_BITS      = 8
+CSEL_CODES     = 16
+
+# TDC run: one skew a reference cycle
+TDC_SKEW_SPAN  = 330e-12
+TDC_SKEW_STEP  = 15e-12
+TDC_LEVELS     = 14
+TDC_READ       = 8e-9             # Q read after each FB edge, past the retiming rank
+TDC_HIGH       = 4e-9             # FB high time, as the DTC output
+
+
+class BenchError(RuntimeError):
+    """A simulation that failed or gave nothing to measure."""
+
+
+# ----------------------------------------------------------------------------
+# Environment and simulator
+# ----------------------------------------------------------------------------
+
+def environment():
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError("not set: " + ", ".join(missing))
+    env = {name: os.environ[name] for name in names}
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not Path(env[name]).is_file():
+            raise BenchError(f"{name} names no file")
+    env["vdd"] = float(env["SIGNOFF_VDD"])
+    env["dir"] = Path(env["SIGNOFF_DIR"])
+    env["corner"] = env["SIGNOFF_CORNER"]
+    return env
+
+
+# The kit's ngspice settings, for runs that signoff does not start itself
+SPICEINIT = ["set ngbehavior=hsa", "set ng_nomodcheck"]
+
+
+def fatal(line):
+    """A log line that voids a run.
+
+    The kit's poly resistors overflow a power in their body-effect source
+    on the first Newton step of an operating point, which ngspice reports
+    as an error and then recovers from, so that message alone is let pass.
+    """
+    text = line.strip().lower()
+    if text.startswith("error") and "out of range for ^" in text:
+        return False
+    return (text.startswith(("error", "fatal")) or "simulation interrupted" in text
+            or "timestep too small" in text or "could not find" in text)
+
+
+def ngspice(env, name, lines):
+    init = env["dir"] / ".spiceinit"
+    if not init.exists():
+        init.write_text("\n".join(SPICEINIT) + "\n")
+    path = env["dir"] / f"{name}.sp"
+    log = env["dir"] / f"{name}.log"
+    path.write_text("\n".join(lines) + "\n")
+    result = subprocess.run(
+        ["ngspice", "-b", path.name, "-o", log.name],
+        cwd=env["dir"], stdin=subprocess.DEVNULL, capture_output=True, text=True,
+    )
+    text = log.read_text(errors="replace") if log.exists() else ""
+    failed = result.returncode != 0 or any(fatal(line) for line in text.splitlines())
+    if failed:
+        tail = "\n".join(text.splitlines()[-20:])
+        raise BenchError(f"ngspice failed on {name} (exit {result.returncode}):\n{tail}\n{result.stderr[-2000:]}")
+    return text
+
+
+def control(commands, xspice=False):
+    lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    if xspice:
+        # XSPICE devices otherwise cut trtol to 1 and double the time points
+        lines.append("set xtrtol=7")
+    return lines + commands + [".endc", ".end"]
+
+
+def transient(stop, step, start=0.0, uic=False, options="klu"):
+    """Trapezoidal run to a little past stop, with step as the largest step.
+
+    A stop time on a whole number of largest steps left ngspice a last step
+    of about 1e-23 s at the slow corner, which failed as "timestep too small"
+    after the whole run; stopping 0.37 of a step later avoids that step.
+    """
+    return [f".options method=trap {options}".rstrip(),
+            f".tran {step:.4e} {stop + 0.37 * step:.6e} {start:.6e} {step:.4e}" + (" uic" if uic else "")]
+
+
+def written(env, name, columns):
+    data = measure.read_wrdata(env["dir"] / f"{name}.dat")
+    missing = [column for column in columns if column not in data]
+    if missing:
+        raise BenchError(f"{name}.dat lacks {', '.join(missing)}")
+    return data
+
+
+# ----------------------------------------------------------------------------
+# Buses and code sources
+# ----------------------------------------------------------------------------
+
+BUSES = {
+    "band": 4,
+    "fine": 10,
+    "m":    4,
+    "csel": 4,
+    "fsel": 8,
+    "sync": 1,
+}
+DEFAULTS = {"band": MIDDLE_BAND, "fine": MIDDLE_FINE, "m": 10, "csel": 0, "fsel": 0, "sync": 0}
+
+
+def bus(name, width=None):
+    width = BUSES[name] if width is None else width
+    if width == 1:
+        return [name]
+    return [f"{name}{bit}" for bit in range(width - 1, -1, -1)]
+
+
+def code_sources(schedule, vdd, suffix="_d", names=None):
+    """PWL sources on the code nets from a list of (start, {bus: value})."""
+    lines = []
+    for name, width in BUSES.items():
+        if names is not None and name not in names:
+            continue
+        for position, net in enumerate(bus(name)):
+            bit = width - 1 - position
+            points = []
+            level_before = None
+            for start, codes in schedule:
+                level = vdd * ((dict(DEFAULTS, **codes)[name] >> bit) & 1)
+                if level_before is None:
+                    points.append((0.0, level))
+                elif level != level_before:
+                    points += [(start, level_before), (start + EDGE, level)]
+                level_before = level
+            if len(points) == 1:
+                lines.append(f"V_{net} {net}{suffix} 0 {points[0][1]:.4f}")
+                continue
+            text = " ".join(f"{t:.6e} {v:.4f}" for t, v in points)
+            lines.append(f"V_{net} {net}{suffix} 0 PWL({text})")
+    return lines
+
+
+# ----------------------------------------------------------------------------
+# Start state: bias and DCO from their operating point, ring on one side
+# ----------------------------------------------------------------------------
+
+def ring_ic(env):
+    """The ring held on one side, so that it starts at once."""
+    return [f".ic v(xtop.p{k})={env['vdd'] if k in (0, 5, 6, 7) else 0.0:.3f}" for k in range(8)]
+
+
+def operating_point(env, name, lines):
+    """Node voltages from an operating point, read from ngspice's print."""
+    text = ngspice(env, name, lines + [".options klu", ".op"] + control(["run", "print all"]))
+    values = {}
+    for line in text.splitlines():
+        match = re.match(r"^(xtop\.[\w.]+) = ([-+0-9.eE]+)$", line.strip())
+        if match:
+            values[match.group(1)] = float(match.group(2))
+    if "xtop.ibias" not in values or "xtop.xdco.vbp" not in values:
+        raise BenchError(f"the operating point {name} printed no bias node")
+    return values
+
+
+def dco_state(env, band, fine):
+    """.ic lines for the bias and DCO alone, under the names of the loop.
+
+    The ring's operating point is its balanced state, so the ring nodes are
+    replaced by one side of the oscillation.
+    """
+    codes = dict(DEFAULTS, band=band, fine=fine)
+    sources = [
+        f"V_{net} {net} 0 {env['vdd'] * ((codes[name] >> (BUSES[name] - 1 - position)) & 1):.4f}"
+        for name in ("band", "fine") for position, net in enumerate(bus(name))
+    ]
+    lines = [
+        "* start state of bias and DCO",
+        f".include {env['SIGNOFF_HEADER']}",
+        f".include {env['SIGNOFF_NETLIST']}",
+        ".subckt start VDD VSS",
+        "Xbias VDD VSS IBIAS IDAC bias",
+        "Xdco  VDD VSS IBIAS IDAC " + " ".join(bus("band") + bus("fine"))
+        + " " + " ".join(f"P{k}" for k in range(7, -1, -1)) + " dco",
+        *sources,
+        ".ends",
+        "Vdd VDD 0 {vdd}",
+        "Xtop VDD 0 start",
+    ]
+    skip = {f"xtop.{net}" for name in ("band", "fine") for net in bus(name)}
+    skip |= {f"xtop.p{k}" for k in range(8)}
+    values = operating_point(env, "start_dco", lines)
+    return [f".ic v({node})={value:.5f}" for node, value in sorted(values.items()) if node not in skip] + ring_ic(env)
+
+
+def power_state(env, band, fine):
+    """Node voltages of the whole top level shortly after its supplies rise.
+
+    The latches of the divider, DTC and TDC leave ngspice without a direct
+    operating point of the whole top level at some corners, so their state
+    comes from a power-up instead: supplies and codes ramp from zero in
+    POWER_RAMP and every node is saved after POWER_RUN. The bias is still
+    far from settled by then; its nodes and the DCO's come from their own
+    operating point instead (dco_state).
+    """
+    codes = dict(DEFAULTS, band=band, fine=fine)
+    lines = ["* power-up of the top level"] + loop_top(env, [], ramp=POWER_RAMP)
+    lines += [
+        f"V_{net} {net}_d 0 PWL(0 0 {POWER_RAMP:.4e} "
+        f"{env['vdd'] * ((codes[name] >> (BUSES[name] - 1 - position)) & 1):.4f})"
+        for name in BUSES for position, net in enumerate(bus(name))
+    ]
+    step = 1 / (1.0e9 * STEPS_PER_DCO)
+    lines += transient(POWER_RUN, step, start=POWER_RUN - 10 * step, uic=True)
+    lines += control(["run", "set filetype=ascii", "write power.raw"])
+    ngspice(env, "power", lines)
+    state = measure.read_raw_last(env["dir"] / "power.raw")
+    # kit cells' own internal nodes carry a '#' and are left to the solver
+    return {node: value for node, value in state.items() if node.startswith("xtop.") and "#" not in node}
+
+
+def loop_state(env, band, fine):
+    """.ic lines for every node of the top level that later runs start from.
+
+    Bias and DCO (with the ring on one side) from their own operating point,
+    every other node from the power-up. Without uic, ngspice holds each of
+    these nodes during the operating point and releases them at the first
+    time point, so the operating point only solves the kit cells' internal
+    nodes and converges at once at every corner.
+    """
+    held = {}
+    for line in dco_state(env, band, fine):
+        match = re.match(r"^\.ic v\(([\w.]+)\)=([-+0-9.eE]+)$", line)
+        if not match:
+            raise BenchError(f"unreadable start line {line!r}")
+        held[match.group(1)] = float(match.group(2))
+    powered = power_state(env, band, fine)
+    for node in ("xtop.xmmd", "xtop.xdtc", "xtop.xtdc"):
+        if not any(name.startswith(node + ".") for name in powered):
+            raise BenchError(f"the power-up state holds no node of {node}")
+    state = dict(powered, **held)
+    return [f".ic v({node})={value:.5f}" for node, value in sorted(state.items())]
+
+
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
+
+def reference_source(edges, vdd_name="{vdd}"):
+    """Reference source from its rising-edge times, through 50 ohm.
+
+    An empty list gives a steady 100 MHz clock from time zero.
+    """
+    if not len(edges):
+        period = 1 / F_REF
+        return [f"Vref refsrc 0 PULSE(0 {vdd_name} 0 {REF_EDGE:.3e} {REF_EDGE:.3e} "
+                f"{0.5 * period - REF_EDGE:.6e} {period:.6e})", "Rref refsrc REF 50"]
+    points = [(0.0, "0")]
+    for edge in edges:
+        start = edge - 0.5 * REF_EDGE
+        high = 0.5 / F_REF
+        points += [(start, "0"), (start + REF_EDGE, vdd_name),
+                   (start + high, vdd_name), (start + high + REF_EDGE, "0")]
+    text = " ".join(f"{t:.7e} {v}" for t, v in points)
+    return [f"Vref refsrc 0 PWL({text})", "Rref refsrc REF 50"]
+
+
+def loop_top(env, reference, ramp=None):
+    """The analog top level, the reference through 50 ohm, loads on the outputs.
+
+    reference holds the reference's rising edges at the source. With ramp,
+    both supplies rise from zero over that time.
+    """
+    supply = "{vdd}" if ramp is None else f"PWL(0 0 {ramp:.4e} {{vdd}})"
+    codes = [f"{net}_d" for name in BUSES for net in bus(name)]
+    q = [f"q{bit}_d" for bit in range(13, -1, -1)]
+    return [
+        f".include {env['SIGNOFF_HEADER']}",
+        f".include {env['SIGNOFF_NETLIST']}",
+        f".include {ROOT / 'blocks' / 'ustix_top.spice'}",
+        "",
+        "* supplies: analog blocks on VDD, kit buffers on VDDL",
+        f"Vdd  VDD  0 {supply}",
+        f"Vddl VDDL 0 {supply}",
+        "",
+        "Xtop VDD VDDL 0 REF OUTP OUTN ckfb_d " + " ".join(codes + q) + " ustix_top",
+        "Cload_p OUTP 0 100f",
+        "Cload_n OUTN 0 100f",
+        "",
+        *reference_source(reference),
+        "",
+    ]
+
+
+def dco_top(env):
+    """Bias and DCO with the phase loads that the loop puts on them."""
+    return [
+        f".include {env['SIGNOFF_HEADER']}",
+        f".include {env['SIGNOFF_NETLIST']}",
+        "Vdd  VDD  0 {vdd}",
+        "Vddl VDDL 0 {vdd}",
+        ".subckt start VDD VDDL VSS " + " ".join(f"{net}_d" for name in ("band", "fine") for net in bus(name)),
+        "Xbias VDD VSS IBIAS IDAC bias",
+        "Xdco  VDD VSS IBIAS IDAC " + " ".join(bus("band") + bus("fine"))
+        + " " + " ".join(f"P{k}" for k in range(7, -1, -1)) + " dco",
+        *[f"Xb_{net} {net}_d VSS VSS VDDL VDDL {net} sky130_fd_sc_hd__buf_2"
+          for name in ("band", "fine") for net in bus(name)],
+        "* the divider, DTC and output buffer inputs",
+        *[f"Xrx{k} VDD VSS P{k} rx{k} phase_rx" for k in range(8)],
+        "Xrx_mmd VDD VSS P0 rx_mmd phase_rx",
+        "Xrx_outp VDD VSS P0 rx_outp phase_rx",
+        "Xrx_outn VDD VSS P4 rx_outn phase_rx",
+        *[f"Cw_p{k} P{k} VSS 5f" for k in range(8)],
+        ".ends",
+        "Xtop VDD VDDL 0 " + " ".join(f"{net}_d" for name in ("band", "fine") for net in bus(name)) + " start",
+    ]
+
+
+# ----------------------------------------------------------------------------
+# DCO: every band at three FINE codes
+# ----------------------------------------------------------------------------
+
+def dco_deck(env, ic, name, segments, length):
+    """One DCO run over (band, FINE) segments; returns every phase's edges."""
+    schedule = [(index * length, {"band": band, "fine": fine}) for index, (band, fine) in enumerate(segments)]
+    # a little past the last segment, so that its end lies between edges
+    stop = len(segments) * length + 2e-9
+    phases = [f"v(xtop.p{k})" for k in range(8)]
+    lines = [f"* DCO {name}"] + dco_top(env)
+    lines += code_sources(schedule, env["vdd"], names=("band", "fine"))
+    lines += ic + [".save " + " ".join(phases)]
+    lines += transient(stop, 1 / (1.2e9 * STEPS_PER_DCO))
+    lines += control(["run", f"wrdata {name}.dat " + " ".join(phases)])
+    ngspice(env, name, lines)
+    data = written(env, name, phases)
+    return [measure.crossings(data["time"], data[phase], env["vdd"] / 2) for phase in phases]
+
+
+def dco_run(env, ic):
+    """Band tables at FINE 0, 512 and 1023, and the phase spacing at FINE 512.
+
+    A first run steps through every band at FINE 512 to find the bands that
+    reach 600 to 800 MHz. A band step leaves the frequency creeping for
+    tens of nanoseconds (0.75% over 5 ns in band 13 at FINE 1023), so the
+    second run holds each of those bands for a long first segment before
+    its three FINE codes are read.
+    """
+    sweep = [(band, MIDDLE_FINE) for band in range(16)]
+    edges = dco_deck(env, ic, "bands", [sweep[0]] + sweep, DCO_SEGMENT)
+    starts = [(index + 1) * DCO_SEGMENT for index in range(16)]
+    middles = segment_frequencies(edges[0], starts, DCO_SEGMENT, DCO_SETTLE)
+    swept = {band: frequency for band, frequency in enumerate(middles)}
+    bands = [band for band, frequency in swept.items() if BAND_LOW <= frequency <= BAND_HIGH]
+    if not bands:
+        raise BenchError("no band reaches 600 to 800 MHz")
+
+    segments, reads = [], []
+    for band in bands:
+        segments += [(band, 0)] * (BAND_HOLD + 1) + [(band, MIDDLE_FINE), (band, FINE_TOP)]
+        reads += [len(segments) - 3, len(segments) - 2, len(segments) - 1]
+    edges = dco_deck(env, ic, "fine", segments, DCO_SEGMENT)
+    starts = [index * DCO_SEGMENT for index in reads]
+    frequencies = segment_frequencies(edges[0], starts, DCO_SEGMENT, DCO_SETTLE)
+    tables = {band: {} for band in bands}
+    spacing = {}
+    for index, start, frequency in zip(reads, starts, frequencies):
+        band, fine = segments[index]
+        tables[band][fine] = frequency
+        if fine == MIDDLE_FINE:
+            spacing[band] = phase_spacing(edges, start + DCO_SETTLE, start + DCO_SEGMENT)
+    return tables, spacing, swept
+
+
+def segment_frequencies(edges, starts, length, settle):
+    """Mean frequency of a clock over each segment, after settle into it.
+
+    The clock's phase is read at both ends of the window, so a slow band
+    with few whole cycles in a short segment is still measured.
+    """
+    return [float(measure.interval_frequencies(edges, [start + settle, start + length])[0])
+            for start in starts]
+
+
+def phase_spacing(edges, start, stop):
+    """Mean error of each phase's edge against k*T/8 after P0, over a window."""
+    p0 = edges[0][(edges[0] >= start) & (edges[0] < stop)]
+    if p0.size < 3:
+        raise measure.MeasureError("too few P0 edges for the phase spacing")
+    period = (p0[-1] - p0[0]) / (p0.size - 1)
+    errors = np.zeros(8)
+    for k in range(1, 8):
+        later = edges[k][(edges[k] >= p0[0]) & (edges[k] < p0[-1])]
+        if later.size < 1:
+            raise measure.MeasureError(f"no edge of P{k} in the spacing window")
+        offset = np.array([edge - p0[p0 <= edge][-1] for edge in later])
+        errors[k] = float(np.mean(offset)) - k * period / 8
+    return errors
+
+
+def reach_bands(tables):
+    """Bands whose FINE range lies within reach of 600 to 800 MHz."""
+    bands = [band for band, table in tables.items()
+             if table[FINE_TOP] >= 600e6 and table[0] <= 800e6]
+    if not bands:
+        raise BenchError("no band reaches 600 to 800 MHz")
+    return sorted(bands)
+
+
+def pick_band(tables, target):
+    """Band whose FINE 512 frequency lies nearest the target, within its range."""
+    inside = [band for band, table in tables.items() if table[0] < target < table[FINE_TOP]]
+    if not inside:
+        raise BenchError(f"no band covers {target / 1e6:.1f} MHz")
+    return min(inside, key=lambda band: abs(tables[band][MIDDLE_FINE] - target))
+
+
+def fine_at(table, target):
+    """FINE code for the target from a band's points, by a quadratic through them."""
+    codes = sorted(table)
+    fit = np.polynomial.Polynomial.fit(codes, [table[code] for code in codes], min(2, len(codes) - 1))
+    grid = np.arange(FINE_TOP + 1)
+    curve = fit(grid)
+    if np.any(np.diff(curve) <= 0) or not (curve[0] <= target <= curve[-1]):
+        raise BenchError(f"FINE cannot reach {target / 1e6:.3f} MHz in this band")
+    return int(np.argmin(np.abs(curve - target)))
+
+
+# ----------------------------------------------------------------------------
+# Top level: FINE at the reference rate, divider sequence
+# ----------------------------------------------------------------------------
+
+def gain_codes(centre, cycles=GAIN_CYCLES, swing=GAIN_SWING, seed=GAIN_SEED):
+    """FINE codes, one a reference cycle, either side of the centre at random."""
+    generator = np.random.default_rng(seed)
+    signs = 2 * generator.integers(0, 2, cycles) - 1
+    return [int(centre + swing * sign) for sign in signs]
+
+
+def top_run(env, ic, band, centre):
+    """FINE stepped once a reference period, and the divider through its moduli.
+
+    Each FINE code is written at a reference-period boundary, as the logic
+    writes it, and the modulus changes every MODULUS_HOLD periods.
+    """
+    period = 1 / F_REF
+    codes = gain_codes(centre)
+    lead = 2 * period
+    schedule = [(0.0, {"band": band, "fine": centre, "m": MODULI[0]})]
+    for cycle, code in enumerate(codes):
+        modulus = MODULI[(cycle // MODULUS_HOLD) % len(MODULI)]
+        schedule.append((lead + cycle * period, {"band": band, "fine": code, "m": modulus}))
+    stop = lead + len(codes) * period
+    saved = ["v(xtop.p0)", "v(xtop.div)"]
+    lines = ["* FINE at the reference rate"] + loop_top(env, []) + code_sources(schedule, env["vdd"]) + ic
+    lines += [".save " + " ".join(saved)]
+    lines += transient(stop, 1 / (1.0e9 * STEPS_PER_DCO))
+    lines += control(["run", "wrdata top.dat " + " ".join(saved)])
+    ngspice(env, "top", lines)
+    data = written(env, "top", saved)
+
+    level = env["vdd"] / 2
+    p0 = measure.crossings(data["time"], data["v(xtop.p0)"], level)
+    div = measure.crossings(data["time"], data["v(xtop.div)"], level)
+    bounds = lead + period * np.arange(len(codes) + 1) + code_delay(env)
+    bounds = bounds[bounds < p0[-1]]
+    frequencies = measure.interval_frequencies(p0, bounds)
+    used = np.asarray(codes[:frequencies.size], dtype=float)
+    lags = measure.lagged_gain(used, frequencies, lags=2)
+
+    counts, delays = measure.divider_cycles(p0, div)
+    changes = np.array([start for start, _ in schedule[1:]])
+    expected, wrong = [], 0
+    for index, edge in enumerate(div[div > p0[0]][:-1]):
+        if np.any(np.abs(changes - edge) < 1e-9) or edge < lead:
+            continue
+        modulus = dict(DEFAULTS, **[codes for start, codes in schedule if start <= edge][-1])["m"]
+        expected.append(modulus)
+        wrong += int(counts[index] != modulus)
+    if len(set(expected)) < len(set(MODULI)):
+        raise BenchError("the top-level run did not hold every modulus for a whole cycle")
+    return {
+        "codes": used,
+        "frequencies": frequencies,
+        "same_cycle_hz": float(lags[0]),
+        "next_cycle_hz": float(lags[1]),
+        "centre_hz": float(np.mean(frequencies) - lags.sum() * (np.mean(used) - centre)),
+        "count_errors": wrong,
+        "counted_cycles": len(expected),
+        "clock_to_output": float(np.median(delays[(div[div > p0[0]][1:] > lead)])),
+        "moduli": sorted(set(expected)),
+    }
+
+
+def code_delay(env):
+    """Source edge to DCO input, which the frequency intervals are shifted by.
+
+    The kit buffer's delay is small against the period; half the source edge
+    and about 100 ps of buffer are taken.
+    """
+    return 0.5 * EDGE + 100e-12
+
+
+# ----------------------------------------------------------------------------
+# DTC: ideal phases and DIV at the target frequency
+# ----------------------------------------------------------------------------
+
+def dtc_codes():
+    """(CSEL, FSEL) a DIV cycle: every coarse code, then every single fine bit."""
+    coarse = [(code, 0) for code in range(CSEL_CODES)]
+    fine = [(0, 0)] + [(0, 1 << bit) for bit in range(FSEL_BITS)] + [(0, (1 << FSEL_BITS) - 1)]
+    return [(0, 0)] * DTC_SETTLE + coarse + fine
+
+
+def dtc_run(env, frequency, div_delay=None):
+    """FB delay from DIV for each code, with ideal phases at one frequency."""
+    period = 1 / frequency
+    delay = DTC_DIV_DELAY * period if div_delay is None else div_delay
+    start = 2e-9
+    cycle = DTC_MODULUS * period
+    codes = dtc_codes()
+    lines = ["* DTC at one frequency", f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}",
+             "Vdd vdd 0 {vdd}", "Vdtc vdtc 0 {vdd}"]
+    for k in range(8):
+        lines.append(f"Vp{k} src{k} 0 PULSE(0 {{vdd}} {start + k * period / 8:.6e} {DTC_PHASE_EDGE:.2e} "
+                     f"{DTC_PHASE_EDGE:.2e} {period / 2 - DTC_PHASE_EDGE:.6e} {period:.6e})")
+        lines.append(f"Xbp{k} src{k} 0 0 vdd vdd p{k} sky130_fd_sc_hd__buf_2")
+    lines.append(f"Vdiv divs 0 PULSE(0 {{vdd}} {start + delay:.6e} {DTC_PHASE_EDGE:.2e} {DTC_PHASE_EDGE:.2e} "
+                 f"{3 * period - DTC_PHASE_EDGE:.6e} {cycle:.6e})")
+    lines.append("Xbdiv divs 0 0 vdd vdd div sky130_fd_sc_hd__buf_2")
+
+    # each code is written one period after its DIV edge's predecessor
+    schedule = [(0.0, {"csel": codes[0][0], "fsel": codes[0][1]})]
+    for index, (csel, fsel) in enumerate(codes[1:], start=1):
+        schedule.append((start + delay + (index - 1) * cycle + period, {"csel": csel, "fsel": fsel}))
+    lines += code_sources(schedule, env["vdd"], suffix="_s", names=("csel", "fsel"))
+    lines += [f"Xb_{net} {net}_s 0 0 vdd vdd {net} sky130_fd_sc_hd__buf_2"
+              for name in ("csel", "fsel") for net in bus(name)]
+    lines += ["Xdut vdtc 0 div p7 p6 p5 p4 p3 p2 p1 p0 " + " ".join(bus("csel") + bus("fsel")) + " fb dtc",
+              "Xtdc vdd 0 fb tdcin phase_rx",
+              "Xckb vdd 0 fb ckin phase_rx",
+              "Cw_fb fb 0 6f",
+              ".save v(div) v(fb) v(p0)"]
+    stop = start + delay + len(codes) * cycle
+    lines += transient(stop, period / STEPS_PER_DCO, options="klu bypass=1")
+    lines += control(["run", "wrdata dtc.dat v(div) v(fb) v(p0)"])
+    ngspice(env, "dtc", lines)
+    data = written(env, "dtc", ["v(div)", "v(fb)", "v(p0)"])
+
+    level = env["vdd"] / 2
+    div = measure.crossings(data["time"], data["v(div)"], level)
+    fb = measure.crossings(data["time"], data["v(fb)"], level)
+    if div.size < len(codes):
+        raise BenchError(f"the DTC run has {div.size} DIV edges for {len(codes)} codes")
+    delays = []
+    for index in range(len(codes)):
+        later = fb[(fb > div[index]) & (fb < div[index] + cycle)]
+        if later.size != 1:
+            raise BenchError(f"DIV edge {index} of the DTC run has {later.size} FB edges")
+        delays.append(float(later[0] - div[index]))
+    return dtc_tables(codes[DTC_SETTLE:], delays[DTC_SETTLE:], period)
+
+
+def dtc_tables(codes, delays, period):
+    """Offset, fine table and coarse errors from the delay of each code."""
+    coarse, fine = {}, {}
+    for (csel, fsel), delay in zip(codes, delays):
+        if fsel == 0:
+            coarse.setdefault(csel, delay)
+        if csel == 0:
+            fine.setdefault(fsel, delay)
+    if sorted(coarse) != list(range(CSEL_CODES)):
+        raise measure.MeasureError("the DTC run lacks a coarse code")
+    table = measure.superposed_table(fine, FSEL_BITS)
+    top = (1 << FSEL_BITS) - 1
+    if top not in fine:
+        raise measure.MeasureError("the DTC run lacks the full-scale fine code")
+    errors = [coarse[code] - coarse[0] - code * period / 8 for code in range(CSEL_CODES)]
+    return {
+        "offset": coarse[0],
+        "fine": table - table[0],
+        "coarse_errors": errors,
+        "step": (fine[top] - fine[0]) / top,
+        "superposition_error": float(table[top] - fine[top]),
+    }
+
+
+# ----------------------------------------------------------------------------
+# TDC: one short skew sweep
+# ----------------------------------------------------------------------------
+
+def tdc_skews():
+    count = int(round(2 * TDC_SKEW_SPAN / TDC_SKEW_STEP)) + 1
+    return [-TDC_SKEW_SPAN] + list(np.linspace(-TDC_SKEW_SPAN, TDC_SKEW_SPAN, count))
+
+
+def tdc_run(env):
+    """Thresholds and step of the TDC from a skew sweep at the pins."""
+    period = 1 / F_REF
+    first = 3e-9
+    skews = tdc_skews()
+    lines = ["* TDC skew sweep", f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}",
+             "Vdut VDDT 0 {vdd}", "Vlog VDDL 0 {vdd}",
+             f"Vref REFS 0 PULSE(0 {{vdd}} {first - 0.5 * REF_EDGE:.6e} {REF_EDGE:.3e} {REF_EDGE:.3e} "
+             f"{0.5 * period - REF_EDGE:.6e} {period:.6e})",
+             "Rref REFS REF 50"]
+    # FB is placed through its kit buffer, whose delay the pin crossing absorbs
+    points = ["0 0"]
+    for cycle, skew in enumerate(skews):
+        edge = first + cycle * period + skew - 90e-12
+        points.append(f"{edge - 50e-12:.6e} 0 {edge + 50e-12:.6e} {{vdd}}")
+        points.append(f"{edge + TDC_HIGH - 50e-12:.6e} {{vdd}} {edge + TDC_HIGH + 50e-12:.6e} 0")
+    lines.append("Vfb FBS 0 PWL(" + " ".join(points) + ")")
+    lines += ["Xfbuf FBS 0 0 VDDL VDDL FB sky130_fd_sc_hd__buf_2",
+              "Xdut VDDT 0 REF FB " + " ".join(f"Q{bit}" for bit in range(13, -1, -1)) + " CKR tdc"]
+    lines += [f"Xl{bit} Q{bit} 0 0 VDDL VDDL L{bit} sky130_fd_sc_hd__buf_2" for bit in range(14)]
+    lines += [f"Cw_q{bit} Q{bit} 0 5f" for bit in range(14)]
+    lines += ["Xlck CKR 0 0 VDDL VDDL LCK sky130_fd_sc_hd__clkbuf_4", "Cw_ckr CKR 0 20f"]
+    saved = ["v(ref)", "v(fb)"] + [f"v(q{bit})" for bit in range(14)]
+    lines += [".save " + " ".join(saved)]
+    stop = first + len(skews) * period
+    lines += transient(stop, 50e-12, options="klu bypass=1")
+    lines += control(["run", "wrdata tdc.dat " + " ".join(saved)])
+    ngspice(env, "tdc", lines)
+    data = written(env, "tdc", saved)
+
+    level = env["vdd"] / 2
+    reference = measure.crossings(data["time"], data["v(ref)"], level)
+    feedback = measure.crossings(data["time"], data["v(fb)"], level)
+    feedback = feedback[feedback + TDC_READ < data["time"][-1]][1:]
+    measured = measure.phase_error(reference, feedback)
+    reads = feedback[(feedback >= reference[0]) & (feedback <= reference[-1])] + TDC_READ
+    counts = np.zeros(reads.size, dtype=int)
+    for bit in range(14):
+        counts += np.interp(reads, data["time"], data[f"v(q{bit})"]) > level
+    thresholds = measure.skew_thresholds(measured, counts, TDC_LEVELS)
+    step = measure.fitted_gain(np.arange(TDC_LEVELS), thresholds)
+    if step <= 0:
+        raise BenchError(f"the TDC step is not positive ({step:.3e} s)")
+    return {"thresholds": thresholds, "step": step}
+
+
+# ----------------------------------------------------------------------------
+# The pass and its parameters
+# ----------------------------------------------------------------------------
+
+def run_pass(env, target, parts=PARTS):
+    """Every part asked for, in order, with the figures that the loop bench prints.
+
+    The top-level part needs the DCO part, and the DTC part takes the
+    divider's clock-to-output from the top-level part where it ran.
+    """
+    unknown = set(parts) - set(PARTS)
+    if unknown:
+        raise BenchError(f"unknown parts {', '.join(sorted(unknown))}")
+    if "top" in parts and "dco" not in parts:
+        raise BenchError("the top-level part needs the DCO part")
+    result = {"parts": tuple(parts), "target": target}
+
+    if "dco" in parts:
+        tables, spacing, swept = dco_run(env, dco_state(env, MIDDLE_BAND, MIDDLE_FINE))
+        band = pick_band(tables, target)
+        result.update(tables=tables, spacing=spacing, swept=swept, band=band,
+                      static_gain=measure.fitted_gain(sorted(tables[band]),
+                                                      [tables[band][code] for code in sorted(tables[band])]))
+        result["fine_guess"] = fine_at(tables[band], target)
+
+    if "top" in parts:
+        band = result["band"]
+        centre = min(max(result["fine_guess"], GAIN_SWING), FINE_TOP - GAIN_SWING)
+        ic = loop_state(env, band, centre)
+        top = top_run(env, ic, band, centre)
+        local = top["same_cycle_hz"] + top["next_cycle_hz"]
+        if local <= 0 or top["same_cycle_hz"] <= 0:
+            raise BenchError("FINE stepped at the reference rate does not raise the frequency")
+        fine = centre + (target - top["centre_hz"]) / local
+        if not 0 <= fine <= FINE_TOP:
+            raise BenchError(f"the preset FINE {fine:.1f} lies outside the band")
+        result.update(top=top, ic=ic, centre=centre, fine=int(round(fine)),
+                      realised_gain=top["same_cycle_hz"] / result["static_gain"])
+
+    if "dtc" in parts:
+        delay = result["top"]["clock_to_output"] if "top" in result else None
+        result["dtc"] = dtc_run(env, target, delay)
+
+    if "tdc" in parts:
+        result["tdc"] = tdc_run(env)
+
+    result["params"] = parameters(env["corner"], result)
+    return result
+
+
+def parameters(corner, result):
+    """The model's parameters of the corner, measured keys in place of the defaults."""
+    params = model_params.default_params(corner if corner in model_params.CORNERS else "typical")
+    params["corner"] = corner
+    if "tables" in result:
+        bands = {}
+        for band in reach_bands(result["tables"]):
+            table = result["tables"][band]
+            codes = sorted(table)
+            bands[str(band)] = {"fine": codes, "mhz": [round(table[code] / 1e6, 5) for code in codes]}
+        params["dco"]["bands"] = bands
+        params["dco"]["phase_error_ps"] = [round(value * 1e12, 4) for value in result["spacing"][result["band"]]]
+    if "realised_gain" in result:
+        params["dco"]["realised_gain"] = round(result["realised_gain"], 4)
+        params["mmd"]["clock_to_output_ps"] = round(result["top"]["clock_to_output"] * 1e12, 2)
+    if "dtc" in result:
+        dtc = result["dtc"]
+        params["dtc"]["offset_ps"] = round(dtc["offset"] * 1e12, 3)
+        params["dtc"]["fine_ps"] = [round(value * 1e12, 4) for value in dtc["fine"]]
+        params["dtc"]["coarse_error_ps"] = [round(value * 1e12, 4) for value in dtc["coarse_errors"]]
+    if "tdc" in result:
+        params["tdc"]["thresholds_ps"] = [round(value * 1e12, 3) for value in result["tdc"]["thresholds"]]
+    return model_params.validate(params)
+
+
+def measure_corner(env, parts=PARTS, target=730e6):
+    """The model's parameters from one trimmed pass at the corner."""
+    return run_pass(env, target, parts)["params"]
+
+
+def tdc_step(params):
+    thresholds = params["tdc"]["thresholds_ps"]
+    return 1e-12 * measure.fitted_gain(np.arange(len(thresholds)), thresholds)
+
+
