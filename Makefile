@@ -10,7 +10,7 @@ XSCHEM         := xschem --rcfile xschem/xschemrc -n -s -q -x -o build/xschem
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS   := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all venv netlists test signoff loop plots clean
+.PHONY: all venv netlists test signoff loop loop-full plots clean
 
 all: venv netlists cosim
 
@@ -77,6 +77,13 @@ DCO_RUN  := build/signoff/ustix.sim.dco/spec/dco/typical
 loop: all
 	signoff sim signoff/ustix.toml loop --corner typical
 	$(PY) benches/loop_plot.py $(LOOP_RUN) doc/plots/lock_transient.png
+
+# The whole transistor settle at the three corners side by side, out of CI
+LOOP_FULL_RUN := build/signoff/ustix-loop-full.sim.loop_full/spec/loop_full
+
+loop-full: all
+	-signoff sim signoff/loop_full.toml loop_full --corner typical,slow,fast -j 3
+	$(PY) benches/loop_full_results.py $(LOOP_FULL_RUN) doc/results/loop_full.md
 
 plots: all
 	signoff sim signoff/ustix.toml dco --corner typical

@@ -1,12 +1,11 @@
 #!/usr/bin/env python3
 # ============================================================================
-# loop.py  Closed loop on transistors with the logic co-simulated
+# loop.py  Loop bench: block pass, model settle, transistor phase step
 # ============================================================================
 
-import os
-import re
+import json
+import math
 import resource
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -16,494 +15,350 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from ustix import cosim, measure  # noqa: E402
+from model import params as model_params  # noqa: E402
+from ustix import blocks, cosim, measure  # noqa: E402
+from ustix.blocks import BenchError, F_REF, bus  # noqa: E402
 from ustix.loop import (  # noqa: E402
     ChannelError,
+    fitted_loop,
     kp_ki_codes,
-    lock_verdict,
-    pick_band,
-    preset_fine,
-    reference_delay,
-    segment_frequencies,
+    phase_verdict,
+    reference_edges,
+    step_error_pct,
 )
 
 # ----------------------------------------------------------------------------
-# Channel, run lengths and steps
+# Channel and runs
 # ----------------------------------------------------------------------------
 
-F_REF          = 100e6
 FCW_INTEGER    = 7
 FCW_FRACTION   = round(0.3 * 2**20)
 FCW            = FCW_INTEGER + FCW_FRACTION / 2**20
-START_ERROR    = 200e-12          # feedback late by this at the first free cycle
-RELEASE        = 5e-9             # RESETB rises here
-PROBE_CYCLES   = 8                # reference cycles after release in the probe run
-LOOP_CYCLES    = 120              # reference cycles after release
-WINDOW         = 100              # last cycles judged
-BOUND_STEPS    = 3                # phase error bound, TDC steps
-STEPS_PER_DCO  = 50               # trap steps a DCO cycle
-BAND_SEGMENT   = 10e-9            # one band in the band sweep
-FINE_SEGMENT   = 20e-9            # one FINE code in the fine run
-SETTLE         = 10e-9            # skipped at the start of a FINE segment
-DTC_SEGMENT    = 14e-9            # one FSEL code in the fine run
-FSEL_STEP      = 128              # FSEL codes between the two DTC segments
-EDGE           = 50e-12           # code source edges before the kit buffers
-REF_EDGE       = 150e-12          # reference source rise and fall
-MIDDLE_BAND    = 8
-POWER_RAMP     = 2e-9             # supply rise of the power-up run
-POWER_RUN      = 10e-9            # power-up run that gives the latches' state
-MIDDLE_FINE    = 512
-
-# Unknown until the logic's calibration exists: the TDC step used for the
-# gains and the lock bound is the TDC bench's typical figure.
-TDC_STEP       = 30e-12
-
-
-class BenchError(RuntimeError):
-    """A simulation that failed or gave nothing to measure."""
+START_ERROR    = 200e-12          # model settle: feedback late by this at closure
+MODEL_CYCLES   = 400              # lock detector's 128 cycles, then a hold
+HOLD_CYCLES    = 150              # LOCK must stay high over the last of these
+MODEL_SEED     = 1
+HCLK_PERIOD    = 1e-9             # host writes within the first reference cycle
+RELEASE        = 10e-9            # RESETB rises here, after the writes
+PROBE_CYCLES   = 6                # reference cycles after release in the probe run
+STEP_STEPS     = 6                # reference phase step, TDC steps
+STEP_EDGE      = 3                # steady edges before the step
+FOLLOW_CYCLES  = 32               # steady edges after the step
+WINDOW         = 16               # last edges judged
+Q_LEAD         = 0.3e-9           # Q read this long before the next FB edge
+CODE_READ      = 5e-9             # FINE, CSEL, FSEL and M read after each FB edge
 
 
 # ----------------------------------------------------------------------------
-# Environment and simulator
+# Presets
 # ----------------------------------------------------------------------------
 
-def environment():
-    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"]
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise BenchError("not set: " + ", ".join(missing))
-    env = {name: os.environ[name] for name in names}
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if not Path(env[name]).is_file():
-            raise BenchError(f"{name} names no file")
-    env["vdd"] = float(env["SIGNOFF_VDD"])
-    env["dir"] = Path(env["SIGNOFF_DIR"])
-    return env
-
-
-# The kit's ngspice settings, for runs that signoff does not start itself
-SPICEINIT = ["set ngbehavior=hsa", "set ng_nomodcheck"]
-
-
-def fatal(line):
-    """A log line that voids a run.
-
-    The kit's poly resistors overflow a power in their body-effect source
-    on the first Newton step of an operating point, which ngspice reports
-    as an error and then recovers from, so that message alone is let pass.
-    """
-    text = line.strip().lower()
-    if text.startswith("error") and "out of range for ^" in text:
-        return False
-    return (text.startswith(("error", "fatal")) or "simulation interrupted" in text
-            or "timestep too small" in text or "could not find" in text)
-
-
-def ngspice(env, name, lines):
-    init = env["dir"] / ".spiceinit"
-    if not init.exists():
-        init.write_text("\n".join(SPICEINIT) + "\n")
-    path = env["dir"] / f"{name}.sp"
-    log = env["dir"] / f"{name}.log"
-    path.write_text("\n".join(lines) + "\n")
-    result = subprocess.run(
-        ["ngspice", "-b", path.name, "-o", log.name],
-        cwd=env["dir"], stdin=subprocess.DEVNULL, capture_output=True, text=True,
-    )
-    text = log.read_text(errors="replace") if log.exists() else ""
-    failed = result.returncode != 0 or any(fatal(line) for line in text.splitlines())
-    if failed:
-        tail = "\n".join(text.splitlines()[-20:])
-        raise BenchError(f"ngspice failed on {name} (exit {result.returncode}):\n{tail}\n{result.stderr[-2000:]}")
-    return text
-
-
-def control(commands, xspice=False):
-    lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
-    if xspice:
-        # XSPICE devices otherwise cut trtol to 1 and double the time points
-        lines.append("set xtrtol=7")
-    return lines + commands + [".endc", ".end"]
-
-
-def transient(stop, step, start=0.0, uic=False):
-    """Trapezoidal run to a little past stop, with step as the largest step.
-
-    A stop time on a whole number of largest steps left ngspice a last step
-    of about 1e-23 s at the slow corner, which failed as "timestep too small"
-    after the whole run; stopping 0.37 of a step later avoids that step.
-    """
-    return [".options method=trap klu",
-            f".tran {step:.4e} {stop + 0.37 * step:.6e} {start:.6e} {step:.4e}" + (" uic" if uic else "")]
-
-
-# ----------------------------------------------------------------------------
-# Buses and code sources
-# ----------------------------------------------------------------------------
-
-BUSES = {
-    "band": 4,
-    "fine": 10,
-    "m":    4,
-    "csel": 4,
-    "fsel": 8,
-    "sync": 1,
-}
-DEFAULTS = {"band": MIDDLE_BAND, "fine": MIDDLE_FINE, "m": 10, "csel": 0, "fsel": 0, "sync": 0}
-
-
-def bus(name):
-    width = BUSES[name]
-    if width == 1:
-        return [name]
-    return [f"{name}{bit}" for bit in range(width - 1, -1, -1)]
-
-
-def code_sources(schedule, vdd, suffix="_d"):
-    """PWL sources on every code net from a list of (start, {bus: value})."""
-    lines = []
-    for name, width in BUSES.items():
-        for position, net in enumerate(bus(name)):
-            bit = width - 1 - position
-            points = []
-            level_before = None
-            for start, codes in schedule:
-                level = vdd * ((dict(DEFAULTS, **codes)[name] >> bit) & 1)
-                if level_before is None:
-                    points.append((0.0, level))
-                elif level != level_before:
-                    points += [(start, level_before), (start + EDGE, level)]
-                level_before = level
-            if len(points) == 1:
-                # a code that never changes is a plain DC source
-                lines.append(f"V_{net} {net}{suffix} 0 {points[0][1]:.4f}")
-                continue
-            text = " ".join(f"{t:.6e} {v:.4f}" for t, v in points)
-            lines.append(f"V_{net} {net}{suffix} 0 PWL({text})")
-    return lines
-
-
-# ----------------------------------------------------------------------------
-# Start state: bias and DCO from their operating point, ring on one side
-# ----------------------------------------------------------------------------
-
-def ring_ic(env):
-    """The ring held on one side, so that it starts at once."""
-    return [f".ic v(xtop.p{k})={env['vdd'] if k in (0, 5, 6, 7) else 0.0:.3f}" for k in range(8)]
-
-
-def operating_point(env, name, lines):
-    """Node voltages from an operating point, read from ngspice's print."""
-    text = ngspice(env, name, lines + [".options klu", ".op"] + control(["run", "print all"]))
-    values = {}
-    for line in text.splitlines():
-        match = re.match(r"^(xtop\.[\w.]+) = ([-+0-9.eE]+)$", line.strip())
-        if match:
-            values[match.group(1)] = float(match.group(2))
-    if "xtop.ibias" not in values or "xtop.xdco.vbp" not in values:
-        raise BenchError(f"the operating point {name} printed no bias node")
-    return values
-
-
-def dco_state(env, band, fine):
-    """.ic lines for the bias and DCO alone, under the names of the loop.
-
-    The ring's operating point is its balanced state, so the ring nodes are
-    replaced by one side of the oscillation.
-    """
-    codes = dict(DEFAULTS, band=band, fine=fine)
-    sources = [
-        f"V_{net} {net} 0 {env['vdd'] * ((codes[name] >> (BUSES[name] - 1 - position)) & 1):.4f}"
-        for name in ("band", "fine") for position, net in enumerate(bus(name))
-    ]
-    lines = [
-        "* start state of bias and DCO",
-        f".include {env['SIGNOFF_HEADER']}",
-        f".include {env['SIGNOFF_NETLIST']}",
-        ".subckt start VDD VSS",
-        "Xbias VDD VSS IBIAS IDAC bias",
-        "Xdco  VDD VSS IBIAS IDAC " + " ".join(bus("band") + bus("fine"))
-        + " " + " ".join(f"P{k}" for k in range(7, -1, -1)) + " dco",
-        *sources,
-        ".ends",
-        "Vdd VDD 0 {vdd}",
-        "Xtop VDD 0 start",
-    ]
-    skip = {f"xtop.{net}" for name in ("band", "fine") for net in bus(name)}
-    skip |= {f"xtop.p{k}" for k in range(8)}
-    values = operating_point(env, "start_dco", lines)
-    return [f".ic v({node})={value:.5f}" for node, value in sorted(values.items()) if node not in skip] + ring_ic(env)
-
-
-def power_state(env, band, fine):
-    """Node voltages of the whole top level shortly after its supplies rise.
-
-    The latches of the divider, DTC and TDC leave ngspice without a direct
-    operating point of the whole top level at some corners, so their state
-    comes from a power-up instead: supplies and codes ramp from zero in
-    POWER_RAMP and every node is saved after POWER_RUN. The bias is still
-    far from settled by then; its nodes and the DCO's come from their own
-    operating point instead (dco_state).
-    """
-    codes = dict(DEFAULTS, band=band, fine=fine)
-    lines = ["* power-up of the top level"] + loop_top(env, 0.0, ramp=POWER_RAMP)
-    lines += [
-        f"V_{net} {net}_d 0 PWL(0 0 {POWER_RAMP:.4e} "
-        f"{env['vdd'] * ((codes[name] >> (BUSES[name] - 1 - position)) & 1):.4f})"
-        for name in BUSES for position, net in enumerate(bus(name))
-    ]
-    step = 1 / (1.0e9 * STEPS_PER_DCO)
-    lines += transient(POWER_RUN, step, start=POWER_RUN - 10 * step, uic=True)
-    lines += control(["run", "set filetype=ascii", "write power.raw"])
-    ngspice(env, "power", lines)
-    state = measure.read_raw_last(env["dir"] / "power.raw")
-    # kit cells' own internal nodes carry a '#' and are left to the solver
-    return {node: value for node, value in state.items() if node.startswith("xtop.") and "#" not in node}
-
-
-def loop_state(env, band, fine):
-    """.ic lines for every node of the top level that later runs start from.
-
-    Bias and DCO (with the ring on one side) from their own operating point,
-    every other node from the power-up. Without uic, ngspice holds each of
-    these nodes during the operating point and releases them at the first
-    time point, so the operating point only solves the kit cells' internal
-    nodes and converges at once at every corner.
-    """
-    held = {}
-    for line in dco_state(env, band, fine):
-        match = re.match(r"^\.ic v\(([\w.]+)\)=([-+0-9.eE]+)$", line)
-        if not match:
-            raise BenchError(f"unreadable start line {line!r}")
-        held[match.group(1)] = float(match.group(2))
-    powered = power_state(env, band, fine)
-    for node in ("xtop.xmmd", "xtop.xdtc", "xtop.xtdc"):
-        if not any(name.startswith(node + ".") for name in powered):
-            raise BenchError(f"the power-up state holds no node of {node}")
-    state = dict(powered, **held)
-    return [f".ic v({node})={value:.5f}" for node, value in sorted(state.items())]
-
-
-# ----------------------------------------------------------------------------
-# Decks
-# ----------------------------------------------------------------------------
-
-def loop_top(env, ref_delay, ramp=None):
-    """The analog top level, the reference through 50 ohm, loads on the outputs.
-
-    With ramp, both supplies rise from zero over that time.
-    """
-    supply = "{vdd}" if ramp is None else f"PWL(0 0 {ramp:.4e} {{vdd}})"
-    codes = [f"{net}_d" for name in BUSES for net in bus(name)]
-    q = [f"q{bit}_d" for bit in range(13, -1, -1)]
-    return [
-        f".include {env['SIGNOFF_HEADER']}",
-        f".include {env['SIGNOFF_NETLIST']}",
-        f".include {ROOT / 'blocks' / 'ustix_top.spice'}",
-        "",
-        "* supplies: analog blocks on VDD, kit buffers on VDDL",
-        f"Vdd  VDD  0 {supply}",
-        f"Vddl VDDL 0 {supply}",
-        "",
-        "Xtop VDD VDDL 0 REF OUTP OUTN ckfb_d " + " ".join(codes + q) + " ustix_top",
-        "Cload_p OUTP 0 100f",
-        "Cload_n OUTN 0 100f",
-        "",
-        "* reference through 50 ohm",
-        f"Vref refsrc 0 PULSE(0 {{vdd}} {ref_delay:.6e} {REF_EDGE:.3e} {REF_EDGE:.3e} "
-        f"{0.5 / F_REF - REF_EDGE:.6e} {1 / F_REF:.6e})",
-        "Rref refsrc REF 50",
-        "",
-    ]
-
-
-def dco_top(env):
-    """Bias and DCO with the phase loads that the loop puts on them."""
-    return [
-        f".include {env['SIGNOFF_HEADER']}",
-        f".include {env['SIGNOFF_NETLIST']}",
-        "Vdd  VDD  0 {vdd}",
-        "Vddl VDDL 0 {vdd}",
-        ".subckt start VDD VDDL VSS " + " ".join(f"{net}_d" for name in ("band", "fine") for net in bus(name)),
-        "Xbias VDD VSS IBIAS IDAC bias",
-        "Xdco  VDD VSS IBIAS IDAC " + " ".join(bus("band") + bus("fine"))
-        + " " + " ".join(f"P{k}" for k in range(7, -1, -1)) + " dco",
-        *[f"Xb_{net} {net}_d VSS VSS VDDL VDDL {net} sky130_fd_sc_hd__buf_2"
-          for name in ("band", "fine") for net in bus(name)],
-        "* the divider, DTC and output buffer inputs",
-        *[f"Xrx{k} VDD VSS P{k} rx{k} phase_rx" for k in range(8)],
-        "Xrx_mmd VDD VSS P0 rx_mmd phase_rx",
-        "Xrx_outp VDD VSS P0 rx_outp phase_rx",
-        "Xrx_outn VDD VSS P4 rx_outn phase_rx",
-        *[f"Cw_p{k} P{k} VSS 5f" for k in range(8)],
-        ".ends",
-        "Xtop VDD VDDL 0 " + " ".join(f"{net}_d" for name in ("band", "fine") for net in bus(name)) + " start",
-    ]
-
-
-def band_sweep(env, ic):
-    starts = [band * BAND_SEGMENT for band in range(16)]
-    schedule = [(start, {"band": band}) for band, start in enumerate(starts)]
-    stop = 16 * BAND_SEGMENT
-    lines = ["* band sweep"] + dco_top(env)
-    lines += [line for line in code_sources(schedule, env["vdd"]) if line.split()[1][:4] in ("band", "fine")]
-    lines += ic + [".save v(xtop.p0)"]
-    lines += transient(stop, 1 / (1.2e9 * STEPS_PER_DCO))
-    lines += control(["run", "wrdata bands.dat v(xtop.p0)"])
-    ngspice(env, "bands", lines)
-    data = measure.read_wrdata(env["dir"] / "bands.dat")
-    return segment_frequencies(data["time"], data["v(xtop.p0)"], env["vdd"] / 2, starts, BAND_SEGMENT, 1.5e-9)
-
-
-def fine_run(env, ic, band, fine_codes):
-    """P0 frequency at each FINE code, then the DTC delay at two FSEL codes."""
-    schedule, starts = [], []
-    time_now = 0.0
-    for fine in fine_codes:
-        schedule.append((time_now, {"band": band, "fine": fine}))
-        starts.append(time_now)
-        time_now += FINE_SEGMENT
-    dtc_starts = []
-    for fsel in (0, FSEL_STEP):
-        schedule.append((time_now, {"band": band, "fine": MIDDLE_FINE, "m": 5, "fsel": fsel}))
-        dtc_starts.append(time_now)
-        time_now += DTC_SEGMENT
-    lines = ["* FINE and DTC run"] + loop_top(env, 0.0) + code_sources(schedule, env["vdd"]) + ic
-    lines += [".save v(xtop.p0) v(xtop.div) v(xtop.fb)"]
-    lines += transient(time_now, 1 / (1.0e9 * STEPS_PER_DCO))
-    lines += control(["run", "wrdata fine.dat v(xtop.p0) v(xtop.div) v(xtop.fb)"])
-    ngspice(env, "fine", lines)
-    data = measure.read_wrdata(env["dir"] / "fine.dat")
-    frequencies = segment_frequencies(data["time"], data["v(xtop.p0)"], env["vdd"] / 2, starts, FINE_SEGMENT, SETTLE)
-
-    level = env["vdd"] / 2
-    div = measure.crossings(data["time"], data["v(xtop.div)"], level)
-    fb = measure.crossings(data["time"], data["v(xtop.fb)"], level)
-    delays = []
-    for start in dtc_starts:
-        pairs = []
-        # the DTC latches its codes at a DIV edge, so skip the first two cycles
-        for launch in div[(div >= start + 0.3 * DTC_SEGMENT) & (div < start + DTC_SEGMENT)]:
-            later = fb[fb > launch]
-            if later.size and later[0] < start + DTC_SEGMENT:
-                pairs.append(later[0] - launch)
-        if not pairs:
-            raise BenchError(f"no DIV-to-FB pair in the DTC segment at {start * 1e9:.0f} ns")
-        delays.append(float(np.mean(pairs)))
-    return frequencies, delays
-
-
-def loop_deck(env, name, presets, ic, ref_delay, stop):
+def presets_from(result):
     period = 1 / (FCW * F_REF)
-    lines = [f"* {name}: closed loop at FCW {FCW:.6f}"] + loop_top(env, ref_delay)
-    lines += cosim.logic_lines(
-        {
-            "CKFB":        "ckfb_d",
-            "RESETB":      "resetb_a",
-            "Q":           [f"q{bit}_d" for bit in range(13, -1, -1)],
-            "FCW":         presets["fcw"],
-            "BAND_PRESET": presets["band"],
-            "FINE_PRESET": presets["fine"],
-            "FINE_GAIN":   presets["gain"],
-            "KP":          presets["kp"],
-            "KI":          presets["ki"],
-            "DITHER_EN":   0,
-            "DITHER_AMP":  0,
-            "BAND":        [f"{net}_d" for net in bus("band")],
-            "FINE":        [f"{net}_d" for net in bus("fine")],
-            "M":           [f"{net}_d" for net in bus("m")],
-            "CSEL":        [f"{net}_d" for net in bus("csel")],
-            "FSEL":        [f"{net}_d" for net in bus("fsel")],
-            "SYNC":        "sync_d",
-            "LOCK":        "lock_a",
-            "CODE":        [f"code{bit}_a" for bit in range(3, -1, -1)],
-        },
-        library=str(Path("build") / "cosim" / "ustix_cosim.so"),
-        root=str(ROOT),
-    )
-    lines.append(f"Vrst resetb_a 0 PWL(0 0 {RELEASE:.6e} 0 {RELEASE + 100e-12:.6e} {{vdd}})")
-    saved = "v(ref) v(xtop.fb) v(lock_a) v(code3_a) v(code2_a) v(code1_a) v(code0_a) i(vdd)"
-    lines += ic + [f".save {saved}"] + transient(stop, period / STEPS_PER_DCO)
-    lines += control(["run", f"wrdata {name}.dat {saved}"], xspice=True)
+    tdc_step = result["tdc"]["step"]
+    dtc_step = result["dtc"]["step"]
+    gain_hz = result["top"]["same_cycle_hz"] + result["top"]["next_cycle_hz"]
+    kp, ki = kp_ki_codes(period, tdc_step, gain_hz, 1 / F_REF)
+    return {
+        "fcw": (FCW_INTEGER << 20) | FCW_FRACTION,
+        "band": result["band"],
+        "fine": result["fine"],
+        "gain": round(4 * (period / 8) / dtc_step),
+        "kp": kp,
+        "ki": ki,
+        "tdc": round(4 * tdc_step / dtc_step),
+        "gain_hz": gain_hz,
+    }
+
+
+# ----------------------------------------------------------------------------
+# Model runs
+# ----------------------------------------------------------------------------
+
+def model_scenario(presets, cycles, start_error, step=None):
+    scenario = {
+        "fcw": FCW,
+        "start": "closure",
+        "presets": {key: presets[key] for key in ("band", "fine", "gain", "kp", "ki", "tdc")},
+        "start_error_ps": start_error * 1e12,
+        "cycles": cycles,
+        "noise": False,
+        "dither": False,
+        "lms": False,
+    }
+    if step is not None:
+        scenario["reference_step"] = {"cycle": step[0], "ps": step[1] * 1e12}
+    return scenario
+
+
+def model_run(env, name, params, scenario):
+    from model import run as model_runner
+
+    folder = env["dir"] / name
+    folder.mkdir(exist_ok=True)
+    result = model_runner.simulate(params, scenario, MODEL_SEED, folder)
+    for key in ("phase_error_ps", "tdc_code", "fine", "lock"):
+        if key not in result or len(result[key]) == 0:
+            raise BenchError(f"the model run {name} returned no {key}")
+    return {key: np.asarray(value, dtype=float) for key, value in result.items()
+            if key in ("phase_error_ps", "tdc_code", "fine", "lock", "csel", "fsel")}
+
+
+def model_settle(env, params, presets, tdc_step):
+    run = model_run(env, "model_settle", params, model_scenario(presets, MODEL_CYCLES, START_ERROR))
+    lock = run["lock"] > 0.5
+    errors = run["phase_error_ps"] * 1e-12
+    rises = np.nonzero(lock[1:] & ~lock[:-1])[0]
+    held = bool(lock[-HOLD_CYCLES:].all())
+    outside = np.nonzero(np.abs(errors) > 3 * tdc_step)[0]
+    settle = 0 if outside.size == 0 else int(outside[-1]) + 1
+    return {
+        "locked": int(held and rises.size >= 1 and settle < errors.size - HOLD_CYCLES),
+        "lock_cycle": int(rises[0] + 1) if rises.size else math.nan,
+        "settle_cycle": settle,
+        "errors": errors,
+    }
+
+
+# ----------------------------------------------------------------------------
+# Transistor runs
+# ----------------------------------------------------------------------------
+
+def logic_nodes():
+    return {
+        "CKFB":    "ckfb_d",
+        "CKR":     "ref",
+        "HCLK":    "hclk",
+        "RESETB":  "resetb_a",
+        "HRESETB": "hresetb",
+        "Q":       [f"q{bit}_d" for bit in range(13, -1, -1)],
+        "HWRITE":  "hwrite",
+        "HADDR":   "haddr",
+        "HWDATA":  "hwdata",
+        "BAND":    [f"{net}_d" for net in bus("band")],
+        "FINE":    [f"{net}_d" for net in bus("fine")],
+        "M":       [f"{net}_d" for net in bus("m")],
+        "CSEL":    [f"{net}_d" for net in bus("csel")],
+        "FSEL":    [f"{net}_d" for net in bus("fsel")],
+        "SYNC":    "sync_d",
+        "LOCK":    "lock_a",
+        "LOL":     "lol_a",
+    }
+
+
+def host_writes(presets):
+    """Presets and CTRL.CLOSE written over a fast HCLK while RESETB is low."""
+    writes = cosim.preset_writes(presets["fcw"], presets["band"], presets["fine"], presets["gain"],
+                                 presets["kp"], presets["ki"], presets["tdc"], control=cosim.CLOSE)
+    lines, last = cosim.register_sources(writes, HCLK_PERIOD, 0.0)
+    if last + HCLK_PERIOD > RELEASE:
+        raise BenchError("the register writes do not end before RESETB rises")
     return lines
 
 
-def run_loop(env, name, presets, ic, ref_delay, stop):
-    ngspice(env, name, loop_deck(env, name, presets, ic, ref_delay, stop))
-    data = measure.read_wrdata(env["dir"] / f"{name}.dat")
-    names = {
-        "time": "time", "v(REF)": "v(ref)", "v(FB)": "v(xtop.fb)", "v(lock_a)": "v(lock_a)",
-        "i(Vdd)": "i(vdd)",
-        **{f"v(code{bit}_a)": f"v(code{bit}_a)" for bit in range(4)},
-    }
-    missing = [column for column in names.values() if column not in data]
-    if missing:
-        raise BenchError(f"{name}.dat lacks {', '.join(missing)}")
-    return {key: data[column] for key, column in names.items()}
+CODE_NETS = {name: [f"v({net}_d)" for net in bus(name)] for name in ("fine", "m", "csel", "fsel")}
+Q_NETS = [f"v(q{bit}_d)" for bit in range(14)]
+SAVED = (["v(ref)", "v(xtop.fb)", "v(xtop.div)", "v(xtop.p0)", "v(outp)", "v(lock_a)", "i(vdd)"]
+         + [net for nets in CODE_NETS.values() for net in nets] + Q_NETS)
+
+
+def loop_deck(env, name, presets, ic, reference, stop):
+    period = 1 / (FCW * F_REF)
+    lines = [f"* {name}: closed loop at FCW {FCW:.6f}"] + blocks.loop_top(env, reference)
+    lines += cosim.logic_lines(logic_nodes(), library=cosim.LIBRARY, root=str(ROOT))
+    lines += host_writes(presets)
+    lines.append(f"Vrst resetb_a 0 PWL(0 0 {RELEASE:.6e} 0 {RELEASE + 100e-12:.6e} {{vdd}})")
+    lines += ic + [".save " + " ".join(SAVED)]
+    lines += blocks.transient(stop, period / blocks.STEPS_PER_DCO)
+    lines += blocks.control(["run", f"wrdata {name}.dat " + " ".join(SAVED)], xspice=True)
+    return lines
+
+
+def run_loop(env, name, presets, ic, reference, stop):
+    blocks.ngspice(env, name, loop_deck(env, name, presets, ic, reference, stop))
+    return blocks.written(env, name, [column.lower() for column in SAVED])
+
+
+def bus_value(data, nets, instants, level):
+    value = np.zeros(len(instants), dtype=int)
+    for net in nets:
+        value = 2 * value + (np.interp(instants, data["time"], data[net.lower()]) > level)
+    return value
+
+
+def placed_reference(probe, level, start_error, step, stop):
+    """Reference edges after the probe run, and its first steady FB edge."""
+    return reference_edges(
+        measure.crossings(probe["time"], probe["v(xtop.fb)"], level),
+        measure.crossings(probe["time"], probe["v(ref)"], level),
+        RELEASE, 1 / F_REF, start_error, 0.5 * blocks.REF_EDGE, stop, step, STEP_EDGE)
+
+
+def transistor_response(data, level, first_edge, step_edge):
+    time_axis = data["time"]
+    reference = measure.crossings(time_axis, data["v(ref)"], level)
+    feedback = measure.crossings(time_axis, data["v(xtop.fb)"], level)
+    feedback = feedback[(feedback >= first_edge - 1e-9) & (feedback + 1 / F_REF < time_axis[-1])]
+    errors = measure.phase_error(reference, feedback)
+    feedback = feedback[:errors.size]
+    codes = {name: bus_value(data, nets, feedback + CODE_READ, level) for name, nets in CODE_NETS.items()}
+    counts = np.zeros(feedback.size, dtype=int)
+    for net in Q_NETS:
+        counts += np.interp(feedback + 1 / F_REF - Q_LEAD, time_axis, data[net]) > level
+    step_index = int(np.argmin(np.abs(feedback - step_edge)))
+    return {"feedback": feedback, "errors": errors, "counts": counts, "step_index": step_index, **codes}
+
+
+def divider_check(data, level, start, stop):
+    p0 = measure.crossings(data["time"], data["v(xtop.p0)"], level)
+    div = measure.crossings(data["time"], data["v(xtop.div)"], level)
+    div = div[(div > start) & (div < stop)]
+    counts, _ = measure.divider_cycles(p0, div)
+    moduli = bus_value(data, CODE_NETS["m"], div[:-1] - 0.2e-9, level)
+    return int(np.sum(counts != moduli)), counts.size
 
 
 # ----------------------------------------------------------------------------
 # Bench
 # ----------------------------------------------------------------------------
 
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def timed(times, name, work, *arguments):
+    wall, cpu = time.time(), cpu_seconds()
+    result = work(*arguments)
+    before = times.get(name, (0.0, 0.0))
+    times[name] = (before[0] + time.time() - wall, before[1] + cpu_seconds() - cpu)
+    return result
+
+
+def block_pass(env, target):
+    result = blocks.run_pass(env, target)
+    model_params.save(result["params"], env["dir"] / "params.json")
+    result["presets"] = presets_from(result)
+    (env["dir"] / "presets.json").write_text(json.dumps(result["presets"], indent=1))
+    return result
+
+
+def transistor_step(env, result):
+    """Probe, then the run in lock with the reference phase step."""
+    level = env["vdd"] / 2
+    presets = result["presets"]
+    ic = result["ic"]
+    probe = run_loop(env, "probe", presets, ic, [], RELEASE + PROBE_CYCLES / F_REF)
+    step = STEP_STEPS * result["tdc"]["step"]
+    stop = probe["time"][-1] + (STEP_EDGE + FOLLOW_CYCLES + 2) / F_REF
+    reference, first_edge = placed_reference(probe, level, 0.0, step, stop)
+    stop = first_edge + (STEP_EDGE + FOLLOW_CYCLES + 1) / F_REF
+    data = run_loop(env, "step", presets, ic, reference[reference < stop + 1 / F_REF], stop)
+    response = transistor_response(data, level, first_edge, first_edge + STEP_EDGE / F_REF)
+    response["step"] = step
+    response["first_edge"] = first_edge
+    response["divider"] = divider_check(data, level, first_edge, response["feedback"][-1])
+
+    window = slice(response["errors"].size - WINDOW, response["errors"].size)
+    span = (response["feedback"][window.start], response["feedback"][-1])
+    output = measure.crossings(data["time"], data["v(outp)"], level)
+    inside = output[(output >= span[0]) & (output <= span[1])]
+    if inside.size < 3:
+        raise BenchError("too few output edges in the judged window")
+    response["frequency"] = (inside.size - 1) / (inside[-1] - inside[0])
+    response["window"] = window
+    supply = data["time"] >= span[0]
+    response["supply_current"] = -np.trapezoid(data["i(vdd)"][supply], data["time"][supply]) / (
+        data["time"][supply][-1] - span[0])
+    np.savetxt(env["dir"] / "lock_transient.csv",
+               np.column_stack([response["feedback"] - first_edge, response["errors"]]),
+               delimiter=",", header="time_s,phase_error_s", comments="")
+    return response
+
+
+def model_runs(env, result, response):
+    params, presets = result["params"], result["presets"]
+    settle = model_settle(env, params, presets, result["tdc"]["step"])
+    np.savetxt(env["dir"] / "model_settle.csv",
+               np.column_stack([np.arange(settle["errors"].size) / F_REF, settle["errors"]]),
+               delimiter=",", header="time_s,phase_error_s", comments="")
+    errors = response["errors"]
+    twin = model_run(env, "model_step", params,
+                     model_scenario(presets, errors.size, errors[0], (response["step_index"], response["step"])))
+    return settle, twin
+
+
+def figures_of(env, result, response, settle, twin, times):
+    presets = result["presets"]
+    tdc_step = result["tdc"]["step"]
+    errors = response["errors"]
+    index = response["step_index"]
+    window = response["window"]
+    wrong_counts, cycles = response["divider"]
+    first_move = response["fine"][index + 1] - response["fine"][index]
+    right_sign = bool(first_move != 0 and np.sign(first_move) == np.sign(errors[index] - errors[index - 1]))
+    verdict = phase_verdict(errors[window], tdc_step, response["csel"][window], response["fsel"][window],
+                            response["frequency"], FCW * F_REF)
+
+    kp, ki = presets["kp"] / 16, presets["ki"] / 256
+    transistor_fit = fitted_loop(errors[1:], response["counts"][1:], response["fine"][1:], kp, ki,
+                                 steps=[index - 1])
+    model_errors = twin["phase_error_ps"] * 1e-12
+    model_fit = fitted_loop(model_errors[1:], twin["tdc_code"][1:], twin["fine"][1:], kp, ki,
+                            steps=[index - 1])
+    agreement = step_error_pct(transistor_fit, model_fit)
+
+    locked = settle["locked"] == 1 and wrong_counts == 0 and right_sign and verdict["passed"]
+    return {
+        "locked": int(locked),
+        "model_locked": settle["locked"],
+        "model_lock_us": settle["lock_cycle"] / F_REF * 1e6,
+        "model_settle_us": settle["settle_cycle"] / F_REF * 1e6,
+        "divider_errors": wrong_counts,
+        "divider_cycles": cycles,
+        "first_correction_right": int(right_sign),
+        "phase_rms_ps": verdict["rms"] * 1e12,
+        "phase_peak_ps": verdict["peak"] * 1e12,
+        "phase_rms_steps": verdict["rms"] / tdc_step,
+        "frequency_error_ppm": verdict["frequency_error"] * 1e6,
+        "codes_move": int(verdict["checks"]["codes_move"]),
+        "step_error_pct": agreement,
+        "loop_gain_transistor": transistor_fit["proportional"] / 0.17,
+        "loop_gain_model": model_fit["proportional"] / 0.17,
+        "bandwidth_transistor_mhz": transistor_fit["bandwidth"] / 1e6,
+        "bandwidth_model_mhz": model_fit["bandwidth"] / 1e6,
+        "tdc_step_ps": tdc_step * 1e12,
+        "tdc_step_fitted_ps": transistor_fit["tdc_step"] * 1e12,
+        "k_static_khz": result["static_gain"] / 1e3,
+        "k_local_khz": presets["gain_hz"] / 1e3,
+        "realised_gain": result["realised_gain"],
+        "dtc_step_ps": result["dtc"]["step"] * 1e12,
+        "preset_band": result["band"],
+        "preset_fine": presets["fine"],
+        "fine_gain_lsb": presets["gain"] / 4,
+        "kp_code": presets["kp"],
+        "ki_code": presets["ki"],
+        "band13_mhz": result["tables"].get(13, {}).get(blocks.MIDDLE_FINE, result["swept"][13]) / 1e6,
+        "power_mw": response["supply_current"] * env["vdd"] * 1e3,
+        "pass_cpu_s": times["pass"][1],
+        "pass_wall_s": times["pass"][0],
+        "transistor_cpu_s": times["transistor"][1],
+        "transistor_wall_s": times["transistor"][0],
+        "model_cpu_s": times["model"][1],
+        "model_wall_s": times["model"][0],
+    }
+
+
 def main():
     started = time.time()
-    env = environment()
-    target = FCW * F_REF
-    period = 1 / target
-
-    band = pick_band(band_sweep(env, dco_state(env, MIDDLE_BAND, MIDDLE_FINE)), target)
-    ic = loop_state(env, band, MIDDLE_FINE)
-    fine_codes = [256, 512, 768]
-    frequencies, delays = fine_run(env, ic, band, fine_codes)
-    gain_hz = measure.fitted_gain(fine_codes, frequencies)
-    fine = preset_fine(fine_codes, frequencies, target)
-    dtc_step = (delays[1] - delays[0]) / FSEL_STEP
-    if dtc_step <= 0:
-        raise BenchError(f"the DTC fine step is not positive ({dtc_step:.3e} s)")
-    gain_code = round(4 * (period / 8) / dtc_step)
-    kp, ki = kp_ki_codes(period, TDC_STEP, gain_hz, 1 / F_REF)
-    presets = {
-        "fcw": (FCW_INTEGER << 20) | FCW_FRACTION,
-        "band": band, "fine": fine, "gain": gain_code, "kp": kp, "ki": ki,
-    }
-
-    probe = run_loop(env, "probe", presets, ic, 0.0, RELEASE + PROBE_CYCLES / F_REF)
-    level = env["vdd"] / 2
-    ref_delay = reference_delay(
-        measure.crossings(probe["time"], probe["v(FB)"], level),
-        measure.crossings(probe["time"], probe["v(REF)"], level),
-        RELEASE, 1 / F_REF, START_ERROR,
-    )
-
-    stop = RELEASE + LOOP_CYCLES / F_REF
-    data = run_loop(env, "loop", presets, ic, ref_delay, stop)
-    verdict = lock_verdict(data, env["vdd"] / 2, RELEASE, TDC_STEP, WINDOW, BOUND_STEPS, F_REF)
-    np.savetxt(
-        env["dir"] / "lock_transient.csv",
-        np.column_stack([verdict["edge_times"], verdict["errors"]]),
-        delimiter=",", header="time_s,phase_error_s", comments="",
-    )
-
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures = {
-        "locked": verdict["locked"],
-        "settle_us": verdict["settle"] * 1e6,
-        "initial_phase_error_ps": verdict["start_error"] * 1e12,
-        "final_phase_error_ps": verdict["final_error"] * 1e12,
-        "peak_code_last100": verdict["peak_code"],
-        "lock_rise_us": verdict["lock_rise"] * 1e6,
-        "preset_band": band,
-        "preset_fine": fine,
-        "k_khz": gain_hz / 1e3,
-        "dtc_step_ps": dtc_step * 1e12,
-        "fine_gain_lsb": gain_code / 4,
-        "kp_code": kp,
-        "ki_code": ki,
-        "power_730_mw": verdict["supply_current"] * env["vdd"] * 1e3,
-        "cpu_s": usage.ru_utime + usage.ru_stime,
-        "wall_s": time.time() - started,
-    }
+    env = blocks.environment()
+    times = {}
+    result = timed(times, "pass", block_pass, env, FCW * F_REF)
+    response = timed(times, "transistor", transistor_step, env, result)
+    settle, twin = timed(times, "model", model_runs, env, result, response)
+    figures = figures_of(env, result, response, settle, twin, times)
+    figures["cpu_s"] = cpu_seconds()
+    figures["wall_s"] = time.time() - started
     for key, value in figures.items():
         if np.isfinite(value):
             print(f"{key} = {value:.6g}")
@@ -514,6 +369,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, ChannelError, measure.MeasureError, ValueError, FileNotFoundError) as error:
+    except (BenchError, ChannelError, measure.MeasureError, model_params.ParamsError,
+            ValueError, FileNotFoundError, ImportError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
 # ============================================================================
-# loop_plot.py  Lock transient plot from a loop run folder
+# loop_plot.py  Lock transients of the loop bench's two runs
 # ============================================================================
 
+import json
 import sys
 from pathlib import Path
 
@@ -13,31 +14,34 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 
-BOUND_PS = 90.0                   # 3 steps of the 30 ps TDC step used by the bench
-SCALE_PS = 400.0
+def transient(folder, name):
+    table = np.loadtxt(Path(folder) / name, delimiter=",", skiprows=1, ndmin=2)
+    if table.shape[0] < 2 or table.shape[1] != 2:
+        raise SystemExit(f"{folder}: {name} holds no transient")
+    return table[:, 0] * 1e6, table[:, 1] * 1e12
 
 
 def main(run_folder, output):
-    table = np.loadtxt(Path(run_folder) / "lock_transient.csv", delimiter=",", skiprows=1, ndmin=2)
-    if table.shape[0] < 2 or table.shape[1] != 2:
-        raise SystemExit(f"{run_folder}: lock_transient.csv holds no transient")
-    time_us = (table[:, 0] - table[0, 0]) * 1e6
-    error_ps = table[:, 1] * 1e12
+    presets = json.loads((Path(run_folder) / "presets.json").read_text())
+    step_ps = json.loads((Path(run_folder) / "params.json").read_text())["tdc"]["thresholds_ps"]
+    step_ps = float(np.polyfit(np.arange(len(step_ps)), step_ps, 1)[0])
 
-    figure, axis = plt.subplots(figsize=(6.0, 3.2), dpi=110)
-    axis.plot(time_us, error_ps, marker=".", markersize=3, linewidth=0.8)
-    axis.axhline(0.0, color="grey", linewidth=0.5)
-
-    # The edges of the reset cycles, at modulus 10, lie far off this scale
-    for bound in (-BOUND_PS, BOUND_PS):
-        axis.axhline(bound, color="grey", linewidth=0.5, linestyle="--")
-    axis.set_ylim(-SCALE_PS, SCALE_PS)
-    axis.text(0.99, 0.04, "dashed: lock bound, 3 TDC steps; reset cycles off scale",
-              transform=axis.transAxes, ha="right", fontsize=7)
-    axis.set_xlabel("time after the first feedback edge (us)")
-    axis.set_ylabel("FB - REF at the TDC pins (ps)")
-    axis.set_title("Lock transient, transistor loop, typical corner, FCW 7.3")
-    axis.grid(True, linewidth=0.3)
+    figure, (settle, step) = plt.subplots(2, 1, figsize=(6.0, 5.4), dpi=110)
+    time_us, error_ps = transient(run_folder, "model_settle.csv")
+    settle.plot(time_us, error_ps, linewidth=0.8)
+    settle.set_title(f"Model settle from 200 ps, typical corner, FCW 7.3 (band {presets['band']})")
+    time_us, error_ps = transient(run_folder, "lock_transient.csv")
+    step.plot(time_us, error_ps, marker=".", markersize=3, linewidth=0.8)
+    step.set_title("Transistor loop started in lock, reference phase step of 6 TDC steps")
+    step.set_xlabel("time after the first steady feedback edge (us)")
+    for axis in (settle, step):
+        axis.axhline(0.0, color="grey", linewidth=0.5)
+        for bound in (-3 * step_ps, 3 * step_ps):
+            axis.axhline(bound, color="grey", linewidth=0.5, linestyle="--")
+        axis.set_ylabel("FB - REF at the TDC pins (ps)")
+        axis.grid(True, linewidth=0.3)
+    settle.text(0.99, 0.04, f"dashed: 3 TDC steps ({3 * step_ps:.0f} ps)", transform=settle.transAxes,
+                ha="right", fontsize=7)
     figure.tight_layout()
     Path(output).parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(output)

@@ -1,5 +1,5 @@
 # ============================================================================
-# loop.py  Presets and lock verdict for the transistor loop
+# loop.py  Loop gains, fit and verdict for the loop bench
 # ============================================================================
 
 import math
@@ -14,7 +14,6 @@ INTEGRAL     = 0.008
 
 KP_FRACTION  = 4                  # fractional bits of the KP code
 KI_FRACTION  = 8                  # fractional bits of the KI code
-FINE_TOP     = 1023
 
 
 class ChannelError(ValueError):
@@ -22,40 +21,8 @@ class ChannelError(ValueError):
 
 
 # ----------------------------------------------------------------------------
-# Presets from the tuning runs
+# Loop gains
 # ----------------------------------------------------------------------------
-
-def pick_band(mid_frequencies, target):
-    """Band whose mid-code frequency lies nearest the target.
-
-    Raises when the target lies outside the span of the band centres by more
-    than half a band spacing, because no preset could then reach it.
-    """
-    frequencies = np.asarray(mid_frequencies, dtype=float)
-    if frequencies.size < 2 or not np.all(np.isfinite(frequencies)):
-        raise ChannelError("need finite mid-code frequencies for two bands or more")
-    spacing = np.max(np.abs(np.diff(frequencies)))
-    if target < frequencies.min() - spacing / 2 or target > frequencies.max() + spacing / 2:
-        raise ChannelError(f"target {target / 1e6:.1f} MHz lies outside the band centres")
-    return int(np.argmin(np.abs(frequencies - target)))
-
-
-def preset_fine(codes, frequencies, target):
-    """FINE code that gives the target, from a quadratic through the points."""
-    codes = np.asarray(codes, dtype=float)
-    frequencies = np.asarray(frequencies, dtype=float)
-    if codes.size < 2 or codes.shape != frequencies.shape:
-        raise ChannelError("need two or more matching points")
-    order = min(2, codes.size - 1)
-    fit = np.polynomial.Polynomial.fit(codes, frequencies, order)
-    grid = np.arange(FINE_TOP + 1)
-    curve = fit(grid)
-    if np.any(np.diff(curve) <= 0):
-        raise ChannelError("frequency does not rise with FINE")
-    if not (curve[0] <= target <= curve[-1]):
-        raise ChannelError(f"target {target / 1e6:.3f} MHz lies outside the band's FINE range")
-    return int(np.argmin(np.abs(curve - target)))
-
 
 def kp_ki_codes(period, tdc_step, gain_hz, reference_period):
     """KP and KI codes that normalise the loop gain."""
@@ -69,47 +36,9 @@ def kp_ki_codes(period, tdc_step, gain_hz, reference_period):
     return kp, ki
 
 
-def code_bits(value, width):
-    """Bits of an unsigned code, most significant first."""
-    if not (0 <= value < 2**width):
-        raise ChannelError(f"{value} does not fit in {width} bits")
-    return [(value >> bit) & 1 for bit in range(width - 1, -1, -1)]
-
-
 # ----------------------------------------------------------------------------
-# Tuning runs and the reference's placement
+# Steady feedback cycles
 # ----------------------------------------------------------------------------
-
-def segment_frequencies(time, values, level, starts, length, settle):
-    """Mean frequency of a clock over each segment, after settle into it."""
-    edges = measure.crossings(time, values, level)
-    frequencies = []
-    for start in starts:
-        inside = edges[(edges >= start + settle) & (edges < start + length)]
-        if inside.size < 3:
-            raise measure.MeasureError(f"the segment at {start * 1e9:.1f} ns has {inside.size} edges")
-        frequencies.append((inside.size - 1) / (inside[-1] - inside[0]))
-    return frequencies
-
-
-def reference_delay(feedback, reference, release, period, start_error, probe_delay=0.0,
-                    tolerance=0.03):
-    """Reference source delay that puts the first steady feedback edge start_error late.
-
-    feedback and reference are the edges at the TDC pins in a probe run whose
-    reference source had the delay probe_delay. A steady edge ends and starts
-    a cycle within tolerance of the reference period.
-    """
-    feedback = np.asarray(feedback, dtype=float)
-    reference = np.asarray(reference, dtype=float)
-    if reference.size < 1:
-        raise measure.MeasureError("the probe run has no reference edge")
-    after = feedback[feedback > release]
-    index = first_steady(after, period, tolerance)
-    source_to_pin = reference[0] - probe_delay
-    target = after[index] - start_error - source_to_pin
-    return float(target - np.floor(target / period) * period)
-
 
 def first_steady(edges, period, tolerance=0.03):
     """Index of the first edge that ends and starts a cycle within tolerance of period.
@@ -128,83 +57,163 @@ def first_steady(edges, period, tolerance=0.03):
 
 
 # ----------------------------------------------------------------------------
-# Lock verdict from the waveforms
+# Loop response: bandwidth of the z^-2 type-II loop
 # ----------------------------------------------------------------------------
 
-def sampled_code(time, bits, instants, level):
-    """Unsigned code from bit waveforms (most significant first) at given instants."""
-    code = np.zeros(len(instants), dtype=int)
-    for bit in bits:
-        code = 2 * code + (np.interp(instants, time, bit) > level)
-    return code
+def closed_loop(proportional, integral, frequencies, reference_period=1e-8):
+    """|T| of the loop Kp'+Ki'/(1-z^-1) times z^-2/(1-z^-1), at each frequency."""
+    z = np.exp(2j * np.pi * np.asarray(frequencies, dtype=float) * reference_period)
+    accumulate = 1 / (1 - 1 / z)
+    gain = (proportional + integral * accumulate) * accumulate / z**2
+    return np.abs(gain / (1 + gain))
 
 
-def lock_verdict(data, level, release, tdc_step, window, bound, reference_frequency):
-    """Lock decision, settling and final error from one closed-loop run.
+def bandwidth(proportional, integral, reference_period=1e-8):
+    """-3 dB frequency of the closed loop, searched from low frequency up."""
+    if not (proportional > 0 and integral > 0):
+        raise measure.MeasureError("loop gains must be positive")
+    grid = np.linspace(1e3, 0.5 / reference_period, 20000)
+    response = closed_loop(proportional, integral, grid, reference_period)
+    below = np.nonzero(response < 1 / np.sqrt(2))[0]
+    if below.size == 0:
+        raise measure.MeasureError("the loop has no -3 dB point below half the reference rate")
+    index = below[0]
+    if index == 0:
+        return float(grid[0])
+    low, high = grid[index - 1], grid[index]
+    return float(np.interp(1 / np.sqrt(2), [response[index], response[index - 1]], [high, low]))
 
-    data holds time, v(REF), v(FB), v(lock_a), v(code3_a) .. v(code0_a) and i(Vdd).
+
+# ----------------------------------------------------------------------------
+# Loop gain fitted to a response
+# ----------------------------------------------------------------------------
+
+def fitted_loop(errors, codes, fine, kp, ki, steps=(), dither=None, reference_period=1e-8):
+    """Loop gains fitted to one response, cycle by cycle.
+
+    errors[k] is the phase error at the TDC pins at FB edge k (FB late is
+    positive), codes[k] the TDC count of that edge and fine[k] the FINE code
+    written after it, which moves FB edge k+1. The TDC's own gain comes from
+    the error against its count, the DCO's from the error's change against
+    FINE, so that quantization does not bias either. kp and ki are the
+    filter's gains in FINE steps per TDC step. steps lists the edges k
+    whose change from edge k-1 holds a step of the reference phase, which
+    are left out of the DCO's fit. dither holds the delay that a subtractive
+    dither added to each FB edge, which the DCO's fit takes out again.
     """
-    for name in ("time", "v(REF)", "v(FB)", "v(lock_a)", "i(Vdd)"):
-        if name not in data:
-            raise measure.MeasureError(f"the run holds no {name}")
-    time = data["time"]
-    reference = measure.crossings(time, data["v(REF)"], level)
-    feedback = measure.crossings(time, data["v(FB)"], level)
-    feedback = feedback[feedback > release]
-    errors = measure.phase_error(reference, feedback)
-    edge_times = feedback[(feedback >= reference[0]) & (feedback <= reference[-1])]
-    if errors.size < window + 1:
-        raise measure.MeasureError(f"only {errors.size} feedback edges after release")
+    errors = np.asarray(errors, dtype=float)
+    codes = np.asarray(codes, dtype=float)
+    fine = np.asarray(fine, dtype=float)
+    if not (errors.shape == codes.shape == fine.shape) or errors.ndim != 1:
+        raise measure.MeasureError("errors, codes and FINE differ in length")
+    if errors.size < 8:
+        raise measure.MeasureError(f"{errors.size} cycles are too few to fit a loop")
+    dither = np.zeros(errors.size) if dither is None else np.asarray(dither, dtype=float)
+    if dither.shape != errors.shape or not np.all(np.isfinite(dither)):
+        raise measure.MeasureError("the dither differs in length from the errors")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(codes)) and np.all(np.isfinite(fine))):
+        raise measure.MeasureError("a cycle holds a value that is not finite")
+    if np.ptp(codes) < 2:
+        raise measure.MeasureError("the TDC count moves by less than two levels")
+    if np.ptp(fine) == 0:
+        raise measure.MeasureError("FINE never moves")
 
-    limit = bound * tdc_step
-    outside = np.nonzero(np.abs(errors) > limit)[0]
-    within = np.abs(errors[-window:]).max() <= limit
-    settle_index = 0 if outside.size == 0 else outside[-1] + 1
-    if settle_index >= errors.size:
-        settle = time[-1] - release
-    else:
-        settle = edge_times[settle_index] - release
-
-    lock = data["v(lock_a)"]
-    rises = measure.crossings(time, lock, level, "rise")
-    falls = measure.crossings(time, lock, level, "fall")
-    rose = rises.size > 0
-    stayed = rose and not np.any(falls > rises[0]) and lock[-1] > level
-    lock_rise = rises[0] - release if rose else math.nan
-
-    code_names = [f"v(code{bit}_a)" for bit in range(3, -1, -1)]
-    if not all(name in data for name in code_names):
-        raise measure.MeasureError("the run holds no CODE bits")
-    middles = edge_times[-window:] + 0.5 / reference_frequency
-    middles = middles[middles < time[-1]]
-    codes = sampled_code(time, [data[name] for name in code_names], middles, level)
-    peak_code = int(np.max(np.abs(codes - 7)))
-
-    last = time >= edge_times[-window]
-    supply = -np.trapezoid(data["i(Vdd)"][last], time[last]) / (time[last][-1] - time[last][0])
-
-    try:
-        start_error = float(errors[first_steady(edge_times, 1 / reference_frequency)])
-    except measure.MeasureError:
-        start_error = math.nan
-
+    tdc_step = measure.fitted_gain(codes, errors)
+    keep = np.ones(errors.size - 1, dtype=bool)
+    for index in steps:
+        if not 1 <= index < errors.size:
+            raise measure.MeasureError(f"step edge {index} lies outside the response")
+        keep[index - 1] = False
+    dco_step = -measure.fitted_gain(fine[:-1][keep], np.diff(errors - dither)[keep])
+    if tdc_step <= 0:
+        raise measure.MeasureError("the error falls as the TDC count rises")
+    proportional = kp * dco_step / tdc_step
+    integral = ki * dco_step / tdc_step
     return {
-        "locked": int(bool(within and stayed)),
-        "start_error": start_error,
-        "settle": settle,
-        "lock_rise": lock_rise if rose else time[-1] - release,
-        "errors": errors,
-        "edge_times": edge_times,
-        "final_error": float(np.mean(errors[-window:])),
-        "peak_code": peak_code,
-        "supply_current": supply,
+        "tdc_step": tdc_step,
+        "dco_step": dco_step,
+        "proportional": proportional,
+        "integral": integral,
+        "bandwidth": bandwidth(proportional, integral, reference_period) if dco_step > 0 else math.nan,
+    }
+
+
+def step_error_pct(transistor, model):
+    """Largest relative difference of loop gain and bandwidth, model against transistors."""
+    for fit in (transistor, model):
+        if not (fit["proportional"] > 0 and np.isfinite(fit["bandwidth"])):
+            raise measure.MeasureError("a response has no positive loop gain")
+    gain = abs(model["proportional"] / transistor["proportional"] - 1)
+    width = abs(model["bandwidth"] / transistor["bandwidth"] - 1)
+    return 100.0 * max(gain, width)
+
+
+# ----------------------------------------------------------------------------
+# Verdict on a run started in lock
+# ----------------------------------------------------------------------------
+
+RMS_STEPS      = 0.7              # rms phase error bound, TDC steps
+PEAK_STEPS     = 2.0              # peak phase error bound, TDC steps
+FREQUENCY_TOL  = 1e-3             # output frequency against the word
+LEAST_FSEL     = 3                # distinct FSEL codes over the window
+LEAST_CSEL     = 2                # distinct CSEL codes over the window
+
+
+def phase_verdict(errors, tdc_step, csel, fsel, frequency, target):
+    """Verdict on the settled window of a run in lock.
+
+    The rms and peak error are judged in TDC steps, so that a coarse-only
+    residue (up to T/16 either side) or a fine gain off by two fails. CSEL
+    and FSEL must move, and the mean output frequency must match the word.
+    """
+    errors = np.asarray(errors, dtype=float)
+    if errors.size < 8 or not np.all(np.isfinite(errors)):
+        raise measure.MeasureError("the settled window holds too few finite errors")
+    if not (tdc_step > 0 and target > 0 and np.isfinite(frequency)):
+        raise measure.MeasureError("TDC step, target and frequency must be finite and positive")
+    if len(csel) != errors.size or len(fsel) != errors.size:
+        raise measure.MeasureError("CSEL and FSEL differ in length from the errors")
+    rms = float(np.sqrt(np.mean(errors**2)))
+    peak = float(np.max(np.abs(errors)))
+    moved = len(set(int(code) for code in fsel)) >= LEAST_FSEL and len(set(int(code) for code in csel)) >= LEAST_CSEL
+    frequency_error = frequency / target - 1
+    checks = {
+        "rms": rms <= RMS_STEPS * tdc_step,
+        "peak": peak <= PEAK_STEPS * tdc_step,
+        "codes_move": moved,
+        "frequency": abs(frequency_error) <= FREQUENCY_TOL,
+    }
+    return {
+        "passed": all(checks.values()),
+        "checks": checks,
+        "rms": rms,
+        "peak": peak,
+        "frequency_error": frequency_error,
     }
 
 
 # ----------------------------------------------------------------------------
-# Start-up
+# Reference edges for a run that starts from a probe
 # ----------------------------------------------------------------------------
 
-def dco_start_lines(vdd, instance="xtop"):
-    """Initial condition that starts the ring from one side of its P0/P4 pair."""
-    return [f".ic v({instance}.p0)=0 v({instance}.p4)={vdd:.3f}"]
+def reference_edges(feedback, reference, release, period, start_error, first_source_edge,
+                    stop, step=0.0, step_after=0):
+    """Source edges that put the first steady FB edge start_error late.
+
+    feedback and reference are the pin crossings of a probe run whose
+    source had its first edge at first_source_edge. From step_after steady
+    edges on, the reference comes later by step. Returns the source edges
+    up to stop and the time of the first steady FB edge.
+    """
+    feedback = np.asarray(feedback, dtype=float)
+    reference = np.asarray(reference, dtype=float)
+    if reference.size < 1:
+        raise measure.MeasureError("the probe run has no reference edge")
+    after = feedback[feedback > release]
+    first = after[first_steady(after, period)]
+    source_to_pin = reference[0] - first_source_edge
+    start = first - start_error - source_to_pin
+    start -= math.floor(start / period) * period
+    edges = start + period * np.arange(int(math.ceil((stop - start) / period)) + 1)
+    moved = edges + source_to_pin > first + (step_after - 0.5) * period
+    return edges + np.where(moved, step, 0.0), first
