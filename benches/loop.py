@@ -40,7 +40,7 @@ HOLD_CYCLES    = 150              # LOCK must stay high over the last of these
 MODEL_SEED     = 1
 HCLK_PERIOD    = 1e-9             # host writes within the first reference cycle
 RELEASE        = 10e-9            # RESETB rises here, after the writes
-PROBE_CYCLES   = 6                # reference cycles after release in the probe run
+PROBE_CYCLES   = 8                # reference cycles after release in the probe run
 STEP_STEPS     = 6                # reference phase step, TDC steps
 STEP_EDGE      = 3                # steady edges before the step
 FOLLOW_CYCLES  = 32               # steady edges after the step
@@ -92,24 +92,39 @@ def model_scenario(presets, cycles, start_error, step=None):
 
 
 def model_run(env, name, params, scenario):
+    """One model run, cut to the edges from the first one paired with the reference.
+
+    The model's row k holds FINE as it stood at FB edge k, before the logic
+    wrote the code that follows that edge, so FINE is moved one row back to
+    match the transistor run's FINE read after each edge.
+    """
     from model import run as model_runner
 
     folder = env["dir"] / name
     folder.mkdir(exist_ok=True)
-    result = model_runner.simulate(params, scenario, MODEL_SEED, folder)
-    for key in ("phase_error_ps", "tdc_code", "fine", "lock"):
-        if key not in result or len(result[key]) == 0:
-            raise BenchError(f"the model run {name} returned no {key}")
-    return {key: np.asarray(value, dtype=float) for key, value in result.items()
-            if key in ("phase_error_ps", "tdc_code", "fine", "lock", "csel", "fsel")}
+    run = model_runner.simulate(params, scenario, MODEL_SEED, folder)
+    if run["summary"]["failures"] != 0:
+        raise BenchError(f"the model run {name} failed {int(run['summary']['failures'])} of its own checks")
+    errors = np.asarray(run["error"], dtype=float)
+    paired = np.nonzero(np.abs(errors) < 0.5 / F_REF)[0]
+    if paired.size < 8:
+        raise BenchError(f"the model run {name} has no edges paired with the reference")
+    first = int(paired[0])
+    return {
+        "errors": errors[first:-1],
+        "codes": np.asarray(run["code"], dtype=float)[first:-1],
+        "fine": np.asarray(run["fine"], dtype=float)[first + 1:],
+        "lock": np.asarray(run["lock"], dtype=float)[first:-1],
+        "summary": run["summary"],
+    }
 
 
 def model_settle(env, params, presets, tdc_step):
     run = model_run(env, "model_settle", params, model_scenario(presets, MODEL_CYCLES, START_ERROR))
     lock = run["lock"] > 0.5
-    errors = run["phase_error_ps"] * 1e-12
+    errors = run["errors"]
     rises = np.nonzero(lock[1:] & ~lock[:-1])[0]
-    held = bool(lock[-HOLD_CYCLES:].all())
+    held = bool(lock[-HOLD_CYCLES:].all()) and run["summary"]["lock_drops"] == 0
     outside = np.nonzero(np.abs(errors) > 3 * tdc_step)[0]
     settle = 0 if outside.size == 0 else int(outside[-1]) + 1
     return {
@@ -284,7 +299,7 @@ def model_runs(env, result, response):
                delimiter=",", header="time_s,phase_error_s", comments="")
     errors = response["errors"]
     twin = model_run(env, "model_step", params,
-                     model_scenario(presets, errors.size, errors[0], (response["step_index"], response["step"])))
+                     model_scenario(presets, errors.size + 4, errors[0], (response["step_index"], response["step"])))
     return settle, twin
 
 
@@ -303,8 +318,8 @@ def figures_of(env, result, response, settle, twin, times):
     kp, ki = presets["kp"] / 16, presets["ki"] / 256
     transistor_fit = fitted_loop(errors[1:], response["counts"][1:], response["fine"][1:], kp, ki,
                                  steps=[index - 1])
-    model_errors = twin["phase_error_ps"] * 1e-12
-    model_fit = fitted_loop(model_errors[1:], twin["tdc_code"][1:], twin["fine"][1:], kp, ki,
+    length = min(errors.size, twin["errors"].size)
+    model_fit = fitted_loop(twin["errors"][1:length], twin["codes"][1:length], twin["fine"][1:length], kp, ki,
                             steps=[index - 1])
     agreement = step_error_pct(transistor_fit, model_fit)
 
@@ -327,10 +342,13 @@ def figures_of(env, result, response, settle, twin, times):
         "loop_gain_model": model_fit["proportional"] / 0.17,
         "bandwidth_transistor_mhz": transistor_fit["bandwidth"] / 1e6,
         "bandwidth_model_mhz": model_fit["bandwidth"] / 1e6,
+        "same_cycle_share_transistor": transistor_fit["same_cycle_share"],
+        "same_cycle_share_model": model_fit["same_cycle_share"],
         "tdc_step_ps": tdc_step * 1e12,
         "tdc_step_fitted_ps": transistor_fit["tdc_step"] * 1e12,
         "k_static_khz": result["static_gain"] / 1e3,
         "k_local_khz": presets["gain_hz"] / 1e3,
+        "k_table_khz": result["table_gain"] / 1e3,
         "realised_gain": result["realised_gain"],
         "dtc_step_ps": result["dtc"]["step"] * 1e12,
         "preset_band": result["band"],
@@ -338,7 +356,7 @@ def figures_of(env, result, response, settle, twin, times):
         "fine_gain_lsb": presets["gain"] / 4,
         "kp_code": presets["kp"],
         "ki_code": presets["ki"],
-        "band13_mhz": result["tables"].get(13, {}).get(blocks.MIDDLE_FINE, result["swept"][13]) / 1e6,
+        "band_fine512_mhz": result["tables"][result["band"]][blocks.MIDDLE_FINE] / 1e6,
         "power_mw": response["supply_current"] * env["vdd"] * 1e3,
         "pass_cpu_s": times["pass"][1],
         "pass_wall_s": times["pass"][0],

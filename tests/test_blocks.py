@@ -36,8 +36,8 @@ def test_reach_bands_cover_600_to_800_mhz_only():
     bands = blocks.reach_bands(tables)
     assert bands == sorted(bands)
     for band in bands:
-        assert tables[band][blocks.FINE_TOP] >= blocks.BAND_LOW
-        assert tables[band][0] <= blocks.BAND_HIGH
+        assert tables[band][blocks.FINE_TOP] >= 600e6
+        assert tables[band][0] <= 800e6
     assert 0 not in bands and 15 not in bands
     with pytest.raises(blocks.BenchError):
         blocks.reach_bands(band_tables([100e6] * 16))
@@ -50,6 +50,13 @@ def test_fine_code_on_a_known_line_and_out_of_reach():
         blocks.fine_at(table, 850e6)
     with pytest.raises(blocks.BenchError):
         blocks.fine_at({0: 800e6, 512: 760e6, 1023: 700e6}, 750e6)
+
+
+def test_table_slope_follows_the_segment_of_the_code():
+    table = {0: 700e6, 512: 751.2e6, 1023: 812.5e6}
+    assert blocks.table_slope(table, 100) == pytest.approx(100e3)
+    assert blocks.table_slope(table, 560) == pytest.approx(61.3e6 / 511)
+    assert blocks.table_slope(table, 1023) == pytest.approx(61.3e6 / 511)
 
 
 def test_gain_codes_swing_either_side_and_repeat_by_seed():
@@ -104,8 +111,8 @@ def test_dtc_tables_from_a_known_stage():
     assert tables["step"] == pytest.approx(1.2e-12)
     assert tables["fine"][200] == pytest.approx(240e-12)
     assert tables["coarse_errors"][5] == pytest.approx(3e-12)
+    assert tables["coarse_errors"][13] == pytest.approx(3e-12)
     assert tables["coarse_errors"][6] == pytest.approx(0.0, abs=1e-18)
-    assert tables["superposition_error"] == pytest.approx(0.0, abs=1e-18)
 
 
 def test_a_short_fine_bit_shows_in_the_table():
@@ -122,7 +129,7 @@ def test_dtc_tables_refuse_a_missing_code():
     with pytest.raises(MeasureError):
         blocks.dtc_tables(codes[:5] + codes[6:], delays[:5] + delays[6:], 1 / 730e6)
     with pytest.raises(MeasureError):
-        blocks.dtc_tables(codes[:-3], delays[:-3], 1 / 730e6)
+        blocks.dtc_tables(codes[:-1], delays[:-1], 1 / 730e6)
 
 
 # ----------------------------------------------------------------------------
@@ -136,7 +143,7 @@ def pass_result():
     return {
         "tables": tables,
         "band": 9,
-        "spacing": {band: np.zeros(8) for band in range(16)},
+        "spacing": np.zeros(8),
         "realised_gain": 0.92,
         "top": {"clock_to_output": 190e-12},
         "dtc": blocks.dtc_tables(codes, delays, period),

@@ -18,7 +18,7 @@ STEP_EDGE = 3
 # A z^-2 loop with a quantised TDC and subtractive dither
 # ----------------------------------------------------------------------------
 
-def small_loop(gain, seed, cycles=36, step=6.0, delta=TDC_STEP, noise=0.5e-12):
+def small_loop(gain, seed, cycles=36, step=6.0, delta=TDC_STEP, noise=0.5e-12, share=1.0):
     """Pin errors, TDC counts, FINE codes and dither delays of a phase step.
 
     FINE written after edge k comes from the count of edge k-1 and moves
@@ -28,7 +28,7 @@ def small_loop(gain, seed, cycles=36, step=6.0, delta=TDC_STEP, noise=0.5e-12):
     generator = np.random.default_rng(seed)
     dco_step = 0.17 / KP * delta * gain
     error = 0.3 * delta * generator.standard_normal()
-    integral = fraction = last = 0.0
+    integral = fraction = last = code_before = 0.0
     errors, counts, fine, dither = [], [], [], []
     for edge in range(cycles):
         delay = generator.integers(0, 2) * delta
@@ -43,7 +43,8 @@ def small_loop(gain, seed, cycles=36, step=6.0, delta=TDC_STEP, noise=0.5e-12):
         fraction = value - code
         fine.append(code)
         last = count - 7 - delay / delta
-        error += -dco_step * code + noise * generator.standard_normal()
+        error += -dco_step * (share * code + (1 - share) * code_before) + noise * generator.standard_normal()
+        code_before = code
         if edge + 1 == STEP_EDGE:
             error += step * delta
     return np.array(errors), np.array(counts), np.array(fine), np.array(dither)
@@ -76,6 +77,16 @@ def test_the_fit_recovers_the_loop_gain():
         assert result["tdc_step"] == pytest.approx(TDC_STEP, rel=0.06)
         assert result["proportional"] == pytest.approx(0.17, rel=0.06)
     assert fit(0.5, 1)["proportional"] == pytest.approx(0.085, rel=0.1)
+
+
+def test_the_share_of_a_fine_step_in_its_own_cycle():
+    for seed in range(3):
+        errors, counts, fine, dither = small_loop(1.0, seed)
+        result = loop.fitted_loop(errors, counts, fine, KP, KI, steps=[STEP_EDGE], dither=dither)
+        assert result["same_cycle_share"] == pytest.approx(1.0, abs=0.05)
+        errors, counts, fine, dither = small_loop(1.0, seed, share=0.7)
+        result = loop.fitted_loop(errors, counts, fine, KP, KI, steps=[STEP_EDGE], dither=dither)
+        assert result["same_cycle_share"] == pytest.approx(0.7, abs=0.05)
 
 
 def test_a_correct_model_passes_and_one_thirty_percent_off_fails():

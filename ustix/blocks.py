@@ -34,13 +34,12 @@ FINE_TOP       = 1023
 MIDDLE_BAND    = 8
 MIDDLE_FINE    = 512
 
-# DCO runs: every band at FINE 512, then the reach bands at three codes
+# DCO runs: every band at FINE 0 and 1023, then the loop's band at three codes
 DCO_SEGMENT    = 5e-9
 DCO_SETTLE     = 1.5e-9
 DCO_CODES      = (0, MIDDLE_FINE, FINE_TOP)
-BAND_HOLD      = 1                # segments a band is held before it is read
-BAND_LOW       = 555e6            # FINE 512 of the bands that may reach 600 to 800 MHz
-BAND_HIGH      = 870e6
+FINE_SEGMENT   = 12e-9            # the loop's band, one code
+FINE_SETTLE    = 6e-9
 
 # Top-level run: FINE stepped at the reference rate around the preset
 GAIN_CYCLES    = 14
@@ -53,9 +52,10 @@ MODULUS_HOLD   = 2                # reference cycles a modulus is held
 DTC_MODULUS    = 5
 DTC_DIV_DELAY  = 0.25             # DIV after its launching P0 edge, in DCO periods
 DTC_PHASE_EDGE = 40e-12
-DTC_SETTLE     = 2                # DIV cycles before the first one read
+DTC_SETTLE     = 1                # DIV cycles before the first one read
 FSEL_BITS      = 8
 CSEL_CODES     = 16
+PHASE_PATHS    = 8
 
 # TDC run: one skew a reference cycle
 TDC_SKEW_SPAN  = 330e-12
@@ -394,39 +394,38 @@ def dco_deck(env, ic, name, segments, length):
     return [measure.crossings(data["time"], data[phase], env["vdd"] / 2) for phase in phases]
 
 
-def dco_run(env, ic):
-    """Band tables at FINE 0, 512 and 1023, and the phase spacing at FINE 512.
+def dco_run(env, ic, target):
+    """Band tables at FINE 0 and 1023 in every band, and at 0, 512 and 1023 in the loop's band.
 
-    A first run steps through every band at FINE 512 to find the bands that
-    reach 600 to 800 MHz. A band step leaves the frequency creeping for
-    tens of nanoseconds (0.75% over 5 ns in band 13 at FINE 1023), so the
-    second run holds each of those bands for a long first segment before
-    its three FINE codes are read.
+    A band or FINE step leaves the frequency creeping by up to 0.5% over the
+    next 5 ns, so the sweep over every band reads it to that accuracy only.
+    The band picked for the target is run again with a long hold before
+    each code, and its phase spacing is read at FINE 512.
     """
-    sweep = [(band, MIDDLE_FINE) for band in range(16)]
-    edges = dco_deck(env, ic, "bands", [sweep[0]] + sweep, DCO_SEGMENT)
-    starts = [(index + 1) * DCO_SEGMENT for index in range(16)]
-    middles = segment_frequencies(edges[0], starts, DCO_SEGMENT, DCO_SETTLE)
-    swept = {band: frequency for band, frequency in enumerate(middles)}
-    bands = [band for band, frequency in swept.items() if BAND_LOW <= frequency <= BAND_HIGH]
-    if not bands:
-        raise BenchError("no band reaches 600 to 800 MHz")
-
     segments, reads = [], []
-    for band in bands:
-        segments += [(band, 0)] * (BAND_HOLD + 1) + [(band, MIDDLE_FINE), (band, FINE_TOP)]
-        reads += [len(segments) - 3, len(segments) - 2, len(segments) - 1]
-    edges = dco_deck(env, ic, "fine", segments, DCO_SEGMENT)
+    for position, fine in enumerate((0, FINE_TOP)):
+        bands = list(range(16) if position == 0 else range(15, -1, -1))
+        # the first band after a FINE step is run twice and read the second time
+        segments.append((bands[0], fine))
+        for band in bands:
+            reads.append(len(segments))
+            segments.append((band, fine))
+    edges = dco_deck(env, ic, "bands", segments, DCO_SEGMENT)
     starts = [index * DCO_SEGMENT for index in reads]
     frequencies = segment_frequencies(edges[0], starts, DCO_SEGMENT, DCO_SETTLE)
-    tables = {band: {} for band in bands}
-    spacing = {}
-    for index, start, frequency in zip(reads, starts, frequencies):
+    tables = {band: {} for band in range(16)}
+    for index, frequency in zip(reads, frequencies):
         band, fine = segments[index]
         tables[band][fine] = frequency
-        if fine == MIDDLE_FINE:
-            spacing[band] = phase_spacing(edges, start + DCO_SETTLE, start + DCO_SEGMENT)
-    return tables, spacing, swept
+    band = pick_band(tables, target)
+
+    codes = [0, 0, MIDDLE_FINE, FINE_TOP]
+    edges = dco_deck(env, ic, "fine", [(band, code) for code in codes], FINE_SEGMENT)
+    starts = [index * FINE_SEGMENT for index in range(1, len(codes))]
+    frequencies = segment_frequencies(edges[0], starts, FINE_SEGMENT, FINE_SETTLE)
+    tables[band] = dict(zip(codes[1:], frequencies))
+    spacing = phase_spacing(edges, starts[1] + FINE_SETTLE, starts[1] + FINE_SEGMENT)
+    return tables, spacing, band
 
 
 def segment_frequencies(edges, starts, length, settle):
@@ -465,11 +464,19 @@ def reach_bands(tables):
 
 
 def pick_band(tables, target):
-    """Band whose FINE 512 frequency lies nearest the target, within its range."""
+    """Band whose range is most nearly centred on the target."""
     inside = [band for band, table in tables.items() if table[0] < target < table[FINE_TOP]]
     if not inside:
         raise BenchError(f"no band covers {target / 1e6:.1f} MHz")
-    return min(inside, key=lambda band: abs(tables[band][MIDDLE_FINE] - target))
+    return min(inside, key=lambda band: abs(0.5 * (tables[band][0] + tables[band][FINE_TOP]) - target))
+
+
+def table_slope(table, code):
+    """Slope of the band's table in the segment that holds code, as the model interpolates it."""
+    codes = sorted(table)
+    index = min(max(int(np.searchsorted(codes, code, side="right")) - 1, 0), len(codes) - 2)
+    low, high = codes[index], codes[index + 1]
+    return (table[high] - table[low]) / (high - low)
 
 
 def fine_at(table, target):
@@ -563,9 +570,13 @@ def code_delay(env):
 # ----------------------------------------------------------------------------
 
 def dtc_codes():
-    """(CSEL, FSEL) a DIV cycle: every coarse code, then every single fine bit."""
-    coarse = [(code, 0) for code in range(CSEL_CODES)]
-    fine = [(0, 0)] + [(0, 1 << bit) for bit in range(FSEL_BITS)] + [(0, (1 << FSEL_BITS) - 1)]
+    """(CSEL, FSEL) a DIV cycle: the first eight coarse codes, then every single fine bit.
+
+    CSEL c and c + 8 select the same phase path one DCO cycle apart, so the
+    upper eight coarse codes are taken to repeat the errors of the lower.
+    """
+    coarse = [(code, 0) for code in range(PHASE_PATHS)]
+    fine = [(0, 1 << bit) for bit in range(FSEL_BITS)]
     return [(0, 0)] * DTC_SETTLE + coarse + fine
 
 
@@ -626,19 +637,17 @@ def dtc_tables(codes, delays, period):
             coarse.setdefault(csel, delay)
         if csel == 0:
             fine.setdefault(fsel, delay)
-    if sorted(coarse) != list(range(CSEL_CODES)):
+    if sorted(coarse) != list(range(PHASE_PATHS)):
         raise measure.MeasureError("the DTC run lacks a coarse code")
     table = measure.superposed_table(fine, FSEL_BITS)
     top = (1 << FSEL_BITS) - 1
-    if top not in fine:
-        raise measure.MeasureError("the DTC run lacks the full-scale fine code")
-    errors = [coarse[code] - coarse[0] - code * period / 8 for code in range(CSEL_CODES)]
+    errors = [coarse[code % PHASE_PATHS] - coarse[0] - (code % PHASE_PATHS) * period / 8
+              for code in range(CSEL_CODES)]
     return {
         "offset": coarse[0],
         "fine": table - table[0],
         "coarse_errors": errors,
-        "step": (fine[top] - fine[0]) / top,
-        "superposition_error": float(table[top] - fine[top]),
+        "step": (table[top] - table[0]) / top,
     }
 
 
@@ -715,9 +724,8 @@ def run_pass(env, target, parts=PARTS):
     result = {"parts": tuple(parts), "target": target}
 
     if "dco" in parts:
-        tables, spacing, swept = dco_run(env, dco_state(env, MIDDLE_BAND, MIDDLE_FINE))
-        band = pick_band(tables, target)
-        result.update(tables=tables, spacing=spacing, swept=swept, band=band,
+        tables, spacing, band = dco_run(env, dco_state(env, MIDDLE_BAND, MIDDLE_FINE), target)
+        result.update(tables=tables, spacing=spacing, band=band,
                       static_gain=measure.fitted_gain(sorted(tables[band]),
                                                       [tables[band][code] for code in sorted(tables[band])]))
         result["fine_guess"] = fine_at(tables[band], target)
@@ -734,7 +742,8 @@ def run_pass(env, target, parts=PARTS):
         if not 0 <= fine <= FINE_TOP:
             raise BenchError(f"the preset FINE {fine:.1f} lies outside the band")
         result.update(top=top, ic=ic, centre=centre, fine=int(round(fine)),
-                      realised_gain=top["same_cycle_hz"] / result["static_gain"])
+                      table_gain=table_slope(result["tables"][band], centre),
+                      realised_gain=top["same_cycle_hz"] / table_slope(result["tables"][band], centre))
 
     if "dtc" in parts:
         delay = result["top"]["clock_to_output"] if "top" in result else None
@@ -758,7 +767,7 @@ def parameters(corner, result):
             codes = sorted(table)
             bands[str(band)] = {"fine": codes, "mhz": [round(table[code] / 1e6, 5) for code in codes]}
         params["dco"]["bands"] = bands
-        params["dco"]["phase_error_ps"] = [round(value * 1e12, 4) for value in result["spacing"][result["band"]]]
+        params["dco"]["phase_error_ps"] = [round(value * 1e12, 4) for value in result["spacing"]]
     if "realised_gain" in result:
         params["dco"]["realised_gain"] = round(result["realised_gain"], 4)
         params["mmd"]["clock_to_output_ps"] = round(result["top"]["clock_to_output"] * 1e12, 2)

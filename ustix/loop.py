@@ -129,12 +129,22 @@ def fitted_loop(errors, codes, fine, kp, ki, steps=(), dither=None, reference_pe
         raise measure.MeasureError("the error falls as the TDC count rises")
     proportional = kp * dco_step / tdc_step
     integral = ki * dco_step / tdc_step
+
+    # share of a FINE step that reaches the next FB edge, the rest the one after
+    rows = np.nonzero(keep[1:])[0] + 1
+    matrix = np.column_stack([fine[1:-1][rows - 1], fine[:-2][rows - 1], np.ones(rows.size)])
+    change = np.diff(errors - dither)[rows]
+    share = math.nan
+    if rows.size >= 6 and np.linalg.matrix_rank(matrix) == 3:
+        (now, later, _), *_ = np.linalg.lstsq(matrix, change, rcond=None)
+        share = float(now / (now + later)) if now + later != 0 else math.nan
     return {
         "tdc_step": tdc_step,
         "dco_step": dco_step,
         "proportional": proportional,
         "integral": integral,
         "bandwidth": bandwidth(proportional, integral, reference_period) if dco_step > 0 else math.nan,
+        "same_cycle_share": share,
     }
 
 
