@@ -59,11 +59,14 @@ def test_table_slope_follows_the_segment_of_the_code():
     assert blocks.table_slope(table, 1023) == pytest.approx(61.3e6 / 511)
 
 
-def test_gain_codes_swing_either_side_and_repeat_by_seed():
-    codes = blocks.gain_codes(560, cycles=40)
-    assert set(codes) == {552, 568}
-    assert codes == blocks.gain_codes(560, cycles=40)
-    assert codes != blocks.gain_codes(560, cycles=40, seed=8)
+def test_gain_codes_are_balanced_and_uncorrelated():
+    codes = np.array(blocks.gain_codes(560)) - 560
+    assert set(codes) == {-8, 8}
+    assert abs(codes.sum()) == 8
+    assert abs(np.dot(codes[1:], codes[:-1])) <= 2 * 64
+    # every sign pattern of three codes but the all-low one appears
+    triples = {tuple(np.sign(codes[k:k + 3])) for k in range(codes.size - 2)}
+    assert len(triples) >= 6
 
 
 def test_segment_frequencies_and_a_short_segment():
