@@ -15,7 +15,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from model import analysis, run  # noqa: E402
+from model import analysis, dtc_pass, run  # noqa: E402
 from model import params as schema  # noqa: E402
 
 # ----------------------------------------------------------------------------
@@ -23,7 +23,11 @@ from model import params as schema  # noqa: E402
 # ----------------------------------------------------------------------------
 
 LOOP_FCW       = 7 + round(0.3 * 2**20) / 2**20
+LOCK_FCWS      = [6.0, 6.01, 8.0]
 SEEDS          = [11, 12, 13]
+START_STOP     = 110.0            # us, a cold start with two monitor windows
+READ_SPACING   = 0.2              # us between register reads
+
 TONES_MHZ      = [0.7, 1.5, 3.0, 4.5, 6.0, 8.0, 12.0]
 TONE_PS        = 8.0
 RESPONSE_FROM  = 4.0              # us, after closure
@@ -32,17 +36,27 @@ GRID_HZ        = np.logspace(5, math.log10(49e6), 2000)
 
 JITTER_FRACTIONS = [2**-10, 1 - 2**-10, 0.5 + 2**-10, 0.3, 0.1, 0.45, 0.7, 0.9]
 JITTER_INTEGER   = 7
-JITTER_FROM      = 10.0           # us, first edge kept
-JITTER_TO        = 230.0
+JITTER_SETTLE    = 5.0            # us after LOCK before the record
+JITTER_RECORD    = 205.0          # us, 10 kHz twice over
+JITTER_TO        = 260.0
 
 SPUR_FRACTIONS = [2**-10, 1 - 2**-10, 0.5 + 2**-10, 0.3, 0.15, 0.6, 0.85]
 SPUR_INTEGER   = 7
-SPUR_FROM      = 20.0
-SPUR_TO        = 130.0
+SPUR_SETTLE    = 30.0             # us after LOCK for LMS to settle
+SPUR_RECORD    = 110.0
+SPUR_TO        = 190.0
 
-DRIFT_HOLD     = 5.0              # us at each end before the ramp
+DRIFT_LOCK     = 30.0             # us at -40 C before the ramp
 DRIFT_RAMP     = 200.0            # us from one end to the other
+DRIFT_HOLD     = 10.0
 DRIFT_FCW      = 7.0 + 2**-10
+
+# Register addresses read back after a start
+STATUS, COUNT, WINDOWS, GAIN, TDC, SPAN, KPKI, BANDFINE = 0x08, 0x09, 0x0A, 0x0D, 0x0F, 0x10, 0x11, 0x12
+READS = [STATUS, COUNT, WINDOWS, GAIN, TDC, SPAN, KPKI, BANDFINE]
+
+# K = 100 MHz / 8 over the FINE move, and SPAN is 32 times that move
+SPAN_HZ = 100e6 / 8 * 32
 
 
 class BenchError(RuntimeError):
@@ -110,22 +124,125 @@ def corner_params(env, parts):
 
 
 # ----------------------------------------------------------------------------
+# Cold starts
+# ----------------------------------------------------------------------------
+
+def read_back(result):
+    """Registers read at the end of a run, by address."""
+    values = {int(address): int(data) for _, address, data in result["reads"]}
+    missing = [hex(address) for address in READS if address not in values]
+    if missing:
+        raise BenchError(f"registers {', '.join(missing)} were not read")
+    return values
+
+
+def cold_start(params, fcw, workdir, stop_us, seed=SEEDS[0], edges_from=None, **options):
+    """Start from reset through the whole sequence, then read the registers."""
+    scenario = {
+        "fcw": fcw, "start": "cold", "stop_us": stop_us, "noise": True,
+        "dither": True, "lms": True,
+        "reads": [{"time_us": stop_us - 2.0 + index * READ_SPACING, "addr": address}
+                  for index, address in enumerate(READS)],
+    }
+    scenario.update(options)
+    if edges_from is not None:
+        scenario["edges_from_us"] = edges_from
+    result = run.simulate(params, scenario, seed, workdir)
+    result["registers"] = read_back(result)
+    return result
+
+
+def calibrated(registers):
+    """Band, FINE, G, KP, KI and TDC step as the logic left them."""
+    return {
+        "band": registers[BANDFINE] & 0xF,
+        "fine": registers[BANDFINE] >> 4,
+        "gain": registers[GAIN],
+        "kp":   registers[KPKI] & 0xFF,
+        "ki":   registers[KPKI] >> 8,
+        "tdc":  registers[TDC],
+    }
+
+
+def lock_time_us(result):
+    summary = result["summary"]
+    if summary["lock_ns"] < 0:
+        return math.inf
+    return (summary["lock_ns"] - summary["reset_ns"]) * 1e-3
+
+
+def monitor_error_pct(result, reference_hz):
+    """The monitor's last reading against the DCO's own cycles in its window."""
+    registers = result["registers"]
+    if registers[WINDOWS] == 0:
+        raise BenchError("the monitor finished no window")
+    read_time = result["reads"][READS.index(COUNT)][0] * 1e-9
+    # the count crosses to HCLK a few cycles after its boundary
+    boundaries = result["windows"][result["windows"] < read_time - 0.5e-6]
+    if boundaries.size < 2:
+        raise BenchError("no whole monitor window before the read")
+    start, stop = boundaries[-2], boundaries[-1]
+    edges = result["edges"]
+    inside = edges[(edges >= start) & (edges < stop)]
+    if inside.size < 1000:
+        raise BenchError("the DCO edges do not cover the monitor window")
+    true_hz = (inside.size - 1) / (inside[-1] - inside[0])
+    reading_hz = registers[COUNT] * reference_hz / 4096
+    return 100 * (reading_hz / true_hz - 1)
+
+
+def starts(params, workdir):
+    """Lock time, monitor error and measured K from cold starts."""
+    reference_hz = params["ref"]["mhz"] * 1e6
+    figures = {}
+    lock_times, monitor_errors = [], []
+    for fcw in LOCK_FCWS + [LOOP_FCW]:
+        result = cold_start(params, fcw, workdir, START_STOP, edges_from=1.0)
+        name = f"cold start at {fcw:.6f}"
+        # A start that never locks gives its run length as the lock time, a
+        # lower bound that fails the row, and the other starts still count.
+        if result["summary"]["lock_ns"] < 0:
+            note(f"the {name} did not lock within {START_STOP:g} us (STATUS 0x{result['registers'][STATUS]:04x})")
+            if fcw in LOCK_FCWS:
+                lock_times.append(START_STOP - result["summary"]["reset_ns"] * 1e-3)
+            if fcw == LOOP_FCW:
+                raise BenchError(f"the {name} never locked, so the loop has no calibrated codes")
+            continue
+        check_run(result, name, disturbed=False)
+        if fcw in LOCK_FCWS:
+            lock_times.append(lock_time_us(result))
+        monitor_errors.append(monitor_error_pct(result, reference_hz))
+        if fcw == LOOP_FCW:
+            loop_start = result
+    figures["lock_us"] = analysis.worst(lock_times)
+    figures["monitor_error_pct"] = analysis.worst([abs(value) for value in monitor_errors])
+    registers = loop_start["registers"]
+    if registers[SPAN] == 0:
+        raise BenchError("the logic measured no DCO gain")
+    figures["k_measured_khz"] = SPAN_HZ / registers[SPAN] / 1e3
+    return figures, calibrated(registers)
+
+
+# ----------------------------------------------------------------------------
 # Closed-loop response
 # ----------------------------------------------------------------------------
 
-def loop_response(params, workdir):
-    """Bandwidth and peaking fitted to reference phase modulation."""
+def loop_response(params, workdir, preset):
+    """Bandwidth and peaking fitted to reference phase modulation.
+
+    The loop closes on the codes that the cold start's calibration left.
+    """
     scenario = {
         "fcw": LOOP_FCW, "start": "closure", "stop_us": RESPONSE_TO,
-        "noise": True, "dither": True,
+        "noise": True, "dither": True, "lms": True, "presets": preset,
         "reference_tones": [{"mhz": mhz, "ps": TONE_PS} for mhz in TONES_MHZ],
     }
     frequencies = np.array(TONES_MHZ) * 1e6
     measured = []
     for seed in SEEDS:
         result = run.simulate(params, scenario, seed, workdir)
-        check_run(result, "response")
-        kept = (result["fb"] > RESPONSE_FROM * 1e-6) & (np.abs(result["error"]) < 1e-9)
+        check_run(result, "response", disturbed=True)
+        kept = result["fb"] > RESPONSE_FROM * 1e-6
         times = result["fb"][kept]
         # the tones ride on the reference's own time base, close enough to FB's
         deviation, _ = analysis.tie(times)
@@ -133,20 +250,20 @@ def loop_response(params, workdir):
         measured.append(tones / (TONE_PS * 1e-12))
     measured = np.mean(measured, axis=0)
 
-    preset = result["presets"]
+    fitted_k = run.presets(params, LOOP_FCW)["k_hz"]
     period = 1 / (run.word_value(run.fcw_word(LOOP_FCW)) * params["ref"]["mhz"] * 1e6)
     reference = 1e-6 / params["ref"]["mhz"]
-    scale = (period / (run.tdc_step_ps(params) * 1e-12)) * preset["k_hz"] * reference
+    scale = (period / (run.tdc_step_ps(params) * 1e-12)) * fitted_k * reference
     proportional = preset["kp"] / 16 * scale
     integral = preset["ki"] / 256 * scale
     gain = analysis.fit_gain(frequencies, measured, proportional, integral, reference)
     fitted = analysis.closed_loop(GRID_HZ, gain * proportional, gain * integral, reference)
     bandwidth, peaking = analysis.bandwidth_peaking(GRID_HZ, np.abs(fitted))
     return {
-        "bandwidth_mhz":  bandwidth / 1e6,
-        "peaking_db":     peaking,
-        "loop_gain_fit":  gain,
-        "k_fit_khz":      preset["k_hz"] / 1e3,
+        "bandwidth_mhz":    bandwidth / 1e6,
+        "peaking_db":       peaking,
+        "loop_gain_fit":    gain,
+        "k_fit_khz":        fitted_k / 1e3,
         "response_1mhz_db": 20 * math.log10(abs(measured[1])),
     }
 
@@ -159,13 +276,12 @@ def jitter(params, workdir, dither):
     """Worst integrated jitter over the channels, and its channel."""
     results = []
     for fraction in JITTER_FRACTIONS:
-        scenario = {
-            "fcw": JITTER_INTEGER + fraction, "start": "closure", "stop_us": JITTER_TO,
-            "noise": True, "dither": dither, "edges_from_us": JITTER_FROM,
-        }
-        result = run.simulate(params, scenario, SEEDS[0], workdir)
-        check_run(result, f"jitter at {fraction:.6f}")
-        results.append((analysis.jitter_rms(result["edges"]), fraction))
+        result = cold_start(params, JITTER_INTEGER + fraction, workdir, JITTER_TO,
+                            edges_from=1.0, dither=dither)
+        name = f"jitter at {fraction:.6f}"
+        check_run(result, name, disturbed=False)
+        edges = record(result, JITTER_SETTLE, JITTER_RECORD, name)
+        results.append((analysis.jitter_rms(edges), fraction))
     return analysis.worst(results, key=lambda item: item[0])
 
 
@@ -176,44 +292,23 @@ def jitter(params, workdir, dither):
 def drift(params, workdir):
     """Lock losses while the die goes from -40 to 125 C and back."""
     cold, hot = -40.0, 125.0
-    try:
-        start = cold_params(params, cold)
-    except run.ScenarioError as error:
-        note(f"no preset reaches the drift channel at {cold:g} C: {error}")
-        return {"drift_unlocks": 1}
-    ramp = [
-        [0.0, cold],
-        [DRIFT_HOLD, cold],
-        [DRIFT_HOLD + DRIFT_RAMP, hot],
-        [2 * DRIFT_HOLD + DRIFT_RAMP, hot],
-        [2 * DRIFT_HOLD + 2 * DRIFT_RAMP, cold],
-    ]
-    scenario = {
-        "fcw": DRIFT_FCW, "start": "closure", "stop_us": 3 * DRIFT_HOLD + 2 * DRIFT_RAMP,
-        "noise": True, "dither": True, "temperature": ramp,
-        "presets": {key: start[key] for key in ("band", "fine")},
-    }
-    result = run.simulate(params, scenario, SEEDS[0], workdir)
+    up = DRIFT_LOCK + DRIFT_RAMP
+    ramp = [[0.0, cold], [DRIFT_LOCK, cold], [up, hot], [up + DRIFT_HOLD, hot],
+            [up + DRIFT_HOLD + DRIFT_RAMP, cold]]
+    stop = up + 2 * DRIFT_HOLD + DRIFT_RAMP
+    result = cold_start(params, DRIFT_FCW, workdir, stop, temperature=ramp)
     if result["summary"]["failures"]:
-        raise BenchError("assertions failed in the drift run: " + "; ".join(result["asserts"][:3]))
-    locked = result["summary"]["lock_ns"] >= 0
+        ASSERTIONS.append(int(result["summary"]["failures"]))
+        note("assertions failed in the drift run: " + "; ".join(result["asserts"][:2]))
+    locked = lock_time_us(result) < DRIFT_LOCK
     losses = int(result["summary"]["lock_drops"] + result["summary"]["lol_events"])
+    tracking = result["fb"] > DRIFT_LOCK * 1e-6
     return {
         "drift_unlocks":  losses + (0 if locked else 1),
-        "drift_fine_min": int(result["fine"][result["fb"] > DRIFT_HOLD * 1e-6].min()),
-        "drift_fine_max": int(result["fine"][result["fb"] > DRIFT_HOLD * 1e-6].max()),
+        "drift_fine_min": int(result["fine"][tracking].min()),
+        "drift_fine_max": int(result["fine"][tracking].max()),
+        "drift_bands":    int(np.unique(result["band"][tracking]).size),
     }
-
-
-def cold_params(params, celsius):
-    """Band and FINE presets for the channel at another die temperature."""
-    shifted = schema.copied(params)
-    table = params["dco"]["temperature"]
-    ratio = (np.interp(celsius, table["celsius"], table["ratio"])
-             / np.interp(params["temp"], table["celsius"], table["ratio"]))
-    for band in shifted["dco"]["bands"].values():
-        band["mhz"] = [value * ratio for value in band["mhz"]]
-    return run.presets(shifted, DRIFT_FCW)
 
 
 # ----------------------------------------------------------------------------
@@ -225,13 +320,12 @@ def spurs(params, workdir):
     results = []
     reference = params["ref"]["mhz"] * 1e6
     for fraction in SPUR_FRACTIONS:
-        scenario = {
-            "fcw": SPUR_INTEGER + fraction, "start": "closure", "stop_us": SPUR_TO,
-            "noise": False, "dither": True, "edges_from_us": SPUR_FROM,
-        }
-        result = run.simulate(params, scenario, SEEDS[0], workdir)
-        check_run(result, f"spur at {fraction:.6f}")
-        level = analysis.spur_dbc(result["edges"], analysis.spur_offsets(fraction, reference))
+        result = cold_start(params, SPUR_INTEGER + fraction, workdir, SPUR_TO,
+                            edges_from=1.0, noise=False)
+        name = f"spur at {fraction:.6f}"
+        check_run(result, name, disturbed=False)
+        edges = record(result, SPUR_SETTLE, SPUR_RECORD, name)
+        level = analysis.spur_dbc(edges, analysis.spur_offsets(fraction, reference))
         results.append((level, fraction))
     return analysis.worst(results, key=lambda item: item[0])
 
@@ -240,12 +334,30 @@ def spurs(params, workdir):
 # Checks
 # ----------------------------------------------------------------------------
 
-def check_run(result, name):
-    if result["summary"]["failures"]:
-        raise BenchError(f"assertions failed in the {name} run: " + "; ".join(result["asserts"][:3]))
-    if result["summary"]["lock_ns"] < 0:
+ASSERTIONS = []
+
+
+def record(result, settle_us, length_us, name):
+    """DCO edges from settle_us after LOCK, length_us long."""
+    start = result["summary"]["lock_ns"] * 1e-9 + settle_us * 1e-6
+    edges = result["edges"][result["edges"] >= start]
+    if edges.size < 2 or edges[-1] - edges[0] < length_us * 1e-6:
+        raise BenchError(f"the {name} run left less than {length_us:g} us after LOCK and settling")
+    return edges[edges < start + length_us * 1e-6]
+
+
+def check_run(result, name, disturbed):
+    """Lock and no loss of it; assertions and LOCK's own check are counted."""
+    summary = result["summary"]
+    failures = int(summary["failures"])
+    if not disturbed:
+        failures += int(summary["lock_faults"])
+    if failures:
+        ASSERTIONS.append(failures)
+        note(f"{failures} assertions failed in the {name} run: " + "; ".join(result["asserts"][:2]))
+    if summary["lock_ns"] < 0:
         raise BenchError(f"the {name} run never locked")
-    if result["summary"]["lock_drops"]:
+    if summary["lock_drops"] or summary["lol_events"]:
         raise BenchError(f"the {name} run lost lock")
 
 
@@ -264,8 +376,8 @@ def report(figures):
 def model_bench(env):
     workdir = env["dir"] / "model"
     params, defaults = corner_params(env, parts=("dco", "dtc", "mmd", "tdc", "noise"))
-    figures = {}
-    figures.update(loop_response(params, workdir))
+    figures, preset = starts(params, workdir)
+    figures.update(loop_response(params, workdir, preset))
     figures.update(drift(params, workdir))
 
     if env["corner"] == "typical":
@@ -278,8 +390,6 @@ def model_bench(env):
         figures[f"{name}_nodither_ps"] = without_dither * 1e12
         figures["jitter_channel_fraction"] = channel
 
-    note("lock_us, monitor_error_pct and the measured K need the logic's sequencer, "
-         "calibration and monitor, which it does not have yet")
     if "blocks" in defaults:
         note("block parameters are the typical figures of the last whole run, not this corner's pass")
     if "noise" in defaults:
@@ -287,14 +397,37 @@ def model_bench(env):
     return figures
 
 
+def dtc_weights(env, params):
+    """Fine table from the DTC's own bit weights at the loop's channel."""
+    period = 1 / (LOOP_FCW * params["ref"]["mhz"] * 1e6)
+    sequence, measured = dtc_pass.run(env, period)
+    table, checks = dtc_pass.fine_table(sequence, measured)
+    params["dtc"]["fine_ps"] = table
+    # FB follows the launching P0 edge by (4 + CSEL) T/8 and the offset
+    params["dtc"]["offset_ps"] = checks["delay_ps"] - (1 - dtc_pass.CLOCK_TO_DIV) * period * 1e12
+    schema.validate(params)
+    steps = np.diff(table)
+    return {
+        "dtc_step_ps":          table[-1] / 255,
+        "dtc_inl_ps":           float(np.max(np.abs(np.array(table) - np.arange(256) * table[-1] / 255))),
+        "dtc_msb_weight_ps":    checks["weights_ps"][-1],
+        "dtc_superposition_ps": checks["superposition_ps"],
+        "dtc_drift_ps":         checks["drift_ps"],
+        "dtc_largest_step_ps":  float(steps.max()),
+    }
+
+
 def spur_bench(env):
     workdir = env["dir"] / "spur"
     params, defaults = corner_params(env, parts=("dco", "dtc", "mmd", "tdc"))
+    figures = {}
+    if "blocks" in defaults:
+        figures.update(dtc_weights(env, params))
+        note("DTC fine table from this run's bit weights; DCO phase spacing, coarse errors, "
+             "TDC and DCO tuning are the typical figures of the last whole run")
     level, fraction = spurs(params, workdir)
-    for part in sorted(defaults - {"noise"}):
-        note(f"{part} parameters are the typical figures of the last whole run, not this corner's pass")
-    note("the logic has no LMS yet, so the fine gain is the end-point gain of the DTC table")
-    return {"worst_dbc": level, "worst_fraction": fraction}
+    figures.update({"worst_dbc": level, "worst_fraction": fraction})
+    return figures
 
 
 def main(argv):
@@ -304,6 +437,7 @@ def main(argv):
         raise BenchError(f"unknown mode {mode!r}")
     env = environment()
     figures = model_bench(env) if mode == "model" else spur_bench(env)
+    figures["assertion_failures"] = sum(ASSERTIONS)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["cpu_s"] = usage.ru_utime + usage.ru_stime
     figures["wall_s"] = time.time() - started
@@ -314,6 +448,6 @@ if __name__ == "__main__":
     try:
         main(sys.argv)
     except (BenchError, run.ScenarioError, run.SimulationError, schema.ParamsError,
-            analysis.AnalysisError, OSError) as error:
+            analysis.AnalysisError, dtc_pass.PassError, OSError) as error:
         print(f"{Path(sys.argv[0]).stem} bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -6,8 +6,9 @@
 
 module ustix_model;
 
-  localparam real CkfbDelay = 0.2;
-  localparam int  MaxPoints = 256;
+  localparam real CkfbDelay  = 0.2;
+  localparam real HclkPeriod = 20.0;
+  localparam int  MaxPoints  = 256;
 
   // ------------------------------------------------------------------
   // Run settings
@@ -19,7 +20,6 @@ module ustix_model;
   int    closure;
   int    align_edge;
   real   start_error_ps;
-  real   ref_start_ns;
   real   edges_from_ns;
   int    fcw_word;
   int    band_preset;
@@ -27,12 +27,18 @@ module ustix_model;
   int    gain_preset;
   int    kp_preset;
   int    ki_preset;
+  int    tdc_preset;
+  int    write_presets;
   int    dither_on;
-  int    dither_amp;
+  int    lms_on;
+  real   gain_ideal;
+  real   tdc_step_ps;
   int    temp_count;
   int    word_count;
+  int    read_count;
   reg [63:0] temp_table[0:2*MaxPoints-1];
   reg [63:0] word_table[0:2*MaxPoints-1];
+  reg [63:0] read_table[0:2*MaxPoints-1];
 
   initial begin
     stop_ns        = 1000.0;
@@ -40,19 +46,21 @@ module ustix_model;
     closure        = 1;
     align_edge     = 4;
     start_error_ps = 0.0;
-    ref_start_ns   = 5.0;
     edges_from_ns  = -1.0;
+    write_presets  = 1;
     dither_on      = 0;
-    dither_amp     = 0;
+    lms_on         = 0;
+    gain_ideal     = 0.0;
+    tdc_step_ps    = 30.0;
     temp_count     = 0;
     word_count     = 0;
+    read_count     = 0;
     void'($value$plusargs("dir=%s", dir));
     void'($value$plusargs("stop_ns=%f", stop_ns));
     void'($value$plusargs("reset_ns=%f", reset_ns));
     void'($value$plusargs("closure=%d", closure));
     void'($value$plusargs("align_edge=%d", align_edge));
     void'($value$plusargs("start_error_ps=%f", start_error_ps));
-    void'($value$plusargs("ref_start_ns=%f", ref_start_ns));
     void'($value$plusargs("edges_from_ns=%f", edges_from_ns));
     void'($value$plusargs("fcw=%d", fcw_word));
     void'($value$plusargs("band=%d", band_preset));
@@ -60,16 +68,23 @@ module ustix_model;
     void'($value$plusargs("gain=%d", gain_preset));
     void'($value$plusargs("kp=%d", kp_preset));
     void'($value$plusargs("ki=%d", ki_preset));
+    void'($value$plusargs("tdc=%d", tdc_preset));
+    void'($value$plusargs("write_presets=%d", write_presets));
     void'($value$plusargs("dither=%d", dither_on));
-    void'($value$plusargs("dither_amp=%d", dither_amp));
+    void'($value$plusargs("lms=%d", lms_on));
+    void'($value$plusargs("gain_ideal=%f", gain_ideal));
+    void'($value$plusargs("tdc_step_ps=%f", tdc_step_ps));
     void'($value$plusargs("temp_count=%d", temp_count));
     void'($value$plusargs("word_count=%d", word_count));
-    if (temp_count > MaxPoints || word_count > MaxPoints)
-      $fatal(1, "harness: at most %0d temperature points and word changes", MaxPoints);
+    void'($value$plusargs("read_count=%d", read_count));
+    if (temp_count > MaxPoints || word_count > MaxPoints || read_count > MaxPoints)
+      $fatal(1, "harness: at most %0d temperature points, word changes and reads", MaxPoints);
     if (temp_count > 0)
       $readmemh({dir, "/temperature.hex"}, temp_table, 0, 2 * temp_count - 1);
     if (word_count > 0)
       $readmemh({dir, "/words.hex"}, word_table, 0, 2 * word_count - 1);
+    if (read_count > 0)
+      $readmemh({dir, "/reads.hex"}, read_table, 0, 2 * read_count - 1);
   end
 
   // ------------------------------------------------------------------
@@ -77,7 +92,6 @@ module ustix_model;
   // ------------------------------------------------------------------
 
   logic        resetb;
-  logic [23:0] fcw;
   logic [3:0]  band;
   logic [9:0]  fine;
   logic [3:0]  modulus;
@@ -87,13 +101,19 @@ module ustix_model;
   logic [7:0]  fsel_used;
   logic        sync;
   logic        lock;
-  logic [3:0]  code;
+  logic        lol;
+  logic        hclk;
+  logic        hresetb;
+  logic        hwrite;
+  logic [4:0]  haddr;
+  logic [15:0] hwdata;
+  logic [15:0] hrdata;
   logic [13:0] q;
   logic        p0_tick;
   logic        div;
   logic        fb;
   logic        ref_clock;
-  logic        ref_start;
+  logic        ref_rephase;
   wire         ckfb;
   real         temperature;
   real         p0_edge;
@@ -109,8 +129,8 @@ module ustix_model;
   assign #(CkfbDelay) ckfb = fb;
 
   reference_model u_ref (
-      .start      (ref_start),
-      .start_time (ref_time),
+      .rephase      (ref_rephase),
+      .rephase_time (ref_time),
       .REF        (ref_clock),
       .last_edge  (ref_last),
       .next_edge  (ref_next),
@@ -160,25 +180,24 @@ module ustix_model;
   );
 
   ustix_logic dut (
-      .CKFB        (ckfb),
-      .RESETB      (resetb),
-      .Q           (q),
-      .FCW         (fcw),
-      .BAND_PRESET (4'(band_preset)),
-      .FINE_PRESET (10'(fine_preset)),
-      .FINE_GAIN   (10'(gain_preset)),
-      .KP          (8'(kp_preset)),
-      .KI          (8'(ki_preset)),
-      .DITHER_EN   (dither_on != 0),
-      .DITHER_AMP  (6'(dither_amp)),
-      .BAND        (band),
-      .FINE        (fine),
-      .M           (modulus),
-      .CSEL        (csel),
-      .FSEL        (fsel),
-      .SYNC        (sync),
-      .LOCK        (lock),
-      .CODE        (code)
+      .CKFB    (ckfb),
+      .CKR     (ref_clock),
+      .HCLK    (hclk),
+      .RESETB  (resetb),
+      .HRESETB (hresetb),
+      .Q       (q),
+      .HWRITE  (hwrite),
+      .HADDR   (haddr),
+      .HWDATA  (hwdata),
+      .BAND    (band),
+      .FINE    (fine),
+      .M       (modulus),
+      .CSEL    (csel),
+      .FSEL    (fsel),
+      .SYNC    (sync),
+      .LOCK    (lock),
+      .LOL     (lol),
+      .HRDATA  (hrdata)
   );
 
   // ------------------------------------------------------------------
@@ -188,38 +207,87 @@ module ustix_model;
   int fb_count;
 
   initial begin
+    hclk = 1'b0;
+    forever #(HclkPeriod / 2.0) hclk = ~hclk;
+  end
+
+  task automatic write(input logic [4:0] address, input logic [15:0] data);
+    @(negedge hclk);
+    hwrite = 1'b1;
+    haddr  = address;
+    hwdata = data;
+    @(negedge hclk);
+    hwrite = 1'b0;
+  endtask
+
+  task automatic write_word(input logic [23:0] word);
+    write(5'h00, word[15:0]);
+    write(5'h01, {8'd0, word[23:16]});
+  endtask
+
+  // The registers are written while RESETB is low, so they are in force at
+  // its release. A cold start writes only the word and the controls.
+  initial begin
     resetb    = 1'b0;
-    ref_start = 1'b0;
-    fb_count  = 0;
-    #0.0001;
-    fcw = 24'(fcw_word);
-    #(reset_ns);
+    hresetb   = 1'b0;
+    hwrite    = 1'b0;
+    haddr     = 5'h08;
+    hwdata    = '0;
+    ref_rephase = 1'b0;
+    fb_count    = 0;
+    #(HclkPeriod * 1.25);
+    hresetb = 1'b1;
+    write_word(24'(fcw_word));
+    if (write_presets != 0) begin
+      write(5'h03, {2'd0, 10'(fine_preset), 4'(band_preset)});
+      write(5'h04, 16'(gain_preset));
+      write(5'h05, {8'(ki_preset), 8'(kp_preset)});
+      write(5'h06, 16'(tdc_preset));
+    end
+    write(5'h02, {13'd0, lms_on != 0, dither_on != 0, closure != 0});
+    if ($realtime > reset_ns)
+      $fatal(1, "harness: register writes end at %.1f ns, after the reset release", $realtime);
+    #(reset_ns - $realtime);
     resetb = 1'b1;
   end
 
-  // In a cold start the reference runs from power-up. At loop closure it
-  // starts one period after FB edge align_edge less the start error,
-  // so the first steady FB edge lands about that far from it.
-  initial begin
-    if (closure == 0) begin
-      ref_time  = ref_start_ns;
-      ref_start = 1'b1;
-    end
-  end
-
+  // The reference runs from power-up. At loop closure it is rephased once,
+  // one period after FB edge align_edge less the start error, so the first
+  // steady FB edge lands about that far from it.
   always @(posedge fb) begin
     if (resetb)
       fb_count = fb_count + 1;
-    if (closure != 0 && !ref_start && fb_count == align_edge) begin
-      ref_time  = $realtime + ref_period - start_error_ps * 1.0e-3;
-      ref_start = 1'b1;
+    if (closure != 0 && fb_count == align_edge && !ref_rephase) begin
+      ref_time    = $realtime + ref_period - start_error_ps * 1.0e-3;
+      ref_rephase = 1'b1;
     end
   end
 
   initial begin
+    #(reset_ns + 1.0);
     for (int i = 0; i < word_count; i++) begin
       #($bitstoreal(word_table[2 * i]) - $realtime);
-      fcw = 24'(longint'($bitstoreal(word_table[2 * i + 1])));
+      write_word(24'(longint'($bitstoreal(word_table[2 * i + 1]))));
+    end
+  end
+
+  // Reads go through the register port, as firmware reads them, and share
+  // the port with the word changes only in time.
+  int reads_file;
+
+  initial begin
+    logic [4:0] address;
+    reads_file = $fopen({dir, "/reads.txt"}, "w");
+    #(reset_ns + 1.0);
+    for (int i = 0; i < read_count; i++) begin
+      #($bitstoreal(read_table[2 * i]) - $realtime);
+      address = 5'(longint'($bitstoreal(read_table[2 * i + 1])));
+      @(negedge hclk);
+      haddr = address;
+      @(posedge hclk);
+      @(negedge hclk);
+      $fwrite(reads_file, "%.3f %0d %0d\n", $realtime, address, hrdata);
+      haddr = 5'h08;
     end
   end
 
@@ -277,10 +345,20 @@ module ustix_model;
   always @(posedge fb) begin
     #0.001;
     ones = $countones(u_tdc.code);
-    $fwrite(cycles_file, "%.7f %.7f %.4f %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %.3f\n",
+    $fwrite(cycles_file, "%.7f %.7f %.4f %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %.3f %0d\n",
             $realtime - 0.001, ref_used, skew_ps, ones, band, fine, csel_used, fsel_used,
-            modulus, lock, 0, gain_preset, fcw, temperature);
+            modulus, lock, lol, dut.gain, dut.loop_config.fcw, temperature, dut.state);
   end
+
+  // Monitor windows, for the true frequency over each
+  int windows_file;
+
+  initial
+    windows_file = $fopen({dir, "/windows.txt"}, "w");
+
+  always @(dut.window_long)
+    if (resetb)
+      $fwrite(windows_file, "%.7f\n", $realtime);
 
   always @(p0_tick)
     if (edges_from_ns >= 0.0 && $realtime >= edges_from_ns)
@@ -290,14 +368,20 @@ module ustix_model;
   // Assertions
   // ------------------------------------------------------------------
 
-  int failures;
-  int lock_drops;
+  int  failures;
+  int  lock_drops;
+  int  lol_events;
+  int  lock_faults;
+  int  lms_faults;
   real lock_time;
 
   initial begin
-    failures   = 0;
-    lock_drops = 0;
-    lock_time  = -1.0;
+    failures    = 0;
+    lock_drops  = 0;
+    lol_events  = 0;
+    lock_faults = 0;
+    lms_faults  = 0;
+    lock_time   = -1.0;
   end
 
   always @(modulus)
@@ -319,6 +403,47 @@ module ustix_model;
       lock_drops = lock_drops + 1;
   end
 
+  always @(posedge lol)
+    if (lock_time >= 0.0)
+      lol_events = lol_events + 1;
+
+  // LOCK must not stand while FB is more than four TDC steps off
+  always @(posedge fb) begin
+    #0.002;
+    if (lock === 1'b1 && (skew_ps > 4.0 * tdc_step_ps || skew_ps < -4.0 * tdc_step_ps))
+      lock_faults = lock_faults + 1;
+  end
+
+  // Far from its ideal, G must move towards it over every 1,024 cycles
+  int  lms_count;
+  real lms_start;
+
+  initial
+    lms_count = 0;
+
+  always @(posedge ckfb) begin
+    real moved;
+    real off;
+    if (lms_on != 0 && gain_ideal > 0.0 && lock === 1'b1) begin
+      if (lms_count == 0)
+        lms_start = real'(dut.gain);
+      lms_count = lms_count + 1;
+      if (lms_count == 1024) begin
+        lms_count = 0;
+        off   = lms_start - gain_ideal;
+        moved = real'(dut.gain) - lms_start;
+        if ((off > 0.08 * gain_ideal && moved > 0.02 * gain_ideal)
+            || (off < -0.08 * gain_ideal && moved < -0.02 * gain_ideal)) begin
+          lms_faults = lms_faults + 1;
+          $display("ASSERT %.3f ns: G moved from %.0f to %0d, away from %.1f",
+                   $realtime, lms_start, dut.gain, gain_ideal);
+        end
+      end
+    end else begin
+      lms_count = 0;
+    end
+  end
+
   // ------------------------------------------------------------------
   // End
   // ------------------------------------------------------------------
@@ -327,8 +452,12 @@ module ustix_model;
     int summary;
     #(stop_ns);
     summary = $fopen({dir, "/summary.txt"}, "w");
-    $fwrite(summary, "failures %0d\nlock_drops %0d\nlock_ns %.3f\nlol_events %0d\nend_ns %.3f\n",
-            failures, lock_drops, lock_time, 0, $realtime);
+    $fwrite(summary, "failures %0d\nlock_drops %0d\nlock_ns %.3f\nlol_events %0d\n",
+            failures + lms_faults, lock_drops, lock_time, lol_events);
+    $fwrite(summary, "lock_faults %0d\nlms_faults %0d\nreset_ns %.3f\nanchor_ns %.3f\nend_ns %.3f\n",
+            lock_faults, lms_faults, reset_ns, ref_rephase ? ref_time : -1.0, $realtime);
+    $fclose(windows_file);
+    $fclose(reads_file);
     $fclose(summary);
     $fclose(cycles_file);
     if (edges_from_ns >= 0.0)

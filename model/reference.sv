@@ -5,8 +5,8 @@
 `timescale 1ns / 1fs
 
 module reference_model (
-    input  logic start,
-    input  real  start_time,
+    input  logic rephase,
+    input  real  rephase_time,
     output logic REF,
     output real  last_edge,
     output real  next_edge,
@@ -26,7 +26,9 @@ module reference_model (
   real       tone_ps[MaxTones];
   int        noise_count;
   reg [63:0] noise_ps[0:MaxEdges-1];
+  real       start_time;
   int        index;
+  bit        moved;
 
   // ------------------------------------------------------------------
   // Parameters
@@ -39,7 +41,9 @@ module reference_model (
     step_edge   = -1;
     stop_from   = -1.0;
     stop_length = 0.0;
+    start_time  = 5.0;
     void'($value$plusargs("dir=%s", dir));
+    void'($value$plusargs("ref_start_ns=%f", start_time));
     void'($value$plusargs("ref_period_ns=%f", period));
     void'($value$plusargs("ref_noise_count=%d", noise_count));
     void'($value$plusargs("ref_step_edge=%d", step_edge));
@@ -90,26 +94,41 @@ module reference_model (
   // ------------------------------------------------------------------
 
   // A stopped reference leaves last_edge where it was and moves next_edge
-  // past the gap, so the TDC sees no edge within its reach.
+  // past the gap, so the TDC sees no edge within its reach. A rephase
+  // makes the next edge edge 0 at rephase_time.
   initial begin
     REF       = 1'b0;
     last_edge = -1.0e9;
-    next_edge = 1.0e9;
-    @(posedge start);
+    #0;
     index     = 0;
     next_edge = edge_time(0);
     forever begin
-      #(next_edge - $realtime);
-      if (!stopped($realtime)) begin
-        last_edge = next_edge;
-        REF = 1'b1;
-        REF <= #(period / 2.0) 1'b0;
-      end
-      index     = index + 1;
-      next_edge = edge_time(index);
-      while (stopped(next_edge)) begin
+      moved = 1'b0;
+      fork
+        #(next_edge - $realtime);
+        begin
+          @(posedge rephase);
+          moved = 1'b1;
+        end
+      join_any
+      disable fork;
+
+      if (moved) begin
+        start_time = rephase_time;
+        index      = 0;
+        next_edge  = edge_time(0);
+      end else begin
+        if (!stopped($realtime)) begin
+          last_edge = next_edge;
+          REF = 1'b1;
+          REF <= #(period / 2.0) 1'b0;
+        end
         index     = index + 1;
         next_edge = edge_time(index);
+        while (stopped(next_edge)) begin
+          index     = index + 1;
+          next_edge = edge_time(index);
+        end
       end
     end
   end

@@ -19,18 +19,18 @@ SOURCES = sorted((ROOT / "model").glob("*.sv")) + sorted((ROOT / "rtl").glob("*.
 IMAGE   = "ustix_model.vvp"
 
 FRACTION_BITS = 20
-RESET_NS      = 50.0
+RESET_NS      = 400.0
 SIM_LIMIT_S   = 1800
 
 SCENARIO_KEYS = {
     "fcw", "start", "presets", "start_error_ps", "reference_step", "reference_tones",
     "stop_us", "cycles", "temperature", "noise", "dither", "lms", "words",
-    "reference_stop", "edges_from_us",
+    "reference_stop", "edges_from_us", "reads",
 }
 
 CYCLE_COLUMNS = [
     "fb", "ref", "error", "code", "band", "fine", "csel", "fsel", "m",
-    "lock", "lol", "gain", "fcw", "temperature",
+    "lock", "lol", "gain", "fcw", "temperature", "state",
 ]
 
 
@@ -183,8 +183,6 @@ def check_scenario(scenario):
         raise ScenarioError(f"start must be cold or closure, not {scenario['start']!r}")
     if ("stop_us" in scenario) == ("cycles" in scenario):
         raise ScenarioError("give exactly one of stop_us and cycles")
-    if scenario.get("lms"):
-        raise ScenarioError("the logic has no LMS yet")
 
 
 def inputs(params, scenario, seed, folder):
@@ -200,14 +198,20 @@ def inputs(params, scenario, seed, folder):
     else:
         stop_ns = RESET_NS + (scenario["cycles"] + 8) * ref_period_ns
     preset = presets(params, scenario["fcw"])
+    unknown = set(scenario.get("presets", {})) - {"band", "fine", "gain", "kp", "ki", "tdc"}
+    if unknown:
+        raise ScenarioError(f"unknown presets {', '.join(sorted(unknown))}")
     preset.update(scenario.get("presets", {}))
+    closure = scenario.get("start", "closure") == "closure"
+    period_ps = 1e6 / target_mhz
     noisy = bool(scenario.get("noise", False))
 
     args = {
         "dir":                    str(folder),
         "stop_ns":                stop_ns,
         "reset_ns":               RESET_NS,
-        "closure":                int(scenario.get("start", "closure") == "closure"),
+        "closure":                int(closure),
+        "write_presets":          int(closure or "presets" in scenario),
         "start_error_ps":         scenario.get("start_error_ps", 0.0),
         "fcw":                    word,
         "band":                   preset["band"],
@@ -215,8 +219,11 @@ def inputs(params, scenario, seed, folder):
         "gain":                   preset["gain"],
         "kp":                     preset["kp"],
         "ki":                     preset["ki"],
+        "tdc":                    preset["tdc"],
         "dither":                 int(bool(scenario.get("dither", False))),
-        "dither_amp":             min(round(preset["tdc"] / 4), 63),
+        "lms":                    int(bool(scenario.get("lms", False))),
+        "gain_ideal":             4 * (period_ps / 8) / dtc_step_ps(params),
+        "tdc_step_ps":            tdc_step_ps(params),
         "ref_period_ns":          ref_period_ns,
         "corner_temp":            params["temp"],
         "dco_realised_gain":      params["dco"]["realised_gain"],
@@ -269,6 +276,13 @@ def inputs(params, scenario, seed, folder):
         write_reals(folder / "words.hex", [value for change in words
                                            for value in (change["time_us"] * 1e3, fcw_word(change["fcw"]))])
         args["word_count"] = len(words)
+    reads = scenario.get("reads", [])
+    if reads:
+        if any(not 0 <= int(read["addr"]) < 32 for read in reads):
+            raise ScenarioError("a read address lies outside 0 to 31")
+        write_reals(folder / "reads.hex", [value for read in reads
+                                           for value in (read["time_us"] * 1e3, int(read["addr"]))])
+        args["read_count"] = len(reads)
     if "edges_from_us" in scenario:
         args["edges_from_ns"] = scenario["edges_from_us"] * 1e3
     return args, preset
@@ -310,9 +324,21 @@ def read_cycles(path):
     for name in ("fb", "ref"):
         result[name] = result[name] * 1e-9
     result["error"] = result["error"] * 1e-12
-    for name in CYCLE_COLUMNS[3:13]:
+    for name in CYCLE_COLUMNS[3:13] + ["state"]:
         result[name] = result[name].astype(int)
     return result
+
+
+def read_table(path, columns=1):
+    """Numbers of a text file written by the harness, possibly none."""
+    if not path.exists():
+        raise SimulationError(f"{path.name} was not written")
+    if path.stat().st_size == 0:
+        return np.zeros((0, columns)) if columns > 1 else np.zeros(0)
+    table = np.loadtxt(path, ndmin=2 if columns > 1 else 1)
+    if columns > 1 and table.shape[1] != columns:
+        raise SimulationError(f"{path.name} has a garbled line")
+    return table
 
 
 def read_summary(path):
@@ -322,7 +348,8 @@ def read_summary(path):
     for line in path.read_text().splitlines():
         key, value = line.split()
         summary[key] = float(value)
-    for key in ("failures", "lock_drops", "lock_ns", "lol_events", "end_ns"):
+    for key in ("failures", "lock_drops", "lock_ns", "lol_events", "lock_faults", "lms_faults",
+                "reset_ns", "anchor_ns", "end_ns"):
         if key not in summary:
             raise SimulationError(f"summary lacks {key}")
     return summary
@@ -350,9 +377,13 @@ def simulate(params, scenario, seed, workdir):
     cycles["presets"] = preset
     cycles["folder"] = folder
     cycles["asserts"] = [line for line in result.stdout.splitlines() if line.startswith("ASSERT")]
+    anchor = cycles["summary"]["anchor_ns"] * 1e-9
+    cycles["first"] = int(np.argmax(cycles["fb"] > anchor - 0.5 / (params["ref"]["mhz"] * 1e6))) \
+        if anchor > 0 else 0
+    cycles["windows"] = read_table(folder / "windows.txt") * 1e-9
+    cycles["reads"] = read_table(folder / "reads.txt", 3)
+    if len(cycles["reads"]) != len(scenario.get("reads", [])):
+        raise SimulationError("the run ended before every register read")
     if "edges_from_us" in scenario:
-        path = folder / "edges.txt"
-        if not path.exists():
-            raise SimulationError("edges.txt was not written")
-        cycles["edges"] = np.loadtxt(path, ndmin=1) * 1e-9
+        cycles["edges"] = read_table(folder / "edges.txt") * 1e-9
     return cycles

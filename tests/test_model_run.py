@@ -24,7 +24,7 @@ def settled(workdir):
 
 
 def first_steady(result):
-    return int(np.argmax(np.abs(result["error"]) < 5e-9))
+    return result["first"]
 
 
 def test_closure_starts_at_the_error(settled):
@@ -76,7 +76,23 @@ def test_same_seed_same_run(workdir):
     assert not np.array_equal(first["fb"], other["fb"])
 
 
+def test_cold_start_locks_and_reads_back(workdir):
+    params = schema.default_params("typical")
+    scenario = {"fcw": 7.3, "start": "cold", "stop_us": 32.0, "dither": True, "lms": True,
+                "reads": [{"time_us": 31.0, "addr": 0x08}, {"time_us": 31.2, "addr": 0x12}]}
+    result = run.simulate(params, scenario, 3, workdir)
+    assert result["summary"]["failures"] == 0
+    assert 0 < result["summary"]["lock_ns"] < 31000
+    status = int(result["reads"][0][2])
+    assert result["reads"][0][1] == 0x08 and status & 1
+    band = int(result["reads"][1][2]) & 0xF
+    assert band == result["band"][-1]
+    assert abs(np.mean(result["error"][-200:])) < 32e-12
+
+
 @pytest.mark.parametrize("scenario", [
+    {"fcw": 7.0, "cycles": 10, "presets": {"band": 3, "slope": 1}},
+    {"fcw": 7.0, "cycles": 10, "reads": [{"time_us": 0.5, "addr": 40}]},
     {"start": "closure", "cycles": 10},
     {"fcw": 8.5, "cycles": 10},
     {"fcw": 7.0, "cycles": 10, "stop_us": 1.0},

@@ -1,0 +1,82 @@
+# ============================================================================
+# test_model_bench.py  Known answers for the model bench's own figures
+# ============================================================================
+
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+SPEC = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+bench = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(bench)
+
+REFERENCE = 100e6
+
+
+def started(frequency, count, windows=1, lock_ns=20000.0):
+    """A run whose DCO runs at frequency and whose monitor read count."""
+    edges = np.arange(0, 100e-6 * frequency) / frequency
+    boundaries = np.array([30e-6, 30e-6 + 4096 / REFERENCE, 30e-6 + 2 * 4096 / REFERENCE])
+    registers = {address: 0 for address in bench.READS}
+    registers[bench.COUNT] = count
+    registers[bench.WINDOWS] = windows
+    reads = np.array([[99000.0 + 200 * index, address, registers[address]]
+                      for index, address in enumerate(bench.READS)])
+    return {
+        "edges": edges, "windows": boundaries, "registers": registers, "reads": reads,
+        "summary": {"lock_ns": lock_ns, "reset_ns": 400.0},
+    }
+
+
+@pytest.mark.parametrize("count, expected", [(29901, 0.0033), (29899, -0.0033)])
+def test_monitor_error_sign_and_size(count, expected):
+    # 730 MHz over 4,096 reference cycles is 29,900.8 DCO cycles
+    result = started(730e6, count)
+    error = bench.monitor_error_pct(result, REFERENCE)
+    assert error == pytest.approx(100 * (count * REFERENCE / 4096 / 730e6 - 1), abs=2e-5)
+    assert np.sign(error) == np.sign(expected)
+
+
+def test_monitor_error_catches_a_factor_of_two():
+    result = started(730e6, 2 * 29901)
+    assert bench.monitor_error_pct(result, REFERENCE) == pytest.approx(100.0, rel=0.01)
+
+
+def test_monitor_without_a_window_fails():
+    with pytest.raises(bench.BenchError):
+        bench.monitor_error_pct(started(730e6, 29901, windows=0), REFERENCE)
+    result = started(730e6, 29901)
+    result["windows"] = result["windows"][:1]
+    with pytest.raises(bench.BenchError):
+        bench.monitor_error_pct(result, REFERENCE)
+
+
+def test_calibrated_codes_from_the_registers():
+    registers = {bench.BANDFINE: (562 << 4) | 13, bench.GAIN: 557, bench.KPKI: (55 << 8) | 74,
+                 bench.TDC: 105}
+    assert bench.calibrated(registers) == {"band": 13, "fine": 562, "gain": 557,
+                                           "kp": 74, "ki": 55, "tdc": 105}
+
+
+def test_lock_time_from_release():
+    assert bench.lock_time_us(started(730e6, 0, lock_ns=20400.0)) == pytest.approx(20.0)
+    assert bench.lock_time_us(started(730e6, 0, lock_ns=-1.0)) == float("inf")
+
+
+def test_record_starts_after_lock_and_settling():
+    result = started(730e6, 0, lock_ns=20000.0)
+    edges = bench.record(result, 5.0, 50.0, "test")
+    assert edges[0] >= 25e-6 and edges[0] < 25e-6 + 2 / 730e6
+    assert edges[-1] - edges[0] == pytest.approx(50e-6, abs=2 / 730e6)
+    with pytest.raises(bench.BenchError):
+        bench.record(result, 5.0, 90.0, "test")
+
+
+def test_read_back_needs_every_register():
+    result = started(730e6, 29901)
+    result["reads"] = result["reads"][:-1]
+    with pytest.raises(bench.BenchError):
+        bench.read_back(result)
