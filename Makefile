@@ -10,7 +10,7 @@ XSCHEM         := xschem --rcfile xschem/xschemrc -n -s -q -x -o build/xschem
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS   := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all venv netlists test signoff loop plots clean
+.PHONY: all venv netlists test signoff loop plots noise clean
 
 all: venv netlists cosim
 
@@ -81,6 +81,17 @@ loop: all
 plots: all
 	signoff sim signoff/ustix.toml dco --corner typical
 	$(PY) benches/dco_plot.py $(DCO_RUN)/dco_tuning.csv doc/plots/dco_tuning.png
+
+# ----------------------------------------------------------------------------
+# Noise estimate and jitter budget at the typical corner
+# ----------------------------------------------------------------------------
+
+NOISE_RUN := build/signoff/ustix.sim.noise/spec/noise/typical
+
+noise: all
+	signoff sim signoff/ustix.toml noise --corner typical
+	$(PY) model/budget.py $(NOISE_RUN)/noise.json --plot doc/plots/phase_noise.png \
+		--results model/noise_results.md
 
 clean:
 	rm -rf build
