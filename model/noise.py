@@ -34,7 +34,7 @@ KICK_SPACING    = 3         # DCO cycles from one kick to the next
 KICK_SETTLE     = 1.5       # cycles after a kick whose edges are not fitted
 KICK_WIDTH      = 1 / 50    # triangle base, in cycles
 KICKS = {                   # node in stage 1: (kicks, charge in C)
-    "p0": (20, 2e-15),
+    "p0": (20, 4e-15),
     "vp": (6, 10e-15),
     "vn": (6, 10e-15),
 }
@@ -231,6 +231,29 @@ def kick_phases(reference_edges, kicks, period):
             raise MeasureError("a kick comes before the first reference edge")
         phases.append(((time - before[-1]) / period) % 1.0)
     return np.array(phases)
+
+
+def common_shift(samples):
+    """Shift common to every kick that the fit cannot tell from a period error.
+
+    samples maps each node to (h, g) in order of phase, h the shift per charge
+    and g = 1/(sign*charge) of each kick. A common shift c adds c*g to h,
+    which alternates with the kicks' signs, so c is the value that leaves the
+    samples smoothest (least cyclic second difference).
+    """
+    numerator = denominator = 0.0
+    for h, g in samples.values():
+        h = np.asarray(h, dtype=float)
+        g = np.asarray(g, dtype=float)
+        if h.size < 3 or h.shape != g.shape:
+            raise MeasureError("a node needs three kicks or more")
+        curve_h = np.roll(h, 1) - 2 * h + np.roll(h, -1)
+        curve_g = np.roll(g, 1) - 2 * g + np.roll(g, -1)
+        numerator += float(np.dot(curve_h, curve_g))
+        denominator += float(np.dot(curve_g, curve_g))
+    if denominator == 0.0:
+        raise MeasureError("the kicks' signs do not alternate")
+    return numerator / denominator
 
 
 def periodic_grid(phases, values, points):
@@ -445,10 +468,15 @@ def ring_sensitivities(data, schedule, vdd, period):
     kick_times = [time for time, _, _ in schedule]
     shifts = kick_shifts(trains, kick_times, period)
     phases = kick_phases(rise_p0, kick_times, period)
-    grids = {}
+    samples = {}
     for node, (_, charge) in KICKS.items():
         chosen = [index for index, (_, name, _) in enumerate(schedule) if name == node]
-        per_charge = shifts[chosen] / (charge * np.array([schedule[index][2] for index in chosen]))
+        inverse = 1 / (charge * np.array([schedule[index][2] for index in chosen]))
+        samples[node] = (chosen, shifts[chosen] * inverse, inverse)
+    common = common_shift({node: (h, g) for node, (_, h, g) in samples.items()})
+    grids = {}
+    for node, (chosen, h, g) in samples.items():
+        per_charge = h - common * g
         if node in HALF_CYCLE:
             half = periodic_grid((2 * phases[chosen]) % 1.0, per_charge, BIAS_PHASES // 2)
             grids[node] = np.tile(half, 2)

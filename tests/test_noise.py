@@ -77,6 +77,19 @@ def test_schedule_alternates_and_spreads():
     assert np.all(np.diff([time for time, _, _ in schedule]) > 2.5)
 
 
+def test_common_shift_is_taken_out():
+    phases = (np.arange(20) + 0.5) / 20
+    signs = np.array([1, -1] * 10)
+    inverse = 1 / (signs * CHARGE)
+    truth = ring_isf(phases)
+    # a 0.2 ps shift on every kick, read through alternating signs
+    common = noise.common_shift({"p0": (truth + 0.2e-12 * inverse, inverse)})
+    assert common == pytest.approx(0.2e-12, rel=0.1)
+    assert noise.common_shift({"p0": (truth - 0.2e-12 * inverse, inverse)}) == pytest.approx(-0.2e-12, rel=0.1)
+    with pytest.raises(MeasureError):
+        noise.common_shift({"p0": (truth, np.full(20, 1 / CHARGE))})
+
+
 def test_kick_fit_refuses_garbled_edges():
     schedule = noise.kick_schedule(10 * PERIOD, PERIOD, {"p0": 12}, spacing=3)
     times = np.array([time for time, _, _ in schedule])
