@@ -2,7 +2,7 @@
 
 ## 1. Seen
 
-The noise estimate of the schematic at the typical corner (band 10, FINE 300, 603 MHz, `make noise` at commit bdd9a08) gave L(1 MHz) = -76.1 dBc/Hz. The ring's own devices gave -101.0 dBc/Hz, within the DCO budget of -95 dBc/Hz, while the bias and the DCO's mirrors gave -76.1 dBc/Hz, 24.9 dB above the ring's own at their closest point from 1 to 10 MHz against the 6 dB below it that the plan asks. Through the nominal loop the DCO term of the jitter budget was 32.4 ps and the total 32.6 ps, against the specification's 14 ps.
+The noise estimate of the schematic at the typical corner (band 10, FINE 300, 603 MHz, `make noise` at commit 30dde29) gave L(1 MHz) = -76.1 dBc/Hz. The ring's own devices gave -100.4 dBc/Hz, within the DCO budget of -95 dBc/Hz, while the bias and the DCO's mirrors gave -76.1 dBc/Hz, 24.3 dB above the ring's own at their closest point from 1 to 10 MHz against the 6 dB below it that the plan asks. Through the nominal loop the DCO term of the jitter budget was 32.4 ps and the total 32.6 ps, against the specification's 14 ps.
 
 ## 2. Cause
 
