@@ -20,8 +20,8 @@ from ustix.measure import MeasureError, crossings, read_wrdata  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
 
-# Offsets of the L(f) table, 4 a decade
-OFFSETS   = np.logspace(3, 8, 21)
+# Offsets of the L(f) table, 4 a decade from the bottom of the jitter band
+OFFSETS   = np.logspace(4, 8, 17)
 MEGAHERTZ = int(np.argmin(np.abs(np.log10(OFFSETS) - 6.0)))
 
 # .noise sweep: the table's offsets and a point where only thermal noise is left
