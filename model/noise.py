@@ -345,11 +345,22 @@ def power_sum_db(*levels):
 # ----------------------------------------------------------------------------
 
 def dco_top(env, band, fine):
-    """Bias and DCO with the loop's phase loads, codes through kit buffers."""
+    """Bias and DCO with the loop's phase loads, codes through kit buffers.
+
+    The DCO's ports are read from the netlist, so that a reset input, where
+    there is one, is held released.
+    """
     codes = [f"band{bit}" for bit in range(BAND_BITS - 1, -1, -1)]
     codes += [f"fine{bit}" for bit in range(FINE_BITS - 1, -1, -1)]
     levels = code_bits(band, BAND_BITS) + code_bits(fine, FINE_BITS)
-    phases = " ".join(f"P{k}" for k in range(7, -1, -1))
+    held = dict(zip(codes, levels))
+    ports = subckt_ports(env["SIGNOFF_NETLIST"], "dco")
+    known = {"vdd", "vss", "ibias", "idac", "resetb"} | set(codes) | {f"p{k}" for k in range(8)}
+    unknown = [port for port in ports if port not in known]
+    if unknown:
+        raise NoiseError("the DCO has ports that the noise deck cannot drive: " + ", ".join(unknown))
+    if "resetb" in ports:
+        held["resetb"] = 1
     return [
         f".include {env['SIGNOFF_HEADER']}",
         f".include {env['SIGNOFF_NETLIST']}",
@@ -357,9 +368,9 @@ def dco_top(env, band, fine):
         "Vddl VDDL 0 {vdd}",
         ".subckt start VDD VDDL VSS",
         "Xbias VDD VSS IBIAS IDAC bias",
-        "Xdco  VDD VSS IBIAS IDAC " + " ".join(codes) + f" {phases} dco",
-        *[f"V_{net} {net}_d VSS {env['vdd'] * level:.4f}" for net, level in zip(codes, levels)],
-        *[f"Xb_{net} {net}_d VSS VSS VDDL VDDL {net} sky130_fd_sc_hd__buf_2" for net in codes],
+        "Xdco " + " ".join(port.upper() for port in ports) + " dco",
+        *[f"V_{net} {net}_d VSS {env['vdd'] * level:.4f}" for net, level in held.items()],
+        *[f"Xb_{net} {net}_d VSS VSS VDDL VDDL {net} sky130_fd_sc_hd__buf_2" for net in held],
         *[f"Xrx{k} VDD VSS P{k} rx{k} phase_rx" for k in range(8)],
         "Xrx_mmd  VDD VSS P0 rx_mmd  phase_rx",
         "Xrx_outp VDD VSS P0 rx_outp phase_rx",
