@@ -225,6 +225,25 @@ def test_netlist_reading():
         noise.subckt_devices(path, "nothing")
 
 
+def test_dco_deck_holds_reset_released():
+    CASES.mkdir(parents=True, exist_ok=True)
+    phases = " ".join(f"P{k}" for k in range(7, -1, -1))
+    codes = "BAND3 BAND2 BAND1 BAND0 " + " ".join(f"FINE{bit}" for bit in range(9, -1, -1))
+    path = CASES / "dco_reset.spice"
+    path.write_text(f".subckt dco VDD VSS IBIAS IDAC {codes} {phases} RESETB\n.ends\n")
+    env = {"SIGNOFF_HEADER": str(path), "SIGNOFF_NETLIST": str(path), "vdd": 1.8}
+    lines = noise.dco_top(env, 10, 300)
+    assert any(line.startswith("Xdco") and line.endswith("RESETB dco") for line in lines)
+    assert "V_resetb resetb_d VSS 1.8000" in lines
+    # FINE 300 is 0100101100
+    assert "V_fine8 fine8_d VSS 1.8000" in lines and "V_fine9 fine9_d VSS 0.0000" in lines
+    path.write_text(f".subckt dco VDD VSS IBIAS IDAC {codes} {phases} TRIM\n.ends\n")
+    with pytest.raises(noise.NoiseError):
+        noise.dco_top(env, 10, 300)
+    with pytest.raises(noise.NoiseError):
+        noise.dco_top(env, 16, 300)
+
+
 def test_spectrum_and_currents_reading():
     CASES.mkdir(parents=True, exist_ok=True)
     good = CASES / "spectrum_good.dat"
