@@ -756,10 +756,16 @@ WINDOW_START = 0.1           # fraction of the swing where a node leaves its rai
 
 
 def subckt_ports(netlist, name):
-    for raw in Path(netlist).read_text().splitlines():
+    lines = Path(netlist).read_text().splitlines()
+    for index, raw in enumerate(lines):
         fields = raw.split()
         if len(fields) > 1 and fields[0].lower() == ".subckt" and fields[1].lower() == name:
-            return [field.lower() for field in fields[2:]]
+            ports = fields[2:]
+            for more in lines[index + 1:]:
+                if not more.startswith("+"):
+                    break
+                ports += more[1:].split()
+            return [port.lower() for port in ports]
     raise NoiseError(f"no subcircuit {name} in the netlist")
 
 

@@ -230,7 +230,7 @@ def test_dco_deck_holds_reset_released():
     phases = " ".join(f"P{k}" for k in range(7, -1, -1))
     codes = "BAND3 BAND2 BAND1 BAND0 " + " ".join(f"FINE{bit}" for bit in range(9, -1, -1))
     path = CASES / "dco_reset.spice"
-    path.write_text(f".subckt dco VDD VSS IBIAS IDAC {codes} {phases} RESETB\n.ends\n")
+    path.write_text(f".subckt dco VDD VSS IBIAS IDAC {codes}\n+ {phases} RESETB\n.ends\n")
     env = {"SIGNOFF_HEADER": str(path), "SIGNOFF_NETLIST": str(path), "vdd": 1.8}
     lines = noise.dco_top(env, 10, 300)
     assert any(line.startswith("Xdco") and line.endswith("RESETB dco") for line in lines)
