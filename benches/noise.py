@@ -17,10 +17,13 @@ sys.path.insert(0, str(ROOT))
 from model import noise  # noqa: E402
 from model.budget import budget, inputs_from_run  # noqa: E402
 
-# Codes near 600 MHz at the typical corner (603 MHz in the noise run)
-BAND = 10
-FINE = 300
-TARGET_HZ = 600e6
+# Search for the codes nearest 600 MHz, from the band that held it at the
+# typical corner, with the DCO's band step and FINE range
+TARGET_HZ   = 600e6
+START_BAND  = 10
+BAND_RATIO  = 1.056
+FINE_RANGE  = 0.16
+FINE_CODES  = 1024
 
 # Figures that this bench does not measure: TDC step and FINE step from the
 # block benches at each corner. The DTC residue is the plan's 4 ps peak
@@ -49,12 +52,26 @@ def plain(value):
     return value
 
 
+def codes_near(env, target=TARGET_HZ):
+    """Band and FINE code of the DCO nearest target, from two or three short runs."""
+    middle = FINE_CODES // 2
+    band = START_BAND
+    frequency = noise.ring_frequency(env, band, middle)
+    step = round(math.log(target / frequency) / math.log(BAND_RATIO))
+    if step:
+        band = min(max(band + step, 0), 15)
+        frequency = noise.ring_frequency(env, band, middle)
+    fine = middle + round((target / frequency - 1) / (FINE_RANGE / FINE_CODES))
+    return band, min(max(fine, 0), FINE_CODES - 1)
+
+
 def main():
     env = noise.environment()
     corner = os.environ.get("SIGNOFF_CORNER", "typical")
 
     tdc_keys, tdc = noise.tdc_noise(env)
-    dco_keys, dco = noise.dco_phase_noise(env, BAND, FINE)
+    band, fine = codes_near(env)
+    dco_keys, dco = noise.dco_phase_noise(env, band, fine)
 
     scale = 20 * math.log10(TARGET_HZ / dco["carrier_hz"])
     record = {
@@ -62,7 +79,7 @@ def main():
         "corner": corner,
         "keys":   {**dco_keys, **tdc_keys},
         "dco": {
-            "band": BAND, "fine": FINE,
+            "band": band, "fine": fine,
             "carrier_hz":        dco["carrier_hz"],
             "offset_hz":         dco["offset_hz"],
             "ring_dbc":          dco["ring_dbc"],

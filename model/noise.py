@@ -436,6 +436,20 @@ def sensitivity_run(env, band, fine):
     return segments
 
 
+def ring_frequency(env, band, fine, stop=10e-9, settle=4e-9):
+    """P0 frequency at one code over a short run, after the start has settled."""
+    lines = ["* DCO frequency at one code"] + dco_top(env, band, fine) + ring_ic(env)
+    lines += [".save v(xtop.p0)"] + transient(stop, SENSE_STEP)
+    lines += control(["run", "wrdata frequency.dat v(xtop.p0)"])
+    ngspice(env, f"frequency_{band}_{fine}", lines)
+    data = read_wrdata(env["dir"] / "frequency.dat")
+    edges = crossings(data["time"], data["v(xtop.p0)"], env["vdd"] / 2, "rise")
+    edges = edges[edges > settle]
+    if edges.size < 3:
+        raise NoiseError(f"band {band} FINE {fine} gave {edges.size} edges after its start")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
 def gate_sensitivity(segments):
     """df/dVBP and df/dVBN (Hz/V) from the bare run and the two injections."""
     bare, into_vbn, into_vbp = segments
