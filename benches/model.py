@@ -15,8 +15,9 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from model import analysis, dtc_pass, run  # noqa: E402
+from model import analysis, noise, run  # noqa: E402
 from model import params as schema  # noqa: E402
+from ustix import blocks  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Channels and run lengths
@@ -38,13 +39,13 @@ JITTER_FRACTIONS = [2**-10, 1 - 2**-10, 0.5 + 2**-10, 0.3, 0.1, 0.45, 0.7, 0.9]
 JITTER_INTEGER   = 7
 JITTER_SETTLE    = 5.0            # us after LOCK before the record
 JITTER_RECORD    = 205.0          # us, 10 kHz twice over
-JITTER_TO        = 260.0
+JITTER_TO        = 300.0
 
 SPUR_FRACTIONS = [2**-10, 1 - 2**-10, 0.5 + 2**-10, 0.3, 0.15, 0.6, 0.85]
 SPUR_INTEGER   = 7
 SPUR_SETTLE    = 30.0             # us after LOCK for LMS to settle
 SPUR_RECORD    = 110.0
-SPUR_TO        = 190.0
+SPUR_TO        = 240.0
 
 DRIFT_LOCK     = 30.0             # us at -40 C before the ramp
 DRIFT_RAMP     = 200.0            # us from one end to the other
@@ -89,38 +90,65 @@ def note(text):
     print(f"note: {text}", file=sys.stderr)
 
 
-def corner_params(env, parts):
-    """The corner's parameters and which of them are still defaults.
+def corner_params(env, parts, temperatures=False, noise_pass=False):
+    """The corner's parameters from the trimmed pass over the blocks.
 
-    The trimmed pass over the blocks gives the measured set. Until it and
-    the noise pass exist, the typical figures of the last whole run stand in
-    and are reported as defaults.
+    Keys that the pass does not measure keep the typical figures of the
+    last whole run, and their names are returned so that they are reported.
     """
+    params = blocks.measure_corner(env, parts=parts)
+    params["corner"], params["vdd"], params["temp"] = env["corner"], env["vdd"], env["temp"]
     defaults = set()
-    try:
-        from ustix import blocks
-    except ImportError:
-        blocks = None
-    if blocks is not None:
-        params = blocks.measure_corner(env, parts=parts)
+    figures = {}
+    if "top" not in parts:
+        defaults.add("the DCO's realised gain and the divider's clock-to-output")
+    if "tdc" not in parts:
+        defaults.add("the TDC thresholds")
+    if temperatures:
+        params["dco"]["temperature"] = dco_temperature(env, run.presets(params, LOOP_FCW)["band"])
     else:
-        name = env["corner"] if env["corner"] in schema.CORNERS else "typical"
-        params = schema.default_params(name)
-        params["vdd"], params["temp"] = env["vdd"], env["temp"]
-        defaults.add("blocks")
-    try:
-        from model import noise
-    except ImportError:
-        noise = None
-    if noise is not None and "noise" in parts:
-        band = run.presets(params, LOOP_FCW)
-        params["noise"] = noise.dco_phase_noise(env, band["band"], band["fine"])
-        params["tdc"]["noise_ps"] = noise.tdc_noise(env)
+        defaults.add("the DCO's temperature ratio")
+    if noise_pass:
+        preset = run.presets(params, LOOP_FCW)
+        keys, found = noise.dco_phase_noise(env, preset["band"], preset["fine"])
+        params["noise"] = keys["noise"]
+        figures["dco_l1mhz_dbc"] = found["l_1mhz_dbc"]
+        keys, _ = noise.tdc_noise(env)
+        params["tdc"]["noise_ps"] = keys["tdc"]["noise_ps"]
+        params["ref"]["noise_ps"] = keys["ref"]["noise_ps"]
     else:
-        defaults.add("noise")
+        defaults.add("the DCO phase noise and the TDC and reference jitter")
     schema.validate(params)
     schema.save(params, env["dir"] / "params.json")
-    return params, defaults
+    return params, defaults, figures
+
+
+def dco_temperature(env, band):
+    """DCO frequency ratio at fixed codes at -40, 27 and 125 C.
+
+    Each point is a short DCO run in the band at FINE 512 from a copy of
+    the corner's header with only its temperature changed.
+    """
+    header = Path(env["SIGNOFF_HEADER"]).read_text()
+    if header.count(".temp ") != 1:
+        raise BenchError("the corner's header does not set .temp once")
+    frequencies = []
+    for celsius in schema.TEMPERATURES:
+        folder = env["dir"] / f"temperature_{celsius:+.0f}"
+        folder.mkdir(exist_ok=True)
+        path = folder / "header.spice"
+        path.write_text("\n".join(f".temp {celsius:g}" if line.startswith(".temp ") else line
+                                   for line in header.splitlines()) + "\n")
+        local = dict(env, SIGNOFF_HEADER=str(path), dir=folder)
+        ic = blocks.dco_state(local, band, blocks.MIDDLE_FINE)
+        segments = [(band, blocks.MIDDLE_FINE)] * 2
+        edges = blocks.dco_deck(local, ic, "temperature", segments, blocks.DCO_SEGMENT)
+        frequency = blocks.segment_frequencies(edges[0], [blocks.DCO_SEGMENT], blocks.DCO_SEGMENT,
+                                               blocks.DCO_SETTLE)[0]
+        frequencies.append(frequency)
+    reference = frequencies[schema.TEMPERATURES.index(27.0)]
+    return {"celsius": list(schema.TEMPERATURES),
+            "ratio": [round(value / reference, 5) for value in frequencies]}
 
 
 # ----------------------------------------------------------------------------
@@ -375,57 +403,33 @@ def report(figures):
 
 def model_bench(env):
     workdir = env["dir"] / "model"
-    params, defaults = corner_params(env, parts=("dco", "dtc", "mmd", "tdc", "noise"))
-    figures, preset = starts(params, workdir)
+    params, defaults, figures = corner_params(env, parts=("dco", "top", "dtc", "tdc"),
+                                              temperatures=True, noise_pass=True)
+    started, preset = starts(params, workdir)
+    figures.update(started)
     figures.update(loop_response(params, workdir, preset))
     figures.update(drift(params, workdir))
-
     if env["corner"] == "typical":
         with_dither, channel = jitter(params, workdir, True)
         without_dither, _ = jitter(params, workdir, False)
-        # A jitter figure from assumed phase noise is printed under its own
-        # name, so that it is never judged as the estimate from .noise.
-        name = "jitter_assumed" if "noise" in defaults else "jitter"
-        figures[f"{name}_ps"] = with_dither * 1e12
-        figures[f"{name}_nodither_ps"] = without_dither * 1e12
+        figures["jitter_ps"] = with_dither * 1e12
+        figures["jitter_nodither_ps"] = without_dither * 1e12
         figures["jitter_channel_fraction"] = channel
-
-    if "blocks" in defaults:
-        note("block parameters are the typical figures of the last whole run, not this corner's pass")
-    if "noise" in defaults:
-        note("DCO phase noise is the plan's budget (-95 dBc/Hz at 1 MHz), not the noise pass")
+    for part in sorted(defaults):
+        note(f"{part} are the typical figures of the last whole run")
     return figures
-
-
-def dtc_weights(env, params):
-    """Fine table from the DTC's own bit weights at the loop's channel."""
-    period = 1 / (LOOP_FCW * params["ref"]["mhz"] * 1e6)
-    sequence, measured = dtc_pass.run(env, period)
-    table, checks = dtc_pass.fine_table(sequence, measured)
-    params["dtc"]["fine_ps"] = table
-    # FB follows the launching P0 edge by (4 + CSEL) T/8 and the offset
-    params["dtc"]["offset_ps"] = checks["delay_ps"] - (1 - dtc_pass.CLOCK_TO_DIV) * period * 1e12
-    schema.validate(params)
-    steps = np.diff(table)
-    return {
-        "dtc_step_ps":          table[-1] / 255,
-        "dtc_inl_ps":           float(np.max(np.abs(np.array(table) - np.arange(256) * table[-1] / 255))),
-        "dtc_msb_weight_ps":    checks["weights_ps"][-1],
-        "dtc_superposition_ps": checks["superposition_ps"],
-        "dtc_drift_ps":         checks["drift_ps"],
-        "dtc_largest_step_ps":  float(steps.max()),
-    }
 
 
 def spur_bench(env):
     workdir = env["dir"] / "spur"
-    params, defaults = corner_params(env, parts=("dco", "dtc", "mmd", "tdc"))
-    figures = {}
-    if "blocks" in defaults:
-        figures.update(dtc_weights(env, params))
-        note("DTC fine table from this run's bit weights; DCO phase spacing, coarse errors, "
-             "TDC and DCO tuning are the typical figures of the last whole run")
+    params, defaults, figures = corner_params(env, parts=("dco", "dtc"))
+    fine = np.array(params["dtc"]["fine_ps"])
+    line = fine[0] + np.arange(fine.size) * (fine[-1] - fine[0]) / (fine.size - 1)
+    figures["dtc_inl_ps"] = float(np.max(np.abs(fine - line)))
+    figures["dco_spacing_ps"] = float(np.max(np.abs(params["dco"]["phase_error_ps"])))
     level, fraction = spurs(params, workdir)
+    for part in sorted(defaults):
+        note(f"{part} are the typical figures of the last whole run")
     figures.update({"worst_dbc": level, "worst_fraction": fraction})
     return figures
 
@@ -448,6 +452,6 @@ if __name__ == "__main__":
     try:
         main(sys.argv)
     except (BenchError, run.ScenarioError, run.SimulationError, schema.ParamsError,
-            analysis.AnalysisError, dtc_pass.PassError, OSError) as error:
+            analysis.AnalysisError, blocks.BenchError, noise.NoiseError, OSError) as error:
         print(f"{Path(sys.argv[0]).stem} bench failed: {error}", file=sys.stderr)
         sys.exit(1)
