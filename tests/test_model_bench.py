@@ -80,3 +80,40 @@ def test_read_back_needs_every_register():
     result["reads"] = result["reads"][:-1]
     with pytest.raises(bench.BenchError):
         bench.read_back(result)
+
+
+# ----------------------------------------------------------------------------
+# DCO temperature ratio
+# ----------------------------------------------------------------------------
+
+def fake_dco(monkeypatch, megahertz):
+    """DCO runs whose frequency follows the header's own .temp line."""
+    def state(env, band, fine):
+        return []
+
+    def deck(env, ic, name, segments, length):
+        text = Path(env["SIGNOFF_HEADER"]).read_text()
+        celsius = float(text.split(".temp ")[1].split()[0])
+        return [np.array([megahertz[celsius]])]
+
+    monkeypatch.setattr(bench.blocks, "dco_state", state)
+    monkeypatch.setattr(bench.blocks, "dco_deck", deck)
+    monkeypatch.setattr(bench.blocks, "segment_frequencies", lambda edges, *args: [edges[0] * 1e6])
+
+
+def test_temperature_ratio_from_three_runs(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text("* slow\n.temp 125\n.param vdd=1.71\n")
+    fake_dco(monkeypatch, {-40.0: 549.0, 27.0: 720.0, 125.0: 926.0})
+    env = {"SIGNOFF_HEADER": str(header), "dir": tmp_path}
+    table = bench.dco_temperature(env, 13)
+    assert table["celsius"] == [-40.0, 27.0, 125.0]
+    assert table["ratio"] == pytest.approx([549 / 720, 1.0, 926 / 720], abs=1e-5)
+
+
+def test_temperature_needs_one_temp_line(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text("* no temperature here\n")
+    fake_dco(monkeypatch, {})
+    with pytest.raises(bench.BenchError):
+        bench.dco_temperature({"SIGNOFF_HEADER": str(header), "dir": tmp_path}, 13)
