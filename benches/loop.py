@@ -357,7 +357,7 @@ def figures_of(env, result, response, settle, twin, times):
         "kp_code": presets["kp"],
         "ki_code": presets["ki"],
         "band_fine512_mhz": result["tables"][result["band"]][blocks.MIDDLE_FINE] / 1e6,
-        "power_mw": response["supply_current"] * env["vdd"] * 1e3,
+        "power_730_mw": response["supply_current"] * env["vdd"] * 1e3,
         "pass_cpu_s": times["pass"][1],
         "pass_wall_s": times["pass"][0],
         "transistor_cpu_s": times["transistor"][1],

@@ -73,7 +73,7 @@ def settle(env, result):
         "codes_move": int(verdict["checks"]["codes_move"]),
         "divider_errors": wrong_counts,
         "divider_cycles": cycles,
-        "power_mw": current * env["vdd"] * 1e3,
+        "power_730_mw": current * env["vdd"] * 1e3,
     }
 
 
