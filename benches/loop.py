@@ -92,7 +92,7 @@ def model_scenario(presets, cycles, start_error, step=None):
 
 
 def model_run(env, name, params, scenario):
-    """One model run, cut to the edges from the first one paired with the reference.
+    """One model run, cut to the edges from the first one after loop closure.
 
     The model's row k holds FINE as it stood at FB edge k, before the logic
     wrote the code that follows that edge, so FINE is moved one row back to
@@ -105,10 +105,12 @@ def model_run(env, name, params, scenario):
     run = model_runner.simulate(params, scenario, MODEL_SEED, folder)
     if run["summary"]["failures"] != 0:
         raise BenchError(f"the model run {name} failed {int(run['summary']['failures'])} of its own checks")
+    # the reference runs from reset and is placed again at closure, from
+    # the anchor on
     errors = np.asarray(run["error"], dtype=float)
-    paired = np.nonzero(np.abs(errors) < 0.5 / F_REF)[0]
+    paired = np.nonzero(np.asarray(run["ref"]) >= run["summary"]["anchor_ns"] * 1e-9 - 1e-12)[0]
     if paired.size < 8:
-        raise BenchError(f"the model run {name} has no edges paired with the reference")
+        raise BenchError(f"the model run {name} has too few edges after the reference's anchor")
     first = int(paired[0])
     return {
         "errors": errors[first:-1],
