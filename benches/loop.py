@@ -257,6 +257,16 @@ def block_pass(env, target):
     model_params.save(result["params"], env["dir"] / "params.json")
     result["presets"] = presets_from(result)
     (env["dir"] / "presets.json").write_text(json.dumps(result["presets"], indent=1))
+    top = result["top"]
+    summary = {
+        "band": result["band"], "centre": result["centre"], "fine": result["fine"],
+        "static_gain_hz": result["static_gain"], "table_gain_hz": result["table_gain"],
+        "same_cycle_hz": top["same_cycle_hz"], "next_cycle_hz": top["next_cycle_hz"],
+        "centre_hz": top["centre_hz"], "clock_to_output_s": top["clock_to_output"],
+        "divider_errors": top["count_errors"], "moduli": top["moduli"],
+        "tdc_step_s": result["tdc"]["step"], "dtc_step_s": result["dtc"]["step"],
+    }
+    (env["dir"] / "pass.json").write_text(json.dumps(summary, indent=1, default=float))
     return result
 
 
@@ -333,6 +343,9 @@ def figures_of(env, result, response, settle, twin, times):
         "model_settle_us": settle["settle_cycle"] / F_REF * 1e6,
         "divider_errors": wrong_counts,
         "divider_cycles": cycles,
+        "pass_divider_errors": result["top"]["count_errors"],
+        "pass_divider_cycles": result["top"]["counted_cycles"],
+        "clock_to_output_ps": result["top"]["clock_to_output"] * 1e12,
         "first_correction_right": int(right_sign),
         "phase_rms_ps": verdict["rms"] * 1e12,
         "phase_peak_ps": verdict["peak"] * 1e12,

@@ -11,7 +11,7 @@ from ustix.measure import MeasureError
 
 
 def band_tables(centres, slope=110e3):
-    return {band: {code: centre + slope * (code - 512) for code in blocks.DCO_CODES}
+    return {band: {code: centre + slope * (code - 512) for code in (0, 512, 1023)}
             for band, centre in enumerate(centres)}
 
 

@@ -37,7 +37,6 @@ MIDDLE_FINE    = 512
 # DCO runs: every band at FINE 0 and 1023, then the loop's band at three codes
 DCO_SEGMENT    = 5e-9
 DCO_SETTLE     = 1.5e-9
-DCO_CODES      = (0, MIDDLE_FINE, FINE_TOP)
 FINE_SEGMENT   = 12e-9            # the loop's band, one code
 FINE_SETTLE    = 6e-9
 
@@ -560,7 +559,7 @@ def top_run(env, ic, band, centre):
         "centre_hz": float(np.mean(frequencies) - lags.sum() * (np.mean(used) - centre)),
         "count_errors": wrong,
         "counted_cycles": len(expected),
-        "clock_to_output": float(np.median(delays[(div[div > p0[0]][1:] > lead)])),
+        "clock_to_output": float(np.median(delays[div[div > p0[0]] > lead])),
         "moduli": sorted(set(expected)),
     }
 
