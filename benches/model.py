@@ -15,9 +15,9 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from model import analysis, noise, run  # noqa: E402
+from model import analysis, dtc_pass, noise, run  # noqa: E402
 from model import params as schema  # noqa: E402
-from ustix import blocks  # noqa: E402
+from ustix import blocks, measure  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Channels and run lengths
@@ -96,10 +96,15 @@ def corner_params(env, parts, temperatures=False, noise_pass=False):
     Keys that the pass does not measure keep the typical figures of the
     last whole run, and their names are returned so that they are reported.
     """
-    params = blocks.measure_corner(env, parts=parts)
+    params = blocks.measure_corner(env, parts=tuple(part for part in parts if part != "dtc"))
     params["corner"], params["vdd"], params["temp"] = env["corner"], env["vdd"], env["temp"]
     defaults = set()
     figures = {}
+    # The DTC's fine table comes from the own bit-weight run, which keeps
+    # the offset and fine table and leaves the coarse errors at their defaults.
+    if "dtc" in parts:
+        figures.update(dtc_weights(env, params))
+        defaults.add("the DTC's coarse step errors")
     if "top" not in parts:
         defaults.add("the DCO's realised gain and the divider's clock-to-output")
     if "tdc" not in parts:
@@ -121,6 +126,23 @@ def corner_params(env, parts, temperatures=False, noise_pass=False):
     schema.validate(params)
     schema.save(params, env["dir"] / "params.json")
     return params, defaults, figures
+
+
+def dtc_weights(env, params):
+    """Fine table from the DTC's own bit weights at the loop's channel."""
+    period = 1 / (LOOP_FCW * params["ref"]["mhz"] * 1e6)
+    sequence, measured = dtc_pass.run(env, period)
+    table, checks = dtc_pass.fine_table(sequence, measured)
+    params["dtc"]["fine_ps"] = table
+    # FB follows the launching P0 edge by (4 + CSEL) T/8 and the offset
+    params["dtc"]["offset_ps"] = checks["delay_ps"] - (1 - dtc_pass.CLOCK_TO_DIV) * period * 1e12
+    line = np.arange(256) * table[-1] / 255
+    return {
+        "dtc_step_ps":          table[-1] / 255,
+        "dtc_inl_ps":           float(np.max(np.abs(np.array(table) - line))),
+        "dtc_msb_weight_ps":    float(checks["weights_ps"][-1]),
+        "dtc_superposition_ps": float(checks["superposition_ps"]),
+    }
 
 
 def dco_temperature(env, band):
@@ -423,9 +445,6 @@ def model_bench(env):
 def spur_bench(env):
     workdir = env["dir"] / "spur"
     params, defaults, figures = corner_params(env, parts=("dco", "dtc"))
-    fine = np.array(params["dtc"]["fine_ps"])
-    line = fine[0] + np.arange(fine.size) * (fine[-1] - fine[0]) / (fine.size - 1)
-    figures["dtc_inl_ps"] = float(np.max(np.abs(fine - line)))
     figures["dco_spacing_ps"] = float(np.max(np.abs(params["dco"]["phase_error_ps"])))
     level, fraction = spurs(params, workdir)
     for part in sorted(defaults):
@@ -452,6 +471,7 @@ if __name__ == "__main__":
     try:
         main(sys.argv)
     except (BenchError, run.ScenarioError, run.SimulationError, schema.ParamsError,
-            analysis.AnalysisError, blocks.BenchError, noise.NoiseError, OSError) as error:
+            analysis.AnalysisError, blocks.BenchError, noise.NoiseError, dtc_pass.PassError,
+            measure.MeasureError, OSError) as error:
         print(f"{Path(sys.argv[0]).stem} bench failed: {error}", file=sys.stderr)
         sys.exit(1)
