@@ -10,7 +10,7 @@ XSCHEM         := xschem --rcfile xschem/xschemrc -n -s -q -x -o build/xschem
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS   := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all venv netlists test signoff loop plots clean
+.PHONY: all venv netlists test signoff loop loop-full plots noise clean
 
 all: venv netlists cosim
 
@@ -78,9 +78,27 @@ loop: all
 	signoff sim signoff/ustix.toml loop --corner typical
 	$(PY) benches/loop_plot.py $(LOOP_RUN) doc/plots/lock_transient.png
 
+# The whole transistor settle at the three corners side by side, out of CI
+LOOP_FULL_RUN := build/signoff/ustix-loop-full.sim.loop_full/spec/loop_full
+
+loop-full: all
+	-signoff sim signoff/loop_full.toml loop_full --corner typical,slow,fast -j 3
+	$(PY) benches/loop_full_results.py $(LOOP_FULL_RUN) doc/results/loop_full.md
+
 plots: all
 	signoff sim signoff/ustix.toml dco --corner typical
 	$(PY) benches/dco_plot.py $(DCO_RUN)/dco_tuning.csv doc/plots/dco_tuning.png
+
+# ----------------------------------------------------------------------------
+# Noise estimate and jitter budget at the typical corner
+# ----------------------------------------------------------------------------
+
+NOISE_RUN := build/signoff/ustix.sim.noise/spec/noise/typical
+
+noise: all
+	signoff sim signoff/ustix.toml noise --corner typical
+	$(PY) model/budget.py $(NOISE_RUN)/noise.json --plot doc/plots/phase_noise.png \
+		--results model/noise_results.md
 
 clean:
 	rm -rf build
