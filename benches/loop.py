@@ -20,8 +20,10 @@ from ustix import blocks, cosim, measure  # noqa: E402
 from ustix.blocks import BenchError, F_REF, bus  # noqa: E402
 from ustix.loop import (  # noqa: E402
     ChannelError,
+    first_steady,
     fitted_loop,
     kp_ki_codes,
+    lock_fine,
     phase_verdict,
     reference_edges,
     step_error_pct,
@@ -203,10 +205,14 @@ def bus_value(data, nets, instants, level):
     return value
 
 
-def placed_reference(probe, level, start_error, step, stop):
-    """Reference edges after the probe run, and its first steady FB edge."""
+def placed_reference(probe, level, start_error, step, stop, shift=0.0):
+    """Reference edges after the probe run, and its first steady FB edge.
+
+    shift moves the probe's FB edges to where the run that follows will
+    have them.
+    """
     return reference_edges(
-        measure.crossings(probe["time"], probe["v(xtop.fb)"], level),
+        measure.crossings(probe["time"], probe["v(xtop.fb)"], level) + shift,
         measure.crossings(probe["time"], probe["v(ref)"], level),
         RELEASE, 1 / F_REF, start_error, 0.5 * blocks.REF_EDGE, stop, step, STEP_EDGE)
 
@@ -271,14 +277,35 @@ def block_pass(env, target):
 
 
 def transistor_step(env, result):
-    """Probe, then the run in lock with the reference phase step."""
+    """Probe, then the run in lock with the reference phase step.
+
+    The probe's first steady cycle, still at the preset FINE, gives the code
+    that holds the frequency, and the run in lock starts from that code. Its
+    FB edges then come earlier or later than the probe's by the frequency
+    change since the register writes, which the reference placement takes
+    in.
+    """
     level = env["vdd"] / 2
     presets = result["presets"]
     ic = result["ic"]
     probe = run_loop(env, "probe", presets, ic, [], RELEASE + PROBE_CYCLES / F_REF)
+    feedback = measure.crossings(probe["time"], probe["v(xtop.fb)"], level)
+    feedback = feedback[feedback > RELEASE]
+    feedback = feedback[feedback + CODE_READ < probe["time"][-1]]
+    codes = bus_value(probe, CODE_NETS["fine"], feedback + CODE_READ, level)
+    target = FCW * F_REF
+    step_per_code = presets["gain_hz"] / target / F_REF
+    fine = int(round(lock_fine(feedback, codes, 1 / F_REF, step_per_code, cycles=1)))
+    if not 0 <= fine <= blocks.FINE_TOP:
+        raise BenchError(f"the probe asks for FINE {fine}, outside the band")
+    presets.update(fine_pass=presets["fine"], fine=fine)
+    (env["dir"] / "presets.json").write_text(json.dumps(presets, indent=1))
+
     step = STEP_STEPS * result["tdc"]["step"]
     stop = probe["time"][-1] + (STEP_EDGE + FOLLOW_CYCLES + 2) / F_REF
-    reference, first_edge = placed_reference(probe, level, 0.0, step, stop)
+    first_probe = feedback[first_steady(feedback, 1 / F_REF)]
+    shift = -(first_probe - RELEASE) * (fine - presets["fine_pass"]) * presets["gain_hz"] / target
+    reference, first_edge = placed_reference(probe, level, 0.0, step, stop, shift)
     stop = first_edge + (STEP_EDGE + FOLLOW_CYCLES + 1) / F_REF
     data = run_loop(env, "step", presets, ic, reference[reference < stop + 1 / F_REF], stop)
     response = transistor_response(data, level, first_edge, first_edge + STEP_EDGE / F_REF)
@@ -368,6 +395,7 @@ def figures_of(env, result, response, settle, twin, times):
         "dtc_step_ps": result["dtc"]["step"] * 1e12,
         "preset_band": result["band"],
         "preset_fine": presets["fine"],
+        "preset_fine_pass": presets["fine_pass"],
         "fine_gain_lsb": presets["gain"] / 4,
         "kp_code": presets["kp"],
         "ki_code": presets["ki"],

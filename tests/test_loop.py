@@ -55,3 +55,19 @@ def test_no_steady_cycle_fails():
         loop.reference_edges(feedback, [0.175e-9], 5e-9, 10e-9, 200e-12, 0.075e-9, 120e-9)
     with pytest.raises(MeasureError):
         loop.first_steady(np.array([60.05, 70.1]) * 1e-9, 10e-9)
+
+
+def test_lock_fine_from_the_first_steady_cycles():
+    # two reset cycles, then cycles 28 ps long at FINE 558 with 1.41 ps a step
+    lengths = [13.7e-9, 13.7e-9] + [10e-9 + 28.2e-12] * 4
+    feedback = 20e-9 + np.concatenate([[0.0], np.cumsum(lengths)])
+    fine = np.full(feedback.size, 558)
+    assert loop.lock_fine(feedback, fine, 10e-9, 1.41e-12) == pytest.approx(578.0)
+    # cycles short by as much want a lower code
+    lengths = [13.7e-9, 13.7e-9] + [10e-9 - 28.2e-12] * 4
+    feedback = 20e-9 + np.concatenate([[0.0], np.cumsum(lengths)])
+    assert loop.lock_fine(feedback, fine, 10e-9, 1.41e-12) == pytest.approx(538.0)
+    with pytest.raises(MeasureError):
+        loop.lock_fine(feedback, fine[:-1], 10e-9, 1.41e-12)
+    with pytest.raises(MeasureError):
+        loop.lock_fine(feedback, fine, 10e-9, 0.0)

@@ -227,3 +227,28 @@ def reference_edges(feedback, reference, release, period, start_error, first_sou
     edges = start + period * np.arange(int(math.ceil((stop - start) / period)) + 1)
     moved = edges + source_to_pin > first + (step_after - 0.5) * period
     return edges + np.where(moved, step, 0.0), first
+
+
+# ----------------------------------------------------------------------------
+# FINE at lock from the first closed cycles
+# ----------------------------------------------------------------------------
+
+def lock_fine(feedback, fine, period, step_per_code, cycles=None):
+    """FINE that holds the loop's frequency, from the first steady FB cycles.
+
+    Each cycle from the first steady edge on gives fine[k] plus its period
+    error over step_per_code, the FB movement a FINE step a cycle. fine[k]
+    is the code read after FB edge k, and feedback must start after RESETB.
+    """
+    feedback = np.asarray(feedback, dtype=float)
+    fine = np.asarray(fine, dtype=float)
+    if feedback.shape != fine.shape or feedback.size < 3:
+        raise measure.MeasureError("feedback edges and FINE codes differ or are too few")
+    if not (step_per_code > 0 and np.all(np.isfinite(feedback)) and np.all(np.isfinite(fine))):
+        raise measure.MeasureError("a FINE code or edge is not finite, or the step is not positive")
+    first = first_steady(feedback, period)
+    late = np.diff(feedback)[first - 1:] - period
+    codes = fine[first - 1:-1]
+    if cycles is not None:
+        late, codes = late[:cycles], codes[:cycles]
+    return float(np.mean(codes + late / step_per_code))
