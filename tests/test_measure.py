@@ -301,6 +301,18 @@ def test_lagged_gain_separates_the_cycles():
     assert measure.lagged_gain(codes, 730e6 - 80e3 * codes)[0] == pytest.approx(-80e3, rel=1e-6)
 
 
+def test_lagged_gain_leaves_a_drift_out():
+    codes = np.tile([-8.0, -8.0, 8.0, 8.0, -8.0, 8.0, -8.0], 3)
+    previous = np.concatenate([[0.0], codes[:-1]])
+    drift = 27e3 * np.arange(codes.size)
+    values = 730e6 + 105e3 * codes + 7e3 * previous + drift
+    same, later = measure.lagged_gain(codes, values, lags=2, trend=True)
+    assert same == pytest.approx(105e3, rel=1e-6)
+    assert later == pytest.approx(7e3, rel=1e-4)
+    # without the trend term the drift leaks into the gains
+    assert abs(measure.lagged_gain(codes, values, lags=2)[0] - 105e3) > 10.0
+
+
 def test_lagged_gain_refuses_flat_or_garbled_codes():
     with pytest.raises(MeasureError):
         measure.lagged_gain(np.full(20, 5.0), np.arange(20.0))

@@ -537,7 +537,8 @@ def top_run(env, ic, band, centre):
     bounds = bounds[bounds < p0[-1]]
     frequencies = measure.interval_frequencies(p0, bounds)
     used = np.asarray(codes[:frequencies.size], dtype=float)
-    lags = measure.lagged_gain(used, frequencies, lags=2)
+    # the ring still creeps from its start state, so a drift is fitted too
+    lags = measure.lagged_gain(used, frequencies, lags=2, trend=True)
 
     counts, delays = measure.divider_cycles(p0, div)
     changes = np.array([start for start, _ in schedule[1:]])

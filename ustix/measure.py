@@ -269,11 +269,12 @@ def interval_frequencies(edges, bounds):
     return np.diff(phase) / np.diff(bounds)
 
 
-def lagged_gain(codes, values, lags=2):
+def lagged_gain(codes, values, lags=2, trend=False):
     """Least-squares gains of values[k] on codes[k], codes[k-1], ... codes[k-lags+1].
 
     Returns one gain a lag, same cycle first. The first lags-1 values have no
-    full history and are not used.
+    full history and are not used. With trend, a straight drift of the values
+    over k is fitted alongside and left out of the gains.
     """
     codes = np.asarray(codes, dtype=float)
     values = np.asarray(values, dtype=float)
@@ -285,8 +286,10 @@ def lagged_gain(codes, values, lags=2):
         raise MeasureError(f"{codes.size} points are too few for {lags} lags")
     rows = codes.size - lags + 1
     columns = [codes[lags - 1 - lag:lags - 1 - lag + rows] for lag in range(lags)]
+    if trend:
+        columns.append(np.arange(rows, dtype=float))
     matrix = np.column_stack(columns + [np.ones(rows)])
-    if np.linalg.matrix_rank(matrix) < lags + 1:
+    if np.linalg.matrix_rank(matrix) < matrix.shape[1]:
         raise MeasureError("the codes do not vary enough to tell the lags apart")
     solution, *_ = np.linalg.lstsq(matrix, values[lags - 1:], rcond=None)
     return solution[:lags]
