@@ -19,7 +19,7 @@ The top-level run of the loop bench's pass (`signoff sim signoff/ustix.toml loop
 | From 2.5 ns before the code's arrival | 77.9 kHz a step | 36.0 kHz a step |
 | From 3.0 ns before the code's arrival | 72.2 kHz a step | 41.8 kHz a step |
 
-The same run read the band with a 6 ns hold before each code and gave 660.50, 721.01 and 776.54 MHz at FINE 0, 512 and 1023, so 108.6 kHz a step between 512 and 1023, against 113.5 kHz for the line through all three. FB follows its launching P0 edge by about 2.5 ns (divider clock-to-output 233 ps, then the DTC's delay, the CKFB buffer, the logic and the code buffers), and there the same-period gain is 77.9 kHz, 0.72 of the table's slope and 0.69 of the line's, which is the 0.7 that the first loop showed. The DCO itself gives 0.97 of its table when FINE steps once a period.
+The same run read the band with a 6 ns hold before each code and gave 660.50, 721.01 and 776.54 MHz at FINE 0, 512 and 1023, so 108.6 kHz a step between 512 and 1023, against 113.4 kHz for the line through all three. FB follows its launching P0 edge by about 2.5 ns (divider clock-to-output 233 ps, then the DTC's delay, the CKFB buffer, the logic and the code buffers), and there the same-period gain is 77.9 kHz, 0.72 of the table's slope and 0.69 of the line's, which is the 0.7 that the first loop showed. The DCO itself gives 0.97 of its table when FINE steps once a period.
 
 ## 3. Fix
 
