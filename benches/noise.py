@@ -95,6 +95,8 @@ def main():
             "df_dvbp_hz_v":      dco["df_dvbp_hz_v"],
             "df_dvbn_hz_v":      dco["df_dvbn_hz_v"],
             "isf_s_per_c":       dco["isf"],
+            "device_share_pct":  {name: 100 * value / sum(dco["device_share_1mhz"].values())
+                                  for name, value in dco["device_share_1mhz"].items()},
         },
         "tdc":            {key: value for key, value in tdc.items() if key != "node_ps"},
         "tdc_step_ps":    TDC_STEP_PS.get(corner, TDC_STEP_PS["typical"]),

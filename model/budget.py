@@ -236,6 +236,13 @@ def results_text(record, result):
         f"| White level at 1 MHz (fit) | {dco['white_dbc_1mhz']:.2f} dBc/Hz |",
         f"| Flicker corner (fit) | {dco['flicker_corner_hz'] / 1e3:.0f} kHz |",
         "",
+    ]
+    shares = sorted(dco.get("device_share_pct", {}).items(), key=lambda item: -item[1])
+    if shares:
+        lines += ["The ring's own noise at 1 MHz is shared among the first stage's devices "
+                  "(all four stages alike) as given below.", "", "| Device | Share |", "|---|---|"]
+        lines += [f"| {name.upper()} | {value:.1f}% |" for name, value in shares] + [""]
+    lines += [
         "## 2. TDC and reference",
         "",
         "The input-referred rms jitter of the TDC and of the reference path is given below.",
