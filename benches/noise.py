@@ -52,16 +52,23 @@ def plain(value):
     return value
 
 
-def codes_near(env, target=TARGET_HZ):
-    """Band and FINE code of the DCO nearest target, from two or three short runs."""
+def codes_near(env, target=TARGET_HZ, tries=4):
+    """Band and FINE code of the DCO nearest target, from a few short runs.
+
+    A FINE code that falls outside its range moves the search one band on.
+    """
     middle = FINE_CODES // 2
     band = START_BAND
     frequency = noise.ring_frequency(env, band, middle)
     step = round(math.log(target / frequency) / math.log(BAND_RATIO))
-    if step:
-        band = min(max(band + step, 0), 15)
-        frequency = noise.ring_frequency(env, band, middle)
-    fine = middle + round((target / frequency - 1) / (FINE_RANGE / FINE_CODES))
+    for _ in range(tries):
+        if step:
+            band = min(max(band + step, 0), 15)
+            frequency = noise.ring_frequency(env, band, middle)
+        fine = middle + round((target / frequency - 1) / (FINE_RANGE / FINE_CODES))
+        step = -1 if fine < 0 else 1 if fine >= FINE_CODES else 0
+        if step == 0 or not 0 <= band + step <= 15:
+            break
     return band, min(max(fine, 0), FINE_CODES - 1)
 
 

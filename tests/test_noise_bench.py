@@ -27,6 +27,8 @@ def made_up_dco(centre, band_ratio, fine_range):
     (724.5e6, 1.056, 0.16),
     (640.0e6, 1.050, 0.12),
     (900.0e6, 1.060, 0.20),
+    (1300e6, 1.100, 0.16),
+    (560e6, 1.040, 0.16),
 ])
 def test_codes_land_near_600_mhz(monkeypatch, centre, band_ratio, fine_range):
     bench = load_bench()
@@ -43,3 +45,9 @@ def test_codes_stay_in_range(monkeypatch):
     monkeypatch.setattr(bench.noise, "ring_frequency", made_up_dco(3000e6, 1.056, 0.16))
     band, fine = bench.codes_near({})
     assert band == 0 and fine == 0
+
+
+def test_unreachable_target_ends_at_the_top(monkeypatch):
+    bench = load_bench()
+    monkeypatch.setattr(bench.noise, "ring_frequency", made_up_dco(380e6, 1.03, 0.16))
+    assert bench.codes_near({}) == (15, 1023)
