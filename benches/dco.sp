@@ -69,12 +69,18 @@ xbf2 f2 0 0 vdig vdig fine2 sky130_fd_sc_hd__buf_2
 xbf1 f1 0 0 vdig vdig fine1 sky130_fd_sc_hd__buf_2
 xbf0 f0 0 0 vdig vdig fine0 sky130_fd_sc_hd__buf_2
 
+vrst rst 0 {vdd}
+xbrst rst 0 0 vdig vdig resetb sky130_fd_sc_hd__buf_2
+
 * ----------------------------------------------------------------------------
 * DCO and its loads in the loop
 * ----------------------------------------------------------------------------
 
 xdut vdd 0 ibias idac band3 band2 band1 band0 fine9 fine8 fine7 fine6 fine5
-+ fine4 fine3 fine2 fine1 fine0 p7 p6 p5 p4 p3 p2 p1 p0 dco
++ fine4 fine3 fine2 fine1 fine0 p7 p6 p5 p4 p3 p2 p1 p0 resetb dco
+
+* top-level wire on every phase
+xwire 0 p7 p6 p5 p4 p3 p2 p1 p0 phase_load
 
 * DTC selector, one a phase
 xdtc0 vld 0 p0 dtc0 phase_rx
@@ -89,6 +95,14 @@ xdtc7 vld 0 p7 dtc7 phase_rx
 xmmd  vld 0 p0 mmdck phase_rx
 xobp  vld 0 p0 obp   phase_rx
 xobn  vld 0 p4 obn   phase_rx
+
+* Relative starve current, half the P side plus half the N side. The master
+* devices run at the starve devices' density, so their gm/id scales the
+* VBP and VBN noise; the gains are set from the operating point.
+vnin nin 0 dc 0 ac 1
+rnin nin 0 1k
+esp  sp  spn vdd xdut.vbp 1
+esn  spn 0   xdut.vbn 0   1
 
 * Start state of a running ring: the phases that rose in the last half period are high.
 .ic v(p0)={vdd} v(p5)={vdd} v(p6)={vdd} v(p7)={vdd} v(p1)=0 v(p2)=0 v(p3)=0 v(p4)=0
@@ -109,11 +123,42 @@ set wr_vecnames
 * sweep of every code records VBP, and the post script turns it into frequency
 * with each band's fit of f against VBP from the transients below. One LSB
 * moves VBP by about 50 uV, hence the tight tolerances.
-option reltol=1e-4 vntol=1e-8 abstol=1e-14
+* Each sweep point fell into gmin stepping, about 1 s a point, unless the
+* reset shorts were closed and every node had a shunt. The filter resistors
+* carry no DC current and 1 Tohm moves VBP by far less than one LSB, so
+* neither changes the sweep.
+option reltol=1e-4 vntol=1e-8 abstol=1e-14 rshunt=1e12
+alter vrst dc = 0
 dc vfine 0 1023 1
 wrdata dac.dat v(xdut.vbp)
+let supply = v(vdd)[0]
+alter vrst dc = $&supply
 destroy all
 option reltol=1e-3 vntol=1e-6 abstol=1e-12
+
+* Bias noise into the starve current, FINE 512
+alter vfine dc = 512
+op
+let gain_p = 0.5*@m.xdut.xmpm.msky130_fd_pr__pfet_01v8[gm]/abs(@m.xdut.xmpm.msky130_fd_pr__pfet_01v8[id])
+let gain_n = 0.5*@m.xdut.xmnm.msky130_fd_pr__nfet_01v8[gm]/abs(@m.xdut.xmnm.msky130_fd_pr__nfet_01v8[id])
+alter esp gain = $&gain_p
+alter esn gain = $&gain_n
+let source_min = 10
+foreach node ds1 ds2 ds3 ds4 ds5 ds6 ds7 ds8 ds9 ds10 ds11 ds12 ds13 ds14 ds15 dsb5 dsb4 dsb3 dsb2 dsb1 dsb0
+  if v(xdut.$node) < source_min
+    let source_min = v(xdut.$node)
+  end
+end
+let dac_source_min_mv = 1000*source_min
+print dac_source_min_mv
+noise v(sp) vnin dec 10 1e6 1e7
+setplot noise1
+let bias_noise_1mhz = onoise_spectrum[0]^2
+let bias_noise_10mhz = onoise_spectrum[10]^2
+print frequency[0] frequency[10]
+print bias_noise_1mhz bias_noise_10mhz
+setplot const
+destroy all
 
 * Band edges
 * Each run lasts 9.3 cycles of the frequency expected from the runs before it,
@@ -160,6 +205,19 @@ while band_number < 16
   end
   let band_number = band_number + 1
 end
+
+* Fixed codes
+* Band 8 at FINE 512 runs at every corner and temperature, for the drift.
+let band_number = 8
+let code = 512
+let expected = 0.5*(freq[24] + freq[26])
+let tstop = 9.3/expected
+let tmax = 1/(50*expected)
+alter vband dc = $&band_number
+alter vfine dc = $&code
+tran $&tmax $&tstop 0 $&tmax
+wrdata fixed_8_512.dat v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7) v(vdd) i(vdd)
+destroy all
 
 * Band midpoints
 * FINE 512 runs in the lowest and highest band that reach 600 to 800 MHz, with

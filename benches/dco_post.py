@@ -39,10 +39,12 @@ STEP_SIZES   = (1, 64, 256)
 STEP_BAND    = 0.02
 STEP_BEFORE  = 1.5e-9
 STEP_FINAL   = 0.7e-9
+WRONG_WAY    = 1e-3
 
 TRAN_NAME = re.compile(r"^tran_(\d+)_(\d+)\.dat$")
 NEAR_NAME = re.compile(r"^near800_(\d+)_(\d+)\.dat$")
 HOLD_NAME = re.compile(r"^step_hold_(\d+)\.dat$")
+FIXED_NAME = re.compile(r"^fixed_(\d+)_(\d+)\.dat$")
 
 
 # ----------------------------------------------------------------------------
@@ -310,10 +312,16 @@ def step_table(hold, move):
     rows = []
     for (start, old, new), end in zip(steps, ends):
         settle, kick, change = step_response(times, shifts, start, end, period)
-        if np.sign(change) != np.sign(new - old):
+        # A one-code step is near the resolution of the period windows, so a
+        # small move the wrong way is counted and printed rather than refused.
+        if np.sign(change) != np.sign(new - old) and abs(change) * period > WRONG_WAY:
             raise MeasureError(f"FINE {old} to {new} moved the frequency the wrong way")
         rows.append((old, new, settle, kick, change))
     return rows
+
+
+def wrong_way_count(rows):
+    return sum(1 for old, new, _, _, change in rows if np.sign(change) != np.sign(new - old))
 
 
 def step_worst(rows):
@@ -354,6 +362,15 @@ def collect_runs(folder):
     if hold is None:
         raise MeasureError("no step run")
     return points, near, hold
+
+
+def fixed_run(folder):
+    """(band, code, frequency) of the one run at fixed codes."""
+    runs = [path for path in sorted(folder.iterdir()) if FIXED_NAME.match(path.name)]
+    if len(runs) != 1:
+        raise MeasureError(f"{len(runs)} runs at fixed codes, one expected")
+    match = FIXED_NAME.match(runs[0].name)
+    return int(match.group(1)), int(match.group(2)), ring_frequency(read_wrdata(runs[0]))
 
 
 def write_curves(path, vbp, points, bands):
@@ -399,6 +416,7 @@ def main():
     steps = step_table(hold, move)
     settle, kick = step_worst(steps)
     step_frequency = ring_frequency(hold)
+    fixed_band, fixed_code, fixed_frequency = fixed_run(folder)
 
     write_curves(folder / "dco_tuning.csv", vbp, points, bands)
 
@@ -419,8 +437,12 @@ def main():
         ("fine_800",                near_code),
         ("fine_settle_ns",          settle * 1e9),
         ("fine_kick_pct",           kick),
+        ("step_wrong_way",          wrong_way_count(steps)),
         ("step_band",               step_band),
         ("step_mhz",                step_frequency / 1e6),
+        ("f_fixed_mhz",             fixed_frequency / 1e6),
+        ("fixed_band",              fixed_band),
+        ("fixed_fine",              fixed_code),
     ]
     for old, new, settle, kick, change in steps:
         figures += [

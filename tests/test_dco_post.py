@@ -362,3 +362,32 @@ def test_collect_runs_needs_both_step_runs(tmp_path):
     (tmp_path / "step_move_9.dat").write_text("time v(p0)\n0 0.1\n1e-9 x\n")
     with pytest.raises(MeasureError):
         dco_post.collect_runs(tmp_path)
+
+
+def test_fixed_run_gives_its_codes_and_frequency(tmp_path):
+    write_table(tmp_path / "fixed_8_512.dat", ring_run(712e6))
+    write_table(tmp_path / "tran_8_0.dat", ring_run(650e6))
+    band, code, frequency = dco_post.fixed_run(tmp_path)
+    assert (band, code) == (8, 512)
+    assert frequency == pytest.approx(712e6, rel=1e-4)
+
+
+def test_fixed_run_needs_exactly_one_run(tmp_path):
+    with pytest.raises(MeasureError):
+        dco_post.fixed_run(tmp_path)
+    write_table(tmp_path / "fixed_8_512.dat", ring_run(712e6))
+    write_table(tmp_path / "fixed_9_512.dat", ring_run(760e6))
+    with pytest.raises(MeasureError):
+        dco_post.fixed_run(tmp_path)
+    (tmp_path / "fixed_9_512.dat").unlink()
+    (tmp_path / "fixed_8_512.dat").write_text("time v(p0)\n0 0.1\n1e-9 x\n")
+    with pytest.raises(MeasureError):
+        dco_post.fixed_run(tmp_path)
+
+
+def test_step_counts_a_small_move_the_wrong_way():
+    hold, move = stepped_pair([(511, 512, clean(-60e3)), (512, 448, clean(-5e6)), (448, 704, clean(10e6))])
+    rows = dco_post.step_table(hold, move)
+    assert rows[0][4] == pytest.approx(-60e3, rel=0.05)
+    assert dco_post.wrong_way_count(rows) == 1
+    assert dco_post.wrong_way_count(rows[1:]) == 0

@@ -1,0 +1,15 @@
+# DCO bias noise into the starve current
+
+## 1. Seen
+
+With RC filters on the base mirror's gate and on the DAC reference, `.noise` of the bias and DCO mirrors into the starve current still gave 2.5e-14 /Hz relative at 1 MHz (typical, scratch deck of the schematic), against 3.2e-13 /Hz for the first cut. The contributions at 1 MHz were led by the VBN diode XMNM (70%, almost all flicker), then the base mirror XMBASE (21%), the master diode XMPM (4%) and the DAC reference's first mirror XMDIV1 (1.5%). The filter resistors and the bias core together gave under 0.5%.
+
+## 2. Cause
+
+The filters remove the bias block's noise, so what remains comes from the mirrors that FINE passes through and that must stay fast: the master diode, its copy and the VBN diode, all at L = 0.2 um, and the base mirror below the filter. At 200 uA the small-area VBN diode's flicker noise sets the figure at 1 MHz.
+
+## 3. Fix
+
+XMNB and XMBASE went from 2/1 to 4/2 fingers, keeping their W/L, which cut XMBASE's flicker noise by about four. XMNM was tried at 20 x 1.34/0.4, which took the figure from 2.5e-14 to 1.05e-14 /Hz at 1 MHz in the scratch deck, but the longer diode sat at a lower VBN than the L = 0.2 starve devices need, and the ring at the typical corner slowed by about 13%. XMNM went back to 20 x 0.67/0.2, so the VBN diode still sets the figure.
+
+The figure that the DCO testbench prints (`bias_noise_1mhz`) is given in the report of this change. With d ln f / d ln I near 0.6 it stays well above a share 6 dB under the ring's own. A further cut needs the VBN diode, its copy and the NMOS starve devices at a longer L together, which changes the ring's speed and was not tried.
