@@ -1,16 +1,18 @@
-* tdc.sp  TDC transfer over a stepped REF to FB skew
+USTIX TDC bench, transfer over a searched REF to FB skew
 
-* ----------------------------------------------------------------------------
-* Sweep
-* ----------------------------------------------------------------------------
-* One skew a reference cycle: 10 ps steps within 260 ps of zero, which holds
-* every code at the fast and typical corners, and 20 ps steps out to 440 ps,
-* where the slow corner's end codes lie. The first cycle settles the bench and
-* is not read.
+* ============================================================================
+* tdc.sp  TDC transfer over a searched REF to FB skew
+* ============================================================================
+
 .param period = 10n
-.param cycles = 72
 .param tref   = 3n
 .param tbuf   = 90p
+.param reads  = 64
+.csparam period = {period}
+.csparam tref   = {tref}
+.csparam tbuf   = {tbuf}
+.csparam reads  = {reads}
+.csparam vdd    = {vdd}
 
 * ----------------------------------------------------------------------------
 * Supplies
@@ -23,154 +25,17 @@ Vlog  VDDL 0 {vdd}
 * ----------------------------------------------------------------------------
 Vref  REFS 0 PULSE(0 {vdd} {tref - 75p} 150p 150p {period/2 - 150p} {period})
 Rref  REFS REF 50
-* Each FB edge is placed at its REF edge plus the skew, less the buffer delay,
-* and stays high 4 ns as the DTC output does.
+* FB stays high 4 ns, as the DTC output does. The run stops 7.5 ns into each
+* read cycle and rewrites this source. Every version ends on a corner 8 ns
+* into the cycle, which ngspice then holds as its next breakpoint, so that
+* the new FB edges are taken up as breakpoints in turn. A rewritten source
+* without such a corner let the solver step over an FB edge.
 Vfb   FBS  0 PWL(0 0
-+ {tref + 0*period + (-440)*1p - tbuf - 50p} 0 {tref + 0*period + (-440)*1p - tbuf + 50p} {vdd}
-+ {tref + 0*period + (-440)*1p - tbuf + 3.95n} {vdd} {tref + 0*period + (-440)*1p - tbuf + 4.05n} 0
-+ {tref + 1*period + (-440)*1p - tbuf - 50p} 0 {tref + 1*period + (-440)*1p - tbuf + 50p} {vdd}
-+ {tref + 1*period + (-440)*1p - tbuf + 3.95n} {vdd} {tref + 1*period + (-440)*1p - tbuf + 4.05n} 0
-+ {tref + 2*period + (-420)*1p - tbuf - 50p} 0 {tref + 2*period + (-420)*1p - tbuf + 50p} {vdd}
-+ {tref + 2*period + (-420)*1p - tbuf + 3.95n} {vdd} {tref + 2*period + (-420)*1p - tbuf + 4.05n} 0
-+ {tref + 3*period + (-400)*1p - tbuf - 50p} 0 {tref + 3*period + (-400)*1p - tbuf + 50p} {vdd}
-+ {tref + 3*period + (-400)*1p - tbuf + 3.95n} {vdd} {tref + 3*period + (-400)*1p - tbuf + 4.05n} 0
-+ {tref + 4*period + (-380)*1p - tbuf - 50p} 0 {tref + 4*period + (-380)*1p - tbuf + 50p} {vdd}
-+ {tref + 4*period + (-380)*1p - tbuf + 3.95n} {vdd} {tref + 4*period + (-380)*1p - tbuf + 4.05n} 0
-+ {tref + 5*period + (-360)*1p - tbuf - 50p} 0 {tref + 5*period + (-360)*1p - tbuf + 50p} {vdd}
-+ {tref + 5*period + (-360)*1p - tbuf + 3.95n} {vdd} {tref + 5*period + (-360)*1p - tbuf + 4.05n} 0
-+ {tref + 6*period + (-340)*1p - tbuf - 50p} 0 {tref + 6*period + (-340)*1p - tbuf + 50p} {vdd}
-+ {tref + 6*period + (-340)*1p - tbuf + 3.95n} {vdd} {tref + 6*period + (-340)*1p - tbuf + 4.05n} 0
-+ {tref + 7*period + (-320)*1p - tbuf - 50p} 0 {tref + 7*period + (-320)*1p - tbuf + 50p} {vdd}
-+ {tref + 7*period + (-320)*1p - tbuf + 3.95n} {vdd} {tref + 7*period + (-320)*1p - tbuf + 4.05n} 0
-+ {tref + 8*period + (-300)*1p - tbuf - 50p} 0 {tref + 8*period + (-300)*1p - tbuf + 50p} {vdd}
-+ {tref + 8*period + (-300)*1p - tbuf + 3.95n} {vdd} {tref + 8*period + (-300)*1p - tbuf + 4.05n} 0
-+ {tref + 9*period + (-280)*1p - tbuf - 50p} 0 {tref + 9*period + (-280)*1p - tbuf + 50p} {vdd}
-+ {tref + 9*period + (-280)*1p - tbuf + 3.95n} {vdd} {tref + 9*period + (-280)*1p - tbuf + 4.05n} 0
-+ {tref + 10*period + (-260)*1p - tbuf - 50p} 0 {tref + 10*period + (-260)*1p - tbuf + 50p} {vdd}
-+ {tref + 10*period + (-260)*1p - tbuf + 3.95n} {vdd} {tref + 10*period + (-260)*1p - tbuf + 4.05n} 0
-+ {tref + 11*period + (-250)*1p - tbuf - 50p} 0 {tref + 11*period + (-250)*1p - tbuf + 50p} {vdd}
-+ {tref + 11*period + (-250)*1p - tbuf + 3.95n} {vdd} {tref + 11*period + (-250)*1p - tbuf + 4.05n} 0
-+ {tref + 12*period + (-240)*1p - tbuf - 50p} 0 {tref + 12*period + (-240)*1p - tbuf + 50p} {vdd}
-+ {tref + 12*period + (-240)*1p - tbuf + 3.95n} {vdd} {tref + 12*period + (-240)*1p - tbuf + 4.05n} 0
-+ {tref + 13*period + (-230)*1p - tbuf - 50p} 0 {tref + 13*period + (-230)*1p - tbuf + 50p} {vdd}
-+ {tref + 13*period + (-230)*1p - tbuf + 3.95n} {vdd} {tref + 13*period + (-230)*1p - tbuf + 4.05n} 0
-+ {tref + 14*period + (-220)*1p - tbuf - 50p} 0 {tref + 14*period + (-220)*1p - tbuf + 50p} {vdd}
-+ {tref + 14*period + (-220)*1p - tbuf + 3.95n} {vdd} {tref + 14*period + (-220)*1p - tbuf + 4.05n} 0
-+ {tref + 15*period + (-210)*1p - tbuf - 50p} 0 {tref + 15*period + (-210)*1p - tbuf + 50p} {vdd}
-+ {tref + 15*period + (-210)*1p - tbuf + 3.95n} {vdd} {tref + 15*period + (-210)*1p - tbuf + 4.05n} 0
-+ {tref + 16*period + (-200)*1p - tbuf - 50p} 0 {tref + 16*period + (-200)*1p - tbuf + 50p} {vdd}
-+ {tref + 16*period + (-200)*1p - tbuf + 3.95n} {vdd} {tref + 16*period + (-200)*1p - tbuf + 4.05n} 0
-+ {tref + 17*period + (-190)*1p - tbuf - 50p} 0 {tref + 17*period + (-190)*1p - tbuf + 50p} {vdd}
-+ {tref + 17*period + (-190)*1p - tbuf + 3.95n} {vdd} {tref + 17*period + (-190)*1p - tbuf + 4.05n} 0
-+ {tref + 18*period + (-180)*1p - tbuf - 50p} 0 {tref + 18*period + (-180)*1p - tbuf + 50p} {vdd}
-+ {tref + 18*period + (-180)*1p - tbuf + 3.95n} {vdd} {tref + 18*period + (-180)*1p - tbuf + 4.05n} 0
-+ {tref + 19*period + (-170)*1p - tbuf - 50p} 0 {tref + 19*period + (-170)*1p - tbuf + 50p} {vdd}
-+ {tref + 19*period + (-170)*1p - tbuf + 3.95n} {vdd} {tref + 19*period + (-170)*1p - tbuf + 4.05n} 0
-+ {tref + 20*period + (-160)*1p - tbuf - 50p} 0 {tref + 20*period + (-160)*1p - tbuf + 50p} {vdd}
-+ {tref + 20*period + (-160)*1p - tbuf + 3.95n} {vdd} {tref + 20*period + (-160)*1p - tbuf + 4.05n} 0
-+ {tref + 21*period + (-150)*1p - tbuf - 50p} 0 {tref + 21*period + (-150)*1p - tbuf + 50p} {vdd}
-+ {tref + 21*period + (-150)*1p - tbuf + 3.95n} {vdd} {tref + 21*period + (-150)*1p - tbuf + 4.05n} 0
-+ {tref + 22*period + (-140)*1p - tbuf - 50p} 0 {tref + 22*period + (-140)*1p - tbuf + 50p} {vdd}
-+ {tref + 22*period + (-140)*1p - tbuf + 3.95n} {vdd} {tref + 22*period + (-140)*1p - tbuf + 4.05n} 0
-+ {tref + 23*period + (-130)*1p - tbuf - 50p} 0 {tref + 23*period + (-130)*1p - tbuf + 50p} {vdd}
-+ {tref + 23*period + (-130)*1p - tbuf + 3.95n} {vdd} {tref + 23*period + (-130)*1p - tbuf + 4.05n} 0
-+ {tref + 24*period + (-120)*1p - tbuf - 50p} 0 {tref + 24*period + (-120)*1p - tbuf + 50p} {vdd}
-+ {tref + 24*period + (-120)*1p - tbuf + 3.95n} {vdd} {tref + 24*period + (-120)*1p - tbuf + 4.05n} 0
-+ {tref + 25*period + (-110)*1p - tbuf - 50p} 0 {tref + 25*period + (-110)*1p - tbuf + 50p} {vdd}
-+ {tref + 25*period + (-110)*1p - tbuf + 3.95n} {vdd} {tref + 25*period + (-110)*1p - tbuf + 4.05n} 0
-+ {tref + 26*period + (-100)*1p - tbuf - 50p} 0 {tref + 26*period + (-100)*1p - tbuf + 50p} {vdd}
-+ {tref + 26*period + (-100)*1p - tbuf + 3.95n} {vdd} {tref + 26*period + (-100)*1p - tbuf + 4.05n} 0
-+ {tref + 27*period + (-90)*1p - tbuf - 50p} 0 {tref + 27*period + (-90)*1p - tbuf + 50p} {vdd}
-+ {tref + 27*period + (-90)*1p - tbuf + 3.95n} {vdd} {tref + 27*period + (-90)*1p - tbuf + 4.05n} 0
-+ {tref + 28*period + (-80)*1p - tbuf - 50p} 0 {tref + 28*period + (-80)*1p - tbuf + 50p} {vdd}
-+ {tref + 28*period + (-80)*1p - tbuf + 3.95n} {vdd} {tref + 28*period + (-80)*1p - tbuf + 4.05n} 0
-+ {tref + 29*period + (-70)*1p - tbuf - 50p} 0 {tref + 29*period + (-70)*1p - tbuf + 50p} {vdd}
-+ {tref + 29*period + (-70)*1p - tbuf + 3.95n} {vdd} {tref + 29*period + (-70)*1p - tbuf + 4.05n} 0
-+ {tref + 30*period + (-60)*1p - tbuf - 50p} 0 {tref + 30*period + (-60)*1p - tbuf + 50p} {vdd}
-+ {tref + 30*period + (-60)*1p - tbuf + 3.95n} {vdd} {tref + 30*period + (-60)*1p - tbuf + 4.05n} 0
-+ {tref + 31*period + (-50)*1p - tbuf - 50p} 0 {tref + 31*period + (-50)*1p - tbuf + 50p} {vdd}
-+ {tref + 31*period + (-50)*1p - tbuf + 3.95n} {vdd} {tref + 31*period + (-50)*1p - tbuf + 4.05n} 0
-+ {tref + 32*period + (-40)*1p - tbuf - 50p} 0 {tref + 32*period + (-40)*1p - tbuf + 50p} {vdd}
-+ {tref + 32*period + (-40)*1p - tbuf + 3.95n} {vdd} {tref + 32*period + (-40)*1p - tbuf + 4.05n} 0
-+ {tref + 33*period + (-30)*1p - tbuf - 50p} 0 {tref + 33*period + (-30)*1p - tbuf + 50p} {vdd}
-+ {tref + 33*period + (-30)*1p - tbuf + 3.95n} {vdd} {tref + 33*period + (-30)*1p - tbuf + 4.05n} 0
-+ {tref + 34*period + (-20)*1p - tbuf - 50p} 0 {tref + 34*period + (-20)*1p - tbuf + 50p} {vdd}
-+ {tref + 34*period + (-20)*1p - tbuf + 3.95n} {vdd} {tref + 34*period + (-20)*1p - tbuf + 4.05n} 0
-+ {tref + 35*period + (-10)*1p - tbuf - 50p} 0 {tref + 35*period + (-10)*1p - tbuf + 50p} {vdd}
-+ {tref + 35*period + (-10)*1p - tbuf + 3.95n} {vdd} {tref + 35*period + (-10)*1p - tbuf + 4.05n} 0
-+ {tref + 36*period + (0)*1p - tbuf - 50p} 0 {tref + 36*period + (0)*1p - tbuf + 50p} {vdd}
-+ {tref + 36*period + (0)*1p - tbuf + 3.95n} {vdd} {tref + 36*period + (0)*1p - tbuf + 4.05n} 0
-+ {tref + 37*period + (10)*1p - tbuf - 50p} 0 {tref + 37*period + (10)*1p - tbuf + 50p} {vdd}
-+ {tref + 37*period + (10)*1p - tbuf + 3.95n} {vdd} {tref + 37*period + (10)*1p - tbuf + 4.05n} 0
-+ {tref + 38*period + (20)*1p - tbuf - 50p} 0 {tref + 38*period + (20)*1p - tbuf + 50p} {vdd}
-+ {tref + 38*period + (20)*1p - tbuf + 3.95n} {vdd} {tref + 38*period + (20)*1p - tbuf + 4.05n} 0
-+ {tref + 39*period + (30)*1p - tbuf - 50p} 0 {tref + 39*period + (30)*1p - tbuf + 50p} {vdd}
-+ {tref + 39*period + (30)*1p - tbuf + 3.95n} {vdd} {tref + 39*period + (30)*1p - tbuf + 4.05n} 0
-+ {tref + 40*period + (40)*1p - tbuf - 50p} 0 {tref + 40*period + (40)*1p - tbuf + 50p} {vdd}
-+ {tref + 40*period + (40)*1p - tbuf + 3.95n} {vdd} {tref + 40*period + (40)*1p - tbuf + 4.05n} 0
-+ {tref + 41*period + (50)*1p - tbuf - 50p} 0 {tref + 41*period + (50)*1p - tbuf + 50p} {vdd}
-+ {tref + 41*period + (50)*1p - tbuf + 3.95n} {vdd} {tref + 41*period + (50)*1p - tbuf + 4.05n} 0
-+ {tref + 42*period + (60)*1p - tbuf - 50p} 0 {tref + 42*period + (60)*1p - tbuf + 50p} {vdd}
-+ {tref + 42*period + (60)*1p - tbuf + 3.95n} {vdd} {tref + 42*period + (60)*1p - tbuf + 4.05n} 0
-+ {tref + 43*period + (70)*1p - tbuf - 50p} 0 {tref + 43*period + (70)*1p - tbuf + 50p} {vdd}
-+ {tref + 43*period + (70)*1p - tbuf + 3.95n} {vdd} {tref + 43*period + (70)*1p - tbuf + 4.05n} 0
-+ {tref + 44*period + (80)*1p - tbuf - 50p} 0 {tref + 44*period + (80)*1p - tbuf + 50p} {vdd}
-+ {tref + 44*period + (80)*1p - tbuf + 3.95n} {vdd} {tref + 44*period + (80)*1p - tbuf + 4.05n} 0
-+ {tref + 45*period + (90)*1p - tbuf - 50p} 0 {tref + 45*period + (90)*1p - tbuf + 50p} {vdd}
-+ {tref + 45*period + (90)*1p - tbuf + 3.95n} {vdd} {tref + 45*period + (90)*1p - tbuf + 4.05n} 0
-+ {tref + 46*period + (100)*1p - tbuf - 50p} 0 {tref + 46*period + (100)*1p - tbuf + 50p} {vdd}
-+ {tref + 46*period + (100)*1p - tbuf + 3.95n} {vdd} {tref + 46*period + (100)*1p - tbuf + 4.05n} 0
-+ {tref + 47*period + (110)*1p - tbuf - 50p} 0 {tref + 47*period + (110)*1p - tbuf + 50p} {vdd}
-+ {tref + 47*period + (110)*1p - tbuf + 3.95n} {vdd} {tref + 47*period + (110)*1p - tbuf + 4.05n} 0
-+ {tref + 48*period + (120)*1p - tbuf - 50p} 0 {tref + 48*period + (120)*1p - tbuf + 50p} {vdd}
-+ {tref + 48*period + (120)*1p - tbuf + 3.95n} {vdd} {tref + 48*period + (120)*1p - tbuf + 4.05n} 0
-+ {tref + 49*period + (130)*1p - tbuf - 50p} 0 {tref + 49*period + (130)*1p - tbuf + 50p} {vdd}
-+ {tref + 49*period + (130)*1p - tbuf + 3.95n} {vdd} {tref + 49*period + (130)*1p - tbuf + 4.05n} 0
-+ {tref + 50*period + (140)*1p - tbuf - 50p} 0 {tref + 50*period + (140)*1p - tbuf + 50p} {vdd}
-+ {tref + 50*period + (140)*1p - tbuf + 3.95n} {vdd} {tref + 50*period + (140)*1p - tbuf + 4.05n} 0
-+ {tref + 51*period + (150)*1p - tbuf - 50p} 0 {tref + 51*period + (150)*1p - tbuf + 50p} {vdd}
-+ {tref + 51*period + (150)*1p - tbuf + 3.95n} {vdd} {tref + 51*period + (150)*1p - tbuf + 4.05n} 0
-+ {tref + 52*period + (160)*1p - tbuf - 50p} 0 {tref + 52*period + (160)*1p - tbuf + 50p} {vdd}
-+ {tref + 52*period + (160)*1p - tbuf + 3.95n} {vdd} {tref + 52*period + (160)*1p - tbuf + 4.05n} 0
-+ {tref + 53*period + (170)*1p - tbuf - 50p} 0 {tref + 53*period + (170)*1p - tbuf + 50p} {vdd}
-+ {tref + 53*period + (170)*1p - tbuf + 3.95n} {vdd} {tref + 53*period + (170)*1p - tbuf + 4.05n} 0
-+ {tref + 54*period + (180)*1p - tbuf - 50p} 0 {tref + 54*period + (180)*1p - tbuf + 50p} {vdd}
-+ {tref + 54*period + (180)*1p - tbuf + 3.95n} {vdd} {tref + 54*period + (180)*1p - tbuf + 4.05n} 0
-+ {tref + 55*period + (190)*1p - tbuf - 50p} 0 {tref + 55*period + (190)*1p - tbuf + 50p} {vdd}
-+ {tref + 55*period + (190)*1p - tbuf + 3.95n} {vdd} {tref + 55*period + (190)*1p - tbuf + 4.05n} 0
-+ {tref + 56*period + (200)*1p - tbuf - 50p} 0 {tref + 56*period + (200)*1p - tbuf + 50p} {vdd}
-+ {tref + 56*period + (200)*1p - tbuf + 3.95n} {vdd} {tref + 56*period + (200)*1p - tbuf + 4.05n} 0
-+ {tref + 57*period + (210)*1p - tbuf - 50p} 0 {tref + 57*period + (210)*1p - tbuf + 50p} {vdd}
-+ {tref + 57*period + (210)*1p - tbuf + 3.95n} {vdd} {tref + 57*period + (210)*1p - tbuf + 4.05n} 0
-+ {tref + 58*period + (220)*1p - tbuf - 50p} 0 {tref + 58*period + (220)*1p - tbuf + 50p} {vdd}
-+ {tref + 58*period + (220)*1p - tbuf + 3.95n} {vdd} {tref + 58*period + (220)*1p - tbuf + 4.05n} 0
-+ {tref + 59*period + (230)*1p - tbuf - 50p} 0 {tref + 59*period + (230)*1p - tbuf + 50p} {vdd}
-+ {tref + 59*period + (230)*1p - tbuf + 3.95n} {vdd} {tref + 59*period + (230)*1p - tbuf + 4.05n} 0
-+ {tref + 60*period + (240)*1p - tbuf - 50p} 0 {tref + 60*period + (240)*1p - tbuf + 50p} {vdd}
-+ {tref + 60*period + (240)*1p - tbuf + 3.95n} {vdd} {tref + 60*period + (240)*1p - tbuf + 4.05n} 0
-+ {tref + 61*period + (250)*1p - tbuf - 50p} 0 {tref + 61*period + (250)*1p - tbuf + 50p} {vdd}
-+ {tref + 61*period + (250)*1p - tbuf + 3.95n} {vdd} {tref + 61*period + (250)*1p - tbuf + 4.05n} 0
-+ {tref + 62*period + (260)*1p - tbuf - 50p} 0 {tref + 62*period + (260)*1p - tbuf + 50p} {vdd}
-+ {tref + 62*period + (260)*1p - tbuf + 3.95n} {vdd} {tref + 62*period + (260)*1p - tbuf + 4.05n} 0
-+ {tref + 63*period + (280)*1p - tbuf - 50p} 0 {tref + 63*period + (280)*1p - tbuf + 50p} {vdd}
-+ {tref + 63*period + (280)*1p - tbuf + 3.95n} {vdd} {tref + 63*period + (280)*1p - tbuf + 4.05n} 0
-+ {tref + 64*period + (300)*1p - tbuf - 50p} 0 {tref + 64*period + (300)*1p - tbuf + 50p} {vdd}
-+ {tref + 64*period + (300)*1p - tbuf + 3.95n} {vdd} {tref + 64*period + (300)*1p - tbuf + 4.05n} 0
-+ {tref + 65*period + (320)*1p - tbuf - 50p} 0 {tref + 65*period + (320)*1p - tbuf + 50p} {vdd}
-+ {tref + 65*period + (320)*1p - tbuf + 3.95n} {vdd} {tref + 65*period + (320)*1p - tbuf + 4.05n} 0
-+ {tref + 66*period + (340)*1p - tbuf - 50p} 0 {tref + 66*period + (340)*1p - tbuf + 50p} {vdd}
-+ {tref + 66*period + (340)*1p - tbuf + 3.95n} {vdd} {tref + 66*period + (340)*1p - tbuf + 4.05n} 0
-+ {tref + 67*period + (360)*1p - tbuf - 50p} 0 {tref + 67*period + (360)*1p - tbuf + 50p} {vdd}
-+ {tref + 67*period + (360)*1p - tbuf + 3.95n} {vdd} {tref + 67*period + (360)*1p - tbuf + 4.05n} 0
-+ {tref + 68*period + (380)*1p - tbuf - 50p} 0 {tref + 68*period + (380)*1p - tbuf + 50p} {vdd}
-+ {tref + 68*period + (380)*1p - tbuf + 3.95n} {vdd} {tref + 68*period + (380)*1p - tbuf + 4.05n} 0
-+ {tref + 69*period + (400)*1p - tbuf - 50p} 0 {tref + 69*period + (400)*1p - tbuf + 50p} {vdd}
-+ {tref + 69*period + (400)*1p - tbuf + 3.95n} {vdd} {tref + 69*period + (400)*1p - tbuf + 4.05n} 0
-+ {tref + 70*period + (420)*1p - tbuf - 50p} 0 {tref + 70*period + (420)*1p - tbuf + 50p} {vdd}
-+ {tref + 70*period + (420)*1p - tbuf + 3.95n} {vdd} {tref + 70*period + (420)*1p - tbuf + 4.05n} 0
-+ {tref + 71*period + (440)*1p - tbuf - 50p} 0 {tref + 71*period + (440)*1p - tbuf + 50p} {vdd}
-+ {tref + 71*period + (440)*1p - tbuf + 3.95n} {vdd} {tref + 71*period + (440)*1p - tbuf + 4.05n} 0
-+ )
++ {tref - 440p - tbuf - 50p} 0 {tref - 440p - tbuf + 50p} {vdd}
++ {tref - 440p - tbuf + 3.95n} {vdd} {tref - 440p - tbuf + 4.05n} 0
++ {tref + period - 440p - tbuf - 50p} 0 {tref + period - 440p - tbuf + 50p} {vdd}
++ {tref + period - 440p - tbuf + 3.95n} {vdd} {tref + period - 440p - tbuf + 4.05n} 0
++ {tref + period + 8n} 0)
 Xfbuf FBS 0 0 VDDL VDDL FB sky130_fd_sc_hd__buf_2
 
 * ----------------------------------------------------------------------------
@@ -216,11 +81,106 @@ Cw_ckr  CKR  0 20f
 .options method=trap bypass=1
 .save v(VDDT) v(REF) v(FB) v(CKR) v(xdut.P) i(Vdut)
 + v(Q0) v(Q1) v(Q2) v(Q3) v(Q4) v(Q5) v(Q6) v(Q7) v(Q8) v(Q9) v(Q10) v(Q11) v(Q12) v(Q13)
-.tran 50p {tref + cycles*period} 0 500p
 
 .control
 set num_threads=1
-run
+
+let finish = tref + (reads + 2) * period
+let pause  = tref + period + 7.5n
+stop when time > $&pause
+tran 50p $&finish 0 500p
+
+* skew grid, ps: 10 ps steps within 260 ps of zero, 20 ps out to 440 ps
+let index  = vector(71)
+let grid   = 10*(index - 35) - 10*(9 - index)*(index lt 9) + 10*(index - 61)*(index gt 61)
+let last   = length(grid) - 1
+let lower  = vector(15) * 0
+let upper  = vector(15) * 0 + last + 1
+let half   = vdd / 2
+
+* The first cycle settles the bench and the second reads the lowest skew.
+* Each later cycle reads the middle of a bracket left around a threshold,
+* the lowest one above the last read, so that the skew rises from one read
+* to the next as in a sweep. The flops remember their last decision, and a
+* sweep always reaches a threshold from below. Where no bracket lies above,
+* the next read returns to the lowest skew. The brackets end one grid step
+* wide, as a full sweep of the grid leaves them, and every code that the grid
+* can reach is read.
+let point  = 0
+let cycle  = 1
+let count  = 0
+
+dowhile count lt reads
+  * code as a count of ones, so a bubble still steers the search
+  let now  = length(time) - 1
+  let code = (v(Q0)[now] gt half) + (v(Q1)[now] gt half) + (v(Q2)[now] gt half)
+  + + (v(Q3)[now] gt half) + (v(Q4)[now] gt half) + (v(Q5)[now] gt half)
+  + + (v(Q6)[now] gt half) + (v(Q7)[now] gt half) + (v(Q8)[now] gt half)
+  + + (v(Q9)[now] gt half) + (v(Q10)[now] gt half) + (v(Q11)[now] gt half)
+  + + (v(Q12)[now] gt half) + (v(Q13)[now] gt half)
+  let count = count + 1
+
+  * brackets
+  let k = 1
+  while k le 14
+    if code ge k
+      if point lt upper[k]
+        let upper[k] = point
+      end
+    else
+      if point gt lower[k]
+        let lower[k] = point
+      end
+    end
+    let k = k + 1
+  end
+
+  * next point, the lowest bracket middle above this one
+  let target = -1
+  let lowest = last + 1
+  let k = 1
+  while k le 14
+    let middle = floor((lower[k] + upper[k]) / 2)
+    if upper[k] - lower[k] gt 1
+      if middle gt point
+        if middle lt lowest
+          let lowest = middle
+        end
+      end
+      let target = 0
+    end
+    let k = k + 1
+  end
+  if target lt 0
+    break
+  end
+  if lowest le last
+    let point = lowest
+  else
+    let point = 0
+  end
+
+  * the edge of the next cycle, set while FB is low
+  let anchor = tref + cycle * period + 8n
+  let cycle  = cycle + 1
+  let edge   = tref + cycle * period + grid[point] * 1p - tbuf
+  let rise   = edge - 50p
+  let high   = edge + 50p
+  let fall   = edge + 3.95n
+  let low    = edge + 4.05n
+  let next   = tref + cycle * period + 8n
+  alter @vfb[pwl] = [ 0 0 $&anchor 0 $&rise 0 $&high $&vdd $&fall $&vdd $&low 0 $&next 0 ]
+  delete all
+  let pause = tref + cycle * period + 7.5n
+  stop when time > $&pause
+  resume
+end
+
+* the last read cycle runs to its end
+delete all
+let pause = tref + (cycle + 1) * period + 1n
+stop when time > $&pause
+resume
 
 * Q as one word, Q0 its least significant bit
 let half = v(VDDT) / 2

@@ -36,11 +36,13 @@ def pulse_train(time, starts, width):
 
 
 def sweep(step=30e-12, offset=12e-12, slip=2e-12, start=-330e-12, cycles=340,
-          settle=None, swap=None, reverse=False):
+          settle=None, swap=None, reverse=False, order=None):
     count = cycles + 2
     time = np.arange(0, count * PERIOD, GRID)
     reference = 3e-9 + PERIOD * np.arange(count)
     skews = start + slip * np.arange(count)
+    if order is not None:
+        skews = skews[order]
     feedback = reference + skews
 
     thresholds = offset + (np.arange(1, 15) - 7.5) * step
@@ -102,6 +104,15 @@ def test_ideal_tdc_gives_its_step_and_offset():
     assert result["step_min_ps"] == pytest.approx(30, abs=2.5)
     assert result["step_max_ps"] == pytest.approx(30, abs=2.5)
     assert result["offset_ps"] == pytest.approx(12, abs=1.5)
+
+
+def test_read_order_does_not_move_the_figures():
+    # the bench reads its skews in search order, not in a rising sweep
+    shuffled = np.random.default_rng(7).permutation(142)
+    ordered = tdc_post.figures(sweep(slip=5e-12, cycles=140))
+    searched = tdc_post.figures(sweep(slip=5e-12, cycles=140, order=shuffled))
+    for name in ("levels", "offset_ps", "step_ps", "step_min_ps", "step_max_ps"):
+        assert searched[name] == pytest.approx(ordered[name], abs=1e-3)
 
 
 def test_offset_keeps_its_sign():
