@@ -13,7 +13,7 @@
 + CSEL1_D CSEL0_D FSEL7_D FSEL6_D FSEL5_D FSEL4_D FSEL3_D FSEL2_D FSEL1_D FSEL0_D
 + SYNC_D
 + Q13_D Q12_D Q11_D Q10_D Q9_D Q8_D Q7_D Q6_D Q5_D Q4_D
-+ Q3_D Q2_D Q1_D Q0_D
++ Q3_D Q2_D Q1_D Q0_D RESETB_D
 
 * bias and oscillator
 Xbias  VDD VSS IBIAS IDAC bias
@@ -23,13 +23,16 @@ Xdco   VDD VSS IBIAS IDAC
 + P7 P6 P5 P4 P3 P2 P1 P0 dco
 
 * divider, DTC and TDC
-Xmmd   VDD VSS P0 M3 M2 M1 M0 SYNC DIV mmd
+Xmmd   VDD VSS P0 M3 M2 M1 M0 HOLD DIV mmd
 Xdtc   VDD VSS DIV
 + P7 P6 P5 P4 P3 P2 P1 P0 CSEL3 CSEL2 CSEL1
 + CSEL0 FSEL7 FSEL6 FSEL5 FSEL4 FSEL3 FSEL2 FSEL1 FSEL0 FB dtc
 Xtdc   VDD VSS REF FB
 + Q13 Q12 Q11 Q10 Q9 Q8 Q7 Q6
 + Q5 Q4 Q3 Q2 Q1 Q0 CKR tdc
+
+* SYNC one-shot, cleared by RESETB so that it never starts armed
+Xsync  VDD VSS SYNC RESETB DIV CKR HOLD sync
 
 * output buffer
 Xout   VDD VSS P0 P4 OUTP OUTN outbuf
@@ -66,6 +69,7 @@ Xb_fsel2   FSEL2_D VSS VSS VDDL VDDL FSEL2 sky130_fd_sc_hd__buf_2
 Xb_fsel1   FSEL1_D VSS VSS VDDL VDDL FSEL1 sky130_fd_sc_hd__buf_2
 Xb_fsel0   FSEL0_D VSS VSS VDDL VDDL FSEL0 sky130_fd_sc_hd__buf_2
 Xb_sync    SYNC_D VSS VSS VDDL VDDL SYNC sky130_fd_sc_hd__buf_2
+Xb_resetb  RESETB_D VSS VSS VDDL VDDL RESETB sky130_fd_sc_hd__buf_2
 
 * TDC code and feedback clock buffers
 Xb_q13     Q13 VSS VSS VDDL VDDL Q13_D sky130_fd_sc_hd__buf_2
