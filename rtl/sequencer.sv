@@ -37,6 +37,7 @@ module sequencer (
     output logic               lms_load,
     output logic               lock_enable,
     output logic               monitor_restart,
+    output logic               sync,
     output logic               failed
 );
 
@@ -148,11 +149,13 @@ module sequencer (
       gain_pending      <= 1'b0;
       failed            <= 1'b0;
       monitor_restart   <= 1'b0;
+      sync              <= 1'b0;
       lock_last         <= 1'b0;
       loss_length       <= '0;
     end else begin
       load_pulse        <= 1'b0;
       calibration_start <= 1'b0;
+      sync              <= 1'b0;
       lock_last         <= lock;
       monitor_restart   <= word_change || (lock && !lock_last);
 
@@ -191,9 +194,12 @@ module sequencer (
           end
         end
 
+        // The divider restarts on a reference edge before the pull-in, so
+        // FB starts a few DCO cycles after a reference edge, not at random
         StateSearch: begin
           band <= band_trial;
           if (calibration_done) begin
+            sync        <= 1'b1;
             stepped     <= 1'b0;
             run_length  <= '0;
             pull_length <= '0;

@@ -143,6 +143,7 @@ module ustix_logic (
   logic               lms_load;
   logic               lock_enable;
   logic               monitor_restart;
+  logic               sync;
   logic               sequence_failed;
 
   logic               calibration_done;
@@ -412,6 +413,7 @@ module ustix_logic (
       .lms_load           (lms_load),
       .lock_enable        (lock_enable),
       .monitor_restart    (monitor_restart),
+      .sync               (sync),
       .failed             (sequence_failed)
   );
 
@@ -632,7 +634,7 @@ module ustix_logic (
   assign FSEL = run ? fsel : ResetFine;
   assign FINE = run ? fine : host_config.fine;
   assign BAND = run ? band : host_config.band;
-  assign SYNC = 1'b0;
+  assign SYNC = run && sync;
   assign LOCK = lock;
   assign LOL  = lol;
 
