@@ -18,6 +18,7 @@ module mmd_model (
   localparam int HighCycles   = 3;
 
   real clock_to_output;
+  real release_delay;
   int  remaining;
   int  since_launch;
   bit  armed;
@@ -26,7 +27,9 @@ module mmd_model (
 
   initial begin
     clock_to_output = 0.2;
+    release_delay   = 0.47;
     void'($value$plusargs("mmd_clock_to_output_ns=%f", clock_to_output));
+    void'($value$plusargs("mmd_release_ns=%f", release_delay));
     DIV          = 1'b0;
     launch_edge  = -1.0e9;
     remaining    = ResetModulus;
@@ -40,14 +43,17 @@ module mmd_model (
   // One-shot restart
   // ------------------------------------------------------------------
 
-  // SYNC halts the count at the next output edge, and the first P0 edge
-  // after a reference edge restarts it as an output edge.
+  // SYNC arms the one-shot, and the output edge that sees it starts a
+  // cycle that halts once DIV has fallen. The first reference edge after
+  // that fall releases the divider, which samples the release on the next
+  // P0 edge and launches DIV on the one after. The one-shot is clear at
+  // power-up, as RESETB leaves it.
   always @(posedge SYNC)
     armed = 1'b1;
 
   always @(posedge REF)
-    if (halted)
-      resume = 1'b1;
+    if (halted && since_launch >= HighCycles && !DIV)
+      resume <= #(release_delay) 1'b1;
 
   // ------------------------------------------------------------------
   // Count
@@ -60,12 +66,10 @@ module mmd_model (
     if (since_launch == HighCycles)
       DIV <= #(clock_to_output) 1'b0;
 
-    if (halted) begin
-      if (resume) begin
-        halted    = 1'b0;
-        resume    = 1'b0;
-        remaining = 1;
-      end
+    if (halted && resume) begin
+      halted    = 1'b0;
+      resume    = 1'b0;
+      remaining = 2;
     end
 
     if (!halted) begin
