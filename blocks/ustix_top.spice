@@ -23,13 +23,16 @@ Xdco   VDD VSS IBIAS IDAC
 + P7 P6 P5 P4 P3 P2 P1 P0 RESETB dco
 
 * divider, DTC and TDC
-Xmmd   VDD VSS P0 M3 M2 M1 M0 SYNC DIV mmd
+Xmmd   VDD VSS P0 M3 M2 M1 M0 HOLD DIV mmd
 Xdtc   VDD VSS DIV
 + P7 P6 P5 P4 P3 P2 P1 P0 CSEL3 CSEL2 CSEL1
 + CSEL0 FSEL7 FSEL6 FSEL5 FSEL4 FSEL3 FSEL2 FSEL1 FSEL0 FB dtc
 Xtdc   VDD VSS REF FB
 + Q13 Q12 Q11 Q10 Q9 Q8 Q7 Q6
 + Q5 Q4 Q3 Q2 Q1 Q0 CKR tdc
+
+* SYNC one-shot, cleared by RESETB so that it never starts armed
+Xsync  VDD VSS SYNC RESETB DIV CKR HOLD sync
 
 * output buffer
 Xout   VDD VSS P0 P4 OUTP OUTN outbuf
