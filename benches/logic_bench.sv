@@ -124,8 +124,8 @@ module logic_bench;
   always #(HostPeriod / 2.0) hclk = ~hclk;
 
   reference_model u_ref (
-      .start      (ref_start),
-      .start_time (ref_time),
+      .rephase      (ref_start),
+      .rephase_time (ref_time),
       .REF        (ref_clock),
       .last_edge  (ref_last),
       .next_edge  (ref_next),
