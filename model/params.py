@@ -31,7 +31,9 @@ class ParamsError(ValueError):
 # Loop bench fine runs (preset band, band-13 FINE 512 point of the loop's
 # band sweep, fitted gain) and the DCO bench's band step of about 5.6%.
 # The DCO is taken as linear in FINE with a slight bow, which is what the
-# three-point fine runs showed.
+# three-point fine runs showed. The realised gain is the DCO's own share of
+# a FINE step taken once a reference period; the model carries the timing
+# share itself.
 _DCO = {
     "typical": {"band": 13, "mhz_512": 724.5, "khz_step": 114.4},
     "slow":    {"band": 14, "mhz_512": 747.0, "khz_step": 85.4},
@@ -106,7 +108,7 @@ def default_params(corner="typical"):
                 "ratio":   [round(value, 5) for value in _TEMPERATURE_RATIO],
             },
             "phase_error_ps": [0.0 if phase % 2 == 0 else spacing for phase in range(PHASES)],
-            "realised_gain":  0.73,
+            "realised_gain":  0.95,
         },
         "mmd": {
             "clock_to_output_ps": _CLOCK_TO_OUT[corner],

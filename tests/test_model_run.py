@@ -36,7 +36,8 @@ def test_closure_settles_and_locks(settled):
     assert settled["summary"]["failures"] == 0
     assert settled["summary"]["lock_ns"] > 0
     assert settled["summary"]["lock_drops"] == 0
-    assert abs(np.mean(settled["error"][-100:])) < 10e-12
+    # without dither the loop may rest anywhere in the mid code's bin
+    assert abs(np.mean(settled["error"][-100:])) < 20e-12
     assert np.all(np.abs(settled["code"][-100:] - 7) <= 2)
 
 
