@@ -95,12 +95,14 @@ def test_phase_spacing_reads_each_phase_error():
 # DTC tables
 # ----------------------------------------------------------------------------
 
-def dtc_delays(period=1 / 730e6, coarse_error=0.0, weights=None):
+def dtc_delays(period=1 / 730e6, coarse_error=0.0, weights=None, full_scale=None):
     weights = weights or [1.2e-12 * 2**bit for bit in range(8)]
     codes = blocks.dtc_codes()[blocks.DTC_SETTLE:]
     delays = []
     for csel, fsel in codes:
         fine = sum(weight for bit, weight in enumerate(weights) if fsel >> bit & 1)
+        if fsel == 255 and full_scale is not None:
+            fine = full_scale
         error = coarse_error if csel == 5 else 0.0
         delays.append(520e-12 + csel * period / 8 + fine + error)
     return codes, delays
@@ -116,6 +118,16 @@ def test_dtc_tables_from_a_known_stage():
     assert tables["coarse_errors"][5] == pytest.approx(3e-12)
     assert tables["coarse_errors"][13] == pytest.approx(3e-12)
     assert tables["coarse_errors"][6] == pytest.approx(0.0, abs=1e-18)
+    assert tables["superposition_error"] == pytest.approx(0.0, abs=1e-18)
+
+
+def test_a_full_scale_short_of_the_bits_sum_scales_the_table():
+    codes, delays = dtc_delays(full_scale=0.9 * 306e-12)
+    tables = blocks.dtc_tables(codes, delays, 1 / 730e6)
+    assert tables["step"] == pytest.approx(0.9 * 1.2e-12)
+    assert tables["fine"][255] == pytest.approx(0.9 * 306e-12)
+    assert tables["fine"][128] == pytest.approx(0.9 * 153.6e-12)
+    assert tables["superposition_error"] == pytest.approx(0.1 * 306e-12)
 
 
 def test_a_short_fine_bit_shows_in_the_table():
@@ -180,3 +192,12 @@ def test_unknown_or_unordered_parts_fail_before_any_run():
         blocks.run_pass(env, 730e6, parts=("dco", "pll"))
     with pytest.raises(blocks.BenchError):
         blocks.run_pass(env, 730e6, parts=("top",))
+
+
+def test_repeated_time_points_are_dropped(tmp_path):
+    (tmp_path / "run.dat").write_text(" time v(a)\n 0 0\n 1e-9 0.5\n 1e-9 0.6\n 2e-9 1.8\n")
+    data = blocks.written({"dir": tmp_path}, "run", ["v(a)"])
+    assert list(data["time"]) == [0.0, 1e-9, 2e-9]
+    assert list(data["v(a)"]) == [0.0, 0.5, 1.8]
+    with pytest.raises(blocks.BenchError):
+        blocks.written({"dir": tmp_path}, "run", ["v(b)"])

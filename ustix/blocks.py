@@ -144,11 +144,18 @@ def transient(stop, step, start=0.0, uic=False, options="klu"):
 
 
 def written(env, name, columns):
+    """Columns of a run's wrdata file, with repeated time points dropped.
+
+    ngspice writes two points closer than its printed precision at some
+    source breakpoints, which read as the same time; the first is kept.
+    """
     data = measure.read_wrdata(env["dir"] / f"{name}.dat")
     missing = [column for column in columns if column not in data]
     if missing:
         raise BenchError(f"{name}.dat lacks {', '.join(missing)}")
-    return data
+    time = data["time"]
+    keep = time > np.maximum.accumulate(np.concatenate([[-np.inf], time[:-1]]))
+    return {column: values[keep] for column, values in data.items()}
 
 
 # ----------------------------------------------------------------------------
@@ -585,7 +592,7 @@ def dtc_codes():
     upper eight coarse codes are taken to repeat the errors of the lower.
     """
     coarse = [(code, 0) for code in range(PHASE_PATHS)]
-    fine = [(0, 1 << bit) for bit in range(FSEL_BITS)]
+    fine = [(0, 1 << bit) for bit in range(FSEL_BITS)] + [(0, (1 << FSEL_BITS) - 1)]
     return [(0, 0)] * DTC_SETTLE + coarse + fine
 
 
@@ -648,15 +655,21 @@ def dtc_tables(codes, delays, period):
             fine.setdefault(fsel, delay)
     if sorted(coarse) != list(range(PHASE_PATHS)):
         raise measure.MeasureError("the DTC run lacks a coarse code")
-    table = measure.superposed_table(fine, FSEL_BITS)
+    # the cascaded loads do not quite add, so the bits' sum is scaled to
+    # the measured full scale
     top = (1 << FSEL_BITS) - 1
+    if top not in fine:
+        raise measure.MeasureError("the DTC run lacks the full-scale fine code")
+    table = measure.superposed_table(fine, FSEL_BITS)
+    table = (table - table[0]) * (fine[top] - fine[0]) / (table[top] - table[0])
     errors = [coarse[code % PHASE_PATHS] - coarse[0] - (code % PHASE_PATHS) * period / 8
               for code in range(CSEL_CODES)]
     return {
         "offset": coarse[0],
-        "fine": table - table[0],
+        "fine": table,
         "coarse_errors": errors,
-        "step": (table[top] - table[0]) / top,
+        "step": (fine[top] - fine[0]) / top,
+        "superposition_error": float(measure.superposed_table(fine, FSEL_BITS)[top] - fine[top]),
     }
 
 
