@@ -10,4 +10,8 @@ The bias block and the DCO's master mirrors reach the ring unfiltered. Their noi
 
 ## 3. Fix
 
-The DCO's own filters on the base mirror's gate and on VNR, with the bias's noise gain reduced, as the plan now places them. The estimate is run again once they are in the schematic.
+The DCO's own filters on the base mirror's gate and on VNR, the VBN diode at four times its area and the base mirror at twice its length, with the bias core's current falling with temperature. The same estimate after that change (band 4, FINE 178, 602.8 MHz, `make noise` at the merge commit 9c04c91) gave L(1 MHz) = -93.4 dBc/Hz, inside the DCO budget. The ring's own devices gave -102.0 dBc/Hz and the bias and mirrors -94.0 dBc/Hz, still 8.3 dB above the ring's own at their closest point from 1 to 10 MHz. The jitter budget fell to 5.3 ps for the DCO and 6.5 ps in total.
+
+## 4. Still open
+
+The bias and mirrors' share misses the plan's rule by 14.3 dB. What is left comes from the mirrors that FINE passes through and that must stay fast (the master diode, its copy and the VBN diode), so the next cut needs those devices and the starve devices at a longer length, which changes the ring's speed.
