@@ -18,8 +18,15 @@ The attempts are listed in the table below, each run on the core with one output
 | Threshold-referenced core (M1 sensing the resistor's top, standard and low-Vt devices) | stuck below its operating point | the follower's drain sits on the mirror gate near 0.75 V while its source needs 0.5 to 0.7 V, so it runs in triode at 1.8 V |
 | Constant-gm, generic poly resistor (+0.09%/K) in series with an nfet in triode (gate on VDD) | 42.0, 41.0, 37.4 uA | falls 11% |
 
-## 4. Fix
+## 4. Result
 
-The core's resistor is a generic poly resistor of 0.5 x 52 um (about 5 kohm) in series with an nfet of 1/1.4 um whose gate is on VDD (M14). The triode device's resistance rises as its mobility falls, and it takes about half of the total, so the core current falls with temperature by about the amount that the ring speeds up. The generic poly resistor was chosen over high_po because its temperature coefficient is larger, so less of the total falls on the triode device, and over n diffusion because it has no junction to the substrate.
+The third core was built with the DCO's base current raised to 300 uA and its DAC full scale to 96 uA, so that the slow corner still reached 800 MHz, and the DCO testbench was run at three corners (`signoff sim signoff/ustix.toml dco --corner CORNER`, schematic, commit 6eac69c). The frequency at band 8 and FINE 512 is given in the table below.
 
-The cost is a supply and process dependence that the constant-gm core did not have. The triode device's resistance falls as VDD rises, and the core current at the slow process is about 10% below typical where the first cut's was 10% above it.
+| Run | Band 8, FINE 512 | Band set |
+|---|---|---|
+| typical, 27 C | 730.6 MHz | 512.0 to 1061.8 MHz, all DCO rows met |
+| slow, 1.71 V, 125 C | 521.5 MHz | 351.2 to 808.7 MHz, all DCO rows met |
+| slow, 1.71 V, -40 C | about 491 MHz (FINE 0 and 1023 at 456.5 and 526.8 MHz) | band 12 ends at 650.1 MHz, run stopped there |
+| fast, 1.89 V, -40 C | about 979 MHz (FINE 0 and 1023 at 912.9 and 1045.4 MHz) | band 1 starts at 741.9 MHz, so the low end misses 600 MHz |
+
+At the slow process the drift from -40 to 125 C at fixed codes was about 6%, against the first cut's 2.2 times, but the core current now falls about 10% at the slow process and rises about 10% at the fast one, where the constant-gm core did the opposite. The band set spans about 2.1 to 1 at each corner while the process alone now spreads the ring by about 2.2 to 1, so no choice of base current covers 600 to 800 MHz at the slow and fast corners together. The change was withdrawn and the first cut's core stays. A core that tracks the process like the constant-gm core but not the temperature, or a band set of about 3 to 1, is needed before the drift rule can be met.

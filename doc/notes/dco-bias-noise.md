@@ -10,6 +10,6 @@ The filters remove the bias block's noise, so what remains comes from the mirror
 
 ## 3. Fix
 
-XMNB and XMBASE went from 2/1 to 4/2 fingers, keeping their W/L, which cut XMBASE's flicker noise by about four. XMNM was tried at 20 x 1.34/0.4, which took the figure from 2.5e-14 to 1.05e-14 /Hz at 1 MHz in the scratch deck, but the longer diode sat at a lower VBN than the L = 0.2 starve devices need, and the ring at the typical corner slowed by about 13%. XMNM went back to 20 x 0.67/0.2, so the VBN diode still sets the figure.
+XMNB and XMBASE went from 2/1 to 4/2 fingers, keeping their W/L, which cut XMBASE's flicker noise by about four. XMNM was tried at 20 x 1.34/0.4, which took the figure from 2.5e-14 to 1.05e-14 /Hz at 1 MHz in the scratch deck, but the longer diode sat at a lower VBN than the L = 0.2 starve devices need, and the ring at the typical corner slowed by about 13%, so XMNM went back to 20 x 0.67/0.2.
 
-The figure that the DCO testbench prints (`bias_noise_1mhz`) is given in the report of this change. With d ln f / d ln I near 0.6 it stays well above a share 6 dB under the ring's own. A further cut needs the VBN diode, its copy and the NMOS starve devices at a longer L together, which changes the ring's speed and was not tried.
+With the filters, the longer base mirror and the third bias core (note on the bias current slope over temperature), the DCO testbench printed 1.44e-14 /Hz at 1 MHz and 3.5e-15 /Hz at 10 MHz at the typical corner, and 1.55e-14 and 4.95e-15 /Hz at the slow corner (schematic, commit 6eac69c). With d ln f / d ln I near 0.6 that is still about -91 dBc/Hz at 1 MHz at 600 MHz, well above a share 6 dB under the ring's own. The filters were withdrawn with that bias core, because the pair missed the fast corner's low end. A further cut needs the VBN diode, its copy and the NMOS starve devices at a longer L together, which changes the ring's speed and was not tried.

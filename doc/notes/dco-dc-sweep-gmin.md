@@ -2,7 +2,7 @@
 
 ## 1. Seen
 
-With the bias filters, the cascode bias branch and the new bias core in place, the DCO testbench's DC sweep of FINE 0 to 1023 at the typical corner fell into dynamic gmin stepping at almost every point. The run had done about 530 points in 11.5 minutes of CPU when it was stopped. A scratch copy of the same deck swept FINE 0 to 40 in 3 s without the kit's compatibility settings (`set ngbehavior=hsa`) and in 17 to 40 s with them, with one gmin stepping a point.
+With the bias filters, the cascode bias branch and a new bias core in place (commit 6eac69c), the DCO testbench's DC sweep of FINE 0 to 1023 at the typical corner fell into dynamic gmin stepping at almost every point. The run had done about 530 points in 11.5 minutes of CPU when it was stopped. A scratch copy of the same deck swept FINE 0 to 40 in 3 s without the kit's compatibility settings (`set ngbehavior=hsa`) and in 17 to 40 s with them, with one gmin stepping a point.
 
 ## 2. Cause
 
@@ -11,3 +11,5 @@ Not found. Replacing, one at a time, the bias core's resistor, the filter resist
 ## 3. Fix
 
 The sweep runs with the reset shorts closed and with `rshunt=1e12`. With both, the 41-point scratch sweep took 15 s with one gmin stepping, at the operating point before the sweep. Neither setting alone was enough. The filter resistors carry no DC current and 1 Tohm at about 0.8 V draws under 1 pA against a 62.5 nA LSB, so the swept VBP is unchanged. At typical and 1.71 V the sweep still fell into gmin stepping, so this fix is fragile and the sweep's CPU time is worth watching at every corner. The whole DCO testbench took 1,302 s of ngspice analysis time at the typical corner (`signoff sim signoff/ustix.toml dco --corner typical --at temp=27`), against a budget of 7 CPU minutes, and its DC sweep fell into gmin stepping at 21 points there and at 164 points at the slow corner.
+
+The design that needed this fix was withdrawn (note on the bias current slope over temperature), so the DCO testbench sweeps as before, but a filter on VBP's upstream gates will meet the same problem.
