@@ -27,7 +27,7 @@ module mmd_model (
 
   initial begin
     clock_to_output = 0.2;
-    release_delay   = 0.47;
+    release_delay   = 0.34;
     void'($value$plusargs("mmd_clock_to_output_ns=%f", clock_to_output));
     void'($value$plusargs("mmd_release_ns=%f", release_delay));
     DIV          = 1'b0;

@@ -117,9 +117,9 @@ def test_one_restart_two_p0_edges_after_the_reference(reference):
     halted, restart = edges["div"][odd[0]], edges["div"][odd[0] + 1]
 
     # the release takes the first reference edge after DIV falls, the
-    # divider samples it 0.47 ns on and launches DIV one P0 edge later
+    # divider samples it 0.34 ns on and launches DIV one P0 edge later
     fall = halted + 3 / 0.7
     taken = min(edge for edge in edges["ref"] if edge > fall)
     p0 = [0.3 + k / 0.7 for k in range(300)]
-    sampled = min(edge for edge in p0 if edge > taken + 0.47)
+    sampled = min(edge for edge in p0 if edge > taken + 0.34)
     assert restart == pytest.approx(sampled + 1 / 0.7 + 0.2, abs=1e-3)
