@@ -74,8 +74,8 @@ def analyse(table):
     if halts.size == 0:
         raise MeasureError("the divider never halted")
     halted = np.searchsorted(divider, halts[0]) - 1
-    if not before.size <= halted <= intervals.size - 3:
-        raise MeasureError("fewer than two DIV cycles follow the restart, or it precedes the pulse")
+    if not before.size <= halted <= intervals.size - 2:
+        raise MeasureError("no whole DIV cycle follows the restart, or it precedes the pulse")
     irregular = np.abs(intervals - nominal) > clock_period / 2
     irregular[halted] = False
     result["irregular"] = int(np.count_nonzero(irregular))
@@ -96,8 +96,19 @@ def analyse(table):
     if ready.size != 1:
         raise MeasureError(f"the one-shot's halted flop sets {ready.size} times in the restart cycle")
     wait = earlier[-1] - ready[0]
+
+    # The divider samples the release on the first P0 edge after HOLD falls,
+    # so that wait too is replaced by its longest, one P0 period.
+    falls = crossings(time, table["v(hold)"], level, "fall")
+    falls = falls[(falls > earlier[-1]) & (falls < first)]
+    if falls.size != 1:
+        raise MeasureError(f"HOLD falls {falls.size} times between the release and the restart")
+    sampling = clock[clock > falls[0]]
+    if sampling.size == 0:
+        raise MeasureError("no P0 edge follows the release")
+    quantum = sampling[0] - falls[0]
     result["pause"] = stretch / reference_period
-    result["pause_worst"] = (stretch - wait + reference_period) / reference_period
+    result["pause_worst"] = (stretch - wait - quantum + clock_period + reference_period) / reference_period
     return result
 
 

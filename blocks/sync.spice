@@ -10,8 +10,9 @@
 * ----------------------------------------------------------------------------
 * Arm on the logic's pulse
 * ----------------------------------------------------------------------------
-Xarm    SYNC VDD clear_n VSS VSS VDD VDD HOLD       sky130_fd_sc_hd__dfrtp_1  $ edge-set, so the pulse width does not matter; reset from power-up
-Xclear  release RESETB VSS VSS VDD VDD clear_n      sky130_fd_sc_hd__and2b_1  $ RESETB or the release clears the arm, one gate
+Xarm    SYNC VDD clear_n VSS VSS VDD VDD armed      sky130_fd_sc_hd__dfrtp_1  $ edge-set, so the pulse width does not matter; reset from power-up
+Xclear  release RESETB VSS VSS VDD VDD clear_n      sky130_fd_sc_hd__and2b_1  $ RESETB or the release clears the arm
+Xhold   release armed VSS VSS VDD VDD HOLD          sky130_fd_sc_hd__and2b_1  $ the release drops HOLD through one gate, not the arm flop's reset
 Cw_hold HOLD VSS 2f
 
 * ----------------------------------------------------------------------------
@@ -24,8 +25,9 @@ Xhalted div_k seen RESETB VSS VSS VDD VDD halted    sky130_fd_sc_hd__dfrtn_1  $ 
 * ----------------------------------------------------------------------------
 * Release on the next reference edge
 * ----------------------------------------------------------------------------
-* The release clears HOLD, and the chain empties itself in one DIV cycle and
-* one reference edge, so HOLD can be armed again without a reset pulse race.
+* The release clears the arm, and the chain then empties through its own
+* clocks in one DIV cycle and one reference edge. No flop resets itself, so
+* the reset needs no delay cell as a flop-based PFD would.
 Xrelease CKR halted RESETB VSS VSS VDD VDD release   sky130_fd_sc_hd__dfrtp_1  $ no reference edge is taken before DIV has fallen
 
 .ends sync

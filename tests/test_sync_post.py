@@ -56,7 +56,7 @@ def restart_run(release_edge=51.13e-9, first_after=53.42e-9, ready=47.5e-9, halt
         "v(ckr)":         square(grid, reference, ckr_high),
         "v(div)":         square(grid, divider, 3 * CLOCK),
         "v(sync)":        square(grid, pulses, 1.5e-9),
-        "v(hold)":        square(grid, [26e-9], 25e-9),
+        "v(hold)":        square(grid, [26e-9], release_edge + 0.47e-9 - 26e-9),
         "v(resetb)":      square(grid, [2.5e-9], 1.0),
         "v(xmmd.halt)":   sum(square(grid, [start], length) for start, length in halts),
         "v(xdut.halted)": square(grid, [ready], 12e-9),
@@ -83,8 +83,10 @@ def test_known_restart():
     assert result["delay"] == pytest.approx(2.29e-9, abs=2e-12)
     # the cycle from 43 ns to 53.42 ns is 0.42 ns longer than the modulus
     assert result["pause"] == pytest.approx(0.042, abs=1e-3)
-    # a missed edge would wait 10 ns instead of 51.13 - 47.5 = 3.63 ns
-    assert result["pause_worst"] == pytest.approx((0.42 - 3.63 + 10) / 10, abs=1e-3)
+    # A missed edge would wait 10 ns instead of 51.13 - 47.5 = 3.63 ns, and
+    # HOLD falling at 51.60 ns just after P0 would wait a whole P0 period
+    # instead of the 0.1286 ns to the P0 edge at 51.7286 ns.
+    assert result["pause_worst"] == pytest.approx((0.42 - 3.63 - 0.1286 + 1.4286 + 10) / 10, abs=1e-3)
 
 
 def test_delay_is_taken_from_the_rising_reference_edge():
@@ -95,8 +97,10 @@ def test_delay_is_taken_from_the_rising_reference_edge():
 
 def test_later_reference_edge_lengthens_the_pause():
     early = sync_post.analyse(restart_run())
-    late = sync_post.analyse(restart_run(release_edge=55.13e-9, first_after=57.42e-9))
-    assert late["pause"] - early["pause"] == pytest.approx(0.4, abs=1e-3)
+    # HOLD falls 0.47 ns after the edge, and DIV follows the next P0 edge but
+    # one by 0.2628 ns, as in the early run (P0 edges at 51.7286 and 56.0143 ns)
+    late = sync_post.analyse(restart_run(release_edge=55.13e-9, first_after=57.7057e-9))
+    assert late["pause"] - early["pause"] == pytest.approx(0.42857, abs=1e-3)
     # the worst case does not depend on where the reference edge fell
     assert late["pause_worst"] == pytest.approx(early["pause_worst"], abs=1e-3)
 
@@ -168,5 +172,6 @@ def test_figures_take_the_worst_phase(order):
     assert values["ref_to_div_max_ns"] == pytest.approx(2.59, abs=2e-3)
     assert values["ref_to_div_min_ns"] == pytest.approx(2.29, abs=2e-3)
     assert values["pause_seen_ref_periods"] == pytest.approx(0.472, abs=1e-3)
-    assert values["pause_ref_periods"] == pytest.approx((4.72 - 7.63 + 10) / 10, abs=1e-3)
+    # HOLD falls at 55.60 ns, 0.414 ns before the P0 edge at 56.014 ns
+    assert values["pause_ref_periods"] == pytest.approx((4.72 - 7.63 - 0.414 + 1.4286 + 10) / 10, abs=1e-3)
     assert values["restarts"] == 1 and values["restarts_min"] == 1
