@@ -20,8 +20,10 @@ from ustix import blocks, cosim, measure  # noqa: E402
 from ustix.blocks import BenchError, F_REF, bus  # noqa: E402
 from ustix.loop import (  # noqa: E402
     ChannelError,
+    first_steady,
     fitted_loop,
     kp_ki_codes,
+    lock_fine,
     phase_verdict,
     reference_edges,
     step_error_pct,
@@ -43,7 +45,7 @@ RELEASE        = 10e-9            # RESETB rises here, after the writes
 PROBE_CYCLES   = 8                # reference cycles after release in the probe run
 STEP_STEPS     = 6                # reference phase step, TDC steps
 STEP_EDGE      = 3                # steady edges before the step
-FOLLOW_CYCLES  = 32               # steady edges after the step
+FOLLOW_CYCLES  = 28               # steady edges after the step
 WINDOW         = 16               # last edges judged
 Q_LEAD         = 0.3e-9           # Q read this long before the next FB edge
 CODE_READ      = 5e-9             # FINE, CSEL, FSEL and M read after each FB edge
@@ -92,7 +94,7 @@ def model_scenario(presets, cycles, start_error, step=None):
 
 
 def model_run(env, name, params, scenario):
-    """One model run, cut to the edges from the first one paired with the reference.
+    """One model run, cut to the edges from the first one after loop closure.
 
     The model's row k holds FINE as it stood at FB edge k, before the logic
     wrote the code that follows that edge, so FINE is moved one row back to
@@ -105,10 +107,12 @@ def model_run(env, name, params, scenario):
     run = model_runner.simulate(params, scenario, MODEL_SEED, folder)
     if run["summary"]["failures"] != 0:
         raise BenchError(f"the model run {name} failed {int(run['summary']['failures'])} of its own checks")
+    # the reference runs from reset and is placed again at closure, from
+    # the anchor on
     errors = np.asarray(run["error"], dtype=float)
-    paired = np.nonzero(np.abs(errors) < 0.5 / F_REF)[0]
+    paired = np.nonzero(np.asarray(run["ref"]) >= run["summary"]["anchor_ns"] * 1e-9 - 1e-12)[0]
     if paired.size < 8:
-        raise BenchError(f"the model run {name} has no edges paired with the reference")
+        raise BenchError(f"the model run {name} has too few edges after the reference's anchor")
     first = int(paired[0])
     return {
         "errors": errors[first:-1],
@@ -201,10 +205,14 @@ def bus_value(data, nets, instants, level):
     return value
 
 
-def placed_reference(probe, level, start_error, step, stop):
-    """Reference edges after the probe run, and its first steady FB edge."""
+def placed_reference(probe, level, start_error, step, stop, shift=0.0):
+    """Reference edges after the probe run, and its first steady FB edge.
+
+    shift moves the probe's FB edges to where the run that follows will
+    have them.
+    """
     return reference_edges(
-        measure.crossings(probe["time"], probe["v(xtop.fb)"], level),
+        measure.crossings(probe["time"], probe["v(xtop.fb)"], level) + shift,
         measure.crossings(probe["time"], probe["v(ref)"], level),
         RELEASE, 1 / F_REF, start_error, 0.5 * blocks.REF_EDGE, stop, step, STEP_EDGE)
 
@@ -255,18 +263,49 @@ def block_pass(env, target):
     model_params.save(result["params"], env["dir"] / "params.json")
     result["presets"] = presets_from(result)
     (env["dir"] / "presets.json").write_text(json.dumps(result["presets"], indent=1))
+    top = result["top"]
+    summary = {
+        "band": result["band"], "centre": result["centre"], "fine": result["fine"],
+        "static_gain_hz": result["static_gain"], "table_gain_hz": result["table_gain"],
+        "same_cycle_hz": top["same_cycle_hz"], "next_cycle_hz": top["next_cycle_hz"],
+        "centre_hz": top["centre_hz"], "clock_to_output_s": top["clock_to_output"],
+        "divider_errors": top["count_errors"], "moduli": top["moduli"],
+        "tdc_step_s": result["tdc"]["step"], "dtc_step_s": result["dtc"]["step"],
+    }
+    (env["dir"] / "pass.json").write_text(json.dumps(summary, indent=1, default=float))
     return result
 
 
 def transistor_step(env, result):
-    """Probe, then the run in lock with the reference phase step."""
+    """Probe, then the run in lock with the reference phase step.
+
+    The probe's first steady cycle, still at the preset FINE, gives the code
+    that holds the frequency, and the run in lock starts from that code. Its
+    FB edges then come earlier or later than the probe's by the frequency
+    change since the register writes, which the reference placement takes
+    in.
+    """
     level = env["vdd"] / 2
     presets = result["presets"]
     ic = result["ic"]
     probe = run_loop(env, "probe", presets, ic, [], RELEASE + PROBE_CYCLES / F_REF)
+    feedback = measure.crossings(probe["time"], probe["v(xtop.fb)"], level)
+    feedback = feedback[feedback > RELEASE]
+    feedback = feedback[feedback + CODE_READ < probe["time"][-1]]
+    codes = bus_value(probe, CODE_NETS["fine"], feedback + CODE_READ, level)
+    target = FCW * F_REF
+    step_per_code = presets["gain_hz"] / target / F_REF
+    fine = int(round(lock_fine(feedback, codes, 1 / F_REF, step_per_code, cycles=1)))
+    if not 0 <= fine <= blocks.FINE_TOP:
+        raise BenchError(f"the probe asks for FINE {fine}, outside the band")
+    presets.update(fine_pass=presets["fine"], fine=fine)
+    (env["dir"] / "presets.json").write_text(json.dumps(presets, indent=1))
+
     step = STEP_STEPS * result["tdc"]["step"]
     stop = probe["time"][-1] + (STEP_EDGE + FOLLOW_CYCLES + 2) / F_REF
-    reference, first_edge = placed_reference(probe, level, 0.0, step, stop)
+    first_probe = feedback[first_steady(feedback, 1 / F_REF)]
+    shift = -(first_probe - RELEASE) * (fine - presets["fine_pass"]) * presets["gain_hz"] / target
+    reference, first_edge = placed_reference(probe, level, 0.0, step, stop, shift)
     stop = first_edge + (STEP_EDGE + FOLLOW_CYCLES + 1) / F_REF
     data = run_loop(env, "step", presets, ic, reference[reference < stop + 1 / F_REF], stop)
     response = transistor_response(data, level, first_edge, first_edge + STEP_EDGE / F_REF)
@@ -331,6 +370,9 @@ def figures_of(env, result, response, settle, twin, times):
         "model_settle_us": settle["settle_cycle"] / F_REF * 1e6,
         "divider_errors": wrong_counts,
         "divider_cycles": cycles,
+        "pass_divider_errors": result["top"]["count_errors"],
+        "pass_divider_cycles": result["top"]["counted_cycles"],
+        "clock_to_output_ps": result["top"]["clock_to_output"] * 1e12,
         "first_correction_right": int(right_sign),
         "phase_rms_ps": verdict["rms"] * 1e12,
         "phase_peak_ps": verdict["peak"] * 1e12,
@@ -353,11 +395,12 @@ def figures_of(env, result, response, settle, twin, times):
         "dtc_step_ps": result["dtc"]["step"] * 1e12,
         "preset_band": result["band"],
         "preset_fine": presets["fine"],
+        "preset_fine_pass": presets["fine_pass"],
         "fine_gain_lsb": presets["gain"] / 4,
         "kp_code": presets["kp"],
         "ki_code": presets["ki"],
         "band_fine512_mhz": result["tables"][result["band"]][blocks.MIDDLE_FINE] / 1e6,
-        "power_mw": response["supply_current"] * env["vdd"] * 1e3,
+        "power_730_mw": response["supply_current"] * env["vdd"] * 1e3,
         "pass_cpu_s": times["pass"][1],
         "pass_wall_s": times["pass"][0],
         "transistor_cpu_s": times["transistor"][1],
