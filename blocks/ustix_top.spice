@@ -20,7 +20,7 @@ Xbias  VDD VSS IBIAS IDAC bias
 Xdco   VDD VSS IBIAS IDAC
 + BAND3 BAND2 BAND1 BAND0 FINE9 FINE8 FINE7 FINE6 FINE5 FINE4
 + FINE3 FINE2 FINE1 FINE0
-+ P7 P6 P5 P4 P3 P2 P1 P0 dco
++ P7 P6 P5 P4 P3 P2 P1 P0 RESETB dco
 
 * divider, DTC and TDC
 Xmmd   VDD VSS P0 M3 M2 M1 M0 HOLD DIV mmd
@@ -92,13 +92,6 @@ Xb_ckfb   FB VSS VSS VDDL VDDL CKFB_D sky130_fd_sc_hd__buf_2
 Cw_div   DIV   VSS 4f
 Cw_fb    FB    VSS 6f
 Cw_sync  SYNC  VSS 2f
-Cw_p0    P0    VSS 5f
-Cw_p1    P1    VSS 5f
-Cw_p2    P2    VSS 5f
-Cw_p3    P3    VSS 5f
-Cw_p4    P4    VSS 5f
-Cw_p5    P5    VSS 5f
-Cw_p6    P6    VSS 5f
-Cw_p7    P7    VSS 5f
+Xphase   VSS P7 P6 P5 P4 P3 P2 P1 P0 phase_load
 
 .ends
