@@ -88,9 +88,9 @@ def analyse(table):
         raise MeasureError("no CKR edge precedes the restart")
     result["delay"] = first - earlier[-1]
 
-    # The one-shot takes the first CKR edge after its halted flop sets, so a
-    # reference edge that just misses it gives the longest pause: the wait
-    # seen here is replaced by a whole reference period.
+    # The one-shot takes the first CKR edge after its halted flop sets, and a
+    # reference edge that just misses the flop gives the longest pause. The
+    # worst case replaces the wait seen here by a whole reference period.
     ready = crossings(time, table["v(xdut.halted)"], level, "rise")
     ready = ready[(ready > divider[halted]) & (ready < earlier[-1])]
     if ready.size != 1:
