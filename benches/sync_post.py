@@ -74,8 +74,8 @@ def analyse(table):
     if halts.size == 0:
         raise MeasureError("the divider never halted")
     halted = np.searchsorted(divider, halts[0]) - 1
-    if not before.size <= halted <= intervals.size - 3:
-        raise MeasureError("fewer than two DIV cycles follow the restart, or it precedes the pulse")
+    if not before.size <= halted <= intervals.size - 2:
+        raise MeasureError("no whole DIV cycle follows the restart, or it precedes the pulse")
     irregular = np.abs(intervals - nominal) > clock_period / 2
     irregular[halted] = False
     result["irregular"] = int(np.count_nonzero(irregular))
@@ -88,16 +88,27 @@ def analyse(table):
         raise MeasureError("no CKR edge precedes the restart")
     result["delay"] = first - earlier[-1]
 
-    # The one-shot takes the first CKR edge after its halted flop sets, so a
-    # reference edge that just misses it gives the longest pause: the wait
-    # seen here is replaced by a whole reference period.
+    # The one-shot takes the first CKR edge after its halted flop sets, and a
+    # reference edge that just misses the flop gives the longest pause. The
+    # worst case replaces the wait seen here by a whole reference period.
     ready = crossings(time, table["v(xdut.halted)"], level, "rise")
     ready = ready[(ready > divider[halted]) & (ready < earlier[-1])]
     if ready.size != 1:
         raise MeasureError(f"the one-shot's halted flop sets {ready.size} times in the restart cycle")
     wait = earlier[-1] - ready[0]
+
+    # The divider samples the release on the first P0 edge after HOLD falls,
+    # so that wait too is replaced by its longest, one P0 period.
+    falls = crossings(time, table["v(hold)"], level, "fall")
+    falls = falls[(falls > earlier[-1]) & (falls < first)]
+    if falls.size != 1:
+        raise MeasureError(f"HOLD falls {falls.size} times between the release and the restart")
+    sampling = clock[clock > falls[0]]
+    if sampling.size == 0:
+        raise MeasureError("no P0 edge follows the release")
+    quantum = sampling[0] - falls[0]
     result["pause"] = stretch / reference_period
-    result["pause_worst"] = (stretch - wait + reference_period) / reference_period
+    result["pause_worst"] = (stretch - wait - quantum + clock_period + reference_period) / reference_period
     return result
 
 
