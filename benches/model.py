@@ -438,7 +438,7 @@ def model_bench(env):
         figures["jitter_nodither_ps"] = without_dither * 1e12
         figures["jitter_channel_fraction"] = channel
     for part in sorted(defaults):
-        note(f"{part} are the typical figures of the last whole run")
+        note(f"{part}: typical figures of the last whole run")
     return figures
 
 
@@ -447,8 +447,10 @@ def spur_bench(env):
     params, defaults, figures = corner_params(env, parts=("dco", "dtc"))
     figures["dco_spacing_ps"] = float(np.max(np.abs(params["dco"]["phase_error_ps"])))
     level, fraction = spurs(params, workdir)
-    for part in sorted(defaults):
-        note(f"{part} are the typical figures of the last whole run")
+    # the spur runs hold the temperature and leave the DCO noise off
+    for part in sorted(defaults - {"the DCO's temperature ratio",
+                                   "the DCO phase noise and the TDC and reference jitter"}):
+        note(f"{part}: typical figures of the last whole run")
     figures.update({"worst_dbc": level, "worst_fraction": fraction})
     return figures
 
