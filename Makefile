@@ -82,7 +82,7 @@ loop: all
 LOOP_FULL_RUN := build/signoff/ustix-loop-full.sim.loop_full/spec/loop_full
 
 loop-full: all
-	-signoff sim signoff/loop_full.toml loop_full --corner typical,slow,fast -j 3
+	-signoff sim benches/loop_full.toml loop_full --corner typical,slow,fast -j 3
 	$(PY) benches/loop_full_results.py $(LOOP_FULL_RUN) doc/results/loop_full.md
 
 plots: all

@@ -183,7 +183,7 @@ SAVED = (["v(ref)", "v(xtop.fb)", "v(xtop.div)", "v(xtop.p0)", "v(outp)", "v(loc
 
 def loop_deck(env, name, presets, ic, reference, stop):
     period = 1 / (FCW * F_REF)
-    lines = [f"* {name}: closed loop at FCW {FCW:.6f}"] + blocks.loop_top(env, reference)
+    lines = [f"* {name}: closed loop at FCW {FCW:.6f}"] + blocks.loop_top(env, reference, reset="resetb_a")
     lines += cosim.logic_lines(logic_nodes(), library=cosim.LIBRARY, root=str(ROOT))
     lines += host_writes(presets)
     lines.append(f"Vrst resetb_a 0 PWL(0 0 {RELEASE:.6e} 0 {RELEASE + 100e-12:.6e} {{vdd}})")

@@ -29,6 +29,7 @@ STEPS_PER_DCO  = 50               # trap steps a DCO cycle
 EDGE           = 50e-12           # code source edges before the kit buffers
 REF_EDGE       = 150e-12          # reference source rise and fall
 POWER_RAMP     = 2e-9             # supply rise of the power-up run
+RESET_HOLD     = 1e-9             # analog reset low at the start of a run without the logic
 POWER_RUN      = 10e-9            # power-up run that gives the latches' state
 FINE_TOP       = 1023
 MIDDLE_BAND    = 8
@@ -329,13 +330,19 @@ def reference_source(edges, vdd_name="{vdd}"):
     return [f"Vref refsrc 0 PWL({text})", "Rref refsrc REF 50"]
 
 
-def loop_top(env, reference, ramp=None):
+def loop_top(env, reference, ramp=None, reset=None):
     """The analog top level, the reference through 50 ohm, loads on the outputs.
 
     reference holds the reference's rising edges at the source. With ramp,
     both supplies rise from zero over that time.
     """
     supply = "{vdd}" if ramp is None else f"PWL(0 0 {ramp:.4e} {{vdd}})"
+    reset_source = []
+    if reset is None:
+        # Without the logic the analog reset is held for RESET_HOLD, which
+        # clears the SYNC one-shot as a power-up does
+        reset = "resetb_d"
+        reset_source = [f"Vrstb resetb_d 0 PWL(0 0 {RESET_HOLD:.4e} 0 {RESET_HOLD + EDGE:.4e} {{vdd}})"]
     codes = [f"{net}_d" for name in BUSES for net in bus(name)]
     q = [f"q{bit}_d" for bit in range(13, -1, -1)]
     return [
@@ -347,7 +354,8 @@ def loop_top(env, reference, ramp=None):
         f"Vdd  VDD  0 {supply}",
         f"Vddl VDDL 0 {supply}",
         "",
-        "Xtop VDD VDDL 0 REF OUTP OUTN ckfb_d " + " ".join(codes + q) + " ustix_top",
+        "Xtop VDD VDDL 0 REF OUTP OUTN ckfb_d " + " ".join(codes + q + [reset]) + " ustix_top",
+        *reset_source,
         "Cload_p OUTP 0 100f",
         "Cload_n OUTN 0 100f",
         "",
