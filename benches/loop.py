@@ -330,8 +330,25 @@ def transistor_step(env, result):
     return response
 
 
+def anchored(params, band, fine, target):
+    """Parameters whose loop band is scaled so that the lock code gives the target.
+
+    The band's table comes from the DCO on its own, and the top level in
+    closed loop ran about 0.3% slower at the same code, so the model would
+    otherwise start away from lock. Returns the parameters and the scale.
+    """
+    table = params["dco"]["bands"][str(band)]
+    frequency = float(np.interp(fine, table["fine"], table["mhz"])) * 1e6
+    scale = target / frequency
+    params = model_params.copied(params)
+    params["dco"]["bands"][str(band)]["mhz"] = [round(value * scale, 5) for value in table["mhz"]]
+    return model_params.validate(params), scale
+
+
 def model_runs(env, result, response):
-    params, presets = result["params"], result["presets"]
+    presets = result["presets"]
+    params, result["table_scale"] = anchored(result["params"], presets["band"], presets["fine"], FCW * F_REF)
+    model_params.save(params, env["dir"] / "params_model.json")
     settle = model_settle(env, params, presets, result["tdc"]["step"])
     np.savetxt(env["dir"] / "model_settle.csv",
                np.column_stack([np.arange(settle["errors"].size) / F_REF, settle["errors"]]),
@@ -388,6 +405,7 @@ def figures_of(env, result, response, settle, twin, times):
         "same_cycle_share_model": model_fit["same_cycle_share"],
         "tdc_step_ps": tdc_step * 1e12,
         "tdc_step_fitted_ps": transistor_fit["tdc_step"] * 1e12,
+        "model_table_offset_pct": (result["table_scale"] - 1) * 100,
         "k_static_khz": result["static_gain"] / 1e3,
         "k_local_khz": presets["gain_hz"] / 1e3,
         "k_table_khz": result["table_gain"] / 1e3,
