@@ -32,7 +32,7 @@ def main(run_folder, output):
     settle.set_title(f"Model settle from 200 ps, typical corner, FCW 7.3 (band {presets['band']})")
     time_us, error_ps = transient(run_folder, "lock_transient.csv")
     step.plot(time_us, error_ps, marker=".", markersize=3, linewidth=0.8)
-    step.set_title("Transistor loop started in lock, reference phase step of 6 TDC steps")
+    step.set_title("Transistor loop from lock, reference stepped by 6 TDC steps")
     step.set_xlabel("time after the first steady feedback edge (us)")
     for axis in (settle, step):
         axis.axhline(0.0, color="grey", linewidth=0.5)
