@@ -20,7 +20,7 @@ from model.budget import budget, inputs_from_run  # noqa: E402
 # Search for the codes nearest 600 MHz, from the band that held it at the
 # typical corner, with the DCO's band step and FINE range
 TARGET_HZ   = 600e6
-START_BAND  = 4
+START_BAND  = 9
 BAND_RATIO  = 1.056
 FINE_RANGE  = 0.16
 FINE_CODES  = 1024
