@@ -84,3 +84,11 @@ plots: all
 
 clean:
 	rm -rf build
+
+# ----------------------------------------------------------------------------
+# Generated bench decks
+# ----------------------------------------------------------------------------
+
+# The DTC deck is committed, so that sign-off runs it as written
+benches/dtc.sp: benches/dtc_deck.py benches/dtc_schedule.py
+	$(PYTHON_VERSION) benches/dtc_deck.py

@@ -8,14 +8,16 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
+import dtc_schedule as schedule  # noqa: E402
 from ustix import post  # noqa: E402
 from ustix.measure import MeasureError, crossings, inl, read_wrdata  # noqa: E402
 
 CSEL_BITS = ["v(csel3)", "v(csel2)", "v(csel1)", "v(csel0)"]
 FSEL_BITS = ["v(fsel7)", "v(fsel6)", "v(fsel5)", "v(fsel4)",
              "v(fsel3)", "v(fsel2)", "v(fsel1)", "v(fsel0)"]
-CARRIES = [0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 63, 64, 127, 128, 255]
+CARRIES = schedule.CARRIES
 FINE_CSEL = 0
 
 
@@ -30,8 +32,13 @@ def code_at(table, names, time, high):
     return value
 
 
-def cycles(table):
-    """One record a DIV cycle: launching P0 edge, DIV edge, FB edge and codes."""
+def cycles(table, segments=None):
+    """One record a DIV cycle: segment, launching P0 edge, DIV edge, FB edge and codes.
+
+    The cycles are matched to the schedule in order, and every code read at
+    the pins must be the one that the schedule gives.
+    """
+    segments = schedule.SEGMENTS if segments is None else segments
     time = table["time"]
     # the supply from P0's settled high level, clear of its overshoot
     high = float(np.percentile(table["v(p0)"], 75))
@@ -43,23 +50,39 @@ def cycles(table):
     fb = crossings(time, table["v(fb)"], half)
     if p0.size < 8 or div.size < 2:
         raise MeasureError("too few P0 or DIV edges")
-    period = float(np.median(np.diff(p0)))
+    planned = [(segment["name"], index, pair) for segment in segments
+               for index, pair in enumerate(segment["pairs"])]
+    if div.size != len(planned):
+        raise MeasureError(f"{div.size} DIV cycles against {len(planned)} in the schedule")
     records = []
     for index, edge in enumerate(div):
         launch = p0[p0 < edge]
         if launch.size == 0:
-            continue
+            raise MeasureError(f"DIV edge at {edge:.4e} s has no P0 edge before it")
         launch = launch[-1]
         end = div[index + 1] if index + 1 < div.size else time[-1]
         after = fb[(fb > edge) & (fb < end)]
         if after.size != 1:
             raise MeasureError(f"DIV cycle at {edge:.4e} s has {after.size} FB edges")
-        records.append({
-            "launch": launch, "div": edge, "fb": after[0],
-            "csel": code_at(table, CSEL_BITS, edge, high),
-            "fsel": code_at(table, FSEL_BITS, edge, high),
-        })
-    return records, period, high
+        name, position, pair = planned[index]
+        record = {"segment": name, "first": position == 0,
+                  "launch": launch, "div": edge, "fb": after[0],
+                  "csel": code_at(table, CSEL_BITS, edge, high),
+                  "fsel": code_at(table, FSEL_BITS, edge, high)}
+        if (record["csel"], record["fsel"]) != tuple(pair):
+            raise MeasureError(f"cycle {index} reads {(record['csel'], record['fsel'])}, "
+                               f"the schedule gives {tuple(pair)}")
+        records.append(record)
+
+    # each segment's period from its own P0 edges
+    periods = {}
+    for name in dict.fromkeys(record["segment"] for record in records):
+        inside = [record for record in records if record["segment"] == name]
+        edges = p0[(p0 >= inside[0]["launch"]) & (p0 <= inside[-1]["launch"])]
+        if edges.size < 3:
+            raise MeasureError(f"too few P0 edges in segment {name}")
+        periods[name] = float(np.median(np.diff(edges)))
+    return records, periods, high
 
 
 def rise_time(table, edge, high, low_fraction=0.2, high_fraction=0.8):
@@ -74,12 +97,26 @@ def rise_time(table, edge, high, low_fraction=0.2, high_fraction=0.8):
     return stop - start
 
 
-def figures(table):
-    records, period, high = cycles(table)
+def coarse_error(records, period):
+    """Worst error of the coarse delays against CSEL/8 periods, from CSEL 0."""
+    delays = {}
+    for record in records:
+        if record["fsel"] == 0 and record["csel"] not in delays:
+            delays[record["csel"]] = record["fb"] - record["launch"]
+    if 0 not in delays or len(delays) < 2:
+        raise MeasureError(f"CSEL codes seen at FSEL 0: {sorted(delays)}")
+    return max(abs(delays[code] - delays[0] - code * period / 8) for code in delays)
+
+
+def figures(table, segments=None):
+    records, periods, high = cycles(table, segments)
+    read = [record for record in records if not record["first"]]
+    main = [record for record in read if record["segment"] == "main"]
+    period = periods["main"]
 
     # coarse steps at FSEL 0
     coarse = {}
-    for record in records[1:]:
+    for record in main:
         if record["fsel"] == 0 and record["csel"] not in coarse:
             coarse[record["csel"]] = record["fb"] - record["launch"]
     if sorted(coarse) != list(range(16)):
@@ -90,7 +127,7 @@ def figures(table):
 
     # fine delay at one CSEL, first cycle of each code
     fine = {}
-    for record in records[1:]:
+    for record in main:
         if record["csel"] == FINE_CSEL and record["fsel"] not in fine:
             fine[record["fsel"]] = record["fb"] - record["launch"]
     missing = [code for code in CARRIES if code not in fine]
@@ -103,11 +140,11 @@ def figures(table):
         raise MeasureError("FSEL 255 is not later than FSEL 0")
 
     # offset and edge at CSEL 0, FSEL 0
-    first = next(r for r in records[1:] if r["csel"] == 0 and r["fsel"] == 0)
-    repeats = [r["fb"] - r["launch"] for r in records[1:] if r["csel"] == 0 and r["fsel"] == 0]
+    first = next(r for r in main if r["csel"] == 0 and r["fsel"] == 0)
+    repeats = [r["fb"] - r["launch"] for r in main if r["csel"] == 0 and r["fsel"] == 0]
 
-    # supply current over whole DIV cycles
-    start, stop = records[1]["launch"], records[-1]["launch"]
+    # supply current over whole DIV cycles of the main segment
+    start, stop = main[0]["launch"], main[-1]["launch"]
     time = table["time"]
     inside = (time >= start) & (time <= stop)
     span = time[inside]
@@ -115,7 +152,7 @@ def figures(table):
         raise MeasureError("no samples for the supply current")
     current = -np.trapezoid(table["i(vdtc)"][inside], span) / (span[-1] - span[0])
 
-    return {
+    result = {
         "period_ps": period * 1e12,
         "coarse_step_mean_ps": float(np.mean(steps)) * 1e12,
         "coarse_step_error_ps": float(np.max(np.abs(step_error))) * 1e12,
@@ -130,6 +167,17 @@ def figures(table):
         "supply_ua": current * 1e6,
         "power_uw": current * high * 1e6,
     }
+
+    # the other rates and DIV delays
+    for name in periods:
+        if name == "main":
+            continue
+        inside = [record for record in read if record["segment"] == name]
+        result[f"period_{name}_ps"] = periods[name] * 1e12
+        result[f"coarse_error_{name}_ps"] = coarse_error(inside, periods[name]) * 1e12
+        result[f"div_delay_{name}_ps"] = float(np.max(
+            [record["div"] - record["launch"] for record in inside])) * 1e12
+    return result
 
 
 def dtc_figures(folder):

@@ -15,6 +15,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import dtc_post  # noqa: E402
+import dtc_schedule  # noqa: E402
 from ustix.measure import MeasureError  # noqa: E402
 
 VDD     = 1.8
@@ -23,18 +24,21 @@ MODULUS = 5
 RAMP    = 40e-12
 GRID    = 5e-12
 D0      = 450e-12
-LAUNCH  = 0.2
+LAUNCH  = dtc_schedule.DIV_LATE
 
 
 # ----------------------------------------------------------------------------
 # Synthetic bench waveforms
 # ----------------------------------------------------------------------------
 
-def schedule():
-    """Code pairs (CSEL, FSEL) a DIV cycle, as the bench orders them."""
-    pairs = [(0, 0), (0, 0)] + [(code, 0) for code in range(16)]
-    pairs += [(0, code) for code in dtc_post.CARRIES[1:]] + [(0, 85), (0, 170), (0, 254)]
-    return pairs + [(15, 255), (0, 0)]
+def segments(period=None, pairs=None):
+    """The bench's segments, with the main segment's rate or pairs replaced."""
+    result = [dict(segment) for segment in dtc_schedule.SEGMENTS]
+    if period is not None:
+        result[0]["mhz"] = 1e-6 / period
+    if pairs is not None:
+        result[0]["pairs"] = pairs
+    return result
 
 
 def pulses(time, rises, falls):
@@ -48,29 +52,38 @@ def pulses(time, rises, falls):
     return np.interp(time, points_t, points_v)
 
 
-def waveforms(pairs=None, fine=None, coarse_error=None, current=-600e-6, period=PERIOD):
-    """Ideal DTC: FB at phase edge 4 + CSEL plus D0 plus fine(FSEL) after launch."""
-    pairs = schedule() if pairs is None else pairs
+def waveforms(plan=None, fine=None, late=None, current=-600e-6, period=None, pairs=None):
+    """Ideal DTC: FB at phase edge 4 + CSEL plus D0 plus fine(FSEL) after launch.
+
+    late(segment, csel) delays one coarse code, in seconds.
+    """
+    plan = segments(period, pairs) if plan is None else plan
     fine = (lambda code: code * 1.2e-12) if fine is None else fine
-    coarse_error = coarse_error or {}
-    cycle = MODULUS * period
-    first = 2e-9
-    stop = first + len(pairs) * cycle + 2 * period
-    time = np.arange(0, stop, GRID)
+    late = late or (lambda segment, code: 0.0)
+    cycles, edges, start = [], [], 2e-9
+    for segment in plan:
+        step = 1e-6 / segment["mhz"]
+        count = len(segment["pairs"])
+        edges += list(start + step * np.arange(MODULUS * count))
+        for index, pair in enumerate(segment["pairs"]):
+            cycles.append((segment, step, start + index * MODULUS * step, pair))
+        start += count * MODULUS * step
+    time = np.arange(0, start + 2 * cycles[-1][1], GRID)
+    edges = np.array(edges)
+    periods = np.diff(np.append(edges, start))
     table = {"time": time}
-    edges = first + period * np.arange(int((stop - first) / period))
-    table["v(p0)"] = pulses(time, edges, edges + period / 2)
-    launches = first + cycle * np.arange(len(pairs))
-    table["v(div)"] = pulses(time, launches + LAUNCH * period, launches + 3.2 * period)
-    fb_rise = [launch + (4 + csel) * period / 8 + coarse_error.get(csel, 0.0) + fine(fsel) + D0
-               for launch, (csel, fsel) in zip(launches, pairs)]
-    table["v(fb)"] = pulses(time, fb_rise, [launch + 4.5 * period for launch in launches])
+    table["v(p0)"] = pulses(time, edges, edges + periods / 2)
+    table["v(div)"] = pulses(time, [launch + segment["div"] * step for segment, step, launch, _ in cycles],
+                             [launch + 3.2 * step for _, step, launch, _ in cycles])
+    fb_rise = [launch + (4 + csel) * step / 8 + late(segment["name"], csel) + fine(fsel) + D0
+               for segment, step, launch, (csel, fsel) in cycles]
+    table["v(fb)"] = pulses(time, fb_rise, [launch + 4.5 * step for _, step, launch, _ in cycles])
     for name, width, index in [(dtc_post.CSEL_BITS, 4, 0), (dtc_post.FSEL_BITS, 8, 1)]:
         for position, column in enumerate(name):
             bit = width - 1 - position
             level = np.zeros_like(time)
-            for launch, pair in zip(launches, pairs):
-                inside = (time >= launch - period) & (time < launch + cycle - period)
+            for _, step, launch, pair in cycles:
+                inside = (time >= launch - step) & (time < launch + (MODULUS - 1) * step)
                 level[inside] = VDD * ((pair[index] >> bit) & 1)
             table[column] = level
     table["i(vdtc)"] = np.full_like(time, current)
@@ -109,13 +122,13 @@ def test_period_current_and_rise_time(ideal):
 
 
 def test_one_late_coarse_code_gives_its_error():
-    result = dtc_post.figures(waveforms(coarse_error={9: 3e-12}))
+    result = dtc_post.figures(waveforms(late=lambda segment, code: 3e-12 * (segment == "main" and code == 9)))
     assert result["coarse_step_error_ps"] == pytest.approx(3.0, abs=0.05)
 
 
 def test_reversed_coarse_order_gives_a_quarter_period():
-    reversed_order = {code: (15 - 2 * code) * PERIOD / 8 for code in range(16)}
-    result = dtc_post.figures(waveforms(coarse_error=reversed_order))
+    reversed_order = lambda segment, code: (15 - 2 * code) * PERIOD / 8 * (segment == "main")
+    result = dtc_post.figures(waveforms(late=reversed_order))
     assert result["coarse_step_mean_ps"] == pytest.approx(-PERIOD / 8 * 1e12, abs=0.05)
     assert result["coarse_step_error_ps"] == pytest.approx(PERIOD / 4 * 1e12, abs=0.05)
 
@@ -128,9 +141,40 @@ def test_bowed_fine_curve_gives_its_inl():
 
 
 def test_period_follows_the_phases():
-    result = dtc_post.figures(waveforms(period=1 / 600e6))
+    result = dtc_post.figures(waveforms(period=1 / 600e6), segments(period=1 / 600e6))
     assert result["coarse_step_mean_ps"] == pytest.approx(1e12 / 600e6 / 8, abs=0.05)
     assert result["coarse_step_error_ps"] < 0.05
+
+
+# A second segment at another rate and DIV delay, as the post script reads it
+# for any segment after the main one
+EXTRA = {"name": "fast", "mhz": 960.0, "div": 0.18, "pairs": [(0, 0), (0, 0), (1, 0), (14, 0), (15, 0)]}
+
+
+def two_rates():
+    return segments() + [EXTRA]
+
+
+def test_another_rate_gives_its_period_and_delay():
+    result = dtc_post.figures(waveforms(two_rates()), two_rates())
+    assert result["period_fast_ps"] == pytest.approx(1e6 / 960, abs=0.05)
+    assert result["coarse_error_fast_ps"] < 0.05
+    assert result["div_delay_fast_ps"] == pytest.approx(0.18 * 1e6 / 960, abs=0.5)
+    assert result["period_ps"] == pytest.approx(PERIOD * 1e12, abs=0.05)
+
+
+def test_late_code_at_another_rate_stays_in_its_segment():
+    late = lambda name, code: 4e-12 * (name == "fast" and code == 15)
+    result = dtc_post.figures(waveforms(two_rates(), late=late), two_rates())
+    assert result["coarse_error_fast_ps"] == pytest.approx(4.0, abs=0.05)
+    assert result["coarse_step_error_ps"] < 0.05
+
+
+def test_edge_a_whole_cycle_late_gives_a_period():
+    step = 1e-6 / EXTRA["mhz"]
+    late = lambda name, code: step * (name == "fast" and code == 0)
+    result = dtc_post.figures(waveforms(two_rates(), late=late), two_rates())
+    assert result["coarse_error_fast_ps"] == pytest.approx(step * 1e12, abs=0.1)
 
 
 # ----------------------------------------------------------------------------
@@ -143,7 +187,13 @@ def test_reversed_fine_sense_fails():
 
 
 def test_missing_code_fails():
-    pairs = [pair for pair in schedule() if pair != (7, 0)]
+    pairs = [pair for pair in dtc_schedule.SEGMENTS[0]["pairs"] if pair != (7, 0)]
+    with pytest.raises(MeasureError):
+        dtc_post.figures(waveforms(pairs=pairs), segments(pairs=pairs))
+
+
+def test_code_off_the_schedule_fails():
+    pairs = [(8, 0) if pair == (7, 0) else pair for pair in dtc_schedule.SEGMENTS[0]["pairs"]]
     with pytest.raises(MeasureError):
         dtc_post.figures(waveforms(pairs=pairs))
 

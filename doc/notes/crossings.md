@@ -1,0 +1,43 @@
+# Crossings run
+
+The three sign-off corners pair the slow process with the hot end and the fast process with the cold end, which hides a block's temperature drift behind the process. Each block bench is therefore also run once at the two crossings of the specified ranges: slow process at 1.71 V and -40 °C, and fast process at 1.71 V and 125 °C. The runs use `signoff sim signoff/ustix.toml BENCH --corner slow --at temp=-40` and `--corner fast --at vdd=1.71 --at temp=125`. All figures come from the schematic with estimated wire loads.
+
+## 2. TDC, DTC, divider and output buffer
+
+### 2.1 Rows
+
+The rows of these benches at both crossings are given in the table below. The TDC ran without mismatch samples, so its offset is the nominal one.
+
+| Row (limit) | Bench figure | Slow, 1.71 V, -40 °C | Fast, 1.71 V, 125 °C |
+|---|---|---|---|
+| `tdc_levels` (at least 15) | `tdc.levels` | 15 | 15 |
+| `static_phase_error` (within 60 ps), nominal only | `tdc.offset_ps` | -9.99 | -5.11 |
+| `mmd_moduli` (no wrong cycle) | `mmd.count_errors` | 0 | 0 |
+| `dtc_fine_range` (at least 250 ps) | `dtc.fine_range_ps` | not run | not run |
+
+### 2.2 Further figures
+
+Further figures of the same runs are given in the table below.
+
+| Figure | Slow, 1.71 V, -40 °C | Fast, 1.71 V, 125 °C |
+|---|---|---|
+| TDC step (`tdc.step_ps`) | 40.53 ps | 33.96 ps |
+| TDC retiming after FB (`tdc.retime_ns`) | 3.35 ns | 2.28 ns |
+| TDC latest Q move after FB (`tdc.q_settle_ns`) | 3.82 ns | 3.32 ns |
+| TDC power (`tdc.power_uw`) | 329 µW | 417 µW |
+| DCO highest setting in the divider bench (`mmd.f_ck_high_mhz`) | 553.1 MHz | 1322.5 MHz |
+| DCO lowest setting in the divider bench (`mmd.f_ck_low_mhz`) | 206.3 MHz | 743.7 MHz |
+| Divider clock-to-output (`mmd.clk_to_div_ps`) | 432.6 ps | 249.0 ps |
+| Divider clock-to-output over T (`mmd.clk_to_div_frac`) | 0.176 | 0.277 |
+| Output buffer rise and fall, 20 to 80% (`outbuf.rise_ps`, `outbuf.fall_ps`) | 106.0 and 68.8 ps | 79.3 and 70.0 ps |
+| Output buffer duty cycle (`outbuf.duty_pct`) | 48.98% | 50.45% |
+| Output buffer skew (`outbuf.skew_ps`) | 12.7 ps | -5.7 ps |
+| Output buffer power (`outbuf.power_mw`) | 0.956 mW | 1.003 mW |
+
+### 2.3 Findings
+
+The TDC, the divider and the output buffer meet their rows and the architecture's budgets at both crossings. The divider counts every modulus and transition without error on the DCO's highest setting, which runs at 1322.5 MHz at the fast and hot crossing, the fastest clock that it sees. That case is kept as the row `mmd_moduli_fast_hot` in the project's configuration. Its clock-to-output there is 0.277 T, above the 0.18 to 0.26 T of the three corners but below the 0.35 T that the DTC's retiming allows.
+
+At the slow and cold crossing the DCO's highest setting gives only 553.1 MHz, below the 600 MHz that the loop needs, which belongs to the DCO. The first run of the divider bench there was voided by a failed measure in the deck's probe for its step limit (note on the divider bench's probe length). The figures above come from the run with the probe mended.
+
+The DTC bench was not run at the crossings. Its deck with the added 800 MHz and 960 MHz cases passed sign-off's 30-minute time-out at the typical corner with about ten simulations sharing the eight cores (note on the DTC bench run time), and no time was left for the 700 MHz deck at the crossings.
