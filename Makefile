@@ -10,7 +10,7 @@ XSCHEM         := xschem --rcfile xschem/xschemrc -n -s -q -x -o build/xschem
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS   := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all venv netlists test signoff loop loop-full plots noise clean
+.PHONY: all venv netlists test signoff loop loop-full plots noise model clean
 
 all: venv netlists cosim
 
@@ -93,12 +93,22 @@ plots: all
 # Noise estimate and jitter budget at the typical corner
 # ----------------------------------------------------------------------------
 
-NOISE_RUN := build/signoff/ustix.sim.noise/spec/noise/typical
+NOISE_RUN := build/signoff/ustix-model.sim.noise/spec/noise/typical
 
 noise: all
-	signoff sim signoff/ustix.toml noise --corner typical
+	signoff sim benches/model.toml noise --corner typical
 	$(PY) model/budget.py $(NOISE_RUN)/noise.json --plot doc/plots/phase_noise.png \
 		--results model/noise_results.md
+
+# ----------------------------------------------------------------------------
+# Model and spur benches at the three corners, out of CI
+# ----------------------------------------------------------------------------
+
+# Their transistor passes take longer than CI's budget, so the figures that
+# they print are recorded from this target's run folders by hand
+model: all
+	-signoff sim benches/model.toml model --corner typical,slow,fast -j 3
+	-signoff sim benches/model.toml spur --corner typical,slow,fast -j 3
 
 clean:
 	rm -rf build
