@@ -68,11 +68,11 @@ def test_reset_test_sees_an_unknown_output(tmp_path):
     shutil.copytree(ROOT / "rtl", rtl)
     top = rtl / "ustix_logic.sv"
     text = top.read_text()
-    assert "assign SYNC = 1'b0;" in text
-    top.write_text(text.replace("assign SYNC = 1'b0;", "assign SYNC = 1'bx;"))
+    assert "assign LOL  = lol;" in text
+    top.write_text(text.replace("assign LOL  = lol;", "assign LOL  = 1'bx;"))
     sources = [path for path in sorted(rtl.glob("*.sv")) if path.name != "ustix_cosim.sv"]
     unknowns, wrong = logic.reset_test(tmp_path, sources)
-    # One bit at every sample, and SYNC is wrong at reset as well
+    # One bit at every sample, and LOL is wrong at reset as well
     assert unknowns == 221 and wrong == 1
 
 
