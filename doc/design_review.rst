@@ -27,49 +27,56 @@ it. "Now" marks a test or run that exists and passes in the current build.
      - Pipeline fixed edge by edge with z^-2. Normalised gains 0.17 and
        0.008 give 4.8 MHz and 1.7 dB by the review's own analysis; no model
        of this project has measured them yet.
-     - Now: the behavioural loop bench checks that FINE moves exactly two
-       CKFB edges after the TDC sample. Waits: rows ``bandwidth`` and
-       ``peaking`` on the model.
+     - Now: the logic-bench case ``fine_latency`` checks that FINE moves
+       exactly two CKFB edges after the TDC sample. Waits: rows
+       ``bandwidth`` and ``peaking``, whose model bench runs out of CI
+       (``make model``).
    * - DR-2
      - Counting divider cycles at modulus 10 leaves K uncertain by 20%.
      - high
      - K is measured in closed loop from the integral path's mean.
-     - Now: the loop bench prints the DCO gain fitted at the corner
-       (``k_khz``). Waits: calibration and row ``bandwidth``.
+     - Now: the calibration measures K in closed loop; the loop bench prints
+       the DCO gain fitted at the corner. Waits: row ``bandwidth``
+       (``make model``).
    * - DR-3
      - The TDC-step calibration overran a 22 ps TDC and was biased by the
        loop.
      - high
      - TDC step 28 to 35 ps typical and at least 17 ps fast. Open-loop
        dither correlation with FINE frozen.
-     - Now: the TDC bench prints ``step_ps`` at three corners. Waits:
-       calibration, and row ``lock_time`` on the model.
+     - Now: the calibration measures the TDC step with the loop closed and the
+       dither subtracted; the logic-bench case ``tdc_fast`` lands within
+       5% at fast-corner parameters with no LOL. Waits: row
+       ``lock_time`` (``make model``).
    * - DR-4
      - The DCO wanders far less than a TDC bin, so TDC quantization is not
        white inside the loop's dead zone.
      - medium
      - A one-step pseudo-random dither through FSEL, subtracted before the
        PI filter.
-     - Now: ``residue_split`` carries the dither (off in the first loop).
-       Waits: rows ``jitter`` and ``jitter_stretch`` on the model.
+     - Now: the dither is subtracted before the PI filter and the model bench
+       prints the jitter with the dither off as well. Waits: rows
+       ``jitter`` and ``jitter_stretch`` (``make model``).
    * - DR-5
      - A 3-bit integer part cannot hold 8.0.
      - medium
      - 4-bit integer part. The register block refuses words outside 6.0 to
        8.0.
-     - Now: the behavioural loop locks at 8.0. Waits: register block and its
-       out-of-range case.
+     - Now: logic-bench cases ``cold_8p0`` (locks at 8.0) and ``word_refused``
+       (8.5 refused, old word kept, FCW_ERROR set).
    * - DR-6
      - Sign-sign LMS runs the wrong way for residues inside the loop
        bandwidth.
      - high
      - The regressor is filtered by the loop's error transfer.
-     - Waits: ``lms`` and rows ``spur`` and ``spur_mismatch``.
+     - Now: the LMS filters its regressor; logic-bench case ``lms_2m10``
+       converges within 3%. Waits: rows ``spur`` and ``spur_mismatch``
+       (``make model``).
    * - DR-7
      - LMS paired a TDC code with the next edge's residue.
      - high
      - The residue is delayed by exactly the TDC code's latency.
-     - Waits: ``lms`` and its logic-bench case at a fraction of 0.3.
+     - Now: logic-bench case ``lms_0p3``, G within 3% of the model's ideal.
    * - DR-8
      - The modulus row of the pipeline was one cycle off, so cancellation
        used the previous cycle's residue.
@@ -81,30 +88,30 @@ it. "Now" marks a test or run that exists and passes in the current build.
      - Band search can keep a band that does not reach the channel.
      - high
      - One band step when the FINE preset falls outside 10 to 90%.
-     - Waits: ``calibration`` and row ``lock_time``.
+     - Now: the band check on the settled FINE; logic-bench cases ``band_0`` to
+       ``band_2``. Waits: row ``lock_time`` (``make model``).
    * - DR-10
      - A frozen integral stops pull-in after a word change.
      - high
      - The integral keeps running, clamped, while the TDC saturates. An FCW
        write preloads it.
-     - Now: the clamped integral in ``loop_filter``. Waits: the preload and
-       its logic-bench case.
+     - Now: logic-bench case ``fast_retune`` (7.00 to 7.10 at fast-corner
+       parameters relocks).
    * - DR-11
      - The reference-loss flag could not be read without the reference.
      - medium
      - Register port on HCLK, sticky flags.
-     - Waits: ``regs``, ``monitor`` and their logic-bench case.
+     - Now: logic-bench case ``ref_flag`` reads the sticky flag over HCLK with
+       the reference stopped.
    * - DR-12
      - Start-up deadlocked on the logic's own clock.
      - medium
      - Bias, DCO, MMD and DTC start from power. Reset outputs are the
        presets and the modulus is 10. SYNC is a one-shot restart released by
        the reference.
-     - Now: the bias bench starts from a supply ramp at three corners, and
-       the transistor loop starts from reset; its latches take their state
-       from a 10 ns power-up of the whole top level, and it locks from there
-       at the three corners (row ``lock_corners``, whole sign-off run of
-       commit d9b8830, schematic). Waits: the Icarus reset test (row ``logic_reset``).
+     - Now: the Icarus reset test (row ``logic_reset``), the SYNC one-shot's
+       bench at three corners (rows ``sync_*``), and the transistor loop
+       started from reset.
    * - DR-13
      - A band set from 480 MHz left 1% margin at the fast corner.
      - medium
@@ -141,21 +148,9 @@ it. "Now" marks a test or run that exists and passes in the current build.
      - medium
      - LMS runs from loop closure, and LOCK needs no saturation and a
        running mean within one step.
-     - Waits: the full lock detector and row ``lock_time``.
-
-2. Second review of the plan
-============================
-
-A second review worked five cases by hand on the plan and the specification,
-with no simulation. Each case is kept below with the shortest run made for it
-here, where one could show it, and its state. The rules named in the last
-column are bound into the descriptions of the parts in the datasheet, section
-5, and the parts stand on the pending list until they are built.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 6 34 8 26 26
-
+     - Now: LMS runs from loop closure and LOCK needs no saturation for 128
+       edges and a running mean within one step. Waits: row
+       ``lock_time`` (``make model``).
    * - Case
      - Failing case
      - Severity
@@ -168,15 +163,18 @@ column are bound into the descriptions of the parts in the datasheet, section
      - high
      - For words below 6.0625, measure K between FCW and FCW + 2^-3, so N
        never falls below 6. Assert that M stays within 5 to 10.
-     - Not built yet (calibration). The behavioural loop bench already checks
-       that M stays within 5 to 10 at 6.0, 7.3 and 8.0.
+     - Now: the calibration measures K at FCW and FCW + 2^-3 below 6.0625; the
+       logic-bench case ``cold_6p01`` asserts M within 5 to 10 at every
+       change.
    * - R2-2
      - A monitor window that spans a band search or a word change reads far
        off, raises LOL and restarts the search, so lock is never kept.
      - high
      - Start a new window at LOCK and at each word change and discard the
        partial one. Check that LOL stays low for two full windows after both.
-     - Not built yet (monitor, lock detector, sequencer).
+     - Now: the monitor restarts its window at LOCK and at every word change;
+       the logic-bench case ``lol_quiet`` keeps LOL low for two full
+       windows after both.
    * - R2-3
      - The band check leaves as little as 1.2% of tuning on one side, which
        temperature drift after lock uses up, so FINE rails and LOL restarts
@@ -200,11 +198,169 @@ column are bound into the descriptions of the parts in the datasheet, section
      - Keep the loop closed during the measurement and subtract the
        estimated dither before the loop filter. Run the bandwidth row with
        noise and several seeds.
-     - Not built yet (calibration, model).
+     - Now: the TDC step is measured with the loop closed and the dither
+       subtracted (logic-bench case ``tdc_fast``). Waits: the bandwidth
+       row with noise and several seeds (``make model``).
    * - R2-5
      - On an integer word the residue is constant, so sign-sign LMS walks G
        to its clamp in about a second and sets a false failure flag.
      - medium
      - Hold G while the filtered residue is below a small threshold. Add a
        logic case at 7.0 that starts G near its clamp.
-     - Not built yet (LMS).
+     - Now: logic-bench case ``lms_integer`` (G preset near its clamp at 7.0
+       stays put, no LMS_FAIL).
+
+3. Review of the first closed loop and of the changed plan
+==========================================================
+
+The first transistor loop was reviewed by reading its netlists, benches,
+logic and tests, with scratch decks of the DCO and bias at the crossings and
+under ``.noise``, and the changed plan was reviewed once more with small
+numpy models of the z^-2 loop. The table below keeps each finding with the
+test or run that covers it and its state at the last whole run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-18
+     - The DCO misses 600 to 800 MHz at the crossings (555.6 MHz at the top
+       at slow, 1.71 V, -40 C; 756.2 MHz at the bottom at fast, 1.71 V,
+       125 C), hidden by corners that pair slow with hot.
+     - high
+     - A starve current whose temperature coefficient keeps the ring flat
+       at fixed codes.
+     - Rows ``dco_*_slow_cold`` and ``dco_*_fast_hot`` (the project's
+       configuration) and the model's ``temperature_drift`` row. Waits:
+       a temperature-flat bias was built and withdrawn because it missed
+       the fast corner's low end (design note on the bias current's
+       slope over temperature), so the crossing rows stand on the
+       pending list.
+   * - DR-19
+     - Bias noise in the starve current gives about -77 dBc/Hz at 1 MHz,
+       against the -95 dBc/Hz budget.
+     - high
+     - RC filters on the bias gate lines, shorted during reset.
+     - Now: the noise bench (``make noise``) gives the bias and mirrors' share
+       from ``.noise``, -76.2 dBc/Hz at 1 MHz against the ring's own
+       -101.1 dBc/Hz (typical, schematic). Waits: the filters, which
+       were built, brought it to -94.0 dBc/Hz and were withdrawn with
+       the bias; row ``jitter`` on the model.
+   * - DR-20
+     - The DAC's thermometer sources had 57 mV across them at the slow-cold
+       crossing.
+     - medium
+     - Cascoded sources with at least 200 mV at the slow-cold crossing.
+     - Waits: the cascoded DAC was built with the temperature-flat bias and
+       withdrawn with it.
+   * - DR-21
+     - A dead fine DTC, a stuck FSEL or a fine gain off by two passed the
+       lock verdict.
+     - high
+     - The verdict judges rms and peak error against the measured TDC step,
+       requires CSEL and FSEL to move, and checks the output frequency.
+     - Now: ``ustix/loop.py`` judges rms and peak error against the measured
+       TDC step, CSEL and FSEL movement and the output frequency; unit
+       tests fail a coarse-only residue and a residue at half the fine
+       gain. The loop bench at three corners in CI.
+   * - DR-22
+     - One TDC step (30 ps) set the gains and the bound at every corner.
+     - medium
+     - The TDC step measured at the corner.
+     - Now: the loop bench's pass measures the TDC step at the corner and
+       prints it beside the one it uses.
+   * - DR-23
+     - CI took 5,000 to 5,224 s, and a 128-cycle lock detector needs more
+       cycles than the transistor run had.
+     - high
+     - Loop rows first; the model's settling run and a short transistor run
+       started in lock stand in for the whole settle, which stays a make
+       target.
+     - Now: loop rows first in the limits; the loop bench runs the model's
+       settle and a transistor run started in lock; ``make loop-full``
+       keeps the whole settle; CI prints its wall time and each bench's
+       run time.
+   * - DR-24
+     - The DTC bench tried neither retiming margin at 800 MHz or at the
+       DCO's top, nor with the divider's real clock-to-output.
+     - medium
+     - Cases at 800 MHz and at the DCO's top, DIV at both clock-to-output
+       extremes, one schedule list.
+     - Now: one schedule list feeds the DTC deck's generator, its post script
+       and its test; DIV at the divider's most clock-to-output. Waits:
+       the cases at 800 MHz and at the DCO's top did not fit the bench's
+       time (design note on the DTC bench's run time).
+   * - DR-25
+     - A transistor run would pass through 15 us of calibration before the
+       loop closes.
+     - medium
+     - A control bit closes the loop at once on the presets.
+     - Now: CTRL.CLOSE; the logic-bench case ``close_bit`` and the loop bench's
+       transistor run.
+   * - DR-26
+     - The divider was never run at the DCO's top at the fast-hot crossing.
+     - low
+     - A divider row at that crossing.
+     - Now: row ``mmd_moduli_fast_hot`` (divider at the DCO's highest setting,
+       1322.5 MHz at fast, 1.71 V, 125 C, no wrong cycle in the
+       crossings run).
+   * - DR-27
+     - A two-step phase step cannot tell a model 30% off from a correct one.
+     - high
+     - A step of about six TDC steps followed for 30 to 40 cycles, compared
+       on the fitted loop gain and bandwidth.
+     - Now: a six-step reference step followed for 31 edges, compared on fitted
+       loop gain and bandwidth (``loop.step_error_pct``); unit tests in
+       which models at gain 0.72 and 1.22 fail over several seeds.
+   * - DR-28
+     - A 64-cycle count cannot centre FINE (76.5% at 765.2 MHz).
+     - high
+     - The settled FINE after pull-in decides the band (30 to 70%).
+     - Now: the sequencer's band check; logic-bench cases ``band_0`` to
+       ``band_2``. Waits: row ``lock_time`` on the model (out of CI).
+   * - DR-29
+     - A word change can preload FINE to 99.2%, spending the temperature
+       margin.
+     - medium
+     - A band step and a new pull-in where the preload leaves 30 to 70%.
+     - Now: logic-bench case ``word_temp`` (a word change then a temperature
+       ramp of 15 C, narrower than the specified range because the
+       model's DCO drifts with the present bias).
+   * - DR-30
+     - A filter in the bias block leaves the mirrors' noise (-84 dBc/Hz).
+     - high
+     - Filters inside the DCO on the base mirror's gate and on VNR.
+     - As DR-19: the bias and mirrors lie 24.8 dB above the ring's own from 1
+       to 10 MHz (noise bench, typical, schematic) against 6 dB below.
+       Waits: the DCO's filters.
+   * - DR-31
+     - Benches that share no results each measure the blocks again, about
+       470 CPU-minutes.
+     - high
+     - One trimmed pass a bench, short TDC mismatch runs.
+     - Now: one trimmed pass a bench (``ustix/blocks.py``) and a shorter TDC
+       deck. Waits: the model and spur benches' passes are still over
+       CI's budget, so they run by ``make model``.
+   * - DR-32
+     - The transistor loop realises about 0.7 of the gain that the static K
+       predicts.
+     - high
+     - Measure the gain as the loop uses it and fit the model to it.
+     - Now: the loop bench measures the gain with FINE stepped once a reference
+       period and prints ``realised_gain`` (0.97 at typical); most of
+       the 0.7 is timing, which the model carries by itself (design note
+       on the loop's realised gain).
+   * - DR-33
+     - The DCO bench ran 7.7% faster than the loop's band sweep, without
+       the top level's wire loads.
+     - medium
+     - The DCO bench loads each phase with the top level's own load
+       subcircuit.
+     - Now: the phase loads are one subcircuit that the DCO bench and the top
+       level both include; the loop bench prints the loop band's
+       frequency at FINE 512.
