@@ -1,6 +1,6 @@
 # Crossings of the specified ranges
 
-The sign-off corners pair the slow process with 125 °C and the fast process with -40 °C. The crossings (slow process, 1.71 V, -40 °C and fast process, 1.71 V, 125 °C) are run once by hand with `signoff sim` and the `--at` option, and their figures are kept here.
+The sign-off corners pair the slow process with 125 °C and the fast process with -40 °C. The crossings (slow process, 1.71 V, -40 °C and fast process, 1.71 V, 125 °C) are run once by hand with `signoff sim` and the `--at` option (`--corner slow --at temp=-40` and `--corner fast --at vdd=1.71 --at temp=125`), and their figures are kept here. All figures come from the schematics with estimated wire loads.
 
 ## 1. SYNC one-shot
 
@@ -15,10 +15,6 @@ The SYNC bench (schematic, `signoff sim signoff/ustix.toml sync`) was run at the
 | ff | 1.71 | 125 | 0.916 | 0.834 | 2.78 to 3.48 | 1 |
 
 The worst pause stays below one reference period at both crossings, and the slow process sets it at either temperature. No cycle other than the restart departed from the modulus in any run.
-
-# Crossings run
-
-The three sign-off corners pair the slow process with the hot end and the fast process with the cold end, which hides a block's temperature drift behind the process. Each block bench is therefore also run once at the two crossings of the specified ranges: slow process at 1.71 V and -40 °C, and fast process at 1.71 V and 125 °C. The runs use `signoff sim signoff/ustix.toml BENCH --corner slow --at temp=-40` and `--corner fast --at vdd=1.71 --at temp=125`. All figures come from the schematic with estimated wire loads.
 
 ## 2. TDC, DTC, divider and output buffer
 
