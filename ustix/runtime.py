@@ -17,6 +17,7 @@ BUDGET_MINUTES = {
     "bias":    1,
     "outbuf":  1,
     "logic":   2,
+    "sync":    2,
 }
 
 
