@@ -13,24 +13,34 @@ on the 20-bit fraction. The DTC retimes each divider edge onto phase edge
 4 + CSEL after the P0 edge that launched it and adds the fine delay of FSEL,
 so that the feedback edge reaching the TDC carries only noise and what the
 cancellation leaves. The TDC digitises the remaining error into 15 levels,
-and the logic closes a type-II loop with z^-2 latency.
+and the logic closes a type-II loop with z^-2 latency, calibrates its band,
+DCO gain, TDC step and fine gain by itself, and reports lock and a frequency
+monitor over a host register port.
 
 The logic runs on CKFB, the DTC output buffered. The pipeline is fixed as
-given in the table below, and the model will wrap the same RTL.
+given in the table below, and the block model wraps the same RTL, so model
+and transistors share this latency by construction.
 
-======================== ===================================================
+========================= ===================================================
 Registered at CKFB edge k Governs
-======================== ===================================================
-M                        the divider cycle from DIV k+1 to DIV k+2
-CSEL, FSEL               FB edge k+1, from the residue through DIV k+1
-FINE, BAND               from the TDC code of FB edge k-1 (z^-2)
-======================== ===================================================
+========================= ===================================================
+M                         the divider cycle from DIV k+1 to DIV k+2
+CSEL, FSEL                FB edge k+1, from the residue through DIV k+1
+FINE, BAND                from the TDC code of FB edge k-1 (z^-2)
+G (LMS)                   from the TDC code of FB edge k-1 and its residue
+========================= ===================================================
 
-2. Ports
-========
+2. Ports and instantiation
+==========================
 
-The analog top level (``blocks/ustix_top.spice``) has the ports listed below.
-Every code enters, and the TDC code and feedback clock leave, through
+USTIX is delivered as two parts: the analog top level (``ustix_top`` in
+``blocks/ustix_top.spice``, transistors on the kit) and the loop logic
+(``ustix_logic`` in ``rtl/``, synthesisable SystemVerilog for sky130hd). They
+are instantiated side by side and joined net for net: every code bus of the
+logic drives the pin of the same name with the suffix ``_D`` on the analog
+top, and the TDC code, the feedback clock and the received reference come
+back the other way. The analog top level has the ports listed below. Every
+code enters, and the TDC code and feedback clock leave, through
 ``sky130_fd_sc_hd__buf_2`` cells on the VDDL supply.
 
 ============ ========= =====================================================
@@ -41,26 +51,156 @@ VDDL         supply    1.8 V for the code buffers
 VSS          supply    ground
 REF          in        100 MHz reference, driven through 50 ohm
 OUTP, OUTN   out       differential clock, 100 fF per side
-CKFB_D       out       logic clock (DTC output, buffered)
+CKFB_D       out       logic clock CKFB (DTC output, buffered)
 BAND*_D      in        DCO band, 4 bits
 FINE*_D      in        DCO fine code, 10 bits
 M*_D         in        divider modulus, 4 bits, 5 to 10
 CSEL*_D      in        DTC coarse code, 4 bits
 FSEL*_D      in        DTC fine code, 8 bits
-SYNC_D       in        divider restart
+SYNC_D       in        arms the divider's one-shot restart
 Q*_D         out       TDC thermometer code, 14 bits, retimed
+RESETB_D     in        analog reset, active low, from the same reset as the
+                       logic's RESETB (clears the SYNC one-shot)
 ============ ========= =====================================================
 
-3. Blocks
+The logic's CKR input times the monitor's window. The analog top level has
+no buffered output of its received reference yet, so the transistor loop
+bench feeds CKR from REF. The logic has the ports listed below.
+
+============ ========= =====================================================
+Port         Direction Function
+============ ========= =====================================================
+CKFB         in        feedback clock, from CKFB_D
+CKR          in        received reference, monitor window timer only
+HCLK         in        host bus clock (constrained at 20 ns)
+RESETB       in        loop reset, asynchronous, active low
+HRESETB      in        register port reset, asynchronous, active low
+Q[13:0]      in        TDC code, from Q*_D
+HWRITE       in        write strobe, sampled at the rising edge of HCLK
+HADDR[4:0]   in        register address
+HWDATA[15:0] in        write data
+HRDATA[15:0] out       read data, one HCLK edge after HADDR
+BAND[3:0]    out       to BAND*_D
+FINE[9:0]    out       to FINE*_D
+M[3:0]       out       to M*_D
+CSEL[3:0]    out       to CSEL*_D
+FSEL[7:0]    out       to FSEL*_D
+SYNC         out       to SYNC_D
+LOCK, LOL    out       lock and loss-of-lock flags
+============ ========= =====================================================
+
+While RESETB is low the logic's outputs hold the presets (BAND and FINE from
+the preset registers, M = 10, CSEL = 8, FSEL = 0), so the divider and DTC run
+and CKFB exists before the sequencer starts. Words written while RESETB is
+low are in force at its release.
+
+3. Registers
+============
+
+The host reaches the logic through a 16-bit register port on HCLK, so status
+and monitor words stay readable while the reference is lost. A write happens
+at the rising edge of HCLK where HWRITE is high. Configuration words cross to
+the CKFB domain as one image through a toggle handshake, and status and
+monitor words cross back as one snapshot, so a status read lags the loop by a
+few clock periods. The register map is given in the table below. Reset values
+of the preset registers are the typical presets of the first transistor loop
+at 730 MHz.
+
+======= ================ ====== ====== =========================================
+Address Name             Access Reset  Fields
+======= ================ ====== ====== =========================================
+0x00    FCW_LO           RW     0xCCCD fraction bits 15:0, staged until FCW_HI
+0x01    FCW_HI           RW     0x0074 [3:0] fraction bits 19:16, [7:4] N; a
+                                       write commits the word, and a word
+                                       outside 6.0 to 8.0 is refused, the old
+                                       word kept and FCW_ERROR set
+0x02    CTRL             RW     0x0006 bit 0 CLOSE, bit 1 DITHER_EN, bit 2
+                                       LMS_EN
+0x03    PRESET_BAND_FINE RW     0x230D [3:0] band, [13:4] FINE
+0x04    PRESET_GAIN      RW     0x022B [9:0] fine gain G, FSEL LSB per T/8,
+                                       times 4
+0x05    PRESET_KPKI      RW     0x2734 [7:0] KP (4 fractional bits), [15:8] KI
+                                       (8 fractional bits)
+0x06    PRESET_TDC       RW     0x0062 [9:0] TDC step, FSEL LSB times 4
+0x08    STATUS           R, W1C 0x0000 bit 0 LOCK, bit 1 LOL, bit 2 REF_LOSS,
+                                       bit 3 LMS_FAIL, bit 4 FCW_ERROR, bit 5
+                                       CAL_FAIL, [11:8] sequencer state
+0x09    MON_COUNT        R      0x0000 moduli summed over the last full window
+                                       of 4,096 reference cycles
+0x0A    MON_WINDOWS      R      0x0000 [7:0] windows completed, modulo 256
+0x0B    MON_MEAN         R      0x0000 running mean of the TDC error, 8
+                                       fractional bits of a TDC step
+0x0C    MON_SQUARE       R      0x0000 running mean square of the TDC error
+0x0D    GAIN             R      0x0000 [9:0] fine gain G in use
+0x0E    CAL_STEP         R      0x0000 [7:0] coarse step T/8 in TDC steps, 4
+                                       fractional bits
+0x0F    CAL_TDC          R      0x0000 [9:0] TDC step in use, FSEL LSB times 4
+0x10    CAL_SPAN         R      0x0000 move of the integral for a word step of
+                                       2^-3, FINE LSB times 32
+0x11    LOOP_KPKI        R      0x0000 KP and KI in use
+0x12    LOOP_BAND_FINE   R      0x0000 [3:0] BAND and [13:4] FINE at the DCO
+======= ================ ====== ====== =========================================
+
+REF_LOSS, LMS_FAIL, FCW_ERROR and CAL_FAIL are sticky, and a one written to
+a flag's bit of STATUS clears it unless its cause is still present. The DCO
+frequency follows from the monitor as MON_COUNT x 100 MHz / 4,096, and the DCO
+gain from the calibration as 400 MHz / CAL_SPAN per FINE LSB. The register
+description with every flag's cause is kept in the design note on the logic
+registers.
+
+4. Start-up and calibration
+===========================
+
+The bias generator, DCO, divider and DTC start from power and RESETB alone.
+While RESETB is low the logic's outputs hold the presets and the modulus is
+10, so CKFB runs before the sequencer starts. At RESETB's release the
+sequencer steps through the states given in the table below.
+
+===== ============ ==========================================================
+State Name         Action
+===== ============ ==========================================================
+0     Reset        outputs at their presets
+1     Bias wait    100 CKFB periods at the preset band and FINE, modulus 10
+2     Band search  binary search from band 8 with FINE at 512, one band bit a
+                   64-cycle window; a SYNC pulse then restarts the divider on
+                   a reference edge
+3     Pull-in      loop closed with the preset gains until 64 codes in a row
+                   lie inside the TDC range
+4     Band check   FINE outside 30 to 70% of its range steps the band once
+                   towards mid-scale and returns to pull-in
+5     DCO gain     integral means over 128 edges at two words 2^-3 apart (FCW
+                   and FCW + 2^-3 below 6.0625, FCW +- 2^-4 above)
+6     TDC step     coarse dither of 0 or +1 correlated over 128 edges with the
+                   loop closed, its estimate subtracted before the filter
+7     Rescale      KP and KI from the span and the coarse step, to
+                   Kp(T/step)K Tr = 0.17 and Ki(T/step)K Tr = 0.008
+8     Locking      lock detector running, LMS running if LMS_EN is set
+9     Locked       LOL standing for 16 edges without reference loss restarts
+                   at band search
+10    Hold         reference lost, FINE frozen until it returns
+11    Retune       new word, integral preloaded by dFCW x 100 MHz / K, band
+                   stepped when the preload leaves FINE outside 30 to 70%
+===== ============ ==========================================================
+
+With CTRL.CLOSE set the sequencer goes from state 0 straight to state 8 on
+the preset band, FINE, G, KP, KI and TDC step. The transistor loop bench
+starts this way, so that a run on transistors begins at loop closure.
+
+LOCK is asserted after 128 edges with no TDC saturation and a running mean
+within one TDC step. LOL is raised on saturation in 8 of 16 edges, on a
+monitor error over 0.4%, or on reference loss. The monitor's window restarts
+at LOCK and at every word change, and the partial window is discarded, so a
+band search or a word change never reads as a frequency error. The sign-sign
+LMS updates G from the TDC code and the residue less 1/2, filtered by the
+loop's error transfer and delayed by the code's latency, and holds G while the
+filtered residue is small, so an integer word cannot walk it to a clamp.
+
+5. Blocks
 =========
 
-Each block is one SPICE subcircuit in ``blocks/`` above xschem leaf cells in
-``xschem/``. The figures of every block at the three corners are given once,
-in the README's results, with the run that made them. The list below gives
-what each block is. Its two measured figures (the TDC retiming and the DTC
-step) come from the schematics in the whole sign-off run of commit d9b8830
-(``bash .ci/run`` in a clean clone), benches ``tdc`` and ``dtc`` at the
-typical corner.
+Each analog block is one SPICE subcircuit in ``blocks/`` above xschem leaf
+cells in ``xschem/``, and the top level joins them with estimated wire loads.
+Their figures at the three corners are given in section 7.
 
 ``dco``
    Four pseudo-differential current-starved stages with cross-coupled
@@ -70,7 +210,9 @@ typical corner.
    200 uA base current in the master bias of the starve devices. Every
    cell's current always flows and is steered to the master or to VDD,
    which keeps the master node free of the kicks that on-off cells gave.
-   Dummy receivers load every phase equally.
+   Dummy receivers load every phase equally, and the phases' wire loads are
+   one subcircuit (``phase_load``) that the DCO bench and the top level both
+   include, so the two cannot part.
 
 ``tdc``
    Identical receivers for REF and FB. Two complementary inverter lines of
@@ -90,6 +232,12 @@ typical corner.
    SYNC seen at a DIV edge halts the divider, which restarts on the second
    CK edge after SYNC falls.
 
+``sync``
+   The one-shot between the logic's SYNC and the divider, of kit flip-flops.
+   A SYNC pulse arms it, the divider halts at its next DIV edge, and the next
+   edge of the received reference releases it once, so CKFB pauses for less
+   than one reference period. RESETB clears it, so it never powers up armed.
+
 ``bias``
    A beta multiplier with a poly resistor, a start-up that pulls both the
    mirror and cascode gates, and two cascoded 40 uA outputs.
@@ -98,66 +246,171 @@ typical corner.
    Two tapered chains from P0 and P4 into 100 fF each, with cross-coupled
    pairs at the midpoints and at the outputs.
 
-4. Closed loop
-==============
+6. Model and noise estimate
+===========================
 
-The transistor loop runs the analog top level with the logic in d_cosim
-(``benches/loop.py``, bench ``loop``). At the corner it first measures the DCO
-in every band and at three FINE codes, and the DTC fine step, then sets the
-preset band, FINE, the fine gain G and the gains KP and KI from the
-normalisation Kp*(T/step)*K*Tr = 0.17 and Ki*(T/step)*K*Tr = 0.008. Each
-run of the top level starts from one saved state, held during its operating
-point: the latches as a 10 ns power-up left them, the bias and DCO from their
-own operating point with the ring on one side. A short probe run places the reference so that the first free feedback edge trails it
-by 200 ps, and the closed loop then runs 120 reference cycles after RESETB.
-Its figures at the three corners are in the README's results.
+The model (``model/``) wraps the logic's own RTL in real-number
+SystemVerilog models of the reference and its receiver, the DCO with its
+eight phases, the divider, the DTC and the TDC, run in Icarus with one event
+per DCO cycle. The DCO takes its tuning per band from measured points, its
+frequency against temperature at fixed codes, the spacing error of each
+phase and its phase noise as a seeded sequence. The DTC takes its coarse step
+errors and its fine table, and the TDC its 14 thresholds, offset and device
+noise. Assertions check that M stays within 5 to 10, that CSEL stays known,
+that the LMS moves G towards its ideal, and that LOCK stands only within four
+TDC steps. A 25 us cold start takes about 3 s.
 
-In the whole sign-off run of commit d9b8830 (``bash .ci/run`` in a clean
-clone; schematics, bench ``loop``) the loop locked at the
-typical, slow and fast corners, and the bench took 3,167 s of CPU at the
-typical corner, 2,736 s at the slow one and 4,158 s at the fast one, where a
-time point costs most, against the 30 minutes that CI aims at. The cause is
-that the loop holds about 2,600 kit transistors (counted from the cell netlist
-that the bench reads) against the 1,100 that the plan estimated. Every block
-in it is a transistor schematic.
+The parameters come at each corner from short transistor runs of the blocks
+(``ustix/blocks.py``): the DCO in every band and at three codes of the loop's
+band with the loop's own phase loads, a top-level run with FINE stepped once
+a reference period, one DTC run at the channel's frequency, one divider
+sequence and one TDC skew sweep. Benches share no results, so the loop, model
+and spur benches each make this pass themselves.
 
-5. Parts not yet built
-======================
+The noise estimate (``model/noise.py``) takes the ring's impulse sensitivity
+function from 32 small charge kicks in one transient and the device noise
+from ``.noise`` at 24 points of the cycle, and adds the bias and mirrors'
+noise from ``.noise`` into the starve lines with the measured sensitivity of
+the frequency to each line. The TDC and receiver noise come from ``.noise``
+along their paths. ``model/budget.py`` splits the integrated jitter by source
+with the z^-2 loop of the normalised gains and draws the output phase noise
+by source (``doc/plots/phase_noise.png``). No figure of random jitter comes
+from a noiseless run.
 
-The parts below are planned in the architecture and stand on the pending list
-(``signoff/pending``). Each carries the rules that reviews of the plan bound
-into it.
+7. Characteristics
+==================
 
-``calibration``
-   Binary band search over 64-cycle windows with FINE at mid-scale, then one
-   band step if the FINE preset falls outside 10 to 90% of its range. DCO gain
-   K from the integral path's mean over 128 cycles at two words. For words
-   below 6.0625 the two words are FCW and FCW + 2^-3, otherwise FCW - 2^-4
-   and FCW + 2^-4, so N never falls below 6 and M never leaves 5 to 10. The
-   TDC step is measured with the loop closed and the estimated dither
-   subtracted before the loop filter, so that drift cannot clip the codes.
+Every figure below comes from the schematics with junction areas and
+estimated wire loads, or from the model where it says so. Nothing is drawn or
+extracted yet. The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.71 V,
+125 C) and fast (ff, 1.89 V, -40 C). Each table names the run that made its
+figures. "CI run" is the whole ``bash .ci/run`` on a clean clone of commit
+@CICOMMIT@ on this machine, with other runs beside it.
 
-``lms``
-   Sign-sign update of G from the TDC code and the residue less 1/2, filtered
-   by the loop's error transfer and delayed by the TDC code's latency. G is
-   held while the filtered residue stays below a small threshold, so that an
-   integer word cannot walk G to its clamp.
+7.1 Block rows
+--------------
 
-``monitor`` and ``lock_detect``
-   Moduli summed over each 4,096-reference-cycle window. A new window starts
-   at LOCK and at each word change, and the partial window is discarded, so
-   that a band search or a word change never reads as a frequency error. LOL
-   must stay low for two full windows after both events.
+The block rows of the specification at the three corners are given in the
+table below (CI run, schematic).
 
-``sequencer`` and ``regs``
-   Start-up from the preset codes, restart at band search on LOL, hold of
-   FINE while the reference is lost. Register port on HCLK, refusing words
-   outside 6.0 to 8.0.
+@BLOCKTABLE@
 
-Temperature drift
-   The FINE range must keep the drift over temperature and supply on both
-   sides of the preset. With the present bias and DCO the drift over -40 to
-   125 C is about 3.4 FINE ranges (design review, case R2-3; schematic, bias
-   and DCO alone at the typical process, band 13, from a scratch deck built
-   from the loop bench's functions, not a bench that CI runs; design note on
-   DCO temperature drift), so this rule is not met yet.
+7.2 Closed loop
+---------------
+
+@LOOPTEXT@
+
+7.3 Logic
+---------
+
+The logic bench (``signoff sim signoff/ustix.toml logic``, RTL around the
+block models at their default parameters) runs 20 cases with 0 failures, and
+the Icarus reset test finds no unknown output after reset. Further figures of
+that bench are given in the table below.
+
+=============================================== ============================
+Figure                                          Value
+=============================================== ============================
+Cold start to LOCK at 6.0, 6.01 and 8.0         20.28, 20.21 and 16.90 us
+G after LMS at 7.3 and 7 + 2^-10                0.984 and 0.990 of ideal
+Coarse step at fast-corner parameters           8.25 TDC steps against 8.17
+Monitor reading at 7.3                          0.024% high
+Relock after a stopped reference returns        2.3 us
+=============================================== ============================
+
+The cold-start times are those after the sequencer's SYNC pulse was added;
+the other figures come from the same bench before it, whose cases passed
+unchanged after it.
+
+7.4 SYNC one-shot
+-----------------
+
+The SYNC bench (``signoff sim signoff/ustix.toml sync``, schematic) gives the
+figures below at the three corners and both crossings. The worst pause takes
+one run's pause with both waits at their longest.
+
+================= ============ =========== ================= ========
+Corner            Worst pause  Seen pause  Reference to DIV  Restarts
+================= ============ =========== ================= ========
+typical           0.921 Tref   0.500 Tref  2.77 to 3.47 ns   1
+slow              0.954 Tref   0.500 Tref  2.80 to 3.50 ns   1
+fast              0.900 Tref   0.333 Tref  2.75 to 3.45 ns   1
+slow, 1.71 V, -40 0.953 Tref   0.667 Tref  2.79 to 3.49 ns   1
+fast, 1.71 V, 125 0.916 Tref   0.834 Tref  2.78 to 3.48 ns   1
+================= ============ =========== ================= ========
+
+7.5 Noise
+---------
+
+The noise bench (``make noise``, typical, schematic, ISF and ``.noise``)
+gives the figures below at 599.9 MHz (band 9, FINE 530). The budget uses the
+z^-2 loop at the normalised gains.
+
+=============================================== ============================
+Figure                                          Value
+=============================================== ============================
+L(1 MHz), ring and bias                         -76.2 dBc/Hz
+Ring's own devices at 1 MHz                     -101.1 dBc/Hz
+Bias and mirrors at 1 MHz                       -76.2 dBc/Hz
+Bias share against the ring's own, 1 to 10 MHz  24.8 dB above
+TDC, input-referred                             0.20 ps rms
+Reference receiver and 50 ohm source            0.07 ps rms
+Jitter budget, 10 kHz to 50 MHz                 32.3 ps (DCO term 32.0 ps)
+=============================================== ============================
+
+With the withdrawn filters inside the DCO the same bench gave -93.4 dBc/Hz
+at 1 MHz and a budget of 6.5 ps at typical, 7.9 ps at slow and 5.4 ps at
+fast (noise bench at each corner, schematic of the withdrawn design).
+
+7.6 Model
+---------
+
+No run of the model bench under sign-off has finished yet. The spur bench
+(``signoff sim benches/model.toml spur --corner typical --samples 0``) gave
+a worst spur of -52.3 dBc at alpha = 0.5 + 2^-10, with a DTC fine step of
+1.223 ps and a largest phase-spacing error of 0.78 ps from its own transistor
+runs. With the DTC's MSB load at half size (the planted fault) the same
+functions on that run's parameters gave -22.6 dBc. The bench's own functions
+run in a script on parameters of which the DCO tables and phase spacing came
+from the block pass and the rest from defaults gave a bandwidth of 4.47 MHz
+and 1.74 dB of peaking after normalisation, a worst lock time of 15.7 us and a
+monitor error of 0.0006%. These are model figures on partly measured
+parameters, not sign-off figures.
+
+8. Known limits
+===============
+
+The limits below are not met or not built yet, and each stands on the
+pending list (``signoff/pending``) with its reason.
+
+Temperature
+   The DCO's bias current rises about 2.3 times from -40 to 125 C, and the
+   three sign-off corners pair the slow process with the hot end and the fast
+   process with the cold end, which hides it. At the crossings the band set
+   misses 600 to 800 MHz: its top reaches only 507.7 MHz at slow, 1.71 V,
+   -40 C (DCO bench, schematic). A bias whose current falls about 11% over
+   the range was built with RC filters and cascoded DAC sources, and it held
+   the frequency at fixed codes to about 6%, but it missed the fast corner's
+   low end (band 1 started at 741.9 MHz) and was withdrawn (design note on
+   the bias current's slope over temperature). Until it is mended a loop
+   locked at one temperature extreme cannot follow the die to the other.
+
+Phase noise
+   The bias and mirrors' noise sets the DCO's phase noise: -76.2 dBc/Hz at
+   1 MHz at 600 MHz, typical, against the ring's own -101.1 dBc/Hz and the
+   budget's -95 dBc/Hz (noise bench, schematic). The jitter budget from it
+   is 32.3 ps against the specification's 14 ps. The filters inside the DCO
+   that brought the bias's share to -94.0 dBc/Hz went with the withdrawn
+   bias.
+
+Model rows in CI
+   The model and spur benches measure their blocks again on transistors
+   before they run the model, and that pass takes over 60 CPU minutes a
+   corner, so they run by ``make model`` and their rows (bandwidth, peaking,
+   jitter, spur, lock time, monitor) are not judged in CI.
+
+Other parts
+   The DTC layout, the logic's flow, the power at 800 MHz with the extracted
+   DTC and the duty-cycle monitor are not built. The DTC bench does not yet
+   hold its cases at 800 MHz and at the DCO's top. The TDC flops remember
+   their last decision by 10 to 20 ps.
