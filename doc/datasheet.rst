@@ -285,7 +285,7 @@ estimated wire loads, or from the model where it says so. Nothing is drawn or
 extracted yet. The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.71 V,
 125 C) and fast (ff, 1.89 V, -40 C). Each table names the run that made its
 figures. "CI run" is the whole ``bash .ci/run`` on a clean clone of commit
-@CICOMMIT@ on this machine, with other runs beside it.
+81d7e2a on this machine, with other runs beside it.
 
 7.1 Block rows
 --------------
@@ -293,12 +293,48 @@ figures. "CI run" is the whole ``bash .ci/run`` on a clean clone of commit
 The block rows of the specification at the three corners are given in the
 table below (CI run, schematic).
 
-@BLOCKTABLE@
+===================== ================ ============ ============ ============
+Row (limit)           Figure           Typical      Slow         Fast
+===================== ================ ============ ============ ============
+tdc_levels (>= 15)    tdc.levels       15           15           15
+static_phase_error    tdc.offset_ps,   -19.3 to     -41.1 to     -2.7 to 13.2
+(within 60 ps)        mean +- 3 sigma  27.9         23.7         (17 samples)
+dtc_fine_range        dtc.fine_range   315.5 ps     344.2 ps     not finished
+(>= 250 ps)
+mmd_moduli (0)        mmd.count_errors 0            0            0 (sim)
+sync_pause (<= 1)     sync.pause       0.921        0.954        0.900 (sim)
+===================== ================ ============ ============ ============
+
+The DCO bench on the top level's own phase load (``signoff sim ... dco`` at
+commit 363252d, schematic) gave 394.8 to 860.6 MHz with 66.3% least overlap
+and a largest FINE step of 139.8 kHz at typical, and 434.7 to 878.8 MHz, 76.3%
+and 155.1 kHz at fast. Its slow corner had not finished in the CI run. At
+slow, 1.71 V, -40 C the band set tops out at 507.7 MHz. The figures marked
+(sim) come from ``signoff sim`` of the same bench at that corner. Further
+figures of the CI run: TDC step 32.4, 42.8 and 25.5 ps, DTC INL 1.48 and 1.36
+LSB at typical and slow, divider clock-to-output 0.22 and 0.26 T at typical
+and slow, DCO bias noise into the starve current 3.27e-13 /Hz at 1 MHz at
+typical, and the least DAC source voltage 130 mV at typical.
 
 7.2 Closed loop
 ---------------
 
-@LOOPTEXT@
+The loop bench runs the specification's two runs in place of the whole
+transistor settle: the model's settle from a 200 ps error with the corner's
+presets, and a transistor run started in lock at FCW 7.3 whose reference
+steps by six TDC steps, followed for 31 edges. No whole run of it had
+finished when this was written, so the lock rows and the model's agreement
+stand on the pending list. Its functions, run on the typical corner's pass
+figures with an assumed DTC step, gave 15.5 ps rms and 28.1 ps peak phase
+error, no divider error in 33 cycles, a first correction of the right sign,
+a model settle to lock in 1.36 us, a step comparison of 12.1% (loop gain
+1.11 and 5.55 MHz on transistors against 1.01 and 4.88 MHz in the model)
+and 5.72 mW of analog power at 730 MHz. These come from a run of the
+bench's functions, not a sign-off run. The pass measured the DCO's gain with
+FINE stepped once a reference period: the DCO gives 0.97 of its table slope,
+and most of the 0.7 that the first loop realised is timing, because FB
+follows the P0 edge that launches its divider cycle by about 2.5 ns (design
+note on the loop's realised gain).
 
 7.3 Logic
 ---------

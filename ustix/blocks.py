@@ -58,7 +58,7 @@ CSEL_CODES     = 16
 PHASE_PATHS    = 8
 
 # TDC run: one skew a reference cycle
-TDC_SKEW_SPAN  = 330e-12
+TDC_SKEW_SPAN  = 420e-12          # past the slow corner's outer thresholds, about 300 ps out
 TDC_SKEW_STEP  = 15e-12
 TDC_LEVELS     = 14
 TDC_READ       = 8e-9             # Q read after each FB edge, past the retiming rank

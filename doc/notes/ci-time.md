@@ -37,3 +37,7 @@ Device bypass skips the evaluation of a device whose terminal voltages moved les
 The TDC deck runs with device bypass and saves only the vectors that it reads; the DTC deck runs with bypass. The loop bench saves only the vectors that it reads in its band sweep, tuning, probe and closed-loop runs, which leaves its output unchanged. The DCO and divider decks and the loop bench run without bypass. The loop keeps 50 steps a DCO cycle.
 
 The whole CI run on a clean clone of commit d9b8830, which carries these changes, took 5,224 s against the 6,780 s of commit 71177c2. The loop started about 16 minutes in, took 53, 46 and 69 minutes at the typical, slow and fast corners, and gave the same figures as before at all three. The loop's fast corner is still most of the run, so a machine that takes about 38% longer than this one would still reach CI's limit of 7,200 s.
+
+## 5. The two-run loop bench
+
+The loop bench now runs the specification's two runs in place of the whole settle, but its block pass is long: in its first runs on this machine, with a sign-off run and other work beside it, the pass took 35 to 50 minutes a corner, of which the top-level run with FINE stepped once a reference period took 17 to 27 minutes and the DTC run about 12, before the transistor run in lock. The model and spur benches make the same kind of pass and took over 60 and about 17 CPU minutes a run, so they were moved to their own configuration (`make model`) and their rows stand on the pending list. The TDC deck's search cut its reads by a third to a half, but a run still takes about 3 CPU minutes, and it runs 63 times. CI is therefore expected to take 80 to 100 minutes on 8 cores. The next cuts are the top-level run of the pass (shorter FINE sequence), the DTC run (fewer codes), and one TDC run a corner whose mismatch samples read only the brackets around mid code.
