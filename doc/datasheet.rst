@@ -299,16 +299,18 @@ Row (limit)           Figure           Typical      Slow         Fast
 tdc_levels (>= 15)    tdc.levels       15           15           15
 static_phase_error    tdc.offset_ps,   -19.3 to     -41.1 to     -2.7 to 13.2
 (within 60 ps)        mean +- 3 sigma  27.9         23.7         (17 samples)
-dtc_fine_range        dtc.fine_range   315.5 ps     344.2 ps     not finished
+dtc_fine_range        dtc.fine_range   315.5 ps     344.2 ps     272.4 ps    
 (>= 250 ps)
-mmd_moduli (0)        mmd.count_errors 0            0            0 (sim)
+mmd_moduli (0)        mmd.count_errors 0            0            0           
 sync_pause (<= 1)     sync.pause       0.921        0.954        0.900 (sim)
 ===================== ================ ============ ============ ============
 
 The DCO bench on the top level's own phase load (``signoff sim ... dco`` at
 commit 363252d, schematic) gave 394.8 to 860.6 MHz with 66.3% least overlap
 and a largest FINE step of 139.8 kHz at typical, and 434.7 to 878.8 MHz, 76.3%
-and 155.1 kHz at fast. Its slow corner had not finished in the CI run. At
+and 155.1 kHz at fast. In the CI run the slow corner gave 369.5 to 831.7 MHz,
+45.9% and 108.3 kHz, and the divider counted without error at 1322.5 MHz at
+fast, 1.71 V, 125 C. At
 slow, 1.71 V, -40 C the band set tops out at 507.7 MHz. The figures marked
 (sim) come from ``signoff sim`` of the same bench at that corner. Further
 figures of the CI run: TDC step 32.4, 42.8 and 25.5 ps, DTC INL 1.48 and 1.36
