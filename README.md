@@ -57,7 +57,7 @@ The block rows at the three corners are given in the table below, each with the 
 | `tdc_levels` (at least 15) | `tdc.levels` | 15 | 15 | 15 | CI run |
 | `static_phase_error` (within 60 ps, mean and 3 sigma of 20 samples) | `tdc.offset_ps` | -19.3 to 27.9 | -41.1 to 23.7 | -2.7 to 13.2 (17 of 20 samples at the time of writing) | CI run |
 | `dtc_fine_range` (at least 250 ps) | `dtc.fine_range_ps` | 315.5 | 344.2 | 272.4 | CI run |
-| `mmd_moduli` (no wrong cycle) | `mmd.count_errors` | 0 | 0 | 0 (`signoff sim ... mmd --corner fast`) | CI run |
+| `mmd_moduli` (no wrong cycle) | `mmd.count_errors` | 0 | 0 | 0 | CI run |
 | `mmd_moduli_fast_hot` (no wrong cycle, fast, 1.71 V, 125 C) | `mmd.count_errors` | | | 0 at 1322.5 MHz | `signoff sim ... mmd --corner fast --at vdd=1.71 --at temp=125` |
 | `dco_low_end` (at most 600 MHz) | `dco.f_lowest_mhz` | 394.8 | 369.5 | 434.7 | typical and slow: CI run; fast: `signoff sim ... dco` at commit 363252d (the same DCO bench on the top level's own phase load) |
 | `dco_high_end` (at least 800 MHz) | `dco.f_highest_mhz` | 860.6 | 831.7 | 878.8 | as above |
