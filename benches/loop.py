@@ -146,7 +146,7 @@ def model_settle(env, params, presets, tdc_step):
 def logic_nodes():
     return {
         "CKFB":    "ckfb_d",
-        "CKR":     "ref",
+        "CKR":     "ckr_d",
         "HCLK":    "hclk",
         "RESETB":  "resetb_a",
         "HRESETB": "hresetb",
@@ -188,7 +188,7 @@ def loop_deck(env, name, presets, ic, reference, stop):
     lines += host_writes(presets)
     lines.append(f"Vrst resetb_a 0 PWL(0 0 {RELEASE:.6e} 0 {RELEASE + 100e-12:.6e} {{vdd}})")
     lines += ic + [".save " + " ".join(SAVED)]
-    lines += blocks.transient(stop, period / blocks.STEPS_PER_DCO)
+    lines += blocks.transient(stop, period / blocks.STEPS_PER_DCO, options=blocks.TOP_OPTIONS)
     lines += blocks.control(["run", f"wrdata {name}.dat " + " ".join(SAVED)], xspice=True)
     return lines
 

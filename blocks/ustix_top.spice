@@ -13,7 +13,7 @@
 + CSEL1_D CSEL0_D FSEL7_D FSEL6_D FSEL5_D FSEL4_D FSEL3_D FSEL2_D FSEL1_D FSEL0_D
 + SYNC_D
 + Q13_D Q12_D Q11_D Q10_D Q9_D Q8_D Q7_D Q6_D Q5_D Q4_D
-+ Q3_D Q2_D Q1_D Q0_D RESETB_D
++ Q3_D Q2_D Q1_D Q0_D RESETB_D CKR_D
 
 * bias and oscillator
 Xbias  VDD VSS IBIAS IDAC bias
@@ -71,7 +71,7 @@ Xb_fsel0   FSEL0_D VSS VSS VDDL VDDL FSEL0 sky130_fd_sc_hd__buf_2
 Xb_sync    SYNC_D VSS VSS VDDL VDDL SYNC sky130_fd_sc_hd__buf_2
 Xb_resetb  RESETB_D VSS VSS VDDL VDDL RESETB sky130_fd_sc_hd__buf_2
 
-* TDC code and feedback clock buffers
+* TDC code, received reference and feedback clock buffers
 Xb_q13     Q13 VSS VSS VDDL VDDL Q13_D sky130_fd_sc_hd__buf_2
 Xb_q12     Q12 VSS VSS VDDL VDDL Q12_D sky130_fd_sc_hd__buf_2
 Xb_q11     Q11 VSS VSS VDDL VDDL Q11_D sky130_fd_sc_hd__buf_2
@@ -87,6 +87,7 @@ Xb_q2      Q2 VSS VSS VDDL VDDL Q2_D sky130_fd_sc_hd__buf_2
 Xb_q1      Q1 VSS VSS VDDL VDDL Q1_D sky130_fd_sc_hd__buf_2
 Xb_q0      Q0 VSS VSS VDDL VDDL Q0_D sky130_fd_sc_hd__buf_2
 Xb_ckfb   FB VSS VSS VDDL VDDL CKFB_D sky130_fd_sc_hd__buf_2
+Xb_ckr    CKR VSS VSS VDDL VDDL CKR_D sky130_fd_sc_hd__buf_2
 
 * estimated wire loads between blocks
 Cw_div   DIV   VSS 4f

@@ -40,7 +40,7 @@ are instantiated side by side and joined net for net: every code bus of the
 logic drives the pin of the same name with the suffix ``_D`` on the analog
 top, and the TDC code, the feedback clock and the received reference come
 back the other way. The analog top level has the ports listed below. Every
-code enters, and the TDC code and feedback clock leave, through
+code enters, and the TDC code, the feedback clock and the received reference leave, through
 ``sky130_fd_sc_hd__buf_2`` cells on the VDDL supply.
 
 ============ ========= =====================================================
@@ -61,17 +61,18 @@ SYNC_D       in        arms the divider's one-shot restart
 Q*_D         out       TDC thermometer code, 14 bits, retimed
 RESETB_D     in        analog reset, active low, from the same reset as the
                        logic's RESETB (clears the SYNC one-shot)
+CKR_D        out       received reference for the logic's CKR (the TDC's
+                       input receiver, buffered)
 ============ ========= =====================================================
 
-The logic's CKR input times the monitor's window. The analog top level has
-no buffered output of its received reference yet, so the transistor loop
-bench feeds CKR from REF. The logic has the ports listed below.
+The logic's CKR input times the monitor's window and is taken from CKR_D.
+The logic has the ports listed below.
 
 ============ ========= =====================================================
 Port         Direction Function
 ============ ========= =====================================================
 CKFB         in        feedback clock, from CKFB_D
-CKR          in        received reference, monitor window timer only
+CKR          in        received reference from CKR_D, monitor window timer only
 HCLK         in        host bus clock (constrained at 20 ns)
 RESETB       in        loop reset, asynchronous, active low
 HRESETB      in        register port reset, asynchronous, active low

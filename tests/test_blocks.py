@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from model import params as model_params
-from ustix import blocks
+from ustix import blocks, measure
 from ustix.measure import MeasureError
 
 
@@ -61,12 +61,24 @@ def test_table_slope_follows_the_segment_of_the_code():
 
 def test_gain_codes_are_balanced_and_uncorrelated():
     codes = np.array(blocks.gain_codes(560)) - 560
-    assert set(codes) == {-8, 8}
-    assert abs(codes.sum()) == 8
-    assert abs(np.dot(codes[1:], codes[:-1])) <= 2 * 64
-    # every sign pattern of three codes but the all-low one appears
+    swing = blocks.GAIN_SWING
+    assert codes.size == 7
+    assert set(codes) == {-swing, swing}
+    assert abs(codes.sum()) == swing
+    assert abs(np.dot(codes[1:], codes[:-1])) <= swing**2
+    # no sign pattern of three codes repeats
     triples = {tuple(np.sign(codes[k:k + 3])) for k in range(codes.size - 2)}
-    assert len(triples) >= 6
+    assert len(triples) == codes.size - 2
+
+
+def test_seven_codes_separate_the_two_gains_under_drift_and_noise():
+    codes = np.array(blocks.gain_codes(560), dtype=float)
+    generator = np.random.default_rng(3)
+    for same, later in ((105e3, 8e3), (60e3, 40e3)):
+        frequencies = (730e6 + same * (codes - 560) + later * (np.roll(codes, 1) - 560)
+                       + 20e3 * np.arange(codes.size) + generator.normal(0, 10e3, codes.size))
+        found = measure.lagged_gain(codes, frequencies, lags=2, trend=True)
+        assert found == pytest.approx([same, later], abs=6e3)
 
 
 def test_segment_frequencies_and_a_short_segment():

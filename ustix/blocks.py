@@ -42,9 +42,11 @@ FINE_SEGMENT   = 12e-9            # the loop's band, one code
 FINE_SETTLE    = 6e-9
 
 # Top-level run: FINE stepped at the reference rate around the preset
-GAIN_CYCLES    = 15
-GAIN_SWING     = 8                # FINE codes either side of the centre
-MODULI         = (7, 5, 10, 6, 9, 8, 7)
+GAIN_CYCLES    = 7
+GAIN_SWING     = 16               # FINE codes either side of the centre
+GAIN_LEAD      = 1                # reference cycles at the centre before the first step
+GAIN_TAIL      = 2                # reference cycles after the last step, for the last modulus
+MODULI         = (10, 9, 5, 6)    # longest first, so each is read whole at least once
 MODULUS_HOLD   = 2                # reference cycles a modulus is held
 LEAST_MODULI   = 4                # moduli that must be read whole
 
@@ -131,6 +133,12 @@ def control(commands, xspice=False):
         # XSPICE devices otherwise cut trtol to 1 and double the time points
         lines.append("set xtrtol=7")
     return lines + commands + [".endc", ".end"]
+
+
+# The top level's operating point, with every named node held by its .ic,
+# fails direct Newton iteration after several CPU minutes and then converges
+# by gmin stepping, so its runs go straight to gmin stepping.
+TOP_OPTIONS = "klu noopiter"
 
 
 def transient(stop, step, start=0.0, uic=False, options="klu"):
@@ -354,7 +362,7 @@ def loop_top(env, reference, ramp=None, reset=None):
         f"Vdd  VDD  0 {supply}",
         f"Vddl VDDL 0 {supply}",
         "",
-        "Xtop VDD VDDL 0 REF OUTP OUTN ckfb_d " + " ".join(codes + q + [reset]) + " ustix_top",
+        "Xtop VDD VDDL 0 REF OUTP OUTN ckfb_d " + " ".join(codes + q + [reset, "ckr_d"]) + " ustix_top",
         *reset_source,
         "Cload_p OUTP 0 100f",
         "Cload_n OUTN 0 100f",
@@ -511,36 +519,37 @@ def fine_at(table, target):
 def gain_codes(centre, swing=GAIN_SWING):
     """FINE codes, one a reference cycle, either side of the centre.
 
-    The signs follow a 15-long maximal-length sequence, which is balanced
+    The signs follow a 7-long maximal-length sequence, which is balanced
     and leaves each code uncorrelated with the one before, so that the
     same-cycle and next-cycle gains separate cleanly.
     """
-    register, signs = 0b1000, []
+    register, signs = 0b100, []
     for _ in range(GAIN_CYCLES):
         signs.append(1 if register & 1 else -1)
         feedback = (register ^ (register >> 1)) & 1
-        register = (register >> 1) | (feedback << 3)
+        register = (register >> 1) | (feedback << 2)
     return [int(centre + swing * sign) for sign in signs]
 
 
-def top_run(env, ic, band, centre):
+def top_run(env, ic, band, centre, target):
     """FINE stepped once a reference period, and the divider through its moduli.
 
     Each FINE code is written at a reference-period boundary, as the logic
-    writes it, and the modulus changes every MODULUS_HOLD periods.
+    writes it, and the modulus changes every MODULUS_HOLD periods. The
+    largest step is that of the closed-loop runs at the target.
     """
     period = 1 / F_REF
     codes = gain_codes(centre)
-    lead = 2 * period
+    lead = GAIN_LEAD * period
     schedule = [(0.0, {"band": band, "fine": centre, "m": MODULI[0]})]
     for cycle, code in enumerate(codes):
         modulus = MODULI[(cycle // MODULUS_HOLD) % len(MODULI)]
         schedule.append((lead + cycle * period, {"band": band, "fine": code, "m": modulus}))
-    stop = lead + len(codes) * period
+    stop = lead + (len(codes) + GAIN_TAIL) * period
     saved = ["v(xtop.p0)", "v(xtop.div)"]
     lines = ["* FINE at the reference rate"] + loop_top(env, []) + code_sources(schedule, env["vdd"]) + ic
     lines += [".save " + " ".join(saved)]
-    lines += transient(stop, 1 / (1.0e9 * STEPS_PER_DCO))
+    lines += transient(stop, 1 / (target * STEPS_PER_DCO), options=TOP_OPTIONS)
     lines += control(["run", "wrdata top.dat " + " ".join(saved)])
     ngspice(env, "top", lines)
     data = written(env, "top", saved)
@@ -556,7 +565,8 @@ def top_run(env, ic, band, centre):
     lags = measure.lagged_gain(used, frequencies, lags=2, trend=True)
 
     counts, delays = measure.divider_cycles(p0, div)
-    changes = np.array([start for start, _ in schedule[1:]])
+    changes = np.array([start for (start, now), (_, before) in zip(schedule[1:], schedule[:-1])
+                        if now["m"] != before["m"]])
     expected, wrong = [], 0
     for index, edge in enumerate(div[div > p0[0]][:-1]):
         if np.any(np.abs(changes - edge) < 0.5e-9) or edge < lead:
@@ -764,7 +774,7 @@ def run_pass(env, target, parts=PARTS):
         band = result["band"]
         centre = min(max(result["fine_guess"], GAIN_SWING), FINE_TOP - GAIN_SWING)
         ic = loop_state(env, band, centre)
-        top = top_run(env, ic, band, centre)
+        top = top_run(env, ic, band, centre, target)
         local = top["same_cycle_hz"] + top["next_cycle_hz"]
         if local <= 0 or top["same_cycle_hz"] <= 0:
             raise BenchError("FINE stepped at the reference rate does not raise the frequency")

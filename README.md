@@ -34,7 +34,7 @@ The analog top level `ustix_top` and the logic `ustix_logic` are instantiated si
 | Logic port | Analog top pin | Direction | Function |
 |---|---|---|---|
 | CKFB | CKFB_D | analog to logic | logic clock, the DTC output buffered |
-| CKR | REF | host to logic | reference, times the monitor's window; the analog top level has no buffered output of its received reference yet, so the loop bench takes CKR at REF |
+| CKR | CKR_D | analog to logic | received reference from the TDC's input receiver, buffered; times the monitor's window |
 | Q[13:0] | Q13_D .. Q0_D | analog to logic | TDC thermometer code, retimed |
 | BAND[3:0], FINE[9:0] | BAND*_D, FINE*_D | logic to analog | DCO band and fine code |
 | M[3:0] | M*_D | logic to analog | divider modulus, 5 to 10 |
@@ -94,7 +94,7 @@ The rows and parts below are not met or not built, and each stands on the pendin
 - Jitter: the bias and mirrors' noise sets the DCO's phase noise at -76.2 dBc/Hz at 1 MHz (600 MHz, typical), 24.8 dB above the ring's own, so the jitter budget is 32.3 ps against the specification's 14 ps.
 - Model rows: the model and spur benches measure their blocks again on transistors before they run the model, which takes over 60 CPU minutes a corner, so they run by `make model`, out of CI, and the bandwidth, peaking, jitter, spur, lock-time and monitor rows are not judged in CI.
 - CI time: the whole CI run is over the 45 minutes aimed at (section 3).
-- Not built: the DTC layout, the logic's flow and its slack, the power at 800 MHz with the extracted DTC, the duty-cycle monitor, a buffered output of the received reference for the logic's CKR, and the DTC bench's cases at 800 MHz and at the DCO's top.
+- Not built: the DTC layout, the logic's flow and its slack, the power at 800 MHz with the extracted DTC, the duty-cycle monitor, and the DTC bench's cases at 800 MHz and at the DCO's top.
 
 ## 5. Running it
 
