@@ -120,3 +120,14 @@ clean:
 # The DTC deck is committed, so that sign-off runs it as written
 benches/dtc.sp: benches/dtc_deck.py benches/dtc_schedule.py
 	$(PYTHON_VERSION) benches/dtc_deck.py
+
+# ----------------------------------------------------------------------------
+# DCO start-up after reset, three corners and both crossings, out of CI
+# ----------------------------------------------------------------------------
+
+.PHONY: dco-start
+
+dco-start: all
+	-signoff sim benches/dco_start.toml dco_start --corner typical,slow,fast -j 2
+	-signoff sim benches/dco_start.toml dco_start --corner slow --at temp=-40
+	-signoff sim benches/dco_start.toml dco_start --corner fast --at temp=125 --at vdd=1.71

@@ -69,12 +69,15 @@ xbf2 f2 0 0 vdig vdig fine2 sky130_fd_sc_hd__buf_2
 xbf1 f1 0 0 vdig vdig fine1 sky130_fd_sc_hd__buf_2
 xbf0 f0 0 0 vdig vdig fine0 sky130_fd_sc_hd__buf_2
 
+vrst rst 0 {vdd}
+xbrst rst 0 0 vdig vdig resetb sky130_fd_sc_hd__buf_2
+
 * ----------------------------------------------------------------------------
 * DCO and its loads in the loop
 * ----------------------------------------------------------------------------
 
 xdut vdd 0 ibias idac band3 band2 band1 band0 fine9 fine8 fine7 fine6 fine5
-+ fine4 fine3 fine2 fine1 fine0 p7 p6 p5 p4 p3 p2 p1 p0 dco
++ fine4 fine3 fine2 fine1 fine0 p7 p6 p5 p4 p3 p2 p1 p0 resetb dco
 
 * top-level wire on every phase
 xwire 0 p7 p6 p5 p4 p3 p2 p1 p0 phase_load
@@ -120,9 +123,16 @@ set wr_vecnames
 * sweep of every code records VBP, and the post script turns it into frequency
 * with each band's fit of f against VBP from the transients below. One LSB
 * moves VBP by about 50 uV, hence the tight tolerances.
-option reltol=1e-4 vntol=1e-8 abstol=1e-14
+* The sweep runs with the filter shorts closed and a shunt on every node,
+* since without both each point fell into gmin stepping. The filter
+* resistors carry no DC current and 1 Tohm draws under 1 pA against a
+* 62.5 nA LSB, so neither moves the swept VBP.
+option reltol=1e-4 vntol=1e-8 abstol=1e-14 rshunt=1e12
+alter vrst dc = 0
 dc vfine 0 1023 1
 wrdata dac.dat v(xdut.vbp)
+let supply = v(vdd)[0]
+alter vrst dc = $&supply
 destroy all
 option reltol=1e-3 vntol=1e-6 abstol=1e-12
 

@@ -20,7 +20,7 @@ Xbias  VDD VSS IBIAS IDAC bias
 Xdco   VDD VSS IBIAS IDAC
 + BAND3 BAND2 BAND1 BAND0 FINE9 FINE8 FINE7 FINE6 FINE5 FINE4
 + FINE3 FINE2 FINE1 FINE0
-+ P7 P6 P5 P4 P3 P2 P1 P0 dco
++ P7 P6 P5 P4 P3 P2 P1 P0 RESETB dco
 
 * divider, DTC and TDC
 Xmmd   VDD VSS P0 M3 M2 M1 M0 HOLD DIV mmd

@@ -12,4 +12,4 @@ Not found. Replacing, one at a time, the bias core's resistor, the filter resist
 
 The sweep runs with the reset shorts closed and with `rshunt=1e12`. With both, the 41-point scratch sweep took 15 s with one gmin stepping, at the operating point before the sweep. Neither setting alone was enough. The filter resistors carry no DC current and 1 Tohm at about 0.8 V draws under 1 pA against a 62.5 nA LSB, so the swept VBP is unchanged. At typical and 1.71 V the sweep still fell into gmin stepping, so this fix is fragile and the sweep's CPU time is worth watching at every corner. The whole DCO testbench took 1,302 s of ngspice analysis time at the typical corner (`signoff sim signoff/ustix.toml dco --corner typical --at temp=27`), against a budget of 7 CPU minutes, and its DC sweep fell into gmin stepping at 21 points there and at 164 points at the slow corner.
 
-The design that needed this fix was withdrawn (note on the bias current slope over temperature), so the DCO testbench sweeps as before, but a filter on VBP's upstream gates will meet the same problem.
+The filters came back on the constant-gm core, and with them the closed reset shorts and `rshunt=1e12` during the sweep. At the typical corner the sweep fell into gmin stepping 33 times and took about 5 minutes of a testbench run whose ngspice analysis time was 1,113 s, with the machine loaded well beyond its eight cores (`signoff sim signoff/ustix.toml dco --corner typical`, schematic).
