@@ -26,7 +26,7 @@ Xbfine fine_s vss vss vdd vdd fine sky130_fd_sc_hd__buf_2
 * DCO with its loop loads, P0 into the divider
 * ----------------------------------------------------------------------------
 Xdco vdd vss ibias idac band band band band fine fine fine fine fine fine fine fine fine fine
-+ p7 p6 p5 p4 p3 p2 p1 p0 dco
++ p7 p6 p5 p4 p3 p2 p1 p0 vdd dco
 Xdtc0 vdd vss p0 dtc0 phase_rx
 Xdtc1 vdd vss p1 dtc1 phase_rx
 Xdtc2 vdd vss p2 dtc2 phase_rx

@@ -240,7 +240,10 @@ def dco_state(env, band, fine):
     """.ic lines for the bias and DCO alone, under the names of the loop.
 
     The ring's operating point is its balanced state, so the ring nodes are
-    replaced by one side of the oscillation.
+    replaced by one side of the oscillation. The DCO's RESETB is held low
+    here and in the DCO runs of the pass, which keeps its bias filters
+    shorted as they stay through every top-level run, all of which end
+    within the shorts' hold after the release.
     """
     codes = dict(DEFAULTS, band=band, fine=fine)
     sources = [
@@ -254,7 +257,7 @@ def dco_state(env, band, fine):
         ".subckt start VDD VSS",
         "Xbias VDD VSS IBIAS IDAC bias",
         "Xdco  VDD VSS IBIAS IDAC " + " ".join(bus("band") + bus("fine"))
-        + " " + " ".join(f"P{k}" for k in range(7, -1, -1)) + " dco",
+        + " " + " ".join(f"P{k}" for k in range(7, -1, -1)) + " VSS dco",
         *sources,
         ".ends",
         "Vdd VDD 0 {vdd}",
@@ -382,7 +385,7 @@ def dco_top(env):
         ".subckt start VDD VDDL VSS " + " ".join(f"{net}_d" for name in ("band", "fine") for net in bus(name)),
         "Xbias VDD VSS IBIAS IDAC bias",
         "Xdco  VDD VSS IBIAS IDAC " + " ".join(bus("band") + bus("fine"))
-        + " " + " ".join(f"P{k}" for k in range(7, -1, -1)) + " dco",
+        + " " + " ".join(f"P{k}" for k in range(7, -1, -1)) + " VSS dco",
         *[f"Xb_{net} {net}_d VSS VSS VDDL VDDL {net} sky130_fd_sc_hd__buf_2"
           for name in ("band", "fine") for net in bus(name)],
         "* the divider, DTC and output buffer inputs",

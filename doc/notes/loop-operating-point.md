@@ -15,3 +15,7 @@ The latches of the divider, DTC, TDC and output buffer, and the balanced state o
 ## 3. Fix
 
 The latches' state comes from a power-up, not from Newton: a 10 ns run of the whole top level with `uic`, supplies and codes rising from zero over 2 ns, saves every node at its end. The bias and DCO nodes come from their own operating point (solved alone, quickly), with the ring on one side. Every later run starts with `.ic` on all those nodes and without `uic`: ngspice holds each of them during the operating point, so Newton only solves the kit cells' internal nodes, and releases them at the first time point. The operating point of each later run then converged in about 17 s at the typical, slow and fast corners (runs `signoff sim signoff/ustix.toml loop --corner C`, start and tuning runs).
+
+## 4. Later: direct Newton outlasts gmin stepping
+
+With the SYNC one-shot's kit flops and the phase load in the top level, the held operating point no longer converged by direct Newton iteration. A copy of the top-level run of the loop pass, stopped after two time points, spent 374 CPU seconds at the typical corner, about 270 of them in direct Newton iteration before ngspice fell back to dynamic gmin stepping, which then converged. With `.options noopiter` the same copy went straight to gmin stepping and took 145 CPU seconds, with every printed node of the initial transient solution identical (scratch copies of the deck `top.sp` of a `signoff sim signoff/ustix.toml loop --corner typical` run, commit 89dcff8, on a loaded machine). The top-level run of the pass and the loop's closed-loop runs now use `noopiter`, which saves about 4 CPU minutes a run.
