@@ -78,7 +78,11 @@ Cw_ckr  CKR  0 20f
 * ----------------------------------------------------------------------------
 * Device bypass takes about a third off the run. The decks that run the DCO
 * keep it off, because it blurs the ring's response to a single FINE step.
-.options method=trap bypass=1
+* KLU takes another third off. Its first plain Newton step on the operating
+* point drove the poly resistors of the retiming delay out of range in some
+* mismatch samples at the fast corner, so the operating point starts at once
+* with gmin stepping, which the sparse solver fell back to there as well.
+.options method=trap bypass=1 klu noopiter
 .save v(VDDT) v(REF) v(FB) v(CKR) v(xdut.P) i(Vdut)
 + v(Q0) v(Q1) v(Q2) v(Q3) v(Q4) v(Q5) v(Q6) v(Q7) v(Q8) v(Q9) v(Q10) v(Q11) v(Q12) v(Q13)
 
