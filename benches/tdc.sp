@@ -13,6 +13,7 @@ USTIX TDC bench, transfer over a searched REF to FB skew
 .csparam tbuf   = {tbuf}
 .csparam reads  = {reads}
 .csparam vdd    = {vdd}
+.csparam sample = {MC_MM_SWITCH}
 
 * ----------------------------------------------------------------------------
 * Supplies
@@ -100,7 +101,16 @@ let grid   = 10*(index - 35) - 10*(9 - index)*(index lt 9) + 10*(index - 61)*(in
 let last   = length(grid) - 1
 let lower  = vector(15) * 0
 let upper  = vector(15) * 0 + last + 1
+let known  = vector(71) * 0 - 1
 let half   = vdd / 2
+
+* thresholds searched, all of them, or around mid code in a mismatch sample
+let first  = 1
+let final  = 14
+if sample gt 0
+  let first = 7
+  let final = 8
+end
 
 * The first cycle settles the bench and the second reads the lowest skew.
 * Each later cycle reads the middle of a bracket left around a threshold,
@@ -110,6 +120,12 @@ let half   = vdd / 2
 * the next read returns to the lowest skew. The brackets end one grid step
 * wide, as a full sweep of the grid leaves them, and every code that the grid
 * can reach is read.
+*
+* A mismatch sample is judged on its offset alone, so its search keeps only
+* the brackets of codes 7 and 8. Once a bracket holds just one of them, the
+* read goes to the grid point below the threshold's place interpolated from
+* the codes at the bracket ends. The brackets still end one grid step wide,
+* on the same points as in the whole search.
 let point  = 0
 let cycle  = 1
 let count  = 0
@@ -123,10 +139,11 @@ dowhile count lt reads
   + + (v(Q9)[now] gt half) + (v(Q10)[now] gt half) + (v(Q11)[now] gt half)
   + + (v(Q12)[now] gt half) + (v(Q13)[now] gt half)
   let count = count + 1
+  let known[point] = code
 
   * brackets
-  let k = 1
-  while k le 14
+  let k = first
+  while k le final
     if code ge k
       if point lt upper[k]
         let upper[k] = point
@@ -142,9 +159,35 @@ dowhile count lt reads
   * next point, the lowest bracket middle above this one
   let target = -1
   let lowest = last + 1
-  let k = 1
-  while k le 14
+  let k = first
+  while k le final
     let middle = floor((lower[k] + upper[k]) / 2)
+    let bottom = lower[k]
+    let top    = upper[k]
+    if top le last
+      * codes at the bracket ends, and how many searched thresholds lie between
+      let below  = known[bottom]
+      let above  = known[top]
+      let inside = above - below
+      if above gt final
+        let inside = inside - above + final
+      end
+      if below lt first - 1
+        let inside = inside - first + 1 + below
+      end
+      if above - below ge 2
+        if inside eq 1
+          let place  = grid[bottom] + (k - below - 0.5) * (grid[top] - grid[bottom]) / (above - below)
+          let middle = floor(mean(grid lt place) * length(grid) + 0.5) - 1
+          if middle le bottom
+            let middle = bottom + 1
+          end
+          if middle ge top
+            let middle = top - 1
+          end
+        end
+      end
+    end
     if upper[k] - lower[k] gt 1
       if middle gt point
         if middle lt lowest
@@ -193,10 +236,11 @@ let word = (v(Q0) gt half) + 2*(v(Q1) gt half) + 4*(v(Q2) gt half) + 8*(v(Q3) gt
 + + 256*(v(Q8) gt half) + 512*(v(Q9) gt half) + 1024*(v(Q10) gt half) + 2048*(v(Q11) gt half)
 + + 4096*(v(Q12) gt half) + 8192*(v(Q13) gt half)
 
-let supply = v(VDDT)
-let idd = -i(Vdut)
+let supply   = v(VDDT)
+let idd      = -i(Vdut)
+let searched = 0 * supply + final - first + 1
 set wr_singlescale
 set wr_vecnames
-wrdata tdc.dat supply v(REF) v(FB) v(CKR) v(xdut.P) word idd
+wrdata tdc.dat supply v(REF) v(FB) v(CKR) v(xdut.P) word idd searched
 .endc
 .end

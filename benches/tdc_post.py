@@ -69,8 +69,8 @@ def levels(skews, codes):
     return len(set(chain))
 
 
-def thresholds(skews, codes):
-    """Skew at which the code first reaches k, for k = 1 .. TAPS.
+def thresholds(skews, codes, wanted=range(1, TAPS + 1)):
+    """Skew at which the code first reaches k, for each k wanted.
 
     Each threshold lies midway between the latest skew read below k and the
     earliest read at or above it.
@@ -82,7 +82,7 @@ def thresholds(skews, codes):
     skews = skews[valid]
     values = np.array([code for code in codes if code is not None])
     result = {}
-    for k in range(1, TAPS + 1):
+    for k in wanted:
         below = skews[values < k]
         above = skews[values >= k]
         if below.size == 0 or above.size == 0:
@@ -98,10 +98,18 @@ def thresholds(skews, codes):
 def figures(data):
     """Figures of the sweep from the columns that the deck writes."""
     data = {name.lower(): column for name, column in data.items()}
-    for name in ("time", "supply", "v(ref)", "v(fb)", "v(ckr)", "v(xdut.p)", "word", "idd"):
+    for name in ("time", "supply", "v(ref)", "v(fb)", "v(ckr)", "v(xdut.p)", "word", "idd", "searched"):
         if name not in data:
             raise MeasureError(f"column {name} is missing")
     time = data["time"]
+
+    # a mismatch sample searches only the thresholds around mid code
+    searched = np.unique(data["searched"])
+    if searched.size != 1 or searched[0] not in (TAPS, 2):
+        raise MeasureError(f"the deck searched {searched} thresholds, not {TAPS} or 2")
+    whole = searched[0] == TAPS
+    wanted = range(1, TAPS + 1) if whole else (MID_CODE, MID_CODE + 1)
+
     half = 0.5 * float(np.median(data["supply"]))
     if not 0.7 < half < 1.1:
         raise MeasureError(f"supply {2 * half:.3f} V is not a 1.8 V supply")
@@ -114,7 +122,7 @@ def figures(data):
     # whole cycles only, the first one settles the bench
     feedback = feedback[1:]
     feedback = feedback[(feedback > reference[0]) & (feedback + 10e-9 < time[-1])]
-    if feedback.size < 2 * TAPS:
+    if feedback.size < 2 * len(wanted):
         raise MeasureError(f"only {feedback.size} whole FB cycles")
     skews = phase_error(reference, feedback)
     if skews.size != feedback.size:
@@ -122,8 +130,7 @@ def figures(data):
 
     words = value_at(time, data["word"], feedback + READ_DELAY)
     codes = [thermometer(word) for word in words]
-    edges = thresholds(skews, codes)
-    widths = np.diff([edges[k] for k in range(1, TAPS + 1)])
+    edges = thresholds(skews, codes, wanted)
 
     # when Q moves inside each cycle
     moves = time[1:][np.diff(data["word"]) != 0]
@@ -154,12 +161,16 @@ def figures(data):
     span = (time >= feedback[0]) & (time <= feedback[-1])
     current = np.trapezoid(data["idd"][span], time[span]) / (time[span][-1] - time[span][0])
 
-    return {
-        "levels": levels(skews, codes),
-        "offset_ps": 0.5 * (edges[MID_CODE] + edges[MID_CODE + 1]) * 1e12,
-        "step_ps": (edges[TAPS] - edges[1]) / (TAPS - 1) * 1e12,
-        "step_min_ps": widths.min() * 1e12,
-        "step_max_ps": widths.max() * 1e12,
+    result = {"offset_ps": 0.5 * (edges[MID_CODE] + edges[MID_CODE + 1]) * 1e12}
+    if whole:
+        widths = np.diff([edges[k] for k in range(1, TAPS + 1)])
+        result.update({
+            "levels": levels(skews, codes),
+            "step_ps": (edges[TAPS] - edges[1]) / (TAPS - 1) * 1e12,
+            "step_min_ps": widths.min() * 1e12,
+            "step_max_ps": widths.max() * 1e12,
+        })
+    result.update({
         "bubbles": sum(code is None for code in codes),
         "retime_ns": float(np.median(delays)) * 1e9,
         "q_first_ns": min(first) * 1e9,
@@ -167,7 +178,8 @@ def figures(data):
         "ckr_delay_ps": float(np.median(ckr)) * 1e12,
         "idd_ua": current * 1e6,
         "power_uw": current * 2 * half * 1e6,
-    }
+    })
+    return result
 
 
 def main():

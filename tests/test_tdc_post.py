@@ -36,7 +36,7 @@ def pulse_train(time, starts, width):
 
 
 def sweep(step=30e-12, offset=12e-12, slip=2e-12, start=-330e-12, cycles=340,
-          settle=None, swap=None, reverse=False, order=None):
+          settle=None, swap=None, reverse=False, order=None, searched=14):
     count = cycles + 2
     time = np.arange(0, count * PERIOD, GRID)
     reference = 3e-9 + PERIOD * np.arange(count)
@@ -68,6 +68,7 @@ def sweep(step=30e-12, offset=12e-12, slip=2e-12, start=-330e-12, cycles=340,
         "v(xdut.P)": pulse_train(time, feedback + 2.4e-9, 1e-9),
         "word": word,
         "idd": np.full_like(time, 150e-6),
+        "searched": np.full_like(time, searched),
     }
 
 
@@ -146,16 +147,41 @@ def test_timing_after_fb():
     assert swapped["q_settle_ns"] == pytest.approx(3.1, abs=0.03)
 
 
+def test_sample_search_gives_the_offset_alone():
+    # a mismatch sample reads only the skews around mid code
+    result = tdc_post.figures(sweep(offset=12e-12, start=-60e-12, slip=5e-12, cycles=30, searched=2))
+    assert result["offset_ps"] == pytest.approx(12, abs=1.5)
+    assert "levels" not in result and "step_ps" not in result
+    result = tdc_post.figures(sweep(offset=-25e-12, start=-90e-12, slip=5e-12, cycles=30, searched=2))
+    assert result["offset_ps"] == pytest.approx(-25, abs=1.5)
+
+
+def test_sample_search_short_of_mid_code_fails():
+    with pytest.raises(MeasureError):
+        tdc_post.figures(sweep(offset=12e-12, start=-60e-12, slip=2e-12, cycles=20, searched=2))
+
+
+def test_partial_search_marked_whole_fails():
+    with pytest.raises(MeasureError):
+        tdc_post.figures(sweep(offset=12e-12, start=-60e-12, slip=5e-12, cycles=30))
+
+
+def test_unknown_search_span_fails():
+    with pytest.raises(MeasureError):
+        tdc_post.figures(sweep(searched=5))
+
+
 def test_sweep_short_of_full_scale_fails():
     with pytest.raises(MeasureError):
         tdc_post.figures(sweep(start=-100e-12, slip=2e-12, cycles=100))
 
 
 def test_missing_column_fails():
-    data = sweep(cycles=40, slip=20e-12)
-    del data["word"]
-    with pytest.raises(MeasureError):
-        tdc_post.figures(data)
+    for name in ("word", "searched"):
+        data = sweep(cycles=40, slip=20e-12)
+        del data[name]
+        with pytest.raises(MeasureError):
+            tdc_post.figures(data)
 
 
 # ----------------------------------------------------------------------------
