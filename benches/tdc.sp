@@ -113,19 +113,22 @@ if sample gt 0
 end
 
 * The first cycle settles the bench and the second reads the lowest skew.
-* Each later cycle reads the middle of a bracket left around a threshold,
-* the lowest one above the last read, so that the skew rises from one read
-* to the next as in a sweep. The flops remember their last decision, and a
-* sweep always reaches a threshold from below. Where no bracket lies above,
+* Each later cycle reads a point inside a bracket left around a threshold,
+* the lowest such point above the last read, so that the skew rises from one
+* read to the next as in a sweep. The flops remember their last decision, and
+* a sweep always reaches a threshold from below. Where no bracket lies above,
 * the next read returns to the lowest skew. The brackets end one grid step
 * wide, as a full sweep of the grid leaves them, and every code that the grid
 * can reach is read.
 *
+* The point read is the bracket middle until two codes between 0 and 14 are
+* known. After that it is the grid point below the threshold's place on a
+* line fitted to those codes against skew, 5 ps late, which takes about a
+* fifth fewer reads than the middle.
+*
 * A mismatch sample is judged on its offset alone, so its search keeps only
-* the brackets of codes 7 and 8. Once a bracket holds just one of them, the
-* read goes to the grid point below the threshold's place interpolated from
-* the codes at the bracket ends. The brackets still end one grid step wide,
-* on the same points as in the whole search.
+* the brackets of codes 7 and 8, which end on the same grid points as in the
+* whole search.
 let point  = 0
 let cycle  = 1
 let count  = 0
@@ -156,39 +159,41 @@ dowhile count lt reads
     let k = k + 1
   end
 
-  * next point, the lowest bracket middle above this one
+  * line through the codes read between 0 and 14, code against skew
+  let inner = (known gt 0) * (known lt 14)
+  let size  = length(grid)
+  let n     = mean(inner) * size
+  let sx    = mean(inner * grid) * size
+  let sy    = mean(inner * known) * size
+  let sxx   = mean(inner * grid * grid) * size
+  let sxy   = mean(inner * grid * known) * size
+  let slope = 0
+  if n ge 2
+    if n * sxx - sx * sx gt 0
+      let slope = (n * sxy - sx * sy) / (n * sxx - sx * sx)
+      let cross = (sy - slope * sx) / n
+    end
+  end
+
+  * next point, the lowest bracket point above this one
   let target = -1
   let lowest = last + 1
   let k = first
   while k le final
-    let middle = floor((lower[k] + upper[k]) / 2)
     let bottom = lower[k]
     let top    = upper[k]
-    if top le last
-      * codes at the bracket ends, and how many searched thresholds lie between
-      let below  = known[bottom]
-      let above  = known[top]
-      let inside = above - below
-      if above gt final
-        let inside = inside - above + final
+    let middle = floor((bottom + top) / 2)
+    if slope gt 0
+      let place  = (k - 0.5 - cross) / slope + 5
+      let middle = floor(mean(grid lt place) * size + 0.5) - 1
+      if middle le bottom
+        let middle = bottom + 1
       end
-      if below lt first - 1
-        let inside = inside - first + 1 + below
-      end
-      if above - below ge 2
-        if inside eq 1
-          let place  = grid[bottom] + (k - below - 0.5) * (grid[top] - grid[bottom]) / (above - below)
-          let middle = floor(mean(grid lt place) * length(grid) + 0.5) - 1
-          if middle le bottom
-            let middle = bottom + 1
-          end
-          if middle ge top
-            let middle = top - 1
-          end
-        end
+      if middle ge top
+        let middle = top - 1
       end
     end
-    if upper[k] - lower[k] gt 1
+    if top - bottom gt 1
       if middle gt point
         if middle lt lowest
           let lowest = middle
