@@ -34,8 +34,8 @@ Rref  REFS REF 50
 Vfb   FBS  0 PWL(0 0
 + {tref - 440p - tbuf - 50p} 0 {tref - 440p - tbuf + 50p} {vdd}
 + {tref - 440p - tbuf + 3.95n} {vdd} {tref - 440p - tbuf + 4.05n} 0
-+ {tref + period - 440p - tbuf - 50p} 0 {tref + period - 440p - tbuf + 50p} {vdd}
-+ {tref + period - 440p - tbuf + 3.95n} {vdd} {tref + period - 440p - tbuf + 4.05n} 0
++ {tref + period - tbuf - 50p} 0 {tref + period - tbuf + 50p} {vdd}
++ {tref + period - tbuf + 3.95n} {vdd} {tref + period - tbuf + 4.05n} 0
 + {tref + period + 8n} 0)
 Xfbuf FBS 0 0 VDDL VDDL FB sky130_fd_sc_hd__buf_2
 
@@ -112,11 +112,12 @@ if sample gt 0
   let final = 8
 end
 
-* The first cycle settles the bench and the second reads the lowest skew.
-* Each later cycle reads a point inside a bracket left around a threshold,
-* the lowest such point above the last read, so that the skew rises from one
-* read to the next as in a sweep. The flops remember their last decision, and
-* a sweep always reaches a threshold from below. Where no bracket lies above,
+* The first cycle settles the bench at the lowest skew, which leaves every
+* flop at 0, and the second reads zero skew, the middle of the grid. Each
+* later cycle reads a point inside a bracket left around a threshold, the
+* lowest such point above the last read, so that the skew rises from one read
+* to the next as in a sweep. The flops remember their last decision, and a
+* sweep always reaches a threshold from below. Where no bracket lies above,
 * the next read returns to the lowest skew. The brackets end one grid step
 * wide, as a full sweep of the grid leaves them, and every code that the grid
 * can reach is read.
@@ -128,8 +129,9 @@ end
 *
 * A mismatch sample is judged on its offset alone, so its search keeps only
 * the brackets of codes 7 and 8, which end on the same grid points as in the
-* whole search.
-let point  = 0
+* whole search. Its line starts from the first code read, at the typical
+* step of 33 ps a code.
+let point  = 35
 let cycle  = 1
 let count  = 0
 
@@ -172,6 +174,12 @@ dowhile count lt reads
     if n * sxx - sx * sx gt 0
       let slope = (n * sxy - sx * sy) / (n * sxx - sx * sx)
       let cross = (sy - slope * sx) / n
+    end
+  end
+  if n eq 1
+    if sample gt 0
+      let slope = 1 / 33
+      let cross = sy - slope * sx
     end
   end
 
