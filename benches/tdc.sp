@@ -183,6 +183,16 @@ dowhile count lt reads
     end
   end
 
+  * Two reads of the same code give a slope of zero plus rounding error, which
+  * sent the next reads up from a bracket end one grid step at a time. A line
+  * is therefore used only for steps of 5 to 200 ps a code.
+  if slope le 1 / 200
+    let slope = 0
+  end
+  if slope ge 1 / 5
+    let slope = 0
+  end
+
   * next point, the lowest bracket point above this one
   let target = -1
   let lowest = last + 1
