@@ -128,9 +128,11 @@ end
 * reads a run.
 *
 * A mismatch sample is judged on its offset alone, so its search keeps only
-* the brackets of codes 7 and 8, which end on the same grid points as in the
-* whole search. Its line starts from the first code read, at the typical
-* step of 33 ps a code.
+* the brackets of codes 7 and 8. They end on the same grid points as in the
+* whole search, unless a threshold lies within the bench's numerical error
+* of a grid point, which moved one slow sample's offset by half a grid step.
+* The line of a sample starts from its first code, at the typical step of
+* 33 ps a code.
 let point  = 35
 let cycle  = 1
 let count  = 0

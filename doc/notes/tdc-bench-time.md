@@ -30,7 +30,7 @@ The deck keeps the default tolerances and the grid of skews, 10 ps steps within 
 
 Each read lies inside an open bracket around a threshold, the lowest such point above the last read, so that the skew rises from one read to the next as in a sweep. The TDC's flops remember their last decision (note on the TDC flop memory), and with the widest bracket read first instead, five thresholds moved by 10 to 20 ps. When no open bracket lies above the last read, the next read returns to the lowest skew. The search ends when every bracket is one grid step wide, which leaves the same brackets, and so the same thresholds, levels and offset, as a full sweep of the grid.
 
-Once two codes between 0 and 14 are known, the read goes to the grid point below the threshold's place on a line fitted to those codes against skew, 5 ps late, and not to the bracket middle. Offline, on the six transfers measured here, this took 33 to 36 reads against 39 to 47 for the bracket middles. A skewed split, single steps in narrow brackets and interpolation between the bracket ends were tried in the same way and did not beat the bracket middles.
+The first cycle settles the bench at the lowest skew and leaves every flop at 0, so the search starts at zero skew in the second cycle. Once two codes between 0 and 14 are known, the read goes to the grid point below the threshold's place on a line fitted to those codes against skew, 5 ps late, and not to the bracket middle. Offline, on the six transfers measured here, this took 32 to 35 reads against 39 to 47 for the bracket middles. A line is used only for steps of 5 to 200 ps a code. Two reads of the same code give a slope of zero plus rounding error, and in 3 of 20 mismatch samples at the fast corner such a line sent the reads up from the lowest skew one grid step at a time, 25 to 27 reads in place of 8 to 10, with the same thresholds. A skewed split, single steps in narrow brackets and interpolation between the bracket ends were tried in the same way and did not beat the bracket middles.
 
 ### 3.2 Solver
 
@@ -38,34 +38,34 @@ The deck runs with device bypass and KLU. On a 12-cycle run KLU cut the device l
 
 ### 3.3 Mismatch samples
 
-A mismatch sample is judged on `offset_ps` alone, which takes only the thresholds of codes 7 and 8. The deck reads the kit's mismatch switch, which the sign-off header sets to 1 in a sample and to 0 otherwise (`.csparam sample = {MC_MM_SWITCH}`), and then keeps only those two brackets. The seed cannot tell the two apart, because `.option seed` is 1 both in the run without mismatch and in sample 1. The deck writes the number of thresholds searched (14 or 2) as a column of its data, and for 2 the post script prints the offset, bubbles, timing and current, but not the levels and step figures. No row judges those in a sample. The two brackets end on the same grid points as in the whole search, so the offset is the same (table in section 4).
+A mismatch sample is judged on `offset_ps` alone, which takes only the thresholds of codes 7 and 8. The deck reads the kit's mismatch switch, which the sign-off header sets to 1 in a sample and to 0 otherwise (`.csparam sample = {MC_MM_SWITCH}`), and then keeps only those two brackets. The seed cannot tell the two apart, because `.option seed` is 1 both in the run without mismatch and in sample 1. The deck writes the number of thresholds searched (14 or 2) as a column of its data, and for 2 the post script prints the offset, bubbles, timing and current, but not the levels and step figures. No row judges those in a sample. The two brackets end on the same grid points as in the whole search as long as a flop's decision depends on its last one alone. The three samples at the typical corner kept their offsets, and one of two samples checked at the slow corner moved by half a grid step (section 4). A sample's line starts from its first code at 33 ps a code, the typical step, which took 7 reads in place of 8 for each of the three samples in section 4.
 
 ## 4. Results
 
-The results of the deck before (commit 89dcff8) and after these changes (commit d4760cc) are given in the table below (schematic with estimated wire loads, `signoff sim signoff/ustix.toml tdc --corner CORNER --samples 0 -j 1`, user CPU time of the command with seven to twelve other simulations on the eight cores). Reads count the cycles after the settling cycle.
+The results of the deck before (commit 89dcff8) and after these changes (commit c298459 at the slow and fast corners, commit c67012a at the typical corner, the two giving the same reads and figures at all three corners) are given in the table below (schematic with estimated wire loads, `signoff sim signoff/ustix.toml tdc --corner CORNER --samples 0 -j 1`, user CPU time of the command with seven to twelve other simulations on the eight cores). Reads count the cycles after the settling cycle.
 
 | Corner  | Deck   | Reads | CPU (s) | Levels | Offset (ps) | Step (ps) | Step min (ps) | Step max (ps) | Retime (ns) |
 |---------|--------|------:|--------:|-------:|------------:|----------:|--------------:|--------------:|------------:|
 | typical | before | 45    | 204     | 15     | -1.0467     | 32.425    | 28.27         | 41.177        | 2.5693      |
-| typical | after  | 32    | 101     | 15     | -1.0467     | 32.425    | 28.27         | 41.177        | 2.5262      |
+| typical | after  | 31    | 98      | 15     | -1.0467     | 32.425    | 28.27         | 41.177        | 2.5211      |
 | slow    | before | 47    | 204     | 15     | -10.731     | 42.804    | 27.631        | 62.756        | 3.0718      |
-| slow    | after  | 35    | 108     | 15     | -10.731     | 42.804    | 27.631        | 62.756        | 3.0464      |
+| slow    | after  | 34    | 101     | 15     | -10.731     | 42.804    | 27.631        | 62.756        | 3.0333      |
 | fast    | before | 37    | 210     | 15     | 5.9836      | 25.519    | 9.3828        | 39.834        | 2.1854      |
-| fast    | after  | 34    | 132     | 15     | 5.9836      | 25.519    | 9.3828        | 39.834        | 2.1817      |
+| fast    | after  | 33    | 127     | 15     | 5.9836      | 25.519    | 9.3828        | 39.834        | 2.1798      |
 
-Every one of the 14 thresholds came out the same at each corner. The typical row after the change is the CPU time of its ngspice process, because it ran beside its mismatch samples. The retiming delay is the median of a delay that spreads by a few hundred picoseconds from cycle to cycle, so it moves with the set of cycles read, and so do the latest Q move after FB (`q_settle_ns`, 4.38 against 4.58 ns at the slow corner) and the supply current (within 0.4%).
+Every one of the 14 thresholds came out the same at each corner. With the planted fault `tdc_taps_swapped` applied to a copy of commit c67012a, the deck read 14 levels at each corner, so the levels row still catches it. A run without mismatch still takes about 100 to 130 s, up to twice the minute planned for a run. KLU alone (commit 7d2c763, the same reads as before) took 144, 134 and 143 s at the typical, slow and fast corners. The retiming delay is the median of a delay that spreads by a few hundred picoseconds from cycle to cycle, so it moves with the set of cycles read, and so do the latest Q move after FB (`q_settle_ns`, 4.38 against 4.58 ns at the slow corner) and the supply current (within 0.2%).
 
-The mismatch samples at the typical corner are given in the table below (`signoff sim signoff/ustix.toml tdc --corner typical --samples 3`, CPU time of each ngspice process).
+The mismatch samples at the typical corner are given in the table below (`signoff sim signoff/ustix.toml tdc --corner typical --samples 3`, commits 89dcff8 and c298459, CPU time of each ngspice process).
 
 | Sample | Reads before | Reads after | CPU before (s) | CPU after (s) | Threshold 7 (ps) | Threshold 8 (ps) | Offset (ps) |
 |-------:|-------------:|------------:|---------------:|--------------:|-----------------:|-----------------:|------------:|
-| 1      | 46           | 9           | not logged     | 37            | -11.1            | 20.0             | 4.412       |
-| 2      | 45           | 9           | 176            | 34            | -9.4             | 11.0             | 0.81101     |
-| 3      | 45           | 9           | 184            | 35            | -2.4             | 28.7             | 13.167      |
+| 1      | 46           | 7           | not logged     | 30            | -11.1            | 20.0             | 4.412       |
+| 2      | 45           | 7           | 176            | 33            | -9.4             | 11.0             | 0.81101     |
+| 3      | 45           | 7           | 184            | 32            | -2.4             | 28.7             | 13.167      |
 
-Thresholds 7 and 8 and the offset of each sample are the same before and after, and so is the row's figure (25.193 ps, 3 sigma of the three samples).
+Thresholds 7 and 8 and the offset of each sample are the same before and after, and so is the row's figure (25.193 ps, 3 sigma of the three samples). A sample run keeps a few seconds of set-up and operating point and about one and a half cycles besides its reads, and its CPU time spread by about 15% from run to run with the load, so one read less did not show in it.
 
-All 20 mismatch samples at the fast corner, the corner where KLU had failed operating points, ran without an error after the change (`signoff sim signoff/ustix.toml tdc --corner fast --samples 20`, commit d4760cc). They took 7 to 12 reads and 23 to 50 s of CPU each, 34 s on average, and gave offsets from -1.18 to 10.28 ps (mean and 3 sigma from -2.46 to 13.83 ps). They were not run with the deck from before. Sign-off runs the deck 3 times without mismatch and 60 times with it, so its CPU time is expected to fall from about 12,600 s to about 2,400 s.
+All 20 mismatch samples at the fast corner, the corner where KLU had failed operating points, ran without an error (`signoff sim signoff/ustix.toml tdc --corner fast --samples 20`, commit c298459). They gave offsets from -1.18 to 10.28 ps (mean and 3 sigma from -2.46 to 13.83 ps), and three of them took 25 to 27 reads (section 3.1). With the slope limited (commit c67012a) the first nine samples took 5 to 10 reads and 23 to 46 s of CPU each, 31 s on average, with the same thresholds 7 and 8. The 20 samples at the slow corner (commit c67012a) took 6 to 12 reads and 23 to 42 s of CPU each, 33 s on average, and gave offsets from -39.5 to 5.3 ps (mean and 3 sigma from -43.74 to 25.27 ps). The deck from before was run on the two slow samples with the lowest offsets, and on no other of these 40. Sample 8 gave the same thresholds (-69.0 and 1.8 ps, offset -33.639 ps). In sample 20 threshold 8 came out one grid step lower after the change (-29.4 against -18.3 ps), which moved the offset from -33.95 to -39.54 ps. Both searches read -23.8 ps after a read of code 7 at a lower skew, and the old one read code 7 there while the new one read code 8. Either that skew lies within the 5 ps of numerical error that the bench carries (section 2), or the flop depends on more than its last decision, which was not isolated. A sample's offset is thus known to about half a grid step either way. Sign-off runs the deck 3 times without mismatch and 60 times with it, so its CPU time is expected to fall from about 12,600 s to about 2,200 s.
 
 ## 5. Tries not kept
 
