@@ -13,6 +13,7 @@ USTIX TDC bench, transfer over a searched REF to FB skew
 .csparam tbuf   = {tbuf}
 .csparam reads  = {reads}
 .csparam vdd    = {vdd}
+.csparam sample = {MC_MM_SWITCH}
 
 * ----------------------------------------------------------------------------
 * Supplies
@@ -33,8 +34,8 @@ Rref  REFS REF 50
 Vfb   FBS  0 PWL(0 0
 + {tref - 440p - tbuf - 50p} 0 {tref - 440p - tbuf + 50p} {vdd}
 + {tref - 440p - tbuf + 3.95n} {vdd} {tref - 440p - tbuf + 4.05n} 0
-+ {tref + period - 440p - tbuf - 50p} 0 {tref + period - 440p - tbuf + 50p} {vdd}
-+ {tref + period - 440p - tbuf + 3.95n} {vdd} {tref + period - 440p - tbuf + 4.05n} 0
++ {tref + period - tbuf - 50p} 0 {tref + period - tbuf + 50p} {vdd}
++ {tref + period - tbuf + 3.95n} {vdd} {tref + period - tbuf + 4.05n} 0
 + {tref + period + 8n} 0)
 Xfbuf FBS 0 0 VDDL VDDL FB sky130_fd_sc_hd__buf_2
 
@@ -78,7 +79,11 @@ Cw_ckr  CKR  0 20f
 * ----------------------------------------------------------------------------
 * Device bypass takes about a third off the run. The decks that run the DCO
 * keep it off, because it blurs the ring's response to a single FINE step.
-.options method=trap bypass=1
+* KLU takes another third off. Its first plain Newton step on the operating
+* point drove the poly resistors of the retiming delay out of range in some
+* mismatch samples at the fast corner, so the operating point starts at once
+* with gmin stepping, which the sparse solver fell back to there as well.
+.options method=trap bypass=1 klu noopiter
 .save v(VDDT) v(REF) v(FB) v(CKR) v(xdut.P) i(Vdut)
 + v(Q0) v(Q1) v(Q2) v(Q3) v(Q4) v(Q5) v(Q6) v(Q7) v(Q8) v(Q9) v(Q10) v(Q11) v(Q12) v(Q13)
 
@@ -96,17 +101,39 @@ let grid   = 10*(index - 35) - 10*(9 - index)*(index lt 9) + 10*(index - 61)*(in
 let last   = length(grid) - 1
 let lower  = vector(15) * 0
 let upper  = vector(15) * 0 + last + 1
+let known  = vector(71) * 0 - 1
 let half   = vdd / 2
 
-* The first cycle settles the bench and the second reads the lowest skew.
-* Each later cycle reads the middle of a bracket left around a threshold,
-* the lowest one above the last read, so that the skew rises from one read
+* thresholds searched, all of them, or around mid code in a mismatch sample
+let first  = 1
+let final  = 14
+if sample gt 0
+  let first = 7
+  let final = 8
+end
+
+* The first cycle settles the bench at the lowest skew, which leaves every
+* flop at 0, and the second reads zero skew, the middle of the grid. Each
+* later cycle reads a point inside a bracket left around a threshold, the
+* lowest such point above the last read, so that the skew rises from one read
 * to the next as in a sweep. The flops remember their last decision, and a
 * sweep always reaches a threshold from below. Where no bracket lies above,
 * the next read returns to the lowest skew. The brackets end one grid step
 * wide, as a full sweep of the grid leaves them, and every code that the grid
 * can reach is read.
-let point  = 0
+*
+* The point read is the bracket middle until two codes between 0 and 14 are
+* known. After that it is the grid point below the threshold's place on a
+* line fitted to those codes against skew, 5 ps late, which saves 3 to 13
+* reads a run.
+*
+* A mismatch sample is judged on its offset alone, so its search keeps only
+* the brackets of codes 7 and 8. They end on the same grid points as in the
+* whole search, unless a threshold lies within the bench's numerical error
+* of a grid point, which moved one slow sample's offset by half a grid step.
+* The line of a sample starts from its first code, at the typical step of
+* 33 ps a code.
+let point  = 35
 let cycle  = 1
 let count  = 0
 
@@ -119,10 +146,11 @@ dowhile count lt reads
   + + (v(Q9)[now] gt half) + (v(Q10)[now] gt half) + (v(Q11)[now] gt half)
   + + (v(Q12)[now] gt half) + (v(Q13)[now] gt half)
   let count = count + 1
+  let known[point] = code
 
   * brackets
-  let k = 1
-  while k le 14
+  let k = first
+  while k le final
     if code ge k
       if point lt upper[k]
         let upper[k] = point
@@ -135,13 +163,57 @@ dowhile count lt reads
     let k = k + 1
   end
 
-  * next point, the lowest bracket middle above this one
+  * line through the codes read between 0 and 14, code against skew
+  let inner = (known gt 0) * (known lt 14)
+  let size  = length(grid)
+  let n     = mean(inner) * size
+  let sx    = mean(inner * grid) * size
+  let sy    = mean(inner * known) * size
+  let sxx   = mean(inner * grid * grid) * size
+  let sxy   = mean(inner * grid * known) * size
+  let slope = 0
+  if n ge 2
+    if n * sxx - sx * sx gt 0
+      let slope = (n * sxy - sx * sy) / (n * sxx - sx * sx)
+      let cross = (sy - slope * sx) / n
+    end
+  end
+  if n eq 1
+    if sample gt 0
+      let slope = 1 / 33
+      let cross = sy - slope * sx
+    end
+  end
+
+  * Two reads of the same code give a slope of zero plus rounding error, which
+  * sent the next reads up from a bracket end one grid step at a time. A line
+  * is therefore used only for steps of 5 to 200 ps a code.
+  if slope le 1 / 200
+    let slope = 0
+  end
+  if slope ge 1 / 5
+    let slope = 0
+  end
+
+  * next point, the lowest bracket point above this one
   let target = -1
   let lowest = last + 1
-  let k = 1
-  while k le 14
-    let middle = floor((lower[k] + upper[k]) / 2)
-    if upper[k] - lower[k] gt 1
+  let k = first
+  while k le final
+    let bottom = lower[k]
+    let top    = upper[k]
+    let middle = floor((bottom + top) / 2)
+    if slope gt 0
+      let place  = (k - 0.5 - cross) / slope + 5
+      let middle = floor(mean(grid lt place) * size + 0.5) - 1
+      if middle le bottom
+        let middle = bottom + 1
+      end
+      if middle ge top
+        let middle = top - 1
+      end
+    end
+    if top - bottom gt 1
       if middle gt point
         if middle lt lowest
           let lowest = middle
@@ -189,10 +261,11 @@ let word = (v(Q0) gt half) + 2*(v(Q1) gt half) + 4*(v(Q2) gt half) + 8*(v(Q3) gt
 + + 256*(v(Q8) gt half) + 512*(v(Q9) gt half) + 1024*(v(Q10) gt half) + 2048*(v(Q11) gt half)
 + + 4096*(v(Q12) gt half) + 8192*(v(Q13) gt half)
 
-let supply = v(VDDT)
-let idd = -i(Vdut)
+let supply   = v(VDDT)
+let idd      = -i(Vdut)
+let searched = 0 * supply + final - first + 1
 set wr_singlescale
 set wr_vecnames
-wrdata tdc.dat supply v(REF) v(FB) v(CKR) v(xdut.P) word idd
+wrdata tdc.dat supply v(REF) v(FB) v(CKR) v(xdut.P) word idd searched
 .endc
 .end
