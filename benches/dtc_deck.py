@@ -13,6 +13,10 @@ import dtc_schedule as schedule  # noqa: E402
 DECK = pathlib.Path(__file__).resolve().parent / "dtc.sp"
 RAMP = 100e-12
 
+# the vectors that the post script reads, in two deck lines
+SAVED = ("v(p0) v(div) v(fb) v(csel3) v(csel2) v(csel1) v(csel0)",
+         "v(fsel7) v(fsel6) v(fsel5) v(fsel4) v(fsel3) v(fsel2) v(fsel1) v(fsel0) i(vdtc)")
+
 
 # ----------------------------------------------------------------------------
 # Timing
@@ -148,14 +152,16 @@ def deck():
         "* ----------------------------------------------------------------------------",
         "* Run",
         "* ----------------------------------------------------------------------------",
+        ".save " + SAVED[0],
+        "+ " + SAVED[1],
         ".options method=trap reltol=1e-4 klu bypass=1",
         ".control",
         "set num_threads=1",
         f"tran 10p {stop * 1e9:.4f}n 0 20p",
         "set wr_singlescale",
         "set wr_vecnames",
-        "wrdata dtc.dat v(p0) v(div) v(fb) v(csel3) v(csel2) v(csel1) v(csel0)",
-        "+ v(fsel7) v(fsel6) v(fsel5) v(fsel4) v(fsel3) v(fsel2) v(fsel1) v(fsel0) i(vdtc)",
+        "wrdata dtc.dat " + SAVED[0],
+        "+ " + SAVED[1],
         "quit",
         ".endc",
         "",

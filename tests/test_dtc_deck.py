@@ -12,6 +12,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
 import dtc_deck  # noqa: E402
+import dtc_post  # noqa: E402
 import dtc_schedule  # noqa: E402
 
 NUMBER = re.compile(r"([0-9.]+)n")
@@ -75,3 +76,12 @@ def test_phases_keep_each_segment_rate(deck):
         assert after[0] == pytest.approx(record["launch"], abs=0.2e-12)
         if len(after) > 1 and record is not records[-1]:
             assert after[1] - after[0] == pytest.approx(record["period"], abs=0.2e-12)
+
+
+def test_deck_saves_and_writes_every_column_the_post_script_reads(deck):
+    joined = re.sub(r"\n\+", " ", deck)
+    saved = re.search(r"^\.save (.*)$", joined, re.M).group(1).split()
+    written = re.search(r"^wrdata dtc\.dat (.*)$", joined, re.M).group(1).split()
+    needed = ["v(p0)", "v(div)", "v(fb)", "i(vdtc)"] + dtc_post.CSEL_BITS + dtc_post.FSEL_BITS
+    assert saved == written
+    assert sorted(needed) == sorted(saved)
