@@ -209,7 +209,9 @@ def code_sources(schedule, vdd, suffix="_d", names=None):
             if len(points) == 1:
                 lines.append(f"V_{net} {net}{suffix} 0 {points[0][1]:.4f}")
                 continue
-            text = " ".join(f"{t:.6e} {v:.4f}" for t, v in points)
+            # edges meant to coincide must print alike, or ngspice takes two
+            # breakpoints under 1 fs apart and restarts from a tiny step at each
+            text = " ".join(f"{t:.15e} {v:.4f}" for t, v in points)
             lines.append(f"V_{net} {net}{suffix} 0 PWL({text})")
     return lines
 
@@ -627,11 +629,11 @@ def dtc_run(env, frequency, div_delay=None):
     lines = ["* DTC at one frequency", f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}",
              "Vdd vdd 0 {vdd}", "Vdtc vdtc 0 {vdd}"]
     for k in range(8):
-        lines.append(f"Vp{k} src{k} 0 PULSE(0 {{vdd}} {start + k * period / 8:.6e} {DTC_PHASE_EDGE:.2e} "
-                     f"{DTC_PHASE_EDGE:.2e} {period / 2 - DTC_PHASE_EDGE:.6e} {period:.6e})")
+        lines.append(f"Vp{k} src{k} 0 PULSE(0 {{vdd}} {start + k * period / 8:.15e} {DTC_PHASE_EDGE:.2e} "
+                     f"{DTC_PHASE_EDGE:.2e} {period / 2 - DTC_PHASE_EDGE:.15e} {period:.15e})")
         lines.append(f"Xbp{k} src{k} 0 0 vdd vdd p{k} sky130_fd_sc_hd__buf_2")
-    lines.append(f"Vdiv divs 0 PULSE(0 {{vdd}} {start + delay:.6e} {DTC_PHASE_EDGE:.2e} {DTC_PHASE_EDGE:.2e} "
-                 f"{3 * period - DTC_PHASE_EDGE:.6e} {cycle:.6e})")
+    lines.append(f"Vdiv divs 0 PULSE(0 {{vdd}} {start + delay:.15e} {DTC_PHASE_EDGE:.2e} {DTC_PHASE_EDGE:.2e} "
+                 f"{3 * period - DTC_PHASE_EDGE:.15e} {cycle:.15e})")
     lines.append("Xbdiv divs 0 0 vdd vdd div sky130_fd_sc_hd__buf_2")
 
     # each code is written one period after its DIV edge's predecessor
@@ -647,7 +649,7 @@ def dtc_run(env, frequency, div_delay=None):
               "Cw_fb fb 0 6f",
               ".save v(div) v(fb) v(p0)"]
     stop = start + delay + len(codes) * cycle
-    lines += transient(stop, period / STEPS_PER_DCO, options="klu bypass=1")
+    lines += transient(stop, period / STEPS_PER_DCO, options="reltol=1e-4 klu bypass=1")
     lines += control(["run", "wrdata dtc.dat v(div) v(fb) v(p0)"])
     ngspice(env, "dtc", lines)
     data = written(env, "dtc", ["v(div)", "v(fb)", "v(p0)"])
