@@ -15,7 +15,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from model import analysis, dtc_pass, noise, run  # noqa: E402
+from model import analysis, corner_pass, dtc_pass, noise, run  # noqa: E402
 from model import params as schema  # noqa: E402
 from ustix import blocks, measure  # noqa: E402
 
@@ -90,24 +90,23 @@ def note(text):
     print(f"note: {text}", file=sys.stderr)
 
 
-def corner_params(env, parts, temperatures=False, noise_pass=False):
-    """The corner's parameters from the trimmed pass over the blocks.
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def corner_params(env, divider, tdc, temperatures=False, noise_pass=False):
+    """The corner's parameters from the bench's own transistor pass.
 
     Keys that the pass does not measure keep the typical figures of the
     last whole run, and their names are returned so that they are reported.
     """
-    params = blocks.measure_corner(env, parts=tuple(part for part in parts if part != "dtc"))
+    params, figures = corner_pass.measure_corner(env, divider=divider, tdc=tdc)
     params["corner"], params["vdd"], params["temp"] = env["corner"], env["vdd"], env["temp"]
-    defaults = set()
-    figures = {}
-    # The DTC's fine table comes from the own bit-weight run, which keeps
-    # the offset and fine table and leaves the coarse errors at their defaults.
-    if "dtc" in parts:
-        figures.update(dtc_weights(env, params))
-        defaults.add("the DTC's coarse step errors")
-    if "top" not in parts:
+    defaults = {"the DTC's coarse step errors"}
+    if not divider:
         defaults.add("the DCO's realised gain and the divider's clock-to-output")
-    if "tdc" not in parts:
+    if not tdc:
         defaults.add("the TDC thresholds")
     if temperatures:
         params["dco"]["temperature"] = dco_temperature(env, run.presets(params, LOOP_FCW)["band"])
@@ -122,27 +121,11 @@ def corner_params(env, parts, temperatures=False, noise_pass=False):
         params["tdc"]["noise_ps"] = keys["tdc"]["noise_ps"]
         params["ref"]["noise_ps"] = keys["ref"]["noise_ps"]
     else:
+        schema.typical_noise(params)
         defaults.add("the DCO phase noise and the TDC and reference jitter")
     schema.validate(params)
     schema.save(params, env["dir"] / "params.json")
     return params, defaults, figures
-
-
-def dtc_weights(env, params):
-    """Fine table from the DTC's own bit weights at the loop's channel."""
-    period = 1 / (LOOP_FCW * params["ref"]["mhz"] * 1e6)
-    sequence, measured = dtc_pass.run(env, period)
-    table, checks = dtc_pass.fine_table(sequence, measured)
-    params["dtc"]["fine_ps"] = table
-    # FB follows the launching P0 edge by (4 + CSEL) T/8 and the offset
-    params["dtc"]["offset_ps"] = checks["delay_ps"] - (1 - dtc_pass.CLOCK_TO_DIV) * period * 1e12
-    line = np.arange(256) * table[-1] / 255
-    return {
-        "dtc_step_ps":          table[-1] / 255,
-        "dtc_inl_ps":           float(np.max(np.abs(np.array(table) - line))),
-        "dtc_msb_weight_ps":    float(checks["weights_ps"][-1]),
-        "dtc_superposition_ps": float(checks["superposition_ps"]),
-    }
 
 
 def dco_temperature(env, band):
@@ -423,15 +406,21 @@ def report(figures):
 # Benches
 # ----------------------------------------------------------------------------
 
-def model_bench(env):
+def model_bench(env, every_corner=False):
     workdir = env["dir"] / "model"
-    params, defaults, figures = corner_params(env, parts=("dco", "top", "dtc", "tdc"),
-                                              temperatures=True, noise_pass=True)
+    # Jitter is judged at the typical corner only, so in CI only there does
+    # the bench run the noise pass and the jitter runs; the other corners
+    # keep the noise bench's typical figures for their response and start
+    # runs. make model runs both at every corner.
+    typical = env["corner"] == "typical" or every_corner
+    params, defaults, figures = corner_params(env, divider=True, tdc=True, temperatures=True,
+                                              noise_pass=typical)
+    figures["pass_cpu_s"] = children_cpu()
     started, preset = starts(params, workdir)
     figures.update(started)
     figures.update(loop_response(params, workdir, preset))
     figures.update(drift(params, workdir))
-    if env["corner"] == "typical":
+    if typical:
         with_dither, channel = jitter(params, workdir, True)
         without_dither, _ = jitter(params, workdir, False)
         figures["jitter_ps"] = with_dither * 1e12
@@ -444,8 +433,8 @@ def model_bench(env):
 
 def spur_bench(env):
     workdir = env["dir"] / "spur"
-    params, defaults, figures = corner_params(env, parts=("dco", "dtc"))
-    figures["dco_spacing_ps"] = float(np.max(np.abs(params["dco"]["phase_error_ps"])))
+    params, defaults, figures = corner_params(env, divider=False, tdc=False)
+    figures["pass_cpu_s"] = children_cpu()
     level, fraction = spurs(params, workdir)
     # the spur runs hold the temperature and leave the DCO noise off
     for part in sorted(defaults - {"the DCO's temperature ratio",
@@ -458,13 +447,12 @@ def spur_bench(env):
 def main(argv):
     started = time.time()
     mode = argv[1] if len(argv) > 1 else "model"
-    if mode not in ("model", "spur"):
+    if mode not in ("model", "model-long", "spur"):
         raise BenchError(f"unknown mode {mode!r}")
     env = environment()
-    figures = model_bench(env) if mode == "model" else spur_bench(env)
+    figures = spur_bench(env) if mode == "spur" else model_bench(env, every_corner=mode == "model-long")
     figures["assertion_failures"] = sum(ASSERTIONS)
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures["cpu_s"] = usage.ru_utime + usage.ru_stime
+    figures["cpu_s"] = children_cpu()
     figures["wall_s"] = time.time() - started
     report(figures)
 
@@ -474,6 +462,7 @@ if __name__ == "__main__":
         main(sys.argv)
     except (BenchError, run.ScenarioError, run.SimulationError, schema.ParamsError,
             analysis.AnalysisError, blocks.BenchError, noise.NoiseError, dtc_pass.PassError,
+            corner_pass.PassError,
             measure.MeasureError, OSError) as error:
         print(f"{Path(sys.argv[0]).stem} bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -18,6 +18,7 @@ CSEL        = 4                   # phase 8, the next cycle's P0
 LEAD_CYCLES = 1                   # code 0 ahead of the sequence
 BITS        = 8
 STEP        = 20e-12              # largest time step
+GRID        = 10e-15              # phase source times, exactly
 
 # FSEL 0, each bit alone, and all bits to check the sum
 CODES = [0] + [1 << bit for bit in range(BITS)] + [255]
@@ -47,8 +48,31 @@ def pwl(levels, changes, vdd):
     return " ".join(f"{t:.6e} {v:.4f}" for t, v in points)
 
 
+def phase_pwl(phase, period, start, stop, vdd):
+    """PWL text of one phase, its times whole multiples of GRID.
+
+    The falling edge of each phase and the rising edge of the phase four
+    after it fall at the same instant. Written as PULSE sources they came
+    out a few ulp apart, and ngspice restarted its step from about 1e-17 s
+    at every such pair, which gave 340 time points a nanosecond. Times on
+    one grid make the two breakpoints the same number.
+    """
+    eighth = round(period / 8 / GRID)
+    edge = round(EDGE / GRID)
+    rise = round(start / GRID) + phase * eighth
+    points = ["0 0"]
+    while rise * GRID < stop:
+        fall = rise + 4 * eighth
+        points += [f"{rise * GRID:.9e} 0", f"{(rise + edge) * GRID:.9e} {vdd}",
+                   f"{fall * GRID:.9e} {vdd}", f"{(fall + edge) * GRID:.9e} 0"]
+        rise += 8 * eighth
+    return " ".join(points)
+
+
 def deck(env, period):
     """Phases at the DCO rate, DIV every MODULUS cycles, one FSEL code a DIV."""
+    # the period is held to the phase sources' grid, so that DIV keeps step with them
+    period = 8 * round(period / 8 / GRID) * GRID
     vdd = env["vdd"]
     divider = MODULUS * period
     start = 2e-9
@@ -65,9 +89,7 @@ def deck(env, period):
         "Vss vss 0 0",
     ]
     for phase in range(8):
-        delay = start + phase * period / 8
-        lines.append(f"Vp{phase} src{phase} 0 PULSE(0 {vdd} {delay:.6e} {EDGE:.3e} {EDGE:.3e} "
-                     f"{period / 2 - EDGE:.6e} {period:.6e})")
+        lines.append(f"Vp{phase} src{phase} 0 PWL({phase_pwl(phase, period, start, stop, vdd)})")
         lines.append(f"Xbp{phase} src{phase} vss vss vdd vdd p{phase} sky130_fd_sc_hd__buf_2")
     lines.append(f"Vdiv divs 0 PULSE(0 {vdd} {start + CLOCK_TO_DIV * period:.6e} {EDGE:.3e} "
                  f"{EDGE:.3e} {3 * period - EDGE:.6e} {divider:.6e})")

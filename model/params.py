@@ -85,6 +85,24 @@ def _fine_table(corner):
             for code in range(FSEL_CODES)]
 
 
+# Noise bench at the typical corner (schematic, commit 564b0da): DCO phase
+# noise fitted at 599.89 MHz, TDC input-referred jitter, and the reference
+# receiver with its 50 ohm source summed in power.
+_NOISE_BENCH = {
+    "noise": {"white_dbc_1mhz": -89.41, "flicker_corner_hz": 4782e3, "at_mhz": 599.89},
+    "tdc_ps": 0.199,
+    "ref_ps": 0.072,
+}
+
+
+def typical_noise(params):
+    """Noise keys of the noise bench's typical run in place of the plan's budget."""
+    params["noise"] = copy.deepcopy(_NOISE_BENCH["noise"])
+    params["tdc"]["noise_ps"] = _NOISE_BENCH["tdc_ps"]
+    params["ref"]["noise_ps"] = _NOISE_BENCH["ref_ps"]
+    return params
+
+
 def default_params(corner="typical"):
     """Parameters of one corner from the last whole run's figures."""
     if corner not in CORNERS:

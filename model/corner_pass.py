@@ -1,0 +1,362 @@
+# ============================================================================
+# corner_pass.py  Transistor pass of the model and spur benches
+# ============================================================================
+
+import numpy as np
+
+from model import dtc_pass
+from model import params as schema
+from ustix import blocks, measure
+
+TARGET       = 730e6
+LOW_EDGE     = 600e6
+HIGH_EDGE    = 800e6
+
+# ----------------------------------------------------------------------------
+# Run settings
+# ----------------------------------------------------------------------------
+
+# Band sweeps: FINE 0 in every band, then FINE 1023 only where it can matter
+SEGMENT      = blocks.DCO_SEGMENT
+SETTLE       = blocks.DCO_SETTLE
+RANGE_LIMIT  = 1.3                # widest FINE range taken for a band, top over bottom
+
+# The loop's band: long holds at three codes, then FINE at the reference rate
+HOLD         = blocks.FINE_SEGMENT
+HOLD_SETTLE  = blocks.FINE_SETTLE
+HOLD_CODES   = (0, 0, blocks.FINE_TOP, blocks.MIDDLE_FINE)
+PERIOD       = 1 / blocks.F_REF
+GAIN_LEAD    = 1                  # reference periods at the centre before the sequence
+
+# Divider run: the real divider on P0 at the loop's code, one modulus
+DIVIDER_STOP   = 45e-9
+DIVIDER_FROM   = 5e-9             # DIV edges before this are the divider's start
+DIVIDER_M      = 7
+DIVIDER_CYCLES = 3                # whole DIV cycles that must be read
+
+# TDC sweep: one skew a reference cycle, rising, over the corner's expected
+# thresholds and a margin. The TDC is idle between reference edges, so the
+# largest step is longer than the 50 ps of the loop's pass; edges and
+# breakpoints still set the step where the flops decide.
+TDC_MARGIN   = 75e-12
+TDC_GRID     = blocks.TDC_SKEW_STEP
+TDC_STEP     = 250e-12
+
+
+class PassError(RuntimeError):
+    """A transistor run of the pass that failed or gave nothing to measure."""
+
+
+# ----------------------------------------------------------------------------
+# DCO band tables
+# ----------------------------------------------------------------------------
+
+def sweep(env, ic, name, segments):
+    """Frequencies of the read segments of one band sweep.
+
+    The first segment repeats the second, so that every read follows a
+    single band step.
+    """
+    runs = [segments[0]] + list(segments)
+    edges = blocks.dco_deck(env, ic, name, runs, SEGMENT)
+    starts = [index * SEGMENT for index in range(1, len(runs))]
+    return blocks.segment_frequencies(edges[0], starts, SEGMENT, SETTLE)
+
+
+def candidate_bands(bottoms):
+    """Bands whose FINE range can meet 600 to 800 MHz, from their FINE 0 frequencies."""
+    return [band for band, frequency in sorted(bottoms.items())
+            if frequency <= HIGH_EDGE and frequency * RANGE_LIMIT >= LOW_EDGE]
+
+
+def band_tables(env, ic):
+    """FINE 0 and 1023 in every band that reaches 600 to 800 MHz.
+
+    A band whose FINE 0 lies above 800 MHz never reaches the range, and a
+    band whose FINE 0 lies more than RANGE_LIMIT below 600 MHz cannot reach
+    it either, so the second sweep skips both. Bands rise with the band
+    code, so the lowest band swept at FINE 1023 must fall short of 600 MHz,
+    which shows that no band below it was missed.
+    """
+    bands = list(range(16))
+    bottoms = dict(zip(bands, sweep(env, ic, "bands_bottom", [(band, 0) for band in bands])))
+    if any(np.diff([bottoms[band] for band in bands]) <= 0):
+        raise PassError("FINE 0 does not rise with the band code")
+    candidates = candidate_bands(bottoms)
+    if not candidates:
+        raise PassError("no band can reach 600 to 800 MHz")
+
+    top_down = candidates[::-1]
+    tops = dict(zip(top_down, sweep(env, ic, "bands_top", [(band, blocks.FINE_TOP) for band in top_down])))
+    lowest = candidates[0]
+    if lowest > 0 and tops[lowest] >= LOW_EDGE:
+        raise PassError(f"band {lowest} reaches {tops[lowest] / 1e6:.1f} MHz at FINE 1023, so the bands "
+                        f"below it were wrongly skipped")
+    return {band: {0: bottoms[band], blocks.FINE_TOP: tops[band]} for band in candidates}
+
+
+def centre_code(table, target):
+    """FINE for the target on the line through a band's two end points."""
+    low, high = table[0], table[blocks.FINE_TOP]
+    code = (target - low) / (high - low) * blocks.FINE_TOP
+    return int(round(min(max(code, blocks.GAIN_SWING), blocks.FINE_TOP - blocks.GAIN_SWING)))
+
+
+# ----------------------------------------------------------------------------
+# The loop's band and the divider
+# ----------------------------------------------------------------------------
+
+def divider_deck(env):
+    """Bias and DCO with their phase loads, the real divider in place of its load on P0.
+
+    HOLD is held low, as the SYNC one-shot leaves it in operation, and DIV
+    carries the DTC's input and the one-shot's pin, as in the divider bench.
+    """
+    lines = blocks.dco_top(env)
+    stand_in = "Xrx_mmd VDD VSS P0 rx_mmd phase_rx"
+    if stand_in not in lines:
+        raise PassError("the DCO deck has no divider load on P0 to replace")
+    codes = " ".join(f"{net}_d" for name in ("band", "fine", "m") for net in blocks.bus(name))
+    old_codes = " ".join(f"{net}_d" for name in ("band", "fine") for net in blocks.bus(name))
+    result = []
+    for line in lines:
+        if line.startswith(".subckt start ") or line.startswith("Xtop "):
+            if not line.endswith(old_codes + (" start" if line.startswith("Xtop ") else "")):
+                raise PassError(f"unexpected line in the DCO deck: {line}")
+            line = line.replace(old_codes, codes)
+        if line == stand_in:
+            result += [
+                *[f"Xb_{net} {net}_d VSS VSS VDDL VDDL {net} sky130_fd_sc_hd__buf_2" for net in blocks.bus("m")],
+                "Xmmd VDD VSS P0 " + " ".join(blocks.bus("m")) + " HOLD DIV mmd",
+                "Vhold HOLD VSS 0",
+                "Xrx_div VDD VSS DIV rx_div phase_rx",
+                "Xdiv_k DIV VSS VSS VDD VDD div_k sky130_fd_sc_hd__buf_1",
+                "Cw_div DIV VSS 4f",
+            ]
+            continue
+        result.append(line)
+    return result
+
+
+def divider_run(env, ic, band, centre):
+    """Clock-to-output of the divider from the DCO's own P0 at the loop's code."""
+    schedule = [(0.0, {"band": band, "fine": centre, "m": DIVIDER_M})]
+    saved = ["v(xtop.p0)", "v(xtop.div)"]
+    lines = ["* DCO at the loop's code with the divider"] + divider_deck(env)
+    lines += blocks.code_sources(schedule, env["vdd"], names=("band", "fine", "m"))
+    lines += ic + [".save " + " ".join(saved)]
+    lines += blocks.transient(DIVIDER_STOP, 1 / (1.2e9 * blocks.STEPS_PER_DCO))
+    lines += blocks.control(["run", "wrdata divider.dat " + " ".join(saved)])
+    blocks.ngspice(env, "divider", lines)
+    data = blocks.written(env, "divider", saved)
+    level = env["vdd"] / 2
+    p0 = measure.crossings(data["time"], data["v(xtop.p0)"], level)
+    div = measure.crossings(data["time"], data["v(xtop.div)"], level)
+    return divider_timing(p0, div, DIVIDER_M)
+
+
+def divider_timing(p0, div, modulus):
+    """Median clock-to-output from the launching P0 edge, and cycles off the modulus."""
+    counts, delays = measure.divider_cycles(p0, div)
+    div = div[div > p0[0]]
+    kept = div[:-1] >= DIVIDER_FROM
+    if np.sum(kept) < DIVIDER_CYCLES:
+        raise PassError(f"the divider run gave {int(np.sum(kept))} whole DIV cycles, "
+                        f"{DIVIDER_CYCLES} are needed")
+    wrong = int(np.sum(counts[kept] != modulus))
+    return {"clock_to_output": float(np.median(delays[:-1][kept])), "count_errors": wrong}
+
+
+def loop_band_schedule(band, centre):
+    """Holds at FINE 0, 1023 and 512, then the gain codes once a reference period."""
+    schedule, time = [], 0.0
+    for code in HOLD_CODES:
+        schedule.append((time, {"band": band, "fine": code}))
+        time += HOLD
+    codes = blocks.gain_codes(centre)
+    start = time + GAIN_LEAD * PERIOD
+    schedule.append((time, {"band": band, "fine": centre}))
+    for cycle, code in enumerate(codes):
+        schedule.append((start + cycle * PERIOD, {"band": band, "fine": code}))
+    return schedule, codes, start, start + len(codes) * PERIOD
+
+
+def loop_band(env, ic, band, centre, gain=True):
+    """Fine table and phase spacing in the loop's band, and with gain its realised gain."""
+    schedule, codes, start, stop = loop_band_schedule(band, centre)
+    if not gain:
+        schedule, stop = schedule[:len(HOLD_CODES)], len(HOLD_CODES) * HOLD
+    phases = [f"v(xtop.p{k})" for k in range(8)]
+    lines = ["* DCO in the loop's band"] + blocks.dco_top(env)
+    lines += blocks.code_sources(schedule, env["vdd"], names=("band", "fine"))
+    lines += ic + [".save " + " ".join(phases)]
+    # a little past the last segment, so that its end lies between edges
+    lines += blocks.transient(stop + 2e-9, 1 / (1.2e9 * blocks.STEPS_PER_DCO))
+    lines += blocks.control(["run", "wrdata loop_band.dat " + " ".join(phases)])
+    blocks.ngspice(env, "loop_band", lines)
+    data = blocks.written(env, "loop_band", phases)
+
+    edges = [measure.crossings(data["time"], data[phase], env["vdd"] / 2) for phase in phases]
+    holds = [index * HOLD for index in range(1, len(HOLD_CODES))]
+    table = dict(zip(HOLD_CODES[1:], blocks.segment_frequencies(edges[0], holds, HOLD, HOLD_SETTLE)))
+    spacing = blocks.phase_spacing(edges, holds[-1] + HOLD_SETTLE, holds[-1] + HOLD)
+    result = {"table": table, "spacing": spacing}
+    if gain:
+        result.update(fine_gain(edges[0], codes, start + blocks.code_delay(env), centre))
+        result["realised_gain"] = result["same_cycle_hz"] / blocks.table_slope(table, centre)
+    return result
+
+
+def fine_gain(p0, codes, start, centre):
+    """Same-period and next-period gain of FINE stepped once a reference period.
+
+    start is the first code's arrival at the DCO.
+    """
+    bounds = start + PERIOD * np.arange(len(codes) + 1)
+    bounds = bounds[bounds < p0[-1]]
+    frequencies = measure.interval_frequencies(p0, bounds)
+    used = np.asarray(codes[:frequencies.size], dtype=float)
+    # the ring still creeps from the hold before, so a drift is fitted too
+    lags = measure.lagged_gain(used, frequencies, lags=2, trend=True)
+    if lags[0] <= 0:
+        raise PassError("FINE stepped at the reference rate does not raise the frequency")
+    return {"same_cycle_hz": float(lags[0]), "next_cycle_hz": float(lags[1]), "centre": centre}
+
+
+# ----------------------------------------------------------------------------
+# TDC sweep
+# ----------------------------------------------------------------------------
+
+def tdc_skews(expected):
+    """Rising skews that pass the outer expected thresholds by the margin, first one read twice."""
+    span = max(abs(value) for value in expected) + TDC_MARGIN
+    count = int(np.ceil(2 * span / TDC_GRID)) + 1
+    grid = np.linspace(-span, span, count)
+    return [float(grid[0])] + [float(value) for value in grid]
+
+
+def tdc_thresholds(env, skews):
+    """Thresholds and step of the TDC from a skew sweep at its pins, as in the loop's pass."""
+    period = PERIOD
+    first = 3e-9
+    lines = ["* TDC skew sweep", f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}",
+             "Vdut VDDT 0 {vdd}", "Vlog VDDL 0 {vdd}",
+             f"Vref REFS 0 PULSE(0 {{vdd}} {first - 0.5 * blocks.REF_EDGE:.6e} {blocks.REF_EDGE:.3e} "
+             f"{blocks.REF_EDGE:.3e} {0.5 * period - blocks.REF_EDGE:.6e} {period:.6e})",
+             "Rref REFS REF 50"]
+    # FB is placed through its kit buffer, whose delay the pin crossing absorbs
+    points = ["0 0"]
+    for cycle, skew in enumerate(skews):
+        edge = first + cycle * period + skew - 90e-12
+        points.append(f"{edge - 50e-12:.6e} 0 {edge + 50e-12:.6e} {{vdd}}")
+        points.append(f"{edge + blocks.TDC_HIGH - 50e-12:.6e} {{vdd}} {edge + blocks.TDC_HIGH + 50e-12:.6e} 0")
+    lines.append("Vfb FBS 0 PWL(" + " ".join(points) + ")")
+    lines += ["Xfbuf FBS 0 0 VDDL VDDL FB sky130_fd_sc_hd__buf_2",
+              "Xdut VDDT 0 REF FB " + " ".join(f"Q{bit}" for bit in range(13, -1, -1)) + " CKR tdc"]
+    lines += [f"Xl{bit} Q{bit} 0 0 VDDL VDDL L{bit} sky130_fd_sc_hd__buf_2" for bit in range(14)]
+    lines += [f"Cw_q{bit} Q{bit} 0 5f" for bit in range(14)]
+    lines += ["Xlck CKR 0 0 VDDL VDDL LCK sky130_fd_sc_hd__clkbuf_4", "Cw_ckr CKR 0 20f"]
+    saved = ["v(ref)", "v(fb)"] + [f"v(q{bit})" for bit in range(14)]
+    lines += [".save " + " ".join(saved)]
+    lines += blocks.transient(first + len(skews) * period, TDC_STEP, options="klu bypass=1")
+    lines += blocks.control(["run", "wrdata tdc.dat " + " ".join(saved)])
+    blocks.ngspice(env, "tdc", lines)
+    data = blocks.written(env, "tdc", saved)
+    return tdc_read(data, env["vdd"])
+
+
+def tdc_read(data, vdd):
+    """Thresholds from the skew at the pins and the count read after each FB edge."""
+    level = vdd / 2
+    reference = measure.crossings(data["time"], data["v(ref)"], level)
+    feedback = measure.crossings(data["time"], data["v(fb)"], level)
+    feedback = feedback[feedback + blocks.TDC_READ < data["time"][-1]][1:]
+    skews = measure.phase_error(reference, feedback)
+    reads = feedback[(feedback >= reference[0]) & (feedback <= reference[-1])] + blocks.TDC_READ
+    counts = np.zeros(reads.size, dtype=int)
+    for bit in range(blocks.TDC_LEVELS):
+        counts += np.interp(reads, data["time"], data[f"v(q{bit})"]) > level
+    thresholds = measure.skew_thresholds(skews, counts, blocks.TDC_LEVELS)
+    step = measure.fitted_gain(np.arange(blocks.TDC_LEVELS), thresholds)
+    if step <= 0:
+        raise PassError(f"the TDC step is not positive ({step:.3e} s)")
+    return {"thresholds": thresholds, "step": step}
+
+
+# ----------------------------------------------------------------------------
+# The pass
+# ----------------------------------------------------------------------------
+
+def dtc_tables(env, params, target=TARGET):
+    """DTC fine table and offset from its own bit weights at the target."""
+    period = 1 / target
+    sequence, measured = dtc_pass.run(env, period)
+    table, checks = dtc_pass.fine_table(sequence, measured)
+    params["dtc"]["fine_ps"] = table
+    # FB follows the launching P0 edge by (4 + CSEL) T/8 and the offset
+    params["dtc"]["offset_ps"] = checks["delay_ps"] - (1 - dtc_pass.CLOCK_TO_DIV) * period * 1e12
+    line = np.arange(256) * table[-1] / 255
+    return {
+        "dtc_step_ps":          table[-1] / 255,
+        "dtc_inl_ps":           float(np.max(np.abs(np.array(table) - line))),
+        "dtc_msb_weight_ps":    float(checks["weights_ps"][-1]),
+        "dtc_superposition_ps": float(checks["superposition_ps"]),
+    }
+
+
+def dco_params(params, tables, spacing):
+    bands = {}
+    for band in sorted(tables):
+        table = tables[band]
+        codes = sorted(table)
+        bands[str(band)] = {"fine": codes, "mhz": [round(table[code] / 1e6, 5) for code in codes]}
+    params["dco"]["bands"] = bands
+    params["dco"]["phase_error_ps"] = [round(value * 1e12, 4) for value in spacing]
+
+
+def measure_corner(env, divider=True, tdc=True, target=TARGET):
+    """Parameters of the corner, with the figures that the pass itself prints.
+
+    The DCO, its phase spacing and the DTC are always measured. With
+    divider, FINE is also stepped at the reference rate in the loop's band
+    and the divider is run on P0; with tdc, the TDC thresholds are swept.
+    """
+    params = schema.default_params(env["corner"] if env["corner"] in schema.CORNERS else "typical")
+    params["corner"] = env["corner"]
+    figures = {}
+
+    ic = blocks.dco_state(env, blocks.MIDDLE_BAND, blocks.MIDDLE_FINE)
+    tables = band_tables(env, ic)
+    reach = {band: table for band, table in tables.items()
+             if table[blocks.FINE_TOP] >= LOW_EDGE and table[0] <= HIGH_EDGE}
+    if not reach:
+        raise PassError("no band reaches 600 to 800 MHz")
+    band = blocks.pick_band(reach, target)
+    centre = centre_code(reach[band], target)
+    loop = loop_band(env, ic, band, centre, gain=divider)
+    if divider:
+        timing = divider_run(env, ic, band, centre)
+        params["dco"]["realised_gain"] = round(loop["realised_gain"], 4)
+        params["mmd"]["clock_to_output_ps"] = round(timing["clock_to_output"] * 1e12, 2)
+        figures.update({
+            "realised_gain":         loop["realised_gain"],
+            "same_cycle_khz":        loop["same_cycle_hz"] / 1e3,
+            "clock_to_output_ps":    timing["clock_to_output"] * 1e12,
+            "divider_count_errors":  timing["count_errors"],
+        })
+    table, spacing = loop["table"], loop["spacing"]
+    reach[band] = table
+    dco_params(params, reach, spacing)
+    figures.update({"loop_band": band, "reach_bands": len(reach),
+                    "dco_spacing_ps": float(np.max(np.abs(spacing))) * 1e12})
+
+    figures.update(dtc_tables(env, params, target))
+    if tdc:
+        # the sweep is placed on the defaults' thresholds, and a level that
+        # it does not cross fails the run
+        expected = [value * 1e-12 for value in params["tdc"]["thresholds_ps"]]
+        found = tdc_thresholds(env, tdc_skews(expected))
+        params["tdc"]["thresholds_ps"] = [round(value * 1e12, 3) for value in found["thresholds"]]
+        figures["tdc_step_ps"] = found["step"] * 1e12
+    schema.validate(params)
+    return params, figures

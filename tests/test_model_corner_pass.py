@@ -1,0 +1,213 @@
+# ============================================================================
+# test_model_corner_pass.py  Known answers for the model's transistor pass
+# ============================================================================
+
+import numpy as np
+import pytest
+
+from model import corner_pass
+from ustix import blocks, measure
+
+BAND_RATIO = 1.056
+FINE_RATIO = 1.18
+
+
+def bottoms(lowest=450e6):
+    return {band: lowest * BAND_RATIO**band for band in range(16)}
+
+
+# ----------------------------------------------------------------------------
+# Band selection
+# ----------------------------------------------------------------------------
+
+def test_candidates_keep_every_band_that_can_reach():
+    found = corner_pass.candidate_bands(bottoms())
+    table = bottoms()
+    assert all(table[band] <= 800e6 for band in found)
+    assert all(table[band] * corner_pass.RANGE_LIMIT >= 600e6 for band in found)
+    skipped = [band for band in range(16) if band not in found]
+    assert all(table[band] > 800e6 or table[band] * corner_pass.RANGE_LIMIT < 600e6 for band in skipped)
+    assert found == list(range(found[0], found[-1] + 1))
+
+
+def fake_sweeps(monkeypatch, fine_ratio):
+    def sweep(env, ic, name, segments):
+        return [bottoms()[band] * (fine_ratio if fine else 1.0) for band, fine in segments]
+    monkeypatch.setattr(corner_pass, "sweep", sweep)
+
+
+def test_band_tables_from_two_sweeps(monkeypatch):
+    fake_sweeps(monkeypatch, FINE_RATIO)
+    tables = corner_pass.band_tables({}, [])
+    for band, table in tables.items():
+        assert table[0] == pytest.approx(bottoms()[band])
+        assert table[blocks.FINE_TOP] == pytest.approx(FINE_RATIO * bottoms()[band])
+    reach = [band for band in range(16)
+             if bottoms()[band] <= 800e6 and FINE_RATIO * bottoms()[band] >= 600e6]
+    assert set(reach) <= set(tables)
+
+
+def test_a_fine_range_wider_than_assumed_fails(monkeypatch):
+    # a range of 1.45 lets a skipped band reach 600 MHz, which the guard must catch
+    fake_sweeps(monkeypatch, 1.45)
+    with pytest.raises(corner_pass.PassError):
+        corner_pass.band_tables({}, [])
+
+
+def test_bands_that_do_not_rise_fail(monkeypatch):
+    def sweep(env, ic, name, segments):
+        return [700e6 - 1e6 * band for band, _ in segments]
+    monkeypatch.setattr(corner_pass, "sweep", sweep)
+    with pytest.raises(corner_pass.PassError):
+        corner_pass.band_tables({}, [])
+
+
+def test_centre_code_on_the_line():
+    table = {0: 660e6, blocks.FINE_TOP: 780e6}
+    assert corner_pass.centre_code(table, 720e6) == round(60 / 120 * blocks.FINE_TOP)
+    assert corner_pass.centre_code(table, 650e6) == blocks.GAIN_SWING
+
+
+# ----------------------------------------------------------------------------
+# Gain and divider timing from known edges
+# ----------------------------------------------------------------------------
+
+def ring_edges(codes, start, same_hz, next_hz, centre, base=730e6):
+    """P0 edges of a ring whose frequency follows the codes with two lags."""
+    period = corner_pass.PERIOD
+    bounds = [0.0] + [start + index * period for index in range(len(codes) + 1)]
+    frequencies = [base] + [base + same_hz * (code - centre)
+                            + next_hz * ((codes[index - 1] if index else centre) - centre)
+                            for index, code in enumerate(codes)]
+    edges, phase = [], 0.0
+    for low, high, frequency in zip(bounds[:-1], bounds[1:], frequencies):
+        cycles = np.arange(np.ceil(phase), phase + (high - low) * frequency)
+        edges += list(low + (cycles - phase) / frequency)
+        phase += (high - low) * frequency
+    return np.array(edges)
+
+
+@pytest.mark.parametrize("same_hz, next_hz", [(110e3, 5e3), (80e3, 30e3)])
+def test_fine_gain_separates_the_lags(same_hz, next_hz):
+    centre = 512
+    codes = blocks.gain_codes(centre)
+    start = 20e-9
+    edges = ring_edges(codes, start, same_hz, next_hz, centre)
+    found = corner_pass.fine_gain(edges, codes, start, centre)
+    # the phase between edges is interpolated linearly, so a step in the
+    # middle of a cycle, which no ring makes, reads a few percent low
+    assert found["same_cycle_hz"] == pytest.approx(same_hz, rel=0.1)
+    assert found["next_cycle_hz"] == pytest.approx(next_hz, abs=0.1 * same_hz)
+
+
+def test_fine_gain_of_the_wrong_sign_fails():
+    codes = blocks.gain_codes(512)
+    edges = ring_edges(codes, 20e-9, -110e3, 0.0, 512)
+    with pytest.raises(corner_pass.PassError):
+        corner_pass.fine_gain(edges, codes, 20e-9, 512)
+
+
+def divider_edges(delay, modulus=corner_pass.DIVIDER_M, frequency=730e6, slip=None):
+    """P0 edges and DIV edges every modulus P0 edges, delay after their P0 edge."""
+    p0 = np.arange(0.0, corner_pass.DIVIDER_STOP, 1 / frequency)
+    div, index = [], 3
+    while index < p0.size:
+        div.append(p0[index] + delay)
+        index += modulus + (1 if slip is not None and len(div) == slip else 0)
+    return p0, np.array(div)
+
+
+@pytest.mark.parametrize("delay", [180e-12, 260e-12])
+def test_divider_clock_to_output_and_counts(delay):
+    p0, div = divider_edges(delay)
+    found = corner_pass.divider_timing(p0, div, corner_pass.DIVIDER_M)
+    assert found["clock_to_output"] == pytest.approx(delay, abs=1e-13)
+    assert found["count_errors"] == 0
+
+
+def test_divider_count_error_is_caught():
+    p0, div = divider_edges(200e-12, slip=3)
+    assert corner_pass.divider_timing(p0, div, corner_pass.DIVIDER_M)["count_errors"] == 1
+    p0, div = divider_edges(200e-12, modulus=corner_pass.DIVIDER_M + 1, frequency=900e6)
+    assert corner_pass.divider_timing(p0, div, corner_pass.DIVIDER_M)["count_errors"] >= 2
+
+
+def test_divider_with_too_few_cycles_fails():
+    p0, div = divider_edges(200e-12)
+    with pytest.raises(corner_pass.PassError):
+        corner_pass.divider_timing(p0, div[div < corner_pass.DIVIDER_FROM + 15e-9], corner_pass.DIVIDER_M)
+
+
+def test_schedule_steps_fine_once_a_reference_period():
+    schedule, codes, start, stop = corner_pass.loop_band_schedule(13, 600)
+    steps = [(time, entry["fine"]) for time, entry in schedule if time >= start]
+    assert [code for _, code in steps] == codes
+    assert np.allclose(np.diff([time for time, _ in steps]), corner_pass.PERIOD)
+    assert stop == pytest.approx(start + len(codes) * corner_pass.PERIOD)
+    holds = [entry["fine"] for time, entry in schedule if time < start][:len(corner_pass.HOLD_CODES)]
+    assert holds == list(corner_pass.HOLD_CODES)
+
+
+# ----------------------------------------------------------------------------
+# Divider deck
+# ----------------------------------------------------------------------------
+
+def test_divider_replaces_its_stand_in(tmp_path):
+    env = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice", "vdd": 1.8}
+    lines = corner_pass.divider_deck(env)
+    assert "Xrx_mmd VDD VSS P0 rx_mmd phase_rx" not in lines
+    assert any(line.startswith("Xmmd VDD VSS P0 m3 m2 m1 m0 HOLD DIV mmd") for line in lines)
+    assert sum(line.startswith("Xtop ") and " m0_d start" in line for line in lines) == 1
+
+
+def test_divider_deck_without_its_stand_in_fails(monkeypatch):
+    monkeypatch.setattr(blocks, "dco_top", lambda env: ["Xtop VDD VDDL 0 start"])
+    with pytest.raises(corner_pass.PassError):
+        corner_pass.divider_deck({})
+
+
+# ----------------------------------------------------------------------------
+# TDC sweep
+# ----------------------------------------------------------------------------
+
+def test_skews_pass_the_outer_thresholds():
+    expected = list(np.linspace(-200e-12, 210e-12, 14))
+    skews = corner_pass.tdc_skews(expected)
+    assert skews[0] == skews[1] and np.all(np.diff(skews[1:]) > 0)
+    assert skews[1] <= -210e-12 - corner_pass.TDC_MARGIN + 1e-15
+    assert skews[-1] >= 210e-12 + corner_pass.TDC_MARGIN - 1e-15
+    assert np.max(np.diff(skews[1:])) <= corner_pass.TDC_GRID + 1e-15
+
+
+def tdc_record(skews, thresholds, vdd=1.8):
+    """REF and FB edges a reference period apart, and Q levels that follow the count."""
+    period, first, step = corner_pass.PERIOD, 3e-9, 10e-12
+    time = np.arange(0.0, first + (len(skews) + 1) * period, step)
+    ref = np.where((time - first) % period < 0.5 * period, vdd, 0.0) * (time >= first)
+    fb = np.zeros_like(time)
+    q = np.zeros((14, time.size))
+    for cycle, skew in enumerate(skews):
+        edge = first + cycle * period + skew
+        fb[(time >= edge) & (time < edge + 4e-9)] = vdd
+        count = int(np.sum(skew >= np.asarray(thresholds)))
+        for bit in range(count):
+            q[bit][(time >= edge + 1e-9) & (time < edge + period)] = vdd
+    data = {"time": time, "v(ref)": ref, "v(fb)": fb}
+    data.update({f"v(q{bit})": q[bit] for bit in range(14)})
+    return data
+
+
+@pytest.mark.parametrize("tdc_step", [25e-12, 45e-12])
+def test_tdc_thresholds_and_step_from_a_known_sweep(tdc_step):
+    thresholds = (np.arange(14) - 6.5) * tdc_step + 5e-12
+    skews = corner_pass.tdc_skews(list(thresholds))
+    found = corner_pass.tdc_read(tdc_record(skews, thresholds), 1.8)
+    assert np.allclose(found["thresholds"], thresholds, atol=corner_pass.TDC_GRID)
+    assert found["step"] == pytest.approx(tdc_step, rel=0.1)
+
+
+def test_tdc_sweep_that_misses_a_level_fails():
+    thresholds = (np.arange(14) - 6.5) * 45e-12
+    skews = corner_pass.tdc_skews(list(thresholds * 0.5))
+    with pytest.raises(measure.MeasureError):
+        corner_pass.tdc_read(tdc_record(skews, thresholds), 1.8)
