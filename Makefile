@@ -104,11 +104,15 @@ noise: all
 # Model and spur benches at the three corners, out of CI
 # ----------------------------------------------------------------------------
 
-# Their transistor passes take longer than CI's budget, so the figures that
-# they print are recorded from this target's run folders by hand
+# Their transistor passes take longer than CI's budget, so their figures
+# are recorded from this target's run folders in doc/results/model.md
+MODEL_RUN := build/signoff/ustix-model.sim.model/spec/model
+SPUR_RUN  := build/signoff/ustix-model.sim.spur/spec/spur
+
 model: all
 	-signoff sim benches/model.toml model --corner typical,slow,fast -j 3
 	-signoff sim benches/model.toml spur --corner typical,slow,fast -j 3
+	$(PY) benches/model_results.py doc/results/model.md "Model bench=$(MODEL_RUN)" "Spur bench=$(SPUR_RUN)"
 
 clean:
 	rm -rf build

@@ -406,13 +406,12 @@ def report(figures):
 # Benches
 # ----------------------------------------------------------------------------
 
-def model_bench(env, every_corner=False):
+def model_bench(env):
     workdir = env["dir"] / "model"
-    # Jitter is judged at the typical corner only, so in CI only there does
-    # the bench run the noise pass and the jitter runs; the other corners
-    # keep the noise bench's typical figures for their response and start
-    # runs. make model runs both at every corner.
-    typical = env["corner"] == "typical" or every_corner
+    # Jitter is judged at the typical corner only, so only there does the
+    # bench run the noise pass and the jitter runs; the other corners keep
+    # the noise bench's typical figures for their response and start runs.
+    typical = env["corner"] == "typical"
     params, defaults, figures = corner_params(env, divider=True, tdc=True, temperatures=True,
                                               noise_pass=typical)
     figures["pass_cpu_s"] = children_cpu()
@@ -447,10 +446,10 @@ def spur_bench(env):
 def main(argv):
     started = time.time()
     mode = argv[1] if len(argv) > 1 else "model"
-    if mode not in ("model", "model-long", "spur"):
+    if mode not in ("model", "spur"):
         raise BenchError(f"unknown mode {mode!r}")
     env = environment()
-    figures = spur_bench(env) if mode == "spur" else model_bench(env, every_corner=mode == "model-long")
+    figures = model_bench(env) if mode == "model" else spur_bench(env)
     figures["assertion_failures"] = sum(ASSERTIONS)
     figures["cpu_s"] = children_cpu()
     figures["wall_s"] = time.time() - started
