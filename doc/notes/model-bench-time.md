@@ -41,7 +41,7 @@ The benches no longer call the loop bench's pass. Their own pass (model/corner_p
 
 The second band sweep checks that the lowest band that it reads falls short of 600 MHz at FINE 1023, and fails otherwise, so a band that could reach the range is never skipped. The realised gain is measured on the bias and DCO with their phase loads, because the loop's realised gain is the DCO's own (note on the loop's realised gain); the divider gets a run of its own, which needs dynamic gmin stepping in its operating point (about 55 CPU seconds). The TDC sweep is placed on the thresholds of the model's typical figures for the corner, and a level that it does not cross fails the run. Over the old span, the 250 ps largest step took the sweep from 289 to 206 CPU seconds. Eleven of the fourteen thresholds stayed within 0.7 ps, and three moved by about one 15 ps grid step (-118.3 to -104.9, -29.6 to -14.2 and 136.3 to 121.9 ps), which is the size of the flops' memory (note on the TDC flop memory); the fitted step went from 33.32 to 32.87 ps.
 
-On the DTC run the grid took the run from 28,470 to 10,822 time points and from 609 to 300 CPU seconds, but it moved the small bit weights by up to 0.3 ps: 0.99, 2.15 and 4.78 ps for the three lowest bits against 1.28, 2.39 and 4.63 ps, and the INL of the fine table from 0.58 to 0.92 ps. No run with a finer step was made to tell which of the two is nearer the truth, so the difference is taken as the numerical error of the bit-weight run. The spur bench's verdict does not depend on it, with 15 dB or more of margin at each corner run.
+On the DTC run the grid took the run from 28,470 to 10,822 time points and from 609 to 300 CPU seconds, but it moved the small bit weights by up to 0.3 ps: 0.99, 2.15 and 4.78 ps for the three lowest bits against 1.28, 2.39 and 4.63 ps, and the INL of the fine table from 0.58 to 0.92 ps. A scratch run of the new deck with a 5 ps largest step in place of 20 ps (334 CPU seconds, 19,526 time points) gave 1.16, 2.31 and 4.77 ps for those bits, an INL of 0.81 ps and a superposition error of 3.59 ps. Every bit weight of both decks lies within 0.3 ps of it, so the difference is the numerical error of the bit-weight run, and the grid removes the wasted steps without moving the figures beyond it. A 5 ps largest step would cost about a tenth more CPU time for a smaller error. The spur bench's verdict does not depend on it, with 15 dB or more of margin at each corner run.
 
 Jitter is judged at the typical corner only, so only there does the model bench run the noise pass and the jitter runs. The slow and fast corners run their starts, response runs and drift run with the noise bench's typical figures (-89.41 dBc/Hz white at 1 MHz, flicker corner 4.78 MHz, TDC 0.199 ps and reference 0.072 ps rms), which replace the plan's budget of -95 dBc/Hz and 300 kHz there.
 
@@ -53,6 +53,7 @@ The runs below were made on commit d9ad353 (schematic, one bench at a time with 
 |---|---|---:|---:|
 | `signoff sim signoff/ustix.toml model --corner typical -j 1` | bandwidth 4.98 MHz, peaking 1.64 dB, lock 15.9 us, monitor 0.0039%, jitter 29.1 ps (30.6 ps without dither), drift 19 lock losses, 125 assertion failures | 1,218 s | 1,682 s |
 | `signoff sim benches/model.toml model --corner slow -j 1` | bandwidth 4.10 MHz, peaking 1.81 dB, lock 18.2 us, monitor 0.00073%, drift 9 lock losses, no assertion failure | 644 s | 690 s |
+| `signoff sim benches/model.toml model --corner fast -j 1` | bandwidth 4.32 MHz, peaking 1.76 dB, lock 16.8 us, monitor 0.0041%, drift 6 lock losses, 1 assertion failure (LOCK's own check in the start at FCW 6.01) | 727 s | 773 s |
 | `signoff sim signoff/ustix.toml spur --corner typical --samples 0 -j 1` | -52.82 dBc at fraction 2^-10 | 506 s | 628 s |
 | `signoff sim signoff/ustix.toml spur --corner slow --samples 0 -j 1` | -47.93 dBc at fraction 1 - 2^-10 | 418 s | 532 s |
 | `signoff sim benches/model.toml spur --corner fast --samples 0 -j 1` | -54.81 dBc at fraction 0.5 + 2^-10 | 579 s | 696 s |
@@ -62,7 +63,7 @@ Under mismatch sample 1 the band set of the typical corner tops out at 764.77 MH
 
 In the typical model run the pass took 1,218 CPU seconds, of which the noise pass took about 240, and the Icarus runs 463. By wall time the transistor runs split as follows: band sweeps 3.9 minutes, the loop's band 3.7, the divider run 2.9, the DTC run 5.9, the TDC sweep 2.5, the three temperatures 1.1 and the noise pass 4.9.
 
-The model bench now takes 11.5 CPU minutes at the slow corner, within its budget of 15, but about 28 at the typical corner, where the noise pass and the jitter runs are made. The spur bench takes 9 to 12 CPU minutes a run against 5, and sign-off would run it eight times. The DTC run is the largest single cost in both benches, followed by the band sweeps in the spur bench and by the noise pass and the jitter runs at the typical corner in the model bench. Because the spur bench misses its budget at every corner and the model bench at the typical corner, both stay in their own configuration, run by `make model`, which now writes their figures to the results file of the model and spur benches.
+The model bench now takes 11.5 and 12.9 CPU minutes at the slow and fast corners, within its budget of 15, but about 28 at the typical corner, where the noise pass and the jitter runs are made. The spur bench takes 9 to 12 CPU minutes a run against 5, and sign-off would run it eight times. The DTC run is the largest single cost in both benches, followed by the band sweeps in the spur bench and by the noise pass and the jitter runs at the typical corner in the model bench. Because the spur bench misses its budget at every corner and the model bench at the typical corner, both stay in their own configuration, run by `make model`, which now writes their figures to the results file of the model and spur benches.
 
 The next cuts are the DTC run's tolerances and time step, which the DTC bench's own study of its run time is settling, and a band sweep that reads only the bands near the one picked, once the band ratio of every corner is known well enough to place it.
 
