@@ -4,7 +4,7 @@
 
 The model bench's drift run starts cold at -40 C at FCW 7 + 2^-10, holds for 30 µs, ramps the die to 125 C over 200 µs, holds 10 µs and ramps back to -40 C over 200 µs. At the typical corner it lost lock 18 times, FINE ran from rail to rail and the sequencer visited 11 bands (model, DCO bands from the trimmed pass at the typical corner, schematic, with the temperature ratio of the note on DCO drift over temperature). During the sweep the LMS also moved G away from its ideal (from 721 to 790 and from 858 to 914 against 584), which the model's assertions count.
 
-With the benches' own transistor pass (commit d9ad353, schematic) the run lost lock 19 times at the typical corner, with FINE again from rail to rail over 11 bands, and 9 times at the slow corner over 5 bands.
+With the benches' own transistor pass (commit d9ad353, schematic) the run lost lock 19 times at the typical corner, with FINE again from rail to rail over 11 bands, 9 times at the slow corner over 5 bands and 6 times at the fast corner over 8 bands.
 
 ## 2. Cause
 
