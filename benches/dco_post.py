@@ -138,6 +138,14 @@ def read_dac(path):
     return table["v(xdut.vbp)"]
 
 
+def dac_reversals(vbp):
+    """FINE codes from which one code up fails to lower VBP, where the DAC is not monotonic."""
+    vbp = np.asarray(vbp, dtype=float)
+    if vbp.size != CODES:
+        raise MeasureError(f"the DAC sweep holds {vbp.size} codes, {CODES} expected")
+    return int(np.count_nonzero(np.diff(vbp) >= 0))
+
+
 def band_table(points):
     """(low, high) for each band in order, from {band: {code: frequency}}."""
     bands = []
@@ -422,6 +430,7 @@ def main():
 
     figures = [
         ("f_lowest_mhz",            min(lows) / 1e6),
+        ("dac_reversals",           dac_reversals(vbp)),
         ("f_highest_mhz",           max(high for _, high in bands) / 1e6),
         ("overlap_min_pct",         band_overlap_pct(bands)),
         ("fine_step_max_khz",       step / 1e3),

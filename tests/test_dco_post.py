@@ -123,6 +123,21 @@ def linear_bias(extra=None):
     return vbp
 
 
+def test_dac_reversals_count_codes_that_fail_to_lower_vbp():
+    assert dco_post.dac_reversals(linear_bias()) == 0
+    vbp = linear_bias()
+    vbp[512:] += 60e-6
+    assert dco_post.dac_reversals(vbp) == 1
+    vbp[700] = vbp[699]
+    assert dco_post.dac_reversals(vbp) == 2
+    assert dco_post.dac_reversals(linear_bias()[::-1]) == 1023
+
+
+def test_dac_reversals_refuse_a_short_sweep():
+    with pytest.raises(MeasureError, match="1024 expected"):
+        dco_post.dac_reversals(linear_bias()[:1000])
+
+
 def test_fine_step_of_a_straight_dac():
     vbp = linear_bias()
     codes = [0, 512, 1023]

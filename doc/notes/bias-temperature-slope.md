@@ -30,3 +30,23 @@ The third core was built with the DCO's base current raised to 300 uA and its DA
 | fast, 1.89 V, -40 C | about 979 MHz (FINE 0 and 1023 at 912.9 and 1045.4 MHz) | band 1 starts at 741.9 MHz, so the low end misses 600 MHz |
 
 At the slow process the drift from -40 to 125 C at fixed codes was about 6%, against the first cut's 2.2 times, but the core current now falls about 10% at the slow process and rises about 10% at the fast one, where the constant-gm core did the opposite. The band set spans about 2.1 to 1 at each corner while the process alone now spreads the ring by about 2.2 to 1, so no choice of base current covers 600 to 800 MHz at the slow and fast corners together. The change was withdrawn and the first cut's core stays. A core that tracks the process like the constant-gm core but not the temperature, or a band set of about 3 to 1, is needed before the drift rule can be met.
+
+## 5. Second attempt: a band set of about 3 to 1
+
+The third core's current is flat over temperature but spreads the ring by about 2.2 to 1 with the process, so the second attempt kept that core and widened the band set instead. The base current went to 400 uA and the DAC full scale to 128 uA (ratio 0.32, as before), so that band 15 at FINE 1023 still reaches 800 MHz at slow, 1.71 V, -40 C, and the band bank's MIM units went from 1.25 x 1.25 to 2 x 2 um, which put band 0 at FINE 0 below 600 MHz at the fast process. The DAC cascodes stayed on VBN, and the filters of the note on the DCO's bias noise were in place. A scratch deck of the schematic gave band 0 at FINE 0 and band 15 at FINE 1023 at each corner first (369.7 to 1172.9 MHz at typical, 531.4 to 1487.8 MHz at the fast corner, 459.5 to 1224.8 MHz at fast, 1.71 V, 125 C, and a top of 885.6 MHz at slow, 1.71 V, -40 C). The DCO testbench was then run at both crossings (`signoff sim signoff/ustix.toml dco --corner slow --at temp=-40` and `--corner fast --at temp=125 --at vdd=1.71`, schematic), with the results given in the table below.
+
+| Figure | Slow, 1.71 V, -40 C | Fast, 1.71 V, 125 C | Limit |
+|---|---|---|---|
+| Lowest frequency | 229.8 MHz | 454.3 MHz | at most 600 MHz |
+| Highest frequency | 869.9 MHz | 1219.4 MHz | at least 800 MHz |
+| Least band overlap | -46.9% | -18.3% | at least 10% |
+| Largest FINE step | 96.2 kHz | 82.4 kHz | at most 200 kHz |
+| Least FINE range (`dco.tune_min_pct`) | 9.2% | 7.4% | |
+| Band 8, FINE 512 | 395.6 MHz | 705.1 MHz | |
+| Power at 800 MHz | 2.61 mW | 4.43 mW | |
+
+For the first time both crossings reach 600 and 800 MHz, but the bands leave gaps. At slow and cold, band 12 ends at 599 MHz and band 13 starts at 608 MHz, and the gaps widen towards band 15. The bank's capacitance is linear in the band code, so the step from one band to the next grew from 5.2% at the bottom to 13.5% between bands 13 and 14 at slow and cold, while the least FINE range was 9.2% there and 7.4% at fast and hot. Bridging a 13.5% step with 10% overlap takes a FINE range of about 15%. The FINE range at the fast corner runs about twice that at slow and cold (17.9% against 9.2% in the runs of the first cut and of this attempt), so it would be near 30%, which by estimate puts the largest FINE step near 800 MHz above 200 kHz. The testbenches at the three corners were not run on this attempt, since the crossings already miss the overlap row, and the change was withdrawn.
+
+## 6. Conclusion
+
+Neither lever alone is enough. A core flat over temperature leaves the process spread of about 2.2 to 1, and a band set wide enough to take it needs band steps closer to uniform in frequency than a binary bank gives, or a FINE range that tracks the band. A core whose current rises at the slow process and falls at the fast one, by about the ring's own spread at a fixed current, would let the present band set stand. None of these was built. The filters of the note on the DCO's bias noise stay on the first cut's constant-gm core, and the crossing rows stay open.
