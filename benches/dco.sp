@@ -164,9 +164,12 @@ destroy all
 * Each run lasts 9.3 cycles of the frequency expected from the runs before it,
 * at 50 steps a cycle. The ring and its bias settle to 0.2% in about four
 * cycles from the initial condition, so the post script skips four edges.
-* freq holds FINE 0 and 1023 of each band in slots 0 and 2 of three.
+* freq holds FINE 0 and 1023 of each band in slots 0 and 2 of three. The
+* first run lasts 9.3 cycles of 150 MHz, below band 0 at the slow process
+* and -40 C, so that it holds the eight rising edges that its measures need
+* there too. No run takes a longer step than 50 a cycle of 350 MHz.
 let freq = vector(48)*0
-let expected = 350e6
+let expected = 150e6
 let band_number = 0
 while band_number < 16
   let first = 3*band_number
@@ -188,7 +191,11 @@ while band_number < 16
       end
     end
     let tstop = 9.3/expected
-    let tmax = 1/(50*expected)
+    let rate = expected
+    if rate < 350e6
+      let rate = 350e6
+    end
+    let tmax = 1/(50*rate)
     alter vfine dc = $&code
     tran $&tmax $&tstop 0 $&tmax
     set band_label = $&band_number

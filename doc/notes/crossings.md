@@ -75,3 +75,20 @@ At the slow-cold crossing the band set misses the output range by a wide margin,
 The bias generator started from both supply ramps at the slow-cold crossing and delivered 23.0 uA on each output, against 40.0 uA at the typical corner (`signoff sim signoff/ustix.toml bias --corner slow --at temp=-40`). At the fast-hot crossing it delivered 86.2 uA and drew 377 uW (`signoff sim signoff/ustix.toml bias --corner fast --at temp=125 --at vdd=1.71`), so the starve current spans 3.7 to 1 between the two crossings.
 
 The DCO's band rows at both crossings are rows of the project's configuration (`dco_*_slow_cold` and `dco_*_fast_hot`), and they stand on the pending list because the design misses them. A bias core that kept the frequency flat over temperature was built and withdrawn (note on the bias current slope over temperature).
+
+### 3.1 With the bias filters
+
+The DCO testbench was run again at both crossings once the filters were in the DCO (commit 844b603), with the testbench's first run lengthened so that it measures band 0 below 300 MHz (`signoff sim signoff/ustix.toml dco --corner slow --at temp=-40` and `--corner fast --at temp=125 --at vdd=1.71`, schematic). Its figures are given in the table below. At slow and cold no band reaches 600 MHz, so the post script stopped at its run near 800 MHz and the figures were read from the run's waveforms with the post script's own functions.
+
+| Figure | Slow, 1.71 V, -40 °C | Fast, 1.71 V, 125 °C | Limit |
+|---|---|---|---|
+| Lowest frequency | 199.5 MHz | 717.4 MHz | at most 600 MHz |
+| Highest frequency | 510.0 MHz | 1228.7 MHz | at least 800 MHz |
+| Least band overlap | 56.7% | 48.0% | at least 10% |
+| Largest FINE step | none in 600 to 800 MHz | 91.1 kHz | at most 200 kHz |
+| Band 8, FINE 512 | 306.1 MHz | 939.3 MHz | |
+| Least DAC source voltage | 54.8 mV | 212.7 mV | |
+| Bias noise at 1 and 10 MHz | 4.72e-14 and 1.11e-14 /Hz | 7.93e-15 and 1.91e-15 /Hz | |
+| ngspice analysis time | 1,030 s | 1,096 s | |
+
+The band set misses the low end at fast and hot and the high end at slow and cold, as before the filters. Band 8 at FINE 512 moves from 306.1 to 939.3 MHz between the crossings, a ratio of 3.1.
