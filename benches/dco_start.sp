@@ -68,7 +68,7 @@ destroy all
 * The same codes from the operating point, with the supply steady, give the
 * frequency that the start-up must reach.
 alter vsteady dc = 1
-tran 50p 25n 0 50p
+tran 50p 40n 0 50p
 wrdata settled.dat v(p0) v(vdd) v(resetb)
 rusage time
 .endc

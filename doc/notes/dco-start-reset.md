@@ -17,3 +17,9 @@ The results of the start-up testbench are given in the table below (`signoff sim
 | Corner | Start after release | Settled frequency | Error at the end |
 |---|---|---|---|
 | typical | 374 ns | 571.6 MHz | +0.10% |
+| slow, 1.71 V, 125 C | 421 ns | 540.2 MHz | +0.33% |
+| fast, 1.89 V, -40 C | 396 ns | 610.7 MHz | +0.09% |
+| slow, 1.71 V, -40 C | 523 ns | 305.8 MHz | +0.35% |
+| fast, 1.71 V, 125 C | 168 ns | 927.4 MHz | +0.18% |
+
+The crossings were run with `--at temp=-40` and `--at temp=125 --at vdd=1.71`. The settled run first lasted 25 ns, which at slow and cold held too few edges after settling, so it now lasts 40 ns. Only the slow and cold row comes from the 40 ns version, and the other rows from the 25 ns one.
