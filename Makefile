@@ -106,11 +106,11 @@ noise: all
 
 # Their transistor passes take longer than CI's budget, so their figures
 # are recorded from this target's run folders in doc/results/model.md
-MODEL_RUN := build/signoff/ustix-model.sim.model/spec/model
+MODEL_RUN := build/signoff/ustix.sim.model/spec/model
 SPUR_RUN  := build/signoff/ustix-model.sim.spur/spec/spur
 
 model: all
-	-signoff sim benches/model.toml model --corner typical,slow,fast -j 3
+	-signoff sim signoff/ustix.toml model --corner typical,slow,fast -j 3
 	-signoff sim benches/model.toml spur --corner typical,slow,fast -j 3
 	$(PY) benches/model_results.py doc/results/model.md "Model bench=$(MODEL_RUN)" "Spur bench=$(SPUR_RUN)"
 

@@ -6,6 +6,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -108,10 +109,14 @@ def fatal(line):
             or "timestep too small" in text or "could not find" in text)
 
 
-def ngspice(env, name, lines):
+def spiceinit(env):
     init = env["dir"] / ".spiceinit"
     if not init.exists():
         init.write_text("\n".join(SPICEINIT) + "\n")
+
+
+def ngspice(env, name, lines):
+    spiceinit(env)
     path = env["dir"] / f"{name}.sp"
     log = env["dir"] / f"{name}.log"
     path.write_text("\n".join(lines) + "\n")
@@ -768,6 +773,12 @@ def run_pass(env, target, parts=PARTS):
         raise BenchError("the top-level part needs the DCO part")
     result = {"parts": tuple(parts), "target": target}
 
+    # the TDC run needs nothing from the others, so it runs beside them;
+    # the settings file is written first, so no run reads it half written
+    spiceinit(env)
+    pool = ThreadPoolExecutor(max_workers=1)
+    tdc = pool.submit(tdc_run, env) if "tdc" in parts else None
+
     if "dco" in parts:
         tables, spacing, band = dco_run(env, dco_state(env, MIDDLE_BAND, MIDDLE_FINE), target)
         result.update(tables=tables, spacing=spacing, band=band,
@@ -794,8 +805,9 @@ def run_pass(env, target, parts=PARTS):
         delay = result["top"]["clock_to_output"] if "top" in result else None
         result["dtc"] = dtc_run(env, target, delay)
 
-    if "tdc" in parts:
-        result["tdc"] = tdc_run(env)
+    if tdc is not None:
+        result["tdc"] = tdc.result()
+    pool.shutdown()
 
     result["params"] = parameters(env["corner"], result)
     return result
