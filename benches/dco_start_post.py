@@ -3,7 +3,6 @@
 # ============================================================================
 
 import math
-import os
 import sys
 from pathlib import Path
 
@@ -11,6 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
+from ustix import post  # noqa: E402
 from ustix.measure import MeasureError, crossings, read_wrdata  # noqa: E402
 
 SETTLE_EDGES = 4
@@ -86,21 +86,17 @@ def start_figures(start, settled):
     }
 
 
-def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise MeasureError("SIGNOFF_DIR is not set")
-    folder = Path(folder)
-    figures = start_figures(read_wrdata(folder / "start.dat"), read_wrdata(folder / "settled.dat"))
-    for name, value in figures.items():
+def figures(folder):
+    found = start_figures(read_wrdata(folder / "start.dat"), read_wrdata(folder / "settled.dat"))
+    for name, value in found.items():
         if not math.isfinite(value):
             raise MeasureError(f"{name} is not finite")
-        print(f"{name} = {value:.6g}")
+    return found
+
+
+def main():
+    return post.run("dco_start_post", figures)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as error:
-        print(f"dco_start_post: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(main())

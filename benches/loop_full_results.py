@@ -3,34 +3,20 @@
 # loop_full_results.py  Results table of the whole transistor settle
 # ============================================================================
 
-import re
 import subprocess
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from ustix import post  # noqa: E402
+
 CORNERS = ("typical", "slow", "fast")
-FIGURE = re.compile(r"^([a-z_0-9]+) = ([-+0-9.eE]+|nan|inf)$")
-
-
-def corner_lines(folder):
-    log = Path(folder) / "command.log"
-    if not log.is_file():
-        return {}, ["no command.log: the corner did not run"]
-    figures, failures = {}, []
-    for line in log.read_text(errors="replace").splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            figures[match.group(1)] = match.group(2)
-        elif "failed" in line or "no value" in line or "Error" in line:
-            failures.append(line.strip())
-    if not figures and not failures:
-        failures.append("the bench printed no figure")
-    return figures, failures
 
 
 def main(run_root, output):
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
-    results = {corner: corner_lines(Path(run_root) / corner) for corner in CORNERS}
+    results = {corner: post.command_figures(Path(run_root) / corner) for corner in CORNERS}
     names = []
     for figures, _ in results.values():
         names += [name for name in figures if name not in names]

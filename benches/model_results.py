@@ -3,31 +3,15 @@
 # model_results.py  Results tables of the model and spur benches
 # ============================================================================
 
-import re
 import subprocess
 import sys
 from pathlib import Path
 
-FIGURE = re.compile(r"^([a-z_0-9]+) = ([-+0-9.eE]+|nan|inf)$")
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from ustix import post  # noqa: E402
+
 ORDER  = ("typical", "slow", "fast")
-
-
-def run_lines(folder):
-    log = Path(folder) / "command.log"
-    if not log.is_file():
-        return {}, ["no command.log: the run did not start"]
-    figures, failures = {}, []
-    for line in log.read_text(errors="replace").splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            figures[match.group(1)] = match.group(2)
-        elif line.startswith("note:"):
-            continue
-        elif "failed" in line or "no value" in line or "Error" in line:
-            failures.append(line.strip())
-    if not figures and not failures:
-        failures.append("the bench printed no figure")
-    return figures, failures
 
 
 def runs(root):
@@ -41,7 +25,7 @@ def table(title, number, root):
     folders = runs(root)
     if not folders:
         return [f"## {number}. {title}", "", f"No run folder was found under `{root}`.", ""], 1
-    results = {folder.name: run_lines(folder) for folder in folders}
+    results = {folder.name: post.command_figures(folder) for folder in folders}
     names = []
     for figures, _ in results.values():
         names += [name for name in figures if name not in names]

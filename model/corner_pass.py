@@ -237,50 +237,7 @@ def tdc_skews(expected):
 
 def tdc_thresholds(env, skews):
     """Thresholds and step of the TDC from a skew sweep at its pins, as in the loop's pass."""
-    period = PERIOD
-    first = 3e-9
-    lines = ["* TDC skew sweep", f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}",
-             "Vdut VDDT 0 {vdd}", "Vlog VDDL 0 {vdd}",
-             f"Vref REFS 0 PULSE(0 {{vdd}} {first - 0.5 * blocks.REF_EDGE:.6e} {blocks.REF_EDGE:.3e} "
-             f"{blocks.REF_EDGE:.3e} {0.5 * period - blocks.REF_EDGE:.6e} {period:.6e})",
-             "Rref REFS REF 50"]
-    # FB is placed through its kit buffer, whose delay the pin crossing absorbs
-    points = ["0 0"]
-    for cycle, skew in enumerate(skews):
-        edge = first + cycle * period + skew - 90e-12
-        points.append(f"{edge - 50e-12:.6e} 0 {edge + 50e-12:.6e} {{vdd}}")
-        points.append(f"{edge + blocks.TDC_HIGH - 50e-12:.6e} {{vdd}} {edge + blocks.TDC_HIGH + 50e-12:.6e} 0")
-    lines.append("Vfb FBS 0 PWL(" + " ".join(points) + ")")
-    lines += ["Xfbuf FBS 0 0 VDDL VDDL FB sky130_fd_sc_hd__buf_2",
-              "Xdut VDDT 0 REF FB " + " ".join(f"Q{bit}" for bit in range(13, -1, -1)) + " CKR tdc"]
-    lines += [f"Xl{bit} Q{bit} 0 0 VDDL VDDL L{bit} sky130_fd_sc_hd__buf_2" for bit in range(14)]
-    lines += [f"Cw_q{bit} Q{bit} 0 5f" for bit in range(14)]
-    lines += ["Xlck CKR 0 0 VDDL VDDL LCK sky130_fd_sc_hd__clkbuf_4", "Cw_ckr CKR 0 20f"]
-    saved = ["v(ref)", "v(fb)"] + [f"v(q{bit})" for bit in range(14)]
-    lines += [".save " + " ".join(saved)]
-    lines += blocks.transient(first + len(skews) * period, TDC_STEP, options="klu bypass=1")
-    lines += blocks.control(["run", "wrdata tdc.dat " + " ".join(saved)])
-    blocks.ngspice(env, "tdc", lines)
-    data = blocks.written(env, "tdc", saved)
-    return tdc_read(data, env["vdd"])
-
-
-def tdc_read(data, vdd):
-    """Thresholds from the skew at the pins and the count read after each FB edge."""
-    level = vdd / 2
-    reference = measure.crossings(data["time"], data["v(ref)"], level)
-    feedback = measure.crossings(data["time"], data["v(fb)"], level)
-    feedback = feedback[feedback + blocks.TDC_READ < data["time"][-1]][1:]
-    skews = measure.phase_error(reference, feedback)
-    reads = feedback[(feedback >= reference[0]) & (feedback <= reference[-1])] + blocks.TDC_READ
-    counts = np.zeros(reads.size, dtype=int)
-    for bit in range(blocks.TDC_LEVELS):
-        counts += np.interp(reads, data["time"], data[f"v(q{bit})"]) > level
-    thresholds = measure.skew_thresholds(skews, counts, blocks.TDC_LEVELS)
-    step = measure.fitted_gain(np.arange(blocks.TDC_LEVELS), thresholds)
-    if step <= 0:
-        raise PassError(f"the TDC step is not positive ({step:.3e} s)")
-    return {"thresholds": thresholds, "step": step}
+    return blocks.tdc_sweep(env, skews, TDC_STEP)
 
 
 # ----------------------------------------------------------------------------

@@ -19,6 +19,7 @@ dco_post = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(dco_post)
 
 from ustix.measure import MeasureError  # noqa: E402
+from tables import write_table  # noqa: E402
 
 VDD = 1.8
 
@@ -40,14 +41,6 @@ def ring_run(frequency, cycles=10, steps=400, skew=None, current=-1e-3, vdd=VDD)
     table["v(vdd)"] = np.full_like(time, vdd)
     table["i(vdd)"] = np.full_like(time, current)
     return table
-
-
-def write_table(path, table):
-    names = list(table)
-    with open(path, "w") as handle:
-        handle.write(" ".join(names) + "\n")
-        for row in zip(*(table[name] for name in names)):
-            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
 
 
 # ----------------------------------------------------------------------------

@@ -19,6 +19,7 @@ dco_start_post = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(dco_start_post)
 
 from ustix.measure import MeasureError  # noqa: E402
+from tables import write_table  # noqa: E402
 
 VDD = 1.8
 STEP = 20e-12
@@ -49,14 +50,6 @@ def settled(frequency=600e6):
 def slow_start(settle, low=500e6, high=600e6):
     """A ring at low until settle, then at high."""
     return lambda time: np.where(time < settle, low, high)
-
-
-def write_table(path, table):
-    names = list(table)
-    with open(path, "w") as handle:
-        handle.write(" ".join(names) + "\n")
-        for row in zip(*(table[name] for name in names)):
-            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
 
 
 # ----------------------------------------------------------------------------

@@ -16,6 +16,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import mmd_post  # noqa: E402
 from ustix.measure import MeasureError, read_wrdata  # noqa: E402
+from tables import write_table  # noqa: E402
 
 VDD   = 1.8
 RAMP  = 20e-12
@@ -83,14 +84,6 @@ def divider_waveforms(moduli, period=1e-9, high=3, sync_at=None, resume=3, halt=
     table["v(vmmd)"] = np.full_like(time, VDD)
     table["i(vmmd)"] = np.full_like(time, current)
     return table
-
-
-def write_wrdata(path, table):
-    names = list(table)
-    with open(path, "w") as handle:
-        handle.write(" ".join(names) + "\n")
-        for row in zip(*(table[name] for name in names)):
-            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
 
 
 SEQUENCE = [7, 7, 7, 5, 10, 6, 9, 8, 5, 7, 6, 10, 5, 8, 9]
@@ -186,9 +179,9 @@ def test_still_divider_is_refused():
 # ----------------------------------------------------------------------------
 
 def run_folder(folder, low_current=-100e-6, high_current=-200e-6):
-    write_wrdata(folder / "mmd_low.dat",
+    write_table(folder / "mmd_low.dat",
                  divider_waveforms(SEQUENCE, period=2e-9, sync_at=9, current=low_current))
-    write_wrdata(folder / "mmd_high.dat",
+    write_table(folder / "mmd_high.dat",
                  divider_waveforms(SEQUENCE, period=1e-9, sync_at=9, current=high_current))
 
 
@@ -211,9 +204,9 @@ def test_figures_of_a_run(tmp_path):
 def test_errors_of_both_settings_add(tmp_path):
     lengths = list(SEQUENCE)
     lengths[5] += 1
-    write_wrdata(tmp_path / "mmd_low.dat",
+    write_table(tmp_path / "mmd_low.dat",
                  divider_waveforms(SEQUENCE, period=2e-9, sync_at=9, lengths=lengths))
-    write_wrdata(tmp_path / "mmd_high.dat",
+    write_table(tmp_path / "mmd_high.dat",
                  divider_waveforms(SEQUENCE, period=1e-9, sync_at=9, lengths=lengths))
     assert mmd_post.figures(tmp_path)["count_errors"] == 2
 

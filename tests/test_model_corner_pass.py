@@ -201,7 +201,7 @@ def tdc_record(skews, thresholds, vdd=1.8):
 def test_tdc_thresholds_and_step_from_a_known_sweep(tdc_step):
     thresholds = (np.arange(14) - 6.5) * tdc_step + 5e-12
     skews = corner_pass.tdc_skews(list(thresholds))
-    found = corner_pass.tdc_read(tdc_record(skews, thresholds), 1.8)
+    found = blocks.tdc_read(tdc_record(skews, thresholds), 1.8)
     assert np.allclose(found["thresholds"], thresholds, atol=corner_pass.TDC_GRID)
     assert found["step"] == pytest.approx(tdc_step, rel=0.1)
 
@@ -210,4 +210,4 @@ def test_tdc_sweep_that_misses_a_level_fails():
     thresholds = (np.arange(14) - 6.5) * 45e-12
     skews = corner_pass.tdc_skews(list(thresholds * 0.5))
     with pytest.raises(measure.MeasureError):
-        corner_pass.tdc_read(tdc_record(skews, thresholds), 1.8)
+        blocks.tdc_read(tdc_record(skews, thresholds), 1.8)

@@ -26,3 +26,20 @@ def test_missing_folder_or_failed_measurement_fails(tmp_path, monkeypatch, capsy
     captured = capsys.readouterr()
     assert captured.out == ""
     assert "no edge" in captured.err
+
+
+def test_command_figures_reads_figures_and_failures(tmp_path):
+    (tmp_path / "command.log").write_text(
+        "locked = 1\nstep_error_pct = 34.6\nnote: the DTC's coarse step errors\n"
+        "loop bench failed: no steady feedback cycle\n")
+    figures, failures = post.command_figures(tmp_path)
+    assert figures == {"locked": "1", "step_error_pct": "34.6"}
+    assert failures == ["loop bench failed: no steady feedback cycle"]
+
+
+def test_command_figures_of_a_missing_or_empty_log_fail(tmp_path):
+    figures, failures = post.command_figures(tmp_path)
+    assert figures == {} and "no command.log" in failures[0]
+    (tmp_path / "command.log").write_text("garbled\n")
+    figures, failures = post.command_figures(tmp_path)
+    assert figures == {} and failures == ["the bench printed no figure"]

@@ -711,10 +711,14 @@ def tdc_skews():
 
 
 def tdc_run(env):
-    """Thresholds and step of the TDC from a skew sweep at the pins."""
+    """Thresholds and step of the TDC from the pass's skew sweep at the pins."""
+    return tdc_sweep(env, tdc_skews(), 50e-12)
+
+
+def tdc_sweep(env, skews, step):
+    """One skew a reference cycle at the TDC's pins, step the largest time step."""
     period = 1 / F_REF
     first = 3e-9
-    skews = tdc_skews()
     lines = ["* TDC skew sweep", f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}",
              "Vdut VDDT 0 {vdd}", "Vlog VDDL 0 {vdd}",
              f"Vref REFS 0 PULSE(0 {{vdd}} {first - 0.5 * REF_EDGE:.6e} {REF_EDGE:.3e} {REF_EDGE:.3e} "
@@ -735,19 +739,22 @@ def tdc_run(env):
     saved = ["v(ref)", "v(fb)"] + [f"v(q{bit})" for bit in range(14)]
     lines += [".save " + " ".join(saved)]
     stop = first + len(skews) * period
-    lines += transient(stop, 50e-12, options="klu bypass=1")
+    lines += transient(stop, step, options="klu bypass=1")
     lines += control(["run", "wrdata tdc.dat " + " ".join(saved)])
     ngspice(env, "tdc", lines)
-    data = written(env, "tdc", saved)
+    return tdc_read(written(env, "tdc", saved), env["vdd"])
 
-    level = env["vdd"] / 2
+
+def tdc_read(data, vdd):
+    """Thresholds from the skew at the pins and the count read after each FB edge."""
+    level = vdd / 2
     reference = measure.crossings(data["time"], data["v(ref)"], level)
     feedback = measure.crossings(data["time"], data["v(fb)"], level)
     feedback = feedback[feedback + TDC_READ < data["time"][-1]][1:]
     measured = measure.phase_error(reference, feedback)
     reads = feedback[(feedback >= reference[0]) & (feedback <= reference[-1])] + TDC_READ
     counts = np.zeros(reads.size, dtype=int)
-    for bit in range(14):
+    for bit in range(TDC_LEVELS):
         counts += np.interp(reads, data["time"], data[f"v(q{bit})"]) > level
     thresholds = measure.skew_thresholds(measured, counts, TDC_LEVELS)
     step = measure.fitted_gain(np.arange(TDC_LEVELS), thresholds)
