@@ -28,16 +28,16 @@ it. "Now" marks a test or run that exists and passes in the current build.
        0.008 give 4.8 MHz and 1.7 dB by the review's own analysis; no model
        of this project has measured them yet.
      - Now: the logic-bench case ``fine_latency`` checks that FINE moves
-       exactly two CKFB edges after the TDC sample. Waits: rows
-       ``bandwidth`` and ``peaking``, whose model bench runs out of CI
-       (``make model``).
+       exactly two CKFB edges after the TDC sample; rows ``bandwidth`` and
+       ``peaking`` on the model bench in CI (5.40 MHz and 1.59 dB at
+       typical, commit fa60df6).
    * - DR-2
      - Counting divider cycles at modulus 10 leaves K uncertain by 20%.
      - high
      - K is measured in closed loop from the integral path's mean.
      - Now: the calibration measures K in closed loop; the loop bench prints
-       the DCO gain fitted at the corner. Waits: row ``bandwidth``
-       (``make model``).
+       the DCO gain fitted at the corner; row ``bandwidth`` on the model
+       bench in CI.
    * - DR-3
      - The TDC-step calibration overran a 22 ps TDC and was biased by the
        loop.
@@ -46,8 +46,8 @@ it. "Now" marks a test or run that exists and passes in the current build.
        dither correlation with FINE frozen.
      - Now: the calibration measures the TDC step with the loop closed and the
        dither subtracted; the logic-bench case ``tdc_fast`` lands within
-       5% at fast-corner parameters with no LOL. Waits: row
-       ``lock_time`` (``make model``).
+       5% at fast-corner parameters with no LOL; row ``lock_time`` on the
+       model bench in CI.
    * - DR-4
      - The DCO wanders far less than a TDC bin, so TDC quantization is not
        white inside the loop's dead zone.
@@ -55,8 +55,8 @@ it. "Now" marks a test or run that exists and passes in the current build.
      - A one-step pseudo-random dither through FSEL, subtracted before the
        PI filter.
      - Now: the dither is subtracted before the PI filter and the model bench
-       prints the jitter with the dither off as well. Waits: rows
-       ``jitter`` and ``jitter_stretch`` (``make model``).
+       prints the jitter with the dither off as well (8.0 and 9.9 ps at
+       typical, rows ``jitter`` and ``jitter_stretch`` in CI).
    * - DR-5
      - A 3-bit integer part cannot hold 8.0.
      - medium
@@ -89,7 +89,7 @@ it. "Now" marks a test or run that exists and passes in the current build.
      - high
      - One band step when the FINE preset falls outside 10 to 90%.
      - Now: the band check on the settled FINE; logic-bench cases ``band_0`` to
-       ``band_2``. Waits: row ``lock_time`` (``make model``).
+       ``band_2``; row ``lock_time`` on the model in CI.
    * - DR-10
      - A frozen integral stops pull-in after a word change.
      - high
@@ -149,8 +149,8 @@ it. "Now" marks a test or run that exists and passes in the current build.
      - LMS runs from loop closure, and LOCK needs no saturation and a
        running mean within one step.
      - Now: LMS runs from loop closure and LOCK needs no saturation for 128
-       edges and a running mean within one step. Waits: row
-       ``lock_time`` (``make model``).
+       edges and a running mean within one step; row ``lock_time`` on the
+       model bench in CI.
    * - Case
      - Failing case
      - Severity
@@ -199,8 +199,8 @@ it. "Now" marks a test or run that exists and passes in the current build.
        estimated dither before the loop filter. Run the bandwidth row with
        noise and several seeds.
      - Now: the TDC step is measured with the loop closed and the dither
-       subtracted (logic-bench case ``tdc_fast``). Waits: the bandwidth
-       row with noise and several seeds (``make model``).
+       subtracted (logic-bench case ``tdc_fast``); the bandwidth row with
+       noise and several seeds on the model bench in CI.
    * - R2-5
      - On an integer word the residue is constant, so sign-sign LMS walks G
        to its clamp in about a second and sets a false failure flag.
@@ -235,29 +235,32 @@ test or run that covers it and its state at the last whole run.
      - high
      - A starve current whose temperature coefficient keeps the ring flat
        at fixed codes.
-     - Rows ``dco_*_slow_cold`` and ``dco_*_fast_hot`` (the project's
-       configuration) and the model's ``temperature_drift`` row. Waits:
-       a temperature-flat bias was built and withdrawn because it missed
-       the fast corner's low end (design note on the bias current's
-       slope over temperature), so the crossing rows stand on the
-       pending list.
+     - Rows ``dco_*_slow_cold`` (the project's configuration) and the
+       model's ``temperature_drift`` row, now in CI. Waits: two
+       temperature-flat biases were built and withdrawn, one for the fast
+       corner's low end and one, with a 3 to 1 band set, for gaps between
+       bands (design note on the bias current's slope over temperature),
+       so the crossing rows stand on the pending list. The DCO bench now
+       finishes at the fast-hot crossing (717.4 to 1228.7 MHz).
    * - DR-19
      - Bias noise in the starve current gives about -77 dBc/Hz at 1 MHz,
        against the -95 dBc/Hz budget.
      - high
      - RC filters on the bias gate lines, shorted during reset.
-     - Now: the noise bench (``make noise``) gives the bias and mirrors' share
-       from ``.noise``, -76.2 dBc/Hz at 1 MHz against the ring's own
-       -101.1 dBc/Hz (typical, schematic). Waits: the filters, which
-       were built, brought it to -94.0 dBc/Hz and were withdrawn with
-       the bias; row ``jitter`` on the model.
+     - Now: RC filters inside the DCO, shorted during reset and for about
+       0.8 us after (commit 844b603). The noise bench gives -91.3 dBc/Hz at
+       1 MHz and a budget of 7.9 ps (typical, schematic), and the model
+       bench's ``jitter`` row gives 8.0 ps at typical, met. Waits: the
+       bias and mirrors still lie 9.4 dB above the ring's own.
    * - DR-20
      - The DAC's thermometer sources had 57 mV across them at the slow-cold
        crossing.
      - medium
      - Cascoded sources with at least 200 mV at the slow-cold crossing.
-     - Waits: the cascoded DAC was built with the temperature-flat bias and
-       withdrawn with it.
+     - Waits: three cascode biases were tried (design note on the DAC
+       headroom); the one that gave 264 to 405 mV put the DCO bench's DC
+       sweep into gmin stepping. The least source voltage is 54.8 mV at
+       the slow-cold crossing.
    * - DR-21
      - A dead fine DTC, a stuck FSEL or a fine gain off by two passed the
        lock verdict.
@@ -282,9 +285,11 @@ test or run that covers it and its state at the last whole run.
        started in lock stand in for the whole settle, which stays a make
        target.
      - Now: loop rows first in the limits; the loop bench runs the model's
-       settle and a transistor run started in lock; ``make loop-full``
-       keeps the whole settle; CI prints its wall time and each bench's
-       run time.
+       settle and a transistor run started in lock, and locked at typical
+       and slow in its first whole runs (commit cde9ca9); ``make
+       loop-full`` keeps the whole settle; CI prints its wall time and
+       each bench's run time. Waits: the loop bench still takes 52 to 75
+       CPU minutes a corner against 30, so CI is over 45 minutes.
    * - DR-24
      - The DTC bench tried neither retiming margin at 800 MHz or at the
        DCO's top, nor with the divider's real clock-to-output.
@@ -316,13 +321,17 @@ test or run that covers it and its state at the last whole run.
        on the fitted loop gain and bandwidth.
      - Now: a six-step reference step followed for 31 edges, compared on fitted
        loop gain and bandwidth (``loop.step_error_pct``); unit tests in
-       which models at gain 0.72 and 1.22 fail over several seeds.
+       which models at gain 0.72 and 1.22 fail over several seeds. The
+       comparison catches a real model fault: 34.6 to 48.5% in the first
+       whole runs, traced to the twin's start and the DCO model's anchor
+       (design note on the loop's model agreement). Waits: those fixes.
    * - DR-28
      - A 64-cycle count cannot centre FINE (76.5% at 765.2 MHz).
      - high
      - The settled FINE after pull-in decides the band (30 to 70%).
      - Now: the sequencer's band check; logic-bench cases ``band_0`` to
-       ``band_2``. Waits: row ``lock_time`` on the model (out of CI).
+       ``band_2``; row ``lock_time`` on the model in CI (16.0 us at
+       typical).
    * - DR-29
      - A word change can preload FINE to 99.2%, spending the temperature
        margin.
@@ -335,26 +344,30 @@ test or run that covers it and its state at the last whole run.
      - A filter in the bias block leaves the mirrors' noise (-84 dBc/Hz).
      - high
      - Filters inside the DCO on the base mirror's gate and on VNR.
-     - As DR-19: the bias and mirrors lie 24.8 dB above the ring's own from 1
-       to 10 MHz (noise bench, typical, schematic) against 6 dB below.
-       Waits: the DCO's filters.
+     - As DR-19: with the DCO's filters the bias and mirrors lie 9.4 dB above
+       the ring's own (noise bench, typical, schematic) against 6 dB below.
+       Waits: longer VBN and base mirror devices.
    * - DR-31
      - Benches that share no results each measure the blocks again, about
        470 CPU-minutes.
      - high
      - One trimmed pass a bench, short TDC mismatch runs.
-     - Now: one trimmed pass a bench (``ustix/blocks.py``) and a shorter TDC
-       deck. Waits: the model and spur benches' passes are still over
-       CI's budget, so they run by ``make model``.
+     - Now: one trimmed pass a bench (``ustix/blocks.py`` for the loop,
+       ``model/corner_pass.py`` for the model and spur benches), operating
+       points by gmin stepping, a TDC deck whose mismatch samples search
+       only the middle thresholds (about 30 s a sample), and the model
+       bench in CI (17 CPU minutes at typical). Waits: the spur bench (9 to
+       12 CPU minutes a run) runs by ``make model``.
    * - DR-32
      - The transistor loop realises about 0.7 of the gain that the static K
        predicts.
      - high
      - Measure the gain as the loop uses it and fit the model to it.
      - Now: the loop bench measures the gain with FINE stepped once a reference
-       period and prints ``realised_gain`` (0.97 at typical); most of
-       the 0.7 is timing, which the model carries by itself (design note
-       on the loop's realised gain).
+       period in the top level and prints ``realised_gain`` (0.89, 0.89
+       and 0.95 with seven codes at typical, slow and fast); most of the
+       0.7 is timing, which the model carries by itself (design note on
+       the loop's realised gain).
    * - DR-33
      - The DCO bench ran 7.7% faster than the loop's band sweep, without
        the top level's wire loads.

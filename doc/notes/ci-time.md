@@ -41,3 +41,9 @@ The whole CI run on a clean clone of commit d9b8830, which carries these changes
 ## 5. The two-run loop bench
 
 The loop bench now runs the specification's two runs in place of the whole settle, but its block pass is long: in its first runs on this machine, with a sign-off run and other work beside it, the pass took 35 to 50 minutes a corner, of which the top-level run with FINE stepped once a reference period took 17 to 27 minutes and the DTC run about 12, before the transistor run in lock. The model and spur benches make the same kind of pass and took over 60 and about 17 CPU minutes a run, so they were moved to their own configuration (`make model`) and their rows stand on the pending list. The TDC deck's search cut its reads by a third to a half, but a run still takes about 3 CPU minutes, and it runs 63 times. CI is therefore expected to take 80 to 100 minutes on 8 cores. The next cuts are the top-level run of the pass (shorter FINE sequence), the DTC run (fewer codes), and one TDC run a corner whose mismatch samples read only the brackets around mid code.
+
+## 6. Cuts to the passes and the TDC samples
+
+The loop pass's top-level run now steps FINE through a 7-long maximal-length sequence at the closed-loop runs' largest step and the divider through its four longest moduli (100 ns against 170 ns), and its TDC sweep runs beside the DCO, top-level and DTC runs. The top-level runs' operating point goes straight to gmin stepping, which saved about 4 CPU minutes a run (note on the loop's operating point). The DTC run takes the DTC bench's tolerance and prints its source times in full, which a scratch run put at 411 against 787 CPU seconds (note on the DTC bench time). The TDC deck's mismatch samples search only the middle thresholds and take about 30 s against 180 s, and its corner runs 98 to 127 s against about 205 s (note on the TDC bench time). The model bench makes its own pass and took 17 CPU minutes at typical, so it runs in CI; the spur bench takes 9 to 12 a run and stays out.
+
+The loop bench's first whole runs after these cuts (`signoff sim signoff/ustix.toml loop --corner typical,slow,fast -j 3`, commit cde9ca9, before the DTC run's and TDC sweep's changes, on a machine carrying 8 to 13 runs) took 58.5, 51.8 and 74.7 CPU minutes at typical, slow and fast: 27 to 31 for the pass and 25 to 44 for the probe and the run in lock. Under that load the typical pass took 51 minutes of wall time, of which the band sweep took 9.5, the top-level run 20.5 and the DTC run 11. The transistor run in lock, 31 edges after a 10 ns release and a few start cycles, stays the largest single run.

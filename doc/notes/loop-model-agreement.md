@@ -4,10 +4,16 @@
 
 The first whole runs of the two-run loop bench (`signoff sim signoff/ustix.toml loop --corner typical,slow,fast -j 3`, commit cde9ca9, schematic) locked at the typical and slow corners, but `step_error_pct` was 34.6% at typical and 48.5% at slow against the row's 20%. The transistors' fitted loop gain was 1.04 and 1.13 of the design's and their bandwidth 5.06 and 5.63 MHz; the model started from the same logic state gave 0.72 and 0.63, and 3.31 and 2.90 MHz.
 
-## 2. Cause, as far as it is known
+## 2. Cause
 
-The transistors' fitted phase step per FINE code, 1.37 ps at typical, agrees with the FINE gain that the pass measured in the top level (105 kHz a code at 730 MHz over 10 ns gives 1.44 ps). The model's DCO carries 0.89 of the loop band's table slope as its realised gain (97 kHz a code, about 1.33 ps), but its own closed-loop response fits 0.98 ps a code, so the model loses about a quarter of its DCO gain somewhere in the loop. Runs of the model twin with its realised gain set to 0.89, 1.0 and 1.2 fitted 0.98, 1.07 and 1.22 ps a code: the loss does not scale out with the DCO gain, so it lies in how the model's FINE change reaches its FB edges or in the twin's alignment of FINE to the edges, not in the measured gain. The twin also starts with FINE at 514 and steps to 600 before it settles near the preset 571, where the transistor run holds the preset from its first edge. Not yet run: a twin with the transistor run's FINE sequence forced open loop, which would separate the model's DCO and DTC from its logic timing.
+Three causes were found by rerunning the model twin alone (Icarus, seconds a run) on the saved transistor responses and parameters of those runs, with the bench's own fit.
+
+- The twin is not started from the transistor run's logic state. It closes the loop at the anchor with the TDC codes of the free-running cycles before it still in the logic's pipeline, so its first two FINE codes kick by -57 and +86 (typical) before the step at its fourth edge. The transistor run's first judged edge comes several edges after its release, once that start has died out. A twin that runs 4 or 8 edges before the same step, which are then dropped, gave 13.4% and 13.1% at typical.
+- The model's DCO starts its slow anchor, which holds the static part of a FINE change for 20 us, at the reset value of FINE (560) and not at the preset. At presets far from 560 (306 at slow, 410 at fast) the model then runs about 0.35% off and settles away from the transistors' FINE. With the anchor started at the preset FINE in a closure start, and a lead of 4 edges, the twin gave 12.0% at typical, 29.9% at slow and 2.6% at fast; with a lead of 8, 11.3%, 26.8% and 9.8%.
+- What remains at slow is the gain itself. The transistors' fit gives 1.28 ps a code, which matches the FINE gain of the top-level run over both cycles (92 kHz a code), while the model carries only the same-cycle part (0.89 of the table slope) and its TDC the swept thresholds (43.8 ps a step, where the closed-loop fit gives 39.8 ps).
+
+These were scratch runs of the model twin, not sign-off runs, and neither fix is in the bench or the model yet.
 
 ## 3. Fix
 
-None yet; `model_agreement` stays on the pending list with these figures.
+Planned: start the twin a few edges before the transistor response and drop them, start the DCO model's anchor at the preset FINE in a closure start, and carry the next-cycle part of the FINE gain in the DCO model. Until then `model_agreement` stays on the pending list with the figures above.
