@@ -20,7 +20,7 @@ from ustix.blocks import BenchError, F_REF  # noqa: E402
 from ustix.loop import ChannelError, phase_verdict  # noqa: E402
 
 START_ERROR  = 200e-12
-LOOP_CYCLES  = 120                # steady edges after the first
+LOOP_CYCLES  = 180                # steady edges after the first, past the 128-edge lock detector
 WINDOW       = 100                # last edges judged
 BOUND_STEPS  = 3                  # settling bound, TDC steps
 
