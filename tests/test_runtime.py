@@ -9,10 +9,10 @@ import pytest
 from ustix import runtime
 
 
-def make_run(folder, start, stop):
+def make_run(folder, start, stop, log="run.log"):
     folder.mkdir(parents=True)
     first = folder / "run.sp"
-    last = folder / "run.log"
+    last = folder / log
     first.write_text("* deck\n")
     last.write_text("done\n")
     os.utime(first, (start, start))
@@ -26,6 +26,14 @@ def test_spans_grouped_by_bench(tmp_path):
     spans = runtime.bench_spans(tmp_path)
     assert sorted(spans["tdc"]) == [60, 240]
     assert spans["loop"] == [1800]
+
+
+def test_command_runs_count_once_with_their_inner_runs(tmp_path):
+    make_run(tmp_path / "spec" / "model" / "typical", 1000, 2000, log="command.log")
+    make_run(tmp_path / "spec" / "model" / "typical" / "case_1", 1100, 1150)
+    make_run(tmp_path / "spec" / "model" / "slow", 1000, 1600, log="command.log")
+    spans = runtime.bench_spans(tmp_path)
+    assert sorted(spans["model"]) == [600, 1000]
 
 
 def test_table_flags_a_run_over_budget_in_either_order(tmp_path):

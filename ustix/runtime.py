@@ -34,21 +34,24 @@ def run_span(folder):
 
 
 def bench_spans(root):
-    """Run spans grouped by bench, from every folder under spec/ with a run.log.
+    """Run spans grouped by bench, from every run folder under spec/.
 
-    A run folder sits at spec/BENCH/CORNER[/SAMPLE], so the bench is the
-    first part below spec.
+    A run folder sits at spec/BENCH/CORNER[/SAMPLE] and holds the run.log of a
+    deck or the command.log of a command bench, so the bench is the first
+    part below spec. Folders inside a run folder, such as a command's own
+    model runs, belong to that run.
     """
     root = Path(root)
     spec = root / "spec"
     if not spec.is_dir():
         raise RuntimeReadError(f"{root} has no spec folder")
+    folders = {log.parent for name in ("run.log", "command.log") for log in spec.rglob(name)}
     spans = {}
-    for log in sorted(spec.rglob("run.log")):
-        parts = log.parent.relative_to(spec).parts
-        if len(parts) < 2:
+    for folder in sorted(folders, key=lambda path: len(path.parts)):
+        parts = folder.relative_to(spec).parts
+        if len(parts) < 2 or any(parent in folders for parent in folder.parents):
             continue
-        spans.setdefault(parts[0], []).append(run_span(log.parent))
+        spans.setdefault(parts[0], []).append(run_span(folder))
     if not spans:
         raise RuntimeReadError(f"{spec} holds no run folder")
     return spans
