@@ -213,7 +213,12 @@ Their figures at the three corners are given in section 7.
    which keeps the master node free of the kicks that on-off cells gave.
    Dummy receivers load every phase equally, and the phases' wire loads are
    one subcircuit (``phase_load``) that the DCO bench and the top level both
-   include, so the two cannot part.
+   include, so the two cannot part. The base mirror's gate and the DAC
+   reference are filtered by kit xhigh_po resistors into MIM capacitors
+   (corners near 12 and 20 kHz). Both filters are shorted while RESETB is
+   low and for about 0.8 us after its release, so the ring is within 1% of
+   its settled frequency 168 to 523 ns after release at the three corners
+   and both crossings (start-up bench, ``make dco-start``, schematic).
 
 ``tdc``
    Identical receivers for REF and FB. Two complementary inverter lines of
@@ -261,12 +266,16 @@ noise. Assertions check that M stays within 5 to 10, that CSEL stays known,
 that the LMS moves G towards its ideal, and that LOCK stands only within four
 TDC steps. A 25 us cold start takes about 3 s.
 
-The parameters come at each corner from short transistor runs of the blocks
-(``ustix/blocks.py``): the DCO in every band and at three codes of the loop's
-band with the loop's own phase loads, a top-level run with FINE stepped once
-a reference period, one DTC run at the channel's frequency, one divider
-sequence and one TDC skew sweep. Benches share no results, so the loop, model
-and spur benches each make this pass themselves.
+The parameters come at each corner from short transistor runs of the blocks.
+Benches share no results, so each bench makes its own pass. The loop bench's
+pass (``ustix/blocks.py``) runs the DCO in every band and at three codes of
+the loop's band with the loop's own phase loads, a top-level run with FINE
+stepped once a reference period through seven codes while the divider steps
+through four moduli, one DTC run at the channel's frequency and, beside
+them, one TDC skew sweep. The model and spur benches' pass
+(``model/corner_pass.py``) sweeps only the bands that can reach 600 to
+800 MHz, measures the FINE gain on the DCO and the divider's clock-to-output
+on the DCO's own P0, and runs the DTC with its phases on one time grid.
 
 The noise estimate (``model/noise.py``) takes the ring's impulse sensitivity
 function from 32 small charge kicks in one transient and the device noise
@@ -285,39 +294,48 @@ Every figure below comes from the schematics with junction areas and
 estimated wire loads, or from the model where it says so. Nothing is drawn or
 extracted yet. The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.71 V,
 125 C) and fast (ff, 1.89 V, -40 C). Each table names the run that made its
-figures. "CI run" is the whole ``bash .ci/run`` on a clean clone of commit
-81d7e2a on this machine, with other runs beside it.
+figures, as ``signoff sim signoff/ustix.toml BENCH`` at a commit unless it
+says otherwise.
 
 7.1 Block rows
 --------------
 
 The block rows of the specification at the three corners are given in the
-table below (CI run, schematic).
+table below. The TDC figures come from ``tdc`` at commits c67012a and
+c298459 (the static phase error at typical from the CI run of 81d7e2a), the
+DTC figures from ``dtc`` at fe1a39b, the divider at typical from ``mmd`` at
+cde9ca9 and at slow and fast from the CI run of 81d7e2a, and the DCO figures
+from ``dco`` at 844b603, with the bias filters in place.
 
 ===================== ================ ============ ============ ============
 Row (limit)           Figure           Typical      Slow         Fast
 ===================== ================ ============ ============ ============
 tdc_levels (>= 15)    tdc.levels       15           15           15
-static_phase_error    tdc.offset_ps,   -19.3 to     -41.1 to     -2.7 to 13.2
-(within 60 ps)        mean +- 3 sigma  27.9         23.7         (17 samples)
-dtc_fine_range        dtc.fine_range   315.5 ps     344.2 ps     272.4 ps    
+static_phase_error    tdc.offset_ps,   -19.3 to     -43.7 to     -2.5 to 13.8
+(within 60 ps)        mean +- 3 sigma  27.9         25.3
+dtc_fine_range        dtc.fine_range   315.5 ps     344.2 ps     272.4 ps
 (>= 250 ps)
-mmd_moduli (0)        mmd.count_errors 0            0            0           
-sync_pause (<= 1)     sync.pause       0.921        0.954        0.900 (sim)
+mmd_moduli (0)        mmd.count_errors 0            0            0
+dco_low_end           dco.f_lowest     395.2 MHz    369.9 MHz    434.6 MHz
+(<= 600 MHz)
+dco_high_end          dco.f_highest    861.5 MHz    832.5 MHz    879.3 MHz
+(>= 800 MHz)
+dco_band_overlap      dco.overlap_min  66.4%        45.9%        76.3%
+(>= 10%)
+dco_fine_step         dco.fine_step    139.7 kHz    108.4 kHz    155.3 kHz
+(<= 200 kHz)
+sync_pause (<= 1)     sync.pause       0.921        0.954        0.900
 ===================== ================ ============ ============ ============
 
-The DCO bench on the top level's own phase load (``signoff sim ... dco`` at
-commit 363252d, schematic) gave 394.8 to 860.6 MHz with 66.3% least overlap
-and a largest FINE step of 139.8 kHz at typical, and 434.7 to 878.8 MHz, 76.3%
-and 155.1 kHz at fast. In the CI run the slow corner gave 369.5 to 831.7 MHz,
-45.9% and 108.3 kHz, and the divider counted without error at 1322.5 MHz at
-fast, 1.71 V, 125 C. At
-slow, 1.71 V, -40 C the band set tops out at 507.7 MHz. The figures marked
-(sim) come from ``signoff sim`` of the same bench at that corner. Further
-figures of the CI run: TDC step 32.4, 42.8 and 25.5 ps, DTC INL 1.48 and 1.36
-LSB at typical and slow, divider clock-to-output 0.22 and 0.26 T at typical
-and slow, DCO bias noise into the starve current 3.27e-13 /Hz at 1 MHz at
-typical, and the least DAC source voltage 130 mV at typical.
+Further figures of the same runs: TDC step 32.4, 42.8 and 25.5 ps; DTC
+coarse step error 0.73, 1.90 and 0.60 ps, INL 1.48, 1.36 and 0.83 LSB and
+delay at FSEL 0 1264.6, 1532.5 and 1057.8 ps; DCO bias noise into the
+starve current 2.16e-14, 1.50e-14 and 2.78e-14 /Hz at 1 MHz, against
+3.27e-13 /Hz at typical before the filters. The divider counted without error
+at 1322.5 MHz at fast, 1.71 V, 125 C. At the crossings the DCO's band set is
+199.5 to 510.0 MHz at slow, 1.71 V, -40 C and 717.4 to 1228.7 MHz at fast,
+1.71 V, 125 C (``dco`` at 844b603 with ``--at``), and its least DAC source
+voltage is 54.8 mV at slow, 1.71 V, -40 C.
 
 7.2 Closed loop
 ---------------
@@ -325,19 +343,45 @@ typical, and the least DAC source voltage 130 mV at typical.
 The loop bench runs the specification's two runs in place of the whole
 transistor settle: the model's settle from a 200 ps error with the corner's
 presets, and a transistor run started in lock at FCW 7.3 whose reference
-steps by six TDC steps, followed for 31 edges. No whole run of it had
-finished when this was written, so the lock rows and the model's agreement
-stand on the pending list. Its functions, run on the typical corner's pass
-figures with an assumed DTC step, gave 15.5 ps rms and 28.1 ps peak phase
-error, no divider error in 33 cycles, a first correction of the right sign,
-a model settle to lock in 1.36 us, a step comparison of 12.1% (loop gain
-1.11 and 5.55 MHz on transistors against 1.01 and 4.88 MHz in the model)
-and 5.72 mW of analog power at 730 MHz. These come from a run of the
-bench's functions, not a sign-off run. The pass measured the DCO's gain with
-FINE stepped once a reference period: the DCO gives 0.97 of its table slope,
-and most of the 0.7 that the first loop realised is timing, because FB
-follows the P0 edge that launches its divider cycle by about 2.5 ns (design
-note on the loop's realised gain).
+steps by six TDC steps, followed for 31 edges. The CI run (``bash .ci/run`` on
+a clean clone of commit a417cfd) gave the figures below.
+
+=========================================== ========== ========== ==========
+Figure                                      Typical    Slow       Fast
+=========================================== ========== ========== ==========
+locked                                      1          1          0
+Model settle to LOCK                        1.37 us    1.30 us    1.31 us
+Transistor rms phase error                  20.5 ps    11.7 ps    24.7 ps
+Transistor peak phase error                 32.3 ps    19.6 ps    37.3 ps
+Divider cycles with a wrong count           0 of 29    0 of 29    0 of 29
+Output frequency against the word           +90 ppm    +82 ppm    -150 ppm
+Loop gain, transistors and model            1.05, 0.70 1.14, 0.64 1.13, 0.71
+Bandwidth, transistors (MHz)                5.16       5.73       5.66
+Bandwidth, model (MHz)                      3.23       2.93       3.26
+step_error_pct (<= 20)                      37.4       48.9       42.4
+TDC step measured by the pass               33.3 ps    43.8 ps    26.0 ps
+Realised FINE gain                          0.89       0.89       0.95
+Analog power at 730 MHz                     5.73 mW    5.43 mW    6.14 mW
+=========================================== ========== ========== ==========
+
+At the fast corner the transistor run settles early at the TDC pins (about
+-40 ps in the bench's first run at commit cde9ca9), which alone exceeds the
+verdict's 0.7 TDC steps rms (design note on the loop's fast-corner offset).
+The model twin closes the loop with stale TDC codes in the logic's pipeline
+and with its DCO's slow anchor at the reset FINE, and it carries only the
+same-cycle part of the FINE gain, so it loses about a third of its gain
+against the transistors. Scratch runs of the twin with the first two causes
+removed gave 12.0%, 29.9% and 2.6% (design note on the loop's model
+agreement); the bench does not carry those changes yet.
+
+The whole transistor settle (``make loop-full``, commit 9ac2697) ran at the
+typical corner only, its slow and fast corners stopped by hand to give their
+cores to the CI run. It settled from 182.6 ps within 0.05 us to a mean error of
+4.1 ps, with 23.3 ps rms and 56.7 ps peak over its last 100 edges, no divider
+error in 119 cycles and the output 29 ppm off the word, and drew 5.73 mW. It
+printed ``locked`` 0 because its 120 edges end before the 128-edge lock
+detector can assert; it now follows 180 edges and has not been rerun
+(``doc/results/loop_full.md``).
 
 7.3 Logic
 ---------
@@ -381,40 +425,52 @@ fast, 1.71 V, 125 0.916 Tref   0.834 Tref  2.78 to 3.48 ns   1
 7.5 Noise
 ---------
 
-The noise bench (``make noise``, typical, schematic, ISF and ``.noise``)
-gives the figures below at 599.9 MHz (band 9, FINE 530). The budget uses the
-z^-2 loop at the normalised gains.
+The noise bench (``signoff sim benches/model.toml noise --corner typical``,
+commit 9ac2697, schematic, ISF and ``.noise``) gives the figures below at
+599.9 MHz (band 9, FINE 523), with the DCO's bias filters in place. The
+budget uses the z^-2 loop at the normalised gains.
 
 =============================================== ============================
 Figure                                          Value
 =============================================== ============================
-L(1 MHz), ring and bias                         -76.2 dBc/Hz
-Ring's own devices at 1 MHz                     -101.1 dBc/Hz
-Bias and mirrors at 1 MHz                       -76.2 dBc/Hz
-Bias share against the ring's own, 1 to 10 MHz  24.8 dB above
+L(1 MHz), ring and bias                         -91.3 dBc/Hz
+Ring's own devices at 1 MHz                     -101.2 dBc/Hz
+Bias and mirrors at 1 MHz                       -91.8 dBc/Hz
+Ring less bias, least from 1 to 10 MHz          -9.4 dB
 TDC, input-referred                             0.20 ps rms
 Reference receiver and 50 ohm source            0.07 ps rms
-Jitter budget, 10 kHz to 50 MHz                 32.3 ps (DCO term 32.0 ps)
+Jitter budget, 10 kHz to 50 MHz                 7.9 ps (DCO term 6.9 ps)
 =============================================== ============================
 
-With the withdrawn filters inside the DCO the same bench gave -93.4 dBc/Hz
-at 1 MHz and a budget of 6.5 ps at typical, 7.9 ps at slow and 5.4 ps at
-fast (noise bench at each corner, schematic of the withdrawn design).
+Before the filters the same bench gave -76.2 dBc/Hz at 1 MHz and a budget of
+32.3 ps.
 
 7.6 Model
 ---------
 
-No run of the model bench under sign-off has finished yet. The spur bench
-(``signoff sim benches/model.toml spur --corner typical --samples 0``) gave
-a worst spur of -52.3 dBc at alpha = 0.5 + 2^-10, with a DTC fine step of
-1.223 ps and a largest phase-spacing error of 0.78 ps from its own transistor
-runs. With the DTC's MSB load at half size (the planted fault) the same
-functions on that run's parameters gave -22.6 dBc. The bench's own functions
-run in a script on parameters of which the DCO tables and phase spacing came
-from the block pass and the rest from defaults gave a bandwidth of 4.47 MHz
-and 1.74 dB of peaking after normalisation, a worst lock time of 15.7 us and a
-monitor error of 0.0006%. These are model figures on partly measured
-parameters, not sign-off figures.
+The model bench runs in CI with its own transistor pass. The CI run gave the
+figures below.
+
+=============================================== ======== ======== ========
+Figure                                          Typical  Slow     Fast
+=============================================== ======== ======== ========
+Bandwidth after normalisation (MHz)             5.40     4.66     4.60
+Peaking after normalisation (dB)                1.59     1.69     1.68
+Lock time, worst of 6.0, 6.01 and 8.0 (us)      16.0     18.1     17.1
+Monitor error (%)                               0.0006   0.0027   0.0007
+Integrated jitter, worst channel (ps)           8.0
+Lock losses over -40 to 125 C and back          19       9        18
+Failed assertions                               3        2        6
+=============================================== ======== ======== ========
+
+The jitter is 9.9 ps with the dither off. At typical the bench's pass gave a
+realised gain of 0.96, a DTC step of 1.22 ps, a TDC step of 33.1 ps and
+-89.0 dBc/Hz at 1 MHz at 729.7 MHz from its noise pass. The spur bench, out
+of CI, gave a worst spur of -52.8, -47.9 and -54.8 dBc at typical, slow and
+fast on commit d9ad353, before the DCO's filters, and -22.6 dBc at typical
+with the planted half-size MSB load on an earlier run. Under mismatch
+sample 1 at typical the DCO's band set topped out at 764.8 MHz, so the
+799.9 MHz channel could not be reached.
 
 8. Known limits
 ===============
@@ -426,30 +482,31 @@ Temperature
    The DCO's bias current rises about 2.3 times from -40 to 125 C, and the
    three sign-off corners pair the slow process with the hot end and the fast
    process with the cold end, which hides it. At the crossings the band set
-   misses 600 to 800 MHz: its top reaches only 507.7 MHz at slow, 1.71 V,
-   -40 C (DCO bench, schematic). A bias whose current falls about 11% over
-   the range was built with RC filters and cascoded DAC sources, and it held
-   the frequency at fixed codes to about 6%, but it missed the fast corner's
-   low end (band 1 started at 741.9 MHz) and was withdrawn (design note on
-   the bias current's slope over temperature). Until it is mended a loop
-   locked at one temperature extreme cannot follow the die to the other.
+   misses 600 to 800 MHz: 199.5 to 510.0 MHz at slow, 1.71 V, -40 C and
+   717.4 to 1228.7 MHz at fast, 1.71 V, 125 C (DCO bench, schematic). Two
+   temperature-flat biases were built and withdrawn: one missed the fast
+   corner's low end, and one with a 3 to 1 band set left gaps between bands
+   (design note on the bias current's slope over temperature). The model's
+   temperature-drift run loses lock for the same reason.
 
-Phase noise
-   The bias and mirrors' noise sets the DCO's phase noise: -76.2 dBc/Hz at
-   1 MHz at 600 MHz, typical, against the ring's own -101.1 dBc/Hz and the
-   budget's -95 dBc/Hz (noise bench, schematic). The jitter budget from it
-   is 32.3 ps against the specification's 14 ps. The filters inside the DCO
-   that brought the bias's share to -94.0 dBc/Hz went with the withdrawn
-   bias.
+Bias noise and DAC headroom
+   The DCO's filters leave the bias and mirrors' noise 9.4 dB above the
+   ring's own at 1 MHz, against 6 dB under. The DAC sources have 54.8 mV
+   across them at slow, 1.71 V, -40 C against 200 mV (design note on the
+   DAC headroom).
 
-Model rows in CI
-   The model and spur benches measure their blocks again on transistors
-   before they run the model, and that pass takes over 60 CPU minutes a
-   corner, so they run by ``make model`` and their rows (bandwidth, peaking,
-   jitter, spur, lock time, monitor) are not judged in CI.
+Closed loop
+   The transistor loop at the fast corner settles early at the TDC pins, and
+   the model twin's phase-step response is 37.4 to 48.9% off the
+   transistors' (section 7.2).
+
+Spur
+   The spur bench takes 9 to 12 CPU minutes a run and runs out of CI, and
+   under one mismatch sample the DCO does not reach 800 MHz.
 
 Other parts
    The DTC layout, the logic's flow, the power at 800 MHz with the extracted
    DTC and the duty-cycle monitor are not built. The DTC bench does not yet
    hold its cases at 800 MHz and at the DCO's top. The TDC flops remember
-   their last decision by 10 to 20 ps.
+   their last decision by 10 to 20 ps. The DCO bench takes 15 to 19 minutes a
+   corner, mostly gmin stepping in its DC sweep.

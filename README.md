@@ -46,54 +46,84 @@ The host drives RESETB, HRESETB (register port reset), HCLK, HWRITE, HADDR[4:0] 
 
 ## 3. Results
 
-Every figure below comes from the schematics with junction areas and estimated wire loads, or from the model where it says so; nothing is drawn or extracted yet. The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.71 V, 125 C) and fast (ff, 1.89 V, -40 C). "CI run" below is `bash .ci/run` on a clean clone of commit 81d7e2a on this machine, with other runs beside it; its loop bench was stopped by hand to give its cores to the loop bench's own runs, and the configuration changed after it only in limits, in moving the DCO's fast-hot rows to the pending list, and in the pending list itself.
+Every figure below comes from the schematics with junction areas and estimated wire loads, or from the model where it says so; nothing is drawn or extracted yet. The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.71 V, 125 C) and fast (ff, 1.89 V, -40 C). Each figure names the run that made it, as `signoff sim signoff/ustix.toml BENCH --corner C` at a commit unless it says otherwise.
 
 ### 3.1 Block rows
 
-The block rows at the three corners are given in the table below, each with the run that made it.
+The block rows at the three corners are given in the table below.
 
-| Row (limit) | Bench figure | Typical | Slow | Fast | Run |
-|---|---|---|---|---|---|
-| `tdc_levels` (at least 15) | `tdc.levels` | 15 | 15 | 15 | CI run |
-| `static_phase_error` (within 60 ps, mean and 3 sigma of 20 samples) | `tdc.offset_ps` | -19.3 to 27.9 | -41.1 to 23.7 | -2.7 to 13.2 (17 of 20 samples at the time of writing) | CI run |
-| `dtc_fine_range` (at least 250 ps) | `dtc.fine_range_ps` | 315.5 | 344.2 | 272.4 | CI run |
-| `mmd_moduli` (no wrong cycle) | `mmd.count_errors` | 0 | 0 | 0 | CI run |
-| `mmd_moduli_fast_hot` (no wrong cycle, fast, 1.71 V, 125 C) | `mmd.count_errors` | | | 0 at 1322.5 MHz | `signoff sim ... mmd --corner fast --at vdd=1.71 --at temp=125` |
-| `dco_low_end` (at most 600 MHz) | `dco.f_lowest_mhz` | 394.8 | 369.5 | 434.7 | typical and slow: CI run; fast: `signoff sim ... dco` at commit 363252d (the same DCO bench on the top level's own phase load) |
-| `dco_high_end` (at least 800 MHz) | `dco.f_highest_mhz` | 860.6 | 831.7 | 878.8 | as above |
-| `dco_band_overlap` (at least 10%) | `dco.overlap_min_pct` | 66.3 | 45.9 | 76.3 | as above |
-| `dco_fine_step` (at most 200 kHz) | `dco.fine_step_max_khz` | 139.8 | 108.3 | 155.1 | as above |
-| `sync_pause` (at most 1 reference period) | `sync.pause_ref_periods` | 0.921 | 0.954 | 0.900 | `signoff sim ... sync` at each corner |
-| `sync_restarts` (exactly one) | `sync.restarts` | 1 | 1 | 1 | as above |
+| Row (limit) | Typical | Slow | Fast | Run |
+|---|---|---|---|---|
+| `tdc_levels` (at least 15) | 15 | 15 | 15 | `tdc`, commits c67012a and c298459 |
+| `static_phase_error` (within 60 ps, mean and 3 sigma of 20 samples) | -19.3 to 27.9 ps | -43.7 to 25.3 ps | -2.5 to 13.8 ps | `tdc --samples 20`: typical on the CI run of 81d7e2a, slow on c67012a, fast on c298459 |
+| `dtc_fine_range` (at least 250 ps) | 315.5 ps | 344.2 ps | 272.4 ps | `dtc`, commit fe1a39b |
+| `mmd_moduli` (no wrong cycle) | 0 | 0 | 0 | typical: `mmd` on cde9ca9; slow and fast: CI run of 81d7e2a |
+| `mmd_moduli_fast_hot` (fast, 1.71 V, 125 C) | | | 0 at 1322.5 MHz | `mmd --corner fast --at vdd=1.71 --at temp=125` |
+| `dco_low_end` (at most 600 MHz) | 395.2 MHz | 369.9 MHz | 434.6 MHz | `dco`, commit 844b603 (bias filters in the DCO) |
+| `dco_high_end` (at least 800 MHz) | 861.5 MHz | 832.5 MHz | 879.3 MHz | as above |
+| `dco_band_overlap` (at least 10%) | 66.4% | 45.9% | 76.3% | as above |
+| `dco_fine_step` (at most 200 kHz) | 139.7 kHz | 108.4 kHz | 155.3 kHz | as above |
+| `sync_pause` (at most 1 reference period) | 0.921 | 0.954 | 0.900 | `sync` at each corner |
 
-The DCO's band rows at slow, 1.71 V, -40 C are not met (top of the band set 507.7 MHz, DCO bench, schematic); section 4 gives the cause.
+At the crossings the DCO's band set is 199.5 to 510.0 MHz at slow, 1.71 V, -40 C and 717.4 to 1228.7 MHz at fast, 1.71 V, 125 C (`dco` at 844b603 with `--at`), so both miss 600 to 800 MHz; section 4 gives the cause.
 
 ### 3.2 Closed loop
 
-The CI loop bench was rebuilt as the specification's two runs: the settling run in the model fitted at the corner, from the same presets and a 200 ps start error, and a transistor run started in lock at FCW 7.3 (CTRL.CLOSE written over the register port while RESETB is low) whose reference steps by six TDC steps, followed for 31 edges. `locked` needs the model to settle and hold lock, every divider cycle to count right, the first correction to have the right sign, and the rms and peak phase error at the TDC pins within 0.7 and 2 TDC steps over the last 16 edges with CSEL and FSEL moving and the output within 0.1% of the word. `step_error_pct` compares the loop gain and bandwidth fitted to the two responses.
+The loop bench runs the specification's two runs: the settling run in the model fitted at the corner, from the same presets and a 200 ps start error, and a transistor run started in lock at FCW 7.3 (CTRL.CLOSE written over the register port while RESETB is low) whose reference steps by six TDC steps and is followed for 31 edges. `locked` needs the model to settle and hold lock, every divider cycle to count right, the first correction to have the right sign, and the rms and peak phase error at the TDC pins within 0.7 and 2 TDC steps over the last 16 edges with CSEL and FSEL moving and the output within 0.1% of the word. `step_error_pct` compares the loop gain and bandwidth fitted to the transistors' and the model's responses. The CI run (`bash .ci/run` on a clean clone of commit a417cfd, empty HOME) gave the figures below.
 
-No whole run of the new bench had finished when this was written, so the lock rows and the model's agreement stand on the pending list. Its functions, run on the typical corner's pass figures with an assumed DTC step, gave `locked` 1, 15.5 ps rms and 28.1 ps peak phase error, 33 divider cycles with no error, a first correction of the right sign, FINE 578 at lock, the model's settle to lock in 1.36 us, `step_error_pct` 12.1 (transistors: loop gain 1.11 and 5.55 MHz; model: 1.01 and 4.88 MHz) and 5.72 mW of analog power at 730 MHz (schematic; a run of the bench's own functions, not a sign-off run). The first bench runs on this machine stopped at the slow corner in the pass's TDC sweep, which did not reach the TDC's outer thresholds and has since been widened.
+| Figure | Typical | Slow | Fast |
+|---|---|---|---|
+| `locked` | 1 | 1 | 0 |
+| Model settle to LOCK | 1.37 us | 1.30 us | 1.31 us |
+| Transistor rms and peak phase error | 20.5 and 32.3 ps (0.61 TDC steps) | 11.7 and 19.6 ps (0.27) | 24.7 and 37.3 ps (0.95) |
+| Divider cycles, wrong | 29, 0 | 29, 0 | 29, 0 |
+| Output frequency against the word | +90 ppm | +82 ppm | -150 ppm |
+| Loop gain and bandwidth, transistors | 1.05, 5.16 MHz | 1.14, 5.73 MHz | 1.13, 5.66 MHz |
+| Loop gain and bandwidth, model | 0.70, 3.23 MHz | 0.64, 2.93 MHz | 0.71, 3.26 MHz |
+| `step_error_pct` (at most 20) | 37.4 | 48.9 | 42.4 |
+| TDC step measured by the pass | 33.3 ps | 43.8 ps | 26.0 ps |
+| Realised FINE gain (top level, FINE at the reference rate) | 0.89 | 0.89 | 0.95 |
+| Analog power at 730 MHz | 5.73 mW | 5.43 mW | 6.14 mW |
+| CPU time of the bench (pass, transistor runs) | 61.4 min (23.2, 38.2) | 51.8 min (20.3, 31.5) | 76.9 min (28.4, 48.5) |
 
-The first loop, whose whole transistor settle now runs as `make loop-full`, locked at all three corners in the whole run of commit d9b8830 on the earlier logic. `make loop-full` was started on these blocks and stopped for time before its settle began, so no figure of it on the present blocks is recorded yet.
+The bench's first whole runs (commit cde9ca9, before the DTC run's tolerance and the TDC sweep beside the pass) gave the same verdicts, with 38.0 ps rms at fast. At the fast corner the transistor run settles early at the TDC pins, so its rms error alone exceeds the verdict, and the model twin loses about a third of its loop gain against the transistors, so no corner meets the model's agreement. Both stand on the pending list, with their causes in the design notes on the loop's fast-corner offset and on the model's agreement: scratch runs of the twin started from the transistors' logic state and with its DCO's anchor at the preset gave 12.0%, 29.9% and 2.6%.
+
+`make loop-full` (the whole transistor settle from 200 ps, commit 9ac2697) ran at the typical corner: it settled from 182.6 ps within 0.05 us to a mean of 4.1 ps, with 23.3 ps rms and 56.7 ps peak over its last 100 edges and no divider error in 119 cycles, but printed `locked` 0 because its 120 edges end before the 128-edge lock detector can assert. It now follows 180 edges and has not been rerun. Its slow and fast corners were stopped by hand to give their cores to the CI run (`doc/results/loop_full.md`, note on the whole settle's length).
 
 ### 3.3 Logic, model and noise
 
-The logic bench (`signoff sim signoff/ustix.toml logic`, RTL around the block models) runs 20 cases with 0 failures, and the reset test finds no unknown output (rows `logic_bench`, `logic_cases`, `logic_reset`). Cold starts lock in 20.28, 20.21 and 16.90 us at 6.0, 6.01 and 8.0 (model). The SYNC one-shot's worst pause is 0.954 reference periods at the slow corner (SYNC bench, schematic).
+The logic bench (`logic`, RTL around the block models) runs 20 cases with 0 failures, and the reset test finds no unknown output (rows `logic_bench`, `logic_cases`, `logic_reset`).
 
-The noise bench (`make noise`, typical, schematic, ISF and `.noise`) gives -76.2 dBc/Hz at 1 MHz at 599.9 MHz, of which the ring's own devices give -101.1 dBc/Hz and the bias and mirrors the rest, and a jitter budget of 32.3 ps. The spur bench gave -52.3 dBc at the typical corner (`signoff sim benches/model.toml spur --corner typical --samples 0`, model on the schematic's DTC and DCO figures), and -22.6 dBc with the planted half-size MSB load. The datasheet, section 7, gives these figures in full.
+The model bench now makes its own short transistor pass and runs in CI. The CI run gave the figures below, with the rows' limits.
+
+| Row (limit) | Typical | Slow | Fast |
+|---|---|---|---|
+| `bandwidth` (3.5 to 6.5 MHz) | 5.40 | 4.66 | 4.60 |
+| `peaking` (at most 3 dB) | 1.59 | 1.69 | 1.68 |
+| `lock_time` (at most 25 us) | 16.0 | 18.1 | 17.1 |
+| `monitor` (at most 0.1%) | 0.0006 | 0.0027 | 0.0007 |
+| `jitter` (at most 14 ps, typical) | 8.0 (9.9 without dither) | | |
+| `temperature_drift` (no lock loss) | 19 | 9 | 18 |
+| `model_assertions` (none failed) | 3 | 2 | 6 |
+
+The temperature-drift run still loses lock because the DCO drifts with temperature, and its assertions fail where G moves away from its ideal during the drift. The spur bench runs out of CI: it gave -52.8, -47.9 and -54.8 dBc at typical, slow and fast (`make model` benches, commit d9ad353, before the DCO's bias filters), and under mismatch sample 1 at typical the DCO's band set topped out at 764.8 MHz, short of the 799.9 MHz channel.
+
+The noise bench (`signoff sim benches/model.toml noise --corner typical`, commit 9ac2697, ISF and `.noise`) gives -91.3 dBc/Hz at 1 MHz at 599.9 MHz with the DCO's bias filters (ring's own devices -101.2 dBc/Hz, bias and mirrors -91.8 dBc/Hz) and a jitter budget of 7.9 ps, of which the DCO gives 6.9 ps (`model/noise_results.md`, `doc/plots/phase_noise.png`).
 
 ### 3.4 CI time
 
-The whole `.ci/run` on a clean clone of commit 81d7e2a with an empty HOME ran on this machine beside the loop bench's own runs and other work, so its wall time is not the CI's own. Its block benches gave the figures above. The TDC deck's 63 runs took about 3 to 4 minutes each, and the loop bench's block pass 35 to 50 minutes a corner, so CI is expected to take 80 to 100 minutes on 8 cores, over the 45 minutes aimed at; the loop bench's limit is 100 minutes. CI prints its wall time and each bench's run time against its budget.
+The whole `.ci/run` on a clean clone of commit a417cfd with an empty HOME took 5,027 s (83.8 minutes) on this machine, beside one `make loop-full` corner: 375 unit tests in 69 s, then the sign-off run in 4,802 s, which ended `SIGNOFF OPEN` with every failing row on the pending list. The loop bench's fast corner set the wall time (80 minutes from its first file to its last). CI prints the run time of each bench against its budget in CPU minutes; in that run the longest runs were the loop (80.0 minutes against 30), the model bench (24.9 against 15), the DTC bench (19.2 against 8), the DCO bench (14.3 against 7), the divider bench (14.0 against 5) and a TDC run (2.9 against 1), the latter all on a machine running eight benches at once. The TDC deck's 63 runs now take 43 minutes in all, against about 190 before. The run is therefore over the 45 minutes aimed at, and under CI's limit of 120; the loop bench's limit is 120 minutes.
 
 ## 4. What is not met
 
 The rows and parts below are not met or not built, and each stands on the pending list (`signoff/pending`), which CI prints, with its reason.
 
-- Temperature: the DCO's bias current still rises about 2.3 times from -40 to 125 C. The three sign-off corners pair the slow process with the hot end and the fast process with the cold end, which hides it, but at the crossings the band set misses 600 to 800 MHz (its top is 507.7 MHz at slow, 1.71 V, -40 C). A temperature-flat bias with filters and cascoded DAC sources was built and withdrawn because it missed the fast corner's low end. Until it is mended, a loop locked at one temperature extreme cannot follow the die to the other, and the model's temperature-drift row fails.
-- Jitter: the bias and mirrors' noise sets the DCO's phase noise at -76.2 dBc/Hz at 1 MHz (600 MHz, typical), 24.8 dB above the ring's own, so the jitter budget is 32.3 ps against the specification's 14 ps.
-- Model rows: the model and spur benches measure their blocks again on transistors before they run the model, which takes over 60 CPU minutes a corner, so they run by `make model`, out of CI, and the bandwidth, peaking, jitter, spur, lock-time and monitor rows are not judged in CI.
-- CI time: the whole CI run is over the 45 minutes aimed at (section 3).
+- Temperature: the DCO's bias current still rises about 2.3 times from -40 to 125 C. The three sign-off corners pair the slow process with the hot end and the fast process with the cold end, which hides it, but at the crossings the band set misses 600 to 800 MHz. Two temperature-flat biases were built and withdrawn: one missed the fast corner's low end, and one with a 3 to 1 band set left gaps between bands (design note on the bias current's slope over temperature). The model's temperature-drift row fails for the same reason.
+- Bias noise: the DCO's filters brought the bias and mirrors' noise from 24.8 to 9.4 dB above the ring's own at 1 MHz; the design review asks for 6 dB under. The jitter row itself is met in the model.
+- Loop: the fast corner's settled offset fails the lock verdict, and the model's agreement with the transistors' phase step is 37.4 to 48.9% against 20%.
+- Spur: the spur bench runs out of CI, and under one mismatch sample the DCO does not reach 800 MHz.
+- DAC headroom: the DCO's DAC sources have 54.8 mV across them at slow, 1.71 V, -40 C against 200 mV.
+- CI time: the loop bench takes 52 to 77 CPU minutes a corner against the 30 aimed at, so the whole CI run took 84 minutes against the 45 aimed at.
 - Not built: the DTC layout, the logic's flow and its slack, the power at 800 MHz with the extracted DTC, the duty-cycle monitor, and the DTC bench's cases at 800 MHz and at the DCO's top.
 
 ## 5. Running it
@@ -107,9 +137,9 @@ On a fresh machine, from the repository root:
 | `make loop` | Builds everything, runs the CI loop bench at the typical corner (the block pass, the model's settle from 200 ps and the transistor run started in lock with its phase step), then draws the lock transient of both runs into `doc/plots/lock_transient.png` |
 | `make test` | Builds everything and runs the unit tests (`pytest`) |
 
-`make` alone builds the Python environment (`build/venv`, from `requirements.txt`), the xschem leaf netlists and the Verilator library of the logic for d_cosim. `make signoff` runs the whole sign-off, and `bash .ci/run` is what CI runs. The longer runs are make targets outside CI: `make loop-full` (the whole transistor settle from a 200 ps error at the three corners side by side, which writes `doc/results/loop_full.md`), `make model` (the model and spur benches at the three corners, from `benches/model.toml`) and `make noise` (the noise bench at the typical corner, which writes `model/noise_results.md` and `doc/plots/phase_noise.png`).
+`make` alone builds the Python environment (`build/venv`, from `requirements.txt`), the xschem leaf netlists and the Verilator library of the logic for d_cosim. `make signoff` runs the whole sign-off, and `bash .ci/run` is what CI runs. The longer runs are make targets outside CI: `make loop-full` (the whole transistor settle from a 200 ps error at the three corners side by side, which writes `doc/results/loop_full.md`), `make model` (the model bench from the project's configuration and the spur bench from `benches/model.toml`, at the three corners, which writes `doc/results/model.md`) and `make noise` (the noise bench at the typical corner, which writes `model/noise_results.md` and `doc/plots/phase_noise.png`).
 
-`make loop` is expected to take 60 to 90 minutes of one core at the typical corner, most of it the block pass (35 to 50 minutes a corner in its first runs here). `make loop-full` adds the 120-cycle settle, which took 46 to 69 minutes a corner in the first loop, to the same pass. `make model` needs over an hour a corner.
+`make loop` took about 83 minutes of wall time and 58.5 CPU minutes at the typical corner in its first whole run here, on a machine shared with other runs: 27 CPU minutes for the block pass and 31 for the transistor runs (commit cde9ca9). `make loop-full` adds the 120-cycle settle to the same pass. The model bench took 17 CPU minutes at the typical corner and the spur bench 9 to 12 a run.
 
 ## 6. Repository
 
