@@ -139,7 +139,7 @@ On a fresh machine, from the repository root:
 
 `make` alone builds the Python environment (`build/venv`, from `requirements.txt`), the xschem leaf netlists and the Verilator library of the logic for d_cosim. `make signoff` runs the whole sign-off, and `bash .ci/run` is what CI runs. The longer runs are make targets outside CI: `make loop-full` (the whole transistor settle from a 200 ps error at the three corners side by side, which writes `doc/results/loop_full.md`), `make model` (the model bench from the project's configuration and the spur bench from `benches/model.toml`, at the three corners, which writes `doc/results/model.md`) and `make noise` (the noise bench at the typical corner, which writes `model/noise_results.md` and `doc/plots/phase_noise.png`).
 
-`make loop` took about 83 minutes of wall time and 58.5 CPU minutes at the typical corner in its first whole run here, on a machine shared with other runs: 27 CPU minutes for the block pass and 31 for the transistor runs (commit cde9ca9). `make loop-full` adds the 120-cycle settle to the same pass. The model bench took 17 CPU minutes at the typical corner and the spur bench 9 to 12 a run.
+`make loop` took about 83 minutes of wall time and 58.5 CPU minutes at the typical corner in its first whole run here, on a machine shared with other runs: 27 CPU minutes for the block pass and 31 for the transistor runs (commit cde9ca9). `make loop-full` adds the 120-cycle settle to the same pass. The model bench took 17.4 CPU minutes at the typical corner (`model --corner typical`, commit fa60df6) and the spur bench 9 to 12 a run (`make model` benches, commit d9ad353).
 
 ## 6. Repository
 
