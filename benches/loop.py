@@ -49,6 +49,7 @@ FOLLOW_CYCLES  = 28               # steady edges after the step
 WINDOW         = 16               # last edges judged
 Q_LEAD         = 0.3e-9           # Q read this long before the next FB edge
 CODE_READ      = 5e-9             # FINE, CSEL, FSEL and M read after each FB edge
+TWIN_LEAD      = 4                # model twin's edges before the transistor run's first
 
 
 # ----------------------------------------------------------------------------
@@ -353,9 +354,14 @@ def model_runs(env, result, response):
     np.savetxt(env["dir"] / "model_settle.csv",
                np.column_stack([np.arange(settle["errors"].size) / F_REF, settle["errors"]]),
                delimiter=",", header="time_s,phase_error_s", comments="")
+    # the twin closes with the codes of its free-running start still in the
+    # logic's pipeline, so it runs a few edges before the transistor run's
+    # first judged edge and drops them
     errors = response["errors"]
     twin = model_run(env, "model_step", params,
-                     model_scenario(presets, errors.size + 4, errors[0], (response["step_index"], response["step"])))
+                     model_scenario(presets, errors.size + 4 + TWIN_LEAD, errors[0],
+                                    (response["step_index"] + TWIN_LEAD, response["step"])))
+    twin = {key: value[TWIN_LEAD:] if isinstance(value, np.ndarray) else value for key, value in twin.items()}
     return settle, twin
 
 

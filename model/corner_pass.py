@@ -204,6 +204,7 @@ def loop_band(env, ic, band, centre, gain=True):
     if gain:
         result.update(fine_gain(edges[0], codes, start + blocks.code_delay(env), centre))
         result["realised_gain"] = result["same_cycle_hz"] / blocks.table_slope(table, centre)
+        result["next_gain"] = result["next_cycle_hz"] / blocks.table_slope(table, centre)
     return result
 
 
@@ -294,10 +295,12 @@ def measure_corner(env, divider=True, tdc=True, target=TARGET):
     if divider:
         timing = divider_run(env, ic, band, centre)
         params["dco"]["realised_gain"] = round(loop["realised_gain"], 4)
+        params["dco"]["next_gain"] = round(loop["next_gain"], 4)
         params["mmd"]["clock_to_output_ps"] = round(timing["clock_to_output"] * 1e12, 2)
         figures.update({
             "realised_gain":         loop["realised_gain"],
             "same_cycle_khz":        loop["same_cycle_hz"] / 1e3,
+            "next_cycle_khz":        loop["next_cycle_hz"] / 1e3,
             "clock_to_output_ps":    timing["clock_to_output"] * 1e12,
             "divider_count_errors":  timing["count_errors"],
         })

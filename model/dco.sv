@@ -21,11 +21,17 @@ module dco_model (
   reg [63:0] band_mhz[0:16*Codes-1];
   real       corner_temp;
   real       realised_gain;
+  real       next_gain;
+  real       ref_period;
   real       temp_points[3];
   real       temp_ratios[3];
   int        noise_count;
   reg [63:0] noise_tie_ps[0:MaxCycles-1];
   real       anchor;
+  real       anchor_start;
+  int        fine_now;
+  int        fine_before;
+  real       fine_changed;
   real       frequency;
   real       jitter;
   int        cycle;
@@ -37,10 +43,16 @@ module dco_model (
   initial begin
     corner_temp   = 27.0;
     realised_gain = 1.0;
+    next_gain     = 0.0;
+    ref_period    = 10.0;
+    anchor_start  = -1.0;
     noise_count   = 0;
     void'($value$plusargs("dir=%s", dir));
     void'($value$plusargs("corner_temp=%f", corner_temp));
     void'($value$plusargs("dco_realised_gain=%f", realised_gain));
+    void'($value$plusargs("dco_next_gain=%f", next_gain));
+    void'($value$plusargs("ref_period_ns=%f", ref_period));
+    void'($value$plusargs("dco_anchor=%f", anchor_start));
     void'($value$plusargs("dco_noise_count=%d", noise_count));
     for (int i = 0; i < 3; i++) begin
       real value;
@@ -83,13 +95,15 @@ module dco_model (
            * (celsius - temp_points[span]) / (temp_points[span + 1] - temp_points[span]);
   endfunction
 
-  // The loop sees the realised gain for codes that change faster than the
-  // anchor, which follows FINE over 20 us so that a slow drift, the band
-  // search and the tables keep the static gain.
-  function automatic real tuned_mhz(input int band, input int fine);
+  // A FINE change reaches the frequency in two parts: the realised gain at
+  // once and the next-cycle gain one reference period later, as the
+  // top-level run measures them. The anchor follows FINE over 20 us, so that
+  // a slow drift, the band search and the tables keep the static gain.
+  function automatic real tuned_mhz(input int band, input int fine, input int delayed);
     real settled;
     settled = static_mhz(band, anchor);
-    return (settled + realised_gain * (static_mhz(band, fine) - settled))
+    return (settled + realised_gain * (static_mhz(band, fine) - settled)
+                    + next_gain * (static_mhz(band, delayed) - settled))
            * temperature_ratio(temperature) / temperature_ratio(corner_temp);
   endfunction
 
@@ -103,9 +117,18 @@ module dco_model (
     p0_tick = 1'b0;
     cycle   = 0;
     #0.001;
-    anchor  = real'(FINE);
+    anchor       = (anchor_start >= 0.0) ? anchor_start : real'(FINE);
+    fine_now     = int'(FINE);
+    fine_before  = fine_now;
+    fine_changed = $realtime;
     forever begin
-      frequency = tuned_mhz(int'(BAND), int'(FINE));
+      if (int'(FINE) != fine_now) begin
+        fine_before  = fine_now;
+        fine_now     = int'(FINE);
+        fine_changed = $realtime;
+      end
+      frequency = tuned_mhz(int'(BAND), fine_now,
+                            ($realtime - fine_changed < ref_period) ? fine_before : fine_now);
       jitter    = 0.0;
       if (cycle + 1 < noise_count)
         jitter = $bitstoreal(noise_tie_ps[cycle + 1]) - $bitstoreal(noise_tie_ps[cycle]);

@@ -31,9 +31,10 @@ class ParamsError(ValueError):
 # Loop bench fine runs (preset band, band-13 FINE 512 point of the loop's
 # band sweep, fitted gain) and the DCO bench's band step of about 5.6%.
 # The DCO is taken as linear in FINE with a slight bow, which is what the
-# three-point fine runs showed. The realised gain is the DCO's own share of
-# a FINE step taken once a reference period; the model carries the timing
-# share itself.
+# three-point fine runs showed. The realised gain is the share of a FINE
+# step, taken once a reference period, that moves the frequency in the same
+# period, and the next-cycle gain the share that arrives one period later;
+# the model carries the timing share itself.
 _DCO = {
     "typical": {"band": 13, "mhz_512": 724.5, "khz_step": 114.4},
     "slow":    {"band": 14, "mhz_512": 747.0, "khz_step": 85.4},
@@ -127,6 +128,7 @@ def default_params(corner="typical"):
             },
             "phase_error_ps": [0.0 if phase % 2 == 0 else spacing for phase in range(PHASES)],
             "realised_gain":  0.95,
+            "next_gain":      0.08,
         },
         "mmd": {
             "clock_to_output_ps": _CLOCK_TO_OUT[corner],
@@ -203,7 +205,8 @@ def validate(params):
     _number(ref["noise_ps"], "ref.noise_ps", 0.0, 100.0)
 
     # DCO
-    dco = _group(params["dco"], "dco", ["bands", "temperature", "phase_error_ps", "realised_gain"])
+    dco = _group(params["dco"], "dco", ["bands", "temperature", "phase_error_ps", "realised_gain",
+                                       "next_gain"])
     bands = dco["bands"]
     if not isinstance(bands, dict) or not bands:
         raise ParamsError("dco.bands must map band numbers to tables")
@@ -228,6 +231,7 @@ def validate(params):
     _rising(celsius, "dco.temperature.celsius")
     _numbers(dco["phase_error_ps"], "dco.phase_error_ps", PHASES, -200.0, 200.0)
     _number(dco["realised_gain"], "dco.realised_gain", 0.05, 5.0)
+    _number(dco["next_gain"], "dco.next_gain", -1.0, 1.0)
 
     # Divider and DTC
     mmd = _group(params["mmd"], "mmd", ["clock_to_output_ps"])

@@ -227,6 +227,8 @@ def inputs(params, scenario, seed, folder):
         "ref_period_ns":          ref_period_ns,
         "corner_temp":            params["temp"],
         "dco_realised_gain":      params["dco"]["realised_gain"],
+        "dco_next_gain":          params["dco"]["next_gain"],
+        "dco_anchor":             preset["fine"] if closure else -1.0,
         "mmd_clock_to_output_ns": params["mmd"]["clock_to_output_ps"] * 1e-3,
         "dtc_offset_ps":          params["dtc"]["offset_ps"],
     }

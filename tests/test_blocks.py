@@ -172,6 +172,7 @@ def pass_result():
         "band": 9,
         "spacing": np.zeros(8),
         "realised_gain": 0.92,
+        "next_gain": 0.07,
         "top": {"clock_to_output": 190e-12},
         "dtc": blocks.dtc_tables(codes, delays, period),
         "tdc": {"thresholds": (np.arange(14) - 6.5) * 32e-12},
@@ -181,6 +182,7 @@ def pass_result():
 def test_parameters_carry_the_measured_keys():
     params = blocks.parameters("typical", pass_result())
     assert params["dco"]["realised_gain"] == pytest.approx(0.92)
+    assert params["dco"]["next_gain"] == pytest.approx(0.07)
     assert params["mmd"]["clock_to_output_ps"] == pytest.approx(190.0)
     assert params["dtc"]["fine_ps"][255] == pytest.approx(306.0)
     assert blocks.tdc_step(params) == pytest.approx(32e-12)
@@ -194,6 +196,10 @@ def test_garbled_measurements_fail_the_parameters():
         blocks.parameters("typical", result)
     result = pass_result()
     result["realised_gain"] = float("nan")
+    with pytest.raises(model_params.ParamsError):
+        blocks.parameters("typical", result)
+    result = pass_result()
+    result["next_gain"] = float("nan")
     with pytest.raises(model_params.ParamsError):
         blocks.parameters("typical", result)
 

@@ -128,3 +128,24 @@ def test_shaped_sequence_has_its_psd():
 
 def shaped_sequence_mean(psd, count, rate, generator):
     return float(np.var(run.shaped_sequence(psd, count, rate, generator)))
+
+
+def test_next_cycle_gain_moves_the_later_period(workdir):
+    from ustix.loop import fitted_loop
+
+    fits = []
+    for realised, later in ((1.0, 0.0), (0.6, 0.4)):
+        params = schema.default_params("typical")
+        params["dco"]["realised_gain"] = realised
+        params["dco"]["next_gain"] = later
+        scenario = {"fcw": 7.3, "start": "closure", "cycles": 120,
+                    "reference_step": {"cycle": 60, "ps": 150.0}}
+        result = run.simulate(params, scenario, 2, workdir)
+        start = first_steady(result) + 40
+        errors = np.asarray(result["error"], dtype=float)[start:-1]
+        codes = np.asarray(result["code"], dtype=float)[start:-1]
+        fine = np.asarray(result["fine"], dtype=float)[start + 1:]
+        fits.append(fitted_loop(errors, codes, fine, 1.0, 0.1, steps=[20]))
+    # the same total gain, of which 0.4 now reaches the period after
+    assert fits[1]["dco_step"] == pytest.approx(fits[0]["dco_step"], rel=0.05)
+    assert 0.2 < fits[0]["same_cycle_share"] - fits[1]["same_cycle_share"] < 0.4

@@ -770,8 +770,8 @@ def tdc_read(data, vdd):
 def run_pass(env, target, parts=PARTS):
     """Every part asked for, in order, with the figures that the loop bench prints.
 
-    The top-level part needs the DCO part, and the DTC part takes the
-    divider's clock-to-output from the top-level part where it ran.
+    The top-level part needs the DCO part. The DTC and TDC parts need
+    nothing from the others, so they run beside them.
     """
     unknown = set(parts) - set(PARTS)
     if unknown:
@@ -780,11 +780,11 @@ def run_pass(env, target, parts=PARTS):
         raise BenchError("the top-level part needs the DCO part")
     result = {"parts": tuple(parts), "target": target}
 
-    # the TDC run needs nothing from the others, so it runs beside them;
     # the settings file is written first, so no run reads it half written
     spiceinit(env)
-    pool = ThreadPoolExecutor(max_workers=1)
+    pool = ThreadPoolExecutor(max_workers=2)
     tdc = pool.submit(tdc_run, env) if "tdc" in parts else None
+    dtc = pool.submit(dtc_run, env, target) if "dtc" in parts else None
 
     if "dco" in parts:
         tables, spacing, band = dco_run(env, dco_state(env, MIDDLE_BAND, MIDDLE_FINE), target)
@@ -806,11 +806,16 @@ def run_pass(env, target, parts=PARTS):
             raise BenchError(f"the preset FINE {fine:.1f} lies outside the band")
         result.update(top=top, ic=ic, centre=centre, fine=int(round(fine)),
                       table_gain=table_slope(result["tables"][band], centre),
-                      realised_gain=top["same_cycle_hz"] / table_slope(result["tables"][band], centre))
+                      realised_gain=top["same_cycle_hz"] / table_slope(result["tables"][band], centre),
+                      next_gain=top["next_cycle_hz"] / table_slope(result["tables"][band], centre))
 
-    if "dtc" in parts:
-        delay = result["top"]["clock_to_output"] if "top" in result else None
-        result["dtc"] = dtc_run(env, target, delay)
+    if dtc is not None:
+        result["dtc"] = dtc.result()
+        # the coarse stage retimes DIV on a DCO phase, so FB's time after P0
+        # does not move with DIV, and the offset is taken to the divider's
+        # own clock-to-output
+        if "top" in result:
+            result["dtc"]["offset"] += DTC_DIV_DELAY / target - result["top"]["clock_to_output"]
 
     if tdc is not None:
         result["tdc"] = tdc.result()
@@ -834,6 +839,7 @@ def parameters(corner, result):
         params["dco"]["phase_error_ps"] = [round(value * 1e12, 4) for value in result["spacing"]]
     if "realised_gain" in result:
         params["dco"]["realised_gain"] = round(result["realised_gain"], 4)
+        params["dco"]["next_gain"] = round(result["next_gain"], 4)
         params["mmd"]["clock_to_output_ps"] = round(result["top"]["clock_to_output"] * 1e12, 2)
     if "dtc" in result:
         dtc = result["dtc"]
