@@ -27,7 +27,7 @@ The rows of these benches at both crossings are given in the table below. The TD
 | `tdc_levels` (at least 15) | `tdc.levels` | 15 | 15 |
 | `static_phase_error` (within 60 ps), nominal only | `tdc.offset_ps` | -9.99 | -5.11 |
 | `mmd_moduli` (no wrong cycle) | `mmd.count_errors` | 0 | 0 |
-| `dtc_fine_range` (at least 250 ps) | `dtc.fine_range_ps` | not run | not run |
+| `dtc_fine_range` (at least 250 ps) | `dtc.fine_range_ps` | 374.3 | 302.3 |
 
 ### 2.2 Further figures
 
@@ -47,6 +47,11 @@ Further figures of the same runs are given in the table below.
 | Output buffer duty cycle (`outbuf.duty_pct`) | 48.98% | 50.45% |
 | Output buffer skew (`outbuf.skew_ps`) | 12.7 ps | -5.7 ps |
 | Output buffer power (`outbuf.power_mw`) | 0.956 mW | 1.003 mW |
+| DTC coarse step, mean and largest error (`dtc.coarse_step_mean_ps`, `dtc.coarse_step_error_ps`) | 178.6 and 1.19 ps | 178.6 and 1.17 ps |
+| DTC fine step and INL (`dtc.fine_step_ps`, `dtc.fine_inl_lsb`) | 1.468 ps, 0.75 LSB | 1.185 ps, 1.71 LSB |
+| DTC delay at code 0 (`dtc.d0_ps`) | 1538 ps | 1222 ps |
+| DTC FB rise (`dtc.fb_rise_ps`) | 46.8 ps | 37.1 ps |
+| DTC power (`dtc.power_uw`) | 1040 µW | 1183 µW |
 
 ### 2.3 Findings
 
@@ -54,7 +59,7 @@ The TDC, the divider and the output buffer meet their rows and the architecture'
 
 At the slow and cold crossing the DCO's highest setting gives only 553.1 MHz, below the 600 MHz that the loop needs, which belongs to the DCO. The first run of the divider bench there was voided by a failed measure in the deck's probe for its step limit (note on the divider bench's probe length). The figures above come from the run with the probe mended.
 
-The DTC bench was not run at the crossings. Its deck with the added 800 MHz and 960 MHz cases passed sign-off's 30-minute time-out at the typical corner with about ten simulations sharing the eight cores (note on the DTC bench run time), and no time was left for the 700 MHz deck at the crossings.
+The DTC bench (its 700 MHz deck) was run at both crossings on commit f052428 (`signoff sim signoff/ustix.toml dtc --corner slow --at temp=-40` and `--corner fast --at vdd=1.71 --at temp=125`). Its fine range is 374.3 ps at the slow and cold crossing and 302.3 ps at the fast and hot one, against the row's 250 ps, and its coarse step stays an eighth of the period within 1.2 ps at both. Its cases at 800 MHz and at the DCO's top are not in its schedule (note on the DTC bench run time).
 
 ## 3. DCO and bias
 

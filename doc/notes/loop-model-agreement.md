@@ -16,4 +16,14 @@ These were scratch runs of the model twin, not sign-off runs, and neither fix is
 
 ## 3. Fix
 
-Planned: start the twin a few edges before the transistor response and drop them, start the DCO model's anchor at the preset FINE in a closure start, and carry the next-cycle part of the FINE gain in the DCO model. Until then `model_agreement` stays on the pending list with the figures above.
+The bench's twin now runs 4 edges before the transistor run's first judged edge, with the step 4 edges later, and drops them. In a closure start the DCO model's anchor starts at the preset FINE. The DCO model carries a next-cycle gain beside the realised gain: a FINE change moves the frequency by the realised gain at once and by the next-cycle gain one reference period later, both taken from the top-level run's lagged fit over the band's table slope (0.075, 0.116 and 0.078 of it at typical, slow and fast in the runs of commit cde9ca9), and the model bench's pass measures both the same way.
+
+Rerun offline on the saved transistor responses and parameters of those runs (the twin alone in Icarus, with the bench's own fit), the twin with all three changes gave the figures below.
+
+| Twin | Typical | Slow | Fast |
+|---|---|---|---|
+| Lead of 4 edges, anchor at the preset | 12.0% | 29.9% | 2.6% |
+| The same with the next-cycle gain | 4.0% | 17.3% | 6.9% |
+| Loop gain, transistors / twin | 1.04 / 1.01 | 1.13 / 0.97 | 1.03 / 1.08 |
+
+What remains at slow is the TDC step: the twin's TDC takes the swept thresholds (43.8 ps a step) where the closed-loop fit gives 39.8 ps. The bench's own figures with these changes are in the loop bench's runs that follow them.
