@@ -23,7 +23,7 @@ from ustix.loop import (  # noqa: E402
     first_steady,
     fitted_loop,
     kp_ki_codes,
-    lock_fine,
+    open_loop_fine,
     phase_verdict,
     reference_edges,
     step_error_pct,
@@ -49,6 +49,7 @@ FOLLOW_CYCLES  = 28               # steady edges after the step
 WINDOW         = 16               # last edges judged
 Q_LEAD         = 0.3e-9           # Q read this long before the next FB edge
 CODE_READ      = 5e-9             # FINE, CSEL, FSEL and M read after each FB edge
+OPEN_SETTLE    = 10e-9            # DCO's rate at the preset FINE taken from this long after release
 TWIN_LEAD      = 4                # model twin's edges before the transistor run's first
 
 
@@ -280,11 +281,11 @@ def block_pass(env, target):
 def transistor_step(env, result):
     """Probe, then the run in lock with the reference phase step.
 
-    The probe's first steady cycle, still at the preset FINE, gives the code
-    that holds the frequency, and the run in lock starts from that code. Its
-    FB edges then come earlier or later than the probe's by the frequency
-    change since the register writes, which the reference placement takes
-    in.
+    The DCO's rate in the probe, while FINE stays at its preset before the
+    logic's first correction, gives the code that holds the frequency, and
+    the run in lock starts from that code. Its FB edges then come earlier or
+    later than the probe's by the frequency change since the register
+    writes, which the reference placement takes in.
     """
     level = env["vdd"] / 2
     presets = result["presets"]
@@ -294,9 +295,13 @@ def transistor_step(env, result):
     feedback = feedback[feedback > RELEASE]
     feedback = feedback[feedback + CODE_READ < probe["time"][-1]]
     codes = bus_value(probe, CODE_NETS["fine"], feedback + CODE_READ, level)
+    moved = np.nonzero(codes != presets["fine"])[0]
+    if moved.size == 0:
+        raise BenchError("FINE never leaves its preset in the probe run")
     target = FCW * F_REF
-    step_per_code = presets["gain_hz"] / target / F_REF
-    fine = int(round(lock_fine(feedback, codes, 1 / F_REF, step_per_code, cycles=1)))
+    p0 = measure.crossings(probe["time"], probe["v(xtop.p0)"], level)
+    fine = int(round(open_loop_fine(p0, RELEASE + OPEN_SETTLE, feedback[moved[0]], presets["fine"], target,
+                                    presets["gain_hz"])))
     if not 0 <= fine <= blocks.FINE_TOP:
         raise BenchError(f"the probe asks for FINE {fine}, outside the band")
     presets.update(fine_pass=presets["fine"], fine=fine)

@@ -57,17 +57,19 @@ def test_no_steady_cycle_fails():
         loop.first_steady(np.array([60.05, 70.1]) * 1e-9, 10e-9)
 
 
-def test_lock_fine_from_the_first_steady_cycles():
-    # two reset cycles, then cycles 28 ps long at FINE 558 with 1.41 ps a step
-    lengths = [13.7e-9, 13.7e-9] + [10e-9 + 28.2e-12] * 4
-    feedback = 20e-9 + np.concatenate([[0.0], np.cumsum(lengths)])
-    fine = np.full(feedback.size, 558)
-    assert loop.lock_fine(feedback, fine, 10e-9, 1.41e-12) == pytest.approx(578.0)
-    # cycles short by as much want a lower code
-    lengths = [13.7e-9, 13.7e-9] + [10e-9 - 28.2e-12] * 4
-    feedback = 20e-9 + np.concatenate([[0.0], np.cumsum(lengths)])
-    assert loop.lock_fine(feedback, fine, 10e-9, 1.41e-12) == pytest.approx(538.0)
+def test_open_loop_fine_from_the_dco_rate():
+    # 731 MHz at FINE 400 with 100 kHz a step, so 10 codes down to 730 MHz
+    p0 = np.arange(60) / 731e6
+    assert loop.open_loop_fine(p0, 0.0, 70e-9, 400, 730e6, 100e3) == pytest.approx(390.0, abs=0.05)
+    # a slow DCO wants a higher code
+    p0 = np.arange(60) / 729.5e6
+    assert loop.open_loop_fine(p0, 0.0, 70e-9, 400, 730e6, 100e3) == pytest.approx(405.0, abs=0.05)
+    # only the edges inside the span count
+    p0 = np.concatenate([np.arange(30) / 731e6, 30 / 731e6 + np.arange(1, 30) / 700e6])
+    assert loop.open_loop_fine(p0, 0.0, 29.5 / 731e6, 400, 730e6, 100e3) == pytest.approx(390.0, abs=0.05)
     with pytest.raises(MeasureError):
-        loop.lock_fine(feedback, fine[:-1], 10e-9, 1.41e-12)
+        loop.open_loop_fine(p0, 0.0, 5e-9, 400, 730e6, 100e3)
     with pytest.raises(MeasureError):
-        loop.lock_fine(feedback, fine, 10e-9, 0.0)
+        loop.open_loop_fine(p0, 0.0, 70e-9, 400, 730e6, 0.0)
+    with pytest.raises(MeasureError):
+        loop.open_loop_fine(np.array([np.nan] * 20), 0.0, 70e-9, 400, 730e6, 100e3)

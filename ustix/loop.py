@@ -230,25 +230,21 @@ def reference_edges(feedback, reference, release, period, start_error, first_sou
 
 
 # ----------------------------------------------------------------------------
-# FINE at lock from the first closed cycles
+# FINE at lock from the DCO's rate
 # ----------------------------------------------------------------------------
 
-def lock_fine(feedback, fine, period, step_per_code, cycles=None):
-    """FINE that holds the loop's frequency, from the first steady FB cycles.
+def open_loop_fine(p0, start, stop, fine, target, gain_hz):
+    """FINE that gives the target, from the DCO's rate at a fixed FINE.
 
-    Each cycle from the first steady edge on gives fine[k] plus its period
-    error over step_per_code, the FB movement a FINE step a cycle. fine[k]
-    is the code read after FB edge k, and feedback must start after RESETB.
+    p0 holds the DCO's P0 crossings, of which those from start to stop,
+    while FINE stays at fine, give its frequency. gain_hz is the frequency
+    a FINE step.
     """
-    feedback = np.asarray(feedback, dtype=float)
-    fine = np.asarray(fine, dtype=float)
-    if feedback.shape != fine.shape or feedback.size < 3:
-        raise measure.MeasureError("feedback edges and FINE codes differ or are too few")
-    if not (step_per_code > 0 and np.all(np.isfinite(feedback)) and np.all(np.isfinite(fine))):
-        raise measure.MeasureError("a FINE code or edge is not finite, or the step is not positive")
-    first = first_steady(feedback, period)
-    late = np.diff(feedback)[first - 1:] - period
-    codes = fine[first - 1:-1]
-    if cycles is not None:
-        late, codes = late[:cycles], codes[:cycles]
-    return float(np.mean(codes + late / step_per_code))
+    p0 = np.asarray(p0, dtype=float)
+    if not np.all(np.isfinite(p0)) or not (gain_hz > 0 and target > 0 and stop > start):
+        raise measure.MeasureError("P0 edges, gain and target must be finite and positive, and stop after start")
+    edges = p0[(p0 >= start) & (p0 <= stop)]
+    if edges.size < 8:
+        raise measure.MeasureError(f"{edges.size} P0 edges at fixed FINE are too few")
+    frequency = (edges.size - 1) / (edges[-1] - edges[0])
+    return float(fine + (target - frequency) / gain_hz)
