@@ -260,7 +260,10 @@ SystemVerilog models of the reference and its receiver, the DCO with its
 eight phases, the divider, the DTC and the TDC, run in Icarus with one event
 per DCO cycle. The DCO takes its tuning per band from measured points, its
 frequency against temperature at fixed codes, the spacing error of each
-phase and its phase noise as a seeded sequence. The DTC takes its coarse step
+phase and its phase noise as a seeded sequence. A FINE change moves its
+frequency in two parts, the realised gain at once and the next-cycle gain one
+reference period later, both measured with FINE stepped at the reference
+rate. The DTC takes its coarse step
 errors and its fine table, and the TDC its 14 thresholds, offset and device
 noise. Assertions check that M stays within 5 to 10, that CSEL stays known,
 that the LMS moves G towards its ideal, and that LOCK stands only within four
@@ -448,24 +451,28 @@ Before the filters the same bench gave -76.2 dBc/Hz at 1 MHz and a budget of
 7.6 Model
 ---------
 
-The model bench runs in CI with its own transistor pass. The CI run gave the
-figures below.
+The model bench runs in CI with its own transistor pass. With the DCO model's
+next-cycle gain (``signoff sim signoff/ustix.toml model --corner
+typical,slow,fast -j 3``, commit f052428, model fitted to the schematic) it
+gave the figures below.
 
 =============================================== ======== ======== ========
 Figure                                          Typical  Slow     Fast
 =============================================== ======== ======== ========
-Bandwidth after normalisation (MHz)             5.40     4.66     4.60
-Peaking after normalisation (dB)                1.59     1.69     1.68
-Lock time, worst of 6.0, 6.01 and 8.0 (us)      16.0     18.1     17.1
-Monitor error (%)                               0.0006   0.0027   0.0007
-Integrated jitter, worst channel (ps)           8.0
+Bandwidth after normalisation (MHz)             5.31     4.55     4.43
+Peaking after normalisation (dB)                1.57     1.71     1.70
+Lock time, worst of 6.0, 6.01 and 8.0 (us)      15.9     18.2     16.5
+Monitor error (%)                               0.0006   0.0026   0.0026
+Integrated jitter, worst channel (ps)           8.1
 Lock losses over -40 to 125 C and back          19       9        18
-Failed assertions                               3        2        6
+Failed assertions                               2        1        7
+Loop gain fitted to the model's own response    1.03     0.81     0.90
 =============================================== ======== ======== ========
 
 The jitter is 9.9 ps with the dither off. At typical the bench's pass gave a
-realised gain of 0.96, a DTC step of 1.22 ps, a TDC step of 33.1 ps and
--89.0 dBc/Hz at 1 MHz at 729.7 MHz from its noise pass. The spur bench, out
+realised gain of 0.96 and a next-cycle gain of 6.7 kHz a code, a DTC step of
+1.22 ps, a TDC step of 33.1 ps and -89.0 dBc/Hz at 1 MHz at 729.7 MHz from
+its noise pass. The spur bench, out
 of CI, gave a worst spur of -52.8, -47.9 and -54.8 dBc at typical, slow and
 fast on commit d9ad353, before the DCO's filters, and -22.6 dBc at typical
 with the planted half-size MSB load on an earlier run. Under mismatch

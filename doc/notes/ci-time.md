@@ -47,3 +47,16 @@ The loop bench now runs the specification's two runs in place of the whole settl
 The loop pass's top-level run now steps FINE through a 7-long maximal-length sequence at the closed-loop runs' largest step and the divider through its four longest moduli (100 ns against 170 ns), and its TDC sweep runs beside the DCO, top-level and DTC runs. The top-level runs' operating point goes straight to gmin stepping, which saved about 4 CPU minutes a run (note on the loop's operating point). The DTC run takes the DTC bench's tolerance and prints its source times in full, which a scratch run put at 411 against 787 CPU seconds (note on the DTC bench time). The TDC deck's mismatch samples search only the middle thresholds and take about 30 s against 180 s, and its corner runs 98 to 127 s against about 205 s (note on the TDC bench time). The model bench makes its own pass and took 17 CPU minutes at typical, so it runs in CI; the spur bench takes 9 to 12 a run and stays out.
 
 The loop bench's first whole runs after these cuts (`signoff sim signoff/ustix.toml loop --corner typical,slow,fast -j 3`, commit cde9ca9, before the DTC run's and TDC sweep's changes, on a machine carrying 8 to 13 runs) took 58.5, 51.8 and 74.7 CPU minutes at typical, slow and fast: 27 to 31 for the pass and 25 to 44 for the probe and the run in lock. Under that load the typical pass took 51 minutes of wall time, of which the band sweep took 9.5, the top-level run 20.5 and the DTC run 11. The transistor run in lock, 31 edges after a 10 ns release and a few start cycles, stays the largest single run.
+
+## 7. The DTC run beside the DCO runs
+
+The loop pass's DTC run took the divider's clock-to-output from the top-level run, so it waited for it. The coarse stage retimes DIV on a DCO phase, so FB's time after P0 does not move with DIV while DIV stays inside the retiming window. The DTC run now places DIV a quarter DCO period after P0, as the DTC bench does, runs beside the DCO runs from the start of the pass, and its offset is moved by the difference to the divider's measured clock-to-output. Scratch runs of the DTC run at both placements (commit 7bd5f67 with the header and netlist of the loop bench's run folders of commit cde9ca9, schematic) gave the figures below.
+
+| Corner | DIV after P0 | Fine step | Offset from DIV at the clock-to-output | Largest difference in the fine table | Largest difference in the coarse errors |
+|---|---|---|---|---|---|
+| Typical | 342.5 ps (a quarter period) | 1.2360 ps | 1367.5 ps | | |
+| Typical | 240.4 ps (clock-to-output) | 1.2357 ps | 1367.8 ps | 0.92 ps | 0.65 ps |
+| Fast | 342.5 ps | 1.06832 ps | 1206.13 ps | | |
+| Fast | 195.4 ps | 1.06796 ps | 1206.13 ps | 0.55 ps | 0.48 ps |
+
+In the loop bench's run of commit f052428 (`signoff sim signoff/ustix.toml loop --corner typical,slow,fast -j 3`, with a model bench, two DTC benches and a helper's DCO runs beside it, load 6 to 12 on 8 cores) the pass took 856, 790 and about 1,000 s of wall time at typical, slow and fast against 2,500 to 3,000 s before, and 1,385 and 1,222 CPU s at typical and slow. The probe and the run in lock then took 2,304 and 1,941 CPU s (3,224 and 2,640 s of wall time), so the transistor runs are now about two thirds of the bench, and the bench took 68 and 57 minutes of wall time at typical and slow.

@@ -61,3 +61,15 @@ No circuit was changed. The TDC's zero with the loop's own FB driver (centre of 
 The settled offset at the fast corner will go when the closed-loop run starts at the code that holds the frequency, or when the judged window starts three or more time constants of the integral path (KP/KI, about 22 reference cycles at every corner) after a start error of this size. The lock verdict and its limit stay as they are. Until then `lock_corners` stays on the pending list.
 
 The pass's TDC sweep drives FB through a kit buffer, which puts the middle thresholds about 3 ps lower at the pins than the DTC's output stage does. Its 15 ps grid with crossings interpolated on 50 ps time steps also carries several picoseconds of error. At the typical corner it put threshold 7 at -29.6 ps against -17.4 ps in the 4 ps sweep above, and the loop's own codes 6 and 7 at the typical corner overlap between -18.7 and -14.9 ps.
+
+## 4. Attempts
+
+| Attempt | Run | Fast corner: rms, mean over the last 16 edges | Output against the word |
+|---|---|---|---|
+| 1. Run in lock from the probe's one-cycle FINE | loop bench, commit cde9ca9 | 38.0 ps, about -40 ps | |
+| 2. The same, after the pass's DTC and TDC changes | CI run of commit a417cfd | 24.7 ps | -150 ppm |
+| 3. Run in lock from the FINE that the DCO's rate at the preset asks for | loop bench, commit a1be12f | 24.0 ps, +21.2 ps | -25 ppm |
+
+All are `signoff sim signoff/ustix.toml loop --corner typical,slow,fast -j 3` or CI runs of the schematic. The third attempt takes the DCO's rate from P0 in the probe, from 10 ns after release until FINE first leaves its preset, and starts the run in lock at 569, 309 and 402 at typical, slow and fast where the one-cycle figure gave 571, 307 and 408. The start error went, and the output came within 39, 6 and -25 ppm of the word, but the window's mean error moved from about -35 to +21 ps at fast. The typical and slow corners locked with 14.9 and 9.7 ps rms (0.45 and 0.22 TDC steps).
+
+The model twin of the same runs, started from the same state, shows why. After the six-step reference step the type-II loop overshoots, and the overshoot decays with the integral path's time constant, KP/KI of about 22 reference cycles at every corner. The judged window, 12 to 27 cycles after the step, lies inside that tail. Over that window the twin gives 20.6, 20.6 and 34.4 ps rms at typical, slow and fast, that is 0.62, 0.47 and 1.32 of the corner's TDC step, so a correct loop fails the verdict at the fast corner, whose TDC step of 26.0 ps is the smallest. Following the step for the 40 cycles that the run allows would leave the twin at about 26 ps at fast. The verdict must therefore judge what the loop leaves after its own linear response, for example the residue about the twin's response, while a coarse-only residue and a half fine gain still fail it; until that is built and run, `lock_corners` stays on the pending list with 24.0 ps at fast as its best figure.

@@ -26,4 +26,8 @@ Rerun offline on the saved transistor responses and parameters of those runs (th
 | The same with the next-cycle gain | 4.0% | 17.3% | 6.9% |
 | Loop gain, transistors / twin | 1.04 / 1.01 | 1.13 / 0.97 | 1.03 / 1.08 |
 
-What remains at slow is the TDC step: the twin's TDC takes the swept thresholds (43.8 ps a step) where the closed-loop fit gives 39.8 ps. The bench's own figures with these changes are in the loop bench's runs that follow them.
+The loop bench with these changes (`signoff sim signoff/ustix.toml loop --corner typical,slow,fast -j 3`, commit f052428, schematic) gave `step_error_pct` 4.2, 21.2 and 9.1% at typical, slow and fast, with loop gains of 1.05 against 1.02, 1.14 against 0.95 and 1.13 against 1.05 (transistors against the twin) and bandwidths of 5.16 against 4.94, 5.73 against 4.51 and 5.66 against 5.14 MHz.
+
+## 4. What remains
+
+The slow corner misses the row's 20% by 1.2 points. Its twin takes the pass's swept TDC thresholds (43.8 ps a step) where the closed-loop fit gives 40.0 ps, and in the transistors 0.87 of a FINE step's effect reaches the next FB edge, against 0.66 in the twin. The pass's TDC sweep steps the skew by 15 ps and reads crossings on 50 ps time steps, which carries several picoseconds of error a threshold (note on the loop's fast-corner offset, section 3); a finer sweep is the next attempt. `model_agreement` stays on the pending list with 21.2% at slow as its best figure.
