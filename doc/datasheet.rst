@@ -346,36 +346,37 @@ voltage is 54.8 mV at slow, 1.71 V, -40 C.
 The loop bench runs the specification's two runs in place of the whole
 transistor settle: the model's settle from a 200 ps error with the corner's
 presets, and a transistor run started in lock at FCW 7.3 whose reference
-steps by six TDC steps, followed for 31 edges. The CI run (``bash .ci/run`` on
-a clean clone of commit a417cfd) gave the figures below.
+steps by six TDC steps, followed for 31 edges. The bench run at commit
+a1be12f (``signoff sim signoff/ustix.toml loop --corner typical,slow,fast``,
+schematic) gave the figures below.
 
 =========================================== ========== ========== ==========
 Figure                                      Typical    Slow       Fast
 =========================================== ========== ========== ==========
 locked                                      1          1          0
-Model settle to LOCK                        1.37 us    1.30 us    1.31 us
-Transistor rms phase error                  20.5 ps    11.7 ps    24.7 ps
-Transistor peak phase error                 32.3 ps    19.6 ps    37.3 ps
+Model settle to LOCK                        1.37 us    1.30 us    1.34 us
+Transistor rms phase error                  14.9 ps    9.7 ps     24.0 ps
+Transistor peak phase error                 23.4 ps    12.8 ps    43.2 ps
 Divider cycles with a wrong count           0 of 29    0 of 29    0 of 29
-Output frequency against the word           +90 ppm    +82 ppm    -150 ppm
-Loop gain, transistors and model            1.05, 0.70 1.14, 0.64 1.13, 0.71
-Bandwidth, transistors (MHz)                5.16       5.73       5.66
-Bandwidth, model (MHz)                      3.23       2.93       3.26
-step_error_pct (<= 20)                      37.4       48.9       42.4
+Output frequency against the word           +39 ppm    +6 ppm     -25 ppm
+Loop gain, transistors and model            1.06, 1.01 1.10, 0.97 1.17, 0.94
+Bandwidth, transistors (MHz)                5.19       5.43       5.96
+Bandwidth, model (MHz)                      4.87       4.63       4.45
+step_error_pct (<= 20)                      6.1        14.7       25.4
 TDC step measured by the pass               33.3 ps    43.8 ps    26.0 ps
 Realised FINE gain                          0.89       0.89       0.95
-Analog power at 730 MHz                     5.73 mW    5.43 mW    6.14 mW
+Analog power at 730 MHz                     5.73 mW    5.42 mW    6.14 mW
 =========================================== ========== ========== ==========
 
-At the fast corner the transistor run settles early at the TDC pins (about
--40 ps in the bench's first run at commit cde9ca9), which alone exceeds the
-verdict's 0.7 TDC steps rms (design note on the loop's fast-corner offset).
-The model twin closes the loop with stale TDC codes in the logic's pipeline
-and with its DCO's slow anchor at the reset FINE, and it carries only the
-same-cycle part of the FINE gain, so it loses about a third of its gain
-against the transistors. Scratch runs of the twin with the first two causes
-removed gave 12.0%, 29.9% and 2.6% (design note on the loop's model
-agreement); the bench does not carry those changes yet.
+The run in lock starts at the FINE that the DCO's rate at the preset asks
+for. The model twin starts four edges early, with its DCO's anchor at the
+preset and the next-cycle part of the FINE gain; with the run in lock
+started from one closed cycle's estimate (commit f052428) the same bench
+gave ``step_error_pct`` 4.2, 21.2 and 9.1%. At the fast corner the judged
+window, 12 to 27 cycles after the step, lies in the type-II loop's integral
+overshoot, and the model twin fails the verdict there as well (34.4 ps rms
+against 18.2 ps), so the verdict must judge what the loop leaves after its
+own linear response (design note on the loop's fast-corner offset).
 
 The whole transistor settle (``make loop-full``, commit 9ac2697) ran at the
 typical corner only, its slow and fast corners stopped by hand to give their
@@ -503,9 +504,11 @@ Bias noise and DAC headroom
    DAC headroom).
 
 Closed loop
-   The transistor loop at the fast corner settles early at the TDC pins, and
-   the model twin's phase-step response is 37.4 to 48.9% off the
-   transistors' (section 7.2).
+   At the fast corner the lock verdict's window lies in the loop's integral
+   overshoot after the phase step, so a correct loop fails it there, and the
+   model twin's phase-step response is within 20% of the transistors' at two
+   corners of each run but 25.4% off at fast at commit a1be12f (section
+   7.2).
 
 Spur
    The spur bench takes 9 to 12 CPU minutes a run and runs out of CI, and

@@ -270,7 +270,12 @@ test or run that covers it and its state at the last whole run.
      - Now: ``ustix/loop.py`` judges rms and peak error against the measured
        TDC step, CSEL and FSEL movement and the output frequency; unit
        tests fail a coarse-only residue and a residue at half the fine
-       gain. The loop bench at three corners in CI.
+       gain. The loop bench at three corners in CI. Waits: at the fast
+       corner the judged window, 12 to 27 cycles after the step, lies in
+       the integral path's overshoot, which fails a correct loop (the
+       model twin gives 1.32 TDC steps rms there); the loop bench at
+       a1be12f locked at typical and slow (design note on the loop's
+       fast-corner offset).
    * - DR-22
      - One TDC step (30 ps) set the gains and the bound at every corner.
      - medium
@@ -288,8 +293,11 @@ test or run that covers it and its state at the last whole run.
        settle and a transistor run started in lock, and locked at typical
        and slow in its first whole runs (commit cde9ca9); ``make
        loop-full`` keeps the whole settle; CI prints its wall time and
-       each bench's run time. Waits: the loop bench still takes 52 to 75
-       CPU minutes a corner against 30, so CI is over 45 minutes.
+       each bench's run time. The pass's DTC run now runs beside the DCO
+       runs (the pass took 13 to 20 minutes of wall time a corner at
+       f052428 and a1be12f). Waits: the probe and the run in lock take 31
+       to 50 CPU minutes a corner, so the bench is over 30 and CI over 45
+       minutes.
    * - DR-24
      - The DTC bench tried neither retiming margin at 800 MHz or at the
        DCO's top, nor with the divider's real clock-to-output.
@@ -322,9 +330,12 @@ test or run that covers it and its state at the last whole run.
      - Now: a six-step reference step followed for 31 edges, compared on fitted
        loop gain and bandwidth (``loop.step_error_pct``); unit tests in
        which models at gain 0.72 and 1.22 fail over several seeds. The
-       comparison catches a real model fault: 34.6 to 48.5% in the first
-       whole runs, traced to the twin's start and the DCO model's anchor
-       (design note on the loop's model agreement). Waits: those fixes.
+       comparison caught a real model fault: 34.6 to 48.5% in the first
+       whole runs, traced to the twin's start, the DCO model's anchor and
+       its missing next-cycle FINE gain (design note on the loop's model
+       agreement). With those mended the loop bench gave 4.2, 21.2 and
+       9.1% at f052428 and 6.1, 14.7 and 25.4% at a1be12f. Waits: one
+       corner still over 20% in each run.
    * - DR-28
      - A 64-cycle count cannot centre FINE (76.5% at 765.2 MHz).
      - high
@@ -367,7 +378,9 @@ test or run that covers it and its state at the last whole run.
        period in the top level and prints ``realised_gain`` (0.89, 0.89
        and 0.95 with seven codes at typical, slow and fast); most of the
        0.7 is timing, which the model carries by itself (design note on
-       the loop's realised gain).
+       the loop's realised gain). The part of a FINE step that arrives one
+       reference period later (0.07 to 0.12 of the table slope) is now a
+       parameter of the DCO model, measured by both passes.
    * - DR-33
      - The DCO bench ran 7.7% faster than the loop's band sweep, without
        the top level's wire loads.

@@ -69,24 +69,24 @@ At the crossings the DCO's band set is 199.5 to 510.0 MHz at slow, 1.71 V, -40 C
 
 ### 3.2 Closed loop
 
-The loop bench runs the specification's two runs: the settling run in the model fitted at the corner, from the same presets and a 200 ps start error, and a transistor run started in lock at FCW 7.3 (CTRL.CLOSE written over the register port while RESETB is low) whose reference steps by six TDC steps and is followed for 31 edges. `locked` needs the model to settle and hold lock, every divider cycle to count right, the first correction to have the right sign, and the rms and peak phase error at the TDC pins within 0.7 and 2 TDC steps over the last 16 edges with CSEL and FSEL moving and the output within 0.1% of the word. `step_error_pct` compares the loop gain and bandwidth fitted to the transistors' and the model's responses. The CI run (`bash .ci/run` on a clean clone of commit a417cfd, empty HOME) gave the figures below.
+The loop bench runs the specification's two runs: the settling run in the model fitted at the corner, from the same presets and a 200 ps start error, and a transistor run started in lock at FCW 7.3 (CTRL.CLOSE written over the register port while RESETB is low) whose reference steps by six TDC steps and is followed for 31 edges. `locked` needs the model to settle and hold lock, every divider cycle to count right, the first correction to have the right sign, and the rms and peak phase error at the TDC pins within 0.7 and 2 TDC steps over the last 16 edges with CSEL and FSEL moving and the output within 0.1% of the word. `step_error_pct` compares the loop gain and bandwidth fitted to the transistors' and the model's responses. The bench run at commit a1be12f (`signoff sim signoff/ustix.toml loop --corner typical,slow,fast -j 3`, schematic) gave the figures below.
 
 | Figure | Typical | Slow | Fast |
 |---|---|---|---|
 | `locked` | 1 | 1 | 0 |
-| Model settle to LOCK | 1.37 us | 1.30 us | 1.31 us |
-| Transistor rms and peak phase error | 20.5 and 32.3 ps (0.61 TDC steps) | 11.7 and 19.6 ps (0.27) | 24.7 and 37.3 ps (0.95) |
+| Model settle to LOCK | 1.37 us | 1.30 us | 1.34 us |
+| Transistor rms and peak phase error | 14.9 and 23.4 ps (0.45 TDC steps) | 9.7 and 12.8 ps (0.22) | 24.0 and 43.2 ps (0.92) |
 | Divider cycles, wrong | 29, 0 | 29, 0 | 29, 0 |
-| Output frequency against the word | +90 ppm | +82 ppm | -150 ppm |
-| Loop gain and bandwidth, transistors | 1.05, 5.16 MHz | 1.14, 5.73 MHz | 1.13, 5.66 MHz |
-| Loop gain and bandwidth, model | 0.70, 3.23 MHz | 0.64, 2.93 MHz | 0.71, 3.26 MHz |
-| `step_error_pct` (at most 20) | 37.4 | 48.9 | 42.4 |
+| Output frequency against the word | +39 ppm | +6 ppm | -25 ppm |
+| Loop gain and bandwidth, transistors | 1.06, 5.19 MHz | 1.10, 5.43 MHz | 1.17, 5.96 MHz |
+| Loop gain and bandwidth, model | 1.01, 4.87 MHz | 0.97, 4.63 MHz | 0.94, 4.45 MHz |
+| `step_error_pct` (at most 20) | 6.1 | 14.7 | 25.4 |
 | TDC step measured by the pass | 33.3 ps | 43.8 ps | 26.0 ps |
 | Realised FINE gain (top level, FINE at the reference rate) | 0.89 | 0.89 | 0.95 |
-| Analog power at 730 MHz | 5.73 mW | 5.43 mW | 6.14 mW |
-| CPU time of the bench (pass, transistor runs) | 61.4 min (23.2, 38.2) | 51.8 min (20.3, 31.5) | 76.9 min (28.4, 48.5) |
+| Analog power at 730 MHz | 5.73 mW | 5.42 mW | 6.14 mW |
+| CPU time of the bench (pass, transistor runs) | 60.8 min (25.1, 35.7) | 53.0 min (22.0, 31.1) | 74.6 min (29.7, 44.8) |
 
-The bench's first whole runs (commit cde9ca9, before the DTC run's tolerance and the TDC sweep beside the pass) gave the same verdicts, with 38.0 ps rms at fast. At the fast corner the transistor run settles early at the TDC pins, so its rms error alone exceeds the verdict, and the model twin loses about a third of its loop gain against the transistors, so no corner meets the model's agreement. Both stand on the pending list, with their causes in the design notes on the loop's fast-corner offset and on the model's agreement: scratch runs of the twin started from the transistors' logic state and with its DCO's anchor at the preset gave 12.0%, 29.9% and 2.6%.
+The model twin now starts four edges before the transistor run's first judged edge, its DCO's slow anchor starts at the preset FINE, and its DCO carries the part of a FINE step that arrives one reference period later. Those changes brought `step_error_pct` from 37.4, 48.9 and 42.4% (CI run of a417cfd) to 4.2, 21.2 and 9.1% in the bench run of commit f052428, and the run in lock now starts at the FINE that the DCO's rate at the preset asks for, which brought the output to within 39 ppm of the word. At the fast corner the transistor run still fails the verdict, and the model twin started from the same state fails it too (34.4 ps rms): the judged window, 12 to 27 cycles after the six-step reference step, lies in the type-II loop's integral overshoot, which decays over about 22 cycles, and the fast corner's TDC step is the smallest. `lock_corners` and `model_agreement` stay on the pending list with these figures (design notes on the loop's fast-corner offset and on the model's agreement).
 
 `make loop-full` (the whole transistor settle from 200 ps, commit 9ac2697) ran at the typical corner: it settled from 182.6 ps within 0.05 us to a mean of 4.1 ps, with 23.3 ps rms and 56.7 ps peak over its last 100 edges and no divider error in 119 cycles, but printed `locked` 0 because its 120 edges end before the 128-edge lock detector can assert. It now follows 180 edges and has not been rerun. Its slow and fast corners were stopped by hand to give their cores to the CI run (`doc/results/loop_full.md`, note on the whole settle's length).
 
@@ -120,7 +120,7 @@ The rows and parts below are not met or not built, and each stands on the pendin
 
 - Temperature: the DCO's bias current still rises about 2.3 times from -40 to 125 C. The three sign-off corners pair the slow process with the hot end and the fast process with the cold end, which hides it, but at the crossings the band set misses 600 to 800 MHz. Two temperature-flat biases were built and withdrawn: one missed the fast corner's low end, and one with a 3 to 1 band set left gaps between bands (design note on the bias current's slope over temperature). The model's temperature-drift row fails for the same reason.
 - Bias noise: the DCO's filters brought the bias and mirrors' noise from 24.8 to 9.4 dB above the ring's own at 1 MHz; the design review asks for 6 dB under. The jitter row itself is met in the model.
-- Loop: the fast corner's settled offset fails the lock verdict, and the model's agreement with the transistors' phase step is 37.4 to 48.9% against 20%.
+- Loop: at the fast corner the lock verdict's window lies in the loop's integral overshoot after the phase step, so a correct loop fails it there (24.0 ps rms against 18.2 ps), and the model's agreement with the transistors' phase step is within 20% at two corners of each run but not at the third (25.4% at fast at commit a1be12f).
 - Spur: the spur bench runs out of CI, and under one mismatch sample the DCO does not reach 800 MHz.
 - DAC headroom: the DCO's DAC sources have 54.8 mV across them at slow, 1.71 V, -40 C against 200 mV.
 - CI time: the loop bench takes 52 to 77 CPU minutes a corner against the 30 aimed at, so the whole CI run took 84 minutes against the 45 aimed at.

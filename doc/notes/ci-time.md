@@ -59,4 +59,4 @@ The loop pass's DTC run took the divider's clock-to-output from the top-level ru
 | Fast | 342.5 ps | 1.06832 ps | 1206.13 ps | | |
 | Fast | 195.4 ps | 1.06796 ps | 1206.13 ps | 0.55 ps | 0.48 ps |
 
-In the loop bench's run of commit f052428 (`signoff sim signoff/ustix.toml loop --corner typical,slow,fast -j 3`, with a model bench, two DTC benches and a helper's DCO runs beside it, load 6 to 12 on 8 cores) the pass took 856, 790 and about 1,000 s of wall time at typical, slow and fast against 2,500 to 3,000 s before, and 1,385 and 1,222 CPU s at typical and slow. The probe and the run in lock then took 2,304 and 1,941 CPU s (3,224 and 2,640 s of wall time), so the transistor runs are now about two thirds of the bench, and the bench took 68 and 57 minutes of wall time at typical and slow.
+In the loop bench's run of commit f052428 (`signoff sim signoff/ustix.toml loop --corner typical,slow,fast -j 3`, with a model bench, two DTC benches and a helper's DCO runs beside it, load 6 to 12 on 8 cores) the pass took 856, 790 and 1,015 s of wall time at typical, slow and fast against 2,500 to 3,000 s before, and 1,385, 1,222 and 1,656 CPU s. The probe and the run in lock then took 2,304, 1,941 and 3,025 CPU s (3,224, 2,640 and 3,935 s of wall time), so the transistor runs are now about two thirds of the bench, and the bench took 68, 57 and 83 minutes of wall time. The run of commit a1be12f, on a machine less loaded, took 53, 47 and 65 minutes.
