@@ -112,7 +112,7 @@ The noise bench (`signoff sim benches/model.toml noise --corner typical`, commit
 
 ### 3.4 CI time
 
-The whole `.ci/run` on a clean clone of commit a417cfd with an empty HOME took 5,027 s (83.8 minutes) on this machine, beside one `make loop-full` corner: 375 unit tests in 69 s, then the sign-off run in 4,802 s, which ended `SIGNOFF OPEN` with every failing row on the pending list. The loop bench's fast corner set the wall time (80 minutes from its first file to its last). CI prints the run time of each bench against its budget in CPU minutes; in that run the longest runs were the loop (80.0 minutes against 30), the model bench (24.9 against 15), the DTC bench (19.2 against 8), the DCO bench (14.3 against 7), the divider bench (14.0 against 5) and a TDC run (2.9 against 1), the latter all on a machine running eight benches at once. The TDC deck's 63 runs now take 43 minutes in all, against about 190 before. The run is therefore over the 45 minutes aimed at, and under CI's limit of 120; the loop bench's limit is 120 minutes.
+The whole `.ci/run` on a clean clone of commit 21f6d4c with an empty HOME took 4,709 s (78.5 minutes) on this machine, with nothing else running for its first hour: 379 unit tests in 83 s, then the sign-off run, which ended `SIGNOFF OPEN` with every failing row on the pending list and gave the loop and model figures of sections 3.2 and 3.3 exactly. The loop bench's fast corner set the wall time (74.6 minutes, of which 30.5 CPU minutes were its pass and 49.0 its probe and run in lock). CI prints the run time of each bench against its budget in CPU minutes; in that run the benches took 186.2 CPU minutes in all for the loop, 63.8 for the model bench, 60.3 for the TDC deck's 63 runs, 56.0 for the DCO's four runs, 43.9 for the DTC's three and 40.3 for the divider's four, about 455 CPU minutes, so even a perfect packing on eight cores needs 57 minutes. The run is therefore over the 45 minutes aimed at and the 60 never to be passed, and under CI's limit of 120; the loop bench's limit is 120 minutes.
 
 ## 4. What is not met
 
@@ -123,7 +123,7 @@ The rows and parts below are not met or not built, and each stands on the pendin
 - Loop: at the fast corner the lock verdict's window lies in the loop's integral overshoot after the phase step, so a correct loop fails it there (24.0 ps rms against 18.2 ps), and the model's agreement with the transistors' phase step is within 20% at two corners of each run but not at the third (25.4% at fast at commit a1be12f).
 - Spur: the spur bench runs out of CI, and under one mismatch sample the DCO does not reach 800 MHz.
 - DAC headroom: the DCO's DAC sources have 54.8 mV across them at slow, 1.71 V, -40 C against 200 mV.
-- CI time: the loop bench takes 52 to 77 CPU minutes a corner against the 30 aimed at, so the whole CI run took 84 minutes against the 45 aimed at.
+- CI time: the loop bench takes 55 to 80 CPU minutes a corner against the 30 aimed at, and the benches about 455 CPU minutes in all, so the whole CI run took 78.5 minutes against the 45 aimed at.
 - Not built: the DTC layout, the logic's flow and its slack, the power at 800 MHz with the extracted DTC, the duty-cycle monitor, and the DTC bench's cases at 800 MHz and at the DCO's top.
 
 ## 5. Running it
