@@ -112,7 +112,7 @@ The noise bench (`signoff sim benches/model.toml noise --corner typical`, commit
 
 ### 3.4 CI time
 
-The whole `.ci/run` on a clean clone of commit 21f6d4c with an empty HOME took 4,709 s (78.5 minutes) on this machine, with nothing else running for its first hour: 379 unit tests in 83 s, then the sign-off run, which ended `SIGNOFF OPEN` with every failing row on the pending list and gave the loop and model figures of sections 3.2 and 3.3 exactly. The loop bench's fast corner set the wall time (74.6 minutes, of which 30.5 CPU minutes were its pass and 49.0 its probe and run in lock). CI prints the run time of each bench against its budget in CPU minutes; in that run the benches took 186.2 CPU minutes in all for the loop, 63.8 for the model bench, 60.3 for the TDC deck's 63 runs, 56.0 for the DCO's four runs, 43.9 for the DTC's three and 40.3 for the divider's four, about 455 CPU minutes, so even a perfect packing on eight cores needs 57 minutes. The run is therefore over the 45 minutes aimed at and the 60 never to be passed, and under CI's limit of 120; the loop bench's limit is 120 minutes.
+The whole `.ci/run` on a clean clone of commit 21f6d4c with an empty HOME took 4,709 s (78.5 minutes) on this machine, alone for its first 50 minutes and beside a model and a loop bench run after that: 379 unit tests in 83 s, then the sign-off run, which ended `SIGNOFF OPEN` with every failing row on the pending list and gave the loop and model figures of sections 3.2 and 3.3 exactly. The loop bench's fast corner set the wall time (74.6 minutes, of which 30.5 CPU minutes were its pass and 49.0 its probe and run in lock). CI prints the run time of each bench against its budget in CPU minutes; in that run the benches took 186.2 CPU minutes in all for the loop, 63.8 for the model bench, 60.3 for the TDC deck's 63 runs, 56.0 for the DCO's four runs, 43.9 for the DTC's three and 40.3 for the divider's four, about 455 CPU minutes, so even a perfect packing on eight cores needs 57 minutes. The run is therefore over the 45 minutes aimed at and the 60 never to be passed, and under CI's limit of 120; the loop bench's limit is 120 minutes.
 
 ## 4. What is not met
 

@@ -61,4 +61,4 @@ The loop pass's DTC run took the divider's clock-to-output from the top-level ru
 
 In the loop bench's run of commit f052428 (`signoff sim signoff/ustix.toml loop --corner typical,slow,fast -j 3`, with a model bench, two DTC benches and a helper's DCO runs beside it, load 6 to 12 on 8 cores) the pass took 856, 790 and 1,015 s of wall time at typical, slow and fast against 2,500 to 3,000 s before, and 1,385, 1,222 and 1,656 CPU s. The probe and the run in lock then took 2,304, 1,941 and 3,025 CPU s (3,224, 2,640 and 3,935 s of wall time), so the transistor runs are now about two thirds of the bench, and the bench took 68, 57 and 83 minutes of wall time. The run of commit a1be12f, on a machine less loaded, took 53, 47 and 65 minutes.
 
-The whole CI run on a clean clone of commit 21f6d4c, which carries this change, took 4,709 s (`bash .ci/run` with an empty HOME, alone on the machine for its first hour). The loop bench took 60, 51 and 75 minutes of wall time at typical, slow and fast, of which the passes took 26, 22 and 30 CPU minutes and the probe and the run in lock 39, 32 and 49. The benches took about 455 CPU minutes in all, so the run cannot reach 45 minutes on eight cores by packing alone. The next cuts must come from the transistor runs in lock, the model bench's pass (28.8 CPU minutes at typical) and the DTC, DCO and divider benches, each two to three times its budget.
+The whole CI run on a clean clone of commit 21f6d4c, which carries this change, took 4,709 s (`bash .ci/run` with an empty HOME, alone on the machine for its first 50 minutes and beside a model and a loop bench run after that). The loop bench took 60, 51 and 75 minutes of wall time at typical, slow and fast, of which the passes took 26, 22 and 30 CPU minutes and the probe and the run in lock 39, 32 and 49. The benches took about 455 CPU minutes in all, so the run cannot reach 45 minutes on eight cores by packing alone. The next cuts must come from the transistor runs in lock, the model bench's pass (28.8 CPU minutes at typical) and the DTC, DCO and divider benches, each two to three times its budget.
