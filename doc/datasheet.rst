@@ -348,7 +348,8 @@ transistor settle: the model's settle from a 200 ps error with the corner's
 presets, and a transistor run started in lock at FCW 7.3 whose reference
 steps by six TDC steps, followed for 31 edges. The bench run at commit
 a1be12f (``signoff sim signoff/ustix.toml loop --corner typical,slow,fast``,
-schematic) gave the figures below.
+schematic) gave the figures below, and the CI run of 21f6d4c gave the same
+figures.
 
 =========================================== ========== ========== ==========
 Figure                                      Typical    Slow       Fast
@@ -455,7 +456,7 @@ Before the filters the same bench gave -76.2 dBc/Hz at 1 MHz and a budget of
 The model bench runs in CI with its own transistor pass. With the DCO model's
 next-cycle gain (``signoff sim signoff/ustix.toml model --corner
 typical,slow,fast -j 3``, commit f052428, model fitted to the schematic) it
-gave the figures below.
+gave the figures below, and the CI run of 21f6d4c gave the same figures.
 
 =============================================== ======== ======== ========
 Figure                                          Typical  Slow     Fast

@@ -69,7 +69,7 @@ At the crossings the DCO's band set is 199.5 to 510.0 MHz at slow, 1.71 V, -40 C
 
 ### 3.2 Closed loop
 
-The loop bench runs the specification's two runs: the settling run in the model fitted at the corner, from the same presets and a 200 ps start error, and a transistor run started in lock at FCW 7.3 (CTRL.CLOSE written over the register port while RESETB is low) whose reference steps by six TDC steps and is followed for 31 edges. `locked` needs the model to settle and hold lock, every divider cycle to count right, the first correction to have the right sign, and the rms and peak phase error at the TDC pins within 0.7 and 2 TDC steps over the last 16 edges with CSEL and FSEL moving and the output within 0.1% of the word. `step_error_pct` compares the loop gain and bandwidth fitted to the transistors' and the model's responses. The bench run at commit a1be12f (`signoff sim signoff/ustix.toml loop --corner typical,slow,fast -j 3`, schematic) gave the figures below.
+The loop bench runs the specification's two runs: the settling run in the model fitted at the corner, from the same presets and a 200 ps start error, and a transistor run started in lock at FCW 7.3 (CTRL.CLOSE written over the register port while RESETB is low) whose reference steps by six TDC steps and is followed for 31 edges. `locked` needs the model to settle and hold lock, every divider cycle to count right, the first correction to have the right sign, and the rms and peak phase error at the TDC pins within 0.7 and 2 TDC steps over the last 16 edges with CSEL and FSEL moving and the output within 0.1% of the word. `step_error_pct` compares the loop gain and bandwidth fitted to the transistors' and the model's responses. The bench run at commit a1be12f (`signoff sim signoff/ustix.toml loop --corner typical,slow,fast -j 3`, schematic) gave the figures below, and the CI run of 21f6d4c gave the same figures.
 
 | Figure | Typical | Slow | Fast |
 |---|---|---|---|
@@ -94,17 +94,17 @@ The model twin now starts four edges before the transistor run's first judged ed
 
 The logic bench (`logic`, RTL around the block models) runs 20 cases with 0 failures, and the reset test finds no unknown output (rows `logic_bench`, `logic_cases`, `logic_reset`).
 
-The model bench now makes its own short transistor pass and runs in CI. The CI run gave the figures below, with the rows' limits.
+The model bench makes its own short transistor pass and runs in CI. Its DCO model now carries the part of a FINE step that arrives one reference period later. The CI run of 21f6d4c gave the figures below, with the rows' limits.
 
 | Row (limit) | Typical | Slow | Fast |
 |---|---|---|---|
-| `bandwidth` (3.5 to 6.5 MHz) | 5.40 | 4.66 | 4.60 |
-| `peaking` (at most 3 dB) | 1.59 | 1.69 | 1.68 |
-| `lock_time` (at most 25 us) | 16.0 | 18.1 | 17.1 |
-| `monitor` (at most 0.1%) | 0.0006 | 0.0027 | 0.0007 |
-| `jitter` (at most 14 ps, typical) | 8.0 (9.9 without dither) | | |
+| `bandwidth` (3.5 to 6.5 MHz) | 5.31 | 4.55 | 4.43 |
+| `peaking` (at most 3 dB) | 1.57 | 1.71 | 1.70 |
+| `lock_time` (at most 25 us) | 15.9 | 18.2 | 16.5 |
+| `monitor` (at most 0.1%) | 0.0006 | 0.0026 | 0.0026 |
+| `jitter` (at most 14 ps, typical) | 8.1 (9.9 without dither) | | |
 | `temperature_drift` (no lock loss) | 19 | 9 | 18 |
-| `model_assertions` (none failed) | 3 | 2 | 6 |
+| `model_assertions` (none failed) | 2 | 1 | 7 |
 
 The temperature-drift run still loses lock because the DCO drifts with temperature, and its assertions fail where G moves away from its ideal during the drift. The spur bench runs out of CI: it gave -52.8, -47.9 and -54.8 dBc at typical, slow and fast (`make model` benches, commit d9ad353, before the DCO's bias filters), and under mismatch sample 1 at typical the DCO's band set topped out at 764.8 MHz, short of the 799.9 MHz channel.
 
