@@ -349,7 +349,7 @@ presets, and a transistor run started in lock at FCW 7.3 whose reference
 steps by six TDC steps, followed for 31 edges. The bench run at commit
 a1be12f (``signoff sim signoff/ustix.toml loop --corner typical,slow,fast``,
 schematic) gave the figures below, and the CI run of 21f6d4c gave the same
-figures.
+figures apart from the CPU times.
 
 =========================================== ========== ========== ==========
 Figure                                      Typical    Slow       Fast

@@ -69,7 +69,7 @@ At the crossings the DCO's band set is 199.5 to 510.0 MHz at slow, 1.71 V, -40 C
 
 ### 3.2 Closed loop
 
-The loop bench runs the specification's two runs: the settling run in the model fitted at the corner, from the same presets and a 200 ps start error, and a transistor run started in lock at FCW 7.3 (CTRL.CLOSE written over the register port while RESETB is low) whose reference steps by six TDC steps and is followed for 31 edges. `locked` needs the model to settle and hold lock, every divider cycle to count right, the first correction to have the right sign, and the rms and peak phase error at the TDC pins within 0.7 and 2 TDC steps over the last 16 edges with CSEL and FSEL moving and the output within 0.1% of the word. `step_error_pct` compares the loop gain and bandwidth fitted to the transistors' and the model's responses. The bench run at commit a1be12f (`signoff sim signoff/ustix.toml loop --corner typical,slow,fast -j 3`, schematic) gave the figures below, and the CI run of 21f6d4c gave the same figures.
+The loop bench runs the specification's two runs: the settling run in the model fitted at the corner, from the same presets and a 200 ps start error, and a transistor run started in lock at FCW 7.3 (CTRL.CLOSE written over the register port while RESETB is low) whose reference steps by six TDC steps and is followed for 31 edges. `locked` needs the model to settle and hold lock, every divider cycle to count right, the first correction to have the right sign, and the rms and peak phase error at the TDC pins within 0.7 and 2 TDC steps over the last 16 edges with CSEL and FSEL moving and the output within 0.1% of the word. `step_error_pct` compares the loop gain and bandwidth fitted to the transistors' and the model's responses. The bench run at commit a1be12f (`signoff sim signoff/ustix.toml loop --corner typical,slow,fast -j 3`, schematic) gave the figures below, and the CI run of 21f6d4c gave the same figures apart from the CPU times.
 
 | Figure | Typical | Slow | Fast |
 |---|---|---|---|
