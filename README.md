@@ -94,7 +94,7 @@ The model twin now starts four edges before the transistor run's first judged ed
 
 The logic bench (`logic`, RTL around the block models) runs 20 cases with 0 failures, and the reset test finds no unknown output (rows `logic_bench`, `logic_cases`, `logic_reset`).
 
-The model bench makes its own short transistor pass and runs in CI. Its DCO model now carries the part of a FINE step that arrives one reference period later. The CI run of 21f6d4c gave the figures below, with the rows' limits.
+The model bench makes its own short transistor pass and runs in CI. Its DCO model now carries the part of a FINE step that arrives one reference period later. The CI run of 21f6d4c gave the figures below (model fitted to the schematic), with the rows' limits.
 
 | Row (limit) | Typical | Slow | Fast |
 |---|---|---|---|
