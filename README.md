@@ -120,10 +120,10 @@ The rows and parts below are not met or not built, and each stands on the pendin
 
 - Temperature: the DCO's bias current still rises about 2.3 times from -40 to 125 C. The three sign-off corners pair the slow process with the hot end and the fast process with the cold end, which hides it, but at the crossings the band set misses 600 to 800 MHz. Two temperature-flat biases were built and withdrawn: one missed the fast corner's low end, and one with a 3 to 1 band set left gaps between bands (design note on the bias current's slope over temperature). The model's temperature-drift row fails for the same reason.
 - Bias noise: the DCO's filters brought the bias and mirrors' noise from 24.8 to 9.4 dB above the ring's own at 1 MHz; the design review asks for 6 dB under. The jitter row itself is met in the model.
-- Loop: at the fast corner the lock verdict's window lies in the loop's integral overshoot after the phase step, so a correct loop fails it there (24.0 ps rms against 18.2 ps), and the model's agreement with the transistors' phase step is within 20% at two corners of each run but not at the third (25.4% at fast at commit a1be12f).
+- Loop: at the fast corner the lock verdict's window lies in the loop's integral overshoot after the phase step, so a correct loop fails it there (24.0 ps rms against 18.2 ps), and the model's agreement with the transistors' phase step is within 20% at two corners of each run but not at the third (25.4% at fast); both from the loop bench at commit a1be12f and the CI run of 21f6d4c, schematic.
 - Spur: the spur bench runs out of CI, and under one mismatch sample the DCO does not reach 800 MHz.
 - DAC headroom: the DCO's DAC sources have 54.8 mV across them at slow, 1.71 V, -40 C against 200 mV.
-- CI time: the loop bench takes 55 to 80 CPU minutes a corner against the 30 aimed at, and the benches about 455 CPU minutes in all, so the whole CI run took 78.5 minutes against the 45 aimed at.
+- CI time: the loop bench takes 55 to 80 CPU minutes a corner against the 30 aimed at, and the benches about 455 CPU minutes in all, so the whole CI run of 21f6d4c took 78.5 minutes against the 45 aimed at.
 - Not built: the DTC layout, the logic's flow and its slack, the power at 800 MHz with the extracted DTC, the duty-cycle monitor, and the DTC bench's cases at 800 MHz and at the DCO's top.
 
 ## 5. Running it
