@@ -2,27 +2,33 @@
 # runtime.py  Run time of each bench in a sign-off run
 # ============================================================================
 
+import re
 import sys
 from pathlib import Path
 
-# Budget of one run, CPU minutes
+# Budget of one corner, CPU minutes, with its mismatch samples
 BUDGET_MINUTES = {
-    "loop":   30,
-    "model":  15,
-    "spur":    5,
-    "tdc":     1,
-    "dtc":     8,
-    "mmd":     5,
-    "dco":     7,
-    "bias":    1,
-    "outbuf":  1,
-    "logic":   2,
-    "sync":    2,
+    "loop":   25,
+    "model":   8,
+    "spur":    4,
+    "tdc":     8,
+    "dco":     5,
+    "dtc":     5,
+    "mmd":     4,
+    "small":   3,
+    "logic":   5,
+    "flow":   30,
 }
+
+# Benches that share one budget a corner
+GROUPS = {"sync": "small", "bias": "small", "outbuf": "small"}
+
+SAMPLE   = re.compile(r"_sample_\d+$")
+CPU_LINE = re.compile(r"^cpu_s = ([0-9.eE+-]+)\s*$", re.MULTILINE)
 
 
 class RuntimeReadError(RuntimeError):
-    """A sign-off folder with no run in it."""
+    """A sign-off folder with no run in it, or a run that cannot be read."""
 
 
 def run_span(folder):
@@ -33,40 +39,86 @@ def run_span(folder):
     return max(times) - min(times)
 
 
-def bench_spans(root):
-    """Run spans grouped by bench, from every run folder under spec/.
+def run_seconds(folder):
+    """CPU seconds that a command bench printed for itself, else the run's wall span.
 
-    A run folder sits at spec/BENCH/CORNER[/SAMPLE] and holds the run.log of a
-    deck or the command.log of a command bench, so the bench is the first
-    part below spec. Folders inside a run folder, such as a command's own
-    model runs, belong to that run.
+    A command bench runs its ngspice runs side by side and prints the CPU
+    of its children as cpu_s; a deck runs one ngspice on one thread, whose
+    wall span is its CPU time on a machine not loaded past its cores.
+    """
+    log = folder / "command.log"
+    if log.is_file():
+        found = CPU_LINE.findall(log.read_text(errors="replace"))
+        if found:
+            try:
+                return float(found[-1]), "cpu"
+            except ValueError as error:
+                raise RuntimeReadError(f"{log}: unreadable cpu_s ({found[-1]})") from error
+    return run_span(folder), "wall"
+
+
+def corner_of(name):
+    """Corner of a run folder's name, with a mismatch sample's suffix taken off."""
+    return SAMPLE.sub("", name)
+
+
+def bench_times(root):
+    """Seconds by bench and corner, each corner's samples added to it.
+
+    A run folder sits at spec/BENCH/POINT, where POINT is the corner with
+    any changed conditions and '_sample_N' for a mismatch sample. Folders
+    inside a run folder, such as a command's own runs, belong to that run.
     """
     root = Path(root)
     spec = root / "spec"
     if not spec.is_dir():
         raise RuntimeReadError(f"{root} has no spec folder")
     folders = {log.parent for name in ("run.log", "command.log") for log in spec.rglob(name)}
-    spans = {}
+    times, kinds = {}, {}
     for folder in sorted(folders, key=lambda path: len(path.parts)):
         parts = folder.relative_to(spec).parts
         if len(parts) < 2 or any(parent in folders for parent in folder.parents):
             continue
-        spans.setdefault(parts[0], []).append(run_span(folder))
-    if not spans:
+        seconds, kind = run_seconds(folder)
+        corners = times.setdefault(parts[0], {})
+        corner = corner_of(parts[1])
+        corners[corner] = corners.get(corner, 0.0) + seconds
+        kinds.setdefault(parts[0], set()).add(kind)
+    if not times:
         raise RuntimeReadError(f"{spec} holds no run folder")
-    return spans
+    return times, kinds
 
 
-def table(spans, budget=BUDGET_MINUTES):
-    """Lines of a table: runs, total and longest minutes, budget of a run."""
-    lines = [f"{'bench':<10} {'runs':>5} {'total min':>10} {'longest min':>12} {'budget min':>11}"]
-    for bench in sorted(spans, key=lambda name: -max(spans[name])):
-        values = spans[bench]
-        limit = budget.get(bench)
-        longest = max(values) / 60
-        mark = "" if limit is None or longest <= limit else "  over budget"
+def grouped(times):
+    """Seconds by budget line and corner: benches that share a budget are added."""
+    lines = {}
+    for bench, corners in times.items():
+        line = GROUPS.get(bench, bench)
+        for corner, seconds in corners.items():
+            lines.setdefault(line, {})
+            lines[line][corner] = lines[line].get(corner, 0.0) + seconds
+    return lines
+
+
+def table(times, kinds=None, budget=BUDGET_MINUTES):
+    """Lines of a table: corners, total and worst corner in minutes against the budget."""
+    kinds = kinds or {}
+    lines = [f"{'bench':<8} {'corners':>8} {'total min':>10} {'worst corner':>22} {'budget min':>11}  measure"]
+    rows = grouped(times)
+    members = {}
+    for bench in times:
+        members.setdefault(GROUPS.get(bench, bench), set()).update(kinds.get(bench, {"wall"}))
+    for name in sorted(rows, key=lambda key: -max(rows[key].values())):
+        corners = rows[name]
+        worst = max(corners, key=lambda corner: corners[corner])
+        minutes = corners[worst] / 60
+        limit = budget.get(name)
+        mark = "" if limit is None or minutes <= limit else "  over budget"
         limit_text = "-" if limit is None else f"{limit}"
-        lines.append(f"{bench:<10} {len(values):>5} {sum(values) / 60:>10.1f} {longest:>12.1f} {limit_text:>11}{mark}")
+        measure = "+".join(sorted(members.get(name, {"wall"})))
+        worst_text = f"{minutes:.1f} ({worst})"
+        lines.append(f"{name:<8} {len(corners):>8} {sum(corners.values()) / 60:>10.1f} {worst_text:>22} "
+                     f"{limit_text:>11}  {measure}{mark}")
     return lines
 
 
@@ -75,11 +127,13 @@ def main(argv):
         print("usage: runtime.py SIGNOFF_OUTPUT_FOLDER", file=sys.stderr)
         return 2
     try:
-        spans = bench_spans(argv[1])
+        times, kinds = bench_times(argv[1])
     except (RuntimeReadError, OSError) as error:
         print(f"runtime: {error}", file=sys.stderr)
         return 1
-    print("\n".join(table(spans)))
+    print("\n".join(table(times, kinds)))
+    print("sync, bias and outbuf share the line 'small'; cpu: the bench's own CPU of its runs, "
+          "wall: the run folder's wall span")
     return 0
 
 
