@@ -7,14 +7,14 @@
 
 .subckt bias VDD VSS IBIAS IDAC
 
-* core and start-up
+* Core and start-up
 Xcore  VDD VSS PG VC bias_core          $ 10 uA a branch, starts from VDD alone
 
-* outputs
-Xibias VDD VSS PG VC IBIAS bias_mirror  $ 4:1 from the core, 40 uA
-Xidac  VDD VSS PG VC IDAC  bias_mirror  $ 4:1 from the core, 40 uA
+* Outputs, 4:1 from the core, 40 uA
+Xibias VDD VSS PG VC IBIAS bias_mirror
+Xidac  VDD VSS PG VC IDAC  bias_mirror
 
-* estimated wire loads
+* Estimated wire loads
 Cw_pg    PG    VSS 10f
 Cw_vc    VC    VSS 10f
 Cw_ibias IBIAS VSS 20f

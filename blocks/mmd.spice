@@ -31,15 +31,17 @@ Cw_ckd  ckd VSS 2f
 * ----------------------------------------------------------------------------
 * Full-rate prescaler, divides by 2, or by 3 once when swallow is set
 * ----------------------------------------------------------------------------
-Xa      VDD VSS a_d cki a a_n        mmd_tspc     $ full-rate flop, leaf sized for 2 GHz at fast
-Xa_d    VDD VSS a b halt a_d         mmd_nor3     $ minimum gate, one fast cycle to settle
-Xb      VDD VSS b_d cki b b_n        mmd_tspc     $ as Xa
-Xb_d    VDD VSS a_n swallow_n b_d    mmd_nor2     $ minimum gate, one fast cycle to settle
+* Every TSPC flop in the divider is one leaf, sized for 2 GHz at the fast
+* corner. The gates are minimum and get one fast cycle to settle.
+Xa      VDD VSS a_d cki a a_n        mmd_tspc
+Xa_d    VDD VSS a b halt a_d         mmd_nor3
+Xb      VDD VSS b_d cki b b_n        mmd_tspc
+Xb_d    VDD VSS a_n swallow_n b_d    mmd_nor2
 
 * Swallow is sampled on CK at the half-rate edge that opens the last period,
 * long before that edge moves the counter, so no path from the half-rate
 * flops has to settle within one fast cycle.
-Xswl    VDD VSS swallow_d cki swallow swallow_n mmd_tspc  $ as Xa
+Xswl    VDD VSS swallow_d cki swallow swallow_n mmd_tspc
 
 * ----------------------------------------------------------------------------
 * Half-rate counter, clocked by the prescaler output
@@ -47,48 +49,52 @@ Xswl    VDD VSS swallow_d cki swallow swallow_n mmd_tspc  $ as Xa
 Xckh    VDD VSS a ckh                mmd_buf      $ two stages into three static flop clocks
 Cw_ckh  ckh VSS 3f
 
-Xcnt0   VDD VSS cnt0_d ckh cnt0 cnt0_n        mmd_dff      $ static, the half-rate clock stops during a halt
-Xcnt0_d VDD VSS last cnt0 cnt0_d              mmd_nor2     $ minimum gates from here on, two fast cycles to settle
-Xcnt1   VDD VSS cnt1_d ckh cnt1 cnt1_n        mmd_dff      $ as Xcnt0
-Xcnt1_x VDD VSS cnt1 cnt0_n cnt1_x            mmd_xor2     $ minimum gate
-Xcnt1_d VDD VSS last cnt1_x cnt1_d            mmd_nor2     $ minimum gate
+* Static flops, because the half-rate clock stops during a halt. Gates are
+* minimum from here on and get two fast cycles to settle.
+Xcnt0   VDD VSS cnt0_d ckh cnt0 cnt0_n        mmd_dff
+Xcnt0_d VDD VSS last cnt0 cnt0_d              mmd_nor2
+Xcnt1   VDD VSS cnt1_d ckh cnt1 cnt1_n        mmd_dff
+Xcnt1_x VDD VSS cnt1 cnt0_n cnt1_x            mmd_xor2
+Xcnt1_d VDD VSS last cnt1_x cnt1_d            mmd_nor2
 
 * last period when the count equals K - 2 = {M3, M1}, or after one period when SYNC was seen
-Xeq1    VDD VSS cnt1 m3r eq1_x                mmd_xor2     $ minimum gate
-Xeq0    VDD VSS cnt0 m1r eq0_x                mmd_xor2     $ minimum gate
-Xeq     VDD VSS eq1_x eq0_x eq                mmd_nor2     $ minimum gate
-Xend_n  VDD VSS eq sync_r end_n               mmd_nor2     $ minimum gate
-Xlast_d VDD VSS last end_n last_d             mmd_nor2     $ minimum gate; never two last periods in a row
-Xlast   VDD VSS last_d ckh last last_n        mmd_dff      $ as Xcnt0
+Xeq1    VDD VSS cnt1 m3r eq1_x                mmd_xor2
+Xeq0    VDD VSS cnt0 m1r eq0_x                mmd_xor2
+Xeq     VDD VSS eq1_x eq0_x eq                mmd_nor2
+Xend_n  VDD VSS eq sync_r end_n               mmd_nor2
+Xlast_d VDD VSS last end_n last_d             mmd_nor2     $ never two last periods in a row
+Xlast   VDD VSS last_d ckh last last_n        mmd_dff
 
 * swallow one fast cycle in the last period when M0 is set
-Xlast_i VDD VSS last_d last_d_n               mmd_inv      $ minimum gate
-Xswl_d  VDD VSS last_d_n m0r_n sync_r swallow_d mmd_nor3  $ minimum gate
+Xlast_i VDD VSS last_d last_d_n               mmd_inv
+Xswl_d  VDD VSS last_d_n m0r_n sync_r swallow_d mmd_nor3
 
 * ----------------------------------------------------------------------------
 * Output, launched with the half-rate edge that opens a cycle, three CK high
 * ----------------------------------------------------------------------------
-Xstartn VDD VSS last a_d start_n              mmd_nand2    $ minimum gate
-Xstart  VDD VSS start_n start                 mmd_inv      $ minimum gate
-Xhold1  VDD VSS start cki hold1 hold1_n       mmd_tspc     $ as Xa
-Xhold2  VDD VSS hold1 cki hold2 hold2_n       mmd_tspc     $ as Xa
+* Start gates, minimum
+Xstartn VDD VSS last a_d start_n              mmd_nand2
+Xstart  VDD VSS start_n start                 mmd_inv
+Xhold1  VDD VSS start cki hold1 hold1_n       mmd_tspc
+Xhold2  VDD VSS hold1 cki hold2 hold2_n       mmd_tspc
 Xdiv_d  VDD VSS start_n hold1_n hold2_n div_d mmd_nand3    $ one fast cycle to settle
-Xdiv    VDD VSS div_d ckd div_r div_n         mmd_tspc     $ as Xa; div_r clocks the modulus register
+Xdiv    VDD VSS div_d ckd div_r div_n         mmd_tspc     $ div_r clocks the modulus register
 Xdrv    VDD VSS div_n DIV                     mmd_divbuf   $ one stage from the flop keeps clock-to-output short
 Cw_divr div_r VSS 3f
 
 * ----------------------------------------------------------------------------
 * Modulus and SYNC register, loaded at the DIV rising edge
 * ----------------------------------------------------------------------------
-Xm3     VDD VSS M3 div_r m3r m3r_n            mmd_dff      $ static, holds a whole cycle and any halt
-Xm1     VDD VSS M1 div_r m1r m1r_n            mmd_dff      $ as Xm3
-Xm0     VDD VSS M0 div_r m0r m0r_n            mmd_dff      $ as Xm3
-Xsync   VDD VSS SYNC div_r sync_r sync_r_n    mmd_dff      $ as Xm3
+* Static flops, hold a whole cycle and any halt
+Xm3     VDD VSS M3 div_r m3r m3r_n            mmd_dff
+Xm1     VDD VSS M1 div_r m1r m1r_n            mmd_dff
+Xm0     VDD VSS M0 div_r m0r m0r_n            mmd_dff
+Xsync   VDD VSS SYNC div_r sync_r sync_r_n    mmd_dff
 
 * ----------------------------------------------------------------------------
 * Halt, from the last period of a SYNC cycle until SYNC is seen low on CK
 * ----------------------------------------------------------------------------
-Xsyncs  VDD VSS SYNC cki sync_s sync_s_n      mmd_tspc     $ as Xa, samples SYNC on CK
+Xsyncs  VDD VSS SYNC cki sync_s sync_s_n      mmd_tspc     $ samples SYNC on CK
 Xhalt   VDD VSS sync_s_n sync_r_n last_n halt mmd_nor3     $ minimum gate
 
 .ends mmd

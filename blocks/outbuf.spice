@@ -9,14 +9,15 @@
 
 .subckt outbuf VDD VSS INP INN OUTP OUTN
 
-* Phase receivers
-Xrx_p     VDD VSS INP  rxp           phase_rx        $ shared load, same as every other phase tap
-Xrx_n     VDD VSS INN  rxn           phase_rx        $ shared load, same as every other phase tap
+* Phase receivers, same load as every phase tap
+Xrx_p     VDD VSS INP  rxp           phase_rx
+Xrx_n     VDD VSS INN  rxn           phase_rx
 
-* Tapered drivers
-* Receiver and chain make three inversions, so the INN side drives OUTP.
-Xdrv_p    VDD VSS rxn  midp  OUTP    outbuf_chain    $ 2/4.4 then 5/12, fanout 2 and 3.7 into 100 fF
-Xdrv_n    VDD VSS rxp  midn  OUTN    outbuf_chain    $ 2/4.4 then 5/12, fanout 2 and 3.7 into 100 fF
+* Tapered drivers, 2/4.4 then 5/12
+* Fanouts of 2 and 3.7 drive 100 fF. Receiver and chain make three
+* inversions, so the INN side drives OUTP.
+Xdrv_p    VDD VSS rxn  midp  OUTP    outbuf_chain
+Xdrv_n    VDD VSS rxp  midn  OUTN    outbuf_chain
 
 * Complementary latches
 * The midpoint latch does the skew correction. It matches the first stage,

@@ -31,21 +31,24 @@ Xst_ref  VDD VSS SRA SRB T0A  T0B   tdc_stage    $ aligns T0A and T0B before the
 * ----------------------------------------------------------------------------
 * Delay line
 * ----------------------------------------------------------------------------
-Xs1      VDD VSS T0A  T0B  T1A  T1B   tdc_stage  $ tap 1
-Xs2      VDD VSS T1A  T1B  T2A  T2B   tdc_stage  $ tap 2
-Xs3      VDD VSS T2A  T2B  T3A  T3B   tdc_stage  $ tap 3
-Xs4      VDD VSS T3A  T3B  T4A  T4B   tdc_stage  $ tap 4
-Xs5      VDD VSS T4A  T4B  T5A  T5B   tdc_stage  $ tap 5
-Xs6      VDD VSS T5A  T5B  T6A  T6B   tdc_stage  $ tap 6
-Xs7      VDD VSS T6A  T6B  T7A  T7B   tdc_stage  $ tap 7
-Xs8      VDD VSS T7A  T7B  T8A  T8B   tdc_stage  $ tap 8
-Xs9      VDD VSS T8A  T8B  T9A  T9B   tdc_stage  $ tap 9
-Xs10     VDD VSS T9A  T9B  T10A T10B  tdc_stage  $ tap 10
-Xs11     VDD VSS T10A T10B T11A T11B  tdc_stage  $ tap 11
-Xs12     VDD VSS T11A T11B T12A T12B  tdc_stage  $ tap 12
-Xs13     VDD VSS T12A T12B T13A T13B  tdc_stage  $ tap 13
-Xs14     VDD VSS T13A T13B T14A T14B  tdc_stage  $ tap 14
-Xs15     VDD VSS T14A T14B T15A T15B  tdc_stage  $ dummy, loads T14 like the other taps
+* Taps 1 to 14
+Xs1      VDD VSS T0A  T0B  T1A  T1B   tdc_stage
+Xs2      VDD VSS T1A  T1B  T2A  T2B   tdc_stage
+Xs3      VDD VSS T2A  T2B  T3A  T3B   tdc_stage
+Xs4      VDD VSS T3A  T3B  T4A  T4B   tdc_stage
+Xs5      VDD VSS T4A  T4B  T5A  T5B   tdc_stage
+Xs6      VDD VSS T5A  T5B  T6A  T6B   tdc_stage
+Xs7      VDD VSS T6A  T6B  T7A  T7B   tdc_stage
+Xs8      VDD VSS T7A  T7B  T8A  T8B   tdc_stage
+Xs9      VDD VSS T8A  T8B  T9A  T9B   tdc_stage
+Xs10     VDD VSS T9A  T9B  T10A T10B  tdc_stage
+Xs11     VDD VSS T10A T10B T11A T11B  tdc_stage
+Xs12     VDD VSS T11A T11B T12A T12B  tdc_stage
+Xs13     VDD VSS T12A T12B T13A T13B  tdc_stage
+Xs14     VDD VSS T13A T13B T14A T14B  tdc_stage
+
+* Dummy stage, loads T14 like the other taps
+Xs15     VDD VSS T14A T14B T15A T15B  tdc_stage
 
 * ----------------------------------------------------------------------------
 * FB clock path
@@ -53,20 +56,26 @@ Xs15     VDD VSS T14A T14B T15A T15B  tdc_stage  $ dummy, loads T14 like the oth
 * Four stages and the clock driver equal 7.5 taps of the line less the flops'
 * sampling delay, so zero skew sits at mid code. The driver stands in for three
 * of the seven stages, which saves a replica driver and its dummy clock load
-* on the REF side. Each stage output carries dummy flop inputs, as a tap does.
+* on the REF side.
 Xsp_fb   VDD VSS FR  SFA SFB        tdc_split    $ same splitter as on REF
-Xc1      VDD VSS SFA  SFB  C1A  C1B   tdc_stage  $ same stage as the line
-Xlc1a    VDD VSS C1A               tdc_load      $ stands for one flop input
-Xlc1b    VDD VSS C1B               tdc_load      $ stands for one flop input
-Xc2      VDD VSS C1A  C1B  C2A  C2B   tdc_stage  $ same stage as the line
-Xlc2a    VDD VSS C2A               tdc_load      $ stands for one flop input
-Xlc2b    VDD VSS C2B               tdc_load      $ stands for one flop input
-Xc3      VDD VSS C2A  C2B  C3A  C3B   tdc_stage  $ same stage as the line
-Xlc3a    VDD VSS C3A               tdc_load      $ stands for one flop input
-Xlc3b    VDD VSS C3B               tdc_load      $ stands for one flop input
-Xc4      VDD VSS C3A  C3B  C4A  C4B   tdc_stage  $ same stage as the line
-Xlc4a    VDD VSS C4A               tdc_load      $ stands for one flop input
-Xlc4b    VDD VSS C4B               tdc_load      $ stands for one flop input
+
+* Replica stages with flop loads
+* The stages equal the line's, and each output carries one dummy flop input
+* a side, as a tap does.
+Xc1      VDD VSS SFA  SFB  C1A  C1B   tdc_stage
+Xlc1a    VDD VSS C1A               tdc_load
+Xlc1b    VDD VSS C1B               tdc_load
+Xc2      VDD VSS C1A  C1B  C2A  C2B   tdc_stage
+Xlc2a    VDD VSS C2A               tdc_load
+Xlc2b    VDD VSS C2B               tdc_load
+Xc3      VDD VSS C2A  C2B  C3A  C3B   tdc_stage
+Xlc3a    VDD VSS C3A               tdc_load
+Xlc3b    VDD VSS C3B               tdc_load
+Xc4      VDD VSS C3A  C3B  C4A  C4B   tdc_stage
+Xlc4a    VDD VSS C4A               tdc_load
+Xlc4b    VDD VSS C4B               tdc_load
+
+* Clock driver
 Xdr_ck   VDD VSS C4B CK             tdc_drv      $ 14 flop clocks, about 60 fF with wire
 Xdr_ckb  VDD VSS C4A CKB            tdc_drv      $ keeps C4A loaded as C4B
 
@@ -152,8 +161,12 @@ Cw_c3a    C3A  VSS 1f
 Cw_c3b    C3B  VSS 1f
 Cw_c4a    C4A  VSS 1f
 Cw_c4b    C4B  VSS 1f
-Cw_p      P    VSS 15f      $ pulse spine along 14 latches
-Cw_pb     PB   VSS 15f      $ pulse spine along 14 latches
-Cw_ckr    CKR  VSS 5f       $ to the block edge
+
+* Pulse spines along 14 latches
+Cw_p      P    VSS 15f
+Cw_pb     PB   VSS 15f
+
+* CKR to the block edge
+Cw_ckr    CKR  VSS 5f
 
 .ends tdc
