@@ -390,3 +390,231 @@ test or run that covers it and its state at the last whole run.
      - Now: the phase loads are one subcircuit that the DCO bench and the top
        level both include; the loop bench prints the loop band's
        frequency at FINE 512.
+
+4. Review of the logic, model and corners
+=========================================
+
+The logic, model and corners were reviewed at their third landing by reading
+the notes, netlists and results, by running the loop bench again at the fast
+corner and reading it edge by edge, by driving the logic through cases at its
+limits in a copy of the logic bench, by a trial of the logic through the kit's
+stock OpenROAD flow outside the project, and by small numpy models of the
+changed plan. The table below keeps each finding with the test or run that
+covers it. "Waiting" names a covering test or run that belongs to the present
+round of work and has not yet been made. "Waits" names the later part that
+brings the covering test. The entries were made by reading the review's
+findings, and no test or run was made for them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-34
+     - After the six-step reference step the type-II loop's overshoot decays
+       over KP/KI, about 22 cycles, so the judged window (12 to 27 cycles
+       after the step) holds 20.6, 20.6 and 34.4 ps rms in the model twin at
+       typical, slow and fast (0.62, 0.47 and 1.32 TDC steps). A correct
+       loop fails at fast, and ``lock_corners`` went back to the pending
+       list.
+     - high
+     - The verdict judges the residue about the linear step response fitted
+       to the transistor run, together with the fine-gain test of DR-39.
+     - Waiting: unit tests of the verdict on a correct loop's tail at each
+       corner's TDC step, and row ``lock_corners`` from the loop bench at
+       three corners.
+   * - DR-35
+     - CI took 4,273 to 6,403 s on its last three landings. The loop bench
+       took 53 to 75 CPU minutes a corner, the TDC deck's 63 runs 60, the
+       DCO deck 56 (mostly gmin stepping in its DC sweep), the DTC 44 and
+       the divider 40, so the spur bench and its planted fault run out of CI.
+     - high
+     - A CPU budget for every bench. The run in lock held to about 16 edges,
+       the probe folded into the pass, the pass's DTC run cut to bit
+       weights, and the DCO's DC sweep made to converge without gmin
+       stepping.
+     - Waiting: the CI log's CPU table against the budgets, and the spur
+       rows and their fault in CI.
+   * - DR-36
+     - A temperature-flat core left the ring's process spread of about 2.2
+       to 1 against a 2.1 to 1 band set (fast corner's low end at 741.9
+       MHz). A 4-bit binary bank over 3 to 1 stepped by 5.2 to 13.5%
+       against a least FINE range of 9.2% and left gaps (overlap -46.9% at
+       slow and cold).
+     - high
+     - The flat core with a 6-bit binary bank of at least 3.3 to 1 whose
+       steps are at most 4%.
+     - Waits: the DCO's redesign. Then the DCO's band rows at the three
+       corners and both crossings.
+   * - DR-37
+     - With 16 graded bands over 3 to 1 (7.6% steps) and a 9.5% FINE range,
+       each band's 30 to 70% window covers 3.8%. At 770 MHz the band check
+       steps from band k to k+1, FINE rails, LOL restarts the search, and
+       the search returns to band k.
+     - high
+     - A FINE range of at least 2.5 band steps, so that the windows tile,
+       which needs band steps of at most 4% and six band bits.
+     - Waits: the DCO's redesign. Then a logic-bench sweep of targets across
+       band boundaries at the fast and slow corners' parameters.
+   * - DR-38
+     - Calibrated at -40 C with FINE at 30% of a 9.5% range, heating to
+       125 C at the slow process asks for a 6% move (63% of the range), so
+       FINE rails and LOL restarts the search, losing about 15 us.
+     - high
+     - While locked, FINE leaving 15 to 85% steps the band by one and moves
+       the integral by that pair's band step, measured at calibration
+       (1.5 us, start-up 20.5 us).
+     - Waits: the DCO's redesign. Then the model's ``temperature_drift`` row
+       at each process corner and a logic-bench ramp through two band
+       steps.
+   * - DR-39
+     - At 730 MHz a fine gain of 0.5 leaves 24.7 ps rms uncancelled, 0.56
+       TDC steps at the slow corner's 43.8 ps step, under the 0.7 bound,
+       while typical and fast fail.
+     - high
+     - The residue is regressed on each edge's fine residue, and the fitted
+       fine-gain error must lie within 25% either way.
+     - Waiting: a unit test of the verdict at 43.8 ps with half the fine
+       gain, and the coarse-only and clean cases at each corner's step.
+   * - DR-40
+     - The per-corner budgets, the spur bench's eight runs, the crossing
+       rows and the faults' reruns add to 232 to 237 CPU minutes, not the
+       220 stated, and the loop's own runs already take 20.4 minutes at
+       typical.
+     - medium
+     - The loop bench's budget is 25 CPU minutes a corner with its DTC run
+       cut, the TDC's 8, and the budget table states its sum.
+     - Waiting: the CI log's CPU table.
+   * - DR-41
+     - One typical mismatch sample cut the DCO's top by 11.2% (861.5 to
+       764.8 MHz). Applied to the 3 to 1 set's 869.9 MHz top at slow and
+       cold it leaves 772 MHz, short of 799.9 MHz.
+     - medium
+     - A band set of at least 3.3 to 1, a bias core and base mirror sized for
+       a 3-sigma shift of at most 3%, and mismatch samples of the DCO bench
+       at both crossings.
+     - Waits: the DCO's redesign. Then the band-end rows at the crossings
+       with mismatch samples, and row ``spur_mismatch``.
+   * - DR-42
+     - Locked at 6.0, a write of 8.0 (or 8.0 to 6.0) needs five bands and the
+       retune steps one, so FINE rails and the sequencer waits in its
+       locking state with LOCK and LOL both low.
+     - high
+     - A word change steps the band by as many bands as the preload asks
+       for. A timeout on the locking state raises LOL and restarts the
+       search.
+     - Waits: the logic's rework. Then logic-bench cases 6.0 to 8.0 and 8.0
+       to 6.0.
+   * - DR-43
+     - After a 3 us reference stop the loop relocks 1.7 us after the
+       reference returns and 30 ns later restarts the band search, because
+       the LOL run counter is still full. Lock returns at 24.6 us and the
+       host's closure presets are replaced.
+     - high
+     - The LOL run counter is cleared in every state other than locked.
+     - Waits: the logic's rework. Then the logic bench's reference-loss case
+       checks LOCK and the state after the relock.
+   * - DR-44
+     - With the configuration toggle odd, HRESETB alone resets the sending
+       side of the handshake to a zero image, and the loop takes it as a new
+       word (FCW, KP, KI, G and the TDC step at 0).
+     - high
+     - The sending side resets to the registers' own reset image and marks
+       it pending, so the loop receives what the host reads back.
+     - Waits: the logic's rework. Then a logic-bench case with HRESETB alone
+       while locked.
+   * - DR-45
+     - 7.3 to 7.4 during the DCO-gain step locks with KP and KI a third
+       high (CAL_SPAN 4583 against 3475), and 7.3 to 7.9 during the TDC-step
+       measurement sets CAL_FAIL and never locks.
+     - high
+     - A word written during calibration is held and restarts the
+       calibration, so no measurement spans a word change.
+     - Waits: the logic's rework. Then logic-bench cases of a write in each
+       calibration state.
+   * - DR-46
+     - A 60 ns reference stop with HCLK at 20 ns (or 300 ns with HCLK at
+       1 us) raises reference loss and LOL in the loop, but STATUS reads
+       REF_LOSS 0.
+     - medium
+     - The cause stays sticky in the CKFB domain until a snapshot that
+       carries it is acknowledged, or crosses as a toggle event.
+     - Waits: the logic's rework. Then logic-bench cases at both HCLK
+       periods.
+   * - DR-47
+     - A 60 us reference stop 1 us before a window boundary gives a window of
+       8069 against 29900, read as 197 MHz at 730 MHz, because the window
+       is not restarted and the 16-bit sum wraps.
+     - medium
+     - Reference loss restarts the window, and the sum saturates.
+     - Waits: the logic's rework. Then a logic-bench case with the reference
+       stopped across a window boundary.
+   * - DR-48
+     - With the DCO's RC filters the bias and mirrors still lie 9.4 dB above
+       the ring's own at 1 MHz (-91.3 dBc/Hz at typical), from the base
+       mirror's and the VBN diode's own flicker noise. The DCO term is 6.9
+       ps of 7.85.
+     - medium
+     - Those devices grow in area or are source-degenerated with kit
+       resistors until the bias's share lies 6 dB under the ring's (about
+       4.5 ps in all).
+     - Waits: the DCO's redesign. Then the noise bench's bias share and row
+       ``jitter``.
+   * - DR-49
+     - The pass's 15 ps skew grid with crossings on 50 ps time steps put
+       threshold 7 at -29.6 ps against -17.4 ps in a 4 ps sweep at typical,
+       and the model's loop gain at fast was 0.94 against the transistors'
+       1.17 (``step_error_pct`` 25.4%).
+     - medium
+     - The pass measures the middle thresholds on a skew ramp of a few ps a
+       cycle, with time steps to match.
+     - Waiting: row ``model_agreement`` at three corners.
+   * - DR-50
+     - At FCW 7.3 the fast corner's run in lock saw ten residue values over
+       its 38 edges and FSEL only 0, 32, 64, 96 and 128, so the fine stage's
+       five low bits never switched on transistors.
+     - medium
+     - The run in lock takes a fraction near 0.3 whose residue visits most
+       fine codes within its window (for example 0.3 + 3 x 2^-12), and the
+       bench prints how many distinct FSEL codes it saw.
+     - Waiting: the loop bench's printed count of FSEL codes at three
+       corners.
+   * - DR-51
+     - In the flow trial (sky130hd, CKFB 7.5 ns, 5% derate, ss_100C_1v60
+       standing in for the slow corner) the logic routed cleanly but with a
+       worst setup slack of -26.5 ns at slow and -3.8 ns at fast, from Q
+       through the whole filter into FINE in one cycle. The monitor, LMS and
+       calibration miss too.
+     - high
+     - Only the proportional path stays between Q and the next edge, as a
+       selection among 15 registered products of KP. The integral runs a
+       cycle later (4.59 MHz, 1.79 dB, 60 degrees), and LMS, monitor and
+       calibration arithmetic is registered. The whole filter a cycle later
+       with Kp 0.14 and Ki 0.0065 is the fallback.
+     - Waits: the logic's rework. Then rows ``setup_slack`` and
+       ``hold_slack`` from the flow bench, and rows ``bandwidth`` and
+       ``peaking`` on the model.
+   * - DR-52
+     - The same trial synthesised 10,479 cells with 1,574 flops against
+       about 3,000 cells planned. Their clock tree alone would take about
+       2.5 mW at 100 MHz, and the flow's power figure comes from its default
+       activity.
+     - medium
+     - Registers only where the loop, calibration and host need them, and
+       operands no wider than their ranges. The power row comes from the
+       logic's own switching around the model at 800 MHz.
+     - Waits: the logic's rework. Then row ``power_logic`` and the flow
+       bench's printed cell count.
+   * - DR-53
+     - An SDC that declares the three clocks asynchronous with
+       ``set_clock_groups`` removes every path between them, so a late
+       handshake passes timing unseen.
+     - medium
+     - Each crossing keeps a bound with ``set_max_delay
+       -ignore_clock_latency`` and ``set_false_path -hold``.
+     - Waits: the logic's rework. Then the flow bench's SDC and its slack
+       rows.
