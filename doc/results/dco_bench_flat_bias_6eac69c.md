@@ -15,7 +15,7 @@ The third core of the note, with the DCO's base current at 300 uA and its DAC fu
 
 ## 2. Same core with a band set of about 3 to 1
 
-The second attempt kept that core with the base current at 400 uA, the DAC full scale at 128 uA and band units of 2 x 2 um, with the DAC cascodes on VBN and the DCO's bias filters in place. It was run at both crossings (`signoff sim signoff/ustix.toml dco --corner slow --at temp=-40` and `--corner fast --at temp=125 --at vdd=1.71`). The commit of these runs was not recorded. The figures are given in the table below.
+The second attempt kept that core with the base current at 400 uA, the DAC full scale at 128 uA and band units of 2 x 2 um, with the DAC cascodes on VBN and the DCO's bias filters in place. It was run at both crossings (`signoff sim signoff/ustix.toml dco --corner slow --at temp=-40` and `--corner fast --at temp=125 --at vdd=1.71`). No commit is recorded for these runs. The figures are given in the table below.
 
 | Figure | Slow, 1.71 V, -40 C | Fast, 1.71 V, 125 C | Limit |
 |---|---|---|---|
