@@ -20,7 +20,7 @@ The cores tried are listed in the table below, each run on the core with one out
 
 The third core was built with the DCO's base current raised to 300 uA and its DAC full scale to 96 uA, so that the slow corner still reached 800 MHz. At the slow process the drift from -40 to 125 C at fixed codes fell to about 6%, against the first cut's 2.2 times. The core current now falls about 10% at the slow process and rises about 10% at the fast one, where the constant-gm core did the opposite. The band set spans about 2.1 to 1 at each corner while the process alone now spreads the ring by about 2.2 to 1, so the fast corner's band set started at 741.9 MHz and no choice of base current covers 600 to 800 MHz at the slow and fast corners together. The change was withdrawn.
 
-The second attempt kept that core and widened the band set to about 3 to 1 (base current 400 uA, DAC full scale 128 uA, band units 2 x 2 um in place of 1.25 x 1.25 um). For the first time both crossings reached 600 and 800 MHz, but the bands left gaps (least overlap -46.9% at slow, 1.71 V, -40 C, and -18.3% at fast, 1.71 V, 125 C). The bank's capacitance is linear in the band code, so the step from one band to the next grew from 5.2% at the bottom to 13.5% between bands 13 and 14 at slow and cold, while the least FINE range was 9.2% there and 7.4% at fast and hot. Bridging a 13.5% step with 10% overlap takes a FINE range of about 15%. The FINE range at the fast corner runs about twice that at slow and cold (17.9% against 9.2%), so it would be near 30%, which by estimate puts the largest FINE step near 800 MHz above 200 kHz. The three corners were not run on this attempt, since the crossings already miss the overlap row, and the change was withdrawn.
+The second attempt kept that core and widened the band set to about 3 to 1 (base current 400 uA, DAC full scale 128 uA, a ratio of 0.32 as before, band units 2 x 2 um in place of 1.25 x 1.25 um). For the first time both crossings reached 600 and 800 MHz, but the bands left gaps (least overlap -46.9% at slow, 1.71 V, -40 C, and -18.3% at fast, 1.71 V, 125 C). At slow and cold band 12 ends at 599 MHz and band 13 starts at 608 MHz, and the gaps widen towards band 15. The bank's capacitance is linear in the band code, so the step from one band to the next grew from 5.2% at the bottom to 13.5% between bands 13 and 14 at slow and cold, while the least FINE range was 9.2% there and 7.4% at fast and hot. Bridging a 13.5% step with 10% overlap takes a FINE range of about 15%. The FINE range at the fast corner runs about twice that at slow and cold (17.9% against 9.2%), so it would be near 30%, which by estimate puts the largest FINE step near 800 MHz above 200 kHz. The three corners were not run on this attempt, since the crossings already miss the overlap row, and the change was withdrawn.
 
 The DCO bench's figures of both attempts are given in the results of the DCO bench with temperature-flat bias cores.
 

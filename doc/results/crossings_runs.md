@@ -4,7 +4,7 @@ The crossings (slow process, 1.71 V, -40 °C and fast process, 1.71 V, 125 °C) 
 
 ## 1. SYNC one-shot
 
-The SYNC bench was run at the two crossings with the divider and the one-shot as at the three corners. Its figures are given in the table below beside those of the corners, all from the same deck. No commit is recorded for these runs. No cycle other than the restart departed from the modulus in any run.
+The SYNC bench (`signoff sim signoff/ustix.toml sync` with the options above) was run at the two crossings with the divider and the one-shot as at the three corners. Its figures are given in the table below beside those of the corners, all from the same deck. No commit is recorded for these runs. No cycle other than the restart departed from the modulus in any run.
 
 | Process | VDD (V) | Temperature (°C) | Worst pause (reference periods) | Seen pause (reference periods) | Reference to DIV (ns) | Restarts |
 |---|---|---|---|---|---|---|
@@ -16,7 +16,7 @@ The SYNC bench was run at the two crossings with the divider and the one-shot as
 
 ## 2. TDC, DTC, divider and output buffer rows
 
-The rows of these benches at both crossings are given in the table below. The TDC ran without mismatch samples, so its offset is the nominal one. The DTC bench (its 700 MHz deck) ran on commit f052428. The figures of the divider bench at slow and cold come from its run with the probe for its step limit mended, after a first run was voided by a failed measure (note on the divider bench's probe length). No commit is recorded for the TDC, divider and output buffer runs.
+The rows of these benches at both crossings are given in the table below. The TDC ran without mismatch samples, so its offset is the nominal one. The DTC bench (its 700 MHz deck) ran on commit f052428 (`signoff sim signoff/ustix.toml dtc --corner slow --at temp=-40` and `--corner fast --at vdd=1.71 --at temp=125`). The figures of the divider bench at slow and cold come from its run with the probe for its step limit mended, after a first run was voided by a failed measure (note on the divider bench's probe length). No commit is recorded for the TDC, divider and output buffer runs.
 
 | Row (limit) | Bench figure | Slow, 1.71 V, -40 °C | Fast, 1.71 V, 125 °C |
 |---|---|---|---|
@@ -51,7 +51,7 @@ Further figures of the same runs are given in the table below.
 
 ## 4. DCO and bias, first cut
 
-The DCO testbench was run on the first cut's DCO and bias with the top level's phase wire load (`phase_load`) on every phase, as committed in 363252d, at the slow and cold crossing (`--corner slow --at temp=-40`). Its figures are given in the table below beside the typical and fast corners of the same design. The fast and hot run was stopped after 14 minutes in its DC sweep, before it gave a figure. Below 300 MHz the measures of bands 0 to 9 at FINE 0 found too few edges, so the slow and cold figures were read from the run's waveforms with the post script's own functions.
+The DCO testbench was run on the first cut's DCO and bias with the top level's phase wire load (`phase_load`) on every phase, as committed in 363252d, at the slow and cold crossing (`signoff sim signoff/ustix.toml dco --corner slow --at temp=-40`). Its figures are given in the table below beside the typical and fast corners of the same design. The fast and hot run (`signoff sim signoff/ustix.toml dco --corner fast --at temp=125 --at vdd=1.71`) was stopped after 14 minutes in its DC sweep, before it gave a figure. Below 300 MHz the measures of bands 0 to 9 at FINE 0 found too few edges, so the slow and cold figures were read from the run's waveforms with the post script's own functions.
 
 | Figure | Typical | Fast, 1.89 V, -40 °C | Slow, 1.71 V, -40 °C | Limit |
 |---|---|---|---|---|
@@ -63,11 +63,11 @@ The DCO testbench was run on the first cut's DCO and bias with the top level's p
 | Least DAC source voltage (`dco.dac_source_min_mv`) | 130 mV | 133 mV | 55 mV | at least 200 mV |
 | Bias noise into the starve current at 1 MHz (`dco.bias_noise_1mhz`) | 3.27e-13 /Hz | 3.20e-13 /Hz | 4.98e-13 /Hz | |
 
-The bias bench (`bias --corner slow --at temp=-40`) delivered 23.0 uA on each output after both supply ramps, against 40.0 uA at the typical corner. At the fast and hot crossing (`bias --corner fast --at temp=125 --at vdd=1.71`) it delivered 86.2 uA and drew 377 uW.
+The bias bench (`signoff sim signoff/ustix.toml bias --corner slow --at temp=-40`) delivered 23.0 uA on each output after both supply ramps, against 40.0 uA at the typical corner. At the fast and hot crossing (`signoff sim signoff/ustix.toml bias --corner fast --at temp=125 --at vdd=1.71`) it delivered 86.2 uA and drew 377 uW.
 
 ## 5. DCO with the bias filters
 
-The DCO testbench was run again at both crossings once the filters were in the DCO (commit 844b603), with its first run lengthened so that it measures band 0 below 300 MHz. Its figures are given in the table below. At slow and cold no band reaches 600 MHz, so the post script stopped at its run near 800 MHz and the figures were read from the run's waveforms with the post script's own functions.
+The DCO testbench was run again at both crossings once the filters were in the DCO (commit 844b603, `signoff sim signoff/ustix.toml dco --corner slow --at temp=-40` and `--corner fast --at temp=125 --at vdd=1.71`), with its first run lengthened so that it measures band 0 below 300 MHz. Its figures are given in the table below. At slow and cold no band reaches 600 MHz, so the post script stopped at its run near 800 MHz and the figures were read from the run's waveforms with the post script's own functions.
 
 | Figure | Slow, 1.71 V, -40 °C | Fast, 1.71 V, 125 °C | Limit |
 |---|---|---|---|

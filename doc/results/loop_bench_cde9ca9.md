@@ -4,7 +4,7 @@ These figures come from the loop bench's first whole run (`signoff sim signoff/u
 
 ## 1. TDC thresholds with two FB drivers
 
-Both decks are scratch copies of the pass's TDC sweep deck with a rising skew of 4 ps a reference cycle from -80 to +80 ps after one cycle at -300 ps, so that every middle threshold is bracketed to 4 ps. In the first, FB comes from a PWL source through a kit buf_2 as in the pass. In the second, FB comes from a DTC placed as in the pass's DTC run (ideal phases at 700 MHz through kit buffers, DIV a quarter DCO period after P0, CSEL and FSEL 0, seven DCO periods a reference period) and is loaded as in the top level by the TDC, the CKFB kit buffer and 6 fF of wire. There the skew is set by the REF edge, a 150 ps PWL ramp through 50 ohm. The thresholds are read from the crossings of REF and FB at VDD/2 at the TDC pins, as the pass reads them, and are given in the table below.
+Both decks are scratch copies of the pass's TDC sweep deck (`tdc.sp`) with a rising skew of 4 ps a reference cycle from -80 to +80 ps after one cycle at -300 ps, so that every middle threshold is bracketed to 4 ps. In the first, FB comes from a PWL source through a kit buf_2 as in the pass. In the second, FB comes from a DTC placed as in the pass's DTC run (ideal phases at 700 MHz through kit buffers, DIV a quarter DCO period after P0, CSEL and FSEL 0, seven DCO periods a reference period) and is loaded as in the top level by the TDC, the CKFB kit buffer and 6 fF of wire. There the skew is set by the REF edge, a 150 ps PWL ramp through 50 ohm. The thresholds are read from the crossings of REF and FB at VDD/2 at the TDC pins, as the pass reads them, and are given in the table below.
 
 | Corner  | FB driver | Threshold 6 (ps) | Threshold 7 (ps) | Threshold 8 (ps) | Threshold 9 (ps) | Centre of code 7 (ps) |
 |---------|-----------|-----------------:|-----------------:|-----------------:|-----------------:|----------------------:|
@@ -24,9 +24,11 @@ Edge rates and receiver delays come from three or four cycles of the same decks 
 | typical | buf_2     | 120.0         | 81.6         | 45.6         | 46.0         | 46.7         | 69.4           | 61.7          | 399.6         |
 | typical | DTC       | 120.0         | 62.8         | 39.2         | 46.0         | 46.5         | 69.4           | 59.1          | 397.0         |
 
+The DTC's output stage drives FB faster than the kit buffer does, so FB reaches the receiver's output about 2.5 ps sooner after its pin crossing. RR and FR rise within 0.5 ps of each other whatever the pin edge was, and the REF receiver is 6.5 to 10.3 ps slower than the FB receiver.
+
 ## 3. Codes in the closed loop
 
-The codes read 5 ns after each FB edge from the code buffers' outputs, against the skew at the TDC pins, over the last 16 edges of each corner's transistor run are given in the table below. At the fast corner code 5 was read up to -30.6 ps and code 6 from -39.8 ps, and code 6 up to -12.9 ps and code 7 at -6.2 ps.
+The codes read 5 ns after each FB edge from the code buffers' outputs (saved as `step.dat` in each corner's run folder), against the skew at the TDC pins, over the last 16 edges of each corner's transistor run are given in the table below. At the fast corner code 5 was read up to -30.6 ps and code 6 from -39.8 ps, and code 6 up to -12.9 ps and code 7 at -6.2 ps.
 
 | Corner  | Codes read | Mean code | Mean skew (ps) | Rms skew (ps) |
 |---------|------------|----------:|---------------:|--------------:|
