@@ -10,7 +10,7 @@
 * Core and start-up
 Xcore  VDD VSS PG VC bias_core          $ 10 uA a branch, starts from VDD alone
 
-* Outputs, 4:1 from the core, 40 uA
+* 4:1 output mirrors, 40 uA
 Xibias VDD VSS PG VC IBIAS bias_mirror
 Xidac  VDD VSS PG VC IDAC  bias_mirror
 

@@ -34,7 +34,8 @@
 * Phase receivers
 * ----------------------------------------------------------------------------
 
-* Receivers, the only load on each phase
+* Shared phase receivers
+* Each receiver is the only load on its phase.
 Xrx7     VDD VSS P7 pb7                           phase_rx
 Xrx6     VDD VSS P6 pb6                           phase_rx
 Xrx5     VDD VSS P5 pb5                           phase_rx
@@ -44,7 +45,8 @@ Xrx2     VDD VSS P2 pb2                           phase_rx
 Xrx1     VDD VSS P1 pb1                           phase_rx
 Xrx0     VDD VSS P0 pb0                           phase_rx
 
-* Selector taps, 1/2 into four 8 fF gates
+* Selector taps
+* Each 1/2 tap drives four gate inputs of 8 fF.
 Xpt7     VDD VSS pb7 pt7                          dtc_inv
 Xpt6     VDD VSS pb6 pt6                          dtc_inv
 Xpt5     VDD VSS pb5 pt5                          dtc_inv
@@ -54,7 +56,8 @@ Xpt2     VDD VSS pb2 pt2                          dtc_inv
 Xpt1     VDD VSS pb1 pt1                          dtc_inv
 Xpt0     VDD VSS pb0 pt0                          dtc_inv
 
-* Clock taps, 1/2 into two flops
+* Flop clock taps
+* Each 1/2 tap drives two flop clock inputs.
 Xpc7     VDD VSS pb7 pc7                          dtc_inv
 Xpc6     VDD VSS pb6 pc6                          dtc_inv
 Xpc5     VDD VSS pb5 pc5                          dtc_inv
@@ -87,9 +90,10 @@ Xck1b    VDD VSS pc1 ckd1b                        dtc_ckload
 Xdiv1    VDD VSS DIV divb                         dtc_inv      $ 1/2, light load on the divider
 Xdiv2    VDD VSS divb divd                        dtc_inv2     $ 2/4, clears, windows and latches, 35 fF
 
-* Window flops, resolve within T/4 at 1.45 GHz
+* Cycle window flops
 * Window k rises (k + 1) half periods after the launching P0 edge, and every
-* window clears as soon as DIV falls.
+* window clears as soon as DIV falls. Each flop resolves within T/4 at
+* 1.45 GHz.
 Xs0      VDD VSS divd pc4 divd s0                 dtc_dffr     $ 0.15T of setup after DIV
 Xs1      VDD VSS s0 pc0 divd s1                   dtc_dffr
 Xs2      VDD VSS s1 pc4 divd s2                   dtc_dffr
@@ -104,7 +108,8 @@ Xs3      VDD VSS s2 pc0 divd s3                   dtc_dffr
 * is then past every switched load, so the codes may change under its fall.
 Xen      VDD VSS divd fbc s0 en                   dtc_nor3     $ opening is not timed
 
-* Minimum latches, codes settle in ns
+* CSEL and FSEL latches
+* Minimum size, because the codes settle in nanoseconds.
 Xlc3     VDD VSS CSEL3 en c3 cb3                  dtc_latch
 Xlc2     VDD VSS CSEL2 en c2 cb2                  dtc_latch
 Xlc1     VDD VSS CSEL1 en c1 cb1                  dtc_latch
@@ -122,7 +127,7 @@ Xlf0     VDD VSS FSEL0 en f0 fb0                  dtc_latch
 * CSEL decode
 * ----------------------------------------------------------------------------
 
-* Predecode, static 1/1
+* Static 1/1 predecode
 Xan0     VDD VSS cb1 cb0 an0                      dtc_nand2
 Xan1     VDD VSS cb1 c0 an1                       dtc_nand2
 Xan2     VDD VSS c1 cb0 an2                       dtc_nand2
@@ -193,7 +198,8 @@ Xp13     VDD VSS y13 x                            dtc_fire
 Xp14     VDD VSS y14 x                            dtc_fire
 Xp15     VDD VSS y15 x                            dtc_fire
 
-* Precharge once DIV is low and FB has risen, so no edge is cut short
+* Shared node precharge
+* Precharge waits until DIV is low and FB has risen, so no edge is cut short.
 Xpre     VDD VSS divb fbs pren                    dtc_nand2    $ 1/1, precharge is not timed
 Xdom     VDD VSS x pren fbc                       dtc_domino   $ 1.0 precharge, weak keeper
 
@@ -244,8 +250,9 @@ Xd0      VDD VSS fb0 g0                           dtc_gdrv1    $ 1 x 1/2 for 1 u
 * Every bit from 3 up is spread evenly over the eight rising nodes. A load
 * early in the chain slows every later edge a little and so weighs more than
 * the same load near FB, and spreading gives each bit the same mix of places.
+* A unit is a 0.42/0.15 switch into a 0.42/0.15 MOS load.
 
-* Bit 7, 16 units of 0.42/0.15 a place
+* Bit 7, 16 units a place
 Xb7a     n1 g7 VSS                                dtc_load16
 Xb7b     n3 g7 VSS                                dtc_load16
 Xb7c     n5 g7 VSS                                dtc_load16
@@ -295,8 +302,8 @@ Xb3f     n11 g3 VSS                               dtc_load1
 Xb3g     n13 g3 VSS                               dtc_load1
 Xb3h     n15 g3 VSS                               dtc_load1
 
-* Bits 2 to 0, 1 unit a place
-* Their places are chosen so that their mean weight matches the whole chain.
+* Bits 2 to 0
+* One unit a place, on places whose mean weight matches the whole chain.
 Xb2a     n1 g2 VSS                                dtc_load1
 Xb2b     n5 g2 VSS                                dtc_load1
 Xb2c     n11 g2 VSS                               dtc_load1

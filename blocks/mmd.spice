@@ -49,8 +49,9 @@ Xswl    VDD VSS swallow_d cki swallow swallow_n mmd_tspc
 Xckh    VDD VSS a ckh                mmd_buf      $ two stages into three static flop clocks
 Cw_ckh  ckh VSS 3f
 
-* Static flops, because the half-rate clock stops during a halt. Gates are
-* minimum from here on and get two fast cycles to settle.
+* Half-rate count
+* The flops are static because the half-rate clock stops during a halt.
+* Gates are minimum from here on and get two fast cycles to settle.
 Xcnt0   VDD VSS cnt0_d ckh cnt0 cnt0_n        mmd_dff
 Xcnt0_d VDD VSS last cnt0 cnt0_d              mmd_nor2
 Xcnt1   VDD VSS cnt1_d ckh cnt1 cnt1_n        mmd_dff
@@ -75,6 +76,8 @@ Xswl_d  VDD VSS last_d_n m0r_n sync_r swallow_d mmd_nor3
 * Start gates, minimum
 Xstartn VDD VSS last a_d start_n              mmd_nand2
 Xstart  VDD VSS start_n start                 mmd_inv
+
+* Hold and output flops
 Xhold1  VDD VSS start cki hold1 hold1_n       mmd_tspc
 Xhold2  VDD VSS hold1 cki hold2 hold2_n       mmd_tspc
 Xdiv_d  VDD VSS start_n hold1_n hold2_n div_d mmd_nand3    $ one fast cycle to settle
@@ -85,7 +88,7 @@ Cw_divr div_r VSS 3f
 * ----------------------------------------------------------------------------
 * Modulus and SYNC register, loaded at the DIV rising edge
 * ----------------------------------------------------------------------------
-* Static flops, hold a whole cycle and any halt
+* Static flops hold the code for a whole cycle and any halt.
 Xm3     VDD VSS M3 div_r m3r m3r_n            mmd_dff
 Xm1     VDD VSS M1 div_r m1r m1r_n            mmd_dff
 Xm0     VDD VSS M0 div_r m0r m0r_n            mmd_dff

@@ -9,7 +9,8 @@
 
 .subckt outbuf VDD VSS INP INN OUTP OUTN
 
-* Phase receivers, same load as every phase tap
+* Phase receivers
+* Each is the same load as every other phase tap.
 Xrx_p     VDD VSS INP  rxp           phase_rx
 Xrx_n     VDD VSS INN  rxn           phase_rx
 

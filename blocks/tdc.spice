@@ -47,8 +47,8 @@ Xs12     VDD VSS T11A T11B T12A T12B  tdc_stage
 Xs13     VDD VSS T12A T12B T13A T13B  tdc_stage
 Xs14     VDD VSS T13A T13B T14A T14B  tdc_stage
 
-* Dummy stage, loads T14 like the other taps
-Xs15     VDD VSS T14A T14B T15A T15B  tdc_stage
+* Dummy stage
+Xs15     VDD VSS T14A T14B T15A T15B  tdc_stage  $ loads T14 like the other taps
 
 * ----------------------------------------------------------------------------
 * FB clock path
