@@ -1,4 +1,4 @@
-# Loop bench at commit cde9ca9: TDC zero, codes and start frequency
+# Loop bench at commit cde9ca9, TDC zero, codes and start frequency
 
 These figures come from the loop bench's first whole run (`signoff sim signoff/ustix.toml loop --corner typical,slow,fast -j 3`, commit cde9ca9, schematic with estimated wire loads) and from scratch decks run on the header and cell netlist of its run folders. The design note on the loop bench's settled offset at the fast corner explains them.
 

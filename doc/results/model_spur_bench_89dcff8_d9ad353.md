@@ -49,4 +49,4 @@ The runs below were made on commit d9ad353 (one bench at a time with `-j 1` and 
 
 Under mismatch sample 1 the band set of the typical corner tops out at 764.77 MHz (band 15 at FINE 1023, against 619.20 MHz for band 11).
 
-In the typical model run the pass took 1,218 CPU seconds, of which the noise pass took about 240, and the Icarus runs 463. By wall time the transistor runs split as follows: band sweeps 3.9 minutes, the loop's band 3.7, the divider run 2.9, the DTC run 5.9, the TDC sweep 2.5, the three temperatures 1.1 and the noise pass 4.9.
+In the typical model run the pass took 1,218 CPU seconds, of which the noise pass took about 240, and the Icarus runs 463. By wall time the band sweeps took 3.9 minutes, the loop's band 3.7, the divider run 2.9, the DTC run 5.9, the TDC sweep 2.5, the three temperatures 1.1 and the noise pass 4.9.
