@@ -28,8 +28,8 @@ def cycles():
     for segment in schedule.SEGMENTS:
         period = 1e-6 / segment["mhz"]
         for index, (csel, fsel) in enumerate(segment["pairs"]):
-            records.append({"segment": segment["name"], "period": period,
-                            "div": segment["div"], "first": index == 0,
+            records.append({"segment": segment["name"], "period": period, "div": segment["div"],
+                            "settle": index == 0 and segment["settle"],
                             "launch": start + index * schedule.MODULUS * period,
                             "csel": csel, "fsel": fsel})
         start += len(segment["pairs"]) * schedule.MODULUS * period

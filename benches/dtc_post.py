@@ -50,8 +50,8 @@ def cycles(table, segments=None):
     fb = crossings(time, table["v(fb)"], half)
     if p0.size < 8 or div.size < 2:
         raise MeasureError("too few P0 or DIV edges")
-    planned = [(segment["name"], index, pair) for segment in segments
-               for index, pair in enumerate(segment["pairs"])]
+    planned = [(segment["name"], index == 0 and segment.get("settle", True), pair)
+               for segment in segments for index, pair in enumerate(segment["pairs"])]
     if div.size != len(planned):
         raise MeasureError(f"{div.size} DIV cycles against {len(planned)} in the schedule")
     records = []
@@ -64,8 +64,8 @@ def cycles(table, segments=None):
         after = fb[(fb > edge) & (fb < end)]
         if after.size != 1:
             raise MeasureError(f"DIV cycle at {edge:.4e} s has {after.size} FB edges")
-        name, position, pair = planned[index]
-        record = {"segment": name, "first": position == 0,
+        name, settle, pair = planned[index]
+        record = {"segment": name, "settle": settle,
                   "launch": launch, "div": edge, "fb": after[0],
                   "csel": code_at(table, CSEL_BITS, edge, high),
                   "fsel": code_at(table, FSEL_BITS, edge, high)}
@@ -110,7 +110,7 @@ def coarse_error(records, period):
 
 def figures(table, segments=None):
     records, periods, high = cycles(table, segments)
-    read = [record for record in records if not record["first"]]
+    read = [record for record in records if not record["settle"]]
     main = [record for record in read if record["segment"] == "main"]
     period = periods["main"]
 

@@ -78,6 +78,29 @@ def test_phases_keep_each_segment_rate(deck):
             assert after[1] - after[0] == pytest.approx(record["period"], abs=0.2e-12)
 
 
+def test_schedule_reaches_the_coarse_margins():
+    # the DCO bench's band-set tops at typical, slow and fast
+    tops = [861.5, 832.5, 879.3]
+    placements = {}
+    for segment in dtc_schedule.SEGMENTS:
+        placements.setdefault(segment["mhz"], set()).add(segment["div"])
+    assert max(placements) >= max(tops)
+    assert 800.0 in placements
+    for rate in (800.0, max(placements)):
+        assert placements[rate] == {dtc_schedule.DIV_EARLY, dtc_schedule.DIV_LATE}
+    assert dtc_schedule.DIV_EARLY <= 0.18 and dtc_schedule.DIV_LATE >= 0.26
+
+
+def test_only_a_change_of_rate_skips_the_settling_pair():
+    segments = dtc_schedule.SEGMENTS
+    assert segments[0]["settle"]
+    for before, after in zip(segments, segments[1:]):
+        assert after["settle"] == (after["mhz"] != before["mhz"])
+    for segment in segments:
+        read = segment["pairs"][1:] if segment["settle"] else segment["pairs"]
+        assert (0, 0) in read, segment["name"]
+
+
 def test_deck_saves_and_writes_every_column_the_post_script_reads(deck):
     joined = re.sub(r"\n\+", " ", deck)
     saved = re.search(r"^\.save (.*)$", joined, re.M).group(1).split()

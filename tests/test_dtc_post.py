@@ -170,6 +170,30 @@ def test_late_code_at_another_rate_stays_in_its_segment():
     assert result["coarse_step_error_ps"] < 0.05
 
 
+def test_every_case_of_the_schedule_prints_its_coarse_error(ideal):
+    for segment in dtc_schedule.SEGMENTS[1:]:
+        assert ideal[f"coarse_error_{segment['name']}_ps"] < 0.05
+        assert ideal[f"div_delay_{segment['name']}_ps"] == pytest.approx(
+            segment["div"] * 1e6 / segment["mhz"], abs=0.5)
+
+
+# A case at the same rate as the one before it has no settling pair, so its
+# first pair is read and serves as its CSEL 0 reference.
+SAME_RATE = {"name": "fast_early", "mhz": 960.0, "div": 0.18, "settle": False,
+             "pairs": [(0, 0), (15, 0)]}
+
+
+def test_first_pair_without_settling_is_read():
+    plan = two_rates() + [SAME_RATE]
+    late = lambda name, code: 3e-12 * (name == "fast_early" and code == 0)
+    result = dtc_post.figures(waveforms(plan, late=late), plan)
+    assert result["coarse_error_fast_early_ps"] == pytest.approx(3.0, abs=0.05)
+    assert result["coarse_error_fast_ps"] < 0.05
+    settled = dict(SAME_RATE, settle=True)
+    with pytest.raises(MeasureError):
+        dtc_post.figures(waveforms(plan, late=late), two_rates() + [settled])
+
+
 def test_edge_a_whole_cycle_late_gives_a_period():
     step = 1e-6 / EXTRA["mhz"]
     late = lambda name, code: step * (name == "fast" and code == 0)
