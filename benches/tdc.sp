@@ -248,9 +248,10 @@ dowhile count lt reads
   resume
 end
 
-* the last read cycle runs to its end
+* The last read cycle stops once the post script has read Q, 8 ns after FB,
+* and before the next REF edge, which would cost a fifth of a cycle.
 delete all
-let pause = tref + (cycle + 1) * period + 1n
+let pause = tref + cycle * period + 8.6n
 stop when time > $&pause
 resume
 

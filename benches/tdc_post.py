@@ -11,7 +11,7 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
 from ustix import post  # noqa: E402
-from ustix.measure import MeasureError, crossings, phase_error, read_wrdata  # noqa: E402
+from ustix.measure import MeasureError, crossings, read_wrdata  # noqa: E402
 
 TAPS = 14
 MID_CODE = 7
@@ -19,6 +19,9 @@ MID_CODE = 7
 # Q is read this long after each FB edge, after the retiming rank and well
 # before the next FB edge.
 READ_DELAY = 8e-9
+
+# largest skew that the deck sets, with margin
+SKEW_LIMIT = 1e-9
 
 
 # ----------------------------------------------------------------------------
@@ -32,6 +35,17 @@ def thermometer(word):
         raise MeasureError(f"word {word} does not fit {TAPS} bits")
     count = bin(word).count("1")
     return count if word == (1 << count) - 1 else None
+
+
+def skew(reference, feedback):
+    """FB edge less the nearest REF edge, also beyond the first and last REF edge."""
+    if reference.size < 1 or feedback.size < 1:
+        raise MeasureError("too few edges to pair")
+    nearest = np.abs(feedback[:, None] - reference[None, :]).argmin(axis=1)
+    result = feedback - reference[nearest]
+    if np.any(np.abs(result) > SKEW_LIMIT):
+        raise MeasureError("an FB edge has no reference edge beside it")
+    return result
 
 
 def value_at(time, values, instants):
@@ -119,14 +133,12 @@ def figures(data):
     retime = crossings(time, data["v(xdut.p)"], half, "rise")
     received = crossings(time, data["v(ckr)"], half, "rise")
 
-    # whole cycles only, the first one settles the bench
+    # cycles read, the first one settles the bench
     feedback = feedback[1:]
-    feedback = feedback[(feedback > reference[0]) & (feedback + 10e-9 < time[-1])]
+    feedback = feedback[feedback + READ_DELAY < time[-1]]
     if feedback.size < 2 * len(wanted):
-        raise MeasureError(f"only {feedback.size} whole FB cycles")
-    skews = phase_error(reference, feedback)
-    if skews.size != feedback.size:
-        raise MeasureError("an FB edge has no reference edge beside it")
+        raise MeasureError(f"only {feedback.size} FB cycles read")
+    skews = skew(reference, feedback)
 
     words = value_at(time, data["word"], feedback + READ_DELAY)
     codes = [thermometer(word) for word in words]

@@ -156,6 +156,26 @@ def test_sample_search_gives_the_offset_alone():
     assert result["offset_ps"] == pytest.approx(-25, abs=1.5)
 
 
+def test_last_read_after_the_last_reference_edge_counts():
+    # thresholds 7 and 8 at -5 and 25 ps; the trace stops 8.6 ns after the
+    # last read, the only one at code 8, and before the next REF edge
+    data = sweep(offset=10e-12, start=-23e-12, slip=10e-12, cycles=5, searched=2)
+    end = 3e-9 + 5 * PERIOD + 27e-12 + 8.6e-9
+    kept = data["time"] <= end
+    data = {name: values[kept] for name, values in data.items()}
+    assert tdc_post.figures(data)["offset_ps"] == pytest.approx(7, abs=0.5)
+
+
+def test_skew_pairs_edges_outside_the_reference_span():
+    reference = np.array([3e-9, 13e-9, 23e-9])
+    feedback = np.array([2.9e-9, 13.02e-9, 23.04e-9])
+    assert tdc_post.skew(reference, feedback) * 1e12 == pytest.approx([-100, 20, 40], abs=1e-3)
+    with pytest.raises(MeasureError):
+        tdc_post.skew(reference, np.array([18e-9]))
+    with pytest.raises(MeasureError):
+        tdc_post.skew(np.array([]), feedback)
+
+
 def test_sample_search_short_of_mid_code_fails():
     with pytest.raises(MeasureError):
         tdc_post.figures(sweep(offset=12e-12, start=-60e-12, slip=2e-12, cycles=20, searched=2))
