@@ -13,8 +13,8 @@ DIV_EARLY = 0.18
 DIV_LATE  = 0.26
 
 # The DCO bench's band-set tops are 861.5, 832.5 and 879.3 MHz at typical,
-# slow and fast. One deck serves every corner, so the top case runs above
-# the highest of them at all three.
+# slow and fast (schematic, commit 844b603). One deck serves every corner, so
+# the top case runs above the highest of them at all three.
 MAIN_MHZ = 700.0
 HIGH_MHZ = 800.0
 TOP_MHZ  = 880.0
