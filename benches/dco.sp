@@ -19,10 +19,15 @@ xbias vbias 0 ibias idac bias
 * Codes through kit buffers
 * ----------------------------------------------------------------------------
 
-* vband and vfine carry the code as a number, the B sources split it into
-* bits, so one DC sweep of vfine walks every FINE code.
+* vband and vfine carry the code as a number, and the B sources split it into
+* bits. The DC sweep walks vgray instead, whose code is XORed into FINE in
+* Gray order, so that exactly one bit changes from one point to the next.
 vband band 0 15
 vfine fine 0 0
+vgray gray 0 0
+.func bit(code, weight) = floor((code + 0.5)/weight) - 2*floor((code + 0.5)/(2*weight))
+.func gray_bit(code, weight) = abs(bit(code, weight) - bit(code, 2*weight))
+.func fine_bit(weight) = abs(bit(v(fine), weight) - gray_bit(v(gray), weight))
 
 * FINE steps for the step response, one source a bit with 50 ps edges, used
 * when vstep is 1. The codes run 511 512 513 449 705 704 703, a step every
@@ -43,16 +48,20 @@ bb3 b3 0 v = {vdd}*(floor((v(band)+0.5)/8)   - 2*floor((v(band)+0.5)/16))
 bb2 b2 0 v = {vdd}*(floor((v(band)+0.5)/4)   - 2*floor((v(band)+0.5)/8))
 bb1 b1 0 v = {vdd}*(floor((v(band)+0.5)/2)   - 2*floor((v(band)+0.5)/4))
 bb0 b0 0 v = {vdd}*(floor((v(band)+0.5)/1)   - 2*floor((v(band)+0.5)/2))
-bf9 f9 0 v = {vdd}*((1-v(step))*(floor((v(fine)+0.5)/512) - 2*floor((v(fine)+0.5)/1024)) + v(step)*v(s9))
-bf8 f8 0 v = {vdd}*((1-v(step))*(floor((v(fine)+0.5)/256) - 2*floor((v(fine)+0.5)/512)) + v(step)*v(s8))
-bf7 f7 0 v = {vdd}*((1-v(step))*(floor((v(fine)+0.5)/128) - 2*floor((v(fine)+0.5)/256)) + v(step)*v(s7))
-bf6 f6 0 v = {vdd}*((1-v(step))*(floor((v(fine)+0.5)/64)  - 2*floor((v(fine)+0.5)/128)) + v(step)*v(s6))
-bf5 f5 0 v = {vdd}*((1-v(step))*(floor((v(fine)+0.5)/32)  - 2*floor((v(fine)+0.5)/64)) + v(step)*v(s5))
-bf4 f4 0 v = {vdd}*((1-v(step))*(floor((v(fine)+0.5)/16)  - 2*floor((v(fine)+0.5)/32)) + v(step)*v(s4))
-bf3 f3 0 v = {vdd}*((1-v(step))*(floor((v(fine)+0.5)/8)   - 2*floor((v(fine)+0.5)/16)) + v(step)*v(s3))
-bf2 f2 0 v = {vdd}*((1-v(step))*(floor((v(fine)+0.5)/4)   - 2*floor((v(fine)+0.5)/8)) + v(step)*v(s2))
-bf1 f1 0 v = {vdd}*((1-v(step))*(floor((v(fine)+0.5)/2)   - 2*floor((v(fine)+0.5)/4)) + v(step)*v(s1))
-bf0 f0 0 v = {vdd}*((1-v(step))*(floor((v(fine)+0.5)/1)   - 2*floor((v(fine)+0.5)/2)) + v(step)*v(s0))
+bf9 f9 0 v = {vdd}*((1-v(step))*fine_bit(512) + v(step)*v(s9))
+bf8 f8 0 v = {vdd}*((1-v(step))*fine_bit(256) + v(step)*v(s8))
+bf7 f7 0 v = {vdd}*((1-v(step))*fine_bit(128) + v(step)*v(s7))
+bf6 f6 0 v = {vdd}*((1-v(step))*fine_bit(64)  + v(step)*v(s6))
+bf5 f5 0 v = {vdd}*((1-v(step))*fine_bit(32)  + v(step)*v(s5))
+bf4 f4 0 v = {vdd}*((1-v(step))*fine_bit(16)  + v(step)*v(s4))
+bf3 f3 0 v = {vdd}*((1-v(step))*fine_bit(8)   + v(step)*v(s3))
+bf2 f2 0 v = {vdd}*((1-v(step))*fine_bit(4)   + v(step)*v(s2))
+bf1 f1 0 v = {vdd}*((1-v(step))*fine_bit(2)   + v(step)*v(s1))
+bf0 f0 0 v = {vdd}*((1-v(step))*fine_bit(1)   + v(step)*v(s0))
+
+* FINE code as applied, read back with the DC sweep
+bcode code 0 v = (512*v(f9) + 256*v(f8) + 128*v(f7) + 64*v(f6) + 32*v(f5)
++ + 16*v(f4) + 8*v(f3) + 4*v(f2) + 2*v(f1) + v(f0))/{vdd}
 
 xbb3 b3 0 0 vdig vdig band3 sky130_fd_sc_hd__buf_2
 xbb2 b2 0 0 vdig vdig band2 sky130_fd_sc_hd__buf_2
@@ -107,6 +116,13 @@ esn  spn 0   xdut.vbn 0   1
 * Start state of a running ring: the phases that rose in the last half period are high.
 .ic v(p0)={vdd} v(p5)={vdd} v(p6)={vdd} v(p7)={vdd} v(p1)=0 v(p2)=0 v(p3)=0 v(p4)=0
 
+* An idle event-driven instance. With one in the deck, ngspice solves each DC
+* sweep point from the point before. Without one, the kit's HSPICE
+* compatibility makes it solve every point from scratch, which took twice the
+* iterations and fell into gmin stepping at the high codes.
+asweep sweep_idle sweep_pullup
+.model sweep_pullup d_pullup(load=0)
+
 .options method=trap
 
 * ----------------------------------------------------------------------------
@@ -117,6 +133,8 @@ esn  spn 0   xdut.vbn 0   1
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* keeps trtol at 7 with the event-driven instance in the deck
+set xtrtol=7
 
 * DAC at DC
 * The ring frequency depends on FINE only through the master bias VBP, so a DC
@@ -129,8 +147,8 @@ set wr_vecnames
 * 62.5 nA LSB, so neither moves the swept VBP.
 option reltol=1e-4 vntol=1e-8 abstol=1e-14 rshunt=1e12
 alter vrst dc = 0
-dc vfine 0 1023 1
-wrdata dac.dat v(xdut.vbp)
+dc vgray 0 1023 1
+wrdata dac.dat v(code) v(xdut.vbp)
 let supply = v(vdd)[0]
 alter vrst dc = $&supply
 destroy all
@@ -159,6 +177,13 @@ print frequency[0] frequency[10]
 print bias_noise_1mhz bias_noise_10mhz
 setplot const
 destroy all
+
+* Transients on KLU
+* KLU fails the balanced ring's operating point and the noise analysis, but
+* the transients start from the phases held at the rails, where it converges.
+option klu
+save v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7) v(vdd) i(vdd)
+save v(s9) v(s8) v(s7) v(s6) v(s5) v(s4) v(s3) v(s2) v(s1) v(s0)
 
 * Band edges
 * Each run lasts 9.3 cycles of the frequency expected from the runs before it,

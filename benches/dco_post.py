@@ -40,6 +40,7 @@ STEP_BAND    = 0.02
 STEP_BEFORE  = 1.5e-9
 STEP_FINAL   = 0.7e-9
 WRONG_WAY    = 1e-3
+CODE_TOLERANCE = 0.01
 
 TRAN_NAME = re.compile(r"^tran_(\d+)_(\d+)\.dat$")
 NEAR_NAME = re.compile(r"^near800_(\d+)_(\d+)\.dat$")
@@ -128,14 +129,22 @@ def supply_power(table):
 # ----------------------------------------------------------------------------
 
 def read_dac(path):
-    """Master bias VBP for every FINE code from the DC sweep."""
+    """Master bias VBP for every FINE code from the DC sweep, in code order.
+
+    The sweep visits the codes in Gray order and records the code that the
+    bit sources applied beside VBP.
+    """
     table = read_wrdata(path)
-    if "v-sweep" not in table or "v(xdut.vbp)" not in table:
-        raise MeasureError(f"{path} lacks v-sweep or v(xdut.vbp)")
-    codes = np.rint(table["v-sweep"]).astype(int)
-    if not np.array_equal(codes, np.arange(CODES)):
-        raise MeasureError(f"{path} does not hold codes 0 to {CODES - 1} in order")
-    return table["v(xdut.vbp)"]
+    if "v(code)" not in table or "v(xdut.vbp)" not in table:
+        raise MeasureError(f"{path} lacks v(code) or v(xdut.vbp)")
+    applied = table["v(code)"]
+    codes = np.rint(applied).astype(int)
+    if np.any(np.abs(applied - codes) > CODE_TOLERANCE):
+        raise MeasureError(f"{path} holds a code between integers")
+    order = np.argsort(codes, kind="stable")
+    if not np.array_equal(codes[order], np.arange(CODES)):
+        raise MeasureError(f"{path} does not hold every code from 0 to {CODES - 1} once")
+    return table["v(xdut.vbp)"][order]
 
 
 def dac_reversals(vbp):

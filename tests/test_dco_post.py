@@ -219,20 +219,57 @@ def test_band_table_refuses_a_gap_or_a_falling_band():
         dco_post.band_table(points)
 
 
+def gray_order():
+    sweep = np.arange(1024)
+    return sweep ^ (sweep >> 1)
+
+
+def test_read_dac_puts_a_gray_sweep_in_code_order(tmp_path):
+    codes = gray_order()
+    assert codes[512] == 768
+    path = tmp_path / "dac.dat"
+    write_table(path, {"v-sweep": np.arange(1024.0), "v(code)": codes.astype(float),
+                       "v(xdut.vbp)": linear_bias()[codes]})
+    vbp = dco_post.read_dac(path)
+    assert vbp[1023] == pytest.approx(0.70 - 50e-6 * 1023)
+    assert vbp[768] == pytest.approx(0.70 - 50e-6 * 768)
+    assert dco_post.dac_reversals(vbp) == 0
+
+
 def test_read_dac_refuses_missing_or_garbled_files(tmp_path):
     with pytest.raises(MeasureError):
         dco_post.read_dac(tmp_path / "absent.dat")
     garbled = tmp_path / "garbled.dat"
-    garbled.write_text("v-sweep v(xdut.vbp)\n0 0.7\n1 abc\n")
+    garbled.write_text("v-sweep v(code) v(xdut.vbp)\n0 0 0.7\n1 1 abc\n")
     with pytest.raises(MeasureError):
         dco_post.read_dac(garbled)
     short = tmp_path / "short.dat"
-    write_table(short, {"v-sweep": np.arange(10.0), "v(xdut.vbp)": linear_bias()[:10]})
-    with pytest.raises(MeasureError):
+    write_table(short, {"v-sweep": np.arange(10.0), "v(code)": np.arange(10.0),
+                        "v(xdut.vbp)": linear_bias()[:10]})
+    with pytest.raises(MeasureError, match="every code"):
         dco_post.read_dac(short)
-    good = tmp_path / "good.dat"
-    write_table(good, {"v-sweep": np.arange(1024.0), "v(xdut.vbp)": linear_bias()})
-    assert dco_post.read_dac(good)[1023] == pytest.approx(0.70 - 50e-6 * 1023)
+    uncoded = tmp_path / "uncoded.dat"
+    write_table(uncoded, {"v-sweep": np.arange(1024.0), "v(xdut.vbp)": linear_bias()})
+    with pytest.raises(MeasureError, match="v\\(code\\)"):
+        dco_post.read_dac(uncoded)
+
+
+def test_read_dac_refuses_a_repeated_or_fractional_code(tmp_path):
+    codes = gray_order().astype(float)
+    repeated = codes.copy()
+    repeated[5] = repeated[4]
+    path = tmp_path / "repeated.dat"
+    write_table(path, {"v-sweep": np.arange(1024.0), "v(code)": repeated,
+                       "v(xdut.vbp)": linear_bias()})
+    with pytest.raises(MeasureError, match="every code"):
+        dco_post.read_dac(path)
+    fractional = codes.copy()
+    fractional[7] += 0.5
+    path = tmp_path / "fractional.dat"
+    write_table(path, {"v-sweep": np.arange(1024.0), "v(code)": fractional,
+                       "v(xdut.vbp)": linear_bias()})
+    with pytest.raises(MeasureError, match="between integers"):
+        dco_post.read_dac(path)
 
 
 def test_script_fails_on_an_empty_run_folder(tmp_path):
