@@ -133,6 +133,7 @@ set wr_singlescale
 set wr_vecnames
 * XSPICE devices would cut trtol to 1 and triple the time points
 set xtrtol=7
+save v(p0) v(div) v(m3) v(m2) v(m1) v(m0) v(sync) v(vmmd) i(vmmd) v(done)
 
 * lowest setting, BAND 0 and FINE 0, to the end of its table
 stop when v(done) > $&vhalf
