@@ -38,12 +38,21 @@ Vout_bias OUT_BIAS   FORCE 0
 Vout_dac  OUT_DAC    FORCE 0
 Vforce    FORCE      0 0.7
 
+* An idle event-driven instance. With one in the deck, ngspice solves each DC
+* sweep point from the point before. Without one, the kit's HSPICE
+* compatibility makes it solve every point from scratch, so the supply ramp
+* below was not quasi-static and fell into gmin stepping.
+Asweep    SWEEP_IDLE sweep_pullup
+.model sweep_pullup d_pullup(load=0)
+
 .options method=trap
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* keeps trtol at 7 with the event-driven instance in the deck
+set xtrtol=7
 
 * supply ramps
 tran 2n 6u
