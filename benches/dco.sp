@@ -179,8 +179,10 @@ setplot const
 destroy all
 
 * Transients on KLU
-* KLU fails the balanced ring's operating point and the noise analysis, but
-* the transients start from the phases held at the rails, where it converges.
+* KLU fails the balanced ring's operating point and the noise analysis, and a
+* cold start of the first transient's operating point on KLU took minutes.
+* It is selected only here, so that every transient starts from the solution
+* before it with the phases held at the rails, where it converges.
 option klu
 save v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7) v(vdd) i(vdd)
 save v(s9) v(s8) v(s7) v(s6) v(s5) v(s4) v(s3) v(s2) v(s1) v(s0)

@@ -4,7 +4,7 @@
 
 Under the kit's HSPICE compatibility (`set ngbehavior=hsa`), ngspice solves every point of a DC sweep as a new operating point from its junction defaults, so each FINE code took about 33 Newton iterations and a code whose cold start failed fell into gmin stepping. A deck that holds an event-driven instance takes the other path of the sweep, in which each point starts from the one before and falls back to a full operating point only when that fails. The DCO testbench therefore holds one idle `d_pullup` with no analog connection, and sets `xtrtol` to 7 so that its transients keep the default `trtol`.
 
-The sweep walks FINE in Gray order through a second source (`vgray`), so exactly one bit changes from one point to the next, and writes the applied code (`v(code)`) beside VBP. The post script sorts the points by that code and refuses a file in which a code is missing, repeated or not an integer. After the noise analysis the deck selects KLU for its transients, which start from the phases held at the rails, and saves only the vectors that it reads. The ring, its bias and the tolerances of every analysis are unchanged, and device bypass stays off.
+The sweep walks FINE in Gray order through a second source (`vgray`), so exactly one bit changes from one point to the next, and writes the applied code (`v(code)`) beside VBP. The post script sorts the points by that code and refuses a file in which a code is missing, repeated or not an integer. After the noise analysis the deck selects KLU for its transients, which start from the phases held at the rails and from the solution before them, and saves only the vectors that it reads. KLU needs that starting point: in a scratch deck whose first transient started cold on KLU, dynamic and true gmin stepping and source stepping failed (singular matrix at the base filter's middle node), and the operating point took about 350 s before ngspice's transient operating point found it. The ring, its bias and the tolerances of every analysis are unchanged, and device bypass stays off.
 
 ## 2. Runs
 
