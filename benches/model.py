@@ -39,7 +39,8 @@ JITTER_FRACTIONS = [2**-10, 1 - 2**-10, 0.5 + 2**-10, 0.3, 0.1, 0.45, 0.7, 0.9]
 JITTER_INTEGER   = 7
 JITTER_SETTLE    = 5.0            # us after LOCK before the record
 JITTER_RECORD    = 205.0          # us, 10 kHz twice over
-JITTER_TO        = 300.0
+JITTER_TO        = 250.0
+JITTER_NOISE     = 300.0          # us of noise drawn, whatever the stop
 
 SPUR_FRACTIONS = [2**-10, 1 - 2**-10, 0.5 + 2**-10, 0.3, 0.15, 0.6, 0.85]
 SPUR_INTEGER   = 7
@@ -310,7 +311,7 @@ def jitter(params, workdir, dither):
     results = []
     for fraction in JITTER_FRACTIONS:
         result = cold_start(params, JITTER_INTEGER + fraction, workdir, JITTER_TO,
-                            edges_from=1.0, dither=dither)
+                            edges_from=1.0, dither=dither, noise_us=JITTER_NOISE)
         name = f"jitter at {fraction:.6f}"
         check_run(result, name, disturbed=False)
         edges = record(result, JITTER_SETTLE, JITTER_RECORD, name)

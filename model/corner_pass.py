@@ -2,6 +2,8 @@
 # corner_pass.py  Transistor pass of the model and spur benches
 # ============================================================================
 
+import re
+
 import numpy as np
 
 from model import dtc_pass
@@ -138,13 +140,63 @@ def divider_deck(env):
     return result
 
 
+def divider_state(env):
+    """.ic lines for the divider, its code buffers and its loads.
+
+    The divider's latches left the whole deck's operating point to dynamic
+    gmin stepping, which took about 30 CPU seconds. The divider alone, with
+    P0 held high as the ring's start holds it, converges at once, and its
+    node voltages then hold the divider during the whole deck's operating
+    point.
+    """
+    codes = " ".join(f"{net}_d" for net in blocks.bus("m"))
+    lines = [
+        "* start state of the divider",
+        f".include {env['SIGNOFF_HEADER']}",
+        f".include {env['SIGNOFF_NETLIST']}",
+        ".subckt start VDD VSS P0 " + codes,
+        *[f"Xb_{net} {net}_d VSS VSS VDD VDD {net} sky130_fd_sc_hd__buf_2" for net in blocks.bus("m")],
+        "Xmmd VDD VSS P0 " + " ".join(blocks.bus("m")) + " HOLD DIV mmd",
+        "Vhold HOLD VSS 0",
+        "Xrx_div VDD VSS DIV rx_div phase_rx",
+        "Xdiv_k DIV VSS VSS VDD VDD div_k sky130_fd_sc_hd__buf_1",
+        "Cw_div DIV VSS 4f",
+        ".ends",
+        "Vdd VDD 0 {vdd}",
+        "Vp0 P0 0 {vdd}",
+        *[f"V_{net} {net}_d 0 {env['vdd'] * ((DIVIDER_M >> (len(blocks.bus('m')) - 1 - position)) & 1):.4f}"
+          for position, net in enumerate(blocks.bus("m"))],
+        "Xtop VDD 0 P0 " + codes + " start",
+        ".options klu",
+        ".op",
+    ]
+    text = blocks.ngspice(env, "start_divider", lines + blocks.control(["run", "print all"]))
+    return divider_ic(text)
+
+
+def divider_ic(text):
+    """.ic lines from the divider's printed operating point.
+
+    P0 is left to the ring's start and HOLD to its source, and the kit
+    cells' own internal nodes to the solver.
+    """
+    values = {}
+    for line in text.splitlines():
+        match = re.match(r"^(xtop\.[\w.]+) = ([-+0-9.eE]+)$", line.strip())
+        if match and match.group(1) not in ("xtop.p0", "xtop.hold"):
+            values[match.group(1)] = float(match.group(2))
+    if not any(node.startswith("xtop.xmmd.") for node in values):
+        raise PassError("the divider's operating point printed no node of the divider")
+    return [f".ic v({node})={value:.5f}" for node, value in sorted(values.items())]
+
+
 def divider_run(env, ic, band, centre):
     """Clock-to-output of the divider from the DCO's own P0 at the loop's code."""
     schedule = [(0.0, {"band": band, "fine": centre, "m": DIVIDER_M})]
     saved = ["v(xtop.p0)", "v(xtop.div)"]
     lines = ["* DCO at the loop's code with the divider"] + divider_deck(env)
     lines += blocks.code_sources(schedule, env["vdd"], names=("band", "fine", "m"))
-    lines += ic + [".save " + " ".join(saved)]
+    lines += ic + divider_state(env) + [".save " + " ".join(saved)]
     lines += blocks.transient(DIVIDER_STOP, 1 / (1.2e9 * blocks.STEPS_PER_DCO))
     lines += blocks.control(["run", "wrdata divider.dat " + " ".join(saved)])
     blocks.ngspice(env, "divider", lines)

@@ -25,7 +25,7 @@ SIM_LIMIT_S   = 1800
 SCENARIO_KEYS = {
     "fcw", "start", "presets", "start_error_ps", "reference_step", "reference_tones",
     "stop_us", "cycles", "temperature", "noise", "dither", "lms", "words",
-    "reference_stop", "edges_from_us", "reads",
+    "reference_stop", "edges_from_us", "reads", "noise_us",
 }
 
 CYCLE_COLUMNS = [
@@ -183,6 +183,8 @@ def check_scenario(scenario):
         raise ScenarioError(f"start must be cold or closure, not {scenario['start']!r}")
     if ("stop_us" in scenario) == ("cycles" in scenario):
         raise ScenarioError("give exactly one of stop_us and cycles")
+    if "noise_us" in scenario and not scenario.get("stop_us", math.inf) <= scenario["noise_us"]:
+        raise ScenarioError("noise_us needs stop_us, and must not be shorter")
 
 
 def inputs(params, scenario, seed, folder):
@@ -247,9 +249,11 @@ def inputs(params, scenario, seed, folder):
     write_reals(folder / "dtc_coarse.hex", params["dtc"]["coarse_error_ps"])
     write_reals(folder / "tdc_thresholds.hex", params["tdc"]["thresholds_ps"])
 
-    # Seeded noise
-    edges = int(stop_ns / ref_period_ns) + 16
-    cycles = int(stop_ns * target_mhz * 1.3e-3) + 64
+    # Seeded noise, drawn for noise_us where it is given, so that runs of
+    # different lengths see the same noise over their common span
+    noise_ns = scenario.get("noise_us", stop_ns * 1e-3) * 1e3
+    edges = int(noise_ns / ref_period_ns) + 16
+    cycles = int(noise_ns * target_mhz * 1.3e-3) + 64
     if noisy:
         write_reals(folder / "ref_noise.hex", generator.normal(0, params["ref"]["noise_ps"], edges))
         write_reals(folder / "tdc_noise.hex", generator.normal(0, params["tdc"]["noise_ps"], edges))

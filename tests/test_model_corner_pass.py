@@ -166,6 +166,29 @@ def test_divider_deck_without_its_stand_in_fails(monkeypatch):
         corner_pass.divider_deck({})
 
 
+OPERATING_POINT = """Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+m.xtop.xb_m0.x0.msky130_fd_pr__nfet_01v8#body = 2.262735e-11
+xtop.div = 4.137748e-07
+xtop.hold = 0.000000e+00
+xtop.m3 = 1.062630e-08
+xtop.p0 = 1.800000e+00
+xtop.xmmd.ck1 = 1.750000e+00
+vdd#branch = -1.2e-05
+"""
+
+
+def test_divider_start_holds_its_own_nodes_only():
+    lines = corner_pass.divider_ic(OPERATING_POINT)
+    assert lines == [".ic v(xtop.div)=0.00000", ".ic v(xtop.m3)=0.00000", ".ic v(xtop.xmmd.ck1)=1.75000"]
+
+
+def test_divider_start_without_a_divider_node_fails():
+    with pytest.raises(corner_pass.PassError):
+        corner_pass.divider_ic(OPERATING_POINT.replace("xtop.xmmd.ck1", "xtop.other"))
+    with pytest.raises(corner_pass.PassError):
+        corner_pass.divider_ic("")
+
+
 # ----------------------------------------------------------------------------
 # TDC sweep
 # ----------------------------------------------------------------------------

@@ -105,6 +105,27 @@ def test_garbled_scenario_fails(scenario, workdir):
         run.simulate(schema.default_params("typical"), scenario, 1, workdir)
 
 
+def test_noise_drawn_for_a_longer_span_matches_the_longer_run(workdir):
+    params = schema.default_params("typical")
+    scenario = {"fcw": 6.7, "start": "closure", "noise": True, "dither": True}
+    longer = run.simulate(params, dict(scenario, stop_us=4.0), 5, workdir)
+    shorter = run.simulate(params, dict(scenario, stop_us=3.0, noise_us=4.0), 5, workdir)
+    plain = run.simulate(params, dict(scenario, stop_us=3.0), 5, workdir)
+    common = shorter["fb"].size - 2
+    assert common > 250
+    assert np.array_equal(shorter["fb"][:common], longer["fb"][:common])
+    assert not np.array_equal(plain["fb"][:common], longer["fb"][:common])
+
+
+@pytest.mark.parametrize("scenario", [
+    {"fcw": 7.0, "stop_us": 2.0, "noise_us": 1.5},
+    {"fcw": 7.0, "cycles": 10, "noise_us": 3.0},
+])
+def test_noise_span_shorter_than_the_run_fails(scenario, workdir):
+    with pytest.raises(ScenarioError):
+        run.simulate(schema.default_params("typical"), scenario, 1, workdir)
+
+
 def test_garbled_params_fail(workdir):
     params = schema.default_params("typical")
     del params["tdc"]["thresholds_ps"]
