@@ -46,7 +46,7 @@ SPUR_FRACTIONS = [2**-10, 1 - 2**-10, 0.5 + 2**-10, 0.3, 0.15, 0.6, 0.85]
 SPUR_INTEGER   = 7
 SPUR_SETTLE    = 30.0             # us after LOCK for LMS to settle
 SPUR_RECORD    = 110.0
-SPUR_TO        = 240.0
+SPUR_TO        = 190.0
 
 DRIFT_LOCK     = 30.0             # us at -40 C before the ramp
 DRIFT_RAMP     = 200.0            # us from one end to the other
@@ -349,19 +349,61 @@ def drift(params, workdir):
 # Spurs
 # ----------------------------------------------------------------------------
 
+# A channel that the measured band set cannot reach is given the carrier's own
+# level, so that it fails the spur rows in place of being skipped
+UNREACHED_DBC = 0.0
+
+
+def band_set_mhz(params):
+    """Lowest and highest frequency of the measured bands, in MHz."""
+    bands = params["dco"]["bands"].values()
+    return min(table["mhz"][0] for table in bands), max(table["mhz"][-1] for table in bands)
+
+
+def reachable(params, fcw):
+    """Whether a measured band holds the channel within its FINE range."""
+    target = run.word_value(run.fcw_word(fcw)) * params["ref"]["mhz"]
+    return any(table["mhz"][0] <= target <= table["mhz"][-1] for table in params["dco"]["bands"].values())
+
+
+def fraction_word(fcw):
+    return run.fcw_word(fcw) & (2**run.FRACTION_BITS - 1)
+
+
 def spurs(params, workdir):
-    """Worst fractional spur over the channels, and its channel."""
-    results = []
+    """Worst fractional spur over the channels, with each channel's level.
+
+    The offsets come from the fraction word that is written for each channel.
+    """
     reference = params["ref"]["mhz"] * 1e6
-    for fraction in SPUR_FRACTIONS:
-        result = cold_start(params, SPUR_INTEGER + fraction, workdir, SPUR_TO,
-                            edges_from=1.0, noise=False)
+    levels, unreached, figures = [], [], {}
+    for index, fraction in enumerate(SPUR_FRACTIONS, start=1):
+        fcw = SPUR_INTEGER + fraction
         name = f"spur at {fraction:.6f}"
+        if not reachable(params, fcw):
+            low, high = band_set_mhz(params)
+            target = run.word_value(run.fcw_word(fcw)) * params["ref"]["mhz"]
+            note(f"no measured band reaches the {name} ({target:.3f} MHz, band set {low:.2f} to "
+                 f"{high:.2f} MHz), so its spur is not measured and the channel counts as "
+                 f"{UNREACHED_DBC:g} dBc")
+            unreached.append(fraction)
+            continue
+        result = cold_start(params, fcw, workdir, SPUR_TO, edges_from=1.0, noise=False)
         check_run(result, name, disturbed=False)
         edges = record(result, SPUR_SETTLE, SPUR_RECORD, name)
-        level = analysis.spur_dbc(edges, analysis.spur_offsets(fraction, reference))
-        results.append((level, fraction))
-    return analysis.worst(results, key=lambda item: item[0])
+        level = analysis.spur_dbc(edges, analysis.spur_offsets(fraction_word(fcw), reference))
+        levels.append((level, fraction))
+        figures[f"channel{index}_dbc"] = level
+    low, high = band_set_mhz(params)
+    figures.update({"band_set_low_mhz": low, "band_set_high_mhz": high,
+                    "unreached_channels": len(unreached)})
+    if levels:
+        figures["reached_worst_dbc"], _ = analysis.worst(levels, key=lambda item: item[0])
+    if unreached:
+        figures["worst_dbc"], figures["worst_fraction"] = UNREACHED_DBC, unreached[0]
+    else:
+        figures["worst_dbc"], figures["worst_fraction"] = analysis.worst(levels, key=lambda item: item[0])
+    return figures
 
 
 # ----------------------------------------------------------------------------
@@ -435,12 +477,11 @@ def spur_bench(env):
     workdir = env["dir"] / "spur"
     params, defaults, figures = corner_params(env, divider=False, tdc=False)
     figures["pass_cpu_s"] = children_cpu()
-    level, fraction = spurs(params, workdir)
+    figures.update(spurs(params, workdir))
     # the spur runs hold the temperature and leave the DCO noise off
     for part in sorted(defaults - {"the DCO's temperature ratio",
                                    "the DCO phase noise and the TDC and reference jitter"}):
         note(f"{part}: typical figures of the last whole run")
-    figures.update({"worst_dbc": level, "worst_fraction": fraction})
     return figures
 
 

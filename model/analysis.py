@@ -82,16 +82,29 @@ def jitter_rms(edges, low=10e3, high=50e6):
 # Spurs
 # ----------------------------------------------------------------------------
 
-def spur_offsets(fraction, reference, harmonics=8):
-    """Offsets at which a fractional word puts its spurs, in Hz."""
+def spur_offsets(fraction_word, reference, harmonics=8, bits=20):
+    """Offsets in Hz at which a written fraction puts its spurs.
+
+    The offsets come from the integer word that the register holds, not
+    from the fraction asked for. A third, for example, is written as
+    349525 * 2^-20, so its third harmonic lies at reference / 2^20 (95 Hz)
+    and not at the carrier.
+    """
+    if isinstance(fraction_word, bool) or not isinstance(fraction_word, (int, np.integer)):
+        raise AnalysisError(f"the fraction must be given as its {bits}-bit word, not {fraction_word!r}")
+    modulus = 1 << bits
+    if not 0 <= fraction_word < modulus:
+        raise AnalysisError(f"fraction word {fraction_word} lies outside 0 to 2^{bits} - 1")
+    if not reference > 0:
+        raise AnalysisError("the reference frequency must be positive")
     offsets = set()
     for harmonic in range(1, harmonics + 1):
-        part = (harmonic * fraction) % 1.0
-        offset = min(part, 1.0 - part) * reference
-        if offset > 0:
-            offsets.add(round(offset, 3))
+        part = (harmonic * int(fraction_word)) % modulus
+        folded = min(part, modulus - part)
+        if folded:
+            offsets.add(folded * reference / modulus)
     if not offsets:
-        raise AnalysisError(f"fraction {fraction} gives no fractional spur")
+        raise AnalysisError(f"fraction word {fraction_word} gives no fractional spur")
     return sorted(offsets)
 
 

@@ -142,10 +142,43 @@ def test_spur_picks_the_larger_tone_in_either_order():
 
 
 def test_spur_offsets_fold_about_half_the_reference():
-    assert analysis.spur_offsets(0.3, 100e6, 2) == [30e6, 40e6]
-    assert analysis.spur_offsets(1 - 2**-10, 100e6, 1) == [pytest.approx(100e6 / 1024)]
+    # 0.3 is written as 314573 * 2^-20
+    word = round(0.3 * 2**20)
+    assert analysis.spur_offsets(word, 100e6, 2) == [
+        pytest.approx(100e6 * word / 2**20, abs=1e-6),
+        pytest.approx(100e6 * (2**20 - 2 * word) / 2**20, abs=1e-6)]
+    assert analysis.spur_offsets(2**20 - 2**10, 100e6, 1) == [pytest.approx(100e6 / 1024)]
     with pytest.raises(AnalysisError):
-        analysis.spur_offsets(0.0, 100e6)
+        analysis.spur_offsets(0, 100e6)
+
+
+def test_spur_offsets_of_a_third_come_from_the_written_word():
+    # a third is written as 349525 * 2^-20, so its third harmonic lies at
+    # 100 MHz / 2^20 and not at the carrier
+    offsets = analysis.spur_offsets(349525, 100e6, 3)
+    assert offsets[0] == pytest.approx(95.367431640625, abs=1e-9)
+    assert offsets[1:] == [pytest.approx(100e6 * 349525 / 2**20, abs=1e-6),
+                           pytest.approx(100e6 * (2**20 - 2 * 349525) / 2**20, abs=1e-6)]
+
+
+def test_spur_offsets_of_a_small_fraction_scale_with_the_harmonic():
+    offsets = analysis.spur_offsets(2**10, 100e6, 8)
+    assert offsets == [pytest.approx(k * 100e6 / 1024) for k in range(1, 9)]
+
+
+def test_spur_offsets_refuse_a_float_or_a_word_out_of_range():
+    for word in (0.3, 1 / 3, 2**20, -1, True, "349525"):
+        with pytest.raises(AnalysisError):
+            analysis.spur_offsets(word, 100e6)
+    with pytest.raises(AnalysisError):
+        analysis.spur_offsets(349525, 0.0)
+
+
+def test_spur_of_a_third_fails_on_a_record_too_short_for_95_hz():
+    times = np.arange(1 << 15) / CARRIER
+    error = 1e-13 * np.sin(2 * math.pi * 100e6 * 349525 / 2**20 * times)
+    with pytest.raises(AnalysisError):
+        analysis.spur_dbc(clock(error), analysis.spur_offsets(349525, 100e6))
 
 
 def test_spur_offset_beyond_the_record_fails():

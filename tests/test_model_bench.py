@@ -117,3 +117,73 @@ def test_temperature_needs_one_temp_line(tmp_path, monkeypatch):
     fake_dco(monkeypatch, {})
     with pytest.raises(bench.BenchError):
         bench.dco_temperature({"SIGNOFF_HEADER": str(header), "dir": tmp_path}, 13)
+
+
+# ----------------------------------------------------------------------------
+# Spur channels
+# ----------------------------------------------------------------------------
+
+def band_set(*ranges):
+    return {"ref": {"mhz": 100.0},
+            "dco": {"bands": {str(band): {"fine": [0, 1023], "mhz": list(span)}
+                              for band, span in enumerate(ranges)}}}
+
+
+def test_reachable_within_a_band_and_not_in_a_gap_or_above():
+    params = band_set((600.0, 690.0), (700.0, 764.8))
+    assert bench.reachable(params, 7 + 2**-10)
+    assert bench.reachable(params, 6.2)
+    assert not bench.reachable(params, 6.95)
+    assert not bench.reachable(params, 8 - 2**-10)
+    assert bench.band_set_mhz(params) == (600.0, 764.8)
+
+
+def test_fraction_word_is_the_written_one():
+    assert bench.fraction_word(7 + 1 / 3) == 349525
+    assert bench.fraction_word(7 + 2**-10) == 1024
+    assert bench.fraction_word(8.0) == 0
+
+
+def fake_spurs(monkeypatch, fractions, levels):
+    """Spur runs whose level is looked up by channel; returns the offsets asked for."""
+    asked = {}
+    monkeypatch.setattr(bench, "SPUR_FRACTIONS", fractions)
+    monkeypatch.setattr(bench, "cold_start", lambda params, fcw, *args, **options: {"fcw": fcw})
+    monkeypatch.setattr(bench, "check_run", lambda *args, **options: None)
+    monkeypatch.setattr(bench, "record", lambda result, *args: result["fcw"])
+
+    def level(fcw, offsets):
+        asked[fcw] = offsets
+        return levels[round(fcw - 7, 9)]
+
+    monkeypatch.setattr(bench.analysis, "spur_dbc", level)
+    return asked
+
+
+def test_spurs_take_offsets_from_the_word(monkeypatch):
+    asked = fake_spurs(monkeypatch, [1 / 3], {round(1 / 3, 9): -50.0})
+    figures = bench.spurs(band_set((690.0, 765.0)), None)
+    assert figures["worst_dbc"] == -50.0
+    assert asked[7 + 1 / 3][0] == pytest.approx(100e6 / 2**20)
+
+
+def test_spurs_pick_the_worst_channel_in_either_order(monkeypatch):
+    for first, second in ((-48.0, -41.0), (-41.0, -48.0)):
+        fake_spurs(monkeypatch, [2**-10, 0.3], {round(2**-10, 9): first, 0.3: second})
+        figures = bench.spurs(band_set((690.0, 765.0)), None)
+        assert figures["worst_dbc"] == -41.0
+        assert figures["worst_fraction"] == (2**-10 if first == -41.0 else 0.3)
+        assert figures["unreached_channels"] == 0
+
+
+def test_an_unreached_channel_fails_the_row_and_the_rest_are_printed(monkeypatch):
+    fake_spurs(monkeypatch, [2**-10, 1 - 2**-10], {round(2**-10, 9): -52.0})
+    figures = bench.spurs(band_set((600.0, 690.0), (690.0, 764.8)), None)
+    assert figures["unreached_channels"] == 1
+    assert figures["worst_dbc"] == bench.UNREACHED_DBC
+    assert figures["worst_dbc"] > -32
+    assert figures["worst_fraction"] == 1 - 2**-10
+    assert figures["reached_worst_dbc"] == -52.0
+    assert figures["channel1_dbc"] == -52.0
+    assert "channel2_dbc" not in figures
+    assert figures["band_set_high_mhz"] == 764.8
