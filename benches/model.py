@@ -306,10 +306,10 @@ def loop_response(params, workdir, preset):
 # Jitter
 # ----------------------------------------------------------------------------
 
-def jitter(params, workdir, dither):
+def jitter(params, workdir, dither, fractions):
     """Worst integrated jitter over the channels, and its channel."""
     results = []
-    for fraction in JITTER_FRACTIONS:
+    for fraction in fractions:
         result = cold_start(params, JITTER_INTEGER + fraction, workdir, JITTER_TO,
                             edges_from=1.0, dither=dither, noise_us=JITTER_NOISE)
         name = f"jitter at {fraction:.6f}"
@@ -463,8 +463,9 @@ def model_bench(env):
     figures.update(loop_response(params, workdir, preset))
     figures.update(drift(params, workdir))
     if typical:
-        with_dither, channel = jitter(params, workdir, True)
-        without_dither, _ = jitter(params, workdir, False)
+        with_dither, channel = jitter(params, workdir, True, JITTER_FRACTIONS)
+        # the dither's gain is read at the channel that is worst with it
+        without_dither, _ = jitter(params, workdir, False, [channel])
         figures["jitter_ps"] = with_dither * 1e12
         figures["jitter_nodither_ps"] = without_dither * 1e12
         figures["jitter_channel_fraction"] = channel

@@ -187,3 +187,36 @@ def test_an_unreached_channel_fails_the_row_and_the_rest_are_printed(monkeypatch
     assert figures["channel1_dbc"] == -52.0
     assert "channel2_dbc" not in figures
     assert figures["band_set_high_mhz"] == 764.8
+
+
+# ----------------------------------------------------------------------------
+# Jitter channels
+# ----------------------------------------------------------------------------
+
+def fake_jitter(monkeypatch, levels):
+    """Jitter runs whose rms is looked up by channel and dither."""
+    made = []
+
+    def start(params, fcw, workdir, stop_us, **options):
+        made.append((round(fcw - bench.JITTER_INTEGER, 9), options["dither"]))
+        return {"key": made[-1]}
+
+    monkeypatch.setattr(bench, "cold_start", start)
+    monkeypatch.setattr(bench, "check_run", lambda *args, **options: None)
+    monkeypatch.setattr(bench, "record", lambda result, *args: result["key"])
+    monkeypatch.setattr(bench.analysis, "jitter_rms", lambda key: levels[key])
+    return made
+
+
+def test_jitter_picks_the_worst_channel_in_either_order(monkeypatch):
+    for first, second in ((8.1e-12, 7.9e-12), (7.9e-12, 8.1e-12)):
+        fake_jitter(monkeypatch, {(0.3, True): first, (0.7, True): second})
+        level, channel = bench.jitter(None, None, True, [0.3, 0.7])
+        assert level == 8.1e-12
+        assert channel == (0.3 if first > second else 0.7)
+
+
+def test_jitter_without_dither_runs_the_channel_asked_for(monkeypatch):
+    made = fake_jitter(monkeypatch, {(0.7, False): 9.8e-12})
+    assert bench.jitter(None, None, False, [0.7]) == (9.8e-12, 0.7)
+    assert made == [(0.7, False)]
