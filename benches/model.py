@@ -42,7 +42,11 @@ JITTER_RECORD    = 205.0          # us, 10 kHz twice over
 JITTER_TO        = 250.0
 JITTER_NOISE     = 300.0          # us of noise drawn, whatever the stop
 
-SPUR_FRACTIONS = [2**-10, 1 - 2**-10, 0.5 + 2**-10, 0.3, 0.15, 0.6, 0.85]
+# 0.6 itself is written as 629146 * 2^-20, whose fifth harmonic lies at
+# 191 Hz, far beyond any record that the run can afford. 0.6 + 2^-10 puts the
+# same harmonic at 488 kHz, where the loop passes the DTC's error 0.75 dB
+# higher than at 191 Hz.
+SPUR_FRACTIONS = [2**-10, 1 - 2**-10, 0.5 + 2**-10, 0.3, 0.15, 0.6 + 2**-10, 0.85]
 SPUR_INTEGER   = 7
 SPUR_SETTLE    = 30.0             # us after LOCK for LMS to settle
 SPUR_RECORD    = 110.0

@@ -220,3 +220,17 @@ def test_jitter_without_dither_runs_the_channel_asked_for(monkeypatch):
     made = fake_jitter(monkeypatch, {(0.7, False): 9.8e-12})
     assert bench.jitter(None, None, False, [0.7]) == (9.8e-12, 0.7)
     assert made == [(0.7, False)]
+
+
+def test_every_spur_channel_is_resolved_by_its_record():
+    # the flat-top read needs each offset at least 8 bins from the carrier
+    least = 8 / (bench.SPUR_RECORD * 1e-6)
+    for fraction in bench.SPUR_FRACTIONS:
+        offsets = bench.analysis.spur_offsets(bench.fraction_word(bench.SPUR_INTEGER + fraction), 100e6)
+        assert min(offsets) >= least, fraction
+
+
+def test_a_plain_six_tenths_puts_its_fifth_harmonic_at_191_hz():
+    word = bench.fraction_word(7.6)
+    assert word == 629146
+    assert bench.analysis.spur_offsets(word, 100e6)[0] == pytest.approx(2 * 100e6 / 2**20)
