@@ -100,13 +100,13 @@ def children_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
-def corner_params(env, divider, tdc, temperatures=False, noise_pass=False):
+def corner_params(env, divider, tdc, temperatures=False, noise_pass=False, nearest=False):
     """The corner's parameters from the bench's own transistor pass.
 
     Keys that the pass does not measure keep the typical figures of the
     last whole run, and their names are returned so that they are reported.
     """
-    params, figures = corner_pass.measure_corner(env, divider=divider, tdc=tdc)
+    params, figures = corner_pass.measure_corner(env, divider=divider, tdc=tdc, nearest=nearest)
     params["corner"], params["vdd"], params["temp"] = env["corner"], env["vdd"], env["temp"]
     defaults = {"the DTC's coarse step errors"}
     if not divider:
@@ -480,7 +480,9 @@ def model_bench(env):
 
 def spur_bench(env):
     workdir = env["dir"] / "spur"
-    params, defaults, figures = corner_params(env, divider=False, tdc=False)
+    # a mismatch sample whose band set misses 730 MHz is still measured, and
+    # its channels out of reach fail the row
+    params, defaults, figures = corner_params(env, divider=False, tdc=False, nearest=True)
     figures["pass_cpu_s"] = children_cpu()
     figures.update(spurs(params, workdir))
     # the spur runs hold the temperature and leave the DCO noise off

@@ -324,12 +324,30 @@ def dco_params(params, tables, spacing):
     params["dco"]["phase_error_ps"] = [round(value * 1e12, 4) for value in spacing]
 
 
-def measure_corner(env, divider=True, tdc=True, target=TARGET):
+def loop_band_for(reach, target, nearest=False):
+    """Band for the target, and whether it covers the target.
+
+    With nearest, a band set that misses the target gives the band whose
+    FINE range ends nearest to it, so that a mismatch sample can still be
+    measured; otherwise it fails.
+    """
+    covering = [band for band, table in reach.items() if table[0] < target < table[blocks.FINE_TOP]]
+    if covering:
+        return blocks.pick_band(reach, target), True
+    if not nearest:
+        raise PassError(f"no band covers {target / 1e6:.1f} MHz")
+    return min(reach, key=lambda band: min(abs(reach[band][0] - target),
+                                           abs(reach[band][blocks.FINE_TOP] - target))), False
+
+
+def measure_corner(env, divider=True, tdc=True, target=TARGET, nearest=False):
     """Parameters of the corner, with the figures that the pass itself prints.
 
     The DCO, its phase spacing and the DTC are always measured. With
     divider, FINE is also stepped at the reference rate in the loop's band
     and the divider is run on P0; with tdc, the TDC thresholds are swept.
+    With nearest, a band set that misses the target is read in its nearest
+    band, and target_covered is printed as 0.
     """
     params = schema.default_params(env["corner"] if env["corner"] in schema.CORNERS else "typical")
     params["corner"] = env["corner"]
@@ -341,7 +359,8 @@ def measure_corner(env, divider=True, tdc=True, target=TARGET):
              if table[blocks.FINE_TOP] >= LOW_EDGE and table[0] <= HIGH_EDGE}
     if not reach:
         raise PassError("no band reaches 600 to 800 MHz")
-    band = blocks.pick_band(reach, target)
+    band, covered = loop_band_for(reach, target, nearest)
+    figures["target_covered"] = int(covered)
     centre = centre_code(reach[band], target)
     loop = loop_band(env, ic, band, centre, gain=divider)
     if divider:

@@ -148,6 +148,25 @@ def test_schedule_steps_fine_once_a_reference_period():
     assert holds == list(corner_pass.HOLD_CODES)
 
 
+def test_loop_band_covers_the_target():
+    reach = {13: {0: 661e6, 1023: 776e6}, 14: {0: 700e6, 1023: 820e6}}
+    assert corner_pass.loop_band_for(reach, 730e6) == (13, True)
+    assert corner_pass.loop_band_for(reach, 790e6, nearest=True) == (14, True)
+
+
+def test_a_band_set_below_the_target_gives_its_nearest_band_in_either_order():
+    low, high = {0: 554.6e6, 1023: 649.3e6}, {0: 585.3e6, 1023: 684.8e6}
+    for reach in ({14: low, 15: high}, {15: high, 14: low}):
+        assert corner_pass.loop_band_for(reach, 730e6, nearest=True) == (15, False)
+        with pytest.raises(corner_pass.PassError):
+            corner_pass.loop_band_for(reach, 730e6)
+
+
+def test_a_band_set_above_the_target_gives_its_lowest_band():
+    reach = {3: {0: 760e6, 1023: 880e6}, 2: {0: 740e6, 1023: 850e6}}
+    assert corner_pass.loop_band_for(reach, 730e6, nearest=True) == (2, False)
+
+
 # ----------------------------------------------------------------------------
 # Divider deck
 # ----------------------------------------------------------------------------
