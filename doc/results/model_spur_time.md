@@ -117,7 +117,7 @@ Samples 1, 2 and 5 miss the specification's -32 dBc, so `spur_mismatch` is misse
 
 ## 6. Planted fault
 
-The planted fault (the fine stage's MSB load at half size) was applied with `patch -p1` to a scratch copy of commit 5e74ddb, and the spur bench was run there by `signoff sim signoff/ustix.toml spur --corner typical,slow,fast --samples 0 -j 2`, as the sign-off's fault run reruns the row at every corner. The patch applies to the current DTC netlist without fuzz. The figures are given in the table below.
+The planted fault (the fine stage's MSB load at half size) was applied with `patch -p1` to a scratch copy of commit 5e74ddb, and the spur bench was run there by `signoff sim signoff/ustix.toml spur --corner typical,slow,fast --samples 0 -j 2`, as the sign-off's fault run reruns the row at every corner. The patch applies to the current DTC netlist without fuzz. From commit ff341d4 its hunk carries no context lines, because its context had been three comment lines, and it gives the same netlist as the patch of this run. The figures are given in the table below.
 
 | Figure | Typical | Slow | Fast |
 |---|---:|---:|---:|
