@@ -74,6 +74,8 @@ The runs of the spur bench at the three corners are given in the table below.
 |---|---|---|
 | S1 | `signoff sim benches/model.toml spur --corner C --samples 0 -j 1`, one corner at a time | fbe5dd2 |
 | S2 | `signoff sim signoff/ustix.toml spur --corner typical,slow,fast --samples 0 -j 1`, beside M4 | 0c735c8 |
+| S3 | `signoff sim benches/model.toml spur --corner fast --samples 0 -j 1`, beside S4 | fbe5dd2 |
+| S4 | `signoff sim signoff/ustix.toml spur --corner fast --samples 0 -j 1`, beside S3 | cd46086 |
 
 The level of each channel is given in the table below. S1 printed the worst channel only, so its other levels were read again from S1's own records with the offsets of the written word, which reproduces S1's worst figure at each corner.
 
@@ -95,6 +97,10 @@ The worst figure is the same at each corner, against the specification's -32 dBc
 |---|---:|---:|---:|
 | S1 | 158.3 (113.5) | 156.2 (110.9) | 218.6 (162.0) |
 | S2 | 204.8 (165.8) | 201.1 (159.8) | 227.8 (190.6) |
+| S3, as S1, beside S4 | | | 246.0 (196.9) |
+| S4, as S2 at cd46086, beside S3 | | | 234.9 (189.8) |
+
+S3 and S4 were started together at the fast corner, the corner that costs most, and gave -52.63 dBc each. In S4 the DTC run alone took about 119 s of wall time, half of the bench, so the spur bench stays near its budget of 240 s on a loaded machine until the DTC run itself is shortened.
 
 ## 4. Channel 0.6
 
