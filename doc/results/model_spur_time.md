@@ -39,7 +39,7 @@ The runs of the model bench are given in the table below.
 | M3 | the same command, beside M2 | 46d740b (model bench as at 8608fec) | all three |
 | M4 | the same command, beside the spur run S2 | 3c02aa2 (slow and fast from 0c735c8, which changes the spur channels only) | all three |
 
-Every row figure of M1, M2 and M3 is the same to the last printed digit at each corner, and so are the pass's own figures (realised gain, clock-to-output, DTC and TDC steps). They are also the figures of the CI run of 21f6d4c. M4 differs from them in `jitter_nodither_ps` alone, as the table below shows.
+Every row figure of M1, M2 and M3 is the same to the last printed digit at each corner, and so are the pass's own figures (realised gain, clock-to-output, DTC and TDC steps). They round to the figures of the CI run of 21f6d4c. M4 differs from them in `jitter_nodither_ps` alone, as the table below shows.
 
 | Figure | Typical | Slow | Fast |
 |---|---|---|---|
@@ -64,7 +64,7 @@ The CPU times in seconds are given in the table below, with the pass's share in 
 | M3 | 485.1 (333.1) | 276.8 (247.5) | 326.2 (296.7) |
 | M4 | 484.2 (375.8) | 306.7 (273.0) | 314.2 (283.1) |
 
-The Icarus runs at the typical corner took 169.5 and 183.9 s in M1 and M2 and 108.4 s in M4. The pass's CPU moves by up to 30% with the machine's load, which is more than the cuts save: in M4 the typical pass took 375.8 s against 289.8 s in M1 for the same runs. Set against the run made beside it, the typical corner fell from 554.6 to 485.1 s (M2 and M3), and the slow and fast corners from 313.3 and 345.5 s to 276.8 and 326.2 s.
+The Icarus runs at the typical corner took 169.5 and 183.9 s in M1 and M2 and 108.4 s in M4. The pass's CPU moves by up to 30% with the machine's load, which is more than the cuts save: in M4 the typical pass took 375.8 s against 289.8 s in M1 for the same runs. Set against the run made beside it, the typical corner fell from 554.6 to 485.1 s (M2 and M3), and the slow and fast corners from 313.3 and 345.5 s to 276.8 and 326.2 s. The typical corner, which alone makes the noise pass and the jitter runs, still lies at its budget of 480 s on a machine loaded like this one (485.1 and 484.2 s in M3 and M4), and its DTC run (70 to 107 s) and the noise pass (about 60 s) are now its largest parts after the jitter runs.
 
 ## 3. Spur bench
 
