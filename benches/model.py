@@ -39,13 +39,18 @@ JITTER_FRACTIONS = [2**-10, 1 - 2**-10, 0.5 + 2**-10, 0.3, 0.1, 0.45, 0.7, 0.9]
 JITTER_INTEGER   = 7
 JITTER_SETTLE    = 5.0            # us after LOCK before the record
 JITTER_RECORD    = 205.0          # us, 10 kHz twice over
-JITTER_TO        = 300.0
+JITTER_TO        = 250.0
+JITTER_NOISE     = 300.0          # us of noise drawn, whatever the stop
 
-SPUR_FRACTIONS = [2**-10, 1 - 2**-10, 0.5 + 2**-10, 0.3, 0.15, 0.6, 0.85]
+# 0.6 itself is written as 629146 * 2^-20, whose fifth harmonic lies at
+# 191 Hz, far beyond any record that the run can afford. 0.6 + 2^-10 puts the
+# same harmonic at 488 kHz, where the loop passes the DTC's error 0.75 dB
+# higher than at 191 Hz.
+SPUR_FRACTIONS = [2**-10, 1 - 2**-10, 0.5 + 2**-10, 0.3, 0.15, 0.6 + 2**-10, 0.85]
 SPUR_INTEGER   = 7
 SPUR_SETTLE    = 30.0             # us after LOCK for LMS to settle
 SPUR_RECORD    = 110.0
-SPUR_TO        = 240.0
+SPUR_TO        = 190.0
 
 DRIFT_LOCK     = 30.0             # us at -40 C before the ramp
 DRIFT_RAMP     = 200.0            # us from one end to the other
@@ -95,13 +100,13 @@ def children_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
-def corner_params(env, divider, tdc, temperatures=False, noise_pass=False):
+def corner_params(env, divider, tdc, temperatures=False, noise_pass=False, nearest=False):
     """The corner's parameters from the bench's own transistor pass.
 
     Keys that the pass does not measure keep the typical figures of the
     last whole run, and their names are returned so that they are reported.
     """
-    params, figures = corner_pass.measure_corner(env, divider=divider, tdc=tdc)
+    params, figures = corner_pass.measure_corner(env, divider=divider, tdc=tdc, nearest=nearest)
     params["corner"], params["vdd"], params["temp"] = env["corner"], env["vdd"], env["temp"]
     defaults = {"the DTC's coarse step errors"}
     if not divider:
@@ -305,12 +310,12 @@ def loop_response(params, workdir, preset):
 # Jitter
 # ----------------------------------------------------------------------------
 
-def jitter(params, workdir, dither):
+def jitter(params, workdir, dither, fractions):
     """Worst integrated jitter over the channels, and its channel."""
     results = []
-    for fraction in JITTER_FRACTIONS:
+    for fraction in fractions:
         result = cold_start(params, JITTER_INTEGER + fraction, workdir, JITTER_TO,
-                            edges_from=1.0, dither=dither)
+                            edges_from=1.0, dither=dither, noise_us=JITTER_NOISE)
         name = f"jitter at {fraction:.6f}"
         check_run(result, name, disturbed=False)
         edges = record(result, JITTER_SETTLE, JITTER_RECORD, name)
@@ -348,19 +353,61 @@ def drift(params, workdir):
 # Spurs
 # ----------------------------------------------------------------------------
 
+# A channel that the measured band set cannot reach is given the carrier's own
+# level, so that it fails the spur rows in place of being skipped
+UNREACHED_DBC = 0.0
+
+
+def band_set_mhz(params):
+    """Lowest and highest frequency of the measured bands, in MHz."""
+    bands = params["dco"]["bands"].values()
+    return min(table["mhz"][0] for table in bands), max(table["mhz"][-1] for table in bands)
+
+
+def reachable(params, fcw):
+    """Whether a measured band holds the channel within its FINE range."""
+    target = run.word_value(run.fcw_word(fcw)) * params["ref"]["mhz"]
+    return any(table["mhz"][0] <= target <= table["mhz"][-1] for table in params["dco"]["bands"].values())
+
+
+def fraction_word(fcw):
+    return run.fcw_word(fcw) & (2**run.FRACTION_BITS - 1)
+
+
 def spurs(params, workdir):
-    """Worst fractional spur over the channels, and its channel."""
-    results = []
+    """Worst fractional spur over the channels, with each channel's level.
+
+    The offsets come from the fraction word that is written for each channel.
+    """
     reference = params["ref"]["mhz"] * 1e6
-    for fraction in SPUR_FRACTIONS:
-        result = cold_start(params, SPUR_INTEGER + fraction, workdir, SPUR_TO,
-                            edges_from=1.0, noise=False)
+    levels, unreached, figures = [], [], {}
+    for index, fraction in enumerate(SPUR_FRACTIONS, start=1):
+        fcw = SPUR_INTEGER + fraction
         name = f"spur at {fraction:.6f}"
+        if not reachable(params, fcw):
+            low, high = band_set_mhz(params)
+            target = run.word_value(run.fcw_word(fcw)) * params["ref"]["mhz"]
+            note(f"no measured band reaches the {name} ({target:.3f} MHz, band set {low:.2f} to "
+                 f"{high:.2f} MHz), so its spur is not measured and the channel counts as "
+                 f"{UNREACHED_DBC:g} dBc")
+            unreached.append(fraction)
+            continue
+        result = cold_start(params, fcw, workdir, SPUR_TO, edges_from=1.0, noise=False)
         check_run(result, name, disturbed=False)
         edges = record(result, SPUR_SETTLE, SPUR_RECORD, name)
-        level = analysis.spur_dbc(edges, analysis.spur_offsets(fraction, reference))
-        results.append((level, fraction))
-    return analysis.worst(results, key=lambda item: item[0])
+        level = analysis.spur_dbc(edges, analysis.spur_offsets(fraction_word(fcw), reference))
+        levels.append((level, fraction))
+        figures[f"channel{index}_dbc"] = level
+    low, high = band_set_mhz(params)
+    figures.update({"band_set_low_mhz": low, "band_set_high_mhz": high,
+                    "unreached_channels": len(unreached)})
+    if levels:
+        figures["reached_worst_dbc"], _ = analysis.worst(levels, key=lambda item: item[0])
+    if unreached:
+        figures["worst_dbc"], figures["worst_fraction"] = UNREACHED_DBC, unreached[0]
+    else:
+        figures["worst_dbc"], figures["worst_fraction"] = analysis.worst(levels, key=lambda item: item[0])
+    return figures
 
 
 # ----------------------------------------------------------------------------
@@ -420,8 +467,9 @@ def model_bench(env):
     figures.update(loop_response(params, workdir, preset))
     figures.update(drift(params, workdir))
     if typical:
-        with_dither, channel = jitter(params, workdir, True)
-        without_dither, _ = jitter(params, workdir, False)
+        with_dither, channel = jitter(params, workdir, True, JITTER_FRACTIONS)
+        # the dither's gain is read at the channel that is worst with it
+        without_dither, _ = jitter(params, workdir, False, [channel])
         figures["jitter_ps"] = with_dither * 1e12
         figures["jitter_nodither_ps"] = without_dither * 1e12
         figures["jitter_channel_fraction"] = channel
@@ -432,14 +480,15 @@ def model_bench(env):
 
 def spur_bench(env):
     workdir = env["dir"] / "spur"
-    params, defaults, figures = corner_params(env, divider=False, tdc=False)
+    # a mismatch sample whose band set misses 730 MHz is still measured, and
+    # its channels out of reach fail the row
+    params, defaults, figures = corner_params(env, divider=False, tdc=False, nearest=True)
     figures["pass_cpu_s"] = children_cpu()
-    level, fraction = spurs(params, workdir)
+    figures.update(spurs(params, workdir))
     # the spur runs hold the temperature and leave the DCO noise off
     for part in sorted(defaults - {"the DCO's temperature ratio",
                                    "the DCO phase noise and the TDC and reference jitter"}):
         note(f"{part}: typical figures of the last whole run")
-    figures.update({"worst_dbc": level, "worst_fraction": fraction})
     return figures
 
 
