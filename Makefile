@@ -101,17 +101,17 @@ noise: all
 		--results model/noise_results.md
 
 # ----------------------------------------------------------------------------
-# Model and spur benches at the three corners, out of CI
+# Model and spur benches at the three corners, as sign-off runs them
 # ----------------------------------------------------------------------------
 
-# Their transistor passes take longer than CI's budget, so their figures
-# are recorded from this target's run folders in doc/results/model.md
+# Their figures are recorded from this target's run folders in
+# doc/results/model.md
 MODEL_RUN := build/signoff/ustix.sim.model/spec/model
-SPUR_RUN  := build/signoff/ustix-model.sim.spur/spec/spur
+SPUR_RUN  := build/signoff/ustix.sim.spur/spec/spur
 
 model: all
 	-signoff sim signoff/ustix.toml model --corner typical,slow,fast -j 3
-	-signoff sim benches/model.toml spur --corner typical,slow,fast -j 3
+	-signoff sim signoff/ustix.toml spur --corner typical,slow,fast -j 3
 	$(PY) benches/model_results.py doc/results/model.md "Model bench=$(MODEL_RUN)" "Spur bench=$(SPUR_RUN)"
 
 clean:

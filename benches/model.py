@@ -42,11 +42,15 @@ JITTER_RECORD    = 205.0          # us, 10 kHz twice over
 JITTER_TO        = 250.0
 JITTER_NOISE     = 300.0          # us of noise drawn, whatever the stop
 
-# 0.6 itself is written as 629146 * 2^-20, whose fifth harmonic lies at
-# 191 Hz, far beyond any record that the run can afford. 0.6 + 2^-10 puts the
-# same harmonic at 488 kHz, where the loop passes the DTC's error 0.75 dB
-# higher than at 191 Hz.
 SPUR_FRACTIONS = [2**-10, 1 - 2**-10, 0.5 + 2**-10, 0.3, 0.15, 0.6 + 2**-10, 0.85]
+
+# 0.6 is written as 629146 * 2^-20, whose fifth harmonic lies at 191 Hz, far
+# beyond any record that the run can afford. It is still run and printed at
+# the offsets that its record reaches, but it cannot give the row a worst
+# level, so it stands apart as a listed miss. 0.6 + 2^-10 above puts the same
+# harmonic at 488 kHz, where the loop passes the DTC's error 0.75 dB higher
+# than at 191 Hz.
+MISSED_FRACTIONS = [0.6]
 SPUR_INTEGER   = 7
 SPUR_SETTLE    = 30.0             # us after LOCK for LMS to settle
 SPUR_RECORD    = 110.0
@@ -398,6 +402,7 @@ def spurs(params, workdir):
         level = analysis.spur_dbc(edges, analysis.spur_offsets(fraction_word(fcw), reference))
         levels.append((level, fraction))
         figures[f"channel{index}_dbc"] = level
+    figures.update(missed_channels(params, workdir, reference))
     low, high = band_set_mhz(params)
     figures.update({"band_set_low_mhz": low, "band_set_high_mhz": high,
                     "unreached_channels": len(unreached)})
@@ -407,6 +412,31 @@ def spurs(params, workdir):
         figures["worst_dbc"], figures["worst_fraction"] = UNREACHED_DBC, unreached[0]
     else:
         figures["worst_dbc"], figures["worst_fraction"] = analysis.worst(levels, key=lambda item: item[0])
+    return figures
+
+
+def missed_channels(params, workdir, reference):
+    """Channels whose record cannot reach every offset, at the offsets it does reach.
+
+    None of them enters the row's worst level. Each prints the level at the
+    offsets reached and how many it could not reach.
+    """
+    figures = {"missed_channels": len(MISSED_FRACTIONS)}
+    for index, fraction in enumerate(MISSED_FRACTIONS, start=1):
+        fcw = SPUR_INTEGER + fraction
+        name = f"spur at {fraction:.6f}"
+        if not reachable(params, fcw):
+            note(f"no measured band reaches the {name}, a channel held apart, so it is not run")
+            continue
+        result = cold_start(params, fcw, workdir, SPUR_TO, edges_from=1.0, noise=False)
+        check_run(result, name, disturbed=False)
+        edges = record(result, SPUR_SETTLE, SPUR_RECORD, name)
+        reached, beyond = analysis.offsets_in_reach(edges, analysis.spur_offsets(fraction_word(fcw), reference))
+        if reached:
+            figures[f"missed{index}_reached_dbc"] = analysis.spur_dbc(edges, reached)
+        figures[f"missed{index}_unreached_offsets"] = len(beyond)
+        note(f"the {name} is held apart from the row: its record of {SPUR_RECORD:g} us cannot reach "
+             + ", ".join(f"{offset:.1f} Hz" for offset in beyond))
     return figures
 
 

@@ -108,6 +108,19 @@ def spur_offsets(fraction_word, reference, harmonics=8, bits=20):
     return sorted(offsets)
 
 
+def offsets_in_reach(edges, offsets):
+    """Offsets that a record of these edges resolves, and those that it does not.
+
+    spur_dbc reads a tone only from 8 bins above the carrier up to the
+    Nyquist rate of the edges.
+    """
+    error, period = tie(edges)
+    frequencies = np.fft.rfftfreq(error.size, period)
+    least, most = 8 * frequencies[1], frequencies[-1]
+    reached = [offset for offset in offsets if least <= offset <= most]
+    return reached, [offset for offset in offsets if not least <= offset <= most]
+
+
 def spur_dbc(edges, offsets, bins=3):
     """Largest sideband in dBc at the given offsets of a clock's edges.
 

@@ -186,6 +186,23 @@ def test_spur_offset_beyond_the_record_fails():
         analysis.spur_dbc(clock(np.zeros(4096)), [10e3])
 
 
+def test_offsets_in_reach_split_at_eight_bins_and_nyquist():
+    edges = clock(np.zeros(1 << 15))
+    resolution = CARRIER / (1 << 15)
+    reached, beyond = analysis.offsets_in_reach(edges, [95.4, 9 * resolution, 7 * resolution, 300e3, 1e9])
+    assert reached == [9 * resolution, 300e3]
+    assert beyond == [95.4, 7 * resolution, 1e9]
+
+
+def test_offsets_in_reach_fail_on_garbled_edges():
+    edges = clock(np.zeros(4096))
+    edges[10] = edges[9]
+    with pytest.raises(AnalysisError):
+        analysis.offsets_in_reach(edges, [300e3])
+    with pytest.raises(AnalysisError):
+        analysis.offsets_in_reach([], [300e3])
+
+
 # ----------------------------------------------------------------------------
 # Worst of a set
 # ----------------------------------------------------------------------------

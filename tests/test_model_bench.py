@@ -148,6 +148,7 @@ def fake_spurs(monkeypatch, fractions, levels):
     """Spur runs whose level is looked up by channel; returns the offsets asked for."""
     asked = {}
     monkeypatch.setattr(bench, "SPUR_FRACTIONS", fractions)
+    monkeypatch.setattr(bench, "MISSED_FRACTIONS", [])
     monkeypatch.setattr(bench, "cold_start", lambda params, fcw, *args, **options: {"fcw": fcw})
     monkeypatch.setattr(bench, "check_run", lambda *args, **options: None)
     monkeypatch.setattr(bench, "record", lambda result, *args: result["fcw"])
@@ -234,3 +235,24 @@ def test_a_plain_six_tenths_puts_its_fifth_harmonic_at_191_hz():
     word = bench.fraction_word(7.6)
     assert word == 629146
     assert bench.analysis.spur_offsets(word, 100e6)[0] == pytest.approx(2 * 100e6 / 2**20)
+
+
+def test_a_missed_channel_is_run_and_printed_but_held_out_of_the_worst(monkeypatch):
+    for first, missed in ((-48.0, -30.0), (-30.0, -48.0)):
+        fake_spurs(monkeypatch, [2**-10], {round(2**-10, 9): first, 0.6: missed})
+        monkeypatch.setattr(bench, "MISSED_FRACTIONS", [0.6])
+        monkeypatch.setattr(bench.analysis, "offsets_in_reach",
+                            lambda edges, offsets: (offsets[1:], offsets[:1]))
+        figures = bench.spurs(band_set((690.0, 765.0)), None)
+        assert figures["worst_dbc"] == first
+        assert figures["worst_fraction"] == 2**-10
+        assert figures["missed_channels"] == 1
+        assert figures["missed1_reached_dbc"] == missed
+        assert figures["missed1_unreached_offsets"] == 1
+
+
+def test_the_missed_channel_is_plain_six_tenths_and_its_record_misses_191_hz():
+    assert bench.MISSED_FRACTIONS == [0.6]
+    offsets = bench.analysis.spur_offsets(bench.fraction_word(bench.SPUR_INTEGER + 0.6), 100e6)
+    least = 8 / (bench.SPUR_RECORD * 1e-6)
+    assert min(offsets) < least
