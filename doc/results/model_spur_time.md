@@ -12,7 +12,7 @@ The changes are listed in the table below with the commit that made each one.
 | 8608fec | model | The jitter runs stop at 250 us in place of 300 us. Their noise is still drawn for 300 us, so the recorded span sees the same noise. |
 | 3c02aa2 | model | Jitter without dither is run at the channel that is worst with dither only, in place of all eight channels. |
 | 7d2ba03 | spur | Spur offsets come from the 20-bit fraction word that is written, and a record too short for an offset fails. A channel that no measured band reaches is counted as 0 dBc. The spur runs stop at 190 us in place of 240 us. |
-| 0c735c8 | spur | Channel 0.6 + 2^-10 in place of 0.6 (section 4). |
+| 0c735c8 | spur | Channel 0.6 + 2^-10 added, 0.6 held apart (section 4). |
 | 5e74ddb | spur | A mismatch sample whose band set misses 730 MHz is read in its nearest band and reports its channels out of reach (section 5). |
 
 Other settings were tried on scratch copies of the typical corner's decks and were not kept. They are listed in the table below.
@@ -104,7 +104,7 @@ S3 and S4 were started together at the fast corner, the corner that costs most, 
 
 ## 4. Channel 0.6
 
-The fraction 0.6 is written as 629146·2^-20, so its fifth harmonic lies 2·2^-20 of the reference from the carrier, at 190.7 Hz. S1 took its offsets from the nominal fraction, dropped that harmonic as one at the carrier, and read only 20 and 40 MHz. With the offsets of the written word the bench failed on it at commit 3c02aa2 (`offset 190.735 Hz lies outside the record's reach`), as it must: a flat-top read needs the offset at least 8 bins from the carrier, which takes a record of 42 ms. Channel 0.6 + 2^-10 puts the same harmonic at 488 kHz, where the designed closed loop passes the DTC's error 0.75 dB higher than at 190.7 Hz, and moves each other harmonic k by k times 97.7 kHz. A unit test holds every channel's offsets within reach of the 110 us record.
+The fraction 0.6 is written as 629146·2^-20, so its fifth harmonic lies 2·2^-20 of the reference from the carrier, at 190.7 Hz. S1 took its offsets from the nominal fraction, dropped that harmonic as one at the carrier, and read only 20 and 40 MHz. With the offsets of the written word the bench failed on it at commit 3c02aa2 (`offset 190.735 Hz lies outside the record's reach`), as it must: a flat-top read needs the offset at least 8 bins from the carrier, which takes a record of 42 ms. Channel 0.6 + 2^-10 puts the same harmonic at 488 kHz, where the designed closed loop passes the DTC's error 0.75 dB higher than at 190.7 Hz, and moves each other harmonic k by k times 97.7 kHz. A unit test holds every channel's offsets within reach of the 110 us record. From commit 319baa3 the bench runs 0.6 + 2^-10 as a channel of the row and keeps 0.6 itself as a listed miss: it is run and its level at the offsets that its record reaches is printed (-73.928 dBc at typical, `signoff sim signoff/ustix.toml spur --corner typical`, model), but it gives no worst level to the row, and it stands on the pending list until a record or a method reaches 190.7 Hz.
 
 ## 5. Mismatch samples
 
