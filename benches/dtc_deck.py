@@ -3,6 +3,7 @@
 # dtc_deck.py  Writes the DTC bench deck from its schedule
 # ============================================================================
 
+import math
 import pathlib
 import sys
 
@@ -12,6 +13,9 @@ import dtc_schedule as schedule  # noqa: E402
 
 DECK = pathlib.Path(__file__).resolve().parent / "dtc.sp"
 RAMP = 100e-12
+
+# tanh gain of a phase edge, for the greatest slope of a TEDGE ramp
+EDGE_GAIN = 2 / schedule.TEDGE
 
 # the vectors that the post script reads, in two deck lines
 SAVED = ("v(p0) v(div) v(fb) v(csel3) v(csel2) v(csel1) v(csel0)",
@@ -36,28 +40,74 @@ def cycles():
     return records, start
 
 
-def phase_points(phase, stop):
-    """Corners of one phase over every segment, as (time, level) pairs."""
-    points, start = [(0.0, 0)], schedule.TSTART
+def phase_corners(stop):
+    """Corners of the DCO cycle count against time, as (time, cycles) pairs.
+
+    Every phase crosses mid-level where the count, less phase/8, is whole,
+    half an edge after the launch times of the schedule.
+    """
+    middle = schedule.TEDGE / 2
+    first = 1e-6 / schedule.SEGMENTS[0]["mhz"]
+    points, start, count = [(0.0, -(schedule.TSTART + middle) / first)], schedule.TSTART, 0
     for segment in schedule.SEGMENTS:
-        period = 1e-6 / segment["mhz"]
-        for count in range(len(segment["pairs"]) * schedule.MODULUS):
-            rise = start + count * period + phase * period / 8
-            if rise + period / 2 + schedule.TEDGE >= stop:
-                break
-            points += [(rise, 0), (rise + schedule.TEDGE, 1),
-                       (rise + period / 2, 1), (rise + period / 2 + schedule.TEDGE, 0)]
-        start += len(segment["pairs"]) * schedule.MODULUS * period
+        points.append((start + middle, float(count)))
+        periods = len(segment["pairs"]) * schedule.MODULUS
+        start += periods * 1e-6 / segment["mhz"]
+        count += periods
+    last = 1e-6 / schedule.SEGMENTS[-1]["mhz"]
+    points.append((stop, count - (start + middle - stop) / last))
     return points
 
 
-def div_points(records):
-    points = [(0.0, 0)]
+def slope_corners(stop):
+    """Tanh gain against time, as (time, gain) pairs.
+
+    The gain steps with the rate at the P0 edge that starts each segment,
+    where P0 and P4 are at mid-level and every other phase is settled, so
+    that every edge keeps the ramp's slope.
+    """
+    ramp = 0.1e-12
+    periods = [1e-6 / segment["mhz"] for segment in schedule.SEGMENTS]
+    points = [(0.0, EDGE_GAIN * periods[0] / (2 * math.pi))]
+    for index, (time, _) in enumerate(phase_corners(stop)[2:-1], start=1):
+        points += [(time - ramp, EDGE_GAIN * periods[index - 1] / (2 * math.pi)),
+                   (time + ramp, EDGE_GAIN * periods[index] / (2 * math.pi))]
+    return points
+
+
+def phase_source(phase, stop):
+    """One phase as a tanh edge of a sine of the cycle count."""
+    def listed(points):
+        return ", ".join(f"{time:.9e}, {value:.9e}" for time, value in points)
+    first = 1e-6 / schedule.SEGMENTS[0]["mhz"]
+    gate = schedule.TSTART + schedule.TEDGE / 2 + (phase / 8 - 1 / 16) * first
+    return [f"Bp{phase} src{phase} 0 V = u(time - {gate:.9e}) * {{vdd}} / 2 * (1 + tanh(",
+            f"+ pwl(time, {listed(slope_corners(stop))}) *",
+            f"+ sin(2 * pi * (pwl(time, {listed(phase_corners(stop))}) - {phase}/8))))"]
+
+
+def div_corners(records, stop):
+    """Signed time to the nearest DIV edge, positive while DIV is high.
+
+    Each edge crosses mid-level half an edge after the times of the schedule,
+    as the phases do, so both pass the kit buffers alike.
+    """
+    middle = schedule.TEDGE / 2
+    edges = []
     for record in records:
-        rise = record["launch"] + record["div"] * record["period"]
-        fall = rise + 3 * record["period"]
-        points += [(rise, 0), (rise + schedule.TEDGE, 1), (fall, 1), (fall + schedule.TEDGE, 0)]
+        rise = record["launch"] + record["div"] * record["period"] + middle
+        edges += [rise, rise + 3 * record["period"]]
+    points = [(0.0, -edges[0])]
+    for index, (edge, after) in enumerate(zip(edges, edges[1:] + [2 * stop - edges[-1]])):
+        sign = 1 if index % 2 == 0 else -1
+        points += [(edge, 0.0), ((edge + after) / 2, sign * (after - edge) / 2)]
     return points
+
+
+def div_source(records, stop):
+    listed = ", ".join(f"{time:.9e}, {value:.9e}" for time, value in div_corners(records, stop))
+    return [f"Bdiv divs 0 V = {{vdd}} / 2 * (1 + tanh({EDGE_GAIN:.9e} *",
+            f"+ pwl(time, {listed})))"]
 
 
 def code_points(records, field, bit):
@@ -110,9 +160,12 @@ def deck():
         "* ----------------------------------------------------------------------------",
         "* Eight phases through kit buffers",
         "* ----------------------------------------------------------------------------",
+        "* The phases are smooth edges from B sources, which set no breakpoints. Each",
+        "* PWL corner restarted the integration at a tenth of the last step, and the",
+        "* phases' corners took about a fifth of the time points.",
     ]
     for phase in range(8):
-        lines += pwl(f"Vp{phase}", f"src{phase}", phase_points(phase, stop))
+        lines += phase_source(phase, stop)
     for phase in range(8):
         lines.append(f"Xbp{phase} src{phase} vss vss vdd vdd p{phase} sky130_fd_sc_hd__buf_2")
     lines += [
@@ -121,7 +174,7 @@ def deck():
         "* DIV high three cycles of five, at the divider's clock-to-output",
         "* ----------------------------------------------------------------------------",
     ]
-    lines += pwl("Vdiv", "divs", div_points(records))
+    lines += div_source(records, stop)
     lines += [
         "Xbdiv divs vss vss vdd vdd div sky130_fd_sc_hd__buf_2",
         "",
@@ -155,9 +208,11 @@ def deck():
         ".save " + SAVED[0],
         "+ " + SAVED[1],
         ".options method=trap reltol=1e-4 klu bypass=1",
+        "* The 10 ps step limit stops a step from outgrowing the next phase edge,",
+        "* which halves the rejected steps and saves more than the added points.",
         ".control",
         "set num_threads=1",
-        f"tran 10p {stop * 1e9:.4f}n 0 20p",
+        f"tran 10p {stop * 1e9:.4f}n 0 10p",
         "set wr_singlescale",
         "set wr_vecnames",
         "wrdata dtc.dat " + SAVED[0],

@@ -36,17 +36,18 @@ FINE   = [(0, code) for code in CARRIES[1:]] + [(0, 85), (0, 170)]
 LATE_CODES  = [(code, 0) for code in (0, 1, 2, 6, 10, 14)]
 EARLY_CODES = [(code, 0) for code in (0, 14, 15)]
 
-# The first pair of a segment that changes the rate settles the DTC at that
-# rate and is not read. A segment at the rate before it has no settling pair.
+# Only the first pair, from the operating point, settles the DTC and is not
+# read. Every node of the DTC is at rest again before the next launch, so a
+# change of rate needs no settling pair.
 SEGMENTS = [
     {"name": "main", "mhz": MAIN_MHZ, "div": DIV_LATE, "settle": True,
-     "pairs": [(0, 0)] + COARSE + FINE + [(15, 255), (0, 0)]},
-    {"name": "high_late", "mhz": HIGH_MHZ, "div": DIV_LATE, "settle": True,
-     "pairs": [(0, 0)] + LATE_CODES},
+     "pairs": [(0, 0)] + COARSE + FINE + [(0, 0)]},
+    {"name": "high_late", "mhz": HIGH_MHZ, "div": DIV_LATE, "settle": False,
+     "pairs": LATE_CODES},
     {"name": "high_early", "mhz": HIGH_MHZ, "div": DIV_EARLY, "settle": False,
      "pairs": EARLY_CODES},
-    {"name": "top_late", "mhz": TOP_MHZ, "div": DIV_LATE, "settle": True,
-     "pairs": [(0, 0)] + LATE_CODES},
+    {"name": "top_late", "mhz": TOP_MHZ, "div": DIV_LATE, "settle": False,
+     "pairs": LATE_CODES},
     {"name": "top_early", "mhz": TOP_MHZ, "div": DIV_EARLY, "settle": False,
      "pairs": EARLY_CODES},
 ]
