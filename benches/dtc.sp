@@ -17,9 +17,9 @@ Vss  vss  0 0
 * ----------------------------------------------------------------------------
 * Eight phases through kit buffers
 * ----------------------------------------------------------------------------
-* The phases are smooth edges from B sources, which set no breakpoints. Each
-* PWL corner restarted the integration at a tenth of the last step, and the
-* phases' corners took about a fifth of the time points.
+* The phases and DIV are smooth edges from B sources, which set no
+* breakpoints. A PWL corner restarts the integration at a tenth of the last
+* step, and the phases' corners took about a fifth of the time points.
 Bp0 src0 0 V = u(time - 1.930714286e-09) * {vdd} / 2 * (1 + tanh(
 + pwl(time, 0.000000000e+00, 1.136821022e+01, 2.520199000e-07, 1.136821022e+01, 2.520201000e-07, 9.947183943e+00, 2.895199000e-07, 9.947183943e+00, 2.895201000e-07, 9.947183943e+00, 3.082699000e-07, 9.947183943e+00, 3.082701000e-07, 9.042894494e+00, 3.423608091e-07, 9.042894494e+00, 3.423610091e-07, 9.042894494e+00) *
 + sin(2 * pi * (pwl(time, 0.000000000e+00, -1.414000000e+00, 2.020000000e-09, 0.000000000e+00, 2.520200000e-07, 1.750000000e+02, 2.895200000e-07, 2.050000000e+02, 3.082700000e-07, 2.200000000e+02, 3.423609091e-07, 2.500000000e+02, 3.582500000e-07, 2.639824000e+02) - 0/8))))

@@ -43,8 +43,8 @@ def cycles():
 def phase_corners(stop):
     """Corners of the DCO cycle count against time, as (time, cycles) pairs.
 
-    Every phase crosses mid-level where the count, less phase/8, is whole,
-    half an edge after the launch times of the schedule.
+    Phase k rises through mid-level where the count less k/8 is whole and
+    falls where it is a half, half an edge after the times of the schedule.
     """
     middle = schedule.TEDGE / 2
     first = 1e-6 / schedule.SEGMENTS[0]["mhz"]
@@ -160,9 +160,9 @@ def deck():
         "* ----------------------------------------------------------------------------",
         "* Eight phases through kit buffers",
         "* ----------------------------------------------------------------------------",
-        "* The phases are smooth edges from B sources, which set no breakpoints. Each",
-        "* PWL corner restarted the integration at a tenth of the last step, and the",
-        "* phases' corners took about a fifth of the time points.",
+        "* The phases and DIV are smooth edges from B sources, which set no",
+        "* breakpoints. A PWL corner restarts the integration at a tenth of the last",
+        "* step, and the phases' corners took about a fifth of the time points.",
     ]
     for phase in range(8):
         lines += phase_source(phase, stop)

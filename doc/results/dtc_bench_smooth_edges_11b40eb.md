@@ -56,6 +56,16 @@ The CPU time before at the typical corner is that of the `signoff sim` command, 
 
 The changes remove 24 to 29% of the Newton iterations. The CPU time falls by 8 to 30%, and in the runs side by side by 19% at the typical corner, so each removed iteration cost less than the average. A likely reason is that most devices are bypassed in the small steps after a phase corner, but that was not measured. A B source costs nothing that matters: the nine sources alone, over the whole run at a 10 ps step, took 0.23 s of load time. Under this load the bench meets its budget of 300 CPU seconds a corner at the slow corner, is at it at the typical corner and is over it at the fast corner (337 to 361 s).
 
+The command that recorded the bench at commit c3becd5 was repeated at commit 05bdcff, whose deck is that of commit 11b40eb: `signoff sim signoff/ustix.toml dtc --corner typical,slow,fast -j 2`. Its output files were the same to the byte as those of the single-corner runs in section 2. Its run spans, from the first to the last file of each run folder, are given in the table below against those recorded at commit c3becd5.
+
+| Corner | Run span at c3becd5 (s) | Run span at 05bdcff (s) |
+|---|---:|---:|
+| Typical | 409.7 | 303 |
+| Slow | 382.6 | 256 |
+| Fast | 507.0 | 345 |
+
+The three runs took 905.2 s of user time in all, against 1,291.9 s at commit c3becd5, which is 30% less.
+
 ## 4. Tries not kept
 
 The settings were tried on the first 60 ns of the fast deck (eight DIV cycles at 700 MHz), with `rusage all`. The FB delay change is that of the delay from the launching P0 edge to FB in each cycle, against the deck of commit 8d34026.
