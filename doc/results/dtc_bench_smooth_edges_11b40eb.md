@@ -40,7 +40,7 @@ All runs are of the schematic with estimated wire loads. The figures are given i
 | `div_delay_top_late_ps` | 295.4041 | 295.5397 | 295.0210 | 295.4714 | 295.3428 | 295.3975 |
 | `div_delay_top_early_ps` | 204.5315 | 204.6602 | 203.6696 | 204.5056 | 204.4848 | 204.5556 |
 
-Every delay figure moves by at most 0.8 ps except the offset at the slow corner, which moves by 1.1 ps (`d0_ps`) and 1.0 ps (`d0_phase_ps`). That is the size of the numerical error of a delay at the committed tolerances, about 1 ps (design note on the DTC run time). The fine nonlinearity moves by 0.2 to 0.43 LSB, which is 0.2 to 0.6 ps. The power falls by 0.4 to 0.5% at every corner, of which about 0.36% comes from the cycle that is no longer averaged. The row `dtc_fine_range` holds at 272.1 ps at the fast corner. The late coarse paths at the slow corner are unchanged in kind (design note on DTC coarse steps above 700 MHz at the slow corner).
+Every delay figure moves by at most 0.84 ps except the offset at the slow corner, which moves by 1.1 ps (`d0_ps`) and 1.0 ps (`d0_phase_ps`). That is the size of the numerical error of a delay at the committed tolerances, about 1 ps (design note on the DTC run time). The fine nonlinearity moves by 0.2 to 0.43 LSB, which is 0.2 to 0.6 ps. The power falls by 0.4 to 0.5% at every corner, of which about 0.36% comes from the cycle that is no longer averaged. The row `dtc_fine_range` holds at 272.1 ps at the fast corner. The late coarse paths at the slow corner are unchanged in kind (design note on DTC coarse steps above 700 MHz at the slow corner).
 
 ## 3. Run time
 
