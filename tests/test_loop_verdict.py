@@ -190,3 +190,139 @@ def test_the_verdict_refuses_missing_or_garbled_data():
         judged(garbled, csel, fsel)
     with pytest.raises(MeasureError):
         judged(errors, csel, fsel, frequency=float("nan"))
+
+
+# ----------------------------------------------------------------------------
+# Step verdict: residue about the fitted step response
+# ----------------------------------------------------------------------------
+
+CORNER_STEPS = {"typical": 33.3e-12, "slow": 43.8e-12, "fast": 26.0e-12}
+FRACTION     = 0.3 + 3 * 2**-12
+FINE_STEP    = PERIOD / 8 / 139
+SEEDS        = range(6)
+
+
+def locked_loop(tdc_step, seed, fine_gain=1.0, share=1.0, gain=1.0, before=STEP_EDGE, after=16,
+                stuck_fsel=False):
+    """A run in lock with the DTC's cancellation and a six-step reference step.
+
+    The fine stage delays fine_gain times what its code asks. Returns pin
+    errors, TDC counts, FINE, CSEL and FSEL of each edge.
+    """
+    generator = np.random.default_rng(seed)
+    dco_step = 0.17 / KP * tdc_step * gain
+    error = 0.3 * tdc_step * generator.standard_normal()
+    drift = 3e-12 * generator.choice([-1.0, 1.0])
+    accumulator = generator.uniform()
+    integral = last = code_before = 0.0
+    saturated = False
+    rows = []
+    for edge in range(before + after + 1):
+        accumulator = (accumulator + FRACTION) % 1.0
+        csel = int(np.floor(accumulator * 8))
+        needed = (accumulator * 8 - csel) * PERIOD / 8
+        fsel = int(round(needed / FINE_STEP))
+        pin = error + fine_gain * fsel * FINE_STEP - needed + 0.3e-12 * generator.standard_normal()
+        count = int(np.clip(np.round(pin / tdc_step) + 7, 0, 14))
+        # the logic doubles KP and takes four KI steps while the TDC is at an end
+        integral += KI * last * (4 if saturated else 1)
+        code = float(np.round(KP * last * (2 if saturated else 1) + integral))
+        rows.append((pin, count, code, csel, 0 if stuck_fsel else fsel))
+        last, saturated = count - 7, count in (0, 14)
+        error += -dco_step * (share * code + (1 - share) * code_before) + drift
+        code_before = code
+        if edge + 1 == before:
+            error += 6 * tdc_step
+    return [np.array(column) for column in zip(*rows)]
+
+
+def step_judged(tdc_step, seed, **options):
+    errors, counts, fine, csel, fsel = locked_loop(tdc_step, seed, **options)
+    residue = loop.step_residue(errors, counts, fine, KP, KI, STEP_EDGE)["residue"]
+    return loop.step_verdict(residue, tdc_step, csel, fsel, FINE_STEP, 730.1e6, 730e6)
+
+
+def step_passes(tdc_step, seed, **options):
+    # a loop too far off to fit fails the verdict as surely as a bound does
+    try:
+        return step_judged(tdc_step, seed, **options)["passed"]
+    except MeasureError:
+        return False
+
+
+@pytest.mark.parametrize("corner", CORNER_STEPS)
+def test_a_correct_loop_passes_after_the_step(corner):
+    for seed in SEEDS:
+        for share, gain in ((1.0, 1.0), (0.7, 1.15), (0.87, 0.9)):
+            result = step_judged(CORNER_STEPS[corner], seed, share=share, gain=gain)
+            assert result["passed"], (corner, seed, share, gain, result)
+            assert abs(result["fine_gain_error"]) < 0.05
+
+
+@pytest.mark.parametrize("corner", CORNER_STEPS)
+def test_a_coarse_only_residue_fails_after_the_step(corner):
+    for seed in SEEDS:
+        assert not step_passes(CORNER_STEPS[corner], seed, fine_gain=0.0)
+        assert not step_passes(CORNER_STEPS[corner], seed, fine_gain=0.0, stuck_fsel=True)
+
+
+@pytest.mark.parametrize("corner", CORNER_STEPS)
+def test_half_and_one_and_a_half_fine_gain_fail(corner):
+    for seed in SEEDS:
+        for fine_gain in (0.5, 1.5):
+            assert not step_passes(CORNER_STEPS[corner], seed, fine_gain=fine_gain)
+            try:
+                result = step_judged(CORNER_STEPS[corner], seed, fine_gain=fine_gain)
+            except MeasureError:
+                continue
+            # where the loop can be fitted, the fine-gain test alone catches it
+            assert not result["checks"]["fine_gain"]
+            assert np.sign(result["fine_gain_error"]) == np.sign(fine_gain - 1)
+
+
+def test_the_slow_corner_needs_the_fine_gain_check():
+    # half the fine gain stays inside the rms bound at 43.8 ps
+    inside = [step_judged(CORNER_STEPS["slow"], seed, fine_gain=0.5)["checks"]["rms"] for seed in SEEDS]
+    assert sum(inside) >= len(SEEDS) // 2
+
+
+def test_the_fine_gain_error_is_the_slope_on_the_fine_delay():
+    delay = np.linspace(0, 170e-12, 20)
+    assert loop.fine_gain_error(0.3 * delay + 5e-12, delay) == pytest.approx(0.3)
+    assert loop.fine_gain_error(-0.6 * delay, delay) == pytest.approx(-0.6)
+    assert np.isnan(loop.fine_gain_error(delay, np.zeros(20)))
+    with pytest.raises(MeasureError):
+        loop.fine_gain_error(delay[:-1], delay)
+
+
+def test_a_linear_response_leaves_no_residue():
+    fit = {"tdc_step": 30e-12, "dco_step": 1.4e-12, "same_cycle_share": 0.8}
+    fine = 560 + np.round(20 * np.sin(np.arange(20) / 3.0))
+    moved, free = loop.linear_response(fine, fit, STEP_EDGE)
+    # a code held one edge moves the next edge by its share and the one after by the rest
+    assert moved[1] == pytest.approx(-1.4e-12 * fine[0])
+    assert moved[2] - moved[1] == pytest.approx(-1.4e-12 * (0.8 * fine[1] + 0.2 * fine[0]))
+    errors = moved + 15e-12 + 790e-12 * np.arange(20) - 180e-12 * (np.arange(20) >= STEP_EDGE)
+    counts = np.clip(np.round(errors / 30e-12) + 7, 0, 14)
+    result = loop.step_residue(errors, counts, fine, KP, KI, STEP_EDGE, fit=fit)
+    assert np.max(np.abs(result["residue"])) < 1e-18
+    assert result["step"] == pytest.approx(-180e-12)
+    assert result["offset"] == pytest.approx(790e-12)
+
+
+def test_the_step_verdict_refuses_missing_or_garbled_data():
+    errors, counts, fine, csel, fsel = locked_loop(33.3e-12, 0)
+    residue = loop.step_residue(errors, counts, fine, KP, KI, STEP_EDGE)["residue"]
+    with pytest.raises(MeasureError):
+        loop.step_verdict(residue[:5], 33.3e-12, csel[:5], fsel[:5], FINE_STEP, 730e6, 730e6)
+    with pytest.raises(MeasureError):
+        loop.step_verdict(residue, 33.3e-12, csel[:-1], fsel, FINE_STEP, 730e6, 730e6)
+    with pytest.raises(MeasureError):
+        loop.step_verdict(residue, 33.3e-12, csel, fsel, 0.0, 730e6, 730e6)
+    garbled = residue.copy()
+    garbled[4] = np.nan
+    with pytest.raises(MeasureError):
+        loop.step_verdict(garbled, 33.3e-12, csel, fsel, FINE_STEP, 730e6, 730e6)
+    with pytest.raises(MeasureError):
+        loop.step_residue(errors, counts, fine, KP, KI, 40)
+    assert not loop.step_verdict(residue, 33.3e-12, csel, fsel, FINE_STEP, 729e6, 730e6)["checks"]["frequency"]

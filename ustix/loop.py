@@ -203,6 +203,112 @@ def phase_verdict(errors, tdc_step, csel, fsel, frequency, target):
 
 
 # ----------------------------------------------------------------------------
+# Verdict on the residue about the fitted step response
+# ----------------------------------------------------------------------------
+
+FINE_GAIN_TOL  = 0.25             # fitted fine-gain error either side of zero
+
+
+def linear_response(fine, fit, step_index):
+    """Columns of the loop's linear response to its own FINE codes.
+
+    fine[k] is the code written after edge k. The fitted DCO gain and the
+    fitted share of a FINE step in its own cycle give the phase that the
+    codes move each edge by. Returns that phase and the columns whose sizes
+    are free: a constant (start error and the TDC's own zero), a steady
+    phase a cycle (start frequency offset) and the reference step from
+    step_index on.
+    """
+    fine = np.asarray(fine, dtype=float)
+    share = fit["same_cycle_share"]
+    share = 1.0 if not np.isfinite(share) else float(np.clip(share, 0.0, 1.0))
+    before = np.concatenate([fine[:1], fine[:-1]])
+    drive = share * fine + (1 - share) * before
+    moved = -fit["dco_step"] * np.concatenate([[0.0], np.cumsum(drive[:-1])])
+    edges = np.arange(fine.size, dtype=float)
+    free = np.column_stack([np.ones(fine.size), edges, (edges >= step_index).astype(float)])
+    return moved, free
+
+
+def step_residue(errors, counts, fine, kp, ki, step_index, fit=None):
+    """Phase error less the loop's linear response fitted to the same run.
+
+    The DCO gain and share come from fitted_loop on the same edges, and the
+    start error, start offset and reference step are fitted by least
+    squares. Every nonlinearity of the filter and the TDC (quantization,
+    saturation) acts through the FINE codes read, so the residue holds what
+    the DTC and the DCO leave uncancelled.
+    """
+    errors = np.asarray(errors, dtype=float)
+    if fit is None:
+        fit = fitted_loop(errors, counts, fine, kp, ki, steps=[step_index])
+    if not (fit["dco_step"] > 0 and fit["tdc_step"] > 0):
+        raise measure.MeasureError("the fitted loop has no positive gain")
+    if not 1 <= step_index < errors.size - 1:
+        raise measure.MeasureError(f"step edge {step_index} lies outside the response")
+    moved, free = linear_response(fine, fit, step_index)
+    sizes, *_ = np.linalg.lstsq(free, errors - moved, rcond=None)
+    response = moved + free @ sizes
+    return {"residue": errors - response, "response": response, "step": float(sizes[2]),
+            "offset": float(sizes[1]), "fit": fit}
+
+
+def fine_gain_error(residue, fine_delay):
+    """Slope of the residue on the fine delay that each edge used.
+
+    A fine stage that delays g times what its code asks leaves (g - 1)
+    times that delay in the phase error, so the slope is g - 1. A fine
+    delay that never moves gives nan.
+    """
+    residue = np.asarray(residue, dtype=float)
+    fine_delay = np.asarray(fine_delay, dtype=float)
+    if residue.shape != fine_delay.shape or not np.all(np.isfinite(fine_delay)):
+        raise measure.MeasureError("the fine delays differ in length from the residue or are not finite")
+    if np.ptp(fine_delay) == 0:
+        return math.nan
+    return measure.fitted_gain(fine_delay, residue)
+
+
+def step_verdict(residue, tdc_step, csel, fsel, fine_step, frequency, target):
+    """Verdict on the residue of a run in lock about its fitted step response.
+
+    The rms and peak residue are judged in TDC steps and the fine gain by
+    the residue's slope on each edge's fine delay (FSEL times the DTC's
+    measured fine step). CSEL and FSEL must move, and the mean output
+    frequency must match the word.
+    """
+    residue = np.asarray(residue, dtype=float)
+    if residue.size < 8 or not np.all(np.isfinite(residue)):
+        raise measure.MeasureError("the residue holds too few finite errors")
+    if not (tdc_step > 0 and fine_step > 0 and target > 0 and np.isfinite(frequency)):
+        raise measure.MeasureError("TDC step, fine step, target and frequency must be finite and positive")
+    if len(csel) != residue.size or len(fsel) != residue.size:
+        raise measure.MeasureError("CSEL and FSEL differ in length from the residue")
+    rms = float(np.sqrt(np.mean(residue**2)))
+    peak = float(np.max(np.abs(residue)))
+    fsel_codes = len(set(int(code) for code in fsel))
+    moved = fsel_codes >= LEAST_FSEL and len(set(int(code) for code in csel)) >= LEAST_CSEL
+    gain_error = fine_gain_error(residue, np.asarray(fsel, dtype=float) * fine_step)
+    frequency_error = frequency / target - 1
+    checks = {
+        "rms": rms <= RMS_STEPS * tdc_step,
+        "peak": peak <= PEAK_STEPS * tdc_step,
+        "fine_gain": bool(np.isfinite(gain_error) and abs(gain_error) <= FINE_GAIN_TOL),
+        "codes_move": moved,
+        "frequency": abs(frequency_error) <= FREQUENCY_TOL,
+    }
+    return {
+        "passed": all(checks.values()),
+        "checks": checks,
+        "rms": rms,
+        "peak": peak,
+        "fine_gain_error": gain_error,
+        "fsel_codes": fsel_codes,
+        "frequency_error": frequency_error,
+    }
+
+
+# ----------------------------------------------------------------------------
 # Reference edges for a run that starts from a probe
 # ----------------------------------------------------------------------------
 
