@@ -16,17 +16,16 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from model import params as model_params  # noqa: E402
-from ustix import blocks, cosim, measure  # noqa: E402
+from ustix import blocks, measure  # noqa: E402
 from ustix.blocks import BenchError, F_REF, bus  # noqa: E402
 from ustix.loop import (  # noqa: E402
     ChannelError,
-    first_steady,
     fitted_loop,
     kp_ki_codes,
-    open_loop_fine,
-    phase_verdict,
     reference_edges,
     step_error_pct,
+    step_residue,
+    step_verdict,
 )
 
 # ----------------------------------------------------------------------------
@@ -34,22 +33,20 @@ from ustix.loop import (  # noqa: E402
 # ----------------------------------------------------------------------------
 
 FCW_INTEGER    = 7
-FCW_FRACTION   = round(0.3 * 2**20)
+# 0.3 alone leaves the residue ten values and FSEL five codes, so the
+# fraction is moved off it by a few LSB of the modulator's twelve top bits
+FCW_FRACTION   = round(0.3 * 2**20) + 3 * 2**8
 FCW            = FCW_INTEGER + FCW_FRACTION / 2**20
 START_ERROR    = 200e-12          # model settle: feedback late by this at closure
 MODEL_CYCLES   = 400              # lock detector's 128 cycles, then a hold
 HOLD_CYCLES    = 150              # LOCK must stay high over the last of these
 MODEL_SEED     = 1
-HCLK_PERIOD    = 1e-9             # host writes within the first reference cycle
-RELEASE        = 10e-9            # RESETB rises here, after the writes
-PROBE_CYCLES   = 8                # reference cycles after release in the probe run
 STEP_STEPS     = 6                # reference phase step, TDC steps
 STEP_EDGE      = 3                # steady edges before the step
-FOLLOW_CYCLES  = 28               # steady edges after the step
-WINDOW         = 16               # last edges judged
+FOLLOW_CYCLES  = 16               # steady edges after the step
 Q_LEAD         = 0.3e-9           # Q read this long before the next FB edge
 CODE_READ      = 5e-9             # FINE, CSEL, FSEL and M read after each FB edge
-OPEN_SETTLE    = 10e-9            # DCO's rate at the preset FINE taken from this long after release
+LEAST_MODULI   = 4                # moduli read whole over the top-level run and the run in lock
 TWIN_LEAD      = 4                # model twin's edges before the transistor run's first
 
 
@@ -58,21 +55,12 @@ TWIN_LEAD      = 4                # model twin's edges before the transistor run
 # ----------------------------------------------------------------------------
 
 def presets_from(result):
-    period = 1 / (FCW * F_REF)
-    tdc_step = result["tdc"]["step"]
-    dtc_step = result["dtc"]["step"]
     gain_hz = result["top"]["same_cycle_hz"] + result["top"]["next_cycle_hz"]
-    kp, ki = kp_ki_codes(period, tdc_step, gain_hz, 1 / F_REF)
-    return {
-        "fcw": (FCW_INTEGER << 20) | FCW_FRACTION,
-        "band": result["band"],
-        "fine": result["fine"],
-        "gain": round(4 * (period / 8) / dtc_step),
-        "kp": kp,
-        "ki": ki,
-        "tdc": round(4 * tdc_step / dtc_step),
-        "gain_hz": gain_hz,
-    }
+    presets = blocks.preset_registers(result, FCW * F_REF, result["fine"], gain_hz)
+    if presets["fcw"] != (FCW_INTEGER << 20) | FCW_FRACTION:
+        raise BenchError("the pass ran at another word than the bench")
+    presets["fine_pass"] = result["registers"]["fine"]
+    return presets
 
 
 # ----------------------------------------------------------------------------
@@ -145,38 +133,6 @@ def model_settle(env, params, presets, tdc_step):
 # Transistor runs
 # ----------------------------------------------------------------------------
 
-def logic_nodes():
-    return {
-        "CKFB":    "ckfb_d",
-        "CKR":     "ckr_d",
-        "HCLK":    "hclk",
-        "RESETB":  "resetb_a",
-        "HRESETB": "hresetb",
-        "Q":       [f"q{bit}_d" for bit in range(13, -1, -1)],
-        "HWRITE":  "hwrite",
-        "HADDR":   "haddr",
-        "HWDATA":  "hwdata",
-        "BAND":    [f"{net}_d" for net in bus("band")],
-        "FINE":    [f"{net}_d" for net in bus("fine")],
-        "M":       [f"{net}_d" for net in bus("m")],
-        "CSEL":    [f"{net}_d" for net in bus("csel")],
-        "FSEL":    [f"{net}_d" for net in bus("fsel")],
-        "SYNC":    "sync_d",
-        "LOCK":    "lock_a",
-        "LOL":     "lol_a",
-    }
-
-
-def host_writes(presets):
-    """Presets and CTRL.CLOSE written over a fast HCLK while RESETB is low."""
-    writes = cosim.preset_writes(presets["fcw"], presets["band"], presets["fine"], presets["gain"],
-                                 presets["kp"], presets["ki"], presets["tdc"], control=cosim.CLOSE)
-    lines, last = cosim.register_sources(writes, HCLK_PERIOD, 0.0)
-    if last + HCLK_PERIOD > RELEASE:
-        raise BenchError("the register writes do not end before RESETB rises")
-    return lines
-
-
 CODE_NETS = {name: [f"v({net}_d)" for net in bus(name)] for name in ("fine", "m", "csel", "fsel")}
 Q_NETS = [f"v(q{bit}_d)" for bit in range(14)]
 SAVED = (["v(ref)", "v(xtop.fb)", "v(xtop.div)", "v(xtop.p0)", "v(outp)", "v(lock_a)", "i(vdd)"]
@@ -186,9 +142,7 @@ SAVED = (["v(ref)", "v(xtop.fb)", "v(xtop.div)", "v(xtop.p0)", "v(outp)", "v(loc
 def loop_deck(env, name, presets, ic, reference, stop):
     period = 1 / (FCW * F_REF)
     lines = [f"* {name}: closed loop at FCW {FCW:.6f}"] + blocks.loop_top(env, reference, reset="resetb_a")
-    lines += cosim.logic_lines(logic_nodes(), library=cosim.LIBRARY, root=str(ROOT))
-    lines += host_writes(presets)
-    lines.append(f"Vrst resetb_a 0 PWL(0 0 {RELEASE:.6e} 0 {RELEASE + 100e-12:.6e} {{vdd}})")
+    lines += blocks.logic_lines(presets)
     lines += ic + [".save " + " ".join(SAVED)]
     lines += blocks.transient(stop, period / blocks.STEPS_PER_DCO, options=blocks.TOP_OPTIONS)
     lines += blocks.control(["run", f"wrdata {name}.dat " + " ".join(SAVED)], xspice=True)
@@ -207,8 +161,13 @@ def bus_value(data, nets, instants, level):
     return value
 
 
+# The whole settle still places its reference from a probe run of its own
+RELEASE        = blocks.RELEASE
+PROBE_CYCLES   = 8                # reference cycles after release in a probe run
+
+
 def placed_reference(probe, level, start_error, step, stop, shift=0.0):
-    """Reference edges after the probe run, and its first steady FB edge.
+    """Reference edges after a probe run, and its first steady FB edge.
 
     shift moves the probe's FB edges to where the run that follows will
     have them.
@@ -243,13 +202,23 @@ def divider_check(data, level, start, stop):
     return int(np.sum(counts != moduli)), counts.size
 
 
+def moduli_read(data, level, start, stop):
+    div = measure.crossings(data["time"], data["v(xtop.div)"], level)
+    div = div[(div > start) & (div < stop)]
+    return set(int(value) for value in bus_value(data, CODE_NETS["m"], div[:-1] - 0.2e-9, level))
+
+
 # ----------------------------------------------------------------------------
 # Bench
 # ----------------------------------------------------------------------------
 
 def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
+    """CPU of the bench and of every ngspice and model run that it has waited for."""
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total
 
 
 def timed(times, name, work, *arguments):
@@ -270,7 +239,7 @@ def block_pass(env, target):
         "band": result["band"], "centre": result["centre"], "fine": result["fine"],
         "static_gain_hz": result["static_gain"], "table_gain_hz": result["table_gain"],
         "same_cycle_hz": top["same_cycle_hz"], "next_cycle_hz": top["next_cycle_hz"],
-        "centre_hz": top["centre_hz"], "clock_to_output_s": top["clock_to_output"],
+        "preset_hz": top["preset_hz"], "clock_to_output_s": top["clock_to_output"],
         "divider_errors": top["count_errors"], "moduli": top["moduli"],
         "tdc_step_s": result["tdc"]["step"], "dtc_step_s": result["dtc"]["step"],
     }
@@ -279,54 +248,46 @@ def block_pass(env, target):
 
 
 def transistor_step(env, result):
-    """Probe, then the run in lock with the reference phase step.
+    """The run in lock with the reference phase step.
 
-    The DCO's rate in the probe, while FINE stays at its preset before the
-    logic's first correction, gives the code that holds the frequency, and
-    the run in lock starts from that code. Its FB edges then come earlier or
-    later than the probe's by the frequency change since the register
-    writes, which the reference placement takes in.
+    It starts at the FINE that the DCO's rate at the preset asked for in
+    the pass's top-level run, whose FB edges it follows up to the first
+    steady one, apart from the frequency change since the preset register
+    was written, which the reference placement takes in.
     """
     level = env["vdd"] / 2
     presets = result["presets"]
+    top = result["top"]
     ic = result["ic"]
-    probe = run_loop(env, "probe", presets, ic, [], RELEASE + PROBE_CYCLES / F_REF)
-    feedback = measure.crossings(probe["time"], probe["v(xtop.fb)"], level)
-    feedback = feedback[feedback > RELEASE]
-    feedback = feedback[feedback + CODE_READ < probe["time"][-1]]
-    codes = bus_value(probe, CODE_NETS["fine"], feedback + CODE_READ, level)
-    moved = np.nonzero(codes != presets["fine"])[0]
-    if moved.size == 0:
-        raise BenchError("FINE never leaves its preset in the probe run")
-    target = FCW * F_REF
-    p0 = measure.crossings(probe["time"], probe["v(xtop.p0)"], level)
-    fine = int(round(open_loop_fine(p0, RELEASE + OPEN_SETTLE, feedback[moved[0]], presets["fine"], target,
-                                    presets["gain_hz"])))
-    if not 0 <= fine <= blocks.FINE_TOP:
-        raise BenchError(f"the probe asks for FINE {fine}, outside the band")
-    presets.update(fine_pass=presets["fine"], fine=fine)
-    (env["dir"] / "presets.json").write_text(json.dumps(presets, indent=1))
-
+    fine = presets["fine"]
     step = STEP_STEPS * result["tdc"]["step"]
-    stop = probe["time"][-1] + (STEP_EDGE + FOLLOW_CYCLES + 2) / F_REF
-    first_probe = feedback[first_steady(feedback, 1 / F_REF)]
-    shift = -(first_probe - RELEASE) * (fine - presets["fine_pass"]) * presets["gain_hz"] / target
-    reference, first_edge = placed_reference(probe, level, 0.0, step, stop, shift)
+    shift = -(top["first_edge"] - top["preset_time"]) * (fine - presets["fine_pass"]) * presets["gain_hz"] / (
+        FCW * F_REF)
+    stop = top["first_edge"] + (STEP_EDGE + FOLLOW_CYCLES + 2) / F_REF
+    reference, first_edge = reference_edges(top["feedback"] + shift, top["reference"], RELEASE, 1 / F_REF,
+                                            0.0, 0.5 * blocks.REF_EDGE, stop, step, STEP_EDGE)
     stop = first_edge + (STEP_EDGE + FOLLOW_CYCLES + 1) / F_REF
     data = run_loop(env, "step", presets, ic, reference[reference < stop + 1 / F_REF], stop)
     response = transistor_response(data, level, first_edge, first_edge + STEP_EDGE / F_REF)
     response["step"] = step
     response["first_edge"] = first_edge
-    response["divider"] = divider_check(data, level, first_edge, response["feedback"][-1])
+    wrong, cycles = divider_check(data, level, first_edge, response["feedback"][-1])
+    moduli = moduli_read(data, level, first_edge, response["feedback"][-1]) | set(top["moduli"])
+    if len(moduli) < LEAST_MODULI:
+        raise BenchError(f"the top-level run and the run in lock read only the moduli {sorted(moduli)}")
+    response["divider"] = (wrong, cycles)
+    response["moduli"] = sorted(moduli)
 
-    window = slice(response["errors"].size - WINDOW, response["errors"].size)
-    span = (response["feedback"][window.start], response["feedback"][-1])
+    span = (response["feedback"][0], response["feedback"][-1])
     output = measure.crossings(data["time"], data["v(outp)"], level)
-    inside = output[(output >= span[0]) & (output <= span[1])]
-    if inside.size < 3:
-        raise BenchError("too few output edges in the judged window")
-    response["frequency"] = (inside.size - 1) / (inside[-1] - inside[0])
-    response["window"] = window
+    if np.sum((output >= span[0]) & (output <= span[1])) < 3:
+        raise BenchError("too few output edges in the judged run")
+    cycles = measure.cycle_phase(output, np.array(span))
+    response["frequency"] = (cycles[1] - cycles[0]) / (span[1] - span[0])
+    # the reference step lies inside the span, so the word is held to the
+    # reference's own mean rate over it, from its edges at the pins
+    pins = response["feedback"] - response["errors"]
+    response["reference_frequency"] = (pins.size - 1) / (pins[-1] - pins[0])
     supply = data["time"] >= span[0]
     response["supply_current"] = -np.trapezoid(data["i(vdd)"][supply], data["time"][supply]) / (
         data["time"][supply][-1] - span[0])
@@ -375,16 +336,25 @@ def figures_of(env, result, response, settle, twin, times):
     tdc_step = result["tdc"]["step"]
     errors = response["errors"]
     index = response["step_index"]
-    window = response["window"]
     wrong_counts, cycles = response["divider"]
     first_move = response["fine"][index + 1] - response["fine"][index]
     right_sign = bool(first_move != 0 and np.sign(first_move) == np.sign(errors[index] - errors[index - 1]))
-    verdict = phase_verdict(errors[window], tdc_step, response["csel"][window], response["fsel"][window],
-                            response["frequency"], FCW * F_REF)
 
+    # the first edge's FINE was written before the loop saw the run's own
+    # reference, so the fits start one edge later
     kp, ki = presets["kp"] / 16, presets["ki"] / 256
     transistor_fit = fitted_loop(errors[1:], response["counts"][1:], response["fine"][1:], kp, ki,
                                  steps=[index - 1])
+    residue = step_residue(errors[1:], response["counts"][1:], response["fine"][1:], kp, ki, index - 1,
+                           fit=transistor_fit)
+    # CSEL and FSEL read after an edge set the DTC for the next DIV edge
+    csel, fsel = response["csel"][:-1], response["fsel"][:-1]
+    verdict = step_verdict(residue["residue"], tdc_step, csel, fsel, result["dtc"]["step"],
+                           response["frequency"], FCW * response["reference_frequency"])
+    np.savetxt(env["dir"] / "lock_residue.csv",
+               np.column_stack([response["feedback"][1:] - response["first_edge"], errors[1:],
+                                residue["response"], csel, fsel]),
+               delimiter=",", header="time_s,phase_error_s,linear_response_s,csel,fsel", comments="")
     length = min(errors.size, twin["errors"].size)
     model_fit = fitted_loop(twin["errors"][1:length], twin["codes"][1:length], twin["fine"][1:length], kp, ki,
                             steps=[index - 1])
@@ -402,9 +372,15 @@ def figures_of(env, result, response, settle, twin, times):
         "pass_divider_cycles": result["top"]["counted_cycles"],
         "clock_to_output_ps": result["top"]["clock_to_output"] * 1e12,
         "first_correction_right": int(right_sign),
-        "phase_rms_ps": verdict["rms"] * 1e12,
-        "phase_peak_ps": verdict["peak"] * 1e12,
-        "phase_rms_steps": verdict["rms"] / tdc_step,
+        "residue_rms_ps": verdict["rms"] * 1e12,
+        "residue_peak_ps": verdict["peak"] * 1e12,
+        "residue_rms_steps": verdict["rms"] / tdc_step,
+        "residue_peak_steps": verdict["peak"] / tdc_step,
+        "fine_gain_error_pct": verdict["fine_gain_error"] * 100,
+        "fsel_codes": verdict["fsel_codes"],
+        "csel_codes": len(set(int(code) for code in csel)),
+        "phase_rms_ps": float(np.sqrt(np.mean(errors[index:] ** 2))) * 1e12,
+        "fitted_step_ps": residue["step"] * 1e12,
         "frequency_error_ppm": verdict["frequency_error"] * 1e6,
         "codes_move": int(verdict["checks"]["codes_move"]),
         "step_error_pct": agreement,
@@ -448,6 +424,7 @@ def main():
     settle, twin = timed(times, "model", model_runs, env, result, response)
     figures = figures_of(env, result, response, settle, twin, times)
     figures["cpu_s"] = cpu_seconds()
+    (env["dir"] / "run_cpu.json").write_text(json.dumps(blocks.RUN_CPU, indent=1))
     figures["wall_s"] = time.time() - started
     for key, value in figures.items():
         if np.isfinite(value):

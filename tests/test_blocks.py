@@ -210,6 +210,8 @@ def test_unknown_or_unordered_parts_fail_before_any_run():
         blocks.run_pass(env, 730e6, parts=("dco", "pll"))
     with pytest.raises(blocks.BenchError):
         blocks.run_pass(env, 730e6, parts=("top",))
+    with pytest.raises(blocks.BenchError):
+        blocks.run_pass(env, 730e6, parts=("dco", "top"))
 
 
 def test_repeated_time_points_are_dropped(tmp_path):
@@ -219,3 +221,36 @@ def test_repeated_time_points_are_dropped(tmp_path):
     assert list(data["v(a)"]) == [0.0, 0.5, 1.8]
     with pytest.raises(blocks.BenchError):
         blocks.written({"dir": tmp_path}, "run", ["v(b)"])
+
+
+# ----------------------------------------------------------------------------
+# Top-level run with the logic
+# ----------------------------------------------------------------------------
+
+def test_presets_follow_the_loop_normalisation():
+    result = {"band": 13, "tdc": {"step": 30e-12}, "dtc": {"step": 1.25e-12}}
+    registers = blocks.preset_registers(result, 730e6, 569.4, 150e3)
+    assert (registers["kp"], registers["ki"]) == (40, 30)
+    assert registers["fcw"] == round(7.3 * 2**20)
+    assert registers["fine"] == 569
+    # a quarter FSEL LSB: T/8 of 171.2 ps over 1.25 ps, and 30 ps over 1.25 ps
+    assert registers["gain"] == 548
+    assert registers["tdc"] == 96
+    doubled = blocks.preset_registers(dict(result, dtc={"step": 2.5e-12}), 730e6, 569, 150e3)
+    assert doubled["gain"] == 274 and doubled["tdc"] == 48
+
+
+def test_the_logic_takes_its_presets_after_the_reset_edge():
+    reset, written = blocks.preset_times()
+    assert 0 < reset < written < blocks.RELEASE
+    # reset at the first HCLK edge, the band and FINE preset at the third write
+    assert reset == pytest.approx(0.5e-9 + 0.3e-9)
+    assert written == pytest.approx(3.5e-9 + 0.3e-9)
+
+
+def test_sourced_buses_leave_the_logic_on_spare_nets():
+    nodes = blocks.logic_nodes(("band", "fine"))
+    assert nodes["FINE"] == [f"fine{bit}_x" for bit in range(9, -1, -1)]
+    assert nodes["BAND"] == [f"band{bit}_x" for bit in range(3, -1, -1)]
+    assert nodes["M"] == [f"m{bit}_d" for bit in range(3, -1, -1)]
+    assert blocks.logic_nodes()["FINE"][0] == "fine9_d"

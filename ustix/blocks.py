@@ -11,7 +11,8 @@ from pathlib import Path
 
 import numpy as np
 
-from ustix import measure
+from ustix import cosim, measure
+from ustix.loop import first_steady, kp_ki_codes, open_loop_fine
 
 ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
@@ -42,14 +43,17 @@ DCO_SETTLE     = 1.5e-9
 FINE_SEGMENT   = 12e-9            # the loop's band, one code
 FINE_SETTLE    = 6e-9
 
-# Top-level run: FINE stepped at the reference rate around the preset
+# Top-level run with the logic: the preset held past the first steady FB
+# edge, then FINE stepped at the reference rate around it
 GAIN_CYCLES    = 7
 GAIN_SWING     = 16               # FINE codes either side of the centre
-GAIN_LEAD      = 1                # reference cycles at the centre before the first step
-GAIN_TAIL      = 2                # reference cycles after the last step, for the last modulus
-MODULI         = (10, 9, 5, 6)    # longest first, so each is read whole at least once
-MODULUS_HOLD   = 2                # reference cycles a modulus is held
-LEAST_MODULI   = 4                # moduli that must be read whole
+GAIN_TAIL      = 1                # reference cycles after the last step
+RELEASE        = 10e-9            # RESETB rises here, after the register writes
+HCLK_PERIOD    = 1e-9             # host writes within the first reference cycle
+HOLD_CYCLES    = 8                # reference cycles at the preset after release
+OPEN_SETTLE    = 10e-9            # DCO's rate at the preset read from this long after release
+RESET_BAND     = 13               # the logic's register reset values
+RESET_FINE     = 560
 
 # DTC run: ideal phases and DIV at the target frequency
 DTC_MODULUS    = 5
@@ -63,6 +67,9 @@ PHASE_PATHS    = 8
 # TDC run: one skew a reference cycle
 TDC_SKEW_SPAN  = 420e-12          # past the slow corner's outer thresholds, about 300 ps out
 TDC_SKEW_STEP  = 15e-12
+TDC_RAMP_SPAN  = 110e-12          # middle thresholds, about 2.5 slow-corner steps either side
+TDC_RAMP_STEP  = 4e-12
+TDC_RAMP_TSTEP = 25e-12           # largest time step of the sweep
 TDC_LEVELS     = 14
 TDC_READ       = 8e-9             # Q read after each FB edge, past the retiming rank
 TDC_HIGH       = 4e-9             # FB high time, as the DTC output
@@ -115,20 +122,29 @@ def spiceinit(env):
         init.write_text("\n".join(SPICEINIT) + "\n")
 
 
+# CPU seconds of each finished ngspice run, by deck name
+RUN_CPU = {}
+
+
 def ngspice(env, name, lines):
     spiceinit(env)
     path = env["dir"] / f"{name}.sp"
     log = env["dir"] / f"{name}.log"
+    errors = env["dir"] / f"{name}.stderr"
     path.write_text("\n".join(lines) + "\n")
-    result = subprocess.run(
-        ["ngspice", "-b", path.name, "-o", log.name],
-        cwd=env["dir"], stdin=subprocess.DEVNULL, capture_output=True, text=True,
-    )
+    # the run is reaped with wait4, so that its own CPU time can be kept
+    with open(errors, "w") as stream:
+        process = subprocess.Popen(["ngspice", "-b", path.name, "-o", log.name], cwd=env["dir"],
+                                   stdin=subprocess.DEVNULL, stdout=subprocess.DEVNULL, stderr=stream)
+        _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    RUN_CPU[name] = RUN_CPU.get(name, 0.0) + usage.ru_utime + usage.ru_stime
     text = log.read_text(errors="replace") if log.exists() else ""
-    failed = result.returncode != 0 or any(fatal(line) for line in text.splitlines())
+    failed = process.returncode != 0 or any(fatal(line) for line in text.splitlines())
     if failed:
         tail = "\n".join(text.splitlines()[-20:])
-        raise BenchError(f"ngspice failed on {name} (exit {result.returncode}):\n{tail}\n{result.stderr[-2000:]}")
+        stderr = errors.read_text(errors="replace")[-2000:]
+        raise BenchError(f"ngspice failed on {name} (exit {process.returncode}):\n{tail}\n{stderr}")
     return text
 
 
@@ -541,62 +557,154 @@ def gain_codes(centre, swing=GAIN_SWING):
     return [int(centre + swing * sign) for sign in signs]
 
 
-def top_run(env, ic, band, centre, target):
-    """FINE stepped once a reference period, and the divider through its moduli.
+def logic_nodes(sourced=()):
+    """Nodes of the logic's ports; the buses named in sourced go to spare nets."""
+    nodes = {
+        "CKFB":    "ckfb_d",
+        "CKR":     "ckr_d",
+        "HCLK":    "hclk",
+        "RESETB":  "resetb_a",
+        "HRESETB": "hresetb",
+        "Q":       [f"q{bit}_d" for bit in range(13, -1, -1)],
+        "HWRITE":  "hwrite",
+        "HADDR":   "haddr",
+        "HWDATA":  "hwdata",
+        "BAND":    [f"{net}_d" for net in bus("band")],
+        "FINE":    [f"{net}_d" for net in bus("fine")],
+        "M":       [f"{net}_d" for net in bus("m")],
+        "CSEL":    [f"{net}_d" for net in bus("csel")],
+        "FSEL":    [f"{net}_d" for net in bus("fsel")],
+        "SYNC":    "sync_d",
+        "LOCK":    "lock_a",
+        "LOL":     "lol_a",
+    }
+    for name in sourced:
+        nodes[name.upper()] = [f"{net}_x" for net in bus(name)]
+    return nodes
 
-    Each FINE code is written at a reference-period boundary, as the logic
-    writes it, and the modulus changes every MODULUS_HOLD periods. The
-    largest step is that of the closed-loop runs at the target.
+
+def logic_lines(registers, sourced=()):
+    """The logic, its register writes while RESETB is low, and RESETB."""
+    writes = cosim.preset_writes(registers["fcw"], registers["band"], registers["fine"], registers["gain"],
+                                 registers["kp"], registers["ki"], registers["tdc"], control=cosim.CLOSE)
+    sources, last = cosim.register_sources(writes, HCLK_PERIOD, 0.0)
+    if last + HCLK_PERIOD > RELEASE:
+        raise BenchError("the register writes do not end before RESETB rises")
+    lines = cosim.logic_lines(logic_nodes(sourced), library=cosim.LIBRARY, root=str(ROOT))
+    lines += sources
+    lines.append(f"Vrst resetb_a 0 PWL(0 0 {RELEASE:.6e} 0 {RELEASE + 100e-12:.6e} {{vdd}})")
+    return lines
+
+
+def preset_times():
+    """When the logic's BAND and FINE outputs take their reset values and the written presets.
+
+    The first HCLK edge, with HRESETB low, resets the registers; the preset
+    register is written at its own edge of the write sequence.
+    """
+    order = [address for address, _ in cosim.preset_writes(0, 0, 0, 0, 0, 0, 0)]
+    index = order.index(cosim.REGISTERS["PRESET_BAND_FINE"])
+    return 0.5 * HCLK_PERIOD + cosim.LOGIC_DELAY, (index + 1.5) * HCLK_PERIOD + cosim.LOGIC_DELAY
+
+
+def bus_read(data, nets, instants, level):
+    value = np.zeros(len(instants), dtype=int)
+    for net in nets:
+        value = 2 * value + (np.interp(instants, data["time"], data[net]) > level)
+    return value
+
+
+def top_run(env, ic, registers, target):
+    """The top level with the logic, BAND and FINE from sources.
+
+    BAND and FINE follow the logic's own reset and preset, so the run
+    matches a closed-loop run up to the first steady FB edge, and the
+    preset is held a while past it: the DCO's rate there gives the FINE
+    that holds the target, and the FB and REF edges place the reference of
+    the run in lock. FINE then steps once a reference period, at the
+    period boundaries as the logic writes it, while the logic drives the
+    divider and the DTC.
     """
     period = 1 / F_REF
+    band, preset = registers["band"], registers["fine"]
+    reset, preset_at = preset_times()
+    start = RELEASE + HOLD_CYCLES * period
+    centre = min(max(preset, GAIN_SWING), FINE_TOP - GAIN_SWING)
     codes = gain_codes(centre)
-    lead = GAIN_LEAD * period
-    schedule = [(0.0, {"band": band, "fine": centre, "m": MODULI[0]})]
-    for cycle, code in enumerate(codes):
-        modulus = MODULI[(cycle // MODULUS_HOLD) % len(MODULI)]
-        schedule.append((lead + cycle * period, {"band": band, "fine": code, "m": modulus}))
-    stop = lead + (len(codes) + GAIN_TAIL) * period
-    saved = ["v(xtop.p0)", "v(xtop.div)"]
-    lines = ["* FINE at the reference rate"] + loop_top(env, []) + code_sources(schedule, env["vdd"]) + ic
-    lines += [".save " + " ".join(saved)]
+    schedule = [(0.0, {"band": 0, "fine": 0}), (reset, {"band": RESET_BAND, "fine": RESET_FINE}),
+                (preset_at, {"band": band, "fine": preset})]
+    schedule += [(start + cycle * period, {"band": band, "fine": code}) for cycle, code in enumerate(codes)]
+    stop = start + (len(codes) + GAIN_TAIL) * period
+
+    spare = [f"v({net}_x)" for name in ("band", "fine") for net in bus(name)]
+    moduli = [f"v({net}_d)" for net in bus("m")]
+    saved = ["v(ref)", "v(xtop.fb)", "v(xtop.p0)", "v(xtop.div)"] + moduli + spare
+    lines = ["* top level with the logic, FINE at the reference rate"] + loop_top(env, [], reset="resetb_a")
+    lines += logic_lines(registers, sourced=("band", "fine"))
+    lines += code_sources(schedule, env["vdd"], names=("band", "fine"))
+    lines += ic + [".save " + " ".join(saved)]
     lines += transient(stop, 1 / (target * STEPS_PER_DCO), options=TOP_OPTIONS)
-    lines += control(["run", "wrdata top.dat " + " ".join(saved)])
+    lines += control(["run", "wrdata top.dat " + " ".join(saved)], xspice=True)
     ngspice(env, "top", lines)
     data = written(env, "top", saved)
 
     level = env["vdd"] / 2
+    # the sources must have followed the logic's own BAND and FINE
+    band_nets = [f"v({net}_x)" for net in bus("band")]
+    fine_nets = [f"v({net}_x)" for net in bus("fine")]
+    checks = [(reset - 0.2e-9, 0, 0), (reset + 0.3e-9, RESET_BAND, RESET_FINE),
+              (preset_at - 0.2e-9, RESET_BAND, RESET_FINE), (preset_at + 0.3e-9, band, preset)]
+    for instant, band_expected, fine_expected in checks:
+        read = (int(bus_read(data, band_nets, [instant], level)[0]), int(bus_read(data, fine_nets, [instant], level)[0]))
+        if read != (band_expected, fine_expected):
+            raise BenchError(f"the logic gave BAND {read[0]} and FINE {read[1]} at {instant * 1e9:.2f} ns, "
+                             f"where the top-level run's sources assume {band_expected} and {fine_expected}")
+
     p0 = measure.crossings(data["time"], data["v(xtop.p0)"], level)
     div = measure.crossings(data["time"], data["v(xtop.div)"], level)
-    bounds = lead + period * np.arange(len(codes) + 1) + code_delay(env)
+    feedback = measure.crossings(data["time"], data["v(xtop.fb)"], level)
+    reference = measure.crossings(data["time"], data["v(ref)"], level)
+    after = feedback[feedback > RELEASE]
+    first = after[first_steady(after, period)]
+    if first + period > start:
+        raise BenchError("the first steady FB edge comes too late for the hold at the preset")
+    logic_fine = bus_read(data, fine_nets, after, level)
+    moved = after[logic_fine != preset]
+    if moved.size and moved[0] < first:
+        raise BenchError("the logic moved FINE before the first steady FB edge")
+
+    bounds = start + period * np.arange(len(codes) + 1) + code_delay(env)
     bounds = bounds[bounds < p0[-1]]
     frequencies = measure.interval_frequencies(p0, bounds)
     used = np.asarray(codes[:frequencies.size], dtype=float)
     # the ring still creeps from its start state, so a drift is fitted too
     lags = measure.lagged_gain(used, frequencies, lags=2, trend=True)
+    local = float(lags.sum())
+    if local <= 0 or lags[0] <= 0:
+        raise BenchError("FINE stepped at the reference rate does not raise the frequency")
+    fine = open_loop_fine(p0, RELEASE + OPEN_SETTLE, start, preset, target, local)
 
-    counts, delays = measure.divider_cycles(p0, div)
-    changes = np.array([start for (start, now), (_, before) in zip(schedule[1:], schedule[:-1])
-                        if now["m"] != before["m"]])
-    expected, wrong = [], 0
-    for index, edge in enumerate(div[div > p0[0]][:-1]):
-        if np.any(np.abs(changes - edge) < 0.5e-9) or edge < lead:
-            continue
-        modulus = dict(DEFAULTS, **[codes for start, codes in schedule if start <= edge][-1])["m"]
-        expected.append(modulus)
-        wrong += int(counts[index] != modulus)
-    # a modulus change near a DIV edge leaves that cycle undecided and unread
-    if len(set(expected)) < LEAST_MODULI:
-        raise BenchError(f"the top-level run read only the moduli {sorted(set(expected))}")
+    # each DIV cycle from the first steady FB edge on against the modulus the logic set
+    counted = div[(div > first - 0.5 * period) & (div < stop - 0.5 * period)]
+    counts, _ = measure.divider_cycles(p0, counted)
+    modulus = bus_read(data, moduli, counted[:-1] - 0.2e-9, level)
+    _, delays = measure.divider_cycles(p0, div[div > RELEASE])
     return {
         "codes": used,
         "frequencies": frequencies,
         "same_cycle_hz": float(lags[0]),
         "next_cycle_hz": float(lags[1]),
-        "centre_hz": float(np.mean(frequencies) - lags.sum() * (np.mean(used) - centre)),
-        "count_errors": wrong,
-        "counted_cycles": len(expected),
-        "clock_to_output": float(np.median(delays[div[div > p0[0]] > lead])),
-        "moduli": sorted(set(expected)),
+        "preset_hz": float(measure.interval_frequencies(p0, [RELEASE + OPEN_SETTLE, start])[0]),
+        "fine": fine,
+        "count_errors": int(np.sum(counts != modulus)),
+        "counted_cycles": int(counts.size),
+        "clock_to_output": float(np.median(delays)),
+        "moduli": sorted(set(int(value) for value in modulus)),
+        "feedback": feedback,
+        "reference": reference,
+        "first_edge": float(first),
+        "preset_time": preset_at,
+        "end": float(data["time"][-1]),
     }
 
 
@@ -706,13 +814,22 @@ def dtc_tables(codes, delays, period):
 # ----------------------------------------------------------------------------
 
 def tdc_skews():
-    count = int(round(2 * TDC_SKEW_SPAN / TDC_SKEW_STEP)) + 1
-    return [-TDC_SKEW_SPAN] + list(np.linspace(-TDC_SKEW_SPAN, TDC_SKEW_SPAN, count))
+    """Rising skews: the outer grid, a fine ramp over the middle thresholds, the outer grid.
+
+    The first skew is read twice, so that the flops start from a known
+    decision.
+    """
+    outer = int(round((TDC_SKEW_SPAN - TDC_RAMP_SPAN) / TDC_SKEW_STEP))
+    ramp = int(round(2 * TDC_RAMP_SPAN / TDC_RAMP_STEP))
+    low = np.linspace(-TDC_SKEW_SPAN, -TDC_RAMP_SPAN, outer + 1)[:-1]
+    middle = np.linspace(-TDC_RAMP_SPAN, TDC_RAMP_SPAN, ramp + 1)
+    high = np.linspace(TDC_RAMP_SPAN, TDC_SKEW_SPAN, outer + 1)[1:]
+    return [-TDC_SKEW_SPAN] + [float(value) for value in np.concatenate([low, middle, high])]
 
 
 def tdc_run(env):
     """Thresholds and step of the TDC from the pass's skew sweep at the pins."""
-    return tdc_sweep(env, tdc_skews(), 50e-12)
+    return tdc_sweep(env, tdc_skews(), TDC_RAMP_TSTEP)
 
 
 def tdc_sweep(env, skews, step):
@@ -767,17 +884,34 @@ def tdc_read(data, vdd):
 # The pass and its parameters
 # ----------------------------------------------------------------------------
 
+def preset_registers(result, target, fine, gain_hz):
+    """Register presets of the logic for the target, from the pass's DTC and TDC steps."""
+    period = 1 / target
+    tdc_step, dtc_step = result["tdc"]["step"], result["dtc"]["step"]
+    kp, ki = kp_ki_codes(period, tdc_step, gain_hz, 1 / F_REF)
+    return {
+        "fcw": int(round(target / F_REF * 2**20)),
+        "band": int(result["band"]),
+        "fine": int(round(fine)),
+        "gain": round(4 * (period / 8) / dtc_step),
+        "kp": kp,
+        "ki": ki,
+        "tdc": round(4 * tdc_step / dtc_step),
+        "gain_hz": gain_hz,
+    }
+
+
 def run_pass(env, target, parts=PARTS):
     """Every part asked for, in order, with the figures that the loop bench prints.
 
-    The top-level part needs the DCO part. The DTC and TDC parts need
-    nothing from the others, so they run beside them.
+    The top-level part needs the other three. The DTC and TDC parts need
+    nothing from the others, so they run beside the DCO runs.
     """
     unknown = set(parts) - set(PARTS)
     if unknown:
         raise BenchError(f"unknown parts {', '.join(sorted(unknown))}")
-    if "top" in parts and "dco" not in parts:
-        raise BenchError("the top-level part needs the DCO part")
+    if "top" in parts and not {"dco", "dtc", "tdc"} <= set(parts):
+        raise BenchError("the top-level part needs the DCO, DTC and TDC parts")
     result = {"parts": tuple(parts), "target": target}
 
     # the settings file is written first, so no run reads it half written
@@ -794,20 +928,19 @@ def run_pass(env, target, parts=PARTS):
         result["fine_guess"] = fine_at(tables[band], target)
 
     if "top" in parts:
-        band = result["band"]
-        centre = min(max(result["fine_guess"], GAIN_SWING), FINE_TOP - GAIN_SWING)
-        ic = loop_state(env, band, centre)
-        top = top_run(env, ic, band, centre, target)
-        local = top["same_cycle_hz"] + top["next_cycle_hz"]
-        if local <= 0 or top["same_cycle_hz"] <= 0:
-            raise BenchError("FINE stepped at the reference rate does not raise the frequency")
-        fine = centre + (target - top["centre_hz"]) / local
-        if not 0 <= fine <= FINE_TOP:
-            raise BenchError(f"the preset FINE {fine:.1f} lies outside the band")
-        result.update(top=top, ic=ic, centre=centre, fine=int(round(fine)),
-                      table_gain=table_slope(result["tables"][band], centre),
-                      realised_gain=top["same_cycle_hz"] / table_slope(result["tables"][band], centre),
-                      next_gain=top["next_cycle_hz"] / table_slope(result["tables"][band], centre))
+        band, preset = result["band"], result["fine_guess"]
+        ic = loop_state(env, band, preset)
+        # the logic's fine gain comes from the DTC and its loop gains from
+        # the TDC, so the top-level run waits for both
+        result["dtc"], result["tdc"] = dtc.result(), tdc.result()
+        registers = preset_registers(result, target, preset, result["static_gain"])
+        top = top_run(env, ic, registers, target)
+        if not 0 <= top["fine"] <= FINE_TOP:
+            raise BenchError(f"the preset FINE {top['fine']:.1f} lies outside the band")
+        slope = table_slope(result["tables"][band], preset)
+        result.update(top=top, ic=ic, centre=preset, fine=int(round(top["fine"])), registers=registers,
+                      table_gain=slope, realised_gain=top["same_cycle_hz"] / slope,
+                      next_gain=top["next_cycle_hz"] / slope)
 
     if dtc is not None:
         result["dtc"] = dtc.result()
