@@ -29,9 +29,15 @@ def main(run_folder, output):
     figure, (settle, step) = plt.subplots(2, 1, figsize=(6.0, 5.4), dpi=110)
     time_us, error_ps = transient(run_folder, "model_settle.csv")
     settle.plot(time_us, error_ps, linewidth=0.8)
-    settle.set_title(f"Model settle from 200 ps, typical corner, FCW 7.3 (band {presets['band']})")
+    word = presets["fcw"] / 2**20
+    settle.set_title(f"Model settle from 200 ps, typical, FCW {word:.5f}, band {presets['band']}")
     time_us, error_ps = transient(run_folder, "lock_transient.csv")
-    step.plot(time_us, error_ps, marker=".", markersize=3, linewidth=0.8)
+    step.plot(time_us, error_ps, marker=".", markersize=3, linewidth=0.8, label="transistors")
+    fitted = np.loadtxt(Path(run_folder) / "lock_residue.csv", delimiter=",", skiprows=1, ndmin=2)
+    if fitted.shape[0] < 2 or fitted.shape[1] < 3:
+        raise SystemExit(f"{run_folder}: lock_residue.csv holds no fitted response")
+    step.plot(fitted[:, 0] * 1e6, fitted[:, 2] * 1e12, linewidth=0.8, linestyle="--", label="fitted linear response")
+    step.legend(loc="lower right", fontsize=7)
     step.set_title("Transistor loop from lock, reference stepped by 6 TDC steps")
     step.set_xlabel("time after the first steady feedback edge (us)")
     for axis in (settle, step):
