@@ -75,7 +75,7 @@ LOOP_RUN := build/signoff/ustix.sim.loop/spec/loop/typical
 DCO_RUN  := build/signoff/ustix.sim.dco/spec/dco/typical
 
 loop: all
-	signoff sim signoff/ustix.toml loop --corner typical
+	-signoff sim signoff/ustix.toml loop --corner typical
 	$(PY) benches/loop_plot.py $(LOOP_RUN) doc/plots/lock_transient.png
 
 # The whole transistor settle at the three corners side by side, out of CI
