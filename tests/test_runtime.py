@@ -75,3 +75,13 @@ def test_missing_or_empty_folder_fails(tmp_path, capsys):
         runtime.bench_times(tmp_path)
     assert runtime.main(["runtime.py", str(tmp_path / "nothing")]) == 1
     assert "no spec folder" in capsys.readouterr().err
+
+
+def test_spur_samples_are_runs_of_their_own(tmp_path):
+    for name, seconds in (("typical", 190), ("typical_sample_1", 250), ("typical_sample_2", 150)):
+        make_run(tmp_path / "spec" / "spur" / name, 1000, 1000 + seconds, log="command.log",
+                 text=f"cpu_s = {seconds}\n")
+    times, _ = runtime.bench_times(tmp_path)
+    assert times["spur"] == {"typical": 190, "typical_sample_1": 250, "typical_sample_2": 150}
+    spur = next(line for line in runtime.table(times) if line.startswith("spur"))
+    assert "4.2 (typical_sample_1)" in spur and "over budget" in spur

@@ -23,6 +23,9 @@ BUDGET_MINUTES = {
 # Benches that share one budget a corner
 GROUPS = {"sync": "small", "bias": "small", "outbuf": "small"}
 
+# Benches whose budget holds for each run, a mismatch sample being a run
+PER_RUN = {"spur"}
+
 SAMPLE   = re.compile(r"_sample_\d+$")
 CPU_LINE = re.compile(r"^cpu_s = ([0-9.eE+-]+)\s*$", re.MULTILINE)
 
@@ -65,6 +68,8 @@ def corner_of(name):
 def bench_times(root):
     """Seconds by bench and corner, each corner's samples added to it.
 
+    A bench in PER_RUN keeps each sample apart, as a run of its own.
+
     A run folder sits at spec/BENCH/POINT, where POINT is the corner with
     any changed conditions and '_sample_N' for a mismatch sample. Folders
     inside a run folder, such as a command's own runs, belong to that run.
@@ -81,7 +86,7 @@ def bench_times(root):
             continue
         seconds, kind = run_seconds(folder)
         corners = times.setdefault(parts[0], {})
-        corner = corner_of(parts[1])
+        corner = parts[1] if parts[0] in PER_RUN else corner_of(parts[1])
         corners[corner] = corners.get(corner, 0.0) + seconds
         kinds.setdefault(parts[0], set()).add(kind)
     if not times:
@@ -103,7 +108,7 @@ def grouped(times):
 def table(times, kinds=None, budget=BUDGET_MINUTES):
     """Lines of a table: corners, total and worst corner in minutes against the budget."""
     kinds = kinds or {}
-    lines = [f"{'bench':<8} {'corners':>8} {'total min':>10} {'worst corner':>22} {'budget min':>11}  measure"]
+    lines = [f"{'bench':<8} {'runs':>8} {'total min':>10} {'worst corner or run':>26} {'budget min':>11}  measure"]
     rows = grouped(times)
     members = {}
     for bench in times:
@@ -117,7 +122,7 @@ def table(times, kinds=None, budget=BUDGET_MINUTES):
         limit_text = "-" if limit is None else f"{limit}"
         measure = "+".join(sorted(members.get(name, {"wall"})))
         worst_text = f"{minutes:.1f} ({worst})"
-        lines.append(f"{name:<8} {len(corners):>8} {sum(corners.values()) / 60:>10.1f} {worst_text:>22} "
+        lines.append(f"{name:<8} {len(corners):>8} {sum(corners.values()) / 60:>10.1f} {worst_text:>26} "
                      f"{limit_text:>11}  {measure}{mark}")
     return lines
 
@@ -132,8 +137,8 @@ def main(argv):
         print(f"runtime: {error}", file=sys.stderr)
         return 1
     print("\n".join(table(times, kinds)))
-    print("sync, bias and outbuf share the line 'small'; cpu: the bench's own CPU of its runs, "
-          "wall: the run folder's wall span")
+    print("runs: corners, each with its mismatch samples, but every spur run apart; sync, bias and outbuf "
+          "share the line 'small'; cpu: the bench's own CPU of its runs, wall: the run folder's wall span")
     return 0
 
 
