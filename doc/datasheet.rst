@@ -272,13 +272,17 @@ TDC steps. A 25 us cold start takes about 3 s.
 The parameters come at each corner from short transistor runs of the blocks.
 Benches share no results, so each bench makes its own pass. The loop bench's
 pass (``ustix/blocks.py``) runs the DCO in every band and at three codes of
-the loop's band with the loop's own phase loads, a top-level run with FINE
-stepped once a reference period through seven codes while the divider steps
-through four moduli, one DTC run at the channel's frequency and, beside
-them, one TDC skew sweep. The model and spur benches' pass
+the loop's band with the loop's own phase loads, and one run of the analog
+top level with the logic in it. That run holds the preset for eight
+reference cycles, whose DCO rate gives the FINE that the run in lock starts
+from, then steps FINE once a reference period through seven codes while the
+logic drives the divider and the DTC. Beside them run one DTC run at the
+channel's frequency and one TDC sweep, which reads the middle thresholds on
+a skew ramp of 4 ps a cycle. The model and spur benches' pass
 (``model/corner_pass.py``) sweeps only the bands that can reach 600 to
 800 MHz, measures the FINE gain on the DCO and the divider's clock-to-output
-on the DCO's own P0, and runs the DTC with its phases on one time grid.
+on the DCO's own P0 from its own operating point, and runs the DTC with its
+phases on one time grid.
 
 The noise estimate (``model/noise.py``) takes the ring's impulse sensitivity
 function from 32 small charge kicks in one transient and the device noise
@@ -304,11 +308,8 @@ says otherwise.
 --------------
 
 The block rows of the specification at the three corners are given in the
-table below. The TDC figures come from ``tdc`` at commits c67012a and
-c298459 (the static phase error at typical from the CI run of 81d7e2a), the
-DTC figures from ``dtc`` at fe1a39b, the divider at typical from ``mmd`` at
-cde9ca9 and at slow and fast from the CI run of 81d7e2a, and the DCO figures
-from ``dco`` at 844b603, with the bias filters in place.
+table below, from the whole CI run on a clean clone of commit ddbc53e
+(schematic).
 
 ===================== ================ ============ ============ ============
 Row (limit)           Figure           Typical      Slow         Fast
@@ -316,10 +317,10 @@ Row (limit)           Figure           Typical      Slow         Fast
 tdc_levels (>= 15)    tdc.levels       15           15           15
 static_phase_error    tdc.offset_ps,   -19.3 to     -43.7 to     -2.5 to 13.8
 (within 60 ps)        mean +- 3 sigma  27.9         25.3
-dtc_fine_range        dtc.fine_range   315.5 ps     344.2 ps     272.4 ps
+dtc_fine_range        dtc.fine_range   315.1 ps     344.9 ps     272.1 ps
 (>= 250 ps)
 mmd_moduli (0)        mmd.count_errors 0            0            0
-dco_low_end           dco.f_lowest     395.2 MHz    369.9 MHz    434.6 MHz
+dco_low_end           dco.f_lowest     395.2 MHz    369.9 MHz    434.8 MHz
 (<= 600 MHz)
 dco_high_end          dco.f_highest    861.5 MHz    832.5 MHz    879.3 MHz
 (>= 800 MHz)
@@ -331,57 +332,63 @@ sync_pause (<= 1)     sync.pause       0.921        0.954        0.900
 ===================== ================ ============ ============ ============
 
 Further figures of the same runs: TDC step 32.4, 42.8 and 25.5 ps; DTC
-coarse step error 0.73, 1.90 and 0.60 ps, INL 1.48, 1.36 and 0.83 LSB and
-delay at FSEL 0 1264.6, 1532.5 and 1057.8 ps; DCO bias noise into the
-starve current 2.16e-14, 1.50e-14 and 2.78e-14 /Hz at 1 MHz, against
-3.27e-13 /Hz at typical before the filters. The divider counted without error
-at 1322.5 MHz at fast, 1.71 V, 125 C. At the crossings the DCO's band set is
-199.5 to 510.0 MHz at slow, 1.71 V, -40 C and 717.4 to 1228.7 MHz at fast,
-1.71 V, 125 C (``dco`` at 844b603 with ``--at``), and its least DAC source
-voltage is 54.8 mV at slow, 1.71 V, -40 C.
+coarse step error at 700 MHz 0.68, 2.19 and 0.66 ps, INL 1.14, 1.07 and
+1.04 LSB and delay at FSEL 0 1265, 1534 and 1059 ps; DCO bias noise into the
+starve current 2.16e-14, 1.50e-14 and 2.78e-14 /Hz at 1 MHz (``dco`` at
+commit 713d236), against 3.27e-13 /Hz at typical before the filters. The
+divider counted without error at 1323.9 MHz at fast, 1.71 V, 125 C. The
+DTC's coarse steps at 800 and 880 MHz, with DIV at 0.18 and 0.26 T, lie
+within 1.3 ps of T/8 at typical and fast, but at slow paths 2, 6 and 10
+fire 6.3 ps late at 800 MHz and 11.4 ps late at 880 MHz with DIV late
+(design note on the DTC coarse steps above 700 MHz at the slow corner). At
+the crossings the DCO's band set is 199.5 to 510.0 MHz at slow, 1.71 V,
+-40 C and 717.3 to 1228.7 MHz at fast, 1.71 V, 125 C (``dco`` at commit
+713d236 with ``--at``), and its least DAC source voltage is 54.8 mV at
+slow, 1.71 V, -40 C.
 
 7.2 Closed loop
 ---------------
 
 The loop bench runs the specification's two runs in place of the whole
 transistor settle: the model's settle from a 200 ps error with the corner's
-presets, and a transistor run started in lock at FCW 7.3 whose reference
-steps by six TDC steps, followed for 31 edges. The bench run at commit
-a1be12f (``signoff sim signoff/ustix.toml loop --corner typical,slow,fast``,
-schematic) gave the figures below, and the CI run of 21f6d4c gave the same
-figures apart from the CPU times.
+presets, and a transistor run started in lock at FCW 7 + 315341 x 2^-20
+(0.3 + 3 x 2^-12) whose reference steps by six TDC steps, followed for 16
+edges after the step. The lock verdict judges the residue of the phase error
+at the TDC pins about the loop's linear response fitted to the same run
+(within 0.7 TDC steps rms and 2 peak) and the residue's regression on each
+edge's fine delay (fine-gain error within 25% either way), with CSEL and
+FSEL moving, every divider cycle right, the first correction of the right
+sign and the output within 0.1% of the word times the reference's mean rate.
+The whole CI run of commit ddbc53e (schematic) gave the figures below, the
+same as the bench's run at commit 7a1867f apart from the CPU times.
 
 =========================================== ========== ========== ==========
 Figure                                      Typical    Slow       Fast
 =========================================== ========== ========== ==========
-locked                                      1          1          0
-Model settle to LOCK                        1.37 us    1.30 us    1.34 us
-Transistor rms phase error                  14.9 ps    9.7 ps     24.0 ps
-Transistor peak phase error                 23.4 ps    12.8 ps    43.2 ps
-Divider cycles with a wrong count           0 of 29    0 of 29    0 of 29
-Output frequency against the word           +39 ppm    +6 ppm     -25 ppm
-Loop gain, transistors and model            1.06, 1.01 1.10, 0.97 1.17, 0.94
-Bandwidth, transistors (MHz)                5.19       5.43       5.96
-Bandwidth, model (MHz)                      4.87       4.63       4.45
-step_error_pct (<= 20)                      6.1        14.7       25.4
-TDC step measured by the pass               33.3 ps    43.8 ps    26.0 ps
-Realised FINE gain                          0.89       0.89       0.95
-Analog power at 730 MHz                     5.73 mW    5.42 mW    6.14 mW
+locked                                      1          1          1
+Model settle to LOCK                        1.37 us    1.30 us    1.31 us
+Residue rms (ps)                            5.9        4.8        6.3
+Residue rms (TDC steps)                     0.18       0.12       0.24
+Residue peak (ps)                           11.1       10.3       14.8
+Fine-gain error                             -4.2%      -1.7%      +2.2%
+Distinct FSEL codes                         18         18         18
+Divider cycles with a wrong count           0 of 17    0 of 17    0 of 17
+Output frequency against the word           +159 ppm   +268 ppm   +68 ppm
+Loop gain, transistors and model            0.89, 0.99 0.97, 0.88 1.15, 0.92
+Bandwidth, transistors (MHz)                4.22       4.68       5.77
+Bandwidth, model (MHz)                      4.74       4.13       4.36
+step_error_pct (<= 20)                      12.3       11.6       24.5
+TDC step, pass and fitted to the run (ps)   32.9, 32.1 41.6, 41.8 26.3, 26.2
+Analog power at 730 MHz                     5.73 mW    5.43 mW    6.15 mW
 =========================================== ========== ========== ==========
 
-The run in lock starts at the FINE that the DCO's rate at the preset asks
-for. The model twin starts four edges early, with its DCO's anchor at the
-preset and the next-cycle part of the FINE gain; with the run in lock
-started from one closed cycle's estimate (commit f052428) the same bench
-gave ``step_error_pct`` 4.2, 21.2 and 9.1%. At the fast corner the judged
-window, 12 to 27 cycles after the step, lies in the type-II loop's integral
-overshoot, and the model twin fails the verdict there as well (34.4 ps rms
-against 18.2 ps), so the verdict must judge what the loop leaves after its
-own linear response (design note on the loop's fast-corner offset).
+At the fast corner the transistors' fitted share of a FINE step that reaches
+the next edge is 1.11 against the model's 0.72, while the pass's TDC step
+matches the one fitted to the run, so the model's disagreement there lies in
+the DCO's response to FINE stepped at the reference rate.
 
 The whole transistor settle (``make loop-full``, commit 9ac2697) ran at the
-typical corner only, its slow and fast corners stopped by hand to give their
-cores to the CI run. It settled from 182.6 ps within 0.05 us to a mean error of
+typical corner only. It settled from 182.6 ps within 0.05 us to a mean error of
 4.1 ps, with 23.3 ps rms and 56.7 ps peak over its last 100 edges, no divider
 error in 119 cycles and the output 29 ppm off the word, and drew 5.73 mW. It
 printed ``locked`` 0 because its 120 edges end before the 128-edge lock
@@ -450,36 +457,38 @@ Jitter budget, 10 kHz to 50 MHz                 7.9 ps (DCO term 6.9 ps)
 Before the filters the same bench gave -76.2 dBc/Hz at 1 MHz and a budget of
 32.3 ps.
 
-7.6 Model
----------
+7.6 Model and spur
+------------------
 
-The model bench runs in CI with its own transistor pass. With the DCO model's
-next-cycle gain (``signoff sim signoff/ustix.toml model --corner
-typical,slow,fast -j 3``, commit f052428, model fitted to the schematic) it
-gave the figures below, and the CI run of 21f6d4c gave the same figures.
+The model and spur benches run in CI, each with its own transistor pass. The
+whole CI run of commit ddbc53e (model fitted to the schematic) gave the
+figures below.
 
 =============================================== ======== ======== ========
 Figure                                          Typical  Slow     Fast
 =============================================== ======== ======== ========
 Bandwidth after normalisation (MHz)             5.31     4.55     4.43
-Peaking after normalisation (dB)                1.57     1.71     1.70
+Peaking after normalisation (dB)                1.57     1.70     1.70
 Lock time, worst of 6.0, 6.01 and 8.0 (us)      15.9     18.2     16.5
 Monitor error (%)                               0.0006   0.0026   0.0026
 Integrated jitter, worst channel (ps)           8.1
 Lock losses over -40 to 125 C and back          19       9        18
 Failed assertions                               2        1        7
-Loop gain fitted to the model's own response    1.03     0.81     0.90
+Worst fractional spur (dBc)                     -52.5    -46.7    -52.6
+Channel 0.6 at the offsets reached (dBc)        -73.9    -75.6    -71.1
 =============================================== ======== ======== ========
 
-The jitter is 9.9 ps with the dither off. At typical the bench's pass gave a
-realised gain of 0.96 and a next-cycle gain of 6.7 kHz a code, a DTC step of
-1.22 ps, a TDC step of 33.1 ps and -89.0 dBc/Hz at 1 MHz at 729.7 MHz from
-its noise pass. The spur bench, out
-of CI, gave a worst spur of -52.8, -47.9 and -54.8 dBc at typical, slow and
-fast on commit d9ad353, before the DCO's filters, and -22.6 dBc at typical
-with the planted half-size MSB load on an earlier run. Under mismatch
-sample 1 at typical the DCO's band set topped out at 764.8 MHz, so the
-799.9 MHz channel could not be reached.
+The jitter is 9.8 ps with the dither off. The spur channels are 2^-10,
+1 - 2^-10, 0.5 + 2^-10, 0.3, 0.15, 0.6 + 2^-10 and 0.85, and each spur's
+offsets come from the 20-bit word that is written. The channel 0.6 is
+written as 629146 x 2^-20, whose fifth harmonic lies at 190.7 Hz, beyond
+what the 110 us record resolves, so it is printed at the offsets it reaches
+and held out of the row. Under the five typical mismatch samples the worst
+spur is -38.8 and -44.2 dBc in samples 3 and 4 and -29.3 dBc in sample 5,
+whose DCO phase spacing error is 20.4 ps, while the band sets of samples 1
+and 2 top out at 690.2 and 718.5 MHz and reach none and two of the seven
+channels. With the planted half-size MSB load the worst spur is -22.8,
+-22.2 and -23.8 dBc, and sign-off catches the fault.
 
 8. Known limits
 ===============
@@ -492,7 +501,7 @@ Temperature
    three sign-off corners pair the slow process with the hot end and the fast
    process with the cold end, which hides it. At the crossings the band set
    misses 600 to 800 MHz: 199.5 to 510.0 MHz at slow, 1.71 V, -40 C and
-   717.4 to 1228.7 MHz at fast, 1.71 V, 125 C (DCO bench, schematic). Two
+   717.3 to 1228.7 MHz at fast, 1.71 V, 125 C (DCO bench, schematic). Two
    temperature-flat biases were built and withdrawn: one missed the fast
    corner's low end, and one with a 3 to 1 band set left gaps between bands
    (design note on the bias current's slope over temperature). The model's
@@ -505,19 +514,18 @@ Bias noise and DAC headroom
    DAC headroom).
 
 Closed loop
-   At the fast corner the lock verdict's window lies in the loop's integral
-   overshoot after the phase step, so a correct loop fails it there, and the
-   model twin's phase-step response is within 20% of the transistors' at two
-   corners of each run but 25.4% off at fast at commit a1be12f (section
-   7.2).
+   The model twin's phase-step response is within 20% of the transistors' at
+   typical and slow but 24.5% off at fast (section 7.2).
 
 Spur
-   The spur bench takes 9 to 12 CPU minutes a run and runs out of CI, and
-   under one mismatch sample the DCO does not reach 800 MHz.
+   Under mismatch two samples cannot reach the upper channels and one gives
+   -29.3 dBc. The channel 0.6 stands as a listed miss until a record or a
+   method reaches its 190.7 Hz harmonic.
 
 Other parts
    The DTC layout, the logic's flow, the power at 800 MHz with the extracted
-   DTC and the duty-cycle monitor are not built. The DTC bench does not yet
-   hold its cases at 800 MHz and at the DCO's top. The TDC flops remember
-   their last decision by 10 to 20 ps. The DCO bench takes 15 to 19 minutes a
-   corner, mostly gmin stepping in its DC sweep.
+   DTC and the duty-cycle monitor are not built. At the slow corner the
+   DTC's coarse paths 2, 6 and 10 fire late at 800 and 880 MHz. The TDC
+   flops remember their last decision by 10 to 20 ps. The loop, DTC and
+   divider benches take 30.4, 6.7 and 4.0 minutes at their worst corners in
+   CI against budgets of 25, 5 and 4.

@@ -267,15 +267,11 @@ test or run that covers it and its state at the last whole run.
      - high
      - The verdict judges rms and peak error against the measured TDC step,
        requires CSEL and FSEL to move, and checks the output frequency.
-     - Now: ``ustix/loop.py`` judges rms and peak error against the measured
-       TDC step, CSEL and FSEL movement and the output frequency; unit
-       tests fail a coarse-only residue and a residue at half the fine
-       gain. The loop bench at three corners in CI. Waits: at the fast
-       corner the judged window, 12 to 27 cycles after the step, lies in
-       the integral path's overshoot, which fails a correct loop (the
-       model twin gives 1.32 TDC steps rms there); the loop bench at
-       a1be12f locked at typical and slow (design note on the loop's
-       fast-corner offset).
+     - Now: unit tests in which a coarse-only residue and fine gains of 0.5 and
+       1.5 fail the verdict at each corner's TDC step over several seeds; the
+       loop bench locks at the three corners in the whole CI run of commit
+       ddbc53e (schematic), with 18 FSEL and 12 CSEL codes, fine-gain errors of
+       -4.2, -1.7 and +2.2% and the output within 268 ppm of the word.
    * - DR-22
      - One TDC step (30 ps) set the gains and the bound at every corner.
      - medium
@@ -289,15 +285,11 @@ test or run that covers it and its state at the last whole run.
      - Loop rows first; the model's settling run and a short transistor run
        started in lock stand in for the whole settle, which stays a make
        target.
-     - Now: loop rows first in the limits; the loop bench runs the model's
-       settle and a transistor run started in lock, and locked at typical
-       and slow in its first whole runs (commit cde9ca9); ``make
-       loop-full`` keeps the whole settle; CI prints its wall time and
-       each bench's run time. The pass's DTC run now runs beside the DCO
-       runs (the pass took 13 to 20 minutes of wall time a corner at
-       f052428 and a1be12f). Waits: the probe and the run in lock take 31
-       to 50 CPU minutes a corner, so the bench is over 30 and CI over 45
-       minutes.
+     - Now: loop rows first; the two runs of the specification in CI and the
+       whole settle as ``make loop-full``; the whole CI run of commit ddbc53e
+       (schematic) took 2,111 s, within 45 minutes, and prints each bench's
+       worst corner against its budget (design note on CI run time). Waits: the
+       whole settle has not run at 180 edges.
    * - DR-24
      - The DTC bench tried neither retiming margin at 800 MHz or at the
        DCO's top, nor with the divider's real clock-to-output.
@@ -305,9 +297,12 @@ test or run that covers it and its state at the last whole run.
      - Cases at 800 MHz and at the DCO's top, DIV at both clock-to-output
        extremes, one schedule list.
      - Now: one schedule list feeds the DTC deck's generator, its post script
-       and its test; DIV at the divider's most clock-to-output. Waits:
-       the cases at 800 MHz and at the DCO's top did not fit the bench's
-       time (design note on the DTC bench's run time).
+       and its test, with cases at 800 and 880 MHz (above the DCO's top at
+       every corner) and DIV at 0.18 and 0.26 T; the whole CI run of commit
+       ddbc53e (schematic) gives coarse steps within 1.3 ps of T/8 at typical
+       and fast, and at slow paths 2, 6 and 10 6.3 and 11.4 ps late at 800 and
+       880 MHz, which stand on the pending list (design note on the DTC coarse
+       steps above 700 MHz at the slow corner).
    * - DR-25
      - A transistor run would pass through 15 us of calibration before the
        loop closes.
@@ -400,10 +395,8 @@ corner and reading it edge by edge, by driving the logic through cases at its
 limits in a copy of the logic bench, by a trial of the logic through the kit's
 stock OpenROAD flow outside the project, and by small numpy models of the
 changed plan. The table below keeps each finding with the test or run that
-covers it. "Waiting" names a covering test or run that belongs to the present
-round of work and has not yet been made. "Waits" names the later part that
-brings the covering test. The entries were made by reading the review's
-findings, and no test or run was made for them.
+covers it. "Now" names the test or run that covers a finding, with its
+result. "Waits" names the later part that brings the covering test.
 
 .. list-table::
    :header-rows: 1
@@ -424,9 +417,11 @@ findings, and no test or run was made for them.
      - high
      - The verdict judges the residue about the linear step response fitted
        to the transistor run, together with the fine-gain test of DR-39.
-     - Waiting: unit tests of the verdict on a correct loop's tail at each
-       corner's TDC step, and row ``lock_corners`` from the loop bench at
-       three corners.
+     - Now: unit tests of the verdict on a correct loop's tail after the six-
+       step reference step at 33.3, 43.8 and 26.0 ps over several seeds; row
+       ``lock_corners`` met at the three corners in the whole CI run of commit
+       ddbc53e (schematic), with the residue at 0.18, 0.12 and 0.24 TDC steps
+       rms.
    * - DR-35
      - CI took 4,273 to 6,403 s on its last three landings. The loop bench
        took 53 to 75 CPU minutes a corner, the TDC deck's 63 runs 60, the
@@ -437,8 +432,12 @@ findings, and no test or run was made for them.
        the probe folded into the pass, the pass's DTC run cut to bit
        weights, and the DCO's DC sweep made to converge without gmin
        stepping.
-     - Waiting: the CI log's CPU table against the budgets, and the spur
-       rows and their fault in CI.
+     - Now: the whole CI run of commit ddbc53e (schematic) took 2,111 s with
+       the spur rows and the planted fault on the fine MSB load in sign-off,
+       the fault caught at three corners. Its CPU table shows the loop bench at
+       30.4 minutes at fast against 25, the DTC bench at 6.7 against 5 and the
+       divider at 4.0 against 4, each on the pending list, and every other
+       bench within its budget.
    * - DR-36
      - A temperature-flat core left the ring's process spread of about 2.2
        to 1 against a 2.1 to 1 band set (fast corner's low end at 741.9
@@ -478,8 +477,10 @@ findings, and no test or run was made for them.
      - high
      - The residue is regressed on each edge's fine residue, and the fitted
        fine-gain error must lie within 25% either way.
-     - Waiting: a unit test of the verdict at 43.8 ps with half the fine
-       gain, and the coarse-only and clean cases at each corner's step.
+     - Now: unit tests at 43.8 ps with half the fine gain, and the coarse-only,
+       1.5 times and clean cases at each corner's step; the loop bench prints
+       the fine-gain error, -4.2, -1.7 and +2.2% in the whole CI run of commit
+       ddbc53e (schematic).
    * - DR-40
      - The per-corner budgets, the spur bench's eight runs, the crossing
        rows and the faults' reruns add to 232 to 237 CPU minutes, not the
@@ -488,7 +489,10 @@ findings, and no test or run was made for them.
      - medium
      - The loop bench's budget is 25 CPU minutes a corner with its DTC run
        cut, the TDC's 8, and the budget table states its sum.
-     - Waiting: the CI log's CPU table.
+     - Now: the CI log's table of each bench's worst corner against the
+       architecture's budgets, in the whole CI run of commit ddbc53e
+       (schematic); the loop bench's three corners took 74.2 CPU minutes in
+       all.
    * - DR-41
      - One typical mismatch sample cut the DCO's top by 11.2% (861.5 to
        764.8 MHz). Applied to the 3 to 1 set's 869.9 MHz top at slow and
@@ -572,7 +576,12 @@ findings, and no test or run was made for them.
      - medium
      - The pass measures the middle thresholds on a skew ramp of a few ps a
        cycle, with time steps to match.
-     - Waiting: row ``model_agreement`` at three corners.
+     - Now: the loop pass reads the middle thresholds on a 4 ps ramp, and its
+       TDC step matches the one fitted to the transistor run within 0.8 ps at
+       the three corners in the whole CI run of commit ddbc53e (schematic);
+       ``model_agreement`` is met at typical and slow (12.3 and 11.6%) and
+       missed at fast (24.5%), on the pending list. Waits: the model bench's
+       own pass still sweeps on the 15 ps grid.
    * - DR-50
      - At FCW 7.3 the fast corner's run in lock saw ten residue values over
        its 38 edges and FSEL only 0, 32, 64, 96 and 128, so the fine stage's
@@ -581,8 +590,9 @@ findings, and no test or run was made for them.
      - The run in lock takes a fraction near 0.3 whose residue visits most
        fine codes within its window (for example 0.3 + 3 x 2^-12), and the
        bench prints how many distinct FSEL codes it saw.
-     - Waiting: the loop bench's printed count of FSEL codes at three
-       corners.
+     - Now: the run in lock holds 0.3 + 3 x 2^-12 and the loop bench prints 18
+       distinct FSEL codes at each of the three corners in the whole CI run of
+       commit ddbc53e (schematic).
    * - DR-51
      - In the flow trial (sky130hd, CKFB 7.5 ns, 5% derate, ss_100C_1v60
        standing in for the slow corner) the logic routed cleanly but with a

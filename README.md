@@ -46,85 +46,91 @@ The host drives RESETB, HRESETB (register port reset), HCLK, HWRITE, HADDR[4:0] 
 
 ## 3. Results
 
-Every figure below comes from the schematics with junction areas and estimated wire loads, or from the model where it says so; nothing is drawn or extracted yet. The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.71 V, 125 C) and fast (ff, 1.89 V, -40 C). Each figure names the run that made it, as `signoff sim signoff/ustix.toml BENCH --corner C` at a commit unless it says otherwise.
+Every figure below comes from the schematics with junction areas and estimated wire loads, or from the model where it says so; nothing is drawn or extracted yet. The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.71 V, 125 C) and fast (ff, 1.89 V, -40 C). Unless a figure names another run, it comes from the whole `.ci/run` on a clean clone of commit ddbc53e (section 3.4), and the bench that made it is named as in `signoff/ustix.toml`.
 
 ### 3.1 Block rows
 
 The block rows at the three corners are given in the table below.
 
-| Row (limit) | Typical | Slow | Fast | Run |
+| Row (limit) | Typical | Slow | Fast | Bench |
 |---|---|---|---|---|
-| `tdc_levels` (at least 15) | 15 | 15 | 15 | `tdc`, commits c67012a and c298459 |
-| `static_phase_error` (within 60 ps, mean and 3 sigma of 20 samples) | -19.3 to 27.9 ps | -43.7 to 25.3 ps | -2.5 to 13.8 ps | `tdc --samples 20`: typical on the CI run of 81d7e2a, slow on c67012a, fast on c298459 |
-| `dtc_fine_range` (at least 250 ps) | 315.5 ps | 344.2 ps | 272.4 ps | `dtc`, commit fe1a39b |
-| `mmd_moduli` (no wrong cycle) | 0 | 0 | 0 | typical: `mmd` on cde9ca9; slow and fast: CI run of 81d7e2a |
-| `mmd_moduli_fast_hot` (fast, 1.71 V, 125 C) | | | 0 at 1322.5 MHz | `mmd --corner fast --at vdd=1.71 --at temp=125` |
-| `dco_low_end` (at most 600 MHz) | 395.2 MHz | 369.9 MHz | 434.6 MHz | `dco`, commit 844b603 (bias filters in the DCO) |
-| `dco_high_end` (at least 800 MHz) | 861.5 MHz | 832.5 MHz | 879.3 MHz | as above |
-| `dco_band_overlap` (at least 10%) | 66.4% | 45.9% | 76.3% | as above |
-| `dco_fine_step` (at most 200 kHz) | 139.7 kHz | 108.4 kHz | 155.3 kHz | as above |
-| `sync_pause` (at most 1 reference period) | 0.921 | 0.954 | 0.900 | `sync` at each corner |
+| `tdc_levels` (at least 15) | 15 | 15 | 15 | `tdc` |
+| `static_phase_error` (within 60 ps, mean and 3 sigma of 20 samples) | -19.3 to 27.9 ps | -43.7 to 25.3 ps | -2.5 to 13.8 ps | `tdc` with 20 samples |
+| `dtc_fine_range` (at least 250 ps) | 315.1 ps | 344.9 ps | 272.1 ps | `dtc` |
+| `mmd_moduli` (no wrong cycle) | 0 | 0 | 0 | `mmd` |
+| `mmd_moduli_fast_hot` (fast, 1.71 V, 125 C) | | | 0 at 1323.9 MHz | `mmd` at the crossing |
+| `dco_low_end` (at most 600 MHz) | 395.2 MHz | 369.9 MHz | 434.8 MHz | `dco` |
+| `dco_high_end` (at least 800 MHz) | 861.5 MHz | 832.5 MHz | 879.3 MHz | `dco` |
+| `dco_band_overlap` (at least 10%) | 66.4% | 45.9% | 76.3% | `dco` |
+| `dco_fine_step` (at most 200 kHz) | 139.7 kHz | 108.4 kHz | 155.3 kHz | `dco` |
+| `sync_pause` (at most 1 reference period) | 0.921 | 0.954 | 0.900 | `sync` |
 
-At the crossings the DCO's band set is 199.5 to 510.0 MHz at slow, 1.71 V, -40 C and 717.4 to 1228.7 MHz at fast, 1.71 V, 125 C (`dco` at 844b603 with `--at`), so both miss 600 to 800 MHz; section 4 gives the cause.
+The TDC step is 32.4, 42.8 and 25.5 ps. The DTC bench now also runs coarse steps at 800 and 880 MHz with DIV at both ends of the divider's clock-to-output (0.18 and 0.26 T). At the typical and fast corners every such step lies within 1.3 ps of T/8, but at the slow corner paths 2, 6 and 10 fire 6.3 ps late at 800 MHz and 11.4 ps late at 880 MHz with DIV late (design note on the DTC coarse steps above 700 MHz at the slow corner). At the crossings the DCO's band set is 199.5 to 510.0 MHz at slow, 1.71 V, -40 C and 717.3 to 1228.7 MHz at fast, 1.71 V, 125 C (`dco` at commit 713d236 with `--at`), so both miss 600 to 800 MHz, and the slow-cold rows print no value because the bench's post script stops where no band reaches 800 MHz (section 4).
 
 ### 3.2 Closed loop
 
-The loop bench runs the specification's two runs: the settling run in the model fitted at the corner, from the same presets and a 200 ps start error, and a transistor run started in lock at FCW 7.3 (CTRL.CLOSE written over the register port while RESETB is low) whose reference steps by six TDC steps and is followed for 31 edges. `locked` needs the model to settle and hold lock, every divider cycle to count right, the first correction to have the right sign, and the rms and peak phase error at the TDC pins within 0.7 and 2 TDC steps over the last 16 edges with CSEL and FSEL moving and the output within 0.1% of the word. `step_error_pct` compares the loop gain and bandwidth fitted to the transistors' and the model's responses. The bench run at commit a1be12f (`signoff sim signoff/ustix.toml loop --corner typical,slow,fast -j 3`, schematic) gave the figures below, and the CI run of 21f6d4c gave the same figures apart from the CPU times.
+The loop bench runs the specification's two runs. The first is the settling run in the model fitted at the corner, from the same presets and a 200 ps start error. The second is a transistor run started in lock (CTRL.CLOSE written over the register port while RESETB is low) at FCW 7 + 315341·2^-20 (0.3 + 3·2^-12, so that FSEL visits most fine codes), whose reference steps by six TDC steps and which is followed for 16 edges after the step. The block pass runs the analog top level once with the logic in it, and the DCO's rate over the preset hold gives the FINE that the run in lock starts from. Its TDC sweep reads the middle thresholds on a ramp of 4 ps a cycle.
+
+`locked` needs the model to settle and hold lock, every divider cycle to count right and the first correction to have the right sign. It also needs the residue of the transistor phase error at the TDC pins about the loop's linear response fitted to the same run within 0.7 TDC steps rms and 2 peak, the residue's regression on each edge's fine delay (the fine-gain error) within ±25%, CSEL and FSEL moving, and the output within 0.1% of the word times the reference's mean rate. `step_error_pct` compares the loop gain and bandwidth fitted to the transistors' and the model's responses. The CI run gave the figures below, the same as the bench's run at commit 7a1867f apart from the CPU times.
 
 | Figure | Typical | Slow | Fast |
 |---|---|---|---|
-| `locked` | 1 | 1 | 0 |
-| Model settle to LOCK | 1.37 us | 1.30 us | 1.34 us |
-| Transistor rms and peak phase error | 14.9 and 23.4 ps (0.45 TDC steps) | 9.7 and 12.8 ps (0.22) | 24.0 and 43.2 ps (0.92) |
-| Divider cycles, wrong | 29, 0 | 29, 0 | 29, 0 |
-| Output frequency against the word | +39 ppm | +6 ppm | -25 ppm |
-| Loop gain and bandwidth, transistors | 1.06, 5.19 MHz | 1.10, 5.43 MHz | 1.17, 5.96 MHz |
-| Loop gain and bandwidth, model | 1.01, 4.87 MHz | 0.97, 4.63 MHz | 0.94, 4.45 MHz |
-| `step_error_pct` (at most 20) | 6.1 | 14.7 | 25.4 |
-| TDC step measured by the pass | 33.3 ps | 43.8 ps | 26.0 ps |
-| Realised FINE gain (top level, FINE at the reference rate) | 0.89 | 0.89 | 0.95 |
-| Analog power at 730 MHz | 5.73 mW | 5.42 mW | 6.14 mW |
-| CPU time of the bench (pass, transistor runs) | 60.8 min (25.1, 35.7) | 53.0 min (22.0, 31.1) | 74.6 min (29.7, 44.8) |
+| `locked` | 1 | 1 | 1 |
+| Model settle to LOCK | 1.37 us | 1.30 us | 1.31 us |
+| Residue rms and peak | 5.9 and 11.1 ps (0.18 and 0.34 TDC steps) | 4.8 and 10.3 ps (0.12 and 0.25) | 6.3 and 14.8 ps (0.24 and 0.56) |
+| Fine-gain error | -4.2% | -1.7% | +2.2% |
+| Distinct FSEL and CSEL codes | 18 and 12 | 18 and 12 | 18 and 12 |
+| Divider cycles, wrong | 17, 0 | 17, 0 | 17, 0 |
+| Output against the word | +159 ppm | +268 ppm | +68 ppm |
+| Loop gain and bandwidth, transistors | 0.89, 4.22 MHz | 0.97, 4.68 MHz | 1.15, 5.77 MHz |
+| Loop gain and bandwidth, model | 0.99, 4.74 MHz | 0.88, 4.13 MHz | 0.92, 4.36 MHz |
+| `step_error_pct` (at most 20) | 12.3 | 11.6 | 24.5 |
+| TDC step, pass and fitted to the run | 32.9 and 32.1 ps | 41.6 and 41.8 ps | 26.3 and 26.2 ps |
+| Analog power at 730 MHz | 5.73 mW | 5.43 mW | 6.15 mW |
+| CPU of the bench (pass, transistor runs) | 23.7 min (13.7, 9.9) | 20.1 min (12.3, 7.9) | 30.4 min (16.7, 13.7) |
 
-The model twin now starts four edges before the transistor run's first judged edge, its DCO's slow anchor starts at the preset FINE, and its DCO carries the part of a FINE step that arrives one reference period later. Those changes brought `step_error_pct` from 37.4, 48.9 and 42.4% (CI run of a417cfd) to 4.2, 21.2 and 9.1% in the bench run of commit f052428, and the run in lock now starts at the FINE that the DCO's rate at the preset asks for, which brought the output to within 39 ppm of the word. At the fast corner the transistor run still fails the verdict, and the model twin started from the same state fails it too (34.4 ps rms): the judged window, 12 to 27 cycles after the six-step reference step, lies in the type-II loop's integral overshoot, which decays over about 22 cycles, and the fast corner's TDC step is the smallest. `lock_corners` and `model_agreement` stay on the pending list with these figures (design notes on the loop's fast-corner offset and on the model's agreement).
+`lock_typical` and `lock_corners` are met at the three corners. `model_agreement` is met at typical and slow but not at fast, where the transistors' fitted loop gain is 1.15 against the model's 0.92 and the share of a FINE step that reaches the next edge is 1.11 against 0.72, while the pass's TDC step matches the one fitted to the run. The lock transient of the typical run (`make loop`, commit 157e23c) is drawn in `doc/plots/lock_transient.png`, with the fitted linear response beside the transistor run.
 
-`make loop-full` (the whole transistor settle from 200 ps, commit 9ac2697) ran at the typical corner: it settled from 182.6 ps within 0.05 us to a mean of 4.1 ps, with 23.3 ps rms and 56.7 ps peak over its last 100 edges and no divider error in 119 cycles, but printed `locked` 0 because its 120 edges end before the 128-edge lock detector can assert. It now follows 180 edges and has not been rerun. Its slow and fast corners were stopped by hand to give their cores to the CI run (`doc/results/loop_full.md`, note on the whole settle's length).
+`make loop-full` (the whole transistor settle from 200 ps, commit 9ac2697) ran at the typical corner: it settled from 182.6 ps within 0.05 us to a mean of 4.1 ps, with 23.3 ps rms and 56.7 ps peak over its last 100 edges and no divider error in 119 cycles, but printed `locked` 0 because its 120 edges end before the 128-edge lock detector can assert. It now follows 180 edges and has not been rerun, and its slow and fast corners have not run (`doc/results/loop_full.md`).
 
-### 3.3 Logic, model and noise
+### 3.3 Logic, model, spur and noise
 
 The logic bench (`logic`, RTL around the block models) runs 20 cases with 0 failures, and the reset test finds no unknown output (rows `logic_bench`, `logic_cases`, `logic_reset`).
 
-The model bench makes its own short transistor pass and runs in CI. Its DCO model now carries the part of a FINE step that arrives one reference period later. The CI run of 21f6d4c gave the figures below (model fitted to the schematic), with the rows' limits.
+The model bench makes its own short transistor pass. The CI run gave the figures below (model fitted to the schematic), with the rows' limits.
 
 | Row (limit) | Typical | Slow | Fast |
 |---|---|---|---|
 | `bandwidth` (3.5 to 6.5 MHz) | 5.31 | 4.55 | 4.43 |
-| `peaking` (at most 3 dB) | 1.57 | 1.71 | 1.70 |
+| `peaking` (at most 3 dB) | 1.57 | 1.70 | 1.70 |
 | `lock_time` (at most 25 us) | 15.9 | 18.2 | 16.5 |
 | `monitor` (at most 0.1%) | 0.0006 | 0.0026 | 0.0026 |
-| `jitter` (at most 14 ps, typical) | 8.1 (9.9 without dither) | | |
+| `jitter` (at most 14 ps, typical) | 8.1 (9.8 without dither) | | |
 | `temperature_drift` (no lock loss) | 19 | 9 | 18 |
 | `model_assertions` (none failed) | 2 | 1 | 7 |
 
-The temperature-drift run still loses lock because the DCO drifts with temperature, and its assertions fail where G moves away from its ideal during the drift. The spur bench runs out of CI: it gave -52.8, -47.9 and -54.8 dBc at typical, slow and fast (`make model` benches, commit d9ad353, before the DCO's bias filters), and under mismatch sample 1 at typical the DCO's band set topped out at 764.8 MHz, short of the 799.9 MHz channel.
+The temperature-drift run still loses lock because the DCO drifts with temperature, and its assertions fail where G moves away from its ideal during the drift.
+
+The spur bench runs in CI with its own pass over the DCO's phase spacing and the DTC's bit weights and INL. Its offsets come from the 20-bit word actually written, and a record too short to reach an offset fails. Its channels are 2^-10, 1 - 2^-10, 0.5 + 2^-10, 0.3, 0.15, 0.6 + 2^-10 and 0.85. The worst spur is -52.5, -46.7 and -52.6 dBc at typical, slow and fast (row `spur` met, model fitted to the schematic). The channel 0.6 itself, written as 629146·2^-20, puts its fifth harmonic at 190.7 Hz, which the 110 us record cannot resolve, so it is run and printed at the offsets it reaches (-73.9, -75.6 and -71.1 dBc) but held out of the row as a listed miss. Under the five typical mismatch samples the worst spur is -38.8 and -44.2 dBc in samples 3 and 4 and -29.3 dBc in sample 5, whose odd phases sit about 19 ps late, and samples 1 and 2 reach none and two of the seven channels because their band sets top out at 690.2 and 718.5 MHz (row `spur_mismatch` missed, note on the spur under mismatch). The planted fault on the fine stage's MSB load gives -22.8, -22.2 and -23.8 dBc, and sign-off catches it.
 
 The noise bench (`signoff sim benches/model.toml noise --corner typical`, commit 9ac2697, ISF and `.noise`) gives -91.3 dBc/Hz at 1 MHz at 599.9 MHz with the DCO's bias filters (ring's own devices -101.2 dBc/Hz, bias and mirrors -91.8 dBc/Hz) and a jitter budget of 7.9 ps, of which the DCO gives 6.9 ps (`model/noise_results.md`, `doc/plots/phase_noise.png`).
 
 ### 3.4 CI time
 
-The whole `.ci/run` on a clean clone of commit 21f6d4c with an empty HOME took 4,709 s (78.5 minutes) on this machine, alone for its first 50 minutes and beside a model and a loop bench run after that: 379 unit tests in 83 s, then the sign-off run, which ended `SIGNOFF OPEN` with every failing row on the pending list and gave the loop and model figures of sections 3.2 and 3.3 exactly. The loop bench's fast corner set the wall time (74.6 minutes, of which 30.5 CPU minutes were its pass and 49.0 its probe and run in lock). CI prints the run time of each bench against its budget in CPU minutes; in that run the benches took 186.2 CPU minutes in all for the loop, 63.8 for the model bench, 60.3 for the TDC deck's 63 runs, 56.0 for the DCO's four runs, 43.9 for the DTC's three and 40.3 for the divider's four, about 455 CPU minutes, so even a perfect packing on eight cores needs 57 minutes. The run is therefore over the 45 minutes aimed at and the 60 never to be passed, and under CI's limit of 120; the loop bench's limit is 120 minutes.
+The whole `.ci/run` on a clean clone of commit ddbc53e with an empty HOME took 2,111 s (35.2 minutes) on 8 cores: 432 unit tests in 32 s, then the sign-off run, whose rows took 1,647 s and whose three planted faults (TDC taps swapped, LMS sign, fine MSB load at half size) took 401 s and were all caught. It ended `SIGNOFF OPEN` with 24 of 37 rows met and every failing row on the pending list. CI prints each bench's worst corner against its budget in CPU minutes. The loop bench took 30.4 CPU minutes at fast against 25, the DTC bench 6.7 minutes against 5 and the divider bench 4.0 against 4, and every other bench was within its budget (note on CI time).
 
 ## 4. What is not met
 
 The rows and parts below are not met or not built, and each stands on the pending list (`signoff/pending`), which CI prints, with its reason.
 
-- Temperature: the DCO's bias current still rises about 2.3 times from -40 to 125 C. The three sign-off corners pair the slow process with the hot end and the fast process with the cold end, which hides it, but at the crossings the band set misses 600 to 800 MHz. Two temperature-flat biases were built and withdrawn: one missed the fast corner's low end, and one with a 3 to 1 band set left gaps between bands (design note on the bias current's slope over temperature). The model's temperature-drift row fails for the same reason.
-- Bias noise: the DCO's filters brought the bias and mirrors' noise from 24.8 to 9.4 dB above the ring's own at 1 MHz; the design review asks for 6 dB under. The jitter row itself is met in the model.
-- Loop: at the fast corner the lock verdict's window lies in the loop's integral overshoot after the phase step, so a correct loop fails it there (24.0 ps rms against 18.2 ps), and the model's agreement with the transistors' phase step is within 20% at two corners of each run but not at the third (25.4% at fast); both from the loop bench at commit a1be12f and the CI run of 21f6d4c, schematic.
-- Spur: the spur bench runs out of CI, and under one mismatch sample the DCO does not reach 800 MHz.
+- Temperature: the DCO's bias current still rises about 2.3 times from -40 to 125 C. The three sign-off corners pair the slow process with the hot end and the fast process with the cold end, which hides it, but at the crossings the band set misses 600 to 800 MHz. Two temperature-flat biases were built and withdrawn (design note on the bias current's slope over temperature). The model's temperature-drift and assertion rows fail for the same reason.
+- Model agreement at the fast corner: 24.5% against 20%, from the DCO's response to FINE stepped at the reference rate.
+- Spur under mismatch: two samples cannot reach the upper channels, and one sample's phase spacing error of 20.4 ps gives -29.3 dBc. The channel 0.6 stands as a listed miss until a record or a method reaches its 190.7 Hz harmonic.
+- DTC: the slow corner's coarse paths 2, 6 and 10 fire late at 800 and 880 MHz.
+- Bias noise: the bias and mirrors' noise lies 9.4 dB above the ring's own at 1 MHz; the design review asks for 6 dB under. The jitter row itself is met in the model.
 - DAC headroom: the DCO's DAC sources have 54.8 mV across them at slow, 1.71 V, -40 C against 200 mV.
-- CI time: the loop bench takes 55 to 80 CPU minutes a corner against the 30 aimed at, and the benches about 455 CPU minutes in all, so the whole CI run of 21f6d4c took 78.5 minutes against the 45 aimed at.
-- Not built: the DTC layout, the logic's flow and its slack, the power at 800 MHz with the extracted DTC, the duty-cycle monitor, and the DTC bench's cases at 800 MHz and at the DCO's top.
+- Run time: the loop, DTC and divider benches are over their CPU budgets by the figures of section 3.4.
+- Not built: the DTC layout, the logic's flow and its slack, the power at 800 MHz with the extracted DTC, and the duty-cycle monitor.
 
 ## 5. Running it
 
@@ -137,9 +143,7 @@ On a fresh machine, from the repository root:
 | `make loop` | Builds everything, runs the CI loop bench at the typical corner (the block pass, the model's settle from 200 ps and the transistor run started in lock with its phase step), then draws the lock transient of both runs into `doc/plots/lock_transient.png` |
 | `make test` | Builds everything and runs the unit tests (`pytest`) |
 
-`make` alone builds the Python environment (`build/venv`, from `requirements.txt`), the xschem leaf netlists and the Verilator library of the logic for d_cosim. `make signoff` runs the whole sign-off, and `bash .ci/run` is what CI runs. The longer runs are make targets outside CI: `make loop-full` (the whole transistor settle from a 200 ps error at the three corners side by side, which writes `doc/results/loop_full.md`), `make model` (the model bench from the project's configuration and the spur bench from `benches/model.toml`, at the three corners, which writes `doc/results/model.md`) and `make noise` (the noise bench at the typical corner, which writes `model/noise_results.md` and `doc/plots/phase_noise.png`).
-
-`make loop` took about 83 minutes of wall time and 58.5 CPU minutes at the typical corner in its first whole run here, on a machine shared with other runs: 27 CPU minutes for the block pass and 31 for the transistor runs (commit cde9ca9). `make loop-full` adds the 120-cycle settle to the same pass. The model bench took 17.4 CPU minutes at the typical corner (`model --corner typical`, commit fa60df6) and the spur bench 9 to 12 a run (`make model` benches, commit d9ad353).
+`make` alone builds the Python environment (`build/venv`, from `requirements.txt`), the xschem leaf netlists and the Verilator library of the logic for d_cosim. `make signoff` runs the whole sign-off, and `bash .ci/run` is what CI runs. The longer runs are make targets outside CI: `make loop-full` (the whole transistor settle from a 200 ps error at the three corners side by side, which writes `doc/results/loop_full.md`), `make model` (the model and spur benches at the three corners, which writes `doc/results/model.md`) and `make noise` (the noise bench at the typical corner, which writes `model/noise_results.md` and `doc/plots/phase_noise.png`).
 
 ## 6. Repository
 
