@@ -199,6 +199,7 @@ def phase_verdict(errors, tdc_step, csel, fsel, frequency, target):
         "rms": rms,
         "peak": peak,
         "frequency_error": frequency_error,
+        "errors": errors,
     }
 
 
@@ -277,35 +278,15 @@ def step_verdict(residue, tdc_step, csel, fsel, fine_step, frequency, target):
     measured fine step). CSEL and FSEL must move, and the mean output
     frequency must match the word.
     """
-    residue = np.asarray(residue, dtype=float)
-    if residue.size < 8 or not np.all(np.isfinite(residue)):
-        raise measure.MeasureError("the residue holds too few finite errors")
-    if not (tdc_step > 0 and fine_step > 0 and target > 0 and np.isfinite(frequency)):
-        raise measure.MeasureError("TDC step, fine step, target and frequency must be finite and positive")
-    if len(csel) != residue.size or len(fsel) != residue.size:
-        raise measure.MeasureError("CSEL and FSEL differ in length from the residue")
-    rms = float(np.sqrt(np.mean(residue**2)))
-    peak = float(np.max(np.abs(residue)))
-    fsel_codes = len(set(int(code) for code in fsel))
-    moved = fsel_codes >= LEAST_FSEL and len(set(int(code) for code in csel)) >= LEAST_CSEL
-    gain_error = fine_gain_error(residue, np.asarray(fsel, dtype=float) * fine_step)
-    frequency_error = frequency / target - 1
-    checks = {
-        "rms": rms <= RMS_STEPS * tdc_step,
-        "peak": peak <= PEAK_STEPS * tdc_step,
-        "fine_gain": bool(np.isfinite(gain_error) and abs(gain_error) <= FINE_GAIN_TOL),
-        "codes_move": moved,
-        "frequency": abs(frequency_error) <= FREQUENCY_TOL,
-    }
-    return {
-        "passed": all(checks.values()),
-        "checks": checks,
-        "rms": rms,
-        "peak": peak,
-        "fine_gain_error": gain_error,
-        "fsel_codes": fsel_codes,
-        "frequency_error": frequency_error,
-    }
+    if not fine_step > 0:
+        raise measure.MeasureError("the fine step must be positive")
+    verdict = phase_verdict(residue, tdc_step, csel, fsel, frequency, target)
+    gain_error = fine_gain_error(verdict["errors"], np.asarray(fsel, dtype=float) * fine_step)
+    verdict["checks"]["fine_gain"] = bool(np.isfinite(gain_error) and abs(gain_error) <= FINE_GAIN_TOL)
+    verdict["passed"] = all(verdict["checks"].values())
+    verdict["fine_gain_error"] = gain_error
+    verdict["fsel_codes"] = len(set(int(code) for code in fsel))
+    return verdict
 
 
 # ----------------------------------------------------------------------------
