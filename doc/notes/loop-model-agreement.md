@@ -31,3 +31,15 @@ The loop bench with these changes (`signoff sim signoff/ustix.toml loop --corner
 ## 4. What remains
 
 The slow corner misses the row's 20% by 1.2 points. Its twin takes the pass's swept TDC thresholds (43.8 ps a step) where the closed-loop fit gives 40.0 ps, and in the transistors 0.87 of a FINE step's effect reaches the next FB edge, against 0.66 in the twin. The pass's TDC sweep steps the skew by 15 ps and reads crossings on 50 ps time steps, which carries several picoseconds of error a threshold (note on the loop's fast-corner offset, section 3); a finer sweep is the next attempt. `model_agreement` stays on the pending list with 21.2% at slow as its best figure.
+
+## 5. Attempts and what is left at fast
+
+Three changes have now been tried against the row, each run at the three corners (`signoff sim signoff/ustix.toml loop --corner typical,slow,fast`, schematic), with the results below.
+
+| Attempt | Commit | Typical | Slow | Fast |
+|---|---|---|---|---|
+| Twin started four edges early, anchor at the preset, next-cycle FINE gain (section 3) | f052428 | 4.2% | 21.2% | 9.1% |
+| Run in lock started at the FINE that the DCO's rate at the preset asks for | a1be12f | 6.1% | 14.7% | 25.4% |
+| TDC middle thresholds on a 4 ps ramp, the probe folded into the pass's top-level run with the logic, residue verdict, run at 0.3 + 3·2^-12 | 7a1867f (and the CI run of ddbc53e) | 12.3% | 11.6% | 24.5% |
+
+The pass's TDC step now matches the one fitted to the transistor run within 0.8 ps at every corner (26.3 against 26.2 ps at fast), so the TDC no longer explains the gap. At fast the fit gives the transistors a loop gain of 1.15 and a share of 1.11 of a FINE step's effect in its own cycle, so the next cycle gives part of it back, while the model carries 0.92 and 0.72 from the pass's top-level run, which steps FINE through seven codes 16 apart. The DCO bench's step response at fast shows a transient kick of 13 times the static step on a one-code FINE change (`fine_kick_pct` 1328.7 at fast, 901.7 at typical and 204.0 at slow, CI run of ddbc53e), which points at the kick of the small code changes of the closed loop as the part that the model's two-part gain does not carry. That reading has not been tested. The next attempt is to measure the same-cycle and next-cycle gains in the pass with steps of a few codes, as the loop makes them, and `model_agreement` stays on the pending list with 24.5% at fast as its best figure.
