@@ -117,7 +117,7 @@ The noise bench (`signoff sim benches/model.toml noise --corner typical`, commit
 
 ### 3.4 CI time
 
-The whole `.ci/run` on a clean clone of commit ddbc53e with an empty HOME took 2,111 s (35.2 minutes) on 8 cores: 432 unit tests in 32 s, then the sign-off run, whose rows took 1,647 s and whose three planted faults (TDC taps swapped, LMS sign, fine MSB load at half size) took 401 s and were all caught. It ended `SIGNOFF OPEN` with 24 of 37 rows met and every failing row on the pending list. CI prints each bench's worst corner against its budget in CPU minutes. The loop bench took 30.4 CPU minutes at fast against 25, the DTC bench 6.7 minutes against 5 and the divider bench 4.0 against 4, and every other bench was within its budget (note on CI time).
+The whole `.ci/run` on a clean clone of commit ddbc53e with an empty HOME took 2,111 s (35.2 minutes) on 8 cores: 432 unit tests in 32 s, then the sign-off run, whose rows took 1,647 s and whose three planted faults (TDC taps swapped, LMS sign, fine MSB load at half size) took 401 s and were all caught. It ended `SIGNOFF OPEN` with 24 of 37 rows met and every failing row on the pending list. CI prints each bench's worst corner against its budget in CPU minutes. The loop bench took 30.4 CPU minutes at fast against 25, the DTC bench 6.7 minutes against 5 and the divider bench 4.0 against 4, and every other bench was within its budget (note on CI time). A second whole run on a clean clone of commit d7ccf3e, whose benches are those of ddbc53e, took 2,107 s and 186 CPU minutes in all and gave every row's figure again to the last digit. In that run the loop bench took 30.5 CPU minutes at fast, the DTC bench 7.0 minutes, the divider bench 3.9 and the spur bench's longest run 4.1 against 4, and these bench times stand on the pending list.
 
 ## 4. What is not met
 

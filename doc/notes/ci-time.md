@@ -40,4 +40,4 @@ The whole `.ci/run` on a clean clone of commit ddbc53e with an empty HOME took 2
 | `sync`, `bias`, `outbuf` | 0.4 (fast) | 3 | wall span |
 | `logic` | 0.3 | 5 | wall span |
 
-The loop, DTC and divider benches are over their budgets and stand on the pending list with these figures. On a less loaded machine the loop bench took 23.6, 18.6 and 26.7 CPU minutes (commit 7a1867f), so about a tenth of its fast corner in CI is the load of eight workers on the machine's cores.
+A second whole run on a clean clone of commit d7ccf3e, whose benches are those of ddbc53e, took 2,107 s and 186 CPU minutes in all (user and system time of the run's children) and gave every row's figure again to the last digit. Its worst corners differ by up to 0.7 minutes: the loop bench 30.5, the DTC bench 7.0, the divider bench 3.9 and the spur bench's longest run 4.1 (mismatch sample 4). The loop and DTC benches are over their budgets and the divider and spur benches sit at theirs, and all four stand on the pending list with these figures. On a less loaded machine the loop bench took 23.6, 18.6 and 26.7 CPU minutes (commit 7a1867f), so about a tenth of its fast corner in CI is the load of eight workers on the machine's cores.
