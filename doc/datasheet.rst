@@ -487,8 +487,9 @@ and held out of the row. Under the five typical mismatch samples the worst
 spur is -38.8 and -44.2 dBc in samples 3 and 4 and -29.3 dBc in sample 5,
 whose DCO phase spacing error is 20.4 ps, while the band sets of samples 1
 and 2 top out at 690.2 and 718.5 MHz and reach none and two of the seven
-channels. With the planted half-size MSB load the worst spur is -22.8,
--22.2 and -23.8 dBc, and sign-off catches the fault.
+channels. With the planted half-size MSB load the worst spur lies between
+-23.8 and -22.2 dBc over the three corners (fault run of the same CI run),
+and sign-off catches the fault.
 
 8. Known limits
 ===============
@@ -528,4 +529,4 @@ Other parts
    DTC's coarse paths 2, 6 and 10 fire late at 800 and 880 MHz. The TDC
    flops remember their last decision by 10 to 20 ps. The loop, DTC and
    divider benches take 30.4, 6.7 and 4.0 minutes at their worst corners in
-   CI against budgets of 25, 5 and 4.
+   the CI run of ddbc53e against budgets of 25, 5 and 4.

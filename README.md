@@ -111,7 +111,7 @@ The model bench makes its own short transistor pass. The CI run gave the figures
 
 The temperature-drift run still loses lock because the DCO drifts with temperature, and its assertions fail where G moves away from its ideal during the drift.
 
-The spur bench runs in CI with its own pass over the DCO's phase spacing and the DTC's bit weights and INL. Its offsets come from the 20-bit word actually written, and a record too short to reach an offset fails. Its channels are 2^-10, 1 - 2^-10, 0.5 + 2^-10, 0.3, 0.15, 0.6 + 2^-10 and 0.85. The worst spur is -52.5, -46.7 and -52.6 dBc at typical, slow and fast (row `spur` met, model fitted to the schematic). The channel 0.6 itself, written as 629146·2^-20, puts its fifth harmonic at 190.7 Hz, which the 110 us record cannot resolve, so it is run and printed at the offsets it reaches (-73.9, -75.6 and -71.1 dBc) but held out of the row as a listed miss. Under the five typical mismatch samples the worst spur is -38.8 and -44.2 dBc in samples 3 and 4 and -29.3 dBc in sample 5, whose odd phases sit about 19 ps late, and samples 1 and 2 reach none and two of the seven channels because their band sets top out at 690.2 and 718.5 MHz (row `spur_mismatch` missed, note on the spur under mismatch). The planted fault on the fine stage's MSB load gives -22.8, -22.2 and -23.8 dBc, and sign-off catches it.
+The spur bench runs in CI with its own pass over the DCO's phase spacing and the DTC's bit weights and INL. Its offsets come from the 20-bit word actually written, and a record too short to reach an offset fails. Its channels are 2^-10, 1 - 2^-10, 0.5 + 2^-10, 0.3, 0.15, 0.6 + 2^-10 and 0.85. The worst spur is -52.5, -46.7 and -52.6 dBc at typical, slow and fast (row `spur` met, model fitted to the schematic). The channel 0.6 itself, written as 629146·2^-20, puts its fifth harmonic at 190.7 Hz, which the 110 us record cannot resolve, so it is run and printed at the offsets it reaches (-73.9, -75.6 and -71.1 dBc) but held out of the row as a listed miss. Under the five typical mismatch samples the worst spur is -38.8 and -44.2 dBc in samples 3 and 4 and -29.3 dBc in sample 5, whose odd phases sit about 19 ps late, and samples 1 and 2 reach none and two of the seven channels because their band sets top out at 690.2 and 718.5 MHz (row `spur_mismatch` missed, note on the spur under mismatch). With the planted fault on the fine stage's MSB load the worst spur lies between -23.8 and -22.2 dBc over the three corners, so sign-off catches it (fault run of the same CI run, model).
 
 The noise bench (`signoff sim benches/model.toml noise --corner typical`, commit 9ac2697, ISF and `.noise`) gives -91.3 dBc/Hz at 1 MHz at 599.9 MHz with the DCO's bias filters (ring's own devices -101.2 dBc/Hz, bias and mirrors -91.8 dBc/Hz) and a jitter budget of 7.9 ps, of which the DCO gives 6.9 ps (`model/noise_results.md`, `doc/plots/phase_noise.png`).
 
