@@ -6,6 +6,7 @@ module calibration (
     input  logic               CKFB,
     input  logic               RESETB,
     input  logic               start,
+    input  logic               restart,
     input  logic [1:0]         task_code,
     input  logic               window,
     input  logic [23:0]        fcw,
@@ -374,6 +375,14 @@ module calibration (
         end
 
       endcase
+
+      // A restart drops the task in hand and returns to Idle
+      if (restart) begin
+        step      <= Idle;
+        done      <= 1'b0;
+        offset    <= OffsetNone;
+        coarse_on <= 1'b0;
+      end
     end
   end
 

@@ -31,13 +31,17 @@ module handshake #(
   assign busy = request ^ acknowledge_sync;
 
   always_ff @(posedge source_clock or negedge source_resetb) begin
-    if (!source_resetb) begin
+    if (!source_resetb)
       request <= 1'b0;
-      held    <= '0;
-    end else if (send && !busy) begin
+    else if (send && !busy)
       request <= ~request;
-      held    <= source_data;
-    end
+  end
+
+  // held has no reset. A reset of the source alone can then only hand the
+  // destination a word that was sent before, never a cleared one.
+  always_ff @(posedge source_clock) begin
+    if (send && !busy)
+      held <= source_data;
   end
 
   sync2 u_acknowledge (

@@ -10,6 +10,7 @@ module lock_detect (
     input  logic               saturated,
     input  logic               monitor_error,
     input  logic               reference_lost,
+    input  logic               expired,
     output logic               LOCK,
     output logic               LOL
 );
@@ -57,7 +58,8 @@ module lock_detect (
       history <= {history[14:0], saturated};
   end
 
-  assign loss = reference_lost || (LOCK && (monitor_error || saturations >= LossCount));
+  assign loss = reference_lost || expired
+             || (LOCK && (monitor_error || saturations >= LossCount));
 
   // ------------------------------------------------------------------
   // Flags

@@ -23,6 +23,7 @@ module monitor (
   logic               boundary;
   logic               partial;
   logic [15:0]        sum;
+  logic [16:0]        sum_next;
   logic [16:0]        deviation;
   logic signed [23:0] mean_state;
   logic [25:0]        square_state;
@@ -34,7 +35,7 @@ module monitor (
 
   // The window flag toggles every 4,096 CKR cycles, and expected is FCW
   // times 4,096. A restart throws away the window in progress, so the
-  // next count starts at a boundary.
+  // next count starts at a boundary. The sum saturates rather than wraps.
   always_ff @(posedge CKFB or negedge RESETB) begin
     if (!RESETB)
       window_last <= 1'b0;
@@ -43,6 +44,7 @@ module monitor (
   end
 
   assign boundary  = (window != window_last);
+  assign sum_next  = {1'b0, sum} + {13'd0, modulus};
   assign deviation = (sum > expected) ? {1'b0, sum - expected} : {1'b0, expected - sum};
 
   always_ff @(posedge CKFB or negedge RESETB) begin
@@ -69,7 +71,7 @@ module monitor (
         partial <= 1'b0;
         sum     <= {12'd0, modulus};
       end else begin
-        sum <= sum + {12'd0, modulus};
+        sum <= sum_next[16] ? 16'hFFFF : sum_next[15:0];
       end
     end
   end

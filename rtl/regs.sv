@@ -151,8 +151,9 @@ module regs (
   // Sticky flags
   // ------------------------------------------------------------------
 
-  // A one written to a flag's bit of STATUS clears it, unless its cause
-  // is still present at the same edge
+  // The causes come once for each status snapshot that carries them. A one
+  // written to a flag's bit of STATUS clears it, unless a snapshot with its
+  // cause arrives at the same edge.
   always_ff @(posedge HCLK or negedge HRESETB) begin
     if (!HRESETB) begin
       reference_loss      <= 1'b0;

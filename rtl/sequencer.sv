@@ -17,6 +17,7 @@ module sequencer (
     input  logic               lock,
     input  logic               lol,
     input  logic               word_change,
+    input  logic               word_written,
     input  logic signed [24:0] word_step,
     input  logic               calibration_done,
     input  logic               calibration_failed,
@@ -31,11 +32,13 @@ module sequencer (
     output logic               filter_load,
     output logic [21:0]        load_value,
     output logic               calibration_start,
+    output logic               calibration_abort,
     output logic [1:0]         calibration_task,
     output logic               calibrated,
     output logic               lms_enable,
     output logic               lms_load,
     output logic               lock_enable,
+    output logic               lock_expired,
     output logic               monitor_restart,
     output logic               sync,
     output logic               failed
@@ -53,6 +56,8 @@ module sequencer (
   localparam logic [3:0] StateLocked    = 4'd9;
   localparam logic [3:0] StateHold      = 4'd10;
   localparam logic [3:0] StateRetune    = 4'd11;
+  localparam logic [3:0] StateRestart   = 4'd12;
+  localparam logic [3:0] StateShift     = 4'd13;
 
   localparam logic [1:0] TaskSearch  = 2'd0;
   localparam logic [1:0] TaskGain    = 2'd1;
@@ -68,11 +73,25 @@ module sequencer (
   localparam logic [9:0]  FineFloor  = 10'd51;    // 5%
   localparam logic [9:0]  FineCeil   = 10'd972;   // 95%
   localparam logic [21:0] MidScale   = {10'd512, 12'd0};
+  localparam logic [9:0]  LockLimit  = 10'd1023;
+
+  // Band step in FINE codes of the typical corner's band set (slow 490,
+  // fast 316). The band check after the pull-in takes up the difference.
+  localparam logic signed [13:0] BandStep = 14'sd355;
+  localparam logic signed [13:0] TargetLow  = 14'sd307;
+  localparam logic signed [13:0] TargetHigh = 14'sd716;
+  localparam logic signed [13:0] TargetTop  = 14'sd1023;
+  localparam logic signed [25:0] TargetMax  = 26'sh1FFFFFF;
+  localparam logic signed [25:0] TargetMin  = -26'sh2000000;
 
   logic [6:0]         bias_count;
   logic [11:0]        run_length;
   logic [11:0]        pull_length;
   logic               stepped;
+  logic               retuning;
+  logic               shifted;
+  logic               calibrating;
+  logic [9:0]         lock_wait;
   logic               pending;
   logic               gain_pending;
   logic [9:0]         fine;
@@ -81,7 +100,9 @@ module sequencer (
   logic               product_ready;
   logic signed [35:0] retuned;
   logic [21:0]        retuned_clamped;
-  logic [9:0]         retuned_fine;
+  logic signed [25:0] target;
+  logic signed [13:0] target_fine;
+  logic [9:0]         target_clamped;
   logic               lock_last;
   logic [4:0]         loss_length;
   logic               load_pulse;
@@ -106,23 +127,30 @@ module sequencer (
       .product      (preload)
   );
 
-  assign product_ready   = !word_change && !product_busy;
-  assign retuned         = $signed({14'd0, integral}) + 36'(preload >>> 4);
+  assign product_ready  = !word_change && !product_busy;
+  assign retuned        = $signed({14'd0, integral}) + 36'(preload >>> 4);
   assign retuned_clamped = (retuned < 0)                           ? 22'd0
                          : (retuned > $signed({14'd0, 22'h3FFFFF})) ? 22'h3FFFFF
                          :                                            retuned[21:0];
-  assign retuned_fine    = retuned_clamped[21:12];
+  assign target_fine    = target[25:12];
+  assign target_clamped = (target_fine < 0)         ? 10'd0
+                        : (target_fine > TargetTop) ? 10'd1023
+                        :                             target_fine[9:0];
 
   // ------------------------------------------------------------------
   // Controls by state
   // ------------------------------------------------------------------
 
-  assign divide_by_ten = (state == StateBiasWait) || (state == StateSearch);
+  assign divide_by_ten = (state == StateBiasWait) || (state == StateSearch)
+                      || (state == StateRestart);
   assign filter_enable = !divide_by_ten && (state != StateReset);
   assign filter_hold   = (state == StateHold);
   assign lock_enable   = (state == StateLocking) || (state == StateLocked);
   assign lms_enable    = lms_on && lock_enable;
   assign lms_load      = (state == StateReset) || !lms_on;
+  assign calibrating   = !retuning && (state == StateSearch || state == StatePullIn
+                                       || state == StateBandCheck || state == StateGain
+                                       || state == StateTdc || state == StateRescale);
 
   // While in reset the filter holds the preset FINE
   assign filter_load = (state == StateReset) || load_pulse;
@@ -139,12 +167,18 @@ module sequencer (
       load_pulse        <= 1'b0;
       load_register     <= MidScale;
       calibration_start <= 1'b0;
+      calibration_abort <= 1'b0;
       calibration_task  <= TaskSearch;
       calibrated        <= 1'b0;
       bias_count        <= '0;
       run_length        <= '0;
       pull_length       <= '0;
       stepped           <= 1'b0;
+      retuning          <= 1'b0;
+      shifted           <= 1'b0;
+      target            <= '0;
+      lock_wait         <= '0;
+      lock_expired      <= 1'b0;
       pending           <= 1'b0;
       gain_pending      <= 1'b0;
       failed            <= 1'b0;
@@ -155,18 +189,28 @@ module sequencer (
     end else begin
       load_pulse        <= 1'b0;
       calibration_start <= 1'b0;
+      calibration_abort <= 1'b0;
+      lock_expired      <= 1'b0;
       sync              <= 1'b0;
       lock_last         <= lock;
-      monitor_restart   <= word_change || (lock && !lock_last);
+      monitor_restart   <= word_change || (lock && !lock_last) || reference_lost;
 
       // A lost reference also saturates the TDC, so LOL restarts the
-      // search only once it has stood for LossRun edges without one
-      if (!lol || reference_lost)
+      // search only once it has stood for LossRun locked edges without one.
+      // The run starts afresh at every entry to the locked state.
+      if (!lol || reference_lost || state != StateLocked)
         loss_length <= '0;
       else if (loss_length != LossRun)
         loss_length <= loss_length + 5'd1;
+
+      if (state != StateLocking)
+        lock_wait <= '0;
+      else if (lock_wait != LockLimit)
+        lock_wait <= lock_wait + 10'd1;
+
       if (word_change && (state == StateLocking || state == StateLocked
-                          || state == StateHold || state == StateRetune))
+                          || state == StateHold || state == StateRetune
+                          || state == StateShift || retuning))
         pending <= 1'b1;
       if (word_change && state == StateGain)
         gain_pending <= 1'b1;
@@ -201,6 +245,7 @@ module sequencer (
           if (calibration_done) begin
             sync        <= 1'b1;
             stepped     <= 1'b0;
+            retuning    <= 1'b0;
             run_length  <= '0;
             pull_length <= '0;
             state       <= StatePullIn;
@@ -215,26 +260,30 @@ module sequencer (
             state <= StateBandCheck;
         end
 
-        // The settled FINE picks the band, with one step towards mid-scale
+        // The settled FINE picks the band, with one step towards mid-scale.
+        // After a retune the loop goes on to lock with the gains it has.
         StateBandCheck: begin
           run_length  <= '0;
           pull_length <= '0;
-          if (fine >= FineLow && fine <= FineHigh) begin
+          if (!stepped && fine > FineHigh && band != 4'd15) begin
+            band          <= band + 4'd1;
+            stepped       <= 1'b1;
+            load_pulse    <= 1'b1;
+            load_register <= MidScale;
+            state         <= StatePullIn;
+          end else if (!stepped && fine < FineLow && band != 4'd0) begin
+            band          <= band - 4'd1;
+            stepped       <= 1'b1;
+            load_pulse    <= 1'b1;
+            load_register <= MidScale;
+            state         <= StatePullIn;
+          end else if (retuning) begin
+            retuning <= 1'b0;
+            state    <= StateLocking;
+          end else if (fine >= FineLow && fine <= FineHigh) begin
             calibration_start <= 1'b1;
             calibration_task  <= TaskGain;
             state             <= StateGain;
-          end else if (!stepped && fine > FineHigh && band != 4'd15) begin
-            band        <= band + 4'd1;
-            stepped     <= 1'b1;
-            load_pulse <= 1'b1;
-            load_register <= MidScale;
-            state       <= StatePullIn;
-          end else if (!stepped && fine < FineLow && band != 4'd0) begin
-            band        <= band - 4'd1;
-            stepped     <= 1'b1;
-            load_pulse <= 1'b1;
-            load_register <= MidScale;
-            state       <= StatePullIn;
           end else if (fine >= FineFloor && fine <= FineCeil) begin
             calibration_start <= 1'b1;
             calibration_task  <= TaskGain;
@@ -284,15 +333,20 @@ module sequencer (
           state <= StateLocking;
         end
 
+        // A loss of lock, or no lock within LockLimit edges, restarts the
+        // band search. The timeout also raises LOL.
         StateLocking, StateLocked: begin
           if (reference_lost) begin
             state <= StateHold;
           end else if (pending || word_change) begin
             state <= StateRetune;
-          end else if (state == StateLocked && loss_length == LossRun) begin
+          end else if ((state == StateLocked && loss_length == LossRun)
+                       || (state == StateLocking && lock_wait == LockLimit)) begin
+            lock_expired      <= (state == StateLocking);
             load_pulse        <= 1'b1;
             load_register     <= MidScale;
             calibrated        <= 1'b0;
+            failed            <= 1'b0;
             calibration_start <= 1'b1;
             calibration_task  <= TaskSearch;
             state             <= StateSearch;
@@ -305,26 +359,67 @@ module sequencer (
         StateHold: if (!reference_lost)
           state <= StateLocking;
 
-        // The preloaded integral must leave FINE inside 30 to 70% of its
-        // range, otherwise the band steps towards mid-scale
+        // The preloaded integral is taken as a FINE target, saturated well
+        // beyond the range, and the band then steps one band an edge until
+        // the target lies inside 30 to 70%
         StateRetune: if (product_ready) begin
-          pending    <= 1'b0;
-          load_pulse <= 1'b1;
-          state      <= StateLocking;
-          if (retuned_fine > FineHigh && band != 4'd15) begin
-            band          <= band + 4'd1;
-            load_register <= MidScale;
-          end else if (retuned_fine < FineLow && band != 4'd0) begin
-            band          <= band - 4'd1;
-            load_register <= MidScale;
+          pending <= 1'b0;
+          shifted <= 1'b0;
+          state   <= StateShift;
+          if (retuned > 36'(TargetMax))
+            target <= TargetMax;
+          else if (retuned < 36'(TargetMin))
+            target <= TargetMin;
+          else
+            target <= retuned[25:0];
+        end
+
+        // A band move is checked on the settled FINE, as at start-up
+        StateShift: begin
+          if (target_fine > TargetHigh && band != 4'd15) begin
+            band    <= band + 4'd1;
+            target  <= target - {BandStep, 12'd0};
+            shifted <= 1'b1;
+          end else if (target_fine < TargetLow && band != 4'd0) begin
+            band    <= band - 4'd1;
+            target  <= target + {BandStep, 12'd0};
+            shifted <= 1'b1;
           end else begin
-            load_register <= retuned_clamped;
+            load_pulse    <= 1'b1;
+            load_register <= {target_clamped, target[11:0]};
+            if (shifted) begin
+              retuning    <= 1'b1;
+              stepped     <= 1'b0;
+              run_length  <= '0;
+              pull_length <= '0;
+              state       <= StatePullIn;
+            end else begin
+              state <= StateLocking;
+            end
           end
+        end
+
+        // A word written during calibration aborts the task in hand and
+        // starts again from the band search on the new word
+        StateRestart: begin
+          load_pulse        <= 1'b1;
+          load_register     <= MidScale;
+          calibration_start <= 1'b1;
+          calibration_task  <= TaskSearch;
+          state             <= StateSearch;
         end
 
         default: state <= StateReset;
 
       endcase
+
+      if (word_written && calibrating) begin
+        calibration_abort <= 1'b1;
+        calibration_start <= 1'b0;
+        gain_pending      <= 1'b0;
+        load_pulse        <= 1'b0;
+        state             <= StateRestart;
+      end
 
       if (!track)
         state <= StateReset;

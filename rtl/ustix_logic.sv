@@ -47,24 +47,21 @@ module ustix_logic (
   localparam logic [24:0] Eighth       = 25'h020000;
   localparam logic [23:0] UpwardBelow  = 24'h610000;
 
+  // The close bit and the band and FINE presets act only while the loop
+  // does not track, so they are read straight from the registers
   typedef struct packed {
     logic [23:0] fcw;
-    logic        close;
     logic        dither_enable;
     logic        lms_enable;
-    logic [3:0]  band;
-    logic [9:0]  fine;
     logic [9:0]  gain;
     logic [7:0]  kp;
     logic [7:0]  ki;
     logic [9:0]  tdc;
   } config_t;
 
+  // The sticky causes travel beside the status, not in it
   typedef struct packed {
     logic [3:0]  state;
-    logic        calibration_failed;
-    logic        lms_failed;
-    logic        reference_lost;
     logic        lol;
     logic        lock;
     logic [15:0] count;
@@ -87,17 +84,26 @@ module ustix_logic (
   config_t            host_config;
   config_t            config_held;
   config_t            loop_config;
+  logic               close_preset;
+  logic [3:0]         band_preset;
+  logic [9:0]         fine_preset;
   logic               host_changed;
   logic               config_pending;
   logic               config_busy;
   logic               config_capture;
+  logic               word_written;
   logic               word_change;
   logic signed [24:0] word_step;
 
   status_t            loop_status;
   status_t            status_held;
   status_t            host_status;
+  logic               status_busy;
   logic               status_capture;
+  logic [2:0]         causes;
+  logic [2:0]         causes_kept;
+  logic [2:0]         causes_held;
+  logic [2:0]         causes_sent;
 
   logic [1:0]         reference_phase;
   logic [12:0]        reference_count;
@@ -137,11 +143,13 @@ module ustix_logic (
   logic               filter_load;
   logic [21:0]        load_value;
   logic               calibration_start;
+  logic               calibration_abort;
   logic [1:0]         calibration_task;
   logic               calibrated;
   logic               lms_enable;
   logic               lms_load;
   logic               lock_enable;
+  logic               lock_expired;
   logic               monitor_restart;
   logic               sync;
   logic               sequence_failed;
@@ -190,11 +198,11 @@ module ustix_logic (
       .HWDATA             (HWDATA),
       .HRDATA             (HRDATA),
       .fcw                (host_config.fcw),
-      .close              (host_config.close),
+      .close              (close_preset),
       .dither_enable      (host_config.dither_enable),
       .lms_enable         (host_config.lms_enable),
-      .band_preset        (host_config.band),
-      .fine_preset        (host_config.fine),
+      .band_preset        (band_preset),
+      .fine_preset        (fine_preset),
       .gain_preset        (host_config.gain),
       .kp_preset          (host_config.kp),
       .ki_preset          (host_config.ki),
@@ -202,9 +210,9 @@ module ustix_logic (
       .changed            (host_changed),
       .lock               (host_status.lock),
       .lol                (host_status.lol),
-      .reference_lost     (host_status.reference_lost),
-      .lms_failed         (host_status.lms_failed),
-      .calibration_failed (host_status.calibration_failed),
+      .reference_lost     (causes_sent[0]),
+      .lms_failed         (causes_sent[1]),
+      .calibration_failed (causes_sent[2]),
       .state              (host_status.state),
       .monitor_count      (host_status.count),
       .monitor_windows    (host_status.windows),
@@ -225,10 +233,12 @@ module ustix_logic (
   // ------------------------------------------------------------------
 
   // A write during a transfer leaves the word pending, and the whole image
-  // is sent again once the transfer is acknowledged
+  // is sent again once the transfer is acknowledged. A reset of the port
+  // alone sends the registers' reset image, so the loop runs on what the
+  // host reads back.
   always_ff @(posedge HCLK or negedge HRESETB) begin
     if (!HRESETB)
-      config_pending <= 1'b0;
+      config_pending <= 1'b1;
     else if (host_changed)
       config_pending <= 1'b1;
     else if (!config_busy)
@@ -260,16 +270,34 @@ module ustix_logic (
       loop_config <= config_held;
   end
 
+  // A word from the host, apart from the moves of the gain measurement
+  always_ff @(posedge CKFB or negedge RESETB) begin
+    if (!RESETB)
+      word_written <= 1'b0;
+    else
+      word_written <= track && config_capture && (config_held.fcw != loop_config.fcw);
+  end
+
   // ------------------------------------------------------------------
   // Status to the host (CKFB to HCLK)
   // ------------------------------------------------------------------
 
+  // A cause is kept until a snapshot takes it, and the snapshot is held
+  // until the host side has taken it, so a short cause always reaches STATUS
+  assign causes = {sequence_failed, lms_failed, reference_lost};
+
+  always_ff @(posedge CKFB or negedge RESETB) begin
+    if (!RESETB)
+      causes_kept <= '0;
+    else if (status_busy)
+      causes_kept <= causes_kept | causes;
+    else
+      causes_kept <= '0;
+  end
+
   // Concatenated in the field order of status_t
   assign loop_status = {
       state,
-      sequence_failed,
-      lms_failed,
-      reference_lost,
       lol,
       lock,
       monitor_count,
@@ -286,21 +314,19 @@ module ustix_logic (
       FINE
   };
 
-  // The status is sent at every chance, so its busy flag is not needed
-  /* verilator lint_off PINCONNECTEMPTY */
-  handshake #(.Width(StatusWidth)) u_status (
+  // The status is sent at every chance
+  handshake #(.Width(StatusWidth + 3)) u_status (
       .source_clock       (CKFB),
       .source_resetb      (RESETB),
       .send               (1'b1),
-      .source_data        (loop_status),
-      .busy               (),
-      .held               (status_held),
+      .source_data        ({causes_kept | causes, loop_status}),
+      .busy               (status_busy),
+      .held               ({causes_held, status_held}),
       .destination_clock  (HCLK),
       .destination_resetb (HRESETB),
       .destination_enable (1'b1),
       .capture            (status_capture)
   );
-  /* verilator lint_on PINCONNECTEMPTY */
 
   always_ff @(posedge HCLK or negedge HRESETB) begin
     if (!HRESETB)
@@ -308,6 +334,9 @@ module ustix_logic (
     else if (status_capture)
       host_status <= status_held;
   end
+
+  // The sticky flags of STATUS are set once for each snapshot taken
+  assign causes_sent = status_capture ? causes_held : 3'd0;
 
   // ------------------------------------------------------------------
   // Reference counts (CKR to CKFB)
@@ -382,10 +411,10 @@ module ustix_logic (
       .CKFB               (CKFB),
       .RESETB             (RESETB),
       .track              (start[2]),
-      .close              (loop_config.close),
+      .close              (close_preset),
       .lms_on             (loop_config.lms_enable),
-      .band_preset        (loop_config.band),
-      .fine_preset        (loop_config.fine),
+      .band_preset        (band_preset),
+      .fine_preset        (fine_preset),
       .integral           (integral),
       .saturated          (saturated),
       .slipped            (slipped),
@@ -393,6 +422,7 @@ module ustix_logic (
       .lock               (lock),
       .lol                (lol),
       .word_change        (word_change),
+      .word_written       (word_written),
       .word_step          (word_step),
       .calibration_done   (calibration_done),
       .calibration_failed (calibration_failed),
@@ -407,11 +437,13 @@ module ustix_logic (
       .filter_load        (filter_load),
       .load_value         (load_value),
       .calibration_start  (calibration_start),
+      .calibration_abort  (calibration_abort),
       .calibration_task   (calibration_task),
       .calibrated         (calibrated),
       .lms_enable         (lms_enable),
       .lms_load           (lms_load),
       .lock_enable        (lock_enable),
+      .lock_expired       (lock_expired),
       .monitor_restart    (monitor_restart),
       .sync               (sync),
       .failed             (sequence_failed)
@@ -421,6 +453,7 @@ module ustix_logic (
       .CKFB          (CKFB),
       .RESETB        (RESETB),
       .start         (calibration_start),
+      .restart       (calibration_abort),
       .task_code     (calibration_task),
       .window        (window_short),
       .fcw           (loop_config.fcw),
@@ -590,6 +623,7 @@ module ustix_logic (
       .saturated      (saturated),
       .monitor_error  (monitor_error),
       .reference_lost (reference_lost && track),
+      .expired        (lock_expired),
       .LOCK           (lock),
       .LOL            (lol)
   );
@@ -632,8 +666,8 @@ module ustix_logic (
   assign M    = run ? modulus_q : ResetModulus;
   assign CSEL = run ? csel : ResetCoarse;
   assign FSEL = run ? fsel : ResetFine;
-  assign FINE = run ? fine : host_config.fine;
-  assign BAND = run ? band : host_config.band;
+  assign FINE = run ? fine : fine_preset;
+  assign BAND = run ? band : band_preset;
   assign SYNC = run && sync;
   assign LOCK = lock;
   assign LOL  = lol;
