@@ -51,7 +51,27 @@ CASES = {
     "word_temp":    dict(corner="typical", fcw=7.3,  start="closure", stop_us=70, word=7.38,
                          ramp=[(8.0, 27.0), (60.0, 42.0)]),
     "fast_retune":  dict(corner="fast",    fcw=7.0,  start="closure", stop_us=30, word=7.1),
+    "word_span":    dict(corner="typical", fcw=6.0,  start="closure", stop_us=50, word=8.0),
+    "lock_timeout": dict(corner="typical", fcw=7.3,  start="closure", stop_us=45, dco_scale=1.15),
+    "hreset_odd":   dict(corner="typical", fcw=7.35, start="closure", stop_us=20, parity=1),
+    "hreset_even":  dict(corner="typical", fcw=7.35, start="closure", stop_us=20, parity=0),
+    "cold_7p4":     dict(corner="typical", fcw=7.4,  start="cold",    stop_us=45),
+    "cold_7p9":     dict(corner="typical", fcw=7.9,  start="cold",    stop_us=45),
+    "loss_60ns":    dict(corner="typical", fcw=7.3,  start="closure", stop_us=40, host_period_ns=20.0,
+                         reference_stop={"time_us": 5.0, "duration_us": 0.06}),
+    "loss_300ns":   dict(corner="typical", fcw=7.3,  start="closure", stop_us=150, host_period_ns=1000.0,
+                         reference_stop={"time_us": 25.0, "duration_us": 0.3}),
+    "window_stop":  dict(corner="typical", fcw=7.3,  start="closure", stop_us=250,
+                         window_stop={"lead_us": 1.0, "duration_us": 60.0}),
 }
+
+# A word written in each calibration state, against a cold start at that word
+STATES = {"search": 2, "pullin": 3, "check": 4, "gain": 5, "tdc": 6, "rescale": 7}
+for _state, _word in [("search", 7.4), ("pullin", 7.4), ("check", 7.4), ("gain", 7.4),
+                      ("tdc", 7.9), ("rescale", 7.9)]:
+    CASES[f"cal_{_state}"] = dict(corner="typical", fcw=7.3, start="cold", stop_us=70, word=_word,
+                                  write_state=STATES[_state],
+                                  reference=f"cold_{str(_word).replace('.', 'p')}")
 
 
 def band_targets(params, count=3):
@@ -105,6 +125,12 @@ def case_arguments(name, folder):
         args["gain"] = case["gain"]
     if "word" in case:
         args["word_next"] = model_run.fcw_word(case["word"])
+    for key in ("host_period_ns", "parity", "write_state"):
+        if key in case:
+            args[key] = case[key]
+    if "window_stop" in case:
+        args["window_lead_ns"] = case["window_stop"]["lead_us"] * 1e3
+        args["window_stop_ns"] = case["window_stop"]["duration_us"] * 1e3
     ramp = case.get("ramp", [])
     args["ramp_count"] = len(ramp)
     for index, (time_us, celsius) in enumerate(ramp):
@@ -124,13 +150,46 @@ def parse_checks(name, output, returncode):
     return [(verdict, text.strip()) for verdict, text in checks]
 
 
-def run_case(image, name, folder):
+def parse_calibration(name, output):
+    """KP, KI, CAL_SPAN and CAL_STEP that a cold start printed."""
+    found = re.findall(r"^calibrated kp=(\d+) ki=(\d+) span=(\d+) step=(\d+)$", output, re.MULTILINE)
+    if len(found) != 1:
+        raise RuntimeError(f"case {name} printed {len(found)} calibration lines, not 1")
+    values = dict(zip(("kp_cold", "ki_cold", "span_cold", "step_cold"), map(int, found[0])))
+    if 0 in values.values():
+        raise RuntimeError(f"case {name} printed a zero calibration: {values}")
+    return values
+
+
+def simulate(image, name, folder, extra=None):
     folder.mkdir(parents=True, exist_ok=True)
     args = case_arguments(name, folder)
+    args.update(extra or {})
     command = ["vvp", "-n", str(image)] + [model_run.plusarg(key, value) for key, value in args.items()]
     result = subprocess.run(command, capture_output=True, text=True, cwd=folder)
     (folder / "run.log").write_text(result.stdout + result.stderr)
-    return parse_checks(name, result.stdout + result.stderr, result.returncode)
+    return result.stdout + result.stderr, result.returncode
+
+
+def run_case(image, name, folder, references=None):
+    """Checks of one case. A case with a reference first takes the gains of
+    that cold start, run once into the references given."""
+    extra = {}
+    failed = []
+    reference = CASES[name].get("reference")
+    if reference:
+        references = {} if references is None else references
+        if reference not in references:
+            output, returncode = simulate(image, reference, folder.parent / reference)
+            if any(verdict == "FAIL" for verdict, _ in parse_checks(reference, output, returncode)):
+                failed = [("FAIL", f"{name}: the cold start {reference} fails its own checks")]
+            references[reference] = parse_calibration(reference, output)
+        extra = references[reference]
+    output, returncode = simulate(image, name, folder, extra)
+    checks = failed + parse_checks(name, output, returncode)
+    if references is not None and any(case.get("reference") == name for case in CASES.values()):
+        references[name] = parse_calibration(name, output)
+    return checks
 
 
 def reset_test(folder, rtl=None):
@@ -160,8 +219,9 @@ def main():
     unknowns, wrong = reset_test(work)
     image = compile_bench(work)
     misses = [f"reset: {wrong} preset outputs wrong"] if wrong else []
+    references = {}
     for name in names:
-        for verdict, text in run_case(image, name, work / name):
+        for verdict, text in run_case(image, name, work / name, references):
             print(f"  {verdict:4}  {text}")
             if verdict == "FAIL":
                 misses.append(text)

@@ -7,7 +7,6 @@
 module logic_bench;
 
   localparam real CkfbDelay  = 0.2;
-  localparam real HostPeriod = 20.0;
   localparam real ResetNs    = 50.0;
   localparam real LockLimit  = 25000.0;   // ns from RESETB's release
 
@@ -24,6 +23,7 @@ module logic_bench;
   localparam logic [4:0] Windows    = 5'h0A;
   localparam logic [4:0] GainLive   = 5'h0D;
   localparam logic [4:0] Coarse     = 5'h0E;
+  localparam logic [4:0] TdcLive    = 5'h0F;
   localparam logic [4:0] Span       = 5'h10;
   localparam logic [4:0] KpKiLive   = 5'h11;
   localparam logic [4:0] BandLive   = 5'h12;
@@ -31,6 +31,12 @@ module logic_bench;
   localparam logic [15:0] Close     = 16'h0001;
   localparam logic [15:0] DitherOn  = 16'h0002;
   localparam logic [15:0] LmsOn     = 16'h0004;
+
+  // Sequencer states
+  localparam logic [3:0] Search     = 4'd2;
+  localparam logic [3:0] PullIn     = 4'd3;
+  localparam logic [3:0] BandCheck  = 4'd4;
+  localparam logic [3:0] Locked     = 4'd9;
 
   // ------------------------------------------------------------------
   // Settings from the runner
@@ -52,11 +58,34 @@ module logic_bench;
   int    ramp_count;
   real   ramp_at[8];
   real   ramp_celsius[8];
+  real   host_period;
+  int    parity;
+  int    write_state;
+  int    kp_cold;
+  int    ki_cold;
+  int    span_cold;
+  int    step_cold;
+  real   window_lead;
+  real   window_stop;
 
   initial begin
-    ref_period = 10.0;
-    ramp_count = 0;
-    word_next  = 0;
+    ref_period  = 10.0;
+    host_period = 20.0;
+    ramp_count  = 0;
+    word_next   = 0;
+    parity      = 0;
+    write_state = -1;
+    window_lead = 0.0;
+    window_stop = 0.0;
+    void'($value$plusargs("host_period_ns=%f", host_period));
+    void'($value$plusargs("parity=%d", parity));
+    void'($value$plusargs("write_state=%d", write_state));
+    void'($value$plusargs("kp_cold=%d", kp_cold));
+    void'($value$plusargs("ki_cold=%d", ki_cold));
+    void'($value$plusargs("span_cold=%d", span_cold));
+    void'($value$plusargs("step_cold=%d", step_cold));
+    void'($value$plusargs("window_lead_ns=%f", window_lead));
+    void'($value$plusargs("window_stop_ns=%f", window_stop));
     void'($value$plusargs("case=%s", test_case));
     void'($value$plusargs("fcw=%d", fcw_word));
     void'($value$plusargs("band=%d", band_preset));
@@ -121,7 +150,21 @@ module logic_bench;
 
   assign #(CkfbDelay) ckfb = fb;
 
-  always #(HostPeriod / 2.0) hclk = ~hclk;
+  // The host clock can be held low once for a given time, which moves
+  // its phase against CKFB
+  real hclk_pause = 0.0;
+
+  initial begin
+    #0.00002;
+    forever begin
+      #(host_period / 2.0) hclk = 1'b1;
+      #(host_period / 2.0) hclk = 1'b0;
+      if (hclk_pause > 0.0) begin
+        #(hclk_pause);
+        hclk_pause = 0.0;
+      end
+    end
+  end
 
   reference_model u_ref (
       .rephase      (ref_start),
@@ -245,6 +288,20 @@ module logic_bench;
   always @(posedge lol)
     lol_rises++;
 
+  // Sequencer entries to the band search, calibration failures, and the
+  // state that each host word meets
+  int searches      = 0;
+  int cal_failures  = 0;
+  int written_state = -1;
+  int written_index = -1;
+
+  always @(dut.state)
+    if (dut.state == Search)
+      searches++;
+
+  always @(posedge dut.sequence_failed)
+    cal_failures++;
+
   // FB and CKFB edges are numbered alike, edge k of CKFB following FB k
   localparam int Depth = 4096;
 
@@ -264,6 +321,12 @@ module logic_bench;
     #0.5;
     fine_at[ckfb_index % Depth] = int'(fine);
   end
+
+  always @(posedge ckfb)
+    if (dut.word_written === 1'b1) begin
+      written_state = int'(dut.state);
+      written_index = ckfb_index;
+    end
 
   always @(posedge lock) begin
     lock_rises++;
@@ -331,7 +394,7 @@ module logic_bench;
 
   task automatic start(input logic [15:0] control);
     resetb = 1'b0;
-    #(HostPeriod);
+    #(host_period);
     hresetb = 1'b1;
     write_presets(control);
     #(ResetNs);
@@ -392,6 +455,7 @@ module logic_bench;
     check({label, ": no calibration failure"}, !status[5],
           $sformatf("STATUS %h, KP %0d, KI %0d, CAL_SPAN %0d, CAL_STEP %0d (presets KP %0d, KI %0d)",
                     status, gains[7:0], gains[15:8], span, coarse, kp_preset, ki_preset));
+    $display("calibrated kp=%0d ki=%0d span=%0d step=%0d", gains[7:0], gains[15:8], span, coarse);
     run_for(5000.0);
     check({label, ": LOCK holds"}, lock === 1'b1 && lol === 1'b0 && lock_rises == 1);
     check({label, ": M within 5 to 10"}, modulus_faults == 0 && csel_faults == 0);
@@ -459,6 +523,15 @@ module logic_bench;
     check("ref_loss: LOL clears", lol === 1'b0);
     read_settled(Status, value);
     check("ref_loss: REF_LOSS sticky", value[2], $sformatf("STATUS %h", value));
+    run_for(3000.0);
+    read_settled(Status, value);
+    check("ref_loss: one relock, no band search, still locked",
+          lock === 1'b1 && lock_rises == 2 && searches == 0 && value[11:8] == Locked,
+          $sformatf("LOCK rises %0d, searches %0d, STATUS %h", lock_rises, searches, value));
+    read_register(KpKiLive, value);
+    check("ref_loss: closure presets kept", value == {8'(ki_preset), 8'(kp_preset)},
+          $sformatf("KP %0d KI %0d, presets %0d and %0d", value[7:0], value[15:8], kp_preset,
+                    ki_preset));
   endtask
 
   task automatic reference_flag();
@@ -616,9 +689,259 @@ module logic_bench;
     check("word_temp: FINE off its rails", low > 30 && high < 993);
   endtask
 
+  task automatic relock_at(input string label, input int word, input real limit_ns);
+    bit          locked;
+    real         written;
+    logic [15:0] value;
+    write_word(word);
+    written = $realtime;
+    wait_unlock(2000.0);
+    wait_lock(limit_ns, locked);
+    read_settled(BandLive, value);
+    check({label, ": relocks, FINE within 20 to 80%"},
+          locked && value[13:4] >= 10'd205 && value[13:4] <= 10'd818,
+          $sformatf("%.2f us after the write, BAND %0d FINE %0d",
+                    ($realtime - written) * 1.0e-3, value[3:0], value[13:4]));
+    check({label, ": no LOL"}, lol_rises == 0 && lol === 1'b0);
+  endtask
+
+  task automatic word_span();
+    close_start(DitherOn | LmsOn, "word_span");
+    run_for(2000.0);
+    relock_at("word_span: 6.0 to 8.0", word_next, 20000.0);
+    run_for(2000.0);
+    relock_at("word_span: 8.0 to 6.0", fcw_word, 20000.0);
+  endtask
+
+  task automatic lock_timeout();
+    bit          locked;
+    real         give_up;
+    logic [15:0] value;
+    start(Close | DitherOn | LmsOn);
+    give_up = $realtime + 15000.0;
+    while (lol !== 1'b1 && $realtime < give_up)
+      #(ref_period);
+    check("lock_timeout: LOL from the locking state, no LOCK",
+          lol === 1'b1 && lock_rises == 0,
+          $sformatf("LOL %.2f us after release", ($realtime - release_time) * 1.0e-3));
+    #(5.0 * ref_period);
+    check("lock_timeout: band search restarted", searches == 1, $sformatf("searches %0d", searches));
+    wait_lock(LockLimit, locked);
+    read_settled(Status, value);
+    check("lock_timeout: locks after the search", locked && !value[5] && !value[1],
+          $sformatf("%.2f us after release, STATUS %h", ($realtime - release_time) * 1.0e-3, value));
+  endtask
+
+  task automatic port_reset();
+    string       label;
+    bit          locked;
+    logic [15:0] low;
+    logic [15:0] high;
+    logic [15:0] gains;
+    logic [15:0] gains_live;
+    logic [15:0] step;
+    logic [15:0] step_live;
+    logic [15:0] gain_value;
+    logic [15:0] control;
+    label = test_case;
+    close_start(DitherOn | LmsOn, label);
+    run_for(2000.0);
+    if (int'(dut.u_config.request) != parity) begin
+      write_register(Ctrl, DitherOn | LmsOn);
+      repeat (20) @(negedge hclk);
+    end
+    check({label, ": configuration toggle as set"}, int'(dut.u_config.request) == parity,
+          $sformatf("toggle %0d", dut.u_config.request));
+    hresetb = 1'b0;
+    #100.0;
+    hresetb = 1'b1;
+    wait_unlock(2000.0);
+    wait_lock(10000.0, locked);
+    run_for(1000.0);
+    read_register(FcwLo, low);
+    read_register(FcwHi, high);
+    read_register(KpKi, gains);
+    read_register(KpKiLive, gains_live);
+    read_register(Tdc, step);
+    read_register(TdcLive, step_live);
+    read_register(Gain, gain_value);
+    read_register(Ctrl, control);
+    check({label, ": loop runs on the image read back"},
+          dut.loop_config.fcw == {high[7:0], low} && gains_live == gains && step_live == step
+          && 16'(dut.loop_config.gain) == gain_value
+          && dut.loop_config.dither_enable == control[1] && dut.loop_config.lms_enable == control[2],
+          $sformatf("FCW %h%h loop %h, KP/KI %h loop %h, TDC %0d loop %0d, G %0d loop %0d",
+                    high[7:0], low, dut.loop_config.fcw, gains, gains_live, step, step_live,
+                    gain_value, dut.loop_config.gain));
+    check({label, ": relocks at the reset word, M within 5 to 10"},
+          locked && lock === 1'b1 && lol_rises == 0 && modulus_faults == 0 && csel_faults == 0,
+          $sformatf("LOCK %b, LOL rises %0d, M faults %0d", lock, lol_rises, modulus_faults));
+  endtask
+
+  // The write is aimed so that the sequencer sees the word in the state
+  // given. A band check lasts one edge, so the write is timed from the
+  // pull-in's run of codes, with the host clock held once to set its phase.
+  localparam int WriteLatency = 9;
+
+  int aim_index = -1;
+
+  task automatic write_in_state(input logic [3:0] target);
+    bit paused;
+    write_register(FcwLo, 16'(word_next));
+    if (target == BandCheck) begin
+      wait (dut.state == PullIn && dut.u_sequencer.run_length == 12'd40);
+      aim_index = ckfb_index + 64 - 40 + 2;
+      paused    = 1'b0;
+      forever begin
+        @(negedge hclk);
+        if (aim_index - ckfb_index <= WriteLatency)
+          break;
+        if (!paused && ((aim_index - ckfb_index - WriteLatency) % 2) != 0) begin
+          @(posedge hclk);
+          hclk_pause = ref_period;
+          paused     = 1'b1;
+        end
+      end
+      hwrite = 1'b1;
+      haddr  = FcwHi;
+      hwdata = 16'(word_next >> 16);
+      @(negedge hclk);
+      hwrite = 1'b0;
+    end else begin
+      wait (dut.state == target);
+      #(20.0 * ref_period);
+      write_register(FcwHi, 16'(word_next >> 16));
+    end
+  endtask
+
+  task automatic calibration_write();
+    string       label;
+    bit          locked;
+    int          rises;
+    int          searched;
+    logic [15:0] status;
+    logic [15:0] gains;
+    logic [15:0] span;
+    logic [15:0] coarse;
+    real         written;
+    label = test_case;
+    start(DitherOn | LmsOn);
+    write_in_state(4'(write_state));
+    written  = $realtime;
+    searched = searches;
+    wait_lock(LockLimit + 20000.0, locked);
+    check({label, ": word met the state"}, written_state == write_state,
+          $sformatf("state %0d at CKFB %0d, aimed at %0d (CKFB %0d)", written_state, written_index,
+                    write_state, aim_index));
+    check({label, ": calibration restarted, locks on the new word"},
+          locked && searches > 0 && dut.loop_config.fcw == 24'(word_next),
+          $sformatf("%.2f us after the write", ($realtime - written) * 1.0e-3));
+    read_settled(Status, status);
+    read_register(KpKiLive, gains);
+    read_register(Span, span);
+    read_register(Coarse, coarse);
+    check({label, ": gains within 5% of a cold start at the word"},
+          $abs(real'(gains[7:0]) / real'(kp_cold) - 1.0) <= 0.05
+          && $abs(real'(gains[15:8]) / real'(ki_cold) - 1.0) <= 0.05
+          && $abs(real'(span) / real'(span_cold) - 1.0) <= 0.05
+          && $abs(real'(coarse) / real'(step_cold) - 1.0) <= 0.05,
+          $sformatf("KP %0d KI %0d CAL_SPAN %0d CAL_STEP %0d, cold start %0d %0d %0d %0d",
+                    gains[7:0], gains[15:8], span, coarse, kp_cold, ki_cold, span_cold, step_cold));
+    check({label, ": CAL_FAIL never set"}, cal_failures == 0 && !status[5],
+          $sformatf("STATUS %h", status));
+  endtask
+
+  // Four short losses at host clock phases a quarter period apart
+  localparam int Losses = 4;
+
+  task automatic short_loss();
+    string       label;
+    bit          locked;
+    int          seen;
+    int          kept;
+    int          cleared;
+    real         length;
+    logic [15:0] value;
+    label   = test_case;
+    length  = u_ref.stop_length;
+    seen    = 0;
+    kept    = 0;
+    cleared = 0;
+    close_start(DitherOn, label);
+    wait_until(u_ref.stop_from);
+    for (int i = 0; i < Losses; i++) begin
+      if (i > 0) begin
+        u_ref.stop_from = $realtime + 2000.0 + i * (host_period / 4.0 + 0.3);
+        wait_until(u_ref.stop_from);
+      end
+      wait_until(u_ref.stop_from + length + 100.0);
+      read_settled(Status, value);
+      seen += int'(value[2]);
+      read_settled(Status, value);
+      kept += int'(value[2]);
+      wait_lock(10000.0, locked);
+      write_register(Status, 16'h0004);
+      read_settled(Status, value);
+      cleared += int'(!value[2]);
+    end
+    check({label, ": every loss seen by the loop"}, lol_rises == Losses,
+          $sformatf("LOL rises %0d of %0d", lol_rises, Losses));
+    check({label, ": REF_LOSS reads 1 after each loss"}, seen == Losses,
+          $sformatf("%0d of %0d", seen, Losses));
+    check({label, ": REF_LOSS still 1 on a second read"}, kept == Losses,
+          $sformatf("%0d of %0d", kept, Losses));
+    check({label, ": REF_LOSS cleared by a one"}, cleared == Losses,
+          $sformatf("%0d of %0d", cleared, Losses));
+  endtask
+
+  task automatic window_loss();
+    bit          locked;
+    int          first;
+    int          left;
+    logic [15:0] value;
+    real         boundary;
+    real         reading;
+    close_start(DitherOn | LmsOn, "window_stop");
+    run_for(2000.0);
+
+    // The window in progress is a partial one after LOCK, so the stop is
+    // placed before the end of the whole window that follows it
+    left     = 4096 - int'(dut.reference_count[11:0]);
+    boundary = $realtime + (left + 4096) * ref_period;
+    u_ref.stop_length = window_stop;
+    u_ref.stop_from   = boundary - window_lead;
+    first = int'(dut.monitor_windows);
+    wait_until(u_ref.stop_from + u_ref.stop_length + window_lead + 500.0);
+    check("window_stop: the window across the stop is not counted",
+          int'(dut.monitor_windows) == first,
+          $sformatf("windows %0d, %0d before, count %0d", dut.monitor_windows, first,
+                    dut.monitor_count));
+    wait_lock(10000.0, locked);
+    wait_windows(8'(first + 1), 130000.0);
+    read_settled(Count, value);
+    reading = real'(value) / 4096.0 * 1000.0 / ref_period;
+    check("window_stop: next reading within 0.1%",
+          $abs(reading / (1000.0 / period) - 1.0) < 0.001,
+          $sformatf("%0d, %.4f MHz against %.4f MHz", value, reading, 1000.0 / period));
+  endtask
+
+  // A case that hangs ends without its summary, which the runner fails
+  real stop_limit;
+
+  initial begin
+    stop_limit = 0.0;
+    void'($value$plusargs("stop_ns=%f", stop_limit));
+    if (stop_limit <= 0.0)
+      $fatal(1, "logic_bench: no stop_ns");
+    #(2.0 * stop_limit);
+    $display("logic_bench: case %s still running at %.1f us", test_case, $realtime * 1.0e-3);
+    $finish;
+  end
+
   initial begin
     #1.0;
-    if (test_case == "cold_6p0" || test_case == "cold_8p0" || test_case == "cold_6p01")
+    if (test_case == "cold_6p0" || test_case == "cold_8p0" || test_case == "cold_6p01"
+        || test_case == "cold_7p4" || test_case == "cold_7p9")
       cold_start(test_case);
     else if (test_case == "lms_0p3" || test_case == "lms_2m10")
       lms_case(test_case, 60000.0);
@@ -648,6 +971,18 @@ module logic_bench;
       band_target(test_case);
     else if (test_case == "word_temp")
       word_then_ramp();
+    else if (test_case == "word_span")
+      word_span();
+    else if (test_case == "lock_timeout")
+      lock_timeout();
+    else if (test_case == "hreset_odd" || test_case == "hreset_even")
+      port_reset();
+    else if (test_case.substr(0, 3) == "cal_" && test_case != "cal_fail")
+      calibration_write();
+    else if (test_case == "loss_60ns" || test_case == "loss_300ns")
+      short_loss();
+    else if (test_case == "window_stop")
+      window_loss();
     else
       $fatal(1, "logic_bench: unknown case %s", test_case);
 

@@ -2,7 +2,9 @@
 # test_logic.py  Logic bench runner and reset test
 # ============================================================================
 
+import re
 import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -49,6 +51,76 @@ def test_band_targets_lie_between_bands():
     assert all(6.1 < word < 7.9 for word in words)
 
 
+COLD = "CHECK pass cold_7p4: locks\ncalibrated kp=51 ki=38 span=3135 step=84\n"
+
+
+def test_calibration_is_read():
+    assert logic.parse_calibration("cold_7p4", COLD) == {
+        "kp_cold": 51, "ki_cold": 38, "span_cold": 3135, "step_cold": 84}
+
+
+@pytest.mark.parametrize("output", [
+    "",
+    COLD + "calibrated kp=52 ki=38 span=3135 step=84\n",
+    COLD.replace("ki=38", "ki=x"),
+    COLD.replace("span=3135", "span=0"),
+])
+def test_missing_or_garbled_calibration_fails(output):
+    with pytest.raises(RuntimeError):
+        logic.parse_calibration("cold_7p4", output)
+
+
+def test_every_reference_is_a_cold_start_at_the_word():
+    for name, case in logic.CASES.items():
+        if "reference" in case:
+            reference = logic.CASES[case["reference"]]
+            assert reference["start"] == "cold" and reference["fcw"] == case["word"], name
+            assert case["write_state"] in logic.STATES.values()
+
+
+def fake_runs(monkeypatch, reference_verdict="pass"):
+    runs = []
+
+    def simulate(image, name, folder, extra=None):
+        runs.append((name, dict(extra or {})))
+        verdict = reference_verdict if name.startswith("cold_") else "pass"
+        output = f"CHECK {verdict} {name}: one\n"
+        if name.startswith("cold_"):
+            output += "calibrated kp=51 ki=38 span=3135 step=84\n"
+        return output + f"case {name}: 1 checks, {int(verdict == 'FAIL')} failed\n", 0
+
+    monkeypatch.setattr(logic, "simulate", simulate)
+    return runs
+
+
+def test_reference_runs_once_and_reaches_the_case(monkeypatch, tmp_path):
+    runs = fake_runs(monkeypatch)
+    references = {}
+    for name in ("cal_search", "cal_gain"):
+        assert logic.run_case(None, name, tmp_path / name, references) == [("pass", f"{name}: one")]
+    assert [name for name, _ in runs] == ["cold_7p4", "cal_search", "cal_gain"]
+    assert runs[1][1] == runs[2][1] == {"kp_cold": 51, "ki_cold": 38, "span_cold": 3135,
+                                        "step_cold": 84}
+
+
+def test_failing_reference_fails_the_case(monkeypatch, tmp_path):
+    fake_runs(monkeypatch, "FAIL")
+    checks = logic.run_case(None, "cal_tdc", tmp_path / "cal_tdc", {})
+    assert checks[0][0] == "FAIL" and "cold_7p9" in checks[0][1]
+
+
+def test_case_settings_reach_the_bench(tmp_path):
+    slow = logic.case_arguments("loss_300ns", tmp_path)
+    assert slow["host_period_ns"] == 1000.0 and slow["ref_stop_length_ns"] == 300.0
+    window = logic.case_arguments("window_stop", tmp_path)
+    assert window["window_lead_ns"] == 1000.0 and window["window_stop_ns"] == 60000.0
+    tdc = logic.case_arguments("cal_tdc", tmp_path)
+    assert tdc["write_state"] == 6 and tdc["word_next"] == logic.model_run.fcw_word(7.9)
+    assert logic.case_arguments("hreset_odd", tmp_path)["parity"] == 1
+    assert logic.case_arguments("hreset_even", tmp_path)["parity"] == 0
+    assert "host_period_ns" not in logic.case_arguments("close_bit", tmp_path)
+
+
 def test_unknown_case_is_refused(monkeypatch):
     monkeypatch.setattr(sys, "argv", ["logic.py", "nocase"])
     with pytest.raises(SystemExit):
@@ -74,6 +146,34 @@ def test_reset_test_sees_an_unknown_output(tmp_path):
     unknowns, wrong = logic.reset_test(tmp_path, sources)
     # One bit at every sample, and LOL is wrong at reset as well
     assert unknowns == 221 and wrong == 1
+
+
+# ----------------------------------------------------------------------------
+# Monitor window sum
+# ----------------------------------------------------------------------------
+
+def window_counts(tmp_path, *args):
+    image = tmp_path / "window_tb.vvp"
+    compiled = subprocess.run(["iverilog", "-g2012", "-s", "window_tb", "-o", str(image),
+                               str(ROOT / "tb" / "window_tb.sv"), str(ROOT / "rtl" / "monitor.sv")],
+                              capture_output=True, text=True)
+    assert compiled.returncode == 0, compiled.stderr
+    result = subprocess.run(["vvp", "-n", str(image), *args], capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    windows = re.search(r"^window_windows = (\d+)$", result.stdout, re.MULTILINE)
+    assert windows, result.stdout
+    return [int(value) for value in re.findall(r"^window_count = (\d+)$", result.stdout, re.MULTILINE)]
+
+
+def test_window_sums_the_moduli(tmp_path):
+    # A partial window first, which is not counted
+    assert window_counts(tmp_path) == [7 * 4096, 10 * 4096]
+    assert window_counts(tmp_path, "+first=10", "+second=7") == [10 * 4096, 7 * 4096]
+
+
+def test_window_sum_saturates(tmp_path):
+    # 70,000 would wrap to 4,464 in 16 bits
+    assert window_counts(tmp_path, "+cycles=7000") == [49000, 65535]
 
 
 # ----------------------------------------------------------------------------
