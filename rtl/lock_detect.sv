@@ -19,6 +19,8 @@ module lock_detect (
   localparam logic signed [15:0] MeanLimit  = 16'sd256;   // one TDC step
   localparam logic [4:0]         LossCount  = 5'd8;
 
+  logic signed [10:0] error_q;
+  logic               saturated_q;
   logic [7:0]         run_length;
   logic signed [15:0] mean;
   logic [15:0]        history;
@@ -29,6 +31,17 @@ module lock_detect (
   // Running mean
   // ------------------------------------------------------------------
 
+  // The code is taken a cycle late, so the filter's path from Q ends here
+  always_ff @(posedge CKFB or negedge RESETB) begin
+    if (!RESETB) begin
+      error_q     <= '0;
+      saturated_q <= 1'b0;
+    end else begin
+      error_q     <= error;
+      saturated_q <= saturated;
+    end
+  end
+
   // Mean of the error with 8 fractional bits of a TDC step, weight 1/16
   always_ff @(posedge CKFB or negedge RESETB) begin
     if (!RESETB)
@@ -36,7 +49,7 @@ module lock_detect (
     else if (!enable)
       mean <= '0;
     else
-      mean <= mean + (($signed({error, 4'd0}) - mean) >>> 4);
+      mean <= mean + (($signed({error_q, 4'd0}) - mean) >>> 4);
   end
 
   // ------------------------------------------------------------------
@@ -55,7 +68,7 @@ module lock_detect (
     else if (!enable)
       history <= '0;
     else
-      history <= {history[14:0], saturated};
+      history <= {history[14:0], saturated_q};
   end
 
   assign loss = reference_lost || expired
@@ -80,7 +93,7 @@ module lock_detect (
       if (!enable || loss) begin
         run_length <= '0;
         LOCK       <= 1'b0;
-      end else if (saturated) begin
+      end else if (saturated_q) begin
         run_length <= '0;
       end else if (run_length != RunToLock) begin
         run_length <= run_length + 8'd1;

@@ -24,7 +24,8 @@ module monitor (
   logic               partial;
   logic [15:0]        sum;
   logic [16:0]        sum_next;
-  logic [16:0]        deviation;
+  logic [15:0]        limit_low;
+  logic [15:0]        limit_high;
   logic signed [23:0] mean_state;
   logic [25:0]        square_state;
   logic [16:0]        error_square;
@@ -45,7 +46,17 @@ module monitor (
 
   assign boundary  = (window != window_last);
   assign sum_next  = {1'b0, sum} + {13'd0, modulus};
-  assign deviation = (sum > expected) ? {1'b0, sum - expected} : {1'b0, expected - sum};
+
+  // A count more than expected / 256 off is an error
+  always_ff @(posedge CKFB or negedge RESETB) begin
+    if (!RESETB) begin
+      limit_low  <= '0;
+      limit_high <= '0;
+    end else begin
+      limit_low  <= expected - {8'd0, expected[15:8]};
+      limit_high <= expected + {8'd0, expected[15:8]};
+    end
+  end
 
   always_ff @(posedge CKFB or negedge RESETB) begin
     if (!RESETB) begin
@@ -66,7 +77,7 @@ module monitor (
           count       <= sum;
           windows     <= windows + 8'd1;
           finished    <= 1'b1;
-          count_error <= (deviation > {9'd0, expected[15:8]});
+          count_error <= (sum < limit_low) || (sum > limit_high);
         end
         partial <= 1'b0;
         sum     <= {12'd0, modulus};

@@ -77,12 +77,12 @@ module sequencer (
 
   // Band step in FINE codes of the typical corner's band set (slow 490,
   // fast 316). The band check after the pull-in takes up the difference.
-  localparam logic signed [13:0] BandStep = 14'sd355;
-  localparam logic signed [13:0] TargetLow  = 14'sd307;
-  localparam logic signed [13:0] TargetHigh = 14'sd716;
-  localparam logic signed [13:0] TargetTop  = 14'sd1023;
-  localparam logic signed [25:0] TargetMax  = 26'sh1FFFFFF;
-  localparam logic signed [25:0] TargetMin  = -26'sh2000000;
+  localparam logic signed [14:0] BandStep    = 15'sd355;
+  localparam logic signed [14:0] TargetLow   = 15'sd307;
+  localparam logic signed [14:0] TargetHigh  = 15'sd716;
+  localparam logic signed [14:0] TargetTop   = 15'sd1023;
+  localparam logic signed [18:0] PreloadMax  = 19'sd8191;
+  localparam logic signed [18:0] PreloadMin  = -19'sd8192;
 
   logic [6:0]         bias_count;
   logic [11:0]        run_length;
@@ -95,13 +95,18 @@ module sequencer (
   logic               pending;
   logic               gain_pending;
   logic [9:0]         fine;
+  // The product's fraction of a FINE code is dropped
+  /* verilator lint_off UNUSEDSIGNAL */
   logic signed [34:0] preload;
+  /* verilator lint_on UNUSEDSIGNAL */
   logic               product_busy;
   logic               product_ready;
-  logic signed [35:0] retuned;
-  logic [21:0]        retuned_clamped;
-  logic signed [25:0] target;
-  logic signed [13:0] target_fine;
+  logic signed [18:0] preload_codes;
+  logic signed [13:0] preload_fine;
+  logic               preload_ready;
+  logic signed [14:0] moved;
+  logic [9:0]         moved_clamped;
+  logic signed [14:0] target;
   logic [9:0]         target_clamped;
   logic               lock_last;
   logic [4:0]         loss_length;
@@ -116,7 +121,8 @@ module sequencer (
 
   // The integral moves by the word step times 100 MHz / K, where the span
   // is 32 times the integral's move for a step of 2^-3. The product takes
-  // 16 edges, and the integral is read when it is applied.
+  // 16 edges, is saturated into FINE codes at the next, and FINE is read
+  // when it is applied.
   multiplier u_preload (
       .CKFB         (CKFB),
       .RESETB       (RESETB),
@@ -128,14 +134,30 @@ module sequencer (
   );
 
   assign product_ready  = !word_change && !product_busy;
-  assign retuned        = $signed({14'd0, integral}) + 36'(preload >>> 4);
-  assign retuned_clamped = (retuned < 0)                           ? 22'd0
-                         : (retuned > $signed({14'd0, 22'h3FFFFF})) ? 22'h3FFFFF
-                         :                                            retuned[21:0];
-  assign target_fine    = target[25:12];
-  assign target_clamped = (target_fine < 0)         ? 10'd0
-                        : (target_fine > TargetTop) ? 10'd1023
-                        :                             target_fine[9:0];
+  assign preload_codes  = preload[34:16];
+
+  always_ff @(posedge CKFB or negedge RESETB) begin
+    if (!RESETB) begin
+      preload_fine  <= '0;
+      preload_ready <= 1'b0;
+    end else begin
+      preload_ready <= product_ready;
+      if (preload_codes > PreloadMax)
+        preload_fine <= PreloadMax[13:0];
+      else if (preload_codes < PreloadMin)
+        preload_fine <= PreloadMin[13:0];
+      else
+        preload_fine <= preload_codes[13:0];
+    end
+  end
+
+  assign moved          = $signed({5'd0, fine}) + 15'(preload_fine);
+  assign moved_clamped  = (moved < 0)         ? 10'd0
+                        : (moved > TargetTop) ? 10'd1023
+                        :                       moved[9:0];
+  assign target_clamped = (target < 0)         ? 10'd0
+                        : (target > TargetTop) ? 10'd1023
+                        :                        target[9:0];
 
   // ------------------------------------------------------------------
   // Controls by state
@@ -296,10 +318,10 @@ module sequencer (
 
         // A move of the word by the gain measurement is preloaded with the
         // span in hand, which is the reset value before the first run
-        StateGain: if (gain_pending && product_ready) begin
+        StateGain: if (gain_pending && preload_ready) begin
           gain_pending  <= 1'b0;
           load_pulse    <= 1'b1;
-          load_register <= retuned_clamped;
+          load_register <= {moved_clamped, integral[11:0]};
         end else if (calibration_done) begin
           gain_pending <= 1'b0;
           if (calibration_failed) begin
@@ -359,34 +381,28 @@ module sequencer (
         StateHold: if (!reference_lost)
           state <= StateLocking;
 
-        // The preloaded integral is taken as a FINE target, saturated well
-        // beyond the range, and the band then steps one band an edge until
-        // the target lies inside 30 to 70%
-        StateRetune: if (product_ready) begin
+        // The preloaded FINE is a target well beyond the range, and the band
+        // then steps one band an edge until the target lies inside 30 to 70%
+        StateRetune: if (preload_ready) begin
           pending <= 1'b0;
           shifted <= 1'b0;
+          target  <= moved;
           state   <= StateShift;
-          if (retuned > 36'(TargetMax))
-            target <= TargetMax;
-          else if (retuned < 36'(TargetMin))
-            target <= TargetMin;
-          else
-            target <= retuned[25:0];
         end
 
         // A band move is checked on the settled FINE, as at start-up
         StateShift: begin
-          if (target_fine > TargetHigh && band != 4'd15) begin
+          if (target > TargetHigh && band != 4'd15) begin
             band    <= band + 4'd1;
-            target  <= target - {BandStep, 12'd0};
+            target  <= target - BandStep;
             shifted <= 1'b1;
-          end else if (target_fine < TargetLow && band != 4'd0) begin
+          end else if (target < TargetLow && band != 4'd0) begin
             band    <= band - 4'd1;
-            target  <= target + {BandStep, 12'd0};
+            target  <= target + BandStep;
             shifted <= 1'b1;
           end else begin
             load_pulse    <= 1'b1;
-            load_register <= {target_clamped, target[11:0]};
+            load_register <= {target_clamped, integral[11:0]};
             if (shifted) begin
               retuning    <= 1'b1;
               stepped     <= 1'b0;

@@ -634,7 +634,7 @@ module ustix_logic (
       .enable      (run),
       .window      (window_long),
       .restart     (monitor_restart),
-      .modulus     (M),
+      .modulus     (modulus_q),
       .expected    (fcw[23:8]),
       .error       (error),
       .count       (monitor_count),
