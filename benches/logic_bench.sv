@@ -834,8 +834,9 @@ module logic_bench;
           $sformatf("state %0d at CKFB %0d, aimed at %0d (CKFB %0d)", written_state, written_index,
                     write_state, aim_index));
     check({label, ": calibration restarted, locks on the new word"},
-          locked && searches > 0 && dut.loop_config.fcw == 24'(word_next),
-          $sformatf("%.2f us after the write", ($realtime - written) * 1.0e-3));
+          locked && searches > searched && dut.loop_config.fcw == 24'(word_next),
+          $sformatf("%.2f us after the write, searches %0d before and %0d after",
+                    ($realtime - written) * 1.0e-3, searched, searches));
     read_settled(Status, status);
     read_register(KpKiLive, gains);
     read_register(Span, span);
