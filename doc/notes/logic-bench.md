@@ -26,25 +26,38 @@ The cases and their checks are given in the table below. A cold start writes the
 | word_temp | typical | Closure at 7.3, word 7.38, die from 27 to 42 °C over 52 µs | Relock, no LOL through the ramp, FINE off its rails |
 | fast_retune | fast | Closure at 7.00, word 7.10 | Relock within 10 µs, no LOL |
 | band_0, band_1, band_2 | typical | Cold start half-way between the mid-scale frequencies of adjacent bands | LOCK within 25 µs, FINE within 20 to 80% |
+| word_span | typical | Closure at 6.0, word 8.0, then 6.0 again | Each relocks with FINE within 20 to 80%, no LOL |
+| lock_timeout | typical | Closure at 7.3 with every band at 1.15 of its frequency, so the preset band cannot reach the word | LOL from the locking state without LOCK, one band search, then LOCK with no CAL_FAIL |
+| ref_loss | typical | As above, then 3 µs more | One relock, no band search, state 9, KP and KI still the closure presets |
+| hreset_odd, hreset_even | typical | Closure at 7.35, HRESETB alone for 100 ns with the configuration toggle at 1 and at 0 | The loop's word, KP, KI, TDC step, G, DITHER_EN and LMS_EN equal the registers read back, relock at the reset word 7.3, no LOL, M within 5 to 10 |
+| cold_7p4, cold_7p9 | typical | Cold start at 7.4 and 7.9 | As cold_6p0, and the calibration that the next cases are held to |
+| cal_search, cal_pullin, cal_check, cal_gain | typical | Cold start at 7.3, word 7.4 written so that the sequencer meets it in state 2, 3, 4 or 5 | The word met that state, the search restarted and the loop locks on 7.4, KP, KI, CAL_SPAN and CAL_STEP within 5% of cold_7p4's, CAL_FAIL never set |
+| cal_tdc, cal_rescale | typical | As above, word 7.9 in state 6 or 7 | As above against cold_7p9 |
+| loss_60ns | typical | Closure at 7.3, four 60 ns reference stops at host clock phases a quarter period apart, HCLK at 20 ns | Each loss raises LOL, REF_LOSS reads 1 on two reads after each loss and 0 after a clear |
+| loss_300ns | typical | As above with 300 ns stops and HCLK at 1 µs | As above |
+| window_stop | typical | Closure at 7.3, reference stopped for 60 µs from 1 µs before the end of the first whole monitor window | That window is not counted, and the next reading is within 0.1% |
+
+The band check of state 4 lasts one edge, so cal_check times its write from the pull-in's run of codes and holds HCLK low once for one reference period to set its phase against CKFB. Every case that writes in a calibration state checks the state that the word met, so a write that misses its state fails rather than testing another one. A case that takes a cold start as its reference fails when that cold start fails its own checks.
 
 The model's default DCO moves by 28.6% from 27 to 125 °C at fixed codes, far more than the 5% that the architecture allows the DCO, so the two cases with a temperature ramp use drifts of about 1% and 4.4%. The ramps must be widened once the model carries the temperature coefficient of the DCO bench.
 
 ## 3. Results
 
-The run `signoff sim signoff/ustix.toml logic --corner typical` of the logic bench's commit gave the figures in the table below (RTL with the block models at their default parameters, no schematic or layout). It took 42 s of CPU time.
+The run `signoff sim signoff/ustix.toml logic --corner typical` at commit 58a5bb6 gave the figures in the table below (RTL with the block models at their default parameters, no schematic or layout). It took 41.7 s of CPU time. The figures of each new case beside those of the RTL before its faults were mended are kept in the results on the logic at its limits.
 
 | Figure | Result | Limit |
 |---|---|---|
-| cases | 20 | at least 8 |
+| cases | 35 | at least 8 |
 | failures | 0 | 0 |
 | reset_unknowns | 0 | 0 |
-| Cold start to LOCK at 6.0, 6.01 and 8.0 | 20.4, 19.6 and 16.5 µs | 25 µs |
-| G after LMS at 7.3 and 7 + 2^-10 | 0.984 and 0.990 of the model's | 0.97 to 1.03 |
-| Coarse step at the fast corner | 8.25 TDC steps against 8.17 | within 5% |
-| Monitor reading at 7.3 | 0.024% high | 0.1% |
-| Relock after a stopped reference returns | 2.3 µs | 10 µs |
-| KP and KI after rescaling at 6.0 and 8.0 | 76, 57 and 75, 57 | none |
+| Cold start to LOCK at 6.0, 6.01 and 8.0 | 16.4, 16.0 and 15.5 µs | 25 µs |
+| G after LMS at 7.3 and 7 + 2^-10 | 0.984 and 0.979 of the model's | 0.97 to 1.03 |
+| Coarse step at the fast corner | 8.31 TDC steps against 8.17 | within 5% |
+| Monitor reading at 7.3 | 0.0016% high | 0.1% |
+| Relock after a stopped reference returns | 1.73 µs | 10 µs |
+| Relock after a word change from 6.0 to 8.0 and back | 5.16 and 3.94 µs | 20 µs |
+| KP and KI after rescaling at 6.0 and 8.0 | 51, 39 and 52, 39 | none |
 
-The rescaled gains lie 37 to 43% above the presets that the model computes from the static DCO gain. The model's DCO realises 0.73 of its static gain for codes that move at the reference rate, and the closed-loop measurement sees that gain, which would call for 1.37 times the presets.
+The rescaled gains lie 2 to 5% below the presets that the model computes from the static DCO gain.
 
-The planted fault `tests/faults/lms_sign.patch` inverts the sign of the LMS update. With it, G runs to its lower clamp at 7.3 and 7 + 2^-10, LMS_FAIL is set and the bench reports 4 failures.
+The planted fault `tests/faults/lms_sign.patch` inverts the sign of the LMS update. With it, G runs to its lower clamp at 7.3 and 7 + 2^-10, LMS_FAIL is set at 7.3 and the bench reports 3 failures (copy of commit 58a5bb6).

@@ -4,7 +4,9 @@
 
 The host reaches the loop logic through a 16-bit register port on HCLK, so status and monitor words stay readable while the reference is lost. A write happens at the HCLK rising edge where HWRITE is high, and HRDATA holds the word at HADDR one HCLK edge later. HRESETB resets the port and its registers only, and RESETB resets the loop logic.
 
-Configuration words cross to the CKFB domain as one image through a toggle handshake. A write during a transfer leaves the image pending, and the whole image is sent again once the transfer is acknowledged. Until two CKFB edges after the release of RESETB the loop logic takes the image straight from the registers, so words written while RESETB is low are in force at the release. Status, monitor and calibration words cross back the same way as one snapshot, which is taken again at every acknowledgement. A status read therefore lags the loop by a few HCLK and CKFB periods.
+Configuration words cross to the CKFB domain as one image through a toggle handshake. A write during a transfer leaves the image pending, and the whole image is sent again once the transfer is acknowledged. Until two CKFB edges after the release of RESETB the loop logic takes the image straight from the registers, so words written while RESETB is low are in force at the release. CLOSE and the band and FINE presets act only then, so they are read from the registers and are not part of the image. HRESETB alone resets the registers to their reset values and marks the image pending, so the loop then runs on the reset image that the host reads back. The image register of the handshake has no reset, so a reset of the port can hand the loop only an image that was sent before, never a cleared one.
+
+Status, monitor and calibration words cross back the same way as one snapshot, which is taken again at every acknowledgement. A status read therefore lags the loop by a few HCLK and CKFB periods. The causes of the sticky flags travel beside the snapshot: a cause is kept in the CKFB domain until a snapshot takes it, and that snapshot is held until the port has taken it, so a reference loss of a few CKFB periods reaches STATUS at any HCLK rate.
 
 ## 2. Register map
 
@@ -37,7 +39,7 @@ A word outside 6.0 to 8.0 (N below 6, N above 8, or N = 8 with a nonzero fractio
 
 ## 3. Status flags
 
-LOCK and LOL are live. REF_LOSS, LMS_FAIL, FCW_ERROR and CAL_FAIL are sticky in the register port, and a one written to a flag's bit of STATUS clears it unless its cause is still present at that edge. Their causes are given in the table below.
+LOCK and LOL are live. REF_LOSS, LMS_FAIL, FCW_ERROR and CAL_FAIL are sticky in the register port. Each snapshot that carries a cause sets its flag once, and a one written to a flag's bit of STATUS clears it unless such a snapshot arrives at the same edge. A cause that stands (a reference still away, for example) sets the flag again with the next snapshot. The causes are given in the table below.
 
 | Flag | Set when |
 |---|---|
@@ -60,10 +62,12 @@ The state field of STATUS takes the values given in the table below. With CLOSE 
 | 5 | DCO gain | Integral means over 128 edges at two words 2^-3 apart |
 | 6 | TDC step | Coarse dither of 0 or +1 correlated over 128 edges, estimate subtracted |
 | 7 | Rescale | KP and KI from the span and the coarse step |
-| 8 | Locking | Lock detector running, LMS running if LMS_EN is set |
-| 9 | Locked | LOL that stands for 16 edges without reference loss restarts at band search |
+| 8 | Locking | Lock detector running, LMS running if LMS_EN is set. No LOCK within 1,023 edges raises LOL and restarts at band search |
+| 9 | Locked | LOL that stands for 16 locked edges without reference loss restarts at band search |
 | 10 | Hold | Reference lost, FINE frozen until the reference returns |
-| 11 | Retune | New word, integral preloaded, band stepped if the preload leaves FINE outside 30 to 70% |
+| 11 | Retune | New word, preload dFCW x 100 MHz / K in FINE codes once the product is ready |
+| 12 | Restart | A word written in states 2 to 7 drops the calibration task in hand, and the search starts again on the new word |
+| 13 | Band shift | The band steps by one an edge, the FINE target by 355 codes, until the target lies inside 30 to 70%. A moved band goes through pull-in and band check and then to state 8 |
 
 ## 5. Decks with the logic in d_cosim
 
