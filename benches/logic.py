@@ -151,12 +151,14 @@ def parse_checks(name, output, returncode):
 
 
 def parse_calibration(name, output):
-    """KP, KI, CAL_SPAN and CAL_STEP that a cold start printed."""
-    found = re.findall(r"^calibrated kp=(\d+) ki=(\d+) span=(\d+) step=(\d+)$", output, re.MULTILINE)
+    """KP, KI, CAL_SPAN, CAL_STEP, BAND and FINE that a cold start printed."""
+    found = re.findall(r"^calibrated kp=(\d+) ki=(\d+) span=(\d+) step=(\d+) band=(\d+) fine=(\d+)$",
+                       output, re.MULTILINE)
     if len(found) != 1:
         raise RuntimeError(f"case {name} printed {len(found)} calibration lines, not 1")
-    values = dict(zip(("kp_cold", "ki_cold", "span_cold", "step_cold"), map(int, found[0])))
-    if 0 in values.values():
+    values = dict(zip(("kp_cold", "ki_cold", "span_cold", "step_cold", "band_cold", "fine_cold"),
+                      map(int, found[0])))
+    if 0 in [values[key] for key in ("kp_cold", "ki_cold", "span_cold", "step_cold")]:
         raise RuntimeError(f"case {name} printed a zero calibration: {values}")
     return values
 

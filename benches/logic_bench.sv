@@ -36,6 +36,7 @@ module logic_bench;
   localparam logic [3:0] Search     = 4'd2;
   localparam logic [3:0] PullIn     = 4'd3;
   localparam logic [3:0] BandCheck  = 4'd4;
+  localparam logic [3:0] GainState  = 4'd5;
   localparam logic [3:0] Locked     = 4'd9;
 
   // ------------------------------------------------------------------
@@ -65,6 +66,8 @@ module logic_bench;
   int    ki_cold;
   int    span_cold;
   int    step_cold;
+  int    band_cold;
+  int    fine_cold;
   real   window_lead;
   real   window_stop;
 
@@ -84,6 +87,8 @@ module logic_bench;
     void'($value$plusargs("ki_cold=%d", ki_cold));
     void'($value$plusargs("span_cold=%d", span_cold));
     void'($value$plusargs("step_cold=%d", step_cold));
+    void'($value$plusargs("band_cold=%d", band_cold));
+    void'($value$plusargs("fine_cold=%d", fine_cold));
     void'($value$plusargs("window_lead_ns=%f", window_lead));
     void'($value$plusargs("window_stop_ns=%f", window_stop));
     void'($value$plusargs("case=%s", test_case));
@@ -455,7 +460,9 @@ module logic_bench;
     check({label, ": no calibration failure"}, !status[5],
           $sformatf("STATUS %h, KP %0d, KI %0d, CAL_SPAN %0d, CAL_STEP %0d (presets KP %0d, KI %0d)",
                     status, gains[7:0], gains[15:8], span, coarse, kp_preset, ki_preset));
-    $display("calibrated kp=%0d ki=%0d span=%0d step=%0d", gains[7:0], gains[15:8], span, coarse);
+    read_register(BandLive, status);
+    $display("calibrated kp=%0d ki=%0d span=%0d step=%0d band=%0d fine=%0d", gains[7:0], gains[15:8],
+             span, coarse, status[3:0], status[13:4]);
     run_for(5000.0);
     check({label, ": LOCK holds"}, lock === 1'b1 && lol === 1'b0 && lock_rises == 1);
     check({label, ": M within 5 to 10"}, modulus_faults == 0 && csel_faults == 0);
@@ -807,12 +814,21 @@ module logic_bench;
       hwdata = 16'(word_next >> 16);
       @(negedge hclk);
       hwrite = 1'b0;
+    end else if (target == GainState) begin
+      wait (dut.state == target && dut.offset == 2'd2);
+      write_register(FcwHi, 16'(word_next >> 16));
     end else begin
       wait (dut.state == target);
       #(20.0 * ref_period);
       write_register(FcwHi, 16'(word_next >> 16));
     end
   endtask
+
+  // DCO gain of the model's static table about a band and FINE, in MHz a code
+  function automatic real table_gain(input int band_code, input int fine_code);
+    return (u_dco.static_mhz(band_code, real'(fine_code + 16))
+            - u_dco.static_mhz(band_code, real'(fine_code - 16))) / 32.0;
+  endfunction
 
   task automatic calibration_write();
     string       label;
@@ -823,6 +839,8 @@ module logic_bench;
     logic [15:0] gains;
     logic [15:0] span;
     logic [15:0] coarse;
+    logic [15:0] where;
+    real         scale;
     real         written;
     label = test_case;
     start(DitherOn | LmsOn);
@@ -841,13 +859,19 @@ module logic_bench;
     read_register(KpKiLive, gains);
     read_register(Span, span);
     read_register(Coarse, coarse);
+    read_register(BandLive, where);
+
+    // The word may lie in the windows of two bands, so the cold start's
+    // span and gains are moved by the table's gain ratio of the two points
+    scale = table_gain(band_cold, fine_cold) / table_gain(int'(where[3:0]), int'(where[13:4]));
     check({label, ": gains within 5% of a cold start at the word"},
-          $abs(real'(gains[7:0]) / real'(kp_cold) - 1.0) <= 0.05
-          && $abs(real'(gains[15:8]) / real'(ki_cold) - 1.0) <= 0.05
-          && $abs(real'(span) / real'(span_cold) - 1.0) <= 0.05
+          $abs(real'(gains[7:0]) / (kp_cold * scale) - 1.0) <= 0.05
+          && $abs(real'(gains[15:8]) / (ki_cold * scale) - 1.0) <= 0.05
+          && $abs(real'(span) / (span_cold * scale) - 1.0) <= 0.05
           && $abs(real'(coarse) / real'(step_cold) - 1.0) <= 0.05,
-          $sformatf("KP %0d KI %0d CAL_SPAN %0d CAL_STEP %0d, cold start %0d %0d %0d %0d",
-                    gains[7:0], gains[15:8], span, coarse, kp_cold, ki_cold, span_cold, step_cold));
+          $sformatf("KP %0d KI %0d CAL_SPAN %0d CAL_STEP %0d at BAND %0d FINE %0d, cold start %0d %0d %0d %0d at BAND %0d FINE %0d, gain ratio %.3f",
+                    gains[7:0], gains[15:8], span, coarse, where[3:0], where[13:4], kp_cold, ki_cold,
+                    span_cold, step_cold, band_cold, fine_cold, scale));
     check({label, ": CAL_FAIL never set"}, cal_failures == 0 && !status[5],
           $sformatf("STATUS %h", status));
   endtask

@@ -51,17 +51,19 @@ def test_band_targets_lie_between_bands():
     assert all(6.1 < word < 7.9 for word in words)
 
 
-COLD = "CHECK pass cold_7p4: locks\ncalibrated kp=51 ki=38 span=3135 step=84\n"
+COLD = "CHECK pass cold_7p4: locks\ncalibrated kp=51 ki=38 span=3135 step=84 band=14 fine=355\n"
 
 
 def test_calibration_is_read():
     assert logic.parse_calibration("cold_7p4", COLD) == {
-        "kp_cold": 51, "ki_cold": 38, "span_cold": 3135, "step_cold": 84}
+        "kp_cold": 51, "ki_cold": 38, "span_cold": 3135, "step_cold": 84, "band_cold": 14,
+        "fine_cold": 355}
 
 
 @pytest.mark.parametrize("output", [
     "",
-    COLD + "calibrated kp=52 ki=38 span=3135 step=84\n",
+    COLD + "calibrated kp=52 ki=38 span=3135 step=84 band=14 fine=355\n",
+    COLD.replace(" fine=355", ""),
     COLD.replace("ki=38", "ki=x"),
     COLD.replace("span=3135", "span=0"),
 ])
@@ -86,7 +88,7 @@ def fake_runs(monkeypatch, reference_verdict="pass"):
         verdict = reference_verdict if name.startswith("cold_") else "pass"
         output = f"CHECK {verdict} {name}: one\n"
         if name.startswith("cold_"):
-            output += "calibrated kp=51 ki=38 span=3135 step=84\n"
+            output += "calibrated kp=51 ki=38 span=3135 step=84 band=14 fine=355\n"
         return output + f"case {name}: 1 checks, {int(verdict == 'FAIL')} failed\n", 0
 
     monkeypatch.setattr(logic, "simulate", simulate)
@@ -100,7 +102,7 @@ def test_reference_runs_once_and_reaches_the_case(monkeypatch, tmp_path):
         assert logic.run_case(None, name, tmp_path / name, references) == [("pass", f"{name}: one")]
     assert [name for name, _ in runs] == ["cold_7p4", "cal_search", "cal_gain"]
     assert runs[1][1] == runs[2][1] == {"kp_cold": 51, "ki_cold": 38, "span_cold": 3135,
-                                        "step_cold": 84}
+                                        "step_cold": 84, "band_cold": 14, "fine_cold": 355}
 
 
 def test_failing_reference_fails_the_case(monkeypatch, tmp_path):
