@@ -31,19 +31,19 @@ The cases and their checks are given in the table below. A cold start writes the
 | ref_loss | typical | As above, then 3 µs more | One relock, no band search, state 9, KP and KI still the closure presets |
 | hreset_odd, hreset_even | typical | Closure at 7.35, HRESETB alone for 100 ns with the configuration toggle at 1 and at 0 | The loop's word, KP, KI, TDC step, G, DITHER_EN and LMS_EN equal the registers read back, relock at the reset word 7.3, no LOL, M within 5 to 10 |
 | cold_7p4, cold_7p9 | typical | Cold start at 7.4 and 7.9 | As cold_6p0, and the calibration that the next cases are held to |
-| cal_search, cal_pullin, cal_check, cal_gain | typical | Cold start at 7.3, word 7.4 written so that the sequencer meets it in state 2, 3, 4 or 5 | The word met that state, the search restarted and the loop locks on 7.4, KP, KI, CAL_SPAN and CAL_STEP within 5% of cold_7p4's, CAL_FAIL never set |
+| cal_search, cal_pullin, cal_check, cal_gain | typical | Cold start at 7.3, word 7.4 written so that the sequencer meets it in state 2, 3, 4 or 5 (in state 5 between the two sums) | The word met that state, a further band search and LOCK on 7.4, KP, KI and CAL_SPAN within 5% of cold_7p4's times the model table's gain ratio of the two operating points, CAL_STEP within 5%, CAL_FAIL never set |
 | cal_tdc, cal_rescale | typical | As above, word 7.9 in state 6 or 7 | As above against cold_7p9 |
 | loss_60ns | typical | Closure at 7.3, four 60 ns reference stops at host clock phases a quarter period apart, HCLK at 20 ns | Each loss raises LOL, REF_LOSS reads 1 on two reads after each loss and 0 after a clear |
 | loss_300ns | typical | As above with 300 ns stops and HCLK at 1 µs | As above |
 | window_stop | typical | Closure at 7.3, reference stopped for 60 µs from 1 µs before the end of the first whole monitor window | That window is not counted, and the next reading is within 0.1% |
 
-The band check of state 4 lasts one edge, so cal_check times its write from the pull-in's run of codes and holds HCLK low once for one reference period to set its phase against CKFB. Every case that writes in a calibration state checks the state that the word met, so a write that misses its state fails rather than testing another one. A case that takes a cold start as its reference fails when that cold start fails its own checks.
+The band check of state 4 lasts one edge, so cal_check times its write from the pull-in's run of codes and holds HCLK low once for one reference period to set its phase against CKFB. Every case that writes in a calibration state checks the state that the word met, so a write that misses its state fails rather than testing another one. A case that takes a cold start as its reference fails when that cold start fails its own checks. A word can lie inside the 30 to 70% windows of two bands (7.4 at 31% of band 14 or 63% of band 13), so the reference's gains are moved by the ratio of the DCO model's static gain at the cold start's band and FINE to that at the case's.
 
 The model's default DCO moves by 28.6% from 27 to 125 °C at fixed codes, far more than the 5% that the architecture allows the DCO, so the two cases with a temperature ramp use drifts of about 1% and 4.4%. The ramps must be widened once the model carries the temperature coefficient of the DCO bench.
 
 ## 3. Results
 
-The run `signoff sim signoff/ustix.toml logic --corner typical` at commit 58a5bb6 gave the figures in the table below (RTL with the block models at their default parameters, no schematic or layout). It took 41.7 s of CPU time. The figures of each new case beside those of the RTL before its faults were mended are kept in the results on the logic at its limits.
+The run `signoff sim signoff/ustix.toml logic --corner typical` at commit f3c34e0 gave the figures in the table below (RTL with the block models at their default parameters, no schematic or layout). It took 45.7 s of CPU time. The figures of each new case beside those of the RTL before its faults were mended are kept in the results on the logic at its limits.
 
 | Figure | Result | Limit |
 |---|---|---|
@@ -60,4 +60,4 @@ The run `signoff sim signoff/ustix.toml logic --corner typical` at commit 58a5bb
 
 The rescaled gains lie 2 to 5% below the presets that the model computes from the static DCO gain.
 
-The planted fault `tests/faults/lms_sign.patch` inverts the sign of the LMS update. With it, G runs to its lower clamp at 7.3 and 7 + 2^-10, LMS_FAIL is set at 7.3 and the bench reports 3 failures (copy of commit 58a5bb6).
+The planted fault `tests/faults/lms_sign.patch` inverts the sign of the LMS update. With it, G runs to its lower clamp at 7.3 and 7 + 2^-10, LMS_FAIL is set at 7.3 and the bench reports 3 failures (copy of commit f3c34e0).

@@ -8,7 +8,7 @@ HRESETB alone marks the registers' reset image pending, and the handshake's imag
 
 ## 2. Logic bench cases
 
-Each new case was run on the RTL of commit a9e0e84 (before) and of commit df1d1a9 (after), both with the bench of commit 58a5bb6, by `build/venv/bin/python benches/logic.py CASE ...` in Icarus around the block models at their default parameters (model, no schematic or layout). Commit a9e0e84 has no `word_written`, so its copy of the bench watched `word_change` in its place for the state that a word met. The figures are given in the table below.
+Each new case was run on the RTL of commit a9e0e84 (before) and of commit df1d1a9 (after), both with the bench of commit f3c34e0, by `build/venv/bin/python benches/logic.py CASE ...` in Icarus around the block models at their default parameters (model, no schematic or layout). Commit a9e0e84 has no `word_written`, so its copy of the bench watched `word_change` in its place for the state that a word met. The figures are given in the table below.
 
 | Case | Before (a9e0e84) | After (df1d1a9) |
 |---|---|---|
@@ -18,26 +18,26 @@ Each new case was run on the RTL of commit a9e0e84 (before) and of commit df1d1a
 | ref_loss | relock, then a band search (2 LOCK rises, state 3) | relock, no search, state 9, KP 57 and KI 43 kept |
 | hreset_odd | loop word 0x000000, KP/KI 0x2C3A, TDC 105, G 0, 8 moduli outside 5 to 10, no LOCK | loop word 0x74CCCD, KP/KI 0x2734, TDC 98, G 555 as read back, LOCK, no LOL |
 | hreset_even | loop word 0x75999A, KP/KI 0x2C3A against 0x2734 read back | as read back, LOCK, no LOL |
-| cal_search (7.3 to 7.4) | KP 51, KI 39, CAL_SPAN 3137, within 5% | KP 51, KI 38, CAL_SPAN 3136, within 5% |
-| cal_pullin (7.3 to 7.4) | KP 58, KI 43, CAL_SPAN 3476 | KP 51, KI 39, CAL_SPAN 3136 |
-| cal_check (7.3 to 7.4) | KP 57, KI 43, CAL_SPAN 3476 | KP 51, KI 38, CAL_SPAN 3136 |
-| cal_gain (7.3 to 7.4) | KP 57, KI 43, CAL_SPAN 3474 | KP 50, KI 38, CAL_SPAN 3135 |
-| cal_tdc (7.3 to 7.9) | CAL_FAIL, no LOCK in 45 us | KP 53, KI 40, CAL_SPAN 2975, CAL_STEP 77 |
-| cal_rescale (7.3 to 7.9) | no LOCK in 45 us | KP 53, KI 40, CAL_SPAN 2974, CAL_STEP 77 |
+| cal_search (7.3 to 7.4) | no further search, KP 51, KI 39, CAL_SPAN 3137 in band 14 | a second search, KP 51, KI 38, CAL_SPAN 3136 in band 14 |
+| cal_pullin (7.3 to 7.4) | no further search, KP 58, KI 43, CAL_SPAN 3476 in band 13 | a second search, KP 51, KI 39, CAL_SPAN 3136 in band 14 |
+| cal_check (7.3 to 7.4) | no further search, KP 57, KI 43, CAL_SPAN 3476 in band 13 | a second search, KP 51, KI 38, CAL_SPAN 3136 in band 14 |
+| cal_gain (7.3 to 7.4, between the two sums) | no further search, KP 105, KI 79, CAL_SPAN 6245 | a second search, KP 57, KI 43, CAL_SPAN 3478 in band 13 |
+| cal_tdc (7.3 to 7.9) | CAL_FAIL, no LOCK in 45 us, FINE 1023 in band 13 | a second search, KP 53, KI 40, CAL_SPAN 2975, CAL_STEP 77 in band 15 |
+| cal_rescale (7.3 to 7.9) | no LOCK in 45 us, FINE 1023 in band 13 | a second search, KP 53, KI 40, CAL_SPAN 2974, CAL_STEP 77 in band 15 |
 | loss_60ns, HCLK 20 ns | REF_LOSS read after 2 of 4 losses | after 4 of 4, on two reads, cleared by a one |
 | loss_300ns, HCLK 1 us | REF_LOSS read after 1 of 4 losses | after 4 of 4, on two reads, cleared by a one |
 | window_stop | window across the stop counted as 8076, 197.2 MHz | not counted, next reading 29901 (730.00 MHz against 730.11 MHz) |
 
-The same cases gave the same figures in the run of commit 58a5bb6 in section 3. The cold starts at the new words, against which the cal cases are held, gave KP 50 and 53, KI 38 and 40, CAL_SPAN 3135 and 2973 and CAL_STEP 85 and 77 at 7.4 and 7.9. The window sum's saturation is checked by `tb/window_tb.sv` in `tests/test_logic.py`: 7,000 cycles at modulus 10 read 65535 where a 16-bit sum would wrap to 4464.
+The cold starts at the new words, against which the cal cases are held, gave KP 50 and 53, KI 38 and 40, CAL_SPAN 3135 and 2973 and CAL_STEP 85 and 77 at 7.4 and 7.9, in bands 14 and 15. At 7.4 FINE settles at 31% of band 14 or 63% of band 13, both inside the band check's window, and which band a search finds depends on the loop's state when it starts. The gains of a case in another band are therefore held to the cold start's times the ratio of the model table's DCO gain at the two bands and FINE codes (1.099 from band 14 at FINE 313 to band 13 at FINE 648), which the measured CAL_SPAN ratio (3478 against 3135, 1.109) follows within 1%. The window sum's saturation is checked by `tb/window_tb.sv` in `tests/test_logic.py`: 7,000 cycles at modulus 10 read 65535 where a 16-bit sum would wrap to 4464.
 
 ## 3. Bench time, size and timing
 
-The whole logic bench, run by `signoff sim signoff/ustix.toml logic --corner typical` and timed with `time` on this machine, is given in the table below (user and system CPU time of the runner and its Icarus runs). The budget is 5 CPU minutes.
+The whole logic bench, run by `signoff sim signoff/ustix.toml logic --corner typical` and timed with `time` on this machine, is given in the table below (user and system CPU time of the runner and its Icarus runs). The budget is 5 CPU minutes. An earlier run of commit f3c34e0 on a more loaded machine took 54.3 s.
 
 | Commit | Cases | Failures | CPU time |
 |---|---|---|---|
 | a9e0e84 | 20 | 0 | 18.9 s |
-| 58a5bb6 | 35 | 0 | 41.7 s |
+| f3c34e0 | 35 | 0 | 45.7 s |
 
 The size from `yosys -p "read_slang ...; synth -top ustix_logic; stat"` (the synthesis of `tests/test_rtl.py`, generic cells) is given in the table below.
 
