@@ -76,6 +76,19 @@ The model bench at typical (`signoff sim signoff/ustix.toml model --corner typic
 | `temperature_drift` | 19 | 15 |
 | `model_assertions` | 2 | 6 |
 
-The six failed assertions all come from the temperature-drift run, where G moves away from its ideal while the loop is out of lock. That run starts at -40 °C, where the calibration fails and the loop now leaves its locking state after 1,023 edges instead of waiting in it.
+The model bench at slow and fast (`signoff sim signoff/ustix.toml model --corner slow,fast -j 2`, model fitted to the schematic) was run on a copy of commit a9e0e84 and on commit 416bc3a, whose RTL is that of df1d1a9. It gave the rows in the table below.
+
+| Row | Slow, a9e0e84 | Slow, 416bc3a | Fast, a9e0e84 | Fast, 416bc3a |
+|---|---|---|---|---|
+| `bandwidth` | 4.55 MHz | 4.83 MHz | 4.43 MHz | 4.34 MHz |
+| `peaking` | 1.71 dB | 1.66 dB | 1.70 dB | 1.76 dB |
+| `lock_time` | 18.2 us | 18.1 us | 16.5 us | 16.6 us |
+| `monitor` | 0.0026% | 0.0040% | 0.0026% | 0.0007% |
+| `temperature_drift` | 9 | 11 | 18 | 16 |
+| `model_assertions` | 1 | 2 | 7 | 7 |
+
+The bandwidth at slow moved because the cold start that sets the response run's codes measured a TDC step of 153 against 148 (FSEL LSB times 4), 3.4% apart and within the calibration's 5%, which gave KP 112 and KI 84 against 108 and 81. The DCO gain it measured was the same (84.12 kHz). The word-change preload of the gain measurement is now whole FINE codes, which moves the loop's state at the start of the TDC-step measurement.
+
+The six failed assertions at typical all come from the temperature-drift run, where G moves away from its ideal while the loop is out of lock. That run starts at -40 °C, where the calibration fails and the loop now leaves its locking state after 1,023 edges instead of waiting in it.
 
 The loop bench at typical (`signoff sim signoff/ustix.toml loop --corner typical`, commit df1d1a9 with the d_cosim library built from it, schematic, 27.4 CPU minutes) gave `locked` 1, model settle to LOCK 1.38 us, residue 5.95 ps rms and 11.1 ps peak (0.18 and 0.34 TDC steps), fine-gain error -4.2% and `step_error_pct` 12.33%, the figures of the CI run of commit ddbc53e.
