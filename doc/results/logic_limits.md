@@ -87,7 +87,7 @@ The model bench at slow and fast (`signoff sim signoff/ustix.toml model --corner
 | `temperature_drift` | 9 | 11 | 18 | 16 |
 | `model_assertions` | 1 | 2 | 7 | 7 |
 
-The bandwidth at slow moved because the cold start that sets the response run's codes measured a TDC step of 153 against 148 (FSEL LSB times 4), 3.4% apart and within the calibration's 5%, which gave KP 112 and KI 84 against 108 and 81. The DCO gain it measured was the same (84.12 kHz). Which of the RTL's changes moved the TDC-step measurement was not traced. The preload of the gain measurement's word moves is now a whole number of FINE codes, and the lock detector is a cycle later, and either changes the loop's state when that measurement starts.
+The bandwidth at slow moved because the cold start that sets the response run's codes measured a TDC step of 153 against 148 (FSEL LSB times 4), 3.4% apart and within the calibration's 5%, which gave KP 112 and KI 84 against 108 and 81. The DCO gain it measured was the same (84.12 kHz). The preload of the gain measurement's word moves is now a whole number of FINE codes and comes a cycle later, the only change that acts during a calibration without a host write, but its path to the TDC-step measurement was not traced.
 
 The six failed assertions at typical all come from the temperature-drift run, where G moves away from its ideal while the loop is out of lock. That run starts at -40 °C, where the calibration fails and the loop now leaves its locking state after 1,023 edges instead of waiting in it.
 
