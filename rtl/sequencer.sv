@@ -230,9 +230,7 @@ module sequencer (
       else if (lock_wait != LockLimit)
         lock_wait <= lock_wait + 10'd1;
 
-      if (word_change && (state == StateLocking || state == StateLocked
-                          || state == StateHold || state == StateRetune
-                          || state == StateShift || retuning))
+      if (word_change && (state == StateLocking || state == StateLocked || state == StateHold))
         pending <= 1'b1;
       if (word_change && state == StateGain)
         gain_pending <= 1'b1;
@@ -252,6 +250,7 @@ module sequencer (
         StateBiasWait: begin
           bias_count <= bias_count + 7'd1;
           if (bias_count == BiasCycles) begin
+            retuning          <= 1'b0;
             load_pulse        <= 1'b1;
             load_register     <= MidScale;
             calibration_start <= 1'b1;
@@ -267,7 +266,6 @@ module sequencer (
           if (calibration_done) begin
             sync        <= 1'b1;
             stepped     <= 1'b0;
-            retuning    <= 1'b0;
             run_length  <= '0;
             pull_length <= '0;
             state       <= StatePullIn;
@@ -365,6 +363,7 @@ module sequencer (
           end else if ((state == StateLocked && loss_length == LossRun)
                        || (state == StateLocking && lock_wait == LockLimit)) begin
             lock_expired      <= (state == StateLocking);
+            retuning          <= 1'b0;
             load_pulse        <= 1'b1;
             load_register     <= MidScale;
             calibrated        <= 1'b0;
@@ -416,7 +415,8 @@ module sequencer (
         end
 
         // A word written during calibration aborts the task in hand and
-        // starts again from the band search on the new word
+        // starts again from the band search on the new word. A word written
+        // during a retune starts a band search that keeps the gains.
         StateRestart: begin
           load_pulse        <= 1'b1;
           load_register     <= MidScale;
@@ -429,11 +429,15 @@ module sequencer (
 
       endcase
 
-      if (word_written && calibrating) begin
+      // The preload of a retune holds only for the word that FINE settled
+      // on, so a further word during a retune is found by a band search
+      if ((word_written && calibrating)
+          || (word_change && (state == StateRetune || state == StateShift || retuning))) begin
         calibration_abort <= 1'b1;
         calibration_start <= 1'b0;
         gain_pending      <= 1'b0;
         load_pulse        <= 1'b0;
+        pending           <= 1'b0;
         state             <= StateRestart;
       end
 
