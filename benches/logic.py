@@ -52,6 +52,7 @@ CASES = {
                          ramp=[(8.0, 27.0), (60.0, 42.0)]),
     "fast_retune":  dict(corner="fast",    fcw=7.0,  start="closure", stop_us=30, word=7.1),
     "word_span":    dict(corner="typical", fcw=6.0,  start="closure", stop_us=50, word=8.0),
+    "word_retune":  dict(corner="typical", fcw=6.0,  start="closure", stop_us=40, word=8.0),
     "lock_timeout": dict(corner="typical", fcw=7.3,  start="closure", stop_us=45, dco_scale=1.15),
     "hreset_odd":   dict(corner="typical", fcw=7.35, start="closure", stop_us=20, parity=1),
     "hreset_even":  dict(corner="typical", fcw=7.35, start="closure", stop_us=20, parity=0),

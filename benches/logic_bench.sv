@@ -720,6 +720,38 @@ module logic_bench;
     relock_at("word_span: 8.0 to 6.0", fcw_word, 20000.0);
   endtask
 
+  // A second word during the first one's pull-in, whose preload no longer
+  // holds, is found by a band search that keeps the gains
+  task automatic word_retune();
+    bit          locked;
+    int          second;
+    real         give_up;
+    logic [15:0] value;
+    close_start(DitherOn | LmsOn, "word_retune");
+    run_for(2000.0);
+    second = fcw_word + 32'h100000;
+    write_word(word_next);
+    give_up = $realtime + 5000.0;
+    while (dut.state != PullIn && $realtime < give_up)
+      #(ref_period);
+    check("word_retune: the band moves through a pull-in", dut.state == PullIn,
+          $sformatf("state %0d", dut.state));
+    #(30.0 * ref_period);
+    write_word(second);
+    wait_lock(20000.0, locked);
+    read_settled(BandLive, value);
+    check("word_retune: relocks at 7.0 after one band search, FINE within 20 to 80%",
+          locked && searches == 1 && dut.loop_config.fcw == 24'(second)
+          && value[13:4] >= 10'd205 && value[13:4] <= 10'd818,
+          $sformatf("searches %0d, BAND %0d FINE %0d", searches, value[3:0], value[13:4]));
+    run_for(3000.0);
+    read_settled(KpKiLive, value);
+    check("word_retune: LOCK holds, no LOL, closure gains kept",
+          lock === 1'b1 && lol_rises == 0 && value == {8'(ki_preset), 8'(kp_preset)},
+          $sformatf("KP %0d KI %0d, presets %0d and %0d", value[7:0], value[15:8], kp_preset,
+                    ki_preset));
+  endtask
+
   task automatic lock_timeout();
     bit          locked;
     real         give_up;
@@ -792,11 +824,19 @@ module logic_bench;
 
   int aim_index = -1;
 
+  // Each wait gives up after 30 us, and the state that the word met then
+  // fails its check
+  localparam real StateLimit = 30000.0;
+
   task automatic write_in_state(input logic [3:0] target);
     bit paused;
     write_register(FcwLo, 16'(word_next));
     if (target == BandCheck) begin
-      wait (dut.state == PullIn && dut.u_sequencer.run_length == 12'd40);
+      fork
+        wait (dut.state == PullIn && dut.u_sequencer.run_length == 12'd40);
+        #(StateLimit);
+      join_any
+      disable fork;
       aim_index = ckfb_index + 64 - 40 + 2;
       paused    = 1'b0;
       forever begin
@@ -815,10 +855,18 @@ module logic_bench;
       @(negedge hclk);
       hwrite = 1'b0;
     end else if (target == GainState) begin
-      wait (dut.state == target && dut.offset == 2'd2);
+      fork
+        wait (dut.state == target && dut.offset == 2'd2);
+        #(StateLimit);
+      join_any
+      disable fork;
       write_register(FcwHi, 16'(word_next >> 16));
     end else begin
-      wait (dut.state == target);
+      fork
+        wait (dut.state == target);
+        #(StateLimit);
+      join_any
+      disable fork;
       #(20.0 * ref_period);
       write_register(FcwHi, 16'(word_next >> 16));
     end
@@ -998,6 +1046,8 @@ module logic_bench;
       word_then_ramp();
     else if (test_case == "word_span")
       word_span();
+    else if (test_case == "word_retune")
+      word_retune();
     else if (test_case == "lock_timeout")
       lock_timeout();
     else if (test_case == "hreset_odd" || test_case == "hreset_even")
