@@ -45,6 +45,8 @@ CASES = {
     "lol_quiet":    dict(corner="typical", fcw=7.3,  start="closure", stop_us=400, word=7.31),
     "fine_latency": dict(corner="typical", fcw=7.0,  start="closure", stop_us=10,
                          reference_step={"cycle": STEP_CYCLE, "ps": 90.0}),
+    "integral_latency": dict(corner="typical", fcw=7.0, start="closure", stop_us=10,
+                             reference_step={"cycle": STEP_CYCLE, "ps": 90.0}),
     "close_bit":    dict(corner="typical", fcw=7.3,  start="closure", stop_us=10),
     "tdc_fast":     dict(corner="fast",    fcw=6.0,  start="cold",    stop_us=45,
                          ramp=[(0.0, -40.0), (30.0, -37.0)]),

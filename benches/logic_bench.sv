@@ -252,6 +252,7 @@ module logic_bench;
   int ckfb_index    = 0;
   int ones_at[Depth];
   int fine_at[Depth];
+  int integral_at[Depth];
 
   always @(posedge fb) begin
     fb_index++;
@@ -263,6 +264,7 @@ module logic_bench;
     ckfb_index++;
     #0.5;
     fine_at[ckfb_index % Depth] = int'(fine);
+    integral_at[ckfb_index % Depth] = int'(dut.integral);
   end
 
   always @(posedge lock) begin
@@ -555,6 +557,32 @@ module logic_bench;
           $sformatf("sample at FB %0d, FINE moves at CKFB %0d", step_edge, move_edge));
   endtask
 
+  // The step of a code of three TDC steps or more stands well above the
+  // integral's moves at a quiet integer channel without dither
+  task automatic integral_latency();
+    int step_edge;
+    int move_edge;
+    int first;
+    int least;
+    close_start(16'h0000, "integral_latency");
+    wait_until(ref_time + (u_ref.step_edge - 3) * ref_period);
+    first = fb_index;
+    #(10.0 * ref_period);
+    least     = ki_preset * 40;
+    step_edge = -1;
+    move_edge = -1;
+    for (int k = first; k < fb_index; k++)
+      if (step_edge < 0 && (ones_at[k % Depth] > 9 || ones_at[k % Depth] < 5))
+        step_edge = k;
+    for (int k = first; k < ckfb_index; k++)
+      if (move_edge < 0 && (integral_at[k % Depth] - integral_at[(k - 1) % Depth] > least
+                            || integral_at[(k - 1) % Depth] - integral_at[k % Depth] > least))
+        move_edge = k;
+    check("integral_latency: the integral moves at the third CKFB edge after the sample",
+          step_edge > 0 && move_edge == step_edge + 2,
+          $sformatf("sample at FB %0d, integral moves at CKFB %0d", step_edge, move_edge));
+  endtask
+
   task automatic close_bit();
     logic [15:0] value;
     int          bands;
@@ -640,6 +668,8 @@ module logic_bench;
       quiet_windows();
     else if (test_case == "fine_latency")
       fine_latency();
+    else if (test_case == "integral_latency")
+      integral_latency();
     else if (test_case == "close_bit")
       close_bit();
     else if (test_case == "tdc_fast")

@@ -170,10 +170,10 @@ def tone_responses(times, deviation, frequencies):
 
 
 def loop_gain(frequencies, proportional, integral, period):
-    """Open-loop gain of the z^-2 type-II loop at the given frequencies."""
+    """Open-loop gain, proportional path z^-2 and integral path a cycle later."""
     z = np.exp(1j * 2 * math.pi * np.asarray(frequencies, dtype=float) * period)
     accumulate = 1 / (1 - 1 / z)
-    return (proportional + integral * accumulate) * z**-2 * accumulate
+    return (proportional * z**-2 + integral * z**-3 * accumulate) * accumulate
 
 
 def closed_loop(frequencies, proportional, integral, period):

@@ -26,10 +26,10 @@ class BudgetError(ValueError):
 # ----------------------------------------------------------------------------
 
 def open_loop(frequency, gain=1.0, kp=KP_NORMALISED, ki=KI_NORMALISED, reference=REFERENCE_HZ):
-    """L(z) = g (Kp + Ki/(1 - z^-1)) z^-2 / (1 - z^-1), normalised gains."""
+    """L(z) = g (Kp z^-2 + Ki z^-3/(1 - z^-1)) / (1 - z^-1), normalised gains."""
     z_inverse = np.exp(-2j * np.pi * np.asarray(frequency, dtype=float) / reference)
     accumulate = 1 / (1 - z_inverse)
-    return gain * (kp + ki * accumulate) * z_inverse ** 2 * accumulate
+    return gain * (kp * z_inverse ** 2 + ki * z_inverse ** 3 * accumulate) * accumulate
 
 
 def transfers(frequency, gain=1.0, kp=KP_NORMALISED, ki=KI_NORMALISED, reference=REFERENCE_HZ):

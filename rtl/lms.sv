@@ -18,8 +18,6 @@ module lms (
   //   regressor, phase, control, integral   residue LSB   10
   //   gain_state                            G code         4
 
-  localparam logic signed [23:0] Proportional = 24'sd174;   // 0.17
-  localparam logic signed [23:0] Integral     = 24'sd8;     // 0.008
   localparam logic signed [23:0] DeadZone     = 24'sd4096;  // 4 residue LSB
   localparam logic        [13:0] GainMin      = 14'd5120;   // G code 320
   localparam logic        [13:0] GainMax      = 14'd16000;  // G code 1000
@@ -31,13 +29,9 @@ module lms (
   logic signed [23:0] phase;
   logic signed [23:0] phase_next;
   logic signed [23:0] integral;
-  logic signed [23:0] integral_next;
   logic signed [23:0] control;
-  logic signed [23:0] control_delayed;
-  logic signed [23:0] control_next;
   logic signed [23:0] filtered;
-  logic signed [33:0] integral_product;
-  logic signed [33:0] proportional_product;
+  logic signed [23:0] proportional;
   logic [13:0]        gain_state;
   logic [8:0]         settled;
   logic               agree;
@@ -48,8 +42,8 @@ module lms (
   // ------------------------------------------------------------------
 
   // The residue register is written with FSEL at edge k and the code of
-  // the FB edge that it delayed arrives at edge k+2, so one more register
-  // pairs them.
+  // the FB edge that it delayed is registered as an error at edge k+2,
+  // the same edge that registers the filtered residue below
   always_ff @(posedge CKFB or negedge RESETB) begin
     if (!RESETB)
       residue_delayed <= '0;
@@ -57,33 +51,34 @@ module lms (
       residue_delayed <= residue;
   end
 
-  // rho - 1/2 through 1/(1 + L) of the normalised loop, with the same z^-2.
-  // The shadow loop starts settled on the residue in hand, so a constant
+  // rho - 1/2 through 1/(1 + L) of the normalised loop, with the
+  // proportional path at z^-2 and the integral a cycle later. Each
+  // register holds one term of the loop, so no edge carries more than
+  // two sums: control is Kp f + J of the edge before and reaches the
+  // phase an edge later, and the integral J takes f an edge late.
+  // Kp = 174/1024 and Ki = 8/1024 are taken as shifts and adds. The
+  // shadow loop starts settled on the residue in hand, so a constant
   // residue gives no output at all.
-  assign regressor     = $signed({6'd0, residue_delayed, 10'd0}) - 24'sd131072;
-  assign phase_next    = phase + control_delayed;
-  assign filtered      = regressor - phase_next;
-  assign integral_product     = 34'(filtered) * 34'(Integral);
-  assign proportional_product = 34'(filtered) * 34'(Proportional);
-  assign integral_next        = integral + 24'(integral_product >>> 10);
-  assign control_next         = integral_next + 24'(proportional_product >>> 10);
+  assign regressor    = $signed({6'd0, residue_delayed, 10'd0}) - 24'sd131072;
+  assign phase_next   = phase + control;
+  assign proportional = (filtered >>> 3) + (filtered >>> 5) + (filtered >>> 6) - (filtered >>> 9);
 
   always_ff @(posedge CKFB or negedge RESETB) begin
     if (!RESETB) begin
-      phase           <= '0;
-      integral        <= '0;
-      control         <= '0;
-      control_delayed <= '0;
+      phase    <= '0;
+      filtered <= '0;
+      integral <= '0;
+      control  <= '0;
     end else if (load || !enable) begin
-      phase           <= regressor;
-      integral        <= '0;
-      control         <= '0;
-      control_delayed <= '0;
+      phase    <= regressor;
+      filtered <= '0;
+      integral <= '0;
+      control  <= '0;
     end else begin
-      phase           <= phase_next;
-      integral        <= integral_next;
-      control         <= control_next;
-      control_delayed <= control;
+      phase    <= phase_next;
+      filtered <= regressor - phase_next;
+      integral <= integral + (filtered >>> 7);
+      control  <= integral + proportional;
     end
   end
 
@@ -93,7 +88,8 @@ module lms (
 
   // A short gain makes FB early by a share of the residue, so a negative
   // code goes with a positive regressor and G must rise. Updates wait
-  // WarmUp edges after the LMS starts, while the loop settles.
+  // WarmUp edges after the LMS starts, while the loop settles. The error
+  // and the filtered residue are both registered at the same edge.
   assign agree  = (error > 0) == (filtered > 0);
   assign update = enable && (settled == WarmUp) && (error != 0)
                && (filtered > DeadZone || filtered < -DeadZone);

@@ -25,47 +25,140 @@ module loop_filter (
 );
 
   // Fixed-point formats (fractional bits)
-  //   error         TDC steps   4
-  //   dither        TDC steps   4
-  //   coarse_step   TDC steps   4
-  //   kp            FINE LSB    4
-  //   ki            FINE LSB    8
-  //   proportional  FINE LSB    8
-  //   step          FINE LSB   12
-  //   integral      FINE LSB   12
-  //   shaped        FINE LSB    6
+  //   error, dither, coarse_step    TDC steps   4
+  //   kp                            FINE LSB    4
+  //   ki                            FINE LSB    8
+  //   kp_dither                     FINE LSB    8
+  //   ki_dither, step, integral     FINE LSB   12
+  //   base, proportional, shaped    FINE LSB    6
 
   localparam logic signed [23:0] IntegralMax = 24'sd4194303;
   localparam logic signed [12:0] FineMax     = 13'sd1023;
   localparam logic signed [10:0] FullScale   = 11'sd112;
   localparam logic signed [3:0]  SlipLimit   = 4'sd3;
 
-  logic signed [10:0] measured;
-  logic signed [10:0] coarse;
+  logic signed [9:0]  coarse;
+  logic signed [9:0]  offset_next;
+  logic signed [10:0] offset;
+  logic signed [17:0] kp_dither;
+  logic signed [17:0] ki_dither;
+
+  logic [7:0]         kp_gain;
+  logic [9:0]         kp_three;
+  logic [10:0]        kp_five;
+  logic [10:0]        kp_six;
+  logic [11:0]        kp_fourteen;
+  logic [7:0]         ki_gain;
+  logic [9:0]         ki_three;
+  logic [10:0]        ki_five;
+  logic [10:0]        ki_six;
+  logic [10:0]        ki_seven;
+
+  logic               saturated_now;
+  logic               negative;
+  logic [11:0]        kp_pick;
+  logic [10:0]        ki_pick;
   logic signed [3:0]  slip;
   logic signed [3:0]  slip_next;
-  logic signed [19:0] proportional;
-  logic signed [19:0] step;
+
+  logic signed [11:0] step_count;
+  logic signed [17:0] step_dither;
+  logic signed [21:0] step;
   logic signed [23:0] integral_sum;
   logic        [21:0] integral_next;
-  logic signed [24:0] control;
+
   logic        [5:0]  residue;
+  logic signed [18:0] base;
+  logic signed [15:0] proportional;
   logic signed [18:0] shaped;
   logic signed [12:0] whole;
   logic        [9:0]  fine_next;
 
   // ------------------------------------------------------------------
-  // Error
+  // Dither products
   // ------------------------------------------------------------------
 
-  // Count of ones less mid code 7, less the subtractive fine dither, and
-  // less half a coarse step either way while the TDC step is measured
-  assign coarse    = !coarse_on    ? 11'sd0
-                   : coarse_dither ? $signed({3'b000, coarse_step}) >>> 1
-                   :                 -($signed({3'b000, coarse_step}) >>> 1);
-  assign measured  = $signed({3'b000, count, 4'b0000}) - 11'sd112
-                   - $signed({7'd0, dither}) - coarse;
-  assign saturated = (count == 4'd0) || (count == 4'd14);
+  // The dithers come with FSEL, a cycle ahead of the code that carries
+  // them, so their products are registered beside the offset that the
+  // error subtracts: the fine dither, and half a coarse step either way
+  // while the TDC step is measured.
+  assign coarse      = !coarse_on    ? 10'sd0
+                     : coarse_dither ? $signed({2'b00, coarse_step}) >>> 1
+                     :                 -($signed({2'b00, coarse_step}) >>> 1);
+  assign offset_next = $signed({6'd0, dither}) + coarse;
+
+  always_ff @(posedge CKFB or negedge RESETB) begin
+    if (!RESETB) begin
+      offset    <= FullScale;
+      kp_dither <= '0;
+      ki_dither <= '0;
+    end else begin
+      offset    <= FullScale + 11'(offset_next);
+      kp_dither <= $signed({1'b0, kp}) * offset_next;
+      ki_dither <= $signed({1'b0, ki}) * offset_next;
+    end
+  end
+
+  // ------------------------------------------------------------------
+  // Gain tables
+  // ------------------------------------------------------------------
+
+  // Multiples of KP and KI by the code's distance from mid code, taken
+  // the edge after a gain changes. Multiples by 1, 2 and 4 are shifts of
+  // the registered gain. The end rows of KP hold 14 KP, the doubling
+  // while the TDC saturates.
+  always_ff @(posedge CKFB or negedge RESETB) begin
+    if (!RESETB) begin
+      kp_gain     <= '0;
+      kp_three    <= '0;
+      kp_five     <= '0;
+      kp_six      <= '0;
+      kp_fourteen <= '0;
+      ki_gain     <= '0;
+      ki_three    <= '0;
+      ki_five     <= '0;
+      ki_six      <= '0;
+      ki_seven    <= '0;
+    end else begin
+      kp_gain     <= kp;
+      kp_three    <= {2'b00, kp} + {1'b0, kp, 1'b0};
+      kp_five     <= {3'b000, kp} + {1'b0, kp, 2'b00};
+      kp_six      <= {2'b00, kp, 1'b0} + {1'b0, kp, 2'b00};
+      kp_fourteen <= {kp, 4'b0000} - {3'b000, kp, 1'b0};
+      ki_gain     <= ki;
+      ki_three    <= {2'b00, ki} + {1'b0, ki, 1'b0};
+      ki_five     <= {3'b000, ki} + {1'b0, ki, 2'b00};
+      ki_six      <= {2'b00, ki, 1'b0} + {1'b0, ki, 2'b00};
+      ki_seven    <= {ki, 3'b000} - {3'b000, ki};
+    end
+  end
+
+  // ------------------------------------------------------------------
+  // Code to products
+  // ------------------------------------------------------------------
+
+  // The count of ones picks its multiples by distance from mid code 7.
+  // While a slip is outstanding the error is full scale with its sign.
+  assign saturated_now = (count == 4'd0) || (count == 4'd14);
+  assign negative      = (slip != 4'sd0) ? (slip < 4'sd0) : (count < 4'd7);
+
+  always_comb begin
+    if (slip != 4'sd0) begin
+      kp_pick = kp_fourteen;
+      ki_pick = ki_seven;
+    end else begin
+      case (count)
+        4'd0, 4'd14: begin kp_pick = kp_fourteen;               ki_pick = ki_seven;               end
+        4'd1, 4'd13: begin kp_pick = {1'b0, kp_six};            ki_pick = ki_six;                 end
+        4'd2, 4'd12: begin kp_pick = {1'b0, kp_five};           ki_pick = ki_five;                end
+        4'd3, 4'd11: begin kp_pick = {2'b00, kp_gain, 2'b00};   ki_pick = {1'b0, ki_gain, 2'b00}; end
+        4'd4, 4'd10: begin kp_pick = {2'b00, kp_three};         ki_pick = {1'b0, ki_three};       end
+        4'd5, 4'd9:  begin kp_pick = {3'b000, kp_gain, 1'b0};   ki_pick = {2'b00, ki_gain, 1'b0}; end
+        4'd6, 4'd8:  begin kp_pick = {4'b0000, kp_gain};        ki_pick = {3'b000, ki_gain};      end
+        default:     begin kp_pick = '0;                        ki_pick = '0;                     end
+      endcase
+    end
+  end
 
   // ------------------------------------------------------------------
   // Cycle slips
@@ -76,42 +169,38 @@ module loop_filter (
   // CKFB edges, which wraps the count at the same skew, and while a slip
   // is outstanding the error is held at full scale with its sign. A code
   // inside the TDC range clears the count, which mends a miscount.
-  assign slip_next = (!saturated)                              ? 4'sd0
+  assign slip_next = (!saturated_now)                          ? 4'sd0
                    : (slip + $signed({2'b00, reference_edges}) - 4'sd1 > SlipLimit)  ? SlipLimit
                    : (slip + $signed({2'b00, reference_edges}) - 4'sd1 < -SlipLimit) ? -SlipLimit
                    :  slip + $signed({2'b00, reference_edges}) - 4'sd1;
-  assign slipped   = (slip != 4'sd0);
-  assign error     = (slip > 4'sd0) ? FullScale
-                   : (slip < 4'sd0) ? -FullScale
-                   :                  measured;
 
   // ------------------------------------------------------------------
-  // Proportional and integral paths
+  // Integral, a cycle behind
   // ------------------------------------------------------------------
 
-  // While a slip is outstanding the loop is out of phase lock, and the
-  // integral takes four times its step so that pull-in is quick
-  assign proportional = saturated ? ($signed({1'b0, kp}) * error) <<< 1
-                      :             $signed({1'b0, kp}) * error;
-  assign step         = slipped ? ($signed({1'b0, ki}) * error) <<< 1
-                      :           $signed({1'b0, ki}) * error;
-
+  // The step of the code before this one, registered, and four times
+  // the step while a slip was outstanding so that pull-in is quick
+  assign step          = slipped ? ((22'(step_count) <<< 4) - 22'(step_dither)) <<< 1
+                       :           (22'(step_count) <<< 4) - 22'(step_dither);
   assign integral_sum  = $signed({2'b00, integral}) + 24'(step);
   assign integral_next = (integral_sum < 0)           ? 22'd0
                        : (integral_sum > IntegralMax) ? 22'h3FFFFF
                        :                                integral_sum[21:0];
 
-  assign control = $signed({3'b000, integral_next}) + (25'(proportional) <<< 4);
-
   // ------------------------------------------------------------------
-  // Delta-sigma on 6 fractional bits
+  // Proportional path and delta-sigma on 6 fractional bits
   // ------------------------------------------------------------------
 
-  assign shaped    = 19'(control >>> 6) + $signed({13'd0, residue});
-  assign whole     = shaped[18:6];
-  assign fine_next = (whole < 0)       ? 10'd0
-                   : (whole > FineMax) ? 10'd1023
-                   :                     whole[9:0];
+  // Everything but the picked product comes from registers, so the code
+  // meets only one adder and the clamp on its way to FINE
+  assign base         = 19'($signed({2'b00, integral_next}) - (24'(slipped ? 18'sd0 : kp_dither) <<< 4) >>> 6)
+                      + $signed({13'd0, residue});
+  assign proportional = negative ? -$signed({2'b00, kp_pick, 2'b00}) : $signed({2'b00, kp_pick, 2'b00});
+  assign shaped       = base + 19'(proportional);
+  assign whole        = shaped[18:6];
+  assign fine_next    = (whole < 0)       ? 10'd0
+                      : (whole > FineMax) ? 10'd1023
+                      :                     whole[9:0];
 
   // ------------------------------------------------------------------
   // State
@@ -119,26 +208,50 @@ module loop_filter (
 
   always_ff @(posedge CKFB or negedge RESETB) begin
     if (!RESETB) begin
-      integral <= {10'd512, 12'd0};
-      residue  <= '0;
-      fine     <= 10'd512;
-      slip     <= '0;
-    end else if (load) begin
-      integral <= load_value;
-      residue  <= '0;
-      fine     <= load_value[21:12];
-      slip     <= '0;
-    end else if (!enable) begin
-      slip     <= '0;
-    end else if (hold) begin
-      residue  <= '0;
-      fine     <= integral[21:12];
-      slip     <= '0;
+      error     <= '0;
+      saturated <= 1'b0;
+      slipped   <= 1'b0;
     end else begin
-      integral <= integral_next;
-      residue  <= shaped[5:0];
-      fine     <= fine_next;
-      slip     <= slip_next;
+      error     <= (slip > 4'sd0) ? FullScale
+                 : (slip < 4'sd0) ? -FullScale
+                 :                  $signed({3'b000, count, 4'b0000}) - offset;
+      saturated <= saturated_now;
+      slipped   <= (slip != 4'sd0);
+    end
+  end
+
+  always_ff @(posedge CKFB or negedge RESETB) begin
+    if (!RESETB) begin
+      integral    <= {10'd512, 12'd0};
+      residue     <= '0;
+      fine        <= 10'd512;
+      slip        <= '0;
+      step_count  <= '0;
+      step_dither <= '0;
+    end else if (load) begin
+      integral    <= load_value;
+      residue     <= '0;
+      fine        <= load_value[21:12];
+      slip        <= '0;
+      step_count  <= '0;
+      step_dither <= '0;
+    end else if (!enable) begin
+      slip        <= '0;
+      step_count  <= '0;
+      step_dither <= '0;
+    end else if (hold) begin
+      residue     <= '0;
+      fine        <= integral[21:12];
+      slip        <= '0;
+      step_count  <= '0;
+      step_dither <= '0;
+    end else begin
+      integral    <= integral_next;
+      residue     <= shaped[5:0];
+      fine        <= fine_next;
+      slip        <= slip_next;
+      step_count  <= negative ? -$signed({1'b0, ki_pick}) : $signed({1'b0, ki_pick});
+      step_dither <= (slip != 4'sd0) ? 18'sd0 : ki_dither;
     end
   end
 

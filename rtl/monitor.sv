@@ -25,8 +25,10 @@ module monitor (
   logic [15:0]        sum;
   logic [16:0]        deviation;
   logic signed [23:0] mean_state;
-  logic [25:0]        square_state;
-  logic [16:0]        error_square;
+  logic [23:0]        square_state;
+  logic signed [10:0] magnitude_next;
+  logic [7:0]         magnitude;
+  logic [15:0]        error_square;
 
   // ------------------------------------------------------------------
   // Moduli over 4,096 reference cycles
@@ -78,8 +80,21 @@ module monitor (
   // Running mean and mean square
   // ------------------------------------------------------------------
 
-  // Weight 1/256, outputs with 8 fractional bits of a TDC step (squared)
-  assign error_square = 17'(error * error);
+  // Weight 1/256, outputs with 8 fractional bits of a TDC step (squared).
+  // The square of the error's magnitude takes its own edge, so the mean
+  // square runs two edges behind the mean. The error stays within 255
+  // sixteenths of a step, which bounds the state below 2^24.
+  assign magnitude_next = (error < 0) ? -error : error;
+
+  always_ff @(posedge CKFB or negedge RESETB) begin
+    if (!RESETB) begin
+      magnitude    <= '0;
+      error_square <= '0;
+    end else begin
+      magnitude    <= (magnitude_next > 11'sd255) ? 8'd255 : magnitude_next[7:0];
+      error_square <= magnitude * magnitude;
+    end
+  end
 
   always_ff @(posedge CKFB or negedge RESETB) begin
     if (!RESETB) begin
@@ -87,11 +102,11 @@ module monitor (
       square_state <= '0;
     end else if (enable) begin
       mean_state   <= mean_state + 24'($signed({error, 4'd0})) - (mean_state >>> 8);
-      square_state <= square_state + {9'd0, error_square} - (square_state >> 8);
+      square_state <= square_state + {8'd0, error_square} - (square_state >> 8);
     end
   end
 
   assign mean   = mean_state[23:8];
-  assign square = (square_state[25:24] != 2'd0) ? 16'hFFFF : square_state[23:8];
+  assign square = square_state[23:8];
 
 endmodule

@@ -8,10 +8,12 @@
 //   Register     Written at edge k from               Used by
 //   M            N + y of MASH step n+1               MMD at DIV k+1, cycle DIV k+1 to DIV k+2
 //   CSEL, FSEL   rho = 1 - e after MASH step n        DTC at DIV k+1, edge FB k+1
-//   dither       LFSR, with FSEL                      filter at edge k+2, with the code of FB k+1
-//   residue      rho with FSEL                        LMS at edge k+2, with the code of FB k+1
-//   FINE         TDC code of FB k-1 (Q at edge k)     DCO from edge k, first seen at FB k+1
-//   G            TDC code of FB k-1 (Q at edge k)     FSEL from edge k+1
+//   dither       LFSR, with FSEL                      products at edge k+1, code of FB k+1 at k+2
+//   residue      rho with FSEL                        LMS at edge k+3, with the code of FB k+1
+//   FINE         proportional: code of FB k-1         DCO from edge k, first seen at FB k+1
+//                integral: codes up to FB k-2
+//   error        TDC code of FB k-1 (Q at edge k)     integral, LMS, lock and monitor at edge k+1
+//   G            TDC code of FB k-2                   FSEL from edge k+1
 //
 // e after step n is the excess of DIV k0+1+n over the ideal edge, so the
 // residue starts from zero at DIV k0+1. The filter takes codes from edge
@@ -121,11 +123,10 @@ module ustix_logic (
   logic [3:0]         csel;
   logic [7:0]         fsel;
   logic [3:0]         dither;
-  logic [3:0]         dither_q;
   logic               coarse_dither;
+  logic               coarse_dither_r;
   logic               coarse_dither_q;
   logic               coarse_on_r;
-  logic               coarse_on_q;
   logic [7:0]         residue;
   logic [3:0]         count;
 
@@ -518,19 +519,17 @@ module ustix_logic (
       .residue       (residue)
   );
 
-  // The dithers written with FSEL at edge k reach the filter with the
-  // code of FB k+1 at edge k+2
+  // The dithers written with FSEL at edge k meet the code of FB k+1 at
+  // edge k+2, and its registered error at edge k+3 in the calibration
   always_ff @(posedge CKFB or negedge RESETB) begin
     if (!RESETB) begin
-      dither_q        <= '0;
+      coarse_dither_r <= 1'b0;
       coarse_dither_q <= 1'b0;
       coarse_on_r     <= 1'b0;
-      coarse_on_q     <= 1'b0;
     end else begin
-      dither_q        <= dither;
-      coarse_dither_q <= coarse_dither;
+      coarse_dither_r <= coarse_dither;
+      coarse_dither_q <= coarse_dither_r;
       coarse_on_r     <= coarse_on;
-      coarse_on_q     <= coarse_on_r;
     end
   end
 
@@ -553,9 +552,9 @@ module ustix_logic (
       .load_value      (load_value),
       .count           (count),
       .reference_edges (reference_edges),
-      .dither          (dither_q),
-      .coarse_on       (coarse_on_q),
-      .coarse_dither   (coarse_dither_q),
+      .dither          (dither),
+      .coarse_on       (coarse_on_r),
+      .coarse_dither   (coarse_dither),
       .coarse_step     (coarse_step),
       .kp              (kp),
       .ki              (ki),

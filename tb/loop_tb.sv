@@ -222,8 +222,9 @@ module loop_tb;
   // ------------------------------------------------------------------
 
   // Integer model of the PI filter and delta-sigma. At CKFB edge k the
-  // last recorded code is that of FB k, so the model takes the one before
-  // it, and a filter that runs one edge late or early disagrees with it.
+  // last recorded code is that of FB k, so the proportional path takes the
+  // one before it and the integral the one before that. A filter whose
+  // either path runs one edge late or early disagrees with it.
   int model_integral;
   int model_residue;
   int model_fine;
@@ -236,7 +237,8 @@ module loop_tb;
 
     if (recording && cycle >= 2 && cycle <= Cycles) begin
       error          = errors[cycle - 2] * 16;
-      model_integral = model_integral + int'(ki) * error;
+      if (cycle >= 3)
+        model_integral = model_integral + int'(ki) * errors[cycle - 3] * 16;
       if (model_integral < 0)
         model_integral = 0;
       if (model_integral > 4194303)
@@ -340,7 +342,7 @@ module loop_tb;
     check("|e| <= 2 over the settled cycles", worst <= MaxSettled);
     check("skew rms below one TDC step", rms < TdcStep);
     check("M within 5 to 10", range_faults == 0);
-    check("FINE from the code of FB k-1", model_faults == 0);
+    check("FINE from FB k-1 and FB k-2", model_faults == 0);
   endtask
 
   // ------------------------------------------------------------------

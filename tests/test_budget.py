@@ -33,12 +33,13 @@ def inputs(**changes):
 # ----------------------------------------------------------------------------
 
 def test_nominal_loop_response():
-    # normalised Kp 0.17 and Ki 0.008 with z^-2: 4.8 MHz, 1.7 dB, 7.4 MHz
-    assert budget.bandwidth_3db() == pytest.approx(4.8e6, rel=0.03)
-    assert budget.noise_bandwidth() == pytest.approx(7.4e6, rel=0.03)
+    # normalised Kp 0.17 and Ki 0.008, integral a cycle behind: 4.59 MHz,
+    # 1.79 dB, 7.09 MHz (4.82 MHz and 1.66 dB with the integral in step)
+    assert budget.bandwidth_3db() == pytest.approx(4.59e6, rel=0.005)
+    assert budget.noise_bandwidth() == pytest.approx(7.09e6, rel=0.01)
     frequency = np.logspace(4, math.log10(50e6), 4000)
     closed, error = budget.transfers(frequency)
-    assert 10 * math.log10(closed.max()) == pytest.approx(1.7, abs=0.1)
+    assert 10 * math.log10(closed.max()) == pytest.approx(1.79, abs=0.03)
     assert closed[0] == pytest.approx(1.0, abs=1e-3)
     assert error[0] < 1e-3
     # the two transfers are not swapped: the error one rises with frequency
@@ -46,11 +47,11 @@ def test_nominal_loop_response():
 
 
 def test_gain_moves_bandwidth():
-    low = budget.bandwidth_3db(gain=0.76)
-    high = budget.bandwidth_3db(gain=1.25)
+    low = budget.bandwidth_3db(gain=0.79)
+    high = budget.bandwidth_3db(gain=1.30)
     assert low < budget.bandwidth_3db() < high
     assert low == pytest.approx(3.52e6, rel=0.02)
-    assert high == pytest.approx(6.5e6, rel=0.02)
+    assert high == pytest.approx(6.49e6, rel=0.02)
     assert budget.bandwidth_3db(gain=2.0) > 1.5 * budget.bandwidth_3db(gain=1.0)
 
 
@@ -87,9 +88,9 @@ def test_dco_table_to_time():
 def test_plan_budget_rows():
     result = budget.budget(inputs())
     rms = {name: value * 1e12 for name, value in result["rms"].items()}
-    # 30 ps step under subtractive dither through 7.4 MHz of noise bandwidth
-    assert rms["TDC quantization"] == pytest.approx(3.3, abs=0.1)
-    assert rms["DTC residue"] == pytest.approx(1.5 * math.sqrt(2 * 7.36 / 100), rel=0.03)
+    # 30 ps step under subtractive dither through 7.09 MHz of noise bandwidth
+    assert rms["TDC quantization"] == pytest.approx(3.2, abs=0.1)
+    assert rms["DTC residue"] == pytest.approx(1.5 * math.sqrt(2 * 7.09 / 100), rel=0.03)
     assert rms["FINE quantization"] == pytest.approx(0.5, abs=0.1)
     assert result["total"] ** 2 == pytest.approx(sum(value ** 2 for value in result["rms"].values()))
     # 6 dB more DCO noise doubles its share
@@ -126,7 +127,7 @@ def test_run_record_to_results():
     assert budget.main([str(path), "--results", str(results)]) == 0
     text = results.read_text()
     assert "a made-up run" in text
-    assert "| TDC quantization | 3.3" in text
+    assert "| TDC quantization | 3.2" in text
     path.write_text("{not json")
     with pytest.raises(SystemExit):
         budget.main([str(path)])

@@ -86,12 +86,17 @@ def mash_codes(steps):
 
 
 def filter_codes(steps):
-    """FINE after each CKFB edge with a constant TDC count."""
+    """FINE after each CKFB edge with a constant TDC count.
+
+    The integral takes each code an edge after the proportional path, so
+    its first edge adds nothing.
+    """
     integral, residue = FINE_PRESET << 12, 0
     fine = []
-    for _ in range(steps):
+    for index in range(steps):
         error = (ONES - 7) * 16
-        integral = min(max(integral + KI * error, 0), (1 << 22) - 1)
+        if index > 0:
+            integral = min(max(integral + KI * error, 0), (1 << 22) - 1)
         shaped = ((integral + KP * error * 16) >> 6) + residue
         residue = shaped & 63
         fine.append(min(max(shaped >> 6, 0), 1023))

@@ -15,20 +15,21 @@ STEP_EDGE = 3
 
 
 # ----------------------------------------------------------------------------
-# A z^-2 loop with a quantised TDC and subtractive dither
+# A loop with a quantised TDC and subtractive dither
 # ----------------------------------------------------------------------------
 
 def small_loop(gain, seed, cycles=36, step=6.0, delta=TDC_STEP, noise=0.5e-12, share=1.0):
     """Pin errors, TDC counts, FINE codes and dither delays of a phase step.
 
-    FINE written after edge k comes from the count of edge k-1 and moves
-    edge k+1, as in the logic. gain scales the DCO against the normalised
-    loop.
+    FINE written after edge k comes from the count of edge k-1 through the
+    proportional path and from the counts up to edge k-2 through the
+    integral, and moves edge k+1, as in the logic. gain scales the DCO
+    against the normalised loop.
     """
     generator = np.random.default_rng(seed)
     dco_step = 0.17 / KP * delta * gain
     error = 0.3 * delta * generator.standard_normal()
-    integral = fraction = last = code_before = 0.0
+    integral = fraction = last = older = code_before = 0.0
     errors, counts, fine, dither = [], [], [], []
     for edge in range(cycles):
         delay = generator.integers(0, 2) * delta
@@ -37,11 +38,12 @@ def small_loop(gain, seed, cycles=36, step=6.0, delta=TDC_STEP, noise=0.5e-12, s
         errors.append(pin)
         counts.append(count)
         dither.append(delay)
-        integral += KI * last
+        integral += KI * older
         value = KP * last + integral + fraction
         code = np.round(value)
         fraction = value - code
         fine.append(code)
+        older = last
         last = count - 7 - delay / delta
         error += -dco_step * (share * code + (1 - share) * code_before) + noise * generator.standard_normal()
         code_before = code
@@ -60,9 +62,10 @@ def fit(gain, seed):
 # ----------------------------------------------------------------------------
 
 def test_the_normalised_loop_has_its_designed_bandwidth():
-    assert loop.bandwidth(0.17, 0.008) == pytest.approx(4.8e6, rel=0.02)
-    assert loop.bandwidth(0.17 * 0.76, 0.008 * 0.76) == pytest.approx(3.5e6, rel=0.02)
-    assert loop.bandwidth(0.17 * 1.25, 0.008 * 1.25) == pytest.approx(6.5e6, rel=0.02)
+    # 4.82 MHz with the integral in step with the proportional path
+    assert loop.bandwidth(0.17, 0.008) == pytest.approx(4.59e6, rel=0.005)
+    assert loop.bandwidth(0.17 * 0.79, 0.008 * 0.79) == pytest.approx(3.52e6, rel=0.01)
+    assert loop.bandwidth(0.17 * 1.30, 0.008 * 1.30) == pytest.approx(6.50e6, rel=0.01)
     with pytest.raises(MeasureError):
         loop.bandwidth(-0.17, 0.008)
 

@@ -57,8 +57,20 @@ def test_design_loop_gives_its_bandwidth():
     frequencies = np.logspace(5, math.log10(49e6), 3000)
     response = analysis.closed_loop(frequencies, analysis.PROPORTIONAL, analysis.INTEGRAL, 10e-9)
     bandwidth, peaking = analysis.bandwidth_peaking(frequencies, np.abs(response))
-    assert bandwidth == pytest.approx(4.8e6, rel=0.05)
-    assert peaking == pytest.approx(1.7, abs=0.3)
+    assert bandwidth == pytest.approx(4.59e6, rel=0.005)
+    assert peaking == pytest.approx(1.79, abs=0.03)
+
+
+def test_integral_path_runs_a_cycle_behind():
+    # with both paths at z^-2 the loop gives 4.82 MHz and 1.66 dB, and with
+    # the delays swapped 6.54 MHz and 1.97 dB
+    frequencies = np.array([1e6, 4e6, 20e6])
+    gain = analysis.loop_gain(frequencies, 0.17, 0.008, 10e-9)
+    z = np.exp(2j * math.pi * frequencies * 10e-9)
+    expected = (0.17 * z**-2 + 0.008 * z**-3 / (1 - 1 / z)) / (1 - 1 / z)
+    assert gain == pytest.approx(expected, rel=1e-12)
+    swapped = (0.17 * z**-3 + 0.008 * z**-2 / (1 - 1 / z)) / (1 - 1 / z)
+    assert np.all(np.abs(gain - swapped) > 0.01 * np.abs(gain))
 
 
 @pytest.mark.parametrize("gain", [0.6, 1.0, 1.4])

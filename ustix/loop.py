@@ -57,14 +57,14 @@ def first_steady(edges, period, tolerance=0.03):
 
 
 # ----------------------------------------------------------------------------
-# Loop response: bandwidth of the z^-2 type-II loop
+# Loop response: bandwidth of the type-II loop
 # ----------------------------------------------------------------------------
 
 def closed_loop(proportional, integral, frequencies, reference_period=1e-8):
-    """|T| of the loop Kp'+Ki'/(1-z^-1) times z^-2/(1-z^-1), at each frequency."""
+    """|T| of the loop (Kp' z^-2 + Ki' z^-3/(1-z^-1))/(1-z^-1), at each frequency."""
     z = np.exp(2j * np.pi * np.asarray(frequencies, dtype=float) * reference_period)
     accumulate = 1 / (1 - 1 / z)
-    gain = (proportional + integral * accumulate) * accumulate / z**2
+    gain = (proportional / z**2 + integral * accumulate / z**3) * accumulate
     return np.abs(gain / (1 + gain))
 
 
