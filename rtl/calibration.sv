@@ -51,16 +51,18 @@ module calibration (
   localparam logic [12:0] KpScale       = 13'd5571;     // 0.17 * 16 * 16 / 8192 * 2^20
   localparam logic [12:0] KiScale       = 13'd4194;     // 0.008 * 256 * 16 / 8192 * 2^20
 
-  typedef enum logic [3:0] {
+  typedef enum logic [4:0] {
     Idle,
     SearchWait,
     SearchCount,
     GainSettle,
     GainSum,
     GainCheck,
+    GainSpan,
     TdcStart,
     TdcSettle,
     TdcSum,
+    TdcEstimate,
     TdcDivide,
     KpMultiply,
     KpDivide,
@@ -73,7 +75,7 @@ module calibration (
   logic               window_last;
   logic               boundary;
   logic [1:0]         bit_index;
-  logic [6:0]         window_count;
+  logic [10:0]        window_count;
   logic               too_fast;
   logic [10:0]        run_length;
   logic [10:0]        wait_length;
@@ -88,39 +90,47 @@ module calibration (
   logic [4:0]         slips;
   logic               divide_start;
   logic [31:0]        numerator;
-  logic [15:0]        divisor;
+  logic [9:0]         divisor;
   logic               divide_busy;
   logic [31:0]        quotient;
   logic               multiply_start;
   logic [15:0]        scale;
   logic               multiply_busy;
   logic signed [34:0] product;
-  logic [23:0]        quotient_rounded;
+  logic [7:0]         quotient_rounded;
+  logic               quotient_zero;
+  logic               quotient_over;
 
   // ------------------------------------------------------------------
   // Reference windows of 64 cycles
   // ------------------------------------------------------------------
 
   always_ff @(posedge CKFB or negedge RESETB) begin
-    if (!RESETB)
-      window_last <= 1'b0;
-    else
-      window_last <= window;
+    if (!RESETB) begin
+      window_last   <= 1'b0;
+      step_estimate <= '0;
+    end else begin
+      window_last   <= window;
+      step_estimate <= $signed({2'b00, coarse_step}) + 10'(correlation >>> 6);
+    end
   end
 
   assign boundary = (window != window_last);
 
   // At modulus 10 a 64-cycle window holds 6.4 FCW feedback edges at the
-  // target, so 10 times the count is set against 64 FCW
-  assign too_fast = ({3'd0, window_count} * 10'd10) > fcw[23:14];
+  // target, so 10 times the count is set against 64 FCW. The count steps
+  // by 10 to keep the product out of the compare.
+  assign too_fast = window_count > {1'b0, fcw[23:14]};
 
   // ------------------------------------------------------------------
   // Products and divider
   // ------------------------------------------------------------------
 
-  assign quotient_rounded = quotient[31:8] + {23'd0, quotient[7]};
+  // Quotient with 8 fractional bits, rounded to the nearest integer code
+  assign quotient_rounded = quotient[15:8] + {7'd0, quotient[7]};
+  assign quotient_zero    = (quotient[31:8] == 24'd0) && !quotient[7];
+  assign quotient_over    = (quotient[31:16] != 16'd0) || (quotient[15:7] == 9'h1FF);
   assign signed_error     = coarse_dither ? error : -error;
-  assign step_estimate    = $signed({2'b00, coarse_step}) + 10'(correlation >>> 6);
 
   // The span loses its 5 lowest bits, 0.004% of a typical span, to fit the
   // multiplier, and the product is then 2^7 below the numerator's scale
@@ -202,7 +212,7 @@ module calibration (
             end
             TaskTdc: begin
               numerator    <= {18'd0, gain, 4'd0};
-              divisor      <= {6'd0, tdc_preset};
+              divisor      <= tdc_preset;
               divide_start <= 1'b1;
               step         <= TdcStart;
             end
@@ -232,7 +242,7 @@ module calibration (
             bit_index                    <= bit_index - 2'd1;
           end
         end else begin
-          window_count <= window_count + 7'd1;
+          window_count <= window_count + 11'd10;
         end
 
         // DCO gain from the integral's mean at two words 2^-3 apart
@@ -277,10 +287,14 @@ module calibration (
           // Integral at the word itself, for the preload on the way back
           centre <= upward ? {sum_low[22:7], 6'd0}
                            : ({7'd0, sum_low[22:8]} + {7'd0, sum_high[22:8]}) << 6;
-          if ($signed({1'b0, sum_high}) - $signed({1'b0, sum_low}) < $signed(SpanMin))
+          step   <= GainSpan;
+        end
+
+        GainSpan: begin
+          if (span < $signed(SpanMin))
             failed <= 1'b1;
           else
-            gain_span <= 16'((sum_high - sum_low) >> 8);
+            gain_span <= 16'(span >>> 8);
           step <= Finish;
         end
 
@@ -314,11 +328,16 @@ module calibration (
           if (saturated && slips != 5'd31)
             slips <= slips + 5'd1;
           if (cycles == SumCycles - 8'd1)
-            step <= TdcDivide;
+            step <= TdcEstimate;
+        end
+
+        // The estimate is registered from the last sum before it is judged
+        TdcEstimate: begin
+          coarse_on <= 1'b0;
+          step      <= TdcDivide;
         end
 
         TdcDivide: begin
-          coarse_on <= 1'b0;
           if (slips > SlipLimit || step_estimate < $signed({2'b00, StepMin})
               || step_estimate > $signed({2'b00, StepMax})) begin
             failed <= 1'b1;
@@ -326,7 +345,7 @@ module calibration (
           end else begin
             coarse_step  <= step_estimate[7:0];
             numerator    <= {18'd0, gain, 4'd0};
-            divisor      <= {8'd0, step_estimate[7:0]};
+            divisor      <= {2'd0, step_estimate[7:0]};
             divide_start <= 1'b1;
             step         <= Finish;
           end
@@ -335,17 +354,17 @@ module calibration (
         // Kp and Ki from the measured span and coarse step
         KpMultiply: if (!multiply_start && !multiply_busy) begin
           numerator    <= 32'(product >>> 7);
-          divisor      <= {8'd0, coarse_step};
+          divisor      <= {2'd0, coarse_step};
           divide_start <= 1'b1;
           step         <= KpDivide;
         end
 
         KpDivide: if (!divide_start && !divide_busy) begin
-          if (quotient_rounded == 24'd0 || quotient_rounded > 24'd255) begin
+          if (quotient_zero || quotient_over) begin
             failed <= 1'b1;
             step   <= Finish;
           end else begin
-            kp             <= quotient_rounded[7:0];
+            kp             <= quotient_rounded;
             scale          <= {3'd0, KiScale};
             multiply_start <= 1'b1;
             step           <= KiMultiply;
@@ -359,10 +378,10 @@ module calibration (
         end
 
         KiDivide: if (!divide_start && !divide_busy) begin
-          if (quotient_rounded == 24'd0 || quotient_rounded > 24'd255)
+          if (quotient_zero || quotient_over)
             failed <= 1'b1;
           else
-            ki <= quotient_rounded[7:0];
+            ki <= quotient_rounded;
           step <= Finish;
         end
 

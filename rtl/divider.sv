@@ -7,14 +7,14 @@ module divider (
     input  logic        RESETB,
     input  logic        start,
     input  logic [31:0] numerator,
-    input  logic [15:0] divisor,
+    input  logic [9:0]  divisor,
     output logic        busy,
     output logic [31:0] quotient
 );
 
   logic [5:0]  bits_left;
-  logic [15:0] remainder;
-  logic [16:0] trial;
+  logic [9:0]  remainder;
+  logic [10:0] trial;
 
   assign trial = {remainder, quotient[31]} - {1'b0, divisor};
   assign busy  = (bits_left != 6'd0);
@@ -31,11 +31,11 @@ module divider (
       quotient  <= numerator;
     end else if (busy) begin
       bits_left <= bits_left - 6'd1;
-      if (!trial[16]) begin
-        remainder <= trial[15:0];
+      if (!trial[10] || divisor == 10'd0) begin
+        remainder <= trial[9:0];
         quotient  <= {quotient[30:0], 1'b1};
       end else begin
-        remainder <= {remainder[14:0], quotient[31]};
+        remainder <= {remainder[8:0], quotient[31]};
         quotient  <= {quotient[30:0], 1'b0};
       end
     end

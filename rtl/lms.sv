@@ -18,20 +18,18 @@ module lms (
   //   regressor, phase, control, integral   residue LSB   10
   //   gain_state                            G code         4
 
-  localparam logic signed [23:0] DeadZone     = 24'sd4096;  // 4 residue LSB
+  localparam logic signed [20:0] DeadZone     = 21'sd4096;  // 4 residue LSB
   localparam logic        [13:0] GainMin      = 14'd5120;   // G code 320
   localparam logic        [13:0] GainMax      = 14'd16000;  // G code 1000
   localparam logic        [13:0] Step         = 14'd4;
   localparam logic        [8:0]  WarmUp       = 9'd256;
 
   logic [7:0]         residue_delayed;
-  logic signed [23:0] regressor;
-  logic signed [23:0] phase;
-  logic signed [23:0] phase_next;
-  logic signed [23:0] integral;
-  logic signed [23:0] control;
-  logic signed [23:0] filtered;
-  logic signed [23:0] proportional;
+  logic signed [20:0] regressor;
+  logic signed [20:0] phase;
+  logic signed [20:0] integral;
+  logic signed [20:0] control;
+  logic signed [20:0] filtered;
   logic [13:0]        gain_state;
   logic [8:0]         settled;
   logic               agree;
@@ -53,15 +51,14 @@ module lms (
 
   // rho - 1/2 through 1/(1 + L) of the normalised loop, with the
   // proportional path at z^-2 and the integral a cycle later. Each
-  // register holds one term of the loop, so no edge carries more than
-  // two sums: control is Kp f + J of the edge before and reaches the
-  // phase an edge later, and the integral J takes f an edge late.
-  // Kp = 174/1024 and Ki = 8/1024 are taken as shifts and adds. The
-  // shadow loop starts settled on the residue in hand, so a constant
-  // residue gives no output at all.
-  assign regressor    = $signed({6'd0, residue_delayed, 10'd0}) - 24'sd131072;
-  assign phase_next   = phase + control;
-  assign proportional = (filtered >>> 3) + (filtered >>> 5) + (filtered >>> 6) - (filtered >>> 9);
+  // register holds one term of the loop: control is Kp f + J of the edge
+  // before and reaches the phase an edge later, and the integral J takes
+  // f an edge late. Kp is taken as 11/64 (0.172) and Ki as 1/128, both
+  // by shifts. The residue spans 2^17 either side of zero, and 21 bits
+  // leave the loop's overshoot four times that. The shadow loop starts
+  // settled on the residue in hand, so a constant residue gives no
+  // output at all.
+  assign regressor = $signed({3'd0, residue_delayed, 10'd0}) - 21'sd131072;
 
   always_ff @(posedge CKFB or negedge RESETB) begin
     if (!RESETB) begin
@@ -75,10 +72,10 @@ module lms (
       integral <= '0;
       control  <= '0;
     end else begin
-      phase    <= phase_next;
-      filtered <= regressor - phase_next;
+      phase    <= phase + control;
+      filtered <= regressor - phase - control;
       integral <= integral + (filtered >>> 7);
-      control  <= integral + proportional;
+      control  <= integral + (filtered >>> 3) + (filtered >>> 5) + (filtered >>> 6);
     end
   end
 

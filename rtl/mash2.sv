@@ -15,17 +15,24 @@ module mash2 (
   logic [19:0] stage2;
   logic        carry2;
   logic [20:0] sum1;
-  logic [20:0] sum2;
+  logic [21:0] total;
+  logic        carry1;
+  logic        carry2_next;
 
   // ------------------------------------------------------------------
   // Next step
   // ------------------------------------------------------------------
 
-  assign sum1 = {1'b0, stage1} + {1'b0, alpha};
-  assign sum2 = {1'b0, stage2} + {1'b0, sum1[19:0]};
+  // The second stage adds the first stage's new sum, taken as one sum of
+  // three words so that no carry chain follows another. The total's top
+  // two bits hold both carries, so the second one is picked by the first.
+  assign sum1        = {1'b0, stage1} + {1'b0, alpha};
+  assign total       = {2'b00, stage2} + {2'b00, stage1} + {2'b00, alpha};
+  assign carry1      = sum1[20];
+  assign carry2_next = carry1 ? total[21] : total[20];
 
   // y = c1 + c2 - c2 of the step before, in -1 .. 2
-  assign y = $signed({2'b00, sum1[20]}) + $signed({2'b00, sum2[20]})
+  assign y = $signed({2'b00, carry1}) + $signed({2'b00, carry2_next})
            - $signed({2'b00, carry2});
 
   // ------------------------------------------------------------------
@@ -43,8 +50,8 @@ module mash2 (
       carry2 <= 1'b0;
     end else begin
       stage1 <= sum1[19:0];
-      stage2 <= sum2[19:0];
-      carry2 <= sum2[20];
+      stage2 <= total[19:0];
+      carry2 <= carry2_next;
     end
   end
 

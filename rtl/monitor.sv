@@ -24,8 +24,11 @@ module monitor (
   logic               partial;
   logic [15:0]        sum;
   logic [16:0]        deviation;
-  logic signed [23:0] mean_state;
-  logic [23:0]        square_state;
+  logic               decay_step;
+  logic signed [19:0] mean_state;
+  logic signed [19:0] mean_decay;
+  logic [22:0]        square_state;
+  logic [22:0]        square_decay;
   logic signed [10:0] magnitude_next;
   logic [7:0]         magnitude;
   logic [15:0]        error_square;
@@ -80,10 +83,11 @@ module monitor (
   // Running mean and mean square
   // ------------------------------------------------------------------
 
-  // Weight 1/256, outputs with 8 fractional bits of a TDC step (squared).
-  // The square of the error's magnitude takes its own edge, so the mean
-  // square runs two edges behind the mean. The error stays within 255
-  // sixteenths of a step, which bounds the state below 2^24.
+  // Every other error is taken, with weight 1/128, so that the decay and
+  // the new sample are summed on alternate edges and no edge carries more
+  // than one sum. Outputs have 8 fractional bits of a TDC step (squared).
+  // The error stays within 255 sixteenths of a step, which bounds the
+  // mean's state within 2^19 and the mean square's below 2^23.
   assign magnitude_next = (error < 0) ? -error : error;
 
   always_ff @(posedge CKFB or negedge RESETB) begin
@@ -98,15 +102,24 @@ module monitor (
 
   always_ff @(posedge CKFB or negedge RESETB) begin
     if (!RESETB) begin
+      decay_step   <= 1'b0;
       mean_state   <= '0;
+      mean_decay   <= '0;
       square_state <= '0;
+      square_decay <= '0;
     end else if (enable) begin
-      mean_state   <= mean_state + 24'($signed({error, 4'd0})) - (mean_state >>> 8);
-      square_state <= square_state + {8'd0, error_square} - (square_state >> 8);
+      decay_step <= !decay_step;
+      if (decay_step) begin
+        mean_decay   <= mean_state - (mean_state >>> 7);
+        square_decay <= square_state - (square_state >> 7);
+      end else begin
+        mean_state   <= mean_decay + 20'($signed({error, 4'd0}));
+        square_state <= square_decay + {7'd0, error_square};
+      end
     end
   end
 
-  assign mean   = mean_state[23:8];
-  assign square = square_state[23:8];
+  assign mean   = 16'($signed(mean_state[19:7]));
+  assign square = square_state[22:7];
 
 endmodule

@@ -13,28 +13,33 @@ module multiplier (
 );
 
   logic [4:0]         bits_left;
-  logic [15:0]        bits;
-  logic signed [34:0] addend;
+  logic signed [18:0] addend;
+  logic signed [19:0] upper;
+  logic [15:0]        lower;
+  logic signed [19:0] sum;
 
-  assign busy = (bits_left != 5'd0);
+  assign busy    = (bits_left != 5'd0);
+  assign sum     = upper + (lower[0] ? 20'(addend) : 20'sd0);
+  assign product = 35'({upper, lower});
 
-  // The bits of scale are taken from the MSB, so the sum doubles
-  // before each add
+  // The bits of scale are taken from the LSB and leave the lower word as
+  // the product's low bits come in, so the adder spans the multiplicand
+  // alone. The upper word never exceeds the multiplicand in magnitude.
   always_ff @(posedge CKFB or negedge RESETB) begin
     if (!RESETB) begin
       bits_left <= '0;
-      bits      <= '0;
       addend    <= '0;
-      product   <= '0;
+      upper     <= '0;
+      lower     <= '0;
     end else if (start) begin
       bits_left <= 5'd16;
-      bits      <= scale;
-      addend    <= 35'(multiplicand);
-      product   <= '0;
+      addend    <= multiplicand;
+      upper     <= '0;
+      lower     <= scale;
     end else if (busy) begin
       bits_left <= bits_left - 5'd1;
-      bits      <= {bits[14:0], 1'b0};
-      product   <= (product <<< 1) + (bits[15] ? addend : 35'sd0);
+      upper     <= sum >>> 1;
+      lower     <= {sum[0], lower[15:1]};
     end
   end
 

@@ -22,13 +22,13 @@ module residue_split (
   localparam logic [15:0] LfsrSeed = 16'hACE1;
 
   logic [11:0] remainder;
-  logic [22:0] product;
-  logic [8:0]  fine;
+  logic [9:0]  fine_sum;
   logic [15:0] lfsr;
   logic [15:0] lfsr_next;
+  logic [15:0] lfsr_stepped;
   logic [3:0]  dither_next;
+  logic [7:0]  dither_scaled;
   logic [7:0]  dither_fine;
-  logic [9:0]  fine_dithered;
   logic        coarse_next;
 
   // ------------------------------------------------------------------
@@ -36,10 +36,10 @@ module residue_split (
   // ------------------------------------------------------------------
 
   // Remainder below one coarse step (T/8), 12 bits, times the gain in
-  // FSEL LSB per T/8 with 2 fractional bits, rounded to the nearest LSB
+  // FSEL LSB per T/8 with 2 fractional bits, rounded to the nearest LSB,
+  // with the fine dither added in the same sum
   assign remainder = rho[11:0];
-  assign product   = remainder * gain;
-  assign fine      = 9'((product + 23'd8192) >> 14);
+  assign fine_sum  = 10'(({12'd0, remainder} * {14'd0, gain} + 24'd8192 + {2'd0, dither_fine, 14'd0}) >> 14);
 
   // ------------------------------------------------------------------
   // Dither
@@ -54,24 +54,28 @@ module residue_split (
       lfsr_next = {1'b0, lfsr_next[15:1]} ^ (lfsr_next[0] ? LfsrTaps : 16'd0);
   end
 
-  assign dither_next = (dither_en && enable) ? lfsr[3:0] : 4'd0;
-  assign dither_fine = 8'((14'(dither_next) * 14'(tdc_step) + 14'd32) >> 6);
+  // The dither's share of FSEL is scaled an edge ahead from the LFSR's
+  // next state, so that the product below meets no second multiply
+  assign lfsr_stepped = enable ? lfsr_next : lfsr;
+  assign dither_next  = (dither_en && enable) ? lfsr[3:0] : 4'd0;
+  assign dither_fine  = (dither_en && enable) ? dither_scaled : 8'd0;
 
   // The coarse dither is skipped where CSEL would pass 15
   assign coarse_next = coarse_en && enable && lfsr[4] && (rho[15:12] != 4'd15);
 
   always_ff @(posedge CKFB or negedge RESETB) begin
-    if (!RESETB)
-      lfsr <= LfsrSeed;
-    else if (enable)
-      lfsr <= lfsr_next;
+    if (!RESETB) begin
+      lfsr          <= LfsrSeed;
+      dither_scaled <= '0;
+    end else begin
+      lfsr          <= lfsr_stepped;
+      dither_scaled <= 8'((14'(lfsr_stepped[3:0]) * 14'(tdc_step) + 14'd32) >> 6);
+    end
   end
 
   // ------------------------------------------------------------------
   // Output registers
   // ------------------------------------------------------------------
-
-  assign fine_dithered = {1'b0, fine} + {2'b0, dither_fine};
 
   always_ff @(posedge CKFB or negedge RESETB) begin
     if (!RESETB) begin
@@ -82,7 +86,7 @@ module residue_split (
       residue       <= 8'd0;
     end else begin
       csel          <= rho[15:12] + {3'd0, coarse_next};
-      fsel          <= (fine_dithered > 10'd255) ? 8'd255 : fine_dithered[7:0];
+      fsel          <= (fine_sum > 10'd255) ? 8'd255 : fine_sum[7:0];
       dither        <= dither_next;
       coarse_dither <= coarse_next;
       residue       <= rho[11:4];
