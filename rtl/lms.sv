@@ -55,9 +55,9 @@ module lms (
   // before and reaches the phase an edge later, and the integral J takes
   // f an edge late. Kp is taken as 11/64 (0.172) and Ki as 1/128, both
   // by shifts. The residue spans 2^17 either side of zero, and 21 bits
-  // leave the loop's overshoot four times that. The shadow loop starts
-  // settled on the residue in hand, so a constant residue gives no
-  // output at all.
+  // hold eight times that for the loop's overshoot. The shadow loop
+  // starts settled on the residue in hand, so a constant residue gives
+  // no output at all.
   assign regressor = $signed({3'd0, residue_delayed, 10'd0}) - 21'sd131072;
 
   always_ff @(posedge CKFB or negedge RESETB) begin
