@@ -27,7 +27,9 @@ The whole logic is given in the table below.
 | c770118 | 12,503 | 1,745 | 111,387 | -11.07 ns, Q to FINE |
 | cc9fe51 | 11,956 | 1,754 | 107,793 | -11.53 ns, Q to FINE |
 
-The worst slack at each group of registers in the same runs is given in the table below.
+With OpenROAD's `repair_timing` added after `repair_design` (no wires, the flow's own repair without placement), the worst CKFB slack was -15.51 ns at a9e0e84 and -9.30 ns at cc9fe51, both on the path from Q to FINE.
+
+The worst slack at each group of registers in the runs without `repair_timing` is given in the table below.
 
 | Registers | a9e0e84 | cc9fe51 |
 |---|---|---|
