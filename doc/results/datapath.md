@@ -49,21 +49,21 @@ With the whole logic flattened, ABC is held to a period that the path from Q can
 | `loop_filter` | 2,046 and 41 | -12.62 ns | 2,818 and 196 | -7.81 ns |
 | `lms` | 1,803 and 126 | -10.10 ns | 1,209 and 113 | -0.01 ns |
 | `monitor` | 1,704 and 94 | -3.97 ns | 1,391 and 154 | -0.05 ns (window sum) |
-| `residue_split` | 1,111 and 41 | -3.77 ns | 1,009 and 49 | -1.08 ns |
-| `mash2` | 413 and 41 | -0.39 ns | 493 and 41 | -0.44 ns |
+| `residue_split` | 1,111 and 41 | -3.77 ns | 984 and 49 | -0.92 ns |
+| `mash2` | 413 and 41 | -0.39 ns | 498 and 41 | 0.57 ns |
 | `calibration` | 2,842 and 388 | 0.49 ns | 2,554 and 382 | 0.24 ns |
 | `multiplier` | 610 and 75 | 2.02 ns | 418 and 59 | 2.24 ns |
 | `divider` | 355 and 54 | 1.09 ns | 299 and 48 | 2.40 ns |
 
-The path from Q to FINE at cc9fe51 is split in the table below (flattened run, times after CKFB).
+The path from Q to FINE at cc9fe51 is split in the table below (flattened run, times after CKFB). The stage ends are read from the cells along the path, so they hold to about one cell.
 
 | Stage | Arrival |
 |---|---|
 | Q at the input | 3.50 ns |
-| Count of ones | 8.31 ns |
-| Multiple of KP picked | 10.16 ns |
-| Sum, delta-sigma and clamp into FINE | 18.40 ns |
-| Required at the FINE register | 7.33 ns |
+| Count of ones | 8.9 ns |
+| Multiple of KP picked | 10.3 ns |
+| Sum, delta-sigma and clamp at the FINE register | 18.73 ns |
+| Required at the FINE register | 7.20 ns |
 
 The design note on the proportional path at the slow corner explains why neither this form nor the fallback closes.
 
