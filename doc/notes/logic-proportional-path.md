@@ -6,7 +6,7 @@ With the datapath registered as the architecture's pipeline now gives it (propor
 
 ## 2. Cause
 
-A cell of the slow Liberty takes 0.3 to 0.9 ns, so the 3.7 ns that Q leaves hold about ten cells. A count of 14 inputs is four full-adder levels deep, and a carry-propagate sum of 19 bits alone took 5 to 6 ns in every form tried, so the count and the sum cannot share the cycle that follows Q.
+A cell of the slow Liberty takes 0.3 to 0.9 ns, so the 3.7 ns that Q leaves hold about ten cells. A count of 14 inputs is four full-adder levels deep, and a lone 24-bit sum between two registers took 5.8 ns in a scratch test of the stock flow's mapping, so the count and the sum cannot share the cycle that follows Q.
 
 The fallback, the whole filter a cycle later, does not close either. It gives the code a whole cycle after a register on Q, but the count, the pick, the sum and the clamp then share that cycle. In a scratch synthesis with Q registered and nothing else changed, the path from the register on Q to FINE missed by 7.9 ns, and the filter's own path from its registered integral step through the clamped integral and the delta-sigma to FINE by 9.3 ns.
 
