@@ -27,6 +27,7 @@ The cases and their checks are given in the table below. A cold start writes the
 | fast_retune | fast | Closure at 7.00, word 7.10 | Relock within 10 µs, no LOL |
 | band_0, band_1, band_2 | typical | Cold start half-way between the mid-scale frequencies of adjacent bands | LOCK within 25 µs, FINE within 20 to 80% |
 | word_span | typical | Closure at 6.0, word 8.0, then 6.0 again | Each relocks with FINE within 20 to 80%, no LOL |
+| word_retune | typical | Closure at 6.0, word 8.0, then 7.0 during the pull-in in the new band | One band search, LOCK at 7.0 with FINE within 20 to 80%, LOCK held, no LOL, closure gains kept |
 | lock_timeout | typical | Closure at 7.3 with every band at 1.15 of its frequency, so the preset band cannot reach the word | LOL from the locking state without LOCK, one band search, then LOCK with no CAL_FAIL |
 | ref_loss | typical | As above, then 3 µs more | One relock, no band search, state 9, KP and KI still the closure presets |
 | hreset_odd, hreset_even | typical | Closure at 7.35, HRESETB alone for 100 ns with the configuration toggle at 1 and at 0 | The loop's word, KP, KI, TDC step, G, DITHER_EN and LMS_EN equal the registers read back, relock at the reset word 7.3, no LOL, M within 5 to 10 |
@@ -43,11 +44,11 @@ The model's default DCO moves by 28.6% from 27 to 125 °C at fixed codes, far mo
 
 ## 3. Results
 
-The run `signoff sim signoff/ustix.toml logic --corner typical` at commit f3c34e0 gave the figures in the table below (RTL with the block models at their default parameters, no schematic or layout). It took 45.7 s of CPU time. The figures of each new case beside those of the RTL before its faults were mended are kept in the results on the logic at its limits.
+The run `signoff sim signoff/ustix.toml logic --corner typical` at commit a6c013e gave the figures in the table below (RTL with the block models at their default parameters, no schematic or layout). It took 47.0 s of CPU time. The figures of each new case beside those of the RTL before its faults were mended are kept in the results on the logic at its limits.
 
 | Figure | Result | Limit |
 |---|---|---|
-| cases | 35 | at least 8 |
+| cases | 36 | at least 8 |
 | failures | 0 | 0 |
 | reset_unknowns | 0 | 0 |
 | Cold start to LOCK at 6.0, 6.01 and 8.0 | 16.4, 16.0 and 15.5 µs | 25 µs |
@@ -60,4 +61,4 @@ The run `signoff sim signoff/ustix.toml logic --corner typical` at commit f3c34e
 
 The rescaled gains lie 2 to 5% below the presets that the model computes from the static DCO gain.
 
-The planted fault `tests/faults/lms_sign.patch` inverts the sign of the LMS update. With it, G runs to its lower clamp at 7.3 and 7 + 2^-10, LMS_FAIL is set at 7.3 and the bench reports 3 failures (copy of commit f3c34e0).
+The planted fault `tests/faults/lms_sign.patch` inverts the sign of the LMS update. With it, G runs to its lower clamp at 7.3 and 7 + 2^-10, LMS_FAIL is set at 7.3 and the bench reports 3 failures (copy of commit a6c013e).

@@ -66,7 +66,7 @@ The state field of STATUS takes the values given in the table below. With CLOSE 
 | 9 | Locked | LOL that stands for 16 locked edges without reference loss restarts at band search |
 | 10 | Hold | Reference lost, FINE frozen until the reference returns |
 | 11 | Retune | New word, preload dFCW x 100 MHz / K in FINE codes once the product is ready |
-| 12 | Restart | A word written in states 2 to 7 drops the calibration task in hand, and the search starts again on the new word |
+| 12 | Restart | A word written in states 2 to 7 drops the calibration task in hand, and the search starts again on the new word. A word written during a retune (states 11 and 13, or a retune's pull-in and band check) starts a band search that keeps the gains and goes on to state 8 after the band check |
 | 13 | Band shift | The band steps by one an edge, the FINE target by 355 codes, until the target lies inside 30 to 70%. A moved band goes through pull-in and band check and then to state 8 |
 
 ## 5. Decks with the logic in d_cosim

@@ -2,18 +2,19 @@
 
 ## 1. Design changes
 
-The sequencer now moves the band by as many bands as a word change asks for. The preload ΔFCW × 100 MHz / K is saturated into FINE codes a cycle after its product, added to FINE on 15 bits, and the band then steps by one an edge (state 13) while the FINE target lies outside 30 to 70%, moving the target by 355 codes, the typical band step. A moved band goes through pull-in and the band check on the settled FINE before the locking state. The locking state times out after 1,023 edges, which raises LOL and restarts the band search, and the LOL run counter counts only in the locked state. A word written in states 2 to 7 aborts the calibration task in hand (the calibration's new restart input) and starts the search again on the new word (state 12).
+The sequencer now moves the band by as many bands as a word change asks for. The preload ΔFCW × 100 MHz / K is saturated into FINE codes a cycle after its product, added to FINE on 15 bits, and the band then steps by one an edge (state 13) while the FINE target lies outside 30 to 70%, moving the target by 355 codes, the typical band step. A moved band goes through pull-in and the band check on the settled FINE before the locking state. The locking state times out after 1,023 edges, which raises LOL and restarts the band search, and the LOL run counter counts only in the locked state. A word written in states 2 to 7 aborts the calibration task in hand (the calibration's new restart input) and starts the search again on the new word (state 12). A word written during a retune starts a band search that keeps the gains, because the first word's preload no longer holds once the loop has pulled in on the second (commit ef11d61).
 
 HRESETB alone marks the registers' reset image pending, and the handshake's image register has no reset, so the loop never takes a cleared image. CLOSE and the band and FINE presets act only while the loop does not track, so they no longer cross. The causes of REF_LOSS, LMS_FAIL and CAL_FAIL are kept in the CKFB domain until a snapshot takes them and travel beside the snapshot, and each snapshot that carries a cause sets its flag once. The monitor's window restarts on reference loss with the partial window discarded, its sum saturates at 0xFFFF, its error limits are registered, and the lock detector takes the TDC code a cycle late.
 
 ## 2. Logic bench cases
 
-Each new case was run on the RTL of commit a9e0e84 (before) and of commit df1d1a9 (after), both with the bench of commit f3c34e0, by `build/venv/bin/python benches/logic.py CASE ...` in Icarus around the block models at their default parameters (model, no schematic or layout). Commit a9e0e84 has no `word_written`, so its copy of the bench watched `word_change` in its place for the state that a word met. The figures are given in the table below.
+Each new case was run on the RTL of commit a9e0e84 (before) and of commit ef11d61 (after), both with the bench of commit a6c013e, by `build/venv/bin/python benches/logic.py CASE ...` in Icarus around the block models at their default parameters (model, no schematic or layout). Commit a9e0e84 has no `word_written`, so its copy of the bench watched `word_change` in its place for the state that a word met. The figures are given in the table below.
 
-| Case | Before (a9e0e84) | After (df1d1a9) |
+| Case | Before (a9e0e84) | After (ef11d61) |
 |---|---|---|
 | word_span, 6.0 to 8.0 | no LOCK 20.3 us after the write, BAND 11, FINE 1023 | LOCK 5.16 us after the write, BAND 15, FINE 450 |
 | word_span, 8.0 to 6.0 | LOCK 2.64 us after the write, BAND 10, FINE 371 | LOCK 3.94 us after the write, BAND 10, FINE 362 |
+| word_retune, 6.0 to 8.0, then 7.0 during the pull-in | no pull-in, no search, BAND 10, FINE 1023, no LOCK at 7.0 | one search, LOCK at 7.0 in BAND 12 at FINE 637, closure gains kept |
 | lock_timeout | LOCK and LOL both low 15 us after release, no search, still in state 8 without LOCK at 40.2 us | LOL 9.74 us after release, one search, LOCK 25.59 us after release |
 | ref_loss | relock, then a band search (2 LOCK rises, state 3) | relock, no search, state 9, KP 57 and KI 43 kept |
 | hreset_odd | loop word 0x000000, KP/KI 0x2C3A, TDC 105, G 0, 8 moduli outside 5 to 10, no LOCK | loop word 0x74CCCD, KP/KI 0x2734, TDC 98, G 555 as read back, LOCK, no LOL |
@@ -32,12 +33,13 @@ The cold starts at the new words, against which the cal cases are held, gave KP 
 
 ## 3. Bench time, size and timing
 
-The whole logic bench, run by `signoff sim signoff/ustix.toml logic --corner typical` and timed with `time` on this machine, is given in the table below (user and system CPU time of the runner and its Icarus runs). The budget is 5 CPU minutes. An earlier run of commit f3c34e0 on a more loaded machine took 54.3 s.
+The whole logic bench, run by `signoff sim signoff/ustix.toml logic --corner typical` and timed with `time` on this machine, is given in the table below (user and system CPU time of the runner and its Icarus runs). The budget is 5 CPU minutes. The CPU time moved by about 20% between runs of one commit with the machine's load (45.7 and 54.3 s at commit f3c34e0).
 
 | Commit | Cases | Failures | CPU time |
 |---|---|---|---|
 | a9e0e84 | 20 | 0 | 18.9 s |
 | f3c34e0 | 35 | 0 | 45.7 s |
+| a6c013e | 36 | 0 | 47.0 s |
 
 The size from `yosys -p "read_slang ...; synth -top ustix_logic; stat"` (the synthesis of `tests/test_rtl.py`, generic cells) is given in the table below.
 
@@ -46,6 +48,8 @@ The size from `yosys -p "read_slang ...; synth -top ustix_logic; stat"` (the syn
 | a9e0e84 | 10,759 | 1,574 |
 | 4be1840 | 11,142 | 1,585 |
 | df1d1a9 | 11,056 | 1,630 |
+
+The sequencer's change of commit ef11d61 adds no register.
 
 Dropping CLOSE and the band and FINE presets from the crossing image saved 28 flops. The band arithmetic, the locking timeout, the kept causes, the registered monitor limits (32) and the lock detector's registered code (12) added the rest.
 
@@ -64,7 +68,7 @@ Before the change the sequencer's worst path was the 36-bit sum of the integral 
 
 ## 4. Model and loop benches
 
-The model bench at typical (`signoff sim signoff/ustix.toml model --corner typical`, commit df1d1a9, model fitted to the schematic, 7 min 36 s of CPU time) gave the rows in the table below, beside the CI run of commit ddbc53e, whose RTL and model are those of a9e0e84.
+The model bench at typical (`signoff sim signoff/ustix.toml model --corner typical`, model fitted to the schematic) gave the rows in the table below at commit df1d1a9 (7.6 CPU minutes), and the same figures to the digits printed at commit a6c013e (8.4 CPU minutes), beside the CI run of commit ddbc53e, whose RTL and model are those of a9e0e84.
 
 | Row | ddbc53e | df1d1a9 |
 |---|---|---|
