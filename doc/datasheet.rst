@@ -13,7 +13,8 @@ on the 20-bit fraction. The DTC retimes each divider edge onto phase edge
 4 + CSEL after the P0 edge that launched it and adds the fine delay of FSEL,
 so that the feedback edge reaching the TDC carries only noise and what the
 cancellation leaves. The TDC digitises the remaining error into 15 levels,
-and the logic closes a type-II loop with z^-2 latency, calibrates its band,
+and the logic closes a type-II loop, whose proportional path has z^-2
+latency and whose integral runs a cycle behind it, calibrates its band,
 DCO gain, TDC step and fine gain by itself, and reports lock and a frequency
 monitor over a host register port.
 
@@ -26,8 +27,10 @@ Registered at CKFB edge k Governs
 ========================= ===================================================
 M                         the divider cycle from DIV k+1 to DIV k+2
 CSEL, FSEL                FB edge k+1, from the residue through DIV k+1
-FINE, BAND                from the TDC code of FB edge k-1 (z^-2)
-G (LMS)                   from the TDC code of FB edge k-1 and its residue
+FINE, BAND                proportional term from the TDC code of FB edge k-1
+                          (z^-2), integral from the codes up to FB edge k-2
+                          (z^-3)
+G (LMS)                   from the TDC code of FB edge k-2 and its residue
 ========================= ===================================================
 
 2. Ports and instantiation
@@ -143,7 +146,13 @@ Address Name             Access Reset  Fields
 ======= ================ ====== ====== =========================================
 
 REF_LOSS, LMS_FAIL, FCW_ERROR and CAL_FAIL are sticky, and a one written to
-a flag's bit of STATUS clears it unless its cause is still present. The DCO
+a flag's bit of STATUS clears it unless its cause is still present. The causes
+of REF_LOSS, LMS_FAIL and CAL_FAIL are held in the CKFB domain until a status
+snapshot takes them, so a reference loss of one CKFB period still reaches
+STATUS at any HCLK period. HRESETB alone returns the registers to their reset
+values and sends that image to the loop, so the loop always runs on the word
+and presets that the host reads back. CLOSE and the band and FINE presets act
+only while RESETB holds the loop, and are read there without a crossing. The DCO
 frequency follows from the monitor as MON_COUNT x 100 MHz / 4,096, and the DCO
 gain from the calibration as 400 MHz / CAL_SPAN per FINE LSB. The register
 description with every flag's cause is kept in the design note on the logic
@@ -175,12 +184,20 @@ State Name         Action
                    loop closed, its estimate subtracted before the filter
 7     Rescale      KP and KI from the span and the coarse step, to
                    Kp(T/step)K Tr = 0.17 and Ki(T/step)K Tr = 0.008
-8     Locking      lock detector running, LMS running if LMS_EN is set
-9     Locked       LOL standing for 16 edges without reference loss restarts
-                   at band search
+8     Locking      lock detector running, LMS running if LMS_EN is set; no
+                   LOCK within 1,023 edges raises LOL and restarts at band
+                   search
+9     Locked       LOL standing for 16 locked edges without reference loss
+                   restarts at band search; the count runs only here
 10    Hold         reference lost, FINE frozen until it returns
-11    Retune       new word, integral preloaded by dFCW x 100 MHz / K, band
-                   stepped when the preload leaves FINE outside 30 to 70%
+11    Retune       new word, integral preloaded by dFCW x 100 MHz / K in
+                   whole FINE codes
+12    Restart      a word written in states 2 to 7, or during a retune's
+                   pull-in, stops the calibration in hand and restarts the
+                   band search on the new word
+13    Band shift   the band steps once an edge, moving the FINE target by the
+                   typical band step of 355 codes, until the target lies in
+                   30 to 70%; then pull-in and the band check
 ===== ============ ==========================================================
 
 With CTRL.CLOSE set the sequencer goes from state 0 straight to state 8 on
@@ -190,8 +207,9 @@ starts this way, so that a run on transistors begins at loop closure.
 LOCK is asserted after 128 edges with no TDC saturation and a running mean
 within one TDC step. LOL is raised on saturation in 8 of 16 edges, on a
 monitor error over 0.4%, or on reference loss. The monitor's window restarts
-at LOCK and at every word change, and the partial window is discarded, so a
-band search or a word change never reads as a frequency error. The sign-sign
+at LOCK, at every word change and at reference loss, and the partial window
+is discarded, so a band search, a word change or a stopped reference never
+reads as a frequency error. The window sum saturates at 0xFFFF. The sign-sign
 LMS updates G from the TDC code and the residue less 1/2, filtered by the
 loop's error transfer and delayed by the code's latency, and holds G while the
 filtered residue is small, so an integer word cannot walk it to a clamp.
@@ -290,7 +308,7 @@ from ``.noise`` at 24 points of the cycle, and adds the bias and mirrors'
 noise from ``.noise`` into the starve lines with the measured sensitivity of
 the frequency to each line. The TDC and receiver noise come from ``.noise``
 along their paths. ``model/budget.py`` splits the integrated jitter by source
-with the z^-2 loop of the normalised gains and draws the output phase noise
+with the loop of the normalised gains (integral a cycle behind) and draws the output phase noise
 by source (``doc/plots/phase_noise.png``). No figure of random jitter comes
 from a noiseless run.
 
@@ -399,23 +417,25 @@ detector can assert; it now follows 180 edges and has not been rerun
 ---------
 
 The logic bench (``signoff sim signoff/ustix.toml logic``, RTL around the
-block models at their default parameters) runs 20 cases with 0 failures, and
-the Icarus reset test finds no unknown output after reset. Further figures of
-that bench are given in the table below.
+block models at their default parameters, commit 342fbe1) runs 37 cases with
+0 failures, and the Icarus reset test finds no unknown output after reset.
+Further figures of that run are given in the table below.
 
 =============================================== ============================
 Figure                                          Value
 =============================================== ============================
-Cold start to LOCK at 6.0, 6.01 and 8.0         20.28, 20.21 and 16.90 us
-G after LMS at 7.3 and 7 + 2^-10                0.984 and 0.990 of ideal
-Coarse step at fast-corner parameters           8.25 TDC steps against 8.17
-Monitor reading at 7.3                          0.024% high
-Relock after a stopped reference returns        2.3 us
+Cold start to LOCK at 6.0, 6.01 and 8.0         16.56, 16.13 and 15.56 us
+Cold start to LOCK at 7.4 and 7.9               17.28 and 19.21 us
+G after LMS at 7.3 and 7 + 2^-10                0.984 and 0.971 of ideal
+Coarse step at fast-corner parameters           8.19 TDC steps against 8.17
+Monitor reading at 7.3                          0.031% high
+Relock after a stopped reference returns        1.95 us
+Word change 6.0 to 8.0 and 8.0 to 6.0, to LOCK  5.16 and 3.94 us
 =============================================== ============================
 
-The cold-start times are those after the sequencer's SYNC pulse was added;
-the other figures come from the same bench before it, whose cases passed
-unchanged after it.
+The word-change times come from the bench's cases at commit ef11d61, whose
+sequencer is the one merged. The case for each fault of the design review's
+DR-42 to DR-47 is named in the USTIX design review, section 1.
 
 7.4 SYNC one-shot
 -----------------
@@ -440,7 +460,9 @@ fast, 1.71 V, 125 0.916 Tref   0.834 Tref  2.78 to 3.48 ns   1
 The noise bench (``signoff sim benches/model.toml noise --corner typical``,
 commit 9ac2697, schematic, ISF and ``.noise``) gives the figures below at
 599.9 MHz (band 9, FINE 523), with the DCO's bias filters in place. The
-budget uses the z^-2 loop at the normalised gains.
+budget of that commit used the single-cycle z^-2 loop at the normalised
+gains, whose noise bandwidth of 7.36 MHz falls to 7.09 MHz with the integral
+a cycle behind.
 
 =============================================== ============================
 Figure                                          Value

@@ -511,8 +511,11 @@ result. "Waits" names the later part that brings the covering test.
      - A word change steps the band by as many bands as the preload asks
        for. A timeout on the locking state raises LOL and restarts the
        search.
-     - Waits: the logic's rework. Then logic-bench cases 6.0 to 8.0 and 8.0
-       to 6.0.
+     - Now: logic-bench cases ``word_span`` (6.0 to 8.0 and back, relocks
+       5.16 and 3.94 us after the writes), ``word_retune`` (a second word
+       during the retune's pull-in) and ``lock_timeout`` (LOL at 9.74 us,
+       one band search, lock at 25.59 us). The band moves by a fixed typical
+       step of 355 FINE codes, and the cases run at typical only.
    * - DR-43
      - After a 3 us reference stop the loop relocks 1.7 us after the
        reference returns and 30 ns later restarts the band search, because
@@ -520,8 +523,8 @@ result. "Waits" names the later part that brings the covering test.
        host's closure presets are replaced.
      - high
      - The LOL run counter is cleared in every state other than locked.
-     - Waits: the logic's rework. Then the logic bench's reference-loss case
-       checks LOCK and the state after the relock.
+     - Now: logic-bench case ``ref_loss`` checks one relock, no band search
+       after it, the locked state and the closure presets kept.
    * - DR-44
      - With the configuration toggle odd, HRESETB alone resets the sending
        side of the handshake to a zero image, and the loop takes it as a new
@@ -529,8 +532,9 @@ result. "Waits" names the later part that brings the covering test.
      - high
      - The sending side resets to the registers' own reset image and marks
        it pending, so the loop receives what the host reads back.
-     - Waits: the logic's rework. Then a logic-bench case with HRESETB alone
-       while locked.
+     - Now: logic-bench cases ``hreset_odd`` and ``hreset_even``, in which
+       the loop then runs on exactly the word and presets that the host
+       reads back.
    * - DR-45
      - 7.3 to 7.4 during the DCO-gain step locks with KP and KI a third
        high (CAL_SPAN 4583 against 3475), and 7.3 to 7.9 during the TDC-step
@@ -538,8 +542,10 @@ result. "Waits" names the later part that brings the covering test.
      - high
      - A word written during calibration is held and restarts the
        calibration, so no measurement spans a word change.
-     - Waits: the logic's rework. Then logic-bench cases of a write in each
-       calibration state.
+     - Now: logic-bench cases ``cal_search``, ``cal_pullin``, ``cal_check``,
+       ``cal_gain``, ``cal_tdc`` and ``cal_rescale``, a write in each
+       calibration state, each checked against a cold start at the new word
+       (``cold_7p4``, ``cold_7p9``) with no CAL_FAIL.
    * - DR-46
      - A 60 ns reference stop with HCLK at 20 ns (or 300 ns with HCLK at
        1 us) raises reference loss and LOL in the loop, but STATUS reads
@@ -547,16 +553,16 @@ result. "Waits" names the later part that brings the covering test.
      - medium
      - The cause stays sticky in the CKFB domain until a snapshot that
        carries it is acknowledged, or crosses as a toggle event.
-     - Waits: the logic's rework. Then logic-bench cases at both HCLK
-       periods.
+     - Now: logic-bench cases ``loss_60ns`` (HCLK 20 ns) and ``loss_300ns``
+       (HCLK 1 us) read REF_LOSS after each of four losses.
    * - DR-47
      - A 60 us reference stop 1 us before a window boundary gives a window of
        8069 against 29900, read as 197 MHz at 730 MHz, because the window
        is not restarted and the 16-bit sum wraps.
      - medium
      - Reference loss restarts the window, and the sum saturates.
-     - Waits: the logic's rework. Then a logic-bench case with the reference
-       stopped across a window boundary.
+     - Now: logic-bench case ``window_stop`` (the next reading 730.00 MHz
+       against 730.11 MHz) and a unit check of the saturating sum.
    * - DR-48
      - With the DCO's RC filters the bias and mirrors still lie 9.4 dB above
        the ring's own at 1 MHz (-91.3 dBc/Hz at typical), from the base

@@ -95,7 +95,7 @@ The loop bench runs the specification's two runs. The first is the settling run 
 
 ### 3.3 Logic, model, spur and noise
 
-The logic bench (`logic`, RTL around the block models) runs 20 cases with 0 failures, and the reset test finds no unknown output (rows `logic_bench`, `logic_cases`, `logic_reset`).
+The logic bench (`logic`, RTL around the block models) runs 37 cases with 0 failures (commit 342fbe1), among them one for each fault of the design review's DR-42 to DR-47, and the reset test finds no unknown output (rows `logic_bench`, `logic_cases`, `logic_reset`).
 
 The model bench makes its own short transistor pass. The CI run gave the figures below (model fitted to the schematic), with the rows' limits.
 
