@@ -10,7 +10,7 @@ XSCHEM         := xschem --rcfile xschem/xschemrc -n -s -q -x -o build/xschem
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS   := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all venv netlists test signoff loop loop-full plots noise model clean
+.PHONY: all venv netlists test signoff loop loop-full plots noise model flow clean
 
 all: venv netlists cosim
 
@@ -113,6 +113,14 @@ model: all
 	-signoff sim signoff/ustix.toml model --corner typical,slow,fast -j 3
 	-signoff sim signoff/ustix.toml spur --corner typical,slow,fast -j 3
 	$(PY) benches/model_results.py doc/results/model.md "Model bench=$(MODEL_RUN)" "Spur bench=$(SPUR_RUN)"
+
+# ----------------------------------------------------------------------------
+# Logic through the kit's OpenROAD flow, with slack, violations and power
+# ----------------------------------------------------------------------------
+
+# NUM_CORES sets the flow's threads (default 4)
+flow: all
+	signoff sim signoff/ustix.toml flow --corner typical
 
 clean:
 	rm -rf build

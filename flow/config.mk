@@ -1,0 +1,55 @@
+# ============================================================================
+# config.mk  Stock OpenROAD flow settings for ustix_logic
+# ============================================================================
+
+USTIX_FLOW := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
+USTIX_ROOT := $(abspath $(USTIX_FLOW)/..)
+USTIX_LIBS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+
+export DESIGN_NAME     = ustix_logic
+export DESIGN_NICKNAME = ustix_logic
+export PLATFORM        = sky130hd
+
+# ----------------------------------------------------------------------------
+# Sources and constraints
+# ----------------------------------------------------------------------------
+
+# The d_cosim wrapper is left out, so the top is the logic itself
+export VERILOG_FILES      = $(filter-out %/ustix_cosim.sv,$(sort $(wildcard $(USTIX_ROOT)/rtl/*.sv)))
+export SDC_FILE           = $(USTIX_FLOW)/constraint.sdc
+export SYNTH_HDL_FRONTEND = slang
+
+# ----------------------------------------------------------------------------
+# Corners
+# ----------------------------------------------------------------------------
+
+# Synthesis maps with the typical Liberty. The kit has no 125 C Liberty,
+# so ss_100C_1v60 stands in for the slow corner of 1.71 V and 125 C.
+export CORNERS        = slow fast
+export SLOW_LIB_FILES = $(USTIX_LIBS)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES = $(USTIX_LIBS)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+
+# ----------------------------------------------------------------------------
+# Synthesis, floorplan and repair
+# ----------------------------------------------------------------------------
+
+# Without yosys' own ABC pass the adders keep their fast structure, which
+# took the synthesised worst slack at slow from -35.3 to -26.7 ns on the
+# first logic. Hierarchical synthesis gave -33.7 ns and is not used.
+export SYNTH_ARGS         ?= -noabc
+export SYNTH_HIERARCHICAL ?= 0
+export CORE_UTILIZATION   ?= 40
+export PLACE_DENSITY      ?= 0.60
+export HOLD_SLACK_MARGIN  ?= 0.10
+export TNS_END_PERCENT    ?= 100
+
+# The clock tree step's own repair is replaced by one after the constraints
+# are read again (post_cts.tcl). SDC_FILE is unset by then, so the path goes
+# under a name of its own.
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL           = $(USTIX_FLOW)/post_cts.tcl
+export USTIX_SDC              = $(SDC_FILE)
+
+# The stock flow reads ABC's delay target from a literal period in the SDC,
+# which this SDC sets through a variable, so it is given here in ps
+export ABC_CLOCK_PERIOD_IN_PS = 7500
