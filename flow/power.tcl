@@ -10,6 +10,10 @@ set results $::env(USTIX_RESULTS)
 foreach lib $::env(TYPICAL_LIB_FILES) { read_liberty $lib }
 read_db   $results/6_final.odb
 read_sdc  $::env(USTIX_SDC)
+
+# The power of the clock pins follows the SDC's period, not the VCD, so
+# CKFB takes the reference rate that it runs at in lock
+create_clock -name CKFB -period 10.0 [get_ports CKFB]
 set_propagated_clock [all_clocks]
 read_spef $results/6_final.spef
 read_vcd  -scope $::env(USTIX_SCOPE) $::env(USTIX_VCD)
