@@ -164,6 +164,14 @@ def parse_power(text):
     return groups
 
 
+def parse_antenna_log(text):
+    """Net violations that the antenna checker printed last."""
+    counts = re.findall(r"Found (\d+) net violations", text)
+    if not counts:
+        raise FlowError("the timing report's log gives no antenna check")
+    return int(counts[-1])
+
+
 def parse_cpu(text):
     """CPU seconds of one flow step from its time line."""
     match = re.search(rf"CPU time: user {NUMBER} sys {NUMBER}", text)
@@ -174,9 +182,14 @@ def parse_cpu(text):
 
 def parse_summary(text):
     """Counts of the power bench's dump window, which must hold lock."""
-    values = dict(line.split() for line in text.splitlines() if line.strip() and line != "end")
     if not text.rstrip().endswith("end"):
         raise FlowError("the power bench ended before its summary")
+    values = {}
+    for line in text.splitlines()[:-1]:
+        match = re.match(rf"^(\w+) {NUMBER}$", line.strip())
+        if match is None:
+            raise FlowError(f"garbled line in the power summary: {line}")
+        values[match[1]] = match[2]
     keys = ("lock_at_start", "lock_at_end", "lock_drops", "lol_edges", "ckfb_edges", "unknown_codes")
     lacking = [key for key in keys if key not in values]
     if lacking:
@@ -220,7 +233,10 @@ class Clock:
 
 def run(command, log, **kwargs):
     with open(log, "w") as handle:
-        result = subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT, **kwargs)
+        try:
+            result = subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT, **kwargs)
+        except FileNotFoundError as error:
+            raise FlowError(f"{command[0]} is not installed") from error
     if result.returncode != 0:
         tail = Path(log).read_text()[-3000:]
         raise FlowError(f"{command[0]} failed ({result.returncode}), log {log}:\n{tail}")
@@ -240,8 +256,6 @@ def flow_steps(work):
         stage = {"1": "synthesis", "2": "floorplan", "3": "placement", "4": "clock tree",
                  "5": "routing", "6": "final report"}.get(log.name[0])
         if stage is None:
-            continue
-        if "CPU time" not in log.read_text():
             continue
         stages[stage] = stages.get(stage, 0.0) + parse_cpu(log.read_text())
     return stages
@@ -307,6 +321,8 @@ def main(argv=None):
         "SLOW_LIB_FILES": str(files["slow"]), "FAST_LIB_FILES": str(files["fast"]),
         "USTIX_REPORT": str(report)})
     timing = parse_timing(report.read_text())
+    if parse_antenna_log((folder / "report.log").read_text()) != timing["antenna_nets"]:
+        raise FlowError("the antenna count of the report and of the checker's log differ")
     clock.step("timing report")
 
     # Detailed-route DRC, which the report file and the log must agree on

@@ -2,6 +2,7 @@
 # test_flow.py  Flow bench report parsing
 # ============================================================================
 
+import shutil
 import sys
 from pathlib import Path
 
@@ -123,6 +124,13 @@ def test_route_log_gives_the_last_count():
         flow.parse_route_log(written("route_none.log", "[INFO DRT-0195] Start detailed routing.\n"))
 
 
+def test_antenna_log_gives_the_last_count():
+    text = "[INFO ANT-0002] Found 4 net violations.\n[INFO ANT-0001] Found 5 pin violations.\n"
+    assert flow.parse_antenna_log(written("antenna.log", text)) == 4
+    with pytest.raises(flow.FlowError):
+        flow.parse_antenna_log(written("antenna_none.log", "[INFO ORD-0030] Using 1 thread(s).\n"))
+
+
 # ----------------------------------------------------------------------------
 # Power report
 # ----------------------------------------------------------------------------
@@ -186,6 +194,7 @@ def test_summary_in_lock():
 
 
 @pytest.mark.parametrize("name, edit", [
+    ("garbled", lambda text: text.replace("lol_edges 0", "lol edges 0")),
     ("lost", lambda text: text.replace("lock_drops 0", "lock_drops 1")),
     ("late", lambda text: text.replace("lock_at_start 1", "lock_at_start 0")),
     ("unknown", lambda text: text.replace("unknown_codes 0", "unknown_codes 3")),
@@ -196,3 +205,23 @@ def test_summary_out_of_lock_fails(name, edit):
     text = written(f"summary_{name}.txt", edit(SUMMARY))
     with pytest.raises(flow.FlowError):
         flow.parse_summary(text)
+
+
+def test_missing_tool_fails(tmp_path):
+    with pytest.raises(flow.FlowError):
+        flow.run(["no-such-tool"], tmp_path / "missing.log")
+
+
+def test_every_step_log_gives_its_cpu_time():
+    shutil.rmtree(CASES / "steps", ignore_errors=True)
+    logs = CASES / "steps" / flow.LOGS
+    logs.mkdir(parents=True)
+    line = "Elapsed time: 0:10.00[h:]min:sec. CPU time: user {} sys {} (100%). Peak memory: 1KB.\n"
+    (logs / "1_2_yosys.log").write_text(line.format(20.0, 1.0))
+    (logs / "5_1_grt.log").write_text(line.format(100.0, 20.0))
+    (logs / "5_2_route.log").write_text(line.format(300.0, 0.0))
+    (logs / "5_2_route.tmp.log").write_text("running\n")
+    assert flow.flow_steps(CASES / "steps") == {"synthesis": 21.0, "routing": 420.0}
+    (logs / "6_report.log").write_text("cut short\n")
+    with pytest.raises(flow.FlowError):
+        flow.flow_steps(CASES / "steps")
