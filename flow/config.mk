@@ -43,6 +43,12 @@ export PLACE_DENSITY      ?= 0.60
 export HOLD_SLACK_MARGIN  ?= 0.10
 export TNS_END_PERCENT    ?= 100
 
+# The clock tree's leaves drive about ten flops each, which clkbuf_16, the
+# size that the step picks by itself, oversizes. Its dummy loads, which only
+# even out the leaves' capacitance, drew 0.9 mW and are left out.
+export CTS_ARGS ?= -sink_clustering_enable -repair_clock_nets -dont_use_dummy_load \
+  -buf_list {sky130_fd_sc_hd__clkbuf_4 sky130_fd_sc_hd__clkbuf_8}
+
 # The clock tree step's own repair is replaced by one after the constraints
 # are read again (post_cts.tcl). SDC_FILE is unset by then, so the path goes
 # under a name of its own.
