@@ -33,9 +33,9 @@ export FAST_LIB_FILES = $(USTIX_LIBS)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 # Synthesis, floorplan and repair
 # ----------------------------------------------------------------------------
 
-# Without yosys' own ABC pass the adders keep their fast structure, which
-# took the synthesised worst slack at slow from -35.3 to -26.7 ns on the
-# first logic. Hierarchical synthesis gave -33.7 ns and is not used.
+# Synthesis without yosys' own ABC pass took the synthesised worst slack at
+# slow from -35.3 to -26.7 ns on the first logic. Hierarchical synthesis
+# gave -33.7 ns and is not used.
 export SYNTH_ARGS         ?= -noabc
 export SYNTH_HIERARCHICAL ?= 0
 export CORE_UTILIZATION   ?= 40

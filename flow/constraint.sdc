@@ -49,8 +49,8 @@ foreach from $clocks {
 # ----------------------------------------------------------------------------
 
 # RESETB and HRESETB are asynchronous and carry no clock, so they get no
-# input delay and no recovery check. Their trees are bounded to one period
-# of the fastest clock each one reaches.
+# input delay and no recovery check. Both trees are bounded to one CKFB
+# period.
 set_max_delay $ckfb_period -from [get_ports RESETB]
 set_max_delay $ckfb_period -from [get_ports HRESETB]
 
