@@ -38,7 +38,7 @@ Power is taken at the typical Liberty (tt_025C_1v80) from the logic's own switch
 
 ## 2. Figures
 
-The figures of three runs are given in the table below. The first ran the bench of commit 2ba3148 on the RTL of commit a9e0e84, and its power was read again with the power script of commit 149e88c on the same layout (`benches/flow.py --reuse`). The second ran the bench at commit 666a23d, which is that bench with the datapath branch merged (its head cc9fe51, which holds the commit "Registered datapath", c770118), with the clock tree step's own buffers. These two were `build/venv/bin/python benches/flow.py` with a run folder under `build/`. The third ran the final flow settings of commit 023e603 on the same RTL as `signoff sim signoff/ustix.toml flow --corner typical`. Commit e239058 merges the datapath branch again, whose RTL since cc9fe51 differs by one comment, and was not run through the flow. Every run used four threads on a machine shared with two other users' runs.
+The figures of three runs are given in the table below. The first ran the bench of commit 2ba3148 on the RTL of commit a9e0e84, and its power was read again with the power script of commit 149e88c on the same layout (`benches/flow.py --reuse`). The second ran the bench at commit 666a23d, which is that bench with the datapath branch merged (its head cc9fe51, which holds the commit "Registered datapath", c770118), with the clock tree step's own buffers. These two were `build/venv/bin/python benches/flow.py` with a run folder under `build/`. The third ran the final flow settings of commit 023e603 on the same RTL as `signoff sim signoff/ustix.toml flow --corner typical`. Commit e239058 merges the datapath branch again, whose RTL since cc9fe51 differs by one comment. The same `signoff sim` run on it gave every figure of the third column to the last digit, in 70.3 CPU minutes. Every run used four threads on a machine shared with two other users' runs.
 
 | Figure | RTL of a9e0e84 | Registered datapath, 666a23d | Registered datapath, 023e603 | Row (limit) |
 |---|---|---|---|---|
