@@ -53,3 +53,12 @@ export USTIX_SDC              = $(SDC_FILE)
 # The stock flow reads ABC's delay target from a literal period in the SDC,
 # which this SDC sets through a variable, so it is given here in ps
 export ABC_CLOCK_PERIOD_IN_PS = 7500
+
+# ----------------------------------------------------------------------------
+# Clock gating
+# ----------------------------------------------------------------------------
+
+# The stock clock tree arguments, with the gated trees balanced in levels
+# against the ungated one
+export SYNTH_CANONICALIZE_TCL = $(USTIX_FLOW)/clock_gate.tcl
+export CTS_ARGS               = -sink_clustering_enable -repair_clock_nets -balance_levels
