@@ -58,7 +58,7 @@ export ABC_CLOCK_PERIOD_IN_PS = 7500
 # Clock gating
 # ----------------------------------------------------------------------------
 
-# The stock clock tree arguments, with the gated trees balanced in levels
-# against the ungated one
+# The clock tree is built of the kit's smaller clock buffers. The stock
+# choice of clkbuf_16 alone put most of the tree's power in its leaves.
 export SYNTH_CANONICALIZE_TCL = $(USTIX_FLOW)/clock_gate.tcl
-export CTS_ARGS               = -sink_clustering_enable -repair_clock_nets -balance_levels
+export CTS_BUF_LIST           = sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4

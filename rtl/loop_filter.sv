@@ -106,7 +106,9 @@ module loop_filter (
   // Multiples of KP and KI by the code's distance from mid code, taken
   // the edge after a gain changes. Multiples by 1, 2 and 4 are shifts of
   // the registered gain. The end rows of KP hold 14 KP, the doubling
-  // while the TDC saturates.
+  // while the TDC saturates. A table loads only when its gain moves, which
+  // leaves it as it was (every entry follows the registered gain, and zero
+  // at reset), so its flops can take a gated clock while the gain holds.
   always_ff @(posedge CKFB or negedge RESETB) begin
     if (!RESETB) begin
       kp_gain     <= '0;
@@ -120,16 +122,20 @@ module loop_filter (
       ki_six      <= '0;
       ki_seven    <= '0;
     end else begin
-      kp_gain     <= kp;
-      kp_three    <= {2'b00, kp} + {1'b0, kp, 1'b0};
-      kp_five     <= {3'b000, kp} + {1'b0, kp, 2'b00};
-      kp_six      <= {2'b00, kp, 1'b0} + {1'b0, kp, 2'b00};
-      kp_fourteen <= {kp, 4'b0000} - {3'b000, kp, 1'b0};
-      ki_gain     <= ki;
-      ki_three    <= {2'b00, ki} + {1'b0, ki, 1'b0};
-      ki_five     <= {3'b000, ki} + {1'b0, ki, 2'b00};
-      ki_six      <= {2'b00, ki, 1'b0} + {1'b0, ki, 2'b00};
-      ki_seven    <= {ki, 3'b000} - {3'b000, ki};
+      if (kp != kp_gain) begin
+        kp_gain     <= kp;
+        kp_three    <= {2'b00, kp} + {1'b0, kp, 1'b0};
+        kp_five     <= {3'b000, kp} + {1'b0, kp, 2'b00};
+        kp_six      <= {2'b00, kp, 1'b0} + {1'b0, kp, 2'b00};
+        kp_fourteen <= {kp, 4'b0000} - {3'b000, kp, 1'b0};
+      end
+      if (ki != ki_gain) begin
+        ki_gain     <= ki;
+        ki_three    <= {2'b00, ki} + {1'b0, ki, 1'b0};
+        ki_five     <= {3'b000, ki} + {1'b0, ki, 2'b00};
+        ki_six      <= {2'b00, ki, 1'b0} + {1'b0, ki, 2'b00};
+        ki_seven    <= {ki, 3'b000} - {3'b000, ki};
+      end
     end
   end
 

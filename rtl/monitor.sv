@@ -26,6 +26,8 @@ module monitor (
   logic [16:0]        sum_next;
   logic [15:0]        limit_low;
   logic [15:0]        limit_high;
+  logic [15:0]        low_next;
+  logic [15:0]        high_next;
   logic               decay_step;
   logic signed [19:0] mean_state;
   logic signed [19:0] mean_decay;
@@ -52,14 +54,20 @@ module monitor (
   assign boundary  = (window != window_last);
   assign sum_next  = {1'b0, sum} + {13'd0, modulus};
 
-  // A count more than expected / 256 off is an error
+  // A count more than expected / 256 off is an error. Each limit loads
+  // only when it moves, so its flops can take a gated clock.
+  assign low_next  = expected - {8'd0, expected[15:8]};
+  assign high_next = expected + {8'd0, expected[15:8]};
+
   always_ff @(posedge CKFB or negedge RESETB) begin
     if (!RESETB) begin
       limit_low  <= '0;
       limit_high <= '0;
     end else begin
-      limit_low  <= expected - {8'd0, expected[15:8]};
-      limit_high <= expected + {8'd0, expected[15:8]};
+      if (limit_low != low_next)
+        limit_low <= low_next;
+      if (limit_high != high_next)
+        limit_high <= high_next;
     end
   end
 

@@ -510,16 +510,20 @@ module ustix_logic (
   assign modulus = fcw[23:20] + 4'(y);
 
   // Every move of the word in use, by the host or by the gain measurement,
-  // is passed to the sequencer for its preload
+  // is passed to the sequencer for its preload. The last word and the step
+  // load only when they move (the step is zero once the word holds), so
+  // their flops can take a gated clock.
   always_ff @(posedge CKFB or negedge RESETB) begin
     if (!RESETB) begin
       fcw_last    <= '0;
       word_change <= 1'b0;
       word_step   <= '0;
     end else begin
-      fcw_last    <= fcw;
       word_change <= track && (fcw != fcw_last);
-      word_step   <= $signed({1'b0, fcw}) - $signed({1'b0, fcw_last});
+      if (fcw != fcw_last)
+        fcw_last <= fcw;
+      if (fcw != fcw_last || word_step != '0)
+        word_step <= $signed({1'b0, fcw}) - $signed({1'b0, fcw_last});
     end
   end
 
