@@ -58,7 +58,7 @@ export ABC_CLOCK_PERIOD_IN_PS = 7500
 # Clock gating
 # ----------------------------------------------------------------------------
 
-# The clock tree is built of the kit's smaller clock buffers. The stock
-# choice of clkbuf_16 alone put most of the tree's power in its leaves.
+# Clock gates go in at synthesis. The clock tree keeps the stock buffers,
+# because a tree of clkbuf_2 and clkbuf_4 moved the slow corner's latency
+# past the hold window of Q.
 export SYNTH_CANONICALIZE_TCL = $(USTIX_FLOW)/clock_gate.tcl
-export CTS_BUF_LIST           = sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4
