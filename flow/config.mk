@@ -59,3 +59,12 @@ export USTIX_SDC              = $(SDC_FILE)
 # The stock flow reads ABC's delay target from a literal period in the SDC,
 # which this SDC sets through a variable, so it is given here in ps
 export ABC_CLOCK_PERIOD_IN_PS = 7500
+
+# ----------------------------------------------------------------------------
+# Clock gating
+# ----------------------------------------------------------------------------
+
+# Clock gates go in at synthesis. The clock tree keeps the stock buffers,
+# because a tree of clkbuf_2 and clkbuf_4 moved the slow corner's latency
+# past the hold window of Q.
+export SYNTH_CANONICALIZE_TCL = $(USTIX_FLOW)/clock_gate.tcl
