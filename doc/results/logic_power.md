@@ -64,3 +64,19 @@ The buffer choice was compared on the gated run's placed design at the clock tre
 | clkbuf_16 (the stock choice) | 7.92 mW | -9.242 ns |
 | clkbuf_4 and clkbuf_8 | 6.70 mW | -9.571 ns |
 | clkbuf_2 and clkbuf_4 | 5.51 mW | -9.305 ns |
+
+## 5. Benches on the held tables
+
+The RTL of commit 857afdb was run through the logic bench (`signoff sim signoff/ustix.toml logic --corner typical`), which gave 37 cases, 0 failures and no unknown output after reset. The same bench on a copy of that tree with the LMS sign fault (`tests/faults/lms_sign.patch`) applied gave 3 failures of 37, so the fault is still caught. The model bench at typical (`signoff sim signoff/ustix.toml model --corner typical`, model fitted to the schematic) gave the rows in the table below on the same RTL. It was not run on the tree before the change, so the figures are not compared with one.
+
+| Row | Commit 857afdb |
+|---|---|
+| `bandwidth` | 5.07 MHz (met) |
+| `peaking` | 1.68 dB (met) |
+| `jitter` | 8.28 ps (met) |
+| `lock_time` | 16.1 us (met) |
+| `monitor` | 0.0006% (met) |
+| `temperature_drift` | 13 (missed) |
+| `model_assertions` | 8 (missed) |
+
+`make cosim` built the d_cosim library from this RTL, and the unit tests (483) passed.
