@@ -434,7 +434,35 @@ Word change 6.0 to 8.0 and 8.0 to 6.0, to LOCK  5.16 and 3.94 us
 =============================================== ============================
 
 The word-change times come from the bench's cases at commit ef11d61, whose
-sequencer is the one merged. The case for each fault of the design review's
+sequencer is the one merged.
+
+The flow bench (``signoff sim signoff/ustix.toml flow``) takes the logic
+through the kit's stock OpenROAD flow on sky130hd with a 7.5 ns CKFB, a
+10 ns CKR, a 20 ns HCLK and a 5% derate, and times the routed layout with
+its extracted parasitics at the slow and fast Liberty. The kit has no 125 C
+Liberty, so ss_100C_1v60 stands in for the slow corner. Yosys puts the kit's
+integrated clock gate on every register bank of eight or more flops that
+loads through one enable. The power comes from a simulation of the routed
+netlist around the block models at FCW 8.0 in lock, read with the typical
+Liberty. The figures of the run at commit 7377db5 are given in the table
+below.
+
+=============================================== ============================
+Figure                                          Value
+=============================================== ============================
+Standard cells (no fill, tap or decap)          12,112
+Flops and clock gates                           1,879
+Cell area                                       127,840 um2
+Worst setup slack, slow and fast                -9.41 and +0.15 ns
+Worst hold slack, slow and fast                 0.17 and 0.12 ns
+Detailed-route DRC and antenna violations       0
+Power: flops, logic, clock tree                 2.99, 2.25 and 3.35 mW
+Power, total                                    8.60 mW
+=============================================== ============================
+
+Setup misses at slow on the path from Q through the count of ones, the
+selection of a registered KP product and the four-term sum into FINE, and on
+sums in the residue split, monitor, modulus, lock detector and sequencer. The case for each fault of the design review's
 DR-42 to DR-47 is named in the USTIX design review, section 1.
 
 7.4 SYNC one-shot
@@ -545,9 +573,18 @@ Spur
    -29.3 dBc. The channel 0.6 stands as a listed miss until a record or a
    method reaches its 190.7 Hz harmonic.
 
+Logic timing
+   The routed logic misses a 7.5 ns CKFB at slow by 9.41 ns. A count of
+   the TDC code's 14 bits alone takes longer than the 4 ns that Q leaves
+   before the next edge, so the proportional path needs an architecture
+   change (design note on the proportional path at the slow corner). The
+   TDC bench gives Q's latest move 4.58 ns after FB at slow, later than the
+   window that the flow assumes. The flow bench takes about 81 CPU minutes
+   against 30.
+
 Other parts
-   The DTC layout, the logic's flow, the power at 800 MHz with the extracted
-   DTC and the duty-cycle monitor are not built. At the slow corner the
+   The DTC layout, the power at 800 MHz with the extracted DTC and the
+   duty-cycle monitor are not built. At the slow corner the
    DTC's coarse paths 2, 6 and 10 fire late at 800 and 880 MHz. The TDC
    flops remember their last decision by 10 to 20 ps. The loop, DTC and
    divider benches take 30.4, 6.7 and 4.0 minutes at their worst corners in

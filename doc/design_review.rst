@@ -611,9 +611,15 @@ result. "Waits" names the later part that brings the covering test.
        cycle later (4.59 MHz, 1.79 dB, 60 degrees), and LMS, monitor and
        calibration arithmetic is registered. The whole filter a cycle later
        with Kp 0.14 and Ki 0.0065 is the fallback.
-     - Waits: the logic's rework. Then rows ``setup_slack`` and
-       ``hold_slack`` from the flow bench, and rows ``bandwidth`` and
-       ``peaking`` on the model.
+     - Now: the flow bench (routed logic, extracted parasitics, commit
+       7377db5) meets hold (0.12 ns at fast) and setup at fast (+0.15 ns),
+       and the model meets ``bandwidth`` and ``peaking`` at three corners
+       with the integral a cycle behind (5.07, 4.26 and 4.13 MHz; 1.68,
+       1.86 and 1.89 dB, commit 342fbe1), with logic-bench case
+       ``integral_latency``. Setup misses at slow by 9.41 ns: the count of
+       ones of Q alone takes longer than the 4 ns that Q leaves, and the
+       fallback does not close either (note on the proportional path at the
+       slow corner); ``setup_slack`` stays on the pending list.
    * - DR-52
      - The same trial synthesised 10,479 cells with 1,574 flops against
        about 3,000 cells planned. Their clock tree alone would take about
@@ -623,8 +629,11 @@ result. "Waits" names the later part that brings the covering test.
      - Registers only where the loop, calibration and host need them, and
        operands no wider than their ranges. The power row comes from the
        logic's own switching around the model at 800 MHz.
-     - Waits: the logic's rework. Then row ``power_logic`` and the flow
-       bench's printed cell count.
+     - Now: ``power_logic`` 8.60 mW from the routed netlist's own switching
+       at FCW 8.0 in lock, with clock gates on its enabled register banks, and 12,112
+       cells with 1,879 flops and gates printed by the flow bench (commit
+       7377db5). The cells stay four times the plan, and the power is four
+       times the architecture's 2.0 mW.
    * - DR-53
      - An SDC that declares the three clocks asynchronous with
        ``set_clock_groups`` removes every path between them, so a late
@@ -632,5 +641,7 @@ result. "Waits" names the later part that brings the covering test.
      - medium
      - Each crossing keeps a bound with ``set_max_delay
        -ignore_clock_latency`` and ``set_false_path -hold``.
-     - Waits: the logic's rework. Then the flow bench's SDC and its slack
-       rows.
+     - Now: the flow bench's SDC bounds every crossing with
+       ``set_max_delay -ignore_clock_latency`` and ``set_false_path -hold``,
+       with no clock groups, and rows ``setup_slack`` and ``hold_slack`` read
+       its timing.

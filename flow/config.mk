@@ -64,7 +64,7 @@ export ABC_CLOCK_PERIOD_IN_PS = 7500
 # Clock gating
 # ----------------------------------------------------------------------------
 
-# Clock gates go in at synthesis. The clock tree keeps the stock buffers,
-# because a tree of clkbuf_2 and clkbuf_4 moved the slow corner's latency
-# past the hold window of Q.
+# Clock gates go in at synthesis. The clock tree stays on clkbuf_4 and
+# clkbuf_8, because a tree of clkbuf_2 and clkbuf_4 moved the slow corner's
+# latency past the hold window of Q.
 export SYNTH_CANONICALIZE_TCL = $(USTIX_FLOW)/clock_gate.tcl

@@ -95,7 +95,9 @@ The loop bench runs the specification's two runs. The first is the settling run 
 
 ### 3.3 Logic, model, spur and noise
 
-The logic bench (`logic`, RTL around the block models) runs 37 cases with 0 failures (commit 342fbe1), among them one for each fault of the design review's DR-42 to DR-47, and the reset test finds no unknown output (rows `logic_bench`, `logic_cases`, `logic_reset`).
+The logic bench (`logic`, RTL around the block models) runs 37 cases with 0 failures (commit 342fbe1), among them one for each fault of the design review's DR-42 to DR-47, and the reset test finds no unknown output (rows `logic_bench`, `logic_cases`, `logic_reset`). The proportional path of the loop filter lies alone between the TDC code and FINE, and the integral runs a cycle behind it.
+
+The flow bench (`flow`) takes the logic through the kit's stock OpenROAD flow on sky130hd and times the routed layout with its extracted parasitics at the slow Liberty (ss_100C_1v60, standing in for 1.71 V and 125 C, for which the kit has no Liberty) and the fast one, with a 5% derate. At commit 7377db5 it gave 12,112 cells with 1,879 flops and clock gates on 127,840 um2, a worst setup slack of -9.41 ns at slow and +0.15 ns at fast (row `setup_slack` missed), a worst hold slack of 0.12 ns (`hold_slack` met), no route or antenna violation (`route_violations` met) and 8.60 mW at the typical corner from the routed netlist's own switching at FCW 8.0 in lock (`power_logic` met). The bench took 80.9 CPU minutes against its budget of 30.
 
 The model bench makes its own short transistor pass. The CI run gave the figures below (model fitted to the schematic), with the rows' limits.
 
@@ -130,11 +132,12 @@ The rows and parts below are not met or not built, and each stands on the pendin
 - Bias noise: the bias and mirrors' noise lies 9.4 dB above the ring's own at 1 MHz; the design review asks for 6 dB under. The jitter row itself is met in the model.
 - DAC headroom: the DCO's DAC sources have 54.8 mV across them at slow, 1.71 V, -40 C against 200 mV.
 - Run time: the loop, DTC and divider benches are over their CPU budgets by the figures of section 3.4.
-- Not built: the DTC layout, the logic's flow and its slack, the power at 800 MHz with the extracted DTC, and the duty-cycle monitor.
+- Logic timing: setup misses a 7.5 ns CKFB at slow by 9.41 ns, because a count of the TDC code's 14 bits alone takes longer than the 4 ns that Q leaves (design note on the proportional path at the slow corner); the flow bench takes 80.9 CPU minutes against 30, and the TDC moves Q later at slow than the window that the flow assumes.
+- Not built: the DTC layout, the power at 800 MHz with the extracted DTC, and the duty-cycle monitor.
 
 ## 5. Running it
 
-The project needs the tools of the machine image (ngspice 45 with d_cosim, xschem, Verilator, Icarus Verilog, Yosys, the sky130A kit under `$PDK_ROOT`) and the `signoff` command. `signoff` judges the project: only its last line, `SIGNOFF PASS`, is a sign-off. While rows of the specification are not yet met or built, the run ends `SIGNOFF OPEN` and prints the pending list (`signoff/pending`).
+The project needs the tools of the machine image (ngspice 45 with d_cosim, xschem, Verilator, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the sky130A kit under `$PDK_ROOT`) and the `signoff` command. `signoff` judges the project: only its last line, `SIGNOFF PASS`, is a sign-off. While rows of the specification are not yet met or built, the run ends `SIGNOFF OPEN` and prints the pending list (`signoff/pending`).
 
 On a fresh machine, from the repository root:
 
@@ -142,6 +145,7 @@ On a fresh machine, from the repository root:
 |---------|--------------|
 | `make loop` | Builds everything, runs the CI loop bench at the typical corner (the block pass, the model's settle from 200 ps and the transistor run started in lock with its phase step), then draws the lock transient of both runs into `doc/plots/lock_transient.png` |
 | `make test` | Builds everything and runs the unit tests (`pytest`) |
+| `make flow` | Takes the logic through the kit's OpenROAD flow (`$FLOW_HOME`) and prints its slack, violations, cells and power; `NUM_CORES` sets its threads |
 
 `make` alone builds the Python environment (`build/venv`, from `requirements.txt`), the xschem leaf netlists and the Verilator library of the logic for d_cosim. `make signoff` runs the whole sign-off, and `bash .ci/run` is what CI runs. The longer runs are make targets outside CI: `make loop-full` (the whole transistor settle from a 200 ps error at the three corners side by side, which writes `doc/results/loop_full.md`), `make model` (the model and spur benches at the three corners, which writes `doc/results/model.md`) and `make noise` (the noise bench at the typical corner, which writes `model/noise_results.md` and `doc/plots/phase_noise.png`).
 
@@ -152,6 +156,7 @@ On a fresh machine, from the repository root:
 | `xschem/` | Leaf-cell schematics |
 | `blocks/` | Block subcircuits and the analog top level |
 | `rtl/` | Loop logic and its d_cosim wrapper |
+| `flow/` | Settings, constraints and scripts of the logic's OpenROAD flow and its power simulation |
 | `model/` | Real-number block models around the RTL, their runner and parameters, the noise estimate and the jitter budget |
 | `benches/` | ngspice decks and their post scripts, the loop, model, logic and noise benches, and the configurations of the runs outside CI |
 | `tb/` | Behavioural loop and reset testbenches |
