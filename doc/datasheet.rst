@@ -566,7 +566,13 @@ Bias noise and DAC headroom
 
 Closed loop
    The model twin's phase-step response is within 20% of the transistors' at
-   typical and slow but 24.5% off at fast (section 7.2).
+   typical and slow but 24.5% off at fast (section 7.2). With the integral a
+   cycle behind the proportional path the CI run of commit a851062 gave
+   12.3, 15.1 and 35.9% at typical, slow and fast, a change not yet traced.
+
+CI time
+   The whole CI run of commit a851062 took 56.4 minutes against 45, with the
+   flow bench and the planted faults as its tail.
 
 Spur
    Under mismatch two samples cannot reach the upper channels and one gives

@@ -41,6 +41,20 @@ def test_command_bench_counts_its_own_cpu(tmp_path):
     assert kinds["model"] == {"cpu", "wall"}
 
 
+def test_flow_counts_its_cpu_minutes(tmp_path):
+    make_run(tmp_path / "spec" / "flow" / "typical", 1000, 2400, log="command.log",
+             text="cpu routing: 55.14 min\ncpu_minutes = 68.45\nsetup_slack_ns = -9.4\n")
+    times, kinds = runtime.bench_times(tmp_path)
+    assert times["flow"] == {"typical": pytest.approx(4107.0)}
+    assert kinds["flow"] == {"cpu"}
+
+
+def test_garbled_cpu_minutes_fails(tmp_path):
+    make_run(tmp_path / "spec" / "flow" / "typical", 1000, 1100, log="command.log", text="cpu_minutes = 6..8\n")
+    with pytest.raises(runtime.RuntimeReadError):
+        runtime.bench_times(tmp_path)
+
+
 def test_garbled_cpu_line_fails(tmp_path):
     make_run(tmp_path / "spec" / "loop" / "typical", 1000, 1100, log="command.log", text="cpu_s = 1.2.3\n")
     with pytest.raises(runtime.RuntimeReadError):

@@ -28,6 +28,7 @@ PER_RUN = {"spur"}
 
 SAMPLE   = re.compile(r"_sample_\d+$")
 CPU_LINE = re.compile(r"^cpu_s = ([0-9.eE+-]+)\s*$", re.MULTILINE)
+CPU_MINUTES_LINE = re.compile(r"^cpu_minutes = ([0-9.eE+-]+)\s*$", re.MULTILINE)
 
 
 class RuntimeReadError(RuntimeError):
@@ -46,17 +47,20 @@ def run_seconds(folder):
     """CPU seconds that a command bench printed for itself, else the run's wall span.
 
     A command bench runs its ngspice runs side by side and prints the CPU
-    of its children as cpu_s; a deck runs one ngspice on one thread, whose
+    of its children as cpu_s, or as cpu_minutes where its tools run on
+    several threads (the flow); a deck runs one ngspice on one thread, whose
     wall span is its CPU time on a machine not loaded past its cores.
     """
     log = folder / "command.log"
     if log.is_file():
-        found = CPU_LINE.findall(log.read_text(errors="replace"))
-        if found:
-            try:
-                return float(found[-1]), "cpu"
-            except ValueError as error:
-                raise RuntimeReadError(f"{log}: unreadable cpu_s ({found[-1]})") from error
+        text = log.read_text(errors="replace")
+        for pattern, name, scale in ((CPU_LINE, "cpu_s", 1.0), (CPU_MINUTES_LINE, "cpu_minutes", 60.0)):
+            found = pattern.findall(text)
+            if found:
+                try:
+                    return float(found[-1]) * scale, "cpu"
+                except ValueError as error:
+                    raise RuntimeReadError(f"{log}: unreadable {name} ({found[-1]})") from error
     return run_span(folder), "wall"
 
 
