@@ -2,7 +2,7 @@
 
 ## 1. Flow
 
-The flow bench (`benches/flow.py`, run by `make flow` or `signoff sim signoff/ustix.toml flow --corner typical`) takes `ustix_logic`, without the d_cosim wrapper, through the stock OpenROAD-flow-scripts flow for sky130hd with the design configuration and constraints in `flow/`. The flow's results, logs and reports are written under the bench's run folder. Every figure below comes from the routed layout with the parasitics that the flow extracts (OpenRCX), timed in a separate OpenROAD session at the slow and fast Liberty with a 5% derate. The kit has no 125 °C Liberty, so ss_100C_1v60 (1.60 V, 100 °C) stands in for the specification's slow corner of 1.71 V and 125 °C, and ff_n40C_1v95 is the fast corner.
+The flow bench (`benches/flow.py`, run by `make flow` or `signoff sim signoff/ustix.toml flow --corner typical`) takes `ustix_logic`, without the d_cosim wrapper, through the stock OpenROAD-flow-scripts flow for sky130hd with the design configuration and constraints in `flow/`. The flow's results, logs and reports are written under the bench's run folder. Every figure below comes from the routed layout with the parasitics that the flow extracts (OpenRCX), timed in a separate OpenROAD run at the slow and fast Liberty with a 5% derate. The kit has no 125 °C Liberty, so ss_100C_1v60 (1.60 V, 100 °C) stands in for the specification's slow corner of 1.71 V and 125 °C, and ff_n40C_1v95 is the fast corner.
 
 The settings that differ from the stock flow are given in the table below.
 

@@ -43,7 +43,7 @@ The counts of missed endpoints and the slack of the clock gates' enables come fr
 
 ## 3. Clock gates
 
-The gated run's 57 clock gates are given by the toggle rate of their gated clock over the power bench's window in the table below (from the VCD, read by OpenROAD with the routed design in a scratch session). CKFB toggles at 2 x 10^8 per second in lock and HCLK at 10^8.
+The gated run's 57 clock gates are given by the toggle rate of their gated clock over the power bench's window in the table below (from the VCD, read by OpenROAD with the routed design in a scratch OpenROAD run). CKFB toggles at 2 x 10^8 per second in lock and HCLK at 10^8.
 
 | Toggles of the gated clock per second | Gates | Flops |
 |---|---|---|
@@ -57,7 +57,7 @@ In the same window 517 of the 649 flops that take CKFB without a gate held their
 
 ## 4. Clock tree buffers
 
-The buffer choice was compared on the gated run's placed design at the clock tree step, with the clock activity of the SDC on every clock pin (gated or not) and placement parasitics, in a scratch OpenROAD session. The table below gives the power of the clock group at the typical Liberty.
+The buffer choice was compared on the gated run's placed design at the clock tree step, with the clock activity of the SDC on every clock pin (gated or not) and placement parasitics, in a scratch OpenROAD run. The table below gives the power of the clock group at the typical Liberty.
 
 | Buffers | Clock group | Worst setup slack after the step's repair |
 |---|---|---|
