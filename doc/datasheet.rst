@@ -567,7 +567,7 @@ Bias noise and DAC headroom
 Closed loop
    The model twin's phase-step response is within 20% of the transistors' at
    typical and slow but 24.5% off at fast (section 7.2). With the integral a
-   cycle behind the proportional path the CI run of commit a851062 gave
+   cycle behind the proportional path the CI run of commit a851062 (schematic) gave
    12.3, 15.1 and 35.9% at typical, slow and fast, a change not yet traced.
 
 CI time

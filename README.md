@@ -119,7 +119,7 @@ The noise bench (`signoff sim benches/model.toml noise --corner typical`, commit
 
 ### 3.4 CI time
 
-The whole `.ci/run` on a clean clone of commit a851062 with an empty HOME took 3,384 s (56.4 minutes) and 294.5 CPU minutes on 8 cores, against 45 minutes: 483 unit tests in 45 s, then the sign-off run, whose rows took 2,815 s and whose three planted faults took 477 s and were all caught. It ended `SIGNOFF OPEN` with 27 of 37 rows met and every failing row on the pending list. Sign-off starts the flow bench 24 minutes into the run, in the order of the locked rows, and the flow's 23.7 minutes of wall time (68.5 CPU minutes on 4 threads) and the faults then form the tail. With the flow's threads beside the other benches the loop bench took 37.4 CPU minutes at fast and the TDC bench's run span 11.5 minutes at typical. The step error of the model against the transistors (`model_agreement`) was 12.3, 15.1 and 35.9% at typical, slow and fast in that run, with the integral a cycle behind the proportional path. The earlier runs below predate the flow bench.
+The whole `.ci/run` on a clean clone of commit a851062 with an empty HOME took 3,384 s (56.4 minutes) and 294.5 CPU minutes on 8 cores, against 45 minutes: 483 unit tests in 45 s, then the sign-off run, whose rows took 2,815 s and whose three planted faults took 477 s and were all caught. It ended `SIGNOFF OPEN` with 27 of 37 rows met and every failing row on the pending list. Sign-off starts the flow bench 24 minutes into the run, in the order of the locked rows, and the flow's 23.7 minutes of wall time (68.5 CPU minutes on 4 threads) and the faults then form the tail. With the flow's threads beside the other benches the loop bench took 37.4 CPU minutes at fast and the TDC bench's run span 11.5 minutes at typical. The step error of the model against the transistors (`model_agreement`, model fitted to the schematic against the schematic's transistor run) was 12.3, 15.1 and 35.9% at typical, slow and fast in that run, with the integral a cycle behind the proportional path. The earlier runs below predate the flow bench.
 
 The whole `.ci/run` on a clean clone of commit ddbc53e with an empty HOME took 2,111 s (35.2 minutes) on 8 cores: 432 unit tests in 32 s, then the sign-off run, whose rows took 1,647 s and whose three planted faults (TDC taps swapped, LMS sign, fine MSB load at half size) took 401 s and were all caught. It ended `SIGNOFF OPEN` with 24 of 37 rows met and every failing row on the pending list. CI prints each bench's worst corner against its budget in CPU minutes. The loop bench took 30.4 CPU minutes at fast against 25, the DTC bench 6.7 minutes against 5 and the divider bench 4.0 against 4, and every other bench was within its budget (note on CI time). A second whole run on a clean clone of commit d7ccf3e, whose benches are those of ddbc53e, took 2,107 s and 186 CPU minutes in all and gave every row's figure again to the last digit. In that run the loop bench took 30.5 CPU minutes at fast, the DTC bench 7.0 minutes, the divider bench 3.9 and the spur bench's longest run 4.1 against 4, and these bench times stand on the pending list.
 
@@ -128,7 +128,7 @@ The whole `.ci/run` on a clean clone of commit ddbc53e with an empty HOME took 2
 The rows and parts below are not met or not built, and each stands on the pending list (`signoff/pending`), which CI prints, with its reason.
 
 - Temperature: the DCO's bias current still rises about 2.3 times from -40 to 125 C. The three sign-off corners pair the slow process with the hot end and the fast process with the cold end, which hides it, but at the crossings the band set misses 600 to 800 MHz. Two temperature-flat biases were built and withdrawn (design note on the bias current's slope over temperature). The model's temperature-drift and assertion rows fail for the same reason.
-- Model agreement at the fast corner: 35.9% against 20% in the CI run of commit a851062 (24.5% before the datapath was registered), from the DCO's response to FINE stepped at the reference rate; the change with the registered datapath is not traced.
+- Model agreement at the fast corner: 35.9% against 20% in the CI run of commit a851062 (schematic) (24.5% before the datapath was registered), from the DCO's response to FINE stepped at the reference rate; the change with the registered datapath is not traced.
 - Spur under mismatch: two samples cannot reach the upper channels, and one sample's phase spacing error of 20.4 ps gives -29.3 dBc. The channel 0.6 stands as a listed miss until a record or a method reaches its 190.7 Hz harmonic.
 - DTC: the slow corner's coarse paths 2, 6 and 10 fire late at 800 and 880 MHz.
 - Bias noise: the bias and mirrors' noise lies 9.4 dB above the ring's own at 1 MHz; the design review asks for 6 dB under. The jitter row itself is met in the model.

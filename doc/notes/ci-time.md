@@ -41,3 +41,11 @@ The whole `.ci/run` on a clean clone of commit ddbc53e with an empty HOME took 2
 | `logic` | 0.3 | 5 | wall span |
 
 A second whole run on a clean clone of commit d7ccf3e, whose benches are those of ddbc53e, took 2,107 s and 186 CPU minutes in all (user and system time of the run's children) and gave every row's figure again to the last digit. Its worst corners differ by up to 0.7 minutes: the loop bench 30.5, the DTC bench 7.0, the divider bench 3.9 and the spur bench's longest run 4.1 (mismatch sample 4). The loop and DTC benches are over their budgets and the divider and spur benches sit at theirs, and all four stand on the pending list with these figures. On a less loaded machine the loop bench took 23.6, 18.6 and 26.7 CPU minutes (commit 7a1867f), so about a tenth of its fast corner in CI is the load of eight workers on the machine's cores.
+
+## 5. With the flow bench
+
+Seen: the CI run of commit a851062 on a clean clone took 3,384 s (56.4 minutes) and 294.5 CPU minutes, against 2,107 s before the flow bench came in.
+
+Cause: sign-off starts benches in the order of the locked rows, so the flow bench starts about 24 minutes into the run. It then takes 23.7 minutes of wall time (68.5 CPU minutes on 4 threads, 55.1 of them in routing), and the planted faults (477 s) run after every row. Its 4 threads beside eight other runs also raised the loop bench at fast to 37.4 CPU minutes and the TDC bench's span at typical to 11.5 minutes.
+
+Fix: not made yet. The flow's figures were the same with 4 and 7 threads (commit 7377db5 and the CI run), so the flow can take every core once it runs alone at the end, and a smaller logic (12,112 cells against about 3,000 planned) would shorten its routing. The item stands on the pending list as `ci-time`.

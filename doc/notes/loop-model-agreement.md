@@ -43,3 +43,11 @@ Three changes have now been tried against the row, each run at the three corners
 | TDC middle thresholds on a 4 ps ramp, the probe folded into the pass's top-level run with the logic, residue verdict, run at 0.3 + 3·2^-12 | 7a1867f (and the CI run of ddbc53e) | 12.3% | 11.6% | 24.5% |
 
 The pass's TDC step now matches the one fitted to the transistor run within 0.8 ps at every corner (26.3 against 26.2 ps at fast), so the TDC no longer explains the gap. At fast the fit gives the transistors a loop gain of 1.15 and a share of 1.11 of a FINE step's effect in its own cycle, so the next cycle gives part of it back, while the model carries 0.92 and 0.72 from the pass's top-level run, which steps FINE through seven codes 16 apart. The DCO bench's step response at fast shows a transient kick of 13 times the static step on a one-code FINE change (`fine_kick_pct` 1328.7 at fast, 901.7 at typical and 204.0 at slow, CI run of ddbc53e), which points at the kick of the small code changes of the closed loop as the part that the model's two-part gain does not carry. That reading has not been tested. The next attempt is to measure the same-cycle and next-cycle gains in the pass with steps of a few codes, as the loop makes them, and `model_agreement` stays on the pending list with 24.5% at fast as its best figure.
+
+## 6. After the datapath was registered
+
+Seen: with the integral a cycle behind the proportional path, the CI run of commit a851062 (schematic) gave `step_error_pct` 12.3, 15.1 and 35.9% at typical, slow and fast, against 12.3, 11.6 and 24.5% with the single-cycle filter. Typical is unchanged to the last digit.
+
+Cause: not traced. The model and the transistor run wrap the same RTL, so the pipeline is shared. The likeliest place is the fit of the linear response at slow and fast, whose latency terms were written for the single-cycle filter, and the DCO's response to FINE at the reference rate that section 5 names.
+
+Fix: none yet. The row stays on the pending list with these figures.
