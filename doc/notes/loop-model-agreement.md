@@ -48,6 +48,6 @@ The pass's TDC step now matches the one fitted to the transistor run within 0.8 
 
 Seen: with the integral a cycle behind the proportional path, the CI run of commit a851062 (schematic) gave `step_error_pct` 12.3, 15.1 and 35.9% at typical, slow and fast, against 12.3, 11.6 and 24.5% with the single-cycle filter. Typical is unchanged to the last digit.
 
-Cause: not traced. The model and the transistor run wrap the same RTL, so the pipeline is shared. The likeliest place is the fit of the linear response at slow and fast, whose latency terms were written for the single-cycle filter, and the DCO's response to FINE at the reference rate that section 5 names.
+Cause: not traced. The model and the transistor run wrap the same RTL, so the pipeline is shared, and the fitted loop response takes the integral a cycle behind. Before this change the difference at fast lay in the DCO's response to FINE at the reference rate (section 5), which a loop with more latency may weigh more.
 
 Fix: none yet. The row stays on the pending list with these figures.
