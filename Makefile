@@ -118,9 +118,13 @@ model: all
 # Logic through the kit's OpenROAD flow, with slack, violations and power
 # ----------------------------------------------------------------------------
 
-# NUM_CORES sets the flow's threads (default 4)
+# NUM_CORES sets the flow's threads (default 4). The flow bench reads the
+# layout that logic-layout built, if its inputs have not changed since.
 flow: all
 	signoff sim signoff/ustix.toml flow --corner typical
+
+logic-layout: all
+	$(PY) benches/flow.py --build
 
 clean:
 	rm -rf build
@@ -137,7 +141,7 @@ benches/dtc.sp: benches/dtc_deck.py benches/dtc_schedule.py
 # DCO start-up after reset, three corners and both crossings, out of CI
 # ----------------------------------------------------------------------------
 
-.PHONY: dco-start
+.PHONY: logic-layout dco-start
 
 dco-start: all
 	-signoff sim benches/dco_start.toml dco_start --corner typical,slow,fast -j 2

@@ -4,6 +4,8 @@
 # ============================================================================
 
 import argparse
+import fcntl
+import hashlib
 import os
 import re
 import resource
@@ -26,6 +28,13 @@ REPORTS = Path("reports/sky130hd") / DESIGN / "base"
 
 BLOCKS  = ["reference", "dco", "mmd", "dtc", "tdc"]
 SCENES  = ("slow", "fast")
+
+# Layout that make logic-layout builds, and the settings of config.mk that the
+# environment can override
+BUILT    = ROOT / "build" / "flow"
+DIGEST   = "inputs.sha256"
+SETTINGS = ("SYNTH_ARGS", "SYNTH_HIERARCHICAL", "CORE_UTILIZATION", "PLACE_DENSITY",
+            "HOLD_SLACK_MARGIN", "TNS_END_PERCENT", "CTS_ARGS")
 CHECKS  = ("setup", "hold", "q_setup")
 SEED    = 7
 
@@ -290,13 +299,83 @@ def gate_simulation(folder, files, netlist):
 
 
 # ----------------------------------------------------------------------------
+# Built layout
+# ----------------------------------------------------------------------------
+
+def tool_version(command):
+    try:
+        result = subprocess.run(command, capture_output=True, text=True, timeout=60)
+    except (FileNotFoundError, subprocess.TimeoutExpired) as error:
+        raise FlowError(f"{command[0]} did not give its version") from error
+    return result.stdout.strip()
+
+
+def flow_inputs(root=ROOT, environment=None, versions=None):
+    """Digest of everything that the flow's layout follows from."""
+    environment = os.environ if environment is None else environment
+    if versions is None:
+        versions = [tool_version(["openroad", "-version"]), tool_version(["yosys", "-V"])]
+    sources = [path for path in sorted((root / "rtl").glob("*.sv")) if path.name != "ustix_cosim.sv"]
+    sources += sorted(path for path in (root / "flow").iterdir() if path.is_file())
+    digest = hashlib.sha256()
+    for path in sources:
+        digest.update(f"{path.relative_to(root)}\n".encode())
+        digest.update(path.read_bytes())
+    for name in ("PDK_ROOT", "FLOW_HOME") + SETTINGS:
+        digest.update(f"{name}={environment.get(name, '')}\n".encode())
+    for version in versions:
+        digest.update(f"{version}\n".encode())
+    return digest.hexdigest()
+
+
+def finished(work):
+    return (work / LOGS / "6_report.log").is_file() and (work / RESULTS / "6_final.odb").is_file()
+
+
+def build(work, log):
+    """Run the flow into work and record its inputs once it has finished."""
+    work.mkdir(parents=True, exist_ok=True)
+    with open(work.parent / f"{work.name}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        (work / DIGEST).unlink(missing_ok=True)
+        inputs = flow_inputs()
+        run([str(FLOW / "run.sh")], log,
+            env={**os.environ, "FLOW_WORK": str(work), "NUM_CORES": os.environ.get("NUM_CORES", "4")})
+        if not finished(work):
+            raise FlowError(f"the flow left no final report in {work}")
+        (work / DIGEST).write_text(inputs + "\n")
+
+
+def built_layout(work, inputs=None):
+    """The layout in work if make logic-layout built it from the present inputs.
+
+    A build still running holds the lock, so this waits for it.
+    """
+    work.parent.mkdir(parents=True, exist_ok=True)
+    with open(work.parent / f"{work.name}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_SH)
+        recorded = work / DIGEST
+        if not recorded.is_file() or not finished(work):
+            return None
+        inputs = flow_inputs() if inputs is None else inputs
+        return work if recorded.read_text().strip() == inputs else None
+
+
+# ----------------------------------------------------------------------------
 # Bench
 # ----------------------------------------------------------------------------
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="ustix_logic through the kit's OpenROAD flow")
     parser.add_argument("--reuse", type=Path, help="read a finished flow's work folder, without running it")
+    parser.add_argument("--build", action="store_true",
+                        help="only build the layout into build/flow, for the bench to read")
     options = parser.parse_args(argv)
+
+    if options.build:
+        BUILT.parent.mkdir(parents=True, exist_ok=True)
+        build(BUILT, BUILT.parent / "flow.log")
+        return
 
     files = kit_files()
     folder = Path(os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="flow_")).resolve()
@@ -304,14 +383,22 @@ def main(argv=None):
     clock = Clock()
 
     # Stock flow
+    reused = None
     if options.reuse:
         work = options.reuse.resolve()
     else:
-        work = folder / "work"
-        run([str(FLOW / "run.sh")], folder / "flow.log",
-            env={**os.environ, "FLOW_WORK": str(work), "NUM_CORES": os.environ.get("NUM_CORES", "4")})
+        reused = built_layout(BUILT)
+        work = reused or folder / "work"
+        if reused is None:
+            build(work, folder / "flow.log")
     clock.step("flow")
     stages = flow_steps(work)
+
+    # A layout built before the bench ran is charged with its own logs' time
+    if reused is not None:
+        clock.steps["flow"] = sum(stages.values())
+        print(f"note: the layout was built by make logic-layout from the same inputs "
+              f"({(work / DIGEST).read_text().strip()[:12]}), and its CPU time is read from its logs")
     results = work / RESULTS
 
     # Slack, cells and antennas

@@ -225,3 +225,67 @@ def test_every_step_log_gives_its_cpu_time():
     (logs / "6_report.log").write_text("cut short\n")
     with pytest.raises(flow.FlowError):
         flow.flow_steps(CASES / "steps")
+
+
+# ----------------------------------------------------------------------------
+# Built layout
+# ----------------------------------------------------------------------------
+
+def project(name):
+    root = CASES / name
+    shutil.rmtree(root, ignore_errors=True)
+    (root / "rtl").mkdir(parents=True)
+    (root / "flow").mkdir()
+    (root / "rtl" / "loop_filter.sv").write_text("module loop_filter; endmodule\n")
+    (root / "rtl" / "ustix_cosim.sv").write_text("module ustix_cosim; endmodule\n")
+    (root / "flow" / "config.mk").write_text("export CORE_UTILIZATION ?= 40\n")
+    return root
+
+
+def test_inputs_follow_the_logic_and_the_flow():
+    root = project("inputs")
+    digest = lambda **kw: flow.flow_inputs(root, kw.get("env", {}), kw.get("versions", ["v1"]))
+    first = digest()
+    assert digest() == first
+
+    (root / "rtl" / "ustix_cosim.sv").write_text("module ustix_cosim; wire a; endmodule\n")
+    assert digest() == first
+
+    (root / "rtl" / "loop_filter.sv").write_text("module loop_filter; wire a; endmodule\n")
+    second = digest()
+    assert second != first
+
+    (root / "flow" / "config.mk").write_text("export CORE_UTILIZATION ?= 30\n")
+    third = digest()
+    assert third != second
+    assert digest(env={"PLACE_DENSITY": "0.5"}) != third
+    assert digest(versions=["v2"]) != third
+
+
+def finished_work(name, recorded):
+    work = CASES / name / "flow"
+    shutil.rmtree(work.parent, ignore_errors=True)
+    for folder, file in ((flow.LOGS, "6_report.log"), (flow.RESULTS, "6_final.odb")):
+        (work / folder).mkdir(parents=True)
+        (work / folder / file).write_text("")
+    if recorded is not None:
+        (work / flow.DIGEST).write_text(recorded + "\n")
+    return work
+
+
+def test_layout_with_the_same_inputs_is_read():
+    work = finished_work("built_same", "abc123")
+    assert flow.built_layout(work, "abc123") == work
+
+
+@pytest.mark.parametrize("recorded, inputs", [("abc123", "abc124"), (None, "abc123")])
+def test_layout_with_other_or_unrecorded_inputs_is_built_again(recorded, inputs):
+    work = finished_work("built_other", recorded)
+    assert flow.built_layout(work, inputs) is None
+
+
+def test_unfinished_layout_is_built_again():
+    work = finished_work("built_cut", "abc123")
+    (work / flow.RESULTS / "6_final.odb").unlink()
+    assert flow.built_layout(work, "abc123") is None
+    assert flow.built_layout(CASES / "built_none" / "flow", "abc123") is None
