@@ -17,7 +17,7 @@ sys.path.insert(0, str(ROOT))
 
 from model import analysis, corner_pass, dtc_pass, noise, run  # noqa: E402
 from model import params as schema  # noqa: E402
-from ustix import blocks, measure  # noqa: E402
+from ustix import blocks, cosim, measure  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Channels and run lengths
@@ -196,9 +196,10 @@ def cold_start(params, fcw, workdir, stop_us, seed=SEEDS[0], edges_from=None, **
 
 def calibrated(registers):
     """Band, FINE, G, KP, KI and TDC step as the logic left them."""
+    band, fine = cosim.unpack_band_fine(registers[BANDFINE])
     return {
-        "band": registers[BANDFINE] & 0xF,
-        "fine": registers[BANDFINE] >> 4,
+        "band": band,
+        "fine": fine,
         "gain": registers[GAIN],
         "kp":   registers[KPKI] & 0xFF,
         "ki":   registers[KPKI] >> 8,

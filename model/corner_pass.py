@@ -18,10 +18,12 @@ HIGH_EDGE    = 800e6
 # Run settings
 # ----------------------------------------------------------------------------
 
-# Band sweeps: FINE 0 in every band, then FINE 1023 only where it can matter
+# Band sweeps: FINE 0 in about every fourth band, low bits varied so that the
+# bank law can weigh each bit, then FINE 1023 only where it can matter
 SEGMENT      = blocks.DCO_SEGMENT
 SETTLE       = blocks.DCO_SETTLE
 RANGE_LIMIT  = 1.3                # widest FINE range taken for a band, top over bottom
+LAW_BANDS    = tuple(sorted({4 * step + step % 3 for step in range(16)} | {blocks.BAND_TOP}))
 
 # The loop's band: long holds at three codes, then FINE at the reference rate
 HOLD         = blocks.FINE_SEGMENT
@@ -72,29 +74,62 @@ def candidate_bands(bottoms):
 
 
 def band_tables(env, ic):
-    """FINE 0 and 1023 in every band that reaches 600 to 800 MHz.
+    """FINE 0 and 1023 in all 64 bands, from the bank law fitted to the bands read.
 
-    A band whose FINE 0 lies above 800 MHz never reaches the range, and a
-    band whose FINE 0 lies more than RANGE_LIMIT below 600 MHz cannot reach
-    it either, so the second sweep skips both. Bands rise with the band
-    code, so the lowest band swept at FINE 1023 must fall short of 600 MHz,
-    which shows that no band below it was missed.
+    FINE 0 is read in the law's bands, which place each bit's weight. FINE
+    1023 is read only in the law's bands that can reach 600 to 800 MHz and
+    the one below them, and the FINE range of every other band follows a
+    line in the band code fitted to those. Bands rise with the band code,
+    so the lowest band read at FINE 1023 must fall short of 600 MHz, which
+    shows that no band below it was missed.
     """
-    bands = list(range(16))
-    bottoms = dict(zip(bands, sweep(env, ic, "bands_bottom", [(band, 0) for band in bands])))
-    if any(np.diff([bottoms[band] for band in bands]) <= 0):
+    bands = list(LAW_BANDS)
+    read = sweep(env, ic, "bands_bottom", [(band, 0) for band in bands])
+    if any(np.diff(read) <= 0):
         raise PassError("FINE 0 does not rise with the band code")
+    bottoms = dict(zip(bands, read))
+    try:
+        bottom = blocks.bank_law(bottoms)
+    except blocks.BenchError as error:
+        raise PassError(f"FINE 0: {error}") from error
     candidates = candidate_bands(bottoms)
     if not candidates:
         raise PassError("no band can reach 600 to 800 MHz")
+    lowest = bands.index(candidates[0])
+    if lowest > 0:
+        candidates.insert(0, bands[lowest - 1])
 
     top_down = candidates[::-1]
     tops = dict(zip(top_down, sweep(env, ic, "bands_top", [(band, blocks.FINE_TOP) for band in top_down])))
-    lowest = candidates[0]
-    if lowest > 0 and tops[lowest] >= LOW_EDGE:
-        raise PassError(f"band {lowest} reaches {tops[lowest] / 1e6:.1f} MHz at FINE 1023, so the bands "
-                        f"below it were wrongly skipped")
-    return {band: {0: bottoms[band], blocks.FINE_TOP: tops[band]} for band in candidates}
+    if candidates[0] > 0 and tops[candidates[0]] >= LOW_EDGE:
+        raise PassError(f"band {candidates[0]} reaches {tops[candidates[0]] / 1e6:.1f} MHz at FINE 1023, "
+                        f"so the bands below it were wrongly skipped")
+    top = bottom * fine_ranges(bottom, tops)
+    if np.any(top <= bottom) or np.any(np.diff(top) <= 0):
+        raise PassError("the fitted FINE ranges leave a band that does not rise")
+    return {band: {0: float(bottom[band]), blocks.FINE_TOP: float(top[band])}
+            for band in range(blocks.BAND_TOP + 1)}
+
+
+def fine_ranges(bottom, tops, tolerance=blocks.BANK_TOLERANCE):
+    """FINE 1023 over FINE 0 for all 64 bands, a line in the band code through the bands read."""
+    bands = sorted(tops)
+    ratios = np.array([tops[band] / bottom[band] for band in bands])
+    if np.any(ratios <= 1):
+        raise PassError("FINE 1023 does not lie above FINE 0")
+    if len(bands) == 1:
+        return np.full(bottom.size, ratios[0])
+    line = np.polynomial.Polynomial.fit(bands, ratios, 1)
+    miss = np.abs(line(np.array(bands)) / ratios - 1)
+    if np.max(miss) > tolerance:
+        raise PassError(f"the FINE range of band {bands[int(np.argmax(miss))]} lies "
+                        f"{100 * np.max(miss):.2f}% off the line through the others")
+    return line(np.arange(bottom.size))
+
+
+def law_miss(law, measured):
+    """Largest relative miss of a band's law table against its own long-hold reads."""
+    return max(abs(law[code] / measured[code] - 1) for code in law if code in measured)
 
 
 def centre_code(table, target):
@@ -363,6 +398,12 @@ def measure_corner(env, divider=True, tdc=True, target=TARGET, nearest=False):
     figures["target_covered"] = int(covered)
     centre = centre_code(reach[band], target)
     loop = loop_band(env, ic, band, centre, gain=divider)
+    # the loop's band is read with long holds, which checks the law in a band
+    # that it was not fitted to unless the band is one of its own
+    miss = law_miss(tables[band], loop["table"])
+    if miss > blocks.BANK_TOLERANCE:
+        raise PassError(f"the bank law misses the loop's band {band} by {100 * miss:.2f}%")
+    figures["bank_law_miss_pct"] = 100 * miss
     if divider:
         timing = divider_run(env, ic, band, centre)
         params["dco"]["realised_gain"] = round(loop["realised_gain"], 4)
@@ -376,8 +417,8 @@ def measure_corner(env, divider=True, tdc=True, target=TARGET, nearest=False):
             "divider_count_errors":  timing["count_errors"],
         })
     table, spacing = loop["table"], loop["spacing"]
-    reach[band] = table
-    dco_params(params, reach, spacing)
+    tables[band] = table
+    dco_params(params, tables, spacing)
     figures.update({"loop_band": band, "reach_bands": len(reach),
                     "dco_spacing_ps": float(np.max(np.abs(spacing))) * 1e12})
 

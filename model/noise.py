@@ -52,7 +52,7 @@ SEGMENT     = 9e-9
 SEGMENT_FIT = 6e-9          # last part of a segment that is measured
 SENSE_STEP  = 20e-12
 
-BAND_BITS = 4
+BAND_BITS = 6
 FINE_BITS = 10
 
 # Stage 1 devices (XS1: INX P3, INY P7, OUTX P0, OUTY P4) as drain, gate,

@@ -28,20 +28,21 @@ class ParamsError(ValueError):
 # Typical figures of the last whole run
 # ----------------------------------------------------------------------------
 
-# Loop bench fine runs (preset band, band-13 FINE 512 point of the loop's
-# band sweep, fitted gain) and the DCO bench's band step of about 5.6%.
-# The DCO is taken as linear in FINE with a slight bow, which is what the
-# three-point fine runs showed. The realised gain is the share of a FINE
-# step, taken once a reference period, that moves the frequency in the same
-# period, and the next-cycle gain the share that arrives one period later;
-# the model carries the timing share itself.
+# The six-bit bank is linear in its capacitance, so each corner's bands follow
+# f = A/(C0 + (63 - b) Cu) through the band and frequency at FINE 512 given
+# here, with the bank spanning _SPAN from band 0 to 63. FINE is linear with a
+# slight bow, as the first DCO's three-point fine runs showed. The realised
+# gain is the share of a FINE step, taken once a reference period, that moves
+# the frequency in the same period, and the next-cycle gain the share that
+# arrives one period later; the model carries the timing share itself.
 _DCO = {
-    "typical": {"band": 13, "mhz_512": 724.5, "khz_step": 114.4},
-    "slow":    {"band": 14, "mhz_512": 747.0, "khz_step": 85.4},
-    "fast":    {"band": 13, "mhz_512": 745.4, "khz_step": 132.0},
+    "typical": {"band": 40, "mhz_512": 724.5, "khz_step": 114.4},
+    "slow":    {"band": 46, "mhz_512": 747.0, "khz_step": 85.4},
+    "fast":    {"band": 34, "mhz_512": 745.4, "khz_step": 132.0},
 }
-_BAND_RATIO = 1.056
-_BOW        = 0.04
+_SPAN = 3.4
+_BOW  = 0.04
+BANDS = 64
 
 # Frequency at fixed codes against temperature, band 13, FINE 512
 # (scratch deck of the note on DCO drift over temperature)
@@ -63,10 +64,11 @@ _CLOCK_TO_OUT  = {"typical": 195.0, "slow": 258.0, "fast": 154.0}
 
 def _band_table(corner):
     figures = _DCO[corner]
+    units = (BANDS - 1) / (_SPAN - 1)
     fine = [0, 256, 512, 768, 1023]
     bands = {}
-    for band in range(16):
-        centre = figures["mhz_512"] * _BAND_RATIO ** (band - figures["band"])
+    for band in range(BANDS):
+        centre = figures["mhz_512"] * (units + BANDS - 1 - figures["band"]) / (units + BANDS - 1 - band)
         slope = figures["khz_step"] / 1e3 * centre / figures["mhz_512"]
         mhz = []
         for code in fine:
@@ -211,8 +213,8 @@ def validate(params):
     if not isinstance(bands, dict) or not bands:
         raise ParamsError("dco.bands must map band numbers to tables")
     for band, table in bands.items():
-        if not (isinstance(band, str) and band.isdigit() and 0 <= int(band) <= 15):
-            raise ParamsError(f"dco.bands has a band {band!r} outside 0 to 15")
+        if not (isinstance(band, str) and band.isdigit() and 0 <= int(band) < BANDS):
+            raise ParamsError(f"dco.bands has a band {band!r} outside 0 to {BANDS - 1}")
         where = f"dco.bands.{band}"
         _group(table, where, ["fine", "mhz"])
         fine = _numbers(table["fine"], f"{where}.fine", low=0, high=FINE_CODES - 1)

@@ -70,29 +70,31 @@ def dtc_step_ps(params):
 
 
 def band_curves(params):
-    """Frequency in MHz at every FINE code of all 16 bands.
+    """Frequency in MHz at every FINE code of all 64 bands.
 
-    Bands that the pass did not measure are scaled from the nearest measured
-    band by the mean ratio between adjacent measured bands, so that a band
-    search can still visit them.
+    Bands that the pass did not measure follow the bank's law, the period
+    falling by the same amount at each band step, fitted at each FINE code
+    to the measured bands, so that a band search can still visit them.
     """
     codes = np.arange(schema.FINE_CODES)
     measured = {}
     for band, table in params["dco"]["bands"].items():
         measured[int(band)] = np.interp(codes, table["fine"], table["mhz"])
     known = sorted(measured)
-    if len(known) >= 2:
-        mids = [measured[band][512] for band in known]
-        ratio = (mids[-1] / mids[0]) ** (1.0 / (known[-1] - known[0]))
-    else:
-        ratio = 1.056
-    curves = np.zeros((16, schema.FINE_CODES))
-    for band in range(16):
+    if len(known) < 2:
+        raise ScenarioError("the DCO model needs two measured bands or more")
+    units = schema.BANDS - 1 - np.array(known, dtype=float)
+    design = np.column_stack([np.ones(len(known)), units])
+    periods = 1 / np.array([measured[band] for band in known])
+    weights, *_ = np.linalg.lstsq(design, periods, rcond=None)
+    curves = np.zeros((schema.BANDS, schema.FINE_CODES))
+    for band in range(schema.BANDS):
         if band in measured:
             curves[band] = measured[band]
         else:
-            nearest = min(known, key=lambda other: abs(other - band))
-            curves[band] = measured[nearest] * ratio ** (band - nearest)
+            curves[band] = 1 / (weights[0] + weights[1] * (schema.BANDS - 1 - band))
+    if np.any(curves <= 0) or not np.all(np.isfinite(curves)):
+        raise ScenarioError("the bank law fitted to the measured bands gives no frequency")
     return curves
 
 

@@ -18,6 +18,52 @@ def band_tables(centres, slope=110e3):
 CENTRES = [420e6 * 1.056**band for band in range(16)]
 
 
+def bank(lowest=400e6, span=3.4, weights=(1, 2, 4, 8, 16, 32)):
+    """Frequency of all 64 bands whose period is linear in the units off."""
+    units = 63 / (span - 1)
+    off = [sum(weight for bit, weight in enumerate(weights) if not band >> bit & 1) for band in range(64)]
+    return np.array([lowest * (units + off[0]) / (units + value) for value in off])
+
+
+# ----------------------------------------------------------------------------
+# Bank law
+# ----------------------------------------------------------------------------
+
+def test_bank_law_from_every_eighth_band():
+    frequencies = bank()
+    read = {band: frequencies[band] for band in blocks.COARSE_BANDS}
+    law = blocks.bank_law(read)
+    assert law.shape == (64,)
+    assert np.allclose(law, frequencies, rtol=1e-9)
+    assert law[63] / law[0] == pytest.approx(3.4)
+
+
+def test_bank_law_weighs_each_bit_where_the_reads_allow():
+    frequencies = bank(weights=(1, 2, 4.4, 8, 16, 32))
+    spread = {band: frequencies[band] for band in (0, 1, 2, 5, 10, 12, 17, 22, 24, 29, 34, 36, 41, 46, 48, 53, 63)}
+    assert np.allclose(blocks.bank_law(spread), frequencies, rtol=1e-9)
+    # binary weights alone miss bit 2 by a tenth of a unit, well within tolerance
+    assert not np.allclose(blocks.bank_law(spread, per_bit=False), frequencies, rtol=1e-4)
+    with pytest.raises(blocks.BenchError):
+        blocks.bank_law({band: frequencies[band] for band in blocks.COARSE_BANDS}, per_bit=True)
+
+
+def test_bank_law_refuses_a_bank_off_its_law_or_garbled_reads():
+    frequencies = bank()
+    read = {band: frequencies[band] for band in blocks.COARSE_BANDS}
+    with pytest.raises(blocks.BenchError):
+        blocks.bank_law({**read, 24: 1.05 * read[24]})
+    # falling with the band code is the wrong sign
+    with pytest.raises(blocks.BenchError):
+        blocks.bank_law({band: frequencies[63 - band] for band in blocks.COARSE_BANDS})
+    with pytest.raises(blocks.BenchError):
+        blocks.bank_law({**read, 24: float("nan")})
+    with pytest.raises(blocks.BenchError):
+        blocks.bank_law({0: 4e8, 63: 1.3e9})
+    with pytest.raises(blocks.BenchError):
+        blocks.bank_law({**read, 64: 1.4e9})
+
+
 # ----------------------------------------------------------------------------
 # Bands and FINE
 # ----------------------------------------------------------------------------
@@ -251,6 +297,6 @@ def test_the_logic_takes_its_presets_after_the_reset_edge():
 def test_sourced_buses_leave_the_logic_on_spare_nets():
     nodes = blocks.logic_nodes(("band", "fine"))
     assert nodes["FINE"] == [f"fine{bit}_x" for bit in range(9, -1, -1)]
-    assert nodes["BAND"] == [f"band{bit}_x" for bit in range(3, -1, -1)]
+    assert nodes["BAND"] == [f"band{bit}_x" for bit in range(5, -1, -1)]
     assert nodes["M"] == [f"m{bit}_d" for bit in range(3, -1, -1)]
     assert blocks.logic_nodes()["FINE"][0] == "fine9_d"

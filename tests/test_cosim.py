@@ -8,8 +8,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ustix.cosim import (IN_BITS, OUT_BITS, OUTPUTS, REGISTERS, logic_lines,
-                         preset_writes, register_sources)
+from ustix.cosim import (IN_BITS, OUT_BITS, OUTPUTS, REGISTERS, logic_lines, pack_band_fine,
+                         preset_writes, register_sources, unpack_band_fine)
 from ustix.measure import read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -24,7 +24,7 @@ HOST_PERIOD = 4e-9
 ALPHA = round(0.3 * 2**20)
 N = 7
 FCW = N << 20 | ALPHA
-BAND_PRESET = 0b1001
+BAND_PRESET = 0b101001
 FINE_PRESET = 0b1010011001
 FINE_GAIN = 685
 KP = 40
@@ -33,7 +33,7 @@ TDC = 97
 ONES = 8
 
 # Reset values of the preset registers
-RESET_BAND = 13
+RESET_BAND = 52
 RESET_FINE = 560
 
 # Presets written while RESETB is low, a word of 9.0 that must be refused
@@ -185,8 +185,24 @@ def smoke(tmp_path_factory):
 def test_vector_order():
     assert IN_BITS[0] == ("CKFB", 0) and IN_BITS[3] == ("RESETB", 0)
     assert IN_BITS[18] == ("Q", 13) and IN_BITS[40] == ("HWDATA", 15)
-    assert OUT_BITS[4] == ("FINE", 0) and OUT_BITS[32] == ("LOL", 0)
-    assert OUT_BITS[48] == ("HRDATA", 15)
+    assert OUT_BITS[5] == ("BAND", 5) and OUT_BITS[6] == ("FINE", 0)
+    assert OUT_BITS[34] == ("LOL", 0) and OUT_BITS[50] == ("HRDATA", 15)
+
+
+def test_band_fine_word():
+    # the old 4-bit band field keeps bits 3:0, the upper band bits go on top
+    assert pack_band_fine(0b101001, 0b1010011001) == 0b10_1010011001_1001
+    assert pack_band_fine(0b010110, 1) == 0b01_0000000001_0110
+    assert unpack_band_fine(0b10_1010011001_1001) == (0b101001, 0b1010011001)
+    assert unpack_band_fine(pack_band_fine(63, 1023)) == (63, 1023)
+    assert unpack_band_fine(pack_band_fine(16, 0)) == (16, 0)
+    writes = dict(preset_writes(FCW, BAND_PRESET, FINE_PRESET, FINE_GAIN, KP, KI, TDC))
+    assert writes[REGISTERS["PRESET_BAND_FINE"]] == pack_band_fine(BAND_PRESET, FINE_PRESET)
+    for band, fine in ((64, 0), (-1, 0), (0, 1024)):
+        with pytest.raises(ValueError):
+            pack_band_fine(band, fine)
+    with pytest.raises(ValueError):
+        unpack_band_fine(1 << 16)
 
 
 def test_lines_refuse_bad_nodes():
@@ -203,7 +219,7 @@ def test_lines_refuse_bad_nodes():
 
 def test_writes_refuse_bad_fields():
     with pytest.raises(ValueError):
-        preset_writes(FCW, 16, FINE_PRESET, FINE_GAIN, KP, KI, TDC)
+        preset_writes(FCW, 64, FINE_PRESET, FINE_GAIN, KP, KI, TDC)
     with pytest.raises(ValueError):
         preset_writes(1 << 24, BAND_PRESET, FINE_PRESET, FINE_GAIN, KP, KI, TDC)
     with pytest.raises(ValueError):

@@ -55,10 +55,13 @@ def test_monitor_without_a_window_fails():
 
 
 def test_calibrated_codes_from_the_registers():
-    registers = {bench.BANDFINE: (562 << 4) | 13, bench.GAIN: 557, bench.KPKI: (55 << 8) | 74,
-                 bench.TDC: 105}
-    assert bench.calibrated(registers) == {"band": 13, "fine": 562, "gain": 557,
+    # band 45 is 0b10_1101: its two upper bits sit above FINE
+    registers = {bench.BANDFINE: (0b10 << 14) | (562 << 4) | 0b1101, bench.GAIN: 557,
+                 bench.KPKI: (55 << 8) | 74, bench.TDC: 105}
+    assert bench.calibrated(registers) == {"band": 45, "fine": 562, "gain": 557,
                                            "kp": 74, "ki": 55, "tdc": 105}
+    registers[bench.BANDFINE] = (0b01 << 14) | (562 << 4) | 0b1101
+    assert bench.calibrated(registers)["band"] == 29
 
 
 def test_lock_time_from_release():

@@ -8,12 +8,17 @@ import pytest
 from model import corner_pass
 from ustix import blocks, measure
 
-BAND_RATIO = 1.056
-FINE_RATIO = 1.18
+SPAN = 3.4
+UNITS = 63 / (SPAN - 1)
+FINE_RATIO = 1.15
 
 
-def bottoms(lowest=450e6):
-    return {band: lowest * BAND_RATIO**band for band in range(16)}
+def bottoms(lowest=400e6, weights=(1, 2, 4, 8, 16, 32)):
+    """FINE 0 of all 64 bands of a bank whose period is linear in its units off."""
+    off = {band: sum(weight for bit, weight in enumerate(weights) if not band >> bit & 1)
+           for band in range(64)}
+    scale = lowest * (UNITS + off[0])
+    return {band: scale / (UNITS + off[band]) for band in range(64)}
 
 
 # ----------------------------------------------------------------------------
@@ -25,26 +30,59 @@ def test_candidates_keep_every_band_that_can_reach():
     table = bottoms()
     assert all(table[band] <= 800e6 for band in found)
     assert all(table[band] * corner_pass.RANGE_LIMIT >= 600e6 for band in found)
-    skipped = [band for band in range(16) if band not in found]
+    skipped = [band for band in range(64) if band not in found]
     assert all(table[band] > 800e6 or table[band] * corner_pass.RANGE_LIMIT < 600e6 for band in skipped)
     assert found == list(range(found[0], found[-1] + 1))
 
 
-def fake_sweeps(monkeypatch, fine_ratio):
+def test_law_bands_set_every_bit_apart():
+    design = blocks.bank_design(corner_pass.LAW_BANDS, True)
+    assert np.linalg.matrix_rank(design) == 7
+    assert len(corner_pass.LAW_BANDS) == 17
+    assert max(np.diff(corner_pass.LAW_BANDS)) <= 5
+
+
+def fake_sweeps(monkeypatch, fine_ratio, table=None, slope=0.0):
+    table = bottoms() if table is None else table
+    reads = []
+
     def sweep(env, ic, name, segments):
-        return [bottoms()[band] * (fine_ratio if fine else 1.0) for band, fine in segments]
+        reads.append(segments)
+        return [table[band] * ((fine_ratio + slope * (band - 32)) if fine else 1.0) for band, fine in segments]
     monkeypatch.setattr(corner_pass, "sweep", sweep)
+    return reads
 
 
 def test_band_tables_from_two_sweeps(monkeypatch):
-    fake_sweeps(monkeypatch, FINE_RATIO)
+    reads = fake_sweeps(monkeypatch, FINE_RATIO, slope=-5e-4)
     tables = corner_pass.band_tables({}, [])
+    assert sorted(tables) == list(range(64))
     for band, table in tables.items():
-        assert table[0] == pytest.approx(bottoms()[band])
-        assert table[blocks.FINE_TOP] == pytest.approx(FINE_RATIO * bottoms()[band])
-    reach = [band for band in range(16)
-             if bottoms()[band] <= 800e6 and FINE_RATIO * bottoms()[band] >= 600e6]
-    assert set(reach) <= set(tables)
+        assert table[0] == pytest.approx(bottoms()[band], rel=1e-9)
+        ratio = FINE_RATIO - 5e-4 * (band - 32)
+        assert table[blocks.FINE_TOP] == pytest.approx(ratio * bottoms()[band], rel=1e-9)
+    # FINE 0 in the law's bands only, FINE 1023 in a few of them
+    assert [band for band, _ in reads[0]] == list(corner_pass.LAW_BANDS)
+    tops = [band for band, _ in reads[1]]
+    assert set(tops) < set(corner_pass.LAW_BANDS) and len(tops) < 10
+    assert FINE_RATIO * bottoms()[min(tops)] < 600e6
+
+
+def test_a_bit_off_its_binary_weight_is_followed(monkeypatch):
+    # bit 4 at 16.5 units in place of 16, as a mismatch sample might leave it
+    table = bottoms(weights=(1, 2, 4, 8, 16.5, 32))
+    fake_sweeps(monkeypatch, FINE_RATIO, table=table)
+    tables = corner_pass.band_tables({}, [])
+    for band in (15, 16, 47, 48):
+        assert tables[band][0] == pytest.approx(table[band], rel=1e-9)
+
+
+def test_a_bank_off_its_law_fails(monkeypatch):
+    table = bottoms()
+    table[29] *= 1.03
+    fake_sweeps(monkeypatch, FINE_RATIO, table=table)
+    with pytest.raises(corner_pass.PassError):
+        corner_pass.band_tables({}, [])
 
 
 def test_a_fine_range_wider_than_assumed_fails(monkeypatch):
@@ -60,6 +98,12 @@ def test_bands_that_do_not_rise_fail(monkeypatch):
     monkeypatch.setattr(corner_pass, "sweep", sweep)
     with pytest.raises(corner_pass.PassError):
         corner_pass.band_tables({}, [])
+
+
+def test_law_miss_against_the_long_holds():
+    law = {0: 700e6, blocks.FINE_TOP: 800e6}
+    assert corner_pass.law_miss(law, {0: 707e6, 512: 750e6, blocks.FINE_TOP: 800e6}) == pytest.approx(7 / 707)
+    assert corner_pass.law_miss(law, {0: 700e6, blocks.FINE_TOP: 792e6}) == pytest.approx(8 / 792)
 
 
 def test_centre_code_on_the_line():

@@ -4,6 +4,7 @@
 
 import json
 
+import numpy as np
 import pytest
 
 from model import params as schema
@@ -30,6 +31,18 @@ def test_defaults_reach_the_output_range():
     assert lowest < 600.0 and highest > 800.0
 
 
+@pytest.mark.parametrize("corner", ["typical", "slow", "fast"])
+def test_default_bands_follow_the_bank_law(corner):
+    bands = schema.default_params(corner)["dco"]["bands"]
+    assert sorted(int(band) for band in bands) == list(range(64))
+    middle = [bands[str(band)]["mhz"][2] for band in range(64)]
+    # the period falls by the same amount at every band step, and the
+    # steps stay under 4% with the set spanning 3.4 to 1
+    assert np.allclose(np.diff(1 / np.array(middle)), (1 / middle[1] - 1 / middle[0]), rtol=1e-3)
+    assert middle[-1] / middle[0] == pytest.approx(3.4, rel=1e-3)
+    assert max(np.array(middle[1:]) / middle[:-1]) < 1.04
+
+
 @pytest.mark.parametrize("path", [
     ("tdc", "noise_ps"), ("dco", "realised_gain"), ("dtc", "fine_ps"), ("noise",), ("corner",),
 ])
@@ -49,7 +62,7 @@ def test_missing_key_fails(path):
     lambda p: p["tdc"]["thresholds_ps"].reverse(),
     lambda p: p["dtc"]["fine_ps"].pop(),
     lambda p: p["dco"]["bands"]["13"]["mhz"].reverse(),
-    lambda p: p["dco"]["bands"].__setitem__("16", p["dco"]["bands"]["15"]),
+    lambda p: p["dco"]["bands"].__setitem__("64", p["dco"]["bands"]["63"]),
     lambda p: p["dco"]["temperature"]["ratio"].pop(),
     lambda p: p["mmd"].__setitem__("clock_to_output_ps", True),
     lambda p: p.__setitem__("extra", 1),

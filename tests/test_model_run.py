@@ -9,6 +9,7 @@ from model import params as schema
 from model import run
 from model.params import ParamsError
 from model.run import ScenarioError
+from ustix.cosim import unpack_band_fine
 
 
 @pytest.fixture(scope="module")
@@ -86,7 +87,7 @@ def test_cold_start_locks_and_reads_back(workdir):
     assert 0 < result["summary"]["lock_ns"] < 31000
     status = int(result["reads"][0][2])
     assert result["reads"][0][1] == 0x08 and status & 1
-    band = int(result["reads"][1][2]) & 0xF
+    band, _ = unpack_band_fine(int(result["reads"][1][2]))
     assert band == result["band"][-1]
     assert abs(np.mean(result["error"][-200:])) < 32e-12
 
@@ -131,6 +132,20 @@ def test_garbled_params_fail(workdir):
     del params["tdc"]["thresholds_ps"]
     with pytest.raises(ParamsError):
         run.simulate(params, {"fcw": 7.0, "cycles": 10}, 1, workdir)
+
+
+def test_unmeasured_bands_follow_the_bank_law():
+    params = schema.default_params("typical")
+    full = run.band_curves(params)
+    # three measured bands are enough for the law to give back all 64
+    params["dco"]["bands"] = {band: params["dco"]["bands"][band] for band in ("38", "40", "43")}
+    curves = run.band_curves(params)
+    assert curves.shape == (64, 1024)
+    assert np.allclose(curves, full, rtol=2e-3)
+    assert curves[0, 512] < 0.35 * curves[63, 512]
+    params["dco"]["bands"] = {"40": params["dco"]["bands"]["40"]}
+    with pytest.raises(ScenarioError):
+        run.band_curves(params)
 
 
 def test_word_covers_the_range():

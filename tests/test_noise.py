@@ -228,20 +228,23 @@ def test_netlist_reading():
 def test_dco_deck_holds_reset_released():
     CASES.mkdir(parents=True, exist_ok=True)
     phases = " ".join(f"P{k}" for k in range(7, -1, -1))
-    codes = "BAND3 BAND2 BAND1 BAND0 " + " ".join(f"FINE{bit}" for bit in range(9, -1, -1))
+    codes = " ".join(f"BAND{bit}" for bit in range(5, -1, -1)) + " " + " ".join(f"FINE{bit}" for bit in range(9, -1, -1))
     path = CASES / "dco_reset.spice"
     path.write_text(f".subckt dco VDD VSS IBIAS IDAC {codes}\n+ {phases} RESETB\n.ends\n")
     env = {"SIGNOFF_HEADER": str(path), "SIGNOFF_NETLIST": str(path), "vdd": 1.8}
-    lines = noise.dco_top(env, 10, 300)
+    lines = noise.dco_top(env, 42, 300)
     assert any(line.startswith("Xdco") and line.endswith("RESETB dco") for line in lines)
     assert "V_resetb resetb_d VSS 1.8000" in lines
+    # band 42 is 101010
+    assert "V_band5 band5_d VSS 1.8000" in lines and "V_band4 band4_d VSS 0.0000" in lines
+    assert "V_band1 band1_d VSS 1.8000" in lines and "V_band0 band0_d VSS 0.0000" in lines
     # FINE 300 is 0100101100
     assert "V_fine8 fine8_d VSS 1.8000" in lines and "V_fine9 fine9_d VSS 0.0000" in lines
     path.write_text(f".subckt dco VDD VSS IBIAS IDAC {codes} {phases} TRIM\n.ends\n")
     with pytest.raises(noise.NoiseError):
-        noise.dco_top(env, 10, 300)
+        noise.dco_top(env, 42, 300)
     with pytest.raises(noise.NoiseError):
-        noise.dco_top(env, 16, 300)
+        noise.dco_top(env, 64, 300)
 
 
 def test_spectrum_and_currents_reading():

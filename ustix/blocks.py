@@ -34,12 +34,19 @@ POWER_RAMP     = 2e-9             # supply rise of the power-up run
 RESET_HOLD     = 1e-9             # analog reset low at the start of a run without the logic
 POWER_RUN      = 10e-9            # power-up run that gives the latches' state
 FINE_TOP       = 1023
-MIDDLE_BAND    = 8
+BAND_BITS      = 6
+BAND_TOP       = (1 << BAND_BITS) - 1
+MIDDLE_BAND    = 32
 MIDDLE_FINE    = 512
 
-# DCO runs: every band at FINE 0 and 1023, then the loop's band at three codes
+# DCO runs: a coarse sweep at FINE 512, the bands near the channel at FINE 0
+# and 1023, then the loop's band at three codes
 DCO_SEGMENT    = 5e-9
 DCO_SETTLE     = 1.5e-9
+COARSE_BANDS   = tuple(range(0, BAND_TOP, 8)) + (BAND_TOP,)
+NEAR_BANDS     = 2                # bands read either side of the predicted one
+BANK_TOLERANCE = 0.01             # largest miss of the bank law, relative
+COARSE_MISS    = 0.04             # the coarse sweep's law, about one band step
 FINE_SEGMENT   = 12e-9            # the loop's band, one code
 FINE_SETTLE    = 6e-9
 
@@ -52,7 +59,7 @@ RELEASE        = 10e-9            # RESETB rises here, after the register writes
 HCLK_PERIOD    = 1e-9             # host writes within the first reference cycle
 HOLD_CYCLES    = 8                # reference cycles at the preset after release
 OPEN_SETTLE    = 10e-9            # DCO's rate at the preset read from this long after release
-RESET_BAND     = 13               # the logic's register reset values
+RESET_BAND     = 52               # the logic's register reset values
 RESET_FINE     = 560
 
 # DTC run: ideal phases and DIV at the target frequency
@@ -193,7 +200,7 @@ def written(env, name, columns):
 # ----------------------------------------------------------------------------
 
 BUSES = {
-    "band": 4,
+    "band": BAND_BITS,
     "fine": 10,
     "m":    4,
     "csel": 4,
@@ -442,29 +449,36 @@ def dco_deck(env, ic, name, segments, length):
     return [measure.crossings(data["time"], data[phase], env["vdd"] / 2) for phase in phases]
 
 
-def dco_run(env, ic, target):
-    """Band tables at FINE 0 and 1023 in every band, and at 0, 512 and 1023 in the loop's band.
+def band_reads(env, ic, name, bands, fine):
+    """Frequency of each band at one FINE code, from one DCO run.
 
-    A band or FINE step leaves the frequency creeping by up to 0.5% over the
-    next 5 ns, so the sweep over every band reads it to that accuracy only.
-    The band picked for the target is run again with a long hold before
-    each code, and its phase spacing is read at FINE 512.
+    The first band is run twice and read the second time, so that every
+    read follows a single band step.
     """
-    segments, reads = [], []
-    for position, fine in enumerate((0, FINE_TOP)):
-        bands = list(range(16) if position == 0 else range(15, -1, -1))
-        # the first band after a FINE step is run twice and read the second time
-        segments.append((bands[0], fine))
-        for band in bands:
-            reads.append(len(segments))
-            segments.append((band, fine))
-    edges = dco_deck(env, ic, "bands", segments, DCO_SEGMENT)
-    starts = [index * DCO_SEGMENT for index in reads]
-    frequencies = segment_frequencies(edges[0], starts, DCO_SEGMENT, DCO_SETTLE)
-    tables = {band: {} for band in range(16)}
-    for index, frequency in zip(reads, frequencies):
-        band, fine = segments[index]
-        tables[band][fine] = frequency
+    segments = [(bands[0], fine)] + [(band, fine) for band in bands]
+    edges = dco_deck(env, ic, name, segments, DCO_SEGMENT)
+    starts = [index * DCO_SEGMENT for index in range(1, len(segments))]
+    return dict(zip(bands, segment_frequencies(edges[0], starts, DCO_SEGMENT, DCO_SETTLE)))
+
+
+def dco_run(env, ic, target):
+    """Band tables near the target, and FINE 0, 512 and 1023 in the loop's band.
+
+    A coarse sweep at FINE 512 places the bank law, which predicts the band
+    centred on the target; that band and NEAR_BANDS either side are read at
+    FINE 0 and 1023. A band or FINE step leaves the frequency creeping by
+    up to 0.5% over the next 5 ns, so these sweeps read it to that accuracy
+    only. The band picked for the target is run again with a long hold
+    before each code, and its phase spacing is read at FINE 512.
+    """
+    coarse = band_reads(env, ic, "bands_coarse", list(COARSE_BANDS), MIDDLE_FINE)
+    # the coarse law only places the near bands, so it may miss by a band step
+    law = bank_law(coarse, tolerance=COARSE_MISS)
+    predicted = int(np.argmin(np.abs(law - target)))
+    near = list(range(max(predicted - NEAR_BANDS, 0), min(predicted + NEAR_BANDS, BAND_TOP) + 1))
+    bottoms = band_reads(env, ic, "bands_bottom", near, 0)
+    tops = band_reads(env, ic, "bands_top", near[::-1], FINE_TOP)
+    tables = {band: {0: bottoms[band], FINE_TOP: tops[band]} for band in near}
     band = pick_band(tables, target)
 
     codes = [0, 0, MIDDLE_FINE, FINE_TOP]
@@ -472,8 +486,61 @@ def dco_run(env, ic, target):
     starts = [index * FINE_SEGMENT for index in range(1, len(codes))]
     frequencies = segment_frequencies(edges[0], starts, FINE_SEGMENT, FINE_SETTLE)
     tables[band] = dict(zip(codes[1:], frequencies))
+    miss = abs(law[band] / tables[band][MIDDLE_FINE] - 1)
+    if miss > BANK_TOLERANCE:
+        raise BenchError(f"the bank law misses band {band} at FINE {MIDDLE_FINE} by {100 * miss:.2f}%")
     spacing = phase_spacing(edges, starts[1] + FINE_SETTLE, starts[1] + FINE_SEGMENT)
     return tables, spacing, band
+
+
+# ----------------------------------------------------------------------------
+# Bank law
+# ----------------------------------------------------------------------------
+
+def band_bits(bands):
+    bands = np.asarray(bands, dtype=int)
+    return (bands[:, None] >> np.arange(BAND_BITS)) & 1
+
+
+def bank_design(bands, per_bit):
+    """Columns of the period's law: a constant and the switched-off units."""
+    off = 1 - band_bits(bands)
+    if per_bit:
+        return np.column_stack([np.ones(len(bands)), off])
+    return np.column_stack([np.ones(len(bands)), off @ (1 << np.arange(BAND_BITS))])
+
+
+def bank_law(frequencies, per_bit=None, tolerance=BANK_TOLERANCE):
+    """Frequency of every band at one FINE code from the bands read.
+
+    The bank's capacitance is linear in its switched units, so the period
+    is a constant plus a weight for each unit that is switched off, and
+    f = A/(C0 + (63 - b) Cu) for an exact binary bank. Each bit gets its own
+    weight where the bands read set every bit apart (per_bit None picks
+    that when it can), otherwise the weights are binary. A band read that
+    the fitted law misses by more than tolerance fails.
+    """
+    bands = sorted(frequencies)
+    if len(bands) < 3 or any(not 0 <= band <= BAND_TOP for band in bands):
+        raise BenchError("the bank law needs three bands or more within 0 to 63")
+    values = np.array([frequencies[band] for band in bands], dtype=float)
+    if not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise BenchError("a band read gave no frequency")
+    if per_bit is None:
+        per_bit = np.linalg.matrix_rank(bank_design(bands, True)) == BAND_BITS + 1 \
+            and len(bands) > BAND_BITS + 2
+    design = bank_design(bands, per_bit)
+    if np.linalg.matrix_rank(design) < design.shape[1]:
+        raise BenchError("the bands read do not set the bank's weights apart")
+    weights, *_ = np.linalg.lstsq(design, 1 / values, rcond=None)
+    miss = np.abs(values * (design @ weights) - 1)
+    if np.max(miss) > tolerance:
+        worst = bands[int(np.argmax(miss))]
+        raise BenchError(f"the bank law misses band {worst} by {100 * np.max(miss):.2f}%")
+    periods = bank_design(np.arange(BAND_TOP + 1), per_bit) @ weights
+    if np.any(periods <= 0) or np.any(np.diff(periods) >= 0):
+        raise BenchError("the fitted bank law does not rise with the band code")
+    return 1 / periods
 
 
 def segment_frequencies(edges, starts, length, settle):

@@ -20,7 +20,7 @@ INPUTS = (
     ("HWDATA",  16),
 )
 OUTPUTS = (
-    ("BAND",    4),
+    ("BAND",    6),
     ("FINE",   10),
     ("M",       4),
     ("CSEL",    4),
@@ -65,7 +65,7 @@ def _bits(fields):
 
 IN_BITS = _bits(INPUTS)
 OUT_BITS = _bits(OUTPUTS)
-assert len(IN_BITS) == 41 and len(OUT_BITS) == 49
+assert len(IN_BITS) == 41 and len(OUT_BITS) == 51
 
 
 def _analog_nodes(name, width, spec):
@@ -195,6 +195,24 @@ def logic_lines(nodes, library=LIBRARY, root=None, name="logic", vdd="vdd",
 # Host writes
 # ----------------------------------------------------------------------------
 
+def pack_band_fine(band, fine):
+    """Register word {BAND[5:4], FINE[9:0], BAND[3:0]}.
+
+    The two upper band bits sit above FINE, so that the 4-bit band field
+    of the first bank keeps its place.
+    """
+    if not 0 <= band < 1 << 6 or not 0 <= fine < 1 << 10:
+        raise ValueError(f"band {band} or FINE {fine} does not fit its field")
+    return (band >> 4) << 14 | fine << 4 | band & 0xF
+
+
+def unpack_band_fine(word):
+    """Band and FINE from a {BAND[5:4], FINE[9:0], BAND[3:0]} register word."""
+    if not 0 <= word < 1 << 16:
+        raise ValueError(f"{word!r} is not a 16-bit word")
+    return (word >> 14) << 4 | word & 0xF, word >> 4 & 0x3FF
+
+
 def preset_writes(fcw, band, fine, gain, kp, ki, tdc, control=CLOSE):
     """Register writes that set the word, the presets and CTRL.
 
@@ -202,7 +220,7 @@ def preset_writes(fcw, band, fine, gain, kp, ki, tdc, control=CLOSE):
     LSB times 4, and control is the CTRL word (CLOSE by default, so the
     loop closes on the presets at RESETB's release).
     """
-    fields = {"fcw": (fcw, 24), "band": (band, 4), "fine": (fine, 10),
+    fields = {"fcw": (fcw, 24), "band": (band, 6), "fine": (fine, 10),
               "gain": (gain, 10), "kp": (kp, 8), "ki": (ki, 8), "tdc": (tdc, 10),
               "control": (control, 3)}
     for field, (value, width) in fields.items():
@@ -211,7 +229,7 @@ def preset_writes(fcw, band, fine, gain, kp, ki, tdc, control=CLOSE):
     return [
         (REGISTERS["FCW_LO"],           fcw & 0xFFFF),
         (REGISTERS["FCW_HI"],           fcw >> 16),
-        (REGISTERS["PRESET_BAND_FINE"], fine << 4 | band),
+        (REGISTERS["PRESET_BAND_FINE"], pack_band_fine(band, fine)),
         (REGISTERS["PRESET_GAIN"],      gain),
         (REGISTERS["PRESET_KPKI"],      ki << 8 | kp),
         (REGISTERS["PRESET_TDC"],       tdc),
