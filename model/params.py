@@ -6,6 +6,8 @@ import copy
 import json
 import math
 
+from model import noise_defaults
+
 CORNERS = {
     "typical": {"vdd": 1.80, "temp": 27.0},
     "slow":    {"vdd": 1.71, "temp": 125.0},
@@ -88,21 +90,11 @@ def _fine_table(corner):
             for code in range(FSEL_CODES)]
 
 
-# Noise bench at the typical corner (schematic, commit 564b0da): DCO phase
-# noise fitted at 599.89 MHz, TDC input-referred jitter, and the reference
-# receiver with its 50 ohm source summed in power.
-_NOISE_BENCH = {
-    "noise": {"white_dbc_1mhz": -89.41, "flicker_corner_hz": 4782e3, "at_mhz": 599.89},
-    "tdc_ps": 0.199,
-    "ref_ps": 0.072,
-}
-
-
 def typical_noise(params):
     """Noise keys of the noise bench's typical run in place of the plan's budget."""
-    params["noise"] = copy.deepcopy(_NOISE_BENCH["noise"])
-    params["tdc"]["noise_ps"] = _NOISE_BENCH["tdc_ps"]
-    params["ref"]["noise_ps"] = _NOISE_BENCH["ref_ps"]
+    params["noise"] = copy.deepcopy(noise_defaults.NOISE)
+    params["tdc"]["noise_ps"] = noise_defaults.TDC_NOISE_PS
+    params["ref"]["noise_ps"] = noise_defaults.REF_NOISE_PS
     return params
 
 

@@ -3,6 +3,7 @@
 # ============================================================================
 
 import json
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -86,3 +87,14 @@ def test_garbled_file_fails(tmp_path):
     path.write_text('{"corner": "typical",')
     with pytest.raises(ParamsError):
         schema.load(path)
+
+
+def test_typical_noise_comes_from_the_generated_defaults():
+    from model import noise_defaults
+    path = Path(noise_defaults.__file__)
+    assert "generated from the noise bench" in path.read_text().splitlines()[1]
+    params = schema.typical_noise(schema.default_params("slow"))
+    assert params["noise"] == noise_defaults.NOISE
+    assert params["tdc"]["noise_ps"] == noise_defaults.TDC_NOISE_PS
+    assert params["ref"]["noise_ps"] == noise_defaults.REF_NOISE_PS
+    schema.validate(params)

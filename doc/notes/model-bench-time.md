@@ -28,7 +28,7 @@ The second band sweep fails unless the lowest band that it reads falls short of 
 
 The 10 fs grid halved the DTC run (609 to 300 CPU seconds) and moved the small bit weights by up to 0.3 ps. A scratch run with a 5 ps largest step put every weight of both decks within 0.3 ps of its own, so that is the numerical error of the bit-weight run. A 5 ps step would cost about a tenth more CPU time for a smaller error, and the spur verdict does not depend on it, with 15 dB or more of margin at each corner run.
 
-Jitter is judged at the typical corner only, so only there does the model bench run the noise pass and the jitter runs. The slow and fast corners run their starts, response runs and drift run with the noise bench's typical figures (-89.41 dBc/Hz white at 1 MHz, flicker corner 4.78 MHz, TDC 0.199 ps and reference 0.072 ps rms), in place of the plan's budget of -95 dBc/Hz and 300 kHz.
+Jitter is judged at the typical corner only, so only there does the model bench run the noise pass and the jitter runs. The slow and fast corners run their starts, response runs and drift run with the noise bench's typical figures, in place of the plan's budget of -95 dBc/Hz and 300 kHz. Those figures are written into `model/noise_defaults.py` by `model/budget.py --defaults` from the noise bench's record, and the file names its run.
 
 ## 4. Result
 
