@@ -10,14 +10,68 @@ import sys
 import tempfile
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from model import params as schema  # noqa: E402
 from model import run as model_run  # noqa: E402
+from ustix import loop  # noqa: E402
 
 BLOCKS = ["reference", "dco", "mmd", "dtc", "tdc"]
 SEED = 7
+
+# ----------------------------------------------------------------------------
+# DCO table
+# ----------------------------------------------------------------------------
+
+# Stand-in for the DCO bench's measured table of 64 bands. The bank is
+# linear in the code, f = top * g(fine) / (1 + (63 - band) * unit), with a
+# span of the bank's capacitance (C_max / C_min) and a FINE range in
+# fractions of f at each corner, and g bends a little like the current DAC.
+BANDS = 64
+STAND_IN = {
+    "typical": dict(top_mhz=1350.0, span=3.4, fine_range=0.13),
+    "slow":    dict(top_mhz=1150.0, span=3.3, fine_range=0.09),
+    "fast":    dict(top_mhz=1500.0, span=3.6, fine_range=0.18),
+}
+
+# Stand-in for the flat bias's drift at fixed codes, relative to 27 C
+FLAT_DRIFT = {"celsius": (-40.0, 27.0, 125.0), "ratio": (0.97, 1.0, 1.04)}
+
+
+def band_table(corner):
+    """Frequency in MHz of every band (rows) at every FINE code."""
+    setting = STAND_IN[corner]
+    unit = (setting["span"] - 1.0) / (BANDS - 1)
+    x = np.arange(schema.FINE_CODES) / schema.FINE_CODES - 0.5
+    shape = 1.0 + setting["fine_range"] * (x - 0.3 * x**2)
+    capacitance = 1.0 + (BANDS - 1 - np.arange(BANDS)) * unit
+    return setting["top_mhz"] * shape[np.newaxis, :] / capacitance[:, np.newaxis]
+
+
+def table_presets(table, target_mhz, period, step_s, reference_s):
+    """Band, FINE, KP and KI for a start in lock at a target."""
+    band = int(np.argmin(np.abs(table[:, 512] - target_mhz)))
+    curve = table[band]
+    if not (curve[0] <= target_mhz <= curve[-1]):
+        raise ValueError(f"{target_mhz:.3f} MHz lies outside band {band}'s FINE range")
+    fine = int(np.argmin(np.abs(curve - target_mhz)))
+    low, high = max(fine - 32, 0), min(fine + 32, schema.FINE_CODES - 1)
+    gain_hz = (curve[high] - curve[low]) / (high - low) * 1e6
+    kp, ki = loop.kp_ki_codes(period, step_s, gain_hz, reference_s)
+    return band, fine, kp, ki
+
+
+def window_targets(corner, count=3):
+    """Words at 28% and 72% of FINE in bands spread over 600 to 800 MHz,
+    just outside the band check's window, so that the check must act."""
+    table = band_table(corner)
+    bands = [band for band in range(BANDS) if 610 < table[band, 287] and table[band, 737] < 790]
+    picks = [bands[round(index * (len(bands) - 1) / (count - 1))] for index in range(count)]
+    return [round(float(table[band, code]) / 100.0, 4) for band in picks for code in (287, 737)]
+
 
 # ----------------------------------------------------------------------------
 # Cases
@@ -77,17 +131,29 @@ for _state, _word in [("search", 7.4), ("pullin", 7.4), ("check", 7.4), ("gain",
                                   reference=f"cold_{str(_word).replace('.', 'p')}")
 
 
-def band_targets(params, count=3):
+def band_targets(corner, count=3):
     """Words half-way between the mid-scale frequencies of adjacent bands."""
-    curves = model_run.band_curves(params)
-    mids = sorted(curves[band][512] for band in range(16))
+    curves = band_table(corner)
+    mids = sorted(curves[band][512] for band in range(BANDS))
     edges = [(low + high) / 2 for low, high in zip(mids, mids[1:]) if 610 < (low + high) / 2 < 790]
     picks = [edges[round(index * (len(edges) - 1) / (count - 1))] for index in range(count)]
-    return [round(float(mhz) / params["ref"]["mhz"], 4) for mhz in picks]
+    return [round(float(mhz) / 100.0, 4) for mhz in picks]
 
 
-for _index, _word in enumerate(band_targets(schema.default_params("typical"))):
+for _index, _word in enumerate(band_targets("typical")):
     CASES[f"band_{_index}"] = dict(corner="typical", fcw=_word, start="cold", stop_us=45)
+
+# Targets at the edges of the band check's window at the slow and fast
+# corners, and the word's ends
+for _corner in ("slow", "fast"):
+    for _index, _word in enumerate(window_targets(_corner) + [6.0, 8.0]):
+        CASES[f"band_{_corner}_{_index}"] = dict(corner=_corner, fcw=_word, start="cold", stop_us=45)
+
+# Band steps while locked: a cold start at -40 C, then the die heats to
+# 125 C, and a word change over several bands after a cold start
+CASES["temp_bands"] = dict(corner="slow", fcw=7.3, start="cold", stop_us=130, drift=FLAT_DRIFT,
+                           ramp=[(0.0, -40.0), (28.0, -40.0), (118.0, 125.0)])
+CASES["word_bands"] = dict(corner="slow", fcw=6.2, start="cold", stop_us=60, word=7.8)
 
 
 def rtl_sources():
@@ -115,11 +181,24 @@ def case_arguments(name, folder):
             scenario[key] = case[key]
     args, preset = model_run.inputs(params, scenario, SEED, folder)
 
-    # A DCO slowed below the word's reach, written over the tables
-    if "dco_scale" in case:
-        curves = model_run.band_curves(params) * case["dco_scale"]
-        model_run.write_reals(folder / "dco_mhz.hex", curves.ravel())
+    # The stand-in table is written over the model's, a DCO slowed below the
+    # word's reach scaled from it, and the presets for a start in lock are
+    # taken from it
+    table = band_table(case["corner"]) * case.get("dco_scale", 1.0)
+    model_run.write_reals(folder / "dco_mhz.hex", table.ravel())
     period_ps = 1e6 / (case["fcw"] * params["ref"]["mhz"])
+    band, fine, kp, ki = table_presets(band_table(case["corner"]), case["fcw"] * params["ref"]["mhz"],
+                                       period_ps * 1e-12, model_run.tdc_step_ps(params) * 1e-12,
+                                       1e-6 / params["ref"]["mhz"])
+    preset.update(band=band, fine=fine, kp=kp, ki=ki)
+    args.update(band=band, fine=fine, kp=kp, ki=ki)
+    if case["start"] == "closure":
+        args["dco_anchor"] = fine
+    if "drift" in case:
+        for index, (celsius, ratio) in enumerate(zip(case["drift"]["celsius"], case["drift"]["ratio"])):
+            args[f"dco_temp{index}"] = celsius
+            args[f"dco_ratio{index}"] = ratio
+
     args.update(case=name, gain_ideal=preset["gain"], tdc=preset["tdc"],
                 coarse_ideal=period_ps / 8 / model_run.tdc_step_ps(params))
     if "gain_scale" in case:

@@ -27,6 +27,8 @@ module logic_bench;
   localparam logic [4:0] Span       = 5'h10;
   localparam logic [4:0] KpKiLive   = 5'h11;
   localparam logic [4:0] BandLive   = 5'h12;
+  localparam logic [4:0] StepUp     = 5'h13;
+  localparam logic [4:0] StepDown   = 5'h14;
 
   localparam logic [15:0] Close     = 16'h0001;
   localparam logic [15:0] DitherOn  = 16'h0002;
@@ -125,7 +127,7 @@ module logic_bench;
   logic [4:0]  haddr   = '0;
   logic [15:0] hwdata  = '0;
   logic [15:0] hrdata;
-  logic [3:0]  band;
+  logic [5:0]  band;
   logic [9:0]  fine;
   logic [3:0]  modulus;
   logic [3:0]  csel;
@@ -381,6 +383,11 @@ module logic_bench;
     read_register(address, data);
   endtask
 
+  // BAND[5:4] sit above FINE in the band and FINE registers
+  function automatic int band_of(input logic [15:0] value);
+    return int'({value[15:14], value[3:0]});
+  endfunction
+
   task automatic write_word(input int word);
     write_register(FcwLo, 16'(word));
     write_register(FcwHi, 16'(word >> 16));
@@ -388,7 +395,7 @@ module logic_bench;
 
   task automatic write_presets(input logic [15:0] control);
     write_word(fcw_word);
-    write_register(BandFine, {2'd0, 10'(fine_preset), 4'(band_preset)});
+    write_register(BandFine, {2'(band_preset >> 4), 10'(fine_preset), 4'(band_preset)});
     write_register(Gain, 16'(gain_preset));
     write_register(KpKi, {8'(ki_preset), 8'(kp_preset)});
     write_register(Tdc, 16'(tdc_preset));
@@ -464,7 +471,7 @@ module logic_bench;
                     status, gains[7:0], gains[15:8], span, coarse, kp_preset, ki_preset));
     read_register(BandLive, status);
     $display("calibrated kp=%0d ki=%0d span=%0d step=%0d band=%0d fine=%0d", gains[7:0], gains[15:8],
-             span, coarse, status[3:0], status[13:4]);
+             span, coarse, band_of(status), status[13:4]);
     run_for(5000.0);
     check({label, ": LOCK holds"}, lock === 1'b1 && lol === 1'b0 && lock_rises == 1);
     check({label, ": M within 5 to 10"}, modulus_faults == 0 && csel_faults == 0);
@@ -690,15 +697,85 @@ module logic_bench;
     check("tdc_fast: locks with no LOL", locked && lol_rises == 0);
   endtask
 
+  // The band check leaves FINE within 30 to 70% of its range at lock
   task automatic band_target(input string label);
     bit          locked;
     logic [15:0] value;
     start(DitherOn | LmsOn);
     wait_lock(LockLimit, locked);
-    check({label, ": locks within 25 us"}, locked);
+    check({label, ": locks within 25 us"}, locked,
+          $sformatf("lock %.2f us after release", ($realtime - release_time) * 1.0e-3));
     read_settled(BandLive, value);
-    check({label, ": FINE within 20 to 80%"}, value[13:4] >= 10'd205 && value[13:4] <= 10'd818,
-          $sformatf("BAND %0d FINE %0d", value[3:0], value[13:4]));
+    check({label, ": FINE within 30 to 70%"}, value[13:4] >= 10'd307 && value[13:4] <= 10'd716,
+          $sformatf("BAND %0d FINE %0d, integral %0d", band_of(value), value[13:4],
+                    dut.integral[21:12]));
+    run_for(3000.0);
+    check({label, ": LOCK holds"}, lock === 1'b1 && lol_rises == 0);
+  endtask
+
+  // The die heats through several band steps after a cold start, and the
+  // band steps while locked keep LOCK with FINE inside 15 to 85%
+  task automatic temperature_bands();
+    bit          locked;
+    int          low;
+    int          high;
+    int          first_band;
+    int          moves;
+    int          last_band;
+    logic [15:0] up;
+    logic [15:0] down;
+    start(DitherOn | LmsOn);
+    wait_lock(LockLimit, locked);
+    check("temp_bands: locks within 25 us", locked,
+          $sformatf("lock %.2f us after release", ($realtime - release_time) * 1.0e-3));
+    read_register(StepUp, up);
+    read_register(StepDown, down);
+    check("temp_bands: both band steps measured", up != 16'd0 && down != 16'd0,
+          $sformatf("up %0d down %0d FINE codes", up, down));
+    first_band = int'(band);
+    last_band  = first_band;
+    moves      = 0;
+    low        = 1023;
+    high       = 0;
+    while ($realtime < ramp_at[ramp_count - 1] + 2000.0) begin
+      #(ref_period);
+      if (int'(band) != last_band) begin
+        moves++;
+        last_band = int'(band);
+      end
+      if ($realtime > ramp_at[ramp_count - 2]) begin
+        if (int'(dut.integral[21:12]) < low)
+          low = int'(dut.integral[21:12]);
+        if (int'(dut.integral[21:12]) > high)
+          high = int'(dut.integral[21:12]);
+      end
+    end
+    check("temp_bands: at least two band steps", moves >= 2,
+          $sformatf("BAND %0d to %0d in %0d steps", first_band, last_band, moves));
+    check("temp_bands: no LOL, LOCK held", lol_rises == 0 && lock === 1'b1 && lock_rises == 1,
+          $sformatf("LOL rises %0d, LOCK rises %0d", lol_rises, lock_rises));
+    check("temp_bands: integral's FINE within 14 to 86% through the ramp", low >= 143 && high <= 880,
+          $sformatf("FINE %0d to %0d", low, high));
+  endtask
+
+  // A word change over several bands after a cold start, whose preload
+  // steps the band by the measured steps
+  task automatic word_bands();
+    bit          locked;
+    int          band_before;
+    logic [15:0] value;
+    start(DitherOn | LmsOn);
+    wait_lock(LockLimit, locked);
+    check("word_bands: locks within 25 us", locked);
+    run_for(2000.0);
+    band_before = int'(band);
+    relock_at("word_bands: 6.2 to 7.8", word_next, 20000.0);
+    read_settled(BandLive, value);
+    check("word_bands: three bands or more without a band search, FINE within 30 to 70%",
+          band_of(value) - band_before >= 3 && searches == 1
+          && value[13:4] >= 10'd307 && value[13:4] <= 10'd716,
+          $sformatf("BAND %0d to %0d, FINE %0d, searches %0d", band_before, band_of(value), value[13:4],
+                    searches));
   endtask
 
   task automatic word_then_ramp();
@@ -736,7 +813,7 @@ module logic_bench;
     check({label, ": relocks, FINE within 20 to 80%"},
           locked && value[13:4] >= 10'd205 && value[13:4] <= 10'd818,
           $sformatf("%.2f us after the write, BAND %0d FINE %0d",
-                    ($realtime - written) * 1.0e-3, value[3:0], value[13:4]));
+                    ($realtime - written) * 1.0e-3, band_of(value), value[13:4]));
     check({label, ": no LOL"}, lol_rises == 0 && lol === 1'b0);
   endtask
 
@@ -771,7 +848,7 @@ module logic_bench;
     check("word_retune: relocks at 7.0 after one band search, FINE within 20 to 80%",
           locked && searches == 1 && dut.loop_config.fcw == 24'(second)
           && value[13:4] >= 10'd205 && value[13:4] <= 10'd818,
-          $sformatf("searches %0d, BAND %0d FINE %0d", searches, value[3:0], value[13:4]));
+          $sformatf("searches %0d, BAND %0d FINE %0d", searches, band_of(value), value[13:4]));
     run_for(3000.0);
     read_settled(KpKiLive, value);
     check("word_retune: LOCK holds, no LOL, closure gains kept",
@@ -939,14 +1016,14 @@ module logic_bench;
 
     // The word may lie in the windows of two bands, so the cold start's
     // span and gains are moved by the table's gain ratio of the two points
-    scale = table_gain(band_cold, fine_cold) / table_gain(int'(where[3:0]), int'(where[13:4]));
+    scale = table_gain(band_cold, fine_cold) / table_gain(band_of(where), int'(where[13:4]));
     check({label, ": gains within 5% of a cold start at the word"},
           $abs(real'(gains[7:0]) / (kp_cold * scale) - 1.0) <= 0.05
           && $abs(real'(gains[15:8]) / (ki_cold * scale) - 1.0) <= 0.05
           && $abs(real'(span) / (span_cold * scale) - 1.0) <= 0.05
           && $abs(real'(coarse) / real'(step_cold) - 1.0) <= 0.05,
           $sformatf("KP %0d KI %0d CAL_SPAN %0d CAL_STEP %0d at BAND %0d FINE %0d, cold start %0d %0d %0d %0d at BAND %0d FINE %0d, gain ratio %.3f",
-                    gains[7:0], gains[15:8], span, coarse, where[3:0], where[13:4], kp_cold, ki_cold,
+                    gains[7:0], gains[15:8], span, coarse, band_of(where), where[13:4], kp_cold, ki_cold,
                     span_cold, step_cold, band_cold, fine_cold, scale));
     check({label, ": CAL_FAIL never set"}, cal_failures == 0 && !status[5],
           $sformatf("STATUS %h", status));
@@ -1072,6 +1149,10 @@ module logic_bench;
       coarse_step();
     else if (test_case.substr(0, 4) == "band_")
       band_target(test_case);
+    else if (test_case == "temp_bands")
+      temperature_bands();
+    else if (test_case == "word_bands")
+      word_bands();
     else if (test_case == "word_temp")
       word_then_ramp();
     else if (test_case == "word_span")

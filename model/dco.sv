@@ -5,7 +5,7 @@
 `timescale 1ns / 1fs
 
 module dco_model (
-    input  logic [3:0] BAND,
+    input  logic [5:0] BAND,
     input  logic [9:0] FINE,
     input  real        temperature,
     output logic       p0_tick,
@@ -18,7 +18,8 @@ module dco_model (
   localparam real AnchorTau = 20000.0;
 
   string     dir;
-  reg [63:0] band_mhz[0:16*Codes-1];
+  localparam int  Bands     = 64;
+  reg [63:0] band_mhz[0:Bands*Codes-1];
   real       corner_temp;
   real       realised_gain;
   real       next_gain;
@@ -66,6 +67,8 @@ module dco_model (
     if (noise_count > MaxCycles)
       $fatal(1, "dco: %0d noise samples, at most %0d", noise_count, MaxCycles);
     $readmemh({dir, "/dco_mhz.hex"}, band_mhz);
+    if ($isunknown(band_mhz[Bands * Codes - 1]))
+      $fatal(1, "dco: dco_mhz.hex holds fewer than %0d bands of %0d codes", Bands, Codes);
     if (noise_count > 0)
       $readmemh({dir, "/dco_noise.hex"}, noise_tie_ps, 0, noise_count - 1);
   end

@@ -19,7 +19,7 @@ module calibration (
     input  logic [9:0]         tdc_preset,
     output logic               done,
     output logic               failed,
-    output logic [3:0]         band_trial,
+    output logic [5:0]         band_trial,
     output logic [1:0]         offset,
     output logic               coarse_on,
     output logic [7:0]         coarse_step,
@@ -75,7 +75,7 @@ module calibration (
   step_t              step;
   logic               window_last;
   logic               boundary;
-  logic [1:0]         bit_index;
+  logic [2:0]         bit_index;
   logic [10:0]        window_count;
   logic               too_fast;
   logic [10:0]        run_length;
@@ -165,8 +165,8 @@ module calibration (
       step           <= Idle;
       done           <= 1'b0;
       failed         <= 1'b0;
-      band_trial     <= 4'd8;
-      bit_index      <= 2'd3;
+      band_trial     <= 6'd32;
+      bit_index      <= 3'd5;
       window_count   <= '0;
       offset         <= OffsetNone;
       coarse_on      <= 1'b0;
@@ -200,8 +200,8 @@ module calibration (
           failed <= 1'b0;
           case (task_code)
             TaskSearch: begin
-              band_trial <= 4'd8;
-              bit_index  <= 2'd3;
+              band_trial <= 6'd32;
+              bit_index  <= 3'd5;
               step       <= SearchWait;
             end
             TaskGain: begin
@@ -236,11 +236,11 @@ module calibration (
           window_count <= '0;
           if (too_fast)
             band_trial[bit_index] <= 1'b0;
-          if (bit_index == 2'd0) begin
+          if (bit_index == 3'd0) begin
             step <= Finish;
           end else begin
-            band_trial[bit_index - 2'd1] <= 1'b1;
-            bit_index                    <= bit_index - 2'd1;
+            band_trial[bit_index - 3'd1] <= 1'b1;
+            bit_index                    <= bit_index - 3'd1;
           end
         end else begin
           window_count <= window_count + 11'd10;

@@ -17,6 +17,7 @@ module loop_filter (
     input  logic [7:0]         coarse_step,
     input  logic [7:0]         kp,
     input  logic [7:0]         ki,
+    input  logic signed [9:0]  shift,
     output logic signed [10:0] error,
     output logic               saturated,
     output logic               slipped,
@@ -30,9 +31,10 @@ module loop_filter (
   //   ki                            FINE LSB    8
   //   kp_dither                     FINE LSB    8
   //   ki_dither, step, integral     FINE LSB   12
+  //   shift                         FINE LSB    0
   //   base, proportional, shaped    FINE LSB    6
 
-  localparam logic signed [23:0] IntegralMax = 24'sd4194303;
+  localparam logic signed [24:0] IntegralMax = 25'sd4194303;
   localparam logic signed [12:0] FineMax     = 13'sd1023;
   localparam logic signed [10:0] FullScale   = 11'sd112;
   localparam logic signed [3:0]  SlipLimit   = 4'sd3;
@@ -62,9 +64,9 @@ module loop_filter (
   logic signed [3:0]  slip_next;
 
   logic signed [11:0] step_count;
-  logic signed [17:0] step_dither;
-  logic signed [21:0] step;
-  logic signed [23:0] integral_sum;
+  logic signed [22:0] step_dither;
+  logic signed [23:0] step;
+  logic signed [24:0] integral_sum;
   logic        [21:0] integral_next;
 
   logic        [5:0]  residue;
@@ -185,10 +187,12 @@ module loop_filter (
   // ------------------------------------------------------------------
 
   // The step of the code before this one, registered, and four times
-  // the step while a slip was outstanding so that pull-in is quick
-  assign step          = slipped ? ((22'(step_count) <<< 4) - 22'(step_dither)) <<< 1
-                       :           (22'(step_count) <<< 4) - 22'(step_dither);
-  assign integral_sum  = $signed({2'b00, integral}) + 24'(step);
+  // the step while a slip was outstanding so that pull-in is quick. A band
+  // step while locked rides in the dither's register, so that the integral
+  // and FINE move at the edge where the band moves, and is never doubled.
+  assign step          = slipped ? (24'(step_count) <<< 5) - 24'(step_dither)
+                       :           (24'(step_count) <<< 4) - 24'(step_dither);
+  assign integral_sum  = $signed({3'b000, integral}) + 25'(step);
   assign integral_next = (integral_sum < 0)           ? 22'd0
                        : (integral_sum > IntegralMax) ? 22'h3FFFFF
                        :                                integral_sum[21:0];
@@ -257,7 +261,7 @@ module loop_filter (
       fine        <= fine_next;
       slip        <= slip_next;
       step_count  <= negative ? -$signed({1'b0, ki_pick}) : $signed({1'b0, ki_pick});
-      step_dither <= (slip != 4'sd0) ? 18'sd0 : ki_dither;
+      step_dither <= ((slip != 4'sd0) ? 23'sd0 : 23'(ki_dither)) - (23'(shift) <<< 12);
     end
   end
 

@@ -14,7 +14,7 @@ module regs (
     output logic        close,
     output logic        dither_enable,
     output logic        lms_enable,
-    output logic [3:0]  band_preset,
+    output logic [5:0]  band_preset,
     output logic [9:0]  fine_preset,
     output logic [9:0]  gain_preset,
     output logic [7:0]  kp_preset,
@@ -39,8 +39,10 @@ module regs (
     input  logic [15:0] gain_span,
     input  logic [7:0]  kp,
     input  logic [7:0]  ki,
-    input  logic [3:0]  band,
-    input  logic [9:0]  fine
+    input  logic [5:0]  band,
+    input  logic [9:0]  fine,
+    input  logic [8:0]  step_up,
+    input  logic [8:0]  step_down
 );
 
   // ------------------------------------------------------------------
@@ -65,11 +67,14 @@ module regs (
   localparam logic [4:0] AddrSpan       = 5'h10;
   localparam logic [4:0] AddrKpKiLive   = 5'h11;
   localparam logic [4:0] AddrBandLive   = 5'h12;
+  localparam logic [4:0] AddrStepUp     = 5'h13;
+  localparam logic [4:0] AddrStepDown   = 5'h14;
 
-  // Typical presets of the first transistor loop at 730 MHz
+  // Typical presets of the first transistor loop at 730 MHz. The band
+  // preset keeps the fast corner's DCO below 1.33 GHz at any FINE.
   localparam logic [23:0] ResetFcw      = 24'h74CCCD;
   localparam logic [2:0]  ResetCtrl     = 3'b110;
-  localparam logic [3:0]  ResetBand     = 4'd13;
+  localparam logic [5:0]  ResetBand     = 6'd52;
   localparam logic [9:0]  ResetFine     = 10'd560;
   localparam logic [9:0]  ResetGain     = 10'd555;
   localparam logic [7:0]  ResetKp       = 8'd52;
@@ -126,7 +131,7 @@ module regs (
                           changed <= 1'b1;
                         end
           AddrBandFine: begin
-                          {fine_preset, band_preset} <= HWDATA[13:0];
+                          {band_preset[5:4], fine_preset, band_preset[3:0]} <= HWDATA;
                           changed <= 1'b1;
                         end
           AddrGain:     begin
@@ -193,7 +198,7 @@ module regs (
         AddrFcwLo:    HRDATA <= fcw[15:0];
         AddrFcwHi:    HRDATA <= {8'd0, fcw[23:16]};
         AddrCtrl:     HRDATA <= {13'd0, lms_enable, dither_enable, close};
-        AddrBandFine: HRDATA <= {2'd0, fine_preset, band_preset};
+        AddrBandFine: HRDATA <= {band_preset[5:4], fine_preset, band_preset[3:0]};
         AddrGain:     HRDATA <= {6'd0, gain_preset};
         AddrKpKi:     HRDATA <= {ki_preset, kp_preset};
         AddrTdc:      HRDATA <= {6'd0, tdc_preset};
@@ -207,7 +212,9 @@ module regs (
         AddrTdcLive:  HRDATA <= {6'd0, tdc_step};
         AddrSpan:     HRDATA <= gain_span;
         AddrKpKiLive: HRDATA <= {ki, kp};
-        AddrBandLive: HRDATA <= {2'd0, fine, band};
+        AddrBandLive: HRDATA <= {band[5:4], fine, band[3:0]};
+        AddrStepUp:   HRDATA <= {7'd0, step_up};
+        AddrStepDown: HRDATA <= {7'd0, step_down};
         default:      HRDATA <= '0;
       endcase
   end

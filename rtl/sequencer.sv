@@ -8,7 +8,7 @@ module sequencer (
     input  logic               track,
     input  logic               close,
     input  logic               lms_on,
-    input  logic [3:0]         band_preset,
+    input  logic [5:0]         band_preset,
     input  logic [9:0]         fine_preset,
     input  logic [21:0]        integral,
     input  logic               saturated,
@@ -21,11 +21,14 @@ module sequencer (
     input  logic signed [24:0] word_step,
     input  logic               calibration_done,
     input  logic               calibration_failed,
-    input  logic [3:0]         band_trial,
+    input  logic [5:0]         band_trial,
     input  logic [21:0]        centre,
     input  logic [15:0]        gain_span,
     output logic [3:0]         state,
-    output logic [3:0]         band,
+    output logic [5:0]         band,
+    output logic signed [9:0]  shift,
+    output logic [8:0]         step_up,
+    output logic [8:0]         step_down,
     output logic               divide_by_ten,
     output logic               filter_enable,
     output logic               filter_hold,
@@ -58,6 +61,7 @@ module sequencer (
   localparam logic [3:0] StateRetune    = 4'd11;
   localparam logic [3:0] StateRestart   = 4'd12;
   localparam logic [3:0] StateShift     = 4'd13;
+  localparam logic [3:0] StateNeighbour = 4'd14;
 
   localparam logic [1:0] TaskSearch  = 2'd0;
   localparam logic [1:0] TaskGain    = 2'd1;
@@ -68,16 +72,29 @@ module sequencer (
   localparam logic [4:0]  LossRun    = 5'd16;
   localparam logic [11:0] SettleRun  = 12'd64;
   localparam logic [11:0] PullLimit  = 12'd1023;
-  localparam logic [9:0]  FineLow    = 10'd307;   // 30% of the FINE range
+  localparam logic [11:0] ProbeLimit = 12'd255;
+  localparam logic [9:0]  FineBottom = 10'd154;   // 15% of the FINE range
+  localparam logic [9:0]  FineLow    = 10'd307;   // 30%
   localparam logic [9:0]  FineHigh   = 10'd716;   // 70%
+  localparam logic [9:0]  FineTop    = 10'd870;   // 85%
   localparam logic [9:0]  FineFloor  = 10'd51;    // 5%
   localparam logic [9:0]  FineCeil   = 10'd972;   // 95%
+  localparam logic [9:0]  FineMid    = 10'd512;
   localparam logic [21:0] MidScale   = {10'd512, 12'd0};
   localparam logic [9:0]  LockLimit  = 10'd1023;
+  localparam logic [1:0]  MoveLimit  = 2'd3;
+  localparam logic [6:0]  HopHold    = 7'd127;
 
-  // Band step in FINE codes of the typical corner's band set (slow 490,
-  // fast 316). The band check after the pull-in takes up the difference.
-  localparam logic signed [14:0] BandStep    = 15'sd355;
+  // Band step in FINE codes near 700 MHz, a little above the typical
+  // corner's (about 155, slow about 280, fast about 100). The first move of
+  // the band check then overshoots by at most half a step at the slow
+  // corner, and every later move is one band, so the check cannot cycle.
+  localparam logic [8:0]  BandStep   = 9'd200;
+  localparam logic [9:0]  TwoSteps   = 10'd300;   // 1.5 steps
+  localparam logic [9:0]  ThreeSteps = 10'd500;   // 2.5 steps
+  localparam logic [8:0]  StepMin    = 9'd8;
+  localparam logic signed [5:0] SlopeMax = 6'sd31;
+
   localparam logic signed [14:0] TargetLow   = 15'sd307;
   localparam logic signed [14:0] TargetHigh  = 15'sd716;
   localparam logic signed [14:0] TargetTop   = 15'sd1023;
@@ -87,7 +104,32 @@ module sequencer (
   logic [6:0]         bias_count;
   logic [11:0]        run_length;
   logic [11:0]        pull_length;
-  logic               stepped;
+  logic [1:0]         moves;
+  logic [9:0]         offset;
+  logic [2:0]         count;
+  logic [5:0]         band_above;
+  logic [5:0]         band_below;
+  logic [1:0]         probe;
+  logic               settled;
+  logic [5:0]         home_band;
+  logic [9:0]         home_fine;
+  logic [9:0]         probe_low;
+  logic [10:0]        probe_high;
+  logic [10:0]        measured_up;
+  logic               up_good;
+  logic [10:0]        measured_down;
+  logic               down_good;
+  logic [8:0]         step_here;
+  logic signed [5:0]  slope;
+  logic signed [10:0] slope_raw;
+  logic signed [10:0] above_raw;
+  logic signed [10:0] below_raw;
+  logic [8:0]         step_above;
+  logic [8:0]         step_below;
+  logic               steps_known;
+  logic [1:0]         hop;
+  logic               hop_up;
+  logic [6:0]         hold_off;
   logic               retuning;
   logic               shifted;
   logic               calibrating;
@@ -160,6 +202,44 @@ module sequencer (
                         :                        target[9:0];
 
   // ------------------------------------------------------------------
+  // Band moves
+  // ------------------------------------------------------------------
+
+  // The band check's first move covers the FINE offset from mid-scale at
+  // the nominal step, and every later move is one band
+  assign offset     = (fine > FineMid) ? fine - FineMid : FineMid - fine;
+  assign count      = (moves != 2'd0)        ? 3'd1
+                    : (offset >= ThreeSteps) ? 3'd3
+                    : (offset >= TwoSteps)   ? 3'd2
+                    :                          3'd1;
+  assign band_above = (band > 6'd63 - {3'd0, count}) ? 6'd63 : band + {3'd0, count};
+  assign band_below = (band < {3'd0, count})         ? 6'd0  : band - {3'd0, count};
+
+  // Preloads of the neighbours, the upper one at the nominal step and the
+  // lower one at the step just measured where it holds
+  assign probe_low     = (fine > {1'b0, BandStep}) ? fine - {1'b0, BandStep} : 10'd0;
+  assign measured_up   = {1'b0, home_fine} - {1'b0, fine};
+  assign up_good       = settled && (fine < home_fine) && (fine > FineFloor)
+                      && (measured_up >= {2'd0, StepMin}) && (measured_up <= 11'd511);
+  assign probe_high    = {1'b0, home_fine} + (up_good ? measured_up : {2'd0, BandStep});
+  assign measured_down = {1'b0, fine} - {1'b0, home_fine};
+  assign down_good     = settled && (fine > home_fine) && (fine < FineCeil)
+                      && (measured_down >= {2'd0, StepMin}) && (measured_down <= 11'd511);
+  assign slope_raw     = $signed({2'b00, step_up}) - $signed({2'b00, step_down});
+
+  // Step to the band above and below the present one. The capacitance is
+  // linear in the code, so the step in FINE codes moves by about the same
+  // amount from one band to the next.
+  assign above_raw  = $signed({2'b00, step_here}) + 11'(slope);
+  assign below_raw  = $signed({2'b00, step_here}) - 11'(slope);
+  assign step_above = (above_raw < $signed({2'b00, StepMin})) ? StepMin
+                    : (above_raw > 11'sd511)                   ? 9'd511
+                    :                                            above_raw[8:0];
+  assign step_below = (below_raw < $signed({2'b00, StepMin})) ? StepMin
+                    : (below_raw > 11'sd511)                   ? 9'd511
+                    :                                            below_raw[8:0];
+
+  // ------------------------------------------------------------------
   // Controls by state
   // ------------------------------------------------------------------
 
@@ -172,7 +252,8 @@ module sequencer (
   assign lms_load      = (state == StateReset) || !lms_on;
   assign calibrating   = !retuning && (state == StateSearch || state == StatePullIn
                                        || state == StateBandCheck || state == StateGain
-                                       || state == StateTdc || state == StateRescale);
+                                       || state == StateTdc || state == StateRescale
+                                       || state == StateNeighbour);
 
   // While in reset the filter holds the preset FINE
   assign filter_load = (state == StateReset) || load_pulse;
@@ -185,7 +266,21 @@ module sequencer (
   always_ff @(posedge CKFB or negedge RESETB) begin
     if (!RESETB) begin
       state             <= StateReset;
-      band              <= 4'd0;
+      band              <= 6'd0;
+      shift             <= '0;
+      step_up           <= '0;
+      step_down         <= '0;
+      moves             <= '0;
+      probe             <= '0;
+      settled           <= 1'b0;
+      home_band         <= '0;
+      home_fine         <= '0;
+      step_here         <= BandStep;
+      slope             <= '0;
+      steps_known       <= 1'b0;
+      hop               <= '0;
+      hop_up            <= 1'b0;
+      hold_off          <= '0;
       load_pulse        <= 1'b0;
       load_register     <= MidScale;
       calibration_start <= 1'b0;
@@ -195,7 +290,6 @@ module sequencer (
       bias_count        <= '0;
       run_length        <= '0;
       pull_length       <= '0;
-      stepped           <= 1'b0;
       retuning          <= 1'b0;
       shifted           <= 1'b0;
       target            <= '0;
@@ -239,6 +333,10 @@ module sequencer (
 
         StateReset: begin
           band        <= band_preset;
+          probe       <= '0;
+          step_here   <= BandStep;
+          slope       <= '0;
+          steps_known <= 1'b0;
           calibrated  <= 1'b0;
           failed      <= 1'b0;
           pending     <= 1'b0;
@@ -262,56 +360,122 @@ module sequencer (
         // The divider restarts on a reference edge before the pull-in, so
         // FB starts a few DCO cycles after a reference edge, not at random
         StateSearch: begin
-          band <= band_trial;
+          band        <= band_trial;
+          probe       <= '0;
+          step_here   <= BandStep;
+          slope       <= '0;
+          steps_known <= 1'b0;
           if (calibration_done) begin
             sync        <= 1'b1;
-            stepped     <= 1'b0;
+            moves       <= '0;
             run_length  <= '0;
             pull_length <= '0;
             state       <= StatePullIn;
           end
         end
 
-        // Pull-in ends after a run of codes inside the TDC range
+        // Pull-in ends after a run of codes inside the TDC range. A
+        // neighbour's pull-in is cut shorter, since its FINE may rail.
         StatePullIn: begin
           pull_length <= pull_length + 12'd1;
           run_length  <= (saturated || slipped) ? 12'd0 : run_length + 12'd1;
-          if (run_length == SettleRun || pull_length == PullLimit)
-            state <= StateBandCheck;
+          if (run_length == SettleRun || pull_length == PullLimit
+              || (probe != 2'd0 && pull_length == ProbeLimit)) begin
+            settled <= (run_length == SettleRun);
+            state   <= (probe != 2'd0) ? StateNeighbour : StateBandCheck;
+          end
         end
 
-        // The settled FINE picks the band, with one step towards mid-scale.
-        // After a retune the loop goes on to lock with the gains it has.
+        // The settled FINE picks the band and moves it towards mid-scale.
+        // The steps to both neighbours are then measured, unless a retune
+        // kept them. After a retune the loop goes on to lock with its gains.
         StateBandCheck: begin
           run_length  <= '0;
           pull_length <= '0;
-          if (!stepped && fine > FineHigh && band != 4'd15) begin
-            band          <= band + 4'd1;
-            stepped       <= 1'b1;
+          if (moves != MoveLimit && fine > FineHigh && band != 6'd63) begin
+            band          <= band_above;
+            moves         <= moves + 2'd1;
+            steps_known   <= 1'b0;
             load_pulse    <= 1'b1;
             load_register <= MidScale;
             state         <= StatePullIn;
-          end else if (!stepped && fine < FineLow && band != 4'd0) begin
-            band          <= band - 4'd1;
-            stepped       <= 1'b1;
+          end else if (moves != MoveLimit && fine < FineLow && band != 6'd0) begin
+            band          <= band_below;
+            moves         <= moves + 2'd1;
+            steps_known   <= 1'b0;
             load_pulse    <= 1'b1;
             load_register <= MidScale;
             state         <= StatePullIn;
-          end else if (retuning) begin
+          end else if (retuning && (steps_known || fine < FineFloor || fine > FineCeil)) begin
             retuning <= 1'b0;
             state    <= StateLocking;
-          end else if (fine >= FineLow && fine <= FineHigh) begin
-            calibration_start <= 1'b1;
-            calibration_task  <= TaskGain;
-            state             <= StateGain;
-          end else if (fine >= FineFloor && fine <= FineCeil) begin
-            calibration_start <= 1'b1;
-            calibration_task  <= TaskGain;
-            state             <= StateGain;
-          end else begin
+          end else if (fine < FineFloor || fine > FineCeil) begin
             failed <= 1'b1;
             state  <= StateLocking;
+          end else begin
+            home_band     <= band;
+            home_fine     <= fine;
+            step_up       <= '0;
+            step_down     <= '0;
+            load_pulse    <= 1'b1;
+            state         <= StatePullIn;
+            if (band != 6'd63) begin
+              band          <= band + 6'd1;
+              probe         <= 2'd1;
+              load_register <= {probe_low, 12'd0};
+            end else begin
+              band          <= band - 6'd1;
+              probe         <= 2'd2;
+              load_register <= {(fine > 10'd1023 - 10'(BandStep)) ? 10'd1023 : fine + 10'(BandStep),
+                                12'd0};
+            end
           end
+        end
+
+        // Band step to each neighbour from the settled FINE in it. A step
+        // that did not settle, or whose FINE railed, is taken from the
+        // other, or from the nominal step if both failed.
+        StateNeighbour: begin
+          run_length  <= '0;
+          pull_length <= '0;
+          case (probe)
+            2'd1: begin
+              step_up <= up_good ? measured_up[8:0] : 9'd0;
+              if (home_band != 6'd0) begin
+                band          <= home_band - 6'd1;
+                probe         <= 2'd2;
+                load_pulse    <= 1'b1;
+                load_register <= {(probe_high > 11'd1023) ? 10'd1023 : probe_high[9:0], 12'd0};
+                state         <= StatePullIn;
+              end else begin
+                probe <= 2'd3;
+              end
+            end
+            2'd2: begin
+              step_down <= down_good ? measured_down[8:0] : 9'd0;
+              probe     <= 2'd3;
+            end
+            default: begin
+              band          <= home_band;
+              probe         <= '0;
+              load_pulse    <= 1'b1;
+              load_register <= {home_fine, 12'd0};
+              step_here     <= (step_up != 9'd0) ? step_up : (step_down != 9'd0) ? step_down : BandStep;
+              slope         <= (step_up == 9'd0 || step_down == 9'd0) ? 6'sd0
+                             : (slope_raw > 11'(SlopeMax))  ? SlopeMax
+                             : (slope_raw < -11'(SlopeMax)) ? -SlopeMax
+                             :                                 slope_raw[5:0];
+              steps_known   <= 1'b1;
+              if (retuning) begin
+                retuning <= 1'b0;
+                state    <= StateLocking;
+              end else begin
+                calibration_start <= 1'b1;
+                calibration_task  <= TaskGain;
+                state             <= StateGain;
+              end
+            end
+          endcase
         end
 
         // A move of the word by the gain measurement is preloaded with the
@@ -391,20 +555,22 @@ module sequencer (
 
         // A band move is checked on the settled FINE, as at start-up
         StateShift: begin
-          if (target > TargetHigh && band != 4'd15) begin
-            band    <= band + 4'd1;
-            target  <= target - BandStep;
-            shifted <= 1'b1;
-          end else if (target < TargetLow && band != 4'd0) begin
-            band    <= band - 4'd1;
-            target  <= target + BandStep;
-            shifted <= 1'b1;
+          if (target > TargetHigh && band != 6'd63) begin
+            band      <= band + 6'd1;
+            target    <= target - $signed({6'd0, step_here});
+            step_here <= step_above;
+            shifted   <= 1'b1;
+          end else if (target < TargetLow && band != 6'd0) begin
+            band      <= band - 6'd1;
+            target    <= target + $signed({6'd0, step_below});
+            step_here <= step_below;
+            shifted   <= 1'b1;
           end else begin
             load_pulse    <= 1'b1;
             load_register <= {target_clamped, integral[11:0]};
             if (shifted) begin
               retuning    <= 1'b1;
-              stepped     <= 1'b0;
+              moves       <= '0;
               run_length  <= '0;
               pull_length <= '0;
               state       <= StatePullIn;
@@ -427,6 +593,36 @@ module sequencer (
 
         default: state <= StateReset;
 
+      endcase
+
+      // Band step while locked. The integral takes the pair's band step
+      // through the filter's dither register at the next edge, so the band
+      // moves an edge later, at the edge where FINE takes the step.
+      if (hold_off != 7'd0)
+        hold_off <= hold_off - 7'd1;
+      case (hop)
+        2'd1: begin
+          shift <= '0;
+          hop   <= 2'd2;
+        end
+        2'd2: begin
+          band      <= hop_up ? band + 6'd1 : band - 6'd1;
+          step_here <= hop_up ? step_above : step_below;
+          hold_off  <= HopHold;
+          hop       <= 2'd0;
+        end
+        default: if (state == StateLocked && hold_off == 7'd0 && !saturated && !slipped
+                     && !pending && !word_change && !reference_lost) begin
+          if (fine > FineTop && band != 6'd63) begin
+            shift  <= -$signed({1'b0, step_here});
+            hop_up <= 1'b1;
+            hop    <= 2'd1;
+          end else if (fine < FineBottom && band != 6'd0) begin
+            shift  <= $signed({1'b0, step_below});
+            hop_up <= 1'b0;
+            hop    <= 2'd1;
+          end
+        end
       endcase
 
       // The preload of a retune holds only for the word that FINE settled

@@ -29,7 +29,7 @@ module ustix_logic (
     input  logic        HWRITE,
     input  logic [4:0]  HADDR,
     input  logic [15:0] HWDATA,
-    output logic [3:0]  BAND,
+    output logic [5:0]  BAND,
     output logic [9:0]  FINE,
     output logic [3:0]  M,
     output logic [3:0]  CSEL,
@@ -76,8 +76,10 @@ module ustix_logic (
     logic [15:0] gain_span;
     logic [7:0]  kp;
     logic [7:0]  ki;
-    logic [3:0]  band;
+    logic [5:0]  band;
     logic [9:0]  fine;
+    logic [8:0]  step_up;
+    logic [8:0]  step_down;
   } status_t;
 
   localparam int ConfigWidth = $bits(config_t);
@@ -87,7 +89,7 @@ module ustix_logic (
   config_t            config_held;
   config_t            loop_config;
   logic               close_preset;
-  logic [3:0]         band_preset;
+  logic [5:0]         band_preset;
   logic [9:0]         fine_preset;
   logic               host_changed;
   logic               config_pending;
@@ -137,7 +139,10 @@ module ustix_logic (
   logic [3:0]         count;
 
   logic [3:0]         state;
-  logic [3:0]         band;
+  logic [5:0]         band;
+  logic signed [9:0]  band_shift;
+  logic [8:0]         step_up;
+  logic [8:0]         step_down;
   logic               divide_by_ten;
   logic               filter_enable;
   logic               filter_hold;
@@ -157,7 +162,7 @@ module ustix_logic (
 
   logic               calibration_done;
   logic               calibration_failed;
-  logic [3:0]         band_trial;
+  logic [5:0]         band_trial;
   logic [1:0]         offset;
   logic               coarse_on;
   logic [7:0]         coarse_step;
@@ -226,7 +231,9 @@ module ustix_logic (
       .kp                 (host_status.kp),
       .ki                 (host_status.ki),
       .band               (host_status.band),
-      .fine               (host_status.fine)
+      .fine               (host_status.fine),
+      .step_up            (host_status.step_up),
+      .step_down          (host_status.step_down)
   );
 
   // ------------------------------------------------------------------
@@ -312,7 +319,9 @@ module ustix_logic (
       kp,
       ki,
       BAND,
-      FINE
+      FINE,
+      step_up,
+      step_down
   };
 
   // The status is sent at every chance
@@ -432,6 +441,9 @@ module ustix_logic (
       .gain_span          (gain_span),
       .state              (state),
       .band               (band),
+      .shift              (band_shift),
+      .step_up            (step_up),
+      .step_down          (step_down),
       .divide_by_ten      (divide_by_ten),
       .filter_enable      (filter_enable),
       .filter_hold        (filter_hold),
@@ -595,6 +607,7 @@ module ustix_logic (
       .coarse_step     (coarse_step),
       .kp              (kp),
       .ki              (ki),
+      .shift           (band_shift),
       .error           (error),
       .saturated       (saturated),
       .slipped         (slipped),

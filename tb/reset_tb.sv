@@ -15,7 +15,7 @@ module reset_tb;
   logic        hwrite  = 1'b0;
   logic [4:0]  haddr   = 5'd0;
   logic [15:0] hwdata  = 16'd0;
-  logic [3:0]  band;
+  logic [5:0]  band;
   logic [9:0]  fine;
   logic [3:0]  modulus;
   logic [3:0]  csel;
@@ -54,10 +54,10 @@ module reset_tb;
   int samples   = 0;
   int wrong     = 0;
 
-  function automatic int count_unknown(input logic [48:0] outputs);
+  function automatic int count_unknown(input logic [50:0] outputs);
     int count;
     count = 0;
-    for (int i = 0; i < 49; i++)
+    for (int i = 0; i < 51; i++)
       if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1)
         count++;
     return count;
@@ -86,7 +86,7 @@ module reset_tb;
     hresetb = 1'b0;
     #1.0;
     sample("with the clocks still");
-    if (modulus !== 4'd10 || csel !== 4'd8 || fsel !== 8'd0 || band !== 4'd13 || fine !== 10'd560
+    if (modulus !== 4'd10 || csel !== 4'd8 || fsel !== 8'd0 || band !== 6'd52 || fine !== 10'd560
         || sync !== 1'b0 || lock !== 1'b0 || lol !== 1'b0 || hrdata !== 16'd0) begin
       wrong++;
       $display("reset_tb: outputs at reset M %0d CSEL %0d FSEL %0d BAND %0d FINE %0d",
