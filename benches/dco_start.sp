@@ -19,7 +19,7 @@ brst rst 0 v = {vdd}*max(v(release), v(steady))
 xbias vdd 0 ibias idac bias
 
 * ----------------------------------------------------------------------------
-* Codes through kit buffers: band 8, FINE 512
+* Codes through kit buffers: band 32, FINE 512
 * ----------------------------------------------------------------------------
 
 xbhi  vdd  0 0 vdd vdd one    sky130_fd_sc_hd__buf_2
@@ -30,8 +30,8 @@ xbrst rst  0 0 vdd vdd resetb sky130_fd_sc_hd__buf_2
 * DCO and its loads in the loop
 * ----------------------------------------------------------------------------
 
-xdut vdd 0 ibias idac one zero zero zero one zero zero zero zero zero zero zero
-+ zero zero p7 p6 p5 p4 p3 p2 p1 p0 resetb dco
+xdut vdd 0 ibias idac one zero zero zero zero zero one zero zero zero zero zero
++ zero zero zero zero p7 p6 p5 p4 p3 p2 p1 p0 resetb dco
 xwire 0 p7 p6 p5 p4 p3 p2 p1 p0 phase_load
 
 xdtc0 vdd 0 p0 dtc0 phase_rx

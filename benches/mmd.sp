@@ -25,8 +25,8 @@ Xbfine fine_s vss vss vdd vdd fine sky130_fd_sc_hd__buf_2
 * ----------------------------------------------------------------------------
 * DCO with its loop loads, P0 into the divider
 * ----------------------------------------------------------------------------
-Xdco vdd vss ibias idac band band band band fine fine fine fine fine fine fine fine fine fine
-+ p7 p6 p5 p4 p3 p2 p1 p0 vdd dco
+Xdco vdd vss ibias idac band band band band band band fine fine fine fine fine fine fine fine
++ fine fine p7 p6 p5 p4 p3 p2 p1 p0 vdd dco
 Xdtc0 vdd vss p0 dtc0 phase_rx
 Xdtc1 vdd vss p1 dtc1 phase_rx
 Xdtc2 vdd vss p2 dtc2 phase_rx
@@ -141,7 +141,7 @@ tran 10p 600n 0 75p
 wrdata mmd_low.dat v(p0) v(div) v(m3) v(m2) v(m1) v(m0) v(sync) v(vmmd) i(vmmd)
 delete all
 
-* highest setting, BAND 15 and FINE 1023
+* highest setting, BAND 63 and FINE 1023
 alter vband dc = $&vdd_value
 alter vfine dc = $&vdd_value
 alter vmode dc = $&vdd_value

@@ -6,8 +6,8 @@
 .include ../build/xschem/dco_bank.spice
 .include ../build/xschem/phase_rx.spice
 
-.subckt dco VDD VSS IBIAS IDAC BAND3 BAND2 BAND1 BAND0 FINE9 FINE8 FINE7 FINE6
-+ FINE5 FINE4 FINE3 FINE2 FINE1 FINE0 P7 P6 P5 P4 P3 P2 P1 P0 RESETB
+.subckt dco VDD VSS IBIAS IDAC BAND5 BAND4 BAND3 BAND2 BAND1 BAND0 FINE9 FINE8
++ FINE7 FINE6 FINE5 FINE4 FINE3 FINE2 FINE1 FINE0 P7 P6 P5 P4 P3 P2 P1 P0 RESETB
 
 * ----------------------------------------------------------------------------
 * Reset
@@ -37,8 +37,8 @@ XRB2   NBM   NB  VSS sky130_fd_pr__res_xhigh_po_0p35 L=350
 XCB    NB    VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
 XSB    IBIAS RESET NB VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 m=1
 
-* 20 fingers: 200 uA base, so VBP settles in about 0.4 ns
-XMBASE VBP   NB    VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=4 m=20
+* 40 fingers: 400 uA base, so the top band reaches 800 MHz at slow and cold
+XMBASE VBP   NB    VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=4 m=40
 
 * ----------------------------------------------------------------------------
 * DAC reference
@@ -52,8 +52,9 @@ XMDIV1 VPR  IDAC VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=2 m=1
 XMPR   VPR  VPR  VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=2 m=8
 * 8 fingers: 5 uA, so VNR settles in tens of ns despite the 5 pF of DAC gates
 XMDIV2 VNR  VPR  VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=2 m=8
-* 80 units of 0.5/1: one DAC LSB is 62.5 nA, full scale 64 uA, 2.5x with the base
-XMNR   VNR  VNR  VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.5 m=80
+* 32 units of 0.5/1: one DAC LSB is 156 nA, full scale 160 uA against the 400 uA
+* base, so that FINE spans 2.5 band steps at slow and cold
+XMNR   VNR  VNR  VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.5 m=32
 
 * Reference filter: 2 Mohm into the 4 pF of DAC source gates, corner near
 * 20 kHz, shorted during reset like the base filter
@@ -230,7 +231,7 @@ XWB0   VBP  NB0   VBP  VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=1
 * Master bias for the starve devices
 * ----------------------------------------------------------------------------
 
-* 20 x 1.34/0.2 diode, 200 to 264 uA over FINE: short L for a fast VBP
+* 20 x 1.34/0.2 diode, 400 to 560 uA over FINE: short L for a fast VBP
 XMPM  VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 L=0.2 W=1.34 m=20
 * full copy of the master current, so VBN follows VBP within about 0.2 ns
 XMCPY VBN VBP VDD VDD sky130_fd_pr__pfet_01v8 L=0.2 W=1.34 m=20
@@ -252,19 +253,21 @@ XS4 VDD VSS VBP VBN P2 P6 P7 P3 dco_stage
 * Band bank, a switch closes when its BAND bit is low
 * ----------------------------------------------------------------------------
 
-* size 1 inverters, each drives the switch gates of 8 banks (up to 50 fF)
+* size 1 inverters: the code is static while the bank's gates settle
+XIB5 BAND5 VSS VSS VDD VDD S5 sky130_fd_sc_hd__inv_1
+XIB4 BAND4 VSS VSS VDD VDD S4 sky130_fd_sc_hd__inv_1
 XIB3 BAND3 VSS VSS VDD VDD S3 sky130_fd_sc_hd__inv_1
 XIB2 BAND2 VSS VSS VDD VDD S2 sky130_fd_sc_hd__inv_1
 XIB1 BAND1 VSS VSS VDD VDD S1 sky130_fd_sc_hd__inv_1
 XIB0 BAND0 VSS VSS VDD VDD S0 sky130_fd_sc_hd__inv_1
-XK0 VSS P0 S3 S2 S1 S0 dco_bank
-XK1 VSS P1 S3 S2 S1 S0 dco_bank
-XK2 VSS P2 S3 S2 S1 S0 dco_bank
-XK3 VSS P3 S3 S2 S1 S0 dco_bank
-XK4 VSS P4 S3 S2 S1 S0 dco_bank
-XK5 VSS P5 S3 S2 S1 S0 dco_bank
-XK6 VSS P6 S3 S2 S1 S0 dco_bank
-XK7 VSS P7 S3 S2 S1 S0 dco_bank
+XK0 VSS P0 S5 S4 S3 S2 S1 S0 dco_bank
+XK1 VSS P1 S5 S4 S3 S2 S1 S0 dco_bank
+XK2 VSS P2 S5 S4 S3 S2 S1 S0 dco_bank
+XK3 VSS P3 S5 S4 S3 S2 S1 S0 dco_bank
+XK4 VSS P4 S5 S4 S3 S2 S1 S0 dco_bank
+XK5 VSS P5 S5 S4 S3 S2 S1 S0 dco_bank
+XK6 VSS P6 S5 S4 S3 S2 S1 S0 dco_bank
+XK7 VSS P7 S5 S4 S3 S2 S1 S0 dco_bank
 
 * ----------------------------------------------------------------------------
 * Dummy phase loads, three phase_rx inputs on every phase in the loop

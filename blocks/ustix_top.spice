@@ -8,8 +8,8 @@
 * drive or load a block directly.
 
 .subckt ustix_top VDD VDDL VSS REF OUTP OUTN CKFB_D
-+ BAND3_D BAND2_D BAND1_D BAND0_D FINE9_D FINE8_D FINE7_D FINE6_D FINE5_D FINE4_D
-+ FINE3_D FINE2_D FINE1_D FINE0_D M3_D M2_D M1_D M0_D CSEL3_D CSEL2_D
++ BAND5_D BAND4_D BAND3_D BAND2_D BAND1_D BAND0_D FINE9_D FINE8_D FINE7_D FINE6_D
++ FINE5_D FINE4_D FINE3_D FINE2_D FINE1_D FINE0_D M3_D M2_D M1_D M0_D CSEL3_D CSEL2_D
 + CSEL1_D CSEL0_D FSEL7_D FSEL6_D FSEL5_D FSEL4_D FSEL3_D FSEL2_D FSEL1_D FSEL0_D
 + SYNC_D
 + Q13_D Q12_D Q11_D Q10_D Q9_D Q8_D Q7_D Q6_D Q5_D Q4_D
@@ -18,7 +18,7 @@
 * bias and oscillator
 Xbias  VDD VSS IBIAS IDAC bias
 Xdco   VDD VSS IBIAS IDAC
-+ BAND3 BAND2 BAND1 BAND0 FINE9 FINE8 FINE7 FINE6 FINE5 FINE4
++ BAND5 BAND4 BAND3 BAND2 BAND1 BAND0 FINE9 FINE8 FINE7 FINE6 FINE5 FINE4
 + FINE3 FINE2 FINE1 FINE0
 + P7 P6 P5 P4 P3 P2 P1 P0 RESETB dco
 
@@ -38,6 +38,8 @@ Xsync  VDD VSS SYNC RESETB DIV CKR HOLD sync
 Xout   VDD VSS P0 P4 OUTP OUTN outbuf
 
 * code buffers
+Xb_band5   BAND5_D VSS VSS VDDL VDDL BAND5 sky130_fd_sc_hd__buf_2
+Xb_band4   BAND4_D VSS VSS VDDL VDDL BAND4 sky130_fd_sc_hd__buf_2
 Xb_band3   BAND3_D VSS VSS VDDL VDDL BAND3 sky130_fd_sc_hd__buf_2
 Xb_band2   BAND2_D VSS VSS VDDL VDDL BAND2 sky130_fd_sc_hd__buf_2
 Xb_band1   BAND1_D VSS VSS VDDL VDDL BAND1 sky130_fd_sc_hd__buf_2

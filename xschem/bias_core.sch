@@ -45,11 +45,11 @@ C {devices/lab_pin.sym} 880 300 0 0 {name=l22 lab=A}
 C {devices/lab_pin.sym} 920 330 0 0 {name=l23 lab=S}
 C {devices/lab_pin.sym} 920 300 0 0 {name=l24 lab=VSS}
 T {4 x 4/4 n: K=4 against M1} 960 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 920 500 0 0 {name=R1 L=8.05 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 920 470 0 0 {name=l25 lab=S}
+C {sky130_fd_pr/res_generic_po.sym} 920 500 0 0 {name=R1 W=0.5 L=52 model=res_generic_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 920 470 0 0 {name=l25 lab=RS}
 C {devices/lab_pin.sym} 920 530 0 0 {name=l26 lab=VSS}
-C {devices/lab_pin.sym} 900 500 0 0 {name=l27 lab=VSS}
-T {xhigh_po 1.41 x 8.05 (11.4 k): 10 uA core, I ~ 1/(beta R^2)} 980 490 0 0 0.2 0.2 {}
+T {generic poly 0.5 x 52 (5 k, +0.09%/K) in series with M14: 10 uA core} 980 490 0 0 0.2 0.2 {}
+T {I ~ 1/(beta R^2): the two rise with T by more than beta falls, so the core current falls about 10% from -40 to 125 C, as the ring at a fixed current speeds up} 980 515 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 -100 0 0 {name=M7 L=4 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -130 0 0 {name=l28 lab=VDD}
 C {devices/lab_pin.sym} 1380 -100 0 0 {name=l29 lab=VC}
@@ -92,3 +92,9 @@ C {devices/lab_pin.sym} 2880 -100 0 0 {name=l53 lab=PG}
 C {devices/lab_pin.sym} 2920 -70 0 0 {name=l54 lab=VDD}
 C {devices/lab_pin.sym} 2920 -100 0 0 {name=l55 lab=VDD}
 T {10/10 p MOS capacitor (about 1 pF): holds the mirror gate to VDD} 2960 -110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 500 0 0 {name=M14 L=1.4 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1420 470 0 0 {name=l56 lab=S}
+C {devices/lab_pin.sym} 1380 500 0 0 {name=l57 lab=VDD}
+C {devices/lab_pin.sym} 1420 530 0 0 {name=l58 lab=RS}
+C {devices/lab_pin.sym} 1420 500 0 0 {name=l59 lab=VSS}
+T {1/1.5 n in triode, gate on VDD: its mobility sets the temperature slope (about 6.5 k)} 1460 490 0 0 0.2 0.2 {}
