@@ -18,12 +18,12 @@ HIGH_EDGE    = 800e6
 # Run settings
 # ----------------------------------------------------------------------------
 
-# Band sweeps: FINE 0 in about every fourth band, low bits varied so that the
-# bank law can weigh each bit, then FINE 1023 only where it can matter
-SEGMENT      = blocks.DCO_SEGMENT
-SETTLE       = blocks.DCO_SETTLE
+# Band sweeps: FINE 0 in about every fourth band from 16 up, low bits varied so
+# that the bank law can weigh each bit, then FINE 1023 only where it can matter.
+# Bands 0 to 15 lie far below 600 MHz and would need the longest segments, so
+# the law gives them.
 RANGE_LIMIT  = 1.3                # widest FINE range taken for a band, top over bottom
-LAW_BANDS    = tuple(sorted({4 * step + step % 3 for step in range(16)} | {blocks.BAND_TOP}))
+LAW_BANDS    = (16, 20, 25, 27, 32, 37, 39, 44, 49, 51, 56, 61, blocks.BAND_TOP)
 
 # The loop's band: long holds at three codes, then FINE at the reference rate
 HOLD         = blocks.FINE_SEGMENT
@@ -56,15 +56,8 @@ class PassError(RuntimeError):
 # ----------------------------------------------------------------------------
 
 def sweep(env, ic, name, segments):
-    """Frequencies of the read segments of one band sweep.
-
-    The first segment repeats the second, so that every read follows a
-    single band step.
-    """
-    runs = [segments[0]] + list(segments)
-    edges = blocks.dco_deck(env, ic, name, runs, SEGMENT)
-    starts = [index * SEGMENT for index in range(1, len(runs))]
-    return blocks.segment_frequencies(edges[0], starts, SEGMENT, SETTLE)
+    """Frequencies of the segments of one band sweep."""
+    return blocks.band_sweep(env, ic, name, segments)
 
 
 def candidate_bands(bottoms):

@@ -135,8 +135,29 @@ def test_segment_frequencies_and_a_short_segment():
     edges = np.concatenate([first, later])
     found = blocks.segment_frequencies(edges, [0.0, 5e-9], 4e-9, 1e-9)
     assert found == pytest.approx([700e6, 720e6], rel=1e-9)
+    # the window ends on the last edge, so a disturbed cycle past the segment is not read
+    disturbed = np.concatenate([first, 5e-9 + np.array([0.5, 3.0, 4.0]) * 1e-9])
+    assert blocks.segment_frequencies(disturbed, [0.0], 5e-9, 1e-9) == pytest.approx([700e6], rel=1e-9)
     with pytest.raises(MeasureError):
-        blocks.segment_frequencies(edges, [5e-9], 20e-9, 0.5e-9)
+        blocks.segment_frequencies(edges, [20e-9], 4e-9, 1e-9)
+
+
+def test_settled_frequencies_skip_the_cycle_after_each_step():
+    # 700 MHz, then at 6 ns a step whose first whole cycle runs at 650 MHz, then 720 MHz
+    steady = np.arange(6) / 700e6 + 0.2e-9
+    after = steady[-1] + 1 / 650e6 + np.arange(5) / 720e6
+    edges = np.concatenate([steady, after])
+    found = blocks.settled_frequencies(edges, [0.0, 6e-9], [6e-9, 6e-9])
+    assert found == pytest.approx([700e6, 720e6], rel=1e-9)
+    with pytest.raises(MeasureError):
+        blocks.settled_frequencies(edges, [6e-9], [1.9e-9])
+
+
+def test_segments_hold_three_periods_at_the_floor():
+    lengths = [blocks.segment_length(band) for band in range(64)]
+    assert all(later <= earlier for earlier, later in zip(lengths, lengths[1:]))
+    assert lengths[0] == pytest.approx(3 / 280e6)
+    assert lengths[63] == blocks.DCO_SEGMENT
 
 
 def test_phase_spacing_reads_each_phase_error():

@@ -38,7 +38,7 @@ def test_candidates_keep_every_band_that_can_reach():
 def test_law_bands_set_every_bit_apart():
     design = blocks.bank_design(corner_pass.LAW_BANDS, True)
     assert np.linalg.matrix_rank(design) == 7
-    assert len(corner_pass.LAW_BANDS) == 17
+    assert len(corner_pass.LAW_BANDS) == 13 and min(corner_pass.LAW_BANDS) == 16
     assert max(np.diff(corner_pass.LAW_BANDS)) <= 5
 
 
@@ -79,7 +79,7 @@ def test_a_bit_off_its_binary_weight_is_followed(monkeypatch):
 
 def test_a_bank_off_its_law_fails(monkeypatch):
     table = bottoms()
-    table[29] *= 1.03
+    table[32] *= 1.03
     fake_sweeps(monkeypatch, FINE_RATIO, table=table)
     with pytest.raises(corner_pass.PassError):
         corner_pass.band_tables({}, [])

@@ -40,10 +40,15 @@ MIDDLE_BAND    = 32
 MIDDLE_FINE    = 512
 
 # DCO runs: a coarse sweep at FINE 512, the bands near the channel at FINE 0
-# and 1023, then the loop's band at three codes
+# and 1023, then the loop's band at three codes. A band's segment holds
+# READ_CYCLES periods at the slowest frequency that it can have at any corner,
+# a bank law through FLOOR_HZ at band 0 and FINE 0 spanning FLOOR_SPAN.
 DCO_SEGMENT    = 5e-9
 DCO_SETTLE     = 1.5e-9
-COARSE_BANDS   = tuple(range(0, BAND_TOP, 8)) + (BAND_TOP,)
+READ_CYCLES    = 3
+FLOOR_HZ       = 280e6
+FLOOR_SPAN     = 3.0
+COARSE_BANDS   = (16, 24, 32, 40, 48, 56, BAND_TOP)
 NEAR_BANDS     = 2                # bands read either side of the predicted one
 BANK_TOLERANCE = 0.01             # largest miss of the bank law, relative
 COARSE_MISS    = 0.04             # the coarse sweep's law, about one band step
@@ -434,10 +439,17 @@ def dco_top(env):
 # ----------------------------------------------------------------------------
 
 def dco_deck(env, ic, name, segments, length):
-    """One DCO run over (band, FINE) segments; returns every phase's edges."""
-    schedule = [(index * length, {"band": band, "fine": fine}) for index, (band, fine) in enumerate(segments)]
+    """One DCO run over (band, FINE) segments; returns every phase's edges.
+
+    length is one segment length for all, or a list of one a segment.
+    """
+    lengths = [length] * len(segments) if np.isscalar(length) else list(length)
+    if len(lengths) != len(segments):
+        raise BenchError(f"{len(segments)} segments with {len(lengths)} lengths")
+    starts = np.concatenate([[0.0], np.cumsum(lengths)])
+    schedule = [(float(start), {"band": band, "fine": fine}) for start, (band, fine) in zip(starts, segments)]
     # a little past the last segment, so that its end lies between edges
-    stop = len(segments) * length + 2e-9
+    stop = float(starts[-1]) + 2e-9
     phases = [f"v(xtop.p{k})" for k in range(8)]
     lines = [f"* DCO {name}"] + dco_top(env)
     lines += code_sources(schedule, env["vdd"], names=("band", "fine"))
@@ -449,16 +461,48 @@ def dco_deck(env, ic, name, segments, length):
     return [measure.crossings(data["time"], data[phase], env["vdd"] / 2) for phase in phases]
 
 
-def band_reads(env, ic, name, bands, fine):
-    """Frequency of each band at one FINE code, from one DCO run.
+def segment_length(band):
+    """Segment of a band sweep that holds READ_CYCLES periods at the band's floor."""
+    units = BAND_TOP / (FLOOR_SPAN - 1)
+    floor = FLOOR_HZ * (units + BAND_TOP) / (units + BAND_TOP - band)
+    return max(DCO_SEGMENT, READ_CYCLES / floor)
 
-    The first band is run twice and read the second time, so that every
-    read follows a single band step.
+
+def band_sweep(env, ic, name, segments):
+    """Frequency of each (band, FINE) segment of one DCO run, in order.
+
+    The first segment is run twice and read the second time, so that every
+    read follows a single code step.
     """
-    segments = [(bands[0], fine)] + [(band, fine) for band in bands]
-    edges = dco_deck(env, ic, name, segments, DCO_SEGMENT)
-    starts = [index * DCO_SEGMENT for index in range(1, len(segments))]
-    return dict(zip(bands, segment_frequencies(edges[0], starts, DCO_SEGMENT, DCO_SETTLE)))
+    runs = [segments[0]] + list(segments)
+    lengths = [segment_length(band) for band, _ in runs]
+    edges = dco_deck(env, ic, name, runs, lengths)
+    starts = np.cumsum(lengths)[:-1]
+    return settled_frequencies(edges[0], starts, lengths[1:])
+
+
+def settled_frequencies(edges, starts, lengths):
+    """Frequency of a clock in each segment from its whole periods after the first.
+
+    The first edge after a code step ends a cycle begun on the old code and
+    the next ends a cycle that the bank's switching still pulls by up to
+    0.8%, so the periods from the second edge on are read; the segment must
+    hold three edges or more.
+    """
+    edges = np.asarray(edges, dtype=float)
+    frequencies = []
+    for start, length in zip(starts, lengths):
+        inside = edges[(edges > start) & (edges < start + length)]
+        if inside.size < 3:
+            raise measure.MeasureError(f"{inside.size} edges in the segment at {1e9 * start:.2f} ns, "
+                                       f"three are needed")
+        frequencies.append(float((inside.size - 2) / (inside[-1] - inside[1])))
+    return frequencies
+
+
+def band_reads(env, ic, name, bands, fine):
+    """Frequency of each band at one FINE code, from one DCO run."""
+    return dict(zip(bands, band_sweep(env, ic, name, [(band, fine) for band in bands])))
 
 
 def dco_run(env, ic, target):
@@ -546,11 +590,20 @@ def bank_law(frequencies, per_bit=None, tolerance=BANK_TOLERANCE):
 def segment_frequencies(edges, starts, length, settle):
     """Mean frequency of a clock over each segment, after settle into it.
 
-    The clock's phase is read at both ends of the window, so a slow band
-    with few whole cycles in a short segment is still measured.
+    The window ends on the segment's last edge, because the bracket past it
+    would hold the disturbed cycle of the next code. Its start is placed by
+    the clock's interpolated phase, so a slow band with a single whole cycle
+    after settling is still measured.
     """
-    return [float(measure.interval_frequencies(edges, [start + settle, start + length])[0])
-            for start in starts]
+    edges = np.asarray(edges, dtype=float)
+    frequencies = []
+    for start in starts:
+        inside = edges[(edges > start + settle) & (edges < start + length)]
+        if inside.size == 0:
+            raise measure.MeasureError(f"no edge between {1e9 * (start + settle):.2f} and "
+                                       f"{1e9 * (start + length):.2f} ns")
+        frequencies.append(float(measure.interval_frequencies(edges, [start + settle, inside[-1]])[0]))
+    return frequencies
 
 
 def phase_spacing(edges, start, stop):
