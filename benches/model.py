@@ -3,6 +3,7 @@
 # model.py  Model and spur benches on the fitted block models
 # ============================================================================
 
+import json
 import math
 import os
 import resource
@@ -533,6 +534,7 @@ def main(argv):
     figures["assertion_failures"] = sum(ASSERTIONS)
     figures["cpu_s"] = children_cpu()
     figures["wall_s"] = time.time() - started
+    (env["dir"] / "run_cpu.json").write_text(json.dumps(blocks.RUN_CPU, indent=1))
     report(figures)
 
 
