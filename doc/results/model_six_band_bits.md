@@ -1,0 +1,53 @@
+# Model bench with the six-bit band bank
+
+## 1. Runs
+
+The model bench was run on the branch that joins the six-bit DCO (bank of 1 x 1 um MIM units, temperature-flat bias core) and the logic's six-bit band search, neighbour steps and band steps while locked. Every figure below is from `signoff sim signoff/ustix.toml model --corner typical` at commit 1c48c33, the model fitted to the schematic. The slow and fast corners are given in section 4 where they were run.
+
+## 2. Pass over the 64 bands
+
+The pass read FINE 0 in 13 bands from 16 to 63 and FINE 1023 in those that can reach 600 to 800 MHz and the one below them, and took the other bands from the bank law fitted with one weight a bit. Its reads and the law's miss are given in the table below.
+
+| Band | FINE 0 read | Law's miss |
+|---|---|---|
+| 16 | 384.35 MHz | +0.02% |
+| 20 | 405.42 MHz | -0.01% |
+| 25 | 434.98 MHz | +0.00% |
+| 27 | 448.21 MHz | -0.01% |
+| 32 | 485.29 MHz | +0.09% |
+| 37 | 528.49 MHz | +0.01% |
+| 39 | 548.23 MHz | -0.03% |
+| 44 | 604.96 MHz | -0.09% |
+| 49 | 673.27 MHz | -0.04% |
+| 51 | 705.56 MHz | -0.07% |
+| 56 | 801.46 MHz | -0.04% |
+| 61 | 924.37 MHz | +0.03% |
+| 63 | 984.63 MHz | +0.17% |
+
+The law puts band 0 at 318.3 MHz at FINE 0, a span of 3.10 to 1 to band 63, and its largest band step is 3.36%. In the loop's band (50), which the law was not fitted to, the long holds read 690.82, 736.86 and 771.76 MHz at FINE 0, 512 and 1023, and the law missed them by 0.22% (`bank_law_miss_pct`). Eighteen bands reach 600 to 800 MHz.
+
+## 3. Figures at the typical corner
+
+The bench's figures are given in the table below. It took 392 CPU seconds, 291 of them in the transistor pass, against a budget of 8 CPU minutes.
+
+| Figure | Value | Row |
+|---|---|---|
+| `bandwidth_mhz` | 4.81 | met (3.5 to 6.5) |
+| `peaking_db` | 1.74 | met (at most 3) |
+| `jitter_ps` | 6.58 (channel 0.7) | met (at most 14, stretch 11) |
+| `jitter_nodither_ps` | 9.16 | |
+| `lock_us` | 21.58 | met (at most 25) |
+| `monitor_error_pct` | 0.0027 | met (at most 0.1) |
+| `drift_unlocks` | 0 | met (0) |
+| `drift_fine_min`, `drift_fine_max`, `drift_bands` | 338, 504, 1 | |
+| `assertion_failures` | 0 | met (0) |
+| `k_measured_khz`, `k_fit_khz` | 78.77, 89.93 | |
+| `loop_gain_fit` | 0.878 | |
+| `realised_gain`, `same_cycle_khz`, `next_cycle_khz` | 0.827, 74.39, 4.39 | |
+| `clock_to_output_ps`, `divider_count_errors` | 233.5, 0 | |
+| `dco_spacing_ps` | 0.99 | |
+| `dtc_step_ps`, `dtc_inl_ps`, `dtc_msb_weight_ps` | 1.220, 0.925, 156.89 | |
+| `tdc_step_ps` | 33.09 | |
+| `dco_l1mhz_dbc` | -91.40 at 729.9 MHz (ring -100.25, bias and mirrors -92.01) | |
+
+The DCO at band 50 and FINE 512 ran at 0.987 and 0.984 of its 27 C frequency at -40 and 125 C, so the temperature-drift run held lock in one band, with FINE between 338 and 504, and no band step while locked was needed at this corner.
