@@ -73,8 +73,9 @@ def band_tables(env, ic):
     1023 is read only in the law's bands that can reach 600 to 800 MHz and
     the one below them, and the FINE range of every other band follows a
     line in the band code fitted to those. Bands rise with the band code,
-    so the lowest band read at FINE 1023 must fall short of 600 MHz, which
-    shows that no band below it was missed.
+    so the band read below the candidates must fall short of 600 MHz at
+    FINE 1023, which shows that no band below it was missed. Below the
+    lowest band read, every band comes from the law.
     """
     bands = list(LAW_BANDS)
     read = sweep(env, ic, "bands_bottom", [(band, 0) for band in bands])
@@ -89,13 +90,14 @@ def band_tables(env, ic):
     if not candidates:
         raise PassError("no band can reach 600 to 800 MHz")
     lowest = bands.index(candidates[0])
-    if lowest > 0:
-        candidates.insert(0, bands[lowest - 1])
+    below = bands[lowest - 1] if lowest > 0 else None
+    if below is not None:
+        candidates.insert(0, below)
 
     top_down = candidates[::-1]
     tops = dict(zip(top_down, sweep(env, ic, "bands_top", [(band, blocks.FINE_TOP) for band in top_down])))
-    if candidates[0] > 0 and tops[candidates[0]] >= LOW_EDGE:
-        raise PassError(f"band {candidates[0]} reaches {tops[candidates[0]] / 1e6:.1f} MHz at FINE 1023, "
+    if below is not None and tops[below] >= LOW_EDGE:
+        raise PassError(f"band {below} reaches {tops[below] / 1e6:.1f} MHz at FINE 1023, "
                         f"so the bands below it were wrongly skipped")
     top = bottom * fine_ranges(bottom, tops)
     if np.any(top <= bottom) or np.any(np.diff(top) <= 0):

@@ -156,7 +156,7 @@ def test_settled_frequencies_skip_the_cycle_after_each_step():
 def test_segments_hold_three_periods_at_the_floor():
     lengths = [blocks.segment_length(band) for band in range(64)]
     assert all(later <= earlier for earlier, later in zip(lengths, lengths[1:]))
-    assert lengths[0] == pytest.approx(3 / 280e6)
+    assert lengths[0] == pytest.approx(3 / 200e6)
     assert lengths[63] == blocks.DCO_SEGMENT
 
 

@@ -87,9 +87,12 @@ def test_a_bank_off_its_law_fails(monkeypatch):
 
 def test_a_fine_range_wider_than_assumed_fails(monkeypatch):
     # a range of 1.45 lets a skipped band reach 600 MHz, which the guard must catch
-    fake_sweeps(monkeypatch, 1.45)
+    fake_sweeps(monkeypatch, 1.45, table=bottoms(320e6))
     with pytest.raises(corner_pass.PassError):
         corner_pass.band_tables({}, [])
+    # with the lowest law band among the candidates, the law gives the bands below
+    fake_sweeps(monkeypatch, FINE_RATIO, table=bottoms(450e6))
+    assert corner_pass.band_tables({}, [])[0][0] == pytest.approx(450e6, rel=1e-9)
 
 
 def test_bands_that_do_not_rise_fail(monkeypatch):
