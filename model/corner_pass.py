@@ -413,7 +413,7 @@ def measure_corner(env, divider=True, tdc=True, target=TARGET, nearest=False):
         })
     table, spacing = loop["table"], loop["spacing"]
     tables[band] = table
-    dco_params(params, tables, spacing)
+    dco_params(params, blocks.shaped_tables(tables, band), spacing)
     figures.update({"loop_band": band, "reach_bands": len(reach),
                     "dco_spacing_ps": float(np.max(np.abs(spacing))) * 1e12})
 

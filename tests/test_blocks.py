@@ -321,3 +321,15 @@ def test_sourced_buses_leave_the_logic_on_spare_nets():
     assert nodes["BAND"] == [f"band{bit}_x" for bit in range(5, -1, -1)]
     assert nodes["M"] == [f"m{bit}_d" for bit in range(3, -1, -1)]
     assert blocks.logic_nodes()["FINE"][0] == "fine9_d"
+
+
+def test_two_point_bands_take_the_bow_of_the_loop_band():
+    tables = {9: {0: 700e6, 512: 745e6, 1023: 780e6}, 10: {0: 740e6, 1023: 820e6}, 8: {0: 660e6, 1023: 740e6}}
+    shaped = blocks.shaped_tables(tables, 9)
+    assert shaped[9] == tables[9]
+    # 45 of 80 MHz at FINE 512 in the loop's band, so 45 of 80 in its neighbours too
+    assert shaped[10][512] == pytest.approx(740e6 + 80e6 * 45 / 80)
+    assert shaped[8][512] == pytest.approx(660e6 + 80e6 * 45 / 80)
+    assert shaped[10][0] == 740e6 and shaped[10][1023] == 820e6
+    # a loop band with its two ends only leaves every table as it was
+    assert blocks.shaped_tables({1: {0: 1.0, 1023: 2.0}, 2: {0: 2.0, 1023: 3.0}}, 1)[2] == {0: 2.0, 1023: 3.0}

@@ -622,6 +622,30 @@ def phase_spacing(edges, start, stop):
     return errors
 
 
+def shaped_tables(tables, band):
+    """Tables whose two-point bands take the FINE shape of the band read at more codes.
+
+    FINE moves the frequency by a share of the band's own frequency in every
+    band, so its bow is the same throughout the bank. Without it the
+    two-point bands would run straight while the loop's band bows, and the
+    FINE step between neighbours would come out a third too large on one
+    side and too small on the other.
+    """
+    reference = tables[band]
+    low, high = reference[0], reference[FINE_TOP]
+    inner = [code for code in sorted(reference) if 0 < code < FINE_TOP]
+    shaped = {}
+    for other, table in tables.items():
+        if set(table) != {0, FINE_TOP} or not inner:
+            shaped[other] = dict(table)
+            continue
+        share = {code: (reference[code] - low) / (high - low) for code in inner}
+        span = table[FINE_TOP] - table[0]
+        shaped[other] = {0: table[0], **{code: table[0] + share[code] * span for code in inner},
+                         FINE_TOP: table[FINE_TOP]}
+    return shaped
+
+
 def reach_bands(tables):
     """Bands whose FINE range lies within reach of 600 to 800 MHz."""
     bands = [band for band, table in tables.items()
@@ -1084,8 +1108,9 @@ def parameters(corner, result):
     params["corner"] = corner
     if "tables" in result:
         bands = {}
-        for band in reach_bands(result["tables"]):
-            table = result["tables"][band]
+        tables = shaped_tables(result["tables"], result["band"])
+        for band in reach_bands(tables):
+            table = tables[band]
             codes = sorted(table)
             bands[str(band)] = {"fine": codes, "mhz": [round(table[code] / 1e6, 5) for code in codes]}
         params["dco"]["bands"] = bands
