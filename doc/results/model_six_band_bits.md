@@ -51,3 +51,46 @@ The bench's figures are given in the table below. It took 392 CPU seconds, 291 o
 | `dco_l1mhz_dbc` | -91.40 at 729.9 MHz (ring -100.25, bias and mirrors -92.01) | |
 
 The DCO at band 50 and FINE 512 ran at 0.987 and 0.984 of its 27 C frequency at -40 and 125 C, so the temperature-drift run held lock in one band, with FINE between 338 and 504, and no band step while locked was needed at this corner.
+
+## 4. Slow and fast corners
+
+The bench was run at the slow and fast corners with `signoff sim signoff/ustix.toml model --corner slow,fast -j 2` at commit 61b7793, whose band sweeps hold three periods at a 200 MHz floor. The jitter rows are judged at the typical corner only, so they print no value here. The figures are given in the table below.
+
+| Figure | Slow | Fast |
+|---|---|---|
+| `loop_band`, `reach_bands` | 61, 10 | 30, 30 |
+| `bank_law_miss_pct` | 0.32 | 0.06 |
+| DCO ratio at -40 and 125 C (band and FINE 512) | 0.971, 1.005 | 0.999, 0.969 |
+| `bandwidth_mhz`, `peaking_db` | 4.13, 1.88 | 3.95, 1.93 |
+| `lock_us` | 26.76 (row missed) | 21.53 |
+| `monitor_error_pct` | 0.0007 | 0.0040 |
+| `drift_unlocks` | 2 (row missed) | 0 |
+| `drift_fine_min`, `drift_fine_max`, `drift_bands` | 80, 973, 7 | 540, 846, 1 |
+| `assertion_failures` | 0 | 1 (row missed) |
+| `tdc_step_ps`, `dtc_step_ps` | 42.37, 1.326 | 27.00, 1.060 |
+| `cpu_s` | 263 | 324 |
+
+At the slow corner the law puts band 0 at 203.8 MHz and band 63 at 748.1 and 835.5 MHz at FINE 0 and 1023, so 730 MHz falls in band 61. In the drift run the loop locked at -40 C in band 61 with FINE 363 after measuring its neighbours at FINE 41 (band 62) and 806 (band 60). Near 21 C FINE fell below 15% (152), the logic stepped to band 60 and moved FINE to 354, LOCK dropped 0.14 us later, and the band search ran again. The DCO's FINE curve bows (46.9 MHz from FINE 0 to 512 and 36.9 MHz from 512 to 1023 in band 61), so the step to the band below is about a third larger in codes than the step to the band above. The fast corner's one failed assertion is the LMS check in the drift run (G moved from 618 to 604, away from 673.7).
+
+## 5. Loop bench at the typical corner
+
+The loop bench was run with `signoff sim signoff/ustix.toml loop --corner typical` at commit c35a45e. It locked on transistors, and its figures are given in the table below.
+
+| Figure | Value | Row |
+|---|---|---|
+| `locked` | 1 | `lock_typical` and `lock_corners` met |
+| `step_error_pct` | 1.51 | `model_agreement` met (at most 20) |
+| `loop_gain_transistor`, `loop_gain_model` | 0.875, 0.886 | |
+| `bandwidth_transistor_mhz`, `bandwidth_model_mhz` | 3.93, 3.99 | |
+| `same_cycle_share_transistor`, `same_cycle_share_model` | 1.18, 0.74 | |
+| `residue_rms_steps`, `residue_peak_steps` | 0.199, 0.459 | |
+| `fine_gain_error_pct` | -2.73 | |
+| `divider_errors`, `first_correction_right`, `codes_move` | 0, 1, 1 | |
+| `frequency_error_ppm` | 511 | |
+| `tdc_step_ps`, `tdc_step_fitted_ps` | 32.90, 30.89 | |
+| `preset_band`, `preset_fine` | 50, 424 | |
+| `k_static_khz`, `k_local_khz`, `k_table_khz` | 79.2, 82.1, 89.5 | |
+| `power_730_mw` | 7.29 | `power_analog` stays pending (needs 800 MHz and the extracted DTC) |
+| `cpu_s` (pass, transistor run in lock) | 1287 (703, 584) | budget 25 minutes |
+
+The pass's DCO runs took 48 CPU seconds together (coarse sweep 14.4, bands about the channel 9.7 and 9.2, the loop's band 14.7).
