@@ -156,8 +156,8 @@ def test_settled_frequencies_skip_the_cycle_after_each_step():
 def test_segments_hold_three_periods_at_the_floor():
     lengths = [blocks.segment_length(band) for band in range(64)]
     assert all(later <= earlier for earlier, later in zip(lengths, lengths[1:]))
-    assert lengths[0] == pytest.approx(3 / 200e6)
-    assert lengths[63] == blocks.DCO_SEGMENT
+    assert lengths[0] == pytest.approx(3 / 180e6)
+    assert lengths[63] == pytest.approx(max(blocks.DCO_SEGMENT, 3 / (3 * 180e6)))
 
 
 def test_phase_spacing_reads_each_phase_error():

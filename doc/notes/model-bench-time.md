@@ -24,7 +24,7 @@ The benches no longer call the loop bench's pass. Their own pass (`model/corner_
 | DCO at -40, 27 and 125 C | yes | no |
 | DCO phase noise, TDC and receiver noise | typical corner only | no |
 
-The second band sweep fails unless the lowest band that it reads falls short of 600 MHz at FINE 1023, so a band that could reach the range is never skipped. The six-bit bank's capacitance is linear in its switched units, so the period at a fixed FINE is a constant plus a weight for each unit that is switched off, which is f = A/(C0 + (63 - b) Cu) for an exact binary bank. The 13 bands read at FINE 0 (16, 20, 25, 27, 32, 37, 39, 44, 49, 51, 56, 61 and 63) set every bit apart, so each bit gets its own weight and a mismatch sample's bank is followed too. Bands 0 to 15 lie far below 600 MHz and would need the longest segments, so they come from the law alone. The ratio of FINE 1023 to FINE 0 is taken as a line in the band code through the bands read at FINE 1023. The pass fails where the law misses a band read by more than 1%, a quarter of the largest band step, and it checks the law again against the long holds in the loop's band, which is usually not one of the 13. The first whole cycle after a band step runs up to 0.8% slow while the bank's switches settle, and a read window that ends between two edges takes its phase from the next code's disturbed cycle (a band read 4% high at FINE 1023 in the first run at typical). Each sweep segment therefore reads the whole periods from the second edge after the step to its last edge, and holds three periods at the slowest frequency that its band can have, a bank law through 200 MHz at band 0 spanning 3 to 1 (band 16 ran at 250 MHz at the slow corner). The loop bench's own pass reads 7 bands from 16 to 63 at FINE 512 to place the law and then only the five bands about the channel at both FINE ends. The realised gain is measured on the bias and DCO with their phase loads, because the loop's realised gain is the DCO's own (note on the loop's realised gain). The divider gets a run of its own, which needs dynamic gmin stepping in its operating point (about 55 CPU seconds). The TDC sweep is placed on the model's typical thresholds for the corner, and a level that it does not cross fails the run. The 250 ps step moved three of fourteen thresholds by about one 15 ps grid step, the size of the flops' memory (note on the TDC flop memory).
+The second band sweep fails unless the lowest band that it reads falls short of 600 MHz at FINE 1023, so a band that could reach the range is never skipped. The six-bit bank's capacitance is linear in its switched units, so the period at a fixed FINE is a constant plus a weight for each unit that is switched off, which is f = A/(C0 + (63 - b) Cu) for an exact binary bank. The 13 bands read at FINE 0 (16, 20, 25, 27, 32, 37, 39, 44, 49, 51, 56, 61 and 63) set every bit apart, so each bit gets its own weight and a mismatch sample's bank is followed too. Bands 0 to 15 lie far below 600 MHz and would need the longest segments, so they come from the law alone. The ratio of FINE 1023 to FINE 0 is taken as a line in the band code through the bands read at FINE 1023. The pass fails where the law misses a band read by more than 1%, a quarter of the largest band step, and it checks the law again against the long holds in the loop's band, which is usually not one of the 13. The first whole cycle after a band step runs up to 0.8% slow while the bank's switches settle, and a read window that ends between two edges takes its phase from the next code's disturbed cycle (a band read 4% high at FINE 1023 in the first run at typical). Each sweep segment therefore reads the whole periods from the second edge after the step to its last edge, and holds three periods at the slowest frequency that its band can have, a bank law through 180 MHz at band 0 spanning 3 to 1 (band 16 ran at 250 MHz at the slow corner, and band 0 at 189 MHz at slow, 1.71 V, -40 C in a scratch run of the DCO). The loop bench's own pass reads 7 bands from 16 to 63 at FINE 512 to place the law and then only the five bands about the channel at both FINE ends. The realised gain is measured on the bias and DCO with their phase loads, because the loop's realised gain is the DCO's own (note on the loop's realised gain). The divider gets a run of its own, which needs dynamic gmin stepping in its operating point (about 55 CPU seconds). The TDC sweep is placed on the model's typical thresholds for the corner, and a level that it does not cross fails the run. The 250 ps step moved three of fourteen thresholds by about one 15 ps grid step, the size of the flops' memory (note on the TDC flop memory).
 
 The 10 fs grid halved the DTC run (609 to 300 CPU seconds) and moved the small bit weights by up to 0.3 ps. A scratch run with a 5 ps largest step put every weight of both decks within 0.3 ps of its own, so that is the numerical error of the bit-weight run. A 5 ps step would cost about a tenth more CPU time for a smaller error, and the spur verdict does not depend on it, with 15 dB or more of margin at each corner run.
 
