@@ -55,9 +55,9 @@ class PassError(RuntimeError):
 # DCO band tables
 # ----------------------------------------------------------------------------
 
-def sweep(env, ic, name, segments):
+def sweep(env, ic, name, segments, floors=None):
     """Frequencies of the segments of one band sweep."""
-    return blocks.band_sweep(env, ic, name, segments)
+    return blocks.band_sweep(env, ic, name, segments, floors)
 
 
 def candidate_bands(bottoms):
@@ -95,7 +95,9 @@ def band_tables(env, ic):
         candidates.insert(0, below)
 
     top_down = candidates[::-1]
-    tops = dict(zip(top_down, sweep(env, ic, "bands_top", [(band, blocks.FINE_TOP) for band in top_down])))
+    # FINE 1023 runs faster than FINE 0, so the bottoms size the segments
+    tops = dict(zip(top_down, sweep(env, ic, "bands_top", [(band, blocks.FINE_TOP) for band in top_down],
+                                    bottoms)))
     if below is not None and tops[below] >= LOW_EDGE:
         raise PassError(f"band {below} reaches {tops[below] / 1e6:.1f} MHz at FINE 1023, "
                         f"so the bands below it were wrongly skipped")

@@ -157,6 +157,9 @@ def test_segments_hold_three_periods_at_the_floor():
     lengths = [blocks.segment_length(band) for band in range(64)]
     assert all(later <= earlier for earlier, later in zip(lengths, lengths[1:]))
     assert lengths[0] == pytest.approx(3 / 180e6)
+    # a band read earlier sizes its own segment
+    assert blocks.segment_length(10, 400e6) == pytest.approx(7.5e-9)
+    assert blocks.segment_length(10, 900e6) == blocks.DCO_SEGMENT
     assert lengths[63] == pytest.approx(max(blocks.DCO_SEGMENT, 3 / (3 * 180e6)))
 
 

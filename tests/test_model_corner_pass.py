@@ -46,7 +46,7 @@ def fake_sweeps(monkeypatch, fine_ratio, table=None, slope=0.0):
     table = bottoms() if table is None else table
     reads = []
 
-    def sweep(env, ic, name, segments):
+    def sweep(env, ic, name, segments, floors=None):
         reads.append(segments)
         return [table[band] * ((fine_ratio + slope * (band - 32)) if fine else 1.0) for band, fine in segments]
     monkeypatch.setattr(corner_pass, "sweep", sweep)
@@ -96,7 +96,7 @@ def test_a_fine_range_wider_than_assumed_fails(monkeypatch):
 
 
 def test_bands_that_do_not_rise_fail(monkeypatch):
-    def sweep(env, ic, name, segments):
+    def sweep(env, ic, name, segments, floors=None):
         return [700e6 - 1e6 * band for band, _ in segments]
     monkeypatch.setattr(corner_pass, "sweep", sweep)
     with pytest.raises(corner_pass.PassError):

@@ -52,6 +52,7 @@ COARSE_BANDS   = (16, 24, 32, 40, 48, 56, BAND_TOP)
 NEAR_BANDS     = 2                # bands read either side of the predicted one
 BANK_TOLERANCE = 0.01             # largest miss of the bank law, relative
 COARSE_MISS    = 0.04             # the coarse sweep's law, about one band step
+RANGE_FLOOR    = 0.8              # FINE 0 over FINE 512, least at any corner
 FINE_SEGMENT   = 12e-9            # the loop's band, one code
 FINE_SETTLE    = 6e-9
 
@@ -461,21 +462,28 @@ def dco_deck(env, ic, name, segments, length):
     return [measure.crossings(data["time"], data[phase], env["vdd"] / 2) for phase in phases]
 
 
-def segment_length(band):
-    """Segment of a band sweep that holds READ_CYCLES periods at the band's floor."""
-    units = BAND_TOP / (FLOOR_SPAN - 1)
-    floor = FLOOR_HZ * (units + BAND_TOP) / (units + BAND_TOP - band)
+def segment_length(band, floor=None):
+    """Segment of a band sweep that holds READ_CYCLES periods at the band's floor.
+
+    Without a floor of its own, the band's floor is the bank law through
+    FLOOR_HZ at band 0.
+    """
+    if floor is None:
+        units = BAND_TOP / (FLOOR_SPAN - 1)
+        floor = FLOOR_HZ * (units + BAND_TOP) / (units + BAND_TOP - band)
     return max(DCO_SEGMENT, READ_CYCLES / floor)
 
 
-def band_sweep(env, ic, name, segments):
+def band_sweep(env, ic, name, segments, floors=None):
     """Frequency of each (band, FINE) segment of one DCO run, in order.
 
     The first segment is run twice and read the second time, so that every
-    read follows a single code step.
+    read follows a single code step. floors may give the least frequency
+    of some bands, from an earlier read, to shorten their segments.
     """
+    floors = floors or {}
     runs = [segments[0]] + list(segments)
-    lengths = [segment_length(band) for band, _ in runs]
+    lengths = [segment_length(band, floors.get(band)) for band, _ in runs]
     edges = dco_deck(env, ic, name, runs, lengths)
     starts = np.cumsum(lengths)[:-1]
     return settled_frequencies(edges[0], starts, lengths[1:])
@@ -500,9 +508,9 @@ def settled_frequencies(edges, starts, lengths):
     return frequencies
 
 
-def band_reads(env, ic, name, bands, fine):
+def band_reads(env, ic, name, bands, fine, floors=None):
     """Frequency of each band at one FINE code, from one DCO run."""
-    return dict(zip(bands, band_sweep(env, ic, name, [(band, fine) for band in bands])))
+    return dict(zip(bands, band_sweep(env, ic, name, [(band, fine) for band in bands], floors)))
 
 
 def dco_run(env, ic, target):
@@ -520,8 +528,10 @@ def dco_run(env, ic, target):
     law = bank_law(coarse, tolerance=COARSE_MISS)
     predicted = int(np.argmin(np.abs(law - target)))
     near = list(range(max(predicted - NEAR_BANDS, 0), min(predicted + NEAR_BANDS, BAND_TOP) + 1))
-    bottoms = band_reads(env, ic, "bands_bottom", near, 0)
-    tops = band_reads(env, ic, "bands_top", near[::-1], FINE_TOP)
+    # FINE 0 lies at most RANGE_FLOOR below FINE 512, and FINE 1023 above FINE 0
+    floors = {band: RANGE_FLOOR * float(law[band]) for band in near}
+    bottoms = band_reads(env, ic, "bands_bottom", near, 0, floors)
+    tops = band_reads(env, ic, "bands_top", near[::-1], FINE_TOP, bottoms)
     tables = {band: {0: bottoms[band], FINE_TOP: tops[band]} for band in near}
     band = pick_band(tables, target)
 
