@@ -22,7 +22,7 @@ xbias vbias 0 ibias idac bias
 * vband and vfine carry the code as a number, and the B sources split it into
 * bits. The DC sweep walks vgray instead, whose code is XORed into FINE in
 * Gray order, so that exactly one bit changes from one point to the next.
-vband band 0 15
+vband band 0 32
 vfine fine 0 0
 vgray gray 0 0
 .func bit(code, weight) = floor((code + 0.5)/weight) - 2*floor((code + 0.5)/(2*weight))
@@ -44,6 +44,8 @@ vs2 s2 0 pwl(0n 1 2.975n 1 3.025n 0 25.475n 0 25.525n 1)
 vs1 s1 0 pwl(0n 1 2.975n 1 3.025n 0 25.475n 0 25.525n 1)
 vs0 s0 0 pwl(0n 1 2.975n 1 3.025n 0 7.475n 0 7.525n 1 20.975n 1 21.025n 0 25.475n 0 25.525n 1)
 
+bb5 b5 0 v = {vdd}*(floor((v(band)+0.5)/32)  - 2*floor((v(band)+0.5)/64))
+bb4 b4 0 v = {vdd}*(floor((v(band)+0.5)/16)  - 2*floor((v(band)+0.5)/32))
 bb3 b3 0 v = {vdd}*(floor((v(band)+0.5)/8)   - 2*floor((v(band)+0.5)/16))
 bb2 b2 0 v = {vdd}*(floor((v(band)+0.5)/4)   - 2*floor((v(band)+0.5)/8))
 bb1 b1 0 v = {vdd}*(floor((v(band)+0.5)/2)   - 2*floor((v(band)+0.5)/4))
@@ -63,6 +65,8 @@ bf0 f0 0 v = {vdd}*((1-v(step))*fine_bit(1)   + v(step)*v(s0))
 bcode code 0 v = (512*v(f9) + 256*v(f8) + 128*v(f7) + 64*v(f6) + 32*v(f5)
 + + 16*v(f4) + 8*v(f3) + 4*v(f2) + 2*v(f1) + v(f0))/{vdd}
 
+xbb5 b5 0 0 vdig vdig band5 sky130_fd_sc_hd__buf_2
+xbb4 b4 0 0 vdig vdig band4 sky130_fd_sc_hd__buf_2
 xbb3 b3 0 0 vdig vdig band3 sky130_fd_sc_hd__buf_2
 xbb2 b2 0 0 vdig vdig band2 sky130_fd_sc_hd__buf_2
 xbb1 b1 0 0 vdig vdig band1 sky130_fd_sc_hd__buf_2
@@ -85,8 +89,8 @@ xbrst rst 0 0 vdig vdig resetb sky130_fd_sc_hd__buf_2
 * DCO and its loads in the loop
 * ----------------------------------------------------------------------------
 
-xdut vdd 0 ibias idac band3 band2 band1 band0 fine9 fine8 fine7 fine6 fine5
-+ fine4 fine3 fine2 fine1 fine0 p7 p6 p5 p4 p3 p2 p1 p0 resetb dco
+xdut vdd 0 ibias idac band5 band4 band3 band2 band1 band0 fine9 fine8 fine7
++ fine6 fine5 fine4 fine3 fine2 fine1 fine0 p7 p6 p5 p4 p3 p2 p1 p0 resetb dco
 
 * top-level wire on every phase
 xwire 0 p7 p6 p5 p4 p3 p2 p1 p0 phase_load
@@ -168,13 +172,13 @@ foreach node ds1 ds2 ds3 ds4 ds5 ds6 ds7 ds8 ds9 ds10 ds11 ds12 ds13 ds14 ds15 d
   end
 end
 let dac_source_min_mv = 1000*source_min
-print dac_source_min_mv
+print dac_source_min_mv > dac_source.txt
 noise v(sp) vnin dec 10 1e6 1e7
 setplot noise1
 let bias_noise_1mhz = onoise_spectrum[0]^2
 let bias_noise_10mhz = onoise_spectrum[10]^2
 print frequency[0] frequency[10]
-print bias_noise_1mhz bias_noise_10mhz
+print bias_noise_1mhz bias_noise_10mhz > bias_noise.txt
 setplot const
 destroy all
 
@@ -189,21 +193,22 @@ save v(s9) v(s8) v(s7) v(s6) v(s5) v(s4) v(s3) v(s2) v(s1) v(s0)
 
 * Band edges
 * Each run lasts 9.3 cycles of the frequency expected from the runs before it,
-* at 50 steps a cycle. The ring and its bias settle to 0.2% in about four
-* cycles from the initial condition, so the post script skips four edges.
+* at 35 steps a cycle, which keeps the 128 runs within the bench's budget.
+* The ring and its bias settle to 0.2% in about four cycles from the initial
+* condition, so the post script skips four edges.
 * freq holds FINE 0 and 1023 of each band in slots 0 and 2 of three. The
 * first run lasts 9.3 cycles of 150 MHz, below band 0 at the slow process
 * and -40 C, so that it holds the eight rising edges that its measures need
-* there too. No run takes a longer step than 50 a cycle of 350 MHz.
-let freq = vector(48)*0
+* there too. No run takes a longer step than 35 a cycle of 350 MHz.
+let freq = vector(192)*0
 let expected = 150e6
 let band_number = 0
-while band_number < 16
+while band_number < 64
   let first = 3*band_number
   let last = 3*band_number + 2
   if band_number > 0
     let previous = 3*band_number - 3
-    let expected = 1.04*freq[previous]
+    let expected = 1.02*freq[previous]
   end
   alter vband dc = $&band_number
   foreach point 0 2
@@ -222,7 +227,7 @@ while band_number < 16
     if rate < 350e6
       let rate = 350e6
     end
-    let tmax = 1/(50*rate)
+    let tmax = 1/(35*rate)
     alter vfine dc = $&code
     tran $&tmax $&tstop 0 $&tmax
     set band_label = $&band_number
@@ -241,26 +246,27 @@ while band_number < 16
 end
 
 * Fixed codes
-* Band 8 at FINE 512 runs at every corner and temperature, for the drift.
-let band_number = 8
+* Band 32 at FINE 512 runs at every corner and temperature, for the drift.
+let band_number = 32
 let code = 512
-let expected = 0.5*(freq[24] + freq[26])
+let expected = 0.5*(freq[96] + freq[98])
 let tstop = 9.3/expected
 let tmax = 1/(50*expected)
 alter vband dc = $&band_number
 alter vfine dc = $&code
 tran $&tmax $&tstop 0 $&tmax
-wrdata fixed_8_512.dat v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7) v(vdd) i(vdd)
+wrdata fixed_32_512.dat v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7) v(vdd) i(vdd)
 destroy all
 
 * Band midpoints
-* FINE 512 runs in the lowest and highest band that reach 600 to 800 MHz, with
-* 5 MHz to spare against the post script's own edges. The post script
-* interpolates its share of the band range for the bands between.
+* FINE 512 runs in bands 0 and 63 and in the lowest and highest band that
+* reach 600 to 800 MHz, with 5 MHz to spare against the post script's own
+* edges. The post script interpolates its share of the band range for the
+* bands between.
 let lowest = -1
 let highest = -1
 let band_number = 0
-while band_number < 16
+while band_number < 64
   let first = 3*band_number
   let last = 3*band_number + 2
   if freq[first] <= 805e6 & freq[last] >= 595e6
@@ -271,17 +277,22 @@ while band_number < 16
   end
   let band_number = band_number + 1
 end
-let ends = vector(2)
-let ends[0] = lowest
-let ends[1] = highest
+let ends = vector(4)
+let ends[0] = 0
+let ends[1] = lowest
+let ends[2] = highest
+let ends[3] = 63
 let code = 512
 alter vfine dc = $&code
-foreach side 0 1
+foreach side 0 1 2 3
   let end_index = $side
   let band_number = ends[end_index]
   let done = 0
-  if end_index = 1 & highest = lowest
-    let done = 1
+  if end_index > 0
+    let previous = end_index - 1
+    if ends[previous] = band_number
+      let done = 1
+    end
   end
   if band_number >= 0 & done = 0
     let first = 3*band_number
@@ -304,7 +315,7 @@ end
 let target = 800e6
 let best = -1
 let band_number = 0
-while band_number < 16
+while band_number < 64
   let first = 3*band_number
   let last = 3*band_number + 2
   if freq[first] > 0 & freq[first] <= target & freq[last] >= target
@@ -336,7 +347,7 @@ let target = 700e6
 let best = -1
 let distance = 1e12
 let band_number = 0
-while band_number < 16
+while band_number < 64
   let first = 3*band_number
   let last = 3*band_number + 2
   let middle = 0.5*(freq[first] + freq[last])
@@ -362,6 +373,23 @@ if best >= 0
   alter vstep dc = 1
   tran $&tmax 30n 0 $&tmax
   wrdata step_move_{$band_label}.dat v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7) v(vdd) v(s9) v(s8) v(s7) v(s6) v(s5) v(s4) v(s3) v(s2) v(s1) v(s0)
+  destroy all
+end
+
+* Drift at fixed codes
+* Band 32 at FINE 512 again at -40, 27 and 125 C on the corner's process and
+* supply. These run last, since the temperature stays where the last one
+* leaves it.
+alter vstep dc = 0
+alter vband dc = 32
+alter vfine dc = 512
+let expected = 0.5*(freq[96] + freq[98])
+let tstop = 9.3/(0.85*expected)
+let tmax = 1/(50*1.15*expected)
+foreach temperature -40 27 125
+  option temp=$temperature
+  tran $&tmax $&tstop 0 $&tmax
+  wrdata drift_32_512_{$temperature}.dat v(p0) v(vdd)
   destroy all
 end
 rusage time

@@ -1,5 +1,5 @@
 # ============================================================================
-# dco_plot.py  DCO tuning curves from the bench's CSV
+# dco_plot.py  DCO band set at the corners and crossings
 # ============================================================================
 
 import argparse
@@ -12,44 +12,52 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-ROOT = Path(__file__).resolve().parents[1]
-DEFAULT_CSV = ROOT / "build" / "signoff" / "ustix.sim.dco" / "spec" / "dco" / "typical" / "dco_tuning.csv"
+ROOT    = Path(__file__).resolve().parents[1]
+RESULTS = ROOT / "doc" / "results"
 DEFAULT_PNG = ROOT / "doc" / "plots" / "dco_tuning.png"
 
+# Band tables in plotting order, with their legend labels
+RUNS = [
+    ("dco_bands_slow_1v71_m40c.csv", "slow, 1.71 V, -40 C"),
+    ("dco_bands_slow.csv",           "slow, 1.71 V, 125 C"),
+    ("dco_bands_typical.csv",        "typical, 1.80 V, 27 C"),
+    ("dco_bands_fast_1v71_125c.csv", "fast, 1.71 V, 125 C"),
+    ("dco_bands_fast.csv",           "fast, 1.89 V, -40 C"),
+]
+COLUMNS = ("band", "fine0_mhz", "fine512_mhz", "fine1023_mhz")
 
-def read_curves(path):
-    curves = {}
+
+def read_bands(path):
+    """Rows of (band, FINE 0, FINE 512, FINE 1023) in MHz, band 0 first."""
+    rows = []
     with open(path, newline="") as handle:
         for row in csv.DictReader(handle):
-            band = int(row["band"])
-            entry = curves.setdefault(band, {"fine": [], "mhz": [], "measured": []})
-            entry["fine"].append(int(row["fine"]))
-            entry["mhz"].append(float(row["frequency_mhz"]))
-            entry["measured"].append(row["measured"] == "1")
-    if not curves:
+            rows.append((int(row["band"]), float(row["fine0_mhz"]),
+                         float(row["fine512_mhz"]), float(row["fine1023_mhz"])))
+    if not rows:
         raise ValueError(f"{path} holds no rows")
-    return curves
+    if [row[0] for row in rows] != list(range(len(rows))):
+        raise ValueError(f"{path} does not list its bands in order from 0")
+    if any(not low < high for _, low, _, high in rows):
+        raise ValueError(f"{path} holds a band that does not rise with FINE")
+    return rows
 
 
-def plot(curves, output, title):
-    figure, axes = plt.subplots(figsize=(6, 4), dpi=110)
-    colours = plt.cm.viridis([band / max(1, len(curves) - 1) for band in sorted(curves)])
-    for colour, band in zip(colours, sorted(curves)):
-        entry = curves[band]
-        order = sorted(range(len(entry["fine"])), key=entry["fine"].__getitem__)
-        fine = [entry["fine"][i] for i in order]
-        mhz = [entry["mhz"][i] for i in order]
-        axes.plot(fine, mhz, color=colour, linewidth=1)
-        measured = [(f, m) for f, m, flag in zip(entry["fine"], entry["mhz"], entry["measured"]) if flag]
-        axes.plot(*zip(*measured), "o", color=colour, markersize=3)
-        axes.annotate(str(band), (fine[-1], mhz[-1]), fontsize=6, xytext=(3, -2),
-                      textcoords="offset points")
+def plot(tables, output, title):
+    figure, axes = plt.subplots(figsize=(7, 4.5), dpi=110)
+    colours = plt.cm.viridis([index / max(1, len(tables) - 1) for index in range(len(tables))])
+    for colour, (label, rows) in zip(colours, tables):
+        bands = [row[0] for row in rows]
+        axes.vlines(bands, [row[1] for row in rows], [row[3] for row in rows],
+                    color=colour, linewidth=1.6, label=label)
+        axes.plot(bands, [row[2] for row in rows], "_", color="k", markersize=3)
     axes.axhspan(600, 800, color="0.9", zorder=0)
-    axes.set_xlabel("FINE code")
+    axes.set_xlabel("BAND code (bar: FINE 0 to 1023, tick: FINE 512)")
     axes.set_ylabel("frequency (MHz)")
     axes.set_title(title, fontsize=9)
-    axes.set_xlim(0, 1100)
+    axes.set_xlim(-1, 64)
     axes.grid(True, linewidth=0.3)
+    axes.legend(fontsize=7, loc="upper left")
     figure.tight_layout()
     output.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(output)
@@ -57,16 +65,21 @@ def plot(curves, output, title):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("csv", nargs="?", type=Path, default=DEFAULT_CSV)
-    parser.add_argument("png", nargs="?", type=Path, default=DEFAULT_PNG)
-    parser.add_argument("--title", default="DCO tuning by band, schematic, typical corner")
+    parser.add_argument("paths", nargs="*", type=Path,
+                        help="band tables, then the PNG; the committed tables by default")
+    parser.add_argument("--title", default="DCO band set, schematic, DCO bench")
     arguments = parser.parse_args()
+    paths = list(arguments.paths)
+    output = DEFAULT_PNG
+    if paths and paths[-1].suffix == ".png":
+        output = paths.pop()
+    runs = [(path, path.stem) for path in paths] or [(RESULTS / name, label) for name, label in RUNS]
     try:
-        curves = read_curves(arguments.csv)
+        tables = [(label, read_bands(path)) for path, label in runs]
     except (OSError, KeyError, ValueError) as error:
         print(f"dco_plot: {error}", file=sys.stderr)
         return 1
-    plot(curves, arguments.png, arguments.title)
+    plot(tables, output, arguments.title)
     return 0
 
 

@@ -23,7 +23,7 @@ from ustix.measure import (  # noqa: E402
     read_wrdata,
 )
 
-BANDS        = 16
+BANDS        = 64
 CODES        = 1024
 FINE_MID     = 512
 FINE_TOP     = 1023
@@ -46,6 +46,9 @@ TRAN_NAME = re.compile(r"^tran_(\d+)_(\d+)\.dat$")
 NEAR_NAME = re.compile(r"^near800_(\d+)_(\d+)\.dat$")
 HOLD_NAME = re.compile(r"^step_hold_(\d+)\.dat$")
 FIXED_NAME = re.compile(r"^fixed_(\d+)_(\d+)\.dat$")
+DRIFT_NAME = re.compile(r"^drift_(\d+)_(\d+)_(-?\d+)\.dat$")
+PRINTED = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
+DRIFT_REFERENCE = 27
 
 
 # ----------------------------------------------------------------------------
@@ -169,6 +172,22 @@ def band_table(points):
     return bands
 
 
+def band_step_max_pct(bands):
+    """Largest step from one band to the next at FINE 0 or 1023, in %."""
+    if len(bands) < 2:
+        raise MeasureError("need at least two bands")
+    steps = [100 * (b[end] / a[end] - 1) for a, b in zip(bands[:-1], bands[1:]) for end in (0, 1)]
+    if min(steps) <= 0:
+        raise MeasureError("a band does not rise above the one below it")
+    return max(steps)
+
+
+def fine_range_ratio_min(bands):
+    """Least FINE range of any band over the largest band step."""
+    ranges = [100 * (high / low - 1) for low, high in bands]
+    return min(ranges) / band_step_max_pct(bands)
+
+
 def reaches_step_range(low, high):
     return high >= STEP_LOW and low <= STEP_HIGH
 
@@ -208,6 +227,18 @@ def mid_shape(points, bands):
     if not all(0 < share < 1 for share in shares):
         raise MeasureError("FINE 512 lies outside its band's range")
     return {band: float(np.interp(band, measured, shares)) for band in reaching}
+
+
+def all_shares(points, bands):
+    """FINE 512's share of the range for every band, measured or interpolated."""
+    measured = [band for band in range(len(bands)) if FINE_MID in points[band]]
+    if not measured or measured[0] != 0 or measured[-1] != len(bands) - 1:
+        raise MeasureError("FINE 512 must run in the lowest and highest band")
+    shares = [(points[band][FINE_MID] - bands[band][0]) / (bands[band][1] - bands[band][0])
+              for band in measured]
+    if not all(0 < share < 1 for share in shares):
+        raise MeasureError("FINE 512 lies outside its band's range")
+    return [float(np.interp(band, measured, shares)) for band in range(len(bands))]
 
 
 def band_curve(vbp, points, bands, shape, band):
@@ -390,6 +421,46 @@ def fixed_run(folder):
     return int(match.group(1)), int(match.group(2)), ring_frequency(read_wrdata(runs[0]))
 
 
+def drift_max_pct(folder):
+    """Largest move of the fixed-code frequency from its value at 27 C, in %."""
+    runs = {}
+    for path in sorted(folder.iterdir()):
+        match = DRIFT_NAME.match(path.name)
+        if match:
+            runs[int(match.group(3))] = ring_frequency(read_wrdata(path))
+    if not runs:
+        return None
+    if DRIFT_REFERENCE not in runs or len(runs) < 2:
+        raise MeasureError("the drift runs lack 27 C or a second temperature")
+    reference = runs[DRIFT_REFERENCE]
+    return max(100 * abs(frequency / reference - 1) for frequency in runs.values())
+
+
+def printed_values(path):
+    """Name and value pairs that ngspice's print wrote into a file."""
+    if not path.exists():
+        raise MeasureError(f"{path.name} is missing")
+    values = {}
+    for line in path.read_text().splitlines():
+        match = PRINTED.match(line)
+        if match:
+            values[match.group(1)] = float(match.group(2))
+    if not values:
+        raise MeasureError(f"{path.name} holds no values")
+    return values
+
+
+def write_band_table(path, points, bands):
+    shares = all_shares(points, bands)
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["band", "fine0_mhz", "fine512_mhz", "fine1023_mhz", "fine512_measured"])
+        for band, ((low, high), share) in enumerate(zip(bands, shares)):
+            middle = points[band].get(FINE_MID, low + share * (high - low))
+            writer.writerow([band, f"{low / 1e6:.4f}", f"{middle / 1e6:.4f}", f"{high / 1e6:.4f}",
+                             int(FINE_MID in points[band])])
+
+
 def write_curves(path, vbp, points, bands):
     shape = mid_shape(points, bands)
     with open(path, "w", newline="") as handle:
@@ -436,6 +507,10 @@ def main():
     fixed_band, fixed_code, fixed_frequency = fixed_run(folder)
 
     write_curves(folder / "dco_tuning.csv", vbp, points, bands)
+    write_band_table(folder / "dco_bands.csv", points, bands)
+    source_min = printed_values(folder / "dac_source.txt")["dac_source_min_mv"]
+    noise = printed_values(folder / "bias_noise.txt")
+    drift = drift_max_pct(folder)
 
     figures = [
         ("f_lowest_mhz",            min(lows) / 1e6),
@@ -444,6 +519,12 @@ def main():
         ("overlap_min_pct",         band_overlap_pct(bands)),
         ("fine_step_max_khz",       step / 1e3),
         ("tune_min_pct",            min(tune)),
+        ("band_step_max_pct",       band_step_max_pct(bands)),
+        ("fine_range_ratio_min",    fine_range_ratio_min(bands)),
+        ("span_ratio",              max(high for _, high in bands) / min(lows)),
+        ("dac_source_min_mv",       source_min),
+        ("bias_noise_1mhz",         noise["bias_noise_1mhz"]),
+        ("bias_noise_10mhz",        noise["bias_noise_10mhz"]),
         ("k_700_khz",               gain / 1e3),
         ("k_700_band",              k_band),
         ("k_700_fine",              k_code),
@@ -462,6 +543,8 @@ def main():
         ("fixed_band",              fixed_band),
         ("fixed_fine",              fixed_code),
     ]
+    if drift is not None:
+        figures.append(("drift_max_pct", drift))
     for old, new, settle, kick, change in steps:
         figures += [
             (f"step_{old}_{new}_settle_ns",  settle * 1e9),

@@ -212,8 +212,8 @@ def test_gain_near_700_mhz_is_local():
 
 def test_band_table_refuses_a_gap_or_a_falling_band():
     with pytest.raises(MeasureError):
-        dco_post.band_table({band: {0: 1e8, 1023: 2e8} for band in range(15)})
-    points = {band: {0: 1e8 * (band + 1), 1023: 1.1e8 * (band + 1)} for band in range(16)}
+        dco_post.band_table({band: {0: 1e8, 1023: 2e8} for band in range(63)})
+    points = {band: {0: 1e8 * (band + 1), 1023: 1.1e8 * (band + 1)} for band in range(64)}
     points[4] = {0: 5e8, 1023: 4e8}
     with pytest.raises(MeasureError):
         dco_post.band_table(points)
@@ -436,3 +436,87 @@ def test_step_counts_a_small_move_the_wrong_way():
     assert rows[0][4] == pytest.approx(-60e3, rel=0.05)
     assert dco_post.wrong_way_count(rows) == 1
     assert dco_post.wrong_way_count(rows[1:]) == 0
+
+
+# ----------------------------------------------------------------------------
+# Band set figures
+# ----------------------------------------------------------------------------
+
+def geometric_bands(step=0.03, tune=0.09, count=64, low=200e6):
+    return [(low * (1 + step) ** band, low * (1 + step) ** band * (1 + tune)) for band in range(count)]
+
+
+def test_band_step_of_a_geometric_set():
+    bands = geometric_bands()
+    assert dco_post.band_step_max_pct(bands) == pytest.approx(3.0, rel=1e-9)
+    bands[40] = (bands[40][0] * 1.02, bands[40][1] * 1.02)
+    assert dco_post.band_step_max_pct(bands) == pytest.approx(100 * (1.03 * 1.02 - 1), rel=1e-9)
+
+
+def test_band_step_refuses_a_falling_band():
+    bands = geometric_bands()
+    bands[10] = bands[9]
+    with pytest.raises(MeasureError):
+        dco_post.band_step_max_pct(bands)
+
+
+def test_fine_range_over_band_step():
+    assert dco_post.fine_range_ratio_min(geometric_bands()) == pytest.approx(3.0, rel=1e-9)
+    narrow = geometric_bands()
+    narrow[5] = (narrow[5][0], narrow[5][0] * 1.06)
+    # The narrow band's top also widens the step into band 6 at FINE 1023.
+    step = 100 * (1.03 * 1.09 / 1.06 - 1)
+    assert dco_post.fine_range_ratio_min(narrow) == pytest.approx(6.0 / step, rel=1e-6)
+
+
+def test_shares_interpolate_between_measured_bands():
+    bands = geometric_bands()
+    points = {band: {0: low, 1023: high} for band, (low, high) in enumerate(bands)}
+    points[0][512] = bands[0][0] + 0.4 * (bands[0][1] - bands[0][0])
+    points[63][512] = bands[63][0] + 0.6 * (bands[63][1] - bands[63][0])
+    shares = dco_post.all_shares(points, bands)
+    assert shares[0] == pytest.approx(0.4)
+    assert shares[63] == pytest.approx(0.6)
+    assert shares[21] == pytest.approx(0.4 + 0.2 * 21 / 63)
+    del points[63][512]
+    with pytest.raises(MeasureError):
+        dco_post.all_shares(points, bands)
+
+
+def test_band_table_file_holds_every_band(tmp_path):
+    bands = geometric_bands()
+    points = {band: {0: low, 1023: high} for band, (low, high) in enumerate(bands)}
+    for band in (0, 30, 63):
+        points[band][512] = bands[band][0] + 0.5 * (bands[band][1] - bands[band][0])
+    path = tmp_path / "dco_bands.csv"
+    dco_post.write_band_table(path, points, bands)
+    rows = path.read_text().splitlines()
+    assert rows[0] == "band,fine0_mhz,fine512_mhz,fine1023_mhz,fine512_measured"
+    assert len(rows) == 65
+    band, low, middle, high, measured = rows[11].split(",")
+    assert int(band) == 10 and measured == "0"
+    assert float(low) == pytest.approx(bands[10][0] / 1e6, abs=1e-4)
+    assert float(middle) == pytest.approx(0.5 * (bands[10][0] + bands[10][1]) / 1e6, abs=1e-4)
+    assert float(high) == pytest.approx(bands[10][1] / 1e6, abs=1e-4)
+
+
+def test_drift_from_the_reference_temperature(tmp_path):
+    assert dco_post.drift_max_pct(tmp_path) is None
+    write_table(tmp_path / "drift_32_512_27.dat", ring_run(700e6))
+    write_table(tmp_path / "drift_32_512_-40.dat", ring_run(665e6))
+    write_table(tmp_path / "drift_32_512_125.dat", ring_run(721e6))
+    assert dco_post.drift_max_pct(tmp_path) == pytest.approx(5.0, rel=1e-3)
+    (tmp_path / "drift_32_512_27.dat").unlink()
+    with pytest.raises(MeasureError):
+        dco_post.drift_max_pct(tmp_path)
+
+
+def test_printed_values_are_read_and_checked(tmp_path):
+    path = tmp_path / "dac_source.txt"
+    path.write_text("dac_source_min_mv = 2.345000e+02\n")
+    assert dco_post.printed_values(path) == {"dac_source_min_mv": pytest.approx(234.5)}
+    path.write_text("dac_source_min_mv = none\n")
+    with pytest.raises(MeasureError):
+        dco_post.printed_values(path)
+    with pytest.raises(MeasureError):
+        dco_post.printed_values(tmp_path / "absent.txt")
