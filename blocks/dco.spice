@@ -52,9 +52,9 @@ XMDIV1 VPR  IDAC VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=2 m=1
 XMPR   VPR  VPR  VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=2 m=8
 * 8 fingers: 5 uA, so VNR settles in tens of ns despite the 5 pF of DAC gates
 XMDIV2 VNR  VPR  VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=2 m=8
-* 32 units of 0.5/1: one DAC LSB is 156 nA, full scale 160 uA against the 400 uA
+* 26 units of 0.5/1: one DAC LSB is 192 nA, full scale 197 uA against the 400 uA
 * base, so that FINE spans 2.5 band steps at slow and cold
-XMNR   VNR  VNR  VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.5 m=32
+XMNR   VNR  VNR  VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.5 m=26
 
 * Reference filter: 2 Mohm into the 4 pF of DAC source gates, corner near
 * 20 kHz, shorted during reset like the base filter
