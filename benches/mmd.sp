@@ -147,7 +147,7 @@ alter vfine dc = $&vdd_value
 alter vmode dc = $&vdd_value
 
 * The step limit is set to T/35 from a short run, because the highest
-* setting spans 0.55 to 1.35 GHz over the corners and crossings. The run is
+* setting spans 0.84 to 1.4 GHz over the corners and crossings. The run is
 * 12 ns long so that the fifth P0 edge comes within it at the slow and cold
 * crossing, where a failed measure voids the run.
 tran 10p 12n 0 15p

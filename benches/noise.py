@@ -20,10 +20,11 @@ from model.budget import budget, inputs_from_run  # noqa: E402
 # Search for the codes nearest 600 MHz, from the band that held it at the
 # typical corner, with the DCO's band step and FINE range
 TARGET_HZ   = 600e6
-START_BAND  = 9
-BAND_RATIO  = 1.056
-FINE_RANGE  = 0.16
+START_BAND  = 40
+BAND_RATIO  = 1.02
+FINE_RANGE  = 0.13
 FINE_CODES  = 1024
+BANDS       = 64
 
 # Figures that this bench does not measure: TDC step and FINE step from the
 # block benches at each corner. The DTC residue is the plan's 4 ps peak
@@ -52,23 +53,32 @@ def plain(value):
     return value
 
 
-def codes_near(env, target=TARGET_HZ, tries=4):
+def codes_near(env, target=TARGET_HZ, tries=6):
     """Band and FINE code of the DCO nearest target, from a few short runs.
 
-    A FINE code that falls outside its range moves the search one band on.
+    A FINE code that falls outside its range moves the search by the bands
+    that the frequency ratio asks for, with the band ratio taken from the last
+    two runs once there are two.
     """
     middle = FINE_CODES // 2
     band = START_BAND
-    frequency = noise.ring_frequency(env, band, middle)
-    step = round(math.log(target / frequency) / math.log(BAND_RATIO))
+    ratio = BAND_RATIO
+    previous = None
     for _ in range(tries):
-        if step:
-            band = min(max(band + step, 0), 15)
-            frequency = noise.ring_frequency(env, band, middle)
+        frequency = noise.ring_frequency(env, band, middle)
+        if previous is not None and previous[0] != band:
+            ratio = (frequency / previous[1]) ** (1 / (band - previous[0]))
         fine = middle + round((target / frequency - 1) / (FINE_RANGE / FINE_CODES))
-        step = -1 if fine < 0 else 1 if fine >= FINE_CODES else 0
-        if step == 0 or not 0 <= band + step <= 15:
+        if 0 <= fine < FINE_CODES or ratio <= 1:
             break
+        step = round(math.log(target / frequency) / math.log(ratio))
+        if step == 0:
+            step = 1 if fine >= FINE_CODES else -1
+        following = min(max(band + step, 0), BANDS - 1)
+        if following == band:
+            break
+        previous = (band, frequency)
+        band = following
     return band, min(max(fine, 0), FINE_CODES - 1)
 
 

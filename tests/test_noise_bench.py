@@ -19,35 +19,35 @@ def load_bench():
 
 def made_up_dco(centre, band_ratio, fine_range):
     def frequency(env, band, fine):
-        return centre * band_ratio ** (band - 13) * (1 + fine_range * (fine - 512) / 1024)
+        return centre * band_ratio ** (band - 32) * (1 + fine_range * (fine - 512) / 1024)
     return frequency
 
 
 @pytest.mark.parametrize("centre, band_ratio, fine_range", [
-    (724.5e6, 1.056, 0.16),
-    (640.0e6, 1.050, 0.12),
-    (900.0e6, 1.060, 0.20),
-    (1300e6, 1.100, 0.16),
-    (560e6, 1.040, 0.16),
+    (560.0e6, 1.025, 0.12),
+    (640.0e6, 1.030, 0.10),
+    (900.0e6, 1.020, 0.14),
+    (1300e6, 1.040, 0.12),
+    (420e6, 1.017, 0.10),
 ])
 def test_codes_land_near_600_mhz(monkeypatch, centre, band_ratio, fine_range):
     bench = load_bench()
     dco = made_up_dco(centre, band_ratio, fine_range)
     monkeypatch.setattr(bench.noise, "ring_frequency", dco)
     band, fine = bench.codes_near({})
-    assert 0 <= band <= 15 and 0 <= fine <= 1023
+    assert 0 <= band <= 63 and 0 <= fine <= 1023
     # a made-up DCO with a steeper or flatter band set still lands within 1%
     assert dco(None, band, fine) == pytest.approx(600e6, rel=0.01)
 
 
 def test_codes_stay_in_range(monkeypatch):
     bench = load_bench()
-    monkeypatch.setattr(bench.noise, "ring_frequency", made_up_dco(3000e6, 1.056, 0.16))
+    monkeypatch.setattr(bench.noise, "ring_frequency", made_up_dco(3000e6, 1.02, 0.12))
     band, fine = bench.codes_near({})
     assert band == 0 and fine == 0
 
 
 def test_unreachable_target_ends_at_the_top(monkeypatch):
     bench = load_bench()
-    monkeypatch.setattr(bench.noise, "ring_frequency", made_up_dco(380e6, 1.03, 0.16))
-    assert bench.codes_near({}) == (15, 1023)
+    monkeypatch.setattr(bench.noise, "ring_frequency", made_up_dco(150e6, 1.02, 0.12))
+    assert bench.codes_near({}) == (63, 1023)
