@@ -26,8 +26,8 @@ XIRST  RDL VSS VSS VDD VDD RESET sky130_fd_sc_hd__inv_1
 * Base current
 * ----------------------------------------------------------------------------
 
-* 4 x 4/2 diode, 10 uA a finger at 40 uA in, L=2 for flicker
-XMNB   IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=4 m=4
+* 4 x 8/4 diode, 10 uA a finger at 40 uA in, area for flicker and mismatch
+XMNB   IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=8 m=4
 
 * Base filter: 4 Mohm into the MIM capacitor and the base gates, about 3 pF,
 * corner near 12 kHz. The short holds NB on IBIAS during reset, so the base
@@ -37,8 +37,9 @@ XRB2   NBM   NB  VSS sky130_fd_pr__res_xhigh_po_0p35 L=350
 XCB    NB    VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
 XSB    IBIAS RESET NB VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 m=1
 
-* 40 fingers: 400 uA base, so the top band reaches 800 MHz at slow and cold
-XMBASE VBP   NB    VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=4 m=40
+* 40 x 8/4: 400 uA base, so the top band reaches 800 MHz at slow and cold.
+* The area sets the flicker noise that the base filter cannot remove.
+XMBASE VBP   NB    VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=8 m=40
 
 * ----------------------------------------------------------------------------
 * DAC reference
@@ -118,112 +119,112 @@ XNB1   FINE1 VSS VSS VDD VDD NB1  sky130_fd_sc_hd__inv_1
 XNB0   FINE0 VSS VSS VDD VDD NB0  sky130_fd_sc_hd__inv_1
 
 * sources: the XMNR unit in the cell's count, on the filtered VNF
-* cascodes: low-Vt 2/0.15 a 8 units, gate on VBN, which leaves the source
-*   225 mV at slow, 1.71 V, -40 C where standard 0.42/0.15 units left 63 mV
+* cascodes: low-Vt 3/0.15 a 8 units, gate on VBN, which leaves the source
+*   210 mV at slow, 1.71 V, -40 C where standard 0.42/0.15 units left 63 mV
 * switches: 2 x 0.42/0.15, enough for 4 uA with 10 mV of drop
 * dummies: 1 x 0.42/0.15, half the switch, both ends on VBP
 XCT1   DS1 VNF VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.5 m=64
-XKT1   DT1  VBN DS1   VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 m=8
+XKT1   DT1  VBN DS1   VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=3 m=8
 XPT1   VBP  T1    DT1  VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=2
 XQT1   VDD  N1    DT1  VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=2
 XWT1   VBP  N1    VBP  VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=1
 XCT2   DS2 VNF VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.5 m=64
-XKT2   DT2  VBN DS2   VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 m=8
+XKT2   DT2  VBN DS2   VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=3 m=8
 XPT2   VBP  T2    DT2  VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=2
 XQT2   VDD  N2    DT2  VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=2
 XWT2   VBP  N2    VBP  VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=1
 XCT3   DS3 VNF VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.5 m=64
-XKT3   DT3  VBN DS3   VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 m=8
+XKT3   DT3  VBN DS3   VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=3 m=8
 XPT3   VBP  T3    DT3  VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=2
 XQT3   VDD  N3    DT3  VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=2
 XWT3   VBP  N3    VBP  VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=1
 XCT4   DS4 VNF VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.5 m=64
-XKT4   DT4  VBN DS4   VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 m=8
+XKT4   DT4  VBN DS4   VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=3 m=8
 XPT4   VBP  U1    DT4  VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=2
 XQT4   VDD  N4    DT4  VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=2
 XWT4   VBP  N4    VBP  VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=1
 XCT5   DS5 VNF VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.5 m=64
-XKT5   DT5  VBN DS5   VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 m=8
+XKT5   DT5  VBN DS5   VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=3 m=8
 XPT5   VBP  T5    DT5  VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=2
 XQT5   VDD  N5    DT5  VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=2
 XWT5   VBP  N5    VBP  VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=1
 XCT6   DS6 VNF VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.5 m=64
-XKT6   DT6  VBN DS6   VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 m=8
+XKT6   DT6  VBN DS6   VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=3 m=8
 XPT6   VBP  T6    DT6  VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=2
 XQT6   VDD  N6    DT6  VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=2
 XWT6   VBP  N6    VBP  VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=1
 XCT7   DS7 VNF VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.5 m=64
-XKT7   DT7  VBN DS7   VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 m=8
+XKT7   DT7  VBN DS7   VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=3 m=8
 XPT7   VBP  T7    DT7  VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=2
 XQT7   VDD  N7    DT7  VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=2
 XWT7   VBP  N7    VBP  VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=1
 XCT8   DS8 VNF VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.5 m=64
-XKT8   DT8  VBN DS8   VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 m=8
+XKT8   DT8  VBN DS8   VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=3 m=8
 XPT8   VBP  FINE9 DT8  VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=2
 XQT8   VDD  N8    DT8  VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=2
 XWT8   VBP  N8    VBP  VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=1
 XCT9   DS9 VNF VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.5 m=64
-XKT9   DT9  VBN DS9   VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 m=8
+XKT9   DT9  VBN DS9   VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=3 m=8
 XPT9   VBP  T9    DT9  VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=2
 XQT9   VDD  N9    DT9  VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=2
 XWT9   VBP  N9    VBP  VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=1
 XCT10  DS10 VNF VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.5 m=64
-XKT10  DT10 VBN DS10  VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 m=8
+XKT10  DT10 VBN DS10  VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=3 m=8
 XPT10  VBP  T10   DT10 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=2
 XQT10  VDD  N10   DT10 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=2
 XWT10  VBP  N10   VBP  VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=1
 XCT11  DS11 VNF VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.5 m=64
-XKT11  DT11 VBN DS11  VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 m=8
+XKT11  DT11 VBN DS11  VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=3 m=8
 XPT11  VBP  T11   DT11 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=2
 XQT11  VDD  N11   DT11 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=2
 XWT11  VBP  N11   VBP  VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=1
 XCT12  DS12 VNF VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.5 m=64
-XKT12  DT12 VBN DS12  VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 m=8
+XKT12  DT12 VBN DS12  VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=3 m=8
 XPT12  VBP  U3    DT12 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=2
 XQT12  VDD  N12   DT12 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=2
 XWT12  VBP  N12   VBP  VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=1
 XCT13  DS13 VNF VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.5 m=64
-XKT13  DT13 VBN DS13  VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 m=8
+XKT13  DT13 VBN DS13  VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=3 m=8
 XPT13  VBP  T13   DT13 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=2
 XQT13  VDD  N13   DT13 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=2
 XWT13  VBP  N13   VBP  VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=1
 XCT14  DS14 VNF VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.5 m=64
-XKT14  DT14 VBN DS14  VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 m=8
+XKT14  DT14 VBN DS14  VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=3 m=8
 XPT14  VBP  T14   DT14 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=2
 XQT14  VDD  N14   DT14 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=2
 XWT14  VBP  N14   VBP  VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=1
 XCT15  DS15 VNF VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.5 m=64
-XKT15  DT15 VBN DS15  VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 m=8
+XKT15  DT15 VBN DS15  VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=3 m=8
 XPT15  VBP  T15   DT15 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=2
 XQT15  VDD  N15   DT15 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=2
 XWT15  VBP  N15   VBP  VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=1
 XCB5   DSB5 VNF VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.5 m=32
-XKB5   DB5  VBN DSB5  VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 m=4
+XKB5   DB5  VBN DSB5  VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=3 m=4
 XPB5   VBP  FINE5 DB5  VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=2
 XQB5   VDD  NB5   DB5  VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=2
 XWB5   VBP  NB5   VBP  VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=1
 XCB4   DSB4 VNF VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.5 m=16
-XKB4   DB4  VBN DSB4  VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 m=2
+XKB4   DB4  VBN DSB4  VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=3 m=2
 XPB4   VBP  FINE4 DB4  VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=2
 XQB4   VDD  NB4   DB4  VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=2
 XWB4   VBP  NB4   VBP  VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=1
 XCB3   DSB3 VNF VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.5 m=8
-XKB3   DB3  VBN DSB3  VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 m=1
+XKB3   DB3  VBN DSB3  VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=3 m=1
 XPB3   VBP  FINE3 DB3  VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=2
 XQB3   VDD  NB3   DB3  VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=2
 XWB3   VBP  NB3   VBP  VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=1
 XCB2   DSB2 VNF VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.5 m=4
-XKB2   DB2  VBN DSB2  VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 m=1
+XKB2   DB2  VBN DSB2  VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=3 m=1
 XPB2   VBP  FINE2 DB2  VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=2
 XQB2   VDD  NB2   DB2  VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=2
 XWB2   VBP  NB2   VBP  VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=1
 XCB1   DSB1 VNF VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.5 m=2
-XKB1   DB1  VBN DSB1  VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 m=1
+XKB1   DB1  VBN DSB1  VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=3 m=1
 XPB1   VBP  FINE1 DB1  VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=2
 XQB1   VDD  NB1   DB1  VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=2
 XWB1   VBP  NB1   VBP  VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=1
 XCB0   DSB0 VNF VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.5 m=1
-XKB0   DB0  VBN DSB0  VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 m=1
+XKB0   DB0  VBN DSB0  VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=3 m=1
 XPB0   VBP  FINE0 DB0  VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=2
 XQB0   VDD  NB0   DB0  VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=2
 XWB0   VBP  NB0   VBP  VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=1
@@ -232,12 +233,13 @@ XWB0   VBP  NB0   VBP  VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=1
 * Master bias for the starve devices
 * ----------------------------------------------------------------------------
 
-* 20 x 1.34/0.2 diode, 400 to 560 uA over FINE: short L for a fast VBP
+* 20 x 1.34/0.2 diode, 400 to 600 uA over FINE: short L for a fast VBP
 XMPM  VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 L=0.2 W=1.34 m=20
 * full copy of the master current, so VBN follows VBP within about 0.2 ns
 XMCPY VBN VBP VDD VDD sky130_fd_pr__pfet_01v8 L=0.2 W=1.34 m=20
-* 20 x 0.67/0.2, the NMOS starve unit, so MNS mirrors 2.6x like MPS
-XMNM  VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 L=0.2 W=0.67 m=20
+* 20 x 1.6/0.8: ten times the area of the 0.67/0.2 starve unit for its flicker
+* noise, narrowed to the same VBN at the typical corner, so MNS mirrors 2.6x
+XMNM  VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 L=0.8 W=1.6 m=20
 
 * ----------------------------------------------------------------------------
 * Ring, P[k] rises k*T/8 after P0
