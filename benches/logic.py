@@ -29,8 +29,10 @@ SEED = 7
 # Stand-in for the DCO bench's measured table of 64 bands. The bank is
 # linear in the code, f = top * g(fine) / (1 + (63 - band) * unit), with a
 # span of the bank's capacitance (C_max / C_min) and a FINE range in
-# fractions of f at each corner, and g bends a little like the current DAC.
+# fractions of f at each corner. The ring's rate goes as the starve current
+# to the power 0.58, so g bends as the DAC's current does.
 BANDS = 64
+CURRENT_POWER = 0.58
 STAND_IN = {
     "typical": dict(top_mhz=1350.0, span=3.4, fine_range=0.13),
     "slow":    dict(top_mhz=1150.0, span=3.3, fine_range=0.09),
@@ -46,7 +48,9 @@ def band_table(corner):
     setting = STAND_IN[corner]
     unit = (setting["span"] - 1.0) / (BANDS - 1)
     x = np.arange(schema.FINE_CODES) / schema.FINE_CODES - 0.5
-    shape = 1.0 + setting["fine_range"] * (x - 0.3 * x**2)
+    spread = (1.0 + setting["fine_range"]) ** (1.0 / CURRENT_POWER)
+    current = 2.0 * (spread - 1.0) / (spread + 1.0)
+    shape = (1.0 + current * x) ** CURRENT_POWER
     capacitance = 1.0 + (BANDS - 1 - np.arange(BANDS)) * unit
     return setting["top_mhz"] * shape[np.newaxis, :] / capacitance[:, np.newaxis]
 
@@ -89,7 +93,7 @@ CASES = {
     "lms_2m10":     dict(corner="typical", fcw=7 + 2**-10, start="closure", stop_us=70,
                          gain_scale=0.92),
     "lms_integer":  dict(corner="typical", fcw=7.0,  start="closure", stop_us=70, gain=330),
-    "cal_fail":     dict(corner="typical", fcw=8.0,  start="cold",    stop_us=45, dco_scale=0.6),
+    "cal_fail":     dict(corner="typical", fcw=8.0,  start="cold",    stop_us=45, dco_scale=0.5),
     "ref_loss":     dict(corner="typical", fcw=7.3,  start="closure", stop_us=25,
                          reference_stop={"time_us": 6.0, "duration_us": 3.0}),
     "ref_flag":     dict(corner="typical", fcw=7.3,  start="closure", stop_us=15,

@@ -680,7 +680,7 @@ module logic_bench;
     check("close_bit: no band search", value[11:8] == 4'd8 || value[11:8] == 4'd9,
           $sformatf("STATUS %h", value));
     wait_lock(5000.0, locked);
-    check("close_bit: locks within 5 us on the presets", locked && band == 4'(band_preset),
+    check("close_bit: locks within 5 us on the presets", locked && band == 6'(band_preset),
           $sformatf("%.2f us, BAND %0d", ($realtime - release_time) * 1.0e-3, band));
   endtask
 

@@ -93,7 +93,6 @@ module sequencer (
   localparam logic [9:0]  TwoSteps   = 10'd300;   // 1.5 steps
   localparam logic [9:0]  ThreeSteps = 10'd500;   // 2.5 steps
   localparam logic [8:0]  StepMin    = 9'd8;
-  localparam logic signed [5:0] SlopeMax = 6'sd31;
 
   localparam logic signed [14:0] TargetLow   = 15'sd307;
   localparam logic signed [14:0] TargetHigh  = 15'sd716;
@@ -114,6 +113,10 @@ module sequencer (
   logic [5:0]         home_band;
   logic [9:0]         home_fine;
   logic [9:0]         probe_low;
+  logic [9:0]         check_fine;
+  logic               check_single;
+  logic [9:0]         moved_by;
+  logic [8:0]         first_guess;
   logic [10:0]        probe_high;
   logic [10:0]        measured_up;
   logic               up_good;
@@ -122,11 +125,13 @@ module sequencer (
   logic [8:0]         step_here;
   logic signed [5:0]  slope;
   logic signed [10:0] slope_raw;
+  logic signed [10:0] slope_limit;
   logic signed [10:0] above_raw;
   logic signed [10:0] below_raw;
   logic [8:0]         step_above;
   logic [8:0]         step_below;
   logic               steps_known;
+  logic [8:0]         shift_step;
   logic [1:0]         hop;
   logic               hop_up;
   logic [6:0]         hold_off;
@@ -215,17 +220,28 @@ module sequencer (
   assign band_above = (band > 6'd63 - {3'd0, count}) ? 6'd63 : band + {3'd0, count};
   assign band_below = (band < {3'd0, count})         ? 6'd0  : band - {3'd0, count};
 
-  // Preloads of the neighbours, the upper one at the nominal step and the
-  // lower one at the step just measured where it holds
-  assign probe_low     = (fine > {1'b0, BandStep}) ? fine - {1'b0, BandStep} : 10'd0;
+  // Preloads of the neighbours. The upper one takes the move of FINE that
+  // a single band move of the check made, where both ends were off the
+  // rails, or else the nominal step, and the lower one the step just
+  // measured where it holds.
+  assign moved_by      = (fine > check_fine) ? fine - check_fine : check_fine - fine;
+  assign first_guess   = (moves != 2'd0 && check_single && check_fine > FineFloor
+                          && check_fine < FineCeil && moved_by >= {1'b0, StepMin}
+                          && moved_by <= 10'd511) ? moved_by[8:0] : BandStep;
+  assign probe_low     = (fine > {1'b0, first_guess}) ? fine - {1'b0, first_guess} : 10'd0;
   assign measured_up   = {1'b0, home_fine} - {1'b0, fine};
   assign up_good       = settled && (fine < home_fine) && (fine > FineFloor)
                       && (measured_up >= {2'd0, StepMin}) && (measured_up <= 11'd511);
-  assign probe_high    = {1'b0, home_fine} + (up_good ? measured_up : {2'd0, BandStep});
+  assign probe_high    = {1'b0, home_fine} + (up_good ? measured_up : {2'd0, first_guess});
   assign measured_down = {1'b0, fine} - {1'b0, home_fine};
   assign down_good     = settled && (fine > home_fine) && (fine < FineCeil)
                       && (measured_down >= {2'd0, StepMin}) && (measured_down <= 11'd511);
   assign slope_raw     = $signed({2'b00, step_up}) - $signed({2'b00, step_down});
+
+  // A band's step differs from its neighbour's by the unit's share of the
+  // capacitance, at most a few percent, so a larger measured difference is
+  // the FINE curve's and is cut to a sixteenth of the step
+  assign slope_limit   = $signed({6'd0, step_up[8:4]});
 
   // Step to the band above and below the present one. The capacitance is
   // linear in the code, so the step in FINE codes moves by about the same
@@ -275,9 +291,12 @@ module sequencer (
       settled           <= 1'b0;
       home_band         <= '0;
       home_fine         <= '0;
+      check_fine        <= '0;
+      check_single      <= 1'b0;
       step_here         <= BandStep;
       slope             <= '0;
       steps_known       <= 1'b0;
+      shift_step        <= BandStep;
       hop               <= '0;
       hop_up            <= 1'b0;
       hold_off          <= '0;
@@ -374,13 +393,13 @@ module sequencer (
           end
         end
 
-        // Pull-in ends after a run of codes inside the TDC range. A
-        // neighbour's pull-in is cut shorter, since its FINE may rail.
+        // Pull-in ends after a run of codes inside the TDC range. It is cut
+        // short where FINE rails, and for a neighbour, whose FINE may rail.
         StatePullIn: begin
           pull_length <= pull_length + 12'd1;
           run_length  <= (saturated || slipped) ? 12'd0 : run_length + 12'd1;
           if (run_length == SettleRun || pull_length == PullLimit
-              || (probe != 2'd0 && pull_length == ProbeLimit)) begin
+              || (pull_length >= ProbeLimit && (probe != 2'd0 || fine < FineFloor || fine > FineCeil))) begin
             settled <= (run_length == SettleRun);
             state   <= (probe != 2'd0) ? StateNeighbour : StateBandCheck;
           end
@@ -395,6 +414,8 @@ module sequencer (
           if (moves != MoveLimit && fine > FineHigh && band != 6'd63) begin
             band          <= band_above;
             moves         <= moves + 2'd1;
+            check_fine    <= fine;
+            check_single  <= (count == 3'd1);
             steps_known   <= 1'b0;
             load_pulse    <= 1'b1;
             load_register <= MidScale;
@@ -402,13 +423,21 @@ module sequencer (
           end else if (moves != MoveLimit && fine < FineLow && band != 6'd0) begin
             band          <= band_below;
             moves         <= moves + 2'd1;
+            check_fine    <= fine;
+            check_single  <= (count == 3'd1);
             steps_known   <= 1'b0;
             load_pulse    <= 1'b1;
             load_register <= MidScale;
             state         <= StatePullIn;
-          end else if (retuning && (steps_known || fine < FineFloor || fine > FineCeil)) begin
+          end else if (retuning && steps_known) begin
             retuning <= 1'b0;
             state    <= StateLocking;
+          end else if (retuning && (fine < FineFloor || fine > FineCeil)) begin
+            load_pulse        <= 1'b1;
+            load_register     <= MidScale;
+            calibration_start <= 1'b1;
+            calibration_task  <= TaskSearch;
+            state             <= StateSearch;
           end else if (fine < FineFloor || fine > FineCeil) begin
             failed <= 1'b1;
             state  <= StateLocking;
@@ -426,7 +455,8 @@ module sequencer (
             end else begin
               band          <= band - 6'd1;
               probe         <= 2'd2;
-              load_register <= {(fine > 10'd1023 - 10'(BandStep)) ? 10'd1023 : fine + 10'(BandStep),
+              load_register <= {(fine > 10'd1023 - {1'b0, first_guess}) ? 10'd1023
+                                                                      : fine + {1'b0, first_guess},
                                 12'd0};
             end
           end
@@ -462,9 +492,9 @@ module sequencer (
               load_register <= {home_fine, 12'd0};
               step_here     <= (step_up != 9'd0) ? step_up : (step_down != 9'd0) ? step_down : BandStep;
               slope         <= (step_up == 9'd0 || step_down == 9'd0) ? 6'sd0
-                             : (slope_raw > 11'(SlopeMax))  ? SlopeMax
-                             : (slope_raw < -11'(SlopeMax)) ? -SlopeMax
-                             :                                 slope_raw[5:0];
+                             : (slope_raw > slope_limit)  ? slope_limit[5:0]
+                             : (slope_raw < -slope_limit) ? -slope_limit[5:0]
+                             :                              slope_raw[5:0];
               steps_known   <= 1'b1;
               if (retuning) begin
                 retuning <= 1'b0;
@@ -547,24 +577,30 @@ module sequencer (
         // The preloaded FINE is a target well beyond the range, and the band
         // then steps one band an edge until the target lies inside 30 to 70%
         StateRetune: if (preload_ready) begin
-          pending <= 1'b0;
-          shifted <= 1'b0;
-          target  <= moved;
-          state   <= StateShift;
+          pending    <= 1'b0;
+          shifted    <= 1'b0;
+          target     <= moved;
+          shift_step <= step_here;
+          state      <= StateShift;
         end
 
-        // A band move is checked on the settled FINE, as at start-up
+        // A band move is checked on the settled FINE, as at start-up. The
+        // target is in FINE codes at the gain where it was measured, and the
+        // DCO gain grows with the frequency as the band step does, so in
+        // those codes the step grows by about 3% a band.
         StateShift: begin
           if (target > TargetHigh && band != 6'd63) begin
-            band      <= band + 6'd1;
-            target    <= target - $signed({6'd0, step_here});
-            step_here <= step_above;
-            shifted   <= 1'b1;
+            band       <= band + 6'd1;
+            target     <= target - $signed({6'd0, shift_step});
+            shift_step <= shift_step + {5'd0, shift_step[8:5]};
+            step_here  <= step_above;
+            shifted    <= 1'b1;
           end else if (target < TargetLow && band != 6'd0) begin
-            band      <= band - 6'd1;
-            target    <= target + $signed({6'd0, step_below});
-            step_here <= step_below;
-            shifted   <= 1'b1;
+            band       <= band - 6'd1;
+            target     <= target + $signed({6'd0, shift_step - {5'd0, shift_step[8:5]}});
+            shift_step <= shift_step - {5'd0, shift_step[8:5]};
+            step_here  <= step_below;
+            shifted    <= 1'b1;
           end else begin
             load_pulse    <= 1'b1;
             load_register <= {target_clamped, integral[11:0]};
