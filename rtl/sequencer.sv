@@ -113,19 +113,16 @@ module sequencer (
   logic [5:0]         home_band;
   logic [9:0]         home_fine;
   logic [9:0]         probe_low;
-  logic [9:0]         check_fine;
   logic               check_single;
-  logic [9:0]         moved_by;
+  logic               check_down;
   logic [8:0]         first_guess;
   logic [10:0]        probe_high;
-  logic [10:0]        measured_up;
-  logic               up_good;
-  logic [10:0]        measured_down;
-  logic               down_good;
+  logic signed [10:0] difference;
+  logic signed [10:0] measured;
+  logic               measured_good;
   logic [8:0]         step_here;
   logic signed [5:0]  slope;
   logic signed [10:0] slope_raw;
-  logic signed [10:0] slope_limit;
   logic signed [10:0] above_raw;
   logic signed [10:0] below_raw;
   logic [8:0]         step_above;
@@ -220,40 +217,31 @@ module sequencer (
   assign band_above = (band > 6'd63 - {3'd0, count}) ? 6'd63 : band + {3'd0, count};
   assign band_below = (band < {3'd0, count})         ? 6'd0  : band - {3'd0, count};
 
-  // Preloads of the neighbours. The upper one takes the move of FINE that
-  // a single band move of the check made, where both ends were off the
-  // rails, or else the nominal step, and the lower one the step just
-  // measured where it holds.
-  assign moved_by      = (fine > check_fine) ? fine - check_fine : check_fine - fine;
-  assign first_guess   = (moves != 2'd0 && check_single && check_fine > FineFloor
-                          && check_fine < FineCeil && moved_by >= {1'b0, StepMin}
-                          && moved_by <= 10'd511) ? moved_by[8:0] : BandStep;
-  assign probe_low     = (fine > {1'b0, first_guess}) ? fine - {1'b0, first_guess} : 10'd0;
-  assign measured_up   = {1'b0, home_fine} - {1'b0, fine};
-  assign up_good       = settled && (fine < home_fine) && (fine > FineFloor)
-                      && (measured_up >= {2'd0, StepMin}) && (measured_up <= 11'd511);
-  assign probe_high    = {1'b0, home_fine} + (up_good ? measured_up : {2'd0, first_guess});
-  assign measured_down = {1'b0, fine} - {1'b0, home_fine};
-  assign down_good     = settled && (fine > home_fine) && (fine < FineCeil)
-                      && (measured_down >= {2'd0, StepMin}) && (measured_down <= 11'd511);
-  assign slope_raw     = $signed({2'b00, step_up}) - $signed({2'b00, step_down});
+  // Move of the settled FINE from the home band's, or in the band check
+  // from the FINE before the check's last move, which is kept in its place
+  assign difference    = $signed({1'b0, home_fine}) - $signed({1'b0, fine});
+  assign measured      = ((probe == 2'd0) ? check_down : probe[1]) ? -difference : difference;
+  assign measured_good = settled && fine > FineFloor && fine < FineCeil
+                      && measured >= $signed({2'd0, StepMin}) && measured <= 11'sd511;
 
-  // A band's step differs from its neighbour's by the unit's share of the
-  // capacitance, at most a few percent, so a larger measured difference is
-  // the FINE curve's and is cut to a sixteenth of the step
-  assign slope_limit   = $signed({6'd0, step_up[8:4]});
+  // Preloads of the neighbours. The upper one takes the move of FINE that
+  // a single band move of the check made, where it started off the rails,
+  // or else the nominal step, and the lower one the step just measured
+  // where it holds.
+  assign first_guess   = (moves != 2'd0 && check_single && home_fine != 10'd0 && home_fine != 10'd1023
+                          && measured_good) ? measured[8:0] : BandStep;
+  assign probe_low     = (fine > {1'b0, first_guess}) ? fine - {1'b0, first_guess} : 10'd0;
+  assign probe_high    = {1'b0, home_fine} + (measured_good ? {1'b0, measured[9:0]} : {2'b00, first_guess});
+  assign slope_raw     = $signed({2'b00, step_up}) - $signed({2'b00, step_down});
 
   // Step to the band above and below the present one. The capacitance is
   // linear in the code, so the step in FINE codes moves by about the same
   // amount from one band to the next.
+  // A step that would leave 0 to 511 codes keeps the present one
   assign above_raw  = $signed({2'b00, step_here}) + 11'(slope);
   assign below_raw  = $signed({2'b00, step_here}) - 11'(slope);
-  assign step_above = (above_raw < $signed({2'b00, StepMin})) ? StepMin
-                    : (above_raw > 11'sd511)                   ? 9'd511
-                    :                                            above_raw[8:0];
-  assign step_below = (below_raw < $signed({2'b00, StepMin})) ? StepMin
-                    : (below_raw > 11'sd511)                   ? 9'd511
-                    :                                            below_raw[8:0];
+  assign step_above = (above_raw[10:9] == 2'b00) ? above_raw[8:0] : step_here;
+  assign step_below = (below_raw[10:9] == 2'b00) ? below_raw[8:0] : step_here;
 
   // ------------------------------------------------------------------
   // Controls by state
@@ -291,8 +279,8 @@ module sequencer (
       settled           <= 1'b0;
       home_band         <= '0;
       home_fine         <= '0;
-      check_fine        <= '0;
       check_single      <= 1'b0;
+      check_down        <= 1'b0;
       step_here         <= BandStep;
       slope             <= '0;
       steps_known       <= 1'b0;
@@ -414,8 +402,9 @@ module sequencer (
           if (moves != MoveLimit && fine > FineHigh && band != 6'd63) begin
             band          <= band_above;
             moves         <= moves + 2'd1;
-            check_fine    <= fine;
+            home_fine     <= fine;
             check_single  <= (count == 3'd1);
+            check_down    <= 1'b0;
             steps_known   <= 1'b0;
             load_pulse    <= 1'b1;
             load_register <= MidScale;
@@ -423,8 +412,9 @@ module sequencer (
           end else if (moves != MoveLimit && fine < FineLow && band != 6'd0) begin
             band          <= band_below;
             moves         <= moves + 2'd1;
-            check_fine    <= fine;
+            home_fine     <= fine;
             check_single  <= (count == 3'd1);
+            check_down    <= 1'b1;
             steps_known   <= 1'b0;
             load_pulse    <= 1'b1;
             load_register <= MidScale;
@@ -448,17 +438,12 @@ module sequencer (
             step_down     <= '0;
             load_pulse    <= 1'b1;
             state         <= StatePullIn;
-            if (band != 6'd63) begin
-              band          <= band + 6'd1;
-              probe         <= 2'd1;
-              load_register <= {probe_low, 12'd0};
-            end else begin
-              band          <= band - 6'd1;
-              probe         <= 2'd2;
-              load_register <= {(fine > 10'd1023 - {1'b0, first_guess}) ? 10'd1023
-                                                                      : fine + {1'b0, first_guess},
-                                12'd0};
-            end
+            probe         <= 2'd1;
+            load_register <= {probe_low, 12'd0};
+
+            // The top band has no band above, so its own pull-in gives no step
+            if (band != 6'd63)
+              band <= band + 6'd1;
           end
         end
 
@@ -470,7 +455,7 @@ module sequencer (
           pull_length <= '0;
           case (probe)
             2'd1: begin
-              step_up <= up_good ? measured_up[8:0] : 9'd0;
+              step_up <= measured_good ? measured[8:0] : 9'd0;
               if (home_band != 6'd0) begin
                 band          <= home_band - 6'd1;
                 probe         <= 2'd2;
@@ -482,7 +467,7 @@ module sequencer (
               end
             end
             2'd2: begin
-              step_down <= down_good ? measured_down[8:0] : 9'd0;
+              step_down <= measured_good ? measured[8:0] : 9'd0;
               probe     <= 2'd3;
             end
             default: begin
@@ -491,10 +476,11 @@ module sequencer (
               load_pulse    <= 1'b1;
               load_register <= {home_fine, 12'd0};
               step_here     <= (step_up != 9'd0) ? step_up : (step_down != 9'd0) ? step_down : BandStep;
-              slope         <= (step_up == 9'd0 || step_down == 9'd0) ? 6'sd0
-                             : (slope_raw > slope_limit)  ? slope_limit[5:0]
-                             : (slope_raw < -slope_limit) ? -slope_limit[5:0]
-                             :                              slope_raw[5:0];
+              // A band's step differs from its neighbour's by the unit's
+              // share of the capacitance, a few percent, so a difference of
+              // more than 15 codes is the FINE curve's and is dropped
+              slope         <= (step_up == 9'd0 || step_down == 9'd0
+                                || slope_raw[10:4] != {7{slope_raw[10]}}) ? 6'sd0 : slope_raw[5:0];
               steps_known   <= 1'b1;
               if (retuning) begin
                 retuning <= 1'b0;

@@ -17,7 +17,7 @@ Every register is 16 bits wide. The map is given in the table below, with reset 
 | 0x00 | FCW_LO | RW | 0xCCCD | Fraction bits 15:0. A write is staged until the next FCW_HI write, and a read returns the word in force |
 | 0x01 | FCW_HI | RW | 0x0074 | [3:0] fraction bits 19:16, [7:4] integer part N. A write commits the whole word |
 | 0x02 | CTRL | RW | 0x0006 | bit 0 CLOSE, bit 1 DITHER_EN, bit 2 LMS_EN |
-| 0x03 | PRESET_BAND_FINE | RW | 0x230D | [3:0] band (13), [13:4] FINE (560) |
+| 0x03 | PRESET_BAND_FINE | RW | 0xE304 | [3:0] BAND[3:0], [13:4] FINE (560), [15:14] BAND[5:4] (band 52) |
 | 0x04 | PRESET_GAIN | RW | 0x022B | [9:0] fine gain G in FSEL LSB per T/8, times 4 (555) |
 | 0x05 | PRESET_KPKI | RW | 0x2734 | [7:0] KP with 4 fractional bits (52), [15:8] KI with 8 fractional bits (39) |
 | 0x06 | PRESET_TDC | RW | 0x0062 | [9:0] TDC step in FSEL LSB, times 4 (98) |
@@ -31,9 +31,11 @@ Every register is 16 bits wide. The map is given in the table below, with reset 
 | 0x0F | CAL_TDC | R | 0x0000 | [9:0] TDC step in use, FSEL LSB times 4 |
 | 0x10 | CAL_SPAN | R | 0x0000 | Move of the integral for a word step of 2^-3, in FINE LSB times 32 |
 | 0x11 | LOOP_KPKI | R | 0x0000 | [7:0] KP and [15:8] KI in use |
-| 0x12 | LOOP_BAND_FINE | R | 0x0000 | [3:0] BAND and [13:4] FINE at the DCO |
+| 0x12 | LOOP_BAND_FINE | R | 0x0000 | [3:0] BAND[3:0], [13:4] FINE and [15:14] BAND[5:4] at the DCO |
+| 0x13 | CAL_STEP_UP | R | 0x0000 | [8:0] band step from the calibrated band k to k+1 in FINE codes, 0 where it was not measured |
+| 0x14 | CAL_STEP_DOWN | R | 0x0000 | [8:0] band step from band k-1 to k in FINE codes, 0 where it was not measured |
 
-The registers from 0x08 on read 0 after HRESETB until the first status snapshot arrives. Before calibration CAL_STEP and CAL_SPAN hold the typical values 0x5A and 0x0DAA, which a word change in a loop closed with CLOSE uses for its preload.
+The band field is split so that BAND[3:0] keeps its place from the 4-bit band. The reset band 52 keeps the DCO at or below 1.33 GHz at the fast corner at any FINE, so CKFB stays at 7.5 ns or slower at modulus 10. The registers from 0x08 on read 0 after HRESETB until the first status snapshot arrives. Before calibration CAL_STEP and CAL_SPAN hold the typical values 0x5A and 0x0DAA, which a word change in a loop closed with CLOSE uses for its preload.
 
 A word outside 6.0 to 8.0 (N below 6, N above 8, or N = 8 with a nonzero fraction) is refused at the FCW_HI write. The old word is kept and FCW_ERROR is set. The DCO gain follows from CAL_SPAN as K = 400 MHz / CAL_SPAN per FINE LSB, and the DCO frequency from the monitor as MON_COUNT × 100 MHz / 4,096.
 
@@ -56,9 +58,9 @@ The state field of STATUS takes the values given in the table below. With CLOSE 
 |---|---|---|
 | 0 | Reset | Outputs at their presets, image taken from the registers |
 | 1 | Bias wait | 100 CKFB periods at the preset band and FINE, modulus 10 |
-| 2 | Band search | Binary search from band 8 with FINE at 512, one band bit a 64-cycle window |
-| 3 | Pull-in | Loop closed with the preset gains until 64 codes in a row are inside the TDC range |
-| 4 | Band check | FINE outside 30 to 70% steps the band once towards mid-scale and returns to pull-in |
+| 2 | Band search | Binary search over six bits from band 32 with FINE at 512, one band bit a 64-cycle window |
+| 3 | Pull-in | Loop closed with the preset gains until 64 codes in a row are inside the TDC range, or 1,023 edges, or 255 edges with FINE outside 5 to 95% |
+| 4 | Band check | FINE outside 30 to 70% moves the band towards mid-scale and returns to pull-in, at most three times. The first move is the FINE offset from 512 in steps of 200 codes (one band below 300, two below 500, else three), every later move one band. FINE then within 30 to 70% goes to state 14 |
 | 5 | DCO gain | Integral means over 128 edges at two words 2^-3 apart |
 | 6 | TDC step | Coarse dither of 0 or +1 correlated over 128 edges, estimate subtracted |
 | 7 | Rescale | KP and KI from the span and the coarse step |
@@ -67,7 +69,10 @@ The state field of STATUS takes the values given in the table below. With CLOSE 
 | 10 | Hold | Reference lost, FINE frozen until the reference returns |
 | 11 | Retune | New word, preload dFCW x 100 MHz / K in FINE codes once the product is ready |
 | 12 | Restart | A word written in states 2 to 7 drops the calibration task in hand, and the search starts again on the new word. A word written during a retune (states 11 and 13, or a retune's pull-in and band check) starts a band search that keeps the gains and goes on to state 8 after the band check |
-| 13 | Band shift | The band steps by one an edge, the FINE target by 355 codes, until the target lies inside 30 to 70%. A moved band goes through pull-in and band check and then to state 8 |
+| 13 | Band shift | The band steps by one an edge until the FINE target lies inside 30 to 70%. The target moves by the band step in hand, which grows by 1/32 a band upwards and shrinks by 1/32 downwards, because the target is in FINE codes at the gain where it was measured. A moved band goes through pull-in and band check and then to state 8. A check that leaves FINE outside 5 to 95% starts a band search that keeps the gains |
+| 14 | Band steps | Pull-in in band k+1 from the settled FINE less the first guess of the step, then in band k-1 from the settled FINE plus the step just measured, each ended after 255 edges. The steps are the differences of the settled FINE and are kept where the pull-in settled within 5 to 95% and the step lies within 8 to 511 codes. The loop then returns to band k at its settled FINE and goes to state 5, or to state 8 after a retune |
+
+While locked (state 9), the integral's FINE above 85% (870) or below 15% (154) steps the band by one towards mid-scale. The integral takes the band step through the loop filter at one edge and the band moves at the next, which is the edge where FINE takes the step. The step up is the one in hand, and the step down is that less the slope, the difference of the two measured steps. The slope is dropped where it exceeds 15 codes, because a band's step differs from its neighbour's by a few percent and a larger difference comes from the bend of the FINE curve. After a step the band holds for 127 edges. With CLOSE set, or before the steps are measured, the step in hand is the nominal 200 codes.
 
 ## 5. Decks with the logic in d_cosim
 
