@@ -24,7 +24,7 @@ HOST_PERIOD = 4e-9
 ALPHA = round(0.3 * 2**20)
 N = 7
 FCW = N << 20 | ALPHA
-BAND_PRESET = 0b1001
+BAND_PRESET = 0b101001
 FINE_PRESET = 0b1010011001
 FINE_GAIN = 685
 KP = 40
@@ -33,7 +33,7 @@ TDC = 97
 ONES = 8
 
 # Reset values of the preset registers
-RESET_BAND = 13
+RESET_BAND = 52
 RESET_FINE = 560
 
 # Presets written while RESETB is low, a word of 9.0 that must be refused
@@ -203,7 +203,7 @@ def test_lines_refuse_bad_nodes():
 
 def test_writes_refuse_bad_fields():
     with pytest.raises(ValueError):
-        preset_writes(FCW, 16, FINE_PRESET, FINE_GAIN, KP, KI, TDC)
+        preset_writes(FCW, 64, FINE_PRESET, FINE_GAIN, KP, KI, TDC)
     with pytest.raises(ValueError):
         preset_writes(1 << 24, BAND_PRESET, FINE_PRESET, FINE_GAIN, KP, KI, TDC)
     with pytest.raises(ValueError):

@@ -8,6 +8,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -45,10 +46,65 @@ def test_unfinished_case_fails(output, returncode):
 
 
 def test_band_targets_lie_between_bands():
-    params = logic.schema.default_params("typical")
-    words = logic.band_targets(params)
+    words = logic.band_targets("typical")
     assert len(words) == 3 and words == sorted(words)
     assert all(6.1 < word < 7.9 for word in words)
+
+
+# ----------------------------------------------------------------------------
+# Stand-in DCO table
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("corner, span, fine_range", [
+    ("typical", 3.4, 0.13), ("slow", 3.3, 0.09), ("fast", 3.6, 0.18)])
+def test_table_is_a_linear_bank(corner, span, fine_range):
+    table = logic.band_table(corner)
+    assert table.shape == (64, 1024)
+    mid = table[:, 512]
+    assert mid[63] / mid[0] == pytest.approx(span, rel=1e-3)
+    assert np.all(np.diff(mid) > 0) and np.all(np.diff(table, axis=1) > 0)
+    assert table[20, -1] / table[20, 0] == pytest.approx(1 + fine_range, rel=2e-3)
+
+    # 1/f is linear in the band code, so its second difference vanishes
+    inverse = 1.0 / mid
+    assert np.max(np.abs(np.diff(inverse, 2))) < 1e-9 * np.max(inverse)
+
+
+def test_table_covers_the_word_and_keeps_the_reset_band_low():
+    for corner in ("typical", "slow", "fast"):
+        table = logic.band_table(corner)
+        assert table[0, 0] < 600 and table[63, -1] > 800
+        assert table[52, -1] < 1330
+
+
+def test_window_targets_sit_outside_the_window():
+    for corner in ("slow", "fast"):
+        table = logic.band_table(corner)
+        words = logic.window_targets(corner)
+        assert len(words) == 6
+        for word in words:
+            mhz = word * 100.0
+            codes = [np.interp(mhz, table[band], np.arange(1024)) for band in range(64)
+                     if table[band, 0] <= mhz <= table[band, -1]]
+            assert any(abs(code - 287) < 2 or abs(code - 737) < 2 for code in codes)
+
+
+def test_presets_reach_the_target():
+    table = logic.band_table("typical")
+    band, fine, kp, ki = logic.table_presets(table, 730.0, 1 / 730e6, 30e-12, 10e-9)
+    assert abs(table[band, fine] - 730.0) < table[band, fine] - table[band, fine - 1]
+    assert abs(fine - 512) < 300 and 1 <= kp <= 255 and 1 <= ki <= 255
+
+    # The fast corner's wider FINE range has the larger gain a code, so
+    # smaller gain codes, in about the ratio of the ranges
+    fast = logic.table_presets(logic.band_table("fast"), 730.0, 1 / 730e6, 30e-12, 10e-9)
+    assert fast[2] / kp == pytest.approx(0.13 / 0.18, rel=0.1)
+
+
+def test_presets_outside_every_band_fail():
+    table = logic.band_table("typical")
+    with pytest.raises(ValueError):
+        logic.table_presets(table, 2000.0, 1 / 2e9, 30e-12, 10e-9)
 
 
 COLD = "CHECK pass cold_7p4: locks\ncalibrated kp=51 ki=38 span=3135 step=84 band=14 fine=355\n"
@@ -186,3 +242,17 @@ def test_close_bit_case(tmp_path):
     image = logic.compile_bench(tmp_path)
     checks = logic.run_case(image, "close_bit", tmp_path / "close_bit")
     assert checks and all(verdict == "pass" for verdict, _ in checks)
+
+
+def test_short_dco_table_stops_the_run(tmp_path):
+    if shutil.which("iverilog") is None:
+        pytest.skip("no iverilog")
+    image = logic.compile_bench(tmp_path)
+    args = logic.case_arguments("close_bit", tmp_path)
+    table = (tmp_path / "dco_mhz.hex").read_text().splitlines()
+    (tmp_path / "dco_mhz.hex").write_text("\n".join(table[:16 * 1024]) + "\n")
+    command = ["vvp", "-n", str(image)] + [logic.model_run.plusarg(key, value) for key, value in args.items()]
+    result = subprocess.run(command, capture_output=True, text=True, cwd=tmp_path, timeout=120)
+    assert "fewer than 64 bands" in result.stdout + result.stderr
+    with pytest.raises(RuntimeError):
+        logic.parse_checks("close_bit", result.stdout + result.stderr, result.returncode)

@@ -2,7 +2,15 @@
 
 ## 1. Design
 
-The logic bench (`benches/logic.py`, bench `logic`) closes the loop around the real `ustix_logic` with the model's real-number reference, DCO, divider, DTC and TDC models in Icarus, and drives the host port as firmware would. Each case is one run at the model's default parameters for its corner, noise off and seed 7, and checks its own outcome. The bench first runs the reset test (`tb/reset_tb.sv`), in which both resets fall from unknown with every clock still, the clocks then run with reset held, and the logic is released. It prints `cases`, `failures` and `reset_unknowns`, and every failed check as a `miss:` line. A case that fails is kept and counted, never dropped.
+The logic bench (`benches/logic.py`, bench `logic`) closes the loop around the real `ustix_logic` with the model's real-number reference, DCO, divider, DTC and TDC models in Icarus, and drives the host port as firmware would. Each case is one run at the model's default parameters for its corner, noise off and seed 7, and checks its own outcome.
+
+The DCO table of every case is a stand-in for the DCO bench's measured table of 64 bands, written by the bench over the model's. It is a linear bank, f = top · g(FINE) / (1 + (63 - band) · unit), whose parameters are given in the table below, with g bending as the ring's rate does with its starve current (to the power 0.58). The presets of a start at closure (band, FINE, KP and KI) are taken from the same table.
+
+| Corner | Highest band at mid FINE | C_max / C_min | FINE range | Band step near 700 MHz |
+|---|---|---|---|---|
+| typical | 1350 MHz | 3.4 | 13% | about 160 codes |
+| slow | 1150 MHz | 3.3 | 9% | about 260 codes |
+| fast | 1500 MHz | 3.6 | 18% | about 110 codes | The bench first runs the reset test (`tb/reset_tb.sv`), in which both resets fall from unknown with every clock still, the clocks then run with reset held, and the logic is released. It prints `cases`, `failures` and `reset_unknowns`, and every failed check as a `miss:` line. A case that fails is kept and counted, never dropped.
 
 ## 2. Cases
 
@@ -14,7 +22,7 @@ The cases and their checks are given in the table below. A cold start writes the
 | cold_6p01 | typical | Cold start at 6.01 | As above, M asserted within 5 to 10 at every change |
 | lms_0p3, lms_2m10 | typical | Closure at 7.3 and 7 + 2^-10, G preset 8% low | G within 3% of the model's after 60 µs, no LMS_FAIL, LOCK held |
 | lms_integer | typical | Closure at 7.0, G preset 330 (clamp at 320) | G unchanged after 60 µs, no LMS_FAIL |
-| cal_fail | typical | Cold start at 8.0 with every band at 0.6 of its frequency | CAL_FAIL set, no LOCK |
+| cal_fail | typical | Cold start at 8.0 with every band at 0.5 of its frequency, so that no band reaches 800 MHz | CAL_FAIL set, no LOCK |
 | ref_loss | typical | Closure at 7.3, reference stopped for 3 µs | LOL without LOCK, FINE held, relock within 10 µs of return, LOL cleared, REF_LOSS sticky |
 | ref_flag | typical | Closure at 7.3, reference stopped | REF_LOSS and LOL read over HCLK with the reference stopped, and set again after a clear |
 | word_change | typical | Closure at 7.3, word 7.35 while locked | Relock within 10 µs, no LOL, word taken |
@@ -25,7 +33,10 @@ The cases and their checks are given in the table below. A cold start writes the
 | tdc_fast | fast | Cold start at 6.0, die from -40 to -37 °C over 30 µs | Coarse step in TDC steps within 5% of the model's, no LOL |
 | word_temp | typical | Closure at 7.3, word 7.38, die from 27 to 42 °C over 52 µs | Relock, no LOL through the ramp, FINE off its rails |
 | fast_retune | fast | Closure at 7.00, word 7.10 | Relock within 10 µs, no LOL |
-| band_0, band_1, band_2 | typical | Cold start half-way between the mid-scale frequencies of adjacent bands | LOCK within 25 µs, FINE within 20 to 80% |
+| band_0, band_1, band_2 | typical | Cold start half-way between the mid-scale frequencies of adjacent bands | LOCK within 25 µs, FINE within 30 to 70%, LOCK held 3 µs |
+| band_slow_0 to band_slow_7, band_fast_0 to band_fast_7 | slow, fast | Cold start at 28% and 72% of FINE in three bands spread over 600 to 800 MHz, just outside the band check's window, and at 6.0 and 8.0 (DR-37) | As band_0 |
+| temp_bands | slow | Cold start at 7.3 at -40 °C, die heated to 125 °C from 28 to 118 µs with the flat bias's stand-in drift (0.97, 1.0 and 1.04 at -40, 27 and 125 °C) (DR-38) | Both band steps measured, at least two band steps while locked, no LOL, LOCK held, the integral's FINE within 14 to 86% through the ramp |
+| word_bands | slow | Cold start at 6.2, word 7.8 once locked | Relock within 20 µs, no LOL, three bands or more without a band search, FINE within 30 to 70% |
 | word_span | typical | Closure at 6.0, word 8.0, then 6.0 again | Each relocks with FINE within 20 to 80%, no LOL |
 | word_retune | typical | Closure at 6.0, word 8.0, then 7.0 during the pull-in in the new band | One band search, LOCK at 7.0 with FINE within 20 to 80%, LOCK held, no LOL, closure gains kept |
 | lock_timeout | typical | Closure at 7.3 with every band at 1.15 of its frequency, so the preset band cannot reach the word | LOL from the locking state without LOCK, one band search, then LOCK with no CAL_FAIL |
@@ -40,7 +51,7 @@ The cases and their checks are given in the table below. A cold start writes the
 
 The band check of state 4 lasts one edge, so cal_check times its write from the pull-in's run of codes and holds HCLK low once for one reference period to set its phase against CKFB. Every case that writes in a calibration state checks the state that the word met, so a write that misses its state fails rather than testing another one. A case that takes a cold start as its reference fails when that cold start fails its own checks. A word can lie inside the 30 to 70% windows of two bands (7.4 at 31% of band 14 or 63% of band 13), so the reference's gains are moved by the ratio of the DCO model's static gain at the cold start's band and FINE to that at the case's.
 
-The model's default DCO moves by 28.6% from 27 to 125 °C at fixed codes, far more than the 5% that the architecture allows the DCO, so the two cases with a temperature ramp use drifts of about 1% and 4.4%. The ramps must be widened once the model carries the temperature coefficient of the DCO bench.
+The model's default DCO moves by 28.6% from 27 to 125 °C at fixed codes, far more than the 5% that the architecture allows the DCO, so tdc_fast and word_temp use drifts of about 1% and 4.4%, and temp_bands sets its own drift of 7.2% from -40 to 125 °C. The ramps must be widened once the model carries the temperature coefficient of the DCO bench, and the stand-in table must give way to the bench's measured one.
 
 ## 3. Results
 
