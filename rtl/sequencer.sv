@@ -73,6 +73,7 @@ module sequencer (
   localparam logic [11:0] SettleRun  = 12'd64;
   localparam logic [11:0] PullLimit  = 12'd1023;
   localparam logic [11:0] ProbeLimit = 12'd255;
+  localparam logic [11:0] RailRun    = 12'd64;
   localparam logic [9:0]  FineBottom = 10'd154;   // 15% of the FINE range
   localparam logic [9:0]  FineLow    = 10'd307;   // 30%
   localparam logic [9:0]  FineHigh   = 10'd716;   // 70%
@@ -104,6 +105,7 @@ module sequencer (
   logic [11:0]        run_length;
   logic [11:0]        pull_length;
   logic [1:0]         moves;
+  logic               railed;
   logic [9:0]         offset;
   logic [2:0]         count;
   logic [5:0]         band_above;
@@ -208,12 +210,15 @@ module sequencer (
   // ------------------------------------------------------------------
 
   // The band check's first move covers the FINE offset from mid-scale at
-  // the nominal step, and every later move is one band
+  // the nominal step, and every later move is one band. A railed FINE
+  // hides how far the band is off, so it moves three bands first and two
+  // after that.
+  assign railed     = (fine < FineFloor) || (fine > FineCeil);
   assign offset     = (fine > FineMid) ? fine - FineMid : FineMid - fine;
-  assign count      = (moves != 2'd0)        ? 3'd1
-                    : (offset >= ThreeSteps) ? 3'd3
-                    : (offset >= TwoSteps)   ? 3'd2
-                    :                          3'd1;
+  assign count      = (moves != 2'd0)                     ? {1'b0, railed, !railed}
+                    : (railed || offset >= ThreeSteps)    ? 3'd3
+                    : (offset >= TwoSteps)                ? 3'd2
+                    :                                       3'd1;
   assign band_above = (band > 6'd63 - {3'd0, count}) ? 6'd63 : band + {3'd0, count};
   assign band_below = (band < {3'd0, count})         ? 6'd0  : band - {3'd0, count};
 
@@ -221,7 +226,7 @@ module sequencer (
   // from the FINE before the check's last move, which is kept in its place
   assign difference    = $signed({1'b0, home_fine}) - $signed({1'b0, fine});
   assign measured      = ((probe == 2'd0) ? check_down : probe[1]) ? -difference : difference;
-  assign measured_good = settled && fine > FineFloor && fine < FineCeil
+  assign measured_good = settled && !railed
                       && measured >= $signed({2'd0, StepMin}) && measured <= 11'sd511;
 
   // Preloads of the neighbours. The upper one takes the move of FINE that
@@ -382,12 +387,14 @@ module sequencer (
         end
 
         // Pull-in ends after a run of codes inside the TDC range. It is cut
-        // short where FINE rails, and for a neighbour, whose FINE may rail.
+        // short where FINE has railed, since the band check must then move
+        // the band, and for a neighbour, whose FINE may rail.
         StatePullIn: begin
           pull_length <= pull_length + 12'd1;
           run_length  <= (saturated || slipped) ? 12'd0 : run_length + 12'd1;
           if (run_length == SettleRun || pull_length == PullLimit
-              || (pull_length >= ProbeLimit && (probe != 2'd0 || fine < FineFloor || fine > FineCeil))) begin
+              || (probe != 2'd0 && pull_length == ProbeLimit)
+              || (pull_length >= RailRun && railed)) begin
             settled <= (run_length == SettleRun);
             state   <= (probe != 2'd0) ? StateNeighbour : StateBandCheck;
           end
@@ -422,13 +429,13 @@ module sequencer (
           end else if (retuning && steps_known) begin
             retuning <= 1'b0;
             state    <= StateLocking;
-          end else if (retuning && (fine < FineFloor || fine > FineCeil)) begin
+          end else if (retuning && railed) begin
             load_pulse        <= 1'b1;
             load_register     <= MidScale;
             calibration_start <= 1'b1;
             calibration_task  <= TaskSearch;
             state             <= StateSearch;
-          end else if (fine < FineFloor || fine > FineCeil) begin
+          end else if (railed) begin
             failed <= 1'b1;
             state  <= StateLocking;
           end else begin
