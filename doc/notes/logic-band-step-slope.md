@@ -10,4 +10,4 @@ The measured step to the band above is taken in the lower half of the FINE range
 
 ## 3. Fix
 
-The slope is kept only where the two steps differ by at most 15 codes, and is otherwise zero, so every step while locked uses the measured step within a few percent. The stand-in table now bends as the ring's rate does with its starve current (to the power 0.58), about 12% across the range at the fast corner. The same case then stepped the band twice with LOCK held and no LOL, with the integral's FINE between 153 and 555 (logic bench, slow corner, model, commit given in the logic bench's note).
+The slope is kept only where the two steps differ by at most 15 codes, and is otherwise zero, so every step while locked uses the measured step within a few percent. The stand-in table now bends as the ring's rate does with its starve current (to the power 0.58), about 12% across the range at the fast corner. The same case then stepped the band twice with LOCK held and no LOL, with the integral's FINE between 153 and 555 (logic bench at commit 346cc87, slow corner, model with the stand-in table).

@@ -55,21 +55,20 @@ The model's default DCO moves by 28.6% from 27 to 125 °C at fixed codes, far mo
 
 ## 3. Results
 
-The run `signoff sim signoff/ustix.toml logic --corner typical` at commit a6c013e gave the figures in the table below (RTL with the block models at their default parameters, no schematic or layout). It took 47.0 s of CPU time. The figures of each new case beside those of the RTL before its faults were mended are kept in the results on the logic at its limits.
+The run `signoff sim signoff/ustix.toml logic --corner typical` at commit 346cc87 gave the figures in the table below (RTL with the block models at their default parameters and the stand-in DCO table, no schematic or layout). It took about 1 CPU minute. The cold starts one by one, and the start-up step by step, are given in the results on the logic with the 6-bit band.
 
 | Figure | Result | Limit |
 |---|---|---|
-| cases | 36 | at least 8 |
+| cases | 55 | at least 8 |
 | failures | 0 | 0 |
 | reset_unknowns | 0 | 0 |
-| Cold start to LOCK at 6.0, 6.01 and 8.0 | 16.4, 16.0 and 15.5 µs | 25 µs |
-| G after LMS at 7.3 and 7 + 2^-10 | 0.984 and 0.979 of the model's | 0.97 to 1.03 |
-| Coarse step at the fast corner | 8.31 TDC steps against 8.17 | within 5% |
-| Monitor reading at 7.3 | 0.0016% high | 0.1% |
-| Relock after a stopped reference returns | 1.73 µs | 10 µs |
-| Relock after a word change from 6.0 to 8.0 and back | 5.16 and 3.94 µs | 20 µs |
-| KP and KI after rescaling at 6.0 and 8.0 | 51, 39 and 52, 39 | none |
+| Cold start to LOCK at 6.0, 6.01 and 8.0 | 19.40, 20.88 and 19.42 µs | 25 µs |
+| Slowest cold start (band_fast_0, fast corner) | 23.19 µs | 25 µs |
+| FINE at LOCK in the 24 band cases | 317 to 598 (31 to 58%) | 30 to 70% |
+| Band steps while locked in temp_bands | 2, no LOL | at least 2, no LOL |
+| Relock after a word change from 6.2 to 7.8 (slow) | 6.30 µs, no band search | 20 µs |
+| Relock after a word change from 6.0 to 8.0 and back (closure) | 10.94 and 7.92 µs | 20 µs |
 
-The rescaled gains lie 2 to 5% below the presets that the model computes from the static DCO gain.
+The words at the edges of the band check's window at the slow and fast corners all end with FINE inside 30 to 70%, which is the failing case of DR-37. The start-up exceeds the plan's 20.5 µs at the fast corner, where the first pull-in and the pull-in after the band check's move take 3.4 and 2.8 µs against 2.0 µs each.
 
 The planted fault `tests/faults/lms_sign.patch` inverts the sign of the LMS update. With it, G runs to its lower clamp at 7.3 and 7 + 2^-10, LMS_FAIL is set at 7.3 and the bench reports 3 failures (copy of commit a6c013e).

@@ -59,8 +59,8 @@ The state field of STATUS takes the values given in the table below. With CLOSE 
 | 0 | Reset | Outputs at their presets, image taken from the registers |
 | 1 | Bias wait | 100 CKFB periods at the preset band and FINE, modulus 10 |
 | 2 | Band search | Binary search over six bits from band 32 with FINE at 512, one band bit a 64-cycle window |
-| 3 | Pull-in | Loop closed with the preset gains until 64 codes in a row are inside the TDC range, or 1,023 edges, or 255 edges with FINE outside 5 to 95% |
-| 4 | Band check | FINE outside 30 to 70% moves the band towards mid-scale and returns to pull-in, at most three times. The first move is the FINE offset from 512 in steps of 200 codes (one band below 300, two below 500, else three), every later move one band. FINE then within 30 to 70% goes to state 14 |
+| 3 | Pull-in | Loop closed with the preset gains until 64 codes in a row are inside the TDC range, or 1,023 edges, or 64 edges with FINE outside 5 to 95% |
+| 4 | Band check | FINE outside 30 to 70% moves the band towards mid-scale and returns to pull-in, at most three times. The first move is the FINE offset from 512 in steps of 200 codes (one band below 300, two below 500, else three, and three where FINE lies outside 5 to 95%), every later move one band, or two where FINE lies outside 5 to 95%. FINE then within 5 to 95% goes to state 14 |
 | 5 | DCO gain | Integral means over 128 edges at two words 2^-3 apart |
 | 6 | TDC step | Coarse dither of 0 or +1 correlated over 128 edges, estimate subtracted |
 | 7 | Rescale | KP and KI from the span and the coarse step |

@@ -10,4 +10,4 @@ The preload is in FINE codes at the DCO gain measured at the old word, and the b
 
 ## 3. Fix
 
-In the band shift the step in hand grows by 1/32 for every band upwards and shrinks by 1/32 downwards. A pull-in now ends after 255 edges once FINE lies outside 5 to 95%, and a retune whose band check still leaves FINE there starts a band search that keeps the gains, rather than waiting for the locking state's timeout. The case then relocked 6.4 µs after the write at band 50 with FINE at 50%, without a band search.
+In the band shift the step in hand grows by 1/32 for every band upwards and shrinks by 1/32 downwards. A pull-in now ends 64 edges after its start once FINE lies outside 5 to 95%, and the band check then moves three bands on its first move and two on each later one, because a railed FINE hides how far the band is off. A retune whose band check still leaves FINE railed after three moves starts a band search that keeps the gains, rather than waiting for the locking state's timeout. The case then relocked 6.3 µs after the write at band 50 with FINE at 50%, without a band search (logic bench at commit 346cc87, model).
