@@ -87,9 +87,10 @@ module sequencer (
   localparam logic [6:0]  HopHold    = 7'd127;
 
   // Band step in FINE codes near 700 MHz, a little above the typical
-  // corner's (about 155, slow about 280, fast about 100). The first move of
+  // corner's (about 160, slow about 260, fast about 110). The first move of
   // the band check then overshoots by at most half a step at the slow
-  // corner, and every later move is one band, so the check cannot cycle.
+  // corner, and every later move off the rails is one band, so the check
+  // cannot cycle.
   localparam logic [8:0]  BandStep   = 9'd200;
   localparam logic [9:0]  TwoSteps   = 10'd300;   // 1.5 steps
   localparam logic [9:0]  ThreeSteps = 10'd500;   // 2.5 steps
@@ -241,8 +242,8 @@ module sequencer (
 
   // Step to the band above and below the present one. The capacitance is
   // linear in the code, so the step in FINE codes moves by about the same
-  // amount from one band to the next.
-  // A step that would leave 0 to 511 codes keeps the present one
+  // amount from one band to the next. A step that would leave 0 to 511
+  // codes keeps the present one.
   assign above_raw  = $signed({2'b00, step_here}) + 11'(slope);
   assign below_raw  = $signed({2'b00, step_here}) - 11'(slope);
   assign step_above = (above_raw[10:9] == 2'b00) ? above_raw[8:0] : step_here;
