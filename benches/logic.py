@@ -154,9 +154,12 @@ for _corner in ("slow", "fast"):
         CASES[f"band_{_corner}_{_index}"] = dict(corner=_corner, fcw=_word, start="cold", stop_us=45)
 
 # Band steps while locked: a cold start at -40 C, then the die heats to
-# 125 C, and a word change over several bands after a cold start
+# 125 C, the same the other way round, and a word change over
+# several bands after a cold start
 CASES["temp_bands"] = dict(corner="slow", fcw=7.3, start="cold", stop_us=130, drift=FLAT_DRIFT,
                            ramp=[(0.0, -40.0), (28.0, -40.0), (118.0, 125.0)])
+CASES["temp_cool"] = dict(corner="slow", fcw=7.25, start="cold", stop_us=130, drift=FLAT_DRIFT,
+                          ramp=[(0.0, 125.0), (28.0, 125.0), (118.0, -40.0)])
 CASES["word_bands"] = dict(corner="slow", fcw=6.2, start="cold", stop_us=60, word=7.8)
 
 

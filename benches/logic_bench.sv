@@ -713,9 +713,9 @@ module logic_bench;
     check({label, ": LOCK holds"}, lock === 1'b1 && lol_rises == 0);
   endtask
 
-  // The die heats through several band steps after a cold start, and the
-  // band steps while locked keep LOCK with FINE inside 15 to 85%
-  task automatic temperature_bands();
+  // The die heats or cools through several band steps after a cold start,
+  // and the band steps while locked keep LOCK with FINE inside 15 to 85%
+  task automatic temperature_bands(input string label);
     bit          locked;
     int          low;
     int          high;
@@ -726,11 +726,11 @@ module logic_bench;
     logic [15:0] down;
     start(DitherOn | LmsOn);
     wait_lock(LockLimit, locked);
-    check("temp_bands: locks within 25 us", locked,
+    check({label, ": locks within 25 us"}, locked,
           $sformatf("lock %.2f us after release", ($realtime - release_time) * 1.0e-3));
     read_register(StepUp, up);
     read_register(StepDown, down);
-    check("temp_bands: both band steps measured", up != 16'd0 && down != 16'd0,
+    check({label, ": both band steps measured"}, up != 16'd0 && down != 16'd0,
           $sformatf("up %0d down %0d FINE codes", up, down));
     first_band = int'(band);
     last_band  = first_band;
@@ -750,11 +750,11 @@ module logic_bench;
           high = int'(dut.integral[21:12]);
       end
     end
-    check("temp_bands: at least two band steps", moves >= 2,
+    check({label, ": at least two band steps"}, moves >= 2,
           $sformatf("BAND %0d to %0d in %0d steps", first_band, last_band, moves));
-    check("temp_bands: no LOL, LOCK held", lol_rises == 0 && lock === 1'b1 && lock_rises == 1,
+    check({label, ": no LOL, LOCK held"}, lol_rises == 0 && lock === 1'b1 && lock_rises == 1,
           $sformatf("LOL rises %0d, LOCK rises %0d", lol_rises, lock_rises));
-    check("temp_bands: integral's FINE within 14 to 86% through the ramp", low >= 143 && high <= 880,
+    check({label, ": integral's FINE within 14 to 86% through the ramp"}, low >= 143 && high <= 880,
           $sformatf("FINE %0d to %0d", low, high));
   endtask
 
@@ -1149,8 +1149,8 @@ module logic_bench;
       coarse_step();
     else if (test_case.substr(0, 4) == "band_")
       band_target(test_case);
-    else if (test_case == "temp_bands")
-      temperature_bands();
+    else if (test_case == "temp_bands" || test_case == "temp_cool")
+      temperature_bands(test_case);
     else if (test_case == "word_bands")
       word_bands();
     else if (test_case == "word_temp")
