@@ -36,6 +36,7 @@ The cases and their checks are given in the table below. A cold start writes the
 | band_0, band_1, band_2 | typical | Cold start half-way between the mid-scale frequencies of adjacent bands | LOCK within 25 µs, FINE within 30 to 70%, LOCK held 3 µs |
 | band_slow_0 to band_slow_7, band_fast_0 to band_fast_7 | slow, fast | Cold start at 28% and 72% of FINE in three bands spread over 600 to 800 MHz, just outside the band check's window, and at 6.0 and 8.0 (DR-37) | As band_0 |
 | temp_bands | slow | Cold start at 7.3 at -40 °C, die heated to 125 °C from 28 to 118 µs with the flat bias's stand-in drift (0.97, 1.0 and 1.04 at -40, 27 and 125 °C) (DR-38) | Both band steps measured, at least two band steps while locked, no LOL, LOCK held, the integral's FINE within 14 to 86% through the ramp |
+| temp_cool | slow | Cold start at 7.25 at 125 °C, die cooled to -40 °C from 28 to 118 µs with the same drift, so the band steps upwards | As temp_bands |
 | word_bands | slow | Cold start at 6.2, word 7.8 once locked | Relock within 20 µs, no LOL, three bands or more without a band search, FINE within 30 to 70% |
 | word_span | typical | Closure at 6.0, word 8.0, then 6.0 again | Each relocks with FINE within 20 to 80%, no LOL |
 | word_retune | typical | Closure at 6.0, word 8.0, then 7.0 during the pull-in in the new band | One band search, LOCK at 7.0 with FINE within 20 to 80%, LOCK held, no LOL, closure gains kept |
@@ -51,7 +52,7 @@ The cases and their checks are given in the table below. A cold start writes the
 
 The band check of state 4 lasts one edge, so cal_check times its write from the pull-in's run of codes and holds HCLK low once for one reference period to set its phase against CKFB. Every case that writes in a calibration state checks the state that the word met, so a write that misses its state fails rather than testing another one. A case that takes a cold start as its reference fails when that cold start fails its own checks. A word can lie inside the 30 to 70% windows of two bands (7.4 at 31% of band 14 or 63% of band 13), so the reference's gains are moved by the ratio of the DCO model's static gain at the cold start's band and FINE to that at the case's.
 
-The model's default DCO moves by 28.6% from 27 to 125 °C at fixed codes, far more than the 5% that the architecture allows the DCO, so tdc_fast and word_temp use drifts of about 1% and 4.4%, and temp_bands sets its own drift of 7.2% from -40 to 125 °C. The ramps must be widened once the model carries the temperature coefficient of the DCO bench, and the stand-in table must give way to the bench's measured one.
+The model's default DCO moves by 28.6% from 27 to 125 °C at fixed codes, far more than the 5% that the architecture allows the DCO, so tdc_fast and word_temp use drifts of about 1% and 4.4%, and temp_bands and temp_cool set their own drift of 7.2% from -40 to 125 °C. At the slow corner a band step is about 28% of the FINE range, so where the calibrated FINE lies near 30% (7.3 at 125 °C, for example) the band above cannot be measured, and the step below stands in for it. The ramps must be widened once the model carries the temperature coefficient of the DCO bench, and the stand-in table must give way to the bench's measured one.
 
 ## 3. Results
 
