@@ -73,6 +73,7 @@ module sequencer (
   localparam logic [11:0] SettleRun  = 12'd64;
   localparam logic [11:0] PullLimit  = 12'd1023;
   localparam logic [11:0] ProbeLimit = 12'd255;
+  localparam logic [11:0] RailRun    = 12'd64;
   localparam logic [9:0]  FineBottom = 10'd154;   // 15% of the FINE range
   localparam logic [9:0]  FineLow    = 10'd307;   // 30%
   localparam logic [9:0]  FineHigh   = 10'd716;   // 70%
@@ -86,14 +87,14 @@ module sequencer (
   localparam logic [6:0]  HopHold    = 7'd127;
 
   // Band step in FINE codes near 700 MHz, a little above the typical
-  // corner's (about 155, slow about 280, fast about 100). The first move of
+  // corner's (about 160, slow about 260, fast about 110). The first move of
   // the band check then overshoots by at most half a step at the slow
-  // corner, and every later move is one band, so the check cannot cycle.
+  // corner, and every later move off the rails is one band, so the check
+  // cannot cycle.
   localparam logic [8:0]  BandStep   = 9'd200;
   localparam logic [9:0]  TwoSteps   = 10'd300;   // 1.5 steps
   localparam logic [9:0]  ThreeSteps = 10'd500;   // 2.5 steps
   localparam logic [8:0]  StepMin    = 9'd8;
-  localparam logic signed [5:0] SlopeMax = 6'sd31;
 
   localparam logic signed [14:0] TargetLow   = 15'sd307;
   localparam logic signed [14:0] TargetHigh  = 15'sd716;
@@ -105,6 +106,7 @@ module sequencer (
   logic [11:0]        run_length;
   logic [11:0]        pull_length;
   logic [1:0]         moves;
+  logic               railed;
   logic [9:0]         offset;
   logic [2:0]         count;
   logic [5:0]         band_above;
@@ -114,11 +116,13 @@ module sequencer (
   logic [5:0]         home_band;
   logic [9:0]         home_fine;
   logic [9:0]         probe_low;
+  logic               check_single;
+  logic               check_down;
+  logic [8:0]         first_guess;
   logic [10:0]        probe_high;
-  logic [10:0]        measured_up;
-  logic               up_good;
-  logic [10:0]        measured_down;
-  logic               down_good;
+  logic signed [10:0] difference;
+  logic signed [10:0] measured;
+  logic               measured_good;
   logic [8:0]         step_here;
   logic signed [5:0]  slope;
   logic signed [10:0] slope_raw;
@@ -127,6 +131,7 @@ module sequencer (
   logic [8:0]         step_above;
   logic [8:0]         step_below;
   logic               steps_known;
+  logic [8:0]         shift_step;
   logic [1:0]         hop;
   logic               hop_up;
   logic [6:0]         hold_off;
@@ -206,38 +211,43 @@ module sequencer (
   // ------------------------------------------------------------------
 
   // The band check's first move covers the FINE offset from mid-scale at
-  // the nominal step, and every later move is one band
+  // the nominal step, and every later move is one band. A railed FINE
+  // hides how far the band is off, so it moves three bands first and two
+  // after that.
+  assign railed     = (fine < FineFloor) || (fine > FineCeil);
   assign offset     = (fine > FineMid) ? fine - FineMid : FineMid - fine;
-  assign count      = (moves != 2'd0)        ? 3'd1
-                    : (offset >= ThreeSteps) ? 3'd3
-                    : (offset >= TwoSteps)   ? 3'd2
-                    :                          3'd1;
+  assign count      = (moves != 2'd0)                     ? {1'b0, railed, !railed}
+                    : (railed || offset >= ThreeSteps)    ? 3'd3
+                    : (offset >= TwoSteps)                ? 3'd2
+                    :                                       3'd1;
   assign band_above = (band > 6'd63 - {3'd0, count}) ? 6'd63 : band + {3'd0, count};
   assign band_below = (band < {3'd0, count})         ? 6'd0  : band - {3'd0, count};
 
-  // Preloads of the neighbours, the upper one at the nominal step and the
-  // lower one at the step just measured where it holds
-  assign probe_low     = (fine > {1'b0, BandStep}) ? fine - {1'b0, BandStep} : 10'd0;
-  assign measured_up   = {1'b0, home_fine} - {1'b0, fine};
-  assign up_good       = settled && (fine < home_fine) && (fine > FineFloor)
-                      && (measured_up >= {2'd0, StepMin}) && (measured_up <= 11'd511);
-  assign probe_high    = {1'b0, home_fine} + (up_good ? measured_up : {2'd0, BandStep});
-  assign measured_down = {1'b0, fine} - {1'b0, home_fine};
-  assign down_good     = settled && (fine > home_fine) && (fine < FineCeil)
-                      && (measured_down >= {2'd0, StepMin}) && (measured_down <= 11'd511);
+  // Move of the settled FINE from the home band's, or in the band check
+  // from the FINE before the check's last move, which is kept in its place
+  assign difference    = $signed({1'b0, home_fine}) - $signed({1'b0, fine});
+  assign measured      = ((probe == 2'd0) ? check_down : probe[1]) ? -difference : difference;
+  assign measured_good = settled && !railed
+                      && measured >= $signed({2'd0, StepMin}) && measured <= 11'sd511;
+
+  // Preloads of the neighbours. The upper one takes the move of FINE that
+  // a single band move of the check made, where it started off the rails,
+  // or else the nominal step, and the lower one the step just measured
+  // where it holds.
+  assign first_guess   = (moves != 2'd0 && check_single && home_fine != 10'd0 && home_fine != 10'd1023
+                          && measured_good) ? measured[8:0] : BandStep;
+  assign probe_low     = (fine > {1'b0, first_guess}) ? fine - {1'b0, first_guess} : 10'd0;
+  assign probe_high    = {1'b0, home_fine} + (measured_good ? {1'b0, measured[9:0]} : {2'b00, first_guess});
   assign slope_raw     = $signed({2'b00, step_up}) - $signed({2'b00, step_down});
 
   // Step to the band above and below the present one. The capacitance is
   // linear in the code, so the step in FINE codes moves by about the same
-  // amount from one band to the next.
+  // amount from one band to the next. A step that would leave 0 to 511
+  // codes keeps the present one.
   assign above_raw  = $signed({2'b00, step_here}) + 11'(slope);
   assign below_raw  = $signed({2'b00, step_here}) - 11'(slope);
-  assign step_above = (above_raw < $signed({2'b00, StepMin})) ? StepMin
-                    : (above_raw > 11'sd511)                   ? 9'd511
-                    :                                            above_raw[8:0];
-  assign step_below = (below_raw < $signed({2'b00, StepMin})) ? StepMin
-                    : (below_raw > 11'sd511)                   ? 9'd511
-                    :                                            below_raw[8:0];
+  assign step_above = (above_raw[10:9] == 2'b00) ? above_raw[8:0] : step_here;
+  assign step_below = (below_raw[10:9] == 2'b00) ? below_raw[8:0] : step_here;
 
   // ------------------------------------------------------------------
   // Controls by state
@@ -275,9 +285,12 @@ module sequencer (
       settled           <= 1'b0;
       home_band         <= '0;
       home_fine         <= '0;
+      check_single      <= 1'b0;
+      check_down        <= 1'b0;
       step_here         <= BandStep;
       slope             <= '0;
       steps_known       <= 1'b0;
+      shift_step        <= BandStep;
       hop               <= '0;
       hop_up            <= 1'b0;
       hold_off          <= '0;
@@ -374,13 +387,15 @@ module sequencer (
           end
         end
 
-        // Pull-in ends after a run of codes inside the TDC range. A
-        // neighbour's pull-in is cut shorter, since its FINE may rail.
+        // Pull-in ends after a run of codes inside the TDC range. It is cut
+        // short where FINE has railed, since the band check must then move
+        // the band, and for a neighbour, whose FINE may rail.
         StatePullIn: begin
           pull_length <= pull_length + 12'd1;
           run_length  <= (saturated || slipped) ? 12'd0 : run_length + 12'd1;
           if (run_length == SettleRun || pull_length == PullLimit
-              || (probe != 2'd0 && pull_length == ProbeLimit)) begin
+              || (probe != 2'd0 && pull_length == ProbeLimit)
+              || (pull_length >= RailRun && railed)) begin
             settled <= (run_length == SettleRun);
             state   <= (probe != 2'd0) ? StateNeighbour : StateBandCheck;
           end
@@ -395,6 +410,9 @@ module sequencer (
           if (moves != MoveLimit && fine > FineHigh && band != 6'd63) begin
             band          <= band_above;
             moves         <= moves + 2'd1;
+            home_fine     <= fine;
+            check_single  <= (count == 3'd1);
+            check_down    <= 1'b0;
             steps_known   <= 1'b0;
             load_pulse    <= 1'b1;
             load_register <= MidScale;
@@ -402,14 +420,23 @@ module sequencer (
           end else if (moves != MoveLimit && fine < FineLow && band != 6'd0) begin
             band          <= band_below;
             moves         <= moves + 2'd1;
+            home_fine     <= fine;
+            check_single  <= (count == 3'd1);
+            check_down    <= 1'b1;
             steps_known   <= 1'b0;
             load_pulse    <= 1'b1;
             load_register <= MidScale;
             state         <= StatePullIn;
-          end else if (retuning && (steps_known || fine < FineFloor || fine > FineCeil)) begin
+          end else if (retuning && steps_known) begin
             retuning <= 1'b0;
             state    <= StateLocking;
-          end else if (fine < FineFloor || fine > FineCeil) begin
+          end else if (retuning && railed) begin
+            load_pulse        <= 1'b1;
+            load_register     <= MidScale;
+            calibration_start <= 1'b1;
+            calibration_task  <= TaskSearch;
+            state             <= StateSearch;
+          end else if (railed) begin
             failed <= 1'b1;
             state  <= StateLocking;
           end else begin
@@ -419,16 +446,12 @@ module sequencer (
             step_down     <= '0;
             load_pulse    <= 1'b1;
             state         <= StatePullIn;
-            if (band != 6'd63) begin
-              band          <= band + 6'd1;
-              probe         <= 2'd1;
-              load_register <= {probe_low, 12'd0};
-            end else begin
-              band          <= band - 6'd1;
-              probe         <= 2'd2;
-              load_register <= {(fine > 10'd1023 - 10'(BandStep)) ? 10'd1023 : fine + 10'(BandStep),
-                                12'd0};
-            end
+            probe         <= 2'd1;
+            load_register <= {probe_low, 12'd0};
+
+            // The top band has no band above, so its own pull-in gives no step
+            if (band != 6'd63)
+              band <= band + 6'd1;
           end
         end
 
@@ -440,7 +463,7 @@ module sequencer (
           pull_length <= '0;
           case (probe)
             2'd1: begin
-              step_up <= up_good ? measured_up[8:0] : 9'd0;
+              step_up <= measured_good ? measured[8:0] : 9'd0;
               if (home_band != 6'd0) begin
                 band          <= home_band - 6'd1;
                 probe         <= 2'd2;
@@ -452,7 +475,7 @@ module sequencer (
               end
             end
             2'd2: begin
-              step_down <= down_good ? measured_down[8:0] : 9'd0;
+              step_down <= measured_good ? measured[8:0] : 9'd0;
               probe     <= 2'd3;
             end
             default: begin
@@ -461,10 +484,11 @@ module sequencer (
               load_pulse    <= 1'b1;
               load_register <= {home_fine, 12'd0};
               step_here     <= (step_up != 9'd0) ? step_up : (step_down != 9'd0) ? step_down : BandStep;
-              slope         <= (step_up == 9'd0 || step_down == 9'd0) ? 6'sd0
-                             : (slope_raw > 11'(SlopeMax))  ? SlopeMax
-                             : (slope_raw < -11'(SlopeMax)) ? -SlopeMax
-                             :                                 slope_raw[5:0];
+              // A band's step differs from its neighbour's by the unit's
+              // share of the capacitance, a few percent, so a difference of
+              // more than 15 codes is the FINE curve's and is dropped
+              slope         <= (step_up == 9'd0 || step_down == 9'd0
+                                || slope_raw[10:4] != {7{slope_raw[10]}}) ? 6'sd0 : slope_raw[5:0];
               steps_known   <= 1'b1;
               if (retuning) begin
                 retuning <= 1'b0;
@@ -547,24 +571,30 @@ module sequencer (
         // The preloaded FINE is a target well beyond the range, and the band
         // then steps one band an edge until the target lies inside 30 to 70%
         StateRetune: if (preload_ready) begin
-          pending <= 1'b0;
-          shifted <= 1'b0;
-          target  <= moved;
-          state   <= StateShift;
+          pending    <= 1'b0;
+          shifted    <= 1'b0;
+          target     <= moved;
+          shift_step <= step_here;
+          state      <= StateShift;
         end
 
-        // A band move is checked on the settled FINE, as at start-up
+        // A band move is checked on the settled FINE, as at start-up. The
+        // target is in FINE codes at the gain where it was measured, and the
+        // DCO gain grows with the frequency as the band step does, so in
+        // those codes the step grows by about 3% a band.
         StateShift: begin
           if (target > TargetHigh && band != 6'd63) begin
-            band      <= band + 6'd1;
-            target    <= target - $signed({6'd0, step_here});
-            step_here <= step_above;
-            shifted   <= 1'b1;
+            band       <= band + 6'd1;
+            target     <= target - $signed({6'd0, shift_step});
+            shift_step <= shift_step + {5'd0, shift_step[8:5]};
+            step_here  <= step_above;
+            shifted    <= 1'b1;
           end else if (target < TargetLow && band != 6'd0) begin
-            band      <= band - 6'd1;
-            target    <= target + $signed({6'd0, step_below});
-            step_here <= step_below;
-            shifted   <= 1'b1;
+            band       <= band - 6'd1;
+            target     <= target + $signed({6'd0, shift_step - {5'd0, shift_step[8:5]}});
+            shift_step <= shift_step - {5'd0, shift_step[8:5]};
+            step_here  <= step_below;
+            shifted    <= 1'b1;
           end else begin
             load_pulse    <= 1'b1;
             load_register <= {target_clamped, integral[11:0]};
