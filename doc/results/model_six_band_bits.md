@@ -94,3 +94,29 @@ The loop bench was run with `signoff sim signoff/ustix.toml loop --corner typica
 | `cpu_s` (pass, transistor run in lock) | 1287 (703, 584) | budget 25 minutes |
 
 The pass's DCO runs took 48 CPU seconds together (coarse sweep 14.4, bands about the channel 9.7 and 9.2, the loop's band 14.7).
+
+## 6. Three corners on the later DCO and logic
+
+The bench was run again at the three corners with `signoff sim signoff/ustix.toml model --corner typical,slow,fast -j 3` at commit 0d9d854, which joins the DCO with its DAC at 197 uA and low-Vt DAC cascodes and the logic whose band steps while locked follow the measured step in each direction. The model's two-point bands take the FINE bow of the loop's band, and the FINE 1023 sweep is sized from the FINE 0 reads. The figures are given in the table below.
+
+| Figure | Typical | Slow | Fast |
+|---|---|---|---|
+| Band 0 and 63 at FINE 0 (law) | 319.1, 988.6 MHz | 204.8, 750.9 MHz | 481.3, 1253.0 MHz |
+| Band 63 at FINE 1023 | 1134.3 MHz | 863.7 MHz | 1431.6 MHz |
+| `loop_band`, `reach_bands` | 49, 19 | 60, 11 | 30, 32 |
+| `bank_law_miss_pct` | 0.22 | 0.39 | 0.08 |
+| DCO ratio at -40 and 125 C | 0.970, 0.985 | 0.932, 1.018 | 0.998, 0.964 |
+| `bandwidth_mhz`, `peaking_db` | 5.07, 1.72 | 4.01, 1.91 | 4.06, 1.94 |
+| `jitter_ps` (channel), `jitter_nodither_ps` | 5.00 (0.9), 8.40 | typical only | typical only |
+| `dco_l1mhz_dbc` at 730.1 MHz | -96.79 (ring -100.26, bias and mirrors -99.39) | | |
+| `lock_us` | 20.27 | 22.56 | 20.96 |
+| `monitor_error_pct` | 0.0040 | 0.0007 | 0.0027 |
+| `drift_unlocks` | 0 | 0 | 0 |
+| `drift_fine_min`, `drift_fine_max`, `drift_bands` | 349, 555, 1 | 146, 877, 2 | 400, 705, 1 |
+| `assertion_failures` | 1 | 9 | 2 |
+| `k_measured_khz`, `k_fit_khz`, `loop_gain_fit` | 131.7, 115.3, 1.20 | 104.8, 100.0, 0.88 | 128.5, 93.8, 1.18 |
+| `cpu_s` (pass) | 473 (366) | 319 (284) | 401 (367) |
+
+Every row of the model bench was met at the three corners except `model_assertions`. The temperature-drift run held lock at each corner, and at the slow corner it stepped one band while locked. Every failed assertion came from the drift run and is the LMS check: G moved further from its ideal while more than 8% away from it (typical 525 to 513 against 585.2, slow 601 to 635 against 538.5, fast 616 to 599 and 736 to 752 against 673.7). The drift channel is 7 + 2^-10, whose residue moves slowly, and the cause was not traced further.
+
+The sweeps' CPU times at the three corners were 40, 40 and 50 s for FINE 0 and 14, 12 and 15 s for FINE 1023.
