@@ -97,7 +97,7 @@ The pass's DCO runs took 48 CPU seconds together (coarse sweep 14.4, bands about
 
 ## 6. Three corners on the later DCO and logic
 
-The bench was run again at the three corners with `signoff sim signoff/ustix.toml model --corner typical,slow,fast -j 3` at commit 0d9d854, which joins the DCO with its DAC at 197 uA and low-Vt DAC cascodes and the logic whose band steps while locked follow the measured step in each direction. The model's two-point bands take the FINE bow of the loop's band, and the FINE 1023 sweep is sized from the FINE 0 reads. The figures are given in the table below.
+The bench was run again at the three corners with `signoff sim signoff/ustix.toml model --corner typical,slow,fast -j 3` at commit 0d9d854, which joins the DCO at commit dba6a51 (DAC full scale 197 uA, low-Vt DAC cascodes) and the logic at commit a0a4aa0 (band steps with a bounded slope, exits from a railed FINE during pull-in). The model's two-point bands take the FINE bow of the loop's band, and the FINE 1023 sweep is sized from the FINE 0 reads. The figures are given in the table below.
 
 | Figure | Typical | Slow | Fast |
 |---|---|---|---|
