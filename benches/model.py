@@ -3,6 +3,7 @@
 # model.py  Model and spur benches on the fitted block models
 # ============================================================================
 
+import json
 import math
 import os
 import resource
@@ -17,7 +18,7 @@ sys.path.insert(0, str(ROOT))
 
 from model import analysis, corner_pass, dtc_pass, noise, run  # noqa: E402
 from model import params as schema  # noqa: E402
-from ustix import blocks, measure  # noqa: E402
+from ustix import blocks, cosim, measure  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Channels and run lengths
@@ -196,9 +197,10 @@ def cold_start(params, fcw, workdir, stop_us, seed=SEEDS[0], edges_from=None, **
 
 def calibrated(registers):
     """Band, FINE, G, KP, KI and TDC step as the logic left them."""
+    band, fine = cosim.unpack_band_fine(registers[BANDFINE])
     return {
-        "band": registers[BANDFINE] & 0xF,
-        "fine": registers[BANDFINE] >> 4,
+        "band": band,
+        "fine": fine,
         "gain": registers[GAIN],
         "kp":   registers[KPKI] & 0xFF,
         "ki":   registers[KPKI] >> 8,
@@ -532,6 +534,7 @@ def main(argv):
     figures["assertion_failures"] = sum(ASSERTIONS)
     figures["cpu_s"] = children_cpu()
     figures["wall_s"] = time.time() - started
+    (env["dir"] / "run_cpu.json").write_text(json.dumps(blocks.RUN_CPU, indent=1))
     report(figures)
 
 

@@ -18,6 +18,52 @@ def band_tables(centres, slope=110e3):
 CENTRES = [420e6 * 1.056**band for band in range(16)]
 
 
+def bank(lowest=400e6, span=3.4, weights=(1, 2, 4, 8, 16, 32)):
+    """Frequency of all 64 bands whose period is linear in the units off."""
+    units = 63 / (span - 1)
+    off = [sum(weight for bit, weight in enumerate(weights) if not band >> bit & 1) for band in range(64)]
+    return np.array([lowest * (units + off[0]) / (units + value) for value in off])
+
+
+# ----------------------------------------------------------------------------
+# Bank law
+# ----------------------------------------------------------------------------
+
+def test_bank_law_from_every_eighth_band():
+    frequencies = bank()
+    read = {band: frequencies[band] for band in blocks.COARSE_BANDS}
+    law = blocks.bank_law(read)
+    assert law.shape == (64,)
+    assert np.allclose(law, frequencies, rtol=1e-9)
+    assert law[63] / law[0] == pytest.approx(3.4)
+
+
+def test_bank_law_weighs_each_bit_where_the_reads_allow():
+    frequencies = bank(weights=(1, 2, 4.4, 8, 16, 32))
+    spread = {band: frequencies[band] for band in (0, 1, 2, 5, 10, 12, 17, 22, 24, 29, 34, 36, 41, 46, 48, 53, 63)}
+    assert np.allclose(blocks.bank_law(spread), frequencies, rtol=1e-9)
+    # binary weights alone miss bit 2 by a tenth of a unit, well within tolerance
+    assert not np.allclose(blocks.bank_law(spread, per_bit=False), frequencies, rtol=1e-4)
+    with pytest.raises(blocks.BenchError):
+        blocks.bank_law({band: frequencies[band] for band in blocks.COARSE_BANDS}, per_bit=True)
+
+
+def test_bank_law_refuses_a_bank_off_its_law_or_garbled_reads():
+    frequencies = bank()
+    read = {band: frequencies[band] for band in blocks.COARSE_BANDS}
+    with pytest.raises(blocks.BenchError):
+        blocks.bank_law({**read, 24: 1.05 * read[24]})
+    # falling with the band code is the wrong sign
+    with pytest.raises(blocks.BenchError):
+        blocks.bank_law({band: frequencies[63 - band] for band in blocks.COARSE_BANDS})
+    with pytest.raises(blocks.BenchError):
+        blocks.bank_law({**read, 24: float("nan")})
+    with pytest.raises(blocks.BenchError):
+        blocks.bank_law({0: 4e8, 63: 1.3e9})
+    with pytest.raises(blocks.BenchError):
+        blocks.bank_law({**read, 64: 1.4e9})
+
+
 # ----------------------------------------------------------------------------
 # Bands and FINE
 # ----------------------------------------------------------------------------
@@ -89,8 +135,32 @@ def test_segment_frequencies_and_a_short_segment():
     edges = np.concatenate([first, later])
     found = blocks.segment_frequencies(edges, [0.0, 5e-9], 4e-9, 1e-9)
     assert found == pytest.approx([700e6, 720e6], rel=1e-9)
+    # the window ends on the last edge, so a disturbed cycle past the segment is not read
+    disturbed = np.concatenate([first, 5e-9 + np.array([0.5, 3.0, 4.0]) * 1e-9])
+    assert blocks.segment_frequencies(disturbed, [0.0], 5e-9, 1e-9) == pytest.approx([700e6], rel=1e-9)
     with pytest.raises(MeasureError):
-        blocks.segment_frequencies(edges, [5e-9], 20e-9, 0.5e-9)
+        blocks.segment_frequencies(edges, [20e-9], 4e-9, 1e-9)
+
+
+def test_settled_frequencies_skip_the_cycle_after_each_step():
+    # 700 MHz, then at 6 ns a step whose first whole cycle runs at 650 MHz, then 720 MHz
+    steady = np.arange(6) / 700e6 + 0.2e-9
+    after = steady[-1] + 1 / 650e6 + np.arange(5) / 720e6
+    edges = np.concatenate([steady, after])
+    found = blocks.settled_frequencies(edges, [0.0, 6e-9], [6e-9, 6e-9])
+    assert found == pytest.approx([700e6, 720e6], rel=1e-9)
+    with pytest.raises(MeasureError):
+        blocks.settled_frequencies(edges, [6e-9], [1.9e-9])
+
+
+def test_segments_hold_three_periods_at_the_floor():
+    lengths = [blocks.segment_length(band) for band in range(64)]
+    assert all(later <= earlier for earlier, later in zip(lengths, lengths[1:]))
+    assert lengths[0] == pytest.approx(3 / 180e6)
+    # a band read earlier sizes its own segment
+    assert blocks.segment_length(10, 400e6) == pytest.approx(7.5e-9)
+    assert blocks.segment_length(10, 900e6) == blocks.DCO_SEGMENT
+    assert lengths[63] == pytest.approx(max(blocks.DCO_SEGMENT, 3 / (3 * 180e6)))
 
 
 def test_phase_spacing_reads_each_phase_error():
@@ -251,6 +321,18 @@ def test_the_logic_takes_its_presets_after_the_reset_edge():
 def test_sourced_buses_leave_the_logic_on_spare_nets():
     nodes = blocks.logic_nodes(("band", "fine"))
     assert nodes["FINE"] == [f"fine{bit}_x" for bit in range(9, -1, -1)]
-    assert nodes["BAND"] == [f"band{bit}_x" for bit in range(3, -1, -1)]
+    assert nodes["BAND"] == [f"band{bit}_x" for bit in range(5, -1, -1)]
     assert nodes["M"] == [f"m{bit}_d" for bit in range(3, -1, -1)]
     assert blocks.logic_nodes()["FINE"][0] == "fine9_d"
+
+
+def test_two_point_bands_take_the_bow_of_the_loop_band():
+    tables = {9: {0: 700e6, 512: 745e6, 1023: 780e6}, 10: {0: 740e6, 1023: 820e6}, 8: {0: 660e6, 1023: 740e6}}
+    shaped = blocks.shaped_tables(tables, 9)
+    assert shaped[9] == tables[9]
+    # 45 of 80 MHz at FINE 512 in the loop's band, so 45 of 80 in its neighbours too
+    assert shaped[10][512] == pytest.approx(740e6 + 80e6 * 45 / 80)
+    assert shaped[8][512] == pytest.approx(660e6 + 80e6 * 45 / 80)
+    assert shaped[10][0] == 740e6 and shaped[10][1023] == 820e6
+    # a loop band with its two ends only leaves every table as it was
+    assert blocks.shaped_tables({1: {0: 1.0, 1023: 2.0}, 2: {0: 2.0, 1023: 3.0}}, 1)[2] == {0: 2.0, 1023: 3.0}

@@ -34,12 +34,25 @@ POWER_RAMP     = 2e-9             # supply rise of the power-up run
 RESET_HOLD     = 1e-9             # analog reset low at the start of a run without the logic
 POWER_RUN      = 10e-9            # power-up run that gives the latches' state
 FINE_TOP       = 1023
-MIDDLE_BAND    = 8
+BAND_BITS      = 6
+BAND_TOP       = (1 << BAND_BITS) - 1
+MIDDLE_BAND    = 32
 MIDDLE_FINE    = 512
 
-# DCO runs: every band at FINE 0 and 1023, then the loop's band at three codes
+# DCO runs: a coarse sweep at FINE 512, the bands near the channel at FINE 0
+# and 1023, then the loop's band at three codes. A band's segment holds
+# READ_CYCLES periods at the slowest frequency that it can have at any corner,
+# a bank law through FLOOR_HZ at band 0 and FINE 0 spanning FLOOR_SPAN.
 DCO_SEGMENT    = 5e-9
 DCO_SETTLE     = 1.5e-9
+READ_CYCLES    = 3
+FLOOR_HZ       = 180e6
+FLOOR_SPAN     = 3.0
+COARSE_BANDS   = (16, 24, 32, 40, 48, 56, BAND_TOP)
+NEAR_BANDS     = 2                # bands read either side of the predicted one
+BANK_TOLERANCE = 0.01             # largest miss of the bank law, relative
+COARSE_MISS    = 0.04             # the coarse sweep's law, about one band step
+RANGE_FLOOR    = 0.8              # FINE 0 over FINE 512, least at any corner
 FINE_SEGMENT   = 12e-9            # the loop's band, one code
 FINE_SETTLE    = 6e-9
 
@@ -52,7 +65,7 @@ RELEASE        = 10e-9            # RESETB rises here, after the register writes
 HCLK_PERIOD    = 1e-9             # host writes within the first reference cycle
 HOLD_CYCLES    = 8                # reference cycles at the preset after release
 OPEN_SETTLE    = 10e-9            # DCO's rate at the preset read from this long after release
-RESET_BAND     = 13               # the logic's register reset values
+RESET_BAND     = 52               # the logic's register reset values
 RESET_FINE     = 560
 
 # DTC run: ideal phases and DIV at the target frequency
@@ -193,7 +206,7 @@ def written(env, name, columns):
 # ----------------------------------------------------------------------------
 
 BUSES = {
-    "band": 4,
+    "band": BAND_BITS,
     "fine": 10,
     "m":    4,
     "csel": 4,
@@ -427,10 +440,17 @@ def dco_top(env):
 # ----------------------------------------------------------------------------
 
 def dco_deck(env, ic, name, segments, length):
-    """One DCO run over (band, FINE) segments; returns every phase's edges."""
-    schedule = [(index * length, {"band": band, "fine": fine}) for index, (band, fine) in enumerate(segments)]
+    """One DCO run over (band, FINE) segments; returns every phase's edges.
+
+    length is one segment length for all, or a list of one a segment.
+    """
+    lengths = [length] * len(segments) if np.isscalar(length) else list(length)
+    if len(lengths) != len(segments):
+        raise BenchError(f"{len(segments)} segments with {len(lengths)} lengths")
+    starts = np.concatenate([[0.0], np.cumsum(lengths)])
+    schedule = [(float(start), {"band": band, "fine": fine}) for start, (band, fine) in zip(starts, segments)]
     # a little past the last segment, so that its end lies between edges
-    stop = len(segments) * length + 2e-9
+    stop = float(starts[-1]) + 2e-9
     phases = [f"v(xtop.p{k})" for k in range(8)]
     lines = [f"* DCO {name}"] + dco_top(env)
     lines += code_sources(schedule, env["vdd"], names=("band", "fine"))
@@ -442,29 +462,77 @@ def dco_deck(env, ic, name, segments, length):
     return [measure.crossings(data["time"], data[phase], env["vdd"] / 2) for phase in phases]
 
 
-def dco_run(env, ic, target):
-    """Band tables at FINE 0 and 1023 in every band, and at 0, 512 and 1023 in the loop's band.
+def segment_length(band, floor=None):
+    """Segment of a band sweep that holds READ_CYCLES periods at the band's floor.
 
-    A band or FINE step leaves the frequency creeping by up to 0.5% over the
-    next 5 ns, so the sweep over every band reads it to that accuracy only.
-    The band picked for the target is run again with a long hold before
-    each code, and its phase spacing is read at FINE 512.
+    Without a floor of its own, the band's floor is the bank law through
+    FLOOR_HZ at band 0.
     """
-    segments, reads = [], []
-    for position, fine in enumerate((0, FINE_TOP)):
-        bands = list(range(16) if position == 0 else range(15, -1, -1))
-        # the first band after a FINE step is run twice and read the second time
-        segments.append((bands[0], fine))
-        for band in bands:
-            reads.append(len(segments))
-            segments.append((band, fine))
-    edges = dco_deck(env, ic, "bands", segments, DCO_SEGMENT)
-    starts = [index * DCO_SEGMENT for index in reads]
-    frequencies = segment_frequencies(edges[0], starts, DCO_SEGMENT, DCO_SETTLE)
-    tables = {band: {} for band in range(16)}
-    for index, frequency in zip(reads, frequencies):
-        band, fine = segments[index]
-        tables[band][fine] = frequency
+    if floor is None:
+        units = BAND_TOP / (FLOOR_SPAN - 1)
+        floor = FLOOR_HZ * (units + BAND_TOP) / (units + BAND_TOP - band)
+    return max(DCO_SEGMENT, READ_CYCLES / floor)
+
+
+def band_sweep(env, ic, name, segments, floors=None):
+    """Frequency of each (band, FINE) segment of one DCO run, in order.
+
+    The first segment is run twice and read the second time, so that every
+    read follows a single code step. floors may give the least frequency
+    of some bands, from an earlier read, to shorten their segments.
+    """
+    floors = floors or {}
+    runs = [segments[0]] + list(segments)
+    lengths = [segment_length(band, floors.get(band)) for band, _ in runs]
+    edges = dco_deck(env, ic, name, runs, lengths)
+    starts = np.cumsum(lengths)[:-1]
+    return settled_frequencies(edges[0], starts, lengths[1:])
+
+
+def settled_frequencies(edges, starts, lengths):
+    """Frequency of a clock in each segment from its whole periods after the first.
+
+    The first edge after a code step ends a cycle begun on the old code and
+    the next ends a cycle that the bank's switching still pulls by up to
+    0.8%, so the periods from the second edge on are read; the segment must
+    hold three edges or more.
+    """
+    edges = np.asarray(edges, dtype=float)
+    frequencies = []
+    for start, length in zip(starts, lengths):
+        inside = edges[(edges > start) & (edges < start + length)]
+        if inside.size < 3:
+            raise measure.MeasureError(f"{inside.size} edges in the segment at {1e9 * start:.2f} ns, "
+                                       f"three are needed")
+        frequencies.append(float((inside.size - 2) / (inside[-1] - inside[1])))
+    return frequencies
+
+
+def band_reads(env, ic, name, bands, fine, floors=None):
+    """Frequency of each band at one FINE code, from one DCO run."""
+    return dict(zip(bands, band_sweep(env, ic, name, [(band, fine) for band in bands], floors)))
+
+
+def dco_run(env, ic, target):
+    """Band tables near the target, and FINE 0, 512 and 1023 in the loop's band.
+
+    A coarse sweep at FINE 512 places the bank law, which predicts the band
+    centred on the target; that band and NEAR_BANDS either side are read at
+    FINE 0 and 1023. A band or FINE step leaves the frequency creeping by
+    up to 0.5% over the next 5 ns, so these sweeps read it to that accuracy
+    only. The band picked for the target is run again with a long hold
+    before each code, and its phase spacing is read at FINE 512.
+    """
+    coarse = band_reads(env, ic, "bands_coarse", list(COARSE_BANDS), MIDDLE_FINE)
+    # the coarse law only places the near bands, so it may miss by a band step
+    law = bank_law(coarse, tolerance=COARSE_MISS)
+    predicted = int(np.argmin(np.abs(law - target)))
+    near = list(range(max(predicted - NEAR_BANDS, 0), min(predicted + NEAR_BANDS, BAND_TOP) + 1))
+    # FINE 0 lies at most RANGE_FLOOR below FINE 512, and FINE 1023 above FINE 0
+    floors = {band: RANGE_FLOOR * float(law[band]) for band in near}
+    bottoms = band_reads(env, ic, "bands_bottom", near, 0, floors)
+    tops = band_reads(env, ic, "bands_top", near[::-1], FINE_TOP, bottoms)
+    tables = {band: {0: bottoms[band], FINE_TOP: tops[band]} for band in near}
     band = pick_band(tables, target)
 
     codes = [0, 0, MIDDLE_FINE, FINE_TOP]
@@ -472,18 +540,80 @@ def dco_run(env, ic, target):
     starts = [index * FINE_SEGMENT for index in range(1, len(codes))]
     frequencies = segment_frequencies(edges[0], starts, FINE_SEGMENT, FINE_SETTLE)
     tables[band] = dict(zip(codes[1:], frequencies))
+    miss = abs(law[band] / tables[band][MIDDLE_FINE] - 1)
+    if miss > BANK_TOLERANCE:
+        raise BenchError(f"the bank law misses band {band} at FINE {MIDDLE_FINE} by {100 * miss:.2f}%")
     spacing = phase_spacing(edges, starts[1] + FINE_SETTLE, starts[1] + FINE_SEGMENT)
     return tables, spacing, band
+
+
+# ----------------------------------------------------------------------------
+# Bank law
+# ----------------------------------------------------------------------------
+
+def band_bits(bands):
+    bands = np.asarray(bands, dtype=int)
+    return (bands[:, None] >> np.arange(BAND_BITS)) & 1
+
+
+def bank_design(bands, per_bit):
+    """Columns of the period's law: a constant and the switched-off units."""
+    off = 1 - band_bits(bands)
+    if per_bit:
+        return np.column_stack([np.ones(len(bands)), off])
+    return np.column_stack([np.ones(len(bands)), off @ (1 << np.arange(BAND_BITS))])
+
+
+def bank_law(frequencies, per_bit=None, tolerance=BANK_TOLERANCE):
+    """Frequency of every band at one FINE code from the bands read.
+
+    The bank's capacitance is linear in its switched units, so the period
+    is a constant plus a weight for each unit that is switched off, and
+    f = A/(C0 + (63 - b) Cu) for an exact binary bank. Each bit gets its own
+    weight where the bands read set every bit apart (per_bit None picks
+    that when it can), otherwise the weights are binary. A band read that
+    the fitted law misses by more than tolerance fails.
+    """
+    bands = sorted(frequencies)
+    if len(bands) < 3 or any(not 0 <= band <= BAND_TOP for band in bands):
+        raise BenchError("the bank law needs three bands or more within 0 to 63")
+    values = np.array([frequencies[band] for band in bands], dtype=float)
+    if not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise BenchError("a band read gave no frequency")
+    if per_bit is None:
+        per_bit = np.linalg.matrix_rank(bank_design(bands, True)) == BAND_BITS + 1 \
+            and len(bands) > BAND_BITS + 2
+    design = bank_design(bands, per_bit)
+    if np.linalg.matrix_rank(design) < design.shape[1]:
+        raise BenchError("the bands read do not set the bank's weights apart")
+    weights, *_ = np.linalg.lstsq(design, 1 / values, rcond=None)
+    miss = np.abs(values * (design @ weights) - 1)
+    if np.max(miss) > tolerance:
+        worst = bands[int(np.argmax(miss))]
+        raise BenchError(f"the bank law misses band {worst} by {100 * np.max(miss):.2f}%")
+    periods = bank_design(np.arange(BAND_TOP + 1), per_bit) @ weights
+    if np.any(periods <= 0) or np.any(np.diff(periods) >= 0):
+        raise BenchError("the fitted bank law does not rise with the band code")
+    return 1 / periods
 
 
 def segment_frequencies(edges, starts, length, settle):
     """Mean frequency of a clock over each segment, after settle into it.
 
-    The clock's phase is read at both ends of the window, so a slow band
-    with few whole cycles in a short segment is still measured.
+    The window ends on the segment's last edge, because the bracket past it
+    would hold the disturbed cycle of the next code. Its start is placed by
+    the clock's interpolated phase, so a slow band with a single whole cycle
+    after settling is still measured.
     """
-    return [float(measure.interval_frequencies(edges, [start + settle, start + length])[0])
-            for start in starts]
+    edges = np.asarray(edges, dtype=float)
+    frequencies = []
+    for start in starts:
+        inside = edges[(edges > start + settle) & (edges < start + length)]
+        if inside.size == 0:
+            raise measure.MeasureError(f"no edge between {1e9 * (start + settle):.2f} and "
+                                       f"{1e9 * (start + length):.2f} ns")
+        frequencies.append(float(measure.interval_frequencies(edges, [start + settle, inside[-1]])[0]))
+    return frequencies
 
 
 def phase_spacing(edges, start, stop):
@@ -500,6 +630,30 @@ def phase_spacing(edges, start, stop):
         offset = np.array([edge - p0[p0 <= edge][-1] for edge in later])
         errors[k] = float(np.mean(offset)) - k * period / 8
     return errors
+
+
+def shaped_tables(tables, band):
+    """Tables whose two-point bands take the FINE shape of the band read at more codes.
+
+    FINE moves the frequency by a share of the band's own frequency in every
+    band, so its bow is the same throughout the bank. Without it the
+    two-point bands would run straight while the loop's band bows, and the
+    FINE step between neighbours would come out a third too large on one
+    side and too small on the other.
+    """
+    reference = tables[band]
+    low, high = reference[0], reference[FINE_TOP]
+    inner = [code for code in sorted(reference) if 0 < code < FINE_TOP]
+    shaped = {}
+    for other, table in tables.items():
+        if set(table) != {0, FINE_TOP} or not inner:
+            shaped[other] = dict(table)
+            continue
+        share = {code: (reference[code] - low) / (high - low) for code in inner}
+        span = table[FINE_TOP] - table[0]
+        shaped[other] = {0: table[0], **{code: table[0] + share[code] * span for code in inner},
+                         FINE_TOP: table[FINE_TOP]}
+    return shaped
 
 
 def reach_bands(tables):
@@ -964,8 +1118,9 @@ def parameters(corner, result):
     params["corner"] = corner
     if "tables" in result:
         bands = {}
-        for band in reach_bands(result["tables"]):
-            table = result["tables"][band]
+        tables = shaped_tables(result["tables"], result["band"])
+        for band in reach_bands(tables):
+            table = tables[band]
             codes = sorted(table)
             bands[str(band)] = {"fine": codes, "mhz": [round(table[code] / 1e6, 5) for code in codes]}
         params["dco"]["bands"] = bands
