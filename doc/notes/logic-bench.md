@@ -50,7 +50,7 @@ The cases and their checks are given in the table below. A cold start writes the
 | loss_300ns | typical | As above with 300 ns stops and HCLK at 1 µs | As above |
 | window_stop | typical | Closure at 7.3, reference stopped for 60 µs from 1 µs before the end of the first whole monitor window | That window is not counted, and the next reading is within 0.1% |
 
-The band check of state 4 lasts one edge, so cal_check times its write from the pull-in's run of codes and holds HCLK low once for one reference period to set its phase against CKFB. Every case that writes in a calibration state checks the state that the word met, so a write that misses its state fails rather than testing another one. A case that takes a cold start as its reference fails when that cold start fails its own checks. A word can lie inside the 30 to 70% windows of two bands (7.4 at 31% of band 14 or 63% of band 13), so the reference's gains are moved by the ratio of the DCO model's static gain at the cold start's band and FINE to that at the case's.
+The band check of state 4 lasts one edge, so cal_check times its write from the pull-in's run of codes and holds HCLK low once for one reference period to set its phase against CKFB. Every case that writes in a calibration state checks the state that the word met, so a write that misses its state fails rather than testing another one. A case that takes a cold start as its reference fails when that cold start fails its own checks. A word lies inside the 30 to 70% windows of one to three bands, so the reference's gains are moved by the ratio of the DCO model's static gain at the cold start's band and FINE to that at the case's.
 
 The model's default DCO moves by 28.6% from 27 to 125 °C at fixed codes, far more than the 5% that the architecture allows the DCO, so tdc_fast and word_temp use drifts of about 1% and 4.4%, and temp_bands and temp_cool set their own drift of 7.2% from -40 to 125 °C. At the slow corner a band step is about 28% of the FINE range, so where the calibrated FINE lies near 30% (7.3 at 125 °C, for example) the band above cannot be measured, and the step below stands in for it. The ramps must be widened once the model carries the temperature coefficient of the DCO bench, and the stand-in table must give way to the bench's measured one.
 
