@@ -56,17 +56,17 @@ The model's default DCO moves by 28.6% from 27 to 125 °C at fixed codes, far mo
 
 ## 3. Results
 
-The run `signoff sim signoff/ustix.toml logic --corner typical` at commit 346cc87 gave the figures in the table below (RTL with the block models at their default parameters and the stand-in DCO table, no schematic or layout). It took about 1 CPU minute. The cold starts one by one, and the start-up step by step, are given in the results on the logic with the 6-bit band.
+The run `signoff sim signoff/ustix.toml logic --corner typical` at commit 615e9fa gave the figures in the table below (RTL with the block models at their default parameters and the stand-in DCO table, no schematic or layout). It took 1.1 CPU minutes. The cold starts one by one, and the start-up step by step, are given in the results on the logic with the 6-bit band.
 
 | Figure | Result | Limit |
 |---|---|---|
-| cases | 55 | at least 8 |
+| cases | 56 | at least 8 |
 | failures | 0 | 0 |
 | reset_unknowns | 0 | 0 |
 | Cold start to LOCK at 6.0, 6.01 and 8.0 | 19.40, 20.88 and 19.42 µs | 25 µs |
 | Slowest cold start (band_fast_0, fast corner) | 23.19 µs | 25 µs |
 | FINE at LOCK in the 24 band cases | 317 to 598 (31 to 58%) | 30 to 70% |
-| Band steps while locked in temp_bands | 2, no LOL | at least 2, no LOL |
+| Band steps while locked in temp_bands and temp_cool | 2 down and 2 up, no LOL | at least 2, no LOL |
 | Relock after a word change from 6.2 to 7.8 (slow) | 6.30 µs, no band search | 20 µs |
 | Relock after a word change from 6.0 to 8.0 and back (closure) | 10.94 and 7.92 µs | 20 µs |
 

@@ -37,7 +37,7 @@ The start-up of two cold starts is given in the table below (logic bench, cases 
 
 ## 3. Band cases
 
-Every cold start of the logic bench's run at commit 346cc87 is given in the table below (`signoff sim signoff/ustix.toml logic --corner typical`, model with the stand-in DCO table, 55 cases and no failure). BAND and FINE are those at LOCK, read over the host port. The words of `band_slow_*` and `band_fast_*` lie at 28% and 72% of FINE in bands spread over 600 to 800 MHz, just outside the band check's window, and at 6.0 and 8.0.
+Every cold start of the logic bench's run at commit 615e9fa is given in the table below (`signoff sim signoff/ustix.toml logic --corner typical`, model with the stand-in DCO table, 56 cases and no failure). The RTL is that of commit 346cc87 with comments changed, and the run at 346cc87 (55 cases) gave the same figures. BAND and FINE are those at LOCK, read over the host port. The words of `band_slow_*` and `band_fast_*` lie at 28% and 72% of FINE in bands spread over 600 to 800 MHz, just outside the band check's window, and at 6.0 and 8.0.
 
 | Case | Corner | Word | LOCK after release | BAND | FINE |
 |---|---|---|---|---|---|
@@ -66,4 +66,4 @@ Every cold start of the logic bench's run at commit 346cc87 is given in the tabl
 | band_fast_6 | fast | 6.0000 | 21.39 µs | 28 | 378 |
 | band_fast_7 | fast | 8.0000 | 21.12 µs | 43 | 352 |
 
-In `temp_bands` (slow corner, 7.3) the steps to the neighbours of band 50 were measured as 285 and 290 codes, and the die heated from -40 to 125 °C moved the band from 50 to 48 in two steps while locked, with no LOL and the integral's FINE between 153 and 555. In `word_bands` (slow corner) a word of 7.8 after a cold start at 6.2 moved the band from 40 to 50 without a band search and relocked 6.3 µs after the write with FINE at 512. At the typical corner from loop closure, where the steps are the nominal 200 codes and the DCO gain the reset value of CAL_SPAN, `word_span` relocked 10.9 µs after 6.0 to 8.0 and 7.9 µs after 8.0 to 6.0, against 5.2 and 3.9 µs with the 4-bit band.
+In `temp_bands` (slow corner, 7.3) the steps to the neighbours of band 50 were measured as 285 and 290 codes, and the die heated from -40 to 125 °C moved the band from 50 to 48 in two steps while locked, with no LOL and the integral's FINE between 153 and 555. In `temp_cool` (slow corner, 7.25) the steps about band 47 were 265 and 268 codes, and the die cooled from 125 to -40 °C moved the band from 47 to 49 with no LOL and the integral's FINE between 496 and 871. In `word_bands` (slow corner) a word of 7.8 after a cold start at 6.2 moved the band from 40 to 50 without a band search and relocked 6.3 µs after the write with FINE at 512. At the typical corner from loop closure, where the steps are the nominal 200 codes and the DCO gain the reset value of CAL_SPAN, `word_span` relocked 10.9 µs after 6.0 to 8.0 and 7.9 µs after 8.0 to 6.0, against 5.2 and 3.9 µs with the 4-bit band.
