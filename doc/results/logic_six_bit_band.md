@@ -19,7 +19,25 @@ The logic was read by yosys with `read_slang --keep-hierarchy` and mapped by `sy
 
 The sequencer holds the new work: the band check's multi-band move, the pull-ins in both neighbours with the subtraction that measures each step, the step in hand with its slope for the band shift and the band steps while locked, and the hold-off after a band step. The loop filter's integral path is two bits wider so that it can take a band step of up to 511 codes, and the status snapshot carries the two measured steps for the host.
 
-## 2. Start-up
+## 2. Flow
+
+The flow bench ran once on the 6-bit logic (`signoff sim signoff/ustix.toml flow --corner typical` at commit 73a5abb, with one thread, 62 minutes). Its RTL differs from that of commit 346cc87 only in the sequencer's pull-in exit on a railed FINE and the band check's moves from the rails. The layout and timing figures are given in the table below beside the run of commit 023e603 in the results on the flow. The power step did not run, because the model that it simulates still writes a DCO table of 16 bands, which the 64-band DCO model refuses, so `power_logic` has no figure from this run.
+
+| Figure | 023e603 (4-bit band) | 73a5abb (6-bit band) | Row (limit) |
+|---|---|---|---|
+| Worst setup slack, slow | -9.383 ns (Q[9] to FINE) | -9.935 ns (`u_filter.slipped` to FINE[3]) | `setup_slack` (at least 0) |
+| Worst setup slack from Q, slow | -9.383 ns | -8.596 ns | |
+| Worst setup slack, fast | -0.133 ns | +0.167 ns (Q[3] to FINE[5]) | `setup_slack` |
+| Worst hold slack, slow | 0.591 ns | -0.177 ns (Q[2] to `u_filter.saturated`) | `hold_slack` (at least 0) |
+| Worst hold slack, fast | 0.176 ns | 0.114 ns | `hold_slack` |
+| Detailed-route DRC and antenna violations | 0 and 0 | 0 and 0 | `route_violations` (none) |
+| Standard cells (fill, tap and decap left out) | 13,138 | 13,810 | |
+| Flops | 1,765 | 2,022 | |
+| Cell area | 132,920 µm² | 141,777 µm² | |
+
+The layout routes without violation. The worst setup path at slow is now the integral's path from the registered slip flag to FINE, 0.55 ns worse than the old worst path from Q, because the integral's sum is two bits wider to carry a band step. The hold slack at slow fails on the path from Q into the saturation flag (design note on the hold slack of the 6-bit logic).
+
+## 3. Start-up
 
 The start-up of two cold starts is given in the table below (logic bench, cases `cold_7p4` at the typical corner and `band_fast_0` at the fast corner at 6.1183, model with the stand-in DCO table, RTL of commit 346cc87). Times run from the release of RESETB to the entry of the next state. `band_fast_0` is the slowest cold start of the bench.
 
@@ -35,7 +53,7 @@ The start-up of two cold starts is given in the table below (logic bench, cases 
 | Rescaling and 128 cycles to LOCK | 2.5 µs | 2.37 µs | 2.37 µs |
 | Total | 20.5 µs | 18.90 µs | 23.19 µs |
 
-## 3. Band cases
+## 4. Band cases
 
 Every cold start of the logic bench's run at commit 615e9fa is given in the table below (`signoff sim signoff/ustix.toml logic --corner typical`, model with the stand-in DCO table, 56 cases and no failure). The RTL is that of commit 346cc87 with comments changed, and the run at 346cc87 (55 cases) gave the same figures. BAND and FINE are those at LOCK, read over the host port. The words of `band_slow_*` and `band_fast_*` lie at 28% and 72% of FINE in bands spread over 600 to 800 MHz, just outside the band check's window, and at 6.0 and 8.0.
 
