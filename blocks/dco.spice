@@ -53,9 +53,10 @@ XMDIV1 VPR  IDAC VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=2 m=1
 XMPR   VPR  VPR  VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=2 m=8
 * 8 fingers: 5 uA, so VNR settles in tens of ns despite the 5 pF of DAC gates
 XMDIV2 VNR  VPR  VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=2 m=8
-* 26 units of 0.5/1: one DAC LSB is 192 nA, full scale 197 uA against the 400 uA
-* base, so that FINE spans 2.5 band steps at slow and cold
-XMNR   VNR  VNR  VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.5 m=26
+* 30 units of 0.5/1: one DAC LSB is 167 nA, full scale 171 uA against the 400 uA
+* base, so that FINE spans 2.5 band steps at slow and cold and its step stays
+* under 180 kHz at the fast corner
+XMNR   VNR  VNR  VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.5 m=30
 
 * Reference filter: 2 Mohm into the 4 pF of DAC source gates, corner near
 * 20 kHz, shorted during reset like the base filter

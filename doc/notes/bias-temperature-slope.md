@@ -27,3 +27,7 @@ The DCO bench's figures of both attempts are given in the results of the DCO ben
 ## 4. Conclusion
 
 Neither lever alone is enough. A core flat over temperature leaves the process spread of about 2.2 to 1, and a band set wide enough to take it needs band steps closer to uniform in frequency than a binary bank gives, or a FINE range that tracks the band. A core whose current rises at the slow process and falls at the fast one, by about the ring's own spread at a fixed current, would let the present band set stand. None of these was built. The filters of the note on the DCO's bias noise stay on the first cut's constant-gm core, and the crossing rows stay open.
+
+## 5. With the six-bit band bank
+
+The third core is back in the bias block, at larger sizes for mismatch (note on the bias current mismatch), with the six-bit bank of the note on the band span over the corners. The DCO bench's drift of band 32 at FINE 512 from its frequency at 27 C, over -40, 27 and 125 C on each corner's process and supply, is given in the results of the DCO bench over 64 bands.

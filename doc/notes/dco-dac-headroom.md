@@ -19,3 +19,9 @@ The attempts are given in the table below. Each was judged first by operating po
 | Low-threshold cascodes on VBN, two, four and eight times the units | 144, 163 and 183 mV (slow, -40 C) | 314 mV or more | short of 200 mV at the slow and cold end, and the DC sweep fell into gmin stepping as well |
 
 In scratch DC sweeps of FINE 0 to 40 at the typical corner, every variant that gave the sources more headroom fell into gmin stepping at 3 to 31 codes, against none for the design as it stands. Neither a tighter or looser `abstol`, a looser `reltol`, `itl2=200`, `gmin=1e-13`, a stronger `rshunt`, a reversed sweep nor a switch that held the ring latched removed it. A source in saturation leaves its drain node between two high output resistances, which is the likely difference, but it was not proven.
+
+## 4. Fix
+
+With the six-bit bank the base current went to 400 uA and the DAC full scale to 197 uA. The least source voltage at FINE 512 was then 139.6 mV at the typical corner, 126.7 mV at the slow corner, 62.7 mV at slow, 1.71 V, -40 C and 191.7 mV at fast, 1.71 V, 125 C, and the DC sweep at slow and cold found 2 codes that failed to lower VBP (DCO bench, schematic, commit cd7ff79). The cascode runs at 1 to 2 uA a unit and its threshold at -40 C on the slow process, widened by the 0.42 um narrow-width effect, leaves it near 0.86 V of gate-source voltage against about 0.92 V on VBN. Doubling the master, its copy, the VBN diode and the starve devices raised VBP by 80 mV but lowered VBN, and the sources fell to 34 mV (scratch deck).
+
+The cascodes are now low-threshold devices, 3/0.15 where the four-bit bank's cells used 0.42/0.15, with the same count and the gate still on VBN. In operating points of the DCO at FINE 0, where VBN is lowest, the least source voltage is 211 mV at slow, 1.71 V, -40 C and 427 mV at fast, 1.71 V, 125 C (scratch decks of the schematic, commit 5edcd5f). The DC sweep's behaviour with this change is given in the results of the DCO bench over 64 bands.
