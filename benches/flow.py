@@ -34,7 +34,7 @@ SCENES  = ("slow", "fast")
 BUILT    = ROOT / "build" / "flow"
 DIGEST   = "inputs.sha256"
 SETTINGS = ("SYNTH_ARGS", "SYNTH_HIERARCHICAL", "CORE_UTILIZATION", "PLACE_DENSITY",
-            "HOLD_SLACK_MARGIN", "TNS_END_PERCENT", "CTS_ARGS")
+            "HOLD_SLACK_MARGIN", "TNS_END_PERCENT", "SKIP_BUFFER_REMOVAL", "CTS_ARGS")
 CHECKS  = ("setup", "hold", "q_setup")
 SEED    = 7
 

@@ -43,6 +43,9 @@ export PLACE_DENSITY      ?= 0.60
 export HOLD_SLACK_MARGIN  ?= 0.10
 export TNS_END_PERCENT    ?= 100
 
+# The later setup repairs would take the hold buffers on Q's paths out again
+export SKIP_BUFFER_REMOVAL ?= 1
+
 # The clock tree's leaves drive about ten flops each, which clkbuf_16, the
 # size that the step picks by itself, oversizes. Its dummy loads, which only
 # even out the leaves' capacitance, drew 0.9 mW and are left out.

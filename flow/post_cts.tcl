@@ -12,6 +12,11 @@ estimate_parasitics -placement
 
 repair_timing_helper
 
+# Q's paths miss setup at the slow corner, so the repair above leaves their
+# hold alone. A hold miss fails at any clock, so their hold buffers go in
+# even where setup gets worse.
+repair_timing_helper -hold -allow_setup_violations
+
 set result [catch { detailed_placement } message]
 if { $result != 0 } {
   error "detailed placement after the repair failed: $message"

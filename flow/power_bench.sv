@@ -60,7 +60,7 @@ module power_bench;
   // ------------------------------------------------------------------
 
   logic        resetb;
-  logic [3:0]  band;
+  logic [5:0]  band;
   logic [9:0]  fine;
   logic [3:0]  modulus;
   logic [3:0]  csel;
@@ -207,7 +207,7 @@ module power_bench;
     hresetb = 1'b1;
     write(5'h00, fcw_word[15:0]);
     write(5'h01, {8'd0, fcw_word[23:16]});
-    write(5'h03, {2'd0, 10'(fine_preset), 4'(band_preset)});
+    write(5'h03, {band_preset[5:4], 10'(fine_preset), band_preset[3:0]});
     write(5'h04, 16'(gain_preset));
     write(5'h05, {8'(ki_preset), 8'(kp_preset)});
     write(5'h06, 16'(tdc_preset));
