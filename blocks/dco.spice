@@ -238,9 +238,10 @@ XWB0   VBP  NB0   VBP  VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=1
 XMPM  VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 L=0.2 W=1.34 m=20
 * full copy of the master current, so VBN follows VBP within about 0.2 ns
 XMCPY VBN VBP VDD VDD sky130_fd_pr__pfet_01v8 L=0.2 W=1.34 m=20
-* 20 x 1.6/0.8: ten times the area of the 0.67/0.2 starve unit for its flicker
-* noise, narrowed to the same VBN at the typical corner, so MNS mirrors 2.6x
-XMNM  VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 L=0.8 W=1.6 m=20
+* 20 x 0.67/0.2, the NMOS starve unit, so MNS mirrors 2.6x like MPS. A longer
+* diode cut its flicker noise but moved VBN against the starve devices over
+* temperature (note on the DCO bias noise).
+XMNM  VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 L=0.2 W=0.67 m=20
 
 * ----------------------------------------------------------------------------
 * Ring, P[k] rises k*T/8 after P0

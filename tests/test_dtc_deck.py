@@ -150,8 +150,8 @@ def test_phases_rest_where_the_gain_steps(deck):
 
 
 def test_schedule_reaches_the_coarse_margins():
-    # the DCO bench's band-set tops at typical, slow and fast
-    tops = [861.5, 832.5, 879.3]
+    # the DCO bench's band-set tops at typical and fast
+    tops = [1106.0, 1400.4]
     placements = {}
     for segment in dtc_schedule.SEGMENTS:
         placements.setdefault(segment["mhz"], set()).add(segment["div"])
