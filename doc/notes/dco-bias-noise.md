@@ -27,11 +27,12 @@ The filters take 11.8 dB off the figure at 1 MHz and 7.2 dB at 10 MHz, both from
 
 ## 5. Larger base mirror and VBN diode
 
-The base mirror (XMNB, XMBASE) went from 4/2 to 8/4 fingers and the VBN diode XMNM from 20 x 0.67/0.2 to 20 x 1.6/0.8, ten times the area, narrowed so that VBN stays at 0.91 V at the typical corner. The starve devices keep L = 0.2. The noise bench's figures at the typical corner (`signoff sim benches/model.toml noise --corner typical`, schematic) are given in the table below.
+With the six-bit bank and its 400 uA base current, the base mirror (XMNB, XMBASE) went from 4/2 to 8/4 fingers. The VBN diode XMNM was tried at 20 x 1.6/0.8, ten times its area, narrowed so that VBN stays at 0.91 V at the typical corner, with the starve devices kept at L = 0.2. The noise bench's figures at the typical corner (`signoff sim benches/model.toml noise --corner typical`, schematic) are given in the table below.
 
 | Design | L(1 MHz) at 600 MHz | Ring's own | Bias and mirrors | Bias under the ring, least from 1 to 10 MHz | Jitter budget |
 |---|---|---|---|---|---|
-| Six-bit bank, 4/2 base mirror, 0.67/0.2 VBN diode (commit dba6a51) | -94.4 dBc/Hz | -102.0 dBc/Hz | -95.2 dBc/Hz | -6.8 dB | 5.84 ps |
+| 4/2 base mirror, 0.67/0.2 VBN diode (commit dba6a51) | -94.4 dBc/Hz | -102.0 dBc/Hz | -95.2 dBc/Hz | -6.8 dB | 5.84 ps |
 | 8/4 base mirror, 1.6/0.8 VBN diode (commit 5edcd5f) | -98.6 dBc/Hz | -102.1 dBc/Hz | -101.1 dBc/Hz | -2.1 dB | 4.77 ps |
+| 8/4 base mirror, 0.67/0.2 VBN diode (commit 8fd92a9) | -94.4 dBc/Hz | -102.0 dBc/Hz | -95.2 dBc/Hz | -6.8 dB | 5.84 ps |
 
-The bias share is still 2.1 dB above the ring's own, 8.1 dB short of the 6 dB margin. The next step is the PMOS master and its copy, which set VBP and VBN and stay at L = 0.2 for VBP's speed. The longer VBN diode shifts VBN against the L = 0.2 starve devices by -36 mV at slow, 1.71 V, -40 C and +35 mV at fast, 1.71 V, 125 C (operating points, scratch decks), which moves the NMOS half of the starve current over temperature.
+The longer VBN diode did most of the cut, but its VBN moved against the L = 0.2 starve devices by -36 mV at slow, 1.71 V, -40 C and +35 mV at fast, 1.71 V, 125 C (operating points, scratch decks). At the slow corner the drift of band 32 at FINE 512 from 27 C then grew from 4.3% to 8.4% and the top at slow, 1.71 V, -40 C fell to 794.7 MHz (DCO bench, commit 3fc3f03). A 20 x 1.1/0.4 diode gave a drift of 6.0% at the slow corner (scratch deck). The diode went back to 0.67/0.2, so the bias share stays 6.8 dB above the ring's own and L(1 MHz) at -94.4 dBc/Hz, 0.6 dB over the plan's -95 dBc/Hz. A longer VBN diode needs the NMOS starve devices at the same length, so that the mirror tracks over temperature, which changes the ring's speed and was not run.
