@@ -24,4 +24,4 @@ In scratch DC sweeps of FINE 0 to 40 at the typical corner, every variant that g
 
 With the six-bit bank the base current went to 400 uA and the DAC full scale to 197 uA. The least source voltage at FINE 512 was then 139.6 mV at the typical corner, 126.7 mV at the slow corner, 62.7 mV at slow, 1.71 V, -40 C and 191.7 mV at fast, 1.71 V, 125 C, and the DC sweep at slow and cold found 2 codes that failed to lower VBP (DCO bench, schematic, commit cd7ff79). The cascode runs at 1 to 2 uA a unit and its threshold at -40 C on the slow process, widened by the 0.42 um narrow-width effect, leaves it near 0.86 V of gate-source voltage against about 0.92 V on VBN. Doubling the master, its copy, the VBN diode and the starve devices raised VBP by 80 mV but lowered VBN, and the sources fell to 34 mV (scratch deck).
 
-The cascodes are now low-threshold devices, 3/0.15 where the four-bit bank's cells used 0.42/0.15, with the same count and the gate still on VBN. In operating points of the DCO at FINE 0, where VBN is lowest, the least source voltage is 211 mV at slow, 1.71 V, -40 C and 427 mV at fast, 1.71 V, 125 C (scratch decks of the schematic, commit 5edcd5f). The DC sweep's behaviour with this change is given in the results of the DCO bench over 64 bands.
+The cascodes are now low-threshold devices, 3/0.15 where the four-bit bank's cells used 0.42/0.15, with the same count and the gate still on VBN. The DCO bench's least source voltage at FINE 512 is then 247 mV at slow, 1.71 V, -40 C and 317 to 410 mV at the corners and at fast, 1.71 V, 125 C, and no code of the DC sweep fails to lower VBP at any of them (schematic, commit 8fd92a9, results of the DCO bench over 64 bands). In operating points at FINE 0, where VBN is lowest, the least source voltage at slow and cold was 225 mV with 2/0.15 cascodes (scratch deck). As the attempts above foretold, the sweep now falls into gmin stepping, about 120 times at the typical corner and several hundred times at slow and cold, which takes the bench past its budget of 5 CPU minutes.
