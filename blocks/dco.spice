@@ -29,8 +29,8 @@ XIRST  RDL VSS VSS VDD VDD RESET sky130_fd_sc_hd__inv_1
 * 4 x 8/4 diode, 10 uA a finger at 40 uA in, area for flicker and mismatch
 XMNB   IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=8 m=4
 
-* Base filter: 4 Mohm into the MIM capacitor and the base gates, about 3 pF,
-* corner near 12 kHz. The short holds NB on IBIAS during reset, so the base
+* Base filter: 4 Mohm into the MIM capacitor and the base gates, about 13 pF,
+* corner near 3 kHz. The short holds NB on IBIAS during reset, so the base
 * current follows the bias block's own start-up.
 XRB1   IBIAS NBM VSS sky130_fd_pr__res_xhigh_po_0p35 L=350
 XRB2   NBM   NB  VSS sky130_fd_pr__res_xhigh_po_0p35 L=350
@@ -234,7 +234,7 @@ XWB0   VBP  NB0   VBP  VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=1
 * Master bias for the starve devices
 * ----------------------------------------------------------------------------
 
-* 20 x 1.34/0.2 diode, 400 to 600 uA over FINE: short L for a fast VBP
+* 20 x 1.34/0.2 diode, 400 to 571 uA over FINE: short L for a fast VBP
 XMPM  VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 L=0.2 W=1.34 m=20
 * full copy of the master current, so VBN follows VBP within about 0.2 ns
 XMCPY VBN VBP VDD VDD sky130_fd_pr__pfet_01v8 L=0.2 W=1.34 m=20
