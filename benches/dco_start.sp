@@ -58,8 +58,8 @@ set wr_singlescale
 set wr_vecnames
 
 * Start-up
-* Every node starts at 0 V. The step limit gives about 35 steps a cycle at
-* the typical corner's 570 MHz.
+* Every node starts at 0 V. The step limit gives about 38 steps a cycle at
+* the typical corner's 523 MHz at band 32.
 tran 50p 1250n 0 50p uic
 wrdata start.dat v(p0) v(vdd) v(resetb) v(xdut.nb) v(xdut.vnf) v(xdut.vbp)
 destroy all
