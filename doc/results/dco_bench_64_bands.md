@@ -82,3 +82,23 @@ The noise bench at the typical corner (`signoff sim benches/model.toml noise --c
 | Jitter budget, total | 5.84 ps |
 
 The bias share misses its 6 dB margin by 12.8 dB and L(1 MHz) misses the plan's -95 dBc/Hz by 0.6 dB (note on the DCO bias noise).
+
+## 7. Mismatch at slow, 1.71 V, -40 C
+
+One mismatch sample of the DCO bench ran at slow, 1.71 V, -40 C (`signoff sim signoff/ustix.toml dco --corner slow --at temp=-40 --samples 2 -j 1`, sample 1, schematic, commit 8fd92a9). The run was stopped after that sample, so the second sample, the run without mismatch and both samples at fast, 1.71 V, 125 C were not run. The sample's figures against the same crossing without mismatch are given in the table below.
+
+| Figure | Without mismatch | Sample 1 |
+|---|---|---|
+| Lowest frequency | 195.7 MHz | 186.5 MHz |
+| Highest frequency | 839.4 MHz | 811.6 MHz |
+| Least band overlap | 64.9% | 67.3% |
+| Largest band step | 4.29% | 4.31% |
+| Least FINE range over the largest band step | 2.81 | 3.02 |
+| Largest FINE step, bands reaching 600 to 800 MHz | 129.1 kHz | 4218 kHz |
+| DAC codes that fail to lower VBP | 0 | 162 |
+| Least DAC source voltage at FINE 512 | 247 mV | 242 mV |
+| Band 32, FINE 512 | 337.6 MHz | 324.0 MHz |
+| Drift of band 32, FINE 512, from 27 C | 3.84% | 4.54% |
+| ngspice analysis time | 776 CPU s | 1154 CPU s |
+
+The band rows hold in this sample, with the top 11.6 MHz above 800 MHz. The FINE sweep is not monotonic under mismatch and its largest step is 33 times the row's limit, and the sample's fixed-code frequency lies 4.0% under the run without mismatch, more than the 3% that the plan allows at 3 sigma. The bias core and base mirror alone gave 1.1% of current sigma (section 6), so the DAC's 0.5/1 source units and the master, copy and VBN diode at L = 0.2 are the likely remaining sources. Neither was traced in the time of this work.
