@@ -48,7 +48,7 @@ A preset band of 48 gives 712.0 MHz at FINE 512 at the typical corner and at mos
 
 ## 4. Divider
 
-The divider bench on this DCO (`signoff sim signoff/ustix.toml mmd --corner CORNER`, schematic, commit 8fd92a9) counted every modulus from 5 to 10 without error at the typical corner (326.3 to 1189.9 MHz at the DCO's lowest and highest setting), at typical, 1.71 V, 125 C (300.9 to 1069.9 MHz) and at the fast corner (489.6 to 1505.5 MHz). At fast, 1.71 V, 125 C (`--at temp=125 --at vdd=1.71`) it counted every modulus from 421.3 to 1233.9 MHz. The divider's clock-to-output delay was 0.258 T at typical, 0.256 T at fast and 0.262 T at fast, 1.71 V, 125 C.
+The divider bench on this DCO (`signoff sim signoff/ustix.toml mmd --corner CORNER`, schematic, commit 8fd92a9) counted every modulus from 5 to 10 without error at the typical corner (326.3 to 1189.9 MHz at the DCO's lowest and highest setting), at typical, 1.71 V, 125 C (300.9 to 1069.9 MHz) and at the fast corner (489.6 to 1505.5 MHz). At fast, 1.71 V, 125 C (`--at temp=125 --at vdd=1.71`) it counted every modulus from 421.3 to 1233.9 MHz. At the slow corner (`--at temp=125`) it counted every modulus from 210.7 to 911.4 MHz with a clock-to-output delay of 0.260 T. The divider's clock-to-output delay was 0.258 T at typical, 0.256 T at fast and 0.262 T at fast, 1.71 V, 125 C.
 
 ## 5. DTC
 
