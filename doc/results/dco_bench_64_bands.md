@@ -52,7 +52,7 @@ The divider bench on this DCO (`signoff sim signoff/ustix.toml mmd --corner CORN
 
 ## 5. DTC
 
-The DTC bench's top case now runs at 1410 MHz, above the DCO's 1395.5 MHz top at the fast corner, with DIV at both clock-to-output extremes. At the fast corner (`signoff sim signoff/ustix.toml dtc --corner fast`, schematic, commit 8fd92a9) the coarse error at the top was 3.83 ps with DIV late and 1.22 ps with DIV early, against 0.42 and 0.10 ps at 800 MHz, so every code picked its own phase, and the fine range was 272.1 ps (at least 250 ps).
+The DTC bench's top case now runs at 1410 MHz, above the DCO's 1395.5 MHz top at the fast corner, with DIV at both clock-to-output extremes. At the fast corner (`signoff sim signoff/ustix.toml dtc --corner fast`, schematic, commit 8fd92a9) the coarse error at the top was 3.83 ps with DIV late and 1.22 ps with DIV early, against 0.42 and 0.10 ps at 800 MHz, so every code picked its own phase, and the fine range was 272.1 ps (at least 250 ps). At the typical corner (commit 8fd92a9) the fine range was 315.1 ps and the INL 1.14 LSB, and the top case, 306 MHz above the typical DCO's own top, gave coarse errors of 25.9 ps with DIV late and 8.8 ps with DIV early, against 0.99 and 0.52 ps at 800 MHz. The slow corner was not run. One deck serves every corner, so the slow corner's DTC meets a rate 560 MHz above its own DCO's top.
 
 ## 6. Bias, start-up and noise
 
