@@ -72,7 +72,6 @@ signoff: all
 # ----------------------------------------------------------------------------
 
 LOOP_RUN := build/signoff/ustix.sim.loop/spec/loop/typical
-DCO_RUN  := build/signoff/ustix.sim.dco/spec/dco/typical
 
 loop: all
 	-signoff sim signoff/ustix.toml loop --corner typical
@@ -85,9 +84,10 @@ loop-full: all
 	-signoff sim benches/loop_full.toml loop_full --corner typical,slow,fast -j 3
 	$(PY) benches/loop_full_results.py $(LOOP_FULL_RUN) doc/results/loop_full.md
 
+# The tuning plot draws the band tables of the DCO bench's five runs that are
+# kept in doc/results
 plots: all
-	signoff sim signoff/ustix.toml dco --corner typical
-	$(PY) benches/dco_plot.py $(DCO_RUN)/dco_tuning.csv doc/plots/dco_tuning.png
+	$(PY) benches/dco_plot.py
 
 # ----------------------------------------------------------------------------
 # Noise estimate and jitter budget at the typical corner
@@ -98,7 +98,7 @@ NOISE_RUN := build/signoff/ustix-model.sim.noise/spec/noise/typical
 noise: all
 	signoff sim benches/model.toml noise --corner typical
 	$(PY) model/budget.py $(NOISE_RUN)/noise.json --plot doc/plots/phase_noise.png \
-		--results model/noise_results.md
+		--results model/noise_results.md --defaults model/noise_defaults.py
 
 # ----------------------------------------------------------------------------
 # Model and spur benches at the three corners, as sign-off runs them
