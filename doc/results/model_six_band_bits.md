@@ -120,3 +120,26 @@ The bench was run again at the three corners with `signoff sim signoff/ustix.tom
 Every row of the model bench was met at the three corners except `model_assertions`. The temperature-drift run held lock at each corner, and at the slow corner it stepped one band while locked. Every failed assertion came from the drift run and is the LMS check: G moved further from its ideal while more than 8% away from it (typical 525 to 513 against 585.2, slow 601 to 635 against 538.5, fast 616 to 599 and 736 to 752 against 673.7). The drift channel is 7 + 2^-10, whose residue moves slowly, and the cause was not traced further.
 
 The sweeps' CPU times at the three corners were 40, 40 and 50 s for FINE 0 and 14, 12 and 15 s for FINE 1023.
+
+## 7. Loop bench on the later DCO and logic
+
+The loop bench was run again at the typical corner with `signoff sim signoff/ustix.toml loop --corner typical` at commit 0d9d854. It locked on transistors, and its figures are given in the table below.
+
+| Figure | Value | Row |
+|---|---|---|
+| `locked`, `model_locked` | 1, 1 | `lock_typical` and `lock_corners` met |
+| `step_error_pct` | 11.97 | `model_agreement` met (at most 20) |
+| `loop_gain_transistor`, `loop_gain_model` | 0.887, 0.978 | |
+| `bandwidth_transistor_mhz`, `bandwidth_model_mhz` | 3.99, 4.47 | |
+| `same_cycle_share_transistor`, `same_cycle_share_model` | 0.680, 0.726 | |
+| `residue_rms_steps`, `residue_peak_steps` | 0.162, 0.305 | |
+| `fine_gain_error_pct` | -2.16 | |
+| `divider_errors`, `first_correction_right`, `codes_move` | 0, 1, 1 | |
+| `frequency_error_ppm` | 397 | |
+| `tdc_step_ps`, `tdc_step_fitted_ps` | 32.90, 32.78 | |
+| `preset_band`, `preset_fine` | 49, 456 | |
+| `k_static_khz`, `k_local_khz`, `k_table_khz`, `realised_gain` | 96.8, 87.4, 115.3, 0.711 | |
+| `power_730_mw` | 7.51 | `power_analog` stays pending |
+| `cpu_s` (pass, transistor run in lock) | 1340 (772, 567) | budget 25 minutes |
+
+The pass's DCO runs took 59 CPU seconds together (coarse sweep 25.9, bands about the channel 9.7 and 9.5, the loop's band 14.3). The coarse sweep's segments are sized for the 180 MHz floor, which doubled its time against the run of section 5.
