@@ -37,3 +37,5 @@ The benches were run on commit d9ad353, and their figures and CPU times are in t
 Under typical mismatch sample 1 the band set tops out at 764.77 MHz, so the spur channel at 7 + (1 - 2^-10) cannot be reached and the bench stops before its Icarus runs. That is a finding on the DCO under mismatch, and the row `spur_mismatch` stays unmeasured until the DCO reaches 800 MHz in every sample.
 
 The next cuts are the DTC run's tolerances and time step, which the DTC bench's own study of its run time is settling, and a band sweep that reads only the bands near the one picked, once the band ratio of every corner is known well enough to place it.
+
+With the six-bit bank and its bank law the model bench took 473, 319 and 401 CPU seconds at the typical, slow and fast corners (commit 0d9d854, schematic), against its budget of 8 minutes, with the noise pass at typical. The band sweeps took 52 to 65 CPU seconds a corner (results of the model bench with the six-bit band bank).
