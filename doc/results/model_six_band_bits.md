@@ -143,3 +143,20 @@ The loop bench was run again at the typical corner with `signoff sim signoff/ust
 | `cpu_s` (pass, transistor run in lock) | 1340 (772, 567) | budget 25 minutes |
 
 The pass's DCO runs took 59 CPU seconds together (coarse sweep 25.9, bands about the channel 9.7 and 9.5, the loop's band 14.3). The coarse sweep's segments are sized for the 180 MHz floor, which doubled its time against the run of section 5.
+
+## 8. Spur bench with mismatch
+
+The spur bench was run at the typical corner, nominal and with its five mismatch samples, with `signoff sim signoff/ustix.toml spur --corner typical -j 2` at commit 49a834d. Every channel was reached in every sample, and the figures are given in the table below.
+
+| Figure | Nominal | Mismatch samples (least to most) |
+|---|---|---|
+| `band_set_low_mhz`, `band_set_high_mhz` | 319.1, 1134.3 | 306.7 to 336.1, 1119.6 to 1177.2 |
+| `unreached_channels` | 0 | 0 in every sample |
+| `bank_law_miss_pct` | 0.22 | 0.22 to 0.31 |
+| `dco_spacing_ps` | 0.95 | 1.57 to 3.81 |
+| `dtc_inl_ps` | 0.92 | 0.65 to 2.04 |
+| `worst_dbc` | -51.95 (channel 1 - 2^-10) | -52.36 to -42.34 (sample 3) |
+| `missed1_reached_dbc` (channel 0.6) | -76.85 | -76.54 to -61.52 |
+| `cpu_s` | 200 | 192 to 210 |
+
+The rows `spur` (-51.95 dBc), `spur_mismatch` (-42.34 dBc) and `spur_stretch` were met. Each run took at most 210 CPU seconds against a budget of 4 minutes a run.
