@@ -53,9 +53,10 @@ XMDIV1 VPR  IDAC VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=2 m=1
 XMPR   VPR  VPR  VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=2 m=8
 * 8 fingers: 5 uA, so VNR settles in tens of ns despite the 5 pF of DAC gates
 XMDIV2 VNR  VPR  VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=2 m=8
-* 26 units of 0.5/1: one DAC LSB is 192 nA, full scale 197 uA against the 400 uA
-* base, so that FINE spans 2.5 band steps at slow and cold
-XMNR   VNR  VNR  VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.5 m=26
+* 30 units of 0.5/1: one DAC LSB is 167 nA, full scale 171 uA against the 400 uA
+* base, so that FINE spans 2.5 band steps at slow and cold and its step stays
+* under 180 kHz at the fast corner
+XMNR   VNR  VNR  VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.5 m=30
 
 * Reference filter: 2 Mohm into the 4 pF of DAC source gates, corner near
 * 20 kHz, shorted during reset like the base filter
@@ -237,9 +238,10 @@ XWB0   VBP  NB0   VBP  VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 m=1
 XMPM  VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 L=0.2 W=1.34 m=20
 * full copy of the master current, so VBN follows VBP within about 0.2 ns
 XMCPY VBN VBP VDD VDD sky130_fd_pr__pfet_01v8 L=0.2 W=1.34 m=20
-* 20 x 1.6/0.8: ten times the area of the 0.67/0.2 starve unit for its flicker
-* noise, narrowed to the same VBN at the typical corner, so MNS mirrors 2.6x
-XMNM  VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 L=0.8 W=1.6 m=20
+* 20 x 0.67/0.2, the NMOS starve unit, so MNS mirrors 2.6x like MPS. A longer
+* diode cut its flicker noise but moved VBN against the starve devices over
+* temperature (note on the DCO bias noise).
+XMNM  VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 L=0.2 W=0.67 m=20
 
 * ----------------------------------------------------------------------------
 * Ring, P[k] rises k*T/8 after P0
