@@ -50,23 +50,23 @@ The cases and their checks are given in the table below. A cold start writes the
 | loss_300ns | typical | As above with 300 ns stops and HCLK at 1 µs | As above |
 | window_stop | typical | Closure at 7.3, reference stopped for 60 µs from 1 µs before the end of the first whole monitor window | That window is not counted, and the next reading is within 0.1% |
 
-The band check of state 4 lasts one edge, so cal_check times its write from the pull-in's run of codes and holds HCLK low once for one reference period to set its phase against CKFB. Every case that writes in a calibration state checks the state that the word met, so a write that misses its state fails rather than testing another one. A case that takes a cold start as its reference fails when that cold start fails its own checks. A word can lie inside the 30 to 70% windows of two bands (7.4 at 31% of band 14 or 63% of band 13), so the reference's gains are moved by the ratio of the DCO model's static gain at the cold start's band and FINE to that at the case's.
+The band check of state 4 lasts one edge, so cal_check times its write from the pull-in's run of codes and holds HCLK low once for one reference period to set its phase against CKFB. Every case that writes in a calibration state checks the state that the word met, so a write that misses its state fails rather than testing another one. A case that takes a cold start as its reference fails when that cold start fails its own checks. A word lies inside the 30 to 70% windows of one to three bands, so the reference's gains are moved by the ratio of the DCO model's static gain at the cold start's band and FINE to that at the case's.
 
 The model's default DCO moves by 28.6% from 27 to 125 °C at fixed codes, far more than the 5% that the architecture allows the DCO, so tdc_fast and word_temp use drifts of about 1% and 4.4%, and temp_bands and temp_cool set their own drift of 7.2% from -40 to 125 °C. At the slow corner a band step is about 28% of the FINE range, so where the calibrated FINE lies near 30% (7.3 at 125 °C, for example) the band above cannot be measured, and the step below stands in for it. The ramps must be widened once the model carries the temperature coefficient of the DCO bench, and the stand-in table must give way to the bench's measured one.
 
 ## 3. Results
 
-The run `signoff sim signoff/ustix.toml logic --corner typical` at commit 346cc87 gave the figures in the table below (RTL with the block models at their default parameters and the stand-in DCO table, no schematic or layout). It took about 1 CPU minute. The cold starts one by one, and the start-up step by step, are given in the results on the logic with the 6-bit band.
+The run `signoff sim signoff/ustix.toml logic --corner typical` at commit 615e9fa gave the figures in the table below (RTL with the block models at their default parameters and the stand-in DCO table, no schematic or layout). It took 1.1 CPU minutes. The cold starts one by one, and the start-up step by step, are given in the results on the logic with the 6-bit band.
 
 | Figure | Result | Limit |
 |---|---|---|
-| cases | 55 | at least 8 |
+| cases | 56 | at least 8 |
 | failures | 0 | 0 |
 | reset_unknowns | 0 | 0 |
 | Cold start to LOCK at 6.0, 6.01 and 8.0 | 19.40, 20.88 and 19.42 µs | 25 µs |
 | Slowest cold start (band_fast_0, fast corner) | 23.19 µs | 25 µs |
 | FINE at LOCK in the 24 band cases | 317 to 598 (31 to 58%) | 30 to 70% |
-| Band steps while locked in temp_bands | 2, no LOL | at least 2, no LOL |
+| Band steps while locked in temp_bands and temp_cool | 2 down and 2 up, no LOL | at least 2, no LOL |
 | Relock after a word change from 6.2 to 7.8 (slow) | 6.30 µs, no band search | 20 µs |
 | Relock after a word change from 6.0 to 8.0 and back (closure) | 10.94 and 7.92 µs | 20 µs |
 
