@@ -180,4 +180,4 @@ The bench was run once more at the three corners at commit 41b252a, which joins 
 | `realised_gain`, `loop_gain_fit` | 1.00, 0.96 | 0.95, 0.95 | 0.76, 0.73 |
 | `cpu_s` | 446 | 279 | 340 |
 
-Every row was met at the three corners except `temperature_drift` at the fast corner. There the loop locked at -40 C in band 27 at 700.001 MHz after reading its neighbours at FINE 350 (band 28) and 633 (band 26) from FINE 480, so the steps were about 130 codes up and 155 down. Heating lowers the DCO by 4.1% at fixed codes, and at 101 C FINE reached 873, the logic stepped to band 28 and moved FINE by 131 codes, and LOCK dropped 0.2 us later. The FINE curve bows (the upper half of the range moves the frequency by 0.69 to 0.73 of what the lower half does in the loop's band at the three corners), so a band step taken at 85% of FINE needs more codes than the one measured near mid-range, by about a fifth.
+Every row was met at the three corners except `temperature_drift` at the fast corner. There the loop locked at -40 C in band 27 at 700.001 MHz after reading its neighbours at FINE 350 (band 28) and 633 (band 26) from FINE 480, so the steps were about 130 codes up and 155 down. Heating lowers the DCO by 4.1% at fixed codes, and at 101 C FINE reached 873, the logic stepped to band 28 and moved FINE by 131 codes, and LOCK dropped 0.2 us later. The FINE curve bows (the upper half of the range moves the frequency by 0.69 to 0.73 of what the lower half does in the loop's band at the three corners), so a band step taken at 85% of FINE needs about a third more codes than the one measured near mid-range, by a quadratic through the three reads.
