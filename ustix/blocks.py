@@ -442,7 +442,7 @@ def dco_top(env):
 def dco_deck(env, ic, name, segments, length):
     """One DCO run over (band, FINE) segments; returns every phase's edges.
 
-    length is one segment length for all, or a list of one a segment.
+    length is one segment length for all, or a list of one length a segment.
     """
     lengths = [length] * len(segments) if np.isscalar(length) else list(length)
     if len(lengths) != len(segments):
