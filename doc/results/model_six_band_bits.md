@@ -181,3 +181,26 @@ The bench was run once more at the three corners at commit 41b252a, which joins 
 | `cpu_s` | 446 | 279 | 340 |
 
 Every row was met at the three corners except `temperature_drift` at the fast corner. There the loop locked at -40 C in band 27 at 700.001 MHz after reading its neighbours at FINE 350 (band 28) and 633 (band 26) from FINE 480, so the steps were about 130 codes up and 155 down. Heating lowers the DCO by 4.1% at fixed codes, and at 101 C FINE reached 873, the logic stepped to band 28 and moved FINE by 131 codes, and LOCK dropped 0.2 us later. The FINE curve bows (the upper half of the range moves the frequency by 0.69 to 0.73 of what the lower half does in the loop's band at the three corners), so a band step taken at 85% of FINE needs about a third more codes than the one measured near mid-range, by a quadratic through the three reads.
+
+## 10. Loop bench on the DCO and logic of commit 41b252a
+
+The loop bench was run at the typical corner at commit 41b252a. It locked on transistors but missed the model agreement, and its figures are given in the table below.
+
+| Figure | Value | Row |
+|---|---|---|
+| `locked`, `model_locked` | 1, 1 | `lock_typical` and `lock_corners` met |
+| `step_error_pct` | 28.04 | `model_agreement` missed (at most 20) |
+| `loop_gain_transistor`, `loop_gain_model` | 0.986, 1.196 | |
+| `bandwidth_transistor_mhz`, `bandwidth_model_mhz` | 4.52, 5.79 | |
+| `same_cycle_share_transistor`, `same_cycle_share_model` | 1.42, 0.79 | |
+| `residue_rms_steps`, `residue_peak_steps` | 0.184, 0.313 | |
+| `fine_gain_error_pct` | -2.44 | |
+| `divider_errors`, `first_correction_right`, `codes_move` | 0, 1, 1 | |
+| `frequency_error_ppm` | 256 | |
+| `tdc_step_ps`, `tdc_step_fitted_ps` | 32.90, 34.82 | |
+| `preset_band`, `preset_fine` | 49, 519 | |
+| `k_static_khz`, `k_local_khz`, `k_table_khz`, `realised_gain` | 82.4, 65.9, 69.4, 0.942 | |
+| `power_730_mw` | 7.47 | `power_analog` stays pending |
+| `cpu_s` (pass, transistor run in lock) | 1501 (895, 605) | budget 25 minutes |
+
+The model's loop gain is 21% above the transistors' with this DCO, against 10% at commit 0d9d854 and 1% at commit c35a45e. Its cause was not traced in this work.
