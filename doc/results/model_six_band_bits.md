@@ -120,3 +120,87 @@ The bench was run again at the three corners with `signoff sim signoff/ustix.tom
 Every row of the model bench was met at the three corners except `model_assertions`. The temperature-drift run held lock at each corner, and at the slow corner it stepped one band while locked. Every failed assertion came from the drift run and is the LMS check: G moved further from its ideal while more than 8% away from it (typical 525 to 513 against 585.2, slow 601 to 635 against 538.5, fast 616 to 599 and 736 to 752 against 673.7). The drift channel is 7 + 2^-10, whose residue moves slowly, and the cause was not traced further.
 
 The sweeps' CPU times at the three corners were 40, 40 and 50 s for FINE 0 and 14, 12 and 15 s for FINE 1023.
+
+## 7. Loop bench on the later DCO and logic
+
+The loop bench was run again at the typical corner with `signoff sim signoff/ustix.toml loop --corner typical` at commit 0d9d854. It locked on transistors, and its figures are given in the table below.
+
+| Figure | Value | Row |
+|---|---|---|
+| `locked`, `model_locked` | 1, 1 | `lock_typical` and `lock_corners` met |
+| `step_error_pct` | 11.97 | `model_agreement` met (at most 20) |
+| `loop_gain_transistor`, `loop_gain_model` | 0.887, 0.978 | |
+| `bandwidth_transistor_mhz`, `bandwidth_model_mhz` | 3.99, 4.47 | |
+| `same_cycle_share_transistor`, `same_cycle_share_model` | 0.680, 0.726 | |
+| `residue_rms_steps`, `residue_peak_steps` | 0.162, 0.305 | |
+| `fine_gain_error_pct` | -2.16 | |
+| `divider_errors`, `first_correction_right`, `codes_move` | 0, 1, 1 | |
+| `frequency_error_ppm` | 397 | |
+| `tdc_step_ps`, `tdc_step_fitted_ps` | 32.90, 32.78 | |
+| `preset_band`, `preset_fine` | 49, 456 | |
+| `k_static_khz`, `k_local_khz`, `k_table_khz`, `realised_gain` | 96.8, 87.4, 115.3, 0.711 | |
+| `power_730_mw` | 7.51 | `power_analog` stays pending |
+| `cpu_s` (pass, transistor run in lock) | 1340 (772, 567) | budget 25 minutes |
+
+The pass's DCO runs took 59 CPU seconds together (coarse sweep 25.9, bands about the channel 9.7 and 9.5, the loop's band 14.3). The coarse sweep's segments are sized for the 180 MHz floor, which doubled its time against the run of section 5.
+
+## 8. Spur bench with mismatch
+
+The spur bench was run at the typical corner, nominal and with its five mismatch samples, with `signoff sim signoff/ustix.toml spur --corner typical -j 2` at commit 49a834d. Every channel was reached in every sample, and the figures are given in the table below.
+
+| Figure | Nominal | Mismatch samples (least to most) |
+|---|---|---|
+| `band_set_low_mhz`, `band_set_high_mhz` | 319.1, 1134.3 | 306.7 to 336.1, 1119.6 to 1177.2 |
+| `unreached_channels` | 0 | 0 in every sample |
+| `bank_law_miss_pct` | 0.22 | 0.22 to 0.31 |
+| `dco_spacing_ps` | 0.95 | 1.57 to 3.81 |
+| `dtc_inl_ps` | 0.92 | 0.65 to 2.04 |
+| `worst_dbc` | -51.95 (channel 1 - 2^-10) | -52.36 to -42.34 (sample 3) |
+| `missed1_reached_dbc` (channel 0.6) | -76.85 | -76.54 to -61.52 |
+| `cpu_s` | 200 | 192 to 210 |
+
+The rows `spur` (-51.95 dBc), `spur_mismatch` (-42.34 dBc) and `spur_stretch` were met. Each run took at most 210 CPU seconds against a budget of 4 minutes a run.
+
+## 9. Three corners on the DCO and logic of commit 41b252a
+
+The bench was run once more at the three corners at commit 41b252a, which joins the DCO at commit 9d1a2ee (DAC full scale 171 uA) and the logic at commit 913371f. The figures are given in the table below.
+
+| Figure | Typical | Slow | Fast |
+|---|---|---|---|
+| Band 0 at FINE 0, band 63 at FINE 1023 (law) | 321.1, 1118.6 MHz | 208.1, 853.6 MHz | 480.7, 1410.2 MHz |
+| `loop_band`, `reach_bands` | 49, 19 | 60, 11 | 31, 31 |
+| DCO ratio at -40 and 125 C | 0.992, 0.973 | 0.975, 0.993 | 1.003, 0.959 |
+| `bandwidth_mhz`, `peaking_db` | 4.34, 1.85 | 3.98, 1.91 | 4.75, 1.74 |
+| `jitter_ps` (channel), `jitter_nodither_ps` | 6.33 (1 - 2^-10), 9.19 | typical only | typical only |
+| `dco_l1mhz_dbc` at 729.4 MHz | -92.19 (ring -100.26, bias and mirrors -92.93) | | |
+| `lock_us` | 21.12 | 23.80 | 22.87 |
+| `drift_unlocks` | 0 | 0 | 2 (row missed) |
+| `drift_fine_min`, `drift_fine_max`, `drift_bands` | 378, 610, 1 | 449, 698, 1 | 190, 875, 8 |
+| `assertion_failures` | 0 | 0 | 0 |
+| `realised_gain`, `loop_gain_fit` | 1.00, 0.96 | 0.95, 0.95 | 0.76, 0.73 |
+| `cpu_s` | 446 | 279 | 340 |
+
+Every row was met at the three corners except `temperature_drift` at the fast corner. There the loop locked at -40 C in band 27 at 700.001 MHz after reading its neighbours at FINE 350 (band 28) and 633 (band 26) from FINE 480, so the steps were about 130 codes up and 155 down. Heating lowers the DCO by 4.1% at fixed codes, and at 101 C FINE reached 873, the logic stepped to band 28 and moved FINE by 131 codes, and LOCK dropped 0.2 us later. The FINE curve bows (the upper half of the range moves the frequency by 0.69 to 0.73 of what the lower half does in the loop's band at the three corners), so a band step taken at 85% of FINE needs about a third more codes than the one measured near mid-range, by a quadratic through the three reads.
+
+## 10. Loop bench on the DCO and logic of commit 41b252a
+
+The loop bench was run at the typical corner at commit 41b252a. It locked on transistors but missed the model agreement, and its figures are given in the table below.
+
+| Figure | Value | Row |
+|---|---|---|
+| `locked`, `model_locked` | 1, 1 | `lock_typical` and `lock_corners` met |
+| `step_error_pct` | 28.04 | `model_agreement` missed (at most 20) |
+| `loop_gain_transistor`, `loop_gain_model` | 0.986, 1.196 | |
+| `bandwidth_transistor_mhz`, `bandwidth_model_mhz` | 4.52, 5.79 | |
+| `same_cycle_share_transistor`, `same_cycle_share_model` | 1.42, 0.79 | |
+| `residue_rms_steps`, `residue_peak_steps` | 0.184, 0.313 | |
+| `fine_gain_error_pct` | -2.44 | |
+| `divider_errors`, `first_correction_right`, `codes_move` | 0, 1, 1 | |
+| `frequency_error_ppm` | 256 | |
+| `tdc_step_ps`, `tdc_step_fitted_ps` | 32.90, 34.82 | |
+| `preset_band`, `preset_fine` | 49, 519 | |
+| `k_static_khz`, `k_local_khz`, `k_table_khz`, `realised_gain` | 82.4, 65.9, 69.4, 0.942 | |
+| `power_730_mw` | 7.47 | `power_analog` stays pending |
+| `cpu_s` (pass, transistor run in lock) | 1501 (895, 605) | budget 25 minutes |
+
+The model's loop gain is 21% above the transistors' with this DCO, against 10% at commit 0d9d854 and 1% at commit c35a45e. Its cause was not traced in this work.
