@@ -447,8 +447,13 @@ result. "Waits" names the later part that brings the covering test.
      - high
      - The flat core with a 6-bit binary bank of at least 3.3 to 1 whose
        steps are at most 4%.
-     - Waits: the DCO's redesign. Then the DCO's band rows at the three
-       corners and both crossings.
+     - Now: the DCO's band rows at the three corners and at both crossings,
+       the fast-hot ones new rows of the configuration. The DCO bench on the
+       six-bit DCO (schematic) gave band sets from 195.7 to 839.4 MHz at
+       slow, 1.71 V, -40 C and 409.9 to 1146.8 MHz at fast, 1.71 V, 125 C,
+       with at least 64.9% overlap in every run. The span is 2.80 to 4.29
+       and the largest step 4.29%, so the plan's 3.3 to 1 at the fast
+       corners and 4% at the slow ones stay open (pending list).
    * - DR-37
      - With 16 graded bands over 3 to 1 (7.6% steps) and a 9.5% FINE range,
        each band's 30 to 70% window covers 3.8%. At 770 MHz the band check
@@ -457,8 +462,11 @@ result. "Waits" names the later part that brings the covering test.
      - high
      - A FINE range of at least 2.5 band steps, so that the windows tile,
        which needs band steps of at most 4% and six band bits.
-     - Waits: the DCO's redesign. Then a logic-bench sweep of targets across
-       band boundaries at the fast and slow corners' parameters.
+     - Now: 16 logic-bench cold starts with the slow and fast corners'
+       parameters, at 28 and 72% of a band's FINE range and at 6.0 and 8.0,
+       each locked with FINE within 30 to 70% (model). The DCO bench gives a
+       FINE range of 2.81 to 4.61 band steps over the corners and crossings
+       (schematic).
    * - DR-38
      - Calibrated at -40 C with FINE at 30% of a 9.5% range, heating to
        125 C at the slow process asks for a 6% move (63% of the range), so
@@ -467,9 +475,12 @@ result. "Waits" names the later part that brings the covering test.
      - While locked, FINE leaving 15 to 85% steps the band by one and moves
        the integral by that pair's band step, measured at calibration
        (1.5 us, start-up 20.5 us).
-     - Waits: the DCO's redesign. Then the model's ``temperature_drift`` row
-       at each process corner and a logic-bench ramp through two band
-       steps.
+     - Now: logic-bench cases ``temp_bands`` and ``temp_cool``, two band
+       steps each way while locked with no LOL (model). The model's
+       ``temperature_drift`` gave 0, 0 and 2 unlocks at typical, slow and
+       fast (model bench at commit 41b252a), so the row stays open at fast,
+       where the step is taken at 85% of a bowed FINE curve but measured
+       near mid-range.
    * - DR-39
      - At 730 MHz a fine gain of 0.5 leaves 24.7 ps rms uncancelled, 0.56
        TDC steps at the slow corner's 43.8 ps step, under the 0.7 bound,
@@ -501,8 +512,11 @@ result. "Waits" names the later part that brings the covering test.
      - A band set of at least 3.3 to 1, a bias core and base mirror sized for
        a 3-sigma shift of at most 3%, and mismatch samples of the DCO bench
        at both crossings.
-     - Waits: the DCO's redesign. Then the band-end rows at the crossings
-       with mismatch samples, and row ``spur_mismatch``.
+     - Partly: the bias core and mirrors were sized for 1.1% current sigma
+       (20 samples, typical), and ``spur_mismatch`` was met at -42.3 dBc
+       with every channel reached in its five samples (spur bench, schematic).
+       The crossings' band-end rows have no mismatch samples yet, and one
+       sample at slow and cold sat 4.0% low at fixed codes (pending list).
    * - DR-42
      - Locked at 6.0, a write of 8.0 (or 8.0 to 6.0) needs five bands and the
        retune steps one, so FINE rails and the sequencer waits in its
@@ -572,8 +586,11 @@ result. "Waits" names the later part that brings the covering test.
      - Those devices grow in area or are source-degenerated with kit
        resistors until the bias's share lies 6 dB under the ring's (about
        4.5 ps in all).
-     - Waits: the DCO's redesign. Then the noise bench's bias share and row
-       ``jitter``.
+     - Partly: the base mirror is now 8/4. The noise bench at typical puts
+       the bias and mirrors 6.8 dB above the ring's own at 1 MHz (-94.4
+       dBc/Hz at 600 MHz, jitter budget 5.84 ps), so the share stays on the
+       pending list. A longer VBN diode reached -98.6 dBc/Hz but moved the
+       slow corner's drift to 8.4% and was withdrawn. Row ``jitter`` is met.
    * - DR-49
      - The pass's 15 ps skew grid with crossings on 50 ps time steps put
        threshold 7 at -29.6 ps against -17.4 ps in a 4 ps sweep at typical,
