@@ -6,8 +6,8 @@ The flow bench on the 6-bit logic (commit 73a5abb) routed without violation but 
 
 ## 2. Cause
 
-Not established. The path from Q is unchanged, and its minimum input delay of 1.0 ns is set from the CKFB pin, so a later clock at the capturing flop eats the hold margin. The 6-bit logic has 257 more flops (2,022 against 1,765), so a longer clock tree at the loop filter is the likely cause, but the clock latency of the two runs has not been compared.
+The paths from Q miss setup at the slow corner by about 8.7 ns, and the flow's hold repair leaves alone any path whose setup a hold buffer would make worse, so no buffer went onto them. The clock step's own log showed 119 endpoints with hold violations before the repair after the clock tree, against 6 on the four-bit logic, so the longer clock tree of the larger logic is the likely reason that the margin went, but the latencies of the two layouts were not compared.
 
 ## 3. Fix
 
-None yet. The next flow run must compare the clock latency at `u_filter.saturated` in both layouts, and check whether the flow's hold repair at the slow corner reached this path. Until then `hold_slack` stands as missed for the 6-bit logic.
+The repair after the clock tree (`flow/post_cts.tcl`) now runs a second hold repair that may make setup worse, and the flow's later setup repairs keep their buffers (`SKIP_BUFFER_REMOVAL`). The hold repair found no violation left after the clock tree and after global routing. The routed layout (make logic-layout, then `signoff sim signoff/ustix.toml flow --corner typical`, six-bit logic) gave a worst hold slack of 0.448 ns at slow and 0.111 ns at fast, setup -10.01 ns at slow and +0.22 ns at fast, no route or antenna violation, 13,892 cells and 9.14 mW.
