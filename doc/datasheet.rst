@@ -84,7 +84,7 @@ HWRITE       in        write strobe, sampled at the rising edge of HCLK
 HADDR[4:0]   in        register address
 HWDATA[15:0] in        write data
 HRDATA[15:0] out       read data, one HCLK edge after HADDR
-BAND[3:0]    out       to BAND*_D
+BAND[5:0]    out       to BAND*_D
 FINE[9:0]    out       to FINE*_D
 M[3:0]       out       to M*_D
 CSEL[3:0]    out       to CSEL*_D
@@ -120,7 +120,8 @@ Address Name             Access Reset  Fields
                                        word kept and FCW_ERROR set
 0x02    CTRL             RW     0x0006 bit 0 CLOSE, bit 1 DITHER_EN, bit 2
                                        LMS_EN
-0x03    PRESET_BAND_FINE RW     0x230D [3:0] band, [13:4] FINE
+0x03    PRESET_BAND_FINE RW     0xE304 [3:0] BAND[3:0], [13:4] FINE,
+                                       [15:14] BAND[5:4]
 0x04    PRESET_GAIN      RW     0x022B [9:0] fine gain G, FSEL LSB per T/8,
                                        times 4
 0x05    PRESET_KPKI      RW     0x2734 [7:0] KP (4 fractional bits), [15:8] KI
@@ -142,7 +143,14 @@ Address Name             Access Reset  Fields
 0x10    CAL_SPAN         R      0x0000 move of the integral for a word step of
                                        2^-3, FINE LSB times 32
 0x11    LOOP_KPKI        R      0x0000 KP and KI in use
-0x12    LOOP_BAND_FINE   R      0x0000 [3:0] BAND and [13:4] FINE at the DCO
+0x12    LOOP_BAND_FINE   R      0x0000 [3:0] BAND[3:0], [13:4] FINE and
+                                       [15:14] BAND[5:4] at the DCO
+0x13    CAL_STEP_UP      R      0x0000 [8:0] band step from the calibrated
+                                       band to the one above, FINE codes; 0
+                                       where it was not measured
+0x14    CAL_STEP_DOWN    R      0x0000 [8:0] band step from the band below
+                                       to the calibrated band, FINE codes; 0
+                                       where it was not measured
 ======= ================ ====== ====== =========================================
 
 REF_LOSS, LMS_FAIL, FCW_ERROR and CAL_FAIL are sticky, and a one written to
@@ -171,13 +179,16 @@ State Name         Action
 ===== ============ ==========================================================
 0     Reset        outputs at their presets
 1     Bias wait    100 CKFB periods at the preset band and FINE, modulus 10
-2     Band search  binary search from band 8 with FINE at 512, one band bit a
-                   64-cycle window; a SYNC pulse then restarts the divider on
-                   a reference edge
+2     Band search  binary search over the six band bits from band 32 with
+                   FINE at 512, one band bit a 64-cycle window; a SYNC pulse
+                   then restarts the divider on a reference edge
 3     Pull-in      loop closed with the preset gains until 64 codes in a row
                    lie inside the TDC range
-4     Band check   FINE outside 30 to 70% of its range steps the band once
-                   towards mid-scale and returns to pull-in
+4     Band check   FINE outside 30 to 70% of its range moves the band
+                   towards mid-scale and returns to pull-in, at most three
+                   times; the first move spans the FINE offset from 512 at
+                   200 codes a band, every later one is one band, or two
+                   while FINE lies outside 5 to 95%
 5     DCO gain     integral means over 128 edges at two words 2^-3 apart (FCW
                    and FCW + 2^-3 below 6.0625, FCW +- 2^-4 above)
 6     TDC step     coarse dither of 0 or +1 correlated over 128 edges with the
@@ -187,7 +198,10 @@ State Name         Action
 8     Locking      lock detector running, LMS running if LMS_EN is set; no
                    LOCK within 1,023 edges raises LOL and restarts at band
                    search
-9     Locked       LOL standing for 16 locked edges without reference loss
+9     Locked       FINE leaving 15 to 85% steps the band by one towards
+                   mid-scale and moves the integral by that pair's band step
+                   at the same edge, then holds the band for 127 edges; LOL
+                   standing for 16 locked edges without reference loss
                    restarts at band search; the count runs only here
 10    Hold         reference lost, FINE frozen until it returns
 11    Retune       new word, integral preloaded by dFCW x 100 MHz / K in
@@ -195,9 +209,13 @@ State Name         Action
 12    Restart      a word written in states 2 to 7, or during a retune's
                    pull-in, stops the calibration in hand and restarts the
                    band search on the new word
-13    Band shift   the band steps once an edge, moving the FINE target by the
-                   typical band step of 355 codes, until the target lies in
-                   30 to 70%; then pull-in and the band check
+13    Band shift   the band steps once an edge, moving the FINE target by
+                   the band step in hand (1/32 larger a band upwards), until
+                   the target lies in 30 to 70%; then pull-in and the band
+                   check
+14    Band steps   pull-in in the band above and the band below the settled
+                   one, each for at most 255 edges; the differences of the
+                   settled FINE are the band steps that state 9 uses
 ===== ============ ==========================================================
 
 With CTRL.CLOSE set the sequencer goes from state 0 straight to state 8 on
@@ -223,10 +241,13 @@ Their figures at the three corners are given in section 7.
 
 ``dco``
    Four pseudo-differential current-starved stages with cross-coupled
-   latches, so that P[k] rises k*T/8 after P0. A binary bank of MIM
-   capacitors on every stage node sets 16 bands. A 10-bit current-steering
-   DAC (15 thermometer cells for the four MSBs, six binary cells) adds to a
-   200 uA base current in the master bias of the starve devices. Every
+   latches, so that P[k] rises k*T/8 after P0. A six-bit binary bank of
+   1 x 1 um MIM units on every stage node sets 64 bands whose capacitance is
+   linear in the code, so the band step runs from about 1% at the bottom to
+   4% at the top. A 10-bit current-steering DAC (15 thermometer cells for
+   the four MSBs, six binary cells, 171 uA full scale, low-threshold
+   cascodes that keep 200 mV across its sources at slow and cold) adds to a
+   400 uA base current in the master bias of the starve devices. Every
    cell's current always flows and is steered to the master or to VDD,
    which keeps the master node free of the kicks that on-off cells gave.
    Dummy receivers load every phase equally, and the phases' wire loads are
@@ -263,8 +284,10 @@ Their figures at the three corners are given in section 7.
    than one reference period. RESETB clears it, so it never powers up armed.
 
 ``bias``
-   A beta multiplier with a poly resistor, a start-up that pulls both the
-   mirror and cascode gates, and two cascoded 40 uA outputs.
+   A beta multiplier whose resistor is kit poly in series with an nfet in
+   triode, so that its current falls with temperature about as much as the
+   ring speeds up at a fixed current, a start-up that pulls both the mirror
+   and cascode gates, and two cascoded 40 uA outputs.
 
 ``outbuf``
    Two tapered chains from P0 and P4 into 100 fF each, with cross-coupled
@@ -289,7 +312,8 @@ TDC steps. A 25 us cold start takes about 3 s.
 
 The parameters come at each corner from short transistor runs of the blocks.
 Benches share no results, so each bench makes its own pass. The loop bench's
-pass (``ustix/blocks.py``) runs the DCO in every band and at three codes of
+pass (``ustix/blocks.py``) reads seven bands at FINE 512 to place the bank's
+law, the five bands about the channel at FINE 0 and 1023, and three codes of
 the loop's band with the loop's own phase loads, and one run of the analog
 top level with the logic in it. That run holds the preset for eight
 reference cycles, whose DCO rate gives the FINE that the run in lock starts
@@ -297,8 +321,11 @@ from, then steps FINE once a reference period through seven codes while the
 logic drives the divider and the DTC. Beside them run one DTC run at the
 channel's frequency and one TDC sweep, which reads the middle thresholds on
 a skew ramp of 4 ps a cycle. The model and spur benches' pass
-(``model/corner_pass.py``) sweeps only the bands that can reach 600 to
-800 MHz, measures the FINE gain on the DCO and the divider's clock-to-output
+(``model/corner_pass.py``) reads FINE 0 in 13 bands from 16 to 63, chosen so
+that every bit's weight can be told apart, and FINE 1023 in the bands that
+can reach 600 to 800 MHz, and takes every other band from the bank's law,
+a constant plus one weight for each switched bit, which fails the pass where
+it misses a band that was read by more than 1%. It measures the FINE gain on the DCO and the divider's clock-to-output
 on the DCO's own P0 from its own operating point, and runs the DTC with its
 phases on one time grid.
 

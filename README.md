@@ -19,7 +19,7 @@ The diagram below shows the signal flow. Codes from the logic reach each block t
 
 | Block    | Function                                                                 |
 |----------|--------------------------------------------------------------------------|
-| `dco`    | Four-stage pseudo-differential current-starved ring, 4-bit band bank, 10-bit current-steering DAC |
+| `dco`    | Four-stage pseudo-differential current-starved ring, 6-bit band bank, 10-bit current-steering DAC |
 | `tdc`    | Receiver, 14-tap complementary delay line, sense-amplifier flops, second rank retimed after FB |
 | `dtc`    | Coarse retiming onto phase edge 4 + CSEL, 8-bit switched-load fine stage |
 | `mmd`    | TSPC divider, moduli 5 to 10, modulus latched at its own output edge    |
@@ -36,7 +36,7 @@ The analog top level `ustix_top` and the logic `ustix_logic` are instantiated si
 | CKFB | CKFB_D | analog to logic | logic clock, the DTC output buffered |
 | CKR | CKR_D | analog to logic | received reference from the TDC's input receiver, buffered; times the monitor's window |
 | Q[13:0] | Q13_D .. Q0_D | analog to logic | TDC thermometer code, retimed |
-| BAND[3:0], FINE[9:0] | BAND*_D, FINE*_D | logic to analog | DCO band and fine code |
+| BAND[5:0], FINE[9:0] | BAND*_D, FINE*_D | logic to analog | DCO band and fine code |
 | M[3:0] | M*_D | logic to analog | divider modulus, 5 to 10 |
 | CSEL[3:0], FSEL[7:0] | CSEL*_D, FSEL*_D | logic to analog | DTC coarse and fine codes |
 | SYNC | SYNC_D | logic to analog | arms the divider's one-shot restart |
