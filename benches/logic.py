@@ -57,13 +57,7 @@ def band_table(corner):
 
 def table_presets(table, target_mhz, period, step_s, reference_s):
     """Band, FINE, KP and KI for a start in lock at a target."""
-    band = int(np.argmin(np.abs(table[:, 512] - target_mhz)))
-    curve = table[band]
-    if not (curve[0] <= target_mhz <= curve[-1]):
-        raise ValueError(f"{target_mhz:.3f} MHz lies outside band {band}'s FINE range")
-    fine = int(np.argmin(np.abs(curve - target_mhz)))
-    low, high = max(fine - 32, 0), min(fine + 32, schema.FINE_CODES - 1)
-    gain_hz = (curve[high] - curve[low]) / (high - low) * 1e6
+    band, fine, gain_hz = model_run.operating_point(table, range(len(table)), target_mhz)
     kp, ki = loop.kp_ki_codes(period, step_s, gain_hz, reference_s)
     return band, fine, kp, ki
 

@@ -98,18 +98,23 @@ def band_curves(params):
     return curves
 
 
-def presets(params, fcw):
-    """Band, FINE, fine gain, KP, KI and TDC step codes for a channel."""
-    target = word_value(fcw_word(fcw)) * params["ref"]["mhz"]
-    curves = band_curves(params)
-    measured = sorted(int(band) for band in params["dco"]["bands"])
-    band = min(measured, key=lambda b: abs(curves[b][512] - target))
+def operating_point(curves, bands, target):
+    """Band whose mid-code lies nearest the target, its FINE and local gain in Hz."""
+    band = min(bands, key=lambda b: abs(curves[b][512] - target))
     curve = curves[band]
     if not (curve[0] <= target <= curve[-1]):
         raise ScenarioError(f"{target:.3f} MHz lies outside band {band}'s FINE range")
     fine = int(np.argmin(np.abs(curve - target)))
     low, high = max(fine - 32, 0), min(fine + 32, schema.FINE_CODES - 1)
-    gain_hz = (curve[high] - curve[low]) / (high - low) * 1e6
+    return band, fine, (curve[high] - curve[low]) / (high - low) * 1e6
+
+
+def presets(params, fcw):
+    """Band, FINE, fine gain, KP, KI and TDC step codes for a channel."""
+    target = word_value(fcw_word(fcw)) * params["ref"]["mhz"]
+    curves = band_curves(params)
+    measured = sorted(int(band) for band in params["dco"]["bands"])
+    band, fine, gain_hz = operating_point(curves, measured, target)
     period = 1e-6 / target
     step = tdc_step_ps(params) * 1e-12
     kp, ki = loop.kp_ki_codes(period, step, gain_hz, 1e-6 / params["ref"]["mhz"])
