@@ -12,12 +12,12 @@ CARRIES = [0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 63, 64, 127, 128, 255]
 DIV_EARLY = 0.18
 DIV_LATE  = 0.26
 
-# The DCO bench's band-set tops are 1106 MHz at typical and 1400 MHz at the
-# fast corner (schematic, commit 3fc3f03). One deck serves every corner, so
+# The DCO bench's band-set tops are 861.5, 832.5 and 879.3 MHz at typical,
+# slow and fast (schematic, commit 844b603). One deck serves every corner, so
 # the top case runs above the highest of them at all three.
 MAIN_MHZ = 700.0
 HIGH_MHZ = 800.0
-TOP_MHZ  = 1410.0
+TOP_MHZ  = 880.0
 
 MODULUS = 5
 TEDGE   = 40e-12
