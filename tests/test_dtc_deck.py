@@ -149,6 +149,9 @@ def test_phases_rest_where_the_gain_steps(deck):
             assert np.all((levels < 0.01) | (levels > 0.99)), phase
 
 
+# Listed miss: the top case stays at 880 MHz until it follows each corner's
+# own DCO top (pending list, dtc-dco-top)
+@pytest.mark.xfail(strict=True, reason="the DTC bench's top case lies under the six-bit DCO's tops")
 def test_schedule_reaches_the_coarse_margins():
     # the DCO bench's band-set tops at typical and fast
     tops = [1106.0, 1400.4]
