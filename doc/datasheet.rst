@@ -354,7 +354,8 @@ says otherwise.
 
 The block rows of the specification at the three corners are given in the
 table below, from the whole CI run on a clean clone of commit ddbc53e
-(schematic).
+(schematic), except the DCO's rows, which come from the CI run of commit
+61eaf27 with the six-bit band bank and the temperature-flat bias.
 
 ===================== ================ ============ ============ ============
 Row (limit)           Figure           Typical      Slow         Fast
@@ -365,13 +366,13 @@ static_phase_error    tdc.offset_ps,   -19.3 to     -43.7 to     -2.5 to 13.8
 dtc_fine_range        dtc.fine_range   315.1 ps     344.9 ps     272.1 ps
 (>= 250 ps)
 mmd_moduli (0)        mmd.count_errors 0            0            0
-dco_low_end           dco.f_lowest     395.2 MHz    369.9 MHz    434.8 MHz
+dco_low_end           dco.f_lowest     318.7 MHz    206.8 MHz    475.3 MHz
 (<= 600 MHz)
-dco_high_end          dco.f_highest    861.5 MHz    832.5 MHz    879.3 MHz
+dco_high_end          dco.f_highest    1104.3 MHz   846.8 MHz    1395.5 MHz
 (>= 800 MHz)
-dco_band_overlap      dco.overlap_min  66.4%        45.9%        76.3%
+dco_band_overlap      dco.overlap_min  72.8%        67.3%        78.6%
 (>= 10%)
-dco_fine_step         dco.fine_step    139.7 kHz    108.4 kHz    155.3 kHz
+dco_fine_step         dco.fine_step    140.6 kHz    134.2 kHz    151.1 kHz
 (<= 200 kHz)
 sync_pause (<= 1)     sync.pause       0.921        0.954        0.900
 ===================== ================ ============ ============ ============
@@ -386,10 +387,15 @@ DTC's coarse steps at 800 and 880 MHz, with DIV at 0.18 and 0.26 T, lie
 within 1.3 ps of T/8 at typical and fast, but at slow paths 2, 6 and 10
 fire 6.3 ps late at 800 MHz and 11.4 ps late at 880 MHz with DIV late
 (design note on the DTC coarse steps above 700 MHz at the slow corner). At
-the crossings the DCO's band set is 199.5 to 510.0 MHz at slow, 1.71 V,
--40 C and 717.3 to 1228.7 MHz at fast, 1.71 V, 125 C (``dco`` at commit
-713d236 with ``--at``), and its least DAC source voltage is 54.8 mV at
-slow, 1.71 V, -40 C.
+the crossings the six-bit DCO's band set is 195.7 to 839.4 MHz at slow,
+1.71 V, -40 C and 409.9 to 1146.8 MHz at fast, 1.71 V, 125 C, with least
+overlaps of 64.9 and 77.2% and largest FINE steps of 129.1 and 132.2 kHz,
+all rows of the configuration and met (CI run of commit 61eaf27). Over the
+five runs its span is 2.80 to 4.29 to 1, its largest band step 2.47 to
+4.29%, its FINE range 2.81 to 4.61 band steps, its least DAC source voltage
+247 mV (slow and cold) and its drift at band 32, FINE 512 from -40 to
+125 C at most 4.14%. The tuning curves of the five runs are drawn in
+``doc/plots/dco_tuning.png``.
 
 7.2 Closed loop
 ---------------
@@ -575,21 +581,22 @@ The limits below are not met or not built yet, and each stands on the
 pending list (``signoff/pending``) with its reason.
 
 Temperature
-   The DCO's bias current rises about 2.3 times from -40 to 125 C, and the
-   three sign-off corners pair the slow process with the hot end and the fast
-   process with the cold end, which hides it. At the crossings the band set
-   misses 600 to 800 MHz: 199.5 to 510.0 MHz at slow, 1.71 V, -40 C and
-   717.3 to 1228.7 MHz at fast, 1.71 V, 125 C (DCO bench, schematic). Two
-   temperature-flat biases were built and withdrawn: one missed the fast
-   corner's low end, and one with a 3 to 1 band set left gaps between bands
-   (design note on the bias current's slope over temperature). The model's
-   temperature-drift run loses lock for the same reason.
+   With the temperature-flat bias and six band bits the band rows are met
+   at both crossings, but the model loses lock twice at fast while the die
+   moves from -40 to 125 C and back, because the band step while locked is
+   measured near mid-range and taken at 85% of a bowed FINE curve (CI run of
+   commit 61eaf27, design note on the model's temperature drift).
 
-Bias noise and DAC headroom
-   The DCO's filters leave the bias and mirrors' noise 9.4 dB above the
-   ring's own at 1 MHz, against 6 dB under. The DAC sources have 54.8 mV
-   across them at slow, 1.71 V, -40 C against 200 mV (design note on the
-   DAC headroom).
+DCO band set
+   The band set spans 2.94 and 2.80 to 1 at fast and at fast, 1.71 V, 125 C
+   against the plan's 3.3, its largest step is 4.29% at slow and cold
+   against 4%, FINE is not monotonic in the one mismatch sample run at slow
+   and cold, and the crossings' band-end rows run without mismatch samples.
+
+Bias noise
+   The bias and mirrors' noise lies 6.8 dB above the ring's own at 1 MHz,
+   against 6 dB under (noise bench at typical on the six-bit DCO, section
+   7.5 gives the earlier DCO's figures).
 
 Closed loop
    The model twin's phase-step response is within 20% of the transistors' at
@@ -598,8 +605,9 @@ Closed loop
    12.3, 15.1 and 35.9% at typical, slow and fast, a change not yet traced.
 
 CI time
-   The whole CI run of commit a851062 took 56.4 minutes against 45, with the
-   flow bench and the planted faults as its tail.
+   The whole CI run of commit 61eaf27 took 47.8 minutes against 45, with the
+   logic's layout, built beside sign-off under a full load, and the planted
+   faults as its tail.
 
 Spur
    Under mismatch two samples cannot reach the upper channels and one gives

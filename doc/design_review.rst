@@ -513,8 +513,9 @@ result. "Waits" names the later part that brings the covering test.
        a 3-sigma shift of at most 3%, and mismatch samples of the DCO bench
        at both crossings.
      - Partly: the bias core and mirrors were sized for 1.1% current sigma
-       (20 samples, typical), and ``spur_mismatch`` was met at -42.3 dBc
-       with every channel reached in its five samples (spur bench, schematic).
+       (20 samples, typical), and ``spur_mismatch`` was met at -42.4 dBc
+       with every channel reached in its five samples (CI run of commit
+       61eaf27, schematic).
        The crossings' band-end rows have no mismatch samples yet, and one
        sample at slow and cold sat 4.0% low at fixed codes (pending list).
    * - DR-42

@@ -24,7 +24,7 @@ The diagram below shows the signal flow. Codes from the logic reach each block t
 | `dtc`    | Coarse retiming onto phase edge 4 + CSEL, 8-bit switched-load fine stage |
 | `mmd`    | TSPC divider, moduli 5 to 10, modulus latched at its own output edge    |
 | `sync`   | One-shot of kit flops: SYNC halts the divider at its next edge, the next reference edge restarts it |
-| `bias`   | Constant-gm reference with start-up, two outputs of 40 uA by design      |
+| `bias`   | Beta multiplier with a poly and triode-nfet resistor, flat over temperature through the ring, two outputs of 40 uA |
 | `outbuf` | Tapered differential buffer with cross-coupled pairs, 100 fF per side    |
 
 ## 2. Ports and instantiation
@@ -95,29 +95,31 @@ The loop bench runs the specification's two runs. The first is the settling run 
 
 ### 3.3 Logic, model, spur and noise
 
-The logic bench (`logic`, RTL around the block models) runs 37 cases with 0 failures (commit 342fbe1), among them one for each fault of the design review's DR-42 to DR-47, and the reset test finds no unknown output (rows `logic_bench`, `logic_cases`, `logic_reset`). The proportional path of the loop filter lies alone between the TDC code and FINE, and the integral runs a cycle behind it.
+The logic bench (`logic`, RTL around the block models) runs 56 cases with 0 failures on the six-bit logic (`signoff sim`, model), among them one for each fault of the design review's DR-42 to DR-47, 16 cold starts across band boundaries with the slow and fast corners' DCO, a heating and a cooling ramp through two band steps while locked, and a word change over ten bands, and the reset test finds no unknown output (rows `logic_bench`, `logic_cases`, `logic_reset`). The proportional path of the loop filter lies alone between the TDC code and FINE, and the integral runs a cycle behind it.
 
-The flow bench (`flow`) takes the logic through the kit's stock OpenROAD flow on sky130hd and times the routed layout with its extracted parasitics at the slow Liberty (ss_100C_1v60, standing in for 1.71 V and 125 C, for which the kit has no Liberty) and the fast one, with a 5% derate. At commit 7377db5 it gave 12,112 cells with 1,879 flops and clock gates on 127,840 um2, a worst setup slack of -9.41 ns at slow and +0.15 ns at fast (row `setup_slack` missed), a worst hold slack of 0.12 ns (`hold_slack` met), no route or antenna violation (`route_violations` met) and 8.60 mW at the typical corner from the routed netlist's own switching at FCW 8.0 in lock (`power_logic` met). The bench took 80.9 CPU minutes against its budget of 30.
+The flow bench (`flow`) takes the logic through the kit's stock OpenROAD flow on sky130hd and times the routed layout with its extracted parasitics at the slow Liberty (ss_100C_1v60, standing in for 1.71 V and 125 C, for which the kit has no Liberty) and the fast one, with a 5% derate. At commit 7377db5 it gave 12,112 cells with 1,879 flops and clock gates on 127,840 um2, a worst setup slack of -9.41 ns at slow and +0.15 ns at fast (row `setup_slack` missed), a worst hold slack of 0.12 ns (`hold_slack` met), no route or antenna violation (`route_violations` met) and 8.60 mW at the typical corner from the routed netlist's own switching at FCW 8.0 in lock (`power_logic` met). The bench took 80.9 CPU minutes against its budget of 30. On the six-bit logic (make logic-layout, then the flow bench) it gave 13,892 cells with 2,022 flops on 142,410 um2, setup -10.01 ns at slow and +0.22 ns at fast, hold 0.11 ns, no violation and 9.14 mW, after the hold repair on the TDC code's paths was allowed to make their setup worse (note on the hold slack of the six-bit logic). CI builds the layout with `make logic-layout` beside sign-off, and the flow bench reads it when its inputs have not changed.
 
-The model bench makes its own short transistor pass. The CI run gave the figures below (model fitted to the schematic), with the rows' limits.
+The model bench makes its own short transistor pass. The CI run of commit 61eaf27 gave the figures below on the six-bit DCO (model fitted to the schematic), with the rows' limits.
 
 | Row (limit) | Typical | Slow | Fast |
 |---|---|---|---|
-| `bandwidth` (3.5 to 6.5 MHz) | 5.31 | 4.55 | 4.43 |
-| `peaking` (at most 3 dB) | 1.57 | 1.70 | 1.70 |
-| `lock_time` (at most 25 us) | 15.9 | 18.2 | 16.5 |
-| `monitor` (at most 0.1%) | 0.0006 | 0.0026 | 0.0026 |
-| `jitter` (at most 14 ps, typical) | 8.1 (9.8 without dither) | | |
-| `temperature_drift` (no lock loss) | 19 | 9 | 18 |
-| `model_assertions` (none failed) | 2 | 1 | 7 |
+| `bandwidth` (3.5 to 6.5 MHz) | 4.34 | 4.03 | 4.61 |
+| `peaking` (at most 3 dB) | 1.85 | 1.90 | 1.78 |
+| `lock_time` (at most 25 us) | 21.1 | 23.9 | 22.8 |
+| `monitor` (at most 0.1%) | 0.0039 | 0.0007 | 0.0039 |
+| `jitter` (at most 14 ps, typical) | 6.33 | | |
+| `temperature_drift` (no lock loss) | 0 | 0 | 2 |
+| `model_assertions` (none failed) | 0 | 0 | 1 |
 
-The temperature-drift run still loses lock because the DCO drifts with temperature, and its assertions fail where G moves away from its ideal during the drift.
+With the temperature-flat bias the DCO moves by at most 4.1% at fixed codes from -40 to 125 C, and the logic steps the band while locked. At fast the loop still loses lock twice, because the band step is measured near mid-range but taken at 85% of a bowed FINE curve (note on the model's temperature drift), and the one failed assertion is the LMS check in that run.
 
-The spur bench runs in CI with its own pass over the DCO's phase spacing and the DTC's bit weights and INL. Its offsets come from the 20-bit word actually written, and a record too short to reach an offset fails. Its channels are 2^-10, 1 - 2^-10, 0.5 + 2^-10, 0.3, 0.15, 0.6 + 2^-10 and 0.85. The worst spur is -52.5, -46.7 and -52.6 dBc at typical, slow and fast (row `spur` met, model fitted to the schematic). The channel 0.6 itself, written as 629146·2^-20, puts its fifth harmonic at 190.7 Hz, which the 110 us record cannot resolve, so it is run and printed at the offsets it reaches (-73.9, -75.6 and -71.1 dBc) but held out of the row as a listed miss. Under the five typical mismatch samples the worst spur is -38.8 and -44.2 dBc in samples 3 and 4 and -29.3 dBc in sample 5, whose odd phases sit about 19 ps late, and samples 1 and 2 reach none and two of the seven channels because their band sets top out at 690.2 and 718.5 MHz (row `spur_mismatch` missed, note on the spur under mismatch). With the planted fault on the fine stage's MSB load the worst spur lies between -23.8 and -22.2 dBc over the three corners, so sign-off catches it (fault run of the same CI run, model).
+The spur bench runs in CI with its own pass over the DCO's phase spacing and the DTC's bit weights and INL. Its offsets come from the 20-bit word actually written, and a record too short to reach an offset fails. Its channels are 2^-10, 1 - 2^-10, 0.5 + 2^-10, 0.3, 0.15, 0.6 + 2^-10 and 0.85. The worst spur is -52.2, -45.5 and -50.0 dBc at typical, slow and fast (row `spur` met, model fitted to the schematic, CI run of commit 61eaf27). The channel 0.6 itself, written as 629146·2^-20, puts its fifth harmonic at 190.7 Hz, which the 110 us record cannot resolve, so it is run and printed at the offsets it reaches (-73.9, -75.6 and -71.1 dBc) but held out of the row as a listed miss. Under the five typical mismatch samples every channel is reached and the worst spur is -42.4 dBc in sample 3 (row `spur_mismatch` met in the same run); with the four-bit DCO two samples could not reach the upper channels (note on the spur under mismatch). With the planted fault on the fine stage's MSB load the worst spur lies between -23.8 and -22.2 dBc over the three corners, so sign-off catches it (fault run of the same CI run, model).
 
-The noise bench (`signoff sim benches/model.toml noise --corner typical`, commit 9ac2697, ISF and `.noise`) gives -91.3 dBc/Hz at 1 MHz at 599.9 MHz with the DCO's bias filters (ring's own devices -101.2 dBc/Hz, bias and mirrors -91.8 dBc/Hz) and a jitter budget of 7.9 ps, of which the DCO gives 6.9 ps (`model/noise_results.md`, `doc/plots/phase_noise.png`).
+The noise bench (`make noise`, typical, ISF and `.noise`, on the six-bit DCO) gives -94.4 dBc/Hz at 1 MHz at 600.3 MHz (ring's own devices -102.0 dBc/Hz, bias and mirrors -95.2 dBc/Hz) and a jitter budget of 5.84 ps, of which the DCO gives 4.50 ps (`model/noise_results.md`, `doc/plots/phase_noise.png`). The model's default noise is generated from that run (`model/noise_defaults.py`).
 
 ### 3.4 CI time
+
+The whole `.ci/run` on a clean clone of commit 61eaf27 with an empty HOME took 2,868 s (47.8 minutes) and 291 CPU minutes on 8 cores, against 45 minutes: 527 unit tests passed and one stands as a listed miss, the logic's layout was built beside sign-off by `make logic-layout` and finished 36.3 minutes into the run, and the three planted faults took 382 s and were all caught. Sign-off failed on one row that was not on the pending list, `model_assertions` (one LMS assertion at fast in the temperature-drift run), which stands on the list again; every other failing row was on it. Its bench times were: flow 71.8 CPU minutes, loop 28.9 at fast, DCO 13.6 minutes of run span at fast (five runs, 52.7 in all), TDC 9.1, DTC 8.4, divider 5.3, model 7.1 and spur 3.6 (note on CI time, section 6).
 
 The whole `.ci/run` on a clean clone of commit a851062 with an empty HOME took 3,384 s (56.4 minutes) and 294.5 CPU minutes on 8 cores, against 45 minutes: 483 unit tests in 45 s, then the sign-off run, whose rows took 2,815 s and whose three planted faults took 477 s and were all caught. It ended `SIGNOFF OPEN` with 27 of 37 rows met and every failing row on the pending list. Sign-off starts the flow bench 24 minutes into the run, in the order of the locked rows, and the flow's 23.7 minutes of wall time (68.5 CPU minutes on 4 threads) and the faults then form the tail. With the flow's threads beside the other benches the loop bench took 37.4 CPU minutes at fast and the TDC bench's run span 11.5 minutes at typical. The step error of the model against the transistors (`model_agreement`, model fitted to the schematic against the schematic's transistor run) was 12.3, 15.1 and 35.9% at typical, slow and fast in that run, with the integral a cycle behind the proportional path. The earlier runs below predate the flow bench.
 
@@ -127,14 +129,13 @@ The whole `.ci/run` on a clean clone of commit ddbc53e with an empty HOME took 2
 
 The rows and parts below are not met or not built, and each stands on the pending list (`signoff/pending`), which CI prints, with its reason.
 
-- Temperature: the DCO's bias current still rises about 2.3 times from -40 to 125 C. The three sign-off corners pair the slow process with the hot end and the fast process with the cold end, which hides it, but at the crossings the band set misses 600 to 800 MHz. Two temperature-flat biases were built and withdrawn (design note on the bias current's slope over temperature). The model's temperature-drift and assertion rows fail for the same reason.
-- Model agreement at the fast corner: 35.9% against 20% in the CI run of commit a851062 (schematic) (24.5% before the datapath was registered), from the DCO's response to FINE stepped at the reference rate; the change with the registered datapath is not traced.
-- Spur under mismatch: two samples cannot reach the upper channels, and one sample's phase spacing error of 20.4 ps gives -29.3 dBc. The channel 0.6 stands as a listed miss until a record or a method reaches its 190.7 Hz harmonic.
-- DTC: the slow corner's coarse paths 2, 6 and 10 fire late at 800 and 880 MHz.
-- Bias noise: the bias and mirrors' noise lies 9.4 dB above the ring's own at 1 MHz; the design review asks for 6 dB under. The jitter row itself is met in the model.
-- DAC headroom: the DCO's DAC sources have 54.8 mV across them at slow, 1.71 V, -40 C against 200 mV.
-- Run time: the whole CI run took 56.4 minutes against 45, and the flow, loop, TDC, model, DTC, divider and spur benches are over their budgets by the figures of section 3.4.
-- Logic timing: setup misses a 7.5 ns CKFB at slow by 9.41 ns, because a count of the TDC code's 14 bits alone takes longer than the 4 ns that Q leaves (design note on the proportional path at the slow corner); the flow bench takes 80.9 CPU minutes against 30, and the TDC moves Q later at slow than the window that the flow assumes.
+- Temperature: with the temperature-flat bias and six band bits the DCO's band rows are met at the three corners and both crossings, but the model still loses lock twice at fast while the die moves from -40 to 125 C, because a band step taken at 85% of the bowed FINE curve needs about a third more codes than the step measured near mid-range; its LMS assertion fails in the same run.
+- DCO plan figures: the band set spans 2.94 and 2.80 to 1 at fast and at fast, 1.71 V, 125 C against 3.3, the largest band step is 4.02 and 4.29% at slow and at slow and cold against 4%, FINE is not monotonic in the one mismatch sample run at slow and cold, the crossings' band-end rows have no mismatch samples, and the DCO's start-up takes 1098.8 ns against 1000 ns.
+- Model agreement: 28.0% at typical against 20% (0.03 and 14.1% at slow and fast) in the CI run of commit 61eaf27, from the DCO's response to FINE stepped at the reference rate.
+- DTC: the slow corner's coarse paths 2, 6 and 10 fire late at 800 and 880 MHz, and the bench's top case stays at 880 MHz, under the six-bit DCO's tops.
+- Bias noise: the bias and mirrors' noise lies 6.8 dB above the ring's own at 1 MHz (noise bench, typical); the design review asks for 6 dB under. The jitter row itself is met in the model.
+- Run time: the whole CI run took 47.8 minutes against 45, and the flow, loop, DCO, TDC, DTC and divider benches are over their budgets by the figures of section 3.4.
+- Logic timing: setup misses a 7.5 ns CKFB at slow by 10.01 ns, because a count of the TDC code's 14 bits alone takes longer than the 4 ns that Q leaves (design note on the proportional path at the slow corner); the flow bench takes 71.8 CPU minutes against 30, and the TDC moves Q later at slow than the window that the flow assumes.
 - Not built: the DTC layout, the power at 800 MHz with the extracted DTC, and the duty-cycle monitor.
 
 ## 5. Running it

@@ -48,4 +48,13 @@ Seen: the CI run of commit a851062 on a clean clone took 3,384 s (56.4 minutes) 
 
 Cause: sign-off starts benches in the order of the locked rows, so the flow bench starts about 24 minutes into the run. It then takes 23.7 minutes of wall time (68.5 CPU minutes on 4 threads, 55.1 of them in routing), and the planted faults (477 s) run after every row. Its 4 threads beside eight other runs also raised the loop bench at fast to 37.4 CPU minutes and the TDC bench's span at typical to 11.5 minutes.
 
-Fix: not made yet. The flow's figures were the same with 4 and 7 threads (commit 7377db5 and the CI run), so the flow can take every core once it runs alone at the end, and a smaller logic (12,112 cells against about 3,000 planned) would shorten its routing. The item stands on the pending list as `ci-time`.
+Fix: the layout is built by `make logic-layout`, which `.ci/run` starts beside `signoff run` together with the unit tests. It records a digest of the flow's inputs (the RTL without the cosim wrapper, the flow's files, the kit and flow paths, the settings that the environment can override and the tools' versions), and the flow bench takes that layout when the digest matches, waiting on its lock while it is built, and otherwise builds its own as before. Its CPU time is then read from the flow's logs. On this machine with nothing else running, make logic-layout took 17.6 minutes of wall time and the flow bench then 26 s, with the same figures as a bench that built its own layout (setup -9.414 ns, hold 0.124 ns, 8.60 mW, 12,112 cells).
+
+## 6. With the six-bit DCO
+
+Seen: the CI run of commit 61eaf27 on a clean clone took 2,868 s (47.8 minutes) and 291 CPU minutes. The logic's layout, built from the start of the run beside eight benches, was finished 36.3 minutes into it, and sign-off's rows ended about 41 minutes in, so the flow bench was again the last row, followed by the three planted faults (382 s).
+
+Cause: the redesign added load as the layout moved out of the tail. The DCO bench now covers 64 bands in five runs (three corners and both crossings), whose run spans took 52.7 minutes together and 13.6 at fast, because its DC sweep falls into gmin stepping where the DAC's low-threshold cascodes hold the sources in saturation. The logic grew to 13,892 cells, and its routing under a load of eight ngspice runs took twice its time on a quiet machine.
+
+Fix: not made yet. The DCO bench's DC sweep and the logic's size are the levers, and `ci-time` and `dco-bench-time` stand on the pending list with these figures.
+
