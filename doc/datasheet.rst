@@ -599,10 +599,11 @@ Bias noise
    7.5 gives the earlier DCO's figures).
 
 Closed loop
-   The model twin's phase-step response is within 20% of the transistors' at
-   typical and slow but 24.5% off at fast (section 7.2). With the integral a
-   cycle behind the proportional path the CI run of commit a851062 (schematic) gave
-   12.3, 15.1 and 35.9% at typical, slow and fast, a change not yet traced.
+   The model twin's phase-step response is 28.0% off the transistors' at
+   typical against 20%, and within it at slow and fast (0.03 and 14.1%), in
+   the CI run of commit 61eaf27 on the six-bit DCO (schematic). The CI run
+   of commit a851062 with the four-bit DCO gave 12.3, 15.1 and 35.9%. The
+   cause is not yet traced.
 
 CI time
    The whole CI run of commit 61eaf27 took 47.8 minutes against 45, with the
