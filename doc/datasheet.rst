@@ -52,10 +52,12 @@ Port         Direction Function
 VDD          supply    1.8 V for the analog blocks
 VDDL         supply    1.8 V for the code buffers
 VSS          supply    ground
-REF          in        100 MHz reference, driven through 50 ohm
+REF          in        100 MHz reference, driven through 50 ohm with edges
+                       of 150 ps (0 to 100%), for which the static phase
+                       error is given (section 7.1)
 OUTP, OUTN   out       differential clock, 100 fF per side
 CKFB_D       out       logic clock CKFB (DTC output, buffered)
-BAND*_D      in        DCO band, 4 bits
+BAND*_D      in        DCO band, 6 bits
 FINE*_D      in        DCO fine code, 10 bits
 M*_D         in        divider modulus, 4 bits, 5 to 10
 CSEL*_D      in        DTC coarse code, 4 bits
@@ -106,9 +108,14 @@ and monitor words stay readable while the reference is lost. A write happens
 at the rising edge of HCLK where HWRITE is high. Configuration words cross to
 the CKFB domain as one image through a toggle handshake, and status and
 monitor words cross back as one snapshot, so a status read lags the loop by a
-few clock periods. The register map is given in the table below. Reset values
-of the preset registers are the typical presets of the first transistor loop
-at 730 MHz.
+few clock periods. The register map is given in the table below. The reset
+band 52 keeps the DCO at or below 1.33 GHz at the fast corner at any FINE,
+so CKFB stays at 7.5 ns or slower at modulus 10. The reset values of the
+preset registers are therefore not the presets for 730 MHz: band 52 runs at
+781.2 MHz at FINE 512 at typical (DCO bench's band table, CI run of commit
+61eaf27, schematic), while the loop bench's pass places 730 MHz at typical
+in band 49 at FINE 456 (commit 0d9d854, schematic). For a loop closed with
+CTRL.CLOSE the presets of its word are written while RESETB is low.
 
 ======= ================ ====== ====== =========================================
 Address Name             Access Reset  Fields
@@ -169,10 +176,16 @@ registers.
 4. Start-up and calibration
 ===========================
 
-The bias generator, DCO, divider and DTC start from power and RESETB alone.
-While RESETB is low the logic's outputs hold the presets and the modulus is
-10, so CKFB runs before the sequencer starts. At RESETB's release the
-sequencer steps through the states given in the table below.
+The bias generator, DCO, divider and DTC start from power and RESETB alone,
+but RESETB must be held low until the bias has settled after the supply
+ramp. With RESETB released 50 ns after the supply the ring is still 7.7% off
+its settled frequency 1.1 us after the release (start-up bench at typical,
+commit 8fd92a9, schematic), so a band search and gain measurement started
+then run on a DCO that is fast and drifting. No release delay that settles
+the DCO has been measured. While RESETB is low the logic's outputs hold the
+presets and the modulus is 10, so CKFB runs before the sequencer starts. At
+RESETB's release the sequencer steps through the states given in the table
+below.
 
 ===== ============ ==========================================================
 State Name         Action
@@ -255,9 +268,14 @@ Their figures at the three corners are given in section 7.
    include, so the two cannot part. The base mirror's gate and the DAC
    reference are filtered by kit xhigh_po resistors into MIM capacitors
    (corners near 12 and 20 kHz). Both filters are shorted while RESETB is
-   low and for about 0.8 us after its release, so the ring is within 1% of
-   its settled frequency 168 to 523 ns after release at the three corners
-   and both crossings (start-up bench, ``make dco-start``, schematic).
+   low and for about 0.8 us after its release. The start-up bench
+   (``make dco-start``, typical, band 32, FINE 512, RESETB released 50 ns
+   after the supply, commit 8fd92a9, schematic) gives 1098.8 ns from the
+   release until every P0 period lies within 1% of the settled one, and the
+   ring ends its run 7.7% off the settled 522.8 MHz, because the bias core
+   settles slowly after its start-up overshoot and the base filter then
+   holds the remaining error. Its other corners and the crossings have not
+   been run with this bias core.
 
 ``tdc``
    Identical receivers for REF and FB. Two complementary inverter lines of
@@ -377,6 +395,11 @@ dco_fine_step         dco.fine_step    140.6 kHz    134.2 kHz    151.1 kHz
 sync_pause (<= 1)     sync.pause       0.921        0.954        0.900
 ===================== ================ ============ ============ ============
 
+The static phase error holds for REF driven through 50 ohm with edges of
+150 ps (0 to 100%), as in the TDC bench. A reference with 1 ns edges fails
+the 60 ps limit at the slow corner, because the REF receiver's delay grows
+with the edge time while FB's edge stays fast.
+
 Further figures of the same runs: TDC step 32.4, 42.8 and 25.5 ps; DTC
 coarse step error at 700 MHz 0.68, 2.19 and 0.66 ps, INL 1.14, 1.07 and
 1.04 LSB and delay at FSEL 0 1265, 1534 and 1059 ps; DCO bias noise into the
@@ -410,8 +433,9 @@ at the TDC pins about the loop's linear response fitted to the same run
 edge's fine delay (fine-gain error within 25% either way), with CSEL and
 FSEL moving, every divider cycle right, the first correction of the right
 sign and the output within 0.1% of the word times the reference's mean rate.
-The whole CI run of commit ddbc53e (schematic) gave the figures below, the
-same as the bench's run at commit 7a1867f apart from the CPU times.
+The whole CI run of commit ddbc53e (schematic, four-bit DCO) gave the
+figures below, the same as the bench's run at commit 7a1867f apart from the
+CPU times.
 
 =========================================== ========== ========== ==========
 Figure                                      Typical    Slow       Fast
@@ -430,8 +454,12 @@ Bandwidth, transistors (MHz)                4.22       4.68       5.77
 Bandwidth, model (MHz)                      4.74       4.13       4.36
 step_error_pct (<= 20)                      12.3       11.6       24.5
 TDC step, pass and fitted to the run (ps)   32.9, 32.1 41.6, 41.8 26.3, 26.2
-Analog power at 730 MHz                     5.73 mW    5.43 mW    6.15 mW
+Analog power at 730 MHz, four-bit DCO       5.73 mW    5.43 mW    6.15 mW
 =========================================== ========== ========== ==========
+
+With the six-bit DCO the loop bench gives an analog power at 730 MHz of
+7.47, 5.95 and 9.20 mW at typical, slow and fast (CI run of commit 61eaf27,
+schematic).
 
 At the fast corner the transistors' fitted share of a FINE step that reaches
 the next edge is 1.11 against the model's 0.72, while the pass's TDC step
@@ -441,10 +469,10 @@ the DCO's response to FINE stepped at the reference rate.
 The whole transistor settle (``make loop-full``, commit 9ac2697) ran at the
 typical corner only. It settled from 182.6 ps within 0.05 us to a mean error of
 4.1 ps, with 23.3 ps rms and 56.7 ps peak over its last 100 edges, no divider
-error in 119 cycles and the output 29 ppm off the word, and drew 5.73 mW. It
-printed ``locked`` 0 because its 120 edges end before the 128-edge lock
-detector can assert; it now follows 180 edges and has not been rerun
-(``doc/results/loop_full.md``).
+error in 119 cycles and the output 29 ppm off the word, and drew 5.73 mW
+with the four-bit DCO. It printed ``locked`` 0 because its 120 edges end
+before the 128-edge lock detector can assert; it now follows 180 edges and
+has not been rerun (``doc/results/loop_full.md``).
 
 7.3 Logic
 ---------
@@ -623,6 +651,20 @@ Logic timing
    TDC bench gives Q's latest move 4.58 ns after FB at slow, later than the
    window that the flow assumes. The flow bench takes about 81 CPU minutes
    against 30.
+
+Start-up
+   RESETB must be held low until the bias has settled after the supply
+   ramp. With RESETB released 50 ns after the supply the ring is still
+   7.7% off its settled frequency 1.1 us after the release (start-up bench
+   at typical, commit 8fd92a9, schematic), and no release delay that
+   settles the DCO has been measured.
+
+Power
+   The analog blocks at 730 MHz (7.47 mW, loop bench at typical, CI run of
+   commit 61eaf27, schematic) and the logic (9.14 mW, flow bench in the
+   same run) already sum to 16.61 mW against the specification's 16 mW, so
+   the power row is missed before the frequency rises to 800 MHz and before
+   the DTC is drawn.
 
 Other parts
    The DTC layout, the power at 800 MHz with the extracted DTC and the

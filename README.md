@@ -42,7 +42,7 @@ The analog top level `ustix_top` and the logic `ustix_logic` are instantiated si
 | SYNC | SYNC_D | logic to analog | arms the divider's one-shot restart |
 | RESETB | RESETB_D | host to both | reset, active low; clears the SYNC one-shot |
 
-The host drives RESETB, HRESETB (register port reset), HCLK, HWRITE, HADDR[4:0] and HWDATA[15:0], and reads HRDATA[15:0], LOCK and LOL. The supplies are VDD (analog blocks), VDDL (code buffers) and VSS, the reference enters at REF through 50 ohm, and the clock leaves at OUTP and OUTN into 100 fF each.
+The host drives RESETB, HRESETB (register port reset), HCLK, HWRITE, HADDR[4:0] and HWDATA[15:0], and reads HRDATA[15:0], LOCK and LOL. The supplies are VDD (analog blocks), VDDL (code buffers) and VSS, the reference enters at REF through 50 ohm (the static phase error holds for edges of 150 ps, 0 to 100%, and a reference with 1 ns edges fails its 60 ps limit at the slow corner, because the REF receiver's delay grows with the edge time), and the clock leaves at OUTP and OUTN into 100 fF each.
 
 ## 3. Results
 
@@ -50,7 +50,7 @@ Every figure below comes from the schematics with junction areas and estimated w
 
 ### 3.1 Block rows
 
-The block rows at the three corners are given in the table below.
+The block rows at the three corners are given in the table below. The DCO's rows are those of the six-bit band bank and the temperature-flat bias, from the CI run of commit 61eaf27.
 
 | Row (limit) | Typical | Slow | Fast | Bench |
 |---|---|---|---|---|
@@ -59,13 +59,15 @@ The block rows at the three corners are given in the table below.
 | `dtc_fine_range` (at least 250 ps) | 315.1 ps | 344.9 ps | 272.1 ps | `dtc` |
 | `mmd_moduli` (no wrong cycle) | 0 | 0 | 0 | `mmd` |
 | `mmd_moduli_fast_hot` (fast, 1.71 V, 125 C) | | | 0 at 1323.9 MHz | `mmd` at the crossing |
-| `dco_low_end` (at most 600 MHz) | 395.2 MHz | 369.9 MHz | 434.8 MHz | `dco` |
-| `dco_high_end` (at least 800 MHz) | 861.5 MHz | 832.5 MHz | 879.3 MHz | `dco` |
-| `dco_band_overlap` (at least 10%) | 66.4% | 45.9% | 76.3% | `dco` |
-| `dco_fine_step` (at most 200 kHz) | 139.7 kHz | 108.4 kHz | 155.3 kHz | `dco` |
+| `dco_low_end` (at most 600 MHz) | 318.7 MHz | 206.8 MHz | 475.3 MHz | `dco`, CI run of commit 61eaf27 |
+| `dco_high_end` (at least 800 MHz) | 1104.3 MHz | 846.8 MHz | 1395.5 MHz | `dco`, CI run of commit 61eaf27 |
+| `dco_band_overlap` (at least 10%) | 72.8% | 67.3% | 78.6% | `dco`, CI run of commit 61eaf27 |
+| `dco_fine_step` (at most 200 kHz) | 140.6 kHz | 134.2 kHz | 151.1 kHz | `dco`, CI run of commit 61eaf27 |
 | `sync_pause` (at most 1 reference period) | 0.921 | 0.954 | 0.900 | `sync` |
 
-The TDC step is 32.4, 42.8 and 25.5 ps. The DTC bench now also runs coarse steps at 800 and 880 MHz with DIV at both ends of the divider's clock-to-output (0.18 and 0.26 T). At the typical and fast corners every such step lies within 1.3 ps of T/8, but at the slow corner paths 2, 6 and 10 fire 6.3 ps late at 800 MHz and 11.4 ps late at 880 MHz with DIV late (design note on the DTC coarse steps above 700 MHz at the slow corner). At the crossings the DCO's band set is 199.5 to 510.0 MHz at slow, 1.71 V, -40 C and 717.3 to 1228.7 MHz at fast, 1.71 V, 125 C (`dco` at commit 713d236 with `--at`), so both miss 600 to 800 MHz, and the slow-cold rows print no value because the bench's post script stops where no band reaches 800 MHz (section 4).
+The TDC step is 32.4, 42.8 and 25.5 ps. The DTC bench now also runs coarse steps at 800 and 880 MHz with DIV at both ends of the divider's clock-to-output (0.18 and 0.26 T). At the typical and fast corners every such step lies within 1.3 ps of T/8, but at the slow corner paths 2, 6 and 10 fire 6.3 ps late at 800 MHz and 11.4 ps late at 880 MHz with DIV late (design note on the DTC coarse steps above 700 MHz at the slow corner). At the crossings the six-bit DCO's band set is 195.7 to 839.4 MHz at slow, 1.71 V, -40 C and 409.9 to 1146.8 MHz at fast, 1.71 V, 125 C, with least overlaps of 64.9 and 77.2% and largest FINE steps of 129.1 and 132.2 kHz, so the band rows are met at both crossings (CI run of commit 61eaf27).
+
+The static phase error holds for REF driven through 50 ohm with edges of 150 ps (0 to 100%), as in the TDC bench. A reference with 1 ns edges fails the 60 ps limit at the slow corner, because the REF receiver's delay grows with the edge time while FB's edge stays fast.
 
 ### 3.2 Closed loop
 
@@ -86,10 +88,10 @@ The loop bench runs the specification's two runs. The first is the settling run 
 | Loop gain and bandwidth, model | 0.99, 4.74 MHz | 0.88, 4.13 MHz | 0.92, 4.36 MHz |
 | `step_error_pct` (at most 20) | 12.3 | 11.6 | 24.5 |
 | TDC step, pass and fitted to the run | 32.9 and 32.1 ps | 41.6 and 41.8 ps | 26.3 and 26.2 ps |
-| Analog power at 730 MHz | 5.73 mW | 5.43 mW | 6.15 mW |
+| Analog power at 730 MHz, four-bit DCO | 5.73 mW | 5.43 mW | 6.15 mW |
 | CPU of the bench (pass, transistor runs) | 23.7 min (13.7, 9.9) | 20.1 min (12.3, 7.9) | 30.4 min (16.7, 13.7) |
 
-`lock_typical` and `lock_corners` are met at the three corners. `model_agreement` is met at typical and slow but not at fast, where the transistors' fitted loop gain is 1.15 against the model's 0.92 and the share of a FINE step that reaches the next edge is 1.11 against 0.72, while the pass's TDC step matches the one fitted to the run. The lock transient of the typical run (`make loop`, commit 157e23c) is drawn in `doc/plots/lock_transient.png`, with the fitted linear response beside the transistor run.
+With the six-bit DCO the loop bench gives an analog power at 730 MHz of 7.47, 5.95 and 9.20 mW at typical, slow and fast (CI run of commit 61eaf27, schematic). `lock_typical` and `lock_corners` are met at the three corners. `model_agreement` is met at typical and slow but not at fast, where the transistors' fitted loop gain is 1.15 against the model's 0.92 and the share of a FINE step that reaches the next edge is 1.11 against 0.72, while the pass's TDC step matches the one fitted to the run. The lock transient of the typical run (`make loop`, commit 157e23c) is drawn in `doc/plots/lock_transient.png`, with the fitted linear response beside the transistor run.
 
 `make loop-full` (the whole transistor settle from 200 ps, commit 9ac2697) ran at the typical corner: it settled from 182.6 ps within 0.05 us to a mean of 4.1 ps, with 23.3 ps rms and 56.7 ps peak over its last 100 edges and no divider error in 119 cycles, but printed `locked` 0 because its 120 edges end before the 128-edge lock detector can assert. It now follows 180 edges and has not been rerun, and its slow and fast corners have not run (`doc/results/loop_full.md`).
 
@@ -136,6 +138,7 @@ The rows and parts below are not met or not built, and each stands on the pendin
 - Bias noise: the bias and mirrors' noise lies 6.8 dB above the ring's own at 1 MHz (noise bench, typical); the design review asks for 6 dB under. The jitter row itself is met in the model.
 - Run time: the whole CI run took 47.8 minutes against 45, and the flow, loop, DCO, TDC, DTC and divider benches are over their budgets by the figures of section 3.4.
 - Logic timing: setup misses a 7.5 ns CKFB at slow by 10.01 ns, because a count of the TDC code's 14 bits alone takes longer than the 4 ns that Q leaves (design note on the proportional path at the slow corner); the flow bench takes 71.8 CPU minutes against 30, and the TDC moves Q later at slow than the window that the flow assumes.
+- Power: the analog blocks at 730 MHz (7.47 mW, loop bench at typical, schematic) and the logic (9.14 mW, flow bench) already sum to 16.61 mW against the specification's 16 mW (CI run of commit 61eaf27), so the power row is missed before the frequency rises to 800 MHz and before the DTC is drawn.
 - Not built: the DTC layout, the power at 800 MHz with the extracted DTC, and the duty-cycle monitor.
 
 ## 5. Running it

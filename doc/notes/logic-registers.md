@@ -10,7 +10,7 @@ Status, monitor and calibration words cross back the same way as one snapshot, w
 
 ## 2. Register map
 
-Every register is 16 bits wide. The map is given in the table below, with reset values of the preset registers set to the typical presets of the first transistor loop at 730 MHz. Addresses that are not listed read 0 and ignore writes.
+Every register is 16 bits wide. The map is given in the table below. Addresses that are not listed read 0 and ignore writes.
 
 | Address | Name | Access | Reset | Fields |
 |---|---|---|---|---|
@@ -35,7 +35,7 @@ Every register is 16 bits wide. The map is given in the table below, with reset 
 | 0x13 | CAL_STEP_UP | R | 0x0000 | [8:0] band step from the calibrated band k to k+1 in FINE codes, 0 where it was not measured |
 | 0x14 | CAL_STEP_DOWN | R | 0x0000 | [8:0] band step from band k-1 to k in FINE codes, 0 where it was not measured |
 
-The band field is split so that BAND[3:0] keeps its place from the 4-bit band. The reset band 52 keeps the DCO at or below 1.33 GHz at the fast corner at any FINE, so CKFB stays at 7.5 ns or slower at modulus 10. The registers from 0x08 on read 0 after HRESETB until the first status snapshot arrives. Before calibration CAL_STEP and CAL_SPAN hold the typical values 0x5A and 0x0DAA, which a word change in a loop closed with CLOSE uses for its preload.
+The band field is split so that BAND[3:0] keeps its place from the 4-bit band. The reset band 52 keeps the DCO at or below 1.33 GHz at the fast corner at any FINE, so CKFB stays at 7.5 ns or slower at modulus 10. The reset values of the preset registers are therefore not the presets for 730 MHz. Band 52 runs at 781.2 MHz at FINE 512 at typical (DCO bench's band table, CI run of commit 61eaf27, schematic), while the loop bench's pass places 730 MHz at typical in band 49 at FINE 456 (commit 0d9d854, schematic), so the presets of the word are written while RESETB is low before a loop is closed with CLOSE. The registers from 0x08 on read 0 after HRESETB until the first status snapshot arrives. Before calibration CAL_STEP and CAL_SPAN hold the typical values 0x5A and 0x0DAA, which a word change in a loop closed with CLOSE uses for its preload.
 
 A word outside 6.0 to 8.0 (N below 6, N above 8, or N = 8 with a nonzero fraction) is refused at the FCW_HI write. The old word is kept and FCW_ERROR is set. The DCO gain follows from CAL_SPAN as K = 400 MHz / CAL_SPAN per FINE LSB, and the DCO frequency from the monitor as MON_COUNT × 100 MHz / 4,096.
 
