@@ -8,6 +8,7 @@ USTIX TDC bench, transfer over a searched REF to FB skew
 .param tref   = 3n
 .param tbuf   = 90p
 .param reads  = 64
+.param ref_edge = 150p
 .csparam period = {period}
 .csparam tref   = {tref}
 .csparam tbuf   = {tbuf}
@@ -24,7 +25,8 @@ Vlog  VDDL 0 {vdd}
 * ----------------------------------------------------------------------------
 * Reference through 50 ohm, FB through a kit buffer
 * ----------------------------------------------------------------------------
-Vref  REFS 0 PULSE(0 {vdd} {tref - 75p} 150p 150p {period/2 - 150p} {period})
+* REF edge 0 to 100%, centred on tref
+Vref  REFS 0 PULSE(0 {vdd} {tref - ref_edge/2} {ref_edge} {ref_edge} {period/2 - ref_edge} {period})
 Rref  REFS REF 50
 * FB stays high 4 ns, as the DTC output does. The run stops 7.5 ns into each
 * read cycle and rewrites this source. Every version ends on a corner 8 ns
