@@ -398,7 +398,11 @@ sync_pause (<= 1)     sync.pause       0.921        0.954        0.900
 The static phase error holds for REF driven through 50 ohm with edges of
 150 ps (0 to 100%), as in the TDC bench. A reference with 1 ns edges fails
 the 60 ps limit at the slow corner, because the REF receiver's delay grows
-with the edge time while FB's edge stays fast.
+with the edge time while FB's edge stays fast. With 1 ns edges the static
+phase error at slow is 36.8 to 103.1 ps over 20 samples, and the offset
+without mismatch is +60.3 ps at slow and +43.0 ps at typical (TDC bench with
+``ref_edge`` at 1 ns, commit c0fdd1b, schematic; design note on the static
+phase error against the reference's edge time).
 
 Further figures of the same runs: TDC step 32.4, 42.8 and 25.5 ps; DTC
 coarse step error at 700 MHz 0.68, 2.19 and 0.66 ps, INL 1.14, 1.07 and

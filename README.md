@@ -42,7 +42,7 @@ The analog top level `ustix_top` and the logic `ustix_logic` are instantiated si
 | SYNC | SYNC_D | logic to analog | arms the divider's one-shot restart |
 | RESETB | RESETB_D | host to both | reset, active low; clears the SYNC one-shot |
 
-The host drives RESETB, HRESETB (register port reset), HCLK, HWRITE, HADDR[4:0] and HWDATA[15:0], and reads HRDATA[15:0], LOCK and LOL. The supplies are VDD (analog blocks), VDDL (code buffers) and VSS, the reference enters at REF through 50 ohm (the static phase error holds for edges of 150 ps, 0 to 100%, and a reference with 1 ns edges fails its 60 ps limit at the slow corner, because the REF receiver's delay grows with the edge time), and the clock leaves at OUTP and OUTN into 100 fF each.
+The host drives RESETB, HRESETB (register port reset), HCLK, HWRITE, HADDR[4:0] and HWDATA[15:0], and reads HRDATA[15:0], LOCK and LOL. The supplies are VDD (analog blocks), VDDL (code buffers) and VSS, the reference enters at REF through 50 ohm (the static phase error holds for edges of 150 ps, 0 to 100%, and a reference with 1 ns edges fails its 60 ps limit at the slow corner, because the REF receiver's delay grows with the edge time, section 3.1), and the clock leaves at OUTP and OUTN into 100 fF each.
 
 ## 3. Results
 
@@ -67,7 +67,7 @@ The block rows at the three corners are given in the table below. The DCO's rows
 
 The TDC step is 32.4, 42.8 and 25.5 ps. The DTC bench now also runs coarse steps at 800 and 880 MHz with DIV at both ends of the divider's clock-to-output (0.18 and 0.26 T). At the typical and fast corners every such step lies within 1.3 ps of T/8, but at the slow corner paths 2, 6 and 10 fire 6.3 ps late at 800 MHz and 11.4 ps late at 880 MHz with DIV late (design note on the DTC coarse steps above 700 MHz at the slow corner). At the crossings the six-bit DCO's band set is 195.7 to 839.4 MHz at slow, 1.71 V, -40 C and 409.9 to 1146.8 MHz at fast, 1.71 V, 125 C, with least overlaps of 64.9 and 77.2% and largest FINE steps of 129.1 and 132.2 kHz, so the band rows are met at both crossings (CI run of commit 61eaf27).
 
-The static phase error holds for REF driven through 50 ohm with edges of 150 ps (0 to 100%), as in the TDC bench. A reference with 1 ns edges fails the 60 ps limit at the slow corner, because the REF receiver's delay grows with the edge time while FB's edge stays fast.
+The static phase error holds for REF driven through 50 ohm with edges of 150 ps (0 to 100%), as in the TDC bench. A reference with 1 ns edges fails the 60 ps limit at the slow corner, because the REF receiver's delay grows with the edge time while FB's edge stays fast: the TDC bench with `ref_edge` at 1 ns gives 36.8 to 103.1 ps over 20 samples at slow (commit c0fdd1b, schematic, results of the TDC bench with slow reference edges).
 
 ### 3.2 Closed loop
 
