@@ -666,9 +666,10 @@ Start-up
 Power
    The analog blocks at 730 MHz (7.47 mW, loop bench at typical, CI run of
    commit 61eaf27, schematic) and the logic (9.14 mW, flow bench in the
-   same run) already sum to 16.61 mW against the specification's 16 mW, so
-   the power row is missed before the frequency rises to 800 MHz and before
-   the DTC is drawn.
+   same run, routed netlist) already sum to 16.61 mW against the
+   specification's 16 mW, so the power row is missed before the frequency
+   rises to 800 MHz and before the DTC is drawn (design note on the power of
+   the analog blocks and the logic).
 
 Other parts
    The DTC layout, the power at 800 MHz with the extracted DTC and the

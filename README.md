@@ -65,7 +65,7 @@ The block rows at the three corners are given in the table below. The DCO's rows
 | `dco_fine_step` (at most 200 kHz) | 140.6 kHz | 134.2 kHz | 151.1 kHz | `dco`, CI run of commit 61eaf27 |
 | `sync_pause` (at most 1 reference period) | 0.921 | 0.954 | 0.900 | `sync` |
 
-The TDC step is 32.4, 42.8 and 25.5 ps. The DTC bench now also runs coarse steps at 800 and 880 MHz with DIV at both ends of the divider's clock-to-output (0.18 and 0.26 T). At the typical and fast corners every such step lies within 1.3 ps of T/8, but at the slow corner paths 2, 6 and 10 fire 6.3 ps late at 800 MHz and 11.4 ps late at 880 MHz with DIV late (design note on the DTC coarse steps above 700 MHz at the slow corner). At the crossings the six-bit DCO's band set is 195.7 to 839.4 MHz at slow, 1.71 V, -40 C and 409.9 to 1146.8 MHz at fast, 1.71 V, 125 C, with least overlaps of 64.9 and 77.2% and largest FINE steps of 129.1 and 132.2 kHz, so the band rows are met at both crossings (CI run of commit 61eaf27).
+The TDC step is 32.4, 42.8 and 25.5 ps. The DTC bench now also runs coarse steps at 800 and 880 MHz with DIV at both ends of the divider's clock-to-output (0.18 and 0.26 T). At the typical and fast corners every such step lies within 1.3 ps of T/8, but at the slow corner paths 2, 6 and 10 fire 6.3 ps late at 800 MHz and 11.4 ps late at 880 MHz with DIV late (design note on the DTC coarse steps above 700 MHz at the slow corner). At the crossings the six-bit DCO's band set is 195.7 to 839.4 MHz at slow, 1.71 V, -40 C and 409.9 to 1146.8 MHz at fast, 1.71 V, 125 C, with least overlaps of 64.9 and 77.2% and largest FINE steps of 129.1 and 132.2 kHz, so the band rows are met at both crossings (CI run of commit 61eaf27, schematic).
 
 The static phase error holds for REF driven through 50 ohm with edges of 150 ps (0 to 100%), as in the TDC bench. A reference with 1 ns edges fails the 60 ps limit at the slow corner, because the REF receiver's delay grows with the edge time while FB's edge stays fast: the TDC bench with `ref_edge` at 1 ns gives 36.8 to 103.1 ps over 20 samples at slow (commit c0fdd1b, schematic, results of the TDC bench with slow reference edges).
 
@@ -138,7 +138,7 @@ The rows and parts below are not met or not built, and each stands on the pendin
 - Bias noise: the bias and mirrors' noise lies 6.8 dB above the ring's own at 1 MHz (noise bench, typical); the design review asks for 6 dB under. The jitter row itself is met in the model.
 - Run time: the whole CI run took 47.8 minutes against 45, and the flow, loop, DCO, TDC, DTC and divider benches are over their budgets by the figures of section 3.4.
 - Logic timing: setup misses a 7.5 ns CKFB at slow by 10.01 ns, because a count of the TDC code's 14 bits alone takes longer than the 4 ns that Q leaves (design note on the proportional path at the slow corner); the flow bench takes 71.8 CPU minutes against 30, and the TDC moves Q later at slow than the window that the flow assumes.
-- Power: the analog blocks at 730 MHz (7.47 mW, loop bench at typical, schematic) and the logic (9.14 mW, flow bench) already sum to 16.61 mW against the specification's 16 mW (CI run of commit 61eaf27), so the power row is missed before the frequency rises to 800 MHz and before the DTC is drawn.
+- Power: the analog blocks at 730 MHz (7.47 mW, loop bench at typical, schematic) and the logic (9.14 mW, flow bench, routed netlist) already sum to 16.61 mW against the specification's 16 mW (CI run of commit 61eaf27), so the power row is missed before the frequency rises to 800 MHz and before the DTC is drawn (note on the power of the analog blocks and the logic).
 - Not built: the DTC layout, the power at 800 MHz with the extracted DTC, and the duty-cycle monitor.
 
 ## 5. Running it
