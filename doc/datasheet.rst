@@ -638,9 +638,11 @@ Closed loop
    cause is not yet traced.
 
 CI time
-   The whole CI run of commit 61eaf27 took 47.8 minutes against 45, with the
-   logic's layout, built beside sign-off under a full load, and the planted
-   faults as its tail.
+   The whole CI run of commit bbfbe2e took 52.7 minutes against 45 (47.8 at
+   commit 61eaf27), with the logic's layout, built beside sign-off under a
+   full load, the DCO bench's slow-cold run and the planted faults as its
+   tail. In that run the model and spur benches took 8.1 and 4.1 CPU minutes
+   against their budgets of 8 and 4.
 
 Spur
    Under mismatch two samples cannot reach the upper channels and one gives

@@ -121,6 +121,8 @@ The noise bench (`make noise`, typical, ISF and `.noise`, on the six-bit DCO) gi
 
 ### 3.4 CI time
 
+The whole `.ci/run` on a clean clone of commit bbfbe2e with an empty HOME took 3,164 s (52.7 minutes) and 309 CPU minutes on 8 cores, against 45 minutes. 527 unit tests passed and one stands as a listed miss, and the three planted faults took 425 s and were all caught. Sign-off ended `SIGNOFF OPEN` with 36 of 41 rows met and every failing row on the pending list, and the row figures repeat those of commit 61eaf27. Its bench times against their budgets were: flow 77.3 CPU minutes (30), loop 31.3 at fast (25), DCO 15.9 minutes of run span at fast (5; five runs, 61.3 in all), TDC 9.0 (8), DTC 7.7 (5), divider 5.3 (4), model 8.1 (8) and spur 4.1 (4). The model and spur benches, within their budgets in the CI run of commit 61eaf27, were over them in this one.
+
 The whole `.ci/run` on a clean clone of commit 61eaf27 with an empty HOME took 2,868 s (47.8 minutes) and 291 CPU minutes on 8 cores, against 45 minutes: 527 unit tests passed and one stands as a listed miss, the logic's layout was built beside sign-off by `make logic-layout` and finished 36.3 minutes into the run, and the three planted faults took 382 s and were all caught. Sign-off failed on one row that was not on the pending list, `model_assertions` (one LMS assertion at fast in the temperature-drift run), which stands on the list again; every other failing row was on it. Its bench times were: flow 71.8 CPU minutes, loop 28.9 at fast, DCO 13.6 minutes of run span at fast (five runs, 52.7 in all), TDC 9.1, DTC 8.4, divider 5.3, model 7.1 and spur 3.6 (note on CI time, section 6).
 
 The whole `.ci/run` on a clean clone of commit a851062 with an empty HOME took 3,384 s (56.4 minutes) and 294.5 CPU minutes on 8 cores, against 45 minutes: 483 unit tests in 45 s, then the sign-off run, whose rows took 2,815 s and whose three planted faults took 477 s and were all caught. It ended `SIGNOFF OPEN` with 27 of 37 rows met and every failing row on the pending list. Sign-off starts the flow bench 24 minutes into the run, in the order of the locked rows, and the flow's 23.7 minutes of wall time (68.5 CPU minutes on 4 threads) and the faults then form the tail. With the flow's threads beside the other benches the loop bench took 37.4 CPU minutes at fast and the TDC bench's run span 11.5 minutes at typical. The step error of the model against the transistors (`model_agreement`, model fitted to the schematic against the schematic's transistor run) was 12.3, 15.1 and 35.9% at typical, slow and fast in that run, with the integral a cycle behind the proportional path. The earlier runs below predate the flow bench.
@@ -136,7 +138,7 @@ The rows and parts below are not met or not built, and each stands on the pendin
 - Model agreement: 28.0% at typical against 20% (0.03 and 14.1% at slow and fast) in the CI run of commit 61eaf27, from the DCO's response to FINE stepped at the reference rate.
 - DTC: the slow corner's coarse paths 2, 6 and 10 fire late at 800 and 880 MHz, and the bench's top case stays at 880 MHz, under the six-bit DCO's tops.
 - Bias noise: the bias and mirrors' noise lies 6.8 dB above the ring's own at 1 MHz (noise bench, typical); the design review asks for 6 dB under. The jitter row itself is met in the model.
-- Run time: the whole CI run took 47.8 minutes against 45, and the flow, loop, DCO, TDC, DTC and divider benches are over their budgets by the figures of section 3.4.
+- Run time: the whole CI run took 52.7 minutes against 45, and every bench but the logic bench and the small benches (SYNC, bias, output buffer) is over its budget by the figures of section 3.4.
 - Logic timing: setup misses a 7.5 ns CKFB at slow by 10.01 ns, because a count of the TDC code's 14 bits alone takes longer than the 4 ns that Q leaves (design note on the proportional path at the slow corner); the flow bench takes 71.8 CPU minutes against 30, and the TDC moves Q later at slow than the window that the flow assumes.
 - Power: the analog blocks at 730 MHz (7.47 mW, loop bench at typical, schematic) and the logic (9.14 mW, flow bench, routed netlist) already sum to 16.61 mW against the specification's 16 mW (CI run of commit 61eaf27), so the power row is missed before the frequency rises to 800 MHz and before the DTC is drawn (note on the power of the analog blocks and the logic).
 - Not built: the DTC layout, the power at 800 MHz with the extracted DTC, and the duty-cycle monitor.
